@@ -1,0 +1,35 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/sibpll.toml
+
+.PHONY: all loop deps test pytest signoff standin clean
+
+all: loop
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+
+loop: deps
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
+	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
+
+test: pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps
+	$(SIGNOFF) lock
+	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# closed loop with behavioural stand-ins for every block not listed in REAL
+CORNER ?= tt
+REAL ?=
+standin: deps
+	$(PYTHON) benches/standin.py $(CORNER) $(REAL)
+
+clean:
+	rm -rf build

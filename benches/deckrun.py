@@ -1,0 +1,83 @@
+"""Run the project's bench decks through the corner that the sign-off command hands over."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import MeasureError, run_ngspice  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_CELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
+
+# levels above the leaf blocks, which the sign-off netlist leaves out
+UPPER_LEVELS = [ROOT / "ip/divider.sp", ROOT / "ip/sibpll.sp"]
+
+
+class Corner:
+    """The corner of this run, from the sign-off environment."""
+
+    def __init__(self, env=None):
+        env = os.environ if env is None else env
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                   "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not env.get(key)]
+        if missing:
+            raise MeasureError("not run by the sign-off command: %s unset" % ", ".join(missing))
+        self.name = env["SIGNOFF_CORNER"]
+        self.header = Path(env["SIGNOFF_HEADER"])
+        self.netlist = Path(env["SIGNOFF_NETLIST"])
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.temp = float(env["SIGNOFF_TEMP"])
+        self.swallow = int(env.get("SIGNOFF_SWALLOW") or 0)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError("%s does not exist" % path)
+
+
+def prepare(corner, bench, workdir, includes=(), upper=False):
+    """Write the run deck of benches/BENCH.sp into WORKDIR and return its path."""
+    source = ROOT / "benches" / (bench + ".sp")
+    if not source.is_file():
+        raise MeasureError("no bench deck %s" % source)
+    lines = source.read_text().splitlines()
+    if not lines:
+        raise MeasureError("%s is empty" % source)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        + "".join("osdi %s\n" % (PDK / "libs.tech/ngspice/osdi" / (name + ".osdi")) for name in OSDI))
+
+    head = [lines[0], ".include %s" % corner.header, ".include %s" % corner.netlist,
+            ".include %s" % KIT_CELLS]
+    if upper:
+        head += [".include %s" % path for path in UPPER_LEVELS]
+    head += [".include %s" % Path(path).resolve() for path in includes]
+    deck = workdir / (bench + ".sp")
+    deck.write_text("\n".join(head + lines[1:]) + "\n")
+    return deck
+
+
+def run(corner, bench, includes=(), upper=False, timeout_s=1800, tag=None):
+    """Prepare and run one bench deck in its own folder; return (log, cpu seconds, folder)."""
+    workdir = corner.folder / (tag or bench)
+    deck = prepare(corner, bench, workdir, includes, upper)
+    log, cpu = run_ngspice(deck, workdir, timeout_s)
+    return log, cpu, workdir
+
+
+def figure(name, value, digits=4):
+    """Print one judged figure."""
+    print("%s = %.*g" % (name, digits, value), flush=True)
+
+
+def note(text):
+    """Print a line that is not a figure; it must carry no equals sign."""
+    if "=" in text:
+        raise MeasureError("a note may not carry '=': %r" % text)
+    print(text, flush=True)

@@ -1,0 +1,53 @@
+sibpll closed loop on transistors
+* loop_stimulus.spice is written by benches/loop.py for the corner: the band and swallow
+* presets, the starting vctrl, the reference edges and the two strike currents
+
+.include loop_stimulus.spice
+
+vdut vdd_dut 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+* reference through kit buffers
+xref_buf1 ref_mid ref_src vdd_bench 0 sg13g2_buf_1
+xref_buf2 ref ref_mid vdd_bench 0 sg13g2_buf_2
+
+* static controls through kit buffers
+vband0 band0_src 0 {band0*vdd}
+vband1 band1_src 0 {band1*vdd}
+vband2 band2_src 0 {band2*vdd}
+vswallow0 swallow0_src 0 {swallow0*vdd}
+vswallow1 swallow1_src 0 {swallow1*vdd}
+vswallow2 swallow2_src 0 {swallow2*vdd}
+vcp_en cp_en_src 0 {vdd}
+vpreset preset_src 0 0
+vdiv_rst div_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+xband0 band0 band0_src vdd_bench 0 sg13g2_buf_1
+xband1 band1 band1_src vdd_bench 0 sg13g2_buf_1
+xband2 band2 band2_src vdd_bench 0 sg13g2_buf_1
+xswallow0 swallow0 swallow0_src vdd_bench 0 sg13g2_buf_1
+xswallow1 swallow1 swallow1_src vdd_bench 0 sg13g2_buf_1
+xswallow2 swallow2 swallow2_src vdd_bench 0 sg13g2_buf_1
+xcp_en cp_en cp_en_src vdd_bench 0 sg13g2_buf_1
+xpreset preset preset_src vdd_bench 0 sg13g2_buf_1
+xdiv_rst div_rst div_rst_src vdd_bench 0 sg13g2_buf_1
+
+xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl fdiv clk_out
++ vdd_dut 0 sibpll
+
+* clock tree root and the control logic's fdiv input
+cclock_root clk_out 0 200f
+cfdiv_load fdiv 0 5f
+
+.ic v(vctrl)={vctrl0}
+.options method=trap
+.save v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
+.tran 5p {t_stop} 0 20p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
+.endc
+.end

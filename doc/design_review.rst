@@ -1,0 +1,112 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work, against the specification and the plan alone.
+Each finding below is a failing case worked through the plan. The last column names the bench
+or run that covers it and says whether that part exists yet. Benches are run by
+``signoff run signoff/sibpll.toml``; the model and logic parts are not built yet and their rows
+stand in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bandwidth fell below 1.5 MHz at ss_hot and N = 20. The first estimate of the unity-gain
+       frequency left out C1/(C1 + C2), the V-to-I slope g and the ring's elasticity e, and a
+       PMOS V-to-I input was cut off at the top of the window, which reversed the sign of K_v.
+     - high
+     - V-to-I regulated by an amplifier with a complementary input pair, full equation
+       f_c = α·(R/R_d)·g·e·C1/(C1 + C2)·f_ref/2π, α·R/R_d centred on measured g·e, unstarved ring
+       of at least 3.3 GHz at ss_hot.
+     - Done: bench ``model`` prints g·e (``ge_min_low``, ``ge_min_high``) and the sign of K_v
+       (``kv_sign_low``, ``kv_sign_high``) at both window ends at every corner. To come: rows
+       bandwidth and phase_margin on the loop model.
+   * - R2
+     - Lock was lost after 10 to 20 K of drift after calibration, because half a band step was
+       128 mV at tt and band currents from the constant-gm reference drifted by 0.48 %/K.
+     - high
+     - Base and band currents set by the buffered vmid across rppd matched to R_d, loss of lock
+       reruns band search in automatic mode.
+     - Done: band currents from vmid across rppd (``ip/bias.sp``, ``ip/vco.sp``), row
+       band_overlap at every corner. To come: row drift on the loop model.
+   * - R3
+     - Band search decided on a stale count: the wait was shorter than the bias start-up, the
+       filter was not preset, and the last comparison reused an early window.
+     - medium
+     - Preset and pump off from reset, buffered vmid that settles C1 and C2 to 1 mV before the
+       first window, a wait of 128 reference cycles, final code and neighbour counted in fresh
+       windows.
+     - Done: ``benches/cp_preset.sp`` prints the time vctrl takes from 0 V to within 1 mV of
+       vmid through the preset switch; row bias_start. To come: logic bench cases and row
+       cold_lock.
+   * - R4
+     - A change of N while running stranded the loop, the swallow bits could load half old and
+       half new, and lock and loss of lock chattered.
+     - medium
+     - Swallow or band-mode writes rerun band search, S is retimed at the counter's terminal
+       count, lock and loss of lock use running sums of count errors.
+     - Done: S retimed at terminal count in ``ip/counter.sp``, divide ratio at every S from
+       ``benches/div_ratio.sp``. To come: logic bench relock case, rows strike_lol and lol_detect.
+   * - R5
+     - The divider was only specified inside the window, but acquisition can drive vctrl to the
+       rail, where band 7 runs 12 to 19 % faster.
+     - medium
+     - Divider margin taken against band 7 with vctrl at vdd, failed calibration keeps the pump
+       off.
+     - Done: row divider_margin, from ``benches/div_fmax.sp`` against ``vco_rail`` of
+       ``benches/vco_tune.sp``. To come: logic bench case where calibration can't succeed.
+   * - R6
+     - The loop bench would take up to 98 minutes a corner, and a settle from vmid left 181 to
+       545 ppm at ss_hot after 1.5 µs.
+     - medium
+     - One transistor deck a corner, started at the lock voltage interpolated from the
+       oscillator bench, corners side by side, CPU time printed.
+     - Done: bench ``loop`` prints ``init_error_pct`` and ``cpu_s`` at every corner. To come: a
+       recorded run at ss_hot with its CPU time.
+   * - R7
+     - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
+       agreement rows would not see it.
+     - medium
+     - The model fits I_cp = α·I_t(band, vctrl) from the oscillator's tail copy, with the up and
+       down mismatch.
+     - To come: the model fit and rows agree_phase and agree_frequency. The oscillator bench
+       already records the tail copy current at every point.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An NMOS V-to-I device whose source sits at vctrl has no headroom at vdd = 1.14 V and
+       vctrl = 0.80 V (VGS at most 0.34 V, with a PMOS mirror above it), so g collapses at the
+       top of the window.
+     - high
+     - The amplifier drives a PMOS whose drain feeds R_d and is regulated to vctrl, and the
+       current is mirrored from that PMOS's gate, which leaves 0.34 V of VSD at the worst point.
+     - Done: ``ip/vco.sp``. Bench ``model`` at ss_hot (1.14 V) prints ``ge_min_high``, g·e at
+       0.80 V.
+   * - S2
+     - With a band whose top is 0.7 % below the target, vctrl sits at the rail and cycles slip
+       for ever, yet two windows sum to 0 or −1 (lock asserts) and four windows never reach ±3,
+       so loss of lock never asserts.
+     - high
+     - From lock onward, accumulate count − 64 without discarding old windows and assert loss
+       of lock when the total reaches ±3 (``doc/logic.rst``).
+     - To come: the logic is not built. Its bench gets a case with a persistent 0.5 % error.

@@ -1,0 +1,69 @@
+.subckt cp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd vss
+
+* current references
+xpr icp_ref icp_ref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xpc gn icp_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ quarter copy saves power
+xnr gn gn vss vss sg13_lv_nmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* up and down sources
+xpu su icp_ref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xnd sd gn vss vss sg13_lv_nmos w=31.2u l=4u ng=8 as=7.1p ad=5.928p ps=42.64u pd=34.24u  $ 3.9u fingers against 4u in the diode centre the dn current at mid-window
+
+* steering switches
+xsuv vctrl guv su vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xsui idle gui su vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xsdv vctrl gdv sd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xsdi idle gdi sd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* enable
+xei enb cp_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xen enb cp_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* up drive
+* Both switch gates come from one differential gate, so the pair never opens at once:
+* the pull-down tree turns a pmos switch on before the cross-coupled load turns the other off.
+xu1 guv up um vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xu2 um cp_en vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xu3 gui upb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xu4 gui enb vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xu5 guv gui vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu6 gui guv vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* down drive, dual of the up drive for the nmos switches
+xd1 dm dnb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xd2 gdv enb dm vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xd3 gdi dn vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xd4 gdi cp_en vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xd5 gdv gdi vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xd6 gdi gdv vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* replica amplifier, nmos input half
+* The two halves sum their currents at out1, so either half alone holds idle at vctrl
+* at the ends of the window.
+xa1 na idle tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ wide pair keeps tn low at the top of the window
+xa2 out1 vctrl tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xa3 na na vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa4 out1 na vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa5 tn iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* replica amplifier, pmos input half
+xb1 nb idle tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xb2 out1 vctrl tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xb3 nb nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb4 out1 nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb5 tp icp_ref vdd vdd sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one eighth of icp
+
+* replica amplifier, output
+xo1 idle out1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sized to keep out1 inside both input halves' output range
+xo2 idle icp_ref vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ twice icp, so the output can sink or source a full pump current
+xcc out1 idle cap_cmim w=7u l=7u  $ miller compensation, about 75 fF
+
+* preset switch
+xpi presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xtn vctrl preset vmid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtp vctrl presetb vmid vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* wire estimate
+cwv vctrl vss 20f
+.ends
