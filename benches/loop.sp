@@ -38,7 +38,7 @@ xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl
 cclock_root clk_out 0 200f
 cfdiv_load fdiv 0 5f
 
-.ic v(vctrl)={vctrl0}
+.ic v(vctrl)={vctrl0} v(xdut.xvco.r1)=0
 .options method=trap
 .save v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
 .tran 5p {t_stop} 0 20p

@@ -1,0 +1,99 @@
+oscillator band table
+vsup vdd 0 {vdd}
+xbias iunit iamp vmid vdd 0 bias
+xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
+
+* band bits through kit buffers
+vb0 in0 0 0
+vb1 in1 0 0
+vb2 in2 0 0
+xbb0 band0 in0 vdd 0 sg13g2_buf_1
+xbb1 band1 in1 vdd 0 sg13g2_buf_1
+xbb2 band2 in2 vdd 0 sg13g2_buf_1
+
+* output buffer and prescaler inputs
+xload1 nl1 vco_out vdd 0 sg13g2_inv_4
+xload2 nl2 vco_out vdd 0 sg13g2_inv_1
+cl1 nl1 0 20f
+cl2 nl2 0 5f
+
+* pump diode stand-in, 0.5 v below vdd
+vicp icp_ref 0 {vdd-0.5}
+
+* vctrl staircase, 0.30 to 0.80 v in 50 mv steps of 22 ns, then vdd
+vctrl vctrl 0 pwl(0 0.30 22n 0.30 23n 0.35 44n 0.35 45n 0.40 66n 0.40 67n 0.45 88n 0.45 89n 0.50
++ 110n 0.50 111n 0.55 132n 0.55 133n 0.60 154n 0.60 155n 0.65 176n 0.65 177n 0.70
++ 198n 0.70 199n 0.75 220n 0.75 221n 0.80 242n 0.80 243n {vdd})
+
+* start the ring from its balanced operating point
+.ic v(xvco.r1)=0
+
+.options method=trap
+.control
+set num_threads=1
+op
+let vs = v(vdd)
+set vsup = "$&vs"
+set failed = 0
+set b = 0
+while $b < 8
+  let bb = $b
+  let x0 = (bb - 2*floor(bb/2))*$vsup
+  let x1 = (floor(bb/2) - 2*floor(bb/4))*$vsup
+  let x2 = floor(bb/4)*$vsup
+  alter vb0 dc = $&x0
+  alter vb1 dc = $&x1
+  alter vb2 dc = $&x2
+  if $b = 7
+    tran 10p 264n 0 40p
+  else
+    tran 10p 242n 0 40p
+  end
+  let vth = 0.5*$vsup
+  set k = 0
+  while $k < 11
+    let kk = $k
+    let vc = 0.30 + 0.05*kk
+    let ts = 8n + 22n*kk
+    let te = ts + 14n
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(vco_out)=$&vth rise=1 td=$&ts
+    meas tran tb when v(vco_out)=$&vth rise=6 td=$&ts
+    if ta > 0 & tb > ta & tb < te
+      let f = 5/(tb - ta)
+      meas tran ia avg i(vicp) from=$&ts to=$&te
+      meas tran vr avg v(xvco.nrd) from=$&ts to=$&te
+      let icp = -ia
+      echo "vco_point $b $&vc $&f $&icp $&vr"
+    else
+      echo "vco_error band $b vctrl $&vc does not oscillate"
+      let nf = $failed + 1
+      set failed = "$&nf"
+    end
+    let kk = kk + 1
+    set k = "$&kk"
+  end
+  if $b = 7
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(vco_out)=$&vth rise=1 td=250n
+    meas tran tb when v(vco_out)=$&vth rise=6 td=250n
+    if ta > 0 & tb > ta & tb < 264n
+      let f = 5/(tb - ta)
+      echo "vco_rail $&f"
+    else
+      echo "vco_error band 7 vctrl at vdd does not oscillate"
+      let nf = $failed + 1
+      set failed = "$&nf"
+    end
+  end
+  destroy all
+  let bb = $b + 1
+  set b = "$&bb"
+end
+if $failed > 0
+  echo "vco_error $failed points without oscillation"
+end
+.endc
+.end

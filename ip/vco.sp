@@ -1,0 +1,69 @@
+.subckt vco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd vss
+
+* sign chain: an up pulse raises vctrl, vctrl raises i_t through the v-to-i
+* converter, and i_t raises the ring frequency
+
+* amplifier bias
+xab pab iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xap pab pab vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* v-to-i amplifier, nmos pair
+xa1 oan nrd tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa2 gp vctrl tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa3 oan oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa4 gp oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa5 tn iamp vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* v-to-i amplifier, pmos pair for the bottom of the window
+xb1 obn nrd tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb2 gp vctrl tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb3 obn obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb4 gp obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb5 tp pab vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* v-to-i converter, nrd regulated to vctrl
+xpd nrd gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ wide for 0.34 v of vsd at 1.14 v and vctrl 0.80 v
+xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+xrd nrd vss vss rppd w=1u l=13.3u
+
+* base and band currents
+xpb nsum iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ two units, keeps the ring running at vctrl 0 v
+xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xsw0 nsum band0 bd0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsw1 nsum band1 bd1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsw2 nsum band2 bd2 vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* tail current, starving bias and pump reference
+xnd nsum nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ carries i_t
+xnp pst nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ i_t/4
+xpp pst pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xcp icp_ref nsum vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ i_t/8 by width, its higher vds makes it about 1.25x that at tt
+
+* ring, starved at i_t/4 on both sides
+* minimum length in the inverters because twice the minimum reaches only
+* 1.6 ghz unstarved at ss_hot
+xps1 sp1 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xps2 sp2 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xps3 sp3 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xns1 sn1 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xns2 sn2 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xns3 sn3 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xni1 r1 r3 sn1 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xni2 r2 r1 sn2 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xni3 r3 r2 sn3 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* level restorer
+xpo1 o1 r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xno1 o1 r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpo2 vco_out o1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xno2 vco_out o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire estimate
+cwo vco_out vss 10f
+cwc icp_ref vss 10f
+.ends
