@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix, or says plainly that it is still open.
+All runs named here are schematic runs at tt unless another corner is given.
+
+Ring at twice the minimum length too slow
+-----------------------------------------
+
+With 0.26 µm inverters the unstarved ring reached 1.6 GHz at ss_hot (1.77 GHz with wider
+starving devices) against the 3.3 GHz that keeps e above 0.7 at 1.0 GHz. The inverters were
+moved to the minimum length, which reaches 3.35 GHz at ss_hot. The starving mirrors keep
+0.26 µm. The ring's flicker noise is higher than with long devices, and the jitter budget must
+show the cost once it exists.
+
+Pump reference copy runs high
+-----------------------------
+
+The NMOS copy of the tail current that sinks icp_ref was meant to be I_t/8 and runs about
+1.25 times that at tt, because its drain sits near 0.7 V while the diode's sits near 0.35 V and
+the devices are only 0.26 µm long. The pump current and the loop gain are 25 % above the plan.
+Open: a longer or cascoded copy. The loop is designed from the measured pump current, so the
+bandwidth figures of the model will include it.
+
+Replica amplifier does not hold the idle node within 10 mV
+----------------------------------------------------------
+
+The pump's replica amplifier sums both input halves into one node, whose swing is too narrow
+for its output device over the whole window. While sourcing, the idle node is 38 mV low at
+0.80 V (66 mV at ff_cold), and while sinking 59 mV high at 0.30 V and 69 mV at 0.80 V (ss_hot).
+During 2 ns up pulses it moves by −125 to +157 mV (``benches/cp_step.sp``). The DC currents are
+not affected and the mismatch rows are met, but charge is shared when a switch changes sides.
+Open: an output stage with a wider swing.
+
+Pump power over its budget
+--------------------------
+
+The pump draws 0.374 mW at tt against a budget of 0.25 mW, because the replica amplifier's
+output source runs at twice the pump current so that it can sink or source a whole pump current.
+The specification's 9 mW limit is far away. Open, together with the amplifier above.
+
+Filter capacitor C1 cannot reach 1 mV before the first count window
+-------------------------------------------------------------------
+
+The plan asks the vmid buffer to bring C1 and C2 within 1 mV of vmid before the first window.
+C1 sits behind the 10 kΩ filter resistor, and from 0 V it reaches 1 mV after 2.38 µs at tt and
+2.92 µs at ss_hot, while the first window opens 2.72 µs after reset. vctrl itself, which sets the
+counted frequency, is within 1 mV after 1.71 µs at tt and 2.20 µs at ss_hot
+(``benches/bias_vmid.sp`` with the filter). Open: the count is not affected, but the charge left
+on C1 moves vctrl when preset is released. The logic's wait before band search is the place to
+absorb it.
+
+Stand-in oscillator on a growing phase node
+-------------------------------------------
+
+The first behavioural oscillator integrated its phase on one capacitor, whose voltage grew to
+thousands of volts over the run. The relative tolerance then allowed volts of error on it, and
+the stand-in loop took over 12 minutes of CPU without finishing. It was replaced by a quadrature
+pair of integrators with its amplitude held near 1 V, which ran the whole stand-in loop in
+257 s of CPU.
+
+Stand-in PFD quantises edges to the time step
+---------------------------------------------
+
+The stand-in PFD and divider use XSPICE bridges, which place a digital edge at a time step, so
+the loop's phase error moves in steps of about 14 ps. The stand-in loop read 157 ppm over the
+judged window. This belongs to the stand-ins and not to the IP, and the transistor loop does not
+use them.
