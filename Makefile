@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sibpll.toml
 
-.PHONY: all loop deps test pytest signoff standin clean
+.PHONY: all loop deps test pytest signoff standin plots clean
 
 all: loop
 
@@ -33,3 +33,7 @@ standin: deps
 
 clean:
 	rm -rf build
+
+# datasheet plots from the last loop run at tt
+plots:
+	$(PYTHON) doc/plots.py build/signoff/sibpll.sim.loop/spec/loop/tt

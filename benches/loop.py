@@ -127,7 +127,7 @@ def main():
     note("preset band %d, vctrl started at %.4f V from the oscillator bench" % (band, vctrl0))
 
     stimulus(corner, band, vctrl0)
-    log, cpu, folder = run(corner, "loop", upper=True, timeout_s=3600)
+    log, cpu, folder = run(corner, "loop", timeout_s=3600)
     figure("cpu_s", cpu)
     judge(corner, read_wrdata(folder / "loop.txt"), n)
 

@@ -11,7 +11,15 @@ vbench vdd_bench 0 {vdd}
 xref_buf1 ref_mid ref_src vdd_bench 0 sg13g2_buf_1
 xref_buf2 ref ref_mid vdd_bench 0 sg13g2_buf_2
 
-* static controls through kit buffers
+* static controls through 1 kohm, the output resistance of a small logic driver
+rband0 band0 band0_src 1k
+rband1 band1 band1_src 1k
+rband2 band2 band2_src 1k
+rswallow0 swallow0 swallow0_src 1k
+rswallow1 swallow1 swallow1_src 1k
+rswallow2 swallow2 swallow2_src 1k
+rcp_en cp_en cp_en_src 1k
+rpreset preset preset_src 1k
 vband0 band0_src 0 {band0*vdd}
 vband1 band1_src 0 {band1*vdd}
 vband2 band2_src 0 {band2*vdd}
@@ -20,15 +28,9 @@ vswallow1 swallow1_src 0 {swallow1*vdd}
 vswallow2 swallow2_src 0 {swallow2*vdd}
 vcp_en cp_en_src 0 {vdd}
 vpreset preset_src 0 0
+
+* divider reset released through a kit buffer, with a real edge
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-xband0 band0 band0_src vdd_bench 0 sg13g2_buf_1
-xband1 band1 band1_src vdd_bench 0 sg13g2_buf_1
-xband2 band2 band2_src vdd_bench 0 sg13g2_buf_1
-xswallow0 swallow0 swallow0_src vdd_bench 0 sg13g2_buf_1
-xswallow1 swallow1 swallow1_src vdd_bench 0 sg13g2_buf_1
-xswallow2 swallow2 swallow2_src vdd_bench 0 sg13g2_buf_1
-xcp_en cp_en cp_en_src vdd_bench 0 sg13g2_buf_1
-xpreset preset preset_src vdd_bench 0 sg13g2_buf_1
 xdiv_rst div_rst div_rst_src vdd_bench 0 sg13g2_buf_1
 
 xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl fdiv clk_out

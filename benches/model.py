@@ -69,16 +69,16 @@ def blocks(corner, judged=True):
         ("bias_start_us", start * 1e6),
     ]
     for end in WINDOW:
-        ge = [table.g_times_e(band, end) for band in table.bands]
-        kv = [table.kv_hz_per_v(band, end) for band in table.bands]
+        ge = [table.g_times_e(band, end)[2] for band in range(table.count)]
+        kv = [table.kv_hz_per_v(band, end) for band in range(table.count)]
         tag = "low" if end == WINDOW[0] else "high"
         results.append(("ge_min_%s" % tag, min(ge)))
         results.append(("ge_max_%s" % tag, max(ge)))
         results.append(("kv_sign_%s" % tag, 1.0 if min(kv) > 0 else -1.0))
-    for band in table.bands:
+    for band in range(table.count):
         note("band %d spans %.3f to %.3f GHz, g*e %.2f at 0.30 V and %.2f at 0.80 V" % (
             band, table.f_at(band, WINDOW[0]) / 1e9, table.f_at(band, WINDOW[1]) / 1e9,
-            table.g_times_e(band, WINDOW[0]), table.g_times_e(band, WINDOW[1])))
+            table.g_times_e(band, WINDOW[0])[2], table.g_times_e(band, WINDOW[1])[2]))
     note("band 7 with vctrl at vdd runs at %.3f GHz" % (f_rail / 1e9))
 
     for name, value in results:

@@ -64,7 +64,7 @@ def main(name, real):
     note("preset band %d, vctrl started at %.4f V" % (band, vctrl0))
 
     loop.stimulus(dev, band, vctrl0)
-    _, cpu, workdir = run(dev, "loop", upper=True, timeout_s=7200)
+    _, cpu, workdir = run(dev, "loop", timeout_s=7200)
     note("loop deck took %.0f s of CPU" % cpu)
     loop.judge(dev, read_wrdata(workdir / "loop.txt"), n)
 

@@ -224,7 +224,9 @@ def highest_good_frequency(points):
             raise MeasureError(f"divider sweep: point {point!r} is not (f_in, ok)") from error
         if not (isinstance(f_in, (int, float, np.integer, np.floating)) and math.isfinite(f_in)):
             raise MeasureError(f"divider sweep: frequency {f_in!r} is not a number")
-        if isinstance(ok, (bool, np.bool_)) or (isinstance(ok, (int, np.integer)) and ok in (0, 1)):
+        # flags read from a bench log arrive as 0.0 and 1.0
+        if isinstance(ok, (bool, np.bool_)) or (
+                isinstance(ok, (int, float, np.integer, np.floating)) and ok in (0, 1)):
             cleaned.append((float(f_in), bool(ok)))
         else:
             raise MeasureError(f"divider sweep: pass flag {ok!r} at {f_in:g} Hz is not a boolean")

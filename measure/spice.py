@@ -98,7 +98,7 @@ _FAILURES = [
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"vector \S+ is not available", re.IGNORECASE),
     re.compile(r"failed!"),
-    re.compile(r"^\s*(bench_error|vco_error)\b"),
+    re.compile(r"^\s*\w+_(error|failed)\b"),
 ]
 
 

@@ -188,6 +188,7 @@ def test_highest_good_frequency():
     assert highest_good_frequency(points) == 2e9
     assert highest_good_frequency(list(reversed(points))) == 2e9
     assert highest_good_frequency([(1e9, 1), (2e9, 1)]) == 2e9
+    assert highest_good_frequency([(1e9, 1.0), (2e9, 0.0), (3e9, 1.0)]) == 1e9
 
 
 def test_highest_good_frequency_fails_low():
@@ -197,5 +198,7 @@ def test_highest_good_frequency_fails_low():
         highest_good_frequency([])
     with pytest.raises(MeasureError, match="not a boolean"):
         highest_good_frequency([(1e9, "yes")])
+    with pytest.raises(MeasureError, match="not a boolean"):
+        highest_good_frequency([(1e9, 0.5)])
     with pytest.raises(MeasureError, match="not \\(f_in, ok\\)"):
         highest_good_frequency([(1e9, True, 3)])

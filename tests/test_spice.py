@@ -123,6 +123,8 @@ def test_check_log_clean():
         " meas tran tx when v(b)=5 rise=1 failed!",
         "bench_error lock not reached",
         "vco_error band 4 did not start",
+        "pfd_reset_failed delay",
+        "pump_error current below 5 uA at 0.3",
     ],
 )
 def test_check_log_failure(line):

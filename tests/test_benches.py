@@ -1,0 +1,180 @@
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deckrun  # noqa: E402
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def corner_env(tmp_path, header_text="* tt\n.param vdd=1.2\n"):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text("* no cells\n")
+    return {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_SWALLOW": "2"}
+
+
+def test_corner_needs_the_signoff_environment(tmp_path):
+    env = corner_env(tmp_path)
+    del env["SIGNOFF_HEADER"]
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        deckrun.Corner(env)
+
+
+def test_corner_refuses_a_missing_netlist(tmp_path):
+    env = corner_env(tmp_path)
+    Path(env["SIGNOFF_NETLIST"]).unlink()
+    with pytest.raises(MeasureError, match="cells.spice"):
+        deckrun.Corner(env)
+
+
+def test_corner_reads_swallow(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    assert corner.swallow == 2 and corner.vdd == 1.2
+
+
+def test_prepare_puts_header_and_cells_after_the_title(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    deck = deckrun.prepare(corner, "pump", tmp_path / "pump").read_text().splitlines()
+    assert deck[0] == "charge pump currents over the control window"
+    assert deck[1] == ".include %s" % corner.header
+    assert deck[2] == ".include %s" % corner.netlist
+    assert any(line.endswith("ip/divider.sp") for line in deck[3:8])
+    assert (tmp_path / "pump" / ".spiceinit").read_text().count("osdi ") == 4
+
+
+def test_prepare_refuses_a_missing_bench(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    with pytest.raises(MeasureError, match="no bench deck"):
+        deckrun.prepare(corner, "no_such_bench", tmp_path / "x")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_wrong_kit_fails_the_run(tmp_path):
+    header = "* tt\n.lib /opt/pdk/nokit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.param vdd=1.2\n"
+    corner = deckrun.Corner(corner_env(tmp_path, header))
+    with pytest.raises(MeasureError):
+        deckrun.run(corner, "pfd_reset", timeout_s=60)
+
+
+def test_note_refuses_an_equals_sign():
+    with pytest.raises(MeasureError):
+        deckrun.note("lock_ppm = 3")
+
+
+def test_figure_format(capsys):
+    deckrun.figure("lock_ppm", 12.345678)
+    assert capsys.readouterr().out == "lock_ppm = 12.35\n"
+
+
+def test_reference_edges_carry_both_steps():
+    edges = np.array(loop.reference_edges())
+    periods = np.diff(edges)
+    before = edges < loop.PHASE_STEP[0]
+    assert np.allclose(periods[:10], 20e-9)
+    # the phase step delays the reference by 1 ns once
+    jump = np.argmax(edges >= loop.PHASE_STEP[0])
+    assert periods[jump - 1] == pytest.approx(21e-9, abs=1e-15)
+    assert before.sum() == jump
+    # the frequency step shortens the period by 0.5 %
+    late = edges[edges > loop.FREQUENCY_STEP[0] + 2e-8]
+    assert np.allclose(np.diff(late), 20e-9 / 1.005)
+    assert edges[0] == loop.FIRST_EDGE and edges[-1] < loop.STOP
+
+
+def pwl_points(text):
+    numbers = [float(x) for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", text.split("pwl(", 1)[1])]
+    return np.array(numbers).reshape(-1, 2)
+
+
+@pytest.mark.parametrize("charge", [0.2e-12, -0.5e-12])
+def test_strike_carries_its_charge_and_sign(charge):
+    text = loop.strike_source("istrike", charge, 1e-6)
+    head = text.split(" pwl(")[0]
+    assert head == ("istrike 0 vctrl" if charge > 0 else "istrike vctrl 0")
+    points = pwl_points(text)
+    area = np.sum(np.diff(points[:, 0]) * (points[1:, 1] + points[:-1, 1]) / 2)
+    assert area == pytest.approx(abs(charge), rel=1e-3)
+    peak = points[np.argmax(points[:, 1]), 0] - 1e-6
+    # a double exponential of 200 ps and 50 ps peaks near 92 ps
+    assert 70e-12 < peak < 120e-12
+
+
+import model  # noqa: E402
+
+F0, STEP, KV = 0.5e9, 0.1e9, 0.4e9
+
+
+def band_log():
+    lines = []
+    for band in range(8):
+        for k in range(11):
+            vctrl = 0.30 + 0.05 * k
+            f = F0 + STEP * band + KV * (vctrl - 0.30)
+            tail = 120e-6 + 60e-6 * band + vctrl / 3.5e3
+            lines.append("vco_point %d %.2f %.6e %.6e %.4f" % (band, vctrl, f, tail / 8, vctrl))
+    lines.append("vco_rail 1.6e9")
+    return "\n".join(lines) + "\n"
+
+
+def fake_runs(tmp_path):
+    t = np.linspace(0, 5e-6, 501)
+    # currents settle as exp(-t/tau) after the 1 us ramp; 5 % is reached 0.3 us after it
+    tau = 0.3e-6 / np.log(20)
+    rising = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
+    folder = tmp_path / "bias_start"
+    folder.mkdir()
+    with open(folder / "bias_start.txt", "w") as handle:
+        handle.write("time i(vamp) i(vunit) v(vmid)\n")
+        for row in zip(t, 10e-6 * rising, 50e-6 * rising, 0.55 * rising):
+            handle.write(" ".join("%.9e" % x for x in row) + "\n")
+    logs = {
+        "vco_tune": band_log(),
+        "bias_start": "done\n",
+        "div_ratio": "".join("div_ratio %d %d\n" % (s, 16 + s) for s in range(5)),
+        "div_fmax": "".join("div_fmax_point %.1e %d %d\n" % (f, s, f < 2.7e9)
+                            for f in (2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9, 3.0e9) for s in (0, 4)),
+        "pfd_reset": "pfd_point 0 4.4e-10 4.4e-10\n",
+    }
+
+    def run(corner, bench, **_):
+        return logs[bench], 1.0, tmp_path / bench
+    return run
+
+
+def test_model_bench_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(model, "run", fake_runs(tmp_path))
+    table = model.blocks(deckrun.Corner(corner_env(tmp_path)))
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["f_low_ghz"]) == pytest.approx(0.5)
+    assert float(figures["f_high_ghz"]) == pytest.approx(0.5 + 0.7 + 0.2)
+    # span 0.2 GHz, next band starts 0.1 GHz higher: half the span overlaps
+    assert float(figures["overlap_pct"]) == pytest.approx(50)
+    # the smallest rise is from band 6 (centre 1.2 GHz) to band 7
+    assert float(figures["band_step_pct"]) == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
+    assert float(figures["div_margin_pct"]) == pytest.approx((2.6 / 1.6 - 1) * 100, rel=1e-3)
+    assert float(figures["bias_start_us"]) == pytest.approx(0.3, abs=0.011)
+    assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
+    assert table.choose_band(0.9e9) == 3
+
+
+def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def garbled(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench)
+        return (log.replace("vco_point 3 0.55", "vco_point 3 0.5x5") if bench == "vco_tune" else log), cpu, folder
+    monkeypatch.setattr(model, "run", garbled)
+    with pytest.raises(MeasureError):
+        model.blocks(deckrun.Corner(corner_env(tmp_path)))
