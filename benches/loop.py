@@ -22,8 +22,9 @@ PHASE_STEP = (2.5e-6, 1e-9)
 FREQUENCY_STEP = (3.5e-6, 0.005)
 STOP = 4.5e-6
 
-# first reference edge, placed so that it leads the first divided edge by about 2 ns
-FIRST_EDGE = 20e-9
+# first reference edge, placed so that it leads the first divided edge by about 2 ns at tt
+FIRST_EDGE = 14.5e-9
+RING_START = 3e-9
 
 TAU_FALL = 200e-12
 TAU_RISE = 50e-12
@@ -90,8 +91,8 @@ def judge(corner, wave, n):
     ref = edges.crossings(t, wave["v(ref)"], level, "rise")
     fdiv = edges.crossings(t, wave["v(fdiv)"], level, "rise")
 
-    start = edges.crossings(t, wave["v(fdiv)"], level, "rise")[0]
-    f_start = edges.mean_frequency(out, start, start + 60e-9)
+    # free-running frequency before the first edge reaches the PFD
+    f_start = edges.mean_frequency(out, RING_START, min(ref[0], fdiv[0]))
     figure("init_error_pct", (f_start / f_target - 1) * 100)
     errors = edges.phase_error_series(ref, fdiv)
     note("first phase error %.3f ns" % (errors[0] * 1e9))

@@ -8,7 +8,6 @@ from measure import bands, edges
 from measure.spice import read_points, read_wrdata
 
 WINDOW = (0.30, 0.80)
-RAMP_END_S = 1e-6
 
 
 def oscillator(corner):
@@ -29,7 +28,8 @@ def bias_start(corner):
         if name not in wave:
             raise MeasureError("bias_start.txt has no column %s" % name)
         final = wave[name][-1]
-        worst = max(worst, edges.settle_time(t, wave[name], final, 0.05, RAMP_END_S) - RAMP_END_S)
+        # counted from the start of the supply ramp
+        worst = max(worst, edges.settle_time(t, wave[name], final, 0.05, 0.0))
     return worst
 
 

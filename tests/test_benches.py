@@ -129,7 +129,7 @@ def band_log():
 
 def fake_runs(tmp_path):
     t = np.linspace(0, 5e-6, 501)
-    # currents settle as exp(-t/tau) after the 1 us ramp; 5 % is reached 0.3 us after it
+    # currents settle as exp(-t/tau) after the 1 us ramp; 5 % is reached 1.3 us from its start
     tau = 0.3e-6 / np.log(20)
     rising = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
     folder = tmp_path / "bias_start"
@@ -164,7 +164,7 @@ def test_model_bench_figures(tmp_path, monkeypatch, capsys):
     # the smallest rise is from band 6 (centre 1.2 GHz) to band 7
     assert float(figures["band_step_pct"]) == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
     assert float(figures["div_margin_pct"]) == pytest.approx((2.6 / 1.6 - 1) * 100, rel=1e-3)
-    assert float(figures["bias_start_us"]) == pytest.approx(0.3, abs=0.011)
+    assert float(figures["bias_start_us"]) == pytest.approx(1.3, abs=0.011)
     assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
     assert table.choose_band(0.9e9) == 3
 
