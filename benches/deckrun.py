@@ -71,6 +71,15 @@ def run(corner, bench, includes=(), timeout_s=1800, tag=None):
     return log, cpu, workdir
 
 
+def bench_main(function, *args):
+    """Run a bench script's main; a measurement error fails the bench with its message."""
+    try:
+        function(*args)
+    except MeasureError as error:
+        print("bench_error %s" % error, file=sys.stderr)
+        sys.exit(1)
+
+
 def figure(name, value, digits=4):
     """Print one judged figure."""
     print("%s = %.*g" % (name, digits, value), flush=True)

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at one corner: settle, lock, spur, power, strikes, steps."""
 
-import sys
 
 import numpy as np
 
 import model
-from deckrun import Corner, figure, note, run, MeasureError
+from deckrun import Corner, bench_main, figure, note, run
 from measure import edges
 from measure.spice import read_wrdata
 
@@ -134,8 +133,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print("bench_error %s" % error, file=sys.stderr)
-        sys.exit(1)
+    bench_main(main)

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Block benches of one corner: band table, bias start-up, divider and PFD."""
 
-import sys
 
-from deckrun import Corner, figure, note, run, MeasureError
+from deckrun import Corner, bench_main, figure, note, run, MeasureError
 from measure import bands, edges
 from measure.spice import read_points, read_wrdata
 
@@ -96,8 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print("bench_error %s" % error, file=sys.stderr)
-        sys.exit(1)
+    bench_main(main)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import loop
 import model
-from deckrun import ROOT, Corner, note, run, MeasureError
+from deckrun import ROOT, Corner, bench_main, note, run
 from measure.spice import read_wrdata
 
 BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "prescaler", "counter", "outbuf"]
@@ -76,7 +76,4 @@ if __name__ == "__main__":
     unknown = [b for b in chosen if b not in BLOCKS]
     if unknown:
         sys.exit("unknown block %s" % ", ".join(unknown))
-    try:
-        main(sys.argv[1], chosen)
-    except MeasureError as error:
-        sys.exit("bench_error %s" % error)
+    bench_main(main, sys.argv[1], chosen)

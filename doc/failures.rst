@@ -66,3 +66,17 @@ The stand-in PFD and divider use XSPICE bridges, which place a digital edge at a
 the loop's phase error moves in steps of about 14 ps. The stand-in loop read 157 ppm over the
 judged window. This belongs to the stand-ins and not to the IP, and the transistor loop does not
 use them.
+
+Transistor loop over its CPU budget
+-----------------------------------
+
+The plan gives the transistor loop deck 30 minutes of CPU a corner. The deck runs 4.5 µs with
+trap at 20 ps steps, about 225,000 time points at 3.6 Newton iterations each, and every one of
+the IP's 269 MOS costs about 9 µs of PSP evaluation per iteration whether it switches or not.
+The first whole run at tt, with nine more kit buffers driving the static controls, took 2679 s
+(45 minutes). The static controls were then driven through 1 kΩ instead, which removes 36 MOS
+that only held DC levels. Changes of tolerances (vntol, abstol, reltol) saved under 5 % of the
+iterations and were not kept. Open: the deck stays above 30 minutes (see the README for the
+figure of the last run), and the specification's two-run form (settling with a behavioural
+oscillator and dividers fitted at the corner, then ten reference cycles on transistors) is not
+built.
