@@ -59,6 +59,17 @@ the stand-in loop took over 12 minutes of CPU without finishing. It was replaced
 pair of integrators with its amplitude held near 1 V, which ran the whole stand-in loop in
 257 s of CPU.
 
+Initial error read after the loop had acted
+-------------------------------------------
+
+With the transistor divider in place of its stand-in, the first divided edge came 5.8 ns before
+the first reference edge instead of after it, and the loop bench printed an initial error of
+−8 % with the stand-in oscillator. The error was taken over the first 60 ns after the first
+divided edge, when the first long down pulse had already pulled vctrl by about 0.2 V. The bench
+now reads the free-running frequency between 3 ns and the first edge at the PFD (0.40 % on the
+same run), and the first reference edge was moved to 14.5 ns so that it leads the first divided
+edge by about 2 ns at tt. The printed first phase error shows where it falls at each corner.
+
 Stand-in PFD quantises edges to the time step
 ---------------------------------------------
 
