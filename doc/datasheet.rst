@@ -93,4 +93,114 @@ Blocks
 
 The IP holds 269 MOS in all, which sets the CPU time of the transistor loop.
 
-BLOCK_FIGURES
+Figures by corner
+-----------------
+
+All figures are from the schematic. The block bench figures at tt come from
+``signoff sim signoff/sibpll.toml model --corner tt``. At ss_hot and ff_cold, and for the loop
+at every corner, they come from ``signoff sim signoff/sibpll.toml loop --corner CORNER``, which
+runs the same block benches before its loop deck. The pump figures come from
+``signoff sim signoff/sibpll.toml pump --corner CORNER``, which also runs ten fixed-seed mismatch
+samples at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - supply, temperature, N
+     - 1.20 V, 27 °C, 18
+     - 1.14 V, 125 °C, 20
+     - 1.26 V, −40 °C, 16
+   * - band 0 at 0.30 V (GHz)
+     - 0.503
+     - 0.461
+     - 0.552
+   * - band 7 at 0.80 V (GHz)
+     - 1.368
+     - 1.160
+     - 1.616
+   * - band 7 with vctrl at vdd (GHz)
+     - 1.467
+     - 1.240
+     - 1.773
+   * - smallest band overlap (%)
+     - 63.5
+     - 65.6
+     - 59.5
+   * - smallest band-centre step (%)
+     - 6.19
+     - 5.60
+     - 7.10
+   * - g·e at 0.30 V, smallest and largest
+     - 0.76, 0.89
+     - 0.72, 0.86
+     - 0.64, 0.75
+   * - g·e at 0.80 V, smallest and largest
+     - 0.60, 0.88
+     - 0.69, 0.83
+     - 0.60, 0.96
+   * - divider counts right up to (GHz)
+     - 3.0 (sweep top)
+     - 2.8
+     - 3.0 (sweep top)
+   * - divider margin over band 7 at vdd (%)
+     - 104.5
+     - 125.8
+     - 69.2
+   * - bias start from the ramp's start (µs)
+     - 0.953
+     - 0.954
+     - 0.952
+   * - PFD up and down width at zero offset (ps)
+     - 444
+     - 631
+     - 326
+   * - preset band and starting vctrl of the loop
+     - 3, 0.468 V
+     - 6, 0.509 V
+     - 1, 0.507 V
+   * - first phase error, fdiv after ref (ns)
+     - 1.96
+     - 0.39
+     - −2.28
+   * - starting frequency error (%)
+     - 0.40
+     - 0.45
+     - 0.27
+   * - lock, last ten reference cycles (ppm)
+     - 25.0
+     - 32.9
+     - 7.1
+   * - reference spur (dBc)
+     - −64.3
+     - −70.9
+     - −75.6
+   * - period deviation after +0.2 and −0.2 pC (%)
+     - 5.58, 6.32
+     - 3.57, 3.73
+     - 7.92, 8.87
+   * - power of the settled loop (mW)
+     - 2.00
+     - 2.06
+     - 2.06
+   * - CPU time of the loop deck (s)
+     - 2574
+     - 2442
+     - 2602
+   * - pump mismatch over the window (%)
+     - 4.91, and 4.05 to 7.18 over 10 samples
+     - 5.44, and 4.41 to 7.32 over 10 samples
+     - 4.72, and 4.59 to 7.24 over 10 samples
+
+The divider sweep stops at 3.0 GHz, so at tt and ff_cold its margin is a lower bound. The
+oscillator bench steps vctrl every 22 ns with a 40 ps maximum time step and averages five
+periods a point, so its frequencies read about 0.3 % low against 20 ps steps, and the
+elasticity at ff_cold varies by ±0.1 from band to band. The smallest g·e at 0.80 V is band 7's,
+whose elasticity falls near the top of the window.
+
+Open design points are listed in ``doc/failures.rst``. The pump's replica amplifier holds the
+idle node within 10 mV over part of the window only, the pump reference copy runs about 1.25
+times I_t/8, and the pump draws 0.374 mW against its 0.25 mW budget.

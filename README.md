@@ -26,11 +26,46 @@ of a microsecond.
 ## Results
 
 Every figure below is from the schematic (no layout exists yet) at the typical corner (tt,
-1.2 V, 27 °C, N = 18). Each was printed by the named bench of
-`signoff run signoff/sibpll.toml` or `signoff sim signoff/sibpll.toml BENCH --corner tt`.
-Limits are the specification's. Rows that have no figure yet are listed in `signoff/pending`.
+1.2 V, 27 °C, N = 18), printed by the named bench in a run of
+`signoff sim signoff/sibpll.toml BENCH --corner tt` on the sources of this revision. Limits are
+the specification's. Rows that have no figure yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row (specification) | Limit | tt | Bench, run |
+|---|---|---|---|
+| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.503 GHz | model, `signoff sim ... model --corner tt` |
+| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.368 GHz | model, same run |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 63.5 % | model, same run |
+| band_order: smallest rise of band centre | at least 2 % | 6.19 % | model, same run |
+| divider_margin: divider against band 7 at vctrl = vdd (1.467 GHz) | at least 10 % | 104.5 % (the sweep's top, 3.0 GHz, still counts right) | model, same run |
+| bias_start: bias currents within 5 % from the start of a 1 µs supply ramp | at most 2 µs | 0.953 µs | model, same run |
+| lock_typical: output frequency over the last ten reference cycles | at most 100 ppm | 25.0 ppm | loop, `signoff sim ... loop --corner tt` |
+| spur: reference spur of the settled loop | at most −35 dBc | −64.3 dBc | loop, same run |
+| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 6.32 % | loop, same run |
+| power: supply power of the settled loop, output into 200 fF | at most 9 mW | 2.00 mW | loop, same run |
+| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 4.05 to 7.18 % | pump, `signoff sim ... pump --corner tt` |
+| pump_match_corners: the same without mismatch | at most 10 % | 4.91 % | pump, same run |
+
+The benches print these figures too, which no row judges:
+
+| Figure | tt | Bench, run |
+|---|---|---|
+| g·e at vctrl = 0.30 V, smallest and largest over the bands (`ge_min_low`, `ge_max_low`) | 0.756, 0.887 | model, as above |
+| g·e at vctrl = 0.80 V (`ge_min_high`, `ge_max_high`) | 0.597 (band 7), 0.884 | model, as above |
+| sign of K_v at both window ends over every band (`kv_sign_low`, `kv_sign_high`) | +1, +1 | model, as above |
+| starting frequency error, before the first edge reaches the PFD (`init_error_pct`) | 0.40 % | loop, as above |
+| CPU time of the loop deck on one core (`cpu_s`) | 2574 s | loop, as above |
+
+At tt the loop runs at N = 18 in band 3, started at vctrl = 0.468 V with the reference leading the
+first divided edge by 1.96 ns. The loop deck also holds the reference phase step of 1 ns and the
+frequency step of 0.5 %, whose trajectories it prints for the comparison with the loop model.
+The same benches at ss_hot and ff_cold are in `doc/datasheet.rst`. Rows drift, cold_lock,
+bandwidth, phase_margin, jitter, strike_recovery, strike_lol, lol_detect, agree_phase,
+agree_frequency, logic_bench, logic_reset, flow_violations, slack_slow and slack_fast have no
+figure yet, because the loop model, the control logic and its flow are not built.
+
+![Oscillator bands at tt](doc/img/tuning_tt.png)
+
+![Closed loop at tt](doc/img/lock_tt.png)
 
 ## Sign-off
 
@@ -48,7 +83,11 @@ signed off. The project stands at SIGNOFF OPEN: every item that fails is on the 
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the plots in `doc/img` from the last loop run at tt |
 
-The loop deck at tt takes LOOP_CPU of CPU on one core. The kit, ngspice and `signoff` must be
+The loop deck at tt took 2574 s (43 minutes) of CPU on one core, with the other two corners
+running beside it. A 200 ns slice of the same deck timed alone on a quiet machine extrapolates
+to about 33 minutes. This is
+over the 30 minutes that the plan allows a corner (`signoff/pending`). A whole `make test` takes
+about an hour on 8 cores, because the three corners' loop decks run side by side. The kit, ngspice and `signoff` must be
 installed; `.ci/run` installs the rest and calls `make test`.
 
 ## Contents
