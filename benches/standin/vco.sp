@@ -1,4 +1,4 @@
-* behavioural stand-in: f = f0 + code*fstep + kv*(vctrl - 0.3), tail current copy as in the plan
+* behavioural stand-in: f = f0 + code*fstep + kv*(vctrl - 0.3), icp_ref sinks (ibase + code*iu + vctrl/rd)/8
 * quadrature integrator pair on 1 pF, amplitude held near 1 V, so no node grows with time
 .subckt vco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd vss
 .param f0=0.52e9 fstep=0.09e9 kv=0.4e9 ibase=120e-6 iu=64e-6 rd=3.5e3
