@@ -71,7 +71,7 @@ First review
      - One transistor deck a corner, started at the lock voltage interpolated from the
        oscillator bench, corners side by side, CPU time printed.
      - Done: bench ``loop`` prints ``init_error_pct`` and ``cpu_s`` at every corner, and the run
-       at ss_hot is recorded in the datasheet (0.45 %, 2442 s). Open: the deck takes 41 to 43
+       at ss_hot is recorded in the datasheet (0.45 %, 2442 s). Open: the deck takes 33 to 43
        minutes of CPU a corner against the plan's 30 (``signoff/pending``).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the

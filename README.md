@@ -85,8 +85,9 @@ signed off. The project stands at SIGNOFF OPEN: every item that fails is on the 
 
 The loop deck at tt took 2574 s (43 minutes) of CPU on one core, with the other two corners
 running beside it. A 200 ns slice of the same deck timed alone on a quiet machine extrapolates
-to about 33 minutes. Both are over the 30 minutes that the plan allows a corner, which
-`signoff/pending` lists. In `make test` the three corners' loop decks run side by side. The kit,
+to about 33 minutes, and in a whole run of `.ci/run` in a fresh clone the deck took 2069 s at tt
+(2010 s at ss_hot, 2089 s at ff_cold). All are over the 30 minutes that the plan allows a corner,
+which `signoff/pending` lists. In `make test` the three corners' loop decks run side by side. The kit,
 ngspice and `signoff` must be installed; `.ci/run` installs the rest and calls `make test`.
 
 ## Contents
