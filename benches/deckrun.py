@@ -39,7 +39,7 @@ class Corner:
                 raise MeasureError("%s does not exist" % path)
 
 
-def prepare(corner, bench, workdir, includes=()):
+def prepare(corner, bench, workdir):
     """Write the run deck of benches/BENCH.sp into WORKDIR and return its path."""
     source = ROOT / "benches" / (bench + ".sp")
     if not source.is_file():
@@ -56,16 +56,15 @@ def prepare(corner, bench, workdir, includes=()):
     head = [lines[0], ".include %s" % corner.header, ".include %s" % corner.netlist,
             ".include %s" % KIT_CELLS]
     head += [".include %s" % path for path in UPPER_LEVELS]
-    head += [".include %s" % Path(path).resolve() for path in includes]
     deck = workdir / (bench + ".sp")
     deck.write_text("\n".join(head + lines[1:]) + "\n")
     return deck
 
 
-def run(corner, bench, includes=(), timeout_s=1800, tag=None):
+def run(corner, bench, timeout_s=1800):
     """Prepare and run one bench deck in its own folder; return (log, cpu seconds, folder)."""
-    workdir = corner.folder / (tag or bench)
-    deck = prepare(corner, bench, workdir, includes)
+    workdir = corner.folder / bench
+    deck = prepare(corner, bench, workdir)
     log, cpu = run_ngspice(deck, workdir, timeout_s)
     (workdir / "run.log").write_text(log)
     return log, cpu, workdir

@@ -68,6 +68,12 @@ def pwl(head, points):
     return "\n".join(lines)
 
 
+def start_point(table, n):
+    """Preset band and starting vctrl: the band search's choice and its lock voltage."""
+    band = table.choose_band(n * F_REF)
+    return band, table.lock_vctrl(band, n * F_REF)
+
+
 def stimulus(corner, band, vctrl0):
     bits = {"band%d" % k: (band >> k) & 1 for k in range(3)}
     bits.update({"swallow%d" % k: (corner.swallow >> k) & 1 for k in range(3)})
@@ -122,12 +128,11 @@ def main():
     note("corner %s, vdd %.2f V, %.0f C, N %d" % (corner.name, corner.vdd, corner.temp, n))
     table = model.blocks(corner, judged=False)
 
-    band = table.choose_band(n * F_REF)
-    vctrl0 = table.lock_vctrl(band, n * F_REF)
+    band, vctrl0 = start_point(table, n)
     note("preset band %d, vctrl started at %.4f V from the oscillator bench" % (band, vctrl0))
 
     stimulus(corner, band, vctrl0)
-    log, cpu, folder = run(corner, "loop", timeout_s=3600)
+    _, cpu, folder = run(corner, "loop", timeout_s=3600)
     figure("cpu_s", cpu)
     judge(corner, read_wrdata(folder / "loop.txt"), n)
 

@@ -56,8 +56,7 @@ def main(name, real):
 
     if "vco" in real:
         table, _ = model.oscillator(dev)
-        band = table.choose_band(target)
-        vctrl0 = table.lock_vctrl(band, target)
+        band, vctrl0 = loop.start_point(table, n)
     else:
         band = int(round((target - STANDIN["f0"] - 0.25 * STANDIN["kv"]) / STANDIN["fstep"]))
         vctrl0 = 0.3 + (target - STANDIN["f0"] - band * STANDIN["fstep"]) / STANDIN["kv"]
