@@ -14,7 +14,9 @@ loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
 	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
 
-test: pytest signoff
+# wall time and CPU of the whole run, every simulation included
+test: deps
+	@$(PYTHON) tools/timed.py $(MAKE) --no-print-directory pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -36,4 +38,5 @@ clean:
 
 # datasheet plots from the last loop run at tt
 plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py build/signoff/sibpll.sim.loop/spec/loop/tt

@@ -61,9 +61,9 @@ def prepare(corner, bench, workdir):
     return deck
 
 
-def run(corner, bench, timeout_s=1800):
-    """Prepare and run one bench deck in its own folder; return (log, cpu seconds, folder)."""
-    workdir = corner.folder / bench
+def run(corner, bench, timeout_s=1800, name=None):
+    """Prepare and run one bench deck in its own folder (NAME, else BENCH); return (log, cpu seconds, folder)."""
+    workdir = corner.folder / (name or bench)
     deck = prepare(corner, bench, workdir)
     log, cpu = run_ngspice(deck, workdir, timeout_s)
     (workdir / "run.log").write_text(log)

@@ -1,46 +1,58 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: settle, lock, spur, power, strikes, steps."""
+"""Closed loop on transistors at one corner: a lock run and a step run side by side."""
 
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import model
-from deckrun import Corner, bench_main, figure, note, run
+from deckrun import Corner, MeasureError, bench_main, figure, note, run
 from measure import edges
 from measure.spice import read_wrdata
 
 F_REF = 50e6
 T_REF = 1 / F_REF
 EDGE_S = 50e-12
-
-# timeline of the run
-SETTLE = 1.5e-6
-STRIKES = ((+0.2e-12, SETTLE + 10e-9), (-0.2e-12, SETTLE + 0.5e-6 + 10e-9))
-STRIKE_WATCH = 0.5e-6
-PHASE_STEP = (2.5e-6, 1e-9)
-FREQUENCY_STEP = (3.5e-6, 0.005)
-STOP = 4.5e-6
-
-# first reference edge, placed so that it leads the first divided edge by about 2 ns at tt
-FIRST_EDGE = 14.5e-9
 RING_START = 3e-9
-
 TAU_FALL = 200e-12
 TAU_RISE = 50e-12
+TIMEOUT_S = 3600
+
+# open-loop start runs, pump off and vctrl held by the filter
+START_STOP = 90e-9
+START_WINDOW = (30e-9, START_STOP)
+START_OFFSET_V = -0.01
+
+# lock run
+PHASE_ERROR = 2e-9
+SETTLE = 1.5e-6
+STRIKE_WATCH = 0.25e-6
+STRIKES = ((+0.2e-12, SETTLE + 10e-9), (-0.2e-12, SETTLE + 10e-9 + STRIKE_WATCH))
+LOCK_STOP = SETTLE + 10e-9 + 2 * STRIKE_WATCH
+
+# step run, started in lock
+PHASE_STEP = (0.2e-6, 1e-9)
+FREQUENCY_STEP = (0.95e-6, 0.005)
+STEP_STOP = 1.7e-6
 
 
-def reference_edges():
-    """Rising edges of the reference with its phase and frequency steps."""
-    times = [FIRST_EDGE]
-    while times[-1] < STOP:
-        period = T_REF if times[-1] < FREQUENCY_STEP[0] else T_REF / (1 + FREQUENCY_STEP[1])
+def reference_edges(first, stop, phase_step=None, frequency_step=None):
+    """Rising edges of the reference from FIRST until STOP, with an optional phase and frequency step."""
+    times = [first]
+    while times[-1] < stop:
+        period = T_REF
+        if frequency_step and times[-1] >= frequency_step[0]:
+            period = T_REF / (1 + frequency_step[1])
         times.append(times[-1] + period)
-    return [t + (PHASE_STEP[1] if t >= PHASE_STEP[0] else 0.0) for t in times if t < STOP]
+    if phase_step:
+        times = [t + (phase_step[1] if t >= phase_step[0] else 0.0) for t in times]
+    return [t for t in times if t < stop]
 
 
-def reference_source(vdd):
-    points = [(0.0, 0.0)]
-    for rise in reference_edges():
+def reference_source(rises, vdd):
+    # a reference with no edges is held low
+    points = [(0.0, 0.0), (EDGE_S, 0.0)]
+    for rise in rises:
         half = T_REF / 2
         points += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + half, vdd), (rise + half + EDGE_S, 0.0)]
     return pwl("vref_src ref_src 0", points)
@@ -59,8 +71,10 @@ def strike_source(name, charge, start):
 
 
 def pwl(head, points):
-    body = " ".join("%.6g %.6g" % point for point in points)
-    words = body.split()
+    # times to 1 fs, so that the first points of a strike late in a run stay apart
+    words = []
+    for time, value in points:
+        words += ["%.9e" % time, "%.6g" % value]
     lines = [head + " pwl("]
     for k in range(0, len(words), 12):
         lines.append("+ " + " ".join(words[k:k + 12]))
@@ -74,39 +88,77 @@ def start_point(table, n):
     return band, table.lock_vctrl(band, n * F_REF)
 
 
-def stimulus(corner, band, vctrl0):
+def locked_start(first, second, f_target):
+    """vctrl and first divided edge at which the open-loop oscillator runs at F_TARGET.
+
+    FIRST and SECOND are start runs as (vctrl, frequency, first divided edge),
+    interpolated linearly in vctrl.
+    """
+    (v_a, f_a, t_a), (v_b, f_b, t_b) = first, second
+    if v_a == v_b or f_a == f_b:
+        raise MeasureError("start runs: the two runs share a vctrl or a frequency")
+    if (f_b - f_a) / (v_b - v_a) <= 0:
+        raise MeasureError("start runs: frequency falls as vctrl rises")
+    share = (f_target - f_a) / (f_b - f_a)
+    if not -2 <= share <= 3:
+        raise MeasureError("start runs: target %.4g Hz lies far outside %.4g and %.4g Hz" % (f_target, f_a, f_b))
+    return v_a + share * (v_b - v_a), t_a + share * (t_b - t_a)
+
+
+def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True):
     bits = {"band%d" % k: (band >> k) & 1 for k in range(3)}
     bits.update({"swallow%d" % k: (corner.swallow >> k) & 1 for k in range(3)})
+    bits["cp_on"] = int(pump)
     lines = [".param %s=%d" % item for item in sorted(bits.items())]
-    lines.append(".param vctrl0=%.5f t_stop=%.4g" % (vctrl0, STOP))
-    lines.append(reference_source(corner.vdd))
-    for index, (charge, start) in enumerate(STRIKES):
+    lines.append(".param vctrl0=%.6f t_stop=%.6g" % (vctrl0, stop))
+    lines.append(reference_source(rises, corner.vdd))
+    for index, (charge, start) in enumerate(strikes):
         lines.append(strike_source("istrike%d" % index, charge, start))
-    path = corner.folder / "loop" / "loop_stimulus.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "loop_stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
-def judge(corner, wave, n):
-    t = wave["time"]
+def side_by_side(corner, runs):
+    """Run loop decks at once, each in its own folder; RUNS maps a folder name to its stimulus.
+
+    Returns a dict from folder name to (wave, cpu seconds).
+    """
+    for name, (band, vctrl0, stop, rises, strikes, pump) in runs.items():
+        stimulus(corner.folder / name, corner, band, vctrl0, stop, rises, strikes, pump)
+
+    def one(name):
+        _, cpu, folder = run(corner, "loop", timeout_s=TIMEOUT_S, name=name)
+        return read_wrdata(folder / "loop.txt"), cpu
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = {name: pool.submit(one, name) for name in runs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def clock_edges(wave, vdd, names=("clk_out", "ref", "fdiv")):
+    return {name: edges.crossings(wave["time"], wave["v(%s)" % name], vdd / 2, "rise", name) for name in names}
+
+
+def free_run(wave, vdd):
+    """Frequency and first divided edge of an open-loop start run."""
+    found = clock_edges(wave, vdd, ("clk_out", "fdiv"))
+    return edges.mean_frequency(found["clk_out"], *START_WINDOW), found["fdiv"][0]
+
+
+def judge_lock(corner, wave, n):
     f_target = n * F_REF
-    level = corner.vdd / 2
-    out = edges.crossings(t, wave["v(clk_out)"], level, "rise")
-    ref = edges.crossings(t, wave["v(ref)"], level, "rise")
-    fdiv = edges.crossings(t, wave["v(fdiv)"], level, "rise")
+    found = clock_edges(wave, corner.vdd)
+    out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
 
     # free-running frequency before the first edge reaches the PFD
     f_start = edges.mean_frequency(out, RING_START, min(ref[0], fdiv[0]))
     figure("init_error_pct", (f_start / f_target - 1) * 100)
-    errors = edges.phase_error_series(ref, fdiv)
-    note("first phase error %.3f ns" % (errors[0] * 1e9))
+    note("lock run first phase error %.3f ns" % (edges.phase_error_series(ref, fdiv)[0] * 1e9))
 
     window = (SETTLE - 10 * T_REF, SETTLE)
     f_lock = edges.mean_frequency(out, *window)
     figure("lock_ppm", abs(edges.ppm_error(f_lock, f_target)))
     figure("spur_dbc", edges.spur_dbc(out, window[0], window[1], F_REF))
-    figure("power_mw", edges.average_power_mw(t, wave["i(vdut)"], corner.vdd, *window))
+    figure("power_mw", edges.average_power_mw(wave["time"], wave["i(vdut)"], corner.vdd, *window))
 
     worst = 0.0
     for charge, when in STRIKES:
@@ -115,26 +167,62 @@ def judge(corner, wave, n):
         worst = max(worst, deviation)
     figure("strike_period_pct", worst)
 
-    vctrl = wave["v(vctrl)"]
+
+def judge_step(corner, wave, n):
+    f_target = n * F_REF
+    found = clock_edges(wave, corner.vdd)
+    out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
+    errors = edges.phase_error_series(ref, fdiv)
+    note("step run first phase error %.3f ns" % (errors[0] * 1e9))
+
+    # lock before the phase step: the last five reference cycles
+    f_before = edges.mean_frequency(out, PHASE_STEP[0] - 5 * T_REF, PHASE_STEP[0])
+    settled = errors[ref < PHASE_STEP[0]][-1]
+    note("step run before its steps runs %.1f ppm from N times the reference, phase error %.1f ps" % (
+        edges.ppm_error(f_before, f_target), settled * 1e12))
+
+    t = wave["time"]
     for edge, error in zip(ref, errors):
-        if edge >= PHASE_STEP[0] - 2 * T_REF:
-            note("trajectory %.4f us phase %.4f ns vctrl %.5f V" % (
-                edge * 1e6, error * 1e9, np.interp(edge, t, vctrl)))
+        note("trajectory %.4f us phase %.4f ns vctrl %.5f V" % (edge * 1e6, error * 1e9, np.interp(edge, t, wave["v(vctrl)"])))
+
+
+def closed_loop(corner, band, vctrl0, n):
+    """Open-loop start runs, then the lock run and the step run side by side; print their figures."""
+    f_target = n * F_REF
+    below = vctrl0 + START_OFFSET_V
+    starts = side_by_side(corner, {
+        "loop_start_a": (band, vctrl0, START_STOP, [], (), False),
+        "loop_start_b": (band, below, START_STOP, [], (), False)})
+    points = []
+    for name, vctrl in (("loop_start_a", vctrl0), ("loop_start_b", below)):
+        wave, cpu = starts[name]
+        f_free, t_div = free_run(wave, corner.vdd)
+        note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, %.0f s of CPU" % (
+            vctrl, f_free / 1e9, t_div * 1e9, cpu))
+        points.append((vctrl, f_free, t_div))
+    vctrl_lock, t_lock = locked_start(points[0], points[1], f_target)
+    note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
+
+    lock_rises = reference_edges(points[0][2] - PHASE_ERROR, LOCK_STOP)
+    step_rises = reference_edges(t_lock, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
+    loops = side_by_side(corner, {
+        "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
+        "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})
+
+    figure("lock_cpu_s", loops["loop_lock"][1])
+    figure("step_cpu_s", loops["loop_step"][1])
+    judge_lock(corner, loops["loop_lock"][0], n)
+    judge_step(corner, loops["loop_step"][0], n)
 
 
 def main():
     corner = Corner()
     n = 16 + corner.swallow
     note("corner %s, vdd %.2f V, %.0f C, N %d" % (corner.name, corner.vdd, corner.temp, n))
-    table = model.blocks(corner, judged=False)
-
+    table, _ = model.oscillator(corner)
     band, vctrl0 = start_point(table, n)
-    note("preset band %d, vctrl started at %.4f V from the oscillator bench" % (band, vctrl0))
-
-    stimulus(corner, band, vctrl0)
-    _, cpu, folder = run(corner, "loop", timeout_s=3600)
-    figure("cpu_s", cpu)
-    judge(corner, read_wrdata(folder / "loop.txt"), n)
+    note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
+    closed_loop(corner, band, vctrl0, n)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 sibpll closed loop on transistors
-* loop_stimulus.spice is written by benches/loop.py for the corner: the band and swallow
-* presets, the starting vctrl, the reference edges and the two strike currents
+* loop_stimulus.spice is written by benches/loop.py for each run: the band and swallow
+* presets, pump on or off, the starting vctrl, the reference edges and any strike currents
 
 .include loop_stimulus.spice
 
@@ -26,7 +26,7 @@ vband2 band2_src 0 {band2*vdd}
 vswallow0 swallow0_src 0 {swallow0*vdd}
 vswallow1 swallow1_src 0 {swallow1*vdd}
 vswallow2 swallow2_src 0 {swallow2*vdd}
-vcp_en cp_en_src 0 {vdd}
+vcp_en cp_en_src 0 {cp_on*vdd}
 vpreset preset_src 0 0
 
 * divider reset released through a kit buffer, with a real edge
@@ -41,7 +41,7 @@ cclock_root clk_out 0 200f
 cfdiv_load fdiv 0 5f
 
 .ic v(vctrl)={vctrl0} v(xdut.xvco.r1)=0
-.options method=trap
+.options method=trap klu
 .save v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
 .tran 5p {t_stop} 0 20p
 

@@ -11,8 +11,7 @@ from pathlib import Path
 
 import loop
 import model
-from deckrun import ROOT, Corner, bench_main, note, run
-from measure.spice import read_wrdata
+from deckrun import ROOT, Corner, bench_main, note
 
 BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "prescaler", "counter", "outbuf"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
@@ -62,10 +61,7 @@ def main(name, real):
         vctrl0 = 0.3 + (target - STANDIN["f0"] - band * STANDIN["fstep"]) / STANDIN["kv"]
     note("preset band %d, vctrl started at %.4f V" % (band, vctrl0))
 
-    loop.stimulus(dev, band, vctrl0)
-    _, cpu, workdir = run(dev, "loop", timeout_s=7200)
-    note("loop deck took %.0f s of CPU" % cpu)
-    loop.judge(dev, read_wrdata(workdir / "loop.txt"), n)
+    loop.closed_loop(dev, band, vctrl0, n)
 
 
 if __name__ == "__main__":

@@ -38,22 +38,30 @@ def tuning(folder, corner):
     figure.savefig(OUT / ("tuning_%s.png" % corner))
 
 
-def lock(folder, corner):
-    wave = read_wrdata(folder / "loop" / "loop.txt")
+def phase_track(folder):
+    wave = read_wrdata(folder / "loop.txt")
     t = wave["time"]
     vdd = float(np.max(wave["v(ref)"]))
     ref = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
     fdiv = edges.crossings(t, wave["v(fdiv)"], vdd / 2, "rise")
-    errors = edges.phase_error_series(ref, fdiv)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
-    top.plot(t * 1e6, wave["v(vctrl)"], linewidth=0.6)
-    top.set_ylabel("vctrl (V)")
-    top.set_title("Closed loop on transistors, schematic, %s (bench loop)" % corner, fontsize=9)
-    bottom.plot(ref * 1e6, errors * 1e9, marker=".", linewidth=0.6)
-    bottom.set_ylabel("fdiv - ref (ns)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
+    return t, wave["v(vctrl)"], ref, edges.phase_error_series(ref, fdiv)
+
+
+def lock(folder, corner):
+    figure, axes = plt.subplots(2, 2, figsize=(7.5, 4.2), dpi=100, sharex="col", sharey="row")
+    for column, (run, title) in enumerate((("loop_lock", "lock run: settling, then strikes of +0.2 and -0.2 pC"),
+                                           ("loop_step", "step run: 1 ns phase step, then 0.5 % frequency step"))):
+        t, vctrl, ref, errors = phase_track(folder / run)
+        top, bottom = axes[0][column], axes[1][column]
+        top.plot(t * 1e6, vctrl, linewidth=0.6)
+        top.set_title(title, fontsize=8)
+        bottom.plot(ref * 1e6, errors * 1e9, marker=".", markersize=3, linewidth=0.6)
+        bottom.set_xlabel("time (us)")
+        for axis in (top, bottom):
+            axis.grid(alpha=0.3)
+    axes[0][0].set_ylabel("vctrl (V)")
+    axes[1][0].set_ylabel("fdiv - ref (ns)")
+    figure.suptitle("Closed loop on transistors, schematic, %s (bench loop)" % corner, fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / ("lock_%s.png" % corner))
 

@@ -1,9 +1,11 @@
 """Reading ngspice output and running ngspice in batch mode."""
 
 import math
+import os
 import re
-import resource
 import subprocess
+import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -123,30 +125,40 @@ def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice"):
     if not workdir.is_dir():
         raise MeasureError(f"{workdir}: no such working directory")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        child = subprocess.Popen(
-            [ngspice, "-b", str(deck)],
-            cwd=workdir,
-            stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            errors="replace",
-        )
-    except OSError as error:
-        raise MeasureError(f"{deck.name}: cannot start {ngspice}: {error}") from error
+    # the child is reaped with wait4 for its own CPU time, because runs of one
+    # bench go side by side and RUSAGE_CHILDREN would add them up
+    with tempfile.TemporaryFile(mode="w+", errors="replace") as output_file:
+        try:
+            child = subprocess.Popen(
+                [ngspice, "-b", str(deck)],
+                cwd=workdir,
+                stdin=subprocess.DEVNULL,
+                stdout=output_file,
+                stderr=subprocess.STDOUT,
+            )
+        except OSError as error:
+            raise MeasureError(f"{deck.name}: cannot start {ngspice}: {error}") from error
 
-    started = time.monotonic()
-    try:
-        output, _ = child.communicate(timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        child.kill()
-        child.communicate()
-        raise MeasureError(f"{deck.name}: ngspice still running after {timeout_s:g} s, killed") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        started = time.monotonic()
+        expired = threading.Event()
 
+        def stop():
+            expired.set()
+            child.kill()
+
+        timer = threading.Timer(timeout_s, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        finally:
+            timer.cancel()
+        child.returncode = os.waitstatus_to_exitcode(status)
+        output_file.seek(0)
+        output = output_file.read()
+
+    if expired.is_set():
+        raise MeasureError(f"{deck.name}: ngspice still running after {timeout_s:g} s, killed")
+    cpu = usage.ru_utime + usage.ru_stime
     if child.returncode != 0:
         tail = "\n  ".join(output.strip().splitlines()[-10:])
         raise MeasureError(

@@ -78,7 +78,7 @@ def test_figure_format(capsys):
 
 
 def test_reference_edges_carry_both_steps():
-    edges = np.array(loop.reference_edges())
+    edges = np.array(loop.reference_edges(14e-9, loop.STEP_STOP, loop.PHASE_STEP, loop.FREQUENCY_STEP))
     periods = np.diff(edges)
     before = edges < loop.PHASE_STEP[0]
     assert np.allclose(periods[:10], 20e-9)
@@ -89,7 +89,74 @@ def test_reference_edges_carry_both_steps():
     # the frequency step shortens the period by 0.5 %
     late = edges[edges > loop.FREQUENCY_STEP[0] + 2e-8]
     assert np.allclose(np.diff(late), 20e-9 / 1.005)
-    assert edges[0] == loop.FIRST_EDGE and edges[-1] < loop.STOP
+    assert edges[0] == 14e-9 and edges[-1] < loop.STEP_STOP
+
+
+def test_reference_edges_without_steps():
+    edges = np.array(loop.reference_edges(12.5e-9, 1e-6))
+    assert np.allclose(np.diff(edges), 20e-9)
+    assert edges.size == 50 and edges[0] == 12.5e-9
+    assert loop.reference_edges(1e-6, 1e-6) == []
+
+
+def test_lock_run_timeline():
+    # the judged window ends before the first strike, and each strike is watched apart
+    assert loop.SETTLE < loop.STRIKES[0][1]
+    assert loop.STRIKES[0][1] + loop.STRIKE_WATCH <= loop.STRIKES[1][1]
+    assert loop.STRIKES[1][1] + loop.STRIKE_WATCH <= loop.LOCK_STOP
+    assert [charge > 0 for charge, _ in loop.STRIKES] == [True, False]
+    assert loop.PHASE_STEP[0] < loop.FREQUENCY_STEP[0] < loop.STEP_STOP
+
+
+# two start runs: 0.46 V gives 0.904 GHz, 0.45 V gives 0.900 GHz
+RUN_HIGH = (0.46, 0.904e9, 16.40e-9)
+RUN_LOW = (0.45, 0.900e9, 16.48e-9)
+
+
+@pytest.mark.parametrize("first, second", [(RUN_HIGH, RUN_LOW), (RUN_LOW, RUN_HIGH)])
+def test_locked_start_interpolates_in_either_order(first, second):
+    vctrl, edge = loop.locked_start(first, second, 0.901e9)
+    assert vctrl == pytest.approx(0.4525, abs=1e-9)
+    assert edge == pytest.approx(16.46e-9, abs=1e-15)
+
+
+def test_locked_start_extrapolates_a_little():
+    vctrl, _ = loop.locked_start(RUN_HIGH, RUN_LOW, 0.906e9)
+    assert vctrl == pytest.approx(0.465, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, target, message", [
+    ((0.46, 0.900e9, 16e-9), (0.45, 0.904e9, 16e-9), 0.901e9, "falls"),
+    ((0.45, 0.900e9, 16e-9), (0.45, 0.904e9, 16e-9), 0.901e9, "share"),
+    ((0.46, 0.900e9, 16e-9), (0.45, 0.900e9, 16e-9), 0.901e9, "share"),
+    (RUN_HIGH, RUN_LOW, 0.95e9, "far outside"),
+])
+def test_locked_start_refuses_bad_runs(first, second, target, message):
+    with pytest.raises(MeasureError, match=message):
+        loop.locked_start(first, second, target)
+
+
+def test_stimulus_without_edges_or_strikes(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    loop.stimulus(tmp_path / "start", corner, 5, 0.45123456, 90e-9, [])
+    text = (tmp_path / "start" / "loop_stimulus.spice").read_text()
+    assert ".param band0=1" in text and ".param band1=0" in text and ".param band2=1" in text
+    assert ".param swallow1=1" in text and ".param swallow0=0" in text
+    assert ".param cp_on=1" in text
+    assert "vctrl0=0.451235" in text
+    assert "istrike" not in text
+    assert pwl_points(text)[:, 1].max() == 0
+
+
+def test_stimulus_keeps_late_strike_points_apart(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.LOCK_STOP, [14e-9], loop.STRIKES, pump=False)
+    text = (tmp_path / "lock" / "loop_stimulus.spice").read_text()
+    assert ".param cp_on=0" in text
+    for index in range(2):
+        body = text.split("istrike%d" % index)[1].split("+ )")[0]
+        times = pwl_points("x pwl(" + body.split("pwl(", 1)[1])[:, 0]
+        assert np.all(np.diff(times) > 0)
 
 
 def pwl_points(text):

@@ -170,6 +170,22 @@ def test_run_ngspice_cpu_time(tmp_path):
     assert cpu > 0.005
 
 
+def test_run_ngspice_cpu_time_is_the_childs_own(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+    deck = write(tmp_path, "x\n.end\n", "deck.cir")
+    busy = fake_ngspice(tmp_path, "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo busy")
+    idle = tmp_path / "idle"
+    idle.write_text("#!/bin/sh\nsleep 1.5\necho idle\n")
+    idle.chmod(0o755)
+    with ThreadPoolExecutor(2) as pool:
+        hard = pool.submit(run_ngspice, deck, tmp_path, 30, busy)
+        easy = pool.submit(run_ngspice, deck, tmp_path, 30, str(idle))
+        (busy_log, busy_cpu), (idle_log, idle_cpu) = hard.result(), easy.result()
+    assert busy_log.strip() == "busy" and idle_log.strip() == "idle"
+    assert busy_cpu > 0.1
+    assert idle_cpu < 0.05
+
+
 def test_run_ngspice_exit_code(tmp_path):
     deck = write(tmp_path, "x\n.end\n", "deck.cir")
     failing = fake_ngspice(tmp_path, "echo 'no simulations'; exit 1")
