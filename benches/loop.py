@@ -18,10 +18,12 @@ TAU_FALL = 200e-12
 TAU_RISE = 50e-12
 TIMEOUT_S = 3600
 
-# open-loop start runs, pump off and vctrl held by the filter
+# open-loop start runs, pump off and vctrl held by the filter; one reference
+# edge times the reference buffers
 START_STOP = 90e-9
 START_WINDOW = (30e-9, START_STOP)
 START_OFFSET_V = -0.01
+REFERENCE_PROBE = 5e-9
 
 # lock run
 PHASE_ERROR = 2e-9
@@ -139,9 +141,12 @@ def clock_edges(wave, vdd, names=("clk_out", "ref", "fdiv")):
 
 
 def free_run(wave, vdd):
-    """Frequency and first divided edge of an open-loop start run."""
-    found = clock_edges(wave, vdd, ("clk_out", "fdiv"))
-    return edges.mean_frequency(found["clk_out"], *START_WINDOW), found["fdiv"][0]
+    """Frequency, first divided edge and reference buffer delay of an open-loop start run."""
+    found = clock_edges(wave, vdd)
+    delay = found["ref"][0] - (REFERENCE_PROBE + EDGE_S / 2)
+    if not 0 < delay < 1e-9:
+        raise MeasureError("start run: reference edge %.3g s after its source edge" % delay)
+    return edges.mean_frequency(found["clk_out"], *START_WINDOW), found["fdiv"][0], delay
 
 
 def judge_lock(corner, wave, n):
@@ -191,20 +196,23 @@ def closed_loop(corner, band, vctrl0, n):
     f_target = n * F_REF
     below = vctrl0 + START_OFFSET_V
     starts = side_by_side(corner, {
-        "loop_start_a": (band, vctrl0, START_STOP, [], (), False),
-        "loop_start_b": (band, below, START_STOP, [], (), False)})
-    points = []
+        "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
+        "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
+    points, delays = [], []
     for name, vctrl in (("loop_start_a", vctrl0), ("loop_start_b", below)):
         wave, cpu = starts[name]
-        f_free, t_div = free_run(wave, corner.vdd)
-        note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, %.0f s of CPU" % (
-            vctrl, f_free / 1e9, t_div * 1e9, cpu))
+        f_free, t_div, delay = free_run(wave, corner.vdd)
+        note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, reference buffers %.1f ps, %.0f s of CPU" % (
+            vctrl, f_free / 1e9, t_div * 1e9, delay * 1e12, cpu))
         points.append((vctrl, f_free, t_div))
+        delays.append(delay)
     vctrl_lock, t_lock = locked_start(points[0], points[1], f_target)
     note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
 
-    lock_rises = reference_edges(points[0][2] - PHASE_ERROR, LOCK_STOP)
-    step_rises = reference_edges(t_lock, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
+    # source edges placed so that the buffered reference reaches the PFD at the wanted time
+    lead = delays[0] + EDGE_S / 2
+    lock_rises = reference_edges(points[0][2] - PHASE_ERROR - lead, LOCK_STOP)
+    step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
     loops = side_by_side(corner, {
         "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
         "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})

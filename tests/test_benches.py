@@ -245,3 +245,31 @@ def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run", garbled)
     with pytest.raises(MeasureError):
         model.blocks(deckrun.Corner(corner_env(tmp_path)))
+
+
+def start_wave(f_clock=0.9e9, fdiv_rise=16.5e-9, ref_rise=5.14e-9, vdd=1.2):
+    t = np.arange(0, 90e-9, 2e-12)
+    square = lambda rise, period: np.where((t >= rise) & (((t - rise) % period) < period / 2), vdd, 0.0)
+    return {"time": t, "v(clk_out)": square(3e-9, 1 / f_clock),
+            "v(fdiv)": square(fdiv_rise, 20e-9), "v(ref)": square(ref_rise, 20e-9)}
+
+
+def test_free_run_known_answers():
+    f, t_div, delay = loop.free_run(start_wave(), 1.2)
+    assert f == pytest.approx(0.9e9, rel=1e-4)
+    assert t_div == pytest.approx(16.5e-9, abs=3e-12)
+    # the probe's source edge crosses mid-supply 25 ps after it starts
+    assert delay == pytest.approx(5.14e-9 - loop.REFERENCE_PROBE - 25e-12, abs=3e-12)
+
+
+@pytest.mark.parametrize("ref_rise", [4.9e-9, 6.5e-9])
+def test_free_run_refuses_an_implausible_reference_delay(ref_rise):
+    with pytest.raises(MeasureError, match="reference edge"):
+        loop.free_run(start_wave(ref_rise=ref_rise), 1.2)
+
+
+def test_free_run_refuses_a_missing_divided_edge():
+    wave = start_wave()
+    wave["v(fdiv)"] = np.zeros_like(wave["time"])
+    with pytest.raises(MeasureError, match="fdiv"):
+        loop.free_run(wave, 1.2)
