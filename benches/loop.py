@@ -13,17 +13,19 @@ from measure.spice import read_wrdata
 F_REF = 50e6
 T_REF = 1 / F_REF
 EDGE_S = 50e-12
-RING_START = 3e-9
 TAU_FALL = 200e-12
 TAU_RISE = 50e-12
 TIMEOUT_S = 3600
 
 # open-loop start runs, pump off and vctrl held by the filter; one reference
 # edge times the reference buffers
-START_STOP = 90e-9
-START_WINDOW = (30e-9, START_STOP)
+START_STOP = 60e-9
+START_WINDOW = (25e-9, START_STOP)
 START_OFFSET_V = -0.01
 REFERENCE_PROBE = 5e-9
+
+# no reference edge before the divider reset (2 ns) and the ring's start (3 ns) are over
+EARLIEST_REFERENCE = 5e-9
 
 # lock run
 PHASE_ERROR = 2e-9
@@ -141,12 +143,20 @@ def clock_edges(wave, vdd, names=("clk_out", "ref", "fdiv")):
 
 
 def free_run(wave, vdd):
-    """Frequency, first divided edge and reference buffer delay of an open-loop start run."""
+    """Frequency, divided edges and reference buffer delay of an open-loop start run."""
     found = clock_edges(wave, vdd)
     delay = found["ref"][0] - (REFERENCE_PROBE + EDGE_S / 2)
     if not 0 < delay < 1e-9:
         raise MeasureError("start run: reference edge %.3g s after its source edge" % delay)
-    return edges.mean_frequency(found["clk_out"], *START_WINDOW), found["fdiv"][0], delay
+    return edges.mean_frequency(found["clk_out"], *START_WINDOW), found["fdiv"], delay
+
+
+def first_aligned_edge(divided, lead):
+    """Index of the first divided edge with room for a reference source edge LEAD before it."""
+    for index, edge in enumerate(divided):
+        if edge - lead >= EARLIEST_REFERENCE:
+            return index
+    raise MeasureError("start run: no divided edge after %.4g s" % (EARLIEST_REFERENCE + lead))
 
 
 def judge_lock(corner, wave, n):
@@ -154,9 +164,6 @@ def judge_lock(corner, wave, n):
     found = clock_edges(wave, corner.vdd)
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
 
-    # free-running frequency before the first edge reaches the PFD
-    f_start = edges.mean_frequency(out, RING_START, min(ref[0], fdiv[0]))
-    figure("init_error_pct", (f_start / f_target - 1) * 100)
     note("lock run first phase error %.3f ns" % (edges.phase_error_series(ref, fdiv)[0] * 1e9))
 
     window = (SETTLE - 10 * T_REF, SETTLE)
@@ -198,19 +205,24 @@ def closed_loop(corner, band, vctrl0, n):
     starts = side_by_side(corner, {
         "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
         "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
-    points, delays = [], []
+    runs = []
     for name, vctrl in (("loop_start_a", vctrl0), ("loop_start_b", below)):
         wave, cpu = starts[name]
-        f_free, t_div, delay = free_run(wave, corner.vdd)
-        note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, reference buffers %.1f ps, %.0f s of CPU" % (
-            vctrl, f_free / 1e9, t_div * 1e9, delay * 1e12, cpu))
-        points.append((vctrl, f_free, t_div))
-        delays.append(delay)
+        f_free, divided, delay = free_run(wave, corner.vdd)
+        note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, reference buffer %.1f ps, %.0f s of CPU" % (
+            vctrl, f_free / 1e9, divided[0] * 1e9, delay * 1e12, cpu))
+        runs.append((vctrl, f_free, divided, delay))
+    figure("init_error_pct", (runs[0][1] / f_target - 1) * 100)
+
+    # source edges placed so that the buffered reference reaches the PFD at the wanted time
+    lead = runs[0][3] + EDGE_S / 2
+    index = first_aligned_edge(runs[0][2], PHASE_ERROR + lead)
+    if runs[1][2].size <= index or abs(runs[1][2][index] - runs[0][2][index]) > 1e-9:
+        raise MeasureError("start runs: divided edge %d differs by over 1 ns between them" % index)
+    points = [(vctrl, f_free, divided[index]) for vctrl, f_free, divided, _ in runs]
     vctrl_lock, t_lock = locked_start(points[0], points[1], f_target)
     note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
 
-    # source edges placed so that the buffered reference reaches the PFD at the wanted time
-    lead = delays[0] + EDGE_S / 2
     lock_rises = reference_edges(points[0][2] - PHASE_ERROR - lead, LOCK_STOP)
     step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
     loops = side_by_side(corner, {

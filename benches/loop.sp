@@ -7,9 +7,8 @@ sibpll closed loop on transistors
 vdut vdd_dut 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* reference through kit buffers
-xref_buf1 ref_mid ref_src vdd_bench 0 sg13g2_buf_1
-xref_buf2 ref ref_mid vdd_bench 0 sg13g2_buf_2
+* reference through a kit buffer
+xref_buf ref ref_src vdd_bench 0 sg13g2_buf_2
 
 * static controls through 1 kohm, the output resistance of a small logic driver
 rband0 band0 band0_src 1k
@@ -29,9 +28,9 @@ vswallow2 swallow2_src 0 {swallow2*vdd}
 vcp_en cp_en_src 0 {cp_on*vdd}
 vpreset preset_src 0 0
 
-* divider reset released through a kit buffer, with a real edge
+* divider reset released at 2 ns through 1 kohm, like the static controls
+rdiv_rst div_rst div_rst_src 1k
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
-xdiv_rst div_rst div_rst_src vdd_bench 0 sg13g2_buf_1
 
 xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl fdiv clk_out
 + vdd_dut 0 sibpll

@@ -255,9 +255,10 @@ def start_wave(f_clock=0.9e9, fdiv_rise=16.5e-9, ref_rise=5.14e-9, vdd=1.2):
 
 
 def test_free_run_known_answers():
-    f, t_div, delay = loop.free_run(start_wave(), 1.2)
+    f, divided, delay = loop.free_run(start_wave(), 1.2)
     assert f == pytest.approx(0.9e9, rel=1e-4)
-    assert t_div == pytest.approx(16.5e-9, abs=3e-12)
+    assert divided[0] == pytest.approx(16.5e-9, abs=3e-12)
+    assert np.allclose(np.diff(divided), 20e-9, atol=3e-12)
     # the probe's source edge crosses mid-supply 25 ps after it starts
     assert delay == pytest.approx(5.14e-9 - loop.REFERENCE_PROBE - 25e-12, abs=3e-12)
 
@@ -273,3 +274,14 @@ def test_free_run_refuses_a_missing_divided_edge():
     wave["v(fdiv)"] = np.zeros_like(wave["time"])
     with pytest.raises(MeasureError, match="fdiv"):
         loop.free_run(wave, 1.2)
+
+
+def test_first_aligned_edge_skips_edges_too_early():
+    divided = np.array([6.0e-9, 26.0e-9, 46.0e-9])
+    assert loop.first_aligned_edge(divided, 2.1e-9) == 1
+    assert loop.first_aligned_edge(divided, 0.9e-9) == 0
+
+
+def test_first_aligned_edge_fails_without_room():
+    with pytest.raises(MeasureError, match="no divided edge"):
+        loop.first_aligned_edge(np.array([3e-9, 6e-9]), 2.1e-9)
