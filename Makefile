@@ -36,7 +36,8 @@ standin: deps
 clean:
 	rm -rf build
 
-# datasheet plots from the last loop run at tt
+# datasheet plots from a loop run at tt, by default the last signoff sim of it
+RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt
 plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) doc/plots.py build/signoff/sibpll.sim.loop/spec/loop/tt
+	$(PYTHON) doc/plots.py $(RUN)

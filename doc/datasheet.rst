@@ -93,15 +93,51 @@ Blocks
 
 The IP holds 269 MOS in all, which sets the CPU time of the transistor loop.
 
+Closed-loop bench
+-----------------
+
+The bench ``loop`` runs the oscillator bench at the corner, takes the band that band search
+would choose for N·f_ref and interpolates the lock voltage in that band from the table. Two
+open-loop runs of 60 ns follow, with the pump disabled and vctrl held by the filter at that
+voltage and 10 mV below it. They give the oscillator's own frequency between 25 and 60 ns, the
+times of the divided edges and the delay of the bench's reference buffer. The first divided
+edge that leaves at least 5 ns for the reference before it sets the start of both runs. The
+initial error ``init_error_pct`` is the open-loop frequency at the lock voltage against N·f_ref.
+The two transistor runs then go side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start
+     - Events
+     - Length
+     - Judged or printed
+   * - lock run
+     - preset band and swallow value, vctrl at the interpolated lock voltage, reference 2 ns
+       ahead of the open-loop divided edge at the PFD
+     - settling, strike of +0.2 pC at 1.51 µs and of −0.2 pC at 1.76 µs
+     - 2.01 µs
+     - ``lock_ppm`` over 1.3 to 1.5 µs, ``spur_dbc`` and ``power_mw`` over the same window,
+       ``strike_period_pct`` over 0.25 µs after each strike
+   * - step run
+     - vctrl interpolated between the open-loop runs to N·f_ref, first reference edge on the
+       interpolated divided edge at the PFD
+     - reference phase step of 1 ns at 0.2 µs, frequency step of 0.5 % at 0.95 µs
+     - 1.70 µs
+     - phase error and vctrl at every reference edge, for the comparison with the loop model
+
+Both runs use trap with at most 20 ps steps, KLU and one thread, and print their CPU time
+(``lock_cpu_s``, ``step_cpu_s``). The strike currents are double exponentials of 200 ps and
+50 ps, written with 1 fs time resolution.
+
 Figures by corner
 -----------------
 
-All figures are from the schematic. The block bench figures at tt come from
-``signoff sim signoff/sibpll.toml model --corner tt``. At ss_hot and ff_cold, and for the loop
-at every corner, they come from ``signoff sim signoff/sibpll.toml loop --corner CORNER``, which
-runs the same block benches before its loop deck. The pump figures come from
-``signoff sim signoff/sibpll.toml pump --corner CORNER``, which also runs ten fixed-seed mismatch
-samples at the corner.
+All figures are from the schematic and from one run of ``make test`` in a fresh clone
+(``signoff run signoff/sibpll.toml``, the run whose CPU times the README gives): bench ``model`` for the block figures, bench
+``loop`` for the closed loop and bench ``pump`` for the pump, whose run at tt also takes ten
+fixed-seed mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -162,34 +198,42 @@ samples at the corner.
      - 3, 0.468 V
      - 6, 0.509 V
      - 1, 0.507 V
-   * - first phase error, fdiv after ref (ns)
-     - 1.96
+   * - open-loop frequency at the starting vctrl against N·f_ref (%)
      - 0.39
-     - −2.28
-   * - starting frequency error (%)
-     - 0.40
-     - 0.45
-     - 0.27
-   * - lock, last ten reference cycles (ppm)
-     - 25.0
-     - 32.9
-     - 7.1
+     - 0.43
+     - 0.26
+   * - lock run, reference ahead of the divided edge at the PFD (ns)
+     - 2.00
+     - 2.00
+     - 1.99
+   * - lock run, last ten reference cycles (ppm)
+     - 24.9
+     - 48.3
+     - 2.3
    * - reference spur (dBc)
-     - −64.3
-     - −70.9
-     - −75.6
+     - −62.5
+     - −67.5
+     - −72.2
    * - period deviation after +0.2 and −0.2 pC (%)
-     - 5.58, 6.32
-     - 3.57, 3.73
-     - 7.92, 8.87
+     - 5.41, 6.40
+     - 3.46, 3.95
+     - 8.81, 10.18
    * - power of the settled loop (mW)
      - 2.00
      - 2.06
      - 2.06
-   * - CPU time of the loop deck (s)
-     - 2574
-     - 2442
-     - 2602
+   * - step run, starting vctrl (V)
+     - 0.461
+     - 0.497
+     - 0.504
+   * - step run, five cycles before the phase step (ppm) and phase error there (ps)
+     - 50, −28.5
+     - 109, −26.8
+     - −10, −8.6
+   * - CPU time of the lock run and the step run (s)
+     - 1351, 1124
+     - 1288, 1077
+     - 1356, 1157
    * - pump mismatch over the window (%)
      - 4.91, and 4.05 to 7.18 over 10 samples
      - 5.44, and 4.41 to 7.32 over 10 samples

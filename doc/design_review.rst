@@ -68,11 +68,13 @@ First review
      - The loop bench would take up to 98 minutes a corner, and a settle from vmid left 181 to
        545 ppm at ss_hot after 1.5 µs.
      - medium
-     - One transistor deck a corner, started at the lock voltage interpolated from the
-       oscillator bench, corners side by side, CPU time printed.
-     - Done: bench ``loop`` prints ``init_error_pct`` and ``cpu_s`` at every corner, and the run
-       at ss_hot is recorded in the datasheet (0.45 %, 2442 s). Open: the deck takes 33 to 43
-       minutes of CPU a corner against the plan's 30 (``signoff/pending``).
+     - A lock run and a step run a corner, side by side, with the corners side by side too.
+       The lock run starts at the lock voltage interpolated from the oscillator bench, and the
+       step run starts in lock from two open-loop start runs. Each prints its CPU time.
+     - Done: bench ``loop`` prints ``init_error_pct``, ``lock_cpu_s`` and ``step_cpu_s`` at every
+       corner. In a ``.ci/run`` of this revision's sources the lock runs took 1288 to 1356 s and
+       the step runs 1077 to 1157 s of CPU, each under 30 minutes. Open: the lock run is over the
+       20 minutes a run that leaves CI room for the model and logic (``signoff/pending``).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
        agreement rows would not see it.
