@@ -133,3 +133,13 @@ iterations and were not kept. Open: the deck stays above 30 minutes (see the REA
 figure of the last run), and the specification's two-run form (settling with a behavioural
 oscillator and dividers fitted at the corner, then ten reference cycles on transistors) is not
 built.
+
+Stand-in loop starts off lock
+-----------------------------
+
+With every block a stand-in (``make standin CORNER=tt``), the stand-in divider gives a rising
+edge at 0.03 ns, before its reset is released. The start runs skip it, since it leaves no room
+for the reference, but in the closed runs the stand-in PFD answers it with a down pulse until the
+first reference edge. The lock run then started 3.94 ns out instead of 2 ns, and the step run
+2.02 ns out and 79 000 ppm slow before its steps. Open: this belongs to the stand-ins, which run
+outside CI. The transistor divider gives no edge before 11 ns at any corner.
