@@ -50,48 +50,6 @@ counted frequency, is within 1 mV after 1.71 µs at tt and 2.20 µs at ss_hot
 on C1 moves vctrl when preset is released. The logic's wait before band search is the place to
 absorb it.
 
-One loop deck over 30 minutes of CPU
-------------------------------------
-
-The first loop deck ran the settling, both strikes and both steps in one 4.5 µs transient and
-took 2010 to 2602 s of CPU a corner. The time step sits at the 20 ps maximum almost everywhere
-(2557 accepted points in the first 50 ns at tt), with 3.7 Newton iterations a point, and 90 % of
-the time goes into evaluating the PSP devices, so the cost follows the simulated time.
-``.options klu`` saved 3 % on a 150 ns slice at tt on this machine (95 s against 98 s).
-
-The deck was split into a lock run (settling, judged window and both strikes) and a step run
-(both steps), which go side by side, and the loop bench now reruns only the oscillator bench.
-A first split that watched each strike for 0.3 µs and each step for 1 µs took 1341 s and
-1381 s at tt (``signoff sim signoff/sibpll.toml loop --corner tt``). In that run the phase error
-was within 15 ps of its final value 0.75 µs after each step, against peaks of 1 ns and 0.27 ns.
-The period deviation had fallen from about 6 % to under 0.3 % 0.2 µs after each strike, against
-0.19 % in the settled window. The watches were cut to 0.75 µs for a step and 0.25 µs for a
-strike, which leaves 2.01 µs for the lock run and 1.70 µs for the step run.
-
-Step run started off the divided edge
--------------------------------------
-
-The first step runs placed the reference source's first edge on the first divided edge of the
-open-loop start runs. In the first ``.ci/run`` of the split they started 0.113 to 0.181 ns out
-of phase, because the reference reached the PFD through two kit buffers, and the loop was still
-pulling that error in when the phase step came (61 to 619 ppm off over the five cycles before
-it). The start runs now time a reference edge at 5 ns through the bench's reference buffer, and
-the source edges are placed earlier by that delay. On 60 ns runs at tt the lock run then starts
-1.999 ns out and the step run 0.001 ns.
-
-Starting window too short after a bench change
-----------------------------------------------
-
-When the loop deck's reference went through one kit buffer instead of two and its divider reset
-through 1 kΩ instead of a buffer, the first divided edge at tt came at 11.07 ns instead of
-16.60 ns. The operating point leaves the counter in a state that depends on the whole deck, so
-the first divided cycle can be a prescaler cycle shorter. The lock run's reference would then
-have started at 9 ns, and the initial error, read between the ring's start at 3 ns and the
-first edge at the PFD, would have rested on a few cycles of the ring's start-up. The bench now
-aligns the reference to the first divided edge that leaves it at least 5 ns, checks that the
-two start runs agree on that edge within 1 ns, and reads the initial error from the open-loop
-run at the starting vctrl between 25 and 60 ns.
-
 Stand-in oscillator on a growing phase node
 -------------------------------------------
 
@@ -129,10 +87,43 @@ the IP's 269 MOS costs about 9 µs of PSP evaluation per iteration whether it sw
 The first whole run at tt, with nine more kit buffers driving the static controls, took 2679 s
 (45 minutes). The static controls were then driven through 1 kΩ instead, which removes 36 MOS
 that only held DC levels. Changes of tolerances (vntol, abstol, reltol) saved under 5 % of the
-iterations and were not kept. Open: the deck stays above 30 minutes (see the README for the
-figure of the last run), and the specification's two-run form (settling with a behavioural
-oscillator and dividers fitted at the corner, then ten reference cycles on transistors) is not
-built.
+iterations and were not kept, and ``.options klu`` saved 3 % on a 150 ns slice at tt on this
+machine (95 s against 98 s). Whole runs of the deck took 2010 to 2602 s of CPU a corner.
+
+The deck was split into a lock run (settling, judged window and both strikes) and a step run
+(both steps), which go side by side, and the loop bench now reruns only the oscillator bench.
+A first split that watched each strike for 0.3 µs and each step for 1 µs took 1341 s and
+1381 s at tt (``signoff sim signoff/sibpll.toml loop --corner tt``). In that run the phase error
+was within 15 ps of its final value 0.75 µs after each step, against peaks of 1 ns and 0.27 ns.
+The period deviation had fallen from about 6 % to under 0.3 % 0.2 µs after each strike, against
+0.19 % in the settled window. The watches were cut to 0.75 µs for a step and 0.25 µs for a
+strike, which leaves 2.01 µs for the lock run and 1.70 µs for the step run, and every run now
+takes under 30 minutes (README). Open: the lock run stays above the 20 minutes a run that leaves
+CI room for the loop model and the logic.
+
+Step run started off the divided edge
+-------------------------------------
+
+The first step runs placed the reference source's first edge on the first divided edge of the
+open-loop start runs. In the first ``.ci/run`` of the split they started 0.113 to 0.181 ns out
+of phase, because the reference reached the PFD through two kit buffers, and the loop was still
+pulling that error in when the phase step came (61 to 619 ppm off over the five cycles before
+it). The start runs now time a reference edge at 5 ns through the bench's reference buffer, and
+the source edges are placed earlier by that delay. In the fresh-clone run recorded in the
+README the lock runs started 1.993 to 2.000 ns out and the step runs within 1 ps.
+
+Starting window too short after a bench change
+----------------------------------------------
+
+When the loop deck's reference went through one kit buffer instead of two and its divider reset
+through 1 kΩ instead of a buffer, the first divided edge at tt came at 11.07 ns instead of
+16.60 ns. The operating point leaves the counter in a state that depends on the whole deck, so
+the first divided cycle can be a prescaler cycle shorter. The lock run's reference would then
+have started at 9 ns, and the initial error, read between the ring's start at 3 ns and the
+first edge at the PFD, would have rested on a few cycles of the ring's start-up. The bench now
+aligns the reference to the first divided edge that leaves it at least 5 ns, checks that the
+two start runs agree on that edge within 1 ns, and reads the initial error from the open-loop
+run at the starting vctrl between 25 and 60 ns.
 
 Stand-in loop starts off lock
 -----------------------------
