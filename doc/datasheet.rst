@@ -135,7 +135,7 @@ Figures by corner
 -----------------
 
 All figures are from the schematic and from one run of ``make test`` in a fresh clone
-(``signoff run signoff/sibpll.toml``, the run whose CPU times the README gives): bench ``model`` for the block figures, bench
+(``signoff run signoff/sibpll.toml``, the first run whose CPU times the README gives): bench ``model`` for the block figures, bench
 ``loop`` for the closed loop and bench ``pump`` for the pump, whose run at tt also takes ten
 fixed-seed mismatch samples.
 

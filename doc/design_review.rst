@@ -72,8 +72,8 @@ First review
        The lock run starts at the lock voltage interpolated from the oscillator bench, and the
        step run starts in lock from two open-loop start runs. Each prints its CPU time.
      - Done: bench ``loop`` prints ``init_error_pct``, ``lock_cpu_s`` and ``step_cpu_s`` at every
-       corner. In a ``.ci/run`` of this revision's sources the lock runs took 1288 to 1356 s and
-       the step runs 1077 to 1157 s of CPU, each under 30 minutes. Open: the lock run is over the
+       corner. In two ``.ci/run`` of this revision's sources the lock runs took 1288 to 1491 s
+       and the step runs 1077 to 1273 s of CPU, each under 30 minutes. Open: the lock run is over the
        20 minutes a run that leaves CI room for the model and logic (``signoff/pending``).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
