@@ -212,18 +212,18 @@ def closed_loop(corner, band, vctrl0, n):
         note("open loop at %.4f V runs at %.6f GHz, first divided edge %.3f ns, reference buffer %.1f ps, %.0f s of CPU" % (
             vctrl, f_free / 1e9, divided[0] * 1e9, delay * 1e12, cpu))
         runs.append((vctrl, f_free, divided, delay))
-    figure("init_error_pct", (runs[0][1] / f_target - 1) * 100)
+    (vctrl_a, f_a, divided_a, delay_a), (vctrl_b, f_b, divided_b, _) = runs
+    figure("init_error_pct", (f_a / f_target - 1) * 100)
 
     # source edges placed so that the buffered reference reaches the PFD at the wanted time
-    lead = runs[0][3] + EDGE_S / 2
-    index = first_aligned_edge(runs[0][2], PHASE_ERROR + lead)
-    if runs[1][2].size <= index or abs(runs[1][2][index] - runs[0][2][index]) > 1e-9:
+    lead = delay_a + EDGE_S / 2
+    index = first_aligned_edge(divided_a, PHASE_ERROR + lead)
+    if divided_b.size <= index or abs(divided_b[index] - divided_a[index]) > 1e-9:
         raise MeasureError("start runs: divided edge %d differs by over 1 ns between them" % index)
-    points = [(vctrl, f_free, divided[index]) for vctrl, f_free, divided, _ in runs]
-    vctrl_lock, t_lock = locked_start(points[0], points[1], f_target)
+    vctrl_lock, t_lock = locked_start((vctrl_a, f_a, divided_a[index]), (vctrl_b, f_b, divided_b[index]), f_target)
     note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
 
-    lock_rises = reference_edges(points[0][2] - PHASE_ERROR - lead, LOCK_STOP)
+    lock_rises = reference_edges(divided_a[index] - PHASE_ERROR - lead, LOCK_STOP)
     step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
     loops = side_by_side(corner, {
         "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
