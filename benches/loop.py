@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-import model
+import blocks
 from deckrun import Corner, MeasureError, bench_main, figure, note, run
 from measure import edges
 from measure.spice import read_wrdata
@@ -239,7 +239,7 @@ def main():
     corner = Corner()
     n = 16 + corner.swallow
     note("corner %s, vdd %.2f V, %.0f C, N %d" % (corner.name, corner.vdd, corner.temp, n))
-    table, _ = model.oscillator(corner)
+    table, _ = blocks.oscillator(corner)
     band, vctrl0 = start_point(table, n)
     note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
     closed_loop(corner, band, vctrl0, n)

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 import loop
-import model
+import blocks
 from deckrun import ROOT, Corner, bench_main, note
 
 BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "prescaler", "counter", "outbuf"]
@@ -54,7 +54,7 @@ def main(name, real):
     note("stand-ins for %s" % (", ".join(b for b in BLOCKS if b not in real) or "no block"))
 
     if "vco" in real:
-        table, _ = model.oscillator(dev)
+        table, _ = blocks.oscillator(dev)
         band, vctrl0 = loop.start_point(table, n)
     else:
         band = int(round((target - STANDIN["f0"] - 0.25 * STANDIN["kv"]) / STANDIN["fstep"]))

@@ -177,7 +177,7 @@ def test_strike_carries_its_charge_and_sign(charge):
     assert 70e-12 < peak < 120e-12
 
 
-import model  # noqa: E402
+import blocks  # noqa: E402
 
 F0, STEP, KV = 0.5e9, 0.1e9, 0.4e9
 
@@ -220,8 +220,8 @@ def fake_runs(tmp_path):
 
 
 def test_model_bench_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(model, "run", fake_runs(tmp_path))
-    table = model.blocks(deckrun.Corner(corner_env(tmp_path)))
+    monkeypatch.setattr(blocks, "run", fake_runs(tmp_path))
+    table = blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert float(figures["f_low_ghz"]) == pytest.approx(0.5)
@@ -242,9 +242,9 @@ def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):
     def garbled(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench)
         return (log.replace("vco_point 3 0.55", "vco_point 3 0.5x5") if bench == "vco_tune" else log), cpu, folder
-    monkeypatch.setattr(model, "run", garbled)
+    monkeypatch.setattr(blocks, "run", garbled)
     with pytest.raises(MeasureError):
-        model.blocks(deckrun.Corner(corner_env(tmp_path)))
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
 def start_wave(f_clock=0.9e9, fdiv_rise=16.5e-9, ref_rise=5.14e-9, vdd=1.2):
