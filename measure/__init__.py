@@ -5,6 +5,6 @@ class MeasureError(Exception):
     """A measurement could not be made, or its input is missing or garbled."""
 
 
-from . import bands, edges, spice  # noqa: E402
+from . import agree, bands, edges, spice  # noqa: E402
 
-__all__ = ["MeasureError", "bands", "edges", "spice"]
+__all__ = ["MeasureError", "agree", "bands", "edges", "spice"]

@@ -1,0 +1,43 @@
+"""Agreement of two step responses of the loop, one on transistors and one on the model."""
+
+import math
+
+import numpy as np
+
+from .spice import MeasureError
+
+
+def response(times, errors, step, stop):
+    """Phase error of each reference edge in [STEP, STOP) less the last value before STEP."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise MeasureError("step response: times and errors must be equal rows of two or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("step response: a time or error is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("step response: times do not rise")
+    before = np.flatnonzero(times < step)
+    inside = (times >= step) & (times < stop)
+    if before.size == 0 or not inside.any():
+        raise MeasureError("step response: no edge before %.4g s or none in [%.4g, %.4g) s" % (step, step, stop))
+    return times[inside], errors[inside] - errors[before[-1]]
+
+
+def mismatch_pct(transistor, model, step, stop):
+    """Largest difference of the two responses over the window, in % of the transistor response's peak.
+
+    TRANSISTOR and MODEL are (times, phase errors) of reference edges. The model is read at the
+    transistor's edge times by linear interpolation, since their reference edges coincide up to the
+    reference buffer's delay.
+    """
+    t_ref, e_ref = response(*transistor, step, stop)
+    t_mod, e_mod = response(*model, step, stop)
+    # half a reference period of slack at either end
+    if t_mod[0] > t_ref[0] + 10e-9 or t_mod[-1] < t_ref[-1] - 10e-9:
+        raise MeasureError("step response: the model run does not cover the transistor window")
+    peak = np.max(np.abs(e_ref))
+    if not (math.isfinite(peak) and peak > 0):
+        raise MeasureError("step response: the transistor response is flat")
+    on_model = np.interp(t_ref, t_mod, e_mod)
+    return float(np.max(np.abs(e_ref - on_model)) / peak * 100)
