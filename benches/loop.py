@@ -30,7 +30,7 @@ EARLIEST_REFERENCE = 5e-9
 # lock run
 PHASE_ERROR = 2e-9
 SETTLE = 1.5e-6
-# at tt the period is back within 1 % 110 to 160 ns after a 0.2 pC strike
+# at tt the period is back within 1 % about 110 ns after a 0.2 pC strike of either sign
 STRIKE_WATCH = 0.15e-6
 STRIKES = ((+0.2e-12, SETTLE + 10e-9), (-0.2e-12, SETTLE + 10e-9 + STRIKE_WATCH))
 LOCK_STOP = SETTLE + 10e-9 + 2 * STRIKE_WATCH
