@@ -93,6 +93,84 @@ Blocks
 
 The IP holds 269 MOS in all, which sets the CPU time of the transistor loop.
 
+Design targets
+--------------
+
+The design holds itself to the targets below besides the specification's rows. They set the
+sizes in ``ip/`` and the lengths of the benches, and each names the bench that prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Value
+     - Reason
+     - Printed by
+   * - control window
+     - 0.30 to 0.80 V, vmid = 11/24 of vdd (0.55 V at 1.2 V)
+     - pump matching within 10 % at 1.14 V
+     - ``model`` (band table), ``pump``
+   * - loop unity-gain frequency
+     - 1.6 to 2.8 MHz at every corner, N and lock point
+     - margin inside the specification's 1.5 to 3 MHz
+     - ``model`` (``bw_mhz``, f_c at each lock point)
+   * - pump reference copy
+     - I_cp/I_t within a few percent of its design ratio at every corner, band and vctrl
+     - f_c = α·(R/R_d)·g·e·C1/(C1 + C2)·f_ref/2π holds only with α exact
+     - ``model`` (tail copy against I_t)
+   * - replica amplifier
+     - idle node within 10 mV of vctrl over the window at every corner
+     - no charge shared when a switch changes sides
+     - ``cp_step`` (``idle_error_mv``)
+   * - preset settle
+     - vctrl, C1 and C2 within 1 mV of vmid before the first count window
+     - band search decides on a settled frequency
+     - ``cp_preset``, ``bias_vmid``
+   * - wait before band search
+     - 192 reference cycles (3.84 µs)
+     - C1 behind 10 kΩ needs 2.4 µs at tt and 2.9 µs at ss_hot from 0 V
+     - ``logic``
+   * - PFD reset pulse
+     - 150 to 300 ps at zero phase offset, no flat zone through zero
+     - both pump switches fully on at ss_hot, reference spur well below −35 dBc
+     - ``model`` (``pfd_reset``)
+   * - divider
+     - counts right at every S up to 10 % above band 7 with vctrl at vdd
+     - acquisition may drive vctrl to the rail
+     - ``model`` (``div_margin_pct``)
+   * - bias start
+     - 2 µs from the supply within 5 % of final, 10 ns step and 100 µs ramp
+     - the sequencer's wait assumes it
+     - ``model`` (``bias_start_us``)
+   * - drift after calibration
+     - lock point inside the window after 25 K either way
+     - band search runs once at start
+     - ``model`` (``drift_margin_mv``)
+   * - loss of lock
+     - asserted at ±2 divided cycles of accumulated phase from lock on
+     - a 1 % error trips within 4 µs, a 0.5 pC strike moves the phase by at most 0.2 cycle
+     - ``logic``, ``model``
+   * - power at tt, 0.9 GHz
+     - 3.0 mW for the IP
+     - a third of the specification's 9 mW
+     - ``loop`` (``power_mw``)
+   * - CPU of a transistor loop run
+     - 20 minutes a run
+     - the lock run and the step run of three corners fit CI
+     - ``loop`` (``lock_cpu_s``, ``step_cpu_s``)
+   * - CPU of the model bench
+     - 8 minutes a corner
+     - a fault on a model row reruns it at every corner
+     - ``model``
+   * - CPU of the logic bench and a pump run
+     - 2 minutes and 1 minute
+     - short benches for the faults
+     - ``logic``, ``pump``
+   * - CI
+     - 30 minutes on 8 cores, 180 minutes of CPU in all
+     - a 2-core machine must finish within CI's 120 minutes
+     - ``make test``
+
 Closed-loop bench
 -----------------
 

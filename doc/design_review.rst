@@ -1,14 +1,14 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work, against the specification and the plan alone.
-Each finding below is a failing case worked through the plan. The last column names the bench
-or run that covers it and says whether that part exists yet. Benches are run by
-``signoff run signoff/sibpll.toml``; the model and logic parts are not built yet and their rows
-stand in ``signoff/pending``.
+The architecture was reviewed twice before design work, against the specification alone, and
+once more after the first closed loop on transistors, by recomputing the loop from the block
+benches' tables. Each finding is a failing case worked through the design at its worst corner.
+The last column names the bench or run that covers it. Benches are run by
+``signoff run signoff/sibpll.toml``.
 
-First review
-------------
+Before design work
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +84,8 @@ First review
      - To come: the model fit and rows agree_phase and agree_frequency. The oscillator bench
        already records the tail copy current at every point.
 
-Second review
--------------
+Before design work, second pass
+-------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -18,7 +18,7 @@ Pump reference copy runs high
 
 The NMOS copy of the tail current that sinks icp_ref was meant to be I_t/8 and runs about
 1.25 times that at tt, because its drain sits near 0.7 V while the diode's sits near 0.35 V and
-the devices are only 0.26 µm long. The pump current and the loop gain are 25 % above the plan.
+the devices are only 0.26 µm long. The pump current and the loop gain are 25 % above their design values.
 Open: a longer or cascoded copy. The loop is designed from the measured pump current, so the
 bandwidth figures of the model will include it.
 
@@ -42,7 +42,7 @@ The specification's 9 mW limit is far away. Open, together with the amplifier ab
 Filter capacitor C1 cannot reach 1 mV before the first count window
 -------------------------------------------------------------------
 
-The plan asks the vmid buffer to bring C1 and C2 within 1 mV of vmid before the first window.
+The vmid buffer was meant to bring C1 and C2 within 1 mV of vmid before the first window.
 C1 sits behind the 10 kΩ filter resistor, and from 0 V it reaches 1 mV after 2.38 µs at tt and
 2.92 µs at ss_hot, while the first window opens 2.72 µs after reset. vctrl itself, which sets the
 counted frequency, is within 1 mV after 1.71 µs at tt and 2.20 µs at ss_hot
@@ -81,7 +81,7 @@ use them.
 Transistor loop over its CPU budget
 -----------------------------------
 
-The plan gives the transistor loop deck 30 minutes of CPU a corner. The deck runs 4.5 µs with
+The transistor loop deck was given 30 minutes of CPU a corner. The deck ran 4.5 µs with
 trap at 20 ps steps, about 225,000 time points at 3.6 Newton iterations each, and every one of
 the IP's 269 MOS costs about 9 µs of PSP evaluation per iteration whether it switches or not.
 The first whole run at tt, with nine more kit buffers driving the static controls, took 2679 s
