@@ -208,7 +208,7 @@ module sequencer #(
       end
 
       default:
-        state_next = WAIT;
+        enter_wait = 1'b1;
     endcase
 
     if (lost) begin
