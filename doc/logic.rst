@@ -1,45 +1,318 @@
 Control logic
 =============
 
-The control logic is not built yet. This page holds the rules that its RTL and its
-self-checking bench must follow. The logic runs from the reference, except for an edge counter
-clocked by fdiv whose Gray-coded value is synchronised into the reference domain by two
-flip-flops, because fdiv runs up to 150 MHz during band search.
+The control logic ``ctrl`` starts the loop, picks the oscillator band, and reports lock and loss
+of lock. It is synthesisable SystemVerilog under ``rtl/`` and runs from the 50 MHz reference,
+except for an edge counter clocked by the divided clock. The divided clock runs up to 150 MHz
+during band search, so it cannot be sampled by the reference directly. Its edges are counted by a
+Gray-coded counter in the fdiv domain, whose value is synchronised into the reference domain by
+two flip-flops and differenced every reference cycle. Only one bit of a Gray code changes on each
+edge, so a sample taken during a change is either the old or the new count.
+
+Reset asserts asynchronously and is released synchronously in each clock domain by its own
+two-flip-flop synchroniser, so the reference domain leaves reset two reference cycles after
+``rst_n`` rises and the fdiv domain two divided edges after it. No register has an initial value.
+Every output is taken from a flip-flop except ``reg_rdata``, so the analog controls never glitch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Contents
+   * - ``ctrl``
+     - top level, reference-domain reset synchroniser
+   * - ``reset_sync``
+     - two-flip-flop reset synchroniser
+   * - ``edge_counter``
+     - 5-bit Gray counter and its reset synchroniser in the fdiv domain, two-flip-flop
+       synchroniser and edge difference in the reference domain
+   * - ``registers``
+     - register block and restart requests
+   * - ``sequencer``
+     - start-up sequence, band search, lock and loss-of-lock detection
+
+``yosys -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert"`` synthesises the logic
+without latches to 832 generic cells, 118 of them flip-flops.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``ref_clk``
+     - in
+     - 50 MHz reference
+   * - ``fdiv``
+     - in
+     - divided clock, up to 150 MHz during band search
+   * - ``rst_n``
+     - in
+     - reset, asserted low
+   * - ``reg_addr[2:0]``
+     - in
+     - register address
+   * - ``reg_wdata[7:0]``
+     - in
+     - write data, taken on a ``ref_clk`` edge with ``reg_we`` high
+   * - ``reg_we``
+     - in
+     - write enable
+   * - ``reg_rdata[7:0]``
+     - out
+     - read data of ``reg_addr``, combinational
+   * - ``band[2:0]``
+     - out
+     - oscillator band
+   * - ``swallow[2:0]``
+     - out
+     - swallow value S, N = 16 + S
+   * - ``cp_en``
+     - out
+     - pump enable
+   * - ``preset``
+     - out
+     - holds vctrl at vmid
+   * - ``div_rst``
+     - out
+     - holds the divider in reset
+   * - ``lock``
+     - out
+     - lock
+   * - ``lol``
+     - out
+     - loss of lock
+
+Registers
+---------
+
+Addresses 6 and 7 read as zero. Bits not listed read as zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - rw
+     - [0] enable, [1] force (1 selects the forced band, 0 the automatic search)
+     - 0x01
+   * - 1
+     - BAND
+     - rw
+     - [2:0] forced band
+     - 0x03
+   * - 2
+     - SWALLOW
+     - rw
+     - [2:0] S, a value above 4 is stored as 4
+     - 0x02
+   * - 3
+     - STATUS
+     - ro
+     - [0] lock, [1] lol, [2] cal_fail, [3] busy (wait or search), [6:4] band in use
+     - 0x48
+   * - 4
+     - STICKY
+     - rw1c
+     - [0] loss of lock seen since last cleared
+     - 0x00
+   * - 5
+     - COUNT
+     - ro
+     - divided edges in the last completed window, saturating at 255
+     - 0x00
+
+A write to SWALLOW or BAND, a write to CTRL that changes force, and a write that sets enable
+while it is clear all restart the sequence from the wait. The new values are in place when the
+wait begins, and ``swallow`` is loaded from SWALLOW only then. A loss of lock in the same cycle
+as a write of one to STICKY leaves the flag set.
 
 Sequence
 --------
 
-From reset the sequencer asserts preset and holds cp_en low. It waits 128 reference cycles
-(2.56 µs) for the bias, the oscillator and the filter to settle at vmid, then runs band search.
-A window counts divided edges over 64 reference cycles after 8 cycles of settling. The search
-is binary over the three band bits, and the chosen code and its neighbour are then counted in
-two fresh windows, keeping the one whose count is closest to 64. If even the extreme band cannot
-reach the target, cal_fail is set and preset and cp_en stay as they are, so the output runs free
-at a known frequency. Otherwise preset is released, cp_en is asserted and the sequencer waits for
-lock.
+From reset, or when enabled, the sequencer holds preset and keeps the pump off for 192 reference
+cycles (3.84 µs). C1 behind the 10 kΩ filter resistor needs 2.4 µs at tt and 2.9 µs at ss_hot
+to come within 1 mV of vmid from 0 V, so a wait of 128 cycles would be too short. Band search
+follows in automatic mode. With a forced band the search is skipped and BAND is used.
+
+Band search takes five count windows of 8 reference cycles of settling and 64 of counting each
+(360 cycles). A binary search over band[2], band[1] and band[0] starts at 3'b100 and keeps a bit
+when the count is below 64 (oscillator too slow). The chosen code and its neighbour, on the side
+that the chosen code's count points to and clamped to 0 to 7, are then counted in two fresh
+windows. The code whose count is closer to 64 is kept, and a tie keeps the chosen code. The
+search fails (cal_fail) when the kept code is 7 with a count below 58, or 0 with a count above
+70. Preset then stays asserted and the pump off, so the output runs free at a known frequency,
+until a register write restarts the sequence.
+
+Acquisition resets the divider for one cycle, then releases preset and enables the pump in the
+same cycle. Abutting windows of 64 cycles count divided edges from then on, and lock is asserted
+at the end of a window as described below. A cold start that locks in the first two windows
+takes 687 reference cycles (13.7 µs) from the release of ``rst_n``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - preset
+     - cp_en
+     - div_rst
+     - lock
+     - busy
+     - band
+     - Duration (reference cycles)
+   * - disabled (enable low)
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - held
+     - until enabled
+   * - wait
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 3'b100, or BAND when forced
+     - 192
+   * - search
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - code under test
+     - 5 × (8 + 64)
+   * - failed
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - kept code
+     - until a register write
+   * - divider reset
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - kept code
+     - 1
+   * - acquire
+     - 0
+     - 1
+     - 0
+     - 0
+     - 0
+     - kept code
+     - 2 to 16 windows of 64
+   * - locked
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - kept code
+     - until loss of lock
+
+Edge counting
+-------------
+
+A divided edge reaches the sequencer's registers three reference cycles after the reference edge
+that follows it (two synchroniser stages and the difference register). The first acquisition window
+is shifted by these three cycles, so it holds the edges after the divider's release and none
+from before. Search windows need no shift because their 8 settling cycles absorb it. A divided
+edge that falls close to a reference edge can be counted one cycle late, so any difference of
+edge counts is exact to one count.
 
 Lock and loss of lock
 ---------------------
 
-Lock asserts when the sum of (count − 64) over the last two abutting windows is within ±1.
+Lock is asserted at the end of acquisition window k (k of at least 2) when
+(c[k] − 64) + (c[k−1] − 64) is within ±1, where c is the window count. No lock within 16
+windows is treated as a loss of lock.
 
-From the moment lock asserts, the error count − 64 of every window is added to a running total
-that is never cleared by the passing of old windows. Loss of lock asserts when that total
-reaches +3 or −3. A sum over a sliding set of four windows is not used, because a persistent
-error below one count per window never reaches ±3 in it. A loop pinned at a rail with its band's
-top 0.7 % below the target counts 127.1 edges in two windows, so lock would assert, and 254.2 in
-four, so a sliding sum would stay at −1 or −2 for ever while the phase error grows without limit.
-The running total reaches −3 within seven windows (9 µs) in that case, and within five windows
-(6.4 µs) at an error of 1 %.
+From the lock edge on, the sequencer adds (divided edges in this cycle) − 1 to a running phase
+count on every reference cycle. That count is the phase drift in divided cycles since lock, exact
+to one count. It is never cleared by the passing of windows, only by the next lock edge. Loss of
+lock is asserted when it reaches +2 or −2, and lock is removed at the same edge. The threshold
+leaves room for the one count of sampling error, so a phase change below one divided cycle never
+asserts loss of lock and a change of more than two cycles always does.
 
-A strike moves the phase by well under one divided cycle, so it changes the total by at most one
-count and never asserts loss of lock. The total is cleared when band search starts again.
+A held frequency error of 1 % drifts two divided cycles in 200 reference cycles, so loss of lock
+is asserted within 4 µs plus four reference cycles (4.08 µs), one for the count's quantisation and
+three for the counter's latency. A held error of 0.5 %, as with vctrl at a rail, trips within
+8.08 µs. A 0.5 pC strike moves the phase by at most 0.2 divided cycle, so no strike asserts loss
+of lock.
 
-A write to the swallow value, the band mode or the forced band, and in automatic mode a loss of
-lock, start band search again.
+A loop pinned at a rail with its band's top 0.7 % below the target counts 127.1 edges in two
+windows, so lock is asserted. The phase count then falls by 0.007 every reference cycle and
+reaches −2 within 290 cycles (5.8 µs) of the lock edge. A sum of window errors over a sliding set
+of windows is not used, because it would stay at −1 or −2 for ever in that case. An error below
+one count a window never reaches the threshold of such a sum.
 
-Bench cases
------------
+In automatic mode a loss of lock restarts the sequence from the wait, with preset asserted and
+the pump off for 192 cycles, so vmid and C1 recover before the first search window. With a
+forced band it returns to the divider reset and acquisition. ``lol`` stays asserted until lock is
+asserted again or a register write restarts the sequence, and every loss of lock sets STICKY.
 
-The self-checking bench closes the loop around the fitted model and must include a reference
-that the chosen band can follow only with a persistent error of 0.5 %, and expect loss of lock.
+Verification
+------------
+
+The self-checking bench of the logic closes the loop around the fitted model. It must include a
+case at a held error of 1 %, a reference that the chosen band can follow only with a persistent
+error of 0.5 % with vctrl at a rail, where loss of lock is expected, and a case where band search
+cannot succeed.
+
+``tests/test_rtl.py`` runs a testbench in Icarus with an ideal divided clock whose frequency
+follows the band and a target, and which follows the reference exactly once the pump is enabled
+unless the band is too far off. ``benches/reset_test.py`` runs the logic from the all-unknown
+state through a reset and counts the output bits still unknown, of every output and of
+``reg_rdata`` at every address.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+     - Result
+   * - cold start, target swept over bands 0 to 7
+     - nearest band, lock after 687 or 751 cycles
+     - met
+   * - target beyond band 7 or below band 0
+     - cal_fail, preset kept, no lock
+     - met
+   * - held error of ±1 % after lock, four seeds
+     - loss of lock within 4.08 µs
+     - 2.05 to 4.07 µs
+   * - held error of ±0.5 % after lock, two seeds
+     - loss of lock within 8.08 µs
+     - 4.07 to 8.07 µs
+   * - band 3.5 % off with 3 % of pull (rail at 0.5 %)
+     - lock, loss of lock within 8.08 µs, search again, lock again
+     - 5.46 µs after lock
+   * - phase jump of ±0.2 divided cycle
+     - no loss of lock in 20 µs
+     - met
+   * - phase jump of −2.2 divided cycles
+     - loss of lock within 5 cycles
+     - 4.5 cycles
+   * - band 2 % off with 3 % of pull
+     - loss of lock after 3 + 16 × 64 cycles, search again
+     - met
+   * - registers, forced band, STICKY, restarts
+     - every check passes
+     - met
+   * - reset from the unknown state
+     - no unknown output bit
+     - 0 of 19

@@ -132,8 +132,6 @@ module rtl_tb;
   endtask
 
   task automatic wait_lol(input real limit, output real lol_time);
-    real start;
-    start = $realtime;
     lol_time = -1.0;
     fork
       wait (lol);
@@ -313,6 +311,19 @@ module rtl_tb;
     write(3'd0, 8'h03);
     repeat (4) @(negedge ref_clk);
     check("same mode keeps lock", lock, 1);
+
+    // a restart clears loss of lock
+    error_now = 0.02;
+    wait_lol(10000.0, lol_time);
+    check("second lol", lol, 1);
+    error_now = 0.0;
+    write(3'd1, 8'h05);
+    @(negedge ref_clk);
+    check("lol cleared by restart", lol, 0);
+    check("restart after lol preset", preset, 1);
+    check("restart after lol busy", dut.busy, 1);
+    read(3'd4, data);
+    check("STICKY after second lol", data, 8'h01);
 
     // back to automatic search
     write(3'd0, 8'h01);
