@@ -1,0 +1,97 @@
+`timescale 1ps/1fs
+
+module step_tb;
+  logic ref_clk = 0;
+  logic [2:0] band = 3;
+  logic [2:0] swallow = 2;
+  logic cp_en = 0;
+  logic preset = 0;
+  logic div_rst = 1;
+  logic fdiv;
+  real vctrl, freq;
+
+  string run;
+  int band_arg, swallow_arg, edges;
+  real vctrl0, charge, t_first, t_last, v_before;
+
+  pll_model dut (.ref_clk, .band, .swallow, .cp_en, .preset, .div_rst, .fdiv, .vctrl, .freq);
+
+  // reference with a 1 ns phase step at 0.2 us and a 0.5 % frequency step at 0.95 us
+  task automatic step_reference(input real t_first_edge);
+    real nominal = t_first_edge, actual;
+    while (nominal < 1.70e-6) begin
+      actual = nominal + (nominal >= 0.2e-6 ? 1e-9 : 0.0);
+      #(actual * 1e12 - $realtime);
+      ref_clk = 1;
+      $display("ref %.6e %.6e", actual, vctrl);
+      #(5e3);
+      ref_clk = 0;
+      nominal += (nominal >= 0.95e-6) ? 20e-9 / 1.005 : 20e-9;
+    end
+  endtask
+
+  always @(posedge fdiv) if (run == "step") $display("fdiv %.6e", $realtime * 1e-12);
+
+  always @(posedge dut.vco_out) begin
+    if (edges == 0) t_first = $realtime * 1e-12;
+    t_last = $realtime * 1e-12;
+    edges++;
+  end
+
+  initial begin
+    if (!$value$plusargs("run=%s", run)) $fatal(1, "no +run given");
+    if (!$value$plusargs("band=%d", band_arg)) band_arg = 3;
+    if (!$value$plusargs("swallow=%d", swallow_arg)) swallow_arg = 2;
+    if (!$value$plusargs("vctrl=%g", vctrl0)) vctrl0 = 0.0;
+    if (!$value$plusargs("charge=%g", charge)) charge = 0.0;
+    band = band_arg;
+    swallow = swallow_arg;
+    edges = 0;
+    wait (dut.fit.loaded);
+    dut.filter.set_state(vctrl0, vctrl0);
+
+    // pump on, no logic, reference edges every 20 ns from the first divided edge
+    if (run == "step") begin
+        div_rst = 0;
+        cp_en = 1;
+        step_reference((16 + swallow - 0.5) / dut.fit.freq(band, vctrl0) + dut.fit.div_delay_s);
+    end
+
+    // free-running oscillator over 400 ns
+    else if (run == "vco") begin
+        #(20e3);
+        edges = 0;
+        #(400e3);
+        $display("result freq_hz %.9e", (edges - 1) / (t_last - t_first));
+    end
+
+    // strike into the filter with the pump off
+    else if (run == "strike") begin
+        #(10e3);
+        v_before = vctrl;
+        dut.source.fire(charge);
+        #(6e3);
+        dut.filter.advance();
+        $display("result step_5ns_v %.9e", dut.vctrl - v_before);
+        #(1e6);
+        dut.filter.advance();
+        $display("result step_1us_v %.9e", dut.vctrl - v_before);
+    end
+
+    // up held on from one reference edge, no divided edge to end it
+    else if (run == "filter") begin
+        cp_en = 1;
+        #(10e3);
+        ref_clk = 1;
+        for (int i = 0; i <= 50; i++) begin
+          dut.filter.advance();
+          $display("filter %.6e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
+          #(10e3);
+        end
+    end
+
+    else $fatal(1, "unknown run %s", run);
+    $display("done");
+    $finish;
+  end
+endmodule
