@@ -50,44 +50,47 @@ module step_tb;
     wait (dut.fit.loaded);
     dut.filter.set_state(vctrl0, vctrl0);
 
-    // pump on, no logic, reference edges every 20 ns from the first divided edge
+    // pump on, no logic, the first reference edge on the first divided edge
     if (run == "step") begin
-        div_rst = 0;
-        cp_en = 1;
-        step_reference((16 + swallow - 0.5) / dut.fit.freq(band, vctrl0) + dut.fit.div_delay_s);
+      repeat (2) @(posedge dut.vco_out);
+      t_first = $realtime * 1e-12;
+      #(0.1e12 / dut.fit.freq(band, vctrl0));
+      div_rst = 0;
+      cp_en = 1;
+      step_reference(t_first + (16 + swallow) / dut.fit.freq(band, vctrl0) + dut.fit.div_delay_s);
     end
 
     // free-running oscillator over 400 ns
     else if (run == "vco") begin
-        #(20e3);
-        edges = 0;
-        #(400e3);
-        $display("result freq_hz %.9e", (edges - 1) / (t_last - t_first));
+      #(20e3);
+      edges = 0;
+      #(400e3);
+      $display("result freq_hz %.9e", (edges - 1) / (t_last - t_first));
     end
 
     // strike into the filter with the pump off
     else if (run == "strike") begin
-        #(10e3);
-        v_before = vctrl;
-        dut.source.fire(charge);
-        #(6e3);
-        dut.filter.advance();
-        $display("result step_5ns_v %.9e", dut.vctrl - v_before);
-        #(1e6);
-        dut.filter.advance();
-        $display("result step_1us_v %.9e", dut.vctrl - v_before);
+      #(10e3);
+      v_before = vctrl;
+      dut.source.fire(charge);
+      #(6e3);
+      dut.filter.advance();
+      $display("result step_5ns_v %.9e", dut.vctrl - v_before);
+      #(1e6);
+      dut.filter.advance();
+      $display("result step_1us_v %.9e", dut.vctrl - v_before);
     end
 
     // up held on from one reference edge, no divided edge to end it
     else if (run == "filter") begin
-        cp_en = 1;
+      cp_en = 1;
+      #(10e3);
+      ref_clk = 1;
+      for (int i = 0; i <= 50; i++) begin
+        dut.filter.advance();
+        $display("filter %.6e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
         #(10e3);
-        ref_clk = 1;
-        for (int i = 0; i <= 50; i++) begin
-          dut.filter.advance();
-          $display("filter %.6e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
-          #(10e3);
-        end
+      end
     end
 
     else $fatal(1, "unknown run %s", run);

@@ -33,5 +33,8 @@ module divider (
     end
   end
 
+  // a release takes the swallow value of that moment
+  always @(negedge div_rst) modulus = 16 + swallow;
+
   always @(terminal) fdiv <= #(fit.div_delay_s * 1e12) terminal;
 endmodule
