@@ -72,8 +72,10 @@ module step_tb;
     else if (run == "strike") begin
       #(10e3);
       v_before = vctrl;
-      dut.source.fire(charge);
-      #(6e3);
+      fork
+        dut.source.fire(charge);
+      join_none
+      #(5e3);
       dut.filter.advance();
       $display("result step_5ns_v %.9e", dut.vctrl - v_before);
       #(1e6);

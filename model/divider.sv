@@ -16,25 +16,30 @@ module divider (
     fdiv = 0;
   end
 
+  // an unknown swallow value from logic still in reset keeps the last modulus
+  task automatic load;
+    if (!$isunknown(swallow)) modulus = 16 + swallow;
+  endtask
+
   // swallow is taken only at terminal count, as the counter retimes it
   always @(posedge clk or posedge div_rst) begin
     if (div_rst) begin
       count = 0;
-      modulus = 16 + swallow;
+      load();
       terminal = 0;
     end else begin
       count++;
       if (count == modulus) begin
         count = 0;
-        modulus = 16 + swallow;
+        load();
         terminal = 1;
       end else if (count == modulus / 2)
         terminal = 0;
     end
   end
 
-  // a release takes the swallow value of that moment
-  always @(negedge div_rst) modulus = 16 + swallow;
+  // held in reset, the counter follows the swallow value
+  always @(swallow) if (div_rst) load();
 
   always @(terminal) fdiv <= #(fit.div_delay_s * 1e12) terminal;
 endmodule

@@ -1,0 +1,215 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import modelrun  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FLAT = CASES / "model_flat.fit"
+C2_ONLY = CASES / "model_c2only.fit"
+TYPICAL = ROOT / "model" / "typical.fit"
+
+R = 1.0e4
+C1 = 3.2e-11
+CV = 2.0e-12 + 1.0e-13
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model")
+    modelrun.compile(path)
+    return path
+
+
+def edited(tmp_path, change):
+    lines = FLAT.read_text().splitlines()
+    path = tmp_path / "edited.fit"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+# oscillator against the band table
+
+def test_vco_on_a_table_point(folder):
+    assert modelrun.vco_frequency(FLAT, folder, 3, 0.40) == pytest.approx(7.5e8, rel=1e-5)
+
+
+def test_vco_interpolates_between_points(folder):
+    # band 5 between 0.55 V (1.00 GHz) and 0.70 V (1.04 GHz)
+    assert modelrun.vco_frequency(FLAT, folder, 5, 0.60) == pytest.approx(1.0e9 + 0.04e9 / 3, rel=1e-5)
+
+
+def test_vco_extrapolates_from_the_end_points_and_clamps_at_vdd(folder):
+    # band 2 rises 20 MHz per 0.1 V between 0.70 and 0.80 V
+    expected = 7.6e8 + 0.2e9 * (1.2 - 0.80)
+    assert modelrun.vco_frequency(FLAT, folder, 2, 1.0) == pytest.approx(7.6e8 + 0.2e9 * 0.2, rel=1e-5)
+    assert modelrun.vco_frequency(FLAT, folder, 2, 1.5) == pytest.approx(expected, rel=1e-5)
+
+
+# filter and strike
+
+def test_strike_into_c2_alone_steps_by_q_over_c2(folder):
+    high, _ = modelrun.strike_steps(C2_ONLY, folder, 0.2e-12, 0.55)
+    low, _ = modelrun.strike_steps(C2_ONLY, folder, -0.2e-12, 0.55)
+    assert high == pytest.approx(0.2e-12 / CV, rel=0.02)
+    assert low == pytest.approx(-0.2e-12 / CV, rel=0.02)
+
+
+def test_strike_shares_onto_c1(folder):
+    early, late = modelrun.strike_steps(FLAT, folder, 0.5e-12, 0.55)
+    tau = R * C1 * CV / (C1 + CV)
+    share = 0.5e-12 / (C1 + CV)
+    assert late == pytest.approx(share, rel=0.02)
+    # 5 ns after the strike, charge is still leaving C2
+    assert early > late + 0.5 * (0.5e-12 / CV - share) * math.exp(-5e-9 / tau)
+
+
+def test_filter_step_response_matches_r_c1_c2(folder):
+    rows = modelrun.filter_response(FLAT, folder)
+    t, v_node, v_c1 = rows[:, 0], rows[:, 1], rows[:, 2]
+    current = 5.0e-5
+    total = C1 + CV
+    tau = R * C1 * CV / total
+    expected = current * t / total + current * R * (C1 / total) ** 2 * (1.0 - np.exp(-t / tau))
+    assert len(t) == 51 and t[-1] == pytest.approx(500e-9)
+    assert np.max(np.abs(v_node - expected)) < 0.01 * np.max(expected)
+    # the resistor carries the difference, C1 trails
+    assert np.all(v_c1[1:] < v_node[1:])
+    assert v_node[-1] - v_c1[-1] == pytest.approx(current * R * C1 / total, rel=0.01)
+
+
+# loop runs
+
+def test_step_response_phase_step_and_frequency_step(folder):
+    rows = modelrun.step_response(TYPICAL, folder, 2, 3, 0.70)
+    t, error, vctrl = rows[:, 0], rows[:, 1], rows[:, 2]
+    before = t < 0.2e-6
+    assert np.max(np.abs(error[before])) < 20e-12
+    # the reference edge moves 1 ns late, so the divided edge is 1 ns early
+    assert error[np.argmax(t >= 0.2e-6)] == pytest.approx(-1e-9, abs=30e-12)
+    assert t[-1] < 1.70e-6 and t[-1] > 1.68e-6
+    # 0.5 % of 0.9 GHz at 0.4 GHz/V, and the type-II loop drives the phase back
+    assert vctrl[-1] - vctrl[np.argmax(t >= 0.9e-6)] == pytest.approx(0.005 * 0.9e9 / 0.4e9, rel=0.1)
+    assert abs(error[-1]) < 50e-12
+
+
+def test_cold_lock_at_n18(folder):
+    lock_us = modelrun.cold_lock_us(TYPICAL, folder, 2)
+    # 192 wait cycles, five 72-cycle search windows and two lock windows take 13.6 us
+    assert 13.0 < lock_us < 20.0
+
+
+# worst over runs
+
+def fake_runs(order):
+    runs = [modelrun.Run("cold_s%d" % s, {"cold_lock_us": 13.0 + (s == 3) * 2.0}, [], 1.0) for s in range(5)]
+    strikes = {0.2: 0.03, -0.2: 0.05, 0.5: 0.2, -0.5: 0.1}
+    for charge in modelrun.STRIKES_PC:
+        runs.append(modelrun.Run("strike", {"recovery_us": strikes[charge],
+                                            "strike_lol": 1 if charge == order else 0}, [], 1.0))
+    runs.append(modelrun.Run("lol_high", {"lol_detect_us": 0.6 if order > 0 else 0.9}, [], 1.0))
+    runs.append(modelrun.Run("lol_low", {"lol_detect_us": 0.9 if order > 0 else 0.6}, [], 1.0))
+    return runs
+
+
+@pytest.mark.parametrize("order", [0.2, -0.5])
+def test_figures_take_the_worst_in_either_order(monkeypatch, tmp_path, order):
+    monkeypatch.setattr(modelrun, "compile", lambda folder: tmp_path / "x.vvp")
+    monkeypatch.setattr(modelrun, "simulate_all", lambda jobs: fake_runs(order))
+    runs = []
+    result = modelrun.figures(TYPICAL, tmp_path, runs)
+    assert result == {"cold_lock_us": 15.0, "recovery_us": 0.05, "recovery_05_us": 0.2,
+                      "strike_lol": 1, "lol_detect_us": 0.9}
+    assert len(runs) == 11
+
+
+def test_strike_recovery_worst_swapped(monkeypatch, tmp_path):
+    def swapped(jobs):
+        runs = fake_runs(0.2)
+        runs[5], runs[6] = runs[6], runs[5]
+        runs[7], runs[8] = runs[8], runs[7]
+        return runs
+    monkeypatch.setattr(modelrun, "compile", lambda folder: tmp_path / "x.vvp")
+    monkeypatch.setattr(modelrun, "simulate_all", swapped)
+    result = modelrun.figures(TYPICAL, tmp_path)
+    assert result["recovery_us"] == 0.05 and result["recovery_05_us"] == 0.2
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        modelrun.worst([])
+
+
+# inputs that must fail
+
+def test_missing_fit(folder, tmp_path):
+    with pytest.raises(MeasureError, match="no fit file"):
+        modelrun.vco_frequency(tmp_path / "none.fit", folder, 3, 0.5)
+
+
+def test_empty_fit(folder, tmp_path):
+    path = tmp_path / "empty.fit"
+    path.write_text("\n")
+    with pytest.raises(MeasureError, match="empty"):
+        modelrun.vco_frequency(path, folder, 3, 0.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line for line in lines if not line.startswith("c2_f")], "missing key c2_f"),
+    (lambda lines: lines + ["c3_f 1e-12"], "unknown key c3_f"),
+    (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("freq 4") else line for line in lines],
+     "freq needs a band and 5 values"),
+    (lambda lines: [line.replace("1.0e4", "1.0e4x") for line in lines], "not a number"),
+    (lambda lines: [line for line in lines if not line.startswith("idn 7")], "missing idn 7"),
+])
+def test_bad_fit_stops_the_simulation(folder, tmp_path, change, message):
+    with pytest.raises(MeasureError, match=message):
+        modelrun.vco_frequency(edited(tmp_path, change), folder, 3, 0.5)
+
+
+def test_missing_rtl(monkeypatch, tmp_path):
+    monkeypatch.setattr(modelrun, "RTL_TOP", tmp_path / "ctrl.sv")
+    with pytest.raises(MeasureError, match="control logic missing"):
+        modelrun.compile(tmp_path)
+
+
+def test_compile_error(monkeypatch, tmp_path):
+    bench = tmp_path / "broken_tb.sv"
+    bench.write_text("module step_tb;\n  initial begin\nendmodule\n")
+    monkeypatch.setattr(modelrun, "OPEN_BENCH", bench)
+    with pytest.raises(MeasureError, match="iverilog of step_tb failed"):
+        modelrun.compile(tmp_path)
+
+
+def test_unknown_run_is_fatal(folder):
+    with pytest.raises(MeasureError, match="unknown run"):
+        modelrun.simulate(Path(folder) / modelrun.OPEN, FLAT, ["run=nothing"], "bad")
+
+
+@pytest.mark.parametrize("output, status, message", [
+    ("result freq_hz 1e9\ndone\n", 0, "no result lock"),
+    ("result freq_hz\ndone\n", 0, "garbled"),
+    ("result freq_hz 1e9x\ndone\n", 0, "not a number"),
+    ("result freq_hz nan\ndone\n", 0, "not a finite"),
+    ("result freq_hz 1e9\n", 0, "did not finish"),
+    ("result freq_hz 1e9\nresult freq_hz 2e9\ndone\n", 0, "twice"),
+    ("result freq_hz 1e9\nsomething else\ndone\n", 0, "unexpected line"),
+    ("FATAL: x.sv:3: boom\n", 1, "boom"),
+    ("done\n", 2, "exit 2"),
+])
+def test_parse_refuses_bad_output(output, status, message):
+    with pytest.raises(MeasureError, match=message):
+        modelrun.parse(output, status, "run", expect=("freq_hz", "lock"))
+
+
+def test_parse_reads_results_and_trace():
+    output = "ref 1e-8 0.5\nresult lock 1\ndone\nbench.sv:9: $finish called at 1000 (1fs)\n"
+    results, rows = modelrun.parse(output, 0, "run", expect=("lock",), trace=("ref",))
+    assert results == {"lock": 1.0} and rows == [("ref", [1e-8, 0.5])]
