@@ -75,12 +75,12 @@ def compile(folder):
     Returns the path of the closed-loop simulation."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    closed = _iverilog(sources(True), "model_tb", folder / CLOSED)
-    _iverilog(sources(False), "step_tb", folder / OPEN)
+    closed = build(sources(True), "model_tb", folder / CLOSED)
+    build(sources(False), "step_tb", folder / OPEN)
     return closed
 
 
-def _iverilog(files, top, output):
+def build(files, top, output):
     command = ["iverilog", "-g2012", "-s", top, "-o", str(output)] + [str(path) for path in files]
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=120)
@@ -108,7 +108,7 @@ def simulate(simulation, fit, plusargs, name, expect=(), trace=()):
         raise MeasureError("%s: not compiled (%s)" % (name, simulation))
     fit = check_fit(fit)
     command = ["vvp", "-n", str(simulation), "+fit=%s" % fit] + ["+%s" % arg for arg in plusargs]
-    output, status, cpu = _execute(command, simulation.parent, name)
+    output, status, cpu = execute(command, simulation.parent, name)
     results, rows = parse(output, status, name, expect, trace)
     return Run(name, results, rows, cpu)
 
@@ -162,7 +162,7 @@ def _number(word, name, line):
     return value
 
 
-def _execute(command, folder, name):
+def execute(command, folder, name):
     """Run COMMAND; return its output, exit status and its own CPU seconds."""
     with tempfile.TemporaryFile(mode="w+", errors="replace") as output_file:
         try:
