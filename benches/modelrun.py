@@ -32,6 +32,7 @@ TIMEOUT_S = 600
 SWALLOWS = range(5)
 STRIKE_SWALLOW = 2
 STRIKES_PC = (0.2, -0.2, 0.5, -0.5)
+WATCH_US = 3.0
 
 _FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\S+\)$")
 
@@ -242,11 +243,18 @@ def figures(fit, folder, runs=None):
     lols = done[len(SWALLOWS) + len(STRIKES_PC):]
     return {
         "cold_lock_us": worst([run.value("cold_lock_us") for run in cold]),
-        "recovery_us": worst([strikes[q].value("recovery_us") for q in (0.2, -0.2)]),
-        "recovery_05_us": worst([strikes[q].value("recovery_us") for q in (0.5, -0.5)]),
+        "recovery_us": worst([recovery(strikes[q]) for q in (0.2, -0.2)]),
+        "recovery_05_us": worst([recovery(strikes[q]) for q in (0.5, -0.5)]),
         "strike_lol": int(sum(run.value("strike_lol") for run in strikes.values())),
         "lol_detect_us": worst([run.value("lol_detect_us") for run in lols]),
     }
+
+
+def recovery(run):
+    """Recovery time of one strike run, or the watch's length if it never settled."""
+    if run.value("settled") == 0:
+        return WATCH_US
+    return run.value("recovery_us")
 
 
 def worst(values):

@@ -112,7 +112,7 @@ def fake_runs(order):
     runs = [modelrun.Run("cold_s%d" % s, {"cold_lock_us": 13.0 + (s == 3) * 2.0}, [], 1.0) for s in range(5)]
     strikes = {0.2: 0.03, -0.2: 0.05, 0.5: 0.2, -0.5: 0.1}
     for charge in modelrun.STRIKES_PC:
-        runs.append(modelrun.Run("strike", {"recovery_us": strikes[charge],
+        runs.append(modelrun.Run("strike", {"recovery_us": strikes[charge], "settled": 1,
                                             "strike_lol": 1 if charge == order else 0}, [], 1.0))
     runs.append(modelrun.Run("lol_high", {"lol_detect_us": 0.6 if order > 0 else 0.9}, [], 1.0))
     runs.append(modelrun.Run("lol_low", {"lol_detect_us": 0.9 if order > 0 else 0.6}, [], 1.0))
@@ -140,6 +140,17 @@ def test_strike_recovery_worst_swapped(monkeypatch, tmp_path):
     monkeypatch.setattr(modelrun, "simulate_all", swapped)
     result = modelrun.figures(TYPICAL, tmp_path)
     assert result["recovery_us"] == 0.05 and result["recovery_05_us"] == 0.2
+
+
+def test_unsettled_strike_counts_the_whole_watch(monkeypatch, tmp_path):
+    def unsettled(jobs):
+        runs = fake_runs(0.2)
+        runs[8].results.update(recovery_us=2.7, settled=0)
+        return runs
+    monkeypatch.setattr(modelrun, "compile", lambda folder: tmp_path / "x.vvp")
+    monkeypatch.setattr(modelrun, "simulate_all", unsettled)
+    result = modelrun.figures(TYPICAL, tmp_path)
+    assert result["recovery_05_us"] == modelrun.WATCH_US and result["recovery_us"] == 0.05
 
 
 def test_worst_of_nothing_fails():
