@@ -23,14 +23,15 @@ module step_tb;
       actual = nominal + (nominal >= 0.2e-6 ? 1e-9 : 0.0);
       #(actual * 1e12 - $realtime);
       ref_clk = 1;
-      $display("ref %.6e %.6e", actual, vctrl);
+      dut.filter.advance();
+      $display("ref %.9e %.9e", $realtime * 1e-12, dut.filter.v2);
       #(5e3);
       ref_clk = 0;
       nominal += (nominal >= 0.95e-6) ? 20e-9 / 1.005 : 20e-9;
     end
   endtask
 
-  always @(posedge fdiv) if (run == "step") $display("fdiv %.6e", $realtime * 1e-12);
+  always @(posedge fdiv) if (run == "step") $display("fdiv %.9e", $realtime * 1e-12);
 
   always @(posedge dut.vco_out) begin
     if (edges == 0) t_first = $realtime * 1e-12;
@@ -90,7 +91,7 @@ module step_tb;
       ref_clk = 1;
       for (int i = 0; i <= 50; i++) begin
         dut.filter.advance();
-        $display("filter %.6e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
+        $display("filter %.9e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
         #(10e3);
       end
     end

@@ -70,8 +70,8 @@ module fit_file;
   // band index and one value per vctrl point
   task automatic table_row(input int line_number, input int kind);
     int band;
-    if (points == 0)
-      $fatal(1, "%s:%0d: %s before points", path, line_number, tokens[0]);
+    if (points == 0 || bands == 0)
+      $fatal(1, "%s:%0d: %s before bands and points", path, line_number, tokens[0]);
     if (token_count != points + 2)
       $fatal(1, "%s:%0d: %s needs a band and %0d values, found %0d items", path, line_number,
              tokens[0], points, token_count - 1);
@@ -176,7 +176,8 @@ module fit_file;
     i = segment(v);
     value = freq_table[band][i] + (freq_table[band][i + 1] - freq_table[band][i])
             * (v - vx[i]) / (vx[i + 1] - vx[i]);
-    // extrapolation far below the window can reach zero, and the ring never stops
+    // floored at 10 MHz because extrapolation far below the window can reach zero,
+    // while the band's base current keeps the ring running
     if (value < 1e7) value = 1e7;
     return value;
   endfunction

@@ -13,6 +13,7 @@ module lpf (
   real v2, v1;
   real current, conductance, source;
   real t_last;
+  bit ready = 0;
 
   initial begin
     v2 = 0;
@@ -27,15 +28,16 @@ module lpf (
     cv = fit.c2_f + fit.cnode_f;
     r = fit.r_ohm;
     c1 = fit.c1_f;
+    ready = 1;
   end
 
   // exact for a constant current and preset conductance over the interval
   task automatic advance;
-    real h, d, d_end, tau, q, a11, a12, a21, a22, b1, b2;
+    real h, d, d_end, tau, q, a11, a12, a21, a22, b1;
     real det, x1, x2, trace, root, l1, l2, e1, e2, y1, y2;
     h = $realtime * 1e-12 - t_last;
     t_last = $realtime * 1e-12;
-    if (h <= 0 || !fit.loaded) return;
+    if (h <= 0 || !ready) return;
 
     if (conductance == 0) begin
       // total charge ramps, the difference v2 - v1 relaxes
@@ -52,10 +54,9 @@ module lpf (
       a21 = 1.0 / (r * c1);
       a22 = -1.0 / (r * c1);
       b1 = (current + conductance * source) / cv;
-      b2 = 0.0;
       det = a11 * a22 - a12 * a21;
-      x1 = -(a22 * b1 - a12 * b2) / det;
-      x2 = -(a11 * b2 - a21 * b1) / det;
+      x1 = -a22 * b1 / det;
+      x2 = a21 * b1 / det;
       trace = a11 + a22;
       root = $sqrt(trace * trace / 4.0 - det);
       l1 = trace / 2.0 + root;
