@@ -198,19 +198,19 @@ module logic_tb;
   task automatic calibration_fails(input real period, input int fail_band);
     logic [7:0] status;
     bit failed;
+    int released = 0;
     ref_period = period;
     reset_pulse();
     wait_status(2, 30.0, failed);
     check("cal_fail", failed, "no cal_fail within 30 us of reset");
     if (!failed) return;
     check("band", band == fail_band, $sformatf("band %0d", band));
-    vco_edges = 0;
     repeat (500) begin
       @(posedge ref_clk);
       #1;
-      if (!preset || cp_en || lock) vco_edges = -1000000;
+      if (!preset || cp_en || lock) released++;
     end
-    check("held", vco_edges >= 0, "preset released, pump on or lock during cal_fail");
+    check("held", released == 0, $sformatf("preset released, pump on or lock in %0d cycles of cal_fail", released));
     read_register(STATUS, status);
     check("still_failed", status[2] == 1 && status[3] == 0, $sformatf("status %b", status));
     check("near_vmid", vctrl > dut.fit.vmid - 0.005 && vctrl < dut.fit.vmid + 0.005,
@@ -224,7 +224,7 @@ module logic_tb;
 
   // forced band reference 1 % (or 0.5 %) beyond what the band reaches at a rail
   task automatic held_error(input int forced, input bit high, input real error, input real limit_us);
-    real f_rail, lock_time, taken_us;
+    real f_rail, taken_us;
     bit locked, lost;
     reset_pulse();
     f_rail = dut.fit.freq(forced, high ? dut.fit.vdd : 0.0);
@@ -234,7 +234,6 @@ module logic_tb;
     wait_lock(40.0, locked, taken_us);
     check("lock", locked, "no lock at the rail within 40 us");
     if (!locked) return;
-    lock_time = $realtime;
     wait_lol(20.0, lost, taken_us);
     check("lol", lost, "no loss of lock within 20 us of lock");
     if (!lost) return;
