@@ -81,6 +81,7 @@ module model_tb;
     if (!$value$plusargs("charge=%g", charge)) charge = 0.0;
     if (!$value$plusargs("sign=%d", sign)) sign = 1;
     wait (dut.fit.loaded);
+    ref_period = 1e12 / dut.fit.fref;
     target = (16 + swallow_arg) * dut.fit.fref;
 
     if (run == "cold") begin
