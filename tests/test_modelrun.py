@@ -109,7 +109,9 @@ def test_cold_lock_at_n18(folder):
 # worst over runs
 
 def fake_runs(order):
-    runs = [modelrun.Run("cold_s%d" % s, {"cold_lock_us": 13.0 + (s == 3) * 2.0}, [], 1.0) for s in range(5)]
+    slowest = 3 if order > 0 else 0
+    runs = [modelrun.Run("cold_s%d" % s, {"cold_lock_us": 13.0 + (s == slowest) * 2.0}, [], 1.0)
+            for s in range(5)]
     strikes = {0.2: 0.03, -0.2: 0.05, 0.5: 0.2, -0.5: 0.1}
     for charge in modelrun.STRIKES_PC:
         runs.append(modelrun.Run("strike", {"recovery_us": strikes[charge], "settled": 1,
