@@ -1,16 +1,18 @@
 charge pump currents over the control window
 .options method=trap
-.param upon=1 dnon=0
+.param upon=1 dnon=0 band=0
 
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 
-* oscillator in band 3 at mid-window, the source of icp_ref
-xhi0 band0 vdd 0 sg13g2_tiehi
-xhi1 band1 vdd 0 sg13g2_tiehi
-xlo2 band2 vdd 0 sg13g2_tielo
-vvco vctrl_vco 0 0.55
-xvco vctrl_vco band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
+* oscillator on the pump output, so icp_ref follows vctrl and the band
+vb0 in0 0 {vdd*(band - 2*floor(band/2))}
+vb1 in1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2 in2 0 {vdd*floor(band/4)}
+xbb0 band0 in0 vdd 0 sg13g2_buf_1
+xbb1 band1 in1 vdd 0 sg13g2_buf_1
+xbb2 band2 in2 vdd 0 sg13g2_buf_1
+xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 xload1 nl1 vco_out vdd 0 sg13g2_inv_4
 xload2 nl2 vco_out vdd 0 sg13g2_inv_1
 cl1 nl1 0 20f
@@ -35,36 +37,46 @@ vout vctrl 0 0.55
 
 .control
 set num_threads=1
+set worst = 0
 
-* up into vctrl
-dc vout 0.3 0.8 0.025
-let iup = i(vout)
+* the lowest and the highest band bound the pump current
+foreach b 0 7
+  alterparam band = $b
 
-* down out of vctrl
-alterparam upon = 0
-alterparam dnon = 1
-reset
-dc vout 0.3 0.8 0.025
-let idn = -i(vout)
-let iupv = dc1.iup
+  * up into vctrl
+  alterparam upon = 1
+  alterparam dnon = 0
+  reset
+  dc vout 0.3 0.8 0.025
+  let iup = i(vout)
+  set upplot = $curplot
 
-let worst = 0
-let k = 0
-while k < length(idn)
-  let vc = v(vctrl)[k]
-  let a = iupv[k]
-  let b = idn[k]
-  if (a < 5e-6) | (b < 5e-6)
-    echo pump_error current below 5 uA at $&vc
-    quit 1
+  * down out of vctrl
+  alterparam upon = 0
+  alterparam dnon = 1
+  reset
+  dc vout 0.3 0.8 0.025
+  let idn = -i(vout)
+  let iupv = {$upplot}.iup
+
+  let k = 0
+  while k < length(idn)
+    let vc = v(vctrl)[k]
+    let up_k = iupv[k]
+    let dn_k = idn[k]
+    if (up_k < 5e-6) | (dn_k < 5e-6)
+      echo pump_error current below 5 uA in band $b at $&vc
+      quit 1
+    end
+    let m = abs(up_k - dn_k) / ((up_k + dn_k) / 2) * 100
+    let w = $worst
+    if m > w
+      set worst = "$&m"
+    end
+    echo pump_point $b $&vc $&up_k $&dn_k
+    let k = k + 1
   end
-  let m = abs(a - b) / ((a + b) / 2) * 100
-  if m > worst
-    let worst = m
-  end
-  echo pump_point $&vc $&a $&b
-  let k = k + 1
 end
-echo mismatch_pct = $&worst
+echo mismatch_pct = $worst
 .endc
 .end

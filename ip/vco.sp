@@ -35,11 +35,19 @@ xsw0 nsum band0 bd0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xsw1 nsum band1 bd1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsw2 nsum band2 bd2 vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* tail current, starving bias and pump reference
+* tail current and starving bias
 xnd nsum nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ carries i_t
 xnp pst nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ i_t/4
 xpp pst pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xcp icp_ref nsum vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ i_t/8 by width, its higher vds makes it about 1.25x that at tt
+
+* pump reference, i_t/8
+* xrg runs at xnd's current density and drives the cascode xcc until ncp sits at
+* the diode's own voltage. Without it the copy's drain would follow the pump's
+* pmos diode, and the short copy would run 6 to 39% high depending on the corner.
+xcp ncp nsum vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ two of xnd's sixteen fingers
+xcc icp_ref ncg ncp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ wide and short, 0.13 v below icp_ref is enough at 1.14 v
+xrg ncg ncp vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half a finger at i_t/32
+xrl ncg pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ i_t/32
 
 * ring, starved at i_t/4 on both sides
 * minimum length in the inverters because twice the minimum reaches only
@@ -66,4 +74,5 @@ xno2 vco_out o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 * wire estimate
 cwo vco_out vss 10f
 cwc icp_ref vss 10f
+cwg ncg vss 5f
 .ends
