@@ -1,22 +1,28 @@
 charge pump steps into the loop filter
 .options method=trap
+.param band=0 upon=0 dnon=0 vstart=0.55 upstep=1 dnstep=0 rforce=1m
 
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 
-* oscillator in band 3, the pump reference and its vctrl load
-xhi0 band0 vdd 0 sg13g2_tiehi
-xhi1 band1 vdd 0 sg13g2_tiehi
-xlo2 band2 vdd 0 sg13g2_tielo
+* oscillator on vctrl, the pump reference and its vctrl load
+vb0 in0 0 {vdd*(band - 2*floor(band/2))}
+vb1 in1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2 in2 0 {vdd*floor(band/4)}
+xbb0 band0 in0 vdd 0 sg13g2_buf_1
+xbb1 band1 in1 vdd 0 sg13g2_buf_1
+xbb2 band2 in2 vdd 0 sg13g2_buf_1
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 xload1 nl1 vco_out vdd 0 sg13g2_inv_4
 xload2 nl2 vco_out vdd 0 sg13g2_inv_1
 cl1 nl1 0 20f
 cl2 nl2 0 5f
 
-* 2 ns up pulses at 50 MHz, matching dn pulses from 110 ns
-vup upin 0 pulse(0 {vdd} 10n 50p 50p 2n 20n)
-vdn dnin 0 pulse(0 {vdd} 110n 50p 50p 2n 20n)
+* static levels for the sweep, then one 2 ns pulse at 10 ns and 0.5 ns on both sides at 30 ns
+vup upin 0 pwl(0 {upon*vdd} 10n {upon*vdd} 10.05n {upstep*vdd} 12n {upstep*vdd} 12.05n 0
++ 30n 0 30.05n {vdd} 30.5n {vdd} 30.55n 0)
+vdn dnin 0 pwl(0 {dnon*vdd} 10n {dnon*vdd} 10.05n {dnstep*vdd} 12n {dnstep*vdd} 12.05n 0
++ 30n 0 30.05n {vdd} 30.5n {vdd} 30.55n 0)
 ven enin 0 {vdd}
 vpr prin 0 0
 xbup up upin vdd 0 sg13g2_buf_1
@@ -29,37 +35,109 @@ xbpr preset prin vdd 0 sg13g2_buf_1
 xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
 xlpf vctrl 0 lpf
 
-.ic v(vctrl)=0.5 v(xlpf.mid)=0.5
+* vctrl held for the sweep, released for the steps
+vforce force 0 0.55
+rforce vctrl force {rforce}
+
+.ic v(vctrl)={vstart} v(xlpf.mid)={vstart}
 
 .control
 set num_threads=1
-tran 10p 200n 0 20p
-let vc_a = -1
-let vc_d = -1
-let idle_max = -1
+set rest = 0
+set steered = 0
+set pulse = 0
 
-* charge of one period from the filter's capacitors, c1 = 32.02 pF and c2 = 2.00 pF
-meas tran vc_a find v(vctrl) at=49n > /dev/null
-meas tran vm_a find v(xlpf.mid) at=49n > /dev/null
-meas tran vc_b find v(vctrl) at=69n > /dev/null
-meas tran vm_b find v(xlpf.mid) at=69n > /dev/null
-meas tran vc_c find v(vctrl) at=149n > /dev/null
-meas tran vm_c find v(xlpf.mid) at=149n > /dev/null
-meas tran vc_d find v(vctrl) at=169n > /dev/null
-meas tran vm_d find v(xlpf.mid) at=169n > /dev/null
-let q_up = 32.02p * (vm_b - vm_a) + 2.00p * (vc_b - vc_a)
-let q_both = 32.02p * (vm_d - vm_c) + 2.00p * (vc_d - vc_c)
+* the lowest and the highest band bound the pump current
+foreach b 0 7
+  alterparam band = $b
 
-* idle node against vctrl
-let idle_error = v(xcp.idle) - v(vctrl)
-meas tran idle_max max idle_error from=10n to=200n > /dev/null
-meas tran idle_min min idle_error from=10n to=200n > /dev/null
-if (vc_a < 0) | (vc_d < 0) | (idle_max < -0.99)
-  echo step_error a measure failed
-  quit 1
+  * idle against vctrl with both currents in idle, then with one of them steered out
+  alterparam rforce = 1m
+  foreach side 0 1 2
+    alterparam upon = 0
+    alterparam dnon = 0
+    if $side = 1
+      alterparam upon = 1
+    end
+    if $side = 2
+      alterparam dnon = 1
+    end
+    reset
+    dc vforce 0.3 0.8 0.05
+    let error = vecmax(abs(v(xcp.idle) - v(vctrl))) * 1000
+    echo idle_sweep $b $side $&error
+    if $side = 0
+      let worst = $rest
+      if error > worst
+        set rest = "$&error"
+      end
+    else
+      let worst = $steered
+      if error > worst
+        set steered = "$&error"
+      end
+    end
+  end
+
+  * steps from both ends of the window inward, and both ways from its centre
+  alterparam rforce = 1e12
+  alterparam upon = 0
+  alterparam dnon = 0
+  foreach case 1 2 3 4
+    if $case = 1
+      alterparam vstart = 0.30
+      alterparam upstep = 1
+      alterparam dnstep = 0
+    end
+    if $case = 2
+      alterparam vstart = 0.55
+    end
+    if $case = 3
+      alterparam upstep = 0
+      alterparam dnstep = 1
+    end
+    if $case = 4
+      alterparam vstart = 0.80
+    end
+    reset
+    tran 10p 45n 0 20p
+    let error = abs(v(xcp.idle) - v(vctrl)) * 1000
+    let rest_a = -1
+    let rest_b = -1
+    let rest_c = -1
+    let pulse_a = -1
+    let pulse_b = -1
+    meas tran rest_a max error from=5n to=10n > /dev/null
+    meas tran pulse_a max error from=10n to=22n > /dev/null
+    meas tran rest_b max error from=22n to=30n > /dev/null
+    meas tran pulse_b max error from=30n to=38n > /dev/null
+    meas tran rest_c max error from=38n to=45n > /dev/null
+    if (rest_a < 0) | (rest_b < 0) | (rest_c < 0) | (pulse_a < 0) | (pulse_b < 0)
+      echo step_error a measure failed in band $b, case $case
+      quit 1
+    end
+    let at_rest = rest_a
+    if rest_b > at_rest
+      let at_rest = rest_b
+    end
+    if rest_c > at_rest
+      let at_rest = rest_c
+    end
+    let in_pulse = pulse_a
+    if pulse_b > in_pulse
+      let in_pulse = pulse_b
+    end
+    echo idle_step $b $case $&at_rest $&in_pulse
+    let worst = $rest
+    if at_rest > worst
+      set rest = "$&at_rest"
+    end
+    let worst = $pulse
+    if in_pulse > worst
+      set pulse = "$&in_pulse"
+    end
+  end
 end
-echo step_charge_up_c $&q_up
-echo step_charge_both_c $&q_both
-echo step_idle_error_v $&idle_min $&idle_max
+echo idle_error_mv rest $rest steered $steered pulse $pulse
 .endc
 .end

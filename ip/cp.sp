@@ -38,25 +38,32 @@ xd5 gdv gdi vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=
 xd6 gdi gdv vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * replica amplifier, nmos input half
-* The two halves sum their currents at out1, so either half alone holds idle at vctrl
-* at the ends of the window.
-xa1 na idle tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ wide pair keeps tn low at the top of the window
-xa2 out1 vctrl tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xa3 na na vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa4 out1 na vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa5 tn iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Both pairs' drain currents are summed in t and s, and the two mirrors drive out1
+* from opposite rails, so out1 keeps its full range with either half alone.
+xa1 t idle tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ wide pair keeps tn low at the top of the window
+xa2 na vctrl tn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xa3 na na vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ w/l of 8 here and in xt1 keeps na and t above tn at 0.80 v and 1.14 v
+xa4 s na vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa5 tn iamp vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
 * replica amplifier, pmos input half
-xb1 nb idle tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xb2 out1 vctrl tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xb3 nb nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb4 out1 nb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb5 tp icp_ref vdd vdd sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u  $ one eighth of icp
+xb1 s idle tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xb2 nb vctrl tp vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xb3 nb nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb4 t nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb5 tp icp_ref vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u  $ a quarter of icp
+
+* replica amplifier, summing mirrors
+xt1 t t vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xt2 out1 t vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs1 s s vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2 out1 s vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * replica amplifier, output
-xo1 idle out1 vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ sized to keep out1 inside both input halves' output range
+xo1 idle out1 vss vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ wide and short for gm, so idle moves less when a pulse steers a current away
 xo2 idle icp_ref vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ twice icp, so the output can sink or source a full pump current
-xcc out1 idle cap_cmim w=7u l=7u  $ miller compensation, about 75 fF
+xcc out1 nz cap_cmim w=12u l=12u  $ miller compensation, about 215 fF
+xrz nz idle vss rppd w=1u l=3.8u  $ about 1 kohm, its zero damps the ringing after a pulse
 
 * preset switch
 xpi presetb preset vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
