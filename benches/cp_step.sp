@@ -64,7 +64,13 @@ foreach b 0 7
     end
     reset
     dc vforce 0.3 0.8 0.05
-    let error = vecmax(abs(v(xcp.idle) - v(vctrl))) * 1000
+    let error_v = abs(v(xcp.idle) - v(vctrl)) * 1000
+    let error = -1
+    meas dc error max error_v > /dev/null
+    if error < 0
+      echo step_error the sweep failed in band $b, side $side
+      quit 1
+    end
     echo idle_sweep $b $side $&error
     if $side = 0
       let worst = $rest
