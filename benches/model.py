@@ -1,14 +1,116 @@
 #!/usr/bin/env python3
 """Model bench: block benches of one corner, the fitted loop model and its figures."""
 
-from deckrun import Corner, bench_main, note
+import resource
+
+from deckrun import Corner, MeasureError, bench_main, figure, note, run
 import blocks
+from measure import fit, loopgain
+from measure.spice import read_points
+
+DRIFT_K = 25.0
+DRIFT_INCLUDE = "vco_drift_bands.spice"
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def deck(corner, name):
+    log, cpu, _ = run(corner, name)
+    note("%s ran in %.1f s of CPU" % (name, cpu))
+    return log
+
+
+def edge_timing(corner):
+    """PFD reset width and divider delay.
+
+    Stands in until blocks.blocks() returns pfd_reset_s and div_delay_s; the
+    reset width is read from the pfd bench that blocks() has just run.
+    """
+    log_path = corner.folder / "pfd_reset" / "run.log"
+    if not log_path.is_file():
+        raise MeasureError("%s is missing, so the pfd reset width is unknown" % log_path)
+    return fit.pfd_reset_s(log_path.read_text()), fit.divider_delay_s(deck(corner, "fdiv_delay"))
+
+
+def loop_cases(table, values):
+    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref)
+    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
+    cases = []
+    for point in points:
+        loop = loopgain.Loop(point.i_cp, point.kv, point.n, shape, values.fref, values.div_delay_s)
+        f_c, pm = loop.margins()
+        cases.append(loopgain.Case(point, f_c, pm))
+        note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, K_v %.0f MHz/V: f_c %.2f MHz, margin %.1f deg" % (
+            point.n, point.band, point.vctrl, point.i_cp * 1e6, point.kv / 1e6, f_c / 1e6, pm))
+    return cases
+
+
+def drift(corner, table, points):
+    bands = sorted({point.band for point in points})
+    folder = corner.folder / "vco_drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DRIFT_INCLUDE).write_text(
+        ".csparam drift_bands=%d\n.csparam drift_low=%g\n.csparam drift_high=%g\n" % (
+            sum(1 << band for band in bands), corner.temp - DRIFT_K, corner.temp + DRIFT_K))
+    log = deck(corner, "vco_drift")
+    rows = read_points(log, "drift_point", ("temp", "band", "vctrl", "f"))
+    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows, table))
+    for point, temp, v in moved:
+        note("drift to %.0f C moves N %d band %d from %.3f to %.3f V" % (temp, point.n, point.band, point.vctrl, v))
+    return margin
+
+
+def model_runs(corner, values, fit_path, cases):
+    # the loop model runner comes with the real-number model; until then the bench must fail
+    try:
+        import modelrun
+    except ImportError:
+        raise MeasureError("loop model runner not available") from None
+
+    folder = corner.folder / "modelrun"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, value in modelrun.figures(fit_path, folder).items():
+        figure(name, value)
+
+    n = 16 + corner.swallow
+    case = next(c for c in cases if c.point.n == n)
+    rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl)
+    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
+    loop = loopgain.Loop(case.point.i_cp, case.point.kv, n, shape, values.fref, values.div_delay_s)
+    predicted = loopgain.phase_step_overshoot(loop)
+    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], 0.2e-6, 0.95e-6)
+    note("phase step at N %d band %d: overshoot %.1f %% on the sampled linear loop, %.1f %% on the model" % (
+        n, case.point.band, predicted, shown))
 
 
 def main():
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
-    blocks.blocks(corner)
+    start = children_cpu()
+    table = blocks.blocks(corner)
+    note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
+
+    pfd_reset, div_delay = edge_timing(corner)
+    values = fit.build(corner.name, corner.vdd, table, deck(corner, "cp_ratio"), deck(corner, "lpf_values"),
+                       pfd_reset, div_delay)
+    fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
+    note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
+        values.r_ohm, values.c1_f * 1e12, values.c2_f * 1e12, values.cnode_f * 1e15, values.preset_ohm,
+        values.vmid))
+    note("fit: pfd reset %.0f ps, divider delay %.0f ps" % (values.pfd_reset_s * 1e12, values.div_delay_s * 1e12))
+
+    cases = loop_cases(table, values)
+    low, high, margin = loopgain.worst(cases)
+    figure("bw_mhz", low.f_c / 1e6)
+    figure("bw_mhz", high.f_c / 1e6)
+    figure("pm_deg", margin.pm_deg)
+    figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
+    note("decks of the model bench ran in %.0f s of CPU" % (children_cpu() - start))
+
+    model_runs(corner, values, fit_path, cases)
 
 
 if __name__ == "__main__":

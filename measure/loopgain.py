@@ -1,0 +1,318 @@
+"""Open-loop gain of the charge-pump loop, its unity-gain frequency and phase margin."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import MeasureError
+
+F_REF = 50e6
+DIVIDE_RATIOS = range(16, 21)
+WINDOW = (0.30, 0.80)
+
+# points fitted around a lock point for the oscillator gain
+SLOPE_POINTS = 5
+
+
+@dataclass(frozen=True)
+class Filter:
+    """Series R and C1 with C2 in shunt; cnode is the rest of the control node."""
+
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    cnode_f: float = 0.0
+
+    def __post_init__(self):
+        for name in ("r_ohm", "c1_f", "c2_f"):
+            _positive(name, getattr(self, name))
+        if not (math.isfinite(self.cnode_f) and self.cnode_f >= 0):
+            raise MeasureError(f"filter: cnode_f {self.cnode_f!r} must be zero or positive")
+
+    @property
+    def shunt_f(self):
+        return self.c2_f + self.cnode_f
+
+    @property
+    def total_f(self):
+        return self.c1_f + self.shunt_f
+
+    @property
+    def tau_zero(self):
+        return self.r_ohm * self.c1_f
+
+    @property
+    def tau_pole(self):
+        return self.r_ohm * self.c1_f * self.shunt_f / self.total_f
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal loop at one lock point; i_cp in A, kv in Hz/V."""
+
+    i_cp: float
+    kv: float
+    n: int
+    filter: Filter
+    fref: float = F_REF
+    delay_s: float = 0.0
+
+    def __post_init__(self):
+        if not math.isfinite(self.kv) or self.kv <= 0:
+            raise MeasureError(
+                f"loop: K_v {self.kv!r} Hz/V is not positive, so an up pulse would lower the frequency")
+        _positive("i_cp", self.i_cp)
+        _positive("n", self.n)
+        _positive("fref", self.fref)
+        if not (math.isfinite(self.delay_s) and 0 <= self.delay_s < 1 / self.fref):
+            raise MeasureError(f"loop: delay {self.delay_s!r} s must lie within one reference period")
+
+    @property
+    def gain(self):
+        # K of K (1 + s tz) / (s^2 (1 + s tp))
+        return self.i_cp * self.kv / (self.n * self.filter.total_f)
+
+    def continuous(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        z, p = self.filter.tau_zero, self.filter.tau_pole
+        return self.gain * (1 + s * z) / (s**2 * (1 + s * p)) * np.exp(-s * self.delay_s)
+
+    def sampled(self, f):
+        """Impulse-invariant gain: each reference edge delivers one charge packet."""
+        period = 1 / self.fref
+        z, p = self.filter.tau_zero, self.filter.tau_pole
+        c = z - p
+        rest = period - self.delay_s
+        decay = math.exp(-period / p)
+        inverse = np.exp(-2j * np.pi * np.asarray(f, dtype=float) * period)
+        ramp = period * inverse / (1 - inverse) ** 2
+        step = (rest + c) / (1 - inverse)
+        pole = c * math.exp(-rest / p) / (1 - decay * inverse)
+        return self.gain * period * inverse * (ramp + step - pole)
+
+    def alias_sum(self, f, terms=4000):
+        """The same sampled gain as a sum of the continuous gain over the reference harmonics."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        shifts = np.arange(-terms, terms + 1) * self.fref
+        return np.array([np.sum(self.continuous(x + shifts)) for x in f])
+
+    def margins(self, sampled=True):
+        """(unity-gain frequency in Hz, phase margin in degrees)."""
+        return crossover(self.sampled if sampled else self.continuous, self.fref)
+
+
+def crossover(gain, fref, points=4000):
+    """First frequency below half the reference at which |gain| falls through 1, and the margin there."""
+    grid = np.geomspace(fref * 1e-5, fref * 0.4999, points)
+    values = gain(grid)
+    magnitude = np.abs(values)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("loop gain: not finite on the frequency grid")
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain: already below 1 at {grid[0]:.3g} Hz")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain: still above 1 at half the reference frequency")
+    k = int(below[0])
+
+    low, high = grid[k - 1], grid[k]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(gain(np.array([middle]))[0]) > 1:
+            low = middle
+        else:
+            high = middle
+    f_c = math.sqrt(low * high)
+
+    # phase unwrapped from the low-frequency end, where a type-II loop sits at -180 degrees
+    phase = np.unwrap(np.angle(values[: k + 1]))
+    at_c = float(np.angle(gain(np.array([f_c]))[0]))
+    at_c += 2 * np.pi * round((phase[-1] - at_c) / (2 * np.pi))
+    return f_c, 180.0 + math.degrees(at_c)
+
+
+def _positive(name, value):
+    if not (isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value) and value > 0):
+        raise MeasureError(f"loop: {name} {value!r} must be positive")
+
+
+# lock points
+
+@dataclass(frozen=True)
+class LockPoint:
+    n: int
+    band: int
+    vctrl: float
+    kv: float
+    i_cp: float
+
+
+def search_bands(table, f_target, vmid):
+    """Codes the band search can keep: the binary search's code at vmid and its neighbour.
+
+    The binary search keeps a bit while the oscillator is too slow, so it ends
+    on the highest code below the target (or code 0), and the final comparison
+    may keep the code above it.
+    """
+    chosen = 0
+    for bit in (4, 2, 1):
+        trial = chosen | bit
+        if trial < table.count and table.f_at(trial, vmid) < f_target:
+            chosen = trial
+    if table.f_at(chosen, vmid) < f_target:
+        neighbour = min(chosen + 1, table.count - 1)
+    else:
+        neighbour = max(chosen - 1, 0)
+    return sorted({chosen, neighbour})
+
+
+def lock_vctrl(vctrl, f, f_target):
+    """Control voltage where the curve F(VCTRL) reaches F_TARGET, extended linearly past its ends."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("lock point: frequency does not rise with vctrl")
+    if f_target < f[0]:
+        return float(vctrl[0] + (f_target - f[0]) * (vctrl[1] - vctrl[0]) / (f[1] - f[0]))
+    if f_target > f[-1]:
+        return float(vctrl[-1] + (f_target - f[-1]) * (vctrl[-1] - vctrl[-2]) / (f[-1] - f[-2]))
+    return float(np.interp(f_target, f, vctrl))
+
+
+def slope_at(vctrl, f, v):
+    """df/dvctrl at V from a quadratic through the nearest grid points, which smooths the sweep's scatter."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    f = np.asarray(f, dtype=float)
+    if vctrl.size < 3:
+        raise MeasureError("oscillator gain: fewer than 3 grid points")
+    nearest = np.sort(np.argsort(np.abs(vctrl - v))[: min(SLOPE_POINTS, vctrl.size)])
+    a, b, _ = np.polyfit(vctrl[nearest], f[nearest], 2)
+    return float(2 * a * v + b)
+
+
+def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS):
+    """Every lock point the band search can leave, for every divide ratio."""
+    points = []
+    for n in ratios:
+        target = n * fref
+        for band in search_bands(table, target, vmid):
+            v = lock_vctrl(table.vctrl, table.f[band], target)
+            inside = min(max(v, table.vctrl[0]), table.vctrl[-1])
+            i_cp = 0.5 * (np.interp(inside, table.vctrl, iup[band]) + np.interp(inside, table.vctrl, idn[band]))
+            points.append(LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp)))
+    return points
+
+
+@dataclass(frozen=True)
+class Case:
+    point: LockPoint
+    f_c: float
+    pm_deg: float
+
+
+def worst(cases):
+    """(lowest f_c case, highest f_c case, lowest margin case)."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("loop cases: none")
+    return (min(cases, key=lambda c: c.f_c), max(cases, key=lambda c: c.f_c),
+            min(cases, key=lambda c: c.pm_deg))
+
+
+# drift
+
+def drifted_lock(table, band, f_target, shift_vctrl, shift_hz):
+    """Lock vctrl after a temperature change.
+
+    The band's table is moved by a frequency shift measured at a few control
+    voltages and interpolated between them (held past the outer ones).
+    """
+    shift_vctrl = np.asarray(shift_vctrl, dtype=float)
+    shift_hz = np.asarray(shift_hz, dtype=float)
+    if shift_vctrl.size < 2 or shift_vctrl.size != shift_hz.size or np.any(np.diff(shift_vctrl) <= 0):
+        raise MeasureError(f"drift: band {band} needs at least 2 shift points in rising vctrl")
+    moved = table.f[band] + np.interp(table.vctrl, shift_vctrl, shift_hz)
+    return lock_vctrl(table.vctrl, moved, f_target)
+
+
+def window_margin_v(v, window=WINDOW):
+    """Distance of V inside the window, negative outside."""
+    return min(v - window[0], window[1] - v)
+
+
+# phase step
+
+def phase_step_overshoot(loop, edges=400):
+    """Overshoot of the divided phase after a reference phase step, in percent, on the sampled loop.
+
+    Edge k's charge moves the divided edges that follow by l(mT - delay) per
+    second of phase error, with l(t) = T K (t + c - c exp(-t / tp)).
+    """
+    period = 1 / loop.fref
+    z, p = loop.filter.tau_zero, loop.filter.tau_pole
+    c = z - p
+    t = np.arange(1, edges + 1) * period - loop.delay_s
+    kernel = loop.gain * period * (t + c - c * np.exp(-t / p))
+    divided = np.zeros(edges)
+    error = np.zeros(edges)
+    for k in range(edges):
+        divided[k] = np.dot(error[:k][::-1], kernel[:k])
+        error[k] = 1.0 - divided[k]
+    if abs(error[-1]) > 1e-3:
+        raise MeasureError(f"phase step: the sampled loop leaves {error[-1]:.3g} of the step after {edges} edges")
+    return float(max(divided.max() - 1.0, 0.0) * 100.0)
+
+
+def overshoot_of_series(times, errors, step_at, end):
+    """Overshoot in percent of a measured phase-error series after a reference step.
+
+    ERRORS follow the divided edge minus the reference edge, so a late step of
+    the reference first drives them negative.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    before = errors[times < step_at]
+    after = errors[(times >= step_at) & (times < end)]
+    if before.size < 2 or after.size < 5:
+        raise MeasureError("phase step: too few edges around the step")
+    baseline = before[-1]
+    step = baseline - after.min()
+    if step <= 0:
+        raise MeasureError("phase step: the phase error never moves against the step")
+    return float(max(after.max() - baseline, 0.0) / step * 100.0)
+
+
+def drift_shifts(rows, table):
+    """Frequency shift of each band at each temperature, from (temp, band, vctrl, f) rows.
+
+    Returns {(temp, band): (vctrl points, shift in Hz)} with the shift taken
+    against the calibration band table.
+    """
+    grouped = {}
+    for temp, band, v, f in rows:
+        if band != int(band) or not 0 <= band < table.count:
+            raise MeasureError(f"drift: no band {band!r}")
+        if not (f > 0 and table.vctrl[0] - 1e-6 <= v <= table.vctrl[-1] + 1e-6):
+            raise MeasureError(f"drift: point at {v:g} V and {f:g} Hz is out of range")
+        grouped.setdefault((temp, int(band)), []).append((v, f - table.f_at(int(band), v)))
+    shifts = {}
+    for key, points in grouped.items():
+        points.sort()
+        shifts[key] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
+    return shifts
+
+
+def drift_margins(table, points, shifts, fref=F_REF):
+    """(worst margin in V, rows of (point, temp, drifted vctrl)) over every lock point and temperature."""
+    temps = sorted({temp for temp, _ in shifts})
+    if not temps:
+        raise MeasureError("drift: no shifted band tables")
+    rows = []
+    for point in points:
+        for temp in temps:
+            if (temp, point.band) not in shifts:
+                raise MeasureError(f"drift: band {point.band} was not measured at {temp:g} C")
+            v, shift = shifts[temp, point.band]
+            rows.append((point, temp, drifted_lock(table, point.band, point.n * fref, v, shift)))
+    return min(window_margin_v(row[2]) for row in rows), rows
