@@ -5,6 +5,7 @@ import resource
 
 from deckrun import Corner, MeasureError, bench_main, figure, note, run
 import blocks
+import modelrun
 from measure import fit, loopgain
 from measure.spice import read_points
 
@@ -64,17 +65,14 @@ def drift(corner, table, points):
 
 
 def model_runs(corner, values, fit_path, cases):
-    # the loop model runner comes with the real-number model; until then the bench must fail
-    try:
-        import modelrun
-    except ImportError:
-        raise MeasureError("loop model runner not available") from None
-
     folder = corner.folder / "modelrun"
-    folder.mkdir(parents=True, exist_ok=True)
-    for name, value in modelrun.figures(fit_path, folder).items():
+    runs = []
+    for name, value in modelrun.figures(fit_path, folder, runs).items():
         figure(name, value)
+    for name, cpu in runs:
+        note("model run %s took %.1f s of CPU" % (name, cpu))
 
+    # the sampled linear loop against the model's own phase step, at the corner's ratio
     n = 16 + corner.swallow
     case = next(c for c in cases if c.point.n == n)
     rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl)
@@ -82,8 +80,8 @@ def model_runs(corner, values, fit_path, cases):
     loop = loopgain.Loop(case.point.i_cp, case.point.kv, n, shape, values.fref, values.div_delay_s)
     predicted = loopgain.phase_step_overshoot(loop)
     shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], 0.2e-6, 0.95e-6)
-    note("phase step at N %d band %d: overshoot %.1f %% on the sampled linear loop, %.1f %% on the model" % (
-        n, case.point.band, predicted, shown))
+    note("phase step at N %d band %d (margin %.1f deg): overshoot %.1f %% on the sampled linear loop, "
+         "%.1f %% on the model" % (n, case.point.band, case.pm_deg, predicted, shown))
 
 
 def main():
@@ -108,9 +106,8 @@ def main():
     figure("bw_mhz", high.f_c / 1e6)
     figure("pm_deg", margin.pm_deg)
     figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
-    note("decks of the model bench ran in %.0f s of CPU" % (children_cpu() - start))
-
     model_runs(corner, values, fit_path, cases)
+    note("the model bench's decks and model runs took %.0f s of CPU" % (children_cpu() - start))
 
 
 if __name__ == "__main__":
