@@ -46,7 +46,7 @@ def test_fit_file_reads_back(tmp_path):
         assert np.allclose(getattr(again, name), getattr(values, name), rtol=1e-6)
 
 
-def fit_lines(tmp_path):
+def fit_lines():
     return measured_fit().text().splitlines()
 
 
@@ -61,7 +61,7 @@ def fit_lines(tmp_path):
 ])
 def test_garbled_fit_file_is_refused(tmp_path, change, message):
     path = tmp_path / "bad.fit"
-    path.write_text("\n".join(change(fit_lines(tmp_path))) + "\n")
+    path.write_text("\n".join(change(fit_lines())) + "\n")
     with pytest.raises(MeasureError, match=message):
         fit.read(path)
 
