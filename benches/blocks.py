@@ -1,62 +1,168 @@
 """Block benches of one corner: band table, bias start-up, divider and PFD."""
 
+import numpy as np
 
 from deckrun import note, run, MeasureError, figure
 from measure import bands, edges
 from measure.spice import read_points, read_wrdata
 
 WINDOW = (0.30, 0.80)
+SUPPLY_SHAPES = ("step", "ramp")
+BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
+SWALLOW_VALUES = range(5)
+COUNT_TOLERANCE = 0.4
+
+
+class Blocks:
+    """What the block benches of one corner hand to the model and the loop."""
+
+    def __init__(self, table, f_rail, pfd_reset_s, div_delay_s, bias_start_s):
+        self.table = table
+        self.f_rail = f_rail
+        self.pfd_reset_s = pfd_reset_s
+        self.div_delay_s = div_delay_s
+        self.bias_start_s = bias_start_s
+
+
+def column(wave, name, source):
+    if name not in wave:
+        raise MeasureError("%s has no column %s" % (source, name))
+    return wave[name]
 
 
 def oscillator(corner):
     log, cpu, _ = run(corner, "vco_tune")
+    note("vco_tune ran in %.0f s of CPU" % cpu)
     rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
     rail = read_points(log, "vco_rail", ("f",))
     table = bands.BandTable(rows)
-    note("vco_tune ran in %.0f s of CPU" % cpu)
     return table, float(rail[0][0])
+
+
+def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
+    """Time from the supply reaching 95 % of its final value until both currents and vmid stay within 5 %."""
+    t = column(wave, "time", source)
+    supply = column(wave, "v(vdd_%s)" % shape, source)
+    final = supply[-1]
+    if not final > 0:
+        raise MeasureError("%s: supply %s ends at %g V" % (source, shape, final))
+    ready = edges.crossings(t, supply, (1 - tolerance) * final, "rise", "supply " + shape)[0]
+    settled = ready
+    for name in BIAS_OUTPUTS:
+        x = column(wave, name % shape, source)
+        settled = max(settled, edges.settle_time(t, x, x[-1], tolerance, ready))
+    return settled - ready
 
 
 def bias_start(corner):
     _, cpu, folder = run(corner, "bias_start")
+    note("bias_start ran in %.0f s of CPU" % cpu)
     wave = read_wrdata(folder / "bias_start.txt")
-    t = wave["time"]
-    worst = 0.0
-    for name in ("i(vamp)", "i(vunit)"):
-        if name not in wave:
-            raise MeasureError("bias_start.txt has no column %s" % name)
-        final = wave[name][-1]
-        # counted from the start of the supply ramp
-        worst = max(worst, edges.settle_time(t, wave[name], final, 0.05, 0.0))
-    return worst
+    times = {shape: bias_start_time(wave, shape) for shape in SUPPLY_SHAPES}
+    for shape in SUPPLY_SHAPES:
+        note("bias settles %.3f us after the supply %s reaches 95 %%" % (times[shape] * 1e6, shape))
+    return max(times.values())
+
+
+def divided_periods(wave, vdd, source="div_fmax.txt"):
+    """Each whole divided period at every swallow value: (s, f_low, f_high, cycles counted)."""
+    t = column(wave, "time", source)
+    phase = column(wave, "v(phase)", source)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        slope = np.diff(phase) / np.diff(t)
+    periods = []
+    for s in SWALLOW_VALUES:
+        fdiv = column(wave, "v(fdiv%d)" % s, source)
+        try:
+            rises = edges.crossings(t, fdiv, vdd / 2, "rise", "fdiv%d" % s)
+        except MeasureError:
+            rises = np.array([])
+        counts = np.diff(np.interp(rises, t, phase))
+        for start, stop, count in zip(rises[:-1], rises[1:], counts):
+            inside = slope[(t[1:] > start) & (t[:-1] < stop) & np.isfinite(slope)]
+            periods.append((s, float(inside.min()), float(inside.max()), float(count)))
+    return periods
+
+
+def divider_sweep(periods):
+    """(f_in, ok) points for each swallow value: a good period proves its highest input
+    frequency, a bad one fails its lowest."""
+    points = {s: [] for s in SWALLOW_VALUES}
+    for s, f_low, f_high, count in periods:
+        good = abs(count - (16 + s)) <= COUNT_TOLERANCE
+        points[s].append((f_high, True) if good else (f_low, False))
+    for s, found in points.items():
+        if not found:
+            raise MeasureError("div_fmax: no whole divided period at S %d" % s)
+    return points
 
 
 def divider(corner, f_rail):
-    log, _, _ = run(corner, "div_ratio")
+    log, cpu, _ = run(corner, "div_ratio")
+    note("div_ratio ran in %.0f s of CPU" % cpu)
     for s, n in read_points(log, "div_ratio", ("s", "n")):
-        note("divide ratio at S %d measured %g, expected %d" % (s, n, 16 + s))
-    log, _, _ = run(corner, "div_fmax")
-    points = read_points(log, "div_fmax_point", ("f", "s", "ok"))
+        note("divide ratio at S %d measured %.4f, expected %d" % (s, n, 16 + s))
+        if abs(n - (16 + s)) > COUNT_TOLERANCE:
+            raise MeasureError("div_ratio: S %d divides by %.4f, not %d" % (s, n, 16 + s))
+    delays = [d for _, d in read_points(log, "div_delay", ("s", "delay"))]
+    if not all(0 < d < 1e-9 for d in delays):
+        raise MeasureError("div_ratio: clock to fdiv delay out of range: %s" % delays)
+    delay = float(np.mean(delays))
+    note("clock edge to fdiv edge %.0f to %.0f ps" % (min(delays) * 1e12, max(delays) * 1e12))
+
+    _, cpu, folder = run(corner, "div_fmax")
+    note("div_fmax ran in %.0f s of CPU" % cpu)
+    points = divider_sweep(divided_periods(read_wrdata(folder / "div_fmax.txt"), corner.vdd))
     worst = None
-    for s in sorted({int(p[1]) for p in points}):
-        good = bands.highest_good_frequency([(p[0], p[2]) for p in points if int(p[1]) == s])
+    for s, found in points.items():
+        good = bands.highest_good_frequency(found)
         note("divider counts right up to %.2f GHz at S %d" % (good / 1e9, s))
         worst = good if worst is None else min(worst, good)
-    return bands.divider_margin_pct(worst, f_rail)
+    return bands.divider_margin_pct(worst, f_rail), delay
+
+
+def pfd_widths(points, span=100e-12):
+    """Both pump pulse widths at zero offset, the larger, once up minus down is seen to rise
+    with the offset through zero, with the right sign and no flat zone."""
+    zero = [max(up, dn) for offset, up, dn in points if offset == 0]
+    if not zero:
+        raise MeasureError("pfd_reset: no point at zero offset")
+    grouped = {}
+    for offset, up, dn in points:
+        if abs(offset) <= span:
+            grouped.setdefault(offset, []).append(up - dn)
+    offsets = sorted(grouped)
+    if offsets[0] >= 0 or offsets[-1] <= 0:
+        raise MeasureError("pfd_reset: no offsets on both sides of zero within %.0f ps" % (span * 1e12))
+    difference = [float(np.mean(grouped[offset])) for offset in offsets]
+    for k in range(len(offsets) - 1):
+        gain = (difference[k + 1] - difference[k]) / (offsets[k + 1] - offsets[k])
+        if not gain > 0.5:
+            raise MeasureError("pfd_reset: up minus down gains %.2f from %.0f to %.0f ps" % (
+                gain, offsets[k] * 1e12, offsets[k + 1] * 1e12))
+    for offset, value in zip(offsets, difference):
+        if offset != 0 and value * offset <= 0:
+            raise MeasureError("pfd_reset: up minus down is %.0f ps at an offset of %.0f ps" % (
+                value * 1e12, offset * 1e12))
+    return max(zero)
 
 
 def pfd(corner):
-    log, _, _ = run(corner, "pfd_reset")
-    for dt, up, dn in read_points(log, "pfd_point", ("dt", "up", "dn")):
+    log, cpu, _ = run(corner, "pfd_reset")
+    note("pfd_reset ran in %.0f s of CPU" % cpu)
+    points = read_points(log, "pfd_point", ("dt", "up", "dn"))
+    for dt, up, dn in points:
         note("pfd offset %.0f ps gives up %.0f ps and down %.0f ps" % (dt * 1e12, up * 1e12, dn * 1e12))
+    return pfd_widths(points)
 
 
 def blocks(corner, judged=True):
     """Run every block bench; print the model bench's figures when JUDGED, else notes."""
     table, f_rail = oscillator(corner)
     start = bias_start(corner)
-    margin = divider(corner, f_rail)
-    pfd(corner)
+    margin, delay = divider(corner, f_rail)
+    reset = pfd(corner)
+    note("pfd pulses %.0f ps wide at zero offset" % (reset * 1e12))
 
     results = [
         ("f_low_ghz", table.f_low_ghz()),
@@ -84,4 +190,4 @@ def blocks(corner, judged=True):
             figure(name, value)
         else:
             note("block bench %s %.4g" % (name, value))
-    return table
+    return Blocks(table, f_rail, reset, delay, start)

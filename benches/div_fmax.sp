@@ -1,104 +1,67 @@
-divider maximum input frequency at S = 4 and S = 0
+divider top input frequency at every swallow value
 
 Vdd vdd 0 {vdd}
 
-* clock phase in cycles: 30 cycles at 1.0 GHz, then 42 cycles at each of 1.0, 1.2 ... 3.0 GHz
-Vph phase 0 pwl(0n 0 30n 30 72n 72 107n 114 137n 156 163.25n 198
-+ 186.583n 240 207.583n 282 226.674n 324 244.174n 366 260.328n 408 275.328n 450
-+ 289.328n 492 299.328n 522)
+* clock phase in cycles: 37 cycles at 2.0 GHz, then 40 cycles at each of 2.5 and 3.0 GHz,
+* so every step holds a whole divided period at every swallow value
+Vph phase 0 pwl(0n 0 18.5n 37 34.5n 77 47.8333n 117)
 Bclk clk_src 0 v = vdd/2*(1 + tanh(5*sin(6.283185307*v(phase))))
-Xclk clk clk_src vdd 0 sg13g2_buf_4
 
-Vrst rst_src 0 pwl(0 0 8n 0 8.05n {vdd})
+Vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 Xrst rst rst_src vdd 0 sg13g2_inv_1
 Vhigh high_src 0 0
 Vlow low_src 0 {vdd}
 Xhigh high high_src vdd 0 sg13g2_inv_1
 Xlow low low_src vdd 0 sg13g2_inv_1
 
-Xdiv4 clk low low high rst fdiv4 vdd 0 divider
-Xdiv0 clk low low low rst fdiv0 vdd 0 divider
+* one divider for each swallow value, so mc toggles at S = 1, 2 and 3, each with its own
+* clock buffer as the oscillator drives only one
+Xclk0 clk0 clk_src vdd 0 sg13g2_buf_4
+Xclk1 clk1 clk_src vdd 0 sg13g2_buf_4
+Xclk2 clk2 clk_src vdd 0 sg13g2_buf_4
+Xclk3 clk3 clk_src vdd 0 sg13g2_buf_4
+Xclk4 clk4 clk_src vdd 0 sg13g2_buf_4
+Xdiv0 clk0 low low low rst fdiv0 vdd 0 divider
+Xdiv1 clk1 high low low rst fdiv1 vdd 0 divider
+Xdiv2 clk2 low high low rst fdiv2 vdd 0 divider
+Xdiv3 clk3 high high low rst fdiv3 vdd 0 divider
+Xdiv4 clk4 low low high rst fdiv4 vdd 0 divider
 
-* next stages
-Xob clk clk_out vdd 0 outbuf
-Cob clk_out 0 200f
-Xload4 fdiv4_load fdiv4 vdd 0 sg13g2_inv_1
-Xload0 fdiv0_load fdiv0 vdd 0 sg13g2_inv_1
+* next stages: the output buffer's input gates on each clock, and on each fdiv the pfd
+* clock gates and the logic's input
+XPob0 vdd clk0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob0 0 clk0 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPob1 vdd clk1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob1 0 clk1 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPob2 vdd clk2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob2 0 clk2 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPob3 vdd clk3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob3 0 clk3 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPob4 vdd clk4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob4 0 clk4 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPg0 vdd fdiv0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg0 0 fdiv0 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+XPg1 vdd fdiv1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg1 0 fdiv1 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+XPg2 vdd fdiv2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg2 0 fdiv2 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+XPg3 vdd fdiv3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg3 0 fdiv3 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+XPg4 vdd fdiv4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg4 0 fdiv4 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+Clogic0 fdiv0 0 5f
+Clogic1 fdiv1 0 5f
+Clogic2 fdiv2 0 5f
+Clogic3 fdiv3 0 5f
+Clogic4 fdiv4 0 5f
 
 .options method=trap
 .control
 set num_threads=1
-tran 5p 299n 0 20p
-let vh = v(vdd)[0]/2
-let ts = 30n
-let k = 0
-while k < 11
-  let f = 1e9 + k*2e8
-  let te = ts + 42/f
-
-  let ok = 1
-  let t1 = -1
-  let t2 = -1
-  let t3 = -1
-  meas tran t1 when v(fdiv4)=$&vh rise=1 td=$&ts
-  meas tran t2 when v(fdiv4)=$&vh rise=2 td=$&ts
-  meas tran t3 when v(fdiv4)=$&vh rise=3 td=$&ts
-  if t2 < 0
-    let ok = 0
-  end
-  if t2 > te
-    let ok = 0
-  end
-  if ok > 0
-    meas tran p1 find v(phase) at=$&t1
-    meas tran p2 find v(phase) at=$&t2
-    if abs(p2 - p1 - 20) > 0.25
-      let ok = 0
-    end
-    if t3 > 0
-      if t3 < te
-        meas tran p3 find v(phase) at=$&t3
-        if abs(p3 - p2 - 20) > 0.25
-          let ok = 0
-        end
-      end
-    end
-  end
-  echo div_fmax_point $&f 4 $&ok
-
-  let ok = 1
-  let t1 = -1
-  let t2 = -1
-  let t3 = -1
-  meas tran t1 when v(fdiv0)=$&vh rise=1 td=$&ts
-  meas tran t2 when v(fdiv0)=$&vh rise=2 td=$&ts
-  meas tran t3 when v(fdiv0)=$&vh rise=3 td=$&ts
-  if t2 < 0
-    let ok = 0
-  end
-  if t2 > te
-    let ok = 0
-  end
-  if ok > 0
-    meas tran p1 find v(phase) at=$&t1
-    meas tran p2 find v(phase) at=$&t2
-    if abs(p2 - p1 - 16) > 0.25
-      let ok = 0
-    end
-    if t3 > 0
-      if t3 < te
-        meas tran p3 find v(phase) at=$&t3
-        if abs(p3 - p2 - 16) > 0.25
-          let ok = 0
-        end
-      end
-    end
-  end
-  echo div_fmax_point $&f 0 $&ok
-
-  let ts = te
-  let k = k + 1
-end
+tran 5p 47.9n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata div_fmax.txt v(phase) v(fdiv0) v(fdiv1) v(fdiv2) v(fdiv3) v(fdiv4)
 quit 0
 .endc
 .end

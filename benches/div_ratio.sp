@@ -1,4 +1,4 @@
-divider ratio at 0.9 GHz with the swallow value stepped from 0 to 4
+divider ratio and delay at 0.9 GHz with the swallow value stepped from 0 to 4
 
 Vdd vdd 0 {vdd}
 Vdiv vdd_div 0 {vdd}
@@ -7,12 +7,14 @@ Vdiv vdd_div 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0.3n 20p 20p 535.6p 1.1111n)
 Xclk clk clk_src vdd 0 sg13g2_buf_4
 
-* rst released at 20 ns, then S = 0, 1, 2, 3, 4 for 110 ns each from 30 ns
+* rst released at 3 ns, then S = 1, 2, 3, 4 from 58, 114, 173.5 and 236.5 ns
+* Each step leaves room for two divided periods at the old value and one at the new, because
+* the counter takes up a new value only at the terminal count after it has sampled it.
 * the sources are inverted because the kit inverters drive the pins
-Vrst rst_src 0 pwl(0 0 20n 0 20.05n {vdd})
-Vs0 s0_src 0 pwl(0 {vdd} 140n {vdd} 140.05n 0 250n 0 250.05n {vdd} 360n {vdd} 360.05n 0 470n 0 470.05n {vdd})
-Vs1 s1_src 0 pwl(0 {vdd} 250n {vdd} 250.05n 0 470n 0 470.05n {vdd})
-Vs2 s2_src 0 pwl(0 {vdd} 470n {vdd} 470.05n 0)
+Vrst rst_src 0 pwl(0 0 3n 0 3.05n {vdd})
+Vs0 s0_src 0 pwl(0 {vdd} 58n {vdd} 58.05n 0 114n 0 114.05n {vdd} 173.5n {vdd} 173.55n 0 236.5n 0 236.55n {vdd})
+Vs1 s1_src 0 pwl(0 {vdd} 114n {vdd} 114.05n 0 236.5n 0 236.55n {vdd})
+Vs2 s2_src 0 pwl(0 {vdd} 236.5n {vdd} 236.55n 0)
 Xrst rst rst_src vdd 0 sg13g2_inv_1
 Xs0 s0 s0_src vdd 0 sg13g2_inv_1
 Xs1 s1 s1_src vdd 0 sg13g2_inv_1
@@ -20,32 +22,56 @@ Xs2 s2 s2_src vdd 0 sg13g2_inv_1
 
 Xdut clk s0 s1 s2 rst fdiv vdd_div 0 divider
 
-* next stages: output buffer on clk, and on fdiv an inverter the size of the pfd flip-flop clock input
-Xob clk clk_out vdd 0 outbuf
-Cob clk_out 0 200f
-Xpfd_clk fdiv_load fdiv vdd 0 sg13g2_inv_1
+* next stages: the output buffer's input gates on clk, and on fdiv the pfd clock gates
+* and the logic's input
+XPob vdd clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNob 0 clk 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPg vdd fdiv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNg 0 fdiv 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
+Clogic fdiv 0 5f
 
 .options method=trap
 .control
 set num_threads=1
-tran 5p 585n 0 25p
+tran 5p 303n 0 25p
 let fin = 0.9e9
+let tper = 1/fin
 let vh = v(vdd)[0]/2
+let starts = vector(5)
+let starts[0] = 3n
+let starts[1] = 58n
+let starts[2] = 114n
+let starts[3] = 173.5n
+let starts[4] = 236.5n
 let k = 0
 while k < 5
-  let ts = 30n + k*110n + 35n
-  let dt = -1
-  meas tran dt trig v(fdiv) val=$&vh rise=1 td=$&ts targ v(fdiv) val=$&vh rise=3 td=$&ts
-  if dt < 0
+  let ts = starts[k]
+  let t2 = -1
+  let t3 = -1
+  meas tran t2 when v(fdiv)=$&vh rise=2 td=$&ts
+  meas tran t3 when v(fdiv)=$&vh rise=3 td=$&ts
+  if t3 < 0
     echo div_ratio_failed $&k
     quit 1
   end
-  let ratio = dt*fin/2
+  let ratio = (t3 - t2)*fin
   echo div_ratio $&k $&ratio
+
+  * delay from the clock edge that launched the divided edge
+  let tb = t2 - tper
+  let tc = -1
+  meas tran tc when v(clk)=$&vh rise=1 td=$&tb
+  if tc < 0
+    echo div_ratio_failed delay $&k
+    quit 1
+  end
+  let dly = t2 - tc
+  echo div_delay $&k $&dly
   let k = k + 1
 end
+
 let idiv = 1
-meas tran idiv avg i(Vdiv) from=30n to=580n
+meas tran idiv avg i(Vdiv) from=3n to=303n
 if idiv >= 0
   echo div_ratio_failed supply
   quit 1
