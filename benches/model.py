@@ -3,7 +3,7 @@
 
 import resource
 
-from deckrun import Corner, MeasureError, bench_main, figure, note, run
+from deckrun import Corner, bench_main, figure, note, run
 import blocks
 import modelrun
 from measure import fit, loopgain
@@ -22,18 +22,6 @@ def deck(corner, name):
     log, cpu, _ = run(corner, name)
     note("%s ran in %.1f s of CPU" % (name, cpu))
     return log
-
-
-def edge_timing(corner):
-    """PFD reset width and divider delay.
-
-    Stands in until blocks.blocks() returns pfd_reset_s and div_delay_s; the
-    reset width is read from the pfd bench that blocks() has just run.
-    """
-    log_path = corner.folder / "pfd_reset" / "run.log"
-    if not log_path.is_file():
-        raise MeasureError("%s is missing, so the pfd reset width is unknown" % log_path)
-    return fit.pfd_reset_s(log_path.read_text()), fit.divider_delay_s(deck(corner, "fdiv_delay"))
 
 
 def loop_cases(table, values):
@@ -88,12 +76,12 @@ def main():
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
     start = children_cpu()
-    table = blocks.blocks(corner)
+    measured = blocks.blocks(corner)
+    table = measured.table
     note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
 
-    pfd_reset, div_delay = edge_timing(corner)
     values = fit.build(corner.name, corner.vdd, table, deck(corner, "cp_ratio"), deck(corner, "lpf_values"),
-                       pfd_reset, div_delay)
+                       measured.pfd_reset_s, measured.div_delay_s)
     fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
     note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
         values.r_ohm, values.c1_f * 1e12, values.c2_f * 1e12, values.cnode_f * 1e15, values.preset_ohm,

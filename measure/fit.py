@@ -235,29 +235,6 @@ def filter_values(log):
     return values
 
 
-# pfd and divider timing
-
-def pfd_reset_s(log):
-    """Width of both pump pulses at zero phase offset, from the pfd bench."""
-    zero = [p for p in read_points(log, "pfd_point", ("dt", "up", "dn")) if p[0] == 0]
-    if len(zero) != 1:
-        raise MeasureError(f"pfd_point: {len(zero)} lines at zero offset, expected 1")
-    _, up, down = zero[0]
-    if not (0 < up < 5e-9 and 0 < down < 5e-9):
-        raise MeasureError(f"pfd_point: pulse widths {up:g} and {down:g} s at zero offset")
-    return 0.5 * (up + down)
-
-
-def divider_delay_s(log):
-    points = read_points(log, "fdiv_delay", ("delay", "clock", "fdiv"))
-    if len(points) != 1:
-        raise MeasureError(f"fdiv_delay: {len(points)} lines, expected 1")
-    delay = points[0][0]
-    if not 0 < delay < 2e-9:
-        raise MeasureError(f"fdiv_delay: {delay:g} s is not a divider delay")
-    return delay
-
-
 def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, fref=F_REF):
     """The corner's Fit from its band table and the pump and filter decks' logs."""
     if table.count != BANDS:

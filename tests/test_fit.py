@@ -169,25 +169,3 @@ def test_filter_log_with_a_leading_inner_node_is_refused():
 def test_empty_filter_log_is_refused():
     with pytest.raises(MeasureError, match="no lpf_vmid"):
         fit.filter_values("")
-
-
-# pfd and divider timing
-
-def test_pfd_reset_is_the_mean_width_at_zero_offset():
-    log = "pfd_point 0 4.4E-10 4.2E-10\npfd_point 1E-10 5.4E-10 4.3E-10\n"
-    assert fit.pfd_reset_s(log) == pytest.approx(4.3e-10)
-
-
-def test_pfd_log_without_zero_offset_is_refused():
-    with pytest.raises(MeasureError, match="zero offset"):
-        fit.pfd_reset_s("pfd_point 1E-10 5.4E-10 4.3E-10\n")
-
-
-@pytest.mark.parametrize("line,result", [("fdiv_delay 2.35E-10 3.8E-10 1.6E-08", 2.35e-10),
-                                         ("fdiv_delay -1E-11 3.8E-10 1.6E-08", None)])
-def test_divider_delay(line, result):
-    if result is None:
-        with pytest.raises(MeasureError, match="not a divider delay"):
-            fit.divider_delay_s(line)
-    else:
-        assert fit.divider_delay_s(line) == pytest.approx(result)
