@@ -1,4 +1,5 @@
 oscillator bands 25 K either side of the calibration temperature
+* the model bench writes the bands and temperatures into the run folder
 .include vco_drift_bands.spice
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
@@ -28,6 +29,8 @@ vctrl vctrl 0 pwl(0 0.30 18n 0.30 19n 0.80)
 * start the ring from its balanced operating point
 .ic v(xvco.r1)=0
 
+* option temp in the control block overrides the corner header's .temp, which
+* is the calibration temperature
 .options method=trap
 .control
 set num_threads=1
