@@ -39,7 +39,12 @@ xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl
 cclock_root clk_out 0 200f
 cfdiv_load fdiv 0 5f
 
+* The pfd keeps its state on dynamic nodes, which the operating point leaves undecided.
+* With fdiv held high by the divider reset it can settle with dn set and arm the reference
+* side a cycle late, so both states start cleared and the fdiv side disarmed, as a reset
+* leaves them while fdiv is high.
 .ic v(vctrl)={vctrl0} v(xdut.xvco.r1)=0
+.ic v(xdut.xpfd.stu)={vdd} v(xdut.xpfd.std)={vdd} v(xdut.xpfd.armu)={vdd} v(xdut.xpfd.armd)=0
 .options method=trap klu
 .save v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
 .tran 5p {t_stop} 0 20p
