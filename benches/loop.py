@@ -6,8 +6,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import blocks
+import modelrun
 from deckrun import Corner, MeasureError, bench_main, figure, note, run
-from measure import edges
+from measure import agree, edges, fit
 from measure.spice import read_wrdata
 
 F_REF = 50e6
@@ -39,6 +40,10 @@ LOCK_STOP = SETTLE + 10e-9 + 2 * STRIKE_WATCH
 PHASE_STEP = (0.2e-6, 1e-9)
 FREQUENCY_STEP = (0.95e-6, 0.005)
 STEP_STOP = 1.7e-6
+
+# the model's response is compared with the transistors' from each step to the next
+PHASE_WINDOW = (PHASE_STEP[0], FREQUENCY_STEP[0])
+FREQUENCY_WINDOW = (FREQUENCY_STEP[0], STEP_STOP)
 
 
 def reference_edges(first, stop, phase_step=None, frequency_step=None):
@@ -197,9 +202,29 @@ def judge_step(corner, wave, n):
     t = wave["time"]
     for edge, error in zip(ref, errors):
         note("trajectory %.4f us phase %.4f ns vctrl %.5f V" % (edge * 1e6, error * 1e9, np.interp(edge, t, wave["v(vctrl)"])))
+    return ref, errors
 
 
-def closed_loop(corner, band, vctrl0, n):
+def fitted_model(corner, table):
+    """Fit file of the loop model at the corner, from the block benches that the fit needs."""
+    pump_log, _, _ = run(corner, "cp_ratio")
+    filter_log, _, _ = run(corner, "lpf_values")
+    values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
+                       blocks.pfd(corner), blocks.divider_delay(corner))
+    return values.write(corner.folder / ("%s.fit" % corner.name))
+
+
+def compare_steps(corner, fit_path, band, vctrl, transistor):
+    """Run the model's step response from the step run's start and print both agreement figures."""
+    rows = modelrun.step_response(fit_path, corner.folder / "model_step", corner.swallow, band, vctrl)
+    model = (rows[:, 0], rows[:, 1])
+    for name, window in (("phase_step_pct", PHASE_WINDOW), ("freq_step_pct", FREQUENCY_WINDOW)):
+        figure(name, agree.mismatch_pct(transistor, model, *window))
+    for edge, error in zip(rows[:, 0], rows[:, 1]):
+        note("model trajectory %.4f us phase %.4f ns" % (edge * 1e6, error * 1e9))
+
+
+def closed_loop(corner, table, band, vctrl0, n):
     """Open-loop start runs, then the lock run and the step run side by side; print their figures."""
     f_target = n * F_REF
     below = vctrl0 + START_OFFSET_V
@@ -226,14 +251,19 @@ def closed_loop(corner, band, vctrl0, n):
 
     lock_rises = reference_edges(divided_a[index] - PHASE_ERROR - lead, LOCK_STOP)
     step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
-    loops = side_by_side(corner, {
-        "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
-        "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})
+    # the model's fit decks are short, so they run beside the two transistor runs
+    with ThreadPoolExecutor(1) as pool:
+        fitting = pool.submit(fitted_model, corner, table)
+        loops = side_by_side(corner, {
+            "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
+            "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})
+        fit_path = fitting.result()
 
     figure("lock_cpu_s", loops["loop_lock"][1])
     figure("step_cpu_s", loops["loop_step"][1])
     judge_lock(corner, loops["loop_lock"][0], n)
-    judge_step(corner, loops["loop_step"][0], n)
+    transistor = judge_step(corner, loops["loop_step"][0], n)
+    compare_steps(corner, fit_path, band, vctrl_lock, transistor)
 
 
 def main():
@@ -243,7 +273,7 @@ def main():
     table, _ = blocks.oscillator(corner)
     band, vctrl0 = start_point(table, n)
     note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
-    closed_loop(corner, band, vctrl0, n)
+    closed_loop(corner, table, band, vctrl0, n)
 
 
 if __name__ == "__main__":
