@@ -10,7 +10,9 @@ WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
 SWALLOW_VALUES = range(5)
-COUNT_TOLERANCE = 0.4
+# a period that spans the frequency step counts up to delay times the step (0.35 cycle at
+# ss_hot) off a whole number, because the phase is read at the delayed fdiv edge
+COUNT_TOLERANCE = 0.5
 
 
 class Blocks:

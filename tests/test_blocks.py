@@ -94,13 +94,13 @@ def test_bias_start_refuses_a_reference_that_stays_off():
 
 # divider: each fdiv rises every 16 + S cycles of the clock phase
 
-PHASE_POINTS = [(0.0, 0.0), (18.5e-9, 37.0), (34.5e-9, 77.0), (47.8333e-9, 117.0)]
+PHASE_POINTS = [(0.0, 0.0), (18.5e-9, 37.0), (31.8333e-9, 77.0)]
 
 
 def divider_wave(slip=None):
     """fdiv at every S; SLIP = (s, phase) counts one cycle too many in every period of S
     that starts after that phase."""
-    t = np.arange(0, 47.9e-9, 2e-12)
+    t = np.arange(0, 31.9e-9, 2e-12)
     phase = np.interp(t, *zip(*PHASE_POINTS))
     wave = {"time": t, "v(phase)": phase}
     for s in blocks.SWALLOW_VALUES:
@@ -122,8 +122,8 @@ def test_divider_sweep_counts_to_the_top_step():
 
 
 def test_divider_sweep_fails_a_swallow_value_that_slips_at_3_ghz():
-    points = blocks.divider_sweep(blocks.divided_periods(divider_wave(slip=(2, 80.0)), VDD))
-    assert blocks.bands.highest_good_frequency(points[2]) == pytest.approx(2.5e9, rel=1e-5)
+    points = blocks.divider_sweep(blocks.divided_periods(divider_wave(slip=(2, 40.0)), VDD))
+    assert blocks.bands.highest_good_frequency(points[2]) == pytest.approx(2.0e9, rel=1e-5)
     assert blocks.bands.highest_good_frequency(points[3]) == pytest.approx(3.0e9, rel=1e-5)
 
 
@@ -186,7 +186,7 @@ def fake_runs(tmp_path, ratio_log=None):
     for bench in ("bias_start", "div_fmax"):
         (tmp_path / bench).mkdir(exist_ok=True)
     write_wave(tmp_path / "bias_start" / "bias_start.txt", bias_wave())
-    write_wave(tmp_path / "div_fmax" / "div_fmax.txt", divider_wave(slip=(1, 80.0)))
+    write_wave(tmp_path / "div_fmax" / "div_fmax.txt", divider_wave(slip=(1, 40.0)))
     logs = {
         "vco_tune": band_log(),
         "bias_start": "done\n",
@@ -212,8 +212,8 @@ def test_model_bench_figures(tmp_path, monkeypatch, capsys):
     assert float(figures["overlap_pct"]) == pytest.approx(50)
     # the smallest rise is from band 6 (centre 1.2 GHz) to band 7
     assert float(figures["band_step_pct"]) == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
-    # S = 1 slips at 3.0 GHz, so 2.5 GHz against the 1.6 GHz rail
-    assert float(figures["div_margin_pct"]) == pytest.approx((2.5 / 1.6 - 1) * 100, rel=1e-3)
+    # S = 1 slips at 3.0 GHz, so 2.0 GHz against the 1.6 GHz rail
+    assert float(figures["div_margin_pct"]) == pytest.approx((2.0 / 1.6 - 1) * 100, rel=1e-3)
     assert float(figures["bias_start_us"]) == pytest.approx(1.45, abs=0.005)
     assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
     assert "div_fmax ran in 1 s of CPU" in out
