@@ -1,6 +1,7 @@
 pfd output widths against phase offset, reset pulse and output skew
 
-Vdd vdd 0 {vdd}
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 1
 Vpfd vdd_pfd_src 0 {vdd}
 Rpfd vdd_pfd_src vdd_pfd 1
 
@@ -79,7 +80,7 @@ echo pfd_reset_width $&wrst
 
 let tq = -1
 let tr = -1
-meas tran tq when v(dn)=$&vh rise=1 td=28n
+meas tran tq when v(xdut.std)=$&vh fall=1 td=28n
 meas tran tr when v(xdut.rst)=$&vh rise=1 td=28n
 if tq < 0
   echo pfd_reset_failed delay

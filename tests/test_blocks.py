@@ -153,7 +153,7 @@ def pfd_points(reset=200e-12, gain=1.0, flat=0.0):
 
 def test_pfd_width_from_the_bench_log():
     points = read_points((CASES / "blocks_pfd_reset_tt.log").read_text(), "pfd_point", ("dt", "up", "dn"))
-    assert blocks.pfd_widths(points) == pytest.approx(215.252e-12, abs=1e-15)
+    assert blocks.pfd_widths(points) == pytest.approx(214.394e-12, abs=1e-15)
 
 
 def test_pfd_width_is_the_larger_pulse():
