@@ -56,10 +56,24 @@ def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
     return settled - ready
 
 
+def bias_check_finals(wave, source="bias_start.txt", tolerance=0.05, least=1e-6):
+    """Both supply shapes must leave the bias at one operating point, with current flowing,
+    because a reference that stayed off would otherwise settle at once on its leakage."""
+    for name in BIAS_OUTPUTS:
+        finals = [column(wave, name % shape, source)[-1] for shape in SUPPLY_SHAPES]
+        if name.startswith("i(") and min(abs(x) for x in finals) < least:
+            raise MeasureError("%s: bias current %s ends at %.3g A" % (
+                source, name % SUPPLY_SHAPES[0], min(finals, key=abs)))
+        if abs(finals[0] - finals[1]) > tolerance * max(abs(x) for x in finals):
+            raise MeasureError("%s: %s ends at %.4g after the %s and %.4g after the %s" % (
+                source, name % "*", finals[0], SUPPLY_SHAPES[0], finals[1], SUPPLY_SHAPES[1]))
+
+
 def bias_start(corner):
     _, cpu, folder = run(corner, "bias_start")
     note("bias_start ran in %.0f s of CPU" % cpu)
     wave = read_wrdata(folder / "bias_start.txt")
+    bias_check_finals(wave)
     times = {shape: bias_start_time(wave, shape) for shape in SUPPLY_SHAPES}
     for shape in SUPPLY_SHAPES:
         note("bias settles %.3f us after the supply %s reaches 95 %%" % (times[shape] * 1e6, shape))

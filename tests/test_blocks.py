@@ -92,6 +92,23 @@ def test_bias_start_refuses_a_reference_that_stays_off():
         blocks.bias_start_time(wave, "ramp")
 
 
+@pytest.mark.parametrize("shape", ["step", "ramp"])
+def test_bias_start_refuses_a_reference_left_on_its_leakage(shape):
+    wave = bias_wave()
+    for name in blocks.BIAS_OUTPUTS[:2]:
+        wave[name % shape] = np.full_like(wave["time"], 1e-12)
+    with pytest.raises(MeasureError, match="ends at 1e-12"):
+        blocks.bias_check_finals(wave)
+
+
+def test_bias_start_refuses_two_operating_points():
+    wave = bias_wave()
+    wave["v(vmid_ramp)"] = wave["v(vmid_ramp)"] * 0.9
+    with pytest.raises(MeasureError, match="vmid"):
+        blocks.bias_check_finals(wave)
+    blocks.bias_check_finals(bias_wave())
+
+
 # divider: each fdiv rises every 16 + S cycles of the clock phase
 
 PHASE_POINTS = [(0.0, 0.0), (18.5e-9, 37.0), (31.8333e-9, 77.0)]
