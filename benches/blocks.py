@@ -10,9 +10,10 @@ WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
 SWALLOW_VALUES = range(5)
-# a period that spans the frequency step counts up to delay times the step (0.35 cycle at
-# ss_hot) off a whole number, because the phase is read at the delayed fdiv edge
-COUNT_TOLERANCE = 0.5
+COUNT_TOLERANCE = 0.25
+# the phase is read at the delayed fdiv edge, so a period is judged only when the clock ran
+# at one frequency from this long before it started
+DIVIDER_GUARD_S = 1e-9
 
 
 class Blocks:
@@ -95,18 +96,17 @@ def divided_periods(wave, vdd, source="div_fmax.txt"):
             rises = np.array([])
         counts = np.diff(np.interp(rises, t, phase))
         for start, stop, count in zip(rises[:-1], rises[1:], counts):
-            inside = slope[(t[1:] > start) & (t[:-1] < stop) & np.isfinite(slope)]
+            inside = slope[(t[1:] > start - DIVIDER_GUARD_S) & (t[:-1] < stop) & np.isfinite(slope)]
             periods.append((s, float(inside.min()), float(inside.max()), float(count)))
     return periods
 
 
 def divider_sweep(periods):
-    """(f_in, ok) points for each swallow value: a good period proves its highest input
-    frequency, a bad one fails its lowest."""
+    """(f_in, ok) points for each swallow value from the periods that saw one input frequency."""
     points = {s: [] for s in SWALLOW_VALUES}
     for s, f_low, f_high, count in periods:
-        good = abs(count - (16 + s)) <= COUNT_TOLERANCE
-        points[s].append((f_high, True) if good else (f_low, False))
+        if f_high - f_low <= 1e-6 * f_high:
+            points[s].append((f_high, abs(count - (16 + s)) <= COUNT_TOLERANCE))
     for s, found in points.items():
         if not found:
             raise MeasureError("div_fmax: no whole divided period at S %d" % s)

@@ -2,9 +2,9 @@ divider top input frequency at every swallow value
 
 Vdd vdd 0 {vdd}
 
-* clock phase in cycles: 37 cycles at 2.0 GHz, then 40 cycles at 3.0 GHz, so each step
-* holds a whole divided period at every swallow value
-Vph phase 0 pwl(0n 0 18.5n 37 31.8333n 77)
+* clock phase in cycles: 37 cycles at 2.0 GHz, then 44 cycles at 3.0 GHz, so each step
+* holds a whole divided period at every swallow value that starts 1 ns into the step
+Vph phase 0 pwl(0n 0 18.5n 37 33.1667n 81)
 Bclk clk_src 0 v = vdd/2*(1 + tanh(5*sin(6.283185307*v(phase))))
 
 Vrst rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
@@ -58,7 +58,7 @@ Clogic4 fdiv4 0 5f
 .options method=trap
 .control
 set num_threads=1
-tran 5p 31.9n 0 20p
+tran 5p 33.2n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata div_fmax.txt v(phase) v(fdiv0) v(fdiv1) v(fdiv2) v(fdiv3) v(fdiv4)

@@ -111,13 +111,13 @@ def test_bias_start_refuses_two_operating_points():
 
 # divider: each fdiv rises every 16 + S cycles of the clock phase
 
-PHASE_POINTS = [(0.0, 0.0), (18.5e-9, 37.0), (31.8333e-9, 77.0)]
+PHASE_POINTS = [(0.0, 0.0), (18.5e-9, 37.0), (33.1667e-9, 81.0)]
 
 
 def divider_wave(slip=None):
     """fdiv at every S; SLIP = (s, phase) counts one cycle too many in every period of S
     that starts after that phase."""
-    t = np.arange(0, 31.9e-9, 2e-12)
+    t = np.arange(0, 33.2e-9, 2e-12)
     phase = np.interp(t, *zip(*PHASE_POINTS))
     wave = {"time": t, "v(phase)": phase}
     for s in blocks.SWALLOW_VALUES:
