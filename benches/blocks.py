@@ -10,7 +10,10 @@ WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
 SWALLOW_VALUES = range(5)
-COUNT_TOLERANCE = 0.4
+COUNT_TOLERANCE = 0.25
+# the phase is read at the delayed fdiv edge, so a period is judged only when the clock ran
+# at one frequency from this long before it started
+DIVIDER_GUARD_S = 1e-9
 
 
 class Blocks:
@@ -54,10 +57,24 @@ def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
     return settled - ready
 
 
+def bias_check_finals(wave, source="bias_start.txt", tolerance=0.05, least=1e-6):
+    """Both supply shapes must leave the bias at one operating point, with current flowing,
+    because a reference that stayed off would otherwise settle at once on its leakage."""
+    for name in BIAS_OUTPUTS:
+        finals = [column(wave, name % shape, source)[-1] for shape in SUPPLY_SHAPES]
+        if name.startswith("i(") and min(abs(x) for x in finals) < least:
+            raise MeasureError("%s: bias current %s ends at %.3g A" % (
+                source, name % SUPPLY_SHAPES[0], min(finals, key=abs)))
+        if abs(finals[0] - finals[1]) > tolerance * max(abs(x) for x in finals):
+            raise MeasureError("%s: %s ends at %.4g after the %s and %.4g after the %s" % (
+                source, name % "*", finals[0], SUPPLY_SHAPES[0], finals[1], SUPPLY_SHAPES[1]))
+
+
 def bias_start(corner):
     _, cpu, folder = run(corner, "bias_start")
     note("bias_start ran in %.0f s of CPU" % cpu)
     wave = read_wrdata(folder / "bias_start.txt")
+    bias_check_finals(wave)
     times = {shape: bias_start_time(wave, shape) for shape in SUPPLY_SHAPES}
     for shape in SUPPLY_SHAPES:
         note("bias settles %.3f us after the supply %s reaches 95 %%" % (times[shape] * 1e6, shape))
@@ -79,18 +96,17 @@ def divided_periods(wave, vdd, source="div_fmax.txt"):
             rises = np.array([])
         counts = np.diff(np.interp(rises, t, phase))
         for start, stop, count in zip(rises[:-1], rises[1:], counts):
-            inside = slope[(t[1:] > start) & (t[:-1] < stop) & np.isfinite(slope)]
+            inside = slope[(t[1:] > start - DIVIDER_GUARD_S) & (t[:-1] < stop) & np.isfinite(slope)]
             periods.append((s, float(inside.min()), float(inside.max()), float(count)))
     return periods
 
 
 def divider_sweep(periods):
-    """(f_in, ok) points for each swallow value: a good period proves its highest input
-    frequency, a bad one fails its lowest."""
+    """(f_in, ok) points for each swallow value from the periods that saw one input frequency."""
     points = {s: [] for s in SWALLOW_VALUES}
     for s, f_low, f_high, count in periods:
-        good = abs(count - (16 + s)) <= COUNT_TOLERANCE
-        points[s].append((f_high, True) if good else (f_low, False))
+        if f_high - f_low <= 1e-6 * f_high:
+            points[s].append((f_high, abs(count - (16 + s)) <= COUNT_TOLERANCE))
     for s, found in points.items():
         if not found:
             raise MeasureError("div_fmax: no whole divided period at S %d" % s)
