@@ -113,7 +113,8 @@ def divider_sweep(periods):
     return points
 
 
-def divider(corner, f_rail):
+def divider_delay(corner):
+    """Divide ratio at every S, checked; returns the mean clock edge to fdiv edge delay."""
     log, cpu, _ = run(corner, "div_ratio")
     note("div_ratio ran in %.0f s of CPU" % cpu)
     for s, n in read_points(log, "div_ratio", ("s", "n")):
@@ -121,10 +122,14 @@ def divider(corner, f_rail):
         if abs(n - (16 + s)) > COUNT_TOLERANCE:
             raise MeasureError("div_ratio: S %d divides by %.4f, not %d" % (s, n, 16 + s))
     delays = [d for _, d in read_points(log, "div_delay", ("s", "delay"))]
-    if not all(0 < d < 1e-9 for d in delays):
-        raise MeasureError("div_ratio: clock to fdiv delay out of range: %s" % delays)
-    delay = float(np.mean(delays))
+    if not delays or not all(0 < d < 1e-9 for d in delays):
+        raise MeasureError("div_ratio: clock to fdiv delay missing or out of range: %s" % delays)
     note("clock edge to fdiv edge %.0f to %.0f ps" % (min(delays) * 1e12, max(delays) * 1e12))
+    return float(np.mean(delays))
+
+
+def divider(corner, f_rail):
+    delay = divider_delay(corner)
 
     _, cpu, folder = run(corner, "div_fmax")
     note("div_fmax ran in %.0f s of CPU" % cpu)
