@@ -8,7 +8,10 @@ from .spice import MeasureError
 
 
 def response(times, errors, step, stop):
-    """Phase error of each reference edge in [STEP, STOP) less the last value before STEP."""
+    """Phase error of each reference edge in [STEP, STOP) less the last value before STEP.
+
+    Times are counted from the first edge in the window, the first edge that carries the step.
+    """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
@@ -21,20 +24,21 @@ def response(times, errors, step, stop):
     inside = (times >= step) & (times < stop)
     if before.size == 0 or not inside.any():
         raise MeasureError("step response: no edge before %.4g s or none in [%.4g, %.4g) s" % (step, step, stop))
-    return times[inside], errors[inside] - errors[before[-1]]
+    return times[inside] - times[inside][0], errors[inside] - errors[before[-1]]
 
 
 def mismatch_pct(transistor, model, step, stop):
     """Largest difference of the two responses over the window, in % of the transistor response's peak.
 
-    TRANSISTOR and MODEL are (times, phase errors) of reference edges. The model is read at the
-    transistor's edge times by linear interpolation, since their reference edges coincide up to the
-    reference buffer's delay.
+    TRANSISTOR and MODEL are (times, phase errors) of reference edges. The two runs place their
+    reference edges at different phases of the same 20 ns grid, so each response is timed from its
+    own first edge after the step, and the model is read at the transistor's times by linear
+    interpolation.
     """
     t_ref, e_ref = response(*transistor, step, stop)
     t_mod, e_mod = response(*model, step, stop)
-    # half a reference period of slack at either end
-    if t_mod[0] > t_ref[0] + 10e-9 or t_mod[-1] < t_ref[-1] - 10e-9:
+    # half a reference period of slack at the end
+    if t_mod[-1] < t_ref[-1] - 10e-9:
         raise MeasureError("step response: the model run does not cover the transistor window")
     peak = np.max(np.abs(e_ref))
     if not (math.isfinite(peak) and peak > 0):

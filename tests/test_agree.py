@@ -82,3 +82,17 @@ def test_bad_inputs_fail(bad):
         model = (t[late], ringing(t)[late])
     with pytest.raises(MeasureError):
         agree.mismatch_pct(transistor, model, STEP, STOP)
+
+
+def aligned_ringing(times, peak=1e-9):
+    first = times[times >= STEP][0]
+    late = np.clip(times - first, 0, None)
+    return np.where(times >= STEP, peak * np.exp(-4e6 * late), 0.0)
+
+
+def test_edges_on_another_phase_of_the_grid_are_timed_from_their_own_step():
+    t = edges_from()
+    other = edges_from(first=11.1e-9)
+    assert agree.mismatch_pct((t, aligned_ringing(t)), (other, aligned_ringing(other)), STEP, STOP) < 0.5
+    assert agree.mismatch_pct((other, aligned_ringing(other)), (t, aligned_ringing(t, 0.5e-9)), STEP, STOP) \
+        == pytest.approx(50, rel=1e-2)

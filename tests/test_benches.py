@@ -215,3 +215,44 @@ def test_first_aligned_edge_skips_edges_too_early():
 def test_first_aligned_edge_fails_without_room():
     with pytest.raises(MeasureError, match="no divided edge"):
         loop.first_aligned_edge(np.array([3e-9, 6e-9]), 2.1e-9)
+
+
+def step_rows(first, scale):
+    """Reference edges of the step run with a damped phase response of SCALE to each step."""
+    edges = np.array(loop.reference_edges(first, loop.STEP_STOP, loop.PHASE_STEP, loop.FREQUENCY_STEP))
+    errors = np.zeros_like(edges)
+    for start, size in ((loop.PHASE_STEP[0], -1e-9), (loop.FREQUENCY_STEP[0], 0.6e-9)):
+        # the response starts at the first edge that carries the step, wherever it falls
+        first = edges[edges >= start][0]
+        late = np.clip(edges - first, 0, None)
+        errors += np.where(edges >= start, scale * size * np.exp(-late / 0.2e-6), 0.0)
+    return edges, errors
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 0.0), (0.5, 50.0), (2.0, 100.0)])
+def test_compare_steps_prints_both_figures(tmp_path, monkeypatch, capsys, scale, expected):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    transistor = step_rows(11.1e-9, 1.0)
+    model = step_rows(0.0, scale)
+    calls = []
+
+    def step_response(fit, folder, swallow, band, vctrl):
+        calls.append((band, vctrl))
+        return np.column_stack(model + (np.full(model[0].size, vctrl),))
+    monkeypatch.setattr(loop.modelrun, "step_response", step_response)
+    loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert calls == [(3, 0.46)]
+    assert float(figures["phase_step_pct"]) == pytest.approx(expected, abs=2)
+    assert float(figures["freq_step_pct"]) == pytest.approx(expected, abs=2)
+
+
+def test_compare_steps_fails_on_a_short_model_run(tmp_path, monkeypatch):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    transistor = step_rows(11.1e-9, 1.0)
+    edges, errors = step_rows(0.0, 1.0)
+    cut = edges < 1.0e-6
+    monkeypatch.setattr(loop.modelrun, "step_response",
+                        lambda *args: np.column_stack((edges[cut], errors[cut], errors[cut])))
+    with pytest.raises(MeasureError):
+        loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
