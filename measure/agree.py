@@ -37,8 +37,8 @@ def mismatch_pct(transistor, model, step, stop):
     """
     t_ref, e_ref = response(*transistor, step, stop)
     t_mod, e_mod = response(*model, step, stop)
-    # half a reference period of slack at the end
-    if t_mod[-1] < t_ref[-1] - 10e-9:
+    # the windows may differ by one edge at their ends
+    if t_mod[-1] < t_ref[-1] - 21e-9:
         raise MeasureError("step response: the model run does not cover the transistor window")
     peak = np.max(np.abs(e_ref))
     if not (math.isfinite(peak) and peak > 0):
