@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sibpll.toml
 
-.PHONY: all loop deps test pytest signoff standin plots clean
+.PHONY: all loop deps test pytest signoff standin crossings plots clean
 
 all: loop
 
@@ -32,6 +32,10 @@ CORNER ?= tt
 REAL ?=
 standin: deps
 	$(PYTHON) benches/standin.py $(CORNER) $(REAL)
+
+# block benches at the corner crossings, outside CI; results in build/crossings/table.rst
+crossings: deps
+	@$(PYTHON) tools/timed.py $(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build
