@@ -6,6 +6,7 @@ usage: benches/crossings.py [CROSSING ...] [--blocks BLOCK,BLOCK,...]
 
 import argparse
 import concurrent.futures
+import json
 import multiprocessing
 import os
 import re
@@ -55,8 +56,10 @@ FIGURES = [
     Figure("oscillator", "f_high_ghz", "highest in the window", "GHz", 1, 3),
     Figure("oscillator", "overlap_pct", "smallest overlap", "%", 1, 1),
     Figure("oscillator", "band_step_pct", "smallest band step", "%", 1, 2),
-    Figure("oscillator", "ge_min", "g*e, smallest", "", 1, 3),
-    Figure("oscillator", "ge_max", "g*e, largest", "", 1, 3),
+    Figure("oscillator", "ge_min_low", "g*e at 0.30 V, smallest", "", 1, 2),
+    Figure("oscillator", "ge_max_low", "g*e at 0.30 V, largest", "", 1, 2),
+    Figure("oscillator", "ge_min_high", "g*e at 0.80 V, smallest", "", 1, 2),
+    Figure("oscillator", "ge_max_high", "g*e at 0.80 V, largest", "", 1, 2),
     Figure("bias", "bias_start_us", "start-up", "us", 1, 3),
     Figure("divider", "ratio_error", "worst ratio error, N 16 to 20", "", 1, 4),
     Figure("divider", "f_div_max", "counts right up to", "GHz", 1e-9, 2),
@@ -72,7 +75,9 @@ FIGURES = [
     Figure("pump step", "idle_low", "idle node against vctrl, lowest", "mV", 1e3, 0),
     Figure("pump step", "idle_high", "idle node against vctrl, highest", "mV", 1e3, 0),
     Figure("vmid preset", "vmid", "vmid", "V", 1, 3),
-    Figure("vmid preset", "preset_settle", "vctrl within 1 mV of vmid", "us", 1e6, 2),
+    Figure("vmid preset", "settle_lumped", "34 pF within 1 mV", "us", 1e6, 2),
+    Figure("vmid preset", "settle_vctrl", "vctrl within 1 mV", "us", 1e6, 2),
+    Figure("vmid preset", "settle_c1", "C1 within 1 mV", "us", 1e6, 2),
     Figure("output buffer", "rise", "rise time, 200 fF", "ps", 1e12, 0),
     Figure("output buffer", "fall", "fall time, 200 fF", "ps", 1e12, 0),
     Figure("output buffer", "delay", "delay", "ps", 1e12, 0),
@@ -205,13 +210,15 @@ def only(log, tag, columns):
 def oscillator(corner):
     table, f_rail = blocks.oscillator(corner)
     ends = [(band, end) for band in range(table.count) for end in table.window]
-    ge = [table.g_times_e(band, end)[2] for band, end in ends]
     falling = ["band %d at %.2f V" % (band, end) for band, end in ends if table.kv_hz_per_v(band, end) <= 0]
     figures = {"f_band0_low": table.f_at(0, table.window[0]),
                "f_band7_high": table.f_at(table.count - 1, table.window[1]),
                "f_rail": f_rail, "f_low_ghz": table.f_low_ghz(), "f_high_ghz": table.f_high_ghz(),
-               "overlap_pct": table.overlap_pct(), "band_step_pct": table.band_step_pct(),
-               "ge_min": min(ge), "ge_max": max(ge)}
+               "overlap_pct": table.overlap_pct(), "band_step_pct": table.band_step_pct()}
+    for end, tag in zip(table.window, ("low", "high")):
+        ge = [table.g_times_e(band, end)[2] for band in range(table.count)]
+        figures["ge_min_" + tag] = min(ge)
+        figures["ge_max_" + tag] = max(ge)
     faults = ["frequency falls with vctrl at %s" % ", ".join(falling)] if falling else []
     return figures, faults
 
@@ -285,14 +292,15 @@ def pump_step(corner):
 
 
 def vmid_preset(corner):
-    log, _, _ = run(corner, "cp_preset")
-    settle = only(log, "preset_settle_s", ("t",))[0]
-    vmid, _ = only(log, "preset_end_v", ("vmid", "vctrl"))
+    log, _, _ = run(corner, "bias_vmid")
+    figures = {"vmid": only(log, "vmid_final", ("v",))[0]}
+    for node in ("lumped", "vctrl", "c1"):
+        figures["settle_" + node] = only(log, "vmid_settle_" + node, ("t",))[0]
     faults = []
-    if settle > PRESET_WAIT_S:
-        faults.append("vctrl settles after %.2f us, later than the %.2f us wait" % (
-            settle * 1e6, PRESET_WAIT_S * 1e6))
-    return {"vmid": vmid, "preset_settle": settle}, faults
+    if figures["settle_vctrl"] > PRESET_WAIT_S:
+        faults.append("vctrl settles %.2f us after preset, later than the %.2f us wait" % (
+            figures["settle_vctrl"] * 1e6, PRESET_WAIT_S * 1e6))
+    return figures, faults
 
 
 def output_buffer(corner):
@@ -419,7 +427,8 @@ def rst_table(table, names, commit):
             if result is None:
                 continue
             if result["error"]:
-                notes.append("%s, %s: failed to run (%s)" % (name, block, result["error"].splitlines()[0]))
+                detail = "; ".join(line.strip() for line in result["error"].splitlines() if line.strip())
+                notes.append("%s, %s: failed to run (%s)" % (name, block, detail))
             for fault in result["faults"]:
                 notes.append("%s, %s: %s" % (name, block, fault))
             for row, key, value, limit in result["missed"]:
@@ -477,12 +486,16 @@ def main(argv):
             print("crossing %s %s: %s, %.0f s of CPU" % (
                 result["crossing"], result["block"], "failed to run" if result["error"] else "ran",
                 result["cpu"]), flush=True)
+            if result["error"]:
+                print("  " + result["error"].replace("\n", "\n  "), flush=True)
     wall = time.monotonic() - started
     cpu = sum(result["cpu"] for result in results)
 
     table = combine(results, spec)
     text = rst_table(table, [crossing.name for crossing in chosen], source)
     (FOLDER / "table.rst").write_text(text)
+    (FOLDER / "results.json").write_text(json.dumps({"source": source, "wall_s": wall, "cpu_s": cpu,
+                                                     "results": results}, indent=1) + "\n")
     print(text)
     print("crossings: %d runs on %s, wall %.0f s, CPU %.0f s of ngspice" % (len(results), source, wall, cpu))
     broken = [result for result in results if result["error"] or result["faults"] or result["missed"]]

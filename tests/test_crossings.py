@@ -287,3 +287,56 @@ def test_table_formats_a_fault_and_a_missed_row(spec):
     statuses = [lines[number + 1].strip()[2:] for number, line in enumerate(lines) if line == "        - status"]
     assert "stops working" in statuses and "works, misses a row" in statuses
     assert "- ss_cold, bias: row bias_start missed, 2.5 us against at most 2" in lines
+
+
+VMID = "vmid_final 0.552558\nvmid_settle_lumped 3.2E-07\nvmid_settle_vctrl %s\nvmid_settle_c1 2.74E-06\n"
+
+
+def test_vmid_preset_figures(monkeypatch):
+    canned(monkeypatch, {"bias_vmid": VMID % "1.9E-06"})
+    figures, faults = crossings.vmid_preset(None)
+    assert faults == []
+    assert figures["vmid"] == pytest.approx(0.552558)
+    assert figures["settle_vctrl"] == pytest.approx(1.9e-6)
+    assert figures["settle_c1"] == pytest.approx(2.74e-6)
+
+
+def test_vmid_preset_later_than_the_wait_stops_working(monkeypatch):
+    canned(monkeypatch, {"bias_vmid": VMID % "3.9E-06"})
+    assert crossings.vmid_preset(None)[1]
+
+
+def test_vmid_preset_missing_line_raises(monkeypatch):
+    canned(monkeypatch, {"bias_vmid": (VMID % "1.9E-06").replace("vmid_settle_c1", "vmid_c1")})
+    with pytest.raises(MeasureError, match="vmid_settle_c1"):
+        crossings.vmid_preset(None)
+
+
+def band_rows(slope):
+    rows = []
+    for band in range(8):
+        for k in range(11):
+            vctrl = 0.30 + 0.05 * k
+            f = 0.5e9 + 0.1e9 * band + slope(band) * (vctrl - 0.30)
+            rows.append((band, vctrl, f, 40e-6 + 60e-6 * vctrl, 0.98 * vctrl))
+    return crossings.bands.BandTable(rows)
+
+
+def test_oscillator_figures(monkeypatch):
+    table = band_rows(lambda band: 0.4e9)
+    monkeypatch.setattr(crossings.blocks, "oscillator", lambda corner: (table, 1.4e9))
+    figures, faults = crossings.oscillator(None)
+    assert faults == []
+    assert figures["f_band0_low"] == pytest.approx(0.5e9)
+    assert figures["f_band7_high"] == pytest.approx(1.4e9)
+    assert figures["f_rail"] == pytest.approx(1.4e9)
+    assert 0 < figures["ge_min_low"] <= figures["ge_max_low"] < 1
+    assert 0 < figures["ge_min_high"] <= figures["ge_max_high"] < 1
+    assert figures["ge_min_low"] != pytest.approx(figures["ge_min_high"])
+
+
+def test_oscillator_falling_band_stops_working(monkeypatch):
+    table = band_rows(lambda band: -0.1e9 if band == 5 else 0.4e9)
+    monkeypatch.setattr(crossings.blocks, "oscillator", lambda corner: (table, 1.4e9))
+    _, faults = crossings.oscillator(None)
+    assert faults == ["frequency falls with vctrl at band 5 at 0.30 V, band 5 at 0.80 V"]
