@@ -357,10 +357,11 @@ def misses(figures, spec):
 
 
 def combine(results, spec):
-    """Per crossing and block: figures, faults, run error and missed rows, the divider margin added."""
+    """Per crossing and block: figures, faults, run error, missed and unjudged rows, the divider margin added."""
     table = {}
     for result in results:
-        table.setdefault(result["crossing"], {})[result["block"]] = result
+        copy = dict(result, figures=dict(result["figures"]), faults=list(result["faults"]), unjudged=[])
+        table.setdefault(result["crossing"], {})[result["block"]] = copy
     for blocks_of in table.values():
         divider_result = blocks_of.get("divider")
         oscillator_result = blocks_of.get("oscillator")
@@ -369,7 +370,7 @@ def combine(results, spec):
                 divider_result["figures"]["div_margin_pct"] = bands.divider_margin_pct(
                     divider_result["figures"]["f_div_max"], oscillator_result["figures"]["f_rail"])
             else:
-                divider_result["faults"].append("no margin, since the oscillator gave no rail frequency")
+                divider_result["unjudged"].append("divider_margin, since the oscillator gave no rail frequency")
         for result in blocks_of.values():
             result["missed"] = misses(result["figures"], spec)
     return table
@@ -403,6 +404,8 @@ def status(result):
         return "stops working"
     if result["missed"]:
         return "works, misses a row"
+    if result["unjudged"]:
+        return "works, a row not judged"
     return "works"
 
 
@@ -431,6 +434,8 @@ def rst_table(table, names, commit):
                 notes.append("%s, %s: failed to run (%s)" % (name, block, detail))
             for fault in result["faults"]:
                 notes.append("%s, %s: %s" % (name, block, fault))
+            for row in result["unjudged"]:
+                notes.append("%s, %s: row %s not judged" % (name, block, row))
             for row, key, value, limit in result["missed"]:
                 unit = next(figure.unit for figure in FIGURES if figure.key == key)
                 notes.append("%s, %s: row %s missed, %.4g %s against %s" % (name, block, row, value, unit, limit))
@@ -491,14 +496,15 @@ def main(argv):
     wall = time.monotonic() - started
     cpu = sum(result["cpu"] for result in results)
 
+    (FOLDER / "results.json").write_text(json.dumps({"source": source, "wall_s": wall, "cpu_s": cpu,
+                                                     "results": results}, indent=1) + "\n")
     table = combine(results, spec)
     text = rst_table(table, [crossing.name for crossing in chosen], source)
     (FOLDER / "table.rst").write_text(text)
-    (FOLDER / "results.json").write_text(json.dumps({"source": source, "wall_s": wall, "cpu_s": cpu,
-                                                     "results": results}, indent=1) + "\n")
     print(text)
     print("crossings: %d runs on %s, wall %.0f s, CPU %.0f s of ngspice" % (len(results), source, wall, cpu))
-    broken = [result for result in results if result["error"] or result["faults"] or result["missed"]]
+    broken = [result for blocks_of in table.values() for result in blocks_of.values()
+              if result["error"] or result["faults"] or result["missed"] or result["unjudged"]]
     return 1 if broken else 0
 
 

@@ -246,14 +246,16 @@ def test_margin_comes_from_the_same_crossing(spec):
     assert table["b"]["divider"]["missed"] == []
 
 
-def test_margin_without_an_oscillator_is_a_fault(spec):
+def test_margin_without_an_oscillator_is_not_judged(spec):
     results = [
         {"crossing": "a", "block": "oscillator", "figures": {}, "faults": [], "error": "MeasureError: vco_error"},
         {"crossing": "a", "block": "divider", "figures": {"f_div_max": 2.1e9}, "faults": [], "error": None},
     ]
     table = crossings.combine(results, spec)
     assert "div_margin_pct" not in table["a"]["divider"]["figures"]
-    assert table["a"]["divider"]["faults"]
+    assert table["a"]["divider"]["unjudged"] and not table["a"]["divider"]["faults"]
+    assert crossings.status(table["a"]["divider"]) == "works, a row not judged"
+    assert results[1]["figures"] == {"f_div_max": 2.1e9} and "missed" not in results[1]
 
 
 def result(block, figures, error=None, faults=()):
