@@ -70,10 +70,9 @@ FIGURES = [
     Figure("pump", "mismatch_pct", "up against down", "%", 1, 2),
     Figure("pump", "i_min", "smallest current", "uA", 1e6, 1),
     Figure("pump", "i_max", "largest current", "uA", 1e6, 1),
-    Figure("pump step", "q_up", "charge of one up pulse", "fC", 1e15, 1),
-    Figure("pump step", "q_both", "charge of matched pulses", "fC", 1e15, 1),
-    Figure("pump step", "idle_low", "idle node against vctrl, lowest", "mV", 1e3, 0),
-    Figure("pump step", "idle_high", "idle node against vctrl, highest", "mV", 1e3, 0),
+    Figure("pump step", "idle_rest", "idle against vctrl, at rest", "mV", 1, 1),
+    Figure("pump step", "idle_steered", "idle against vctrl, one current steered", "mV", 1, 1),
+    Figure("pump step", "idle_pulse", "idle against vctrl, during pulses", "mV", 1, 1),
     Figure("vmid preset", "vmid", "vmid", "V", 1, 3),
     Figure("vmid preset", "settle_lumped", "34 pF within 1 mV", "us", 1e6, 2),
     Figure("vmid preset", "settle_vctrl", "vctrl within 1 mV", "us", 1e6, 2),
@@ -85,6 +84,7 @@ FIGURES = [
 ]
 
 BLOCKS = ["oscillator", "bias", "divider", "pfd", "pump", "pump step", "vmid preset", "output buffer"]
+LONGEST_FIRST = ["oscillator", "divider", "pump step", "pfd", "pump", "vmid preset", "bias", "output buffer"]
 
 
 def limits():
@@ -269,26 +269,24 @@ def pfd(corner):
 
 def pump(corner):
     log, _, _ = run(corner, "pump")
-    points = read_points(log, "pump_point", ("vctrl", "up", "dn"))
+    points = read_points(log, "pump_point", ("band", "vctrl", "up", "dn"))
     match = re.search(r"^mismatch_pct = (\S+)", log, re.MULTILINE)
     if not match:
         raise MeasureError("pump printed no mismatch_pct")
-    currents = [value for _, up, dn in points for value in (up, dn)]
+    currents = [value for _, _, up, dn in points for value in (up, dn)]
     return {"mismatch_pct": float(match.group(1)), "i_min": min(currents), "i_max": max(currents)}, []
 
 
 def pump_step(corner):
     log, _, _ = run(corner, "cp_step")
-    q_up = only(log, "step_charge_up_c", ("q",))[0]
-    q_both = only(log, "step_charge_both_c", ("q",))[0]
-    low, high = only(log, "step_idle_error_v", ("low", "high"))
-    faults = []
-    if q_up <= 0:
-        faults.append("an up pulse moves %.0f fC" % (q_up * 1e15))
-    elif abs(q_both) > 0.25 * q_up:
-        faults.append("matched pulses move %.0f fC against %.0f fC for an up pulse" % (
-            q_both * 1e15, q_up * 1e15))
-    return {"q_up": q_up, "q_both": q_both, "idle_low": low, "idle_high": high}, faults
+    match = re.findall(r"^idle_error_mv rest (\S+) steered (\S+) pulse (\S+)\s*$", log, re.MULTILINE)
+    if len(match) != 1:
+        raise MeasureError("%d idle_error_mv lines, expected one" % len(match))
+    try:
+        rest, steered, pulse = (float(value) for value in match[0])
+    except ValueError as error:
+        raise MeasureError("idle_error_mv: %s" % error) from error
+    return {"idle_rest": rest, "idle_steered": steered, "idle_pulse": pulse}, []
 
 
 def vmid_preset(corner):
@@ -477,8 +475,7 @@ def main(argv):
     cells.write_text(netlist())
 
     # longest runs first, so the two workers finish together
-    order = sorted(selected, key=lambda block: ("oscillator", "divider", "bias").index(block)
-                   if block in ("oscillator", "divider", "bias") else 3)
+    order = sorted(selected, key=LONGEST_FIRST.index)
     jobs = [(crossing, block) for block in order for crossing in chosen]
     started = time.monotonic()
     results = []

@@ -209,17 +209,30 @@ def test_divider_failing_at_the_lowest_point_stops_working(monkeypatch):
     assert "f_div_max" not in figures
 
 
-def test_pump_step_shared_charge_stops_working(monkeypatch):
-    log = "step_charge_up_c 8.0E-14\nstep_charge_both_c %s\nstep_idle_error_v -0.085 0.104\n"
-    canned(monkeypatch, {"cp_step": log % "-1E-16"})
+def test_pump_step_figures(monkeypatch):
+    canned(monkeypatch, {"cp_step": "idle_sweep 0 0 3.1\nidle_error_mv rest 4.5 steered 12.25 pulse 61\n"})
     figures, faults = crossings.pump_step(None)
-    assert faults == [] and figures["idle_low"] == pytest.approx(-0.085)
-    canned(monkeypatch, {"cp_step": log % "-4E-14"})
-    assert crossings.pump_step(None)[1]
+    assert faults == []
+    assert figures == {"idle_rest": 4.5, "idle_steered": 12.25, "idle_pulse": 61.0}
+
+
+@pytest.mark.parametrize("log", ["idle_sweep 0 0 3.1\n", "idle_error_mv rest 4.5 steered x pulse 61\n",
+                                 "idle_error_mv rest 4.5 pulse 61\n"])
+def test_pump_step_garbled_raises(monkeypatch, log):
+    canned(monkeypatch, {"cp_step": log})
+    with pytest.raises(MeasureError, match="idle_error_mv"):
+        crossings.pump_step(None)
+
+
+def test_pump_figures(monkeypatch):
+    log = "pump_point 0 0.3 5e-05 5.1e-05\npump_point 7 0.8 6.2e-05 6e-05\nmismatch_pct = 3.28\n"
+    canned(monkeypatch, {"pump": log})
+    figures, _ = crossings.pump(None)
+    assert figures == {"mismatch_pct": 3.28, "i_min": 5e-05, "i_max": 6.2e-05}
 
 
 def test_pump_without_mismatch_raises(monkeypatch):
-    canned(monkeypatch, {"pump": "pump_point 0.3 5e-05 5.1e-05\n"})
+    canned(monkeypatch, {"pump": "pump_point 0 0.3 5e-05 5.1e-05\n"})
     with pytest.raises(MeasureError, match="mismatch_pct"):
         crossings.pump(None)
 
