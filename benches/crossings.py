@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Block benches at the corner crossings that the specification's ranges allow, outside sign-off.
 
-usage: benches/crossings.py [CROSSING ...] [--blocks BLOCK,BLOCK,...]
+usage: benches/crossings.py [CROSSING ...] [--blocks BLOCK,BLOCK,...] [--table]
 """
 
 import argparse
@@ -368,7 +368,7 @@ def combine(results, spec):
                 divider_result["figures"]["div_margin_pct"] = bands.divider_margin_pct(
                     divider_result["figures"]["f_div_max"], oscillator_result["figures"]["f_rail"])
             else:
-                divider_result["unjudged"].append("divider_margin, since the oscillator gave no rail frequency")
+                divider_result["unjudged"].append(("divider_margin", "since the oscillator gave no rail frequency"))
         for result in blocks_of.values():
             result["missed"] = misses(result["figures"], spec)
     return table
@@ -432,8 +432,8 @@ def rst_table(table, names, commit):
                 notes.append("%s, %s: failed to run (%s)" % (name, block, detail))
             for fault in result["faults"]:
                 notes.append("%s, %s: %s" % (name, block, fault))
-            for row in result["unjudged"]:
-                notes.append("%s, %s: row %s not judged" % (name, block, row))
+            for row, reason in result["unjudged"]:
+                notes.append("%s, %s: row %s not judged, %s" % (name, block, row, reason))
             for row, key, value, limit in result["missed"]:
                 unit = next(figure.unit for figure in FIGURES if figure.key == key)
                 notes.append("%s, %s: row %s missed, %.4g %s against %s" % (name, block, row, value, unit, limit))
@@ -457,9 +457,12 @@ def main(argv):
     parser = argparse.ArgumentParser(description="block benches at the corner crossings")
     parser.add_argument("crossings", nargs="*", help="crossings to run, all by default")
     parser.add_argument("--blocks", help="comma-separated blocks to run, all by default")
+    parser.add_argument("--table", action="store_true", help="write the table again from the last results")
     arguments = parser.parse_args(argv)
 
     spec = limits()
+    if arguments.table:
+        return table_again(spec)
     known = {crossing.name: crossing for crossing in CROSSINGS}
     unknown = [name for name in arguments.crossings if name not in known]
     chosen = [known[name] for name in arguments.crossings] or CROSSINGS
@@ -495,14 +498,32 @@ def main(argv):
 
     (FOLDER / "results.json").write_text(json.dumps({"source": source, "wall_s": wall, "cpu_s": cpu,
                                                      "results": results}, indent=1) + "\n")
+    code = write_table(results, spec, source)
+    print("crossings: %d runs on %s, wall %.0f s, CPU %.0f s of ngspice" % (len(results), source, wall, cpu))
+    return code
+
+
+def write_table(results, spec, source):
     table = combine(results, spec)
-    text = rst_table(table, [crossing.name for crossing in chosen], source)
+    names = [crossing.name for crossing in CROSSINGS if crossing.name in table]
+    text = rst_table(table, names, source)
     (FOLDER / "table.rst").write_text(text)
     print(text)
-    print("crossings: %d runs on %s, wall %.0f s, CPU %.0f s of ngspice" % (len(results), source, wall, cpu))
     broken = [result for blocks_of in table.values() for result in blocks_of.values()
               if result["error"] or result["faults"] or result["missed"] or result["unjudged"]]
     return 1 if broken else 0
+
+
+def table_again(spec):
+    path = FOLDER / "results.json"
+    if not path.is_file():
+        raise MeasureError("no results in %s; run the crossings first" % path)
+    try:
+        data = json.loads(path.read_text())
+        results, source = data["results"], data["source"]
+    except (ValueError, KeyError) as error:
+        raise MeasureError("%s cannot be read: %s" % (path, error)) from error
+    return write_table(results, spec, source)
 
 
 if __name__ == "__main__":

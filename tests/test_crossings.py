@@ -355,3 +355,21 @@ def test_oscillator_falling_band_stops_working(monkeypatch):
     monkeypatch.setattr(crossings.blocks, "oscillator", lambda corner: (table, 1.4e9))
     _, faults = crossings.oscillator(None)
     assert faults == ["frequency falls with vctrl at band 5 at 0.30 V, band 5 at 0.80 V"]
+
+
+def test_table_again_needs_results(monkeypatch, tmp_path, spec):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    with pytest.raises(MeasureError, match="no results"):
+        crossings.table_again(spec)
+    (tmp_path / "results.json").write_text('{"results": []')
+    with pytest.raises(MeasureError, match="cannot be read"):
+        crossings.table_again(spec)
+
+
+def test_table_again_writes_the_same_table(monkeypatch, tmp_path, spec):
+    monkeypatch.setattr(crossings, "FOLDER", tmp_path)
+    results = [result("bias", {"bias_start_us": 0.95}), result("pump", {"mismatch_pct": 5.3})]
+    (tmp_path / "results.json").write_text(crossings.json.dumps({"source": "commit abc1234", "results": results}))
+    assert crossings.table_again(spec) == 0
+    text = (tmp_path / "table.rst").read_text()
+    assert text == crossings.rst_table(crossings.combine(results, spec), ["ss_cold"], "commit abc1234")
