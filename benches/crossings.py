@@ -408,18 +408,17 @@ def status(result):
 
 
 def rst_table(table, names, commit):
-    lines = [".. table:: Block figures at the corner crossings (schematic, %s)" % commit, "",
-             "   .. list-table::", "      :header-rows: 1", "      :stub-columns: 2", "",
-             "      * - Block", "        - Figure"]
-    lines += ["        - %s" % name for name in names]
+    lines = [".. list-table:: Block figures at the corner crossings (schematic, %s)" % commit,
+             "   :header-rows: 1", "   :stub-columns: 2", "", "   * - Block", "     - Figure"]
+    lines += ["     - %s" % name for name in names]
     for block in BLOCKS:
         figures = [figure for figure in FIGURES if figure.block == block]
         for number, figure in enumerate(figures):
             label = figure.label + (" (%s)" % figure.unit if figure.unit else "")
-            lines += [("      * - %s" % (block if number == 0 else "")).rstrip(), "        - %s" % label]
-            lines += ["        - %s" % cell(table.get(name, {}).get(block), figure) for name in names]
-        lines += ["      * -", "        - status"]
-        lines += ["        - %s" % status(table.get(name, {}).get(block)) for name in names]
+            lines += [("   * - %s" % (block if number == 0 else "")).rstrip(), "     - %s" % label]
+            lines += ["     - %s" % cell(table.get(name, {}).get(block), figure) for name in names]
+        lines += ["   * -", "     - status"]
+        lines += ["     - %s" % status(table.get(name, {}).get(block)) for name in names]
 
     notes = []
     for name in names:

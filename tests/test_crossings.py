@@ -281,7 +281,7 @@ def table_lines(results, spec):
 
 
 def value_after(lines, label):
-    number = lines.index("        - %s" % label)
+    number = lines.index("     - %s" % label)
     return lines[number + 1].strip()[2:]
 
 
@@ -299,7 +299,7 @@ def test_table_formats_a_fault_and_a_missed_row(spec):
     lines = table_lines(results, spec)
     assert value_after(lines, "start-up (us)") == "2.500, misses bias_start"
     assert value_after(lines, "worst width error, offsets to 1 ns (ps)") == "2000.0"
-    statuses = [lines[number + 1].strip()[2:] for number, line in enumerate(lines) if line == "        - status"]
+    statuses = [lines[number + 1].strip()[2:] for number, line in enumerate(lines) if line == "     - status"]
     assert "stops working" in statuses and "works, misses a row" in statuses
     assert "- ss_cold, bias: row bias_start missed, 2.5 us against at most 2" in lines
 
