@@ -33,7 +33,7 @@ REAL ?=
 standin: deps
 	$(PYTHON) benches/standin.py $(CORNER) $(REAL)
 
-# block benches at the corner crossings, outside CI; results in build/crossings/table.rst
+# block benches at the corner crossings outside CI, table in build/crossings/table.rst
 crossings: deps
 	@$(PYTHON) tools/timed.py $(PYTHON) benches/crossings.py
 

@@ -33,17 +33,13 @@ PASSIVES = ("typ", "wcs", "bcs")
 # the logic waits 192 reference cycles with preset high before the first count window
 PRESET_WAIT_S = 192 / 50e6
 
-Crossing = namedtuple("Crossing", "name process vdd temp res cap hbt swallow about")
+Crossing = namedtuple("Crossing", "name process vdd temp res cap hbt swallow")
 
 CROSSINGS = [
-    Crossing("ss_cold", "ss", 1.14, -40, "typ", "typ", "typ", 4,
-             "slow transistors, low supply, cold"),
-    Crossing("ff_hot_low", "ff", 1.14, 125, "typ", "typ", "typ", 0,
-             "fast transistors, low supply, hot"),
-    Crossing("ff_rc_wcs", "ff", 1.2, 27, "wcs", "wcs", "typ", 0,
-             "fast transistors, slow passives"),
-    Crossing("ss_rc_bcs", "ss", 1.2, 27, "bcs", "bcs", "typ", 4,
-             "slow transistors, fast passives"),
+    Crossing("ss_cold", "ss", 1.14, -40, "typ", "typ", "typ", 4),
+    Crossing("ff_hot_low", "ff", 1.14, 125, "typ", "typ", "typ", 0),
+    Crossing("ff_rc_wcs", "ff", 1.2, 27, "wcs", "wcs", "typ", 0),
+    Crossing("ss_rc_bcs", "ss", 1.2, 27, "bcs", "bcs", "typ", 4),
 ]
 
 Figure = namedtuple("Figure", "block key label unit scale digits")
