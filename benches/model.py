@@ -1,14 +1,101 @@
 #!/usr/bin/env python3
 """Model bench: block benches of one corner, the fitted loop model and its figures."""
 
-from deckrun import Corner, bench_main, note
+import resource
+
+from deckrun import Corner, bench_main, figure, note, run
 import blocks
+import modelrun
+from measure import fit, loopgain
+from measure.spice import read_points
+
+DRIFT_K = 25.0
+DRIFT_INCLUDE = "vco_drift_bands.spice"
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def deck(corner, name):
+    log, cpu, _ = run(corner, name)
+    note("%s ran in %.1f s of CPU" % (name, cpu))
+    return log
+
+
+def loop_cases(table, values):
+    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref)
+    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
+    cases = []
+    for point in points:
+        loop = loopgain.Loop(point.i_cp, point.kv, point.n, shape, values.fref, values.div_delay_s)
+        f_c, pm = loop.margins()
+        cases.append(loopgain.Case(point, f_c, pm))
+        note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, K_v %.0f MHz/V: f_c %.2f MHz, margin %.1f deg" % (
+            point.n, point.band, point.vctrl, point.i_cp * 1e6, point.kv / 1e6, f_c / 1e6, pm))
+    return cases
+
+
+def drift(corner, table, points):
+    bands = sorted({point.band for point in points})
+    folder = corner.folder / "vco_drift"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / DRIFT_INCLUDE).write_text(
+        ".csparam drift_bands=%d\n.csparam drift_low=%g\n.csparam drift_high=%g\n" % (
+            sum(1 << band for band in bands), corner.temp - DRIFT_K, corner.temp + DRIFT_K))
+    log = deck(corner, "vco_drift")
+    rows = read_points(log, "drift_point", ("temp", "band", "vctrl", "f"))
+    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows, table))
+    for point, temp, v in moved:
+        note("drift to %.0f C moves N %d band %d from %.3f to %.3f V" % (temp, point.n, point.band, point.vctrl, v))
+    return margin
+
+
+def model_runs(corner, values, fit_path, cases):
+    folder = corner.folder / "modelrun"
+    runs = []
+    for name, value in modelrun.figures(fit_path, folder, runs).items():
+        figure(name, value)
+    for name, cpu in runs:
+        note("model run %s took %.1f s of CPU" % (name, cpu))
+
+    # the sampled linear loop against the model's own phase step, at the corner's ratio
+    n = 16 + corner.swallow
+    case = next(c for c in cases if c.point.n == n)
+    rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl)
+    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
+    loop = loopgain.Loop(case.point.i_cp, case.point.kv, n, shape, values.fref, values.div_delay_s)
+    predicted = loopgain.phase_step_overshoot(loop)
+    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], 0.2e-6, 0.95e-6)
+    note("phase step at N %d band %d (margin %.1f deg): overshoot %.1f %% on the sampled linear loop, "
+         "%.1f %% on the model" % (n, case.point.band, case.pm_deg, predicted, shown))
 
 
 def main():
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
-    blocks.blocks(corner)
+    start = children_cpu()
+    measured = blocks.blocks(corner)
+    table = measured.table
+    note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
+
+    values = fit.build(corner.name, corner.vdd, table, deck(corner, "cp_ratio"), deck(corner, "lpf_values"),
+                       measured.pfd_reset_s, measured.div_delay_s)
+    fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
+    note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
+        values.r_ohm, values.c1_f * 1e12, values.c2_f * 1e12, values.cnode_f * 1e15, values.preset_ohm,
+        values.vmid))
+    note("fit: pfd reset %.0f ps, divider delay %.0f ps" % (values.pfd_reset_s * 1e12, values.div_delay_s * 1e12))
+
+    cases = loop_cases(table, values)
+    low, high, margin = loopgain.worst(cases)
+    figure("bw_mhz", low.f_c / 1e6)
+    figure("bw_mhz", high.f_c / 1e6)
+    figure("pm_deg", margin.pm_deg)
+    figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
+    model_runs(corner, values, fit_path, cases)
+    note("the model bench's decks and model runs took %.0f s of CPU" % (children_cpu() - start))
 
 
 if __name__ == "__main__":

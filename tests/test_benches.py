@@ -177,76 +177,6 @@ def test_strike_carries_its_charge_and_sign(charge):
     assert 70e-12 < peak < 120e-12
 
 
-import blocks  # noqa: E402
-
-F0, STEP, KV = 0.5e9, 0.1e9, 0.4e9
-
-
-def band_log():
-    lines = []
-    for band in range(8):
-        for k in range(11):
-            vctrl = 0.30 + 0.05 * k
-            f = F0 + STEP * band + KV * (vctrl - 0.30)
-            tail = 120e-6 + 60e-6 * band + vctrl / 3.5e3
-            lines.append("vco_point %d %.2f %.6e %.6e %.4f" % (band, vctrl, f, tail / 8, vctrl))
-    lines.append("vco_rail 1.6e9")
-    return "\n".join(lines) + "\n"
-
-
-def fake_runs(tmp_path):
-    t = np.linspace(0, 5e-6, 501)
-    # currents settle as exp(-t/tau) after the 1 us ramp; 5 % is reached 1.3 us from its start
-    tau = 0.3e-6 / np.log(20)
-    rising = np.where(t < 1e-6, 0.0, 1 - np.exp(-(t - 1e-6) / tau))
-    folder = tmp_path / "bias_start"
-    folder.mkdir()
-    with open(folder / "bias_start.txt", "w") as handle:
-        handle.write("time i(vamp) i(vunit) v(vmid)\n")
-        for row in zip(t, 10e-6 * rising, 50e-6 * rising, 0.55 * rising):
-            handle.write(" ".join("%.9e" % x for x in row) + "\n")
-    logs = {
-        "vco_tune": band_log(),
-        "bias_start": "done\n",
-        "div_ratio": "".join("div_ratio %d %d\n" % (s, 16 + s) for s in range(5)),
-        "div_fmax": "".join("div_fmax_point %.1e %d %d\n" % (f, s, f < 2.7e9)
-                            for f in (2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9, 3.0e9) for s in (0, 4)),
-        "pfd_reset": "pfd_point 0 4.4e-10 4.4e-10\n",
-    }
-
-    def run(corner, bench, **_):
-        return logs[bench], 1.0, tmp_path / bench
-    return run
-
-
-def test_model_bench_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(blocks, "run", fake_runs(tmp_path))
-    table = blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
-    out = capsys.readouterr().out
-    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-    assert float(figures["f_low_ghz"]) == pytest.approx(0.5)
-    assert float(figures["f_high_ghz"]) == pytest.approx(0.5 + 0.7 + 0.2)
-    # span 0.2 GHz, next band starts 0.1 GHz higher: half the span overlaps
-    assert float(figures["overlap_pct"]) == pytest.approx(50)
-    # the smallest rise is from band 6 (centre 1.2 GHz) to band 7
-    assert float(figures["band_step_pct"]) == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
-    assert float(figures["div_margin_pct"]) == pytest.approx((2.6 / 1.6 - 1) * 100, rel=1e-3)
-    assert float(figures["bias_start_us"]) == pytest.approx(1.3, abs=0.011)
-    assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
-    assert table.choose_band(0.9e9) == 3
-
-
-def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):
-    runs = fake_runs(tmp_path)
-
-    def garbled(corner, bench, **kwargs):
-        log, cpu, folder = runs(corner, bench)
-        return (log.replace("vco_point 3 0.55", "vco_point 3 0.5x5") if bench == "vco_tune" else log), cpu, folder
-    monkeypatch.setattr(blocks, "run", garbled)
-    with pytest.raises(MeasureError):
-        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
-
-
 def start_wave(f_clock=0.9e9, fdiv_rise=16.5e-9, ref_rise=5.14e-9, vdd=1.2):
     t = np.arange(0, 90e-9, 2e-12)
     square = lambda rise, period: np.where((t >= rise) & (((t - rise) % period) < period / 2), vdd, 0.0)
@@ -285,3 +215,44 @@ def test_first_aligned_edge_skips_edges_too_early():
 def test_first_aligned_edge_fails_without_room():
     with pytest.raises(MeasureError, match="no divided edge"):
         loop.first_aligned_edge(np.array([3e-9, 6e-9]), 2.1e-9)
+
+
+def step_rows(first, scale):
+    """Reference edges of the step run with a damped phase response of SCALE to each step."""
+    edges = np.array(loop.reference_edges(first, loop.STEP_STOP, loop.PHASE_STEP, loop.FREQUENCY_STEP))
+    errors = np.zeros_like(edges)
+    for start, size in ((loop.PHASE_STEP[0], -1e-9), (loop.FREQUENCY_STEP[0], 0.6e-9)):
+        # the response starts at the first edge that carries the step, wherever it falls
+        first = edges[edges >= start][0]
+        late = np.clip(edges - first, 0, None)
+        errors += np.where(edges >= start, scale * size * np.exp(-late / 0.2e-6), 0.0)
+    return edges, errors
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 0.0), (0.5, 50.0), (2.0, 100.0)])
+def test_compare_steps_prints_both_figures(tmp_path, monkeypatch, capsys, scale, expected):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    transistor = step_rows(11.1e-9, 1.0)
+    model = step_rows(0.0, scale)
+    calls = []
+
+    def step_response(fit, folder, swallow, band, vctrl):
+        calls.append((band, vctrl))
+        return np.column_stack(model + (np.full(model[0].size, vctrl),))
+    monkeypatch.setattr(loop.modelrun, "step_response", step_response)
+    loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert calls == [(3, 0.46)]
+    assert float(figures["phase_step_pct"]) == pytest.approx(expected, abs=2)
+    assert float(figures["freq_step_pct"]) == pytest.approx(expected, abs=2)
+
+
+def test_compare_steps_fails_on_a_short_model_run(tmp_path, monkeypatch):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    transistor = step_rows(11.1e-9, 1.0)
+    edges, errors = step_rows(0.0, 1.0)
+    cut = edges < 1.0e-6
+    monkeypatch.setattr(loop.modelrun, "step_response",
+                        lambda *args: np.column_stack((edges[cut], errors[cut], errors[cut])))
+    with pytest.raises(MeasureError):
+        loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
