@@ -20,7 +20,7 @@ from pathlib import Path
 import blocks
 from deckrun import KIT_CELLS, ROOT, Corner, run
 from measure import MeasureError, bands
-from measure.spice import read_points
+from measure.spice import read_points, read_wrdata
 
 LIMITS = ROOT / "signoff/sibpll.limits.toml"
 CONFIG = ROOT / "signoff/sibpll.toml"
@@ -225,25 +225,30 @@ def bias(corner):
 
 def divider(corner):
     log, _, _ = run(corner, "div_ratio")
-    points = read_points(log, "div_ratio", ("s", "n"))
-    error = max(abs(n - (16 + s)) for s, n in points)
-    faults = ["divides by %.3f at S %d" % (n, s) for s, n in points if abs(n - (16 + s)) > 0.01]
-    if sorted(int(s) for s, _ in points) != list(range(5)):
-        faults.append("ratios reported for S %s, not 0 to 4" % sorted(int(s) for s, _ in points))
+    ratios = read_points(log, "div_ratio", ("s", "n"))
+    _, _, folder = run(corner, "div_fmax")
+    sweep = blocks.divider_sweep(blocks.divided_periods(read_wrdata(folder / "div_fmax.txt"), corner.vdd))
+    return divider_figures(ratios, sweep)
 
-    log, _, _ = run(corner, "div_fmax")
-    points = read_points(log, "div_fmax_point", ("f", "s", "ok"))
+
+def divider_figures(ratios, sweep):
+    """Figures and faults from the ratios at 0.9 GHz and the (f_in, ok) sweep of each S."""
+    error = max(abs(n - (16 + s)) for s, n in ratios)
+    faults = ["divides by %.3f at S %d" % (n, s) for s, n in ratios if abs(n - (16 + s)) > 0.01]
+    if sorted(int(s) for s, _ in ratios) != list(range(5)):
+        faults.append("ratios reported for S %s, not 0 to 4" % sorted(int(s) for s, _ in ratios))
+
     figures = {"ratio_error": error}
     good = []
-    for value in sorted({s for _, s, _ in points}):
-        sweep = sorted((f, ok) for f, s, ok in points if s == value)
-        if not sweep[0][1]:
-            faults.append("miscounts at S %d from %.2f GHz, the lowest point" % (value, sweep[0][0] / 1e9))
+    for value in sorted(sweep):
+        points = sorted(sweep[value])
+        if not points[0][1]:
+            faults.append("miscounts at S %d from %.2f GHz, the lowest point" % (value, points[0][0] / 1e9))
         else:
-            good.append(bands.highest_good_frequency(sweep))
-    if good and len(good) == len({s for _, s, _ in points}):
+            good.append(bands.highest_good_frequency(points))
+    if good and len(good) == len(sweep):
         figures["f_div_max"] = min(good)
-        if min(good) >= max(f for f, _, _ in points):
+        if min(good) >= max(f for points in sweep.values() for f, _ in points):
             figures["f_div_max_top"] = 1.0
     return figures, faults
 

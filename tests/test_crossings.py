@@ -166,47 +166,63 @@ def test_pfd_garbled_line_raises(monkeypatch):
         crossings.pfd(None)
 
 
-RATIO = "".join("div_ratio %d %g\n" % (s, 16 + s - 0.0002) for s in range(5))
+RATIOS = [(s, 16 + s - 0.0002) for s in range(5)]
 
 
-def fmax(fail):
-    lines = []
-    for k in range(11):
-        f = 1e9 + k * 2e8
-        for s in (4, 0):
-            lines.append("div_fmax_point %g %d %d\n" % (f, s, 0 if f >= fail.get(s, 9e9) else 1))
-    return "".join(lines)
+def sweep(fail):
+    frequencies = [1e9 + k * 2e8 for k in range(11)]
+    return {s: [(f, f < fail.get(s, 9e9)) for f in frequencies] for s in range(5)}
 
 
 @pytest.mark.parametrize("fail, expected", [({4: 2.2e9}, 2.0e9), ({0: 2.2e9, 4: 2.6e9}, 2.0e9),
                                             ({0: 2.6e9, 4: 2.2e9}, 2.0e9)])
-def test_divider_takes_the_worst_swallow_value(monkeypatch, fail, expected):
-    canned(monkeypatch, {"div_ratio": RATIO, "div_fmax": fmax(fail)})
-    figures, faults = crossings.divider(None)
+def test_divider_takes_the_worst_swallow_value(fail, expected):
+    figures, faults = crossings.divider_figures(RATIOS, sweep(fail))
     assert faults == []
     assert figures["f_div_max"] == pytest.approx(expected)
     assert "f_div_max_top" not in figures
 
 
-def test_divider_that_counts_to_the_top_is_a_lower_bound(monkeypatch):
-    canned(monkeypatch, {"div_ratio": RATIO, "div_fmax": fmax({})})
-    figures, _ = crossings.divider(None)
+def test_divider_that_counts_to_the_top_is_a_lower_bound():
+    figures, _ = crossings.divider_figures(RATIOS, sweep({}))
     assert figures["f_div_max"] == pytest.approx(3e9) and figures["f_div_max_top"]
 
 
-def test_divider_wrong_ratio_stops_working(monkeypatch):
-    canned(monkeypatch, {"div_ratio": RATIO.replace("div_ratio 3 18.9998", "div_ratio 3 17.9998"),
-                         "div_fmax": fmax({})})
-    figures, faults = crossings.divider(None)
-    assert faults == ["divides by 18.000 at S 3"]
-    assert figures["ratio_error"] == pytest.approx(1.0002)
+def test_divider_wrong_ratio_stops_working():
+    ratios = [(s, 16 + s - 0.0002 - (4 if s == 3 else 0)) for s in range(5)]
+    figures, faults = crossings.divider_figures(ratios, sweep({}))
+    assert faults == ["divides by 15.000 at S 3"]
+    assert figures["ratio_error"] == pytest.approx(4.0002)
 
 
-def test_divider_failing_at_the_lowest_point_stops_working(monkeypatch):
-    canned(monkeypatch, {"div_ratio": RATIO, "div_fmax": fmax({4: 1e9})})
-    figures, faults = crossings.divider(None)
+def test_divider_missing_swallow_value_stops_working():
+    _, faults = crossings.divider_figures(RATIOS[:4], sweep({}))
+    assert faults == ["ratios reported for S [0, 1, 2, 3], not 0 to 4"]
+
+
+def test_divider_failing_at_the_lowest_point_stops_working():
+    figures, faults = crossings.divider_figures(RATIOS, sweep({4: 1e9}))
     assert faults and "S 4" in faults[0]
     assert "f_div_max" not in figures
+
+
+def test_divider_reads_both_benches(monkeypatch, tmp_path):
+    logs = {"div_ratio": "".join("div_ratio %d %g\n" % point for point in RATIOS), "div_fmax": ""}
+    monkeypatch.setattr(crossings, "run", lambda corner, bench: (logs[bench], 1.0, tmp_path))
+    monkeypatch.setattr(crossings, "read_wrdata", lambda path: path)
+    monkeypatch.setattr(crossings.blocks, "divided_periods", lambda wave, vdd: (wave, vdd))
+    monkeypatch.setattr(crossings.blocks, "divider_sweep", lambda periods: sweep({2: 2.4e9}))
+
+    class Corner:
+        vdd = 1.14
+    figures, faults = crossings.divider(Corner())
+    assert faults == [] and figures["f_div_max"] == pytest.approx(2.2e9)
+
+
+def test_divider_garbled_ratio_raises(monkeypatch):
+    monkeypatch.setattr(crossings, "run", lambda corner, bench: ("div_ratio 2 x\n", 1.0, None))
+    with pytest.raises(MeasureError):
+        crossings.divider(None)
 
 
 def test_pump_step_figures(monkeypatch):
