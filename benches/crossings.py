@@ -248,7 +248,8 @@ def divider_figures(ratios, sweep):
             good.append(bands.highest_good_frequency(points))
     if good and len(good) == len(sweep):
         figures["f_div_max"] = min(good)
-        if min(good) >= max(f for points in sweep.values() for f, _ in points):
+        # sweep frequencies read from a waveform carry a few ppm of error
+        if min(good) >= (1 - 1e-5) * max(f for points in sweep.values() for f, _ in points):
             figures["f_div_max_top"] = 1.0
     return figures, faults
 

@@ -77,8 +77,9 @@ the specification's range, or a kit other than the specification's, stops it bef
      - ``bias_start``, through ``benches/blocks.py``
      - the bench fails
    * - divider
-     - ``div_ratio`` and ``div_fmax``
-     - N differs from 16 + S by more than 0.01 at 0.9 GHz, or an S miscounts at 1.0 GHz
+     - ``div_ratio``, and ``div_fmax`` read through the divider helpers of ``benches/blocks.py``
+     - N differs from 16 + S by more than 0.01 at 0.9 GHz, or an S miscounts at the lowest
+       frequency of the top-frequency sweep
    * - pfd
      - ``pfd_reset``
      - up minus down differs from the offset (0, ±0.1 and ±1 ns) by more than 20 ps plus 10 %
@@ -423,3 +424,47 @@ within 1 mV of vmid after 1.58 to 2.28 µs and C1 after 2.07 to 2.76 µs, inside
 10 % limit, and its smallest current is 21.9 µA at ss_cold. The smallest band step falls to
 3.50 % at ss_rc_bcs against the 2 % limit. The PFD's reset pulse grows to
 572 ps at ss_cold, and its output widths follow the phase offset within 6 ps at every crossing.
+
+Later circuits
+--------------
+
+After this run the PFD's flip-flops changed, ``pfd_reset`` gained offsets down to ±10 ps, and
+``div_fmax`` now sweeps every S from 2.0 GHz and writes its waveform. Two partial runs of
+``benches/crossings.py`` were made on those circuits. They are not part of the table above.
+
+.. list-table:: PFD on commit c0f5645 (``benches/crossings.py --blocks pfd``, schematic)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - ss_cold
+     - ff_hot_low
+     - ff_rc_wcs
+     - ss_rc_bcs
+   * - pulses at zero offset (ps)
+     - 275
+     - 201
+     - 186
+     - 245
+   * - reset pulse (ps)
+     - 221
+     - 153
+     - 144
+     - 197
+   * - worst width error, offsets to 1 ns (ps)
+     - 13.9
+     - 8.6
+     - 6.9
+     - 11.5
+   * - status
+     - works
+     - works
+     - works
+     - works
+
+The divider was run again at ff_hot_low and ss_cold on commit a1f0f8d
+(``benches/crossings.py ff_hot_low ss_cold --blocks divider``). Its circuits had not changed,
+and at ff_hot_low it still divides by 14, 14 and 15 with S = 2, 3 and 4 at 0.9 GHz. The new
+sweep has points at 2.0 and 3.0 GHz only, and S = 2 and 4 miscount at 2.0 GHz while every S
+counts right at 3.0 GHz. At ss_cold every ratio is right and every S counts right at both
+points.

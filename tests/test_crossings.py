@@ -188,6 +188,15 @@ def test_divider_that_counts_to_the_top_is_a_lower_bound():
     assert figures["f_div_max"] == pytest.approx(3e9) and figures["f_div_max_top"]
 
 
+def test_divider_top_read_from_a_waveform_is_still_the_top():
+    points = {s: [(2.0e9, True), (2.9999932e9, True), (3.0e9, True)] for s in range(5)}
+    points[1] = [(2.0e9, True), (2.9999932e9, True)]
+    figures, _ = crossings.divider_figures(RATIOS, points)
+    assert figures["f_div_max_top"]
+    points[1] = [(2.0e9, True), (2.9e9, True)]
+    assert "f_div_max_top" not in crossings.divider_figures(RATIOS, points)[0]
+
+
 def test_divider_wrong_ratio_stops_working():
     ratios = [(s, 16 + s - 0.0002 - (4 if s == 3 else 0)) for s in range(5)]
     figures, faults = crossings.divider_figures(ratios, sweep({}))
