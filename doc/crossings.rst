@@ -59,7 +59,9 @@ vdd and swallow, into ``build/crossings/CROSSING/header.spice``. The netlist
 after the kit cells that it instantiates. The benches run through ``benches/deckrun.py`` as they
 do under sign-off, two ngspice runs at a time, each in ``build/crossings/CROSSING/BENCH``.
 The result table is written to ``build/crossings/table.rst`` and the raw figures to
-``build/crossings/results.json``. The command exits with status 1 when a bench fails to run, a
+``build/crossings/results.json``, from which ``benches/crossings.py --table`` writes the table
+again. Crossings and blocks can be chosen on the command line, for example
+``benches/crossings.py ss_cold --blocks pfd,divider``. The command exits with status 1 when a bench fails to run, a
 block stops working, a row is missed or a row cannot be judged. A supply or temperature outside
 the specification's range, or a kit other than the specification's, stops it before any run.
 
@@ -82,8 +84,8 @@ the specification's range, or a kit other than the specification's, stops it bef
        frequency of the top-frequency sweep
    * - pfd
      - ``pfd_reset``
-     - up minus down differs from the offset (0, ±0.1 and ±1 ns) by more than 20 ps plus 10 %
-       of the offset
+     - up minus down differs from the offset by more than 20 ps plus 10 % of the offset, at any
+       offset that the bench applies
    * - pump
      - ``pump``
      - the bench fails (a current below 5 µA)
