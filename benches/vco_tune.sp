@@ -50,18 +50,36 @@ while $b < 8
     tran 10p 242n 0 40p
   end
   let vth = 0.5*$vsup
+
+  * every whole period in the window is averaged. When an edge straddles the
+  * first two time points after td, ngspice places rise 1 by extrapolating
+  * from the two points after it, up to 120 ps early, so rise 1 is never used
+  * and the count starts one period ahead of the window.
   set k = 0
   while $k < 11
     let kk = $k
     let vc = 0.30 + 0.05*kk
     let ts = 8n + 22n*kk
     let te = ts + 14n
+    let t2 = -1
+    let t3 = -1
     let ta = -1
     let tb = -1
-    meas tran ta when v(vco_out)=$&vth rise=1 td=$&ts
-    meas tran tb when v(vco_out)=$&vth rise=6 td=$&ts
-    if ta > 0 & tb > ta & tb < te
-      let f = 5/(tb - ta)
+    let periods = 0
+    meas tran t2 when v(vco_out)=$&vth rise=2 td=$&ts
+    meas tran t3 when v(vco_out)=$&vth rise=3 td=$&ts
+    if t2 > 0 & t3 > t2
+      let tp = t3 - t2
+      let tlead = ts - tp
+      meas tran ta when v(vco_out)=$&vth rise=2 td=$&tlead
+      let periods = floor((te - ta)/tp - 0.5)
+    end
+    if ta > 0 & periods >= 4
+      let last = periods + 2
+      meas tran tb when v(vco_out)=$&vth rise=$&last td=$&tlead
+    end
+    if periods >= 4 & tb > ta & tb < te
+      let f = periods/(tb - ta)
       meas tran ia avg i(vicp) from=$&ts to=$&te
       meas tran vr avg v(xvco.nrd) from=$&ts to=$&te
       let icp = -ia
@@ -77,8 +95,8 @@ while $b < 8
   if $b = 7
     let ta = -1
     let tb = -1
-    meas tran ta when v(vco_out)=$&vth rise=1 td=250n
-    meas tran tb when v(vco_out)=$&vth rise=6 td=250n
+    meas tran ta when v(vco_out)=$&vth rise=2 td=250n
+    meas tran tb when v(vco_out)=$&vth rise=7 td=250n
     if ta > 0 & tb > ta & tb < 264n
       let f = 5/(tb - ta)
       echo "vco_rail $&f"

@@ -1,0 +1,35 @@
+* behavioural stand-ins for the oscillator band table testbench
+* the ring runs at f_base + f_band*band + kv*(vctrl - 0.3), so every point has a known answer
+
+.param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1
+
+.subckt bias iunit iamp vmid vdd vss
+ru iunit vss 10k
+ra iamp vss 10k
+rm vmid vss 10k
+.ends
+
+.subckt vco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd vss
+bcode code vss v = (v(band0) > 0.5*v(vdd)) + 2*(v(band1) > 0.5*v(vdd)) + 4*(v(band2) > 0.5*v(vdd))
+bfreq vss phase i = (time > 0) * (abs(v(code) - {stop_band}) > 0.5) * ({f_base} + {f_band}*v(code) + {kv}*(v(vctrl) - 0.3))
+cphase phase vss 1
+rphase phase vss 1e12
+
+* tanh edges flatten near the rails, as a restored ring output does
+br1 r1 vss v = 0.5*v(vdd)*(1 + tanh(8*sin(6.283185307*v(phase))))
+bout vco_out vss v = v(r1)
+bnrd nrd vss v = v(vctrl)
+rcp icp_ref vss 10k
+.ends
+
+.subckt sg13g2_buf_1 x a vdd vss
+bx x vss v = v(a)
+.ends
+
+.subckt sg13g2_inv_1 y a vdd vss
+by y vss v = v(vdd) - v(a)
+.ends
+
+.subckt sg13g2_inv_4 y a vdd vss
+by y vss v = v(vdd) - v(a)
+.ends

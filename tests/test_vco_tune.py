@@ -1,0 +1,70 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError  # noqa: E402
+from measure.bands import BandTable  # noqa: E402
+from measure.spice import read_points, run_ngspice  # noqa: E402
+
+STANDIN = ROOT / "tests/cases/vco_standin.sp"
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def run_bench(tmp_path, params=""):
+    lines = (ROOT / "benches/vco_tune.sp").read_text().splitlines()
+    head = [lines[0], ".param vdd=1.2", ".include %s" % STANDIN]
+    if params:
+        head.append(".param %s" % params)
+    deck = tmp_path / "vco_tune.sp"
+    deck.write_text("\n".join(head + lines[1:]) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    log, _ = run_ngspice(deck, tmp_path, timeout_s=120)
+    return log
+
+
+def expected_hz(band, vctrl):
+    return 0.7e9 + 0.1e9 * band + 0.5e9 * (vctrl - 0.3)
+
+
+def test_every_point_reads_the_standin_frequency(tmp_path):
+    log = run_bench(tmp_path)
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert len(rows) == 88
+
+    for band, vctrl, f, icp, vrd in rows:
+        assert f == pytest.approx(expected_hz(band, vctrl), rel=1.5e-3), (band, vctrl)
+        assert icp == pytest.approx(0.7 / 10e3, rel=1e-3)
+        assert vrd == pytest.approx(vctrl, abs=1e-3)
+
+    table = BandTable(rows)
+    assert table.f_low_ghz() == pytest.approx(0.7, rel=1.5e-3)
+    assert table.kv_hz_per_v(3, 0.55) == pytest.approx(0.5e9, rel=0.1)
+
+
+def test_rail_point_reads_band_seven_at_vdd(tmp_path):
+    log = run_bench(tmp_path)
+    (rail,) = read_points(log, "vco_rail", ("f",))
+    assert rail[0] == pytest.approx(expected_hz(7, 1.2), rel=3e-3)
+
+
+def test_stopped_band_fails_the_run(tmp_path):
+    with pytest.raises(MeasureError, match="band 2 vctrl 0.3 does not oscillate"):
+        run_bench(tmp_path, "stop_band=2")
+
+
+def test_slowest_band_still_gives_whole_periods(tmp_path):
+    log = run_bench(tmp_path, "f_base=0.45e9 kv=0")
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert len(rows) == 88
+    assert all(f == pytest.approx(0.45e9 + 0.1e9 * band, rel=1.5e-3) for band, _, f, _, _ in rows)
+
+
+def test_ring_too_slow_for_four_periods_fails_the_run(tmp_path):
+    with pytest.raises(MeasureError, match="band 0 vctrl 0.3 does not oscillate"):
+        run_bench(tmp_path, "f_base=0.3e9 f_band=0 kv=0")
