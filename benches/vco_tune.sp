@@ -20,10 +20,12 @@ cl2 nl2 0 5f
 * pump diode stand-in, 0.5 v below vdd
 vicp icp_ref 0 {vdd-0.5}
 
-* vctrl staircase, 0.30 to 0.80 v in 50 mv steps of 22 ns, then vdd
-vctrl vctrl 0 pwl(0 0.30 22n 0.30 23n 0.35 44n 0.35 45n 0.40 66n 0.40 67n 0.45 88n 0.45 89n 0.50
-+ 110n 0.50 111n 0.55 132n 0.55 133n 0.60 154n 0.60 155n 0.65 176n 0.65 177n 0.70
-+ 198n 0.70 199n 0.75 220n 0.75 221n 0.80 242n 0.80 243n {vdd})
+* vctrl staircase, 0.30 to 0.80 v in 50 mv steps of 11 ns, then vdd
+* each point is read over the last 6 ns of its step, once the v-to-i converter
+* has settled
+vctrl vctrl 0 pwl(0 0.30 14n 0.30 15n 0.35 25n 0.35 26n 0.40 36n 0.40 37n 0.45 47n 0.45
++ 48n 0.50 58n 0.50 59n 0.55 69n 0.55 70n 0.60 80n 0.60 81n 0.65 91n 0.65 92n 0.70
++ 102n 0.70 103n 0.75 113n 0.75 114n 0.80 124n 0.80 125n {vdd})
 
 * start the ring from its balanced operating point
 .ic v(xvco.r1)=0
@@ -35,6 +37,11 @@ op
 let vs = v(vdd)
 set vsup = "$&vs"
 set failed = 0
+
+* trap with a step limit h reads the ring low by about 4 (h/period)^2, so h
+* follows the frequency. Each band runs at 50 steps a period of its expected
+* top, taken as 15% above the top of the band below.
+set hmax = 20p
 set b = 0
 while $b < 8
   let bb = $b
@@ -45,11 +52,12 @@ while $b < 8
   alter vb1 dc = $&x1
   alter vb2 dc = $&x2
   if $b = 7
-    tran 10p 264n 0 40p
+    tran 10p 140n 0 $hmax
   else
-    tran 10p 242n 0 40p
+    tran 10p 124n 0 $hmax
   end
   let vth = 0.5*$vsup
+  let ftop = 0
 
   * every whole period in the window is averaged. When an edge straddles the
   * first two time points after td, ngspice places rise 1 by extrapolating
@@ -59,27 +67,31 @@ while $b < 8
   while $k < 11
     let kk = $k
     let vc = 0.30 + 0.05*kk
-    let ts = 8n + 22n*kk
-    let te = ts + 14n
+    let ts = 8n + 11n*kk
+    let te = ts + 6n
     let t2 = -1
     let t3 = -1
     let ta = -1
     let tb = -1
     let periods = 0
-    meas tran t2 when v(vco_out)=$&vth rise=2 td=$&ts
-    meas tran t3 when v(vco_out)=$&vth rise=3 td=$&ts
+
+    * rough period for the count, from just after the step
+    let tq = ts - 3n
+    meas tran t2 when v(vco_out)=$&vth rise=2 td=$&tq
+    meas tran t3 when v(vco_out)=$&vth rise=3 td=$&tq
     if t2 > 0 & t3 > t2
       let tp = t3 - t2
       let tlead = ts - tp
       meas tran ta when v(vco_out)=$&vth rise=2 td=$&tlead
       let periods = floor((te - ta)/tp - 0.5)
     end
-    if ta > 0 & periods >= 4
+    if ta > 0 & periods >= 1
       let last = periods + 2
       meas tran tb when v(vco_out)=$&vth rise=$&last td=$&tlead
     end
-    if periods >= 4 & tb > ta & tb < te
+    if periods >= 1 & tb > ta & tb < te
       let f = periods/(tb - ta)
+      let ftop = f
       meas tran ia avg i(vicp) from=$&ts to=$&te
       meas tran vr avg v(xvco.nrd) from=$&ts to=$&te
       let icp = -ia
@@ -95,9 +107,9 @@ while $b < 8
   if $b = 7
     let ta = -1
     let tb = -1
-    meas tran ta when v(vco_out)=$&vth rise=2 td=250n
-    meas tran tb when v(vco_out)=$&vth rise=7 td=250n
-    if ta > 0 & tb > ta & tb < 264n
+    meas tran ta when v(vco_out)=$&vth rise=2 td=132n
+    meas tran tb when v(vco_out)=$&vth rise=7 td=132n
+    if ta > 0 & tb > ta & tb < 140n
       let f = 5/(tb - ta)
       echo "vco_rail $&f"
     else
@@ -105,6 +117,10 @@ while $b < 8
       let nf = $failed + 1
       set failed = "$&nf"
     end
+  end
+  if ftop > 0
+    let h = 1/(50*1.15*ftop)
+    set hmax = "$&h"
   end
   destroy all
   let bb = $b + 1

@@ -65,6 +65,6 @@ def test_slowest_band_still_gives_whole_periods(tmp_path):
     assert all(f == pytest.approx(0.45e9 + 0.1e9 * band, rel=1.5e-3) for band, _, f, _, _ in rows)
 
 
-def test_ring_too_slow_for_four_periods_fails_the_run(tmp_path):
+def test_ring_too_slow_for_a_whole_period_fails_the_run(tmp_path):
     with pytest.raises(MeasureError, match="band 0 vctrl 0.3 does not oscillate"):
-        run_bench(tmp_path, "f_base=0.3e9 f_band=0 kv=0")
+        run_bench(tmp_path, "f_base=0.2e9 f_band=0 kv=0")
