@@ -69,6 +69,10 @@ while $b < 8
     let vc = 0.30 + 0.05*kk
     let ts = 8n + 11n*kk
     let te = ts + 6n
+
+    * the replica loop rings for longer than the ring frequency takes to
+    * settle, so vrd and the pump current are averaged over the last 4 ns only
+    let tr = ts + 2n
     let t2 = -1
     let t3 = -1
     let ta = -1
@@ -92,8 +96,8 @@ while $b < 8
     if periods >= 1 & tb > ta & tb < te
       let f = periods/(tb - ta)
       let ftop = f
-      meas tran ia avg i(vicp) from=$&ts to=$&te
-      meas tran vr avg v(xvco.nrd) from=$&ts to=$&te
+      meas tran ia avg i(vicp) from=$&tr to=$&te
+      meas tran vr avg v(xvco.nrd) from=$&tr to=$&te
       let icp = -ia
       echo "vco_point $b $&vc $&f $&icp $&vr"
     else
