@@ -113,3 +113,70 @@ Before design work, second pass
      - From lock onward, accumulate count − 64 without discarding old windows and assert loss
        of lock when the total reaches ±3 (``doc/logic.rst``).
      - To come: the logic is not built. Its bench gets a case with a persistent 0.5 % error.
+
+After the first closed loop on transistors
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Bandwidth above 3 MHz at ff_cold: band 1 at N = 16 to 18 gave 3.0 to 3.1 MHz on the
+       sampled loop and band 0 3.2 to 3.3 MHz, because the pump reference copy ran at about
+       1.25·I_t/8 with its 0.26 µm drain 0.35 V above the diode's, by an amount that moved with
+       the corner.
+     - high
+     - The copy's drain is held at the diode's voltage by a regulated cascode in ``ip/vco.sp``
+       (a device at the diode's current density drives the cascode's gate), so the copy holds
+       I_t/8 within 2 % at every corner, band and vctrl. With α = 1/8 exact, α·R/R_d = 0.358
+       centres f_c in the window, so R, C1 and C2 are unchanged.
+     - Bench ``model``: ``bw_mhz`` and ``pm_deg`` on the sampled loop at every N and lock point,
+       with f_c of each lock point printed, at every corner. The crossings of
+       ``make crossings`` (``doc/crossings.rst``).
+   * - F2
+     - Loss of lock could not meet 6 µs at a held 1 % error, because a running total of window
+       errors was read only at window ends.
+     - medium
+     - From lock on, divided and reference edges are compared on every reference cycle and
+       loss of lock asserts at ±2 (``doc/logic.rst``).
+     - Rows lol_detect and strike_lol (bench ``model``), the logic bench's held 1 % and 0.5 %
+       cases and its strikes (row logic_bench), ``tests/test_rtl.py``.
+   * - F3
+     - The pump bench held the oscillator at band 3 and 0.55 V, so the pump current never
+       followed vctrl or the band, and the replica amplifier left the idle node 38 to 69 mV off
+       vctrl at the window ends.
+     - medium
+     - The pump bench ties the oscillator's vctrl to the pump output at bands 0 and 7, where the
+       worst case lies at every corner. The replica amplifier sums both input pairs in two
+       mirrors that drive its output from opposite rails, with a wider output device.
+     - Rows pump_match and pump_match_corners (bench ``pump``), and ``idle_error_mv`` of
+       ``benches/cp_step.sp`` at every corner.
+   * - F4
+     - The single transistor loop deck took 35 to 43 minutes of CPU a corner, and CI about
+       50 minutes on 8 cores.
+     - medium
+     - A lock run and a step run a corner, side by side, the strikes watched for 0.15 µs each,
+       and a compact PFD of 28 MOS and 2 rppd in place of two kit flip-flops of 32 MOS each.
+       The loop bench reruns only the oscillator bench and the short decks of the model fit.
+     - ``lock_cpu_s`` and ``step_cpu_s`` of bench ``loop`` at every corner, and the wall and CPU
+       time of ``make test`` in the README.
+   * - F5
+     - Bias start was measured from the start of a 1 µs supply ramp, which mostly measured the
+       ramp, and no slow ramp was tried. During a new search the preset drew C1's current
+       through the unit-current reference.
+     - medium
+     - Bias start is counted from the supply within 5 % of its final value, for a 10 ns step and
+       a 100 µs ramp, the worse of the two. A new search waits 192 reference cycles with preset
+       before its first window.
+     - Row bias_start (bench ``model``), the logic bench's new-search case from either rail.
+   * - F6
+     - The divider's top-frequency bench ran only S = 0 and S = 4, where mc never toggles.
+     - low
+     - ``benches/div_fmax.sp`` runs a divider at every S = 0 to 4.
+     - Row divider_margin (bench ``model``).

@@ -1,0 +1,137 @@
+Loop model
+==========
+
+The loop model is real-number SystemVerilog under ``model/``, one module for each block, and runs
+in Icarus around the control logic of ``rtl/``. It is fitted at each corner from block benches
+that the same bench runs through that corner's netlist, so a figure of the model describes the
+transistors of that corner and no other. The fit is written into the run folder
+(``CORNER.fit``) and is never committed or shared between benches.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Behaviour
+   * - ``pfd``
+     - tri-state phase detector, both pulses end one reset width after the later edge
+   * - ``cp``
+     - up and down currents from the fitted tables at the band and vctrl, both steered off with
+       cp_en low and stopped at the rails
+   * - ``lpf``
+     - R in series with C1, C2 and the node capacitance in shunt, solved exactly between events
+   * - ``vco``
+     - frequency from the band table at the band and vctrl (linear interpolation, linear
+       extrapolation outside 0.30 to 0.80 V), phase integrated so that every edge is placed where
+       the phase crosses a half cycle
+   * - ``divider``
+     - N = 16 + S with S taken at the terminal count, divider reset, clock to fdiv delay
+   * - ``preset_path``
+     - vctrl pulled to vmid through the fitted source resistance while preset is high
+   * - ``strike``
+     - double-exponential current of 200 ps and 50 ps into vctrl
+   * - ``fit_file``
+     - reads the fit, and stops the run on a missing, repeated or unknown key or a short line
+   * - ``pll_model``
+     - connects the blocks; the testbench adds the reference and the control logic
+
+Fit
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Source at the corner
+   * - band table f(band, vctrl)
+     - ``vco_tune``, 8 bands at 0.30 to 0.80 V in 50 mV steps
+   * - up and down currents against band and vctrl
+     - the oscillator's pump reference current from ``vco_tune`` times the pump's own up and down
+       ratios from ``cp_ratio``, so the pump current follows α·I_t
+   * - R, C1, C2 and the vctrl node capacitance
+     - ``lpf_values``, AC analysis of the filter and of the pump output node
+   * - preset source resistance and vmid
+     - ``lpf_values``, with preset high
+   * - PFD reset width
+     - ``pfd_reset``, the wider pulse at zero offset
+   * - divider delay
+     - ``div_ratio``, oscillator edge to fdiv edge
+
+Bandwidth and phase margin
+--------------------------
+
+Each reference edge delivers a short pulse of charge, which the filter spreads over the next
+period, so the loop is a sampled one. The bench computes its open-loop gain exactly with the
+impulse-invariant transform of the filter and oscillator at the reference rate, including the
+divider delay, and checks it against the alias sum. A half-period delay is not used, because it
+models a hold and is 6 to 10° pessimistic here. The cases are every N = 16 to 20 and every lock
+point that band search can leave: the code it picks at vmid and the neighbour that its last
+comparison may keep, each at the vctrl where that band runs at N·f_ref. K_v is the slope of a
+quadratic fitted to the five nearest points of the band table. ``bw_mhz`` is printed twice, the
+lowest and the highest unity-gain frequency, and ``pm_deg`` is the lowest margin. The bench also
+runs the model's own phase step at the corner's N and prints its overshoot beside the overshoot
+the sampled linear loop predicts.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``cold_lock_us``
+     - reset to lock with band search and vctrl starting at 0 V, worst over N = 16 to 20
+   * - ``recovery_us``
+     - after a 0.2 pC strike in lock at N = 18, the time to the end of the last oscillator period
+       whose frequency (one over the period) lies more than 1 % from N·f_ref, worst of both signs,
+       watched for 3 µs; a strike still outside 1 % after the watch counts as 3 µs
+   * - ``recovery_05_us``
+     - the same at 0.5 pC
+   * - ``strike_lol``
+     - loss-of-lock assertions after strikes of +0.2, −0.2, +0.5 and −0.5 pC in lock
+   * - ``lol_detect_us``
+     - time from a reference step to lol, where the new N·f_ref lies 1 % beyond what the locked
+       band reaches with vctrl at the rail, worst of both rails
+   * - ``drift_margin_mv``
+     - smallest distance of a lock point inside 0.30 to 0.80 V after 25 K of drift either way,
+       from band tables simulated at the shifted temperatures (``vco_drift``, the bands that the
+       lock points use); at ss_hot and ff_cold this includes 150 °C and −65 °C, outside the
+       operating range
+
+Agreement with the transistors
+------------------------------
+
+The loop bench runs the model at its corner from the step run's own start (band, vctrl and N)
+with the same reference: a phase step of 1 ns at 0.2 µs and a frequency step of 0.5 % at
+0.95 µs. For each reference edge the phase error is the nearest divided edge minus the reference
+edge. Each response is taken over its window (0.2 to 0.95 µs for the phase step, 0.95 to
+1.70 µs for the frequency step), less its last value before the step, and timed from its own
+first edge after the step. ``phase_step_pct`` and ``freq_step_pct`` are the largest difference
+between the model's response and the transistors' over the window, as a share of the peak of the
+transistor response.
+
+Logic bench
+-----------
+
+The logic bench closes the loop of the control logic around the model with a hand-set typical
+parameter set (``model/typical.fit``), not a fit. Its self-checking testbench counts failed
+checks in ``failures`` and checks on every cycle that preset and cp_en are never both asserted
+and that lock is never asserted with lol or with the pump off. Its cases are:
+
+* a cold start at every N, locked within 30 µs;
+* calibration that cannot succeed, with the target above band 7 and below band 0, which sets
+  cal_fail with preset held and the pump off, and a register write that restarts it;
+* writes of the swallow value while locked, including 7 stored as 4, each relocked within 30 µs;
+* a forced band, and back to automatic search;
+* a held 1 % error and a held 0.5 % error with vctrl at a rail, both asserting lol;
+* strikes of ±0.2 and ±0.5 pC in lock, none asserting lol;
+* a new search started with vctrl at either rail, where vctrl and C1 must be within 1 mV of
+  vmid when the first window opens;
+* the sticky flag kept by writing 0 and cleared by writing 1;
+* reset during a search, and enable off and on.
+
+The same bench runs the reset test, which starts the control logic in Icarus from the
+all-unknown state and prints ``reset_unknown``, the output bits still unknown after reset.
