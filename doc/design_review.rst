@@ -27,43 +27,45 @@ Before design work
      - V-to-I regulated by an amplifier with a complementary input pair, full equation
        f_c = α·(R/R_d)·g·e·C1/(C1 + C2)·f_ref/2π, α·R/R_d centred on measured g·e, unstarved ring
        of at least 3.3 GHz at ss_hot.
-     - Done: bench ``model`` prints g·e (``ge_min_low``, ``ge_min_high``) and the sign of K_v
-       (``kv_sign_low``, ``kv_sign_high``) at both window ends at every corner. To come: rows
-       bandwidth and phase_margin on the loop model.
+     - Bench ``model`` prints g·e (``ge_min_low``, ``ge_min_high``) and the sign of K_v
+       (``kv_sign_low``, ``kv_sign_high``) at both window ends, and rows bandwidth and
+       phase_margin on the sampled loop, at every corner.
    * - R2
      - Lock was lost after 10 to 20 K of drift after calibration, because half a band step was
        128 mV at tt and band currents from the constant-gm reference drifted by 0.48 %/K.
      - high
      - Base and band currents set by the buffered vmid across rppd matched to R_d, loss of lock
        reruns band search in automatic mode.
-     - Done: band currents from vmid across rppd (``ip/bias.sp``, ``ip/vco.sp``), row
-       band_overlap at every corner. To come: row drift on the loop model.
+     - Band currents from vmid across rppd (``ip/bias.sp``, ``ip/vco.sp``), rows band_overlap
+       and drift (bench ``model``) at every corner.
    * - R3
      - Band search decided on a stale count: the wait was shorter than the bias start-up, the
        filter was not preset, and the last comparison reused an early window.
      - medium
      - Preset and pump off from reset, buffered vmid that settles C1 and C2 to 1 mV before the
-       first window, a wait of 128 reference cycles, final code and neighbour counted in fresh
-       windows.
-     - Done: ``benches/cp_preset.sp`` prints the time vctrl takes from 0 V to within 1 mV of
-       vmid through the preset switch; row bias_start. To come: logic bench cases and row
-       cold_lock.
+       first window, a wait of 192 reference cycles (128 were too short for C1 behind R), final
+       code and neighbour counted in fresh windows.
+     - ``benches/bias_vmid.sp`` and ``benches/cp_preset.sp`` print the settling of vctrl and C1,
+       row bias_start, row cold_lock (bench ``model``), and the logic bench's cold starts and
+       its new searches from either rail, which check vctrl and C1 within 1 mV of vmid when the
+       first window opens.
    * - R4
      - A change of N while running stranded the loop, the swallow bits could load half old and
        half new, and lock and loss of lock chattered.
      - medium
      - Swallow or band-mode writes rerun band search, S is retimed at the counter's terminal
        count, lock and loss of lock use running sums of count errors.
-     - Done: S retimed at terminal count in ``ip/counter.sp``, divide ratio at every S from
-       ``benches/div_ratio.sp``. To come: logic bench relock case, rows strike_lol and lol_detect.
+     - S retimed at terminal count in ``ip/counter.sp``, divide ratio at every S from
+       ``benches/div_ratio.sp``, the logic bench's swallow writes while locked, rows strike_lol
+       and lol_detect.
    * - R5
      - The divider was only specified inside the window, but acquisition can drive vctrl to the
        rail, where band 7 runs 12 to 19 % faster.
      - medium
      - Divider margin taken against band 7 with vctrl at vdd, failed calibration keeps the pump
        off.
-     - Done: row divider_margin, from ``benches/div_fmax.sp`` against ``vco_rail`` of
-       ``benches/vco_tune.sp``. To come: logic bench case where calibration can't succeed.
+     - Row divider_margin, from ``benches/div_fmax.sp`` against ``vco_rail`` of
+       ``benches/vco_tune.sp``, and the logic bench's cases where calibration can't succeed.
    * - R6
      - The loop bench would take up to 98 minutes a corner, and a settle from vmid left 181 to
        545 ppm at ss_hot after 1.5 µs.
@@ -71,18 +73,18 @@ Before design work
      - A lock run and a step run a corner, side by side, with the corners side by side too.
        The lock run starts at the lock voltage interpolated from the oscillator bench, and the
        step run starts in lock from two open-loop start runs. Each prints its CPU time.
-     - Done: bench ``loop`` prints ``init_error_pct``, ``lock_cpu_s`` and ``step_cpu_s`` at every
-       corner. In two ``.ci/run`` of this revision's sources the lock runs took 1288 to 1491 s
-       and the step runs 1077 to 1273 s of CPU, each under 30 minutes. Open: the lock run is over the
-       20 minutes a run that leaves CI room for the model and logic (``signoff/pending``).
+     - Bench ``loop`` prints ``init_error_pct``, ``lock_cpu_s`` and ``step_cpu_s`` at every
+       corner; the README gives the CPU of each run and of the whole CI (finding F4).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
        agreement rows would not see it.
      - medium
      - The model fits I_cp = α·I_t(band, vctrl) from the oscillator's tail copy, with the up and
        down mismatch.
-     - To come: the model fit and rows agree_phase and agree_frequency. The oscillator bench
-       already records the tail copy current at every point.
+     - The model fit takes the pump currents from the oscillator's pump reference current at
+       every band and vctrl (``doc/model.rst``), f_c at every lock point is printed by bench
+       ``model``, and rows agree_phase and agree_frequency compare the model with the
+       transistors at the corner's N.
 
 Before design work, second pass
 -------------------------------
@@ -110,9 +112,9 @@ Before design work, second pass
        for ever, yet two windows sum to 0 or −1 (lock asserts) and four windows never reach ±3,
        so loss of lock never asserts.
      - high
-     - From lock onward, accumulate count − 64 without discarding old windows and assert loss
-       of lock when the total reaches ±3 (``doc/logic.rst``).
-     - To come: the logic is not built. Its bench gets a case with a persistent 0.5 % error.
+     - From lock onward, compare divided and reference edges on every reference cycle without
+       discarding old counts, and assert loss of lock at ±2 (``doc/logic.rst``, finding F2).
+     - The logic bench's held 0.5 % error with vctrl at a rail, and ``tests/test_rtl.py``.
 
 After the first closed loop on transistors
 ------------------------------------------
