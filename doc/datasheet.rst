@@ -194,20 +194,25 @@ The two transistor runs then go side by side.
    * - lock run
      - preset band and swallow value, vctrl at the interpolated lock voltage, reference 2 ns
        ahead of the open-loop divided edge at the PFD
-     - settling, strike of +0.2 pC at 1.51 µs and of −0.2 pC at 1.76 µs
-     - 2.01 µs
+     - settling, strike of +0.2 pC at 1.51 µs and of −0.2 pC at 1.66 µs
+     - 1.81 µs
      - ``lock_ppm`` over 1.3 to 1.5 µs, ``spur_dbc`` and ``power_mw`` over the same window,
-       ``strike_period_pct`` over 0.25 µs after each strike
+       ``strike_period_pct`` over 0.15 µs after each strike
    * - step run
      - vctrl interpolated between the open-loop runs to N·f_ref, first reference edge on the
        interpolated divided edge at the PFD
      - reference phase step of 1 ns at 0.2 µs, frequency step of 0.5 % at 0.95 µs
      - 1.70 µs
-     - phase error and vctrl at every reference edge, for the comparison with the loop model
+     - phase error and vctrl at every reference edge, and ``phase_step_pct`` and
+       ``freq_step_pct`` against the loop model run from the same start (``doc/model.rst``)
 
 Both runs use trap with at most 20 ps steps, KLU and one thread, and print their CPU time
 (``lock_cpu_s``, ``step_cpu_s``). The strike currents are double exponentials of 200 ps and
-50 ps, written with 1 fs time resolution.
+50 ps, written with 1 fs time resolution. After a 0.2 pC strike the period is back within 1 %
+about 110 ns later at tt, so each strike is watched for 0.15 µs. The PFD holds its state on
+dynamic nodes, so the deck starts them as a reset leaves them while fdiv is high. Beside the
+two runs, the bench fits the loop model at the corner from the short decks ``cp_ratio``,
+``lpf_values``, ``pfd_reset`` and ``div_ratio`` and the oscillator bench's table.
 
 Figures by corner
 -----------------
