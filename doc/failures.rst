@@ -18,9 +18,14 @@ Pump reference copy runs high
 
 The NMOS copy of the tail current that sinks icp_ref was meant to be I_t/8 and runs about
 1.25 times that at tt, because its drain sits near 0.7 V while the diode's sits near 0.35 V and
-the devices are only 0.26 µm long. The pump current and the loop gain are 25 % above their design values.
-Open: a longer or cascoded copy. The loop is designed from the measured pump current, so the
-bandwidth figures of the model will include it.
+the devices are only 0.26 µm long. The pump current and the loop gain were 9 to 39 % above their
+design values, by an amount that moved with the corner, band and vctrl, and the loop reached
+3.32 MHz at ff_cold (N = 16, band 0) against the 3 MHz limit. Fixed: a cascode now sits between
+the copy and icp_ref, and a device at the diode's current density drives its gate so that the
+copy's drain stays at the diode's voltage. The copy holds 0.983 to 1.008 of I_t/8 at bands 0, 3
+and 7 and vctrl 0.30, 0.55 and 0.80 V at every corner (DC operating points of ``ip/vco.sp``),
+and the model bench's f_c at ff_cold fell to 2.26 to 2.67 MHz (``signoff sim ... model --corner
+ff_cold`` on the schematic).
 
 Replica amplifier does not hold the idle node within 10 mV
 ----------------------------------------------------------
@@ -30,14 +35,21 @@ for its output device over the whole window. While sourcing, the idle node is 38
 0.80 V (66 mV at ff_cold), and while sinking 59 mV high at 0.30 V and 69 mV at 0.80 V (ss_hot).
 During 2 ns up pulses it moves by −125 to +157 mV (``benches/cp_step.sp``). The DC currents are
 not affected and the mismatch rows are met, but charge is shared when a switch changes sides.
-Open: an output stage with a wider swing.
+Fixed for the steady state: both input pairs now feed two mirrors that drive the first stage's
+output from opposite rails, so either pair alone keeps its range at both window ends, and the
+output device is 32 µm wide. The idle node stays within 2.9 to 3.7 mV of vctrl at rest and 3.7
+to 4.2 mV with one current steered into it, at every corner over 0.30 to 0.80 V. Open: during a
+2 ns pulse it still moves by 57 to 66 mV, set by the output device's gm and the first stage's
+slew, and settles within 4 mV before the next reference edge (``idle_error_mv`` of
+``benches/cp_step.sp``).
 
 Pump power over its budget
 --------------------------
 
-The pump draws 0.374 mW at tt against a budget of 0.25 mW, because the replica amplifier's
+The pump draws 0.344 mW at tt against a budget of 0.25 mW, because the replica amplifier's
 output source runs at twice the pump current so that it can sink or source a whole pump current.
-The specification's 9 mW limit is far away. Open, together with the amplifier above.
+At 1.5 times the pump current the error during pulses rose to 92 to 96 mV, so it was kept. The
+specification's 9 mW limit is far away, and the whole loop draws 2.0 to 2.1 mW. Open.
 
 Filter capacitor C1 cannot reach 1 mV before the first count window
 -------------------------------------------------------------------
@@ -46,9 +58,9 @@ The vmid buffer was meant to bring C1 and C2 within 1 mV of vmid before the firs
 C1 sits behind the 10 kΩ filter resistor, and from 0 V it reaches 1 mV after 2.38 µs at tt and
 2.92 µs at ss_hot, while the first window opens 2.72 µs after reset. vctrl itself, which sets the
 counted frequency, is within 1 mV after 1.71 µs at tt and 2.20 µs at ss_hot
-(``benches/bias_vmid.sp`` with the filter). Open: the count is not affected, but the charge left
-on C1 moves vctrl when preset is released. The logic's wait before band search is the place to
-absorb it.
+(``benches/bias_vmid.sp`` with the filter). Fixed in the logic: the wait before band search is
+192 reference cycles (3.84 µs), and the logic bench checks that vctrl and C1 are within 1 mV of
+vmid when the first window opens, on the model from 0 V and from either rail.
 
 Stand-in oscillator on a growing phase node
 -------------------------------------------
@@ -134,3 +146,44 @@ for the reference, but in the closed runs the stand-in PFD answers it with a dow
 first reference edge. The lock run then started 3.94 ns out instead of 2 ns, and the step run
 2.02 ns out and 79 000 ppm slow before its steps. Open: this belongs to the stand-ins, which run
 outside CI. The transistor divider gives no edge before 11 ns at any corner.
+
+Loop deck started with the compact PFD already set
+--------------------------------------------------
+
+With the compact PFD the first lock run at tt read 117 ppm. Its state nodes are dynamic, and with
+fdiv held high by the divider reset the operating point left the down side set, so the pump
+pulled vctrl from 0.468 V to 0.19 V before the first reference edge, and that edge only cleared
+the false state. The loop then ran a reference cycle behind and was still settling at 1.5 µs.
+Fixed in the deck: the state nodes start cleared and the fdiv side disarmed, as a reset leaves
+them while fdiv is high, and the next lock run at tt read 13.9 ppm with a first phase error of
+1.999 ns. In the product the preset phase keeps the pump off for microseconds while both inputs
+toggle, so the PFD is cleared before cp_en rises.
+
+Charge gain of the compact PFD near zero offset
+-----------------------------------------------
+
+The compact PFD (28 MOS and 2 rppd, in place of two kit flip-flops of 32 MOS each) keeps its
+pulses at 164 to 289 ps at zero offset, but with the real pump the net charge follows the offset
+with 1.3 to 1.5 times the pump current within ±25 ps, and with 0.95 to 1.06 times it beyond
+±50 ps (``benches/pfd_gain.sp``, net charge per comparison at offsets up to ±300 ps, at tt,
+ss_hot and ff_cold). Most of the excess comes from the pump's switch drivers, which have not
+finished switching when a pulse of 200 to 290 ps ends, and about a tenth from the PFD, whose two
+pulses do not end together near zero. The kit flip-flops gave the pump current because their
+pulses were about 440 ps wide. Longer pulses alone (up to 480 ps at ss_hot with a longer rppd)
+still left 1.2 to 1.36. The loop's small-signal gain near lock is therefore up to 1.5 times what
+the model assumes, while the 1 ns phase step and the 0.5 % frequency step, which are large
+signals, agree with the model within 8 % at ss_hot and ff_cold. Open: pump switch drivers that
+settle within about 150 ps at ss_hot.
+
+Oscillator bench read single points low
+---------------------------------------
+
+The oscillator bench now and then read one point 0.5 to 3 % low, at a point that moved with the
+order of the included files, and ff_cold printed a negative g·e. The measurement started at
+``rise=1`` after a delay, and when the crossing fell between the first two time points after
+it, ngspice counted the rise at the second point and extrapolated its time from two points
+above the threshold, up to 120 ps early. The 40 ps maximum step also read the ring 0.5 to 1 %
+low against a 5 ps reference. Fixed: the count never uses the first rise, and each band runs at
+50 steps of its expected top period with shorter 11 ns steps of vctrl, which read within 0.14 %
+of the 5 ps reference and took less CPU than before.
+
