@@ -10,7 +10,8 @@ Top level
 ---------
 
 The top level ``sibpll`` in ``ip/sibpll.sp`` connects the leaf blocks and has no devices of its
-own. Until the control logic exists, the control inputs are driven by the benches.
+own. Its control inputs come from the control logic (``rtl/``, ``doc/logic.rst``), which is
+synthesised on its own, and the transistor benches drive them.
 
 .. list-table::
    :header-rows: 1
@@ -64,14 +65,15 @@ Blocks
        PMOS into R_u, so I_u = vmid/R_u and iunit is that PMOS's gate
      - 18
    * - pfd
-     - two kit flip-flops (sg13g2_dfrbpq_1) reset through a NAND and a two-inverter delay,
+     - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
+       stack, a state node pulled up through 3.6 kΩ rppd), reset by a NOR of both state nodes,
        complementary outputs matched by a pass gate against an inverter
-     - 80
+     - 28
    * - cp
      - current-steering pump with up and down sources copied from icp_ref, switch pairs driven
        by differential gates that also take cp_en, replica amplifier with a complementary input
-       pair, preset transmission gate
-     - 39
+       pair summed in two mirrors and a 32 µm output device, preset transmission gate
+     - 43
    * - lpf
      - R = 10 kΩ rppd, C1 = 32 pF and C2 = 2 pF cap_cmim
      - 0
@@ -79,8 +81,8 @@ Blocks
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
        regulated to vctrl across R_d), base current of two units and band currents of 1, 2 and 4
        units of I_u, three-stage ring starved on both sides at I_t/4, level restorer, NMOS copy
-       of I_t/8 into icp_ref
-     - 41
+       of I_t/8 into icp_ref with a regulated cascode that holds its drain at the diode's voltage
+     - 44
    * - prescaler
      - TSPC divider by 4 or 5 (mc high) of three flip-flops
      - 30
@@ -91,7 +93,7 @@ Blocks
      - tapered inverter chain into 200 fF
      - 8
 
-The IP holds 269 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 224 MOS in all, which sets the CPU time of the transistor loop.
 
 Design targets
 --------------
