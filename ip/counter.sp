@@ -2,6 +2,9 @@
 
 * two-bit johnson program count (u, v): 00 10 11 01
 * rst pulls the first stage of u low, so the count parks at 00 after two pre_out edges
+* xu and xv float low while pre_out is high, and pre_out dips at each clk rise in that phase.
+* at ff, low supply and 125 C the dips and the pull-up leakage charge them far enough to
+* discharge the second stage. each has a keeper gated by that stage on its clocked foot.
 XPu1 au v vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPu2 xu pre_out au vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNu1 xu v vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -11,6 +14,7 @@ XNu3 cu pre_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XPu4 u yu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XNu4 u pre_out du vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNu5 du yu vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNku xu yu cu vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow to lose against an evaluating stage
 XNrst xu rst vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ overrides the first-stage pull-up
 XPv1 av fdiv vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XPv2 xv pre_out av vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -21,6 +25,7 @@ XNv3 cv pre_out vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 XPv4 v yv vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XNv4 v pre_out dv vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XNv5 dv yv vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNkv xv yv cv vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long and narrow to lose against an evaluating stage
 XNfdiv fdiv u vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XPfdiv fdiv u vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
