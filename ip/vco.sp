@@ -31,9 +31,22 @@ xpb nsum iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u 
 xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xsw0 nsum band0 bd0 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsw1 nsum band1 bd1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsw2 nsum band2 bd2 vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* band switches
+* pmos, driven to vss when on. an nmos switch with its gate at vdd and its
+* source at nsum passes only a fifth to a half of the band current at ss,
+* 1.14 v and -40 c
+xsw0 nsum bn0 bd0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xsw1 nsum bn1 bd1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xsw2 nsum bn2 bd2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+
+* switch drive
+xip0 bn0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin0 bn0 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip1 bn1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin1 bn1 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xip2 bn2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xin2 bn2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail current and starving bias
 xnd nsum nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ carries i_t
