@@ -20,7 +20,7 @@ of a microsecond.
    +--------| counter (P = 4, S = 0 to 4) |<-- mc ---| prescaler 4/5    |<-----+
             +-----------------------------+ pre_out  +------------------+
   bias: constant-gm reference with start-up, buffered vmid, band unit current vmid/R_u
-  ctrl (SystemVerilog, not built yet): sequencer, band search, lock and loss of lock, registers
+  ctrl (SystemVerilog, rtl/): sequencer, band search, lock and loss of lock, registers
 ```
 
 ## Results
@@ -87,6 +87,7 @@ signed off. The project stands at SIGNOFF OPEN: every item that fails is on the 
 | `make test` | runs the measurement tests, then `signoff run` on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=` |
+| `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 
 ## CPU time
 
@@ -114,11 +115,13 @@ kit, ngspice and `signoff` must be installed, and `.ci/run` installs the rest an
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the divider wrapper and the top `sibpll` |
-| `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, and the behavioural stand-ins |
-| `measure/` | the measurement code (edges, periods, spur, power, band tables) |
+| `rtl/` | the control logic in synthesisable SystemVerilog |
+| `model/` | the real-number loop model in SystemVerilog, one module a block, and a hand-set typical parameter set for the logic bench |
+| `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, the model and logic testbenches, and the behavioural stand-ins |
+| `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement) |
 | `tools/` | the timer that `make test` runs under |
 | `tests/` | tests of the measurement code, its inputs, and the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, review findings, design failures, control logic rules and plots |
+| `doc/` | datasheet, loop model, control logic, corner crossings, review findings, design failures and plots |
 
 See `doc/datasheet.rst` for the blocks, ports and figures per block.
