@@ -1,12 +1,9 @@
 """Runs of the real-number loop model in Icarus, with and without the control logic."""
 
 import math
-import os
 import re
 import subprocess
 import sys
-import tempfile
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.edges import phase_error_series  # noqa: E402
+from measure.spice import run_command  # noqa: E402
 
 MODEL = ROOT / "model"
 RTL = ROOT / "rtl"
@@ -165,31 +163,7 @@ def _number(word, name, line):
 
 def execute(command, folder, name):
     """Run COMMAND; return its output, exit status and its own CPU seconds."""
-    with tempfile.TemporaryFile(mode="w+", errors="replace") as output_file:
-        try:
-            child = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL,
-                                     stdout=output_file, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise MeasureError("%s: cannot start vvp: %s" % (name, error)) from error
-        expired = threading.Event()
-
-        def stop():
-            expired.set()
-            child.kill()
-
-        timer = threading.Timer(TIMEOUT_S, stop)
-        timer.start()
-        try:
-            # reaped with wait4 for the child's own CPU, since two runs go side by side
-            _, status, usage = os.wait4(child.pid, 0)
-        finally:
-            timer.cancel()
-        child.returncode = os.waitstatus_to_exitcode(status)
-        output_file.seek(0)
-        output = output_file.read()
-    if expired.is_set():
-        raise MeasureError("%s: still running after %d s, killed" % (name, TIMEOUT_S))
-    return output, child.returncode, usage.ru_utime + usage.ru_stime
+    return run_command(command, folder, TIMEOUT_S, name)
 
 
 def simulate_all(jobs):

@@ -116,30 +116,20 @@ def check_log(log_text, source="ngspice log"):
         raise MeasureError(f"{source}: {len(bad)} failure line(s):\n  {shown}{more}")
 
 
-def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice"):
-    """Run `ngspice -b deck` in workdir; return the log text and the child's CPU seconds."""
-    deck = Path(deck_path).resolve()
-    if not deck.is_file():
-        raise MeasureError(f"{deck}: no such deck")
-    workdir = Path(workdir)
-    if not workdir.is_dir():
-        raise MeasureError(f"{workdir}: no such working directory")
+def run_command(command, workdir, timeout_s, name, program=None):
+    """Run COMMAND in WORKDIR; return its output, exit status and its own CPU seconds.
 
-    # the child is reaped with wait4 for its own CPU time, because runs of one
-    # bench go side by side and RUSAGE_CHILDREN would add them up
+    The child is reaped with wait4 for its own CPU time, because runs of one bench go side by
+    side and RUSAGE_CHILDREN would add them up. A run still going after TIMEOUT_S is killed
+    and raises.
+    """
+    program = program or Path(command[0]).name
     with tempfile.TemporaryFile(mode="w+", errors="replace") as output_file:
         try:
-            child = subprocess.Popen(
-                [ngspice, "-b", str(deck)],
-                cwd=workdir,
-                stdin=subprocess.DEVNULL,
-                stdout=output_file,
-                stderr=subprocess.STDOUT,
-            )
+            child = subprocess.Popen(command, cwd=workdir, stdin=subprocess.DEVNULL,
+                                     stdout=output_file, stderr=subprocess.STDOUT)
         except OSError as error:
-            raise MeasureError(f"{deck.name}: cannot start {ngspice}: {error}") from error
-
-        started = time.monotonic()
+            raise MeasureError(f"{name}: cannot start {program}: {error}") from error
         expired = threading.Event()
 
         def stop():
@@ -152,17 +142,28 @@ def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice"):
             _, status, usage = os.wait4(child.pid, 0)
         finally:
             timer.cancel()
-        child.returncode = os.waitstatus_to_exitcode(status)
         output_file.seek(0)
         output = output_file.read()
-
     if expired.is_set():
-        raise MeasureError(f"{deck.name}: ngspice still running after {timeout_s:g} s, killed")
-    cpu = usage.ru_utime + usage.ru_stime
-    if child.returncode != 0:
+        raise MeasureError(f"{name}: {program} still running after {timeout_s:g} s, killed")
+    return output, os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice"):
+    """Run `ngspice -b deck` in workdir; return the log text and the child's CPU seconds."""
+    deck = Path(deck_path).resolve()
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such deck")
+    workdir = Path(workdir)
+    if not workdir.is_dir():
+        raise MeasureError(f"{workdir}: no such working directory")
+
+    started = time.monotonic()
+    output, returncode, cpu = run_command([ngspice, "-b", str(deck)], workdir, timeout_s, deck.name, "ngspice")
+    if returncode != 0:
         tail = "\n  ".join(output.strip().splitlines()[-10:])
         raise MeasureError(
-            f"{deck.name}: ngspice exited with code {child.returncode} after "
+            f"{deck.name}: ngspice exited with code {returncode} after "
             f"{time.monotonic() - started:.1f} s:\n  {tail}"
         )
     check_log(output, source=deck.name)
