@@ -324,12 +324,12 @@ fixed-seed mismatch samples.
      - 5.44, and 4.41 to 7.32 over 10 samples
      - 4.72, and 4.59 to 7.24 over 10 samples
 
-The divider sweep stops at 3.0 GHz, so at tt and ff_cold its margin is a lower bound. The
-oscillator bench steps vctrl every 22 ns with a 40 ps maximum time step and averages five
-periods a point, so its frequencies read about 0.3 % low against 20 ps steps, and the
-elasticity at ff_cold varies by ±0.1 from band to band. The smallest g·e at 0.80 V is band 7's,
-whose elasticity falls near the top of the window.
+The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
+oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
+period, and averages every whole period of a 6 ns window, never counting from the first rise
+after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count a whole period
+below about 0.42 GHz.
 
-Open design points are listed in ``doc/failures.rst``. The pump's replica amplifier holds the
-idle node within 10 mV over part of the window only, the pump reference copy runs about 1.25
-times I_t/8, and the pump draws 0.374 mW against its 0.25 mW budget.
+Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the charge gain
+of the PFD and pump near zero offset, the idle node during pump pulses, and the pump's power
+against its block budget.
