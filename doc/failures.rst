@@ -187,3 +187,26 @@ low against a 5 ps reference. Fixed: the count never uses the first rise, and ea
 50 steps of its expected top period with shorter 11 ns steps of vctrl, which read within 0.14 %
 of the 5 ps reference and took less CPU than before.
 
+
+Band switches starved at slow and cold
+--------------------------------------
+
+At the crossing of ss devices, 1.14 V and −40 °C, band 7 reached only 0.767 GHz at 0.80 V and
+0.822 GHz with vctrl at vdd, and the bands lay within 142 MHz of one another
+(``make crossings``). The NMOS band switches had their gate at vdd and their source at the
+diode voltage of about 0.5 V, which left them too little drive with cold slow thresholds, so the
+band sources passed 11 to 47 % of their current. Fixed: the switches are PMOS, each driven by a
+small inverter, so every switch has the whole supply less its source voltage as drive. Band 7
+now reaches 1.043 GHz at 0.80 V there, and at the sign-off corners the bands moved by under
+0.5 % (``signoff sim ... model`` at tt, ss_hot and ff_cold).
+
+Counter miscounted at fast, hot and low supply
+----------------------------------------------
+
+At ff devices, 1.14 V and 125 °C the divider divided by 14, 14 and 15 at 0.9 GHz with S = 2, 3
+and 4. The first stages of the counter's two flip-flops float low while pre_out is high for three
+clock periods, and leakage and the dips of pre_out at each clock edge charged them until the
+count skipped a state. Fixed: a weak keeper (0.15/1 µm) on each first stage, gated by the second
+stage and off while pre_out is low. A keeper of 0.3 µm length overpowered the second stage and
+stuck the counter. The divider now counts right at every S at that crossing and up to 3.0 GHz at
+every sign-off corner.
