@@ -114,17 +114,13 @@ The vmid preset is read from ``bias_vmid``, whose settling times are the last ex
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit 05e9b59 (schematic), which
-holds the circuits of main at 212df03: the pump reference copy with its regulated cascode and
-the replica amplifier with summed pair currents, and the PFD with its first flip-flops. A later
-change to any block in ``ip/`` needs a new run before these figures stand for it. The run took
-21.6 min of wall time and 42.4 min of ngspice CPU in 32 runs. The oscillator bench took 176 to
-203 s of CPU a crossing, the divider benches 287 to 320 s and the pump step bench 103 to 129 s.
-A block's status is "failed to run" when its bench stopped with an error, "stops working" when
-it ran but failed the test above, and "works, a row not judged" when a row's figure is missing.
-The table is the one that the run wrote to ``build/crossings/table.rst``.
+The figures below come from one run of ``make crossings`` on commit 1155632 (schematic), with
+every block as it stands in ``ip/``. The run took 14.3 min of wall time and 28.5 min of CPU in
+32 runs. A block's status is "failed to run" when its bench stopped with an error, "stops
+working" when it ran but failed the test above, and "works, a row not judged" when a row's
+figure is missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
 
-.. list-table:: Block figures at the corner crossings (schematic, commit 05e9b59)
+.. list-table:: Block figures at the corner crossings (schematic, commit 1155632)
    :header-rows: 1
    :stub-columns: 2
 
@@ -136,82 +132,82 @@ The table is the one that the run wrote to ``build/crossings/table.rst``.
      - ss_rc_bcs
    * - oscillator
      - band 0 at 0.30 V (GHz)
-     - failed to run
-     - 0.519
-     - 0.479
-     - 0.500
+     - 0.391
+     - 0.521
+     - 0.480
+     - 0.501
    * -
      - band 7 at 0.80 V (GHz)
-     - failed to run
-     - 1.487
-     - 1.389
-     - 1.184
+     - 1.043
+     - 1.499
+     - 1.398
+     - 1.287
    * -
      - band 7 at vdd (GHz)
-     - failed to run
-     - 1.654
-     - 1.517
-     - 1.248
+     - 1.101
+     - 1.673
+     - 1.528
+     - 1.370
    * -
      - lowest in the window (GHz)
-     - failed to run
-     - 0.519
-     - 0.479
-     - 0.500
+     - 0.391
+     - 0.521
+     - 0.480
+     - 0.501
    * -
      - highest in the window (GHz)
-     - failed to run
-     - 1.487
-     - 1.389
-     - 1.184
+     - 1.043
+     - 1.499
+     - 1.398
+     - 1.287
    * -
      - smallest overlap (%)
-     - failed to run
-     - 64.5
-     - 61.3
-     - 56.3
+     - 66.6
+     - 65.0
+     - 63.3
+     - 63.8
    * -
      - smallest band step (%)
-     - failed to run
-     - 6.93
-     - 7.48
-     - 3.50
+     - 6.33
+     - 6.99
+     - 7.26
+     - 6.02
    * -
      - g*e at 0.30 V, smallest
-     - failed to run
-     - 0.55
-     - 0.60
-     - 0.64
+     - 0.73
+     - 0.54
+     - 0.61
+     - 0.67
    * -
      - g*e at 0.30 V, largest
-     - failed to run
+     - 0.78
      - 0.58
-     - 0.66
+     - 0.64
      - 0.76
    * -
      - g*e at 0.80 V, smallest
-     - failed to run
-     - 0.77
-     - 0.47
-     - 0.67
+     - 0.72
+     - 0.82
+     - 0.78
+     - 0.66
    * -
      - g*e at 0.80 V, largest
-     - failed to run
-     - 1.29
+     - 0.77
+     - 0.91
      - 0.86
-     - 0.74
+     - 0.72
    * -
      - status
-     - failed to run
+     - works
      - works
      - works
      - works
    * - bias
      - start-up (us)
-     - 0.954
-     - 0.953
-     - 0.952
-     - 0.954
+     - 0.317
+     - 0.159
+     - 0.174
+     - 0.277
    * -
      - status
      - works
@@ -220,46 +216,46 @@ The table is the one that the run wrote to ``build/crossings/table.rst``.
      - works
    * - divider
      - worst ratio error, N 16 to 20
-     - 0.0003
-     - 5.0005
-     - 0.0003
-     - 0.0003
+     - failed to run
+     - 0.0005
+     - 0.0004
+     - 0.0002
    * -
      - counts right up to (GHz)
-     - 2.80
-     - none
+     - failed to run
+     - 3.00 or more
      - 3.00 or more
      - 3.00 or more
    * -
      - margin over band 7 at vdd (%)
-     - none
-     - none
-     - 97.8
-     - 140.4
+     - failed to run
+     - 79.3
+     - 96.4
+     - 118.9
    * -
      - status
-     - works, a row not judged
-     - stops working
+     - failed to run
+     - works
      - works
      - works
    * - pfd
      - pulses at zero offset (ps)
-     - 596
-     - 419
-     - 366
-     - 543
+     - 275
+     - 201
+     - 186
+     - 245
    * -
      - reset pulse (ps)
-     - 572
-     - 389
-     - 344
-     - 522
+     - 221
+     - 153
+     - 144
+     - 197
    * -
      - worst width error, offsets to 1 ns (ps)
-     - 6.0
-     - 3.6
-     - 3.1
-     - 5.1
+     - 13.9
+     - 8.6
+     - 6.9
+     - 11.5
    * -
      - status
      - works
@@ -268,22 +264,22 @@ The table is the one that the run wrote to ``build/crossings/table.rst``.
      - works
    * - pump
      - up against down (%)
-     - 5.33
-     - 6.20
+     - 5.90
+     - 6.19
      - 7.31
-     - 5.78
+     - 5.92
    * -
      - smallest current (uA)
      - 21.9
-     - 25.4
+     - 25.5
      - 23.4
      - 25.5
    * -
      - largest current (uA)
-     - 53.0
-     - 86.3
-     - 83.1
-     - 82.4
+     - 77.9
+     - 86.1
+     - 82.7
+     - 91.9
    * -
      - status
      - works
@@ -292,22 +288,22 @@ The table is the one that the run wrote to ``build/crossings/table.rst``.
      - works
    * - pump step
      - idle against vctrl, at rest (mV)
-     - 2.7
+     - 3.7
      - 6.3
      - 4.3
-     - 2.9
+     - 3.3
    * -
      - idle against vctrl, one current steered (mV)
-     - 3.2
+     - 3.8
      - 7.3
      - 4.8
      - 2.5
    * -
      - idle against vctrl, during pulses (mV)
-     - 57.7
+     - 67.8
      - 67.2
      - 58.9
-     - 63.8
+     - 64.1
    * -
      - status
      - works
@@ -375,98 +371,29 @@ The table is the one that the run wrote to ``build/crossings/table.rst``.
      - works
      - works
 
-- ss_cold, oscillator: failed to run (MeasureError: vco_tune.sp: 3 failure line(s):; vco_error band 0 vctrl 0.3 does not oscillate; vco_error band 0 vctrl 0.35 does not oscillate; vco_error 2 points without oscillation)
-- ss_cold, divider: row divider_margin not judged, since the oscillator gave no rail frequency
-- ff_hot_low, divider: divides by 14.000 at S 2
-- ff_hot_low, divider: divides by 14.000 at S 3
-- ff_hot_low, divider: divides by 14.999 at S 4
-- ff_hot_low, divider: miscounts at S 4 from 1.00 GHz, the lowest point
+Every block works at every crossing, and every row that these benches give is met, except for
+the divider's bench at ss_cold, which fails to run. At ss_cold band 7 reaches 1.043 GHz at
+0.80 V, 4 % above range_high's 1.0 GHz.
 
-Blocks that stop working
-------------------------
+Failures and mended blocks
+--------------------------
 
-The oscillator stops at ss_cold. Band 0 does not oscillate with vctrl at 0.30 and 0.35 V, so
-``vco_tune`` fails and no band table is formed. The same deck, run again on its own in its run
-folder (``ngspice -b vco_tune.sp`` in ``build/crossings/ss_cold/vco_tune``), gives the other
-points. Band 0 runs from 0.40 V (0.437 GHz), and band 7 reaches only
-0.767 GHz at 0.80 V and 0.822 GHz with vctrl at vdd. Neither 0.8 nor 1.0 GHz is reached
-inside the window, so the row range_high would be missed there (0.767 GHz against at least
-1.0 GHz) and the loop cannot lock at any N. The band steps collapse: at 0.80 V band 7 is
-only 142 MHz above band 0, against 406 MHz at ss_rc_bcs, which has the same devices at
-1.2 V and 27 °C.
+The divider's bench ``div_ratio`` fails at ss_cold: ngspice finds no operating point (gmin and
+source stepping fail, then the transient operating point stops with its time step too small) and
+writes no data. The same deck without the two counter keepers described below finds its
+operating point there and divides right at every S, so the keepers make the counter's initial
+state hard to solve at slow and cold. The transistor loop's start decks find their operating
+point with the keepers at tt, ss_hot and ff_cold. Listed, not mended.
 
-The divider stops working at ff_hot_low. At 0.9 GHz it divides by 14, 14 and 15 with S = 2, 3
-and 4 instead of 18, 19 and 20, while S = 0 and 1 are right. With S = 4 it miscounts from 1.0 to
-2.0 GHz and counts right from 2.2 to 3.0 GHz, and S = 0 counts right over the whole sweep.
-A fault that goes away at a higher input frequency points to a dynamic node that loses its
-charge within a cycle to the leakage of fast devices at 125 °C. The TSPC stages of the
-prescaler and the swallow retiming of the counter hold such nodes. No divider margin can be
-given at this crossing, and for N = 18 to 20 the loop would lock to a wrong frequency.
+The first run of ``make crossings`` (commit 05e9b59) found two blocks that stopped working, and
+both were mended before this run (``doc/failures.rst``):
 
-The divider itself works at ss_cold (every ratio right, correct counts up to 2.80 GHz), but
-its margin is not judged there because the oscillator gave no rail frequency. Against the rail
-frequency of the separate run (0.822 GHz) it would be 241 %.
+* the oscillator at ss_cold, whose NMOS band switches passed 11 to 47 % of the band current,
+  so band 7 reached only 0.767 GHz at 0.80 V; the switches are now PMOS;
+* the divider at ff_hot_low, which divided by 14, 14 and 15 at 0.9 GHz with S = 2, 3 and 4,
+  because the first stages of the counter's flip-flops leaked while pre_out was high; each now
+  has a weak keeper.
 
-Every other block works at every crossing. Every row judged here is met at ff_rc_wcs and
-ss_rc_bcs, and at ff_hot_low every row but divider_margin, which the divider's failure leaves
-without a figure.
-
-Figures near their limits
--------------------------
-
-The product g·e spans 0.47 (ff_rc_wcs, 0.80 V) to 1.29 (ff_hot_low, 0.80 V) over the crossings.
-The bandwidth and phase margin rows depend on it and are judged by the loop model at the
-sign-off corners only, so the model must also be run on the band tables of these crossings
-before the corners count as closed.
-
-The replica amplifier holds the idle node within 7.3 mV of vctrl at rest and with one current
-steered, but during pulses (2 ns on one side, 0.5 ns on both) it moves by 58 to 67 mV. The vmid buffer brings vctrl
-within 1 mV of vmid after 1.58 to 2.28 µs and C1 after 2.07 to 2.76 µs, inside the logic's
-3.84 µs wait at every crossing. The pump's mismatch reaches 7.31 % at ff_rc_wcs against the
-10 % limit, and its smallest current is 21.9 µA at ss_cold. The smallest band step falls to
-3.50 % at ss_rc_bcs against the 2 % limit. The PFD's reset pulse grows to
-572 ps at ss_cold, and its output widths follow the phase offset within 6 ps at every crossing.
-
-Later circuits
---------------
-
-After this run the PFD's flip-flops changed, ``pfd_reset`` gained offsets down to ±10 ps, and
-``div_fmax`` now sweeps every S from 2.0 GHz and writes its waveform. Two partial runs of
-``benches/crossings.py`` were made on those circuits. They are not part of the table above.
-
-.. list-table:: PFD on commit c0f5645 (``benches/crossings.py --blocks pfd``, schematic)
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - Figure
-     - ss_cold
-     - ff_hot_low
-     - ff_rc_wcs
-     - ss_rc_bcs
-   * - pulses at zero offset (ps)
-     - 275
-     - 201
-     - 186
-     - 245
-   * - reset pulse (ps)
-     - 221
-     - 153
-     - 144
-     - 197
-   * - worst width error, offsets to 1 ns (ps)
-     - 13.9
-     - 8.6
-     - 6.9
-     - 11.5
-   * - status
-     - works
-     - works
-     - works
-     - works
-
-The divider was run again at ff_hot_low and ss_cold on commit a1f0f8d
-(``benches/crossings.py ff_hot_low ss_cold --blocks divider``). Its circuits had not changed,
-and at ff_hot_low it still divides by 14, 14 and 15 with S = 2, 3 and 4 at 0.9 GHz. The new
-sweep has points at 2.0 and 3.0 GHz only, and S = 2 and 4 miscount at 2.0 GHz while every S
-counts right at 3.0 GHz. At ss_cold every ratio is right and every S counts right at both
-points.
+Band 0 at ss_cold runs at 0.391 GHz with vctrl at 0.30 V, close to the 0.42 GHz below which the
+oscillator bench's 6 ns window is not sure to hold a whole period. This run read it, and a run
+from another start state may report that point as not oscillating although the ring runs.
