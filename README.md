@@ -25,48 +25,59 @@ of a microsecond.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet) at the typical corner (tt,
-1.2 V, 27 °C, N = 18), printed by the named bench in one run of `make test` in a fresh clone of
-this revision's sources (`signoff run signoff/sibpll.toml`, the first run recorded under CPU time
-below). Limits
-are the specification's. Rows that have no figure yet are listed in `signoff/pending`.
+Every figure below is from one run of `make test` in a fresh clone of this revision's sources
+(`signoff run signoff/sibpll.toml`, the run whose CPU times are given below). Figures of bench
+`model` and `loop` come from the schematic (no layout exists yet) at each corner; rows marked
+model are the fitted loop model's, on block tables simulated at that corner. Limits are the
+specification's. Rows that have no figure yet are listed in `signoff/pending`.
 
-| Row (specification) | Limit | tt | Bench |
-|---|---|---|---|
-| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.503 GHz | model |
-| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.368 GHz | model |
-| band_overlap: smallest overlap of adjacent bands | at least 10 % | 63.5 % | model |
-| band_order: smallest rise of band centre | at least 2 % | 6.19 % | model |
-| divider_margin: divider against band 7 at vctrl = vdd (1.467 GHz) | at least 10 % | 104.5 % (the sweep's top, 3.0 GHz, still counts right) | model |
-| bias_start: bias currents within 5 % from the start of a 1 µs supply ramp | at most 2 µs | 0.953 µs | model |
-| lock_typical: output frequency over the last ten reference cycles | at most 100 ppm | 24.9 ppm | loop, lock run |
-| spur: reference spur of the settled loop | at most −35 dBc | −62.5 dBc | loop, lock run |
-| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 6.40 % | loop, lock run |
-| power: supply power of the settled loop, output into 200 fF | at most 9 mW | 2.00 mW | loop, lock run |
-| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 4.05 to 7.18 % | pump |
-| pump_match_corners: the same without mismatch | at most 10 % | 4.91 % | pump |
+| Row (specification) | Limit | tt | ss_hot | ff_cold | Bench, source |
+|---|---|---|---|---|---|
+| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.504 | 0.462 | 0.552 | model, schematic |
+| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.380 | 1.167 | 1.630 | model, schematic |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 64.0 | 66.0 | 61.4 | model, schematic |
+| band_order: smallest rise of band centre | at least 2 % | 6.37 | 5.74 | 7.20 | model, schematic |
+| divider_margin: divider against band 7 at vctrl = vdd, every S | at least 10 % | 102.6 | 139.4 | 67.0 | model, schematic |
+| bias_start: bias within 5 % from the supply at 95 %, 10 ns step and 100 µs ramp | at most 2 µs | 0.222 | 0.245 | 0.185 | model, schematic |
+| drift: lock point inside the window after 25 K either way | at least 0 mV | 51.5 | 14.5 | 55.6 | model on schematic band tables |
+| cold_lock: reset to lock, band search included, worst of N = 16 to 20 | at most 30 µs | 13.77 | 13.77 | 13.77 | model with the logic |
+| bandwidth: unity-gain frequency, every N and lock point | 1.5 to 3 MHz | 2.05 to 2.37 | 1.75 to 2.05 | 2.27 to 2.69 | model, sampled loop |
+| phase_margin: same cases | at least 55° | 60.4 | 60.4 | 60.1 | model, sampled loop |
+| strike_recovery: back within 1 % after ±0.2 pC | at most 2 µs | 0.101 | 0.033 | 0.102 | model |
+| strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.163 | 0.177 | 0.158 | model |
+| strike_lol: loss-of-lock assertions after ±0.2 and ±0.5 pC | 0 | 0 | 0 | 0 | model with the logic |
+| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 0.560 | 0.540 | 0.233 | model with the logic |
+| lock_typical, lock_corners: last ten reference cycles | at most 100 ppm | 15.6 | 11.9 | 1.8 | loop, lock run, schematic |
+| spur: reference spur of the settled loop | at most −35 dBc | −64.4 | −71.8 | −85.3 | loop, lock run, schematic |
+| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.37 | 4.25 | 10.73 | loop, lock run, schematic |
+| power: settled loop, output into 200 fF | at most 9 mW | 2.01 | (2.10) | (2.06) | loop, lock run, schematic |
+| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 4.75 | 5.55 | 2.05 | loop, step run and model |
+| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 7.79 | 7.60 | 3.97 | loop, step run and model |
+| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 4.97 to 7.28 | | | pump, schematic |
+| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump, schematic |
+| logic_bench: failed checks of the self-checking bench on the model | 0 | 0 | | | logic, typical model |
+| logic_reset: output bits unknown after reset in Icarus | 0 | 0 | | | logic, RTL |
+
+Power is judged at tt only; the other two corners are printed in parentheses. The rows jitter,
+flow_violations, slack_slow and slack_fast have no figure yet (`signoff/pending`).
 
 The benches print these figures too, which no row judges:
 
-| Figure | tt | Bench |
-|---|---|---|
-| g·e at vctrl = 0.30 V, smallest and largest over the bands (`ge_min_low`, `ge_max_low`) | 0.756, 0.887 | model |
-| g·e at vctrl = 0.80 V (`ge_min_high`, `ge_max_high`) | 0.597 (band 7), 0.884 | model |
-| sign of K_v at both window ends over every band (`kv_sign_low`, `kv_sign_high`) | +1, +1 | model |
-| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | 0.39 % | loop, start run |
-| CPU time of the lock run on one core (`lock_cpu_s`) | 1351 s | loop |
-| CPU time of the step run on one core (`step_cpu_s`) | 1124 s | loop |
+| Figure | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|
+| g·e at vctrl = 0.30 V, smallest and largest over the bands | 0.693, 0.778 | 0.648, 0.757 | 0.602, 0.658 | model |
+| g·e at vctrl = 0.80 V, smallest and largest | 0.681, 0.786 | 0.666, 0.752 | 0.762, 0.860 | model |
+| sign of K_v at both window ends over every band | +1, +1 | +1, +1 | +1, +1 | model |
+| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.039 % | −0.034 % | −0.017 % | loop, start run |
+| CPU of the lock run on one core (`lock_cpu_s`) | 1012 s | 996 s | 1055 s | loop |
+| CPU of the step run on one core (`step_cpu_s`) | 964 s | 916 s | 992 s | loop |
 
-At tt the loop runs at N = 18 in band 3. The lock run starts at vctrl = 0.468 V with the
-reference 2.00 ns ahead of the divided edge at the PFD. The step run starts at 0.461 V, the
-voltage at which the open-loop oscillator runs at 0.9 GHz, with the reference on the divided
-edge, and takes a
-reference phase step of 1 ns and a frequency step of 0.5 %, whose trajectories it prints for the
-comparison with the loop model. The closed-loop bench is described in `doc/datasheet.rst`,
-with the same benches at ss_hot and ff_cold. Rows drift, cold_lock, bandwidth, phase_margin,
-jitter, strike_recovery, strike_lol, lol_detect, agree_phase, agree_frequency, logic_bench,
-logic_reset, flow_violations, slack_slow and slack_fast have no figure yet, because the loop
-model, the control logic and its flow are not built.
+The loop runs at N = 18 at tt, 20 at ss_hot and 16 at ff_cold. The lock run starts at the lock
+voltage interpolated from the oscillator bench with the reference 2 ns ahead of the divided edge
+at the PFD, and the step run starts in lock and takes a reference phase step of 1 ns and a
+frequency step of 0.5 %, which the loop model runs from the same start. The closed-loop bench
+is described in `doc/datasheet.rst`, the loop model and its figures in `doc/model.rst`, the
+control logic in `doc/logic.rst`, and the corner crossings in `doc/crossings.rst`.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
