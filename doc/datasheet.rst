@@ -220,9 +220,11 @@ Figures by corner
 -----------------
 
 All figures are from the schematic and from one run of ``make test`` in a fresh clone
-(``signoff run signoff/sibpll.toml``, the first run whose CPU times the README gives): bench ``model`` for the block figures, bench
-``loop`` for the closed loop and bench ``pump`` for the pump, whose run at tt also takes ten
-fixed-seed mismatch samples.
+(``signoff run signoff/sibpll.toml``, the run whose CPU times the README gives): bench ``model``
+for the block figures and the loop model, bench ``loop`` for the closed loop on transistors and
+its comparison with the model, and bench ``pump`` for the pump, whose run at tt also takes ten
+fixed-seed mismatch samples. Figures of the loop model are on block tables simulated at the
+corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
 
 .. list-table::
    :header-rows: 1
@@ -236,93 +238,109 @@ fixed-seed mismatch samples.
      - 1.14 V, 125 °C, 20
      - 1.26 V, −40 °C, 16
    * - band 0 at 0.30 V (GHz)
-     - 0.503
-     - 0.461
+     - 0.504
+     - 0.462
      - 0.552
    * - band 7 at 0.80 V (GHz)
-     - 1.368
-     - 1.160
-     - 1.616
+     - 1.380
+     - 1.167
+     - 1.630
    * - band 7 with vctrl at vdd (GHz)
-     - 1.467
-     - 1.240
-     - 1.773
+     - 1.481
+     - 1.253
+     - 1.797
    * - smallest band overlap (%)
-     - 63.5
-     - 65.6
-     - 59.5
+     - 64.0
+     - 66.0
+     - 61.4
    * - smallest band-centre step (%)
-     - 6.19
-     - 5.60
-     - 7.10
+     - 6.37
+     - 5.74
+     - 7.20
    * - g·e at 0.30 V, smallest and largest
-     - 0.76, 0.89
-     - 0.72, 0.86
-     - 0.64, 0.75
+     - 0.69, 0.78
+     - 0.65, 0.76
+     - 0.60, 0.66
    * - g·e at 0.80 V, smallest and largest
-     - 0.60, 0.88
-     - 0.69, 0.83
-     - 0.60, 0.96
-   * - divider counts right up to (GHz)
-     - 3.0 (sweep top)
-     - 2.8
-     - 3.0 (sweep top)
-   * - divider margin over band 7 at vdd (%)
-     - 104.5
-     - 125.8
-     - 69.2
-   * - bias start from the ramp's start (µs)
-     - 0.953
-     - 0.954
-     - 0.952
-   * - PFD up and down width at zero offset (ps)
-     - 444
-     - 631
-     - 326
-   * - preset band and starting vctrl of the loop
-     - 3, 0.468 V
-     - 6, 0.509 V
-     - 1, 0.507 V
+     - 0.68, 0.79
+     - 0.67, 0.75
+     - 0.76, 0.86
+   * - divider margin over band 7 at vdd, every S (%)
+     - 102.6
+     - 139.4
+     - 67.0
+   * - bias start, worst of a 10 ns step and a 100 µs ramp (µs)
+     - 0.222
+     - 0.245
+     - 0.185
+   * - unity-gain frequency over every N and lock point (MHz)
+     - 2.05 to 2.37
+     - 1.75 to 2.05
+     - 2.27 to 2.69
+   * - phase margin, smallest (°)
+     - 60.4
+     - 60.4
+     - 60.1
+   * - drift margin after 25 K either way (mV)
+     - 51.5
+     - 14.5
+     - 55.6
+   * - cold start to lock, worst of N = 16 to 20 (µs)
+     - 13.77
+     - 13.77
+     - 13.77
+   * - back within 1 % after ±0.2 pC, worst (µs)
+     - 0.101
+     - 0.033
+     - 0.102
+   * - back within 1 % after ±0.5 pC, worst (µs)
+     - 0.163
+     - 0.177
+     - 0.158
+   * - loss-of-lock assertions after four strikes
+     - 0
+     - 0
+     - 0
+   * - loss of lock after a step the band cannot follow (µs)
+     - 0.560
+     - 0.540
+     - 0.233
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
-     - 0.39
-     - 0.43
-     - 0.26
-   * - lock run, reference ahead of the divided edge at the PFD (ns)
-     - 2.00
-     - 2.00
-     - 1.99
+     - −0.039
+     - −0.034
+     - −0.017
    * - lock run, last ten reference cycles (ppm)
-     - 24.9
-     - 48.3
-     - 2.3
+     - 15.6
+     - 11.9
+     - 1.8
    * - reference spur (dBc)
-     - −62.5
-     - −67.5
-     - −72.2
-   * - period deviation after +0.2 and −0.2 pC (%)
-     - 5.41, 6.40
-     - 3.46, 3.95
-     - 8.81, 10.18
+     - −64.4
+     - −71.8
+     - −85.3
+   * - largest period deviation after ±0.2 pC (%)
+     - 7.37
+     - 4.25
+     - 10.73
    * - power of the settled loop (mW)
-     - 2.00
+     - 2.01
+     - 2.10
      - 2.06
-     - 2.06
-   * - step run, starting vctrl (V)
-     - 0.461
-     - 0.497
-     - 0.504
-   * - step run, five cycles before the phase step (ppm) and phase error there (ps)
-     - 50, −28.5
-     - 109, −26.8
-     - −10, −8.6
+   * - model against transistors, phase step (%)
+     - 4.75
+     - 5.55
+     - 2.05
+   * - model against transistors, frequency step (%)
+     - 7.79
+     - 7.60
+     - 3.97
    * - CPU time of the lock run and the step run (s)
-     - 1351, 1124
-     - 1288, 1077
-     - 1356, 1157
+     - 1012, 964
+     - 996, 916
+     - 1055, 992
    * - pump mismatch over the window (%)
-     - 4.91, and 4.05 to 7.18 over 10 samples
-     - 5.44, and 4.41 to 7.32 over 10 samples
-     - 4.72, and 4.59 to 7.24 over 10 samples
+     - 5.13, and 4.97 to 7.28 over 10 samples
+     - 6.01
+     - 7.01
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
 oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
