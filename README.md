@@ -102,24 +102,28 @@ signed off. The project stands at SIGNOFF OPEN: every item that fails is on the 
 
 ## CPU time
 
-The transistor loop is two runs a corner, a lock run of 2.01 µs and a step run of 1.70 µs, which
+The transistor loop is two runs a corner, a lock run of 1.81 µs and a step run of 1.70 µs, which
 go side by side, with the three corners side by side too. Two runs of `.ci/run` in fresh clones
-of this revision's sources on the same 8-core machine gave the same figures and these CPU times,
-on one core each:
+on the same 8-core machine gave the same figures and these CPU times, on one core each. The
+first (commit 7b2f873) ended red on a planted fault whose patch stopped the model from locking,
+and the second (commit 2165f51, with that fault replaced, its sources otherwise the same) ended
+SIGNOFF OPEN:
 
 | Corner | Lock run | Step run |
 |---|---|---|
-| tt | 1351 s, 1466 s | 1124 s, 1219 s |
-| ss_hot | 1288 s, 1398 s | 1077 s, 1171 s |
-| ff_cold | 1356 s, 1491 s | 1157 s, 1273 s |
+| tt | 1012 s, 936 s | 964 s, 881 s |
+| ss_hot | 996 s, 918 s | 916 s, 847 s |
+| ff_cold | 1055 s, 968 s | 992 s, 907 s |
 
-The whole `make test` took 28.2 and 32.7 minutes of wall time and 163.9 and 180.3 minutes of
-CPU (user and system of every child), against 30 minutes on 8 cores and 180 minutes of CPU, so
-the second run was over both. Each run of the loop is under 30 minutes of CPU, and the loop
-benches took 83 % of the whole CPU in the second run. The lock runs are over the 20 minutes a run
-that would leave room in CI for the loop model and the logic. `signoff/pending` lists both. The
-kit, ngspice and `signoff` must be installed, and `.ci/run` installs the rest and calls
-`make test`.
+Every run is under the 20 minutes a run that the design targets. The model bench took 431 to
+470 s of CPU a corner in single-corner runs of the same circuits, against its 8 minutes. The
+whole `make test` took 39.1 and 35.7 minutes of wall time and 166.5 and 155.7 minutes of CPU
+(user and system of every child), against 30 minutes on 8 cores and 180 minutes of CPU. The
+benches take about 22.5 minutes side by side, and the three planted faults then run one after
+another for 13 to 16 minutes, the bandwidth fault rerunning the model bench at every corner, so
+the wall time is over its target while the CPU is within it. `signoff/pending` lists the wall
+time. The kit, ngspice, Icarus and `signoff` must be installed, and `.ci/run` installs the rest
+and calls `make test`.
 
 ## Contents
 
