@@ -115,8 +115,8 @@ SIGNOFF OPEN:
 | ss_hot | 996 s, 918 s | 916 s, 847 s |
 | ff_cold | 1055 s, 968 s | 992 s, 907 s |
 
-Every run is under the 20 minutes a run that the design targets. The model bench took 431 to
-470 s of CPU a corner in single-corner runs of the same circuits, against its 8 minutes. The
+Every run is under the 20 minutes a run that the design targets. The model bench took 405 to
+452 s of CPU a corner in the second run, against its 8 minutes. The
 whole `make test` took 39.1 and 35.7 minutes of wall time and 166.5 and 155.7 minutes of CPU
 (user and system of every child), against 30 minutes on 8 cores and 180 minutes of CPU. The
 benches take about 22.5 minutes side by side, and the three planted faults then run one after
