@@ -220,7 +220,7 @@ Figures by corner
 -----------------
 
 All figures are from the schematic and from one run of ``make test`` in a fresh clone
-(``signoff run signoff/sibpll.toml``, the run whose CPU times the README gives): bench ``model``
+(``signoff run signoff/sibpll.toml``, the second of the two runs in the README): bench ``model``
 for the block figures and the loop model, bench ``loop`` for the closed loop on transistors and
 its comparison with the model, and bench ``pump`` for the pump, whose run at tt also takes ten
 fixed-seed mismatch samples. Figures of the loop model are on block tables simulated at the
@@ -334,9 +334,9 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - 7.60
      - 3.97
    * - CPU time of the lock run and the step run (s)
-     - 1012, 964
-     - 996, 916
-     - 1055, 992
+     - 936, 881
+     - 918, 847
+     - 968, 907
    * - pump mismatch over the window (%)
      - 5.13, and 4.97 to 7.28 over 10 samples
      - 6.01
