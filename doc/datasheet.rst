@@ -80,20 +80,22 @@ Blocks
    * - vco
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
        regulated to vctrl across R_d), base current of two units and band currents of 1, 2 and 4
-       units of I_u, three-stage ring starved on both sides at I_t/4, level restorer, NMOS copy
-       of I_t/8 into icp_ref with a regulated cascode that holds its drain at the diode's voltage
-     - 44
+       units of I_u through PMOS switches, three-stage ring starved on both sides at I_t/4,
+       level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds its
+       drain at the diode's voltage
+     - 50
    * - prescaler
      - TSPC divider by 4 or 5 (mc high) of three flip-flops
      - 30
    * - counter
-     - 2-bit Johnson program counter (P = 4), mc = (count < S), S retimed at the terminal count
-     - 53
+     - 2-bit Johnson program counter (P = 4) with a weak keeper on each first stage,
+       mc = (count < S), S retimed at the terminal count
+     - 55
    * - outbuf
      - tapered inverter chain into 200 fF
      - 8
 
-The IP holds 224 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 232 MOS in all, which sets the CPU time of the transistor loop.
 
 Design targets
 --------------
