@@ -6,6 +6,7 @@ import resource
 from deckrun import Corner, bench_main, figure, note, run
 import blocks
 import modelrun
+from loop import PHASE_WINDOW
 from measure import fit, loopgain
 from measure.spice import read_points
 
@@ -24,13 +25,17 @@ def deck(corner, name):
     return log
 
 
+def loop_at(point, values):
+    """The sampled loop at one lock point, with the fitted filter and divider delay."""
+    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
+    return loopgain.Loop(point.i_cp, point.kv, point.n, shape, values.fref, values.div_delay_s)
+
+
 def loop_cases(table, values):
     points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref)
-    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
     cases = []
     for point in points:
-        loop = loopgain.Loop(point.i_cp, point.kv, point.n, shape, values.fref, values.div_delay_s)
-        f_c, pm = loop.margins()
+        f_c, pm = loop_at(point, values).margins()
         cases.append(loopgain.Case(point, f_c, pm))
         note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, K_v %.0f MHz/V: f_c %.2f MHz, margin %.1f deg" % (
             point.n, point.band, point.vctrl, point.i_cp * 1e6, point.kv / 1e6, f_c / 1e6, pm))
@@ -64,10 +69,8 @@ def model_runs(corner, values, fit_path, cases):
     n = 16 + corner.swallow
     case = next(c for c in cases if c.point.n == n)
     rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl)
-    shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
-    loop = loopgain.Loop(case.point.i_cp, case.point.kv, n, shape, values.fref, values.div_delay_s)
-    predicted = loopgain.phase_step_overshoot(loop)
-    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], 0.2e-6, 0.95e-6)
+    predicted = loopgain.phase_step_overshoot(loop_at(case.point, values))
+    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], *PHASE_WINDOW)
     note("phase step at N %d band %d (margin %.1f deg): overshoot %.1f %% on the sampled linear loop, "
          "%.1f %% on the model" % (n, case.point.band, case.pm_deg, predicted, shown))
 
