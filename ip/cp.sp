@@ -71,6 +71,4 @@ xpn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 xtn vctrl preset vmid vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtp vctrl presetb vmid vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* wire estimate
-cwv vctrl vss 20f
 .ends
