@@ -1,5 +1,7 @@
 """Block benches of one corner: band table, bias start-up, divider and PFD."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from deckrun import note, run, MeasureError, figure
@@ -128,9 +130,8 @@ def divider_delay(corner):
     return float(np.mean(delays))
 
 
-def divider(corner, f_rail):
-    delay = divider_delay(corner)
-
+def divider_top(corner):
+    """The lowest, over every S, of the highest input frequency that the divider counts right."""
     _, cpu, folder = run(corner, "div_fmax")
     note("div_fmax ran in %.0f s of CPU" % cpu)
     points = divider_sweep(divided_periods(read_wrdata(folder / "div_fmax.txt"), corner.vdd))
@@ -139,7 +140,7 @@ def divider(corner, f_rail):
         good = bands.highest_good_frequency(found)
         note("divider counts right up to %.2f GHz at S %d" % (good / 1e9, s))
         worst = good if worst is None else min(worst, good)
-    return bands.divider_margin_pct(worst, f_rail), delay
+    return worst
 
 
 def pfd_widths(points, span=100e-12):
@@ -179,10 +180,15 @@ def pfd(corner):
 
 def blocks(corner, judged=True):
     """Run every block bench; print the model bench's figures when JUDGED, else notes."""
-    table, f_rail = oscillator(corner)
-    start = bias_start(corner)
-    margin, delay = divider(corner, f_rail)
-    reset = pfd(corner)
+    # the band table is the longest deck, so the others run beside it
+    with ThreadPoolExecutor(1) as pool:
+        tuning = pool.submit(oscillator, corner)
+        start = bias_start(corner)
+        delay = divider_delay(corner)
+        top = divider_top(corner)
+        reset = pfd(corner)
+        table, f_rail = tuning.result()
+    margin = bands.divider_margin_pct(top, f_rail)
     note("pfd pulses %.0f ps wide at zero offset" % (reset * 1e12))
 
     results = [

@@ -81,11 +81,14 @@ def bench_main(function, *args):
 
 def figure(name, value, digits=4):
     """Print one judged figure."""
-    print("%s = %.*g" % (name, digits, value), flush=True)
+    # one write a line, so that lines from bench threads never interleave
+    sys.stdout.write("%s = %.*g\n" % (name, digits, value))
+    sys.stdout.flush()
 
 
 def note(text):
     """Print a line that is not a figure; it must carry no equals sign."""
     if "=" in text:
         raise MeasureError("a note may not carry '=': %r" % text)
-    print(text, flush=True)
+    sys.stdout.write(text + "\n")
+    sys.stdout.flush()

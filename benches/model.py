@@ -2,6 +2,7 @@
 """Model bench: block benches of one corner, the fitted loop model and its figures."""
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 from deckrun import Corner, bench_main, figure, note, run
 import blocks
@@ -79,11 +80,14 @@ def main():
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
     start = children_cpu()
-    measured = blocks.blocks(corner)
+    with ThreadPoolExecutor(1) as pool:
+        filter_decks = pool.submit(lambda: (deck(corner, "cp_ratio"), deck(corner, "lpf_values")))
+        measured = blocks.blocks(corner)
+        pump_log, filter_log = filter_decks.result()
     table = measured.table
     note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
 
-    values = fit.build(corner.name, corner.vdd, table, deck(corner, "cp_ratio"), deck(corner, "lpf_values"),
+    values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
                        measured.pfd_reset_s, measured.div_delay_s)
     fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
     note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
