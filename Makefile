@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/sibpll.toml
 
-.PHONY: all loop deps test pytest signoff standin crossings plots clean
+.PHONY: all loop deps test pytest signoff standin crossings plots clean layout
 
 all: loop
 
@@ -39,6 +39,11 @@ crossings: deps
 
 clean:
 	rm -rf build
+
+# the drawn charge pump, build/layout/cp.gds
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
 RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt

@@ -1,0 +1,331 @@
+# charge pump, drawn from the kit's device generators
+# run from the project's root: make layout
+
+snap internal
+drc off
+
+# drawing helpers, microns throughout
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc bbox {inst} {
+    select cell $inst
+    return [box values]
+}
+
+# place a kit device with the lower-left corner of its bounding box at x y
+proc place {inst device x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$device $inst {*}$args
+    lassign [bbox $inst] bx by
+    select cell $inst
+    move [expr {$x - $bx}]um [expr {$y - $by}]um
+    select clear
+    return $inst
+}
+
+# centre of a label of a placed cell, in the edit cell's coordinates
+proc pin {inst label} {
+    set parent [cellname list window]
+    lassign [bbox $inst] ix iy
+    set def [instance list celldef $inst]
+    load $def
+    select top cell
+    lassign [box values] dx dy
+    findlabel $label
+    lassign [box values] lx1 ly1 lx2 ly2
+    load $parent
+    return [list [expr {($lx1 + $lx2) / 2.0 - $dx + $ix}] [expr {($ly1 + $ly2) / 2.0 - $dy + $iy}]]
+}
+
+# routing helpers: horizontal metal2 tracks in channels between rows, metal1
+# drops from device terminals onto them, metal3 risers between channels
+proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc tracks {channel y0 nets} {
+    set y $y0
+    foreach net $nets {
+        set ::track($channel,$net) $y
+        set ::span($channel,$net) {}
+        set y [expr {$y + 0.6}]
+    }
+    return [expr {$y - 0.6}]
+}
+
+proc drop {x y net channel {width 0.26}} {
+    set x [grid $x]
+    set ty $::track($channel,$net)
+    set h [expr {$width / 2.0}]
+    rect metal1 [expr {$x - $h}] [expr {min($y, $ty - 0.15)}] [expr {$x + $h}] [expr {max($y, $ty + 0.15)}]
+    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    lappend ::span($channel,$net) $x
+}
+
+proc riser {net x args} {
+    set x [grid $x]
+    set ys {}
+    foreach channel $args {
+        set ty $::track($channel,$net)
+        rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        lappend ::span($channel,$net) $x
+        lappend ys $ty
+    }
+    rect metal3 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+}
+
+proc reach {channel net x} { lappend ::span($channel,$net) [grid $x] }
+
+proc draw_tracks {} {
+    foreach key [array names ::span] {
+        set xs $::span($key)
+        if {$xs eq ""} continue
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        set y $::track($key)
+        rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+}
+
+# tap strip: substrate or well contact along a box, metal1 on top
+proc tap {kind x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect ${kind}subdiff $x1 $y1 $x2 $y2
+    rect ${kind}subdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+proc tag {net layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    box ${x}um ${y}um ${x}um ${y}um
+    label $net c $layer
+    port make
+}
+
+# terminals of a device: source, drain and gate stripes from its labels
+proc terminals {inst nf} {
+    if {$nf == 1} {
+        return [list [pin $inst D] [pin $inst G] [pin $inst S]]
+    }
+    lassign [pin $inst D0] dx dy
+    lassign [pin $inst S1] sx sy
+    return [list [list $dx $dy] [pin $inst G0] [list $sx $sy] [pin $inst G1] [list [expr {2 * $sx - $dx}] $dy]]
+}
+
+set devopts {guard 0 viagate 0 viasrc 0 viadrn 0}
+
+proc draw_core {} {
+    global devopts
+    load cp_core
+    select top cell
+    erase *
+
+    # nmos array: xnd in units of 2 x 3.9 um, its diode xnr in the centre,
+    # dummies at both ends; gates point down to a bar, drains and sources up
+    set x 9.0
+    set y 1.9
+    set units {dummy nd nd nr nd nd dummy}
+    set i 0
+    foreach unit $units {
+        set w [expr {$unit eq "nr" ? 4.0 : 3.9}]
+        place n$i sg13_lv_nmos $x $y w $w l 4 nf 2 topc 0 botc 1 {*}$devopts
+        set x [expr {[lindex [bbox n$i] 2] + 0.4}]
+        incr i
+    }
+    set right [expr {$x + 1.0}]
+    tap p 0.5 0.0 $right 0.36
+    set ::track(A,gn) 1.0
+    set ::span(A,gn) {}
+    set top [tracks B1 [expr {$y + 4.55 + 0.6}] {vss sd gn}]
+    set i 0
+    foreach unit $units {
+        lassign [terminals n$i 2] d0 g0 s g1 d2
+        set drain [dict get {dummy vss nd sd nr gn} $unit]
+        foreach t [list $d0 $d2] { drop {*}$t $drain B1 }
+        drop {*}$s vss B1
+        lassign $g0 gx gy
+        lassign $g1 hx
+        if {$unit eq "dummy"} {
+            # dummy gates straight down to the substrate tap
+            rect metal1 [expr {$gx - 1.98}] 0.3 [expr {$hx + 1.98}] [expr {$gy + 0.08}]
+        } else {
+            drop $gx [expr {$gy - 0.07}] gn A
+        }
+        incr i
+    }
+    lassign [pin n1 G0] gx gy
+    lassign [pin n5 G1] hx
+    rect metal1 [expr {$gx - 1.98}] [expr {$gy - 0.22}] [expr {$hx + 1.98}] [expr {$gy + 0.08}]
+    drop 0.8 0.2 vss B1 0.36
+
+    # logic rows: nmos with gates down, pmos with gates up, both with
+    # drains and sources in the channel between them; the switch pairs
+    # and the preset gate sit at the right, one above the other
+    set top [tracks B2 [expr {$top + 0.9}] {cp_en up upb enb gdi gdv preset}]
+    set base [expr {$top + 0.6}]
+    set nmos {
+        xen 0.5 {enb cp_en vss} xu2 2.4 {um cp_en vss} xu1 2.4 {guv up um}
+        xu3 1.5 {gui upb vss} xu4 1.5 {gui enb vss} xd5 0.4 {gdv gdi vss}
+        xd6 0.4 {gdi gdv vss} xpn 0.5 {presetb preset vss}
+    }
+    set pmos {
+        xei 1 {enb cp_en vdd} xd1 3 {dm dnb vdd} xd2 3 {gdv enb dm}
+        xd3 2.4 {gdi dn vdd} xd4 2.4 {gdi cp_en vdd} xu5 1 {guv gui vdd}
+        xu6 1 {gui guv vdd} xpi 1 {presetb preset vdd}
+    }
+    set switch 30.0
+    set cols {}
+
+    # nmos row
+    tap p 9.0 [expr {$base + 0.5}] 9.36 [expr {$base + 2.5}]
+    lappend cols 9.18
+    set x 10.0
+    foreach {inst w nets} $nmos {
+        place $inst sg13_lv_nmos $x $base w $w l 0.13 nf 1 topc 0 botc 1 {*}$devopts
+        set x [expr {[lindex [bbox $inst] 2] + 0.6}]
+    }
+    tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
+    lappend cols [expr {$x + 0.18}]
+    place xtn sg13_lv_nmos $switch $base w 4 l 0.13 nf 1 topc 0 botc 1 {*}$devopts
+    place xsd sg13_lv_nmos [expr {$switch + 2.0}] $base w 3 l 0.13 nf 2 topc 0 botc 1 {*}$devopts
+    set x [expr {[lindex [bbox xsd] 2] + 1.6}]
+    tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
+    lappend cols [expr {$x + 0.18}]
+
+    set top [tracks C1 [expr {$base + 4.55 + 0.6}] {enb guv um gui gdv gdi presetb sd vss}]
+    set top [tracks C [expr {$top + 0.6}] {vctrl}]
+    set top [tracks C2 [expr {$top + 0.6}] {vdd idle vmid su enb guv gui dm gdv gdi presetb}]
+    foreach {inst w nets} $nmos {
+        lassign [terminals $inst 1] d g s
+        lassign $nets dn gn sn
+        drop {*}$d $dn C1
+        drop {*}$s $sn C1
+        drop {*}$g $gn B2
+    }
+    foreach x $cols { drop $x [expr {$base + 2.3}] vss C1 0.36 }
+    lassign [terminals xtn 1] d g s
+    drop {*}$d vctrl C
+    drop {*}$s vmid C2
+    drop {*}$g preset B2
+    lassign [terminals xsd 2] d0 g0 s g1 d2
+    drop {*}$d0 vctrl C
+    drop {*}$g0 gdv B2
+    drop {*}$s sd C1
+    drop {*}$g1 gdi B2
+    drop {*}$d2 idle C2
+    set column [lindex $s 0]
+
+    # pmos row, tops aligned, in one well
+    set ceiling [expr {$top + 0.6 + 8.68}]
+    set cols {}
+    set x 9.0
+    foreach {inst w nets} $pmos {
+        place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
+        set x [expr {[lindex [bbox $inst] 2] + 0.3}]
+    }
+    place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 8.68}] w 8 l 0.13 nf 1 topc 1 botc 0 {*}$devopts
+    place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
+    # tap columns at both ends and between the logic and the switches
+    foreach x [list 7.9 [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
+        tap n $x [expr {$ceiling - 2.5}] [expr {$x + 0.36}] [expr {$ceiling - 0.5}]
+        lappend cols [expr {$x + 0.18}]
+    }
+    rect nwell 7.4 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
+    set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en gui guv dnb enb dn preset presetb}]
+    set top [tracks D2 [expr {$top + 0.6}] {gn icp_ref su vdd}]
+    foreach {inst w nets} $pmos {
+        lassign [terminals $inst 1] d g s
+        lassign $nets dn gn sn
+        drop {*}$d $dn C2
+        drop {*}$s $sn C2
+        drop {*}$g $gn D1
+    }
+    foreach x $cols { drop $x [expr {$ceiling - 2.3}] vdd C2 0.36 }
+    lassign [terminals xtp 1] d g s
+    drop {*}$d vctrl C
+    drop {*}$s vmid C2
+    drop {*}$g presetb D1
+    lassign [terminals xsu 2] d0 g0 s g1 d2
+    drop {*}$d0 vctrl C
+    drop {*}$g0 guv D1
+    drop {*}$s su C2
+    drop {*}$g1 gui D1
+    drop {*}$d2 idle C2
+
+    # pmos array: xpu and xpr in units of 2 x 5 um about the quarter copy xpc,
+    # dummies at both ends, gates up to one bar, tap row above
+    set y [expr {$top + 0.6}]
+    set x 9.0
+    set units {dummy pu pr pr pu pc pu pr pr pu dummy}
+    set i 0
+    foreach unit $units {
+        place p$i sg13_lv_pmos $x $y w 5 l 1 nf 2 topc 1 botc 0 {*}$devopts
+        set x [expr {$x + 3.68}]
+        incr i
+    }
+    set ::track(E,icp_ref) [expr {$y + 5.74 + 0.5}]
+    set ::span(E,icp_ref) {}
+    set ceiling [expr {$y + 5.74 + 1.2}]
+    tap n 0.5 $ceiling [expr {$x + 0.5}] [expr {$ceiling + 0.36}]
+    rect nwell 0.2 [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$ceiling + 0.66}]
+    set i 0
+    foreach unit $units {
+        lassign [terminals p$i 2] d0 g0 s g1 d2
+        set drain [dict get {dummy vdd pu su pr icp_ref pc gn} $unit]
+        foreach t [list $d0 $d2] { drop {*}$t $drain D2 }
+        drop {*}$s vdd D2
+        lassign $g0 gx gy
+        lassign $g1 hx
+        if {$unit eq "dummy"} {
+            rect metal1 [expr {$gx - 0.48}] [expr {$gy - 0.08}] [expr {$hx + 0.48}] [expr {$ceiling + 0.1}]
+        } else {
+            drop $gx [expr {$gy + 0.07}] icp_ref E
+        }
+        incr i
+    }
+    lassign [pin p1 G0] gx gy
+    lassign [pin p9 G1] hx
+    rect metal1 [expr {$gx - 0.48}] [expr {$gy - 0.08}] [expr {$hx + 0.48}] [expr {$gy + 0.22}]
+    drop 0.8 [expr {$ceiling + 0.2}] vdd D2 0.36
+
+    # risers at the left edge, su and sd beside the switch pairs
+    set x 1.5
+    foreach {net channels} {
+        gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 C2 D1}
+        guv {C1 C2 D1} gui {C1 C2 D1} gdv {B2 C1 C2} gdi {B2 C1 C2}
+        presetb {C1 C2 D1} cp_en {B2 D1} preset {B2 D1}
+    } {
+        riser $net $x {*}$channels
+        set x [expr {$x + 0.6}]
+    }
+    riser sd [expr {$column + 0.6}] B1 C1
+    riser su [expr {$column + 0.6}] C2 D2
+
+    # outside nets run to the right edge, vctrl between the vss and vdd tracks
+    foreach {channel net} {C vctrl C1 vss C2 vdd C2 idle D2 icp_ref} {
+        reach $channel $net $right
+    }
+    foreach {channel net} {B2 up B2 upb D1 dn D1 dnb C2 vmid} {
+        reach $channel $net 1.0
+    }
+    draw_tracks
+    set ::core_right $right
+}
+
+draw_core
+if {[file exists layout/cp_amp.tcl]} {
+    source layout/cp_amp.tcl
+}
+
+load cp
+select top cell
+erase *
+box 0 0 0 0
+getcell cp_core
+foreach {net channel} {up B2 upb B2 preset B2 cp_en B2 dn D1 dnb D1 vmid C2 vctrl C icp_ref D2 vdd D2 vss C1} {
+    tag $net metal2 [tcl::mathfunc::min {*}$::span($channel,$net)] $::track($channel,$net)
+}
+file mkdir build/layout
+gds write build/layout/cp.gds
+quit -noprompt
