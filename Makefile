@@ -44,6 +44,7 @@ clean:
 layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
+	klayout -b -r layout/extblock.py -rd gds=build/layout/cp.gds
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
 RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt

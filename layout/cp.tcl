@@ -194,8 +194,10 @@ proc draw_core {} {
     lappend cols [expr {$x + 0.18}]
 
     set top [tracks C1 [expr {$base + 4.55 + 0.6}] {enb guv um gui gdv gdi presetb sd vss}]
-    set top [tracks C [expr {$top + 0.6}] {vctrl}]
-    set top [tracks C2 [expr {$top + 0.6}] {vdd idle vmid su enb guv gui dm gdv gdi presetb}]
+    # idle and vctrl at the amplifier's pitch, so both run straight into it
+    tracks C [expr {$top + 0.6}] {idle}
+    set top [tracks C [expr {$top + 1.35}] {vctrl}]
+    set top [tracks C2 [expr {$top + 0.6}] {vdd vmid su enb guv gui dm gdv gdi presetb}]
     foreach {inst w nets} $nmos {
         lassign [terminals $inst 1] d g s
         lassign $nets dn gn sn
@@ -213,7 +215,7 @@ proc draw_core {} {
     drop {*}$g0 gdv B2
     drop {*}$s sd C1
     drop {*}$g1 gdi B2
-    drop {*}$d2 idle C2
+    drop {*}$d2 idle C
     set column [lindex $s 0]
 
     # pmos row, tops aligned, in one well
@@ -251,7 +253,7 @@ proc draw_core {} {
     drop {*}$g0 guv D1
     drop {*}$s su C2
     drop {*}$g1 gui D1
-    drop {*}$d2 idle C2
+    drop {*}$d2 idle C
 
     # pmos array: xpu and xpr in units of 2 x 5 um about the quarter copy xpc,
     # dummies at both ends, gates up to one bar, tap row above
@@ -302,27 +304,69 @@ proc draw_core {} {
     riser sd [expr {$column + 0.6}] B1 C1
     riser su [expr {$column + 0.6}] C2 D2
 
-    # outside nets run to the right edge, vctrl between the vss and vdd tracks
-    foreach {channel net} {C vctrl C1 vss C2 vdd C2 idle D2 icp_ref} {
-        reach $channel $net $right
+    # outside nets run to the amplifier's left edge
+    foreach {channel net} {C vctrl C idle C2 vdd D2 icp_ref} {
+        reach $channel $net [expr {$::ampx - 0.3}]
     }
     foreach {channel net} {B2 up B2 upb D1 dn D1 dnb C2 vmid} {
         reach $channel $net 1.0
     }
     draw_tracks
-    set ::core_right $right
 }
 
-draw_core
+# top: the amplifier sits in the notch right of the logic rows, its idle and
+# vctrl inputs level with the core's tracks
+proc draw_top {} {
+    load cp
+    select top cell
+    erase *
+    box 0 0 0 0
+    getcell cp_core
+    if {[info commands draw_amp] eq ""} return
+    draw_amp
+    box 0 0 0 0
+    set amp [getcell cp_amp]
+    lassign [pin $amp vctrl] vx vy
+    select cell $amp
+    move [expr {$::ampx - $vx}]um [expr {$::track(C,vctrl) - $vy}]um
+    select clear
+
+    # idle and vctrl straight in on metal3
+    foreach net {idle vctrl} {
+        set y $::track(C,$net)
+        rect via2 [expr {$::ampx - 0.45}] [expr {$y - 0.15}] [expr {$::ampx - 0.15}] [expr {$y + 0.15}]
+        rect metal3 [expr {$::ampx - 0.45}] [expr {$y - 0.15}] [expr {$::ampx + 0.3}] [expr {$y + 0.15}]
+    }
+
+    # vdd and icp_ref jog on metal3 to the amplifier's metal2 pins
+    foreach {net channel x} [list vdd C2 [expr {$::ampx - 0.45}] icp_ref D2 [expr {$::ampx - 1.05}]] {
+        set y1 $::track($channel,$net)
+        set y2 [lindex [pin $amp $net] 1]
+        if {$net eq "icp_ref"} { rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] $::ampx [expr {$y1 + 0.15}] }
+        rect via2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+        rect metal3 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
+        rect via2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+        rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$::ampx + 0.3}] [expr {$y2 + 0.15}]
+    }
+
+    # vss: risers from the core's vss track up into the amplifier's bottom rail
+    lassign [pin $amp vss] sx sy
+    set y1 $::track(B1,vss)
+    foreach dx {4 14 24 34} {
+        set x [expr {$::ampx + $dx}]
+        rect via2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+        rect metal3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$sy + 0.3}]
+    }
+    tag iamp metal2 {*}[pin $amp iamp]
+}
+
+set ampx 37.5
 if {[file exists layout/cp_amp.tcl]} {
     source layout/cp_amp.tcl
 }
-
+draw_core
+draw_top
 load cp
-select top cell
-erase *
-box 0 0 0 0
-getcell cp_core
 foreach {net channel} {up B2 upb B2 preset B2 cp_en B2 dn D1 dnb D1 vmid C2 vctrl C icp_ref D2 vdd D2 vss C1} {
     tag $net metal2 [tcl::mathfunc::min {*}$::span($channel,$net)] $::track($channel,$net)
 }
