@@ -123,7 +123,7 @@ proc draw_core {} {
 
     # nmos array: xnd in units of 2 x 3.9 um, its diode xnr in the centre,
     # dummies at both ends; gates point down to a bar, drains and sources up
-    set x 9.0
+    set x 1.6
     set y 1.9
     set units {dummy nd nd nr nd nd dummy}
     set i 0
@@ -174,7 +174,7 @@ proc draw_core {} {
         xd3 2.4 {gdi dn vdd} xd4 2.4 {gdi cp_en vdd} xu5 1 {guv gui vdd}
         xu6 1 {gui guv vdd} xpi 1 {presetb preset vdd}
     }
-    set switch 30.0
+    set switch 25.0
     set cols {}
 
     # nmos row
@@ -187,13 +187,13 @@ proc draw_core {} {
     }
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
-    place xtn sg13_lv_nmos $switch $base w 4 l 0.13 nf 1 topc 0 botc 1 {*}$devopts
+    place xtn sg13_lv_nmos $switch $base w 2 l 0.13 nf 2 topc 0 botc 1 {*}$devopts
     place xsd sg13_lv_nmos [expr {$switch + 2.0}] $base w 3 l 0.13 nf 2 topc 0 botc 1 {*}$devopts
     set x [expr {[lindex [bbox xsd] 2] + 1.6}]
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
 
-    set top [tracks C1 [expr {$base + 4.55 + 0.6}] {enb guv um gui gdv gdi presetb sd vss}]
+    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {enb guv um gui gdv gdi presetb sd vss}]
     # idle and vctrl at the amplifier's pitch, so both run straight into it
     tracks C [expr {$top + 0.6}] {idle}
     set top [tracks C [expr {$top + 1.35}] {vctrl}]
@@ -206,10 +206,10 @@ proc draw_core {} {
         drop {*}$g $gn B2
     }
     foreach x $cols { drop $x [expr {$base + 2.3}] vss C1 0.36 }
-    lassign [terminals xtn 1] d g s
-    drop {*}$d vctrl C
+    lassign [terminals xtn 2] d0 g0 s g1 d2
+    foreach t [list $d0 $d2] { drop {*}$t vctrl C }
     drop {*}$s vmid C2
-    drop {*}$g preset B2
+    foreach t [list $g0 $g1] { drop {*}$t preset B2 }
     lassign [terminals xsd 2] d0 g0 s g1 d2
     drop {*}$d0 vctrl C
     drop {*}$g0 gdv B2
@@ -219,14 +219,14 @@ proc draw_core {} {
     set column [lindex $s 0]
 
     # pmos row, tops aligned, in one well
-    set ceiling [expr {$top + 0.6 + 8.68}]
+    set ceiling [expr {$top + 0.6 + 6.68}]
     set cols {}
     set x 9.0
     foreach {inst w nets} $pmos {
         place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
         set x [expr {[lindex [bbox $inst] 2] + 0.3}]
     }
-    place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 8.68}] w 8 l 0.13 nf 1 topc 1 botc 0 {*}$devopts
+    place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 4.68}] w 4 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     # tap columns at both ends and between the logic and the switches
     foreach x [list 7.9 [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
@@ -234,6 +234,7 @@ proc draw_core {} {
         lappend cols [expr {$x + 0.18}]
     }
     rect nwell 7.4 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
+    set ::ampx [expr {[lindex $cols end] + 1.7}]
     set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en gui guv dnb enb dn preset presetb}]
     set top [tracks D2 [expr {$top + 0.6}] {gn icp_ref su vdd}]
     foreach {inst w nets} $pmos {
@@ -244,10 +245,10 @@ proc draw_core {} {
         drop {*}$g $gn D1
     }
     foreach x $cols { drop $x [expr {$ceiling - 2.3}] vdd C2 0.36 }
-    lassign [terminals xtp 1] d g s
-    drop {*}$d vctrl C
+    lassign [terminals xtp 2] d0 g0 s g1 d2
+    foreach t [list $d0 $d2] { drop {*}$t vctrl C }
     drop {*}$s vmid C2
-    drop {*}$g presetb D1
+    foreach t [list $g0 $g1] { drop {*}$t presetb D1 }
     lassign [terminals xsu 2] d0 g0 s g1 d2
     drop {*}$d0 vctrl C
     drop {*}$g0 guv D1
@@ -258,7 +259,7 @@ proc draw_core {} {
     # pmos array: xpu and xpr in units of 2 x 5 um about the quarter copy xpc,
     # dummies at both ends, gates up to one bar, tap row above
     set y [expr {$top + 0.6}]
-    set x 9.0
+    set x 1.6
     set units {dummy pu pr pr pu pc pu pr pr pu dummy}
     set i 0
     foreach unit $units {
@@ -360,7 +361,6 @@ proc draw_top {} {
     tag iamp metal2 {*}[pin $amp iamp]
 }
 
-set ampx 37.5
 if {[file exists layout/cp_amp.tcl]} {
     source layout/cp_amp.tcl
 }
