@@ -315,18 +315,32 @@ proc draw_core {} {
     draw_tracks
 }
 
+# place a subcell with its origin at the parent's
+proc put {cell} {
+    box 0 0 0 0
+    set inst [getcell $cell]
+    set parent [cellname list window]
+    lassign [bbox $inst] ix iy
+    load $cell
+    select top cell
+    lassign [box values] dx dy
+    load $parent
+    select cell $inst
+    move [expr {$dx - $ix}]um [expr {$dy - $iy}]um
+    select clear
+    return $inst
+}
+
 # top: the amplifier sits in the notch right of the logic rows, its idle and
 # vctrl inputs level with the core's tracks
 proc draw_top {} {
     load cp
     select top cell
     erase *
-    box 0 0 0 0
-    getcell cp_core
+    put cp_core
     if {[info commands draw_amp] eq ""} return
     draw_amp
-    box 0 0 0 0
-    set amp [getcell cp_amp]
+    set amp [put cp_amp]
     lassign [pin $amp vctrl] vx vy
     select cell $amp
     move [expr {$::ampx - $vx}]um [expr {$::track(C,vctrl) - $vy}]um
