@@ -193,11 +193,11 @@ proc draw_core {} {
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
 
-    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {enb guv um gui gdv gdi presetb sd vss}]
+    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid enb guv um gui gdv gdi presetb sd vss}]
     # idle and vctrl at the amplifier's pitch, so both run straight into it
     tracks C [expr {$top + 0.6}] {idle}
     set top [tracks C [expr {$top + 1.35}] {vctrl}]
-    set top [tracks C2 [expr {$top + 0.6}] {vdd vmid su enb guv gui dm gdv gdi presetb}]
+    set top [tracks C2 [expr {$top + 0.6}] {vdd su enb guv gui dm gdv gdi presetb vmid}]
     foreach {inst w nets} $nmos {
         lassign [terminals $inst 1] d g s
         lassign $nets dn gn sn
@@ -208,7 +208,7 @@ proc draw_core {} {
     foreach x $cols { drop $x [expr {$base + 2.3}] vss C1 0.36 }
     lassign [terminals xtn 2] d0 g0 s g1 d2
     foreach t [list $d0 $d2] { drop {*}$t vctrl C }
-    drop {*}$s vmid C2
+    drop {*}$s vmid C1
     foreach t [list $g0 $g1] { drop {*}$t preset B2 }
     lassign [terminals xsd 2] d0 g0 s g1 d2
     drop {*}$d0 vctrl C
@@ -297,7 +297,7 @@ proc draw_core {} {
     foreach {net channels} {
         gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 C2 D1}
         guv {C1 C2 D1} gui {C1 C2 D1} gdv {B2 C1 C2} gdi {B2 C1 C2}
-        presetb {C1 C2 D1} cp_en {B2 D1} preset {B2 D1}
+        presetb {C1 C2 D1} cp_en {B2 D1} preset {B2 D1} vmid {C1 C2}
     } {
         riser $net $x {*}$channels
         set x [expr {$x + 0.6}]
