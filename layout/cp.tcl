@@ -1,6 +1,3 @@
-# charge pump, drawn from the kit's device generators
-# run from the project's root: make layout
-
 snap internal
 drc off
 
@@ -40,8 +37,9 @@ proc pin {inst label} {
     return [list [expr {($lx1 + $lx2) / 2.0 - $dx + $ix}] [expr {($ly1 + $ly2) / 2.0 - $dy + $iy}]]
 }
 
-# routing helpers: horizontal metal2 tracks in channels between rows, metal1
-# drops from device terminals onto them, metal3 risers between channels
+# routing: metal2 tracks in the channels between rows, metal1 drops from the
+# device stripes onto them, metal3 risers from channel to channel.
+# Label centres fall on the half grid, so drops are snapped to 5 nm.
 proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
 
 proc tracks {channel y0 nets} {
@@ -96,6 +94,7 @@ proc tap {kind x1 y1 x2 y2} {
     rect ${kind}subdiffcont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# port label on a patch of metal
 proc tag {net layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     box ${x}um ${y}um ${x}um ${y}um
@@ -103,7 +102,8 @@ proc tag {net layer x y} {
     port make
 }
 
-# terminals of a device: source, drain and gate stripes from its labels
+# drain, gate and source stripes of a device, d0 g0 s g1 d2 for two fingers.
+# The generator labels only the first drain, so the second mirrors it about the source.
 proc terminals {inst nf} {
     if {$nf == 1} {
         return [list [pin $inst D] [pin $inst G] [pin $inst S]]
@@ -121,8 +121,8 @@ proc draw_core {} {
     select top cell
     erase *
 
-    # nmos array: xnd in units of 2 x 3.9 um, its diode xnr in the centre,
-    # dummies at both ends; gates point down to a bar, drains and sources up
+    # nmos array: xnd in units of two 3.9 um fingers (the generator's w is per
+    # finger) about its diode xnr, dummies at both ends, gates down to one bar
     set x 1.6
     set y 1.9
     set units {dummy nd nd nr nd nd dummy}
@@ -159,9 +159,8 @@ proc draw_core {} {
     rect metal1 [expr {$gx - 1.98}] [expr {$gy - 0.22}] [expr {$hx + 1.98}] [expr {$gy + 0.08}]
     drop 0.8 0.2 vss B1 0.36
 
-    # logic rows: nmos with gates down, pmos with gates up, both with
-    # drains and sources in the channel between them; the switch pairs
-    # and the preset gate sit at the right, one above the other
+    # logic rows: nmos with gates down, pmos with gates up, drains and
+    # sources of both in the channel between them
     set top [tracks B2 [expr {$top + 0.9}] {cp_en up upb enb gdi gdv preset}]
     set base [expr {$top + 0.6}]
     set nmos {
@@ -187,6 +186,9 @@ proc draw_core {} {
     }
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
+    # switches: xsdv and xsdi as one device of two fingers, mirror images
+    # about their shared source sd, with xtn beside them. The pmos row repeats
+    # this stripe over stripe, so vctrl and idle cross the channel straight.
     place xtn sg13_lv_nmos $switch $base w 2 l 0.13 nf 2 topc 0 botc 1 {*}$devopts
     place xsd sg13_lv_nmos [expr {$switch + 2.0}] $base w 3 l 0.13 nf 2 topc 0 botc 1 {*}$devopts
     set x [expr {[lindex [bbox xsd] 2] + 1.6}]
@@ -194,7 +196,8 @@ proc draw_core {} {
     lappend cols [expr {$x + 0.18}]
 
     set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid enb guv um gui gdv gdi presetb sd vss}]
-    # idle and vctrl at the amplifier's pitch, so both run straight into it
+    # idle and vctrl at the amplifier's pitch, so both run straight into it.
+    # No gate track reaches the switches, and vdd runs above vctrl.
     tracks C [expr {$top + 0.6}] {idle}
     set top [tracks C [expr {$top + 1.35}] {vctrl}]
     set top [tracks C2 [expr {$top + 0.6}] {vdd su enb guv gui dm gdv gdi presetb vmid}]
@@ -226,6 +229,7 @@ proc draw_core {} {
         place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
         set x [expr {[lindex [bbox $inst] 2] + 0.3}]
     }
+    # a pmos cell has 0.31 um of well beyond its diffusion
     place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 4.68}] w 4 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     # tap columns at both ends and between the logic and the switches
