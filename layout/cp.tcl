@@ -173,13 +173,13 @@ proc draw_core {} {
         xd3 2.4 {gdi dn vdd} xd4 2.4 {gdi cp_en vdd} xu5 1 {guv gui vdd}
         xu6 1 {gui guv vdd} xpi 1 {presetb preset vdd}
     }
-    set switch 25.0
+    set switch 17.6
     set cols {}
 
     # nmos row
-    tap p 9.0 [expr {$base + 0.5}] 9.36 [expr {$base + 2.5}]
-    lappend cols 9.18
-    set x 10.0
+    tap p 1.6 [expr {$base + 0.5}] 1.96 [expr {$base + 2.5}]
+    lappend cols 1.78
+    set x 2.6
     foreach {inst w nets} $nmos {
         place $inst sg13_lv_nmos $x $base w $w l 0.13 nf 1 topc 0 botc 1 {*}$devopts
         set x [expr {[lindex [bbox $inst] 2] + 0.6}]
@@ -224,7 +224,7 @@ proc draw_core {} {
     # pmos row, tops aligned, in one well
     set ceiling [expr {$top + 0.6 + 6.68}]
     set cols {}
-    set x 9.0
+    set x 1.6
     foreach {inst w nets} $pmos {
         place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
         set x [expr {[lindex [bbox $inst] 2] + 0.3}]
@@ -233,11 +233,11 @@ proc draw_core {} {
     place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 4.68}] w 4 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     # tap columns at both ends and between the logic and the switches
-    foreach x [list 7.9 [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
+    foreach x [list 0.5 [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
         tap n $x [expr {$ceiling - 2.5}] [expr {$x + 0.36}] [expr {$ceiling - 0.5}]
         lappend cols [expr {$x + 0.18}]
     }
-    rect nwell 7.4 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
+    rect nwell 0.0 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
     set ::ampx [expr {[lindex $cols end] + 1.7}]
     set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en gui guv dnb enb dn preset presetb}]
     set top [tracks D2 [expr {$top + 0.6}] {gn icp_ref su vdd}]
@@ -296,7 +296,7 @@ proc draw_core {} {
     rect metal1 [expr {$gx - 0.48}] [expr {$gy - 0.08}] [expr {$hx + 0.48}] [expr {$gy + 0.22}]
     drop 0.8 [expr {$ceiling + 0.2}] vdd D2 0.36
 
-    # risers at the left edge, su and sd beside the switch pairs
+    # risers at the left, su and sd beside the switch pairs
     set x 1.5
     foreach {net channels} {
         gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 C2 D1}
