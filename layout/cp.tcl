@@ -196,10 +196,11 @@ proc draw_core {} {
     lappend cols [expr {$x + 0.18}]
 
     set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid enb guv um gui gdv gdi presetb sd vss}]
-    # idle and vctrl at the amplifier's pitch, so both run straight into it.
-    # No gate track reaches the switches, and vdd runs above vctrl.
-    tracks C [expr {$top + 0.6}] {idle}
-    set top [tracks C [expr {$top + 1.35}] {vctrl}]
+    # idle and vctrl at the amplifier's pitch, so both run straight into it,
+    # idle 0.6 um wide for the pulse current. No gate track reaches the
+    # switches, and vdd runs above vctrl.
+    tracks C [expr {$top + 0.75}] {idle}
+    set top [tracks C [expr {$top + 1.5}] {vctrl}]
     set top [tracks C2 [expr {$top + 0.6}] {vdd su enb guv gui dm gdv gdi presetb vmid}]
     foreach {inst w nets} $nmos {
         lassign [terminals $inst 1] d g s
@@ -317,6 +318,9 @@ proc draw_core {} {
         reach $channel $net 1.0
     }
     draw_tracks
+    set y $::track(C,idle)
+    rect metal2 [expr {[tcl::mathfunc::min {*}$::span(C,idle)] - 0.15}] [expr {$y - 0.3}] \
+        [expr {$::ampx - 0.15}] [expr {$y + 0.3}]
 }
 
 # place a subcell with its origin at the parent's
@@ -351,10 +355,10 @@ proc draw_top {} {
     select clear
 
     # idle and vctrl straight in on metal3
-    foreach net {idle vctrl} {
+    foreach {net h} {idle 0.3 vctrl 0.15} {
         set y $::track(C,$net)
-        rect via2 [expr {$::ampx - 0.45}] [expr {$y - 0.15}] [expr {$::ampx - 0.15}] [expr {$y + 0.15}]
-        rect metal3 [expr {$::ampx - 0.45}] [expr {$y - 0.15}] [expr {$::ampx + 0.3}] [expr {$y + 0.15}]
+        rect via2 [expr {$::ampx - 0.45}] [expr {$y - $h}] [expr {$::ampx - 0.15}] [expr {$y + $h}]
+        rect metal3 [expr {$::ampx - 0.45}] [expr {$y - $h}] [expr {$::ampx + 0.3}] [expr {$y + $h}]
     }
 
     # vdd and icp_ref jog on metal3 to the amplifier's metal2 pins
