@@ -160,7 +160,9 @@ proc draw_core {} {
     drop 0.8 0.2 vss B1 0.36
 
     # logic rows: nmos with gates down, pmos with gates up, drains and
-    # sources of both in the channel between them
+    # sources of both in the channel between them. Both rows keep one pitch,
+    # the pmos half a pitch over, so drains from above and below never meet
+    # on the tracks that the two rows share.
     set top [tracks B2 [expr {$top + 0.9}] {cp_en up upb enb gdi gdv preset}]
     set base [expr {$top + 0.6}]
     set nmos {
@@ -173,7 +175,9 @@ proc draw_core {} {
         xd3 2.4 {gdi dn vdd} xd4 2.4 {gdi cp_en vdd} xu5 1 {guv gui vdd}
         xu6 1 {gui guv vdd} xpi 1 {presetb preset vdd}
     }
-    set switch 17.6
+    set shared {enb guv gui gdv gdi presetb}
+    set pitch 1.73
+    set switch 18.5
     set cols {}
 
     # nmos row
@@ -182,8 +186,9 @@ proc draw_core {} {
     set x 2.6
     foreach {inst w nets} $nmos {
         place $inst sg13_lv_nmos $x $base w $w l 0.13 nf 1 topc 0 botc 1 {*}$devopts
-        set x [expr {[lindex [bbox $inst] 2] + 0.6}]
+        set x [expr {$x + $pitch}]
     }
+    set x [expr {[lindex [bbox $inst] 2] + 0.6}]
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
     # switches: xsdv and xsdi as one device of two fingers, mirror images
@@ -195,13 +200,15 @@ proc draw_core {} {
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
 
-    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid enb guv um gui gdv gdi presetb sd vss}]
-    # idle and vctrl at the amplifier's pitch, so both run straight into it,
-    # idle 0.6 um wide for the pulse current. No gate track reaches the
-    # switches, and vdd runs above vctrl.
-    tracks C [expr {$top + 0.75}] {idle}
-    set top [tracks C [expr {$top + 1.5}] {vctrl}]
-    set top [tracks C2 [expr {$top + 0.6}] {vdd su enb guv gui dm gdv gdi presetb vmid}]
+    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid um sd}]
+    # idle and vctrl at the amplifier's pitch and height, so both run straight
+    # into it just above the nmos array's tracks, idle 0.6 um wide for the
+    # pulse current. No gate track reaches the switches, and vss runs above vctrl.
+    set y [expr {max($top + 0.75, $::track(B1,gn) + 0.9 + $::amp(vctrl) - 0.75)}]
+    tracks C $y {idle}
+    tracks C [expr {$y + 0.75}] {vctrl}
+    set top [tracks C1 [expr {$y + 1.35}] [list vss {*}$shared]]
+    set top [tracks C2 [expr {$top + 0.6}] {vdd su dm vmid}]
     foreach {inst w nets} $nmos {
         lassign [terminals $inst 1] d g s
         lassign $nets dn gn sn
@@ -225,11 +232,12 @@ proc draw_core {} {
     # pmos row, tops aligned, in one well
     set ceiling [expr {$top + 0.6 + 6.68}]
     set cols {}
-    set x 1.6
+    set x [expr {2.6 + $pitch / 2 - 0.31}]
     foreach {inst w nets} $pmos {
         place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
-        set x [expr {[lindex [bbox $inst] 2] + 0.3}]
+        set x [expr {$x + $pitch}]
     }
+    set x [expr {[lindex [bbox $inst] 2] + 0.3}]
     # a pmos cell has 0.31 um of well beyond its diffusion
     place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 4.68}] w 4 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
@@ -241,11 +249,13 @@ proc draw_core {} {
     rect nwell 0.0 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
     set ::ampx [expr {[lindex $cols end] + 1.7}]
     set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en gui guv dnb enb dn preset presetb}]
-    set top [tracks D2 [expr {$top + 0.6}] {gn icp_ref su vdd}]
+    # the pmos array's tracks clear the amplifier's top
+    set floor [expr {$::track(C,vctrl) - $::amp(vctrl) + $::amp(height) + 0.6}]
+    set top [tracks D2 [expr {max($top + 0.6, $floor)}] {gn icp_ref su vdd}]
     foreach {inst w nets} $pmos {
         lassign [terminals $inst 1] d g s
         lassign $nets dn gn sn
-        drop {*}$d $dn C2
+        drop {*}$d $dn [expr {$dn in $shared ? "C1" : "C2"}]
         drop {*}$s $sn C2
         drop {*}$g $gn D1
     }
@@ -300,9 +310,9 @@ proc draw_core {} {
     # risers at the left, su and sd beside the switch pairs
     set x 1.5
     foreach {net channels} {
-        gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 C2 D1}
-        guv {C1 C2 D1} gui {C1 C2 D1} gdv {B2 C1 C2} gdi {B2 C1 C2}
-        presetb {C1 C2 D1} cp_en {B2 D1} preset {B2 D1} vmid {C1 C2}
+        gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 D1}
+        guv {C1 D1} gui {C1 D1} gdv {B2 C1} gdi {B2 C1}
+        presetb {C1 D1} cp_en {B2 D1} preset {B2 D1} vmid {C1 C2}
     } {
         riser $net $x {*}$channels
         set x [expr {$x + 0.6}]
@@ -311,7 +321,7 @@ proc draw_core {} {
     riser su [expr {$column + 0.6}] C2 D2
 
     # outside nets run to the amplifier's left edge
-    foreach {channel net} {C vctrl C idle C2 vdd D2 icp_ref} {
+    foreach {channel net} {C vctrl C idle C1 vss C2 vdd D2 icp_ref} {
         reach $channel $net [expr {$::ampx - 0.3}]
     }
     foreach {channel net} {B2 up B2 upb D1 dn D1 dnb C2 vmid} {
@@ -347,7 +357,6 @@ proc draw_top {} {
     erase *
     put cp_core
     if {[info commands draw_amp] eq ""} return
-    draw_amp
     set amp [put cp_amp]
     lassign [pin $amp vctrl] vx vy
     select cell $amp
@@ -383,8 +392,16 @@ proc draw_top {} {
     tag iamp metal2 {*}[pin $amp iamp]
 }
 
+array set amp {vctrl 0 height 0}
 if {[file exists layout/cp_amp.tcl]} {
     source layout/cp_amp.tcl
+    draw_amp
+    load cp_amp
+    select top cell
+    set amp(height) [lindex [box values] 3]
+    findlabel vctrl
+    lassign [box values] - y1 - y2
+    set amp(vctrl) [expr {($y1 + $y2) / 2.0}]
 }
 draw_core
 draw_top
