@@ -358,9 +358,8 @@ proc draw_top {} {
     put cp_core
     if {[info commands draw_amp] eq ""} return
     set amp [put cp_amp]
-    lassign [pin $amp vctrl] vx vy
     select cell $amp
-    move [expr {$::ampx - $vx}]um [expr {$::track(C,vctrl) - $vy}]um
+    move ${::ampx}um [expr {$::track(C,vctrl) - $::amp(vctrl)}]um
     select clear
 
     # idle and vctrl straight in on metal3
@@ -374,14 +373,13 @@ proc draw_top {} {
     foreach {net channel x} [list vdd C2 [expr {$::ampx - 0.45}] icp_ref D2 [expr {$::ampx - 1.05}]] {
         set y1 $::track($channel,$net)
         set y2 [lindex [pin $amp $net] 1]
-        if {$net eq "icp_ref"} { rect metal2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] $::ampx [expr {$y1 + 0.15}] }
         rect via2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
         rect metal3 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
         rect via2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
         rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$::ampx + 0.3}] [expr {$y2 + 0.15}]
     }
 
-    # vss: risers from the core's vss track up into the amplifier's bottom rail
+    # vss: risers from the nmos array's vss track into the amplifier's bottom rail
     lassign [pin $amp vss] sx sy
     set y1 $::track(B1,vss)
     foreach dx {4 14 24 34} {
