@@ -333,6 +333,354 @@ proc draw_core {} {
         [expr {$::ampx - 0.15}] [expr {$y + 0.3}]
 }
 
+# replica amplifier
+proc draw_amp {} {
+    set parent [cellname list window]
+    cellname create cp_amp
+    load cp_amp
+
+    # drawing shorthands, microns
+    set hwire {{layer x1 x2 y {w 0.3}} {
+        rect $layer [expr {min($x1, $x2) - $w / 2}] [expr {$y - $w / 2}] \
+            [expr {max($x1, $x2) + $w / 2}] [expr {$y + $w / 2}]
+    }}
+    set vwire {{layer x y1 y2 {w 0.3}} {
+        rect $layer [expr {$x - $w / 2}] [expr {min($y1, $y2) - $w / 2}] \
+            [expr {$x + $w / 2}] [expr {max($y1, $y2) + $w / 2}]
+    }}
+    set via {{x y lo hi {hx 0.1} {hy 0.1}} {
+        for {set k $lo} {$k < $hi} {incr k} {
+            rect via$k [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+            if {$k > $lo} {
+                rect metal$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+    }}
+    # gate contact pads are only 0.16 high, so metal1 grows to hold a via1
+    set gatevia {{x y} {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.105}] [expr {$x + 0.145}] [expr {$y + 0.105}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        rect metal2 [expr {$x - 0.145}] [expr {$y - 0.12}] [expr {$x + 0.145}] [expr {$y + 0.12}]
+    }}
+    # first strip x, strip pitch and centre y of a placed device
+    set strips {{inst} {
+        lassign [pin $inst D0] x0 yc
+        set x1 [lindex [pin $inst S1] 0]
+        list [expr {round($x0 * 100) / 100.0}] [expr {round(($x1 - $x0) * 100) / 100.0}] \
+            [expr {round($yc * 100) / 100.0}]
+    }}
+
+    # devices, columns of matching nmos and pmos parts, 1.2 apart
+    set mos {guard 1 viagate 0 viasrc 70 viadrn 70}
+    place xa5 sg13_lv_nmos 0 1.4 w 2 l 1 nf 2 conn_gates 1 {*}$mos
+    place xb5 sg13_lv_pmos 0 12.5 w 5 l 1 nf 2 conn_gates 1 {*}$mos
+    place xa12 sg13_lv_nmos 5.9 1.4 w 5 l 0.5 nf 10 {*}$mos
+    place xb12 sg13_lv_pmos 5.9 13.5 w 4 l 0.5 nf 10 {*}$mos
+    set x [expr {[lindex [bbox xa12] 2] + 1.2}]
+    place xb34 sg13_lv_nmos $x 1.4 w 2 l 0.5 nf 2 conn_gates 1 {*}$mos
+    place xa34 sg13_lv_pmos $x 13.5 w 4 l 0.5 nf 2 conn_gates 1 {*}$mos
+    set x [expr {[lindex [bbox xb34] 2] + 1.2}]
+    place xs12 sg13_lv_nmos $x 1.4 w 2 l 0.5 nf 2 conn_gates 1 {*}$mos
+    place xt12 sg13_lv_pmos $x 13.5 w 4 l 0.5 nf 2 conn_gates 1 {*}$mos
+    set x [expr {[lindex [bbox xs12] 2] + 1.2}]
+    place xo1 sg13_lv_nmos $x 1.4 w 4 l 0.13 nf 8 conn_gates 1 {*}$mos
+    place xcc cap_cmim $x 13.5 w 12 l 12
+    place xrz rppd [expr {[lindex [bbox xo1] 2] + 1.2}] 3.88 w 1 l 3.8 bar 0
+    place xo2 sg13_lv_pmos 0 21.2 w 5 l 1 nf 16 conn_gates 1 {*}$mos
+    set right [lindex [bbox xcc] 2]
+
+    # rails, with metal3 on top for the source stubs
+    rect metal1 0 0 $right 1.0
+    rect metal2 0 0 $right 1.0
+    rect via1 0.1 0.2 [expr {$right - 0.1}] 0.8
+    rect metal3 0 0.1 $right 0.9
+    rect via2 0.1 0.3 [expr {$right - 0.1}] 0.7
+    rect metal1 0 19.8 $right 20.8
+    rect metal2 0 19.8 $right 20.8
+    rect via1 0.1 20.0 [expr {$right - 0.1}] 20.6
+    # metal3 stops short of the icp_ref riser at x 1.66
+    rect metal3 2.2 19.9 $right 20.7
+    rect via2 2.3 20.1 [expr {$right - 0.1}] 20.5
+
+    # guard rings to the rails at their corners only: a strap along the whole ring
+    # would make it a wide line 0.21 from the gate bar (M1.e)
+    set corner {{x1 x2 ya yb} {
+        rect metal1 [expr {$x1 + 0.3}] $ya [expr {$x1 + 0.9}] $yb
+        rect metal1 [expr {$x2 - 0.9}] $ya [expr {$x2 - 0.3}] $yb
+    }}
+    foreach inst {xa5 xa12 xb34 xs12 xo1 xrz} {
+        lassign [bbox $inst] x1 y1 x2
+        apply $corner $x1 $x2 1.0 [expr {$y1 + 0.46}]
+    }
+    foreach inst {xb5 xb12 xa34 xt12} {
+        lassign [bbox $inst] x1 y1 x2 y2
+        apply $corner $x1 $x2 [expr {$y2 - 0.46}] 19.8
+    }
+    lassign [bbox xo2] x1 y1 x2
+    apply $corner $x1 $x2 20.8 [expr {$y1 + 0.46}]
+
+    # channel tracks between the nmos and pmos rows
+    set ynb 9.0
+    set ys 9.6
+    set yidle 10.35
+    set yvctrl 11.1
+    set yt 11.7
+    set yna 12.3
+    set yout 12.9
+
+    # xa5: tail of the nmos pair
+    lassign [apply $strips xa5] x0 p yc
+    foreach k {0 2} {
+        apply $via [expr {$x0 + $k * $p}] 2.95 2 3
+    }
+    rect metal3 [expr {$x0 - 0.15}] 0.3 [expr {$x0 + 2 * $p + 0.15}] 3.1
+    apply $via [expr {$x0 + $p}] 3.7 2 3
+    set ytop [expr {$yc + 1.22}]
+    apply $gatevia [expr {$x0 + $p / 2}] $ytop
+    apply $hwire metal2 0.15 [expr {$x0 + $p / 2}] $ytop
+    set iamp [list 0 $ytop]
+
+    # input pairs: d A A B B B B A A d on ten fingers, sources and dummies on odd
+    # strips and both ends, A drains on strips 2 and 8, B drains on 4 and 6
+    set sources {0 1 3 5 7 9 10}
+    # a dummy's gate pads are tied to its outer strip, so the dummy is shorted out
+    set dummy {{x0 p yc hw} {
+        foreach sign {1 -1} {
+            set yend [expr {$yc + $sign * ($hw - 0.17)}]
+            set ypad [expr {$yc + $sign * ($hw + 0.3)}]
+            rect metal1 [expr {$x0 - 0.15}] [expr {min($yend, $ypad)}] \
+                [expr {$x0 + $p / 2}] [expr {max($yend, $ypad)}]
+            rect metal1 [expr {$x0 + 9.5 * $p}] [expr {min($yend, $ypad)}] \
+                [expr {$x0 + 10 * $p + 0.15}] [expr {max($yend, $ypad)}]
+        }
+    }}
+
+    # xa12: nmos pair
+    lassign [apply $strips xa12] x0 p yc
+    apply $dummy $x0 $p $yc 2.5
+    set tn 3.7
+    foreach k $sources {
+        apply $via [expr {$x0 + $k * $p}] $tn 2 3
+    }
+    apply $hwire metal3 [lindex [apply $strips xa5] 0] [expr {$x0 + 10 * $p}] $tn
+    foreach k {2 8} {
+        apply $via [expr {$x0 + $k * $p}] 5.3 2 3
+    }
+    apply $hwire metal3 [expr {$x0 + 2 * $p}] [expr {$x0 + 8 * $p}] 5.3
+    foreach k {4 6} {
+        apply $via [expr {$x0 + $k * $p}] 4.5 2 3
+    }
+    apply $hwire metal3 [expr {$x0 + 4 * $p}] [expr {$x0 + 6 * $p}] 4.5
+    set xt [expr {$x0 + 3 * $p}]
+    apply $via $xt 5.3 3 4
+    apply $vwire metal4 $xt 5.3 $yt
+    apply $via $xt $yt 3 4
+    set xna [expr {$x0 + 4 * $p}]
+    apply $via $xna 4.5 3 4
+    apply $vwire metal4 $xna 4.5 $yna
+    apply $via $xna $yna 3 4
+
+    # gate bars of both pairs
+    set yntop [expr {$yc + 2.72}]
+    set ynbot [expr {$yc - 2.72}]
+    lassign [apply $strips xb12] x0 p yc
+    apply $dummy $x0 $p $yc 2.0
+    set yptop [expr {$yc + 2.22}]
+    set ypbot [expr {$yc - 2.22}]
+    foreach y [list $yntop $ynbot $yptop $ypbot] {
+        foreach {a b} {1 2 3 6 7 8} {
+            rect metal1 [expr {$x0 + ($a + 0.5) * $p - 0.08}] [expr {$y - 0.08}] \
+                [expr {$x0 + ($b + 0.5) * $p + 0.08}] [expr {$y + 0.08}]
+        }
+    }
+    # idle on fingers 2 and 7, vctrl in the middle, straight across the channel
+    set xidle1 [expr {$x0 + 2.5 * $p}]
+    set xvctrl [expr {$x0 + 5 * $p}]
+    set xidle2 [expr {$x0 + 7.5 * $p}]
+    foreach x [list $xidle1 $xvctrl $xidle2] {
+        apply $gatevia $x $yntop
+        apply $gatevia $x $ypbot
+        apply $vwire metal2 $x $yntop $ypbot
+    }
+    apply $via $xidle1 $yidle 2 3
+    apply $via $xidle2 $yidle 2 3
+    apply $via $xvctrl $yvctrl 2 3
+    apply $hwire metal3 0.15 $xvctrl $yvctrl
+
+    # xb12: pmos pair
+    set tp 16.8
+    foreach k $sources {
+        apply $via [expr {$x0 + $k * $p}] $tp 2 3
+    }
+    foreach k {2 8} {
+        apply $via [expr {$x0 + $k * $p}] 16.1 2 3
+    }
+    apply $hwire metal3 [expr {$x0 + 2 * $p}] [expr {$x0 + 8 * $p}] 16.1
+    foreach k {4 6} {
+        apply $via [expr {$x0 + $k * $p}] 15.45 2 3
+    }
+    apply $hwire metal3 [expr {$x0 + 4 * $p}] [expr {$x0 + 6 * $p}] 15.45
+    set xs [expr {$x0 + 7 * $p}]
+    apply $via $xs 16.1 3 4
+    apply $vwire metal4 $xs 16.1 $ys
+    apply $via $xs $ys 3 4
+    set xnb [expr {$x0 + 6 * $p}]
+    apply $via $xnb 15.45 3 4
+    apply $vwire metal4 $xnb 15.45 $ynb
+    apply $via $xnb $ynb 3 4
+    set xpend [expr {$x0 + 10 * $p}]
+
+    # xb5: tail of the pmos pair, gate tied up to xo2
+    lassign [apply $strips xb5] x0 p yc
+    foreach k {0 2} {
+        set x [expr {$x0 + $k * $p}]
+        apply $via $x 17.4 2 3
+        apply $vwire metal3 $x 17.4 20.3
+        apply $via $x 20.3 2 3
+    }
+    apply $via [expr {$x0 + $p}] $tp 2 3
+    apply $hwire metal3 [expr {$x0 + $p}] $xpend $tp
+    set xicp [expr {$x0 + $p / 2}]
+    set ytop [expr {$yc + 2.72}]
+    apply $gatevia $xicp $ytop
+    rect metal2 [expr {$xicp - 0.145}] $ytop [expr {$xicp + 0.145}] [expr {$ytop + 0.55}]
+    apply $via $xicp $ytop 2 3
+    set yicp $ytop
+
+    # xb34 and xs12: nmos mirrors, drains on the outer strips
+    foreach {inst d0 d2 gate} [list xb34 $ynb $yt $ynb xs12 $ys $yout $ys] {
+        lassign [apply $strips $inst] x0 p yc
+        apply $via [expr {$x0 + $p}] 2.95 2 3
+        apply $vwire metal3 [expr {$x0 + $p}] 2.95 0.5
+        apply $via $x0 3.9 2 4
+        apply $vwire metal4 $x0 3.9 $d0
+        apply $via $x0 $d0 3 4
+        set x2 [expr {$x0 + 2 * $p}]
+        apply $via $x2 3.9 2 4
+        apply $vwire metal4 $x2 3.9 $d2
+        apply $via $x2 $d2 3 4
+        set xg [expr {$x0 + $p / 2}]
+        set yg [expr {$yc + 1.22}]
+        apply $gatevia $xg $yg
+        apply $vwire metal2 $xg $yg $gate
+        apply $via $xg $gate 2 3
+        set gx($inst) $xg
+    }
+
+    # xa34 and xt12: pmos mirrors
+    foreach {inst d0 d2 gate} [list xa34 $ys $yna $yna xt12 $yt $yout $yt] {
+        lassign [apply $strips $inst] x0 p yc
+        set x1 [expr {$x0 + $p}]
+        apply $via $x1 17.6 2 3
+        apply $vwire metal3 $x1 17.6 20.3
+        apply $via $x0 15.5 2 4
+        apply $vwire metal4 $x0 15.5 $d0
+        apply $via $x0 $d0 3 4
+        set x2 [expr {$x0 + 2 * $p}]
+        apply $via $x2 15.5 2 4
+        apply $vwire metal4 $x2 15.5 $d2
+        apply $via $x2 $d2 3 4
+        set xg [expr {$x0 + $p / 2}]
+        set yg [expr {$yc - 2.22}]
+        apply $gatevia $xg $yg
+        apply $vwire metal2 $xg $yg $gate
+        apply $via $xg $gate 2 3
+        set gx($inst) $xg
+    }
+    set xout [expr {$x0 + 2 * $p}]
+    set xnb2 $gx(xb34)
+    set xs2 $gx(xs12)
+    set xt2 $gx(xt12)
+    set xna2 [expr {[lindex [apply $strips xa34] 0] + 2 * $p}]
+
+    # xo1: output nmos, sources on even strips
+    lassign [apply $strips xo1] x0 p yc
+    foreach k {0 2 4 6 8} {
+        apply $via [expr {$x0 + $k * $p}] 3.5 2 3
+    }
+    rect metal3 [expr {$x0 - 0.15}] 0.3 [expr {$x0 + 8 * $p + 0.15}] 3.65
+    # idle is wide: two cuts a strip
+    foreach k {1 3 5 7} {
+        apply $via [expr {$x0 + $k * $p}] 5.05 2 3 0.1 0.31
+    }
+    lassign [pin xrz R2] xr
+    set xr [expr {round($xr * 100) / 100.0}]
+    apply $hwire metal3 [expr {$x0 + $p}] $xr 5.05 0.7
+    apply $via $xr 5.05 2 3 0.3 0.1
+    set xriser [expr {$x0 + 5 * $p}]
+    apply $via $xriser 5.05 3 4 0.31 0.31
+    apply $vwire metal4 $xriser 5.05 $yidle 0.8
+    apply $via $xriser $yidle 3 4 0.31 0.2
+    set xg [expr {$x0 + 3.5 * $p}]
+    set yg [expr {$yc + 2.22}]
+    apply $gatevia $xg $yg
+    apply $vwire metal2 $xg $yg $yout
+    apply $via $xg $yout 2 3
+
+    # channel tracks
+    apply $hwire metal3 0.3 [expr {$xriser + 0.2}] $yidle 0.6
+    apply $hwire metal3 $xout $xg $yout
+    apply $hwire metal3 $xnb $xnb2 $ynb
+    apply $hwire metal3 $xs $xs2 $ys
+    apply $hwire metal3 $xt $xt2 $yt
+    apply $hwire metal3 $xna $xna2 $yna
+
+    # xo2: output pmos, sources on even strips
+    lassign [apply $strips xo2] x0 p yc
+    for {set k 0} {$k <= 16} {incr k 2} {
+        set x [expr {$x0 + $k * $p}]
+        apply $via $x 23.75 2 3
+        apply $vwire metal3 $x 23.75 20.3
+        apply $via $x 20.3 2 3
+    }
+    for {set k 1} {$k < 16} {incr k 2} {
+        apply $via [expr {$x0 + $k * $p}] 25.35 2 3 0.1 0.31
+    }
+    apply $hwire metal3 [expr {$x0 + $p}] [expr {$x0 + 15 * $p}] 25.35 0.7
+    # idle riser in the gap between xb12 and xa34
+    set xup [expr {([lindex [bbox xb12] 2] + [lindex [bbox xa34] 0]) / 2}]
+    apply $via $xup $yidle 3 4 0.31 0.2
+    apply $vwire metal4 $xup $yidle 25.35 0.8
+    apply $via $xup 25.35 3 4 0.31 0.31
+    set ybot [expr {$yc - 2.72}]
+    apply $gatevia $xicp $ybot
+    apply $hwire metal2 0.15 $xicp $ybot
+    apply $via $xicp $ybot 2 3
+    apply $vwire metal3 $xicp $yicp $ybot
+    set icp [list 0 $ybot]
+
+    # xcc: top plate out to out1 through a topmetal1 tab below the plate
+    set xdrop [expr {[lindex [bbox xcc] 0] + 1.7}]
+    rect metal6 [expr {$xdrop - 0.82}] 12.1 [expr {$xdrop + 0.82}] 14.6
+    rect metal5 [expr {$xdrop - 0.36}] 12.44 [expr {$xdrop + 0.36}] 13.16
+    rect via5 [expr {$xdrop - 0.31}] 12.49 [expr {$xdrop + 0.31}] 13.11
+    apply $via $xdrop $yout 3 5
+
+    # bottom plate tab down to xrz
+    lassign [pin xrz R1] xr yr
+    set xr [expr {round($xr * 100) / 100.0}]
+    set yr [expr {round($yr * 100) / 100.0}]
+    rect metal5 [expr {$xr - 0.3}] 12.7 [expr {$xr + 0.3}] 13.6
+    apply $via $xr 12.95 4 5
+    apply $vwire metal4 $xr 12.95 $yr
+    apply $via $xr $yr 2 4
+
+    # pins
+    set pins [list icp_ref metal2 $icp iamp metal2 $iamp idle metal3 [list 0 $yidle] \
+        vctrl metal3 [list 0 $yvctrl] vdd metal2 {0 20.3} vss metal2 {0 0.5}]
+    set n 1
+    foreach {name layer at} $pins {
+        lassign $at x y
+        box ${x}um [expr {$y - 0.1}]um [expr {$x + 0.2}]um [expr {$y + 0.1}]um
+        label $name c $layer
+        port make $n
+        incr n
+    }
+
+    select clear
+    load $parent
+}
+
 # place a subcell with its origin at the parent's
 proc put {cell} {
     box 0 0 0 0
@@ -356,7 +704,6 @@ proc draw_top {} {
     select top cell
     erase *
     put cp_core
-    if {[info commands draw_amp] eq ""} return
     set amp [put cp_amp]
     select cell $amp
     move ${::ampx}um [expr {$::track(C,vctrl) - $::amp(vctrl)}]um
@@ -390,17 +737,13 @@ proc draw_top {} {
     tag iamp metal2 {*}[pin $amp iamp]
 }
 
-array set amp {vctrl 0 height 0}
-if {[file exists layout/cp_amp.tcl]} {
-    source layout/cp_amp.tcl
-    draw_amp
-    load cp_amp
-    select top cell
-    set amp(height) [lindex [box values] 3]
-    findlabel vctrl
-    lassign [box values] - y1 - y2
-    set amp(vctrl) [expr {($y1 + $y2) / 2.0}]
-}
+draw_amp
+load cp_amp
+select top cell
+set amp(height) [lindex [box values] 3]
+findlabel vctrl
+lassign [box values] - y1 - y2
+set amp(vctrl) [expr {($y1 + $y2) / 2.0}]
 draw_core
 draw_top
 load cp
