@@ -737,6 +737,7 @@ proc draw_top {} {
     tag iamp metal2 {*}[pin $amp iamp]
 }
 
+# amplifier first: its height and vctrl pin set the core's channels
 draw_amp
 load cp_amp
 select top cell
@@ -747,6 +748,8 @@ set amp(vctrl) [expr {($y1 + $y2) / 2.0}]
 draw_core
 draw_top
 load cp
+
+# port labels
 foreach {net channel} {up B2 upb B2 preset B2 cp_en B2 dn D1 dnb D1 vmid C2 vctrl C icp_ref D2 vdd D2 vss C1} {
     tag $net metal2 [tcl::mathfunc::min {*}$::span($channel,$net)] $::track($channel,$net)
 }
