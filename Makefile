@@ -1,6 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/sibpll.toml
+# the drawn pump alone, then the loop that simulates it
+CONFIGS = signoff/cp.toml $(CONFIG)
 
 .PHONY: all loop deps test pytest signoff standin crossings plots clean layout
 
@@ -9,7 +12,7 @@ all: loop
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
-loop: deps
+loop: deps layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
 	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
@@ -21,9 +24,9 @@ test: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	$(SIGNOFF) lock
-	$(SIGNOFF) run $(CONFIG)
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -42,8 +45,9 @@ clean:
 
 # the drawn charge pump, build/layout/cp.gds
 layout:
-	@mkdir -p build/layout
+	@rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
+	@test -s build/layout/cp.gds || { echo "layout: Magic wrote no build/layout/cp.gds"; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=build/layout/cp.gds
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
