@@ -52,6 +52,7 @@ layout:
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
 RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt
-plots:
+plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(RUN)
+	$(PYTHON) doc/layout_plot.py build/layout/cp.gds
