@@ -443,6 +443,22 @@ proc draw_amp {} {
     # input pairs: d A A B B B B A A d on ten fingers, sources and dummies on odd
     # strips and both ends, A drains on strips 2 and 8, B drains on 4 and 6
     set sources {0 1 3 5 7 9 10}
+    # A drains joined at ya and carried on metal4 from strip ka to the channel
+    # track ta, B drains likewise at yb from strip kb to tb
+    set drains {{x0 p ya ka ta yb kb tb} {
+        upvar via via hwire hwire vwire vwire
+        foreach {y pair k track} [list $ya {2 8} $ka $ta $yb {4 6} $kb $tb] {
+            lassign $pair first last
+            foreach strip $pair {
+                apply $via [expr {$x0 + $strip * $p}] $y 2 3
+            }
+            apply $hwire metal3 [expr {$x0 + $first * $p}] [expr {$x0 + $last * $p}] $y
+            set x [expr {$x0 + $k * $p}]
+            apply $via $x $y 3 4
+            apply $vwire metal4 $x $y $track
+            apply $via $x $track 3 4
+        }
+    }}
     # a dummy's gate pads are tied to its outer strip, so the dummy is shorted out
     set dummy {{x0 p yc hw} {
         foreach sign {1 -1} {
@@ -463,22 +479,9 @@ proc draw_amp {} {
         apply $via [expr {$x0 + $k * $p}] $tn 2 3
     }
     apply $hwire metal3 [lindex [apply $strips xa5] 0] [expr {$x0 + 10 * $p}] $tn
-    foreach k {2 8} {
-        apply $via [expr {$x0 + $k * $p}] 5.3 2 3
-    }
-    apply $hwire metal3 [expr {$x0 + 2 * $p}] [expr {$x0 + 8 * $p}] 5.3
-    foreach k {4 6} {
-        apply $via [expr {$x0 + $k * $p}] 4.5 2 3
-    }
-    apply $hwire metal3 [expr {$x0 + 4 * $p}] [expr {$x0 + 6 * $p}] 4.5
+    apply $drains $x0 $p 5.3 3 $yt 4.5 4 $yna
     set xt [expr {$x0 + 3 * $p}]
-    apply $via $xt 5.3 3 4
-    apply $vwire metal4 $xt 5.3 $yt
-    apply $via $xt $yt 3 4
     set xna [expr {$x0 + 4 * $p}]
-    apply $via $xna 4.5 3 4
-    apply $vwire metal4 $xna 4.5 $yna
-    apply $via $xna $yna 3 4
 
     # gate bars of both pairs
     set yntop [expr {$yc + 2.72}]
@@ -512,22 +515,9 @@ proc draw_amp {} {
     foreach k $sources {
         apply $via [expr {$x0 + $k * $p}] $tp 2 3
     }
-    foreach k {2 8} {
-        apply $via [expr {$x0 + $k * $p}] 16.1 2 3
-    }
-    apply $hwire metal3 [expr {$x0 + 2 * $p}] [expr {$x0 + 8 * $p}] 16.1
-    foreach k {4 6} {
-        apply $via [expr {$x0 + $k * $p}] 15.45 2 3
-    }
-    apply $hwire metal3 [expr {$x0 + 4 * $p}] [expr {$x0 + 6 * $p}] 15.45
+    apply $drains $x0 $p 16.1 7 $ys 15.45 6 $ynb
     set xs [expr {$x0 + 7 * $p}]
-    apply $via $xs 16.1 3 4
-    apply $vwire metal4 $xs 16.1 $ys
-    apply $via $xs $ys 3 4
     set xnb [expr {$x0 + 6 * $p}]
-    apply $via $xnb 15.45 3 4
-    apply $vwire metal4 $xnb 15.45 $ynb
-    apply $via $xnb $ynb 3 4
     set xpend [expr {$x0 + 10 * $p}]
 
     # xb5: tail of the pmos pair, gate tied up to xo2
