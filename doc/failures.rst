@@ -210,3 +210,68 @@ count skipped a state. Fixed: a weak keeper (0.15/1 µm) on each first stage, ga
 stage and off while pre_out is low. A keeper of 0.3 µm length overpowered the second stage and
 stuck the counter. The divider now counts right at every S at that crossing and up to 3.0 GHz at
 every sign-off corner.
+
+Pump layout: DRC and LVS errors on the way to a clean block
+-----------------------------------------------------------
+
+The errors below were met while ``layout/cp.tcl`` was built, each on a ``signoff run`` of the
+pump or of one of its subcells with ``--only drc,lvs``. All are fixed, and the final pump has
+zero DRC errors and an LVS match (``signoff run signoff/cp.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error
+     - Cause
+     - Fix
+   * - M1.e (14)
+     - a Metal1 strap along a whole guard ring made the ring a wide line, 0.21 µm from the
+       generator's gate bar
+     - rings join the rails at two corners only
+   * - pSD.i (30), pSD.j (22)
+     - the generator's ``topc 0`` and ``botc 0`` on the amplifier's devices put the p+ ring too
+       close to the gates
+     - gate contacts kept on both sides there
+   * - V2.c1 (4)
+     - the same options moved the strips' Via1 pads, so a Via2 fell off a strip end
+     - gone with the previous fix
+   * - M3.c1 (4), M3.d (14), V3.c1 (12), and 24 layout nets against 14
+     - four channel tracks of the amplifier (nb, s, t, na) had only their via pads drawn
+     - tracks drawn
+   * - M4.c1 (8)
+     - a 0.62 µm Via3 array in a 0.6 µm Metal4 riser
+     - riser widened to 0.8 µm
+   * - V3.c1 (2)
+     - a Via3 array at the end of the idle track
+     - array 0.4 µm high, track extended 0.2 µm past it
+   * - LVS: resistor has no EXTBlock
+     - Magic writes rppd without layer 111/0, and a first fix-up covered only the resistor's
+       heads, so two 0.68 µm stubs were extracted instead of one 3.8 µm body
+     - ``layout/extblock.py`` draws EXTBlock over the resistor's poly and its body, grown by
+       0.18 µm
+   * - LVS: ports vdd and vss have no label in the top cell
+     - only the signal ports were labelled
+     - vdd and vss labelled on the core's rail tracks
+   * - M1.b (8), M2.b (6), LVS: icp_ref shorted to vdd
+     - after the logic channel was shortened, the PMOS array's tracks ran over the amplifier's
+       top guard ring
+     - the script reads the amplifier's height first and keeps those tracks above it
+
+Magic's ``getcell`` also placed ``cp_core`` 0.2 µm off its origin, which moved every label;
+subcells are now placed at their origin by a small helper.
+
+No row moved with extraction at tt in the pump's own bench: ``cp_match`` reads 5.10 % at tt,
+6.80 % at ss_hot and 4.77 % at ff_cold on the schematic and on the extracted netlist alike, as a
+DC sweep must.
+
+Pump bench at a fixed low current
+---------------------------------
+
+The pump's own bench holds its reference current fixed while vctrl sweeps the window. A first
+version swept 22, 55 and 91 µA, the ends and middle of the range that the bands give. At 22 µA
+the down current rises with vctrl by 12 % over the window at ff_cold, and the schematic read
+11.1 % at ff_cold and 10.4 % at ss_hot (``signoff sim signoff/cp.toml cp --schematic``). In the
+loop the pump current follows vctrl, so 22 µA occurs only near 0.30 V in band 0, and the pump
+bench of the loop configuration, which ties the oscillator's vctrl to the pump output, reads 5.1
+to 7.0 % there. The pump's own bench now runs at its 65 µA design current. The low-current
+output resistance of the down source is open, and the loop's pump rows carry it.
