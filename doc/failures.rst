@@ -260,9 +260,9 @@ zero DRC errors and an LVS match (``signoff run signoff/cp.toml``).
 Magic's ``getcell`` also placed ``cp_core`` 0.2 µm off its origin, which moved every label;
 subcells are now placed at their origin by a small helper.
 
-No row moved with extraction at tt in the pump's own bench: ``cp_match`` reads 5.10 % at tt,
-6.80 % at ss_hot and 4.77 % at ff_cold on the schematic and on the extracted netlist alike, as a
-DC sweep must.
+The pump's own row did not move with extraction: ``cp_match`` reads 5.10 % at tt, 6.80 % at
+ss_hot and 4.77 % at ff_cold on the schematic and on the extracted netlist alike, as a DC sweep
+must.
 
 Pump bench at a fixed low current
 ---------------------------------
@@ -272,6 +272,7 @@ version swept 22, 55 and 91 µA, the ends and middle of the range that the bands
 the down current rises with vctrl by 12 % over the window at ff_cold, and the schematic read
 11.1 % at ff_cold and 10.4 % at ss_hot (``signoff sim signoff/cp.toml cp --schematic``). In the
 loop the pump current follows vctrl, so 22 µA occurs only near 0.30 V in band 0, and the pump
-bench of the loop configuration, which ties the oscillator's vctrl to the pump output, reads 5.1
-to 7.0 % there. The pump's own bench now runs at its 65 µA design current. The low-current
-output resistance of the down source is open, and the loop's pump rows carry it.
+bench of the loop configuration, which ties the oscillator's vctrl to the pump output at bands 0
+and 7, reads 5.1 to 7.0 % over the whole window. The pump's own bench now runs at its 65 µA
+design current. The down source's output resistance at low current is unchanged, and the rows
+pump_match and pump_match_corners judge the pump at the currents the loop gives it.
