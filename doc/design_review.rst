@@ -5,7 +5,7 @@ The architecture was reviewed twice before design work, against the specificatio
 once more after the first closed loop on transistors, by recomputing the loop from the block
 benches' tables. Each finding is a failing case worked through the design at its worst corner.
 The last column names the bench or run that covers it. Benches are run by
-``signoff run signoff/sibpll.toml``.
+``signoff run signoff/sibpll.toml``, and the drawn pump alone by ``signoff run signoff/cp.toml``.
 
 Before design work
 ------------------
@@ -157,7 +157,8 @@ After the first closed loop on transistors
      - The pump bench ties the oscillator's vctrl to the pump output at bands 0 and 7, where the
        worst case lies at every corner. The replica amplifier sums both input pairs in two
        mirrors that drive its output from opposite rails, with a wider output device.
-     - Rows pump_match and pump_match_corners (bench ``pump``), and ``idle_error_mv`` of
+     - Rows pump_match and pump_match_corners (bench ``pump``, on the extracted pump), row
+       cp_match (``signoff run signoff/cp.toml``, the pump alone), and ``idle_error_mv`` of
        ``benches/cp_step.sp`` at every corner.
    * - F4
      - The single transistor loop deck took 35 to 43 minutes of CPU a corner, and CI about

@@ -86,18 +86,27 @@ control logic in `doc/logic.rst`, and the corner crossings in `doc/crossings.rst
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project builds against the
-locked limits in `signoff/sibpll.limits.toml`. Only a run whose last line is SIGNOFF PASS is
-signed off. The project stands at SIGNOFF OPEN: every item that fails is on the pending list
-`signoff/pending`, each with its reason, and `make test` prints that list.
+locked limits in `signoff/sibpll.limits.toml` and `signoff/cp.limits.toml`. Only a run whose
+last line is SIGNOFF PASS is signed off. Two configurations are run:
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/cp.toml` | analog | the drawn charge pump alone: DRC in the kit's deck, LVS against `ip/cp.sp`, and row cp_match on the extracted netlist |
+| `signoff/sibpll.toml` | models | every other row, with the extracted pump and the other blocks from their schematics |
+
+The pump's configuration ends SIGNOFF PASS. The loop's stands at SIGNOFF OPEN: every item that
+fails is on the pending list `signoff/pending`, each with its reason, and `make test` prints
+that list.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages if they are missing, runs the closed transistor loop at tt and prints its lock figure |
-| `make test` | runs the measurement tests, then `signoff run` on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
+| `make layout` | draws the charge pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` (`doc/layout.rst`) |
+| `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
-| `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=` |
+| `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=`, and the layout plot from a fresh `make layout` |
 | `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 
 ## CPU time
@@ -122,21 +131,22 @@ whole `make test` took 39.1 and 35.7 minutes of wall time and 166.5 and 155.7 mi
 benches take about 22.5 minutes side by side, and the three planted faults then run one after
 another for 13 to 16 minutes, the bandwidth fault rerunning the model bench at every corner, so
 the wall time is over its target while the CPU is within it. `signoff/pending` lists the wall
-time. The kit, ngspice, Icarus and `signoff` must be installed, and `.ci/run` installs the rest
-and calls `make test`.
+time. The kit, ngspice, Icarus, Magic, KLayout and `signoff` must be installed, and `.ci/run`
+installs the rest and calls `make test`.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the divider wrapper and the top `sibpll` |
+| `layout/` | the Magic script that draws the charge pump, and the KLayout step that adds the rppd's EXTBlock layer |
 | `rtl/` | the control logic in synthesisable SystemVerilog |
 | `model/` | the real-number loop model in SystemVerilog, one module a block, and a hand-set typical parameter set for the logic bench |
 | `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, the model and logic testbenches, and the behavioural stand-ins |
 | `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement) |
 | `tools/` | the timer that `make test` runs under |
 | `tests/` | tests of the measurement code, its inputs, and the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, loop model, control logic, corner crossings, review findings, design failures and plots |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | datasheet, pump layout, loop model, control logic, corner crossings, review findings, design failures and plots |
 
 See `doc/datasheet.rst` for the blocks, ports and figures per block.
