@@ -131,8 +131,8 @@ whole `make test` took 39.1 and 35.7 minutes of wall time and 166.5 and 155.7 mi
 benches take about 22.5 minutes side by side, and the three planted faults then run one after
 another for 13 to 16 minutes, the bandwidth fault rerunning the model bench at every corner, so
 the wall time is over its target while the CPU is within it. `signoff/pending` lists the wall
-time. The kit, ngspice, Icarus, Magic, KLayout and `signoff` must be installed, and `.ci/run`
-installs the rest and calls `make test`.
+time. The kit, ngspice and `signoff` must be installed. `.ci/run` installs the rest (Icarus, Magic
+and KLayout from Debian where they are missing, and the Python packages) and calls `make test`.
 
 ## Contents
 
