@@ -49,6 +49,8 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
 	@test -s build/layout/cp.gds || { echo "layout: Magic wrote no build/layout/cp.gds"; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=build/layout/cp.gds
+	$(SIGNOFF) extract signoff/cp.toml cp
+	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
 RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt
