@@ -80,7 +80,14 @@ by the sweep source from 0.30 to 0.80 V, and ``mismatch_pct`` is the largest dif
 up and down currents against their mean.
 
 The loop configuration ``signoff/sibpll.toml`` gives the pump its ``layout`` key, so every
-bench there simulates the extracted pump and the other blocks from their schematics.
+bench there simulates the extracted pump and the other blocks from their schematics. Magic
+extracts every finger as its own device, 116 MOS against the schematic's 43, and the loop's CPU
+grows with the device count. ``make layout`` therefore also runs ``signoff extract`` on the
+pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
+width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
+areas and perimeters on the side each belongs to. Every wiring capacitor is kept. The loop
+configuration names the result as the pump's ``extracted`` netlist (49 devices), which the
+sign-off command matches against the schematic before it is simulated.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the
