@@ -3,8 +3,9 @@ sibpll datasheet
 
 sibpll multiplies a 50 MHz reference by N = 16 + S (S = 0 to 4) to give 0.80 to 1.00 GHz. It is
 a type-II charge-pump PLL with a third-order loop in IHP SG13G2, sg13_lv devices at 1.2 V ± 5 %
-from −40 to 125 °C. All figures here are from schematic simulations in ngspice. No block is
-drawn yet, so no figure comes from an extracted layout.
+from −40 to 125 °C. The charge pump is drawn (``doc/layout.rst``), and every loop figure here
+is simulated in ngspice with the pump extracted from its layout (capacitance only) and the other
+blocks from their schematics. Where a figure comes from the schematic alone, it says so.
 
 Top level
 ---------

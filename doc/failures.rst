@@ -276,3 +276,15 @@ bench of the loop configuration, which ties the oscillator's vctrl to the pump o
 and 7, reads 5.1 to 7.0 % over the whole window. The pump's own bench now runs at its 65 µA
 design current. The down source's output resistance at low current is unchanged, and the rows
 pump_match and pump_match_corners judge the pump at the currents the loop gives it.
+
+Extracted pump slows the transistor loop
+----------------------------------------
+
+Magic extracts each finger of the drawn pump as its own device, 116 MOS where the schematic has
+43 instances with multiple fingers. With that netlist the open-loop start runs at tt took 49 and
+51 s of CPU against 39 and 40 s on the schematic, and the lock run and the step run had each
+taken 1082 s when they were stopped, against 936 and 881 s for the whole of each run on the
+schematic (``signoff sim signoff/sibpll.toml loop --corner tt``). Three corners of two such runs
+would have taken CI's CPU past its 180 minutes. Fixed: ``make layout`` merges parallel fingers
+into multi-finger devices (``layout/merge_fingers.py``, 49 devices), which the loop
+configuration simulates as the pump's extracted netlist with all of Magic's wiring capacitance.
