@@ -11,6 +11,11 @@ from measure.spice import read_points, read_wrdata
 WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
+# the band table in two runs: folder, first and last band, first time step. The upper
+# half starts at a step fine enough for band 4 at every corner, since the top of band 3,
+# which sets it in one run, is not known there.
+TUNING_RUNS = (("vco_tune_low", 0, 3, 20e-12), ("vco_tune_high", 4, 7, 10e-12))
+TUNING_INCLUDE = "vco_tune_bands.spice"
 SWALLOW_VALUES = range(5)
 COUNT_TOLERANCE = 0.25
 # the phase is read at the delayed fdiv edge, so a period is judged only when the clock ran
@@ -35,12 +40,29 @@ def column(wave, name, source):
     return wave[name]
 
 
+def tuning_run(corner, name, first, last, step):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / TUNING_INCLUDE).write_text(
+        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % (first, last, step))
+    log, cpu, _ = run(corner, "vco_tune", name=name)
+    return log, cpu
+
+
 def oscillator(corner):
-    log, cpu, _ = run(corner, "vco_tune")
-    note("vco_tune ran in %.0f s of CPU" % cpu)
+    """Band table and band 7's frequency with vctrl at vdd, from two runs side by side."""
+    with ThreadPoolExecutor(len(TUNING_RUNS)) as pool:
+        futures = [pool.submit(tuning_run, corner, *run_bands) for run_bands in TUNING_RUNS]
+        results = [future.result() for future in futures]
+    note("vco_tune ran in %.0f s of CPU" % sum(cpu for _, cpu in results))
+    log = "".join(log for log, _ in results)
     rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
     rail = read_points(log, "vco_rail", ("f",))
+    if len(rail) != 1:
+        raise MeasureError("vco_tune: %d lines for band 7 at vdd" % len(rail))
     table = bands.BandTable(rows)
+    if table.count != TUNING_RUNS[-1][2] + 1:
+        raise MeasureError("vco_tune: %d bands in the table" % table.count)
     return table, float(rail[0][0])
 
 

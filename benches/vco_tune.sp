@@ -1,4 +1,5 @@
 oscillator band table
+.include vco_tune_bands.spice
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
@@ -40,10 +41,15 @@ set failed = 0
 
 * trap with a step limit h reads the ring low by about 4 (h/period)^2, so h
 * follows the frequency. Each band runs at 50 steps a period of its expected
-* top, taken as 15% above the top of the band below.
-set hmax = 20p
-set b = 0
-while $b < 8
+* top, taken as 15% above the top of the band below. The first band of a run
+* takes first_step, since the bands may be split over two runs.
+let h = first_step
+set hmax = "$&h"
+let bb = first_band
+set b = "$&bb"
+let bb = last_band + 1
+set bend = "$&bb"
+while $b < $bend
   let bb = $b
   let x0 = (bb - 2*floor(bb/2))*$vsup
   let x1 = (floor(bb/2) - 2*floor(bb/4))*$vsup

@@ -21,8 +21,8 @@ OUT = Path(__file__).resolve().parent / "img"
 
 
 def tuning(folder, corner):
-    rows = read_points((folder / "vco_tune" / "run.log").read_text(), "vco_point",
-                       ("band", "vctrl", "f", "icp", "vrd"))
+    log = "".join((folder / name / "run.log").read_text() for name in ("vco_tune_low", "vco_tune_high"))
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
     table = np.array(rows)
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     for band in sorted(set(table[:, 0])):

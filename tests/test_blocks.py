@@ -213,8 +213,14 @@ def fake_runs(tmp_path, ratio_log=None):
         "pfd_reset": "".join("pfd_point %.4e %.6e %.6e\n" % point for point in pfd_points(reset=220e-12)),
     }
 
-    def run(corner, bench, **_):
-        return logs[bench], 1.0, tmp_path / bench
+    def run(corner, bench, name=None, **_):
+        log = logs[bench]
+        if bench == "vco_tune":
+            first, last = {"vco_tune_low": (0, 3), "vco_tune_high": (4, 7)}[name]
+            log = "".join(line for line in log.splitlines(True)
+                          if line.startswith("vco_rail") and last == 7
+                          or line.startswith("vco_point") and first <= int(line.split()[1]) <= last)
+        return log, 1.0, tmp_path / (name or bench)
     return run
 
 
@@ -245,7 +251,7 @@ def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):
     runs = fake_runs(tmp_path)
 
     def garbled(corner, bench, **kwargs):
-        log, cpu, folder = runs(corner, bench)
+        log, cpu, folder = runs(corner, bench, **kwargs)
         return (log.replace("vco_point 3 0.55", "vco_point 3 0.5x5") if bench == "vco_tune" else log), cpu, folder
     monkeypatch.setattr(blocks, "run", garbled)
     with pytest.raises(MeasureError):
@@ -275,3 +281,36 @@ def test_bias_start_takes_the_worse_supply_shape(tmp_path, monkeypatch, worse):
     write_wave(tmp_path / "bias_start" / "bias_start.txt", bias_wave(settle["step"], settle["ramp"]))
     monkeypatch.setattr(blocks, "run", lambda corner, bench, **_: ("done\n", 1.0, tmp_path / bench))
     assert blocks.bias_start(deckrun.Corner(corner_env(tmp_path))) == pytest.approx(1.7e-6, abs=5e-9)
+
+
+def test_model_bench_refuses_a_band_table_without_its_upper_half(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def lost(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench, **kwargs)
+        return ("" if kwargs.get("name") == "vco_tune_high" else log), cpu, folder
+    monkeypatch.setattr(blocks, "run", lost)
+    with pytest.raises(MeasureError, match="vco_rail"):
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
+
+
+def test_model_bench_refuses_a_band_table_with_a_band_missing(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def short(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench, **kwargs)
+        if kwargs.get("name") == "vco_tune_high":
+            log = "".join(line for line in log.splitlines(True) if not line.startswith("vco_point 7"))
+        return log, cpu, folder
+    monkeypatch.setattr(blocks, "run", short)
+    with pytest.raises(MeasureError, match="7 bands"):
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
+
+
+def test_tuning_runs_write_their_bands(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "run", fake_runs(tmp_path))
+    blocks.oscillator(deckrun.Corner(corner_env(tmp_path)))
+    low = (tmp_path / "run" / "vco_tune_low" / blocks.TUNING_INCLUDE).read_text()
+    high = (tmp_path / "run" / "vco_tune_high" / blocks.TUNING_INCLUDE).read_text()
+    assert "first_band=0" in low and "last_band=3" in low
+    assert "first_band=4" in high and "last_band=7" in high

@@ -16,7 +16,9 @@ STANDIN = ROOT / "tests/cases/vco_standin.sp"
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run_bench(tmp_path, params=""):
+def run_bench(tmp_path, params="", bands=(0, 7, 20e-12)):
+    (tmp_path / "vco_tune_bands.spice").write_text(
+        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % bands)
     lines = (ROOT / "benches/vco_tune.sp").read_text().splitlines()
     head = [lines[0], ".param vdd=1.2", ".include %s" % STANDIN]
     if params:
@@ -68,3 +70,20 @@ def test_slowest_band_still_gives_whole_periods(tmp_path):
 def test_ring_too_slow_for_a_whole_period_fails_the_run(tmp_path):
     with pytest.raises(MeasureError, match="band 0 vctrl 0.3 does not oscillate"):
         run_bench(tmp_path, "f_base=0.2e9 f_band=0 kv=0")
+
+
+def test_upper_half_reads_its_bands_and_the_rail(tmp_path):
+    log = run_bench(tmp_path, bands=(4, 7, 10e-12))
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert sorted({int(row[0]) for row in rows}) == [4, 5, 6, 7]
+    assert len(rows) == 44
+    for band, vctrl, f, _, _ in rows:
+        assert f == pytest.approx(expected_hz(band, vctrl), rel=1.5e-3), (band, vctrl)
+    assert len(read_points(log, "vco_rail", ("f",))) == 1
+
+
+def test_lower_half_stops_at_band_three(tmp_path):
+    log = run_bench(tmp_path, bands=(0, 3, 20e-12))
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert sorted({int(row[0]) for row in rows}) == [0, 1, 2, 3]
+    assert "vco_rail" not in log
