@@ -203,13 +203,14 @@ def pfd(corner):
 def blocks(corner, judged=True):
     """Run every block bench; print the model bench's figures when JUDGED, else notes."""
     # the band table is the longest deck, so the others run beside it
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         tuning = pool.submit(oscillator, corner)
+        fastest = pool.submit(divider_top, corner)
         start = bias_start(corner)
         delay = divider_delay(corner)
-        top = divider_top(corner)
         reset = pfd(corner)
         table, f_rail = tuning.result()
+        top = fastest.result()
     margin = bands.divider_margin_pct(top, f_rail)
     note("pfd pulses %.0f ps wide at zero offset" % (reset * 1e12))
 
