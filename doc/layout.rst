@@ -85,9 +85,10 @@ extracts every finger as its own device, 116 MOS against the schematic's 43, and
 grows with the device count. ``make layout`` therefore also runs ``signoff extract`` on the
 pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
 width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
-areas and perimeters on the side each belongs to. Every wiring capacitor is kept. The loop
-configuration names the result as the pump's ``extracted`` netlist (49 devices), which the
-sign-off command matches against the schematic before it is simulated.
+areas and perimeters on the side each belongs to. Dummies with every terminal on one rail are
+left out, since they carry no current and no charge. Every wiring capacitor is kept. The loop
+configuration names the result as the pump's ``extracted`` netlist: 45 MOS (the schematic's 43
+and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the

@@ -7,7 +7,8 @@ Magic extracts every finger of the drawn pump as its own MOS, about 2.7 times as
 as the schematic, and the transistor loop's CPU grows with the device count. Fingers that share
 model, gate, bulk, length, width and the pair of diffusion nets are one device with ng fingers,
 as the schematic writes them; the junction areas and perimeters add up, each on the side it
-belongs to. Wiring capacitors and every other line pass unchanged.
+belongs to. A dummy with every terminal on one rail carries no current and no charge, and is
+left out. Wiring capacitors and every other line pass unchanged.
 """
 
 import re
@@ -57,6 +58,8 @@ def merge(lines):
             out.append(line)
             continue
         name, drain, gate, source, bulk, model, parameters = parse_mos(line)
+        if drain == gate == source == bulk:
+            continue
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"], parameters["w"])
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": 0,

@@ -74,3 +74,12 @@ def test_a_file_without_a_subcircuit_fails(tmp_path):
     source.write_text("* nothing\n")
     with pytest.raises(SystemExit):
         merge_fingers.main(["merge_fingers.py", str(source), str(tmp_path / "out.spice")])
+
+
+def test_a_dummy_on_one_net_is_left_out_and_one_on_a_signal_kept():
+    lines = HEAD + [
+        "X0 vss vss vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",
+        "X1 a a a vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",
+    ] + TAIL
+    found = devices(merge_fingers.merge(lines))
+    assert [words[1:5] for words in found] == [["a", "a", "a", "vss"]]
