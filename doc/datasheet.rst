@@ -71,10 +71,11 @@ Blocks
        complementary outputs matched by a pass gate against an inverter
      - 28
    * - cp
-     - current-steering pump with up and down sources copied from icp_ref, switch pairs driven
-       by differential gates that also take cp_en, replica amplifier with a complementary input
-       pair summed in two mirrors and a 32 µm output device, preset transmission gate
-     - 43
+     - current-steering pump with up and down sources copied from icp_ref, each switch pair
+       decided by a differential gate that also takes cp_en and each switch gate driven by an
+       inverter, replica amplifier with a complementary input pair summed in two mirrors and a
+       32 µm output device, preset transmission gate (drawn, ``doc/layout.rst``)
+     - 51
    * - lpf
      - R = 10 kΩ rppd, C1 = 32 pF and C2 = 2 pF cap_cmim
      - 0
@@ -96,7 +97,7 @@ Blocks
      - tapered inverter chain into 200 fF
      - 8
 
-The IP holds 232 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 240 MOS in all, which sets the CPU time of the transistor loop.
 
 Design targets
 --------------

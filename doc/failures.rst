@@ -289,3 +289,39 @@ would have taken CI's CPU past its 180 minutes. Fixed: ``make layout`` merges pa
 into multi-finger devices and leaves out the dummies on a rail (``layout/merge_fingers.py``,
 45 MOS), which the loop
 configuration simulates as the pump's extracted netlist with all of Magic's wiring capacitance.
+
+Dead zone of the drawn pump's switch drivers
+--------------------------------------------
+
+With the first drawn pump in the loop, the tt loop bench read 83.5 ppm for lock, −58.4 dBc for
+the spur, 10.4 % for agree_phase and 115.8 % for agree_frequency, against 15.6 ppm, −64.4 dBc,
+4.75 % and 7.79 % on the schematic (``signoff sim signoff/sibpll.toml loop --corner tt``).
+After a step the phase error crept back over microseconds instead of settling. The PFD and pump
+bench (``benches/pfd_gain.sp``, net charge per reference period at tt) showed why: with the
+extracted pump the net charge was zero from −100 to +25 ps of offset, 1.2 fC at +50 ps and
+10.8 fC at +100 ps, where the schematic gave 1.4 fC at zero and 9.0 and −6.2 fC at ±100 ps.
+The switch gates of that pump were driven by differential gates whose cross-coupled loads
+(1 µm PMOS, 0.4 µm NMOS) were the only pull in one direction, and the layout put 14 to 16 fF of
+wiring on each gate. A pulse of the PFD's 200 to 300 ps was over before the gates moved, so
+short pulses delivered no charge.
+
+Attempts, each on the same bench at tt:
+
+- Driver widths two and three times larger, on the extracted netlist: a dead zone of about
+  ±25 ps remained (3 times: 1.0 fC at +25 ps, −1.4 fC at −25 ps).
+- PFD reset pulses about twice as long (its rppd 14 µm instead of 7 µm): the down side stayed
+  dead to −50 ps.
+- Static NAND and NOR gates on the switch gates: the PFD's up output, through its pass gate,
+  trails upb once the pump's input wiring loads it, so the up pair opened before it closed and
+  short up pulses delivered nothing (zero from 0 to +50 ps, extracted). Rejected.
+- Fixed: each pair's differential gate now drives an inverter on each switch gate, and its
+  strong edge, through the inverter, turns a switch on, so each pair still makes before it
+  breaks whatever the skew of the PFD's outputs. With the drive nodes routed to risers at the
+  far left they carried 21 to 29 fF and the down pulses were still lost. The drivers now sit
+  next to the switches, each drive node rises at the middle of its own drops (12 to 16 fF), the
+  down stack is 3 µm wide and its cross-coupled loads 0.5 µm. The extracted pump then gives
+  2.6 fC at zero offset, 6.3 and −0.4 fC at ±25 ps, 12.2 and −5.6 fC at ±100 ps and 29.1 and
+  −22.7 fC at ±300 ps: no dead zone, 2.0 times the pump current within ±25 ps and 1.3 times
+  beyond ±100 ps, with net charge zero about 20 ps before zero offset.
+
+The pump holds 51 MOS instead of 43.

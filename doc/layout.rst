@@ -16,7 +16,7 @@ implants and fill markers hidden).
 Floorplan
 ---------
 
-The block is 68.85 µm by 49.56 µm. Two subcells are placed in the top cell ``cp``.
+The block is 76.37 µm by 56.71 µm (4330.9 µm²). Two subcells are placed in the top cell ``cp``.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +34,7 @@ The block is 68.85 µm by 49.56 µm. Two subcells are placed in the top cell ``c
        gate on one gn bar, substrate-tap row below
    * - left, between the rows (``cp_core``)
      - switches, switch drivers, enable and preset
-     - an NMOS row and a PMOS row of single-finger devices with routing channels between them,
+     - an NMOS row and a PMOS row of twelve single-finger devices each with routing channels between them,
        tap columns at both ends and beside the switches
    * - right, between the rows (``cp_amp``)
      - replica amplifier, Miller capacitor, zero resistor
@@ -54,11 +54,15 @@ Each steering pair is one two-finger device with the shared source (su or sd) on
 strip, so the vctrl and idle fingers are mirror images. The preset transmission gate sits beside
 the switches, NMOS under PMOS in the same column. vctrl and idle cross the channel as straight
 metal columns, and their tracks run about 7 µm to the amplifier with idle below and vss above.
-No gate wire of the switches (guv, gui, gdv, gdi) enters the switch region. idle is 0.6 µm wide
+vctrl runs beside vss and idle, not beside the switch gate wires (guv, gui, gdv, gdi). In the
+extracted netlist it couples 0.2 fF of its 21.4 fF of wiring to those nets and to the drive
+nodes behind them. idle is 0.6 µm wide
 because it carries a whole pump current during a pulse.
 
 Routing uses Metal1 drops from the device strips to Metal2 tracks in the channels, and Metal3
-and Metal4 risers between channels. Every device has a substrate or well tie within the
+and Metal4 risers between channels. The switch drivers sit at the right end of the logic rows,
+next to the switches, and each drive node rises between channels at the middle of its own
+drops, which keeps its wiring at 8 to 16 fF. Every device has a substrate or well tie within the
 latch-up distance.
 
 Ports
@@ -81,13 +85,13 @@ up and down currents against their mean.
 
 The loop configuration ``signoff/sibpll.toml`` gives the pump its ``layout`` key, so every
 bench there simulates the extracted pump and the other blocks from their schematics. Magic
-extracts every finger as its own device, 116 MOS against the schematic's 43, and the loop's CPU
+extracts every finger as its own device, 124 MOS against the schematic's 51, and the loop's CPU
 grows with the device count. ``make layout`` therefore also runs ``signoff extract`` on the
 pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
 width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
 areas and perimeters on the side each belongs to. Dummies with every terminal on one rail are
 left out, since they carry no current and no charge. Every wiring capacitor is kept. The loop
-configuration names the result as the pump's ``extracted`` netlist: 45 MOS (the schematic's 43
+configuration names the result as the pump's ``extracted`` netlist: 53 MOS (the schematic's 51
 and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires

@@ -115,6 +115,34 @@ proc terminals {inst nf} {
 
 set devopts {guard 0 viagate 0 viasrc 0 viadrn 0}
 
+# one logic row: drains on the shared channel C1 where the other row drives the
+# same net, else on the row's own channel, sources on its own, gates on GATES
+proc wire_row {devices shared own gates} {
+    foreach {inst w nets} $devices {
+        lassign [terminals $inst 1] d g s
+        lassign $nets dn gn sn
+        drop {*}$d $dn [expr {$dn in $shared ? "C1" : $own}]
+        drop {*}$s $sn $own
+        drop {*}$g $gn $gates
+    }
+}
+
+# a row's preset gate TG and switch pair SW: vctrl and idle on channel C, the pair's
+# source on the row's own channel; returns the x of that source
+proc wire_switches {tg sw own gates tg_gate source on_vctrl on_idle} {
+    lassign [terminals $tg 2] d0 g0 s g1 d2
+    foreach t [list $d0 $d2] { drop {*}$t vctrl C }
+    drop {*}$s vmid $own
+    foreach t [list $g0 $g1] { drop {*}$t $tg_gate $gates }
+    lassign [terminals $sw 2] d0 g0 s g1 d2
+    drop {*}$d0 vctrl C
+    drop {*}$g0 $on_vctrl $gates
+    drop {*}$s $source $own
+    drop {*}$g1 $on_idle $gates
+    drop {*}$d2 idle C
+    return [lindex $s 0]
+}
+
 proc draw_core {} {
     global devopts
     load cp_core
@@ -163,21 +191,26 @@ proc draw_core {} {
     # sources of both in the channel between them. Both rows keep one pitch,
     # the pmos half a pitch over, so drains from above and below never meet
     # on the tracks that the two rows share.
-    set top [tracks B2 [expr {$top + 0.9}] {cp_en up upb enb gdi gdv preset}]
+    set top [tracks B2 [expr {$top + 0.9}] {cp_en dn dnb enb preset puv pui ndv ndi gdi gdv}]
     set base [expr {$top + 0.6}]
+    # each pair's differential gate, its keepers and its two inverters side by side,
+    # nearest the switches, so the drive nodes stay short
     set nmos {
-        xen 0.5 {enb cp_en vss} xu2 2.4 {um cp_en vss} xu1 2.4 {guv up um}
-        xu3 1.5 {gui upb vss} xu4 1.5 {gui enb vss} xd5 0.4 {gdv gdi vss}
-        xd6 0.4 {gdi gdv vss} xpn 0.5 {presetb preset vss}
+        xen 0.5 {enb cp_en vss} xpn 0.5 {presetb preset vss}
+        xu5 0.4 {puv pui vss} xu6 0.4 {pui puv vss} xu7 1.5 {guv puv vss} xu9 1.5 {gui pui vss}
+        xd2 3 {nm cp_en vss} xd1 3 {ndv dn nm} xd3 1.5 {ndi dnb vss} xd4 1.5 {ndi enb vss}
+        xd7 1.5 {gdv ndv vss} xd9 1.5 {gdi ndi vss}
     }
     set pmos {
-        xei 1 {enb cp_en vdd} xd1 3 {dm dnb vdd} xd2 3 {gdv enb dm}
-        xd3 2.4 {gdi dn vdd} xd4 2.4 {gdi cp_en vdd} xu5 1 {guv gui vdd}
-        xu6 1 {gui guv vdd} xpi 1 {presetb preset vdd}
+        xei 1 {enb cp_en vdd} xpi 1 {presetb preset vdd}
+        xu1 6 {pm upb vdd} xu2 6 {puv enb pm} xu3 4.8 {pui up vdd} xu4 4.8 {pui cp_en vdd}
+        xd5 0.5 {ndv ndi vdd} xd6 0.5 {ndi ndv vdd} xu8 3 {guv puv vdd} xu10 3 {gui pui vdd}
+        xd8 3 {gdv ndv vdd} xd10 3 {gdi ndi vdd}
     }
-    set shared {enb guv gui gdv gdi presetb}
+    set shared {enb presetb puv pui ndv ndi guv gui gdv gdi}
     set pitch 1.73
-    set switch 18.5
+    # the switches follow the last logic column and the risers of their gates
+    set switch [expr {2.6 + [llength $nmos] / 3 * $pitch + 5.06}]
     set cols {}
 
     # nmos row
@@ -200,7 +233,7 @@ proc draw_core {} {
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
 
-    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid um sd}]
+    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid nm sd}]
     # idle and vctrl at the amplifier's pitch and height, so both run straight
     # into it just above the nmos array's tracks, idle 0.6 um wide for the
     # pulse current. No gate track reaches the switches, and vss runs above vctrl.
@@ -208,26 +241,10 @@ proc draw_core {} {
     tracks C $y {idle}
     tracks C [expr {$y + 0.75}] {vctrl}
     set top [tracks C1 [expr {$y + 1.35}] [list vss {*}$shared]]
-    set top [tracks C2 [expr {$top + 0.6}] {vdd su dm vmid}]
-    foreach {inst w nets} $nmos {
-        lassign [terminals $inst 1] d g s
-        lassign $nets dn gn sn
-        drop {*}$d $dn C1
-        drop {*}$s $sn C1
-        drop {*}$g $gn B2
-    }
+    set top [tracks C2 [expr {$top + 0.6}] {vdd su pm vmid}]
+    wire_row $nmos $shared C1 B2
     foreach x $cols { drop $x [expr {$base + 2.3}] vss C1 0.36 }
-    lassign [terminals xtn 2] d0 g0 s g1 d2
-    foreach t [list $d0 $d2] { drop {*}$t vctrl C }
-    drop {*}$s vmid C1
-    foreach t [list $g0 $g1] { drop {*}$t preset B2 }
-    lassign [terminals xsd 2] d0 g0 s g1 d2
-    drop {*}$d0 vctrl C
-    drop {*}$g0 gdv B2
-    drop {*}$s sd C1
-    drop {*}$g1 gdi B2
-    drop {*}$d2 idle C
-    set column [lindex $s 0]
+    set column [wire_switches xtn xsd C1 B2 preset sd gdv gdi]
 
     # pmos row, tops aligned, in one well
     set ceiling [expr {$top + 0.6 + 6.68}]
@@ -248,28 +265,13 @@ proc draw_core {} {
     }
     rect nwell 0.0 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
     set ::ampx [expr {[lindex $cols end] + 1.7}]
-    set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en gui guv dnb enb dn preset presetb}]
+    set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en up upb enb preset presetb puv pui ndv ndi gui guv}]
     # the pmos array's tracks clear the amplifier's top
     set floor [expr {$::track(C,vctrl) - $::amp(vctrl) + $::amp(height) + 0.6}]
     set top [tracks D2 [expr {max($top + 0.6, $floor)}] {gn icp_ref su vdd}]
-    foreach {inst w nets} $pmos {
-        lassign [terminals $inst 1] d g s
-        lassign $nets dn gn sn
-        drop {*}$d $dn [expr {$dn in $shared ? "C1" : "C2"}]
-        drop {*}$s $sn C2
-        drop {*}$g $gn D1
-    }
+    wire_row $pmos $shared C2 D1
     foreach x $cols { drop $x [expr {$ceiling - 2.3}] vdd C2 0.36 }
-    lassign [terminals xtp 2] d0 g0 s g1 d2
-    foreach t [list $d0 $d2] { drop {*}$t vctrl C }
-    drop {*}$s vmid C2
-    foreach t [list $g0 $g1] { drop {*}$t presetb D1 }
-    lassign [terminals xsu 2] d0 g0 s g1 d2
-    drop {*}$d0 vctrl C
-    drop {*}$g0 guv D1
-    drop {*}$s su C2
-    drop {*}$g1 gui D1
-    drop {*}$d2 idle C
+    wire_switches xtp xsu C2 D1 presetb su guv gui
 
     # pmos array: xpu and xpr in units of 2 x 5 um about the quarter copy xpc,
     # dummies at both ends, gates up to one bar, tap row above
@@ -311,11 +313,27 @@ proc draw_core {} {
     set x 1.5
     foreach {net channels} {
         gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 D1}
-        guv {C1 D1} gui {C1 D1} gdv {B2 C1} gdi {B2 C1}
         presetb {C1 D1} cp_en {B2 D1} preset {B2 D1} vmid {C1 C2}
     } {
         riser $net $x {*}$channels
         set x [expr {$x + 0.6}]
+    }
+    # drive nodes rise at the middle of their own drops, clear of the other risers, so
+    # that they stay short
+    set used {}
+    for {set k 0} {$k < 13} {incr k} { lappend used [expr {1.5 + 0.6 * $k}] }
+    foreach {net channels} {
+        puv {B2 C1 D1} pui {B2 C1 D1} ndv {B2 C1 D1} ndi {B2 C1 D1}
+        guv {C1 D1} gui {C1 D1} gdv {B2 C1} gdi {B2 C1}
+    } {
+        set xs {}
+        foreach channel $channels { lappend xs {*}$::span($channel,$net) }
+        set x [grid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
+        while {[llength [lmap u $used {expr {abs($u - $x) < 0.6 ? 1 : [continue]}}]]} {
+            set x [expr {$x + 0.6}]
+        }
+        lappend used $x
+        riser $net $x {*}$channels
     }
     riser sd [expr {$column + 0.6}] B1 C1
     riser su [expr {$column + 0.6}] C2 D2
@@ -324,7 +342,9 @@ proc draw_core {} {
     foreach {channel net} {C vctrl C idle C1 vss C2 vdd D2 icp_ref} {
         reach $channel $net [expr {$::ampx - 0.3}]
     }
-    foreach {channel net} {B2 up B2 upb D1 dn D1 dnb C2 vmid} {
+    # the nmos array's vss track carries the amplifier's last vss riser
+    reach B1 vss [expr {$::ampx + 34}]
+    foreach {channel net} {D1 up D1 upb B2 dn B2 dnb C2 vmid} {
         reach $channel $net 1.0
     }
     draw_tracks
@@ -537,46 +557,32 @@ proc draw_amp {} {
     apply $via $xicp $ytop 2 3
     set yicp $ytop
 
-    # xb34 and xs12: nmos mirrors, drains on the outer strips
+    # mirrors: source strip to its rail on metal3, drains on the outer strips up
+    # metal4 to their tracks, gates to their tracks on metal2
+    set mirror {{inst d0 d2 gate ysource yrail ydrain dgate} {
+        upvar strips strips via via vwire vwire gatevia gatevia gx gx
+        lassign [apply $strips $inst] x0 p yc
+        apply $via [expr {$x0 + $p}] $ysource 2 3
+        apply $vwire metal3 [expr {$x0 + $p}] $ysource $yrail
+        foreach x [list $x0 [expr {$x0 + 2 * $p}]] y [list $d0 $d2] {
+            apply $via $x $ydrain 2 4
+            apply $vwire metal4 $x $ydrain $y
+            apply $via $x $y 3 4
+        }
+        set xg [expr {$x0 + $p / 2}]
+        set yg [expr {$yc + $dgate}]
+        apply $gatevia $xg $yg
+        apply $vwire metal2 $xg $yg $gate
+        apply $via $xg $gate 2 3
+        set gx($inst) $xg
+    }}
     foreach {inst d0 d2 gate} [list xb34 $ynb $yt $ynb xs12 $ys $yout $ys] {
-        lassign [apply $strips $inst] x0 p yc
-        apply $via [expr {$x0 + $p}] 2.95 2 3
-        apply $vwire metal3 [expr {$x0 + $p}] 2.95 0.5
-        apply $via $x0 3.9 2 4
-        apply $vwire metal4 $x0 3.9 $d0
-        apply $via $x0 $d0 3 4
-        set x2 [expr {$x0 + 2 * $p}]
-        apply $via $x2 3.9 2 4
-        apply $vwire metal4 $x2 3.9 $d2
-        apply $via $x2 $d2 3 4
-        set xg [expr {$x0 + $p / 2}]
-        set yg [expr {$yc + 1.22}]
-        apply $gatevia $xg $yg
-        apply $vwire metal2 $xg $yg $gate
-        apply $via $xg $gate 2 3
-        set gx($inst) $xg
+        apply $mirror $inst $d0 $d2 $gate 2.95 0.5 3.9 1.22
     }
-
-    # xa34 and xt12: pmos mirrors
     foreach {inst d0 d2 gate} [list xa34 $ys $yna $yna xt12 $yt $yout $yt] {
-        lassign [apply $strips $inst] x0 p yc
-        set x1 [expr {$x0 + $p}]
-        apply $via $x1 17.6 2 3
-        apply $vwire metal3 $x1 17.6 20.3
-        apply $via $x0 15.5 2 4
-        apply $vwire metal4 $x0 15.5 $d0
-        apply $via $x0 $d0 3 4
-        set x2 [expr {$x0 + 2 * $p}]
-        apply $via $x2 15.5 2 4
-        apply $vwire metal4 $x2 15.5 $d2
-        apply $via $x2 $d2 3 4
-        set xg [expr {$x0 + $p / 2}]
-        set yg [expr {$yc - 2.22}]
-        apply $gatevia $xg $yg
-        apply $vwire metal2 $xg $yg $gate
-        apply $via $xg $gate 2 3
-        set gx($inst) $xg
+        apply $mirror $inst $d0 $d2 $gate 17.6 20.3 15.5 -2.22
     }
+    lassign [apply $strips xt12] x0 p yc
     set xout [expr {$x0 + 2 * $p}]
     set xnb2 $gx(xb34)
     set xs2 $gx(xs12)
@@ -740,7 +746,7 @@ draw_top
 load cp
 
 # port labels
-foreach {net channel} {up B2 upb B2 preset B2 cp_en B2 dn D1 dnb D1 vmid C2 vctrl C icp_ref D2 vdd D2 vss C1} {
+foreach {net channel} {up D1 upb D1 preset B2 cp_en B2 dn B2 dnb B2 vmid C2 vctrl C icp_ref D2 vdd D2 vss C1} {
     tag $net metal2 [tcl::mathfunc::min {*}$::span($channel,$net)] $::track($channel,$net)
 }
 file mkdir build/layout
