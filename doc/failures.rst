@@ -322,6 +322,14 @@ Attempts, each on the same bench at tt:
   down stack is 3 µm wide and its cross-coupled loads 0.5 µm. The extracted pump then gives
   2.6 fC at zero offset, 6.3 and −0.4 fC at ±25 ps, 12.2 and −5.6 fC at ±100 ps and 29.1 and
   −22.7 fC at ±300 ps: no dead zone, 2.0 times the pump current within ±25 ps and 1.3 times
-  beyond ±100 ps, with net charge zero about 20 ps before zero offset.
+  beyond ±100 ps, with net charge zero about 20 ps before zero offset. At ss_hot the same bench
+  gives 2.6 times within ±25 ps and 1.35 times over ±300 ps, and at ff_cold 1.5 and 1.2 times,
+  again with no dead zone.
+
+With these drivers the tt loop bench reads 17.5 ppm, −57.1 dBc, 7.21 % for strike_period,
+9.5 % for agree_phase and 50.6 % for agree_frequency: the transistor loop answers the frequency
+step with a peak of 0.20 ns where the model, whose pump delivers its current once, reaches
+0.32 ns. The excess charge gain near lock is open (``signoff/pending``, rows pfd-gain and
+agree_frequency).
 
 The pump holds 51 MOS instead of 43.
