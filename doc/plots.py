@@ -61,7 +61,7 @@ def lock(folder, corner):
             axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("vctrl (V)")
     axes[1][0].set_ylabel("fdiv - ref (ns)")
-    figure.suptitle("Closed loop on transistors, schematic, %s (bench loop)" % corner, fontsize=9)
+    figure.suptitle("Closed loop on transistors, pump extracted, other blocks schematic, %s (bench loop)" % corner, fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / ("lock_%s.png" % corner))
 
