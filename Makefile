@@ -5,14 +5,14 @@ CONFIG = signoff/sibpll.toml
 # the drawn pump alone, then the loop that simulates it
 CONFIGS = signoff/cp.toml $(CONFIG)
 
-.PHONY: all loop deps test pytest signoff standin crossings plots clean layout
+.PHONY: all loop deps test pytest signoff standin crossings plots clean layout extracted
 
 all: loop
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
-loop: deps layout
+loop: deps extracted
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
 	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
@@ -24,7 +24,7 @@ test: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps layout
+signoff: deps extracted
 	$(SIGNOFF) lock
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
@@ -49,6 +49,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
 	@test -s build/layout/cp.gds || { echo "layout: Magic wrote no build/layout/cp.gds"; exit 1; }
 	klayout -b -r layout/extblock.py -rd gds=build/layout/cp.gds
+
+# the pump's extracted netlist with its parallel fingers merged, which the loop simulates
+extracted: layout
 	$(SIGNOFF) extract signoff/cp.toml cp
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 

@@ -285,7 +285,7 @@ Magic extracts each finger of the drawn pump as its own device, 116 MOS where th
 51 s of CPU against 39 and 40 s on the schematic, and the lock run and the step run had each
 taken 1082 s when they were stopped, against 936 and 881 s for the whole of each run on the
 schematic (``signoff sim signoff/sibpll.toml loop --corner tt``). Three corners of two such runs
-would have taken CI's CPU past its 180 minutes. Fixed: ``make layout`` merges parallel fingers
+would have taken CI's CPU past its 180 minutes. Fixed: ``make extracted`` merges parallel fingers
 into multi-finger devices and leaves out the dummies on a rail (``layout/merge_fingers.py``,
 45 MOS), which the loop
 configuration simulates as the pump's extracted netlist with all of Magic's wiring capacitance.

@@ -86,7 +86,7 @@ up and down currents against their mean.
 The loop configuration ``signoff/sibpll.toml`` gives the pump its ``layout`` key, so every
 bench there simulates the extracted pump and the other blocks from their schematics. Magic
 extracts every finger as its own device, 124 MOS against the schematic's 51, and the loop's CPU
-grows with the device count. ``make layout`` therefore also runs ``signoff extract`` on the
+grows with the device count. ``make extracted`` therefore runs ``signoff extract`` on the
 pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
 width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
 areas and perimeters on the side each belongs to. Dummies with every terminal on one rail are

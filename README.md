@@ -104,6 +104,7 @@ that list.
 |---|---|
 | `make` | installs the Python packages if they are missing, runs the closed transistor loop at tt and prints its lock figure |
 | `make layout` | draws the charge pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` (`doc/layout.rst`) |
+| `make extracted` | draws the pump, extracts it and merges its parallel fingers into `build/layout/cp_merged.spice`, the netlist that the loop configuration simulates |
 | `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=`, and the layout plot from a fresh `make layout` |
