@@ -99,6 +99,35 @@ Blocks
 
 The IP holds 240 MOS in all, which sets the CPU time of the transistor loop.
 
+Charge pump layout
+------------------
+
+.. image:: img/cp_layout.png
+
+The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures below are from
+``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 76.37 µm by 56.71 µm, 4330.9 µm² (``cp.area_um2``)
+   * - wiring capacitance, every net (Magic, capacitance only)
+     - 383.9 fF (``cp.wiring_fF``), of which vctrl 21.4 fF and idle 42.6 fF
+   * - DRC, kit KLayout deck (density and antenna rules not run)
+     - 0 errors
+   * - LVS, Magic and netgen against ``ip/cp.sp``
+     - match
+   * - ``cp_match``, up against down over 0.30 to 0.80 V at 65 µA, schematic
+     - 5.10 % (tt), 6.80 % (ss_hot), 4.77 % (ff_cold)
+   * - ``cp_match``, the same, extracted
+     - 5.10 % (tt), 6.80 % (ss_hot), 4.77 % (ff_cold)
+
+The schematic figures of ``cp_match`` are from ``signoff sim signoff/cp.toml cp --schematic``
+at each corner on the same sources.
+
 Design targets
 --------------
 
@@ -223,8 +252,9 @@ two runs, the bench fits the loop model at the corner from the short decks ``cp_
 Figures by corner
 -----------------
 
-All figures are from the schematic and from one run of ``make test`` in a fresh clone
-(``signoff run signoff/sibpll.toml``, the second of the two runs in the README): bench ``model``
+All figures are from one run of ``make test`` in a fresh clone (``signoff run
+signoff/sibpll.toml``, the third of the runs in the README), with the pump extracted from its
+layout and the other blocks from their schematics: bench ``model``
 for the block figures and the loop model, bench ``loop`` for the closed loop on transistors and
 its comparison with the model, and bench ``pump`` for the pump, whose run at tt also takes ten
 fixed-seed mismatch samples. Figures of the loop model are on block tables simulated at the
@@ -254,7 +284,7 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - 1.253
      - 1.797
    * - smallest band overlap (%)
-     - 64.0
+     - 63.8
      - 66.0
      - 61.4
    * - smallest band-centre step (%)
@@ -282,9 +312,9 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - 1.75 to 2.05
      - 2.27 to 2.69
    * - phase margin, smallest (°)
-     - 60.4
-     - 60.4
-     - 60.1
+     - 60.5
+     - 60.5
+     - 60.2
    * - drift margin after 25 K either way (mV)
      - 51.5
      - 14.5
@@ -294,7 +324,7 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - 13.77
      - 13.77
    * - back within 1 % after ±0.2 pC, worst (µs)
-     - 0.101
+     - 0.099
      - 0.033
      - 0.102
    * - back within 1 % after ±0.5 pC, worst (µs)
@@ -306,43 +336,43 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - 0
      - 0
    * - loss of lock after a step the band cannot follow (µs)
-     - 0.560
+     - 1.148
      - 0.540
      - 0.233
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
-     - −0.039
-     - −0.034
-     - −0.017
+     - −0.047
+     - −0.041
+     - −0.023
    * - lock run, last ten reference cycles (ppm)
-     - 15.6
-     - 11.9
-     - 1.8
+     - 17.5
+     - 12.1
+     - 1.3
    * - reference spur (dBc)
-     - −64.4
-     - −71.8
-     - −85.3
+     - −57.1
+     - −58.9
+     - −64.7
    * - largest period deviation after ±0.2 pC (%)
-     - 7.37
-     - 4.25
+     - 7.21
+     - 4.28
      - 10.73
    * - power of the settled loop (mW)
-     - 2.01
+     - 2.02
      - 2.10
      - 2.06
    * - model against transistors, phase step (%)
-     - 4.75
-     - 5.55
-     - 2.05
-   * - model against transistors, frequency step (%)
-     - 7.79
-     - 7.60
-     - 3.97
+     - 9.50
+     - 10.98
+     - 6.64
+   * - model against transistors, frequency step (%, not met)
+     - 50.6
+     - 36.3
+     - 33.1
    * - CPU time of the lock run and the step run (s)
-     - 936, 881
-     - 918, 847
-     - 968, 907
+     - 890, 867
+     - 889, 796
+     - 932, 916
    * - pump mismatch over the window (%)
-     - 5.13, and 4.97 to 7.28 over 10 samples
+     - 5.13, and 5.10 to 6.74 over 10 samples
      - 6.01
      - 7.01
 
@@ -353,5 +383,8 @@ after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count
 below about 0.42 GHz.
 
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the charge gain
-of the PFD and pump near zero offset, the idle node during pump pulses, and the pump's power
-against its block budget.
+of the PFD and the drawn pump near zero offset (1.5 to 2.6 times the pump current within
+±25 ps), which makes the transistor loop answer the frequency step faster than the model and
+leaves agree_frequency unmet, the idle node during pump pulses, and the pump's power against its
+block budget. The README compares the loop's pump-dependent rows on the schematic pump and on
+the drawn pump.

@@ -332,4 +332,10 @@ step with a peak of 0.20 ns where the model, whose pump delivers its current onc
 0.32 ns. The excess charge gain near lock is open (``signoff/pending``, rows pfd-gain and
 agree_frequency).
 
+In the fresh-clone run of commit 218665c, against the schematic run of commit 2165f51, these
+loop rows moved with the drawn pump: the spur from −64.4, −71.8 and −85.3 dBc to −57.1, −58.9
+and −64.7 dBc (tt, ss_hot, ff_cold), agree_phase from 2.0 to 5.6 % to 6.6 to 11.0 %, and
+agree_frequency from 4.0 to 7.8 % to 33.1 to 50.6 %, which misses its 20 %. Lock, strike period
+and power moved by under 2 ppm, 0.2 points and 0.01 mW, and the pump's DC rows did not move.
+
 The pump holds 51 MOS instead of 43.

@@ -25,41 +25,73 @@ of a microsecond.
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of this revision's sources
-(`signoff run signoff/sibpll.toml`, the run whose CPU times are given below). Figures of bench
-`model` and `loop` come from the schematic (no layout exists yet) at each corner; rows marked
-model are the fitted loop model's, on block tables simulated at that corner. Limits are the
-specification's. Rows that have no figure yet are listed in `signoff/pending`.
+Every figure below is from one run of `make test` in a fresh clone of commit 218665c
+(`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). In every bench the
+charge pump is its extracted layout (capacitance only, parallel fingers merged) and the other
+blocks are their schematics. Rows marked model are the fitted loop model's, on block tables
+simulated at that corner. Limits are the specification's. Rows that are not met, or have no
+figure yet, are listed in `signoff/pending`.
 
 | Row (specification) | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.504 | 0.462 | 0.552 | model, schematic |
-| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.380 | 1.167 | 1.630 | model, schematic |
-| band_overlap: smallest overlap of adjacent bands | at least 10 % | 64.0 | 66.0 | 61.4 | model, schematic |
-| band_order: smallest rise of band centre | at least 2 % | 6.37 | 5.74 | 7.20 | model, schematic |
-| divider_margin: divider against band 7 at vctrl = vdd, every S | at least 10 % | 102.6 | 139.4 | 67.0 | model, schematic |
-| bias_start: bias within 5 % from the supply at 95 %, 10 ns step and 100 µs ramp | at most 2 µs | 0.222 | 0.245 | 0.185 | model, schematic |
-| drift: lock point inside the window after 25 K either way | at least 0 mV | 51.5 | 14.5 | 55.6 | model on schematic band tables |
+| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.504 | 0.462 | 0.552 | model, oscillator schematic |
+| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.380 | 1.167 | 1.630 | model, oscillator schematic |
+| band_overlap: smallest overlap of adjacent bands | at least 10 % | 63.8 | 66.0 | 61.4 | model, oscillator schematic |
+| band_order: smallest rise of band centre | at least 2 % | 6.37 | 5.74 | 7.20 | model, oscillator schematic |
+| divider_margin: divider against band 7 at vctrl = vdd, every S | at least 10 % | 102.6 | 139.4 | 67.0 | model, divider schematic |
+| bias_start: bias within 5 % from the supply at 95 %, 10 ns step and 100 µs ramp | at most 2 µs | 0.222 | 0.245 | 0.185 | model, bias schematic |
+| drift: lock point inside the window after 25 K either way | at least 0 mV | 51.5 | 14.5 | 55.6 | model on band tables |
 | cold_lock: reset to lock, band search included, worst of N = 16 to 20 | at most 30 µs | 13.77 | 13.77 | 13.77 | model with the logic |
 | bandwidth: unity-gain frequency, every N and lock point | 1.5 to 3 MHz | 2.05 to 2.37 | 1.75 to 2.05 | 2.27 to 2.69 | model, sampled loop |
-| phase_margin: same cases | at least 55° | 60.4 | 60.4 | 60.1 | model, sampled loop |
-| strike_recovery: back within 1 % after ±0.2 pC | at most 2 µs | 0.101 | 0.033 | 0.102 | model |
+| phase_margin: same cases | at least 55° | 60.5 | 60.5 | 60.2 | model, sampled loop |
+| strike_recovery: back within 1 % after ±0.2 pC | at most 2 µs | 0.099 | 0.033 | 0.102 | model |
 | strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.163 | 0.177 | 0.158 | model |
 | strike_lol: loss-of-lock assertions after ±0.2 and ±0.5 pC | 0 | 0 | 0 | 0 | model with the logic |
-| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 0.560 | 0.540 | 0.233 | model with the logic |
-| lock_typical, lock_corners: last ten reference cycles | at most 100 ppm | 15.6 | 11.9 | 1.8 | loop, lock run, schematic |
-| spur: reference spur of the settled loop | at most −35 dBc | −64.4 | −71.8 | −85.3 | loop, lock run, schematic |
-| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.37 | 4.25 | 10.73 | loop, lock run, schematic |
-| power: settled loop, output into 200 fF | at most 9 mW | 2.01 | (2.10) | (2.06) | loop, lock run, schematic |
-| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 4.75 | 5.55 | 2.05 | loop, step run and model |
-| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 7.79 | 7.60 | 3.97 | loop, step run and model |
-| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 4.97 to 7.28 | | | pump, schematic |
-| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump, schematic |
+| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 1.148 | 0.540 | 0.233 | model with the logic |
+| lock_typical, lock_corners: last ten reference cycles | at most 100 ppm | 17.5 | 12.1 | 1.3 | loop, lock run |
+| spur: reference spur of the settled loop | at most −35 dBc | −57.1 | −58.9 | −64.7 | loop, lock run |
+| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.21 | 4.28 | 10.73 | loop, lock run |
+| power: settled loop, output into 200 fF | at most 9 mW | 2.02 | (2.10) | (2.06) | loop, lock run |
+| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 9.50 | 10.98 | 6.64 | loop, step run and model |
+| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | **50.6** | **36.3** | **33.1** | loop, step run and model (not met, pending) |
+| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 5.10 to 6.74 | | | pump |
+| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump |
+| cp_match: the pump alone at 65 µA over 0.30 to 0.80 V | at most 10 % | 5.10 | 6.80 | 4.77 | cp (`signoff/cp.toml`) |
 | logic_bench: failed checks of the self-checking bench on the model | 0 | 0 | | | logic, typical model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 | | | logic, RTL |
 
 Power is judged at tt only; the other two corners are printed in parentheses. The rows jitter,
-flow_violations, slack_slow and slack_fast have no figure yet (`signoff/pending`).
+flow_violations, slack_slow and slack_fast have no figure yet, and agree_frequency is not met
+(`signoff/pending`). The drawn pump measures 4330.9 µm² with 383.9 fF of wiring capacitance,
+passes the kit's DRC deck with no error and matches its schematic in LVS.
+
+### Schematic and extracted pump
+
+The loop's rows that the pump sets, with the pump from its schematic and from its layout. The
+schematic column is the fresh-clone run of commit 2165f51, whose pump still had its earlier
+switch drivers (a differential gate with cross-coupled loads on each switch pair); the
+extracted column is the run above, with an inverter on each switch gate. Drawn with the earlier
+drivers, the pump delivered no net charge from about −100 to +25 ps of phase offset, and the
+tt loop bench read 83.5 ppm and 115.8 % for agree_frequency (`doc/failures.rst`). The pump rows are DC sweeps, which the
+drivers do not affect, and `signoff sim ... --schematic` on this revision gives the same
+schematic figures as the earlier run.
+
+| Row | Schematic, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold |
+|---|---|---|
+| lock_corners (ppm) | 15.6 / 11.9 / 1.8 | 17.5 / 12.1 / 1.3 |
+| spur (dBc) | −64.4 / −71.8 / −85.3 | −57.1 / −58.9 / −64.7 |
+| strike_period (%) | 7.37 / 4.25 / 10.73 | 7.21 / 4.28 / 10.73 |
+| power (mW) | 2.01 / 2.10 / 2.06 | 2.02 / 2.10 / 2.06 |
+| agree_phase (%) | 4.75 / 5.55 / 2.05 | 9.50 / 10.98 / 6.64 |
+| agree_frequency (%) | 7.79 / 7.60 / 3.97 | 50.6 / 36.3 / 33.1 |
+| pump_match, 10 samples at tt (%) | 4.97 to 7.28 | 5.10 to 6.74 |
+| pump_match_corners (%) | 5.13 / 6.01 / 7.01 | 5.13 / 6.01 / 7.01 |
+| cp_match (%) | 5.10 / 6.80 / 4.77 | 5.10 / 6.80 / 4.77 |
+
+With the drawn pump the PFD and pump deliver 1.5 to 2.6 times the pump current within ±25 ps
+of zero offset (`benches/pfd_gain.sp`), so the transistor loop answers the small frequency step
+faster than the model, whose pump delivers its current once. The model rows above keep their
+figures because the model uses the pump's DC currents.
 
 The benches print these figures too, which no row judges:
 
@@ -68,20 +100,23 @@ The benches print these figures too, which no row judges:
 | g·e at vctrl = 0.30 V, smallest and largest over the bands | 0.693, 0.778 | 0.648, 0.757 | 0.602, 0.658 | model |
 | g·e at vctrl = 0.80 V, smallest and largest | 0.681, 0.786 | 0.666, 0.752 | 0.762, 0.860 | model |
 | sign of K_v at both window ends over every band | +1, +1 | +1, +1 | +1, +1 | model |
-| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.039 % | −0.034 % | −0.017 % | loop, start run |
-| CPU of the lock run on one core (`lock_cpu_s`) | 1012 s | 996 s | 1055 s | loop |
-| CPU of the step run on one core (`step_cpu_s`) | 964 s | 916 s | 992 s | loop |
+| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.047 % | −0.041 % | −0.023 % | loop, start run |
+| CPU of the lock run on one core (`lock_cpu_s`) | 890 s | 889 s | 932 s | loop |
+| CPU of the step run on one core (`step_cpu_s`) | 867 s | 796 s | 916 s | loop |
 
 The loop runs at N = 18 at tt, 20 at ss_hot and 16 at ff_cold. The lock run starts at the lock
 voltage interpolated from the oscillator bench with the reference 2 ns ahead of the divided edge
 at the PFD, and the step run starts in lock and takes a reference phase step of 1 ns and a
 frequency step of 0.5 %, which the loop model runs from the same start. The closed-loop bench
-is described in `doc/datasheet.rst`, the loop model and its figures in `doc/model.rst`, the
-control logic in `doc/logic.rst`, and the corner crossings in `doc/crossings.rst`.
+is described in `doc/datasheet.rst`, the pump's layout in `doc/layout.rst`, the loop model and
+its figures in `doc/model.rst`, the control logic in `doc/logic.rst`, and the corner crossings
+in `doc/crossings.rst`.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
 ![Closed loop at tt](doc/img/lock_tt.png)
+
+![Charge pump layout](doc/img/cp_layout.png)
 
 ## Sign-off
 
@@ -113,27 +148,28 @@ that list.
 ## CPU time
 
 The transistor loop is two runs a corner, a lock run of 1.81 µs and a step run of 1.70 µs, which
-go side by side, with the three corners side by side too. Two runs of `.ci/run` in fresh clones
-on the same 8-core machine gave the same figures and these CPU times, on one core each. The
-first (commit 7b2f873) ended red on a planted fault whose patch stopped the model from locking,
-and the second (commit 2165f51, with that fault replaced, its sources otherwise the same) ended
-SIGNOFF OPEN:
+go side by side, with the three corners side by side too. Three runs of `.ci/run` in fresh
+clones on the same 8-core machine are recorded here, with the CPU of each loop run on one core.
+The first (commit 7b2f873) ended red on a planted fault whose patch stopped the model from
+locking. The second (commit 2165f51) ended SIGNOFF OPEN with every block from its schematic.
+The third (commit 218665c) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with
+the drawn pump.
 
-| Corner | Lock run | Step run |
+| Corner | Lock run (7b2f873, 2165f51, 218665c) | Step run (7b2f873, 2165f51, 218665c) |
 |---|---|---|
-| tt | 1012 s, 936 s | 964 s, 881 s |
-| ss_hot | 996 s, 918 s | 916 s, 847 s |
-| ff_cold | 1055 s, 968 s | 992 s, 907 s |
+| tt | 1012 s, 936 s, 890 s | 964 s, 881 s, 867 s |
+| ss_hot | 996 s, 918 s, 889 s | 916 s, 847 s, 796 s |
+| ff_cold | 1055 s, 968 s, 932 s | 992 s, 907 s, 916 s |
 
-Every run is under the 20 minutes a run that the design targets. The model bench took 405 to
-452 s of CPU a corner in the second run, against its 8 minutes. The
-whole `make test` took 39.1 and 35.7 minutes of wall time and 166.5 and 155.7 minutes of CPU
-(user and system of every child), against 30 minutes on 8 cores and 180 minutes of CPU. The
-benches take about 22.5 minutes side by side, and the three planted faults then run one after
-another for 13 to 16 minutes, the bandwidth fault rerunning the model bench at every corner, so
-the wall time is over its target while the CPU is within it. `signoff/pending` lists the wall
-time. The kit, ngspice and `signoff` must be installed. `.ci/run` installs the rest (Icarus, Magic
-and KLayout from Debian where they are missing, and the Python packages) and calls `make test`.
+Every run is under the 20 minutes a run that the design targets. In the third run the model
+bench took 438 to 491 s of CPU a corner against its 8 minutes. Its block decks now run side by
+side, the band table in two halves, so a fault on a model row costs about half the wall time it
+did. The whole `make test` took 39.1, 35.7 and 29.4 minutes of wall time and 166.5, 155.7 and
+161.0 minutes of CPU (user and system of every child), against 30 minutes on 8 cores and 180
+minutes of CPU. In the third run the benches took 21.6 minutes side by side and the three
+planted faults 6.5 minutes, so the wall time met its target with 0.6 minutes to spare. The kit,
+ngspice and `signoff` must be installed. `.ci/run` installs the rest (Icarus, Magic and
+KLayout from Debian where they are missing, and the Python packages) and calls `make test`.
 
 ## Contents
 
