@@ -338,4 +338,11 @@ and −64.7 dBc (tt, ss_hot, ff_cold), agree_phase from 2.0 to 5.6 % to 6.6 to 1
 agree_frequency from 4.0 to 7.8 % to 33.1 to 50.6 %, which misses its 20 %. Lock, strike period
 and power moved by under 2 ppm, 0.2 points and 0.01 mW, and the pump's DC rows did not move.
 
+One further trial, not kept: the PFD's reset resistors twice as long (rppd 14 µm, pulses of
+267 and 262 ps at zero offset at tt instead of 214 ps). The PFD and pump bench then gives 1.34
+times the pump current within ±25 ps and 1.27 times over ±300 ps at tt (1.52 and 1.34 at
+ss_hot), and the tt loop bench reads 26.7 % for agree_frequency, 6.6 % for agree_phase, 19.3 ppm
+and −56.6 dBc (``signoff sim signoff/sibpll.toml loop --corner tt``). The row is still missed,
+so the change was not kept and was not run at the other corners.
+
 The pump holds 51 MOS instead of 43.
