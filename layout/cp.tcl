@@ -42,6 +42,11 @@ proc pin {inst label} {
 # Label centres fall on the half grid, so drops are snapped to 5 nm.
 proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
 
+# one 0.3 um via square centred on x y
+proc cut {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 proc tracks {channel y0 nets} {
     set y $y0
     foreach net $nets {
@@ -57,7 +62,7 @@ proc drop {x y net channel {width 0.26}} {
     set ty $::track($channel,$net)
     set h [expr {$width / 2.0}]
     rect metal1 [expr {$x - $h}] [expr {min($y, $ty - 0.15)}] [expr {$x + $h}] [expr {max($y, $ty + 0.15)}]
-    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+    cut via1 $x $ty
     lappend ::span($channel,$net) $x
 }
 
@@ -66,7 +71,7 @@ proc riser {net x args} {
     set ys {}
     foreach channel $args {
         set ty $::track($channel,$net)
-        rect via2 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+        cut via2 $x $ty
         lappend ::span($channel,$net) $x
         lappend ys $ty
     }
@@ -716,9 +721,9 @@ proc draw_top {} {
     foreach {net channel x} [list vdd C2 [expr {$::ampx - 0.45}] icp_ref D2 [expr {$::ampx - 1.05}]] {
         set y1 $::track($channel,$net)
         set y2 [lindex [pin $amp $net] 1]
-        rect via2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+        cut via2 $x $y1
         rect metal3 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
-        rect via2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+        cut via2 $x $y2
         rect metal2 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$::ampx + 0.3}] [expr {$y2 + 0.15}]
     }
 
@@ -727,7 +732,7 @@ proc draw_top {} {
     set y1 $::track(B1,vss)
     foreach dx {4 14 24 34} {
         set x [expr {$::ampx + $dx}]
-        rect via2 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y1 + 0.15}]
+        cut via2 $x $y1
         rect metal3 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$sy + 0.3}]
     }
     tag iamp metal2 {*}[pin $amp iamp]
