@@ -16,7 +16,10 @@ implants and fill markers hidden).
 Floorplan
 ---------
 
-The block is 76.37 µm by 56.71 µm (4330.9 µm²). Two subcells are placed in the top cell ``cp``.
+The block is 76.37 µm by 56.71 µm (4330.9 µm²). Sizes and wiring capacitances on this page are
+from the extracted layout: the area from ``signoff run signoff/cp.toml`` in the fresh-clone run
+of commit 218665c, the capacitances of single nets from ``make extracted`` on the same layout.
+Two subcells are placed in the top cell ``cp``.
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +56,10 @@ Switches and vctrl
 Each steering pair is one two-finger device with the shared source (su or sd) on the middle
 strip, so the vctrl and idle fingers are mirror images. The preset transmission gate sits beside
 the switches, NMOS under PMOS in the same column. vctrl and idle cross the channel as straight
-metal columns, and their tracks run about 7 µm to the amplifier with idle below and vss above.
+metal columns, and their tracks run straight to the amplifier with idle below and vss above.
 vctrl runs beside vss and idle, not beside the switch gate wires (guv, gui, gdv, gdi). In the
 extracted netlist it couples 0.2 fF of its 21.4 fF of wiring to those nets and to the drive
-nodes behind them. idle is 0.6 µm wide
-because it carries a whole pump current during a pulse.
+nodes behind them. idle is 0.6 µm wide because it carries a whole pump current during a pulse.
 
 Routing uses Metal1 drops from the device strips to Metal2 tracks in the channels, and Metal3
 and Metal4 risers between channels. The switch drivers sit at the right end of the logic rows,
