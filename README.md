@@ -153,21 +153,24 @@ clones on the same 8-core machine are recorded here, with the CPU of each loop r
 The first (commit 7b2f873) ended red on a planted fault whose patch stopped the model from
 locking. The second (commit 2165f51) ended SIGNOFF OPEN with every block from its schematic.
 The third (commit 218665c) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with
-the drawn pump.
+the drawn pump. The fourth (commit b880c76, the same circuits and layout geometry as the third)
+ended the same way with the same figures.
 
-| Corner | Lock run (7b2f873, 2165f51, 218665c) | Step run (7b2f873, 2165f51, 218665c) |
+| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76) | Step run (7b2f873, 2165f51, 218665c, b880c76) |
 |---|---|---|
-| tt | 1012 s, 936 s, 890 s | 964 s, 881 s, 867 s |
-| ss_hot | 996 s, 918 s, 889 s | 916 s, 847 s, 796 s |
-| ff_cold | 1055 s, 968 s, 932 s | 992 s, 907 s, 916 s |
+| tt | 1012 s, 936 s, 890 s, 758 s | 964 s, 881 s, 867 s, 719 s |
+| ss_hot | 996 s, 918 s, 889 s, 696 s | 916 s, 847 s, 796 s, 642 s |
+| ff_cold | 1055 s, 968 s, 932 s, 746 s | 992 s, 907 s, 916 s, 688 s |
 
 Every run is under the 20 minutes a run that the design targets. In the third run the model
 bench took 438 to 491 s of CPU a corner against its 8 minutes. Its block decks now run side by
 side, the band table in two halves, so a fault on a model row costs about half the wall time it
-did. The whole `make test` took 39.1, 35.7 and 29.4 minutes of wall time and 166.5, 155.7 and
-161.0 minutes of CPU (user and system of every child), against 30 minutes on 8 cores and 180
-minutes of CPU. In the third run the benches took 21.6 minutes side by side and the three
-planted faults 6.5 minutes, so the wall time met its target with 0.6 minutes to spare. The kit,
+did. The whole `make test` took 39.1, 35.7, 29.4 and 23.1 minutes of wall time and 166.5,
+155.7, 161.0 and 125.8 minutes of CPU (user and system of every child), against 30 minutes on 8
+cores and 180 minutes of CPU. In the third run the benches took 21.6 minutes side by side and
+the three planted faults 6.5 minutes, so the wall time met its target with 0.6 minutes to spare.
+The fourth run used the same work on the same machine and took a fifth less CPU in every
+simulation, so the spread between runs is of the same size as the margin. The kit,
 ngspice and `signoff` must be installed. `.ci/run` installs the rest (Icarus, Magic and
 KLayout from Debian where they are missing, and the Python packages) and calls `make test`.
 
