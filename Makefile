@@ -5,16 +5,24 @@ CONFIG = signoff/sibpll.toml
 # the drawn pump alone, then the loop that simulates it
 CONFIGS = signoff/cp.toml $(CONFIG)
 
-.PHONY: all loop deps test pytest signoff standin crossings plots clean layout extracted
+.PHONY: all loop deps test pytest signoff standin crossings supply plots clean layout extracted
 
 all: loop
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
+# signoff sim prints the bench's figures only when it ends, so the loop bench's progress
+# lines are followed from its progress log while it runs
+LOOP_RUN = build/signoff/sibpll.sim.loop/spec/loop/tt
+
 loop: deps extracted
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log
+	@echo "loop: figures in build/loop_tt.log, the bench's whole output in $(LOOP_RUN)/command.log"
+	@echo "loop: progress of the transistor runs, also in $(LOOP_RUN)/progress.log"
+	@tail -n 0 -F $(LOOP_RUN)/progress.log 2>/dev/null & follower=$$!; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt | tee build/loop_tt.log; \
+	kill $$follower 2>/dev/null; true
 	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
 
 # wall time and CPU of the whole run, every simulation included
@@ -40,6 +48,10 @@ standin: deps
 crossings: deps
 	@$(PYTHON) tools/timed.py $(PYTHON) benches/crossings.py
 
+# oscillator pushing by the supply at tt with vctrl held, outside CI, runs in build/supply
+supply: deps
+	$(PYTHON) benches/supply.py
+
 clean:
 	rm -rf build
 
@@ -56,7 +68,7 @@ extracted: layout
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 
 # datasheet plots from a loop run at tt, by default the last signoff sim of it
-RUN ?= build/signoff/sibpll.sim.loop/spec/loop/tt
+RUN ?= $(LOOP_RUN)
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(RUN)

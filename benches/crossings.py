@@ -186,8 +186,8 @@ def write_header(crossing, spec):
     return path
 
 
-def corner(crossing, cells):
-    folder = FOLDER / crossing.name
+def corner(crossing, cells, root=FOLDER):
+    folder = root / crossing.name
     return Corner({"SIGNOFF_CORNER": crossing.name, "SIGNOFF_HEADER": str(folder / "header.spice"),
                    "SIGNOFF_NETLIST": str(cells), "SIGNOFF_DIR": str(folder),
                    "SIGNOFF_VDD": str(crossing.vdd), "SIGNOFF_TEMP": str(crossing.temp),

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +16,12 @@ OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 # levels above the leaf blocks, which the sign-off netlist leaves out
 UPPER_LEVELS = [ROOT / "ip/divider.sp", ROOT / "ip/sibpll.sp"]
+
+NGSPICE = "ngspice"
+PROGRESS_LOG = "progress.log"
+
+_printing = threading.Lock()
+_announced = set()
 
 
 class Corner:
@@ -65,9 +72,31 @@ def run(corner, bench, timeout_s=1800, name=None):
     """Prepare and run one bench deck in its own folder (NAME, else BENCH); return (log, cpu seconds, folder)."""
     workdir = corner.folder / (name or bench)
     deck = prepare(corner, bench, workdir)
-    log, cpu = run_ngspice(deck, workdir, timeout_s)
+    log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner),
+                           label="%s %s" % (name or bench, corner.name))
     (workdir / "run.log").write_text(log)
     return log, cpu, workdir
+
+
+def reporter(corner):
+    """Progress lines of the corner's runs, printed and added to progress.log in its folder.
+
+    The sign-off command shows a bench's output only when the bench ends, so the bench names
+    the log once, before its first run reports.
+    """
+    path = corner.folder / PROGRESS_LOG
+    with _printing:
+        if path not in _announced:
+            _announced.add(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            note("progress of the ngspice runs in %s" % path)
+
+    def report(text):
+        with _printing:
+            note(text)
+            with open(path, "a") as log:
+                log.write(text + "\n")
+    return report
 
 
 def bench_main(function, *args):

@@ -109,9 +109,13 @@ A first split that watched each strike for 0.3 µs and each step for 1 µs took 
 was within 15 ps of its final value 0.75 µs after each step, against peaks of 1 ns and 0.27 ns.
 The period deviation had fallen from about 6 % to under 0.3 % 0.2 µs after each strike, against
 0.19 % in the settled window. The watches were cut to 0.75 µs for a step and 0.25 µs for a
-strike, which leaves 2.01 µs for the lock run and 1.70 µs for the step run, and every run now
-takes under 30 minutes (README). Open: the lock run stays above the 20 minutes a run that leaves
-CI room for the loop model and the logic.
+strike, which left 2.01 µs for the lock run and 1.70 µs for the step run, and every run then
+took under 30 minutes. The lock run still took more than the 20 minutes a run that leaves CI
+room for the loop model and the logic. The strike watch was then cut to 0.15 µs, since the
+period is back within 1 % about 110 ns after a 0.2 pC strike at tt, and the lock run is now
+1.81 µs. Fixed: in the four fresh-clone runs of ``.ci/run`` in the README's CPU table (commits
+7b2f873, 2165f51, 218665c and b880c76) the lock run took 696 to 1055 s of CPU a corner and the
+step run 642 to 992 s, which is under 20 minutes for every run.
 
 Step run started off the divided edge
 -------------------------------------
@@ -171,9 +175,12 @@ finished switching when a pulse of 200 to 290 ps ends, and about a tenth from th
 pulses do not end together near zero. The kit flip-flops gave the pump current because their
 pulses were about 440 ps wide. Longer pulses alone (up to 480 ps at ss_hot with a longer rppd)
 still left 1.2 to 1.36. The loop's small-signal gain near lock is therefore up to 1.5 times what
-the model assumes, while the 1 ns phase step and the 0.5 % frequency step, which are large
-signals, agree with the model within 8 % at ss_hot and ff_cold. Open: pump switch drivers that
-settle within about 150 ps at ss_hot.
+the model assumes. With the schematic pump, the 1 ns phase step and the 0.5 % frequency step,
+which are large signals, agreed with the model within 8 % at every corner (agree_phase 2.05 to
+5.55 % and agree_frequency 3.97 to 7.79 %, fresh-clone run of commit 2165f51 in the README).
+With the drawn pump the same rows read 6.64 to 10.98 % and 33.1 to 50.6 % (fresh-clone run of
+commit 218665c), for the reasons given under the dead zone of the drawn pump's switch drivers
+below. Open: pump switch drivers that settle within about 150 ps at ss_hot.
 
 Oscillator bench read single points low
 ---------------------------------------
@@ -280,15 +287,17 @@ pump_match and pump_match_corners judge the pump at the currents the loop gives 
 Extracted pump slows the transistor loop
 ----------------------------------------
 
-Magic extracts each finger of the drawn pump as its own device, 116 MOS where the schematic has
-43 instances with multiple fingers. With that netlist the open-loop start runs at tt took 49 and
-51 s of CPU against 39 and 40 s on the schematic, and the lock run and the step run had each
-taken 1082 s when they were stopped, against 936 and 881 s for the whole of each run on the
-schematic (``signoff sim signoff/sibpll.toml loop --corner tt``). Three corners of two such runs
-would have taken CI's CPU past its 180 minutes. Fixed: ``make extracted`` merges parallel fingers
-into multi-finger devices and leaves out the dummies on a rail (``layout/merge_fingers.py``,
-45 MOS), which the loop
-configuration simulates as the pump's extracted netlist with all of Magic's wiring capacitance.
+Magic extracted each finger of the first drawn pump as its own device, 116 MOS where its
+schematic had 43 instances with multiple fingers. With that netlist the open-loop start runs at
+tt took 49 and 51 s of CPU against 39 and 40 s on the schematic, and the lock run and the step
+run had each taken 1082 s when they were stopped, against 936 and 881 s for the whole of each
+run on the schematic (``signoff sim signoff/sibpll.toml loop --corner tt``). Three corners of
+two such runs would have taken CI's CPU past its 180 minutes. Fixed: ``make extracted`` merges
+parallel fingers into multi-finger devices and leaves out the dummies on a rail
+(``layout/merge_fingers.py``, 45 MOS for that pump), which the loop configuration simulates as
+the pump's extracted netlist with all of Magic's wiring capacitance. These counts precede the
+inverters on the switch gates (below). The pump now holds 51 MOS in ``ip/cp.sp``, Magic
+extracts 124 and the merged netlist holds 53, as ``doc/layout.rst`` gives.
 
 Dead zone of the drawn pump's switch drivers
 --------------------------------------------
@@ -344,5 +353,3 @@ times the pump current within ±25 ps and 1.27 times over ±300 ps at tt (1.52 a
 ss_hot), and the tt loop bench reads 26.7 % for agree_frequency, 6.6 % for agree_phase, 19.3 ppm
 and −56.6 dBc (``signoff sim signoff/sibpll.toml loop --corner tt``). The row is still missed,
 so the change was not kept and was not run at the other corners.
-
-The pump holds 51 MOS instead of 43.

@@ -4,9 +4,9 @@ sibpll is the core-clock PLL of a radiation-tolerant many-core processor. It mul
 50 MHz reference by N = 16 to 20 and delivers 0.80 to 1.00 GHz to the clock tree. It is an
 integer-N charge-pump PLL in IHP SG13G2 at 1.2 V, with every analog block as transistors in
 ngspice and its control logic in SystemVerilog. The pump's idle current flows into a node held
-at vctrl, and the filter's shunt capacitor and the loop gain are chosen so that a charge strike
-at the pump output moves the output period by a few percent and is forgotten within a fraction
-of a microsecond.
+at vctrl, and the filter's shunt capacitor and the loop gain are chosen so that a 0.2 pC charge
+strike at the pump output moves the output period by 4.3 to 10.7 % at its peak, depending on
+the corner (row strike_period below), and is forgotten within a fraction of a microsecond.
 
 ```
             +-----+  up/upb   +---------------+  vctrl  +--------------------+ vco_out +--------+
@@ -133,17 +133,38 @@ The pump's configuration ends SIGNOFF PASS. The loop's stands at SIGNOFF OPEN: e
 fails is on the pending list `signoff/pending`, each with its reason, and `make test` prints
 that list.
 
+## Prerequisites
+
+`make` and `make test` need the following on the machine.
+
+| Prerequisite | Used for |
+|---|---|
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, where `PDK_ROOT` defaults to `/opt/pdk` (Makefile, `benches/deckrun.py`) | device models and their OSDI files, standard cells, Magic's and KLayout's technology files |
+| ngspice with OSDI support, which loads the kit's compiled PSP models | every transistor bench |
+| Magic | drawing and extracting the charge pump |
+| KLayout, in batch mode | the rppd's EXTBlock layer on the drawn pump |
+| Icarus Verilog (`iverilog`, `vvp`) | the loop model, which the loop bench also runs, and the logic bench |
+| `signoff` | corner headers and netlists for the benches, extraction, and the judging of every row |
+| Python 3 with the packages in `requirements.txt` (numpy, pytest) | bench scripts, measurement code and tests; `make` installs the packages with pip when they are missing |
+| GNU make | every target below |
+
+`make plots` also needs matplotlib, which it installs when it is missing. `.ci/run` installs
+make and the Python packages, installs Icarus, Magic and KLayout from Debian where they are
+missing, checks that ngspice, `signoff`, `iverilog`, `vvp`, `magic` and `klayout` are found and
+then calls `make test`. It installs neither the kit, ngspice nor `signoff`.
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages if they are missing, runs the closed transistor loop at tt and prints its lock figure |
+| `make` | installs the Python packages if they are missing, runs the closed transistor loop at tt, shows the progress of its transistor runs while they go and prints its lock figure; it names its logs before it starts |
 | `make layout` | draws the charge pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` (`doc/layout.rst`) |
 | `make extracted` | draws the pump, extracts it and merges its parallel fingers into `build/layout/cp_merged.spice`, the netlist that the loop configuration simulates |
 | `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=`, and the layout plot from a fresh `make layout` |
 | `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
+| `make supply` | runs the oscillator at band 4 with vctrl held at 0.55 V, at tt with vdd at 1.14, 1.20 and 1.26 V, and prints its frequency against supply (`pushing_ghz_per_v`), outside CI, in `build/supply` |
 
 ## CPU time
 
@@ -170,9 +191,7 @@ did. The whole `make test` took 39.1, 35.7, 29.4 and 23.1 minutes of wall time a
 cores and 180 minutes of CPU. In the third run the benches took 21.6 minutes side by side and
 the three planted faults 6.5 minutes, so the wall time met its target with 0.6 minutes to spare.
 The fourth run used the same work on the same machine and took a fifth less CPU in every
-simulation, so the spread between runs is of the same size as the margin. The kit,
-ngspice and `signoff` must be installed. `.ci/run` installs the rest (Icarus, Magic and
-KLayout from Debian where they are missing, and the Python packages) and calls `make test`.
+simulation, so the spread between runs is of the same size as the margin.
 
 ## Contents
 
