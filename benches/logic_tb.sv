@@ -7,6 +7,7 @@ module logic_tb;
   localparam logic [2:0] STATUS = 3'd3;
   localparam logic [2:0] STICKY = 3'd4;
   localparam real NOMINAL_PERIOD = 20e3;
+  localparam int GATE_LATENCY = 5;
 
   logic ref_clk = 0;
   logic rst_n = 1;
@@ -15,11 +16,13 @@ module logic_tb;
   logic reg_we = 0;
   logic [7:0] reg_rdata;
   logic [2:0] band, swallow;
-  logic cp_en, preset, div_rst, lock, lol, fdiv;
+  logic cp_en, preset, div_rst, clk_en, lock, lol, fdiv;
+  logic gate_state = 0;
+  logic clk_out;
   real vctrl, freq;
 
   ctrl logic_block (.ref_clk, .fdiv, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-                    .band, .swallow, .cp_en, .preset, .div_rst, .lock, .lol);
+                    .band, .swallow, .cp_en, .preset, .div_rst, .clk_en, .lock, .lol);
 
   pll_model dut (.ref_clk, .band, .swallow, .cp_en, .preset, .div_rst, .fdiv, .vctrl, .freq);
 
@@ -27,7 +30,16 @@ module logic_tb;
   real ref_period, t_release;
   int failures, lol_count, vco_edges;
   int preset_faults, lock_faults;
-  bit running;
+  int out_edges, unlocked_edges, unlocked_cycles, gate_open_unlocked, gate_wait, gate_wait_max;
+  int case_open_unlocked, case_wait_max, band_moves_open, case_band_moves_open;
+  logic [2:0] band_last;
+  real gate_shut_at = -1e12;
+  real search_mhz, case_search_mhz;
+  bit running, reset_seen;
+
+  // output clock gate: a latch open while the oscillator is low, as the kit's cell
+  always @* if (dut.vco_out !== 1'b1) gate_state = clk_en;
+  assign clk_out = dut.vco_out & gate_state;
 
   // reference, its period read every cycle
   initial begin
@@ -49,6 +61,44 @@ module logic_tb;
 
   always @(posedge lol) lol_count++;
   always @(posedge dut.vco_out) vco_edges++;
+  always @(posedge clk_out) if (clk_out === 1'b1) out_edges++;
+
+  // the gate from the first reset on: shut whenever the loop is out of lock, and open
+  // within a few cycles of lock
+  always @(negedge rst_n) reset_seen = 1;
+
+  always @(posedge clk_out)
+    if (reset_seen && clk_out === 1'b1 && lock !== 1'b1) unlocked_edges++;
+
+  // the band may move only once the gate has been shut for half a reference cycle
+  always @(negedge clk_en) gate_shut_at = $realtime;
+
+  always @(band) begin
+    if (reset_seen && !$isunknown(band_last) && (clk_en !== 1'b0 || $realtime - gate_shut_at < ref_period / 2.0)) begin
+      band_moves_open++;
+      case_band_moves_open++;
+    end
+    band_last = band;
+  end
+
+  always @(posedge ref_clk) begin
+    #1;
+    if (reset_seen) begin
+      if (lock !== 1'b1) begin
+        unlocked_cycles++;
+        if (unlocked_edges * 1e6 / ref_period > search_mhz) search_mhz = unlocked_edges * 1e6 / ref_period;
+        if (search_mhz > case_search_mhz) case_search_mhz = search_mhz;
+        if (clk_en !== 1'b0) begin
+          gate_open_unlocked++;
+          case_open_unlocked++;
+        end
+      end
+      unlocked_edges = 0;
+      gate_wait = lock === 1'b1 && clk_en !== 1'b1 ? gate_wait + 1 : 0;
+      if (gate_wait > gate_wait_max) gate_wait_max = gate_wait;
+      if (gate_wait > case_wait_max) case_wait_max = gate_wait;
+    end
+  end
 
   task automatic check(input string what, input bit ok, input string detail = "");
     if (ok)
@@ -151,9 +201,30 @@ module logic_tb;
     int expected = (16 + s) * 64;
     @(posedge ref_clk);
     vco_edges = 0;
+    out_edges = 0;
     cycles(64);
     check(what, vco_edges >= expected - 1 && vco_edges <= expected + 1,
           $sformatf("%0d oscillator edges in 64 reference cycles, %0d expected", vco_edges, expected));
+    check({what, "_clk_out"}, out_edges == vco_edges,
+          $sformatf("%0d clk_out edges against %0d oscillator edges", out_edges, vco_edges));
+  endtask
+
+  // the gate since the last call: shut through the search and acquisition, open in lock
+  task automatic check_gate(input string what);
+    check({what, "_gate_searched"}, unlocked_cycles > 0, "no cycle out of lock to judge");
+    check({what, "_gate_shut"}, gate_open_unlocked == 0,
+          $sformatf("clk_en high in %0d of %0d cycles out of lock", gate_open_unlocked, unlocked_cycles));
+    check({what, "_gate_search_mhz"}, search_mhz == 0.0,
+          $sformatf("clk_out at up to %.1f MHz out of lock", search_mhz));
+    check({what, "_gate_band"}, band_moves_open == 0,
+          $sformatf("band moved %0d times with the gate open or just shut", band_moves_open));
+    check({what, "_gate_open"}, lock === 1'b1 && clk_en === 1'b1 && gate_wait_max <= GATE_LATENCY,
+          $sformatf("lock %b clk_en %b, clk_en low in lock for %0d cycles", lock, clk_en, gate_wait_max));
+    unlocked_cycles = 0;
+    gate_open_unlocked = 0;
+    search_mhz = 0.0;
+    gate_wait_max = 0;
+    band_moves_open = 0;
   endtask
 
   task automatic check_lock(input string what, input int s, input real limit_us);
@@ -167,6 +238,7 @@ module logic_tb;
     check({what, "_window"}, vctrl >= 0.30 && vctrl <= 0.80, $sformatf("vctrl %.3f V at lock", vctrl));
     cycles(50);
     check_frequency({what, "_frequency"}, s);
+    check_gate(what);
     read_register(STATUS, status);
     check({what, "_status"}, status[0] == 1 && status[1] == 0 && status[2] == 0 && status[3] == 0
           && status[6:4] == band, $sformatf("status %b with band %0d", status, band));
@@ -175,6 +247,10 @@ module logic_tb;
   task automatic check_rules;
     check("preset_or_pump", preset_faults == 0, $sformatf("preset and cp_en equal in %0d cycles", preset_faults));
     check("lock_rules", lock_faults == 0, $sformatf("lock with lol or without the pump in %0d cycles", lock_faults));
+    check("gate_rules", case_open_unlocked == 0 && case_search_mhz == 0.0 && case_wait_max <= GATE_LATENCY
+          && case_band_moves_open == 0,
+          $sformatf("clk_en high in %0d cycles out of lock, clk_out at up to %.1f MHz out of lock, clk_en low in lock for %0d cycles, band moved %0d times with the gate open",
+                    case_open_unlocked, case_search_mhz, case_wait_max, case_band_moves_open));
   endtask
 
   // cold start from vctrl at 0 V at N = 16 + s
@@ -191,6 +267,7 @@ module logic_tb;
     check("swallow", swallow == s, $sformatf("swallow output %0d", swallow));
     cycles(50);
     check_frequency("frequency", s);
+    check_gate("start");
     check("no_lol", lol_count == 0, "loss of lock during the start");
   endtask
 
@@ -371,6 +448,8 @@ module logic_tb;
         check(strike_names[i], lol_count == 0 && lock == 1,
               $sformatf("%0d loss-of-lock assertions, lock %b", lol_count, lock));
       end
+      check("gate_held", gate_wait_max == 0 && clk_en === 1'b1,
+            $sformatf("clk_en low for %0d cycles in lock", gate_wait_max));
     end
 
     else if (name == "rail_high") rail_search(1);

@@ -32,7 +32,10 @@ vpreset preset_src 0 0
 rdiv_rst div_rst div_rst_src 1k
 vdiv_rst div_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
-xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl fdiv clk_out
+* output gate open, as lock leaves it
+xtie_clk_en clk_en vdd_bench 0 sg13g2_tiehi
+
+xdut ref band0 band1 band2 swallow0 swallow1 swallow2 cp_en preset div_rst vctrl fdiv clk_en clk_out
 + vdd_dut 0 sibpll
 
 * clock tree root and the control logic's fdiv input

@@ -6,7 +6,9 @@ Vob vdd_ob 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 10p 10p 545.6p 1.1111n)
 Xclk vco_out clk_src vdd 0 sg13g2_buf_1
 
-Xdut vco_out clk_out vdd_ob 0 outbuf
+* gate open, as lock leaves it
+Xtie clk_en vdd 0 sg13g2_tiehi
+Xdut vco_out clk_en clk_out vdd_ob 0 outbuf
 Ctree clk_out 0 200f
 
 .options method=trap

@@ -14,6 +14,7 @@ module reset_tb;
   logic       cp_en;
   logic       preset;
   logic       div_rst;
+  logic       clk_en;
   logic       lock;
   logic       lol;
 
@@ -57,8 +58,9 @@ module reset_tb;
     bits = $countones(rdata_unknown)
          + unknown(8'(band), 3) + unknown(8'(swallow), 3)
          + unknown(8'(cp_en), 1) + unknown(8'(preset), 1) + unknown(8'(div_rst), 1)
+         + unknown(8'(clk_en), 1)
          + unknown(8'(lock), 1) + unknown(8'(lol), 1);
-    $display("unknown_bits %0d of 19", bits);
+    $display("unknown_bits %0d of 20", bits);
     $display("reset_tb done");
     $finish;
   end

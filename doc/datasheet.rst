@@ -3,9 +3,12 @@ sibpll datasheet
 
 sibpll multiplies a 50 MHz reference by N = 16 + S (S = 0 to 4) to give 0.80 to 1.00 GHz. It is
 a type-II charge-pump PLL with a third-order loop in IHP SG13G2, sg13_lv devices at 1.2 V ± 5 %
-from −40 to 125 °C. The charge pump is drawn (``doc/layout.rst``), and every loop figure here
-is simulated in ngspice with the pump extracted from its layout (capacitance only) and the other
-blocks from their schematics. Where a figure comes from the schematic alone, it says so.
+from −40 to 125 °C. The charge pump is drawn (``doc/layout.rst``). Every transistor figure here
+is simulated in ngspice, and every closed-loop transistor run has the pump extracted from its
+layout (capacitance only) and the other blocks from their schematics. The loop model's figures
+come from the real-number model in Icarus Verilog, fitted to block tables that ngspice
+simulates at the corner (``doc/model.rst``), and the logic's from Icarus on the RTL. The source
+of each figure is given with it.
 
 Top level
 ---------
@@ -44,9 +47,13 @@ synthesised on its own, and the transistor benches drive them.
    * - fdiv
      - out
      - divided clock, to the control logic
+   * - clk_en
+     - in
+     - output clock gate enable from the control logic, high in lock; the loop bench ties it
+       high through the kit's tie cell
    * - clk_out
      - out
-     - output clock into the clock tree root (200 fF)
+     - output clock into the clock tree root (200 fF), held low while clk_en is low
    * - vdd, vss
      - supply
      - 1.2 V ± 5 %
@@ -94,10 +101,67 @@ Blocks
        mc = (count < S), S retimed at the terminal count
      - 55
    * - outbuf
-     - tapered inverter chain into 200 fF
-     - 8
+     - the kit's latch clock gate (sg13g2_lgcp_1) clocked by vco_out, then a tapered inverter
+       chain into 200 fF
+     - 28
 
-The IP holds 240 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 260 MOS in all, which sets the CPU time of the transistor loop.
+
+Output clock
+------------
+
+clk_out stays low while clk_en is low, so the clock tree sees no band search and no acquisition
+(``doc/logic.rst``). The latch in the gate holds the enable while vco_out is high, so the gate
+opens and closes on whole periods at any phase of the enable. The first inverter after the gate
+has a wider NMOS than PMOS, which makes up for the gate's slower rising output and keeps the duty
+cycle near 50 %.
+
+The figures below are from ``signoff sim signoff/sibpll.toml outbuf_gate --corner
+tt,ss_hot,ff_cold`` on the schematic of ``outbuf``. The bench (``benches/outbuf_gate.sp``)
+drives vco_out at 1.0 GHz with 50 % duty cycle through sg13g2_buf_4, loads it with an inverter
+for the divider, loads clk_out with 200 fF, and toggles clk_en through sg13g2_buf_1 with its 16
+rising and 16 falling edges spread evenly over the oscillator's period. A pulse that does not
+reach 90 % of the swing counts as zero width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - shortest pulse at clk_out, share of the period (row clk_gate_pulse, at least 0.45)
+     - 0.496
+     - 0.474
+     - 0.499
+   * - shortest high pulse, shortest low pulse
+     - 0.497, 0.496
+     - 0.474, 0.497
+     - 0.501, 0.499
+   * - duty cycle at clk_out (at vco_out)
+     - 50.3 % (49.1 %)
+     - 50.1 % (48.5 %)
+     - 50.1 % (49.2 %)
+   * - rise time 10 to 90 %, 200 fF
+     - 77.5 ps
+     - 108.6 ps
+     - 55.7 ps
+   * - fall time 90 to 10 %, 200 fF
+     - 68.4 ps
+     - 97.6 ps
+     - 51.2 ps
+   * - the gate alone with the first inverter's input as load, open and shut
+     - 40.0 µW, 20.4 µW
+     - 35.2 µW, 17.9 µW
+     - 45.9 µW, 23.3 µW
+
+The shortest high pulse at ss_hot falls 27 ps short of the others when the enable rises just
+before a rising edge of vco_out, while the latch resolves. The logic changes clk_en at a fixed
+phase of the oscillator when it opens the gate, and the bench covers every phase for the
+asynchronous close. The gate adds 34 ps of delay and 35 µW to the whole buffer at tt,
+from ``benches/outbuf_load.sp`` run in ngspice by hand at tt on the schematic (0.9 GHz into
+200 fF with the gate open): 276 ps and 469 µW, against 242 ps and 435 µW for the buffer without
+the gate.
 
 Charge pump layout
 ------------------
@@ -253,12 +317,14 @@ Figures by corner
 -----------------
 
 All figures are from one run of ``make test`` in a fresh clone (``signoff run
-signoff/sibpll.toml``, the third of the runs in the README), with the pump extracted from its
-layout and the other blocks from their schematics: bench ``model``
-for the block figures and the loop model, bench ``loop`` for the closed loop on transistors and
-its comparison with the model, and bench ``pump`` for the pump, whose run at tt also takes ten
-fixed-seed mismatch samples. Figures of the loop model are on block tables simulated at the
-corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
+signoff/sibpll.toml``, the third of the runs in the README): bench ``model`` for the block
+figures and the loop model, bench ``loop`` for the closed loop on transistors and its comparison
+with the model, and bench ``pump`` for the pump, whose run at tt also takes ten fixed-seed
+mismatch samples. The source column gives what each figure was simulated on: schematic for a
+block bench in ngspice on that block's schematic, extracted for a transistor run with the
+extracted pump and the other blocks from their schematics, and model for the loop model in
+Icarus on block tables simulated at the corner. The drift margin at ss_hot and ff_cold includes
+150 °C and −65 °C.
 
 .. list-table::
    :header-rows: 1
@@ -267,114 +333,142 @@ corner; the drift margin at ss_hot and ff_cold includes 150 °C and −65 °C.
      - tt
      - ss_hot
      - ff_cold
+     - Source
    * - supply, temperature, N
      - 1.20 V, 27 °C, 18
      - 1.14 V, 125 °C, 20
      - 1.26 V, −40 °C, 16
+     - corner
    * - band 0 at 0.30 V (GHz)
      - 0.504
      - 0.462
      - 0.552
+     - schematic
    * - band 7 at 0.80 V (GHz)
      - 1.380
      - 1.167
      - 1.630
+     - schematic
    * - band 7 with vctrl at vdd (GHz)
      - 1.481
      - 1.253
      - 1.797
+     - schematic
    * - smallest band overlap (%)
      - 63.8
      - 66.0
      - 61.4
+     - schematic
    * - smallest band-centre step (%)
      - 6.37
      - 5.74
      - 7.20
+     - schematic
    * - g·e at 0.30 V, smallest and largest
      - 0.69, 0.78
      - 0.65, 0.76
      - 0.60, 0.66
+     - schematic
    * - g·e at 0.80 V, smallest and largest
      - 0.68, 0.79
      - 0.67, 0.75
      - 0.76, 0.86
+     - schematic
    * - divider margin over band 7 at vdd, every S (%)
      - 102.6
      - 139.4
      - 67.0
+     - schematic
    * - bias start, worst of a 10 ns step and a 100 µs ramp (µs)
      - 0.222
      - 0.245
      - 0.185
+     - schematic
    * - unity-gain frequency over every N and lock point (MHz)
      - 2.05 to 2.37
      - 1.75 to 2.05
      - 2.27 to 2.69
+     - model
    * - phase margin, smallest (°)
      - 60.5
      - 60.5
      - 60.2
+     - model
    * - drift margin after 25 K either way (mV)
      - 51.5
      - 14.5
      - 55.6
+     - model
    * - cold start to lock, worst of N = 16 to 20 (µs)
      - 13.77
      - 13.77
      - 13.77
+     - model
    * - back within 1 % after ±0.2 pC, worst (µs)
      - 0.099
      - 0.033
      - 0.102
+     - model
    * - back within 1 % after ±0.5 pC, worst (µs)
      - 0.163
      - 0.177
      - 0.158
+     - model
    * - loss-of-lock assertions after four strikes
      - 0
      - 0
      - 0
+     - model
    * - loss of lock after a step the band cannot follow (µs)
      - 1.148
      - 0.540
      - 0.233
+     - model
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
      - −0.047
      - −0.041
      - −0.023
+     - extracted
    * - lock run, last ten reference cycles (ppm)
      - 17.5
      - 12.1
      - 1.3
+     - extracted
    * - reference spur (dBc)
      - −57.1
      - −58.9
      - −64.7
+     - extracted
    * - largest period deviation after ±0.2 pC (%)
      - 7.21
      - 4.28
      - 10.73
+     - extracted
    * - power of the settled loop (mW)
      - 2.02
      - 2.10
      - 2.06
+     - extracted
    * - model against transistors, phase step (%)
      - 9.50
      - 10.98
      - 6.64
+     - extracted and model
    * - model against transistors, frequency step (%, not met)
      - 50.6
      - 36.3
      - 33.1
+     - extracted and model
    * - CPU time of the lock run and the step run (s)
      - 890, 867
      - 889, 796
      - 932, 916
+     - extracted
    * - pump mismatch over the window (%)
      - 5.13, and 5.10 to 6.74 over 10 samples
      - 6.01
      - 7.01
+     - extracted
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
 oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top

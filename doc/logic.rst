@@ -30,9 +30,11 @@ Every output is taken from a flip-flop except ``reg_rdata``, so the analog contr
      - register block and restart requests
    * - ``sequencer``
      - start-up sequence, band search, lock and loss-of-lock detection
+   * - ``gate_enable``
+     - output clock enable, three flip-flops in the fdiv domain cleared by ``lock``
 
 ``yosys -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert"`` synthesises the logic
-without latches to 832 generic cells, 118 of them flip-flops.
+without latches to 828 generic cells, 121 of them flip-flops.
 
 Ports
 -----
@@ -79,6 +81,10 @@ Ports
    * - ``div_rst``
      - out
      - holds the divider in reset
+   * - ``clk_en``
+     - out
+     - opens the output clock gate, high only in lock, changes with a rising edge of ``fdiv``
+       or falls with ``lock``
    * - ``lock``
      - out
      - lock
@@ -182,7 +188,7 @@ takes 687 reference cycles (13.7 µs) from the release of ``rst_n``.
      - 0
      - 0
      - 1
-     - 3'b100, or BAND when forced
+     - held for one cycle, then 3'b100, or BAND when forced
      - 192
    * - search
      - 1
@@ -266,6 +272,34 @@ the pump off for 192 cycles, so vmid and C1 recover before the first search wind
 forced band it returns to the divider reset and acquisition. ``lol`` stays asserted until lock is
 asserted again or a register write restarts the sequence, and every loss of lock sets STICKY.
 
+Output clock gate
+-----------------
+
+The output buffer passes the oscillator to ``clk_out`` through the kit's latch clock gate
+(sg13g2_lgcp_1), whose enable is ``clk_en``. The clock tree therefore sees no band search and no
+acquisition. Every search starts at band 4, which runs at 1.20 GHz at ff_cold with vctrl at vmid,
+20 % above the top of the range, and a swallow write from 4 to 0 would otherwise drive the cores
+50 % above a 0.8 GHz target for a whole window.
+
+``clk_en`` leaves the logic through a flip-flop clocked by ``fdiv``, behind two flip-flops that
+synchronise the rise of ``lock`` into the fdiv domain. It rises on the third divided edge after
+lock is asserted (about 60 ns), always at the same phase of the oscillator. Lock clears all three
+flip-flops asynchronously, because ``fdiv`` stops whenever the divider is held in reset (disabled,
+or in the cycle before acquisition) and a clear that waited for a divided edge could leave the
+gate open through the next search. The enable then falls at any phase of the oscillator, which is
+safe because the latch in the gate holds it while the oscillator is high, so a pulse that has
+begun at ``clk_out`` is completed and none is cut short.
+
+Lock falls at the reference edge at which a restart or a loss of lock takes effect. The band
+moves to 3'b100 (or to BAND when forced) one reference cycle later, at the first cycle of the
+wait, and the new swallow value reaches the counter only at its next terminal count, so the gate
+is shut before the oscillator's frequency moves. A strike never closes the gate, because it
+never asserts loss of lock.
+
+``lock`` is a flip-flop output, so the clear carries no glitch. The clear's release is the one
+crossing that the fdiv domain sees, and the first two flip-flops resolve it as in a reset
+synchroniser.
+
 Verification
 ------------
 
@@ -273,6 +307,17 @@ The self-checking bench of the logic closes the loop around the fitted model. It
 case at a held error of 1 %, a reference that the chosen band can follow only with a persistent
 error of 0.5 % with vctrl at a rail, where loss of lock is expected, and a case where band search
 cannot succeed.
+
+The bench also models the latch clock gate on the model's oscillator and checks, in every case,
+that ``clk_en`` is low in every reference cycle out of lock, that ``clk_out`` delivers no edge out
+of lock (its highest frequency during search and acquisition is 0 MHz), that the band never
+moves while the gate is open or within half a reference cycle of its closing, that ``clk_en`` is
+high within five reference cycles of lock, and that ``clk_out`` delivers N × 64 edges in 64
+reference cycles of lock. These are checked separately after the start from reset, after a loss
+of lock in automatic mode, after each swallow write, after a band write, after a reset during
+search and after the enable is cleared and set, and the strike case checks that the gate stays
+open. ``signoff sim signoff/sibpll.toml logic`` (the model with the typical fit and the RTL)
+reports no failed check in these and the earlier cases, and no unknown output bit after reset.
 
 ``tests/test_rtl.py`` runs a testbench in Icarus with an ideal divided clock whose frequency
 follows the band and a target, and which follows the reference exactly once the pump is enabled
@@ -313,6 +358,15 @@ state through a reset and counts the output bits still unknown, of every output 
    * - registers, forced band, STICKY, restarts
      - every check passes
      - met
+   * - gate enable alone: lock rises between divided edges
+     - ``clk_en`` rises on the third divided edge and never between edges
+     - met
+   * - gate enable alone: lock falls with ``fdiv`` running, or after ``fdiv`` has stopped
+     - ``clk_en`` falls at once and stays low when ``fdiv`` returns
+     - met
+   * - gate enable alone: lock for one divided period
+     - ``clk_en`` stays low
+     - met
    * - reset from the unknown state
      - no unknown output bit
-     - 0 of 19
+     - 0 of 20

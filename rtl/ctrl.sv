@@ -11,6 +11,7 @@ module ctrl (
   output logic       cp_en,
   output logic       preset,
   output logic       div_rst,
+  output logic       clk_en,
   output logic       lock,
   output logic       lol);
 
@@ -80,5 +81,10 @@ module ctrl (
     .cal_fail      (cal_fail),
     .busy          (busy),
     .count         (count));
+
+  gate_enable output_gate (
+    .fdiv   (fdiv),
+    .lock   (lock),
+    .clk_en (clk_en));
 
 endmodule

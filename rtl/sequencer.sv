@@ -103,7 +103,11 @@ module sequencer #(
       DISABLED:
         enter_wait = 1'b1;
 
-      WAIT:
+      // the band moves a cycle after lock falls, once the output clock gate is shut
+      WAIT: begin
+        if (timer == '0)
+          code_next = force_band ? forced_band : 3'b100;
+
         if (timer == 8'(WAIT_CYCLES - 1)) begin
           timer_next = '0;
           sum_next   = '0;
@@ -113,6 +117,7 @@ module sequencer #(
           else
             state_next = SEARCH;
         end
+      end
 
       // binary search from 3'b100, then the chosen code against one neighbour
       SEARCH: begin
@@ -232,7 +237,7 @@ module sequencer #(
       timer_next   = '0;
       sum_next     = '0;
       step_next    = '0;
-      code_next    = force_band ? forced_band : 3'b100;
+      code_next    = code;
       swallow_next = swallow_value;
     end
   end

@@ -17,6 +17,7 @@ def test_one_case_on_the_model(tmp_path):
     found, cpu = logic.run_case(simulation, "held_error_1pct")
     names = [name for name, _, _ in found]
     assert "held_error_1pct_lol_time" in names and "held_error_1pct_preset_or_pump" in names
+    assert "held_error_1pct_gate_rules" in names
     assert all(passed for _, passed, _ in found), found
     assert cpu > 0
 

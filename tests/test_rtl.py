@@ -107,3 +107,36 @@ def test_no_lock_in_sixteen_windows_is_a_loss_of_lock(image):
 
 def test_registers_and_forced_band(image):
     run(image, scenario="registers", center=5.0)
+
+
+def gate_values(tmp_path, source):
+    image = tmp_path / "gate_enable_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/cases/gate_enable_tb.sv"),
+                    str(source)], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60, check=True)
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    expected = {"open_edges", "running_fall_ns", "short_lock_opened", "stopped_en", "restarted_en",
+                "off_edge", "high_unlocked"}
+    assert set(values) == expected, result.stdout
+    return values
+
+
+def test_gate_opens_on_the_third_divided_edge_and_shuts_with_lock(tmp_path):
+    values = gate_values(tmp_path, ROOT / "rtl/gate_enable.sv")
+    assert values["open_edges"] == 3
+    assert values["off_edge"] == 0
+    assert values["short_lock_opened"] == 0
+    assert values["running_fall_ns"] == 0
+    assert values["stopped_en"] == 0 and values["restarted_en"] == 0
+    assert values["high_unlocked"] == 0
+
+
+def test_gate_cleared_only_by_the_divided_clock_stays_open(tmp_path):
+    synchronous = tmp_path / "gate_enable.sv"
+    source = (ROOT / "rtl/gate_enable.sv").read_text()
+    assert source.count("posedge fdiv or negedge lock") == 1
+    synchronous.write_text(source.replace("posedge fdiv or negedge lock", "posedge fdiv"))
+    values = gate_values(tmp_path, synchronous)
+    assert values["stopped_en"] == 1
+    assert values["running_fall_ns"] > 0
+    assert values["high_unlocked"] > 0

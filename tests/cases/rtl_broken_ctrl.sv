@@ -13,6 +13,7 @@ module ctrl (
   output logic       cp_en,
   output logic       preset,
   output logic       div_rst,
+  output logic       clk_en,
   output logic       lock,
   output logic       lol);
 
@@ -22,6 +23,7 @@ module ctrl (
       cp_en   <= 1'b0;
       preset  <= 1'b1;
       div_rst <= 1'b0;
+      clk_en  <= 1'b0;
       lock    <= 1'b0;
       lol     <= 1'b0;
     end else begin
