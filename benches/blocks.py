@@ -1,11 +1,11 @@
-"""Block benches of one corner: band table, bias start-up, divider and PFD."""
+"""Block benches of one corner: band table, bias start-up, divider, PFD and its charge transfer."""
 
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from deckrun import note, run, MeasureError, figure
-from measure import bands, edges
+from measure import bands, edges, transfer
 from measure.spice import read_points, read_wrdata
 
 WINDOW = (0.30, 0.80)
@@ -26,12 +26,13 @@ DIVIDER_GUARD_S = 1e-9
 class Blocks:
     """What the block benches of one corner hand to the model and the loop."""
 
-    def __init__(self, table, f_rail, pfd_reset_s, div_delay_s, bias_start_s):
+    def __init__(self, table, f_rail, pfd_reset_s, div_delay_s, bias_start_s, charge_transfer):
         self.table = table
         self.f_rail = f_rail
         self.pfd_reset_s = pfd_reset_s
         self.div_delay_s = div_delay_s
         self.bias_start_s = bias_start_s
+        self.transfer = charge_transfer
 
 
 def column(wave, name, source):
@@ -200,17 +201,33 @@ def pfd(corner):
     return pfd_widths(points)
 
 
+def charge_transfer(corner):
+    """Net charge per comparison against offset from the PFD and pump together, and the pump's DC currents."""
+    log, cpu, _ = run(corner, "pfd_gain")
+    note("pfd_gain ran in %.0f s of CPU" % cpu)
+    result = transfer.read(log)
+    for offset, charge in zip(result.offsets_s, result.charges_c):
+        note("pfd and pump at offset %.0f ps deliver %.2f fC" % (offset * 1e12, charge * 1e15))
+    note("pfd and pump dc currents up %.2f uA, down %.2f uA" % (result.i_up * 1e6, result.i_down * 1e6))
+    for interval in result.intervals():
+        note("pfd and pump gain %.3f from %.0f to %.0f ps" % (
+            interval.gain, interval.low_s * 1e12, interval.high_s * 1e12))
+    return result
+
+
 def blocks(corner, judged=True):
     """Run every block bench; print the model bench's figures when JUDGED, else notes."""
     # the band table is the longest deck, so the others run beside it
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         tuning = pool.submit(oscillator, corner)
         fastest = pool.submit(divider_top, corner)
+        charges = pool.submit(charge_transfer, corner)
         start = bias_start(corner)
         delay = divider_delay(corner)
         reset = pfd(corner)
         table, f_rail = tuning.result()
         top = fastest.result()
+        pump_transfer = charges.result()
     margin = bands.divider_margin_pct(top, f_rail)
     note("pfd pulses %.0f ps wide at zero offset" % (reset * 1e12))
 
@@ -221,6 +238,8 @@ def blocks(corner, judged=True):
         ("band_step_pct", table.band_step_pct()),
         ("div_margin_pct", margin),
         ("bias_start_us", start * 1e6),
+        ("pfd_gain_min", pump_transfer.gain_min),
+        ("pfd_gain_max", pump_transfer.gain_max),
     ]
     for end in WINDOW:
         ge = [table.g_times_e(band, end)[2] for band in range(table.count)]
@@ -240,4 +259,4 @@ def blocks(corner, judged=True):
             figure(name, value)
         else:
             note("block bench %s %.4g" % (name, value))
-    return Blocks(table, f_rail, reset, delay, start)
+    return Blocks(table, f_rail, reset, delay, start, pump_transfer)

@@ -210,7 +210,7 @@ def fitted_model(corner, table):
     pump_log, _, _ = run(corner, "cp_ratio")
     filter_log, _, _ = run(corner, "lpf_values")
     values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
-                       blocks.pfd(corner), blocks.divider_delay(corner))
+                       blocks.pfd(corner), blocks.divider_delay(corner), blocks.charge_transfer(corner))
     return values.write(corner.folder / ("%s.fit" % corner.name))
 
 

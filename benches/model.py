@@ -29,30 +29,54 @@ def deck(corner, name):
 def loop_at(point, values):
     """The sampled loop at one lock point, with the fitted filter and divider delay."""
     shape = loopgain.Filter(values.r_ohm, values.c1_f, values.c2_f, values.cnode_f)
-    return loopgain.Loop(point.i_cp, point.kv, point.n, shape, values.fref, values.div_delay_s)
+    return loopgain.Loop(point.i_loop, point.kv, point.n, shape, values.fref, values.div_delay_s)
 
 
 def loop_cases(table, values):
-    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref)
+    """Bandwidth and margin at every lock point, with the pump current times the charge transfer's
+    slope at the lock offset."""
+    lock = values.transfer.lock_interval()
+    note("pfd and pump cross zero net charge at %.1f ps, gain %.3f there (%.0f to %.0f ps)" % (
+        values.transfer.lock_offset() * 1e12, lock.gain, lock.low_s * 1e12, lock.high_s * 1e12))
+    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref, charge_gain=lock.gain)
     cases = []
     for point in points:
         f_c, pm = loop_at(point, values).margins()
         cases.append(loopgain.Case(point, f_c, pm))
-        note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, K_v %.0f MHz/V: f_c %.2f MHz, margin %.1f deg" % (
-            point.n, point.band, point.vctrl, point.i_cp * 1e6, point.kv / 1e6, f_c / 1e6, pm))
+        note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, in the loop %.1f uA, K_v %.0f MHz/V: "
+             "f_c %.2f MHz, margin %.1f deg" % (
+                 point.n, point.band, point.vctrl, point.i_cp * 1e6, point.i_loop * 1e6, point.kv / 1e6,
+                 f_c / 1e6, pm))
     return cases
+
+
+def tuning_step(table, band):
+    """The step limit that benches/vco_tune.sp ran BAND with: its run's first step, else 50 steps
+    a period at 15 % above the top of the band below."""
+    for _, first, _, step in blocks.TUNING_RUNS:
+        if band == first:
+            return step
+    return 1 / (50 * 1.15 * table.f[band - 1][-1])
 
 
 def drift(corner, table, points):
     bands = sorted({point.band for point in points})
+    temps = (corner.temp - DRIFT_K, corner.temp, corner.temp + DRIFT_K)
     folder = corner.folder / "vco_drift"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / DRIFT_INCLUDE).write_text(
-        ".csparam drift_bands=%d\n.csparam drift_low=%g\n.csparam drift_high=%g\n" % (
-            sum(1 << band for band in bands), corner.temp - DRIFT_K, corner.temp + DRIFT_K))
+    lines = [".csparam drift_bands=%d" % sum(1 << band for band in bands)]
+    lines += [".csparam drift_temp_%d=%g" % pair for pair in enumerate(temps)]
+    lines += [".csparam drift_step_%d=%.6g" % (band, tuning_step(table, band)) for band in bands]
+    (folder / DRIFT_INCLUDE).write_text("\n".join(lines) + "\n")
     log = deck(corner, "vco_drift")
     rows = read_points(log, "drift_point", ("temp", "band", "vctrl", "f"))
-    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows, table))
+
+    zero, band, v = loopgain.drift_zero_pct(rows, corner.temp, table)
+    note("at %.0f C the drift bench reads band %d at %.2f V %.3f %% away from the oscillator bench" % (
+        corner.temp, band, v, zero))
+    figure("drift_zero_pct", zero)
+
+    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows, corner.temp))
     for point, temp, v in moved:
         note("drift to %.0f C moves N %d band %d from %.3f to %.3f V" % (temp, point.n, point.band, point.vctrl, v))
     return margin
@@ -88,7 +112,7 @@ def main():
     note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
 
     values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
-                       measured.pfd_reset_s, measured.div_delay_s)
+                       measured.pfd_reset_s, measured.div_delay_s, measured.transfer)
     fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
     note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
         values.r_ohm, values.c1_f * 1e12, values.c2_f * 1e12, values.cnode_f * 1e15, values.preset_ohm,

@@ -274,6 +274,14 @@ def strike_steps(fit, folder, charge, vctrl):
     return run.value("step_5ns_v"), run.value("step_1us_v")
 
 
+def comparison_step(fit, folder, offset, vctrl):
+    """Change of vctrl over one comparison with fdiv OFFSET seconds after the reference, pump on."""
+    compile(folder)
+    run = simulate(Path(folder) / OPEN, fit, ["run=comparison", "offset=%.6e" % offset, "vctrl=%.6f" % vctrl],
+                   "comparison", expect=("step_v",))
+    return run.value("step_v")
+
+
 def filter_response(fit, folder):
     """Rows (time, vctrl, C1 voltage) with the up current held on from 0 V."""
     compile(folder)

@@ -12,7 +12,8 @@ module step_tb;
 
   string run;
   int band_arg, swallow_arg, edges;
-  real vctrl0, charge, t_first, t_last, v_before;
+  real vctrl0, charge, offset, t_first, t_last, v_before;
+  logic fdiv_held = 0;
 
   pll_model dut (.ref_clk, .band, .swallow, .cp_en, .preset, .div_rst, .fdiv, .vctrl, .freq);
 
@@ -45,6 +46,7 @@ module step_tb;
     if (!$value$plusargs("swallow=%d", swallow_arg)) swallow_arg = 2;
     if (!$value$plusargs("vctrl=%g", vctrl0)) vctrl0 = 0.0;
     if (!$value$plusargs("charge=%g", charge)) charge = 0.0;
+    if (!$value$plusargs("offset=%g", offset)) offset = 0.0;
     band = band_arg;
     swallow = swallow_arg;
     edges = 0;
@@ -94,6 +96,28 @@ module step_tb;
         $display("filter %.9e %.9e %.9e", $realtime * 1e-12 - 10e-9, dut.filter.v2, dut.filter.v1);
         #(10e3);
       end
+    end
+
+    // one comparison with fdiv OFFSET seconds after the reference, pump on
+    else if (run == "comparison") begin
+      force dut.fdiv = fdiv_held;
+      cp_en = 1;
+      #(10e3);
+      dut.filter.advance();
+      v_before = dut.vctrl;
+      fork
+        begin
+          #(offset > 0 ? 0.0 : -offset * 1e12);
+          ref_clk = 1;
+        end
+        begin
+          #(offset > 0 ? offset * 1e12 : 0.0);
+          fdiv_held = 1;
+        end
+      join
+      #(5e3);
+      dut.filter.advance();
+      $display("result step_v %.9e", dut.vctrl - v_before);
     end
 
     else $fatal(1, "unknown run %s", run);

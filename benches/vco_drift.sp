@@ -1,5 +1,5 @@
-oscillator bands 25 K either side of the calibration temperature
-* the model bench writes the bands and temperatures into the run folder
+oscillator bands at the calibration temperature and 25 K either side of it
+* the model bench writes the bands, temperatures and time steps into the run folder
 .include vco_drift_bands.spice
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
@@ -22,9 +22,11 @@ cl2 nl2 0 5f
 * pump diode stand-in, 0.5 v below vdd
 vicp icp_ref 0 {vdd-0.5}
 
-* vctrl at both ends of the window for 18 ns each; the shift is close to linear
-* in vctrl, so two points carry it
-vctrl vctrl 0 pwl(0 0.30 18n 0.30 19n 0.80)
+* vctrl at both ends of the window; the shift is close to linear in vctrl, so
+* two points carry it. Each is read over 6 ns, as in the oscillator bench. The
+* 0.80 v point starts 9 ns after the step, because 5 ns after a 0.5 v step the
+* ring still reads up to 0.15 % off the oscillator bench at ss_hot.
+vctrl vctrl 0 pwl(0 0.30 14n 0.30 15n 0.80)
 
 * start the ring from its balanced operating point
 .ic v(xvco.r1)=0
@@ -39,9 +41,8 @@ let vs = v(vdd)
 set vsup = "$&vs"
 set failed = 0
 set t = 0
-while $t < 2
-  let tt = $t
-  let celsius = drift_low + (drift_high - drift_low)*tt
+while $t < 3
+  let celsius = drift_temp_$t
   set celsius = "$&celsius"
   option temp = $celsius
   set b = 0
@@ -55,20 +56,42 @@ while $t < 2
       alter vb0 dc = $&x0
       alter vb1 dc = $&x1
       alter vb2 dc = $&x2
-      tran 10p 36n 0 40p
+
+      * the step limit of the oscillator bench's run of this band, at every
+      * temperature, so that trap's low reading cancels in the shift
+      let h = drift_step_$b
+      set hmax = "$&h"
+      tran 10p 30n 0 $hmax
       let vth = 0.5*$vsup
+
+      * the oscillator bench's count: rise 1 after td is never used, and every
+      * whole period in the window is averaged
       set k = 0
       while $k < 2
         let kk = $k
         let vc = 0.30 + 0.50*kk
-        let ts = 6n + 18n*kk
-        let te = ts + 12n
+        let ts = 8n + 16n*kk
+        let te = ts + 6n
+        let t2 = -1
+        let t3 = -1
         let ta = -1
         let tb = -1
-        meas tran ta when v(vco_out)=$&vth rise=1 td=$&ts
-        meas tran tb when v(vco_out)=$&vth rise=6 td=$&ts
-        if ta > 0 & tb > ta & tb < te
-          let f = 5/(tb - ta)
+        let periods = 0
+        let tq = ts - 3n
+        meas tran t2 when v(vco_out)=$&vth rise=2 td=$&tq
+        meas tran t3 when v(vco_out)=$&vth rise=3 td=$&tq
+        if t2 > 0 & t3 > t2
+          let tp = t3 - t2
+          let tlead = ts - tp
+          meas tran ta when v(vco_out)=$&vth rise=2 td=$&tlead
+          let periods = floor((te - ta)/tp - 0.5)
+        end
+        if ta > 0 & periods >= 1
+          let last = periods + 2
+          meas tran tb when v(vco_out)=$&vth rise=$&last td=$&tlead
+        end
+        if periods >= 1 & tb > ta & tb < te
+          let f = periods/(tb - ta)
           echo "drift_point $celsius $b $&vc $&f"
         else
           echo "drift_error band $b vctrl $&vc at $celsius C does not oscillate"

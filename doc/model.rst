@@ -16,9 +16,11 @@ Modules
    * - Module
      - Behaviour
    * - ``pfd``
-     - tri-state phase detector, both pulses end one reset width after the later edge
+     - tri-state phase detector, both pulses end one reset width after the later edge; it hands
+       the pump the offset of each comparison (fdiv edge minus reference edge)
    * - ``cp``
-     - up and down currents from the fitted tables at the band and vctrl, both steered off with
+     - up and down currents from the fitted tables at the band and vctrl while one pulse is on, and
+       over the reset width the rest of the comparison's measured net charge, all steered off with
        cp_en low and stopped at the rails
    * - ``lpf``
      - R in series with C1, C2 and the node capacitance in shunt, solved exactly between events
@@ -56,8 +58,43 @@ Fit
      - ``lpf_values``, with preset high
    * - PFD reset width
      - ``pfd_reset``, the wider pulse at zero offset
+   * - net charge per comparison against offset, and the pump's DC currents under the same
+       conditions
+     - ``pfd_gain``, the PFD driving the pump with vctrl held at 0.55 V
    * - divider delay
      - ``div_ratio``, oscillator edge to fdiv edge
+
+PFD and pump
+------------
+
+The PFD and the pump are fitted together, because the charge that a comparison delivers is not
+the pump current times the offset once the pulses are as short as the switch drivers' settling.
+The bench ``pfd_gain`` runs the PFD into the pump with the pump's own bias and vctrl held at
+0.55 V. Its reference edges come every 20 ns and fdiv follows each with an offset of 0, ±10, ±25,
+±50, ±100 and ±300 ps (fdiv late positive), and the net charge into vctrl is integrated over each
+whole period. The first comparison after the operating point is left out. The bench then holds
+fdiv back for 10 ns after a reference edge, and the reference for 10 ns after an fdiv edge, and
+averages the current into vctrl from 3 to 9 ns into each pulse, which gives the pump's DC up and
+down currents (``pfd_dc``).
+
+The slope of the net charge against the offset in each interval between adjacent offsets, as a
+fraction of the pump's DC current, is the transfer's gain in that interval. Intervals at positive
+offsets, where the up pulse grows, are taken against the up current, and those at negative
+offsets against the down current. ``pfd_gain_min`` and ``pfd_gain_max`` are the smallest and the
+largest over the ten intervals. The lock offset is where the net charge crosses zero, interpolated
+between offsets (the middle of a span of zero charge), and the gain of the interval that holds it
+is the transfer's gain at lock.
+
+The fit carries the offsets, the net charges and the bench's DC currents. A comparison in the
+model delivers the bench's net charge at its offset, interpolated linearly, times the pump's up
+current at the band and vctrl over the bench's up current for a positive offset, or the same
+ratio of down currents for a negative one. Beyond ±300 ps the charge goes on at the bench's DC
+current. While only one pulse is on the pump delivers its DC current. When both flip-flops are
+set, the rest of the comparison's charge, the scaled net charge less what the comparison has
+already delivered, flows as a constant current over the reset width. A linear transfer through
+zero at the pump current thus gives a pump that delivers its DC current once, and a dead zone or
+an excess gain near lock reaches every model row. The logic bench's hand-set parameters
+(``model/typical.fit``) hold a linear transfer at 65 µA with no charge at zero offset.
 
 Bandwidth and phase margin
 --------------------------
@@ -66,13 +103,15 @@ Each reference edge delivers a short pulse of charge, which the filter spreads o
 period, so the loop is a sampled one. The bench computes its open-loop gain exactly with the
 impulse-invariant transform of the filter and oscillator at the reference rate, including the
 divider delay, and checks it against the alias sum. A half-period delay is not used, because it
-models a hold and is 6 to 10° pessimistic here. The cases are every N = 16 to 20 and every lock
-point that band search can leave: the code it picks at vmid and the neighbour that its last
-comparison may keep, each at the vctrl where that band runs at N·f_ref. K_v is the slope of a
-quadratic fitted to the five nearest points of the band table. ``bw_mhz`` is printed twice, the
-lowest and the highest unity-gain frequency, and ``pm_deg`` is the lowest margin. The bench also
-runs the model's own phase step at the corner's N and prints its overshoot beside the overshoot
-the sampled linear loop predicts.
+models a hold and is 6 to 10° pessimistic here. The pump current of the sampled loop is the mean of
+the fitted up and down currents at the lock point times the transfer's gain at lock, so an excess
+charge gain near lock raises the bandwidth as it does in the transistors. The cases are every N =
+16 to 20 and every lock point that band search can leave: the code it picks at vmid and the
+neighbour that its last comparison may keep, each at the vctrl where that band runs at N·f_ref. K_v
+is the slope of a quadratic fitted to the five nearest points of the band table. ``bw_mhz`` is
+printed twice, the lowest and the highest unity-gain frequency, and ``pm_deg`` is the lowest
+margin. The bench also runs the model's own phase step at the corner's N and prints its overshoot
+beside the overshoot the sampled linear loop predicts.
 
 Figures
 -------
@@ -82,6 +121,9 @@ Figures
 
    * - Figure
      - Definition
+   * - ``pfd_gain_min``, ``pfd_gain_max``
+     - smallest and largest gain of the PFD and pump's charge transfer over the intervals from
+       −300 to +300 ps, as fractions of the pump's DC current (``pfd_gain``, extracted pump)
    * - ``cold_lock_us``
      - reset to lock with band search and vctrl starting at 0 V, worst over N = 16 to 20
    * - ``recovery_us``
@@ -99,7 +141,15 @@ Figures
      - smallest distance of a lock point inside 0.30 to 0.80 V after 25 K of drift either way,
        from band tables simulated at the shifted temperatures (``vco_drift``, the bands that the
        lock points use); at ss_hot and ff_cold this includes 150 °C and −65 °C, outside the
-       operating range
+       operating range. The band table is moved by the shift of each band at 0.30 and 0.80 V
+       against the same deck's run at the calibration temperature, so a reading error common to
+       both runs cancels
+   * - ``drift_zero_pct``
+     - largest difference, as a magnitude, between the drift bench's run at the calibration
+       temperature and the oscillator bench's table at the same band and vctrl. The drift bench
+       reads the ring as the oscillator bench does, with the same step limit for each band and
+       the same period count over a 6 ns window, and reads 0.80 V 9 ns after the step from
+       0.30 V
 
 Agreement with the transistors
 ------------------------------

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import MeasureError
 from .spice import read_points
+from .transfer import Transfer
 
 F_REF = 50e6
 BANDS = 8
@@ -22,6 +23,8 @@ PRESET_HZ = 1e5
 SCALARS = ("vdd", "vmid", "fref", "r_ohm", "c1_f", "c2_f", "cnode_f", "preset_ohm", "pfd_reset_s",
            "div_delay_s")
 ROWS = ("freq", "iup", "idn")
+TRANSFER_CURRENTS = ("transfer_iup_a", "transfer_idn_a")
+TRANSFER_ROWS = ("transfer_offset_s", "transfer_charge_c")
 
 
 @dataclass
@@ -41,6 +44,10 @@ class Fit:
     freq: np.ndarray
     iup: np.ndarray
     idn: np.ndarray
+    transfer_offset_s: np.ndarray
+    transfer_charge_c: np.ndarray
+    transfer_iup_a: float
+    transfer_idn_a: float
     notes: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -60,6 +67,17 @@ class Fit:
             if not np.all(np.isfinite(rows)) or np.any(rows <= 0):
                 raise MeasureError(f"fit: {name} holds a value that is not a positive number")
             setattr(self, name, rows)
+        for name in TRANSFER_ROWS:
+            row = np.asarray(getattr(self, name), dtype=float)
+            if row.ndim != 1:
+                raise MeasureError(f"fit: {name} must be one row")
+            setattr(self, name, row)
+        self.transfer.intervals()
+
+    @property
+    def transfer(self):
+        return Transfer(tuple(self.transfer_offset_s), tuple(self.transfer_charge_c), self.transfer_iup_a,
+                        self.transfer_idn_a)
 
     def text(self):
         lines = ["# sibpll loop model parameters, written by measure/fit.py from the block benches"]
@@ -73,6 +91,10 @@ class Fit:
             rows = getattr(self, name)
             for band in range(BANDS):
                 lines.append(f"{name} {band} " + " ".join(f"{x:.6e}" for x in rows[band]))
+        lines += [f"{name} {getattr(self, name):.6e}" for name in TRANSFER_CURRENTS]
+        lines.append(f"transfer_points {self.transfer_offset_s.size}")
+        for name in TRANSFER_ROWS:
+            lines.append(name + " " + " ".join(f"{x:.6e}" for x in getattr(self, name)))
         return "\n".join(lines) + "\n"
 
     def write(self, path):
@@ -112,8 +134,16 @@ def read(path):
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
             values[key] = _integer(rest[0], where)
-        elif key == "vctrl":
+        elif key in ("vctrl",) + TRANSFER_ROWS:
             values[key] = [_float(word, where) for word in rest]
+        elif key == "transfer_points":
+            if len(rest) != 1:
+                raise MeasureError(f"{where}: {key} takes one number")
+            values[key] = _integer(rest[0], where)
+        elif key in TRANSFER_CURRENTS:
+            if len(rest) != 1:
+                raise MeasureError(f"{where}: {key} takes one number")
+            values[key] = _float(rest[0], where)
         elif key in SCALARS:
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
@@ -121,7 +151,7 @@ def read(path):
         else:
             raise MeasureError(f"{where}: unknown key {key!r}")
 
-    needed = ("corner", "bands", "points", "vctrl") + SCALARS
+    needed = ("corner", "bands", "points", "vctrl") + SCALARS + ("transfer_points",) + TRANSFER_ROWS + TRANSFER_CURRENTS
     missing = [key for key in needed if key not in values]
     if missing:
         raise MeasureError(f"{path.name}: missing {', '.join(missing)}")
@@ -129,6 +159,10 @@ def read(path):
         raise MeasureError(f"{path.name}: {values['bands']} bands, expected {BANDS}")
     if len(values["vctrl"]) != values["points"]:
         raise MeasureError(f"{path.name}: vctrl holds {len(values['vctrl'])} points, points says {values['points']}")
+    for name in TRANSFER_ROWS:
+        if len(values[name]) != values["transfer_points"]:
+            raise MeasureError(f"{path.name}: {name} holds {len(values[name])} values, "
+                               f"transfer_points says {values['transfer_points']}")
     arrays = {}
     for name in ROWS:
         if sorted(rows[name]) != list(range(BANDS)):
@@ -138,7 +172,7 @@ def read(path):
                 raise MeasureError(f"{path.name}: {name} {band} holds {len(row)} values, expected {values['points']}")
         arrays[name] = np.array([rows[name][band] for band in range(BANDS)])
     return Fit(corner=values["corner"], vctrl=values["vctrl"],
-               **{name: values[name] for name in SCALARS}, **arrays)
+               **{name: values[name] for name in SCALARS + TRANSFER_ROWS + TRANSFER_CURRENTS}, **arrays)
 
 
 def _float(word, where):
@@ -235,14 +269,18 @@ def filter_values(log):
     return values
 
 
-def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, fref=F_REF):
-    """The corner's Fit from its band table and the pump and filter decks' logs."""
+def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, transfer, fref=F_REF):
+    """The corner's Fit from its band table, the pump and filter decks' logs and the PFD and pump's
+    charge transfer."""
     if table.count != BANDS:
         raise MeasureError(f"fit: band table holds {table.count} bands, expected {BANDS}")
     up, down = pump_ratios(pump_log, table.vctrl)
     vmid, r, c1, c2, cnode, preset = filter_values(filter_log)
     fit = Fit(corner=corner, vdd=vdd, vmid=vmid, fref=fref, r_ohm=r, c1_f=c1, c2_f=c2, cnode_f=cnode,
               preset_ohm=preset, pfd_reset_s=pfd_reset, div_delay_s=div_delay, vctrl=table.vctrl.copy(),
-              freq=table.f.copy(), iup=table.icp * up, idn=table.icp * down)
+              freq=table.f.copy(), iup=table.icp * up, idn=table.icp * down,
+              transfer_offset_s=transfer.offsets_s, transfer_charge_c=transfer.charges_c,
+              transfer_iup_a=transfer.i_up, transfer_idn_a=transfer.i_down)
     fit.notes.append("pump currents are the band table's reference current times the pump's own ratios")
+    fit.notes.append("the charge transfer is the PFD and pump bench's, at its own DC currents")
     return fit

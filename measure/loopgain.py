@@ -141,11 +141,20 @@ def _positive(name, value):
 
 @dataclass(frozen=True)
 class LockPoint:
+    """A lock point; i_cp is the pump's DC current there and charge_gain the slope of the PFD and
+    pump's charge transfer at the lock offset as a fraction of it."""
+
     n: int
     band: int
     vctrl: float
     kv: float
     i_cp: float
+    charge_gain: float = 1.0
+
+    @property
+    def i_loop(self):
+        """Pump current that the sampled loop sees."""
+        return self.i_cp * self.charge_gain
 
 
 def search_bands(table, f_target, vmid):
@@ -191,8 +200,12 @@ def slope_at(vctrl, f, v):
     return float(2 * a * v + b)
 
 
-def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS):
-    """Every lock point the band search can leave, for every divide ratio."""
+def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS, charge_gain=1.0):
+    """Every lock point the band search can leave, for every divide ratio, with the charge
+    transfer's slope at the lock offset as CHARGE_GAIN."""
+    if not (math.isfinite(charge_gain) and charge_gain > 0):
+        raise MeasureError(f"lock points: the charge transfer's slope at lock is {charge_gain!r}, "
+                           "so the loop has no gain there")
     points = []
     for n in ratios:
         target = n * fref
@@ -200,7 +213,8 @@ def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS):
             v = lock_vctrl(table.vctrl, table.f[band], target)
             inside = min(max(v, table.vctrl[0]), table.vctrl[-1])
             i_cp = 0.5 * (np.interp(inside, table.vctrl, iup[band]) + np.interp(inside, table.vctrl, idn[band]))
-            points.append(LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp)))
+            points.append(LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp),
+                                    float(charge_gain)))
     return points
 
 
@@ -283,24 +297,73 @@ def overshoot_of_series(times, errors, step_at, end):
     return float(max(after.max() - baseline, 0.0) / step * 100.0)
 
 
-def drift_shifts(rows, table):
-    """Frequency shift of each band at each temperature, from (temp, band, vctrl, f) rows.
-
-    Returns {(temp, band): (vctrl points, shift in Hz)} with the shift taken
-    against the calibration band table.
-    """
-    grouped = {}
-    for temp, band, v, f in rows:
-        if band != int(band) or not 0 <= band < table.count:
+def drift_runs(rows, window=WINDOW):
+    """{temp: {band: {vctrl: f}}} from the drift bench's (temp, band, vctrl, f) rows."""
+    runs = {}
+    for row in rows:
+        try:
+            temp, band, v, f = (float(x) for x in row)
+        except (TypeError, ValueError):
+            raise MeasureError(f"drift: row {row!r} is not (temp, band, vctrl, f)") from None
+        if not all(math.isfinite(x) for x in (temp, band, v, f)):
+            raise MeasureError(f"drift: row {row!r} holds a value that is not finite")
+        if band != int(band) or band < 0:
             raise MeasureError(f"drift: no band {band!r}")
-        if not (f > 0 and table.vctrl[0] - 1e-6 <= v <= table.vctrl[-1] + 1e-6):
+        if not (f > 0 and window[0] - 1e-6 <= v <= window[1] + 1e-6):
             raise MeasureError(f"drift: point at {v:g} V and {f:g} Hz is out of range")
-        grouped.setdefault((temp, int(band)), []).append((v, f - table.f_at(int(band), v)))
+        points = runs.setdefault(round(temp, 6), {}).setdefault(int(band), {})
+        key = round(v, 6)
+        if key in points:
+            raise MeasureError(f"drift: band {int(band)} at {v:g} V is read twice at {temp:g} C")
+        points[key] = f
+    if not runs:
+        raise MeasureError("drift: no points")
+    return runs
+
+
+def _calibration_run(runs, calibration_temp):
+    run = runs.get(round(calibration_temp, 6))
+    if run is None:
+        raise MeasureError(f"drift: no run at the calibration temperature {calibration_temp:g} C")
+    return run
+
+
+def drift_shifts(rows, calibration_temp):
+    """Frequency shift of each band at each shifted temperature, from (temp, band, vctrl, f) rows.
+
+    Returns {(temp, band): (vctrl points, shift in Hz)}. Each shift is taken
+    against the same bench's run at the calibration temperature, at the same
+    band and control voltage, so that a reading error common to both cancels.
+    """
+    runs = drift_runs(rows)
+    calibration = _calibration_run(runs, calibration_temp)
     shifts = {}
-    for key, points in grouped.items():
-        points.sort()
-        shifts[key] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
+    for temp, bands in runs.items():
+        if temp == round(calibration_temp, 6):
+            continue
+        for band, points in bands.items():
+            reference = calibration.get(band)
+            if reference is None or set(reference) != set(points):
+                raise MeasureError(
+                    f"drift: band {band} at {temp:g} C has no matching points at {calibration_temp:g} C")
+            v = np.array(sorted(points))
+            shifts[temp, band] = (v, np.array([points[x] - reference[x] for x in v]))
+    if not shifts:
+        raise MeasureError("drift: no run away from the calibration temperature")
     return shifts
+
+
+def drift_zero_pct(rows, calibration_temp, table):
+    """(largest shift in percent, band, vctrl) of the drift bench's run at the calibration
+    temperature against the oscillator bench's table, as a magnitude."""
+    calibration = _calibration_run(drift_runs(rows), calibration_temp)
+    worst = None
+    for band in sorted(calibration):
+        for v, f in sorted(calibration[band].items()):
+            shift = abs(f / table.f_at(band, v) - 1.0) * 100.0
+            if worst is None or shift > worst[0]:
+                worst = (shift, band, v)
+    return worst
 
 
 def drift_margins(table, points, shifts, fref=F_REF):

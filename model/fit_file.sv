@@ -3,6 +3,7 @@
 module fit_file;
   localparam int MAX_BANDS = 8;
   localparam int MAX_POINTS = 32;
+  localparam int MAX_OFFSETS = 16;
 
   string corner;
   real vdd, vmid, fref;
@@ -13,10 +14,14 @@ module fit_file;
   real freq_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
   real iup_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
   real idn_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
+  real transfer_iup_a, transfer_idn_a;
+  int transfer_points;
+  real offset_table[0:MAX_OFFSETS-1];
+  real charge_table[0:MAX_OFFSETS-1];
   bit loaded = 0;
 
   localparam int MAX_TOKENS = MAX_POINTS + 4;
-  localparam int KEYS = 14;
+  localparam int KEYS = 19;
   string key_names[0:KEYS-1];
 
   string path;
@@ -60,6 +65,23 @@ module fit_file;
     return $rtoi(value);
   endfunction
 
+  // offsets and net charges of the PFD and pump, one value per offset
+  task automatic transfer_row(input int line_number, input int kind);
+    if (transfer_points == 0)
+      $fatal(1, "%s:%0d: %s before transfer_points", path, line_number, tokens[0]);
+    if (token_count != transfer_points + 1)
+      $fatal(1, "%s:%0d: %s needs %0d values, found %0d", path, line_number, tokens[0], transfer_points,
+             token_count - 1);
+    for (int i = 0; i < transfer_points; i++) begin
+      if (kind == 0) begin
+        offset_table[i] = number(tokens[i + 1], line_number);
+        if (i > 0 && offset_table[i] <= offset_table[i - 1])
+          $fatal(1, "%s:%0d: transfer offsets must rise", path, line_number);
+      end
+      else charge_table[i] = number(tokens[i + 1], line_number);
+    end
+  endtask
+
   // one value after the key
   function automatic real scalar(input int line_number);
     if (token_count != 2)
@@ -95,12 +117,14 @@ module fit_file;
     string line, key;
 
     key_names = '{"corner", "vdd", "vmid", "fref", "r_ohm", "c1_f", "c2_f", "cnode_f", "preset_ohm",
-                  "pfd_reset_s", "div_delay_s", "bands", "points", "vctrl"};
+                  "pfd_reset_s", "div_delay_s", "bands", "points", "vctrl", "transfer_iup_a",
+                  "transfer_idn_a", "transfer_points", "transfer_offset_s", "transfer_charge_c"};
     if (!$value$plusargs("fit=%s", path)) $fatal(1, "no +fit=PATH given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open fit file %s", path);
     bands = 0;
     points = 0;
+    transfer_points = 0;
     line_number = 0;
 
     while ($fgets(line, fd)) begin
@@ -148,6 +172,16 @@ module fit_file;
           if (i > 0 && vx[i] <= vx[i - 1]) $fatal(1, "%s:%0d: vctrl points must rise", path, line_number);
         end
       end
+      else if (key == "transfer_iup_a") transfer_iup_a = scalar(line_number);
+      else if (key == "transfer_idn_a") transfer_idn_a = scalar(line_number);
+      else if (key == "transfer_points") begin
+        if (token_count != 2) $fatal(1, "%s:%0d: transfer_points takes one value", path, line_number);
+        transfer_points = whole(tokens[1], line_number);
+        if (transfer_points < 2 || transfer_points > MAX_OFFSETS)
+          $fatal(1, "%s:%0d: transfer_points must be 2..%0d", path, line_number, MAX_OFFSETS);
+      end
+      else if (key == "transfer_offset_s") transfer_row(line_number, 0);
+      else if (key == "transfer_charge_c") transfer_row(line_number, 1);
       else if (key == "freq") table_row(line_number, 0);
       else if (key == "iup") table_row(line_number, 1);
       else if (key == "idn") table_row(line_number, 2);
@@ -165,6 +199,8 @@ module fit_file;
     if (vdd <= 0 || r_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || cnode_f < 0 || preset_ohm <= 0 || fref <= 0
         || pfd_reset_s <= 0 || div_delay_s < 0)
       $fatal(1, "%s: vdd, fref, r_ohm, c1_f, c2_f, preset_ohm and pfd_reset_s must be positive", path);
+    if (transfer_iup_a <= 0 || transfer_idn_a <= 0)
+      $fatal(1, "%s: transfer_iup_a and transfer_idn_a must be positive", path);
   endtask
 
   // linear in vctrl, clamped to 0..vdd, extrapolated from the end points
@@ -188,6 +224,26 @@ module fit_file;
 
   function automatic real idn(input int band, input real v);
     return held(2, band, v);
+  endfunction
+
+  // net charge of one comparison at the band and vctrl: the measured transfer scaled by this
+  // pump's current against the bench's, extended past its end offsets at the DC current
+  function automatic real charge(input int band, input real v, input real offset);
+    int i;
+    real scale, q;
+    if (offset >= 0) scale = iup(band, v) / transfer_iup_a;
+    else scale = idn(band, v) / transfer_idn_a;
+    if (offset <= offset_table[0])
+      q = charge_table[0] + transfer_idn_a * (offset - offset_table[0]);
+    else if (offset >= offset_table[transfer_points - 1])
+      q = charge_table[transfer_points - 1] + transfer_iup_a * (offset - offset_table[transfer_points - 1]);
+    else begin
+      i = 0;
+      while (offset > offset_table[i + 1]) i++;
+      q = charge_table[i] + (charge_table[i + 1] - charge_table[i]) * (offset - offset_table[i])
+          / (offset_table[i + 1] - offset_table[i]);
+    end
+    return q * scale;
   endfunction
 
   function automatic int segment(input real v);

@@ -12,13 +12,13 @@ module pll_model (
   output real        freq);
 
   logic up, dn, vco_out, strobe;
-  real i_pump, i_strike, g_preset, v_preset, vc1;
+  real i_pump, i_strike, g_preset, v_preset, vc1, offset_s;
 
   fit_file fit ();
 
-  pfd detector (.ref_clk, .fdiv, .up, .dn);
+  pfd detector (.ref_clk, .fdiv, .up, .dn, .offset_s);
 
-  cp pump (.up, .dn, .cp_en, .band, .vctrl, .i_out(i_pump));
+  cp pump (.up, .dn, .offset_s, .cp_en, .band, .vctrl, .i_out(i_pump));
 
   preset_path buffer (.preset, .g_out(g_preset), .v_out(v_preset));
 

@@ -199,6 +199,15 @@ def test_pfd_refuses_a_log_without_zero_offset():
 
 # the whole set of block benches on canned runs
 
+def transfer_log(gain_near_lock=1.6):
+    """Net charge at the pump current, GAIN_NEAR_LOCK times it from -10 to +10 ps."""
+    def charge(ps):
+        return 65e-6 * 1e-12 * (ps + (gain_near_lock - 1) * max(-10, min(10, ps)))
+    lines = ["pfd_charge %.4e %.6e" % (ps * 1e-12, charge(ps))
+             for ps in (0, 10, -10, 25, -25, 50, -50, 100, -100, 300, -300)]
+    return "\n".join(lines + ["pfd_dc 6.5e-05 6.5e-05"]) + "\n"
+
+
 def fake_runs(tmp_path, ratio_log=None):
     for bench in ("bias_start", "div_fmax"):
         (tmp_path / bench).mkdir(exist_ok=True)
@@ -211,6 +220,7 @@ def fake_runs(tmp_path, ratio_log=None):
                                           for s in range(5)),
         "div_fmax": "done\n",
         "pfd_reset": "".join("pfd_point %.4e %.6e %.6e\n" % point for point in pfd_points(reset=220e-12)),
+        "pfd_gain": transfer_log(),
     }
 
     def run(corner, bench, name=None, **_):
@@ -239,12 +249,27 @@ def test_model_bench_figures(tmp_path, monkeypatch, capsys):
     assert float(figures["div_margin_pct"]) == pytest.approx((2.0 / 1.6 - 1) * 100, rel=1e-3)
     assert float(figures["bias_start_us"]) == pytest.approx(1.45, abs=0.005)
     assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
+    assert float(figures["pfd_gain_min"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(figures["pfd_gain_max"]) == pytest.approx(1.6, rel=1e-3)
     assert "div_fmax ran in 1 s of CPU" in out
     assert result.table.choose_band(0.9e9) == 3
     assert result.f_rail == pytest.approx(1.6e9)
     assert result.pfd_reset_s == pytest.approx(220e-12)
     assert result.div_delay_s == pytest.approx(244e-12)
     assert result.bias_start_s == pytest.approx(1.45e-6, abs=5e-9)
+    assert result.transfer.lock_offset() == pytest.approx(0.0, abs=1e-15)
+    assert result.transfer.lock_gain() == pytest.approx(1.6, rel=1e-3)
+
+
+def test_model_bench_refuses_a_charge_transfer_without_dc_currents(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def lost(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench, **kwargs)
+        return (log.replace("pfd_dc", "pfd_dx") if bench == "pfd_gain" else log), cpu, folder
+    monkeypatch.setattr(blocks, "run", lost)
+    with pytest.raises(MeasureError, match="no pfd_dc"):
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
 def test_model_bench_refuses_a_garbled_band_line(tmp_path, monkeypatch):

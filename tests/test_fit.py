@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError, fit
+from measure import MeasureError, fit, transfer
 from measure.bands import COLUMNS, BandTable
 from measure.spice import read_points
 
@@ -16,9 +16,13 @@ def measured_table():
     return BandTable(read_points((CASES / "fit_vco_tune.log").read_text(), "vco_point", COLUMNS))
 
 
+def measured_transfer():
+    return transfer.read((CASES / "pfd_gain_tt.log").read_text())
+
+
 def measured_fit():
     return fit.build("tt", 1.2, measured_table(), (CASES / "fit_cp_ratio.log").read_text(),
-                     (CASES / "fit_lpf_values.log").read_text(), 4.4e-10, 2.4e-10)
+                     (CASES / "fit_lpf_values.log").read_text(), 4.4e-10, 2.4e-10, measured_transfer())
 
 
 # fit file
@@ -34,6 +38,7 @@ def test_measured_fit_holds_the_corner_values():
     assert np.all(np.abs(values.iup / values.idn - 1) < 0.1)
     assert values.iup[0, 0] > values.idn[0, 0]
     assert values.iup[0, -1] < values.idn[0, -1]
+    assert values.transfer == measured_transfer()
 
 
 def test_fit_file_reads_back(tmp_path):
@@ -42,8 +47,11 @@ def test_fit_file_reads_back(tmp_path):
     assert again.corner == "tt"
     for name in fit.SCALARS:
         assert getattr(again, name) == pytest.approx(getattr(values, name), rel=1e-5)
-    for name in fit.ROWS + ("vctrl",):
+    for name in fit.ROWS + fit.TRANSFER_ROWS + ("vctrl",):
         assert np.allclose(getattr(again, name), getattr(values, name), rtol=1e-6)
+    for name in fit.TRANSFER_CURRENTS:
+        assert getattr(again, name) == pytest.approx(getattr(values, name), rel=1e-6)
+    assert again.transfer.gain_max == pytest.approx(values.transfer.gain_max, rel=1e-5)
 
 
 def fit_lines():
@@ -58,6 +66,14 @@ def fit_lines():
     (lambda lines: [l.replace("e+", "x+") if l.startswith("freq 3") else l for l in lines], "not a number"),
     (lambda lines: lines + [next(l for l in lines if l.startswith("vdd"))], "repeated"),
     (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("iup 2") else l for l in lines], "holds 10 values"),
+    (lambda lines: [l for l in lines if not l.startswith("transfer_idn_a")], "missing transfer_idn_a"),
+    (lambda lines: [l for l in lines if not l.startswith("transfer_charge_c")], "missing transfer_charge_c"),
+    (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("transfer_charge_c") else l for l in lines],
+     "transfer_charge_c holds 10 values"),
+    (lambda lines: [l.replace("-1.000000e-10", "-4.000000e-10") if l.startswith("transfer_offset_s") else l
+                    for l in lines], "offsets must rise"),
+    (lambda lines: [l.replace("6.470730e-05", "0") if l.startswith("transfer_iup_a") else l for l in lines],
+     "must be positive"),
 ])
 def test_garbled_fit_file_is_refused(tmp_path, change, message):
     path = tmp_path / "bad.fit"
@@ -75,7 +91,8 @@ def test_negative_current_is_refused():
     values = measured_fit()
     values.idn[3, 4] = -1e-6
     with pytest.raises(MeasureError, match="idn"):
-        fit.Fit(**{k: getattr(values, k) for k in ("corner", "vctrl", "freq", "iup", "idn") + fit.SCALARS})
+        fit.Fit(**{k: getattr(values, k) for k in ("corner", "vctrl", "freq", "iup", "idn") + fit.SCALARS
+                   + fit.TRANSFER_ROWS + fit.TRANSFER_CURRENTS})
 
 
 # pump ratios
@@ -124,7 +141,8 @@ def test_empty_or_garbled_pump_log_is_refused(text, message):
 
 def test_pump_ratios_multiply_the_table_current():
     table = measured_table()
-    values = fit.build("tt", 1.2, table, pump_log(), (CASES / "fit_lpf_values.log").read_text(), 4e-10, 2e-10)
+    values = fit.build("tt", 1.2, table, pump_log(), (CASES / "fit_lpf_values.log").read_text(), 4e-10, 2e-10,
+                       measured_transfer())
     assert np.allclose(values.iup, 1.02 * table.icp)
     assert np.allclose(values.idn, 0.97 * table.icp)
 

@@ -6,7 +6,8 @@ import pytest
 
 from measure import MeasureError
 from measure.bands import COLUMNS, BandTable
-from measure.loopgain import (Case, Filter, Loop, LockPoint, crossover, drift_margins, drift_shifts, drifted_lock,
+from measure.loopgain import (Case, Filter, Loop, LockPoint, crossover, drift_margins, drift_shifts, drift_zero_pct,
+                              drifted_lock,
                               lock_points, lock_vctrl,
                               overshoot_of_series, phase_step_overshoot, search_bands, slope_at, window_margin_v,
                               worst)
@@ -156,6 +157,27 @@ def test_lock_points_cover_every_ratio_and_both_codes():
     assert first.vctrl == pytest.approx(0.55 + (0.80e9 - 0.74e9) / 0.4e9)
     assert first.kv == pytest.approx(0.4e9)
     assert first.i_cp == pytest.approx(50e-6)
+    assert first.i_loop == pytest.approx(50e-6)
+
+
+def test_charge_gain_at_lock_scales_the_loop_current():
+    table = linear_table(CENTRES)
+    up = np.full((8, GRID.size), 60e-6)
+    down = np.full((8, GRID.size), 40e-6)
+    single = lock_points(table, up, down, 0.55)
+    double = lock_points(table, up, down, 0.55, charge_gain=2.0)
+    assert [p.i_loop for p in double] == pytest.approx([2 * p.i_cp for p in single])
+    assert [p.i_cp for p in double] == pytest.approx([p.i_cp for p in single])
+    f_single = Loop(single[0].i_loop, KV, N, FILTER).margins()[0]
+    f_double = Loop(double[0].i_loop, KV, N, FILTER).margins()[0]
+    assert 1.8 < f_double / f_single < 2.2
+
+
+@pytest.mark.parametrize("gain", [0.0, -1.0, math.nan])
+def test_no_charge_gain_at_lock_is_refused(gain):
+    with pytest.raises(MeasureError, match="no gain"):
+        lock_points(linear_table(CENTRES), np.full((8, GRID.size), 60e-6), np.full((8, GRID.size), 60e-6), 0.55,
+                    charge_gain=gain)
 
 
 def test_lock_points_of_the_measured_table_lie_inside_the_window():
@@ -221,23 +243,114 @@ def test_measured_series_without_the_step_is_refused():
         overshoot_of_series(times, np.full(20, 0.1e-9), 0.1e-6, 0.4e-6)
 
 
-def test_drift_margin_takes_the_worst_temperature_and_point():
+def drift_rows(table, shifts, bands=(1, 2), bias=0.0, vctrl=(0.30, 0.55, 0.80)):
+    """Drift bench rows: the run at 27 C reads the table off by BIAS, and each shifted
+    run reads the same plus its shift in Hz."""
+    rows = []
+    for temp, shift in [(27.0, 0.0)] + list(shifts):
+        for band in bands:
+            rows += [(temp, band, v, table.f_at(band, v) * (1 + bias) + shift) for v in vctrl]
+    return rows
+
+
+@pytest.mark.parametrize("shifts", [((2.0, +30e6), (52.0, -40e6)), ((52.0, -40e6), (2.0, +30e6))])
+def test_drift_margin_takes_the_worst_temperature_and_point(shifts):
     table = linear_table(CENTRES)
     points = [LockPoint(16, 1, 0.70, 0.4e9, 60e-6), LockPoint(16, 2, 0.475, 0.4e9, 60e-6)]
-    rows = []
-    for temp, shift in ((2.0, +30e6), (52.0, -40e6)):
-        for band in (1, 2):
-            rows += [(temp, band, v, table.f_at(band, v) + shift) for v in (0.30, 0.55, 0.80)]
-    margin, found = drift_margins(table, points, drift_shifts(rows, table))
+    rows = drift_rows(table, shifts)
+    margin, found = drift_margins(table, points, drift_shifts(rows, 27.0))
     # band 1 locks at 0.70 V and moves up 0.10 V when the ring slows by 40 MHz
     assert margin == pytest.approx(0.80 - 0.80)
     assert len(found) == 4
-    margin, _ = drift_margins(table, points[1:], drift_shifts(rows, table))
+    margin, _ = drift_margins(table, points[1:], drift_shifts(rows, 27.0))
     assert margin == pytest.approx(0.475 - 0.075 - 0.30)
+    margin, _ = drift_margins(table, points[::-1], drift_shifts(rows, 27.0))
+    assert margin == pytest.approx(0.0)
+
+
+def test_drift_shift_is_taken_against_the_calibration_run():
+    table = linear_table(CENTRES)
+    rows = drift_rows(table, [(52.0, -20e6)], bias=-0.005)
+    shifts = drift_shifts(rows, 27.0)
+    assert sorted(shifts) == [(52.0, 1), (52.0, 2)]
+    v, shift = shifts[52.0, 2]
+    assert v == pytest.approx([0.30, 0.55, 0.80])
+    assert shift == pytest.approx([-20e6] * 3)
+    # against the table, the 0.5 % low reading would add 10.6 mV to the 50 mV
+    _, found = drift_margins(table, [LockPoint(17, 2, 0.600, 0.4e9, 60e-6)], shifts)
+    assert found[0][2] == pytest.approx(0.600 + 0.05)
+
+
+def test_warmer_slower_ring_locks_higher():
+    table = linear_table(CENTRES)
+    rows = drift_rows(table, [(2.0, +8e6), (52.0, -12e6)])
+    _, found = drift_margins(table, [LockPoint(17, 2, 0.600, 0.4e9, 60e-6)], drift_shifts(rows, 27.0))
+    moved = {temp: v for _, temp, v in found}
+    assert moved[52.0] == pytest.approx(0.600 + 0.03)
+    assert moved[2.0] == pytest.approx(0.600 - 0.02)
 
 
 def test_drift_margin_needs_every_band():
     table = linear_table(CENTRES)
-    rows = [(2.0, 1, v, table.f_at(1, v)) for v in (0.30, 0.80)]
+    rows = drift_rows(table, [(2.0, 0.0)], bands=(1,))
     with pytest.raises(MeasureError, match="band 2 was not measured"):
-        drift_margins(table, [LockPoint(16, 2, 0.5, 0.4e9, 60e-6)], drift_shifts(rows, table))
+        drift_margins(table, [LockPoint(16, 2, 0.5, 0.4e9, 60e-6)], drift_shifts(rows, 27.0))
+
+
+@pytest.mark.parametrize("first,second", [(+0.0005, -0.0008), (-0.0008, +0.0005)])
+def test_zero_drift_reading_is_the_largest_magnitude(first, second):
+    table = linear_table(CENTRES)
+    rows = drift_rows(table, [(52.0, -30e6)])
+    bias = {(1, 0.30): first, (2, 0.80): second}
+    rows = [(t, b, v, f * (1 + bias.get((b, v), 0.0)) if t == 27.0 else f) for t, b, v, f in rows]
+    zero, band, v = drift_zero_pct(rows, 27.0, table)
+    assert zero == pytest.approx(0.08)
+    assert (band, v) == ((2, 0.80) if second < 0 else (1, 0.30))
+
+
+def test_zero_drift_reading_needs_the_calibration_run():
+    table = linear_table(CENTRES)
+    rows = [row for row in drift_rows(table, [(52.0, -30e6)]) if row[0] != 27.0]
+    with pytest.raises(MeasureError, match="calibration temperature 27"):
+        drift_zero_pct(rows, 27.0, table)
+    with pytest.raises(MeasureError, match="calibration temperature 27"):
+        drift_shifts(rows, 27.0)
+
+
+def test_drift_needs_a_shifted_run():
+    table = linear_table(CENTRES)
+    with pytest.raises(MeasureError, match="no run away"):
+        drift_shifts(drift_rows(table, []), 27.0)
+
+
+def test_shifted_points_must_match_the_calibration_run():
+    table = linear_table(CENTRES)
+    rows = drift_rows(table, [(52.0, -30e6)])
+    with pytest.raises(MeasureError, match="band 2 at 52 C has no matching points"):
+        drift_shifts([row for row in rows if not (row[0] == 27.0 and row[1] == 2)], 27.0)
+    with pytest.raises(MeasureError, match="band 1 at 52 C has no matching points"):
+        drift_shifts([row for row in rows if not (row[0] == 27.0 and row[1] == 1 and row[2] == 0.55)], 27.0)
+
+
+@pytest.mark.parametrize("row,message", [
+    ((27.0, 1, 0.30), "is not"),
+    ((27.0, 1, 0.30, "fast"), "is not"),
+    ((27.0, 1, 0.30, math.nan), "not finite"),
+    ((27.0, 1.5, 0.30, 0.7e9), "no band"),
+    ((27.0, 1, 0.95, 0.7e9), "out of range"),
+    ((27.0, 1, 0.30, 0.0), "out of range"),
+    ((27.0, 1, 0.30, 0.7e9), "read twice"),
+])
+def test_garbled_drift_rows_fail(row, message):
+    rows = drift_rows(linear_table(CENTRES), [(52.0, -30e6)]) + [row]
+    with pytest.raises(MeasureError, match=message):
+        drift_shifts(rows, 27.0)
+
+
+def test_garbled_drift_log_fails():
+    log = "drift_point 27 2 0.3 8.1E+08\ndrift_point 27 2 0.8 8.x1E+08\n"
+    with pytest.raises(MeasureError, match="f = '8.x1E"):
+        read_points(log, "drift_point", ("temp", "band", "vctrl", "f"))
+    with pytest.raises(MeasureError, match="no drift_point line"):
+        read_points("drift_error band 2 vctrl 0.3 at 2 C does not oscillate\n", "drift_point",
+                    ("temp", "band", "vctrl", "f"))

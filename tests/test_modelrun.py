@@ -85,6 +85,54 @@ def test_filter_step_response_matches_r_c1_c2(folder):
     assert v_node[-1] - v_c1[-1] == pytest.approx(current * R * C1 / total, rel=0.01)
 
 
+# pfd and pump: the measured charge per comparison, scaled by the pump current
+
+def comparison_charge(fit, folder, offset, vctrl=0.55):
+    return modelrun.comparison_step(fit, folder, offset, vctrl) * CV
+
+
+def scaled_transfer(lines, factor):
+    return [" ".join(["transfer_charge_c"] + ["%.6e" % (factor * float(x)) for x in line.split()[1:]])
+            if line.startswith("transfer_charge_c") else line for line in lines]
+
+
+@pytest.mark.parametrize("offset", [0.0, 10e-12, -10e-12, 100e-12, -50e-12, 300e-12])
+def test_comparison_delivers_the_transfer_at_the_pump_current(folder, offset):
+    # the transfer is linear at 65 uA, the pumps deliver 50 uA
+    assert comparison_charge(C2_ONLY, folder, offset) == pytest.approx(50e-6 * offset, rel=0.02, abs=0.01e-15)
+
+
+@pytest.mark.parametrize("offset", [1e-9, -1e-9])
+def test_comparison_beyond_the_measured_offsets_goes_on_at_the_dc_current(folder, offset):
+    assert comparison_charge(C2_ONLY, folder, offset) == pytest.approx(50e-6 * offset, rel=0.02)
+
+
+def test_comparison_follows_a_transfer_of_twice_the_current(folder, tmp_path):
+    lines = C2_ONLY.read_text().splitlines()
+    path = tmp_path / "double.fit"
+    path.write_text("\n".join(scaled_transfer(lines, 2.0)) + "\n")
+    assert comparison_charge(path, folder, 50e-12) == pytest.approx(2 * 50e-6 * 50e-12, rel=0.02)
+    assert comparison_charge(path, folder, -25e-12) == pytest.approx(-2 * 50e-6 * 25e-12, rel=0.02)
+
+
+def test_comparison_in_a_dead_zone_delivers_nothing(folder, tmp_path):
+    lines = C2_ONLY.read_text().splitlines()
+    charges = "transfer_charge_c -1.3e-14 0 0 0 0 0 0 0 1.2e-15 1.08e-14 2.38e-14"
+    path = tmp_path / "dead.fit"
+    path.write_text("\n".join(charges if line.startswith("transfer_charge_c") else line for line in lines) + "\n")
+    assert abs(comparison_charge(path, folder, 10e-12)) < 0.005e-15
+    assert abs(comparison_charge(path, folder, -50e-12)) < 0.005e-15
+    # 1.2 fC at 50 ps at the bench's 65 uA, delivered by a 50 uA pump
+    assert comparison_charge(path, folder, 50e-12) == pytest.approx(1.2e-15 * 50 / 65, rel=0.02)
+
+
+def test_comparison_with_a_falling_transfer_delivers_the_opposite_sign(folder, tmp_path):
+    lines = C2_ONLY.read_text().splitlines()
+    path = tmp_path / "swapped.fit"
+    path.write_text("\n".join(scaled_transfer(lines, -1.0)) + "\n")
+    assert comparison_charge(path, folder, 100e-12) == pytest.approx(-50e-6 * 100e-12, rel=0.02)
+
+
 # loop runs
 
 def test_step_response_phase_step_and_frequency_step(folder):
@@ -181,6 +229,14 @@ def test_empty_fit(folder, tmp_path):
      "freq needs a band and 5 values"),
     (lambda lines: [line.replace("1.0e4", "1.0e4x") for line in lines], "not a number"),
     (lambda lines: [line for line in lines if not line.startswith("idn 7")], "missing idn 7"),
+    (lambda lines: [line for line in lines if not line.startswith("transfer_charge_c")],
+     "missing key transfer_charge_c"),
+    (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("transfer_offset_s") else line for line in lines],
+     "transfer_offset_s needs 11 values"),
+    (lambda lines: [line.replace("-1.000e-10", "-4.000e-10") if line.startswith("transfer_offset_s") else line
+                    for line in lines], "transfer offsets must rise"),
+    (lambda lines: [line.replace("6.5e-05", "0") if line.startswith("transfer_idn_a") else line for line in lines],
+     "transfer_idn_a must be positive"),
 ])
 def test_bad_fit_stops_the_simulation(folder, tmp_path, change, message):
     with pytest.raises(MeasureError, match=message):

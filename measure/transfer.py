@@ -1,0 +1,128 @@
+"""Charge transfer of the PFD and pump: net charge per comparison against the phase offset."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import MeasureError
+from .spice import read_points
+
+# fdiv offsets of the bench, late positive
+OFFSETS_S = tuple(ps * 1e-12 for ps in (-300, -100, -50, -25, -10, 0, 10, 25, 50, 100, 300))
+
+
+@dataclass(frozen=True)
+class Interval:
+    low_s: float
+    high_s: float
+    gain: float
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """Net charge into vctrl per comparison at each offset, and the pump's DC currents.
+
+    The gain of an interval between two offsets is the slope of the net charge
+    against the offset as a fraction of the pump's DC current: of the up
+    current in the intervals at positive offsets, where the up pulse grows,
+    and of the down current at negative ones, where the down pulse grows.
+    """
+
+    offsets_s: tuple
+    charges_c: tuple
+    i_up: float
+    i_down: float
+
+    def __post_init__(self):
+        if len(self.offsets_s) != len(self.charges_c) or len(self.offsets_s) < 2:
+            raise MeasureError("transfer: offsets and charges must be paired, at least 2")
+        if any(b <= a for a, b in zip(self.offsets_s, self.offsets_s[1:])):
+            raise MeasureError("transfer: offsets must rise")
+        if not all(math.isfinite(x) for x in self.offsets_s + self.charges_c):
+            raise MeasureError("transfer: an offset or a charge is not finite")
+        for name in ("i_up", "i_down"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"transfer: DC {name} {value!r} A must be positive")
+
+    def current_at(self, low, high):
+        """DC current that an interval is taken against."""
+        if low >= 0:
+            return self.i_up
+        if high <= 0:
+            return self.i_down
+        raise MeasureError(f"transfer: the interval {low * 1e12:.0f} to {high * 1e12:.0f} ps holds zero offset")
+
+    def intervals(self):
+        points = list(zip(self.offsets_s, self.charges_c))
+        return [Interval(a, b, (qb - qa) / (b - a) / self.current_at(a, b))
+                for (a, qa), (b, qb) in zip(points, points[1:])]
+
+    @property
+    def gain_min(self):
+        return min(interval.gain for interval in self.intervals())
+
+    @property
+    def gain_max(self):
+        return max(interval.gain for interval in self.intervals())
+
+    def lock_offset(self):
+        """Offset at which the net charge crosses zero, interpolated; the middle of a span of zero charge."""
+        q = np.asarray(self.charges_c)
+        t = np.asarray(self.offsets_s)
+        signs = np.sign(q)
+        if np.any(np.diff(signs) < 0):
+            raise MeasureError("transfer: net charge does not rise through zero once, "
+                               + " ".join(f"{x * 1e15:.2f}" for x in q) + " fC")
+        if signs[0] >= 0 or signs[-1] <= 0:
+            raise MeasureError(f"transfer: net charge does not cross zero between {t[0] * 1e12:.0f} and "
+                               f"{t[-1] * 1e12:.0f} ps ({q[0] * 1e15:.2f} to {q[-1] * 1e15:.2f} fC)")
+        first = int(np.argmax(signs >= 0))
+        last = int(np.argmax(signs > 0))
+        low = t[first - 1] - q[first - 1] * (t[first] - t[first - 1]) / (q[first] - q[first - 1])
+        high = t[last - 1] - q[last - 1] * (t[last] - t[last - 1]) / (q[last] - q[last - 1])
+        return float(0.5 * (low + high))
+
+    def lock_interval(self):
+        """The interval that holds the lock offset; one that starts there is taken at a grid point."""
+        offset = self.lock_offset()
+        intervals = self.intervals()
+        for interval in intervals:
+            if interval.low_s <= offset < interval.high_s:
+                return interval
+        return intervals[-1]
+
+    def lock_gain(self):
+        return self.lock_interval().gain
+
+
+def read(log):
+    """The transfer from the bench's `pfd_charge OFFSET CHARGE` lines and its `pfd_dc I_UP I_DOWN` line.
+
+    Every offset of OFFSETS_S must be present and no other. Charges of several
+    comparisons at one offset are averaged, while a line given twice, as a log
+    read twice would give it, is refused.
+    """
+    points = read_points(log, "pfd_charge", ("offset", "charge"))
+    dc = read_points(log, "pfd_dc", ("i_up", "i_down"))
+    if len(dc) != 1:
+        raise MeasureError(f"pfd_gain: {len(dc)} pfd_dc lines, expected 1")
+    if len(set(points)) != len(points):
+        raise MeasureError("pfd_gain: a pfd_charge line is repeated")
+    grouped = {}
+    for offset, charge in points:
+        index = _offset_index(offset)
+        grouped.setdefault(index, []).append(charge)
+    missing = [OFFSETS_S[k] for k in range(len(OFFSETS_S)) if k not in grouped]
+    if missing:
+        raise MeasureError("pfd_gain: no net charge at " + ", ".join(f"{x * 1e12:.0f}" for x in missing) + " ps")
+    return Transfer(OFFSETS_S, tuple(float(np.mean(grouped[k])) for k in range(len(OFFSETS_S))),
+                    float(dc[0][0]), float(dc[0][1]))
+
+
+def _offset_index(offset):
+    for index, known in enumerate(OFFSETS_S):
+        if abs(offset - known) < 0.5e-12:
+            return index
+    raise MeasureError(f"pfd_gain: offset {offset * 1e12:.2f} ps is not one of the bench's")
