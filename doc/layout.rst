@@ -16,10 +16,11 @@ implants and fill markers hidden).
 Floorplan
 ---------
 
-The block is 76.37 µm by 56.71 µm (4330.9 µm²). Sizes and wiring capacitances on this page are
-from the extracted layout: the area from ``signoff run signoff/cp.toml`` in the fresh-clone run
-of commit 218665c, the capacitances of single nets from ``make extracted`` on the same layout.
-Two subcells are placed in the top cell ``cp``.
+The block is 95.40 µm by 54.31 µm (5181.2 µm²). Sizes and wiring capacitances on this page are
+from the extracted layout of the pump with static switch drivers: the area from
+``signoff run signoff/cp.toml``, the capacitances of single nets from ``make extracted`` on the
+same layout, each net's capacitance being the sum of every Magic capacitor on it, to a rail or
+to another net. Two subcells are placed in the top cell ``cp``.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +38,9 @@ Two subcells are placed in the top cell ``cp``.
        gate on one gn bar, substrate-tap row below
    * - left, between the rows (``cp_core``)
      - switches, switch drivers, enable and preset
-     - an NMOS row and a PMOS row of twelve single-finger devices each with routing channels between them,
-       tap columns at both ends and beside the switches
+     - an NMOS row and a PMOS row of 22 single-finger devices each with routing channels
+       between them, the up drivers on the left and the down drivers next to the switches,
+       tap columns at both ends, between the two groups and beside the switches
    * - right, between the rows (``cp_amp``)
      - replica amplifier, Miller capacitor, zero resistor
      - both input pairs as ten-finger devices d A A B B B B A A d, each mirror pair as one
@@ -58,14 +60,55 @@ strip, so the vctrl and idle fingers are mirror images. The preset transmission 
 the switches, NMOS under PMOS in the same column. vctrl and idle cross the channel as straight
 metal columns, and their tracks run straight to the amplifier with idle below and vss above.
 vctrl runs beside vss and idle, not beside the switch gate wires (guv, gui, gdv, gdi). In the
-extracted netlist it couples 0.2 fF of its 21.4 fF of wiring to those nets and to the drive
-nodes behind them. idle is 0.6 µm wide because it carries a whole pump current during a pulse.
+extracted netlist it couples 0.1 fF of its 20.8 fF of wiring to those nets and to the driver
+nets behind them. idle is 0.6 µm wide because it carries a whole pump current during a pulse.
 
 Routing uses Metal1 drops from the device strips to Metal2 tracks in the channels, and Metal3
-and Metal4 risers between channels. The switch drivers sit at the right end of the logic rows,
-next to the switches, and each drive node rises between channels at the middle of its own
-drops, which keeps its wiring at 8 to 16 fF. Every device has a substrate or well tie within the
+and Metal4 risers between channels. Nets of the up and the down drivers share a track where
+their stretches do not overlap, and the script stops without writing the layout if two nets on
+one track come closer than 0.3 µm. Every device has a substrate or well tie within the
 latch-up distance.
+
+Switch drivers
+--------------
+
+Each PFD output enters the pump through one gate, so the PFD sees a light load. A NAND of up
+and cp_en gives ubi, a NOR of upb and enb gives upi (up and cp_en), and the down side has the
+same pair (dbi, dni). A cross-coupled pair of NAND gates (up side) or NOR gates (down side)
+turns these into the drive nodes puv, pui, ndv and ndi, and an inverter on each drive node
+drives one switch gate. Every node is driven both ways by a static gate, and the latch keeps
+one switch of each pair on at every instant whatever the skew between up and upb. The down latch's PMOS are 6 µm wide, because two in
+series must pull ndi and ndv up as fast as one NMOS pulls them down.
+
+Each group is laid out with its input gates at both ends, its latch in the middle and its two
+inverters at the centre of the latch, so every drive node spans four or five columns and rises
+between the channels at the middle of its own drops. Risers are kept 1.2 µm apart, and a
+quiet track (a rail, enb, cp_en, preset or presetb) separates each two tracks that switch in
+opposite directions over a long stretch. The down group sits next to the switches. The up
+switch gates guv and gui run from the up group's centre across the down group to the PMOS
+switch pair, which makes them the longest of the driver nets.
+
+.. list-table:: Wiring capacitance of the driver nets, extracted
+   :header-rows: 1
+
+   * - Nets
+     - Up side (fF)
+     - Down side (fF)
+   * - inputs from the PFD (up, upb / dn, dnb)
+     - 5.0, 7.8
+     - 9.7, 10.9
+   * - gated inputs (upi, ubi / dni, dbi)
+     - 9.4, 9.0
+     - 9.3, 8.9
+   * - drive nodes (puv, pui / ndv, ndi)
+     - 11.8, 12.3
+     - 11.4, 11.2
+   * - switch gates (guv, gui / gdv, gdi)
+     - 15.4, 14.7
+     - 9.2, 9.9
+
+The dn and dnb tracks run from the port at the left edge across the up group, so they carry
+more wiring than up and upb.
 
 Ports
 -----
@@ -83,18 +126,22 @@ extracted netlist with wiring capacitance only. Its bench ``benches/cp.sp`` driv
 from the bench: 65 µA sunk from icp_ref by an NMOS copy, the amplifier's bias from a 2 µm by
 1 µm NMOS diode at 10 µA, vmid through 2 kΩ, and kit cells on the switch inputs. vctrl is held
 by the sweep source from 0.30 to 0.80 V, and ``mismatch_pct`` is the largest difference of the
-up and down currents against their mean.
+up and down currents against their mean. On this layout ``signoff run signoff/cp.toml`` ends
+SIGNOFF PASS with no DRC error, an LVS match and ``mismatch_pct`` at 5.10 % (tt), 6.80 %
+(ss_hot) and 4.77 % (ff_cold) on the extracted netlist. These are DC sweeps, so the switch
+drivers do not move them.
 
 The loop configuration ``signoff/sibpll.toml`` gives the pump its ``layout`` key, so every
 bench there simulates the extracted pump and the other blocks from their schematics. Magic
-extracts every finger as its own device, 124 MOS against the schematic's 51, and the loop's CPU
+extracts every finger as its own device, 144 MOS against the schematic's 71, and the loop's CPU
 grows with the device count. ``make extracted`` therefore runs ``signoff extract`` on the
 pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
 width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
 areas and perimeters on the side each belongs to. Dummies with every terminal on one rail are
 left out, since they carry no current and no charge. Every wiring capacitor is kept. The loop
-configuration names the result as the pump's ``extracted`` netlist: 53 MOS (the schematic's 51
-and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim.
+configuration names the result as the pump's ``extracted`` netlist: 73 MOS (the schematic's 71
+and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim. The whole layout
+carries 458.5 fF of wiring capacitance.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the

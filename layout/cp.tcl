@@ -47,11 +47,15 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-proc tracks {channel y0 nets} {
+# nets grouped in braces share one track, each over its own stretch
+proc tracks {channel y0 slots} {
     set y $y0
-    foreach net $nets {
-        set ::track($channel,$net) $y
-        set ::span($channel,$net) {}
+    foreach slot $slots {
+        foreach net $slot {
+            set ::track($channel,$net) $y
+            set ::span($channel,$net) {}
+        }
+        lappend ::slots($channel) $slot
         set y [expr {$y + 0.6}]
     }
     return [expr {$y - 0.6}]
@@ -87,8 +91,28 @@ proc draw_tracks {} {
         if {$xs eq ""} continue
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.15, $x1 + 0.6)}]
+        set ::extent($key) [list $x1 $x2]
         set y $::track($key)
         rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    }
+
+    # stop on nets that share a track and meet, since that would be a short
+    foreach channel [array names ::slots] {
+        foreach slot $::slots($channel) {
+            set ends {}
+            foreach net $slot {
+                if {[info exists ::extent($channel,$net)]} { lappend ends [list $net {*}$::extent($channel,$net)] }
+            }
+            set ends [lsort -real -index 1 $ends]
+            for {set k 1} {$k < [llength $ends]} {incr k} {
+                lassign [lindex $ends [expr {$k - 1}]] a - a2
+                lassign [lindex $ends $k] b b1
+                if {$b1 - $a2 < 0.3} {
+                    puts stderr "layout: tracks $a and $b meet on channel $channel"
+                    quit -noprompt
+                }
+            }
+        }
     }
 }
 
@@ -124,6 +148,7 @@ set devopts {guard 0 viagate 0 viasrc 0 viadrn 0}
 # same net, else on the row's own channel, sources on its own, gates on GATES
 proc wire_row {devices shared own gates} {
     foreach {inst w nets} $devices {
+        if {$inst eq "tap"} continue
         lassign [terminals $inst 1] d g s
         lassign $nets dn gn sn
         drop {*}$d $dn [expr {$dn in $shared ? "C1" : $own}]
@@ -196,25 +221,39 @@ proc draw_core {} {
     # sources of both in the channel between them. Both rows keep one pitch,
     # the pmos half a pitch over, so drains from above and below never meet
     # on the tracks that the two rows share.
-    set top [tracks B2 [expr {$top + 0.9}] {cp_en dn dnb enb preset puv pui ndv ndi gdi gdv}]
+    # a quiet track between each two nets that switch in opposite directions
+    set top [tracks B2 [expr {$top + 0.9}] {
+        dn cp_en dnb {up gdv} enb {upb gdi} preset {upi dni} {ubi dbi} {pui ndi} {puv ndv}
+    }]
     set base [expr {$top + 0.6}]
-    # each pair's differential gate, its keepers and its two inverters side by side,
-    # nearest the switches, so the drive nodes stay short
+    # up group, then down group nearest the switches. Each group has its input gates at
+    # both ends, its latch in the middle and the inverters onto the switch gates at the
+    # centre of the latch, so that every drive node spans a few columns only.
     set nmos {
         xen 0.5 {enb cp_en vss} xpn 0.5 {presetb preset vss}
-        xu5 0.4 {puv pui vss} xu6 0.4 {pui puv vss} xu7 1.5 {guv puv vss} xu9 1.5 {gui pui vss}
-        xd2 3 {nm cp_en vss} xd1 3 {ndv dn nm} xd3 1.5 {ndi dnb vss} xd4 1.5 {ndi enb vss}
-        xd7 1.5 {gdv ndv vss} xd9 1.5 {gdi ndi vss}
+        xu6 2 {ub cp_en vss} xu5 2 {ubi up ub} xu16 3 {uc ubi vss} xu15 3 {puv pui uc}
+        xu7 1.5 {guv puv vss} xu9 1.5 {gui pui vss}
+        xu19 3 {pui puv ud} xu20 3 {ud upi vss} xu4 1 {upi enb vss} xu3 1 {upi upb vss}
+        tap 0 {}
+        xd6 2 {db cp_en vss} xd5 2 {dbi dn db} xd16 2 {ndi dbi vss} xd15 2 {ndi ndv vss}
+        xd9 1.5 {gdi ndi vss} xd7 1.5 {gdv ndv vss}
+        xd11 2 {ndv ndi vss} xd12 2 {ndv dni vss} xd4 1 {dni enb vss} xd3 1 {dni dnb vss}
     }
     set pmos {
         xei 1 {enb cp_en vdd} xpi 1 {presetb preset vdd}
-        xu1 6 {pm upb vdd} xu2 6 {puv enb pm} xu3 4.8 {pui up vdd} xu4 4.8 {pui cp_en vdd}
-        xd5 0.5 {ndv ndi vdd} xd6 0.5 {ndi ndv vdd} xu8 3 {guv puv vdd} xu10 3 {gui pui vdd}
-        xd8 3 {gdv ndv vdd} xd10 3 {gdi ndi vdd}
+        xu12 2 {ubi cp_en vdd} xu11 2 {ubi up vdd} xu14 3 {puv ubi vdd} xu13 3 {puv pui vdd}
+        xu8 3 {guv puv vdd} xu10 3 {gui pui vdd}
+        xu17 3 {pui puv vdd} xu18 3 {pui upi vdd} xu2 3 {upi enb ua} xu1 3 {ua upb vdd}
+        tap 0 {}
+        xd14 2 {dbi cp_en vdd} xd13 2 {dbi dn vdd} xd20 6 {ndi dbi dd} xd19 6 {dd ndv vdd}
+        xd10 3 {gdi ndi vdd} xd8 3 {gdv ndv vdd}
+        xd17 6 {dc ndi vdd} xd18 6 {ndv dni dc} xd2 3 {dni enb da} xd1 3 {da dnb vdd}
     }
-    set shared {enb presetb puv pui ndv ndi guv gui gdv gdi}
+    set shared {enb presetb ubi upi puv pui guv gui dbi dni ndv ndi gdv gdi}
+    set nheight [expr {[tcl::mathfunc::max {*}[lmap {inst w nets} $nmos {set w}]] + 0.55}]
+    set pheight [expr {[tcl::mathfunc::max {*}[lmap {inst w nets} $pmos {set w}]] + 0.68}]
     set pitch 1.73
-    # the switches follow the last logic column and the risers of their gates
+    # the switches follow the last logic column
     set switch [expr {2.6 + [llength $nmos] / 3 * $pitch + 5.06}]
     set cols {}
 
@@ -223,10 +262,16 @@ proc draw_core {} {
     lappend cols 1.78
     set x 2.6
     foreach {inst w nets} $nmos {
-        place $inst sg13_lv_nmos $x $base w $w l 0.13 nf 1 topc 0 botc 1 {*}$devopts
+        if {$inst eq "tap"} {
+            lappend cols [expr {$x + 0.385}]
+            tap p [expr {$x + 0.205}] [expr {$base + 0.5}] [expr {$x + 0.565}] [expr {$base + 2.5}]
+        } else {
+            place $inst sg13_lv_nmos $x $base w $w l 0.13 nf 1 topc 0 botc 1 {*}$devopts
+            set last $inst
+        }
         set x [expr {$x + $pitch}]
     }
-    set x [expr {[lindex [bbox $inst] 2] + 0.6}]
+    set x [expr {[lindex [bbox $last] 2] + 0.6}]
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
     # switches: xsdv and xsdi as one device of two fingers, mirror images
@@ -238,39 +283,48 @@ proc draw_core {} {
     tap p $x [expr {$base + 0.5}] [expr {$x + 0.36}] [expr {$base + 2.5}]
     lappend cols [expr {$x + 0.18}]
 
-    set top [tracks C1 [expr {$base + 3.55 + 0.6}] {vmid nm sd}]
+    set top [tracks C1 [expr {$base + $nheight + 0.6}] {vmid {ub uc ud db sd}}]
     # idle and vctrl at the amplifier's pitch and height, so both run straight
     # into it just above the nmos array's tracks, idle 0.6 um wide for the
     # pulse current. No gate track reaches the switches, and vss runs above vctrl.
     set y [expr {max($top + 0.75, $::track(B1,gn) + 0.9 + $::amp(vctrl) - 0.75)}]
     tracks C $y {idle}
     tracks C [expr {$y + 0.75}] {vctrl}
-    set top [tracks C1 [expr {$y + 1.35}] [list vss {*}$shared]]
-    set top [tracks C2 [expr {$top + 0.6}] {vdd su pm vmid}]
+    set top [tracks C1 [expr {$y + 1.35}] {
+        vss {puv ndv} enb {pui ndi} presetb {guv gdv} {ubi dbi} {gui gdi} {upi dni}
+    }]
+    set top [tracks C2 [expr {$top + 0.6}] {vdd {ua dd dc da su} vmid}]
     wire_row $nmos $shared C1 B2
     foreach x $cols { drop $x [expr {$base + 2.3}] vss C1 0.36 }
     set column [wire_switches xtn xsd C1 B2 preset sd gdv gdi]
 
     # pmos row, tops aligned, in one well
-    set ceiling [expr {$top + 0.6 + 6.68}]
+    set ceiling [expr {$top + 0.6 + $pheight}]
     set cols {}
     set x [expr {2.6 + $pitch / 2 - 0.31}]
     foreach {inst w nets} $pmos {
-        place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
+        if {$inst eq "tap"} {
+            set middle [expr {$x + 0.695}]
+        } else {
+            place $inst sg13_lv_pmos $x [expr {$ceiling - $w - 0.68}] w $w l 0.13 nf 1 topc 1 botc 0 {*}$devopts
+            set last $inst
+        }
         set x [expr {$x + $pitch}]
     }
-    set x [expr {[lindex [bbox $inst] 2] + 0.3}]
+    set x [expr {[lindex [bbox $last] 2] + 0.3}]
     # a pmos cell has 0.31 um of well beyond its diffusion
     place xtp sg13_lv_pmos [expr {$switch - 0.31}] [expr {$ceiling - 4.68}] w 4 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
     place xsu sg13_lv_pmos [expr {$switch + 2.0 - 0.31}] [expr {$ceiling - 6.68}] w 6 l 0.13 nf 2 topc 1 botc 0 {*}$devopts
-    # tap columns at both ends and between the logic and the switches
-    foreach x [list 0.5 [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
+    # tap columns at both ends, between the groups and between the logic and the switches
+    foreach x [list 0.5 [expr {$middle - 0.18}] [expr {$x + 0.4}] [expr {[lindex [bbox xsu] 2] + 1.6}]] {
         tap n $x [expr {$ceiling - 2.5}] [expr {$x + 0.36}] [expr {$ceiling - 0.5}]
         lappend cols [expr {$x + 0.18}]
     }
     rect nwell 0.0 [expr {$top + 0.6}] [expr {[lindex $cols end] + 0.7}] $ceiling
     set ::ampx [expr {[lindex $cols end] + 1.7}]
-    set top [tracks D1 [expr {$ceiling + 0.6}] {cp_en up upb enb preset presetb puv pui ndv ndi gui guv}]
+    set top [tracks D1 [expr {$ceiling + 0.6}] {
+        {up dn} enb {upb dnb} preset {ubi dbi} {upi dni} {puv ndv} {pui ndi} cp_en gui presetb guv
+    }]
     # the pmos array's tracks clear the amplifier's top
     set floor [expr {$::track(C,vctrl) - $::amp(vctrl) + $::amp(height) + 0.6}]
     set top [tracks D2 [expr {max($top + 0.6, $floor)}] {gn icp_ref su vdd}]
@@ -316,25 +370,31 @@ proc draw_core {} {
 
     # risers at the left, su and sd beside the switch pairs
     set x 1.5
+    set used {}
     foreach {net channels} {
         gn {A B1 D2} vss {B1 C1} vdd {C2 D2} icp_ref {D2 E} enb {B2 C1 D1}
         presetb {C1 D1} cp_en {B2 D1} preset {B2 D1} vmid {C1 C2}
     } {
         riser $net $x {*}$channels
+        lappend used $x
         set x [expr {$x + 0.6}]
     }
-    # drive nodes rise at the middle of their own drops, clear of the other risers, so
-    # that they stay short
-    set used {}
-    for {set k 0} {$k < 13} {incr k} { lappend used [expr {1.5 + 0.6 * $k}] }
+    # inputs and drive nodes rise at the middle of their own drops, 1.2 um clear of the
+    # other risers, so that they stay short and couple little. A switch gate rises at its
+    # inverter, so that its track in the shared channel stays inside its own group.
     foreach {net channels} {
-        puv {B2 C1 D1} pui {B2 C1 D1} ndv {B2 C1 D1} ndi {B2 C1 D1}
+        up {B2 D1} upb {B2 D1} ubi {B2 C1 D1} upi {B2 C1 D1} puv {B2 C1 D1} pui {B2 C1 D1}
+        dn {B2 D1} dnb {B2 D1} dbi {B2 C1 D1} dni {B2 C1 D1} ndv {B2 C1 D1} ndi {B2 C1 D1}
         guv {C1 D1} gui {C1 D1} gdv {B2 C1} gdi {B2 C1}
     } {
         set xs {}
-        foreach channel $channels { lappend xs {*}$::span($channel,$net) }
+        if {[string match g* $net]} {
+            set xs $::span(C1,$net)
+        } else {
+            foreach channel $channels { lappend xs {*}$::span($channel,$net) }
+        }
         set x [grid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]]
-        while {[llength [lmap u $used {expr {abs($u - $x) < 0.6 ? 1 : [continue]}}]]} {
+        while {[llength [lmap u $used {expr {abs($u - $x) < 1.2 ? 1 : [continue]}}]]} {
             set x [expr {$x + 0.6}]
         }
         lappend used $x
@@ -721,6 +781,11 @@ proc draw_top {} {
     foreach {net channel x} [list vdd C2 [expr {$::ampx - 0.45}] icp_ref D2 [expr {$::ampx - 1.05}]] {
         set y1 $::track($channel,$net)
         set y2 [lindex [pin $amp $net] 1]
+        if {abs($y1 - $y2) < 1.0} {
+            # too close for two via2 cuts, so the track bends into the pin on metal2
+            rect metal2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$::ampx + 0.3}] [expr {max($y1, $y2) + 0.15}]
+            continue
+        }
         cut via2 $x $y1
         rect metal3 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.15}]
         cut via2 $x $y2
