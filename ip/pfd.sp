@@ -20,15 +20,19 @@ XNsetd2 setd armd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p p
 XPclrd rised armd vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 Xrclrd rised std vss rppd w=0.5u l=7u
 
-* reset: nor of both state nodes
-* The state nodes rise through rppd, so a resistor sets much of the pulse width. A gate
-* delay alone spreads about 1.9 to 1 from ss_hot to ff_cold, which leaves no room in the
-* 150 to 300 ps window. The nor is kept narrow because a wide one lengthens the pulses
-* most when both edges arrive together, which raises the gain near zero offset.
+* reset: nor of both state nodes, then a delay
+* The pulses must outlast the pump's input gates, latches and switch inverters at ss_hot, so
+* that at zero offset both switches are fully on and every node of the drivers has settled
+* before a pulse ends. Two inverters of 0.5 um length add that delay and track the drivers'
+* own gate delay over the corners, where a resistor would not.
 XPnor1 k stu vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XPnor2 rst std k vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XNnor1 rst stu vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNnor2 rst std vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPnor2 rst0 std k vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNnor1 rst0 stu vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNnor2 rst0 std vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNdl1 rstd rst0 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPdl1 rstd rst0 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XNdl2 rst rstd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPdl2 rst rstd vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * outputs
 * the state nodes rise slowly through rppd, so each is squared up before it drives the pump,
@@ -52,4 +56,5 @@ Cdn dn vss 1f $ wire estimate
 Cdnb dnb vss 1f $ wire estimate
 Cstu stu vss 0.5f $ wire estimate
 Cstd std vss 0.5f $ wire estimate
+Crst rst vss 0.5f $ wire estimate
 .ends pfd

@@ -230,22 +230,22 @@ proc draw_core {} {
     # both ends, its latch in the middle and the inverters onto the switch gates at the
     # centre of the latch, so that every drive node spans a few columns only.
     set nmos {
-        xen 0.5 {enb cp_en vss} xpn 0.5 {presetb preset vss}
+        xen 2 {enb cp_en vss} xpn 0.5 {presetb preset vss}
         xu6 2 {ub cp_en vss} xu5 2 {ubi up ub} xu16 3 {uc ubi vss} xu15 3 {puv pui uc}
         xu7 1.5 {guv puv vss} xu9 1.5 {gui pui vss}
-        xu19 3 {pui puv ud} xu20 3 {ud upi vss} xu4 1 {upi enb vss} xu3 1 {upi upb vss}
+        xu19 3 {pui puv ud} xu20 3 {ud upi vss} xu4 2 {upi enb vss} xu3 2 {upi upb vss}
         tap 0 {}
-        xd6 2 {db cp_en vss} xd5 2 {dbi dn db} xd16 2 {ndi dbi vss} xd15 2 {ndi ndv vss}
+        xd6 2 {db cp_en vss} xd5 2 {dbi dn db} xd16 3 {ndi dbi vss} xd15 3 {ndi ndv vss}
         xd9 1.5 {gdi ndi vss} xd7 1.5 {gdv ndv vss}
-        xd11 2 {ndv ndi vss} xd12 2 {ndv dni vss} xd4 1 {dni enb vss} xd3 1 {dni dnb vss}
+        xd11 3 {ndv ndi vss} xd12 3 {ndv dni vss} xd4 2 {dni enb vss} xd3 2 {dni dnb vss}
     }
     set pmos {
-        xei 1 {enb cp_en vdd} xpi 1 {presetb preset vdd}
-        xu12 2 {ubi cp_en vdd} xu11 2 {ubi up vdd} xu14 3 {puv ubi vdd} xu13 3 {puv pui vdd}
+        xei 4 {enb cp_en vdd} xpi 1 {presetb preset vdd}
+        xu12 3 {ubi cp_en vdd} xu11 3 {ubi up vdd} xu14 3 {puv ubi vdd} xu13 3 {puv pui vdd}
         xu8 3 {guv puv vdd} xu10 3 {gui pui vdd}
         xu17 3 {pui puv vdd} xu18 3 {pui upi vdd} xu2 3 {upi enb ua} xu1 3 {ua upb vdd}
         tap 0 {}
-        xd14 2 {dbi cp_en vdd} xd13 2 {dbi dn vdd} xd20 6 {ndi dbi dd} xd19 6 {dd ndv vdd}
+        xd14 3 {dbi cp_en vdd} xd13 3 {dbi dn vdd} xd20 6 {ndi dbi dd} xd19 6 {dd ndv vdd}
         xd10 3 {gdi ndi vdd} xd8 3 {gdv ndv vdd}
         xd17 6 {dc ndi vdd} xd18 6 {ndv dni dc} xd2 3 {dni enb da} xd1 3 {da dnb vdd}
     }

@@ -252,7 +252,8 @@ class Progress:
         if self.stop is None or not match:
             return
         value = _number(match.group(1))
-        if value is None or value < 0:
+        # a dc sweep or an operating point prints its own reference values, which are no times
+        if value is None or value < 0 or value > self.stop * (1 + 1e-6):
             return
 
         # a deck with several transient analyses starts each one again from zero

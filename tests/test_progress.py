@@ -136,6 +136,12 @@ def test_progress_counts_analyses():
                      "run, analysis 2: 0.2 of 1 us simulated", "run, analysis 2: 0.6 of 1 us simulated"]
 
 
+def test_progress_ignores_sweep_values_beyond_the_stop():
+    # an operating point and a dc sweep of 0.3 to 0.8 V come before the transient
+    lines = without_time(lines_of(45e-9, values(0.3, 0.55, 0.8, 20e-9, 45e-9)))
+    assert lines == ["run: 20 of 45 ns simulated", "run: 45 of 45 ns simulated"]
+
+
 def test_progress_without_a_stop_says_so_once():
     lines = lines_of(None, values(0.1e-6, 0.5e-6, 0.9e-6))
     assert lines == ["run: no stop time found in the deck, so no progress is shown"]
