@@ -30,11 +30,26 @@ EARLIEST_REFERENCE = 5e-9
 
 # lock run
 PHASE_ERROR = 2e-9
-SETTLE = 1.5e-6
-# at tt the period is back within 1 % about 110 ns after a 0.2 pC strike of either sign
+# The judged window ends where the phase drift over ten reference cycles, measured on the
+# transistor loop from the 2 ns start, is under a third of the 100 ppm lock limit: 16 ppm at
+# 1.3 us at tt, 29 ppm at 1.5 us at ss_hot and 9 ppm at 1.2 us at ff_cold.
+SETTLE_BY_CORNER = {"tt": 1.3e-6, "ss_hot": 1.5e-6, "ff_cold": 1.2e-6}
+SETTLE_OTHER = 1.5e-6
+# the period is back within 1 % 26 to 115 ns after a 0.2 pC strike of either sign
 STRIKE_WATCH = 0.15e-6
-STRIKES = ((+0.2e-12, SETTLE + 10e-9), (-0.2e-12, SETTLE + 10e-9 + STRIKE_WATCH))
-LOCK_STOP = SETTLE + 10e-9 + 2 * STRIKE_WATCH
+
+
+def settle(corner_name):
+    return SETTLE_BY_CORNER.get(corner_name, SETTLE_OTHER)
+
+
+def strikes(settled):
+    return ((+0.2e-12, settled + 10e-9), (-0.2e-12, settled + 10e-9 + STRIKE_WATCH))
+
+
+def lock_stop(settled):
+    return settled + 10e-9 + 2 * STRIKE_WATCH
+
 
 # step run, started in lock
 PHASE_STEP = (0.2e-6, 1e-9)
@@ -170,16 +185,19 @@ def judge_lock(corner, wave, n):
     found = clock_edges(wave, corner.vdd)
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
 
-    note("lock run first phase error %.3f ns" % (edges.phase_error_series(ref, fdiv)[0] * 1e9))
+    errors = edges.phase_error_series(ref, fdiv)
+    settled = settle(corner.name)
+    window = (settled - 10 * T_REF, settled)
+    note("lock run first phase error %.3f ns, %.1f ps at the start of the judged window at %.2f us" % (
+        errors[0] * 1e9, errors[ref <= window[0]][-1] * 1e12, window[0] * 1e6))
 
-    window = (SETTLE - 10 * T_REF, SETTLE)
     f_lock = edges.mean_frequency(out, *window)
     figure("lock_ppm", abs(edges.ppm_error(f_lock, f_target)))
     figure("spur_dbc", edges.spur_dbc(out, window[0], window[1], F_REF))
     figure("power_mw", edges.average_power_mw(wave["time"], wave["i(vdut)"], corner.vdd, *window))
 
     worst = 0.0
-    for charge, when in STRIKES:
+    for charge, when in strikes(settled):
         deviation = edges.max_period_deviation_pct(out, when, when + STRIKE_WATCH, 1 / f_target)
         note("strike %+.1f pC moves the period by up to %.2f %%" % (charge * 1e12, deviation))
         worst = max(worst, deviation)
@@ -198,6 +216,9 @@ def judge_step(corner, wave, n):
     settled = errors[ref < PHASE_STEP[0]][-1]
     note("step run before its steps runs %.1f ppm from N times the reference, phase error %.1f ps" % (
         edges.ppm_error(f_before, f_target), settled * 1e12))
+    for name, (start, _) in (("phase", PHASE_WINDOW), ("frequency", FREQUENCY_WINDOW)):
+        note("step run phase error %.1f ps at the start of the %s step window at %.2f us" % (
+            errors[ref < start][-1] * 1e12, name, start * 1e6))
 
     t = wave["time"]
     for edge, error in zip(ref, errors):
@@ -249,13 +270,14 @@ def closed_loop(corner, table, band, vctrl0, n):
     vctrl_lock, t_lock = locked_start((vctrl_a, f_a, divided_a[index]), (vctrl_b, f_b, divided_b[index]), f_target)
     note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
 
-    lock_rises = reference_edges(divided_a[index] - PHASE_ERROR - lead, LOCK_STOP)
+    stop = lock_stop(settle(corner.name))
+    lock_rises = reference_edges(divided_a[index] - PHASE_ERROR - lead, stop)
     step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
     # the model's fit decks are short, so they run beside the two transistor runs
     with ThreadPoolExecutor(1) as pool:
         fitting = pool.submit(fitted_model, corner, table)
         loops = side_by_side(corner, {
-            "loop_lock": (band, vctrl0, LOCK_STOP, lock_rises, STRIKES, True),
+            "loop_lock": (band, vctrl0, stop, lock_rises, strikes(settle(corner.name)), True),
             "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})
         fit_path = fitting.result()
 

@@ -5,28 +5,40 @@ Rdd vdd_src vdd 1
 Vpfd vdd_pfd_src 0 {vdd}
 Rpfd vdd_pfd_src vdd_pfd 1
 
-* reference edges every 20 ns from 10 ns
-* fdiv offsets per cycle: 0 0 +10p -10p +25p -25p +50p -50p +100p -100p +300p -300p, the first
-* comparison left out because it follows the operating point
-* then up alone from 250 ns to fdiv at 260 ns, and down alone from 270 ns to ref at 280 ns
+* reference edges every 20 ns from 10 ns, each fdiv offset twice in a row after a first
+* comparison at zero that follows the operating point and is left out:
+* 0 +10p -10p +25p -25p +50p -50p +100p -100p +300p -300p
+* then up alone from 470 ns to fdiv at 480 ns, and down alone from 490 ns to ref at 500 ns
 Vref ref_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n 0 30.0000n 0 30.0300n {vdd}
 + 40.0000n {vdd} 40.0300n 0 50.0000n 0 50.0300n {vdd} 60.0000n {vdd} 60.0300n 0 70.0000n 0
-+ 70.0300n {vdd} 80.0000n {vdd} 80.0300n 0 90.0000n 0 90.0300n {vdd} 100.0000n {vdd}
-+ 100.0300n 0 110.0000n 0 110.0300n {vdd} 120.0000n {vdd} 120.0300n 0 130.0000n 0
-+ 130.0300n {vdd} 140.0000n {vdd} 140.0300n 0 150.0000n 0 150.0300n {vdd} 160.0000n {vdd}
-+ 160.0300n 0 170.0000n 0 170.0300n {vdd} 180.0000n {vdd} 180.0300n 0 190.0000n 0
-+ 190.0300n {vdd} 200.0000n {vdd} 200.0300n 0 210.0000n 0 210.0300n {vdd} 220.0000n {vdd}
-+ 220.0300n 0 230.0000n 0 230.0300n {vdd} 240.0000n {vdd} 240.0300n 0 250.0000n 0
-+ 250.0300n {vdd} 260.0000n {vdd} 260.0300n 0 280.0000n 0 280.0300n {vdd})
++ 70.0300n {vdd} 80.0000n {vdd} 80.0300n 0 90.0000n 0 90.0300n {vdd} 100.0000n {vdd} 100.0300n 0
++ 110.0000n 0 110.0300n {vdd} 120.0000n {vdd} 120.0300n 0 130.0000n 0 130.0300n {vdd} 140.0000n {vdd}
++ 140.0300n 0 150.0000n 0 150.0300n {vdd} 160.0000n {vdd} 160.0300n 0 170.0000n 0 170.0300n {vdd}
++ 180.0000n {vdd} 180.0300n 0 190.0000n 0 190.0300n {vdd} 200.0000n {vdd} 200.0300n 0 210.0000n 0
++ 210.0300n {vdd} 220.0000n {vdd} 220.0300n 0 230.0000n 0 230.0300n {vdd} 240.0000n {vdd} 240.0300n 0
++ 250.0000n 0 250.0300n {vdd} 260.0000n {vdd} 260.0300n 0 270.0000n 0 270.0300n {vdd} 280.0000n {vdd}
++ 280.0300n 0 290.0000n 0 290.0300n {vdd} 300.0000n {vdd} 300.0300n 0 310.0000n 0 310.0300n {vdd}
++ 320.0000n {vdd} 320.0300n 0 330.0000n 0 330.0300n {vdd} 340.0000n {vdd} 340.0300n 0 350.0000n 0
++ 350.0300n {vdd} 360.0000n {vdd} 360.0300n 0 370.0000n 0 370.0300n {vdd} 380.0000n {vdd} 380.0300n 0
++ 390.0000n 0 390.0300n {vdd} 400.0000n {vdd} 400.0300n 0 410.0000n 0 410.0300n {vdd} 420.0000n {vdd}
++ 420.0300n 0 430.0000n 0 430.0300n {vdd} 440.0000n {vdd} 440.0300n 0 450.0000n 0 450.0300n {vdd}
++ 460.0000n {vdd} 460.0300n 0 470.0000n 0 470.0300n {vdd} 480.0000n {vdd} 480.0300n 0 500.0000n 0
++ 500.0300n {vdd})
 Vfdiv fdiv_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n 0 30.0000n 0 30.0300n {vdd}
-+ 40.0000n {vdd} 40.0300n 0 50.0100n 0 50.0400n {vdd} 60.0100n {vdd} 60.0400n 0 69.9900n 0
-+ 70.0200n {vdd} 79.9900n {vdd} 80.0200n 0 90.0250n 0 90.0550n {vdd} 100.0250n {vdd}
-+ 100.0550n 0 109.9750n 0 110.0050n {vdd} 119.9750n {vdd} 120.0050n 0 130.0500n 0
-+ 130.0800n {vdd} 140.0500n {vdd} 140.0800n 0 149.9500n 0 149.9800n {vdd} 159.9500n {vdd}
-+ 159.9800n 0 170.1000n 0 170.1300n {vdd} 180.1000n {vdd} 180.1300n 0 189.9000n 0
-+ 189.9300n {vdd} 199.9000n {vdd} 199.9300n 0 210.3000n 0 210.3300n {vdd} 220.3000n {vdd}
-+ 220.3300n 0 229.7000n 0 229.7300n {vdd} 239.7000n {vdd} 239.7300n 0 260.0000n 0
-+ 260.0300n {vdd} 265.0000n {vdd} 265.0300n 0 270.0000n 0 270.0300n {vdd})
++ 40.0000n {vdd} 40.0300n 0 50.0000n 0 50.0300n {vdd} 60.0000n {vdd} 60.0300n 0 70.0100n 0
++ 70.0400n {vdd} 80.0100n {vdd} 80.0400n 0 90.0100n 0 90.0400n {vdd} 100.0100n {vdd} 100.0400n 0
++ 109.9900n 0 110.0200n {vdd} 119.9900n {vdd} 120.0200n 0 129.9900n 0 130.0200n {vdd} 139.9900n {vdd}
++ 140.0200n 0 150.0250n 0 150.0550n {vdd} 160.0250n {vdd} 160.0550n 0 170.0250n 0 170.0550n {vdd}
++ 180.0250n {vdd} 180.0550n 0 189.9750n 0 190.0050n {vdd} 199.9750n {vdd} 200.0050n 0 209.9750n 0
++ 210.0050n {vdd} 219.9750n {vdd} 220.0050n 0 230.0500n 0 230.0800n {vdd} 240.0500n {vdd} 240.0800n 0
++ 250.0500n 0 250.0800n {vdd} 260.0500n {vdd} 260.0800n 0 269.9500n 0 269.9800n {vdd} 279.9500n {vdd}
++ 279.9800n 0 289.9500n 0 289.9800n {vdd} 299.9500n {vdd} 299.9800n 0 310.1000n 0 310.1300n {vdd}
++ 320.1000n {vdd} 320.1300n 0 330.1000n 0 330.1300n {vdd} 340.1000n {vdd} 340.1300n 0 349.9000n 0
++ 349.9300n {vdd} 359.9000n {vdd} 359.9300n 0 369.9000n 0 369.9300n {vdd} 379.9000n {vdd} 379.9300n 0
++ 390.3000n 0 390.3300n {vdd} 400.3000n {vdd} 400.3300n 0 410.3000n 0 410.3300n {vdd} 420.3000n {vdd}
++ 420.3300n 0 429.7000n 0 429.7300n {vdd} 439.7000n {vdd} 439.7300n 0 449.7000n 0 449.7300n {vdd}
++ 459.7000n {vdd} 459.7300n 0 480.0000n 0 480.0300n {vdd} 485.0000n {vdd} 485.0300n 0 490.0000n 0
++ 490.0300n {vdd})
 Xref ref ref_src vdd 0 sg13g2_buf_1
 Xfdiv fdiv fdiv_src vdd 0 sg13g2_buf_1
 
@@ -50,27 +62,37 @@ Rhold vctrl hold 1
 .control
 set num_threads=1
 * steps of up to 50 ps give the charges of 5 ps steps within 0.01 fC at a third of the CPU
-tran 1p 282n 0 50p
+tran 1p 502n 0 50p
 let tend = time[length(time) - 1]
-if tend < 281.9n
+if tend < 501.9n
   echo pfd_gain_failed run stopped at $&tend
   quit 1
 end
-let offsets = 0*vector(12)
-let offsets[2] = 10p
-let offsets[3] = -10p
-let offsets[4] = 25p
-let offsets[5] = -25p
-let offsets[6] = 50p
-let offsets[7] = -50p
-let offsets[8] = 100p
-let offsets[9] = -100p
-let offsets[10] = 300p
-let offsets[11] = -300p
+let offsets = 0*vector(23)
+let offsets[3] = 10p
+let offsets[4] = 10p
+let offsets[5] = -10p
+let offsets[6] = -10p
+let offsets[7] = 25p
+let offsets[8] = 25p
+let offsets[9] = -25p
+let offsets[10] = -25p
+let offsets[11] = 50p
+let offsets[12] = 50p
+let offsets[13] = -50p
+let offsets[14] = -50p
+let offsets[15] = 100p
+let offsets[16] = 100p
+let offsets[17] = -100p
+let offsets[18] = -100p
+let offsets[19] = 300p
+let offsets[20] = 300p
+let offsets[21] = -300p
+let offsets[22] = -300p
 
 * charge into vctrl over each whole period, so a steady leak is the same in every one
 let k = 1
-while k < 12
+while k < 23
   let t0 = 9n + k*20n
   let t1 = t0 + 20n
   let dt = offsets[k]
@@ -80,15 +102,15 @@ while k < 12
     echo pfd_gain_failed $&k
     quit 1
   end
-  echo pfd_charge $&dt $&q
+  echo pfd_charge $&k $&dt $&q
   let k = k + 1
 end
 
 * dc currents over the settled middle of each long pulse, both positive
 let iup = 0
 let idn = 0
-meas tran iup avg i(Vhold) from=253n to=259n
-meas tran idn avg i(Vhold) from=273n to=279n
+meas tran iup avg i(Vhold) from=473n to=479n
+meas tran idn avg i(Vhold) from=493n to=499n
 if iup = 0 | idn = 0
   echo pfd_gain_failed dc currents
   quit 1

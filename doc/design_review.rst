@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The architecture was reviewed twice before design work, against the specification alone, and
-once more after the first closed loop on transistors, by recomputing the loop from the block
-benches' tables. Each finding is a failing case worked through the design at its worst corner.
+The architecture was reviewed twice before design work, against the specification alone, once
+after the first closed loop on transistors, by recomputing the loop from the block benches'
+tables, and once after the drawn pump, the logic and the model had joined the loop, by holding
+the transistor step runs against an independent sampled linear loop. Each finding is a failing case worked through the design at its worst corner.
 The last column names the bench or run that covers it. Benches are run by
 ``signoff run signoff/sibpll.toml``, and the drawn pump alone by ``signoff run signoff/cp.toml``.
 
@@ -183,3 +184,66 @@ After the first closed loop on transistors
      - low
      - ``benches/div_fmax.sp`` runs a divider at every S = 0 to 4.
      - Row divider_margin (bench ``model``).
+
+After the drawn pump, the logic and the model
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Rows bandwidth and phase_margin held only on a model whose pump delivered its DC current
+       once. The PFD and drawn pump delivered 2.0, 2.6 and 1.5 times the pump current within
+       25 ps of zero offset (tt, ss_hot, ff_cold) and 1.2 to 1.35 times it out to ±300 ps, so
+       the transistor loop answered the 0.5 % frequency step as a loop of 1.4 to 1.7 times the
+       designed gain, with a small-signal f_c of 2.9 to 3.5 MHz.
+     - high
+     - Static switch drivers (an input gate on each PFD output and a cross-coupled NAND or NOR
+       pair on each switch pair) and a PFD reset delayed by two long inverters, so each pulse
+       outlasts the drivers' settling at ss_hot (``doc/failures.rst``). The model's PFD and pump
+       deliver the measured charge against offset, scaled by the pump current of the band and
+       vctrl, and bandwidth and phase margin take the transfer's slope at the lock offset.
+     - Rows pfd_gain_low and pfd_gain_high of ``signoff/sibpll.toml`` (bench ``model`` runs
+       ``benches/pfd_gain.sp`` on the extracted pump at every corner), rows bandwidth,
+       phase_margin, agree_phase and agree_frequency, and ``tests/test_transfer.py``.
+   * - G2
+     - The drift bench read the ring 0.2 to 0.8 % low at zero drift and took the drift against
+       the oscillator bench's table, so the bias counted as drift. At ss_hot the row printed
+       14.5 mV where the lock point sat 2.9 mV inside the window.
+     - medium
+     - ``benches/vco_drift.sp`` reads the ring with the oscillator bench's step and period count
+       and runs at the calibration temperature too, and each shift is taken against that run.
+     - Row drift, and row drift_reading (``drift_zero_pct``, the drift bench against the
+       oscillator bench at the calibration temperature, at most 0.1 %).
+   * - G3
+     - clk_out was never gated. A search starts at band 4, which runs at 1.20 GHz at ff_cold with
+       vctrl at vmid, and a swallow write from 4 to 0 gave the cores a clock 50 % above a
+       0.8 GHz target for a whole window.
+     - high
+     - The kit's latch clock gate (sg13g2_lgcp_1) clocked by the oscillator ahead of the output
+       chain, enabled only in lock through a flip-flop clocked by fdiv behind a two-flip-flop
+       synchroniser, all cleared at once when lock falls.
+     - The logic bench's gate checks after reset, loss of lock, swallow and band writes, and row
+       clk_gate_pulse (bench ``outbuf_gate``, the shortest clk_out pulse over 16 enable phases,
+       at least 0.45 of a period, at every corner).
+   * - G4
+     - No check ran the PFD and pump together, so the first drawn pump, which delivered no net
+       charge from −100 to +25 ps, would have ended with the same verdict.
+     - medium
+     - The charge-transfer slope of G1 as rows at every corner, on the extracted pump.
+     - Rows pfd_gain_low and pfd_gain_high; ``tests/test_transfer.py`` holds the recorded dead
+       zone, which must fall outside 0.85 to 1.15.
+   * - G5
+     - The same circuits took 125.8 and 180.4 CPU-minutes in two fresh-clone runs, and the loop
+       runs' settling and watch lengths were round numbers.
+     - medium
+     - Settling and watch lengths of the loop runs taken from the settling measured on the
+       transistors, with margin.
+     - The wall and CPU time of ``make test``, recorded in the README.
+

@@ -77,8 +77,10 @@ and cp_en gives ubi, a NOR of upb and enb gives upi (up and cp_en), and the down
 same pair (dbi, dni). A cross-coupled pair of NAND gates (up side) or NOR gates (down side)
 turns these into the drive nodes puv, pui, ndv and ndi, and an inverter on each drive node
 drives one switch gate. Every node is driven both ways by a static gate, and the latch keeps
-one switch of each pair on at every instant whatever the skew between up and upb. The down latch's PMOS are 6 µm wide, because two in
-series must pull ndi and ndv up as fast as one NMOS pulls them down.
+one switch of each pair on at every instant whatever the skew between up and upb. The down
+latch's PMOS are 6 µm wide, because two in series must pull ndi and ndv up about as fast as one
+3 µm NMOS pulls them down. The enable inverter is 4 µm over 2 µm, because enb reaches the input
+gates of both sides and carries 21.6 fF of wiring.
 
 Each group is laid out with its input gates at both ends, its latch in the middle and its two
 inverters at the centre of the latch, so every drive node spans four or five columns and rises
@@ -102,7 +104,7 @@ switch pair, which makes them the longest of the driver nets.
      - 9.3, 8.9
    * - drive nodes (puv, pui / ndv, ndi)
      - 11.8, 12.3
-     - 11.4, 11.2
+     - 11.5, 11.3
    * - switch gates (guv, gui / gdv, gdi)
      - 15.4, 14.7
      - 9.2, 9.9
@@ -141,7 +143,7 @@ areas and perimeters on the side each belongs to. Dummies with every terminal on
 left out, since they carry no current and no charge. Every wiring capacitor is kept. The loop
 configuration names the result as the pump's ``extracted`` netlist: 73 MOS (the schematic's 71
 and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim. The whole layout
-carries 458.5 fF of wiring capacitance.
+carries 458.7 fF of wiring capacitance.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the

@@ -98,20 +98,22 @@ class Transfer:
 
 
 def read(log):
-    """The transfer from the bench's `pfd_charge OFFSET CHARGE` lines and its `pfd_dc I_UP I_DOWN` line.
+    """The transfer from the bench's `pfd_charge COMPARISON OFFSET CHARGE` lines and its
+    `pfd_dc I_UP I_DOWN` line.
 
     Every offset of OFFSETS_S must be present and no other. Charges of several
-    comparisons at one offset are averaged, while a line given twice, as a log
+    comparisons at one offset are averaged, while a comparison given twice, as a log
     read twice would give it, is refused.
     """
-    points = read_points(log, "pfd_charge", ("offset", "charge"))
+    points = read_points(log, "pfd_charge", ("comparison", "offset", "charge"))
     dc = read_points(log, "pfd_dc", ("i_up", "i_down"))
     if len(dc) != 1:
         raise MeasureError(f"pfd_gain: {len(dc)} pfd_dc lines, expected 1")
-    if len(set(points)) != len(points):
-        raise MeasureError("pfd_gain: a pfd_charge line is repeated")
+    numbers = [comparison for comparison, _, _ in points]
+    if len(set(numbers)) != len(numbers):
+        raise MeasureError("pfd_gain: a pfd_charge comparison is repeated")
     grouped = {}
-    for offset, charge in points:
+    for _, offset, charge in points:
         index = _offset_index(offset)
         grouped.setdefault(index, []).append(charge)
     missing = [OFFSETS_S[k] for k in range(len(OFFSETS_S)) if k not in grouped]

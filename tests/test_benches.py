@@ -99,13 +99,21 @@ def test_reference_edges_without_steps():
     assert loop.reference_edges(1e-6, 1e-6) == []
 
 
-def test_lock_run_timeline():
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold", "nocorner"])
+def test_lock_run_timeline(name):
     # the judged window ends before the first strike, and each strike is watched apart
-    assert loop.SETTLE < loop.STRIKES[0][1]
-    assert loop.STRIKES[0][1] + loop.STRIKE_WATCH <= loop.STRIKES[1][1]
-    assert loop.STRIKES[1][1] + loop.STRIKE_WATCH <= loop.LOCK_STOP
-    assert [charge > 0 for charge, _ in loop.STRIKES] == [True, False]
+    settled = loop.settle(name)
+    strikes = loop.strikes(settled)
+    assert 10 * loop.T_REF < settled < strikes[0][1]
+    assert strikes[0][1] + loop.STRIKE_WATCH <= strikes[1][1]
+    assert strikes[1][1] + loop.STRIKE_WATCH <= loop.lock_stop(settled) + 1e-15
+    assert [charge > 0 for charge, _ in strikes] == [True, False]
     assert loop.PHASE_STEP[0] < loop.FREQUENCY_STEP[0] < loop.STEP_STOP
+
+
+def test_lock_run_settles_longest_at_the_slow_corner():
+    assert loop.settle("ss_hot") == max(loop.settle(name) for name in ("tt", "ss_hot", "ff_cold"))
+    assert loop.settle("nocorner") == loop.SETTLE_OTHER
 
 
 # two start runs: 0.46 V gives 0.904 GHz, 0.45 V gives 0.900 GHz
@@ -150,7 +158,9 @@ def test_stimulus_without_edges_or_strikes(tmp_path):
 
 def test_stimulus_keeps_late_strike_points_apart(tmp_path):
     corner = deckrun.Corner(corner_env(tmp_path))
-    loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.LOCK_STOP, [14e-9], loop.STRIKES, pump=False)
+    settled = loop.settle(corner.name)
+    loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.lock_stop(settled), [14e-9], loop.strikes(settled),
+                  pump=False)
     text = (tmp_path / "lock" / "loop_stimulus.spice").read_text()
     assert ".param cp_on=0" in text
     for index in range(2):

@@ -203,8 +203,8 @@ def transfer_log(gain_near_lock=1.6):
     """Net charge at the pump current, GAIN_NEAR_LOCK times it from -10 to +10 ps."""
     def charge(ps):
         return 65e-6 * 1e-12 * (ps + (gain_near_lock - 1) * max(-10, min(10, ps)))
-    lines = ["pfd_charge %.4e %.6e" % (ps * 1e-12, charge(ps))
-             for ps in (0, 10, -10, 25, -25, 50, -50, 100, -100, 300, -300)]
+    lines = ["pfd_charge %d %.4e %.6e" % (k + 1, ps * 1e-12, charge(ps))
+             for k, ps in enumerate((0, 10, -10, 25, -25, 50, -50, 100, -100, 300, -300))]
     return "\n".join(lines + ["pfd_dc 6.5e-05 6.5e-05"]) + "\n"
 
 

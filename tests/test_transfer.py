@@ -16,7 +16,7 @@ DEAD_ZONE_FC = {-300: -13.0, -100: 0.0, -50: 0.0, -25: 0.0, -10: 0.0, 0: 0.0, 10
 
 def log(charge, i_up=I_CP, i_down=I_CP, offsets=OFFSETS_PS):
     """Bench lines with CHARGE(offset in ps) in coulombs, in the bench's order."""
-    lines = ["pfd_charge %.4e %.6e" % (ps * 1e-12, charge(ps)) for ps in offsets]
+    lines = ["pfd_charge %d %.4e %.6e" % (k + 1, ps * 1e-12, charge(ps)) for k, ps in enumerate(offsets)]
     lines.append("pfd_dc %.6e %.6e" % (i_up, i_down))
     return "\n".join(lines) + "\n"
 
@@ -115,9 +115,16 @@ def test_transfer_that_never_crosses_zero_has_no_lock():
 
 
 def test_charges_at_one_offset_are_averaged():
-    text = log(linear()) + "pfd_charge 0 2.0e-15\npfd_charge 0 4.0e-15\n"
+    text = log(linear()) + "pfd_charge 20 0 2.0e-15\npfd_charge 21 0 4.0e-15\n"
     result = transfer.read(text)
     assert result.charges_c[transfer.OFFSETS_S.index(0.0)] == pytest.approx(2.0e-15)
+
+
+def test_identical_charges_of_two_comparisons_are_kept():
+    # a repeated comparison at tt gives the same printed charge
+    text = log(linear()) + "pfd_charge 20 1.0000e-11 6.500000e-16\n"
+    result = transfer.read(text)
+    assert result.charges_c[transfer.OFFSETS_S.index(10e-12)] == pytest.approx(6.5e-16)
 
 
 def without(text, prefix):
@@ -125,14 +132,14 @@ def without(text, prefix):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: without(text, "pfd_charge -1.0000e-10"), "no net charge at -100 ps"),
+    (lambda text: without(text, "pfd_charge 9 -1.0000e-10"), "no net charge at -100 ps"),
     (lambda text: without(text, "pfd_dc"), "no pfd_dc"),
     (lambda text: text + "pfd_dc 6.5e-05 6.5e-05\n", "2 pfd_dc lines"),
     (lambda text: text + text.splitlines(True)[3], "repeated"),
-    (lambda text: text.replace("pfd_charge 5.0000e-11 3.250000e-15", "pfd_charge 5.0000e-11 3.25x-15"),
+    (lambda text: text.replace("pfd_charge 6 5.0000e-11 3.250000e-15", "pfd_charge 6 5.0000e-11 3.25x-15"),
      "not a number"),
-    (lambda text: text.replace("pfd_charge 5.0000e-11 3.250000e-15", "pfd_charge 5.0000e-11"), "expected 2"),
-    (lambda text: text + "pfd_charge 7.0000e-11 4.55e-15\n", "70.00 ps is not one of"),
+    (lambda text: text.replace("pfd_charge 6 5.0000e-11 3.250000e-15", "pfd_charge 6 5.0000e-11"), "expected 3"),
+    (lambda text: text + "pfd_charge 30 7.0000e-11 4.55e-15\n", "70.00 ps is not one of"),
     (lambda text: text.replace("pfd_dc 6.500000e-05 6.500000e-05", "pfd_dc 6.5e-05 0"), "i_down"),
     (lambda text: text.replace("pfd_dc 6.500000e-05 6.500000e-05", "pfd_dc -6.5e-05 6.5e-05"), "i_up"),
     (lambda text: "", "no pfd_charge"),
