@@ -163,6 +163,33 @@ from ``benches/outbuf_load.sp`` run in ngspice by hand at tt on the schematic (0
 200 fF with the gate open): 276 ps and 469 µW, against 242 ps and 435 µW for the buffer without
 the gate.
 
+Integration
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - reference
+     - CMOS levels from vss to vdd, 50 MHz, duty cycle 40 to 60 % (the PFD acts on rising
+       edges only), edges of 50 to 100 ps as the benches drive it through a kit buffer
+   * - reference jitter, assumed
+     - at most 2 ps rms from 10 kHz to 25 MHz. Inside the loop bandwidth the reference's jitter
+       reaches clk_out unchanged in time, so it adds to the loop's own jitter directly.
+   * - output clock
+     - clk_out held low outside lock by the latch clock gate (`Output clock`_), duty cycle 50.1
+       to 50.3 %, rise 56 to 109 ps and fall 51 to 98 ps into 200 fF
+   * - supply pushing of the oscillator
+     - 0.68 GHz/V at band 4 with vctrl held at 0.55 V (0.79 GHz/V from 1.14 to 1.20 V, 0.57 GHz/V
+       from 1.20 to 1.26 V), tt, oscillator schematic, from ``make supply``. The band currents
+       follow vmid, which follows vdd, so a supply step moves the frequency until the loop
+       corrects vctrl by about 1.4 times the band's own vctrl gain.
+   * - power-down
+     - none in the analog blocks. With cp_en low the pump steers both currents into the idle
+       branch, and with clk_en low the output chain stops, but the bias, the oscillator, the
+       divider and the amplifiers keep running.
+
 Charge pump layout
 ------------------
 
@@ -229,10 +256,25 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - 192 reference cycles (3.84 µs)
      - C1 behind 10 kΩ needs 2.4 µs at tt and 2.9 µs at ss_hot from 0 V
      - ``logic``
+   * - PFD and pump charge transfer
+     - slope of net charge per comparison against offset within 0.85 to 1.15 of the pump's DC
+       current in every interval from −300 to +300 ps, on the extracted pump
+     - the loop gain near lock is the designed one, and a dead zone cannot pass
+     - ``model`` (``pfd_gain_min``, ``pfd_gain_max``, rows pfd_gain_low and pfd_gain_high)
    * - PFD reset pulse
-     - 150 to 300 ps at zero phase offset, no flat zone through zero
-     - both pump switches fully on at ss_hot, reference spur well below −35 dBc
+     - longer than the pump's input gates, latches and switch inverters take to settle at
+       ss_hot, and short enough to keep the reference spur 15 dB inside its limit
+     - each pulse ends on fully settled drivers, so the switch's turn-off delay does not depend
+       on the pulse's length
      - ``model`` (``pfd_reset``)
+   * - output clock gate
+     - no clk_out pulse shorter than 0.45 of a period for an enable edge at any phase
+     - the clock tree never sees a runt pulse
+     - ``outbuf_gate`` (``pulse_min_frac``, row clk_gate_pulse)
+   * - drift bench reading
+     - within 0.1 % of the oscillator bench at the calibration temperature
+     - a reading error would count as drift
+     - ``model`` (``drift_zero_pct``, row drift_reading)
    * - divider
      - counts right at every S up to 10 % above band 7 with vctrl at vdd
      - acquisition may drive vctrl to the rail
@@ -266,8 +308,9 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - short benches for the faults
      - ``logic``, ``pump``
    * - CI
-     - 30 minutes on 8 cores, 180 minutes of CPU in all
-     - a 2-core machine must finish within CI's 120 minutes
+     - 30 minutes on 8 cores, and a recorded run under 120 minutes of CPU in all
+     - a 2-core machine must finish within CI's 120 minutes, and the same commit has run 1.45
+       times slower on another day
      - ``make test``
 
 Closed-loop bench
@@ -293,10 +336,11 @@ The two transistor runs then go side by side.
    * - lock run
      - preset band and swallow value, vctrl at the interpolated lock voltage, reference 2 ns
        ahead of the open-loop divided edge at the PFD
-     - settling, strike of +0.2 pC at 1.51 µs and of −0.2 pC at 1.66 µs
-     - 1.81 µs
-     - ``lock_ppm`` over 1.3 to 1.5 µs, ``spur_dbc`` and ``power_mw`` over the same window,
-       ``strike_period_pct`` over 0.15 µs after each strike
+     - settling to the settle time t_s (1.3 µs at tt, 1.5 µs at ss_hot, 1.2 µs at ff_cold),
+       strike of +0.2 pC at t_s + 10 ns and of −0.2 pC 0.15 µs later
+     - t_s + 0.31 µs
+     - ``lock_ppm`` over the ten reference cycles before t_s, ``spur_dbc`` and ``power_mw``
+       over the same window, ``strike_period_pct`` over 0.15 µs after each strike
    * - step run
      - vctrl interpolated between the open-loop runs to N·f_ref, first reference edge on the
        interpolated divided edge at the PFD
@@ -306,12 +350,18 @@ The two transistor runs then go side by side.
        ``freq_step_pct`` against the loop model run from the same start (``doc/model.rst``)
 
 Both runs use trap with at most 20 ps steps, KLU and one thread, and print their CPU time
-(``lock_cpu_s``, ``step_cpu_s``). The strike currents are double exponentials of 200 ps and
-50 ps, written with 1 fs time resolution. After a 0.2 pC strike the period is back within 1 %
-about 110 ns later at tt, so each strike is watched for 0.15 µs. The PFD holds its state on
+(``lock_cpu_s``, ``step_cpu_s``). The settle time of each corner is where the phase drift over
+ten reference cycles, measured on the transistor loop from its 2 ns start, falls below a third
+of the 100 ppm lock limit. The strike currents are double exponentials of 200 ps and 50 ps,
+written with 1 fs time resolution. After a 0.2 pC strike the period is back within 1 % 26 to
+115 ns later, so each strike is watched for 0.15 µs. The step run's steps settle within 10 ps of
+their last phase error 0.61 to 0.70 µs after each step, inside its windows of 0.75 µs. Both
+runs print the phase error at the start of each judged window. These settling figures are from
+``signoff sim signoff/sibpll.toml loop --corner tt,ss_hot,ff_cold`` on the drawn pump with
+static switch drivers, before the settle times were set. The PFD holds its state on
 dynamic nodes, so the deck starts them as a reset leaves them while fdiv is high. Beside the
 two runs, the bench fits the loop model at the corner from the short decks ``cp_ratio``,
-``lpf_values``, ``pfd_reset`` and ``div_ratio`` and the oscillator bench's table.
+``lpf_values``, ``pfd_reset``, ``div_ratio`` and ``pfd_gain`` and the oscillator bench's table.
 
 Figures by corner
 -----------------

@@ -180,7 +180,8 @@ which are large signals, agreed with the model within 8 % at every corner (agree
 5.55 % and agree_frequency 3.97 to 7.79 %, fresh-clone run of commit 2165f51 in the README).
 With the drawn pump the same rows read 6.64 to 10.98 % and 33.1 to 50.6 % (fresh-clone run of
 commit 218665c), for the reasons given under the dead zone of the drawn pump's switch drivers
-below. Open: pump switch drivers that settle within about 150 ps at ss_hot.
+below. The drivers were replaced by static ones and the PFD's reset delayed, as described
+under static switch drivers and a delayed PFD reset.
 
 Oscillator bench read single points low
 ---------------------------------------
@@ -338,8 +339,8 @@ Attempts, each on the same bench at tt:
 With these drivers the tt loop bench reads 17.5 ppm, −57.1 dBc, 7.21 % for strike_period,
 9.5 % for agree_phase and 50.6 % for agree_frequency: the transistor loop answers the frequency
 step with a peak of 0.20 ns where the model, whose pump delivers its current once, reaches
-0.32 ns. The excess charge gain near lock is open (``signoff/pending``, rows pfd-gain and
-agree_frequency).
+0.32 ns. The excess charge gain near lock and its causes are described in the two sections
+that follow.
 
 In the fresh-clone run of commit 218665c, against the schematic run of commit 2165f51, these
 loop rows moved with the drawn pump: the spur from −64.4, −71.8 and −85.3 dBc to −57.1, −58.9
@@ -353,3 +354,203 @@ times the pump current within ±25 ps and 1.27 times over ±300 ps at tt (1.52 a
 ss_hot), and the tt loop bench reads 26.7 % for agree_frequency, 6.6 % for agree_phase, 19.3 ppm
 and −56.6 dBc (``signoff sim signoff/sibpll.toml loop --corner tt``). The row is still missed,
 so the change was not kept and was not run at the other corners.
+
+Charge gain of the drawn pump near lock: the cause
+--------------------------------------------------
+
+The drawn pump with its differential drivers delivered 2.0, 2.6 and 1.5 times the pump current
+within 25 ps of zero offset (tt, ss_hot, ff_cold) and 1.2 to 1.35 times it out to ±300 ps. The
+waveforms were read from a copy of ``benches/pfd_gain.sp`` that adds comparisons at ±2 ns and
+±8 ns and writes the PFD's outputs, the four switch gates, su, sd, idle, icp_ref and the current
+into vctrl. It was run at tt and ss_hot through the loop configuration's corner netlist with the
+extracted pump of commit 81ae240, and the copy was not kept. Times below are each switch gate's
+time past vdd/2 less the PFD output's own pulse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Up switch past the up pulse, tt / ss_hot (ps)
+     - Down switch past the down pulse, tt / ss_hot (ps)
+   * - 0
+     - 135 / 198
+     - 49 / 39
+   * - ±25 ps
+     - 150 / 212
+     - 94 / 99
+   * - ±50 ps
+     - 167 / 230
+     - 122 / 139
+   * - ±100 ps
+     - 197 / 261
+     - 162 / 189
+   * - ±300 ps
+     - 257 / 356
+     - 225 / 292
+   * - ±2 ns
+     - 263 / 396
+     - 240 / 341
+
+Two mechanisms show. Near zero the PFD's pulses (190 and 179 ps at tt, 257 and 240 ps at
+ss_hot) ended before the drivers had switched at all. The idle switches never turned off for
+pulses shorter than about 300 ps, and the down switch was on for 124 to 139 ps of a 160 ps down
+pulse at tt (78 to 136 ps of 213 to 220 ps at ss_hot) whenever the up pulse was longer. Out to
+±300 ps the turn-off delay grew with the pulse's length, because the weakly pulled node of each
+differential gate (keepers of 0.4 and 0.5 µm against 12 to 16 fF of wiring) had not settled
+when the pulse ended. The up switch's on-time grew 1.40 times as fast as the PFD's pulse from 0
+to +300 ps at tt and 1.54 times at ss_hot, which confirms the mechanism there. Once the pulse
+outlasted the settling, each extra picosecond delivered the DC current: from +300 ps to +2 ns
+the on-time grew 1.003 times as fast as the pulse (1.02 at ss_hot), and the net charge rose by
+66.1 µA per ns against a DC up current of 64.7 µA at tt. The DC currents under the same
+conditions were 64.68 and 64.80 µA at tt and 64.30 and 63.38 µA at ss_hot.
+
+Static switch drivers and a delayed PFD reset
+---------------------------------------------
+
+The differential gates were replaced by static logic in which every node is driven both ways.
+Each PFD output enters the pump through one gate (upi, ubi, dni, dbi), and each switch pair is
+driven by a cross-coupled pair of NAND gates (up) or NOR gates (down), which keeps one switch of
+the pair on at every instant whatever the skew between up and upb. These attempts were run on
+the same copy of the bench with the extracted netlist of commit 81ae240, its driver devices
+replaced in the netlist, so the new devices carried estimated wiring (1 to 6 fF) and not drawn
+wiring.
+
+- The keepers replaced by complementary gates driven straight from the PFD (tt, ss_hot,
+  ff_cold): the PFD's pass-gate outputs could not drive the added gates, up and dn reached
+  only 0.74 to 0.83 V within a 190 ps pulse at tt, and the down switch never turned on for
+  short pulses. Rejected.
+- Input gates and cross-coupled pairs on the PFD's pulses of 190 to 260 ps: the chain from up
+  to the switch gate takes about 230 ps, so at ss_hot no switch turned on within a zero-offset
+  pulse and the slope reached 4.5 times the pump current. Not enough alone.
+- The same with the PFD's reset delayed by four and by six minimum inverters (zero-offset pulses
+  of 300 to 500 ps): 0.88 to 1.29 times the pump current at tt and 0.90 to 1.26 at ss_hot. The
+  down pair's NOR gates, whose pull-ups are two PMOS in series, still settled for 400 ps, and
+  the enable node enb, held by a 0.5 µm NMOS, coupled one side's edges into the other's timing.
+  A capacitor of 2 pF on idle and a NOR with both input orders were tried beside these and
+  moved the slope by under 0.07.
+- Drawn, with the PFD's reset delayed by two inverters of 0.5 µm length, which track the
+  drivers' gate delay over the corners: 0.95 to 1.15 at tt, 0.96 to 1.14 at ss_hot and 0.92 to
+  1.22 at ff_cold, the excess near zero offset.
+- Kept: the same with wider input pull-downs and latch NMOS and an enable inverter of 4 µm over
+  2 µm, since enb reaches the input gates of both sides and a weak one let one side's edges move
+  the other's timing.
+
+On the drawn pump as kept, ``signoff sim signoff/sibpll.toml model --corner
+tt,ss_hot,ff_cold`` (extracted pump, bench ``pfd_gain`` with each offset compared twice) gives
+these slopes as a fraction of the DC current, with zero-offset pulses of 511, 726 and 376 ps
+from ``pfd_reset``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval (ps)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - −300 to −100
+     - 0.986
+     - 0.976
+     - 1.001
+   * - −100 to −50
+     - 1.023
+     - 1.048
+     - 0.974
+   * - −50 to −25
+     - 1.095
+     - 1.082
+     - 1.110
+   * - −25 to −10
+     - 1.099
+     - 1.077
+     - 1.074
+   * - −10 to 0
+     - 1.087
+     - 1.061
+     - 1.148
+   * - 0 to 10
+     - 1.073
+     - 1.045
+     - 1.097
+   * - 10 to 25
+     - 1.036
+     - 1.023
+     - 1.093
+   * - 25 to 50
+     - 0.995
+     - 0.997
+     - 0.953
+   * - 50 to 100
+     - 0.955
+     - 0.977
+     - 0.948
+   * - 100 to 300
+     - 0.965
+     - 0.973
+     - 0.948
+
+The remaining excess near zero comes in about equal parts from the PFD, whose pulse difference
+grows 1.03 to 1.05 times as fast as the offset there, and from the drivers. At ff_cold the
+margin is 0.002 in the interval from −10 to 0 ps. There, two comparisons at the same offset in
+a row deliver charges that differ by up to ±0.25 fC although every edge repeats within 0.1 ps,
+because the replica amplifier's recovery from the previous pulses is not the same twice. A
+change of the simulator's tolerances or a direct source on vctrl did not change it, so it is in
+the circuit. The bench therefore compares every offset twice in a row and averages the two
+charges, which is what the loop sees, since its bandwidth averages over tens of comparisons.
+
+Duty cycle through the output clock gate
+----------------------------------------
+
+With the first stage after the latch clock gate sized like the rest of the chain (NMOS 0.8 µm,
+PMOS 1.6 µm), clk_out ran at 46.9 % duty cycle at ss_hot and its shortest pulse was 0.454 of a
+period, 0.004 above row clk_gate_pulse (``signoff sim signoff/sibpll.toml outbuf_gate``,
+schematic). The gate's output rises through the series NMOS of its NAND but falls through a
+single inverter, so each high phase arrives shortened, and a stage with a PMOS twice its NMOS
+shortens it again. The first stage is now NMOS 1.3 µm and PMOS 1.0 µm, which gives 50.1 to
+50.3 % and a shortest pulse of 0.474 to 0.499 of a period at the three corners.
+
+Band changed at the edge that closed the gate
+---------------------------------------------
+
+The sequencer set the band to its search start (or the forced band) at the same reference edge
+at which lock fell, so the band DAC could speed the oscillator while the gate was still
+closing. The logic bench's gate checks failed in two cases, a forced band in automatic mode and
+a relock from the upper rail. The band now moves one reference cycle later, in the first cycle
+of the wait. Search timing and the model's cold lock time (13.77 µs) did not change.
+
+Drift bench read the ring unlike the oscillator bench
+-----------------------------------------------------
+
+The drift bench read the ring with a 40 ps maximum time step and counted from the first rise
+after its window opened, the two settings that the oscillator bench had dropped because they
+read low, and it took the drift against the oscillator bench's table. Its own reading error of
+0.2 to 0.8 % therefore counted as drift. At ss_hot row drift printed 14.5 mV where the lock point
+sits 2.9 mV inside the window (N = 19, band 6, +25 K), and tt and ff_cold printed 51.5 and
+55.6 mV instead of 55.2 and 61.5 mV (``signoff sim signoff/sibpll.toml model`` at each corner,
+schematic oscillator). The drift bench now uses the oscillator bench's step for each band and
+its period count, and it runs at the calibration temperature too, so each shift is taken
+against its own run. Its difference from the oscillator bench at the calibration temperature is
+printed as ``drift_zero_pct`` (0.007 to 0.030 %) and held at 0.1 % by row drift_reading. The
+ring runs faster when warmer at every corner (about +2.5 % for +25 K at ss_hot), because its
+band currents rise with temperature, so the drift moves every lock point down in vctrl as the
+die warms. The margin of 2.9 mV at ss_hot meets the row, and no mend of the band search was
+made.
+
+Supply pushing above the review's estimate
+------------------------------------------
+
+The review estimated the oscillator's supply pushing at about 0.4 GHz/V. ``make supply`` (tt,
+oscillator schematic, band 4, vctrl held at 0.55 V) reads 0.68 GHz/V: 0.79 GHz/V from 1.14 to
+1.20 V and 0.57 GHz/V from 1.20 to 1.26 V. vmid is 0.47 of vdd and sets every band current, so
+the pushing is about 1.4 times the band's own vctrl gain (about 0.50 GHz/V at band 4). No row
+covers it. The datasheet states the measured figure, and the jitter budget is to use it.
+
+Pump layout with static drivers: DRC
+------------------------------------
+
+The first drawing of the static drivers gave one track per net in the shared channel, 15 in
+all, which put the vdd track 0.4 µm from the amplifier's vdd pin. The two via2 cuts of the jog
+between them were then too close (V2.b) and the track ended 0.15 µm from the rail (M2.b, two
+errors). The jog now joins the track to the pin on Metal2 when they are within 1 µm, and the
+channel shares tracks between up and down nets whose stretches do not overlap (9 tracks
+instead of 15), which moved vdd clear of the pin and took 3.6 µm off the block's height. LVS
+matched at the first attempt.
