@@ -71,8 +71,11 @@ The PFD and the pump are fitted together, because the charge that a comparison d
 the pump current times the offset once the pulses are as short as the switch drivers' settling.
 The bench ``pfd_gain`` runs the PFD into the pump with the pump's own bias and vctrl held at
 0.55 V. Its reference edges come every 20 ns and fdiv follows each with an offset of 0, ±10, ±25,
-±50, ±100 and ±300 ps (fdiv late positive), and the net charge into vctrl is integrated over each
-whole period. The first comparison after the operating point is left out. The bench then holds
+±50, ±100 and ±300 ps (fdiv late positive), each offset twice in a row, and the net charge into
+vctrl is integrated over each whole period. The two charges of an offset are averaged, because
+at ff_cold two identical comparisons in a row differ by up to ±0.25 fC with the replica
+amplifier's recovery (``doc/failures.rst``). A first comparison at zero offset, which follows the
+operating point, is left out. The bench then holds
 fdiv back for 10 ns after a reference edge, and the reference for 10 ns after an fdiv edge, and
 averages the current into vctrl from 3 to 9 ns into each pulse, which gives the pump's DC up and
 down currents (``pfd_dc``).

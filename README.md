@@ -25,14 +25,15 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit 218665c
+Every figure below is from one run of `make test` in a fresh clone of commit a7ba94b
 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). In every bench the
 charge pump is its extracted layout (capacitance only, parallel fingers merged) and the other
 blocks are their schematics. Rows marked model are the fitted loop model's, on block tables
-simulated at that corner. Limits are the specification's. Rows that are not met, or have no
-figure yet, are listed in `signoff/pending`.
+simulated at that corner, with the PFD and pump delivering the charge that `benches/pfd_gain.sp`
+measures at that corner. Limits are the specification's, except the four rows marked as the
+project's own. Rows that are not met, or have no figure yet, are listed in `signoff/pending`.
 
-| Row (specification) | Limit | tt | ss_hot | ff_cold | Bench, source |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
 | range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.504 | 0.462 | 0.552 | model, oscillator schematic |
 | range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.380 | 1.167 | 1.630 | model, oscillator schematic |
@@ -40,58 +41,63 @@ figure yet, are listed in `signoff/pending`.
 | band_order: smallest rise of band centre | at least 2 % | 6.37 | 5.74 | 7.20 | model, oscillator schematic |
 | divider_margin: divider against band 7 at vctrl = vdd, every S | at least 10 % | 102.6 | 139.4 | 67.0 | model, divider schematic |
 | bias_start: bias within 5 % from the supply at 95 %, 10 ns step and 100 µs ramp | at most 2 µs | 0.222 | 0.245 | 0.185 | model, bias schematic |
-| drift: lock point inside the window after 25 K either way | at least 0 mV | 51.5 | 14.5 | 55.6 | model on band tables |
+| drift: lock point inside the window after 25 K either way | at least 0 mV | 55.2 | 2.9 | 61.5 | model on band tables |
+| drift_reading (project's own): drift bench against the oscillator bench at the calibration temperature | at most 0.1 % | 0.012 | 0.030 | 0.007 | model, oscillator schematic |
+| pfd_gain_low, pfd_gain_high (project's own): slope of net charge against offset over the DC current, every interval from −300 to +300 ps | 0.85 to 1.15 | 0.955 to 1.099 | 0.973 to 1.082 | 0.948 to 1.148 | model, PFD schematic and extracted pump |
 | cold_lock: reset to lock, band search included, worst of N = 16 to 20 | at most 30 µs | 13.77 | 13.77 | 13.77 | model with the logic |
-| bandwidth: unity-gain frequency, every N and lock point | 1.5 to 3 MHz | 2.05 to 2.37 | 1.75 to 2.05 | 2.27 to 2.69 | model, sampled loop |
-| phase_margin: same cases | at least 55° | 60.5 | 60.5 | 60.2 | model, sampled loop |
+| bandwidth: unity-gain frequency, every N and lock point | 1.5 to 3 MHz | 2.12 to 2.45 | 1.85 to 2.17 | 2.46 to 2.92 | model, sampled loop, measured transfer |
+| phase_margin: same cases | at least 55° | 60.3 | 60.1 | 59.8 | model, sampled loop, measured transfer |
 | strike_recovery: back within 1 % after ±0.2 pC | at most 2 µs | 0.099 | 0.033 | 0.102 | model |
-| strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.163 | 0.177 | 0.158 | model |
+| strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.177 | 0.176 | 0.158 | model |
 | strike_lol: loss-of-lock assertions after ±0.2 and ±0.5 pC | 0 | 0 | 0 | 0 | model with the logic |
-| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 1.148 | 0.540 | 0.233 | model with the logic |
-| lock_typical, lock_corners: last ten reference cycles | at most 100 ppm | 17.5 | 12.1 | 1.3 | loop, lock run |
-| spur: reference spur of the settled loop | at most −35 dBc | −57.1 | −58.9 | −64.7 | loop, lock run |
-| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.21 | 4.28 | 10.73 | loop, lock run |
-| power: settled loop, output into 200 fF | at most 9 mW | 2.02 | (2.10) | (2.06) | loop, lock run |
-| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 9.50 | 10.98 | 6.64 | loop, step run and model |
-| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | **50.6** | **36.3** | **33.1** | loop, step run and model (not met, pending) |
-| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 5.10 to 6.74 | | | pump |
-| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump |
+| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 0.298 | 0.513 | 0.219 | model with the logic |
+| lock_typical, lock_corners: last ten reference cycles before the settle time | at most 100 ppm | 19.2 | 23.7 | 7.2 | loop, lock run |
+| spur: reference spur of the settled loop | at most −35 dBc | −56.8 | −53.5 | −59.4 | loop, lock run |
+| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.20 | 4.32 | 10.63 | loop, lock run |
+| power: settled loop, output into 200 fF | at most 9 mW | 2.08 | (2.16) | (2.12) | loop, lock run |
+| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 1.49 | 1.53 | 0.94 | loop, step run and model |
+| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 6.87 | 2.45 | 5.38 | loop, step run and model |
+| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 5.12 to 7.05 | | | pump, extracted pump |
+| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump, extracted pump |
 | cp_match: the pump alone at 65 µA over 0.30 to 0.80 V | at most 10 % | 5.10 | 6.80 | 4.77 | cp (`signoff/cp.toml`) |
+| clk_gate_pulse (project's own): shortest clk_out pulse over 16 enable phases, share of the period | at least 0.45 | 0.496 | 0.474 | 0.499 | outbuf_gate, outbuf schematic |
 | logic_bench: failed checks of the self-checking bench on the model | 0 | 0 | | | logic, typical model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 | | | logic, RTL |
 
 Power is judged at tt only; the other two corners are printed in parentheses. The rows jitter,
-flow_violations, slack_slow and slack_fast have no figure yet, and agree_frequency is not met
-(`signoff/pending`). The drawn pump measures 4330.9 µm² with 383.9 fF of wiring capacitance,
-passes the kit's DRC deck with no error and matches its schematic in LVS.
+flow_violations, slack_slow and slack_fast have no figure yet (`signoff/pending`). The drawn pump
+measures 5181.2 µm² with 458.7 fF of wiring capacitance, passes the kit's DRC deck with no error
+and matches its schematic in LVS. The loop runs at N = 18 at tt, 20 at ss_hot and 16 at
+ff_cold.
 
-### Schematic and extracted pump
+### Charge transfer before and after
 
-The loop's rows that the pump sets, with the pump from its schematic and from its layout. The
-schematic column is the fresh-clone run of commit 2165f51, whose pump still had its earlier
-switch drivers (a differential gate with cross-coupled loads on each switch pair); the
-extracted column is the run above, with an inverter on each switch gate. Drawn with the earlier
-drivers, the pump delivered no net charge from about −100 to +25 ps of phase offset, and the
-tt loop bench read 83.5 ppm and 115.8 % for agree_frequency (`doc/failures.rst`). The pump rows are DC sweeps, which the
-drivers do not affect, and `signoff sim ... --schematic` on this revision gives the same
-schematic figures as the earlier run.
+The drawn pump first had a differential gate with cross-coupled keepers on each switch pair,
+and the PFD's pulses of 164 to 289 ps ended before those weak nodes had settled. The pump now
+has a static input gate on each PFD output and a cross-coupled NAND or NOR pair on each switch
+pair, and the PFD's reset is delayed by two long inverters, so its pulses at zero offset are
+511, 726 and 376 ps (tt, ss_hot, ff_cold) and end on settled drivers (`doc/failures.rst`). The
+before column is `signoff sim signoff/sibpll.toml model` and `loop` at each corner on the
+differential drivers: the transfer and the model rows from the pump of commit 81ae240 with the
+model already on the measured transfer, and the loop rows from the fresh-clone run of commit
+218665c. The after column is the run above.
 
-| Row | Schematic, tt / ss_hot / ff_cold | Extracted, tt / ss_hot / ff_cold |
+| Figure | Before, tt / ss_hot / ff_cold | After, tt / ss_hot / ff_cold |
 |---|---|---|
-| lock_corners (ppm) | 15.6 / 11.9 / 1.8 | 17.5 / 12.1 / 1.3 |
-| spur (dBc) | −64.4 / −71.8 / −85.3 | −57.1 / −58.9 / −64.7 |
-| strike_period (%) | 7.37 / 4.25 / 10.73 | 7.21 / 4.28 / 10.73 |
-| power (mW) | 2.01 / 2.10 / 2.06 | 2.02 / 2.10 / 2.06 |
-| agree_phase (%) | 4.75 / 5.55 / 2.05 | 9.50 / 10.98 / 6.64 |
-| agree_frequency (%) | 7.79 / 7.60 / 3.97 | 50.6 / 36.3 / 33.1 |
-| pump_match, 10 samples at tt (%) | 4.97 to 7.28 | 5.10 to 6.74 |
-| pump_match_corners (%) | 5.13 / 6.01 / 7.01 | 5.13 / 6.01 / 7.01 |
-| cp_match (%) | 5.10 / 6.80 / 4.77 | 5.10 / 6.80 / 4.77 |
+| smallest slope over the intervals | 0.982 / 0.820 / 1.020 | 0.955 / 0.973 / 0.948 |
+| largest slope over the intervals | 2.274 / 3.076 / 1.670 | 1.099 / 1.082 / 1.148 |
+| offset of zero net charge (ps), slope there | −21.7, 1.67 / −44.3, 1.61 / −8.3, 1.53 | 10.5, 1.04 / −1.2, 1.06 / 19.5, 1.09 |
+| bandwidth on the measured transfer (MHz) | 3.24 to 3.73 / 2.68 to 3.12 / 3.34 to 3.95 | 2.12 to 2.45 / 1.85 to 2.17 / 2.46 to 2.92 |
+| phase margin on the measured transfer (°) | 55.5 / 55.6 / 56.8 | 60.3 / 60.1 / 59.8 |
+| agree_phase (%) | 9.50 / 10.98 / 6.64 | 1.49 / 1.53 / 0.94 |
+| agree_frequency (%) | 50.6 / 36.3 / 33.1 | 6.87 / 2.45 / 5.38 |
+| lock_corners (ppm) | 17.5 / 12.1 / 1.3 | 19.2 / 23.7 / 7.2 |
+| spur (dBc) | −57.1 / −58.9 / −64.7 | −56.8 / −53.5 / −59.4 |
 
-With the drawn pump the PFD and pump deliver 1.5 to 2.6 times the pump current within ±25 ps
-of zero offset (`benches/pfd_gain.sp`), so the transistor loop answers the small frequency step
-faster than the model, whose pump delivers its current once. The model rows above keep their
-figures because the model uses the pump's DC currents.
+Before, the model whose pump delivered its DC current once read 2.05 to 2.69 MHz and kept
+bandwidth and phase margin met, while the transistor loop answered the frequency step as a loop
+of 1.4 to 1.7 times that gain. The spur stays at least 18.5 dB inside its limit with the longer
+pulses.
 
 The benches print these figures too, which no row judges:
 
@@ -100,17 +106,17 @@ The benches print these figures too, which no row judges:
 | g·e at vctrl = 0.30 V, smallest and largest over the bands | 0.693, 0.778 | 0.648, 0.757 | 0.602, 0.658 | model |
 | g·e at vctrl = 0.80 V, smallest and largest | 0.681, 0.786 | 0.666, 0.752 | 0.762, 0.860 | model |
 | sign of K_v at both window ends over every band | +1, +1 | +1, +1 | +1, +1 | model |
-| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.047 % | −0.041 % | −0.023 % | loop, start run |
-| CPU of the lock run on one core (`lock_cpu_s`) | 890 s | 889 s | 932 s | loop |
-| CPU of the step run on one core (`step_cpu_s`) | 867 s | 796 s | 916 s | loop |
+| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.039 % | −0.032 % | −0.022 % | loop, start run |
+| settle time of the lock run, and phase error at the start of its judged window | 1.3 µs, −27.2 ps | 1.5 µs, −48.5 ps | 1.2 µs, 1.1 ps | loop, lock run |
+| CPU of the lock run on one core (`lock_cpu_s`) | 1000 s | 1058 s | 933 s | loop |
+| CPU of the step run on one core (`step_cpu_s`) | 1041 s | 947 s | 1043 s | loop |
 
-The loop runs at N = 18 at tt, 20 at ss_hot and 16 at ff_cold. The lock run starts at the lock
-voltage interpolated from the oscillator bench with the reference 2 ns ahead of the divided edge
-at the PFD, and the step run starts in lock and takes a reference phase step of 1 ns and a
-frequency step of 0.5 %, which the loop model runs from the same start. The closed-loop bench
-is described in `doc/datasheet.rst`, the pump's layout in `doc/layout.rst`, the loop model and
-its figures in `doc/model.rst`, the control logic in `doc/logic.rst`, and the corner crossings
-in `doc/crossings.rst`.
+The lock run starts at the lock voltage interpolated from the oscillator bench with the
+reference 2 ns ahead of the divided edge at the PFD, and the step run starts in lock and takes
+a reference phase step of 1 ns and a frequency step of 0.5 %, which the loop model runs from
+the same start. The closed-loop bench is described in `doc/datasheet.rst`, the pump's layout
+in `doc/layout.rst`, the loop model and its figures in `doc/model.rst`, the control logic in
+`doc/logic.rst`, and the corner crossings in `doc/crossings.rst`.
 
 ![Oscillator bands at tt](doc/img/tuning_tt.png)
 
@@ -168,30 +174,37 @@ then calls `make test`. It installs neither the kit, ngspice nor `signoff`.
 
 ## CPU time
 
-The transistor loop is two runs a corner, a lock run of 1.81 µs and a step run of 1.70 µs, which
-go side by side, with the three corners side by side too. Three runs of `.ci/run` in fresh
-clones on the same 8-core machine are recorded here, with the CPU of each loop run on one core.
-The first (commit 7b2f873) ended red on a planted fault whose patch stopped the model from
-locking. The second (commit 2165f51) ended SIGNOFF OPEN with every block from its schematic.
-The third (commit 218665c) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with
-the drawn pump. The fourth (commit b880c76, the same circuits and layout geometry as the third)
-ended the same way with the same figures.
+The transistor loop is two runs a corner, a lock run and a step run of 1.70 µs, which go side by
+side, with the three corners side by side too. The lock run settles for 1.3 µs at tt, 1.5 µs at
+ss_hot and 1.2 µs at ff_cold and then takes two strikes, 1.61, 1.81 and 1.51 µs in all. Five runs
+of `.ci/run` in fresh clones on the same kind of 8-core machine are recorded here, with the CPU
+of each loop run on one core. The first (commit 7b2f873) ended red on a planted fault whose
+patch stopped the model from locking. The second (commit 2165f51) ended SIGNOFF OPEN with every
+block from its schematic. The third (commit 218665c) and the fourth (commit b880c76, the same
+circuits) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with the drawn pump and
+its differential drivers. The fifth (commit a7ba94b) ended the same way with the static drivers,
+the delayed PFD reset, the gated output clock and the model on the measured charge transfer.
 
-| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76) | Step run (7b2f873, 2165f51, 218665c, b880c76) |
+| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76, a7ba94b) | Step run (same runs) |
 |---|---|---|
-| tt | 1012 s, 936 s, 890 s, 758 s | 964 s, 881 s, 867 s, 719 s |
-| ss_hot | 996 s, 918 s, 889 s, 696 s | 916 s, 847 s, 796 s, 642 s |
-| ff_cold | 1055 s, 968 s, 932 s, 746 s | 992 s, 907 s, 916 s, 688 s |
+| tt | 1012 s, 936 s, 890 s, 758 s, 1000 s | 964 s, 881 s, 867 s, 719 s, 1041 s |
+| ss_hot | 996 s, 918 s, 889 s, 696 s, 1058 s | 916 s, 847 s, 796 s, 642 s, 947 s |
+| ff_cold | 1055 s, 968 s, 932 s, 746 s, 933 s | 992 s, 907 s, 916 s, 688 s, 1043 s |
 
-Every run is under the 20 minutes a run that the design targets. In the third run the model
-bench took 438 to 491 s of CPU a corner against its 8 minutes. Its block decks now run side by
-side, the band table in two halves, so a fault on a model row costs about half the wall time it
-did. The whole `make test` took 39.1, 35.7, 29.4 and 23.1 minutes of wall time and 166.5,
-155.7, 161.0 and 125.8 minutes of CPU (user and system of every child), against 30 minutes on 8
-cores and 180 minutes of CPU. In the third run the benches took 21.6 minutes side by side and
-the three planted faults 6.5 minutes, so the wall time met its target with 0.6 minutes to spare.
-The fourth run used the same work on the same machine and took a fifth less CPU in every
-simulation, so the spread between runs is of the same size as the margin.
+The whole `make test` took 39.1, 35.7, 29.4, 23.1 and 34.4 minutes of wall time and 166.5,
+155.7, 161.0, 125.8 and 200.6 minutes of CPU (user and system of every child). The fifth run
+misses both targets, 30 minutes on 8 cores and 120 minutes of CPU for the recorded run, and it
+is listed in `signoff/pending` (row ci-time). In that run the six loop runs took 100.4 CPU
+minutes, the loop bench's own block decks and start runs 24.6 (the band table, the
+PFD-and-pump transfer, the divider ratio and the PFD reset at each corner), and the model bench
+30.7 (604 to 634 s a corner). The three planted faults took 473 s of wall time after the
+benches, most of it the fault on row bandwidth, which reruns the model bench at every corner. The pump has 71 MOS instead of 51 and the output buffer a latch clock gate,
+and the PFD-and-pump bench compares each offset twice, so each simulation does more work than
+in the fourth run, while the per-corner settle times took 0.5 µs off the three lock runs. The
+lengths of the loop runs are set by the settling measured on the transistors and cannot be cut
+much further. What remains is the specification's fallback for a long loop run, a settling run
+with behavioural oscillator and dividers fitted at the corner and ten reference cycles on
+transistors alone, which is not built.
 
 ## Contents
 
