@@ -74,15 +74,17 @@ Blocks
      - 18
    * - pfd
      - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
-       stack, a state node pulled up through 3.6 kΩ rppd), reset by a NOR of both state nodes,
+       stack, a state node pulled up through 3.6 kΩ rppd), reset by a NOR of both state nodes
+       delayed by two inverters of 0.5 µm length, each state node squared up by an inverter,
        complementary outputs matched by a pass gate against an inverter
-     - 28
+     - 32
    * - cp
-     - current-steering pump with up and down sources copied from icp_ref, each switch pair
-       decided by a differential gate that also takes cp_en and each switch gate driven by an
-       inverter, replica amplifier with a complementary input pair summed in two mirrors and a
+     - current-steering pump with up and down sources copied from icp_ref, static switch
+       drivers (each PFD output gated with cp_en by a NAND or NOR, a cross-coupled NAND pair on
+       the up switches and a NOR pair on the down switches, each switch gate driven by an
+       inverter), replica amplifier with a complementary input pair summed in two mirrors and a
        32 µm output device, preset transmission gate (drawn, ``doc/layout.rst``)
-     - 51
+     - 71
    * - lpf
      - R = 10 kΩ rppd, C1 = 32 pF and C2 = 2 pF cap_cmim
      - 0
@@ -105,7 +107,7 @@ Blocks
        chain into 200 fF
      - 28
 
-The IP holds 260 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 284 MOS in all, which sets the CPU time of the transistor loop.
 
 Output clock
 ------------
@@ -196,7 +198,8 @@ Charge pump layout
 .. image:: img/cp_layout.png
 
 The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures below are from
-``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` named in the README.
+``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` of commit a7ba94b named
+in the README.
 
 .. list-table::
    :header-rows: 1
@@ -204,9 +207,9 @@ The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures 
    * - Figure
      - Value
    * - size
-     - 76.37 µm by 56.71 µm, 4330.9 µm² (``cp.area_um2``)
+     - 95.40 µm by 54.31 µm, 5181.2 µm² (``cp.area_um2``)
    * - wiring capacitance, every net (Magic, capacitance only)
-     - 383.9 fF (``cp.wiring_fF``), of which vctrl 21.4 fF and idle 42.6 fF
+     - 458.7 fF (``cp.wiring_fF``), of which vctrl 20.8 fF and idle 42.3 fF
    * - DRC, kit KLayout deck (density and antenna rules not run)
      - 0 errors
    * - LVS, Magic and netgen against ``ip/cp.sp``
@@ -216,8 +219,9 @@ The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures 
    * - ``cp_match``, the same, extracted
      - 5.10 % (tt), 6.80 % (ss_hot), 4.77 % (ff_cold)
 
-The schematic figures of ``cp_match`` are from ``signoff sim signoff/cp.toml cp --schematic``
-at each corner on the same sources.
+The schematic figures of ``cp_match`` are from ``signoff sim signoff/cp.toml cp --schematic
+--corner tt,ss_hot,ff_cold`` on the sources of the same commit. The bench sweeps vctrl in DC, so
+the wiring capacitance does not enter it and both rows agree.
 
 Design targets
 --------------
@@ -366,15 +370,16 @@ two runs, the bench fits the loop model at the corner from the short decks ``cp_
 Figures by corner
 -----------------
 
-All figures are from one run of ``make test`` in a fresh clone (``signoff run
-signoff/sibpll.toml``, the third of the runs in the README): bench ``model`` for the block
-figures and the loop model, bench ``loop`` for the closed loop on transistors and its comparison
-with the model, and bench ``pump`` for the pump, whose run at tt also takes ten fixed-seed
-mismatch samples. The source column gives what each figure was simulated on: schematic for a
-block bench in ngspice on that block's schematic, extracted for a transistor run with the
+All figures are from one run of ``make test`` in a fresh clone of commit a7ba94b (``signoff run
+signoff/sibpll.toml``, the fifth of the runs in the README's CPU time table): bench ``model``
+for the block figures, the charge transfer of the PFD and pump and the loop model, bench ``loop``
+for the closed loop on transistors and its comparison with the model, bench ``pump`` for the
+pump, whose run at tt also takes ten fixed-seed mismatch samples, and bench ``outbuf_gate`` for
+the output clock gate. The source column gives what each figure was simulated on: schematic for
+a block bench in ngspice on that block's schematic, extracted for a transistor run with the
 extracted pump and the other blocks from their schematics, and model for the loop model in
 Icarus on block tables simulated at the corner. The drift margin at ss_hot and ff_cold includes
-150 °C and −65 °C.
+150 °C and −65 °C. Power is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +429,12 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - 0.67, 0.75
      - 0.76, 0.86
      - schematic
+   * - drift bench against the oscillator bench at the calibration temperature (%,
+       ``drift_zero_pct``)
+     - 0.012
+     - 0.030
+     - 0.007
+     - schematic
    * - divider margin over band 7 at vdd, every S (%)
      - 102.6
      - 139.4
@@ -434,20 +445,41 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - 0.245
      - 0.185
      - schematic
+   * - PFD pulse width at zero offset (ps)
+     - 511
+     - 726
+     - 376
+     - schematic
+   * - PFD and pump, smallest slope of net charge against offset over the DC current, every
+       interval from −300 to +300 ps (``pfd_gain_min``)
+     - 0.955
+     - 0.973
+     - 0.948
+     - extracted
+   * - PFD and pump, largest slope, the same intervals (``pfd_gain_max``)
+     - 1.099
+     - 1.082
+     - 1.148
+     - extracted
+   * - PFD and pump, offset of zero net charge (ps) and slope there
+     - 10.5, 1.04
+     - −1.2, 1.06
+     - 19.5, 1.09
+     - extracted
    * - unity-gain frequency over every N and lock point (MHz)
-     - 2.05 to 2.37
-     - 1.75 to 2.05
-     - 2.27 to 2.69
+     - 2.12 to 2.45
+     - 1.85 to 2.17
+     - 2.46 to 2.92
      - model
    * - phase margin, smallest (°)
-     - 60.5
-     - 60.5
-     - 60.2
+     - 60.3
+     - 60.1
+     - 59.8
      - model
    * - drift margin after 25 K either way (mV)
-     - 51.5
-     - 14.5
-     - 55.6
+     - 55.2
+     - 2.9
+     - 61.5
      - model
    * - cold start to lock, worst of N = 16 to 20 (µs)
      - 13.77
@@ -460,8 +492,8 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - 0.102
      - model
    * - back within 1 % after ±0.5 pC, worst (µs)
-     - 0.163
      - 0.177
+     - 0.176
      - 0.158
      - model
    * - loss-of-lock assertions after four strikes
@@ -470,55 +502,70 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - 0
      - model
    * - loss of lock after a step the band cannot follow (µs)
-     - 1.148
-     - 0.540
-     - 0.233
+     - 0.298
+     - 0.513
+     - 0.219
      - model
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
-     - −0.047
-     - −0.041
-     - −0.023
+     - −0.039
+     - −0.032
+     - −0.022
      - extracted
-   * - lock run, last ten reference cycles (ppm)
-     - 17.5
-     - 12.1
-     - 1.3
+   * - settle time of the lock run, and phase error at the start of its judged window
+     - 1.3 µs, −27.2 ps
+     - 1.5 µs, −48.5 ps
+     - 1.2 µs, 1.1 ps
+     - extracted
+   * - lock run, ten reference cycles before the settle time (ppm)
+     - 19.2
+     - 23.7
+     - 7.2
      - extracted
    * - reference spur (dBc)
-     - −57.1
-     - −58.9
-     - −64.7
+     - −56.8
+     - −53.5
+     - −59.4
      - extracted
    * - largest period deviation after ±0.2 pC (%)
-     - 7.21
-     - 4.28
-     - 10.73
+     - 7.20
+     - 4.32
+     - 10.63
      - extracted
    * - power of the settled loop (mW)
-     - 2.02
-     - 2.10
-     - 2.06
+     - 2.08
+     - 2.16
+     - 2.12
+     - extracted
+   * - step run, phase error at the start of its phase step and frequency step windows (ps)
+     - −24.2, 6.1
+     - −40.6, 9.3
+     - 6.3, 16.0
      - extracted
    * - model against transistors, phase step (%)
-     - 9.50
-     - 10.98
-     - 6.64
+     - 1.49
+     - 1.53
+     - 0.94
      - extracted and model
-   * - model against transistors, frequency step (%, not met)
-     - 50.6
-     - 36.3
-     - 33.1
+   * - model against transistors, frequency step (%)
+     - 6.87
+     - 2.45
+     - 5.38
      - extracted and model
    * - CPU time of the lock run and the step run (s)
-     - 890, 867
-     - 889, 796
-     - 932, 916
+     - 1000, 1041
+     - 1058, 947
+     - 933, 1043
      - extracted
    * - pump mismatch over the window (%)
-     - 5.13, and 5.10 to 6.74 over 10 samples
+     - 5.13, and 5.12 to 7.05 over 10 samples
      - 6.01
      - 7.01
      - extracted
+   * - shortest clk_out pulse over 16 enable phases, share of the period (row clk_gate_pulse)
+     - 0.496
+     - 0.474
+     - 0.499
+     - schematic
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
 oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
@@ -526,9 +573,7 @@ period, and averages every whole period of a 6 ns window, never counting from th
 after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count a whole period
 below about 0.42 GHz.
 
-Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the charge gain
-of the PFD and the drawn pump near zero offset (1.5 to 2.6 times the pump current within
-±25 ps), which makes the transistor loop answer the frequency step faster than the model and
-leaves agree_frequency unmet, the idle node during pump pulses, and the pump's power against its
-block budget. The README compares the loop's pump-dependent rows on the schematic pump and on
-the drawn pump.
+Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
+during pump pulses, the pump's power against its block budget, and the CPU time of ``make
+test``. The README compares the charge transfer and the loop's rows on the drawn pump with its
+earlier differential drivers and with the static drivers.
