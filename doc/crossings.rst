@@ -114,13 +114,14 @@ The vmid preset is read from ``bias_vmid``, whose settling times are the last ex
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit 1155632 (schematic), with
-every block as it stands in ``ip/``. The run took 14.3 min of wall time and 28.5 min of CPU in
-32 runs. A block's status is "failed to run" when its bench stopped with an error, "stops
-working" when it ran but failed the test above, and "works, a row not judged" when a row's
-figure is missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
+The figures below come from one run of ``make crossings`` on commit a7ba94b (schematic), with
+every block as it stands in ``ip/``, the pump with its static switch drivers and the PFD with
+its delayed reset among them. The run took 12.7 min of wall time and 30.2 min of CPU in 32
+runs. A block's status is "failed to run" when its bench stopped with an error, "stops working"
+when it ran but failed the test above, and "works, a row not judged" when a row's figure is
+missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
 
-.. list-table:: Block figures at the corner crossings (schematic, commit 1155632)
+.. list-table:: Block figures at the corner crossings (schematic, commit a7ba94b)
    :header-rows: 1
    :stub-columns: 2
 
@@ -240,22 +241,22 @@ figure is missing. The table is the one that the run wrote to ``build/crossings/
      - works
    * - pfd
      - pulses at zero offset (ps)
-     - 275
-     - 201
-     - 186
-     - 245
+     - 596
+     - 535
+     - 446
+     - 582
    * -
      - reset pulse (ps)
-     - 221
-     - 153
-     - 144
-     - 197
+     - 546
+     - 490
+     - 414
+     - 537
    * -
      - worst width error, offsets to 1 ns (ps)
-     - 13.9
-     - 8.6
-     - 6.9
-     - 11.5
+     - 12.0
+     - 5.6
+     - 4.6
+     - 10.2
    * -
      - status
      - works
@@ -290,8 +291,8 @@ figure is missing. The table is the one that the run wrote to ``build/crossings/
      - idle against vctrl, at rest (mV)
      - 3.7
      - 6.3
-     - 4.3
-     - 3.3
+     - 4.4
+     - 3.4
    * -
      - idle against vctrl, one current steered (mV)
      - 3.8
@@ -300,10 +301,10 @@ figure is missing. The table is the one that the run wrote to ``build/crossings/
      - 2.5
    * -
      - idle against vctrl, during pulses (mV)
-     - 67.8
-     - 67.2
-     - 58.9
-     - 64.1
+     - 70.3
+     - 69.6
+     - 61.4
+     - 66.1
    * -
      - status
      - works
@@ -351,19 +352,19 @@ figure is missing. The table is the one that the run wrote to ``build/crossings/
      - 86
      - 73
      - 60
-     - 82
+     - 81
    * -
      - delay (ps)
-     - 323
-     - 225
-     - 199
-     - 297
+     - 375
+     - 255
+     - 224
+     - 337
    * -
      - supply current at 0.9 GHz (uA)
-     - 340
-     - 352
-     - 368
-     - 357
+     - 367
+     - 380
+     - 398
+     - 386
    * -
      - status
      - works
