@@ -77,10 +77,10 @@ and the PFD's pulses of 164 to 289 ps ended before those weak nodes had settled.
 has a static input gate on each PFD output and a cross-coupled NAND or NOR pair on each switch
 pair, and the PFD's reset is delayed by two long inverters, so its pulses at zero offset are
 511, 726 and 376 ps (tt, ss_hot, ff_cold) and end on settled drivers (`doc/failures.rst`). The
-before column is `signoff sim signoff/sibpll.toml model` and `loop` at each corner on the
-differential drivers: the transfer and the model rows from the pump of commit 81ae240 with the
-model already on the measured transfer, and the loop rows from the fresh-clone run of commit
-218665c. The after column is the run above.
+before column has the differential drivers: its transfer, bandwidth and phase margin are from
+`signoff sim signoff/sibpll.toml model` at each corner on commit d4fd871, the first with the
+model on the measured transfer, and its loop rows from the fresh-clone run of commit 218665c.
+The after column is the run above.
 
 | Figure | Before, tt / ss_hot / ff_cold | After, tt / ss_hot / ff_cold |
 |---|---|---|
