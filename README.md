@@ -183,17 +183,19 @@ patch stopped the model from locking. The second (commit 2165f51) ended SIGNOFF 
 block from its schematic. The third (commit 218665c) and the fourth (commit b880c76, the same
 circuits) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with the drawn pump and
 its differential drivers. The fifth (commit a7ba94b) ended the same way with the static drivers,
-the delayed PFD reset, the gated output clock and the model on the measured charge transfer.
+the delayed PFD reset, the gated output clock and the model on the measured charge transfer,
+and the sixth (commit f138719, the same circuits and benches, later documents) with the same
+verdicts and identical figures.
 
-| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76, a7ba94b) | Step run (same runs) |
+| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76, a7ba94b, f138719) | Step run (same runs) |
 |---|---|---|
-| tt | 1012 s, 936 s, 890 s, 758 s, 1000 s | 964 s, 881 s, 867 s, 719 s, 1041 s |
-| ss_hot | 996 s, 918 s, 889 s, 696 s, 1058 s | 916 s, 847 s, 796 s, 642 s, 947 s |
-| ff_cold | 1055 s, 968 s, 932 s, 746 s, 933 s | 992 s, 907 s, 916 s, 688 s, 1043 s |
+| tt | 1012 s, 936 s, 890 s, 758 s, 1000 s, 1132 s | 964 s, 881 s, 867 s, 719 s, 1041 s, 1179 s |
+| ss_hot | 996 s, 918 s, 889 s, 696 s, 1058 s, 1191 s | 916 s, 847 s, 796 s, 642 s, 947 s, 1100 s |
+| ff_cold | 1055 s, 968 s, 932 s, 746 s, 933 s, 1078 s | 992 s, 907 s, 916 s, 688 s, 1043 s, 1182 s |
 
-The whole `make test` took 39.1, 35.7, 29.4, 23.1 and 34.4 minutes of wall time and 166.5,
-155.7, 161.0, 125.8 and 200.6 minutes of CPU (user and system of every child). The fifth run
-misses both targets, 30 minutes on 8 cores and 120 minutes of CPU for the recorded run, and it
+The whole `make test` took 39.1, 35.7, 29.4, 23.1, 34.4 and 37.7 minutes of wall time and 166.5,
+155.7, 161.0, 125.8, 200.6 and 222.5 minutes of CPU (user and system of every child). The fifth
+and sixth runs miss both targets, 30 minutes on 8 cores and 120 minutes of CPU for the recorded run, and it
 is listed in `signoff/pending` (row ci-time). In that run the six loop runs took 100.4 CPU
 minutes, the loop bench's own block decks and start runs 24.6 (the band table, the
 PFD-and-pump transfer, the divider ratio and the PFD reset at each corner), and the model bench
