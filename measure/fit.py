@@ -130,21 +130,13 @@ def read(path):
             if len(rest) != 1:
                 raise MeasureError(f"{where}: corner takes one name")
             values[key] = rest[0]
-        elif key in ("bands", "points"):
+        elif key in ("bands", "points", "transfer_points"):
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
             values[key] = _integer(rest[0], where)
         elif key in ("vctrl",) + TRANSFER_ROWS:
             values[key] = [_float(word, where) for word in rest]
-        elif key == "transfer_points":
-            if len(rest) != 1:
-                raise MeasureError(f"{where}: {key} takes one number")
-            values[key] = _integer(rest[0], where)
-        elif key in TRANSFER_CURRENTS:
-            if len(rest) != 1:
-                raise MeasureError(f"{where}: {key} takes one number")
-            values[key] = _float(rest[0], where)
-        elif key in SCALARS:
+        elif key in SCALARS + TRANSFER_CURRENTS:
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
             values[key] = _float(rest[0], where)
