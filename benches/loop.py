@@ -28,13 +28,25 @@ REFERENCE_PROBE = 5e-9
 # no reference edge before the divider reset (2 ns) and the ring's start (3 ns) are over
 EARLIEST_REFERENCE = 5e-9
 
-# lock run
+# Lock, in the specification's two runs for a loop whose single transistor run is long: a
+# settling run with the oscillator and divider behavioural, fitted at the corner, from a 2 ns
+# phase error, then a transistor run started in lock at the phase error where the settling run
+# ended, which is judged over ten reference cycles and then takes the strikes.
 PHASE_ERROR = 2e-9
-# The judged window ends where the phase drift over ten reference cycles, measured on the
-# transistor loop from the 2 ns start, is under a third of the 100 ppm lock limit: 16 ppm at
-# 1.3 us at tt, 29 ppm at 1.5 us at ss_hot and 9 ppm at 1.2 us at ff_cold.
+# The settling run's judged window ends where the phase drift over ten reference cycles, measured
+# on the transistor loop from the 2 ns start, was under a third of the 100 ppm lock limit: 16 ppm
+# at 1.3 us at tt, 29 ppm at 1.5 us at ss_hot and 9 ppm at 1.2 us at ff_cold.
 SETTLE_BY_CORNER = {"tt": 1.3e-6, "ss_hot": 1.5e-6, "ff_cold": 1.2e-6}
 SETTLE_OTHER = 1.5e-6
+# The settling run takes the transistor runs' step limit. Its phase error at 1.3 us at tt came
+# out -10.0 ps with 20 ps steps, -24.4 ps with 50 ps and -21.8 ps with 200 ps, whose first
+# comparison was already 35 ps off, since the pump's charge near lock is a few fC.
+SETTLE_MAX_STEP = 20e-12
+# the behavioural divider starts high, 0.8 of a divided cycle before its first rise
+DIVIDER_START = 0.2
+# the transistor lock run: two reference cycles for the start, then the ten judged ones
+LOCK_LEAD_CYCLES = 2
+JUDGED_CYCLES = 10
 # the period is back within 1 % 26 to 115 ns after a 0.2 pC strike of either sign
 STRIKE_WATCH = 0.15e-6
 
@@ -43,22 +55,28 @@ def settle(corner_name):
     return SETTLE_BY_CORNER.get(corner_name, SETTLE_OTHER)
 
 
-def strikes(settled):
-    return ((+0.2e-12, settled + 10e-9), (-0.2e-12, settled + 10e-9 + STRIKE_WATCH))
+def lock_window(first_reference):
+    """The transistor lock run's judged window, from the first reference edge at the PFD."""
+    start = first_reference + LOCK_LEAD_CYCLES * T_REF
+    return start, start + JUDGED_CYCLES * T_REF
 
 
-def lock_stop(settled):
-    return settled + 10e-9 + 2 * STRIKE_WATCH
+def strikes(judged_end):
+    return ((+0.2e-12, judged_end + 10e-9), (-0.2e-12, judged_end + 10e-9 + STRIKE_WATCH))
 
 
-# step run, started in lock
-PHASE_STEP = (0.2e-6, 1e-9)
-FREQUENCY_STEP = (0.95e-6, 0.005)
-STEP_STOP = 1.7e-6
+def lock_stop(judged_end):
+    return judged_end + 10e-9 + 2 * STRIKE_WATCH
 
-# the model's response is compared with the transistors' from each step to the next
-PHASE_WINDOW = (PHASE_STEP[0], FREQUENCY_STEP[0])
-FREQUENCY_WINDOW = (FREQUENCY_STEP[0], STEP_STOP)
+
+# Step runs, started in lock like the lock run, one for each step so that they run side by
+# side; each is observed until the model's response has settled (within 10 ps 0.61 to 0.70 us
+# after the step at the three corners).
+STEP_AT = 0.1e-6
+STEP_STOP = 0.85e-6
+PHASE_STEP = (STEP_AT, 1e-9)
+FREQUENCY_STEP = (STEP_AT, 0.005)
+STEP_WINDOW = (STEP_AT, STEP_STOP)
 
 
 def reference_edges(first, stop, phase_step=None, frequency_step=None):
@@ -139,8 +157,55 @@ def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True):
     lines.append(reference_source(rises, corner.vdd))
     for index, (charge, start) in enumerate(strikes):
         lines.append(strike_source("istrike%d" % index, charge, start))
+    write_stimulus(folder, lines)
+
+
+def write_stimulus(folder, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop_stimulus.spice").write_text("\n".join(lines) + "\n")
+
+
+def table_source(head, vctrl, values):
+    """A behavioural current source that interpolates VALUES linearly against v(vctrl)."""
+    words = []
+    for v, x in zip(vctrl, values):
+        words += ["%.6f," % v, "%.8e," % x]
+    words[-1] = words[-1].rstrip(",")
+    lines = [head + " i=pwl(v(vctrl),"]
+    for k in range(0, len(words), 8):
+        lines.append("+ " + " ".join(words[k:k + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def settling_edges(table, band, n, vctrl0):
+    """First reference source edge of the settling run, 2 ns ahead of the behavioural divider's
+    first rise, which comes 1 - DIVIDER_START divided cycles after the start. The divided clock
+    and the reference each pass a kit buffer, whose delays cancel within a few ps."""
+    divided = (1 - DIVIDER_START) * n / table.f_at(band, vctrl0)
+    first = divided - PHASE_ERROR - EDGE_S / 2
+    if first < EARLIEST_REFERENCE:
+        raise MeasureError("settling run: first reference edge at %.3g s, before %.3g s" % (first, EARLIEST_REFERENCE))
+    return first
+
+
+def settling_stimulus(folder, corner, table, band, n, vctrl0, stop):
+    """Stimulus of benches/loop_settle.sp: the preset band's row of the band table drives the
+    behavioural oscillator, whose phase node counts divided cycles."""
+    lines = [".param cp_on=1",
+             ".param vctrl0=%.6f phase0=%g t_stop=%.6g t_max=%g" % (vctrl0, DIVIDER_START, stop, SETTLE_MAX_STEP)]
+    lines.append(reference_source(reference_edges(settling_edges(table, band, n, vctrl0), stop), corner.vdd))
+    lines.append(table_source("bphase 0 phase", table.vctrl, table.f[band] / n))
+    lines.append(table_source("bicp icp_ref 0", table.vctrl, table.icp[band]))
+    write_stimulus(folder, lines)
+
+
+def settling_run(corner, table, band, n, vctrl0):
+    """The settling run; returns its wave and CPU seconds."""
+    folder = corner.folder / "loop_settle"
+    settling_stimulus(folder, corner, table, band, n, vctrl0, settle(corner.name))
+    _, cpu, folder = run(corner, "loop_settle", timeout_s=TIMEOUT_S)
+    return read_wrdata(folder / "loop_settle.txt"), cpu
 
 
 def side_by_side(corner, runs):
@@ -180,78 +245,137 @@ def first_aligned_edge(divided, lead):
     raise MeasureError("start run: no divided edge after %.4g s" % (EARLIEST_REFERENCE + lead))
 
 
-def judge_lock(corner, wave, n):
+def judge_settling(corner, wave, n):
+    """The settling run's figures; returns the phase error at its last reference edge."""
+    found = clock_edges(wave, corner.vdd, names=("ref", "fdiv"))
+    ref, fdiv = found["ref"], found["fdiv"]
+    errors = edges.phase_error_series(ref, fdiv)
+    settled = settle(corner.name)
+    window = (settled - JUDGED_CYCLES * T_REF, settled)
+    inside = (ref >= window[0]) & (ref <= window[1])
+    if inside.sum() < JUDGED_CYCLES:
+        raise MeasureError("settling run: %d reference edges in its last ten cycles" % inside.sum())
+    # the divided clock's frequency times N is the behavioural oscillator's
+    f_out = edges.mean_frequency(fdiv, *window) * n
+    ppm = edges.ppm_error(f_out, n * F_REF)
+    final = float(errors[inside][-1])
+    note("settling run (behavioural oscillator and divider) first phase error %.3f ns, %.1f ps at the "
+         "start of its last ten cycles at %.2f us and %.1f ps at their end, %.1f ppm over them" % (
+             errors[0] * 1e9, errors[inside][0] * 1e12, window[0] * 1e6, final * 1e12, ppm))
+    figure("settle_ppm", abs(ppm))
+    return final
+
+
+def judge_lock(corner, wave, n, first_reference, offset):
+    """The transistor lock run, started in lock: the count and the correction over its ten
+    judged cycles, then the strikes."""
     f_target = n * F_REF
     found = clock_edges(wave, corner.vdd)
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
-
     errors = edges.phase_error_series(ref, fdiv)
-    settled = settle(corner.name)
-    window = (settled - 10 * T_REF, settled)
-    note("lock run first phase error %.3f ns, %.1f ps at the start of the judged window at %.2f us" % (
-        errors[0] * 1e9, errors[ref <= window[0]][-1] * 1e12, window[0] * 1e6))
+    window = lock_window(first_reference)
+    inside = (ref >= window[0]) & (ref < window[1])
+    divided = (fdiv >= window[0]) & (fdiv < window[1])
+    note("lock run (transistors, started in lock) first phase error %.1f ps against %.1f ps from the "
+         "settling run; %.1f ps at the start of its ten judged cycles at %.3f us and %.1f ps at their end" % (
+             errors[0] * 1e12, offset * 1e12, errors[inside][0] * 1e12, window[0] * 1e6, errors[inside][-1] * 1e12))
+    note("lock run counts %d divided edges against %d reference edges in its ten judged cycles" % (
+        divided.sum(), inside.sum()))
+    if divided.sum() != inside.sum():
+        raise MeasureError("lock run: %d divided edges against %d reference edges" % (divided.sum(), inside.sum()))
 
     f_lock = edges.mean_frequency(out, *window)
     figure("lock_ppm", abs(edges.ppm_error(f_lock, f_target)))
     figure("spur_dbc", edges.spur_dbc(out, window[0], window[1], F_REF))
     figure("power_mw", edges.average_power_mw(wave["time"], wave["i(vdut)"], corner.vdd, *window))
 
+    # the phase error the strikes are judged against, where the ten judged cycles end
+    settled = float(errors[inside][-1])
     worst = 0.0
-    for charge, when in strikes(settled):
+    for charge, when in strikes(window[1]):
         deviation = edges.max_period_deviation_pct(out, when, when + STRIKE_WATCH, 1 / f_target)
-        note("strike %+.1f pC moves the period by up to %.2f %%" % (charge * 1e12, deviation))
+        # the watch ends on a reference edge, which rounding would take in or leave out
+        peak, after = strike_correction(ref, errors, when, when + STRIKE_WATCH - T_REF / 2)
+        note("strike %+.1f pC moves the period by up to %.2f %% and the phase error to %.1f ps, "
+             "%.1f ps at the end of its watch" % (charge * 1e12, deviation, peak * 1e12, after * 1e12))
+        if not corrects(settled, peak, after):
+            raise MeasureError("lock run: the phase error after the %+.1f pC strike does not come back" % (charge * 1e12))
         worst = max(worst, deviation)
     figure("strike_period_pct", worst)
 
 
-def judge_step(corner, wave, n):
+def strike_correction(ref, errors, start, stop):
+    """Phase error of largest size at the reference edges in [START, STOP), and at the last."""
+    inside = np.flatnonzero((ref >= start) & (ref < stop))
+    if inside.size < 2:
+        raise MeasureError("strike watch [%.4g, %.4g) s holds %d reference edges" % (start, stop, inside.size))
+    watched = errors[inside]
+    return float(watched[np.argmax(np.abs(watched))]), float(watched[-1])
+
+
+def corrects(settled, peak, after):
+    """A correction of the right sign turns the phase error back from its largest move, at least
+    a tenth of the way to where the loop had settled before the strikes, by the end of the
+    watch; one of the wrong sign would carry it further out."""
+    return bool(abs(after - settled) <= 0.9 * abs(peak - settled))
+
+
+def judge_step(corner, wave, n, name):
+    """Phase errors of a step run at each reference edge."""
     f_target = n * F_REF
     found = clock_edges(wave, corner.vdd)
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
     errors = edges.phase_error_series(ref, fdiv)
-    note("step run first phase error %.3f ns" % (errors[0] * 1e9))
-
-    # lock before the phase step: the last five reference cycles
-    f_before = edges.mean_frequency(out, PHASE_STEP[0] - 5 * T_REF, PHASE_STEP[0])
-    settled = errors[ref < PHASE_STEP[0]][-1]
-    note("step run before its steps runs %.1f ppm from N times the reference, phase error %.1f ps" % (
-        edges.ppm_error(f_before, f_target), settled * 1e12))
-    for name, (start, _) in (("phase", PHASE_WINDOW), ("frequency", FREQUENCY_WINDOW)):
-        note("step run phase error %.1f ps at the start of the %s step window at %.2f us" % (
-            errors[ref < start][-1] * 1e12, name, start * 1e6))
-
+    # lock before the step: the last four reference cycles
+    f_before = edges.mean_frequency(out, STEP_AT - 4 * T_REF, STEP_AT)
+    note("%s step run first phase error %.1f ps, %.1f ps at its step at %.2f us, %.1f ppm over the four "
+         "cycles before it" % (name, errors[0] * 1e12, errors[ref < STEP_AT][-1] * 1e12, STEP_AT * 1e6,
+                                edges.ppm_error(f_before, f_target)))
     t = wave["time"]
     for edge, error in zip(ref, errors):
-        note("trajectory %.4f us phase %.4f ns vctrl %.5f V" % (edge * 1e6, error * 1e9, np.interp(edge, t, wave["v(vctrl)"])))
+        note("%s trajectory %.4f us phase %.4f ns vctrl %.5f V" % (
+            name, edge * 1e6, error * 1e9, np.interp(edge, t, wave["v(vctrl)"])))
     return ref, errors
 
 
 def fitted_model(corner, table):
     """Fit file of the loop model at the corner, from the block benches that the fit needs."""
-    pump_log, _, _ = run(corner, "cp_ratio")
-    filter_log, _, _ = run(corner, "lpf_values")
+    pump_log, _, _ = run(corner, "cp_ratio", shared=True)
+    filter_log, _, _ = run(corner, "lpf_values", shared=True)
     values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
                        blocks.pfd(corner), blocks.divider_delay(corner), blocks.charge_transfer(corner))
     return values.write(corner.folder / ("%s.fit" % corner.name))
 
 
+STEPS = (("phase", "phase_step_pct", PHASE_STEP, None), ("frequency", "freq_step_pct", None, FREQUENCY_STEP))
+
+
 def compare_steps(corner, fit_path, band, vctrl, transistor):
-    """Run the model's step response from the step run's start and print both agreement figures."""
-    rows = modelrun.step_response(fit_path, corner.folder / "model_step", corner.swallow, band, vctrl)
-    model = (rows[:, 0], rows[:, 1])
-    for name, window in (("phase_step_pct", PHASE_WINDOW), ("freq_step_pct", FREQUENCY_WINDOW)):
-        figure(name, agree.mismatch_pct(transistor, model, *window))
-    for edge, error in zip(rows[:, 0], rows[:, 1]):
-        note("model trajectory %.4f us phase %.4f ns" % (edge * 1e6, error * 1e9))
+    """Run the model's step responses from the step runs' start and print both agreement figures.
+
+    TRANSISTOR maps each step's name to the transistor run's (reference edges, phase errors)."""
+    for name, figure_name, phase_step, frequency_step in STEPS:
+        rows = modelrun.step_response(fit_path, corner.folder / ("model_%s" % name), corner.swallow, band, vctrl,
+                                      phase_step=phase_step, frequency_step=frequency_step, stop=STEP_STOP)
+        figure(figure_name, agree.mismatch_pct(transistor[name], (rows[:, 0], rows[:, 1]), *STEP_WINDOW))
+        for edge, error in zip(rows[:, 0], rows[:, 1]):
+            note("model %s trajectory %.4f us phase %.4f ns" % (name, edge * 1e6, error * 1e9))
 
 
 def closed_loop(corner, table, band, vctrl0, n):
-    """Open-loop start runs, then the lock run and the step run side by side; print their figures."""
+    """Open-loop start runs beside the settling run, then the transistor lock run and the two step
+    runs side by side, all three started in lock; print their figures."""
     f_target = n * F_REF
     below = vctrl0 + START_OFFSET_V
-    starts = side_by_side(corner, {
-        "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
-        "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
+    with ThreadPoolExecutor(1) as pool:
+        settling = pool.submit(settling_run, corner, table, band, n, vctrl0)
+        starts = side_by_side(corner, {
+            "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
+            "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
+        settled_wave, settle_cpu = settling.result()
+    figure("settle_cpu_s", settle_cpu)
+    offset = judge_settling(corner, settled_wave, n)
+
     runs = []
     for name, vctrl in (("loop_start_a", vctrl0), ("loop_start_b", below)):
         wave, cpu = starts[name]
@@ -262,29 +386,33 @@ def closed_loop(corner, table, band, vctrl0, n):
     (vctrl_a, f_a, divided_a, delay_a), (vctrl_b, f_b, divided_b, _) = runs
     figure("init_error_pct", (f_a / f_target - 1) * 100)
 
-    # source edges placed so that the buffered reference reaches the PFD at the wanted time
+    # source edges placed so that the buffered reference reaches the PFD at the settled phase error
     lead = delay_a + EDGE_S / 2
     index = first_aligned_edge(divided_a, PHASE_ERROR + lead)
     if divided_b.size <= index or abs(divided_b[index] - divided_a[index]) > 1e-9:
         raise MeasureError("start runs: divided edge %d differs by over 1 ns between them" % index)
     vctrl_lock, t_lock = locked_start((vctrl_a, f_a, divided_a[index]), (vctrl_b, f_b, divided_b[index]), f_target)
-    note("step run starts at %.5f V with its first reference edge at %.3f ns" % (vctrl_lock, t_lock * 1e9))
+    first_reference = t_lock - offset
+    note("transistor runs start in lock at %.5f V with the first reference edge at the PFD at %.3f ns" % (
+        vctrl_lock, first_reference * 1e9))
 
-    stop = lock_stop(settle(corner.name))
-    lock_rises = reference_edges(divided_a[index] - PHASE_ERROR - lead, stop)
-    step_rises = reference_edges(t_lock - lead, STEP_STOP, PHASE_STEP, FREQUENCY_STEP)
-    # the model's fit decks are short, so they run beside the two transistor runs
+    judged_end = lock_window(first_reference)[1]
+    source_first = first_reference - lead
+    # the model's fit decks are short, so they run beside the transistor runs
     with ThreadPoolExecutor(1) as pool:
         fitting = pool.submit(fitted_model, corner, table)
         loops = side_by_side(corner, {
-            "loop_lock": (band, vctrl0, stop, lock_rises, strikes(settle(corner.name)), True),
-            "loop_step": (band, vctrl_lock, STEP_STOP, step_rises, (), True)})
+            "loop_lock": (band, vctrl_lock, lock_stop(judged_end), reference_edges(source_first, lock_stop(judged_end)),
+                          strikes(judged_end), True),
+            "loop_phase": (band, vctrl_lock, STEP_STOP, reference_edges(source_first, STEP_STOP, PHASE_STEP), (), True),
+            "loop_frequency": (band, vctrl_lock, STEP_STOP,
+                               reference_edges(source_first, STEP_STOP, None, FREQUENCY_STEP), (), True)})
         fit_path = fitting.result()
 
     figure("lock_cpu_s", loops["loop_lock"][1])
-    figure("step_cpu_s", loops["loop_step"][1])
-    judge_lock(corner, loops["loop_lock"][0], n)
-    transistor = judge_step(corner, loops["loop_step"][0], n)
+    figure("step_cpu_s", loops["loop_phase"][1] + loops["loop_frequency"][1])
+    judge_lock(corner, loops["loop_lock"][0], n, first_reference, offset)
+    transistor = {name: judge_step(corner, loops["loop_%s" % name][0], n, name) for name in ("phase", "frequency")}
     compare_steps(corner, fit_path, band, vctrl_lock, transistor)
 
 

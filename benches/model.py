@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from deckrun import Corner, bench_main, figure, note, run
 import blocks
 import modelrun
-from loop import PHASE_WINDOW
+from loop import PHASE_STEP, STEP_STOP, STEP_WINDOW
 from measure import fit, loopgain
 from measure.spice import read_points
 
@@ -21,7 +21,7 @@ def children_cpu():
 
 
 def deck(corner, name):
-    log, cpu, _ = run(corner, name)
+    log, cpu, _ = run(corner, name, shared=True)
     note("%s ran in %.1f s of CPU" % (name, cpu))
     return log
 
@@ -93,9 +93,10 @@ def model_runs(corner, values, fit_path, cases):
     # the sampled linear loop against the model's own phase step, at the corner's ratio
     n = 16 + corner.swallow
     case = next(c for c in cases if c.point.n == n)
-    rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl)
+    rows = modelrun.step_response(fit_path, folder, corner.swallow, case.point.band, case.point.vctrl, STEP_STOP,
+                                  phase_step=PHASE_STEP)
     predicted = loopgain.phase_step_overshoot(loop_at(case.point, values))
-    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], *PHASE_WINDOW)
+    shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], *STEP_WINDOW)
     note("phase step at N %d band %d (margin %.1f deg): overshoot %.1f %% on the sampled linear loop, "
          "%.1f %% on the model" % (n, case.point.band, case.pm_deg, predicted, shown))
 

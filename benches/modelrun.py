@@ -239,15 +239,21 @@ def worst(values):
     return max(values)
 
 
-def step_response(fit, folder, swallow, band, vctrl0):
-    """Phase and frequency step from lock at BAND with vctrl and C1 at VCTRL0, pump on, no logic.
+def step_response(fit, folder, swallow, band, vctrl0, stop, phase_step=None, frequency_step=None):
+    """Reference steps from lock at BAND with vctrl and C1 at VCTRL0, pump on, no logic, until STOP.
 
+    PHASE_STEP is (time, seconds) and FREQUENCY_STEP (time, share), either left out with None.
     Rows are (reference edge time, phase error, vctrl at the edge); the phase error is the
     nearest divided rising edge minus the reference edge, late positive."""
+    args = ["run=step", "swallow=%d" % swallow, "band=%d" % band, "vctrl=%.6f" % vctrl0, "step_stop=%.6e" % stop]
+    for name, step in (("phase", phase_step), ("freq", frequency_step)):
+        if step is not None:
+            at, size = step
+            if not (0 < at < stop and size > 0):
+                raise MeasureError("step response: %s step %r does not lie inside the run of %.4g s" % (name, step, stop))
+            args += ["%s_at=%.6e" % (name, at), "%s_size=%.6e" % (name, size)]
     compile(folder)
-    run = simulate(Path(folder) / OPEN, fit,
-                   ["run=step", "swallow=%d" % swallow, "band=%d" % band, "vctrl=%.6f" % vctrl0],
-                   "step_s%d_b%d" % (swallow, band), trace=("ref", "fdiv"))
+    run = simulate(Path(folder) / OPEN, fit, args, "step_s%d_b%d" % (swallow, band), trace=("ref", "fdiv"))
     reference = [(values[0], values[1]) for kind, values in run.trace if kind == "ref"]
     divided = [values[0] for kind, values in run.trace if kind == "fdiv"]
     if len(reference) < 10 or len(divided) < 10:

@@ -13,22 +13,24 @@ module step_tb;
   string run;
   int band_arg, swallow_arg, edges;
   real vctrl0, charge, offset, t_first, t_last, v_before;
+  real phase_at, phase_size, freq_at, freq_size, step_stop;
   logic fdiv_held = 0;
 
   pll_model dut (.ref_clk, .band, .swallow, .cp_en, .preset, .div_rst, .fdiv, .vctrl, .freq);
 
-  // reference with a 1 ns phase step at 0.2 us and a 0.5 % frequency step at 0.95 us
+  // reference with a phase step of phase_size seconds at phase_at and a frequency step of
+  // freq_size (a share) at freq_at, until step_stop; a negative time leaves its step out
   task automatic step_reference(input real t_first_edge);
     real nominal = t_first_edge, actual;
-    while (nominal < 1.70e-6) begin
-      actual = nominal + (nominal >= 0.2e-6 ? 1e-9 : 0.0);
+    while (nominal < step_stop) begin
+      actual = nominal + (phase_at >= 0 && nominal >= phase_at ? phase_size : 0.0);
       #(actual * 1e12 - $realtime);
       ref_clk = 1;
       dut.filter.advance();
       $display("ref %.9e %.9e", $realtime * 1e-12, dut.filter.v2);
       #(5e3);
       ref_clk = 0;
-      nominal += (nominal >= 0.95e-6) ? 20e-9 / 1.005 : 20e-9;
+      nominal += (freq_at >= 0 && nominal >= freq_at) ? 20e-9 / (1 + freq_size) : 20e-9;
     end
   endtask
 
@@ -47,6 +49,11 @@ module step_tb;
     if (!$value$plusargs("vctrl=%g", vctrl0)) vctrl0 = 0.0;
     if (!$value$plusargs("charge=%g", charge)) charge = 0.0;
     if (!$value$plusargs("offset=%g", offset)) offset = 0.0;
+    if (!$value$plusargs("phase_at=%g", phase_at)) phase_at = -1.0;
+    if (!$value$plusargs("phase_size=%g", phase_size)) phase_size = 0.0;
+    if (!$value$plusargs("freq_at=%g", freq_at)) freq_at = -1.0;
+    if (!$value$plusargs("freq_size=%g", freq_size)) freq_size = 0.0;
+    if (!$value$plusargs("step_stop=%g", step_stop)) step_stop = 0.0;
     band = band_arg;
     swallow = swallow_arg;
     edges = 0;

@@ -157,14 +157,13 @@ Figures
 Agreement with the transistors
 ------------------------------
 
-The loop bench runs the model at its corner from the step run's own start (band, vctrl and N)
-with the same reference: a phase step of 1 ns at 0.2 µs and a frequency step of 0.5 % at
-0.95 µs. For each reference edge the phase error is the nearest divided edge minus the reference
-edge. Each response is taken over its window (0.2 to 0.95 µs for the phase step, 0.95 to
-1.70 µs for the frequency step), less its last value before the step, and timed from its own
-first edge after the step. ``phase_step_pct`` and ``freq_step_pct`` are the largest difference
-between the model's response and the transistors' over the window, as a share of the peak of the
-transistor response.
+The loop bench runs the model at its corner from the step runs' own start (band, vctrl and N),
+once with each of their references: a phase step of 1 ns at 0.1 µs, and a frequency step of
+0.5 % at 0.1 µs, each until 0.85 µs. For each reference edge the phase error is the nearest
+divided edge minus the reference edge. Each response is taken over its window (0.1 to 0.85 µs),
+less its last value before the step, and timed from its own first edge after the step.
+``phase_step_pct`` and ``freq_step_pct`` are the largest difference between the model's response
+and the transistors' over the window, as a share of the peak of the transistor response.
 
 Logic bench
 -----------

@@ -38,8 +38,8 @@ def tuning(folder, corner):
     figure.savefig(OUT / ("tuning_%s.png" % corner))
 
 
-def phase_track(folder):
-    wave = read_wrdata(folder / "loop.txt")
+def phase_track(folder, data="loop.txt"):
+    wave = read_wrdata(folder / data)
     t = wave["time"]
     vdd = float(np.max(wave["v(ref)"]))
     ref = edges.crossings(t, wave["v(ref)"], vdd / 2, "rise")
@@ -47,21 +47,26 @@ def phase_track(folder):
     return t, wave["v(vctrl)"], ref, edges.phase_error_series(ref, fdiv)
 
 
+RUNS = (("loop_settle", "loop_settle.txt", "settling run, oscillator and divider behavioural"),
+        ("loop_lock", "loop.txt", "lock run from lock, strikes of +0.2 and -0.2 pC"),
+        ("loop_phase", "loop.txt", "1 ns reference phase step"),
+        ("loop_frequency", "loop.txt", "0.5 % reference frequency step"))
+
+
 def lock(folder, corner):
-    figure, axes = plt.subplots(2, 2, figsize=(7.5, 4.2), dpi=100, sharex="col", sharey="row")
-    for column, (run, title) in enumerate((("loop_lock", "lock run: settling, then strikes of +0.2 and -0.2 pC"),
-                                           ("loop_step", "step run: 1 ns phase step, then 0.5 % frequency step"))):
-        t, vctrl, ref, errors = phase_track(folder / run)
+    figure, axes = plt.subplots(2, 4, figsize=(10, 4.4), dpi=100, sharex="col")
+    for column, (run, data, title) in enumerate(RUNS):
+        t, vctrl, ref, errors = phase_track(folder / run, data)
         top, bottom = axes[0][column], axes[1][column]
         top.plot(t * 1e6, vctrl, linewidth=0.6)
-        top.set_title(title, fontsize=8)
-        bottom.plot(ref * 1e6, errors * 1e9, marker=".", markersize=3, linewidth=0.6)
+        top.set_title(title, fontsize=7)
+        bottom.plot(ref * 1e6, errors * 1e9, marker=".", markersize=2, linewidth=0.6)
         bottom.set_xlabel("time (us)")
         for axis in (top, bottom):
             axis.grid(alpha=0.3)
     axes[0][0].set_ylabel("vctrl (V)")
     axes[1][0].set_ylabel("fdiv - ref (ns)")
-    figure.suptitle("Closed loop on transistors, pump extracted, other blocks schematic, %s (bench loop)" % corner, fontsize=9)
+    figure.suptitle("Closed loop, pump extracted, other blocks schematic, %s (bench loop)" % corner, fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / ("lock_%s.png" % corner))
 

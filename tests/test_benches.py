@@ -77,19 +77,24 @@ def test_figure_format(capsys):
     assert capsys.readouterr().out == "lock_ppm = 12.35\n"
 
 
-def test_reference_edges_carry_both_steps():
-    edges = np.array(loop.reference_edges(14e-9, loop.STEP_STOP, loop.PHASE_STEP, loop.FREQUENCY_STEP))
+@pytest.mark.parametrize("at", [0.1e-6, 0.33e-6])
+def test_reference_edges_carry_a_phase_step(at):
+    edges = np.array(loop.reference_edges(14e-9, 0.85e-6, (at, 1e-9)))
     periods = np.diff(edges)
-    before = edges < loop.PHASE_STEP[0]
-    assert np.allclose(periods[:10], 20e-9)
     # the phase step delays the reference by 1 ns once
-    jump = np.argmax(edges >= loop.PHASE_STEP[0])
+    jump = np.argmax(edges >= at)
     assert periods[jump - 1] == pytest.approx(21e-9, abs=1e-15)
-    assert before.sum() == jump
+    assert np.allclose(np.delete(periods, jump - 1), 20e-9)
+    assert edges[0] == 14e-9 and edges[-1] < 0.85e-6
+
+
+def test_reference_edges_carry_a_frequency_step():
+    edges = np.array(loop.reference_edges(14e-9, 0.85e-6, None, (0.1e-6, 0.005)))
+    early = edges[edges < 0.1e-6]
+    late = edges[edges > 0.1e-6 + 2e-8]
+    assert np.allclose(np.diff(early), 20e-9)
     # the frequency step shortens the period by 0.5 %
-    late = edges[edges > loop.FREQUENCY_STEP[0] + 2e-8]
     assert np.allclose(np.diff(late), 20e-9 / 1.005)
-    assert edges[0] == 14e-9 and edges[-1] < loop.STEP_STOP
 
 
 def test_reference_edges_without_steps():
@@ -99,19 +104,24 @@ def test_reference_edges_without_steps():
     assert loop.reference_edges(1e-6, 1e-6) == []
 
 
-@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold", "nocorner"])
-def test_lock_run_timeline(name):
-    # the judged window ends before the first strike, and each strike is watched apart
-    settled = loop.settle(name)
-    strikes = loop.strikes(settled)
-    assert 10 * loop.T_REF < settled < strikes[0][1]
+def test_lock_run_timeline():
+    # two cycles for the start, ten judged ones, then each strike watched apart
+    start, end = loop.lock_window(16.7e-9)
+    assert start == pytest.approx(56.7e-9) and end == pytest.approx(256.7e-9)
+    strikes = loop.strikes(end)
+    assert end < strikes[0][1]
     assert strikes[0][1] + loop.STRIKE_WATCH <= strikes[1][1]
-    assert strikes[1][1] + loop.STRIKE_WATCH <= loop.lock_stop(settled) + 1e-15
+    assert strikes[1][1] + loop.STRIKE_WATCH <= loop.lock_stop(end) + 1e-15
     assert [charge > 0 for charge, _ in strikes] == [True, False]
-    assert loop.PHASE_STEP[0] < loop.FREQUENCY_STEP[0] < loop.STEP_STOP
 
 
-def test_lock_run_settles_longest_at_the_slow_corner():
+def test_step_runs_carry_one_step_each_inside_the_run():
+    assert loop.PHASE_STEP[0] == loop.FREQUENCY_STEP[0] == loop.STEP_AT < loop.STEP_STOP
+    assert loop.STEP_WINDOW == (loop.STEP_AT, loop.STEP_STOP)
+    assert [step[1] for step in (loop.PHASE_STEP, loop.FREQUENCY_STEP)] == [1e-9, 0.005]
+
+
+def test_settling_run_is_longest_at_the_slow_corner():
     assert loop.settle("ss_hot") == max(loop.settle(name) for name in ("tt", "ss_hot", "ff_cold"))
     assert loop.settle("nocorner") == loop.SETTLE_OTHER
 
@@ -158,8 +168,8 @@ def test_stimulus_without_edges_or_strikes(tmp_path):
 
 def test_stimulus_keeps_late_strike_points_apart(tmp_path):
     corner = deckrun.Corner(corner_env(tmp_path))
-    settled = loop.settle(corner.name)
-    loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.lock_stop(settled), [14e-9], loop.strikes(settled),
+    end = loop.lock_window(16.7e-9)[1]
+    loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.lock_stop(end), [14e-9], loop.strikes(end),
                   pump=False)
     text = (tmp_path / "lock" / "loop_stimulus.spice").read_text()
     assert ".param cp_on=0" in text
@@ -227,42 +237,143 @@ def test_first_aligned_edge_fails_without_room():
         loop.first_aligned_edge(np.array([3e-9, 6e-9]), 2.1e-9)
 
 
-def step_rows(first, scale):
-    """Reference edges of the step run with a damped phase response of SCALE to each step."""
-    edges = np.array(loop.reference_edges(first, loop.STEP_STOP, loop.PHASE_STEP, loop.FREQUENCY_STEP))
-    errors = np.zeros_like(edges)
-    for start, size in ((loop.PHASE_STEP[0], -1e-9), (loop.FREQUENCY_STEP[0], 0.6e-9)):
-        # the response starts at the first edge that carries the step, wherever it falls
-        first = edges[edges >= start][0]
-        late = np.clip(edges - first, 0, None)
-        errors += np.where(edges >= start, scale * size * np.exp(-late / 0.2e-6), 0.0)
+def step_rows(first, scale, step):
+    """Reference edges of a step run with a damped phase response of SCALE to its one step."""
+    kind, size = step
+    phase = (loop.STEP_AT, 1e-9) if kind == "phase" else None
+    frequency = (loop.STEP_AT, 0.005) if kind == "frequency" else None
+    edges = np.array(loop.reference_edges(first, loop.STEP_STOP, phase, frequency))
+    # the response starts at the first edge that carries the step, wherever it falls
+    start = edges[edges >= loop.STEP_AT][0]
+    late = np.clip(edges - start, 0, None)
+    errors = np.where(edges >= loop.STEP_AT, scale * size * np.exp(-late / 0.2e-6), 0.0)
     return edges, errors
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 0.0), (0.5, 50.0), (2.0, 100.0)])
-def test_compare_steps_prints_both_figures(tmp_path, monkeypatch, capsys, scale, expected):
+STEP_SHAPES = {"phase": ("phase", -1e-9), "frequency": ("frequency", 0.6e-9)}
+
+
+@pytest.mark.parametrize("phase_scale, frequency_scale", [(1.0, 1.0), (0.5, 2.0), (2.0, 0.5)])
+def test_compare_steps_prints_both_figures(tmp_path, monkeypatch, capsys, phase_scale, frequency_scale):
     corner = deckrun.Corner(corner_env(tmp_path))
-    transistor = step_rows(11.1e-9, 1.0)
-    model = step_rows(0.0, scale)
+    transistor = {name: step_rows(11.1e-9, 1.0, shape) for name, shape in STEP_SHAPES.items()}
+    scales = {"phase": phase_scale, "frequency": frequency_scale}
     calls = []
 
-    def step_response(fit, folder, swallow, band, vctrl):
-        calls.append((band, vctrl))
-        return np.column_stack(model + (np.full(model[0].size, vctrl),))
+    def step_response(fit, folder, swallow, band, vctrl, stop, phase_step=None, frequency_step=None):
+        name = "phase" if phase_step else "frequency"
+        calls.append((name, band, vctrl, stop, phase_step, frequency_step))
+        rows = step_rows(0.0, scales[name], STEP_SHAPES[name])
+        return np.column_stack(rows + (np.full(rows[0].size, vctrl),))
     monkeypatch.setattr(loop.modelrun, "step_response", step_response)
     loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert calls == [(3, 0.46)]
-    assert float(figures["phase_step_pct"]) == pytest.approx(expected, abs=2)
-    assert float(figures["freq_step_pct"]) == pytest.approx(expected, abs=2)
+    assert calls == [("phase", 3, 0.46, loop.STEP_STOP, loop.PHASE_STEP, None),
+                     ("frequency", 3, 0.46, loop.STEP_STOP, None, loop.FREQUENCY_STEP)]
+    # a response of half or twice the transistors' misses it by 50 or 100 % of its peak
+    expected = {1.0: 0.0, 0.5: 50.0, 2.0: 100.0}
+    assert float(figures["phase_step_pct"]) == pytest.approx(expected[phase_scale], abs=2)
+    assert float(figures["freq_step_pct"]) == pytest.approx(expected[frequency_scale], abs=2)
 
 
 def test_compare_steps_fails_on_a_short_model_run(tmp_path, monkeypatch):
     corner = deckrun.Corner(corner_env(tmp_path))
-    transistor = step_rows(11.1e-9, 1.0)
-    edges, errors = step_rows(0.0, 1.0)
-    cut = edges < 1.0e-6
+    transistor = {name: step_rows(11.1e-9, 1.0, shape) for name, shape in STEP_SHAPES.items()}
+    edges, errors = step_rows(0.0, 1.0, STEP_SHAPES["phase"])
+    cut = edges < 0.6e-6
     monkeypatch.setattr(loop.modelrun, "step_response",
-                        lambda *args: np.column_stack((edges[cut], errors[cut], errors[cut])))
+                        lambda *args, **kwargs: np.column_stack((edges[cut], errors[cut], errors[cut])))
     with pytest.raises(MeasureError):
         loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
+
+
+def test_table_source_interpolates_against_vctrl():
+    text = loop.table_source("bicp icp_ref 0", np.array([0.3, 0.35, 0.4]), np.array([1e-4, 1.2e-4, 1.5e-4]))
+    assert text.startswith("bicp icp_ref 0 i=pwl(v(vctrl),")
+    numbers = [float(x) for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", text.split("v(vctrl),", 1)[1])]
+    assert numbers == pytest.approx([0.3, 1e-4, 0.35, 1.2e-4, 0.4, 1.5e-4])
+    assert text.rstrip().endswith("+ )") and ",\n+ )" not in text
+
+
+def band_table():
+    from measure.bands import BandTable
+    rows = []
+    for band in range(2):
+        for k, v in enumerate(np.linspace(0.3, 0.8, 11)):
+            rows.append((band, v, (0.8 + 0.1 * band) * 1e9 + 0.4e9 * (v - 0.3), 100e-6 + 10e-6 * k, 0.3))
+    return BandTable(rows)
+
+
+def test_settling_stimulus_carries_the_preset_band(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    table = band_table()
+    loop.settling_stimulus(tmp_path / "settle", corner, table, 1, 18, 0.55, 1.3e-6)
+    text = (tmp_path / "settle" / "loop_stimulus.spice").read_text()
+    assert "vctrl0=0.550000" in text and "phase0=0.2" in text and "t_stop=1.3e-06" in text
+    phase = text.split("bphase 0 phase")[1].split("+ )")[0]
+    numbers = [float(x) for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", phase.split("v(vctrl),", 1)[1])]
+    # band 1 divided by N = 18: 0.9 GHz / 18 at 0.3 V
+    assert numbers[:2] == pytest.approx([0.3, 0.9e9 / 18])
+    assert numbers[-2:] == pytest.approx([0.8, 1.1e9 / 18])
+    # the first reference edge comes 2 ns ahead of the first divided rise at 1.0 GHz
+    first = pwl_points(text.split("vref_src")[1])
+    rise = first[np.argmax(first[:, 1] > 0) - 1, 0]
+    assert rise == pytest.approx(0.8 * 18 / 1.0e9 - 2e-9 - loop.EDGE_S / 2, abs=1e-15)
+
+
+def test_settling_edges_refuse_a_reference_too_early():
+    table = band_table()
+    with pytest.raises(MeasureError, match="before"):
+        loop.settling_edges(table, 1, 4, 0.55)
+
+
+def settled_wave(errors_ps, n=18, vdd=1.2, step=5e-12):
+    """Reference and divided clocks with the given phase error at each reference edge."""
+    refs = 14e-9 + 20e-9 * np.arange(len(errors_ps))
+    fdiv = refs + np.array(errors_ps) * 1e-12
+    t = np.arange(0, refs[-1] + 15e-9, step)
+
+    def square(rises):
+        v = np.zeros_like(t)
+        for rise in rises:
+            v[(t >= rise) & (t < rise + 10e-9)] = vdd
+        return v
+    return {"time": t, "v(ref)": square(refs), "v(fdiv)": square(fdiv)}
+
+
+def test_judge_settling_returns_the_last_phase_error(tmp_path, capsys):
+    env = corner_env(tmp_path)
+    env["SIGNOFF_CORNER"] = "tt"
+    corner = deckrun.Corner(env)
+    count = int(loop.settle("tt") / 20e-9) + 2
+    # a phase error that falls from 2 ns to -25 ps and then drifts 1 ps a cycle
+    errors = [2000.0 * 0.5 ** k - 25.0 for k in range(count - 12)] + [-25.0 + k for k in range(12)]
+    final = loop.judge_settling(corner, settled_wave(errors, step=1e-12), 18)
+    out = capsys.readouterr().out
+    assert final * 1e12 == pytest.approx(errors[int((loop.settle("tt") - 14e-9) // 20e-9)], abs=1.0)
+    assert "first phase error 1.975 ns" in out
+    # 1 ps a 20 ns cycle is 50 ppm of the divided clock
+    assert float(out.split("settle_ppm = ")[1].split()[0]) == pytest.approx(50, rel=0.05)
+
+
+def test_judge_settling_fails_on_a_short_run(tmp_path):
+    env = corner_env(tmp_path)
+    env["SIGNOFF_CORNER"] = "tt"
+    with pytest.raises(MeasureError):
+        loop.judge_settling(deckrun.Corner(env), settled_wave([2000.0, 100.0, 0.0]), 18)
+
+
+@pytest.mark.parametrize("settled, peak, end, corrected", [
+    (-25, -880, -340, True), (-38, 485, 400, True), (-25, -880, -800, False), (-25, 300, 400, False)])
+def test_strike_correction_reads_the_move_and_its_return(settled, peak, end, corrected):
+    ref = np.arange(10) * 20e-9
+    errors = np.array([settled, settled, settled, peak, (peak + end) / 2, end, end, end, end, end]) * 1e-12
+    moved, after = loop.strike_correction(ref, errors, 50e-9, 200e-9)
+    largest = peak if abs(peak) >= abs(end) else end
+    assert (moved * 1e12, after * 1e12) == pytest.approx((largest, end))
+    assert loop.corrects(settled * 1e-12, moved, after) is corrected
+
+
+def test_strike_correction_fails_on_an_empty_watch():
+    with pytest.raises(MeasureError, match="strike watch"):
+        loop.strike_correction(np.arange(3) * 20e-9, np.zeros(3), 50e-9, 60e-9)

@@ -135,17 +135,32 @@ def test_comparison_with_a_falling_transfer_delivers_the_opposite_sign(folder, t
 
 # loop runs
 
-def test_step_response_phase_step_and_frequency_step(folder):
-    rows = modelrun.step_response(TYPICAL, folder, 2, 3, 0.70)
-    t, error, vctrl = rows[:, 0], rows[:, 1], rows[:, 2]
-    before = t < 0.2e-6
+def test_step_response_phase_step(folder):
+    rows = modelrun.step_response(TYPICAL, folder, 2, 3, 0.70, 0.85e-6, phase_step=(0.1e-6, 1e-9))
+    t, error = rows[:, 0], rows[:, 1]
+    before = t < 0.1e-6
     assert np.max(np.abs(error[before])) < 20e-12
     # the reference edge moves 1 ns late, so the divided edge is 1 ns early
-    assert error[np.argmax(t >= 0.2e-6)] == pytest.approx(-1e-9, abs=30e-12)
-    assert t[-1] < 1.70e-6 and t[-1] > 1.68e-6
-    # 0.5 % of 0.9 GHz at 0.4 GHz/V, and the type-II loop drives the phase back
-    assert vctrl[-1] - vctrl[np.argmax(t >= 0.9e-6)] == pytest.approx(0.005 * 0.9e9 / 0.4e9, rel=0.1)
+    assert error[np.argmax(t >= 0.1e-6)] == pytest.approx(-1e-9, abs=30e-12)
+    assert 0.83e-6 < t[-1] < 0.85e-6
     assert abs(error[-1]) < 50e-12
+
+
+def test_step_response_frequency_step(folder):
+    rows = modelrun.step_response(TYPICAL, folder, 2, 3, 0.70, 0.85e-6, frequency_step=(0.1e-6, 0.005))
+    t, error, vctrl = rows[:, 0], rows[:, 1], rows[:, 2]
+    assert np.max(np.abs(error[t < 0.1e-6])) < 20e-12
+    # no phase step: the first edge after the step is still on time
+    assert abs(error[np.argmax(t >= 0.1e-6)]) < 50e-12
+    # 0.5 % of 0.9 GHz at 0.4 GHz/V, and the type-II loop drives the phase back
+    assert vctrl[-1] - vctrl[np.argmax(t >= 0.1e-6)] == pytest.approx(0.005 * 0.9e9 / 0.4e9, rel=0.1)
+    assert abs(error[-1]) < 50e-12
+
+
+@pytest.mark.parametrize("step", [{"phase_step": (0.9e-6, 1e-9)}, {"frequency_step": (0.1e-6, 0.0)}])
+def test_step_response_refuses_a_step_outside_the_run(folder, step):
+    with pytest.raises(MeasureError, match="does not lie inside"):
+        modelrun.step_response(TYPICAL, folder, 2, 3, 0.70, 0.85e-6, **step)
 
 
 def test_cold_lock_at_n18(folder):

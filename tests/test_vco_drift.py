@@ -115,7 +115,7 @@ def fake_corner(tmp_path):
 def test_drift_prints_the_zero_shift_and_returns_the_margin(tmp_path, monkeypatch, capsys):
     table = standin_table()
     log = drift_log(table, -0.004, {2.0: +25e6, 52.0: -25e6})
-    monkeypatch.setattr(model, "run", lambda corner, name: (log, 1.0, tmp_path / name))
+    monkeypatch.setattr(model, "run", lambda corner, name, **_: (log, 1.0, tmp_path / name))
     # band 2 reaches 1 GHz at 0.50 V, and 25 MHz at 0.5 GHz/V moves that by 50 mV
     margin = model.drift(fake_corner(tmp_path), table, [LockPoint(20, 2, 0.50, 0.5e9, 50e-6)])
     assert margin == pytest.approx(0.45 - 0.30)
@@ -132,6 +132,6 @@ def test_drift_prints_the_zero_shift_and_returns_the_margin(tmp_path, monkeypatc
 def test_drift_without_the_calibration_run_fails(tmp_path, monkeypatch):
     table = standin_table()
     log = "".join(line + "\n" for line in drift_log(table, 0.0, {}).splitlines() if " 27 " not in line)
-    monkeypatch.setattr(model, "run", lambda corner, name: (log, 1.0, tmp_path / name))
+    monkeypatch.setattr(model, "run", lambda corner, name, **_: (log, 1.0, tmp_path / name))
     with pytest.raises(MeasureError, match="calibration temperature 27"):
         model.drift(fake_corner(tmp_path), table, [LockPoint(20, 2, 0.50, 0.5e9, 50e-6)])
