@@ -36,8 +36,8 @@ cfdiv_load fdiv 0 5f
 * bicp, the oscillator's pump reference copy, sinks from icp_ref the current it drew in the
 * oscillator bench at the same vctrl
 
-* gates of the oscillator's v-to-i converter on vctrl, 6 um2 of thin oxide
-cvco_gate vctrl 0 50f
+* the oscillator's v-to-i input on vctrl: 20 fF in an ac run at tt and 0.47 V
+cvco_gate vctrl 0 20f
 
 * The divider starts high, half a divided cycle before its first rise, and the pfd with both
 * states cleared and the fdiv side disarmed, as in the transistor loop.

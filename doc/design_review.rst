@@ -71,11 +71,13 @@ Before design work
      - The loop bench would take up to 98 minutes a corner, and a settle from vmid left 181 to
        545 ppm at ss_hot after 1.5 µs.
      - medium
-     - A lock run and a step run a corner, side by side, with the corners side by side too.
-       The lock run starts at the lock voltage interpolated from the oscillator bench, and the
-       step run starts in lock from two open-loop start runs. Each prints its CPU time.
-     - Bench ``loop`` prints ``init_error_pct``, ``lock_cpu_s`` and ``step_cpu_s`` at every
-       corner; the README gives the CPU of each run and of the whole CI (finding F4).
+     - A settling run with the oscillator and divider behavioural from the lock voltage
+       interpolated from the oscillator bench, then a transistor lock run and a run for each
+       step side by side, all started in lock from two open-loop start runs, with the corners
+       side by side too. Each prints its CPU time.
+     - Bench ``loop`` prints ``init_error_pct``, ``settle_cpu_s``, ``lock_cpu_s`` and
+       ``step_cpu_s`` at every corner; the README gives the CPU of each run and of the whole CI
+       (findings F4 and G5).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
        agreement rows would not see it.

@@ -554,3 +554,41 @@ errors). The jog now joins the track to the pin on Metal2 when they are within 1
 channel shares tracks between up and down nets whose stretches do not overlap (9 tracks
 instead of 15), which moved vdd clear of the pin and took 3.6 µm off the block's height. LVS
 matched at the first attempt.
+
+CI over its CPU budget with the per-corner settle times
+-------------------------------------------------------
+
+With settle and watch lengths taken from the transistor loop's own settling, the fresh-clone
+runs of commits a7ba94b and f138719 took 34.4 and 37.7 minutes and 200.6 and 222.5 minutes of
+CPU, against 30 minutes and 120. The six transistor loop runs took 100.4 CPU minutes, the loop
+bench's block decks and start runs 24.6, the model bench 30.7, and the planted fault on row
+bandwidth about as much again, since it reruns the model bench at every corner. The loop bench
+ran the same oscillator bench and fit decks as the model bench, and the fault's copy reran decks
+that its patch does not reach.
+
+The lock run now takes the specification's two runs: a settling run with the oscillator and
+divider behavioural (``benches/loop_settle.sp``), and a transistor run started in lock at the
+phase error where the settling run ended, which is judged over ten reference cycles and then
+takes the strikes. The step run became one run a step, also started in lock, with each step at
+0.1 µs. Block decks whose inputs match a run already made take its results
+(``benches/deckcache.py``), so the loop bench reuses the model bench's decks and the fault's copy
+reruns only the decks that instantiate the oscillator. In
+``signoff sim signoff/sibpll.toml loop --corner tt,ss_hot,ff_cold`` on commit fd263b3, run beside
+the model bench on a loaded machine, the settling run took 213 to 238 s of CPU, the transistor
+lock run 427 to 461 s and the two step runs 1211 to 1289 s together, and the loop bench's fit
+decks and oscillator bench took no CPU of their own.
+
+The settling run's phase error depends on the step limit, because the pump's charge near lock
+is a few fC. At tt it ended at −10.0 ps with 20 ps steps, −24.4 ps with 50 ps and −21.8 ps
+with 200 ps, whose first comparison was already 35 ps off, against about −25 ps on the whole
+transistor loop. The settling run keeps the transistor runs' 20 ps, and its trajectory then
+follows the transistor loop's within 19 ps from 0.1 µs on. The transistor runs start
+7 ps further out than asked, as the step runs did before, and drift by at most 2.9 ps over their
+ten judged cycles (14.7, 1.5 and 3.8 ppm).
+
+The first check of the correction's sign asked the phase error to come half way back within
+each 0.15 µs strike watch. At ss_hot the −0.2 pC strike, which starts from the first strike's
+remainder, came back from 484.5 ps only to 332.5 ps, about 30 % of the way, and the watch's last
+reference edge fell on its end, where rounding took it in or left it out. The check now asks for
+a tenth of the way, which a correction of the wrong sign cannot give, and the watch's phase
+errors stop half a reference cycle before its end.

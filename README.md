@@ -171,6 +171,14 @@ then calls `make test`. It installs neither the kit, ngspice nor `signoff`.
 | `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=`, and the layout plot from a fresh `make layout` |
 | `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
 | `make supply` | runs the oscillator at band 4 with vctrl held at 0.55 V, at tt with vdd at 1.14, 1.20 and 1.26 V, and prints its frequency against supply (`pushing_ghz_per_v`), outside CI, in `build/supply` |
+| `make clean` | removes `build`, the runs and the stored block decks among them |
+
+The block decks that both the model bench and the loop bench run (oscillator bench, divider,
+PFD, pump and filter decks) are stored in `build/deckcache` under a key of all their inputs:
+the deck, the files written beside it, the corner header, the text of every subcircuit that the
+deck instantiates, and the size and time of the kit's ngspice files and of ngspice. A later run
+with the same inputs, in the same sign-off run or in a fault's copy of the project, takes the
+stored log and output files and says so in its bench log.
 
 ## CPU time
 
