@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner: a lock run and a step run side by side."""
+"""Closed loop at one corner: a settling run with the oscillator and divider behavioural, then a
+transistor lock run and two transistor step runs, side by side and started in lock."""
 
 from concurrent.futures import ThreadPoolExecutor
 

@@ -592,3 +592,20 @@ remainder, came back from 484.5 ps only to 332.5 ps, about 30 % of the way, and 
 reference edge fell on its end, where rounding took it in or left it out. The check now asks for
 a tenth of the way, which a correction of the wrong sign cannot give, and the watch's phase
 errors stop half a reference cycle before its end.
+
+Oscillator bench reads before the replica loop has settled
+----------------------------------------------------------
+
+The oscillator bench starts reading the frequency 4 ns after each 50 mV step of vctrl. At
+ss_hot the replica loop of the v-to-i converter, which rings with a period of about 4 ns, is
+still moving then, and the ring runs up to 0.14 % off its final frequency 4 to 5 ns after the
+step. The band table's frequencies are therefore up to 0.066 % from the settled values at ss_hot
+and 0.023 % at tt, and they move by up to 0.059 % (0.047 % at tt) when the staircase is shifted
+by 0.3 ns, so that the ring meets each step at another phase. Settled values were taken from
+decks that hold every point for 16 ns, run at each corner with ngspice alone. This is far below
+what the loop rows resolve, and drift_reading (0.030 % at ss_hot) is of the same size. Points of
+10 ns instead of 11 were tried to cut the bench's CPU, in ``signoff sim signoff/sibpll.toml
+model --corner tt,ss_hot,ff_cold``: they saved 3 to 7 % of its CPU and read up to 0.09 % away
+from today's table at ss_hot. They were not kept. Not fixed: a reading within 0.02 % of the
+settled frequency would need its window to start about 8 ns after the step and last at least
+5.5 ns, which makes the points longer, not shorter.
