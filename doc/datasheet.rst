@@ -198,7 +198,7 @@ Charge pump layout
 .. image:: img/cp_layout.png
 
 The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures below are from
-``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` of commit a7ba94b named
+``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` of commit cacfa46 named
 in the README.
 
 .. list-table::
@@ -301,11 +301,11 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - ``loop`` (``power_mw``)
    * - CPU of a transistor loop run
      - 20 minutes a run
-     - the lock run and the step run of three corners fit CI
-     - ``loop`` (``lock_cpu_s``, ``step_cpu_s``)
+     - the transistor runs of three corners fit CI
+     - ``loop`` (``settle_cpu_s``, ``lock_cpu_s``, ``step_cpu_s``)
    * - CPU of the model bench
      - 8 minutes a corner
-     - a fault on a model row reruns it at every corner
+     - a fault on a model row reruns, at every corner, the decks that its patch reaches
      - ``model``
    * - CPU of the logic bench and a pump run
      - 2 minutes and 1 minute
@@ -391,8 +391,8 @@ already made in the same sign-off run takes that run's results (``benches/deckca
 Figures by corner
 -----------------
 
-All figures are from one run of ``make test`` in a fresh clone of commit a7ba94b (``signoff run
-signoff/sibpll.toml``, the fifth of the runs in the README's CPU time table): bench ``model``
+All figures are from one run of ``make test`` in a fresh clone of commit cacfa46 (``signoff run
+signoff/sibpll.toml``, the last of the runs in the README's CPU time table): bench ``model``
 for the block figures, the charge transfer of the PFD and pump and the loop model, bench ``loop``
 for the closed loop on transistors and its comparison with the model, bench ``pump`` for the
 pump, whose run at tt also takes ten fixed-seed mismatch samples, and bench ``outbuf_gate`` for
@@ -532,51 +532,61 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - −0.032
      - −0.022
      - extracted
-   * - settle time of the lock run, and phase error at the start of its judged window
-     - 1.3 µs, −27.2 ps
-     - 1.5 µs, −48.5 ps
-     - 1.2 µs, 1.1 ps
+   * - settling run: settle time, phase error at its end and drift over its last ten cycles
+     - 1.3 µs, −9.9 ps, 27.2 ppm
+     - 1.5 µs, −29.4 ps, 33.6 ppm
+     - 1.2 µs, 9.0 ps, 9.9 ppm
+     - extracted pump, behavioural oscillator and divider
+   * - lock run, phase error at its start and at both ends of its ten judged cycles (ps)
+     - −17.5, −18.7, −21.0
+     - −36.3, −37.1, −37.6
+     - 2.7, 3.2, 3.8
      - extracted
-   * - lock run, ten reference cycles before the settle time (ppm)
-     - 19.2
-     - 23.7
-     - 7.2
+   * - lock run, ten judged reference cycles (ppm)
+     - 11.9
+     - 1.5
+     - 10.0
      - extracted
-   * - reference spur (dBc)
-     - −56.8
-     - −53.5
-     - −59.4
+   * - reference spur over the same cycles (dBc)
+     - −53.2
+     - −53.9
+     - −61.9
      - extracted
    * - largest period deviation after ±0.2 pC (%)
-     - 7.20
-     - 4.32
-     - 10.63
+     - 7.59
+     - 4.24
+     - 9.64
      - extracted
-   * - power of the settled loop (mW)
+   * - phase error after the +0.2 pC strike, largest and at the end of its watch (ps)
+     - −880, −341
+     - −653, −373
+     - −1092, −255
+     - extracted
+   * - power of the loop in lock (mW)
      - 2.08
      - 2.16
      - 2.12
      - extracted
-   * - step run, phase error at the start of its phase step and frequency step windows (ps)
-     - −24.2, 6.1
-     - −40.6, 9.3
-     - 6.3, 16.0
+   * - step runs, phase error at the step (ps)
+     - −20.9
+     - −37.4
+     - 4.5
      - extracted
    * - model against transistors, phase step (%)
-     - 1.49
+     - 1.95
+     - 1.15
      - 1.53
-     - 0.94
      - extracted and model
    * - model against transistors, frequency step (%)
-     - 6.87
-     - 2.45
-     - 5.38
+     - 5.47
+     - 4.20
+     - 4.84
      - extracted and model
-   * - CPU time of the lock run and the step run (s)
-     - 1000, 1041
-     - 1058, 947
-     - 933, 1043
-     - extracted
+   * - CPU time of the settling run, the lock run and both step runs (s)
+     - 240, 377, 1148
+     - 278, 355, 1061
+     - 216, 393, 1176
+     - ngspice, one core
    * - pump mismatch over the window (%)
      - 5.13, and 5.12 to 7.05 over 10 samples
      - 6.01

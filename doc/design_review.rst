@@ -248,9 +248,11 @@ After the drawn pump, the logic and the model
      - Settling and watch lengths of the loop runs taken from the settling measured on the
        transistors, with margin: settle times of 1.3, 1.5 and 1.2 µs (tt, ss_hot, ff_cold), the
        strike watch and the step windows kept, since the measured recovery (26 to 115 ns) and
-       step settling (0.61 to 0.70 µs) fill them. The recorded run still misses its budget
-       (34.4 minutes and 200.6 CPU minutes), and the behavioural settling run that the
-       specification allows is not built.
+       step settling (0.61 to 0.70 µs) fill them. Then the specification's settling run with
+       the oscillator and divider behavioural, transistor runs started in lock (a lock run and a
+       run for each step), and block decks run once for both benches and the faults' copies.
+       The recorded run of commit cacfa46 took 26.9 minutes, inside its 30, and 157.0 CPU
+       minutes, still over its 120; the transistor step runs alone took 56.4.
      - The wall and CPU time of ``make test``, recorded in the README, and row ci-time of
        ``signoff/pending``.
 

@@ -593,6 +593,14 @@ reference edge fell on its end, where rounding took it in or left it out. The ch
 a tenth of the way, which a correction of the wrong sign cannot give, and the watch's phase
 errors stop half a reference cycle before its end.
 
+The fresh-clone run of commit cacfa46 with these runs took 26.9 minutes of wall time, inside
+the 30, and 157.0 minutes of CPU. The transistor step runs took 56.4 CPU minutes of it, the
+transistor lock runs 18.7, the settling runs 12.2, the oscillator bench, the start runs and the
+rest of the model bench 37.6, and the fault on row bandwidth 15.1 instead of about 30. A shorter
+oscillator bench was studied and gave no saving (next entry). Still open: the 120 minutes of CPU
+for the recorded run are out of reach while the step windows last until the model's response
+has settled, and the row ci-time of ``signoff/pending`` keeps the figures.
+
 Oscillator bench reads before the replica loop has settled
 ----------------------------------------------------------
 

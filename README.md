@@ -5,7 +5,7 @@ sibpll is the core-clock PLL of a radiation-tolerant many-core processor. It mul
 integer-N charge-pump PLL in IHP SG13G2 at 1.2 V, with every analog block as transistors in
 ngspice and its control logic in SystemVerilog. The pump's idle current flows into a node held
 at vctrl, and the filter's shunt capacitor and the loop gain are chosen so that a 0.2 pC charge
-strike at the pump output moves the output period by 4.3 to 10.7 % at its peak, depending on
+strike at the pump output moves the output period by 4.2 to 9.6 % at its peak, depending on
 the corner (row strike_period below), and is forgotten within a fraction of a microsecond.
 
 ```
@@ -25,7 +25,7 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit a7ba94b
+Every figure below is from one run of `make test` in a fresh clone of commit cacfa46
 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). In every bench the
 charge pump is its extracted layout (capacitance only, parallel fingers merged) and the other
 blocks are their schematics. Rows marked model are the fitted loop model's, on block tables
@@ -51,12 +51,12 @@ project's own. Rows that are not met, or have no figure yet, are listed in `sign
 | strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.177 | 0.176 | 0.158 | model |
 | strike_lol: loss-of-lock assertions after ±0.2 and ±0.5 pC | 0 | 0 | 0 | 0 | model with the logic |
 | lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 0.298 | 0.513 | 0.219 | model with the logic |
-| lock_typical, lock_corners: last ten reference cycles before the settle time | at most 100 ppm | 19.2 | 23.7 | 7.2 | loop, lock run |
-| spur: reference spur of the settled loop | at most −35 dBc | −56.8 | −53.5 | −59.4 | loop, lock run |
-| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.20 | 4.32 | 10.63 | loop, lock run |
-| power: settled loop, output into 200 fF | at most 9 mW | 2.08 | (2.16) | (2.12) | loop, lock run |
-| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 1.49 | 1.53 | 0.94 | loop, step run and model |
-| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 6.87 | 2.45 | 5.38 | loop, step run and model |
+| lock_typical, lock_corners: ten reference cycles of the lock run, started in lock | at most 100 ppm | 11.9 | 1.5 | 10.0 | loop, lock run |
+| spur: reference spur over the same ten cycles | at most −35 dBc | −53.2 | −53.9 | −61.9 | loop, lock run |
+| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.59 | 4.24 | 9.64 | loop, lock run |
+| power: loop in lock, output into 200 fF | at most 9 mW | 2.08 | (2.16) | (2.12) | loop, lock run |
+| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 1.95 | 1.15 | 1.53 | loop, phase step run and model |
+| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 5.47 | 4.20 | 4.84 | loop, frequency step run and model |
 | pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 5.12 to 7.05 | | | pump, extracted pump |
 | pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump, extracted pump |
 | cp_match: the pump alone at 65 µA over 0.30 to 0.80 V | at most 10 % | 5.10 | 6.80 | 4.77 | cp (`signoff/cp.toml`) |
@@ -68,7 +68,9 @@ Power is judged at tt only; the other two corners are printed in parentheses. Th
 flow_violations, slack_slow and slack_fast have no figure yet (`signoff/pending`). The drawn pump
 measures 5181.2 µm² with 458.7 fF of wiring capacitance, passes the kit's DRC deck with no error
 and matches its schematic in LVS. The loop runs at N = 18 at tt, 20 at ss_hot and 16 at
-ff_cold.
+ff_cold. Its rows come from three transistor runs a corner, started in lock at the phase error
+where a settling run with the oscillator and divider behavioural ended: a lock run with two
+strikes, a phase step run and a frequency step run.
 
 ### Charge transfer before and after
 
@@ -80,7 +82,8 @@ pair, and the PFD's reset is delayed by two long inverters, so its pulses at zer
 before column has the differential drivers: its transfer, bandwidth and phase margin are from
 `signoff sim signoff/sibpll.toml model` at each corner on commit d4fd871, the first with the
 model on the measured transfer, and its loop rows from the fresh-clone run of commit 218665c.
-The after column is the run above.
+The after column is the run above, whose loop rows come from transistor runs started in lock
+(`doc/datasheet.rst`, closed-loop bench).
 
 | Figure | Before, tt / ss_hot / ff_cold | After, tt / ss_hot / ff_cold |
 |---|---|---|
@@ -89,14 +92,14 @@ The after column is the run above.
 | offset of zero net charge (ps), slope there | −21.7, 1.67 / −44.3, 1.61 / −8.3, 1.53 | 10.5, 1.04 / −1.2, 1.06 / 19.5, 1.09 |
 | bandwidth on the measured transfer (MHz) | 3.24 to 3.73 / 2.68 to 3.12 / 3.34 to 3.95 | 2.12 to 2.45 / 1.85 to 2.17 / 2.46 to 2.92 |
 | phase margin on the measured transfer (°) | 55.5 / 55.6 / 56.8 | 60.3 / 60.1 / 59.8 |
-| agree_phase (%) | 9.50 / 10.98 / 6.64 | 1.49 / 1.53 / 0.94 |
-| agree_frequency (%) | 50.6 / 36.3 / 33.1 | 6.87 / 2.45 / 5.38 |
-| lock_corners (ppm) | 17.5 / 12.1 / 1.3 | 19.2 / 23.7 / 7.2 |
-| spur (dBc) | −57.1 / −58.9 / −64.7 | −56.8 / −53.5 / −59.4 |
+| agree_phase (%) | 9.50 / 10.98 / 6.64 | 1.95 / 1.15 / 1.53 |
+| agree_frequency (%) | 50.6 / 36.3 / 33.1 | 5.47 / 4.20 / 4.84 |
+| lock_corners (ppm) | 17.5 / 12.1 / 1.3 | 11.9 / 1.5 / 10.0 |
+| spur (dBc) | −57.1 / −58.9 / −64.7 | −53.2 / −53.9 / −61.9 |
 
 Before, the model whose pump delivered its DC current once read 2.05 to 2.69 MHz and kept
 bandwidth and phase margin met, while the transistor loop answered the frequency step as a loop
-of 1.4 to 1.7 times that gain. The spur stays at least 18.5 dB inside its limit with the longer
+of 1.4 to 1.7 times that gain. The spur stays at least 18.2 dB inside its limit with the longer
 pulses.
 
 The benches print these figures too, which no row judges:
@@ -107,14 +110,11 @@ The benches print these figures too, which no row judges:
 | g·e at vctrl = 0.80 V, smallest and largest | 0.681, 0.786 | 0.666, 0.752 | 0.762, 0.860 | model |
 | sign of K_v at both window ends over every band | +1, +1 | +1, +1 | +1, +1 | model |
 | open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.039 % | −0.032 % | −0.022 % | loop, start run |
-| settle time of the lock run, and phase error at the start of its judged window | 1.3 µs, −27.2 ps | 1.5 µs, −48.5 ps | 1.2 µs, 1.1 ps | loop, lock run |
-| CPU of the lock run on one core (`lock_cpu_s`) | 1000 s | 1058 s | 933 s | loop |
-| CPU of the step run on one core (`step_cpu_s`) | 1041 s | 947 s | 1043 s | loop |
+| settling run (behavioural oscillator and divider): settle time, and phase error and drift over its last ten cycles (`settle_ppm`) | 1.3 µs, −9.9 ps, 27.2 ppm | 1.5 µs, −29.4 ps, 33.6 ppm | 1.2 µs, 9.0 ps, 9.9 ppm | loop, settling run |
+| lock run: phase error at its start and at both ends of its ten judged cycles | −17.5, −18.7, −21.0 ps | −36.3, −37.1, −37.6 ps | 2.7, 3.2, 3.8 ps | loop, lock run |
+| CPU on one core of the settling run (`settle_cpu_s`), the lock run (`lock_cpu_s`) and both step runs (`step_cpu_s`) | 240, 377, 1148 s | 278, 355, 1061 s | 216, 393, 1176 s | loop |
 
-The lock run starts at the lock voltage interpolated from the oscillator bench with the
-reference 2 ns ahead of the divided edge at the PFD, and the step run starts in lock and takes
-a reference phase step of 1 ns and a frequency step of 0.5 %, which the loop model runs from
-the same start. The closed-loop bench is described in `doc/datasheet.rst`, the pump's layout
+The closed-loop bench is described in `doc/datasheet.rst`, the pump's layout
 in `doc/layout.rst`, the loop model and its figures in `doc/model.rst`, the control logic in
 `doc/logic.rst`, and the corner crossings in `doc/crossings.rst`.
 
@@ -182,39 +182,35 @@ stored log and output files and says so in its bench log.
 
 ## CPU time
 
-The transistor loop is two runs a corner, a lock run and a step run of 1.70 µs, which go side by
-side, with the three corners side by side too. The lock run settles for 1.3 µs at tt, 1.5 µs at
-ss_hot and 1.2 µs at ff_cold and then takes two strikes, 1.61, 1.81 and 1.51 µs in all. Five runs
-of `.ci/run` in fresh clones on the same kind of 8-core machine are recorded here, with the CPU
-of each loop run on one core. The first (commit 7b2f873) ended red on a planted fault whose
-patch stopped the model from locking. The second (commit 2165f51) ended SIGNOFF OPEN with every
-block from its schematic. The third (commit 218665c) and the fourth (commit b880c76, the same
-circuits) ended SIGNOFF PASS for the pump and SIGNOFF OPEN for the loop, with the drawn pump and
-its differential drivers. The fifth (commit a7ba94b) ended the same way with the static drivers,
-the delayed PFD reset, the gated output clock and the model on the measured charge transfer,
-and the sixth (commit f138719, the same circuits and benches, later documents) with the same
-verdicts and identical figures.
+At each corner the loop bench runs a settling run of 1.3 µs at tt, 1.5 µs at ss_hot and 1.2 µs
+at ff_cold with the oscillator and divider behavioural, beside two open-loop start runs of 60 ns,
+and then three transistor runs side by side: a lock run of 0.57 µs and a phase step run and a
+frequency step run of 0.85 µs each. The three corners go side by side too. Block decks that the
+model bench and the loop bench both need run once, and a fault's copy reruns only those that its
+patch reaches. Seven runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
+recorded here.
 
-| Corner | Lock run (7b2f873, 2165f51, 218665c, b880c76, a7ba94b, f138719) | Step run (same runs) |
-|---|---|---|
-| tt | 1012 s, 936 s, 890 s, 758 s, 1000 s, 1132 s | 964 s, 881 s, 867 s, 719 s, 1041 s, 1179 s |
-| ss_hot | 996 s, 918 s, 889 s, 696 s, 1058 s, 1191 s | 916 s, 847 s, 796 s, 642 s, 947 s, 1100 s |
-| ff_cold | 1055 s, 968 s, 932 s, 746 s, 933 s, 1078 s | 992 s, 907 s, 916 s, 688 s, 1043 s, 1182 s |
+| Commit | Wall time | CPU | Loop runs a corner, CPU of each | Verdicts |
+|---|---|---|---|---|
+| 7b2f873 | 39.1 min | 166.5 min | lock and step, 996 to 1055 s and 916 to 992 s | red on a planted fault whose patch stopped the model from locking |
+| 2165f51 | 35.7 min | 155.7 min | lock and step, 918 to 968 s and 847 to 907 s | SIGNOFF OPEN, every block from its schematic |
+| 218665c | 29.4 min | 161.0 min | lock and step, 889 to 932 s and 796 to 916 s | pump PASS, loop OPEN, drawn pump with differential drivers |
+| b880c76 | 23.1 min | 125.8 min | lock and step, 696 to 758 s and 642 to 719 s | the same circuits |
+| a7ba94b | 34.4 min | 200.6 min | lock and step, 933 to 1058 s and 947 to 1043 s | static drivers, delayed PFD reset, gated clock, model on the measured transfer |
+| f138719 | 37.7 min | 222.5 min | lock and step, 1078 to 1191 s and 1100 to 1182 s | the same circuits and benches, identical figures |
+| cacfa46 | 26.9 min | 157.0 min | settling 216 to 278 s, lock 355 to 393 s, both steps 1061 to 1176 s | the same circuits, the runs above |
 
-The whole `make test` took 39.1, 35.7, 29.4, 23.1, 34.4 and 37.7 minutes of wall time and 166.5,
-155.7, 161.0, 125.8, 200.6 and 222.5 minutes of CPU (user and system of every child). The fifth
-and sixth runs miss both targets, 30 minutes on 8 cores and 120 minutes of CPU for the recorded run, and it
-is listed in `signoff/pending` (row ci-time). In that run the six loop runs took 100.4 CPU
-minutes, the loop bench's own block decks and start runs 24.6 (the band table, the
-PFD-and-pump transfer, the divider ratio and the PFD reset at each corner), and the model bench
-30.7 (604 to 634 s a corner). The three planted faults took 473 s of wall time after the
-benches, most of it the fault on row bandwidth, which reruns the model bench at every corner. The pump has 71 MOS instead of 51 and the output buffer a latch clock gate,
-and the PFD-and-pump bench compares each offset twice, so each simulation does more work than
-in the fourth run, while the per-corner settle times took 0.5 µs off the three lock runs. The
-lengths of the loop runs are set by the settling measured on the transistors and cannot be cut
-much further. What remains is the specification's fallback for a long loop run, a settling run
-with behavioural oscillator and dividers fitted at the corner and ten reference cycles on
-transistors alone, which is not built.
+Times are the whole `make test`, wall time and the user and system CPU of every child. The last
+run is inside the 30 minutes on 8 cores and misses the 120 minutes of CPU for the recorded run,
+which is listed in `signoff/pending` (row ci-time). In it the transistor step runs took 56.4 CPU
+minutes, the transistor lock runs 18.7, the settling runs 12.2, the oscillator bench, the start
+runs and the rest of the model bench 37.6, the fault on row bandwidth 15.1 (its copy reran the
+oscillator bench, the pump ratio and the drift bench, and took the other decks from the run
+before it), and the tests, the pump's layout and sign-off, the pump bench, the logic bench and
+the other two faults 17.0. The step windows end where the model's response has settled within
+10 ps, and the oscillator bench reads each point no sooner than its replica loop allows
+(`doc/failures.rst`), so the rest of the budget would have to come from leaving out a judged
+run.
 
 ## Contents
 
