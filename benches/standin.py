@@ -9,13 +9,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 import loop
 import blocks
+from measure import bands
 from deckrun import ROOT, Corner, bench_main, note
 
 BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "prescaler", "counter", "outbuf"]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-STANDIN = {"f0": 0.52e9, "fstep": 0.09e9, "kv": 0.4e9}
+# the oscillator stand-in's parameters, as in benches/standin/vco.sp
+STANDIN = {"f0": 0.52e9, "fstep": 0.09e9, "kv": 0.4e9, "ibase": 120e-6, "iu": 64e-6, "rd": 3.5e3}
 
 
 def header(corner):
@@ -57,11 +61,23 @@ def main(name, real):
         table, _ = blocks.oscillator(dev)
         band, vctrl0 = loop.start_point(table, n)
     else:
+        table = standin_table()
         band = int(round((target - STANDIN["f0"] - 0.25 * STANDIN["kv"]) / STANDIN["fstep"]))
         vctrl0 = 0.3 + (target - STANDIN["f0"] - band * STANDIN["fstep"]) / STANDIN["kv"]
     note("preset band %d, vctrl started at %.4f V" % (band, vctrl0))
 
-    loop.closed_loop(dev, band, vctrl0, n)
+    loop.closed_loop(dev, table, band, vctrl0, n)
+
+
+def standin_table():
+    """The band table of the oscillator stand-in, from its own equations."""
+    rows = []
+    for band in range(8):
+        for vctrl in np.linspace(0.30, 0.80, 11):
+            f = STANDIN["f0"] + band * STANDIN["fstep"] + STANDIN["kv"] * (vctrl - 0.3)
+            icp = (STANDIN["ibase"] + band * STANDIN["iu"] + vctrl / STANDIN["rd"]) / 8
+            rows.append((band, vctrl, f, icp, 0.0))
+    return bands.BandTable(rows)
 
 
 if __name__ == "__main__":
