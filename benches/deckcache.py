@@ -148,14 +148,17 @@ class Cache:
             shutil.copyfile(stored / name, Path(workdir) / name)
         return (stored / "run.log").read_text(), record["cpu_s"], record["folder"]
 
-    def store(self, run_key, workdir, kept, log, cpu):
-        """Store the files of WORKDIR that are not in KEPT (the inputs and the deck) with the log."""
+    def store(self, run_key, workdir, inputs, deck, log, cpu):
+        """Store with the log every file of WORKDIR, the deck aside, that the run wrote or
+        changed: INPUTS maps the names found before the run to their bytes, so that an output
+        left there by an earlier run and written again is stored too."""
         stored = self.folder / run_key
         partial = self.folder / (run_key + ".partial")
         shutil.rmtree(partial, ignore_errors=True)
         partial.mkdir(parents=True)
         outputs = sorted(path.name for path in Path(workdir).iterdir()
-                         if path.is_file() and path.name not in kept and path.name != "run.log")
+                         if path.is_file() and path.name not in (deck, "run.log")
+                         and inputs.get(path.name) != path.read_bytes())
         for name in outputs:
             shutil.copyfile(Path(workdir) / name, partial / name)
         (partial / "run.log").write_text(log)

@@ -1,5 +1,6 @@
 """Run the project's bench decks through the corner that the sign-off command hands over."""
 
+import functools
 import os
 import sys
 import threading
@@ -103,18 +104,13 @@ def run(corner, bench, timeout_s=1800, name=None, shared=False):
             return log, 0.0, workdir
         log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label)
         (workdir / "run.log").write_text(log)
-        cache.store(run_key, workdir, set(inputs) | {deck.name}, log, cpu)
+        cache.store(run_key, workdir, inputs, deck.name, log, cpu)
     return log, cpu, workdir
 
 
-_stamp = []
-
-
+@functools.lru_cache(maxsize=None)
 def kit_stamp():
-    with _printing:
-        if not _stamp:
-            _stamp.append(deckcache.kit_stamp(PDK, NGSPICE))
-    return _stamp[0]
+    return deckcache.kit_stamp(PDK, NGSPICE)
 
 
 def reporter(corner):

@@ -277,6 +277,8 @@ def judge_lock(corner, wave, n, first_reference, offset):
     window = lock_window(first_reference)
     inside = (ref >= window[0]) & (ref < window[1])
     divided = (fdiv >= window[0]) & (fdiv < window[1])
+    if inside.sum() < JUDGED_CYCLES:
+        raise MeasureError("lock run: %d reference edges in its ten judged cycles" % inside.sum())
     note("lock run (transistors, started in lock) first phase error %.1f ps against %.1f ps from the "
          "settling run; %.1f ps at the start of its ten judged cycles at %.3f us and %.1f ps at their end" % (
              errors[0] * 1e12, offset * 1e12, errors[inside][0] * 1e12, window[0] * 1e6, errors[inside][-1] * 1e12))

@@ -580,7 +580,8 @@ decks and oscillator bench took no CPU of their own.
 
 The settling run's phase error depends on the step limit, because the pump's charge near lock
 is a few fC. At tt it ended at −10.0 ps with 20 ps steps, −24.4 ps with 50 ps and −21.8 ps
-with 200 ps, whose first comparison was already 35 ps off, against about −25 ps on the whole
+with 200 ps (the deck run alone on the extracted pump and the netlists of the a7ba94b
+fresh-clone run, outside CI), whose first comparison was already 35 ps off, against about −25 ps on the whole
 transistor loop. The settling run keeps the transistor runs' 20 ps, and its trajectory then
 follows the transistor loop's within 19 ps from 0.1 µs on. The transistor runs start
 7 ps further out than asked, as the step runs did before, and drift by at most 2.9 ps over their
@@ -610,10 +611,11 @@ still moving then, and the ring runs up to 0.14 % off its final frequency 4 to 5
 step. The band table's frequencies are therefore up to 0.066 % from the settled values at ss_hot
 and 0.023 % at tt, and they move by up to 0.059 % (0.047 % at tt) when the staircase is shifted
 by 0.3 ns, so that the ring meets each step at another phase. Settled values were taken from
-decks that hold every point for 16 ns, run at each corner with ngspice alone. This is far below
+decks that hold every point for 16 ns, run at each corner with ngspice alone on the
+oscillator's schematic. This is far below
 what the loop rows resolve, and drift_reading (0.030 % at ss_hot) is of the same size. Points of
 10 ns instead of 11 were tried to cut the bench's CPU, in ``signoff sim signoff/sibpll.toml
-model --corner tt,ss_hot,ff_cold``: they saved 3 to 7 % of its CPU and read up to 0.09 % away
+model --corner tt,ss_hot,ff_cold`` (schematic oscillator): they saved 3 to 7 % of its CPU and read up to 0.09 % away
 from today's table at ss_hot. They were not kept. Not fixed: a reading within 0.02 % of the
 settled frequency would need its window to start about 8 ns after the step and last at least
 5.5 ns, which makes the points longer, not shorter.

@@ -87,7 +87,7 @@ def test_cache_stores_and_fetches_outputs(tmp_path):
     (first / "bands.spice").write_text("input")
     (first / "out.txt").write_text("1 2 3")
     assert cache.fetch("k", tmp_path) is None
-    cache.store("k", first, {"deck.sp", "bands.spice"}, "log text", 12.5)
+    cache.store("k", first, {"bands.spice": b"input"}, "deck.sp", "log text", 12.5)
 
     second = tmp_path / "second"
     second.mkdir()
@@ -95,6 +95,19 @@ def test_cache_stores_and_fetches_outputs(tmp_path):
     assert (log, cpu, folder) == ("log text", 12.5, str(first))
     assert sorted(path.name for path in second.iterdir()) == ["out.txt"]
     assert (second / "out.txt").read_text() == "1 2 3"
+
+
+def test_cache_stores_an_output_written_over_an_old_one(tmp_path):
+    cache = deckcache.Cache(tmp_path / "cache")
+    first = tmp_path / "first"
+    first.mkdir()
+    (first / "out.txt").write_text("new")
+    cache.store("k", first, {"out.txt": b"old", "bands.spice": b"input"}, "deck.sp", "log", 1.0)
+    second = tmp_path / "second"
+    second.mkdir()
+    (second / "bands.spice").write_text("input")
+    cache.fetch("k", second)
+    assert (second / "out.txt").read_text() == "new"
 
 
 def fake_corner(tmp_path, cells=CELLS):
