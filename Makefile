@@ -67,8 +67,9 @@ extracted: layout
 	$(SIGNOFF) extract signoff/cp.toml cp
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 
-# datasheet plots from a loop run at tt, by default the last signoff sim of it
-RUN ?= $(LOOP_RUN)
+# datasheet plots from the loop bench's runs at the three corners, by default those of the last
+# whole sign-off run
+RUN ?= build/signoff/sibpll/spec/loop
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(RUN)

@@ -118,7 +118,7 @@ The closed-loop bench is described in `doc/datasheet.rst`, the pump's layout
 in `doc/layout.rst`, the loop model and its figures in `doc/model.rst`, the control logic in
 `doc/logic.rst`, and the corner crossings in `doc/crossings.rst`.
 
-![Oscillator bands at tt](doc/img/tuning_tt.png)
+![Oscillator bands at the three corners](doc/img/tuning.png)
 
 ![Closed loop at tt](doc/img/lock_tt.png)
 
