@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Model bench: block benches of one corner, the fitted loop model and its figures."""
+"""Model bench: block benches of one corner, the fitted loop model and its figures, and the jitter budget."""
 
 import resource
 from concurrent.futures import ThreadPoolExecutor
 
 from deckrun import Corner, bench_main, figure, note, run
 import blocks
+import jitter_budget
 import modelrun
 from loop import PHASE_STEP, STEP_STOP, STEP_WINDOW
 from measure import fit, loopgain
@@ -125,8 +126,11 @@ def main():
     figure("bw_mhz", low.f_c / 1e6)
     figure("bw_mhz", high.f_c / 1e6)
     figure("pm_deg", margin.pm_deg)
-    figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
-    model_runs(corner, values, fit_path, cases)
+    with ThreadPoolExecutor(1) as pool:
+        jitter = pool.submit(jitter_budget.budget, corner, table, values, loop_at)
+        figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
+        model_runs(corner, values, fit_path, cases)
+        figure("jitter_ps", jitter.result() * 1e12)
     note("the model bench's decks and model runs took %.0f s of CPU" % (children_cpu() - start))
 
 

@@ -206,16 +206,16 @@ def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS, charge_
     if not (math.isfinite(charge_gain) and charge_gain > 0):
         raise MeasureError(f"lock points: the charge transfer's slope at lock is {charge_gain!r}, "
                            "so the loop has no gain there")
-    points = []
-    for n in ratios:
-        target = n * fref
-        for band in search_bands(table, target, vmid):
-            v = lock_vctrl(table.vctrl, table.f[band], target)
-            inside = min(max(v, table.vctrl[0]), table.vctrl[-1])
-            i_cp = 0.5 * (np.interp(inside, table.vctrl, iup[band]) + np.interp(inside, table.vctrl, idn[band]))
-            points.append(LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp),
-                                    float(charge_gain)))
-    return points
+    return [lock_point(table, iup, idn, n, band, fref, charge_gain)
+            for n in ratios for band in search_bands(table, n * fref, vmid)]
+
+
+def lock_point(table, iup, idn, n, band, fref=F_REF, charge_gain=1.0):
+    """The lock point of divide ratio N in BAND."""
+    v = lock_vctrl(table.vctrl, table.f[band], n * fref)
+    inside = min(max(v, table.vctrl[0]), table.vctrl[-1])
+    i_cp = 0.5 * (np.interp(inside, table.vctrl, iup[band]) + np.interp(inside, table.vctrl, idn[band]))
+    return LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp), float(charge_gain))
 
 
 @dataclass(frozen=True)

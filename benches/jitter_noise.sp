@@ -1,0 +1,72 @@
+unit-current chain and pump noise at the lock point
+* the jitter budget writes the band bits and vctrl into the run folder
+.include jitter_noise_setup.spice
+vsup vdd 0 {vdd}
+xbias iunit iamp vmid vdd 0 bias
+
+* the oscillator feeds the pump reference as in the loop
+xvco vctrl band0 band1 band2 iunit iamp nref vco_out vdd 0 vco
+vref icp_ref nref 0
+xload1 nl1 vco_out vdd 0 sg13g2_inv_4
+xload2 nl2 vco_out vdd 0 sg13g2_inv_1
+cl1 nl1 0 20f
+cl2 nl2 0 5f
+
+* both pump branches on, vctrl held at the lock voltage
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 {vdd}
+vdnb dnb 0 0
+ven cp_en 0 {vdd}
+vpr preset 0 0
+xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
+
+* pump output current as a voltage, 1 v a ampere
+hsense sense 0 vctrl 1
+
+* The ring's starving gates, each divided by its gain from vctrl and averaged, since the
+* nmos and pmos sides set the ring's speed alike. Their noise is then the chain's noise
+* referred to vctrl.
+echain nmix 0 xvco.nsum 0 1
+epchain chain nmix xvco.pst 0 1
+
+vin nin 0 dc 0 ac 1
+rin nin 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let ip = i(vctrl)
+let ir = i(vref)
+let vn = v(xvco.nsum)
+let vp = v(xvco.pst)
+echo "jitter_op $&ip $&ir $&vn $&vp"
+ac lin 1 1k 1k
+let gn = real(v(xvco.nsum))
+let gp = real(v(xvco.pst))
+let kn = 0.5/gn
+let kp = 0.5/gp
+echo "jitter_gain $&gn $&gp"
+alter echain gain = $&kn
+alter epchain gain = $&kp
+ac lin 1 1k 1k
+let gc = real(v(chain))
+echo "jitter_mix $&gc"
+destroy all
+noise v(chain) vctrl dec 2 1k 100meg 1
+setplot noise1
+wrdata jitter_chain onoise_spectrum
+destroy all
+
+* every device's share at 1 MHz
+noise v(chain) vctrl lin 1 1meg 1meg 1
+setplot noise1
+print all
+destroy all
+noise v(sense) vin dec 2 1k 100meg 1
+setplot noise1
+wrdata jitter_pump onoise_spectrum
+.endc
+.end

@@ -1,0 +1,53 @@
+oscillator device noise into the first ring node at instants of the cycle
+* the jitter budget writes the band bits, vctrl and the node voltages of each instant into the
+* run folder
+.include jitter_ring_points.spice
+vsup vdd 0 {vdd}
+xbias iunit iamp vmid vdd 0 bias
+xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
+xload1 nl1 vco_out vdd 0 sg13g2_inv_4
+xload2 nl2 vco_out vdd 0 sg13g2_inv_1
+cl1 nl1 0 20f
+cl2 nl2 0 5f
+vicp icp_ref 0 {vdd-0.5}
+
+* ring nodes and starving gates held at the instant's voltages. The gates are held so that
+* the unit-current chain, which the budget takes from its own deck, adds nothing here.
+vh1 xvco.r1 0 0
+vh2 xvco.r2 0 0
+vh3 xvco.r3 0 0
+vhn xvco.nsum 0 0
+vhp xvco.pst 0 0
+
+* the current into r1 as a voltage, 1 v a ampere
+hsense sense 0 vh1 1
+
+* noise input for ngspice only, connected to nothing else
+vin nin 0 dc 0 ac 1
+rin nin 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let k = 0
+while k < ring_points
+  set j = "$&k"
+  let x = r1_$j
+  alter vh1 dc = $&x
+  let x = r2_$j
+  alter vh2 dc = $&x
+  let x = r3_$j
+  alter vh3 dc = $&x
+  let x = nsum_$j
+  alter vhn dc = $&x
+  let x = pst_$j
+  alter vhp dc = $&x
+  noise v(sense) vin dec 2 1k 100meg 1
+  setplot noise1
+  wrdata ring_noise_$j onoise_spectrum onoise_n.xvco.xpi1.nsg13_lv_pmos onoise_n.xvco.xni1.nsg13_lv_nmos onoise_n.xvco.xps1.nsg13_lv_pmos onoise_n.xvco.xns1.nsg13_lv_nmos
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
