@@ -30,6 +30,14 @@ XPg vdd fdiv vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 XNg 0 fdiv 0 0 sg13_lv_nmos w=0.85u l=0.13u ng=1 as=0.289p ad=0.289p ps=2.38u pd=2.38u
 Clogic fdiv 0 5f
 
+* The divider is dynamic logic, and with clk low the operating point leaves its stored nodes
+* to leakage, which at ss and -40 C is too small to settle them. They start as rst leaves them
+* with clk low: the prescaler in state 001, the count at 00 and the retimed swallow bits
+* (inverted) at the swallow inputs' starting value of 0.
+.ic v(xdut.xprescaler.p)=0 v(xdut.pre_out)=0 v(xdut.xprescaler.r)={vdd}
+.ic v(xdut.xcounter.u)=0 v(xdut.xcounter.v)=0
+.ic v(xdut.xcounter.ns0)={vdd} v(xdut.xcounter.ns1)={vdd} v(xdut.xcounter.ns2)={vdd}
+
 .options method=trap
 .control
 set num_threads=1

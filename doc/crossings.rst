@@ -119,7 +119,12 @@ every block as it stands in ``ip/``, the pump with its static switch drivers and
 its delayed reset among them. The run took 12.7 min of wall time and 30.2 min of CPU in 32
 runs. A block's status is "failed to run" when its bench stopped with an error, "stops working"
 when it ran but failed the test above, and "works, a row not judged" when a row's figure is
-missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
+missing. The table is the one that the run wrote to ``build/crossings/table.rst``, except for
+the divider at ss_cold, whose bench failed to run there in that run. Its figures come from
+``benches/crossings.py ss_cold --blocks divider`` on commit 331181c with the start state of
+``div_ratio`` added (schematic, 113 s of CPU), and its margin is taken against band 7 at vdd from
+the run above (1.101 GHz), since the oscillator was not run again. The same command at
+ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 GHz or more).
 
 .. list-table:: Block figures at the corner crossings (schematic, commit a7ba94b)
    :header-rows: 1
@@ -217,25 +222,25 @@ missing. The table is the one that the run wrote to ``build/crossings/table.rst`
      - works
    * - divider
      - worst ratio error, N 16 to 20
-     - failed to run
+     - 0.0033
      - 0.0005
      - 0.0004
      - 0.0002
    * -
      - counts right up to (GHz)
-     - failed to run
+     - 3.00 or more
      - 3.00 or more
      - 3.00 or more
      - 3.00 or more
    * -
      - margin over band 7 at vdd (%)
-     - failed to run
+     - 172.5
      - 79.3
      - 96.4
      - 118.9
    * -
      - status
-     - failed to run
+     - works
      - works
      - works
      - works
@@ -372,19 +377,43 @@ missing. The table is the one that the run wrote to ``build/crossings/table.rst`
      - works
      - works
 
-Every block works at every crossing, and every row that these benches give is met, except for
-the divider's bench at ss_cold, which fails to run. At ss_cold band 7 reaches 1.043 GHz at
-0.80 V, 4 % above range_high's 1.0 GHz.
+Every block works at every crossing, and every row that these benches give is met. At ss_cold
+band 7 reaches 1.043 GHz at 0.80 V, 4 % above range_high's 1.0 GHz.
 
 Failures and mended blocks
 --------------------------
 
-The divider's bench ``div_ratio`` fails at ss_cold: ngspice finds no operating point (gmin and
-source stepping fail, then the transient operating point stops with its time step too small) and
-writes no data. The same deck without the two counter keepers described below finds its
-operating point there and divides right at every S, so the keepers make the counter's initial
-state hard to solve at slow and cold. The transistor loop's start decks find their operating
-point with the keepers at tt, ss_hot and ff_cold. Listed, not mended.
+The divider's bench ``div_ratio`` failed to run at ss_cold. ngspice found no operating point
+(gmin and source stepping failed, then the transient operating point stopped with its time step
+too small) and wrote no data. The divider is dynamic logic, and with clk held low at the start
+the prescaler's outputs, the count (u, v) and the retimed swallow bits are held by charge alone.
+The operating point must then set them from leakage, and at ss and −40 °C an off device leaks 10
+to 40 fA, far below the solver's current tolerance of 1 pA, so whether the solver converges on
+these nodes is a matter of chance. Without the counter's keepers the deck converged there. With
+them, trial runs of the unchanged deck converged at ss with 1.14 V and −20 °C, at ss with 1.2 V
+and −40 °C, and at tt and ff with 1.14 V and −40 °C. The bench now starts those nodes with
+``.ic`` as rst leaves them with clk low (prescaler state (p, q, r) = 001, count at 00), the way
+the loop decks start the PFD. From that start, and from each of the other three count states, the
+counter parks at 00 under rst and then divides by 16 + S at every S at ss_cold, so the keepers
+make no state that the counter cannot leave. ``div_fmax``, which starts with its clock at half the
+supply, found its operating point at ss_cold only through the transient operating point, and is
+unchanged.
+
+The same check of other start states found a fault of the counter, listed and not mended. With
+the prescaler started in state 000 or 010 instead of 001, ``div_ratio`` at ss_cold divided by
+19.0002 and 17.0011 at S = 2 instead of 18. The swallow bits are retimed by a clocked inverter
+(m0 to m2), which drives while u is low, and a transmission gate to ns0 to ns2, which passes while
+u is high. While the gate passes the clocked inverter is off, so ns receives only the charge
+stored on m, and the mc gate on ns loads it more than m holds. In a waveform of the bench at tt,
+ns0 had to rise from about 0 V to 1.2 V after S changed and read 0.33, 0.53 and 0.64 V in the
+first three divided periods, and mc sat between 0.80 and 0.91 V through a whole count. A new S
+is therefore taken up over several divided periods with mc at an intermediate level, and a count
+in that time can come out wrong. The sequencer counts only after its wait of 192 reference
+cycles, which follows every write of the swallow value, so the loop's counts in the runs so far
+are not affected. With a clocked inverter that drives while u is high in place of each
+transmission gate, followed by an inverter to ns, the bits were taken up within the first
+divided period and the bench divided by 16 + S at every S from both start states above (ss_cold,
+a trial netlist outside ``ip/``).
 
 The first run of ``make crossings`` (commit 05e9b59) found two blocks that stopped working, and
 both were mended before this run (``doc/failures.rst``):

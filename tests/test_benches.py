@@ -377,3 +377,66 @@ def test_strike_correction_reads_the_move_and_its_return(settled, peak, end, cor
 def test_strike_correction_fails_on_an_empty_watch():
     with pytest.raises(MeasureError, match="strike watch"):
         loop.strike_correction(np.arange(3) * 20e-9, np.zeros(3), 50e-9, 60e-9)
+
+
+# start states given by .ic, which ngspice ignores with only a warning on an unknown node
+
+def netlist_cells(text):
+    cells = {}
+    current = None
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            current = cells[fields[1].lower()] = {"nets": {name.lower() for name in fields[2:]}, "instances": {}}
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xmrc":
+            names = [field.lower() for field in fields[1:] if "=" not in field]
+            if head[0] == "x":
+                current["instances"][head] = names[-1]
+                names = names[:-1]
+            else:
+                names = names[:2]
+            current["nets"].update(names)
+    return cells
+
+
+def missing_start_nodes(deck_text, top, cells):
+    """Nodes of the deck's .ic lines that name no net of the top instance's hierarchy."""
+    missing = []
+    for line in deck_text.splitlines():
+        if not line.lower().startswith(".ic"):
+            continue
+        for node in re.findall(r"v\(([^)]+)\)", line, re.IGNORECASE):
+            path = node.lower().split(".")
+            if len(path) == 1:
+                continue
+            cell = top.get(path[0])
+            for instance in path[1:-1]:
+                cell = cells.get(cell, {}).get("instances", {}).get(instance) if cell else None
+            if cell not in cells or path[-1] not in cells[cell]["nets"]:
+                missing.append(node)
+    return missing
+
+
+IP_CELLS = netlist_cells("\n".join(path.read_text() for path in sorted((ROOT / "ip").glob("*.sp"))))
+
+
+def test_divider_bench_starts_existing_nodes():
+    deck = (ROOT / "benches/div_ratio.sp").read_text()
+    assert ".ic" in deck
+    assert missing_start_nodes(deck, {"xdut": "divider"}, IP_CELLS) == []
+
+
+def test_loop_bench_starts_existing_nodes():
+    deck = (ROOT / "benches/loop.sp").read_text()
+    assert missing_start_nodes(deck, {"xdut": "sibpll"}, IP_CELLS) == []
+
+
+@pytest.mark.parametrize("node", ["xdut.xcounter.nope", "xdut.xnothing.u", "xother.xcounter.u", "xdut.xcounter"])
+def test_start_nodes_refuse_unknown_names(node):
+    deck = ".ic v(xdut.xcounter.u)=0 v(%s)={vdd}\n" % node
+    assert missing_start_nodes(deck, {"xdut": "divider"}, IP_CELLS) == [node]
