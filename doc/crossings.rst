@@ -413,7 +413,10 @@ cycles, which follows every write of the swallow value, so the loop's counts in 
 are not affected. With a clocked inverter that drives while u is high in place of each
 transmission gate, followed by an inverter to ns, the bits were taken up within the first
 divided period and the bench divided by 16 + S at every S from both start states above (ss_cold,
-a trial netlist outside ``ip/``).
+a trial netlist outside ``ip/``). The same trial divided by 16 + S within 0.0003 at tt, ss_hot,
+ff_cold, ss_cold and ff_hot_low, counted right up to 3.00 GHz at every S in ``div_fmax`` at each
+of them, and lengthened the mean clock to fdiv delay by 1.4, 2.2 and 1.1 ps at tt, ss_hot and
+ff_cold.
 
 The first run of ``make crossings`` (commit 05e9b59) found two blocks that stopped working, and
 both were mended before this run (``doc/failures.rst``):
