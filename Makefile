@@ -5,7 +5,7 @@ CONFIG = signoff/sibpll.toml
 # the drawn pump alone, then the loop that simulates it
 CONFIGS = signoff/cp.toml $(CONFIG)
 
-.PHONY: all loop deps test pytest signoff standin crossings supply plots clean layout extracted
+.PHONY: all loop deps test pytest signoff standin crossings supply plots clean layout extracted flow
 
 all: loop
 
@@ -54,6 +54,10 @@ supply: deps
 
 clean:
 	rm -rf build
+
+# the control logic through the stock OpenROAD flow, work folders in build/signoff/flow
+flow: deps
+	$(SIGNOFF) sim $(CONFIG) flow --out build/signoff/flow
 
 # the drawn charge pump, build/layout/cp.gds
 layout:
