@@ -27,6 +27,10 @@ export PLACE_DENSITY = 0.6
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
+# the platform's grid drops a stack of vias from each TopMetal1 strap to every rail it
+# crosses, and the router spent two minutes on one spacing error beside such a stack, so
+# the rails of a block this small are fed from the ring alone
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 
 # clock tree: the Liberty fanout limit of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
