@@ -4,6 +4,7 @@
 import os
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -21,7 +22,7 @@ LIBERTY = {
     "slow": LIBRARY / "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": LIBRARY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FLOW_TIMEOUT_S = 1800
+FLOW_TIMEOUT_S = 900
 TIMING_TIMEOUT_S = 300
 
 
@@ -33,10 +34,14 @@ def cpu_of_children():
 def execute(command, log, timeout, env=None):
     """Run command with its output in log; a failure or a time-out fails the bench."""
     with open(log, "w") as output:
+        process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT, env=env,
+                                   start_new_session=True)
         try:
-            status = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=ROOT,
-                                    env=env, timeout=timeout).returncode
+            status = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
+            # make leaves its tools running when only make is killed, so the whole group goes
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
             raise MeasureError("%s: timed out after %d s, log in %s" % (command[0], timeout, log)) from None
     if status != 0:
         raise MeasureError("%s failed with status %d, log in %s" % (" ".join(map(str, command)), status, log))
