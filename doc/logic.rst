@@ -370,3 +370,176 @@ state through a reset and counts the output bits still unknown, of every output 
    * - reset from the unknown state
      - no unknown output bit
      - 0 of 20
+
+Synthesis and layout
+--------------------
+
+The logic is taken to a routed block on sg13g2_stdcell by the stock OpenROAD flow scripts
+(ihp-sg13g2 platform). ``flow/config.mk`` and ``flow/ctrl.sdc`` hold the design's settings and
+constraints, and ``flow/run.sh WORK [TARGET ...]`` runs the flow's Makefile with every work folder
+under ``WORK`` and two cores. The flow bench (``benches/flow.py``) runs the targets ``finish`` and
+``drc`` under its own run folder (``build/flow/work`` when run by hand), then times the routed
+block once at each corner in an OpenROAD session of its own (``flow/sta.tcl``) with only that
+corner's Liberty loaded, the same constraints and the parasitics that the flow extracted from the
+routing with its own rules. ``make flow`` runs the bench through ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``SYNTH_HDL_FRONTEND``
+     - slang
+     - the RTL is SystemVerilog
+   * - ``CORNERS``
+     - slow (1.08 V, 125 °C), fast (1.32 V, −40 °C)
+     - the flow repairs setup and hold at both corners, not at the typical one alone
+   * - ``SETUP_SLACK_MARGIN``, ``HOLD_SLACK_MARGIN``
+     - 0.1 ns
+     - room for the difference between the flow's two-corner session and one corner at a time
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40 %, 0.6
+     - a square block with room for the clock tree and hold buffers
+   * - ``CELL_PAD_IN_SITES_*_PLACEMENT``
+     - 1
+     - a free site beside each cell halves the detailed router's pin access time
+   * - ``MAKE_TRACKS``
+     - 0.48 µm in x, 0.42 µm in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - ``PDN_TCL``
+     - ``flow/pdn.tcl``: TopMetal1 and TopMetal2 ring, Metal1 rails into it, no straps
+     - the platform's straps drop a via stack onto every rail they cross, and the router
+       spent about two minutes of CPU on one spacing error beside such a stack
+   * - ``FASTROUTE_TCL``
+     - layer adjustment 0.3
+     - together with the tracks above, shortens detailed routing on this kit
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 µm
+     - the Liberty's fanout limit of 8 binds the clock tree too
+   * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
+     - 1, ``flow/post_cts.tcl``
+     - timing is repaired after the tree with the constraints read again, so clocks are propagated
+   * - ``FILL_CELLS``
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - ``TMPDIR``
+     - /tmp
+     - Yosys's abc hangs under a long temporary path
+
+Constraints
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Port
+     - Period
+     - Source
+   * - ``ref_clk``
+     - ``ref_clk``
+     - 20.0 ns
+     - 50 MHz reference
+   * - ``fdiv``
+     - ``fdiv``
+     - 8.90 ns
+     - band 7 with vctrl at vdd reaches 1.797 GHz at ff_cold (oscillator schematic, fresh-clone
+       run of commit cacfa46, datasheet "Figures by corner"), divided by 16
+
+Both clocks carry 0.2 ns of setup and 0.05 ns of hold uncertainty. Every cell and net is derated
+by 5 % (``set_timing_derate -early 0.95``, ``-late 1.05``) at both corners. The clocks are ideal
+until the tree is built and propagated after it (``::clock_tree_built``).
+
+The two clocks are asynchronous. The Gray count crosses from ``fdiv`` into ``ref_clk`` through
+two flip-flops, and ``lock`` crosses into the fdiv domain as the asynchronous clear of the
+enable's three flip-flops, whose release two flip-flops resolve. Paths between the clocks
+therefore have no hold check (``set_false_path -hold``) and a delay bound of one divided period,
+8.90 ns, without clock latency (``set_max_delay -ignore_clock_latency``), which keeps the skew
+between Gray bits below one count. ``rst_n`` is asserted at any time and released through a
+reset synchroniser in each domain, so it has no removal check and the same bound of 8.90 ns,
+which brings its release to both synchronisers within one divided period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Maximum, minimum delay
+     - Reason
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we`` (in)
+     - ``ref_clk``
+     - 8.0 ns, 0.5 ns
+     - the register interface keeps 40 % of the period for its flip-flop and wiring
+   * - ``reg_rdata`` (out)
+     - ``ref_clk``
+     - 8.0 ns, 0
+     - sampled by the register interface at the next edge, the same 40 %
+   * - ``band``, ``swallow``, ``cp_en``, ``preset``, ``div_rst``, ``lock``, ``lol`` (out)
+     - ``ref_clk``
+     - 10.0 ns, 0
+     - levels for the analog blocks, half a reference period
+   * - ``clk_en`` (out)
+     - ``fdiv``
+     - 4.45 ns, 0
+     - settles within half a divided period, so the gate sees each change in the same divided cycle
+   * - ``rst_n`` (in)
+     - ``ref_clk``
+     - 0, bound of 8.90 ns
+     - asynchronous assertion, synchronised release
+
+Inputs are driven by sg13g2_buf_4, outputs carry 10 fF, and the fanout limit is 8.
+
+Design rules
+~~~~~~~~~~~~
+
+The flow's ``drc`` target runs the platform's KLayout deck (sg13g2_minimal) on the final GDS.
+Its global density and coverage rules (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and
+TopMetal2) are met by the chip's fill, which a block without fill of its own cannot pass, so the
+bench prints them apart and counts every other rule. The judged ``violations`` is the sum of the
+detailed router's last count, the nets that ``check_antennas`` reports on the final database and
+those DRC markers.
+
+Results
+~~~~~~~
+
+Every figure below is from ``signoff sim signoff/sibpll.toml flow --out build/signoff/flow_h``
+on commit a3a57ce, the extracted routed block (6_final.spef of the flow) timed one corner at a
+time. The run took 232 s of wall time and 318 s of CPU on two cores, of which the detailed router
+took about 190 s. An earlier run on commit a2190a3, whose flow settings are the same, took 368 s
+of CPU, so the figure varies by about 15 % from run to run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - block (die), core area
+     - 224.2 × 224.2 µm, 34 940 µm²
+   * - cells, of which flip-flops, clock buffers and repair buffers
+     - 1000, 121, 28, 86
+   * - cell area, utilisation of the core
+     - 14 969 µm², 42.8 %
+   * - routed wire
+     - 28.2 mm
+   * - detailed router violations, antenna violations (nets), DRC violations
+     - 0, 0, 0
+   * - density rules left to the chip's fill
+     - 15 of 15 fail without fill
+   * - worst setup, worst hold at slow (1.08 V, 125 °C)
+     - 2.195 ns (``reg_addr`` to ``reg_rdata``), 0.307 ns (``reg_wdata`` to a register)
+   * - worst setup, worst hold at fast (1.32 V, −40 °C)
+     - 3.130 ns (``reg_addr`` to ``reg_rdata``), 0.107 ns (``lol_event`` to STICKY)
+   * - worst static IR drop in the flow's final report, VDD and VSS
+     - 2.6 mV, 2.6 mV
+
+The worst setup path is the combinational read port, which gets what the register interface
+leaves of the reference period (20 ns less 8 ns on each side, less uncertainty). The figures
+``slack_slow_ns`` and ``slack_fast_ns`` are the worse of setup and hold at each corner, so hold
+sets both.
+
+.. image:: img/ctrl_layout.png
+   :width: 60 %
+   :alt: routed control logic
+
+``doc/ctrl_layout_plot.py`` drew the picture above from the final GDS of the same run.
