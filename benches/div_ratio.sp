@@ -37,6 +37,7 @@ Clogic fdiv 0 5f
 .ic v(xdut.xprescaler.p)=0 v(xdut.pre_out)=0 v(xdut.xprescaler.r)={vdd}
 .ic v(xdut.xcounter.u)=0 v(xdut.xcounter.v)=0
 .ic v(xdut.xcounter.ns0)={vdd} v(xdut.xcounter.ns1)={vdd} v(xdut.xcounter.ns2)={vdd}
+.ic v(xdut.xcounter.ps0)=0 v(xdut.xcounter.ps1)=0 v(xdut.xcounter.ps2)=0
 
 .options method=trap
 .control

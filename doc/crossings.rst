@@ -399,7 +399,7 @@ make no state that the counter cannot leave. ``div_fmax``, which starts with its
 supply, found its operating point at ss_cold only through the transient operating point, and is
 unchanged.
 
-The same check of other start states found a fault of the counter, listed and not mended. With
+The same check of other start states found a fault of the counter, since mended. With
 the prescaler started in state 000 or 010 instead of 001, ``div_ratio`` at ss_cold divided by
 19.0002 and 17.0011 at S = 2 instead of 18. The swallow bits are retimed by a clocked inverter
 (m0 to m2), which drives while u is low, and a transmission gate to ns0 to ns2, which passes while
@@ -413,7 +413,7 @@ cycles, which follows every write of the swallow value, so the loop's counts in 
 are not affected. With a clocked inverter that drives while u is high in place of each
 transmission gate, followed by an inverter to ns, the bits were taken up within the first
 divided period and the bench divided by 16 + S at every S from both start states above (ss_cold,
-a trial netlist outside ``ip/``). The same trial divided by 16 + S within 0.0003 at tt, ss_hot,
+a trial netlist outside ``ip/`` with the same devices that ``ip/counter.sp`` now holds). The same trial divided by 16 + S within 0.0003 at tt, ss_hot,
 ff_cold, ss_cold and ff_hot_low, counted right up to 3.00 GHz at every S in ``div_fmax`` at each
 of them, and lengthened the mean clock to fdiv delay by 1.4, 2.2 and 1.1 ps at tt, ss_hot and
 ff_cold.

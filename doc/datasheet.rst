@@ -10,6 +10,18 @@ come from the real-number model in Icarus Verilog, fitted to block tables that n
 simulates at the corner (``doc/model.rst``), and the logic's from Icarus on the RTL. The source
 of each figure is given with it.
 
+Specification rows
+------------------
+
+Every row of the specification and the project's own rows are listed below with their figure at
+each corner, the worst margin to the limit (negative where the row is missed), the bench that
+prints the figure and what it was simulated on. Rows judged at one corner only (power, the
+logic's rows and the flow's) show "not judged" at the others. Row jitter is an estimate from
+simulated noise sensitivities and device noise (``doc/jitter.rst``). Rows not met are listed,
+with their reasons, in ``signoff/pending``.
+
+.. include:: rows.rst
+
 Top level
 ---------
 
@@ -101,13 +113,13 @@ Blocks
    * - counter
      - 2-bit Johnson program counter (P = 4) with a weak keeper on each first stage,
        mc = (count < S), S retimed at the terminal count
-     - 55
+     - 67
    * - outbuf
      - the kit's latch clock gate (sg13g2_lgcp_1) clocked by vco_out, then a tapered inverter
        chain into 200 fF
      - 28
 
-The IP holds 284 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 296 MOS in all, which sets the CPU time of the transistor loop.
 
 Output clock
 ------------

@@ -43,6 +43,30 @@ to 4.2 mV with one current steered into it, at every corner over 0.30 to 0.80 V.
 slew, and settles within 4 mV before the next reference edge (``idle_error_mv`` of
 ``benches/cp_step.sp``).
 
+A third design was studied on the schematic outside CI, with ``benches/cp_step.sp`` run by hand
+through each corner's header on copies of the pump subcircuit (``ip/cp.sp`` unchanged). During a
+pulse vctrl ramps at I_cp/C2, 39 mV/ns in band 7 at tt, and idle must follow it while it gains
+or loses a whole pump current through the output device's gm. The closed-loop impedance of idle
+peaks at 1.20 kΩ in band 0 and 579 Ω in band 7 (tt, vctrl at 0.55 V), about 1.5 times 1/gm of
+the output device, which gives 40 to 45 mV, and the switches' gate charge adds about 20 mV when
+they change back. The same runs read 61.8, 67.3 and 56.6 mV on the pump as it is (tt, ss_hot,
+ff_cold, worst of bands 0 and 7).
+
+- A capacitor from idle to ground (5 or 10 pF) held idle still while vctrl ramped: 69 to 73 mV
+  at tt in band 7.
+- 4 pF of cap_cmim from idle to vctrl lets idle follow the ramp and absorbs the switch kick:
+  27.7, 25.2 and 30.9 mV, at no power cost, for 2663 µm² of capacitor.
+- The same with a second output source (output branch at 4·I_cp) and half the Miller
+  capacitor: 24.8, 25.2 and 22.5 mV, at 0.315 to 0.831 mW for the pump instead of 0.203 to
+  0.596 mW (bands 0 and 7 over the corners). The mismatch at tt stayed at 5.10 %.
+
+10 mV would need an output device of about 1.5·I_cp/10 mV = 11.7 mS in band 7 at tt, four to
+five times the present output current and about 0.6 mW more, with a closed-loop bandwidth near
+620 MHz. A class-A replica follower cannot reach it within the pump's budget, so the target is
+out of reach for this pump, and the drawn pump is kept. The best figure, 22.5 to 25.2 mV, would
+need the pump redrawn, and it was not drawn. The effect that the target guards against is
+judged by rows pfd_gain_low and pfd_gain_high on the extracted pump, which are met.
+
 Pump power over its budget
 --------------------------
 
@@ -218,6 +242,47 @@ count skipped a state. Fixed: a weak keeper (0.15/1 µm) on each first stage, ga
 stage and off while pre_out is low. A keeper of 0.3 µm length overpowered the second stage and
 stuck the counter. The divider now counts right at every S at that crossing and up to 3.0 GHz at
 every sign-off corner.
+
+Divider bench found no operating point at slow and cold
+--------------------------------------------------------
+
+At ss devices, 1.14 V and −40 °C, ``div_ratio`` failed gmin stepping, source stepping and the
+transient operating point, and wrote no data (``make crossings``). The divider is dynamic logic.
+With clk held low at the start, the prescaler's outputs, the count and the retimed swallow bits
+are held by charge alone, and the operating point had to set them from 10 to 40 fA of leakage,
+far below the solver's 1 pA current tolerance. The keepers tipped it, but the deck converged with
+them at neighbouring conditions, and the counter leaves every start state under rst. Fixed in the
+bench: those nodes start with ``.ic`` as rst leaves them with clk low, as the loop decks start the
+PFD. The bench now divides right at every S there (``benches/crossings.py ss_cold --blocks
+divider``, schematic).
+
+Swallow bits taken up over several divided periods
+--------------------------------------------------
+
+Each swallow bit passed a clocked inverter (m0 to m2), which drives while u is low, and then a bare
+transmission gate to ns0 to ns2, which passes while u is high. While the gate passed, the
+inverter was off, so ns received only m's stored charge, and the mc gates on ns load it more than
+m holds. In ``div_ratio`` at tt (schematic) ns0 read 0.33, 0.53 and 0.64 V in the first three
+divided periods after S changed, mc sat at 0.80 to 0.91 V through a whole count, and at the
+slow and cold crossing the prescaler started in states 000 and 010 divided by 19.0002 and 17.0011
+at S = 2. The sequencer counts only after its wait of 192 reference cycles after every swallow
+write, so no loop run was affected. Fixed: each transmission gate is a clocked inverter that
+drives while u is high, followed by an inverter to ns, so ns is driven at all times. On a trial
+netlist with these devices the divider divided by 16 + S within 0.0003 at tt, ss_hot, ff_cold and
+the slow-cold and fast-hot-low crossings, counted right up to 3.00 GHz at every S, and its clock
+to fdiv delay grew by 1.4, 2.2 and 1.1 ps at tt, ss_hot and ff_cold (``div_ratio`` and
+``div_fmax`` run alone through each corner's header). The counter holds 12 more MOS.
+
+Flow: router time beside the platform's strap vias
+--------------------------------------------------
+
+With the ihp-sg13g2 platform's power grid, the detailed router left one Metal2 spacing error
+beside a via stack that runs from a TopMetal1 strap down to a Metal1 rail, and its last pass spent
+about 2 CPU-minutes clearing it, which put the flow bench at 7.8 CPU-minutes. The block's rails
+are now fed from the TopMetal1 and TopMetal2 ring alone, with no straps over the cells
+(``flow/pdn.tcl``). Routing needs no extra pass, the bench takes 5.3 to 6.1 CPU-minutes, and the
+worst static IR drop in the flow's report is 2.6 mV (``signoff sim signoff/sibpll.toml flow`` on
+the flow's own commits, whose figures are the same with either grid).
 
 Pump layout: DRC and LVS errors on the way to a clean block
 -----------------------------------------------------------
