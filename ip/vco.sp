@@ -50,8 +50,8 @@ xin2 bn2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * tail current and starving bias
 xnd nsum nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ carries i_t
-xnp pst nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ i_t/4
-xpp pst pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xnp pst nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ i_t, as xnd, for a quarter of the relative noise of an i_t/4 branch
+xpp pst pst vdd vdd sg13_lv_pmos w=128u l=0.26u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u  $ i_t
 
 * pump reference, i_t/8
 * xrg runs at xnd's current density and drives the cascode xcc until ncp sits at
@@ -62,21 +62,24 @@ xcc icp_ref ncg ncp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.
 xrg ncg ncp vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half a finger at i_t/32
 xrl ncg pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ i_t/32
 
-* ring, starved at i_t/4 on both sides
+* ring, starved at i_t/2 on both sides
+* every ring device is twice that of a ring at i_t/4, so the frequency stays and
+* the ring's noise against its current halves. the sp and sn nodes set the speed,
+* so their junction area doubles exactly too.
 * minimum length in the inverters because twice the minimum reaches only
 * 1.6 ghz unstarved at ss_hot
-xps1 sp1 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xps2 sp2 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xps3 sp3 pst vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xns1 sn1 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xns2 sn2 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xns3 sn3 nsum vss vss sg13_lv_nmos w=16u l=0.26u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xni1 r1 r3 sn1 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xni2 r2 r1 sn2 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xni3 r3 r2 sn3 vss sg13_lv_nmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xps1 sp1 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xps2 sp2 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xps3 sp3 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xns1 sn1 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xns2 sn2 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xns3 sn3 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xni1 r1 r3 sn1 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xni2 r2 r1 sn2 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xni3 r3 r2 sn3 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * level restorer
 xpo1 o1 r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
