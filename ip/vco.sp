@@ -62,24 +62,25 @@ xcc icp_ref ncg ncp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.
 xrg ncg ncp vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half a finger at i_t/32
 xrl ncg pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ i_t/32
 
-* ring, starved at i_t/2 on both sides
-* every ring device is twice that of a ring at i_t/4, so the frequency stays and
-* the ring's noise against its current halves. the sp and sn nodes set the speed,
-* so their junction area doubles exactly too.
+* ring, starved at 3/8 of i_t on both sides
+* every ring device is 1.5 times that of a ring at i_t/4, which keeps the
+* frequency and lowers the ring's noise against its current by a third. twice
+* was quieter still, but ran 6% slower at the same current and drifted 12% more
+* with temperature, which the drift margin at ss_hot could not absorb.
 * minimum length in the inverters because twice the minimum reaches only
 * 1.6 ghz unstarved at ss_hot
-xps1 sp1 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xps2 sp2 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xps3 sp3 pst vdd vdd sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
-xns1 sn1 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xns2 sn2 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xns3 sn3 nsum vss vss sg13_lv_nmos w=32u l=0.26u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xni1 r1 r3 sn1 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xni2 r2 r1 sn2 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xni3 r3 r2 sn3 vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xps1 sp1 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xps2 sp2 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xps3 sp3 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xns1 sn1 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xns2 sn2 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xns3 sn3 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xni1 r1 r3 sn1 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xni2 r2 r1 sn2 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
+xni3 r3 r2 sn3 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
 
 * level restorer
 xpo1 o1 r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
