@@ -90,9 +90,10 @@ inside the datasheet's assumption of at most 2 ps.
 Budget by source
 ----------------
 
-From ``signoff sim signoff/sibpll.toml model --corner CORNER`` on commit c4c4c4f, one run a
-corner: the pump is its extracted layout, the other blocks are schematics, and the loop is the
-fitted model's. Each figure is an estimate in ps rms from 10 kHz to 25 MHz.
+From ``signoff sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold --out
+build/signoff/vco_a2`` on commit 69a4bf4: the pump is its extracted layout, the other blocks
+are schematics, and the loop is the fitted model's. Each figure is an estimate in ps rms from
+10 kHz to 25 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -102,40 +103,43 @@ fitted model's. Each figure is an estimate in ps rms from 10 kHz to 25 MHz.
      - ss_hot, N = 20
      - ff_cold, N = 16
    * - ring devices
-     - 11.50
-     - 10.03
-     - 12.72
+     - 8.88
+     - 8.17
+     - 9.85
    * - unit-current chain
-     - 12.31
-     - 12.89
-     - 10.68
+     - 9.46
+     - 11.52
+     - 8.82
    * - pump
-     - 0.89
-     - 0.86
+     - 0.90
+     - 0.87
      - 0.84
    * - filter resistor
-     - 0.98
-     - 0.81
-     - 1.05
+     - 1.02
+     - 0.83
+     - 1.06
    * - reference, assumed
      - 0.20
      - 0.18
      - 0.22
    * - total (``jitter_ps``)
-     - 16.90
-     - 16.38
-     - 16.66
+     - 13.05
+     - 14.18
+     - 13.29
    * - f_c at that point (MHz)
-     - 2.23
-     - 1.91
-     - 2.74
+     - 2.36
+     - 1.92
+     - 2.73
    * - CPU of the three jitter decks (s)
-     - 47
-     - 48
-     - 47
+     - 39
+     - 42
+     - 45
 
-The estimate misses the 15 ps of row jitter at every corner. The ring and the chain set it
-together, and both act above the loop's bandwidth, where the loop does not correct them.
+The estimate meets the 15 ps of row jitter at every corner, with the least room (0.8 ps) at
+ss_hot, where the chain's share is largest. The ring and the chain set it together, and both
+act above the loop's bandwidth, where the loop does not correct them. The oscillator of commit
+c4c4c4f, with its ring starved at I_t/4 and its starving bias branch at I_t/4, gave 16.90,
+16.38 and 16.66 ps in the same bench.
 
 .. image:: img/phase_noise_tt.png
 
@@ -144,39 +148,37 @@ The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run above.
 Where the noise comes from
 --------------------------
 
-Most of the ring's share is white noise of the starving devices xps1 and xns1 (ring frequency
-noise of 2.9 to 4.7·10³ Hz²/Hz white at the three corners). Leaving the ring's flicker term out
-of the same runs' outputs lowers the ring's share by 0.7 to 1.1 ps only.
+Most of the ring's share is white noise of the starving devices xps1 and xns1, which spend part
+of each cycle in the triode region. Every ring device is 1.5 times that of a ring starved at
+I_t/4, so the ring runs at 3/8 of I_t on each side at nearly the same frequency, and its white
+frequency noise is 1.9 to 2.8·10³ Hz²/Hz at the three corners (2.9 to 4.7·10³ Hz²/Hz before).
+A ring of twice the devices was quieter still (7.2, 6.1 and 7.0 ps for the ring, run
+``build/signoff/vco_a1`` on commit 2eefc62), but it ran 6 % slower at the same current and moved
+further with temperature, so the drift row failed at ss_hot (−23.0 mV).
 
-The chain's noise at 1 MHz comes mostly from the starving mirror xpp, xnp and xnd and from the
-unit-current device xu of the bias (together 78 % at tt and ff_cold and 72 % at ss_hot, where xu
-alone has 23 %). These mirrors keep 0.26 µm, and their flicker noise is a large part of the
-chain's share: with only the chain's white level, fitted from the same runs' outputs, the chain
-gives 7.8, 7.3 and 7.2 ps, and the total 14.0, 12.5 and 14.7 ps (tt, ss_hot, ff_cold). These
-recombinations are made outside the bench from its output files and are not printed by it.
-
-No circuit has been changed for the budget. The candidates are starving mirrors xnd, xnp and
-xpp of about 1 µm at the same W/L, which cuts their flicker noise by their area, a filter on the
-unit-current device's gate line (iunit), whose current is static once the band is chosen, and
-starving devices in the ring with a larger overdrive, which lowers their white noise at the same
-current. The first two act on the chain's flicker share, which alone brings the estimate just
-under 15 ps at tt and ff_cold in the recombination above, so the third or a lower ring noise is
-needed for margin. A bandwidth closer to the 3 MHz limit would lower both shares too, but the
-bandwidth row leaves little room at ff_cold (2.92 MHz).
+The starving bias branch xnp and xpp carries I_t, as xnd does. At I_t/4 its noise against its
+current was four times that of xnd, and it gave 44 % of the chain's noise at 1 MHz at tt. The
+chain's noise at 1 MHz now comes mostly from the tail diode xnd and from the unit-current device
+xu of the bias (xnd 28 % and xu 18 % at tt, xu 32 % and xnd 18 % at ss_hot, xnd 31 % and xu
+15 % at ff_cold). The candidates left are a filter on the unit-current device's gate line
+(iunit), whose current is static once the band is chosen, and xu with the band DAC's devices at
+a longer length and the same W/L. A bandwidth closer to the 3 MHz limit would lower both shares
+too, but the bandwidth row leaves almost no room at ff_cold (2.97 MHz).
 
 Checks and limits of the estimate
 ---------------------------------
 
-Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.92 to 1.07 of
-the smaller kicks' sensitivity (0.85 at one phase at ff_cold), so the kicks are in the
+Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.93 to 1.07 of
+the smaller kicks' sensitivity (0.77 at one phase at ff_cold), so the kicks are in the
 linear range. The ring in the kick deck runs about 0.1 % above N·f_ref at every corner, and the
-three jitter decks take 47 to 48 s of CPU a corner.
+three jitter decks take 39 to 45 s of CPU a corner.
 
 The budget leaves out the level restorer's load on r3, the noise of the level restorer, the
-output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves
-by 0.68 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, as in the
-datasheet's Integration table), so 1 mV of supply noise inside the loop's bandwidth is
-0.68 MHz of frequency error before the loop corrects it. The budget is taken at the corner's
-own N and the lock point of the loop bench's preset band, not at every N and band, and the
-oscillator's noise is shaped by the sampled gain as if it were sampled too. The chain's two
-starving gates are weighted alike, as the ring is starved alike on both sides.
+output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves by
+0.68 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, as in the datasheet's
+Integration table, measured on the ring starved at I_t/4 and not repeated since), so 1 mV of
+supply noise inside the loop's bandwidth is 0.68 MHz of frequency error before the loop corrects
+it. The budget is taken at the corner's own N and the lock point of the loop bench's preset
+band, not at every N and band, and the oscillator's noise is shaped by the sampled gain as if it
+were sampled too. The chain's two starving gates are weighted alike, as the ring is starved
+alike on both sides.
