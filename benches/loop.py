@@ -2,6 +2,7 @@
 """Closed loop at one corner: a settling run with the oscillator and divider behavioural, then a
 transistor lock run and two transistor step runs, side by side and started in lock."""
 
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -102,15 +103,15 @@ def reference_source(rises, vdd):
     return pwl("vref_src ref_src 0", points)
 
 
-def strike_source(name, charge, start):
-    """Double-exponential current of the given charge; positive charge flows into vctrl."""
+def strike_source(name, charge, start, node="vctrl"):
+    """Double-exponential current of the given charge; positive charge flows into NODE."""
     times = np.concatenate(([0.0], np.geomspace(1e-13, 12 * TAU_FALL, 120)))
     shape = np.exp(-times / TAU_FALL) - np.exp(-times / TAU_RISE)
     # scaled so that the piecewise-linear source carries exactly the charge
     area = np.sum(np.diff(times) * (shape[1:] + shape[:-1]) / 2)
     current = abs(charge) * shape / area
     points = [(0.0, 0.0)] + [(start + t, i) for t, i in zip(times, current)]
-    nodes = "0 vctrl" if charge > 0 else "vctrl 0"
+    nodes = "0 %s" % node if charge > 0 else "%s 0" % node
     return pwl("%s %s" % (name, nodes), points)
 
 
@@ -149,15 +150,19 @@ def locked_start(first, second, f_target):
     return v_a + share * (v_b - v_a), t_a + share * (t_b - t_a)
 
 
-def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True):
+def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True, probes=()):
+    """Stimulus of benches/loop.sp. A strike is (charge, start) at vctrl or (charge, start, node);
+    PROBES are further node voltages that the run writes beside the clocks."""
     bits = {"band%d" % k: (band >> k) & 1 for k in range(3)}
     bits.update({"swallow%d" % k: (corner.swallow >> k) & 1 for k in range(3)})
     bits["cp_on"] = int(pump)
     lines = [".param %s=%d" % item for item in sorted(bits.items())]
     lines.append(".param vctrl0=%.6f t_stop=%.6g" % (vctrl0, stop))
     lines.append(reference_source(rises, corner.vdd))
-    for index, (charge, start) in enumerate(strikes):
-        lines.append(strike_source("istrike%d" % index, charge, start))
+    for index, strike in enumerate(strikes):
+        lines.append(strike_source("istrike%d" % index, *strike))
+    lines += [".save v(%s)" % node for node in probes]
+    lines += [".control", "set probes = ( %s )" % " ".join("v(%s)" % node for node in probes), ".endc"]
     write_stimulus(folder, lines)
 
 
@@ -216,12 +221,17 @@ def side_by_side(corner, runs):
     """
     for name, (band, vctrl0, stop, rises, strikes, pump) in runs.items():
         stimulus(corner.folder / name, corner, band, vctrl0, stop, rises, strikes, pump)
+    return run_loops(corner, list(runs))
+
+
+def run_loops(corner, names):
+    """Run the loop decks whose stimulus is already written in the folders NAMES, all at once."""
 
     def one(name):
         _, cpu, folder = run(corner, "loop", timeout_s=TIMEOUT_S, name=name)
         return read_wrdata(folder / "loop.txt"), cpu
-    with ThreadPoolExecutor(len(runs)) as pool:
-        futures = {name: pool.submit(one, name) for name in runs}
+    with ThreadPoolExecutor(len(names)) as pool:
+        futures = {name: pool.submit(one, name) for name in names}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -365,9 +375,13 @@ def compare_steps(corner, fit_path, band, vctrl, transistor):
             note("model %s trajectory %.4f us phase %.4f ns" % (name, edge * 1e6, error * 1e9))
 
 
-def closed_loop(corner, table, band, vctrl0, n):
-    """Open-loop start runs beside the settling run, then the transistor lock run and the two step
-    runs side by side, all three started in lock; print their figures."""
+Start = namedtuple("Start", "vctrl lead first_reference offset")
+
+
+def start_in_lock(corner, table, band, vctrl0, n):
+    """Open-loop start runs beside the settling run; returns the Start of the transistor runs: the
+    vctrl at which they start, the reference buffer's lead, the first reference edge at the PFD and
+    the settled phase error."""
     f_target = n * F_REF
     below = vctrl0 + START_OFFSET_V
     with ThreadPoolExecutor(1) as pool:
@@ -398,9 +412,16 @@ def closed_loop(corner, table, band, vctrl0, n):
     first_reference = t_lock - offset
     note("transistor runs start in lock at %.5f V with the first reference edge at the PFD at %.3f ns" % (
         vctrl_lock, first_reference * 1e9))
+    return Start(vctrl_lock, lead, first_reference, offset)
 
+
+def closed_loop(corner, table, band, vctrl0, n):
+    """The start in lock, then the transistor lock run and the two step runs side by side; print
+    their figures."""
+    start = start_in_lock(corner, table, band, vctrl0, n)
+    vctrl_lock, first_reference = start.vctrl, start.first_reference
     judged_end = lock_window(first_reference)[1]
-    source_first = first_reference - lead
+    source_first = first_reference - start.lead
     # the model's fit decks are short, so they run beside the transistor runs
     with ThreadPoolExecutor(1) as pool:
         fitting = pool.submit(fitted_model, corner, table)
@@ -414,7 +435,7 @@ def closed_loop(corner, table, band, vctrl0, n):
 
     figure("lock_cpu_s", loops["loop_lock"][1])
     figure("step_cpu_s", loops["loop_phase"][1] + loops["loop_frequency"][1])
-    judge_lock(corner, loops["loop_lock"][0], n, first_reference, offset)
+    judge_lock(corner, loops["loop_lock"][0], n, first_reference, start.offset)
     transistor = {name: judge_step(corner, loops["loop_%s" % name][0], n, name) for name in ("phase", "frequency")}
     compare_steps(corner, fit_path, band, vctrl_lock, transistor)
 

@@ -1,6 +1,7 @@
 sibpll closed loop on transistors
 * loop_stimulus.spice is written by benches/loop.py for each run: the band and swallow
-* presets, pump on or off, the starting vctrl, the reference edges and any strike currents
+* presets, pump on or off, the starting vctrl, the reference edges, any strike currents, and
+* the list probes of further node voltages that wrdata writes
 
 .include loop_stimulus.spice
 
@@ -57,6 +58,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
+wrdata loop.txt v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut) $probes
 .endc
 .end
