@@ -5,7 +5,7 @@ CONFIG = signoff/sibpll.toml
 # the drawn pump alone, then the loop that simulates it
 CONFIGS = signoff/cp.toml $(CONFIG)
 
-.PHONY: all loop deps test pytest signoff standin crossings supply plots clean layout extracted
+.PHONY: all loop deps test pytest signoff standin crossings supply strikes plots clean layout extracted
 
 all: loop
 
@@ -51,6 +51,17 @@ crossings: deps
 # oscillator pushing by the supply at tt with vctrl held, outside CI, runs in build/supply
 supply: deps
 	$(PYTHON) benches/supply.py
+
+# strike campaign outside CI, corner by corner; runs and results.csv in build/strikes, and a rerun
+# takes up the cases not yet recorded
+STRIKE_CORNERS ?= tt ss_hot ff_cold
+strikes: deps extracted
+	@failed=0; for corner in $(STRIKE_CORNERS); do \
+	  $(SIGNOFF) sim signoff/strikes.toml strikes --corner $$corner --out build/signoff/strikes_$$corner || failed=1; \
+	done; \
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib; \
+	$(PYTHON) doc/strikes.py build/strikes || failed=1; \
+	exit $$failed
 
 clean:
 	rm -rf build

@@ -58,6 +58,59 @@ def max_period_deviation_pct(edge_times, start, stop, nominal_period):
     return float(np.max(np.abs(periods - nominal_period)) / nominal_period * 100.0)
 
 
+def period_recovery(edge_times, start, nominal_period, tolerance_pct, hold):
+    """Time from START until every period of the clock stays within TOLERANCE_PCT of nominal.
+
+    Periods that end after START are judged. The time runs to the end of the last period outside
+    the tolerance, or is zero when none is. None means the clock is not back: the record holds
+    less than HOLD seconds of good periods after the last bad one.
+    """
+    if not (math.isfinite(nominal_period) and nominal_period > 0):
+        raise MeasureError(f"period recovery: nominal period {nominal_period!r} must be positive")
+    if not (math.isfinite(tolerance_pct) and tolerance_pct > 0):
+        raise MeasureError(f"period recovery: tolerance {tolerance_pct!r} must be positive")
+    if not (math.isfinite(hold) and hold >= 0):
+        raise MeasureError(f"period recovery: hold {hold!r} must be zero or positive")
+    edges = _times(edge_times, "period recovery")
+    if not math.isfinite(start) or edges.size < 2 or edges[-1] <= start:
+        raise MeasureError(f"period recovery: no whole period ends after {start!r} s")
+    if edges[-1] - start < hold:
+        raise MeasureError(f"period recovery: the record ends {edges[-1] - start:g} s after the start, "
+                           f"within the hold of {hold:g} s")
+
+    ends = edges[1:]
+    periods = np.diff(edges)
+    judged = ends > start
+    bad = np.flatnonzero(judged & (np.abs(periods - nominal_period) > tolerance_pct / 100.0 * nominal_period))
+    if bad.size == 0:
+        return 0.0
+    back = float(ends[bad[-1]])
+    if edges[-1] - back < hold:
+        return None
+    return back - start
+
+
+def peak_excursion(t, v, start, stop, before):
+    """Signed largest move of v in [START, STOP] from its mean over the BEFORE seconds ahead of START."""
+    t, v = _waveform(t, v, "excursion")
+    _check_window(start, stop, "excursion")
+    if not (math.isfinite(before) and before > 0):
+        raise MeasureError(f"excursion: baseline length {before!r} must be positive")
+    if start - before < t[0] or stop > t[-1]:
+        raise MeasureError(f"excursion: [{start - before:g}, {stop:g}] s is outside the record "
+                           f"[{t[0]:g}, {t[-1]:g}] s")
+    # time average, since the steps crowd around clock edges
+    ahead = (t > start - before) & (t < start)
+    times = np.concatenate(([start - before], t[ahead], [start]))
+    values = np.concatenate(([np.interp(start - before, t, v)], v[ahead], [np.interp(start, t, v)]))
+    base = float(np.trapezoid(values, times) / before)
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise MeasureError(f"excursion: no sample in [{start:g}, {stop:g}] s")
+    moves = v[inside] - base
+    return float(moves[np.argmax(np.abs(moves))])
+
+
 def phase_error_series(ref_edges, fb_edges):
     """For each reference edge, the nearest feedback edge time minus the reference time (late = positive)."""
     ref = _times(ref_edges, "phase error: reference edges")

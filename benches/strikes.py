@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Strike campaign at one corner, outside sign-off: short transistor runs of the closed loop, each
+started in lock with one charge strike at one node, judged beside the control-voltage
+pulse-response model. Each case's result is added to build/strikes/results.csv as it ends, and a
+case already recorded there for the same circuit and start is not run again."""
+
+import csv
+import hashlib
+import json
+import os
+import subprocess
+import threading
+from collections import namedtuple
+from dataclasses import asdict
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+import numpy as np
+
+import blocks
+import loop
+from deckrun import ROOT, Corner, MeasureError, bench_main, figure, note, run
+from measure import edges, fit, strike
+from measure.spice import read_wrdata
+
+FOLDER = ROOT / "build/strikes"
+RESULTS = FOLDER / "results.csv"
+WORKERS = int(os.environ.get("STRIKES_CORES", "4"))
+TIMEOUT_S = 3600
+
+Node = namedtuple("Node", "name net model")
+
+# model: applies at the pump output; bound where the charge reaches vctrl only in part, so the
+# model's figures for a strike at vctrl bound the move there; none inside the oscillator and the
+# pump's reference
+NODES = (
+    Node("vctrl", "vctrl", "applies"),
+    Node("c1", "xdut.xlpf.mid", "bound"),
+    Node("up_source", "xdut.xcp.su", "bound"),
+    Node("down_source", "xdut.xcp.sd", "bound"),
+    Node("idle", "xdut.xcp.idle", "bound"),
+    Node("icp_ref", "xdut.icp_ref", "none"),
+    Node("vco_tail", "xdut.xvco.nsum", "none"),
+    Node("vco_starve_p", "xdut.xvco.pst", "none"),
+)
+CHARGES = (0.05e-12, 0.1e-12, 0.2e-12, 0.3e-12, 0.5e-12)
+
+# the strike falls midway between two reference edges, away from the pump's pulses
+STRIKE_CYCLES = 1.5
+TOLERANCE_PCT = 1.0
+# a case counts as back only with this much of good periods before its record ends
+HOLD = 10e-9
+BASELINE = 5e-9
+SHORT_WATCH = 60e-9
+# watch of a strike at vctrl: the model's recovery with margin, since the transistor loop took up
+# to 115 ns after 0.2 pC against the model's 31 ns at tt
+WATCH_FACTOR = 1.5
+WATCH_MARGIN = 60e-9
+
+COLUMNS = ("corner", "node", "net", "model", "charge_pc", "vctrl_peak_mv", "node_level_v", "node_peak_mv", "period_pct",
+           "recovery_ns", "watch_ns", "model_peak_mv", "model_period_pct", "model_recovery_ns", "cpu_s",
+           "error", "start_key")
+
+_writing = threading.Lock()
+
+
+def case_name(node, charge):
+    return "%s_%s%.2fpc" % (node.name, "p" if charge > 0 else "m", abs(charge) * 1e12)
+
+
+def cases():
+    """Every (node, charge), the pump output first, smaller charges first, both signs."""
+    return [(node, sign * size) for node in NODES for size in CHARGES for sign in (+1, -1)]
+
+
+def vctrl_watch(model, charge):
+    return WATCH_FACTOR * model.recovery_s(charge, TOLERANCE_PCT) + WATCH_MARGIN
+
+
+def first_watch(node, model, charge):
+    return vctrl_watch(model, charge) if node.model == "applies" else SHORT_WATCH
+
+
+def longer_watch(node, model, charge, watch):
+    return watch + vctrl_watch(model, charge)
+
+
+def start_key(corner):
+    """Digest of what the start in lock depends on: the corner, its netlist and the loop decks."""
+    digest = hashlib.sha256()
+    for path in (corner.header, corner.netlist, ROOT / "benches/loop.sp", ROOT / "benches/loop_settle.sp",
+                 ROOT / "benches/loop.py"):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def source_state():
+    """Commit of the working tree, marked when it differs from that commit."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError("git describe: %s" % error) from None
+    if found.returncode != 0 or not found.stdout.strip():
+        raise MeasureError("git describe failed: %s" % found.stderr.strip())
+    return found.stdout.strip()
+
+
+def recorded(key):
+    """Cases already in the results file for this start: (corner, node, charge) of every row that
+    has a result."""
+    if not RESULTS.is_file():
+        return set()
+    rows = list(csv.DictReader(RESULTS.open()))
+    return {(row["corner"], row["node"], round(float(row["charge_pc"]), 3)) for row in rows
+            if row["start_key"] == key and not row["error"]}
+
+
+def record(row):
+    with _writing:
+        new = not RESULTS.is_file()
+        with RESULTS.open("a", newline="") as out:
+            writer = csv.DictWriter(out, COLUMNS)
+            if new:
+                writer.writeheader()
+            writer.writerow(row)
+
+
+def prepare_start(corner, key):
+    """The start in lock and the corner's model, from the stored start when its key matches."""
+    path = corner.folder / "start.json"
+    if path.is_file():
+        stored = json.loads(path.read_text())
+        if stored.get("key") == key:
+            note("start in lock taken from %s" % path)
+            return stored
+    table, _ = blocks.oscillator(corner)
+    n = 16 + corner.swallow
+    band, vctrl0 = loop.start_point(table, n)
+    note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
+    begun = loop.start_in_lock(corner, table, band, vctrl0, n)
+    fit_path = loop.fitted_model(corner, table)
+    model = strike.from_fit(fit.read(fit_path), band, begun.vctrl, n)
+    stored = {"key": key, "source": source_state(), "corner": corner.name, "vdd": corner.vdd, "n": n,
+              "band": band, "vctrl": begun.vctrl, "lead": begun.lead, "first_reference": begun.first_reference,
+              "offset": begun.offset, "model": asdict(model)}
+    path.write_text(json.dumps(stored, indent=1) + "\n")
+    return stored
+
+
+def measure_case(corner, wave, net, charge, at, stop, period):
+    """(vctrl peak, struck node's level before the strike and its peak, period deviation, recovery or
+    None) of one strike run."""
+    t = wave["time"]
+    out = edges.crossings(t, wave["v(clk_out)"], corner.vdd / 2, "rise", "clk_out")
+    if t[-1] < stop - 1e-12:
+        raise MeasureError("run ends at %.4g s, before its stop at %.4g s" % (t[-1], stop))
+    vctrl_peak = edges.peak_excursion(t, wave["v(vctrl)"], at, stop, BASELINE)
+    probe = "v(%s)" % net
+    if probe not in wave:
+        raise MeasureError("run wrote no %s" % probe)
+    node_peak = edges.peak_excursion(t, wave[probe], at, stop, BASELINE)
+    level = float(np.interp(at, t, wave[probe]))
+    deviation = edges.max_period_deviation_pct(out, at, stop, period)
+    recovery = edges.period_recovery(out, at, period, TOLERANCE_PCT, HOLD)
+    return vctrl_peak, level, node_peak, deviation, recovery
+
+
+def run_case(corner, start, model, node, charge):
+    n = start["n"]
+    period = 1 / (n * loop.F_REF)
+    at = start["first_reference"] + STRIKE_CYCLES * loop.T_REF
+    source_first = start["first_reference"] - start["lead"]
+    name = case_name(node, charge)
+    probes = () if node.net == "vctrl" else (node.net,)
+    watch = first_watch(node, model, charge)
+    cpu = 0.0
+    for attempt in (0, 1):
+        stop = at + watch
+        loop.stimulus(corner.folder / name, corner, start["band"], start["vctrl"], stop,
+                      loop.reference_edges(source_first, stop), [(charge, at, node.net)], True, probes)
+        _, seconds, folder = run(corner, "loop", timeout_s=TIMEOUT_S, name=name)
+        cpu += seconds
+        found = measure_case(corner, read_wrdata(folder / "loop.txt"), node.net, charge, at, stop, period)
+        if found[-1] is not None or attempt:
+            return found, watch, cpu
+        note("%s %s: period not back within %.0f ns, watched again for longer" % (corner.name, name, watch * 1e9))
+        watch = longer_watch(node, model, charge, watch)
+
+
+def campaign_case(corner, start, model, key, node, charge):
+    row = {"corner": corner.name, "node": node.name, "net": node.net, "model": node.model,
+           "charge_pc": "%.3f" % (charge * 1e12), "start_key": key, "error": ""}
+    if node.model != "none":
+        row.update({"model_peak_mv": "%.2f" % (model.peak_v(charge) * 1e3),
+                    "model_period_pct": "%.3f" % model.peak_period_pct(charge),
+                    "model_recovery_ns": "%.2f" % (model.recovery_s(charge, TOLERANCE_PCT) * 1e9)})
+    try:
+        (vctrl_peak, level, node_peak, deviation, recovery), watch, cpu = run_case(corner, start, model, node, charge)
+    except MeasureError as error:
+        row["error"] = str(error).replace("\n", " ").replace("=", ":")
+        record(row)
+        note("%s %s failed: %s" % (corner.name, case_name(node, charge), row["error"]))
+        return False
+    row.update({"vctrl_peak_mv": "%.3f" % (vctrl_peak * 1e3), "node_level_v": "%.4f" % level,
+                "node_peak_mv": "%.3f" % (node_peak * 1e3),
+                "period_pct": "%.3f" % deviation, "watch_ns": "%.1f" % (watch * 1e9), "cpu_s": "%.0f" % cpu,
+                "recovery_ns": "" if recovery is None else "%.2f" % (recovery * 1e9)})
+    record(row)
+    note("%s %s: vctrl %+.1f mV, node at %.3f V moves %+.1f mV, period up to %.2f %%, %s, %.0f s of CPU" % (
+        corner.name, case_name(node, charge), vctrl_peak * 1e3, level, node_peak * 1e3, deviation,
+        "not back within %.0f ns" % (watch * 1e9) if recovery is None else "back within 1 %% after %.1f ns" % (
+            recovery * 1e9), cpu))
+    return True
+
+
+def main():
+    given = Corner()
+    corner = Corner(dict(os.environ, SIGNOFF_DIR=str(FOLDER / given.name)))
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    note("corner %s, vdd %.2f V, %.0f C, N %d, runs in %s" % (
+        corner.name, corner.vdd, corner.temp, 16 + corner.swallow, corner.folder))
+    key = start_key(corner)
+    start = prepare_start(corner, key)
+    model = strike.PulseModel(**start["model"])
+    note("pulse model: C2 %.3f pF with %.1f fF of node, C1 %.2f pF, R %.2f kohm, tau %.1f ns, K_v %.3f GHz/V, "
+         "zeta*wn %.3g per s" % (model.c2_f * 1e12, model.cnode_f * 1e15, model.c1_f * 1e12, model.r_ohm / 1e3,
+                                 model.tau_s * 1e9, model.kv_hz_per_v / 1e9, model.zeta_wn))
+
+    done = recorded(key)
+    todo = [(node, charge) for node, charge in cases()
+            if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
+    note("%d cases recorded for this start, %d to run on %d cores" % (len(cases()) - len(todo), len(todo), WORKERS))
+    failed = 0
+    with ThreadPoolExecutor(WORKERS) as pool:
+        futures = [pool.submit(campaign_case, corner, start, model, key, node, charge) for node, charge in todo]
+        for future in as_completed(futures):
+            failed += not future.result()
+    figure("cases_run", len(todo) - failed)
+    figure("cases_failed", failed)
+    if failed:
+        raise MeasureError("%d strike cases failed, listed in %s" % (failed, RESULTS))
+
+
+if __name__ == "__main__":
+    bench_main(main)
