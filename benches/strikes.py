@@ -154,6 +154,8 @@ def measure_case(corner, wave, net, charge, at, stop, period):
     out = edges.crossings(t, wave["v(clk_out)"], corner.vdd / 2, "rise", "clk_out")
     if t[-1] < stop - 1e-12:
         raise MeasureError("run ends at %.4g s, before its stop at %.4g s" % (t[-1], stop))
+    # ngspice's last point can fall short of the stop by rounding
+    stop = min(stop, float(t[-1]))
     vctrl_peak = edges.peak_excursion(t, wave["v(vctrl)"], at, stop, BASELINE)
     probe = "v(%s)" % net
     if probe not in wave:

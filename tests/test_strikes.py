@@ -143,6 +143,12 @@ def test_case_figures_from_a_known_wave():
     assert recovery == pytest.approx(10e-9, abs=1.2e-9)
 
 
+def test_case_takes_a_record_ending_just_short_of_its_stop():
+    wave, _ = strike_wave()
+    found = strikes.measure_case(Tt(), wave, "xdut.xcp.su", -0.2e-12, 50e-9, wave["time"][-1] + 0.5e-12, 1 / 0.9e9)
+    assert found[0] == pytest.approx(-0.07, rel=0.01)
+
+
 def test_case_refuses_a_missing_probe_or_short_run():
     wave, _ = strike_wave()
     with pytest.raises(MeasureError, match="xdut.xvco.pst"):
