@@ -51,9 +51,10 @@ TOLERANCE_PCT = 1.0
 HOLD = 10e-9
 BASELINE = 5e-9
 SHORT_WATCH = 60e-9
-# watch of a strike at vctrl: the model's recovery with margin, since the transistor loop took up
-# to 115 ns after 0.2 pC against the model's 31 ns at tt
-WATCH_FACTOR = 1.5
+# Watch of a strike at vctrl: three times the model's recovery and a margin. The model leaves out
+# the loop's correction pulses, and the transistor loop at tt came back after 96 to 136 ns from
+# 0.2 and 0.3 pC, where the model gives 38 to 50 ns; with 1.5 times, every such run was run twice.
+WATCH_FACTOR = 3.0
 WATCH_MARGIN = 60e-9
 
 COLUMNS = ("corner", "node", "net", "model", "charge_pc", "vctrl_peak_mv", "node_level_v", "node_peak_mv", "period_pct",

@@ -83,7 +83,7 @@ def model():
 def test_watch_follows_the_model_at_vctrl_only():
     m = model()
     vctrl, inner = strikes.NODES[0], strikes.NODES[6]
-    assert strikes.first_watch(vctrl, m, 0.5e-12) == pytest.approx(1.5 * m.recovery_s(0.5e-12) + 60e-9)
+    assert strikes.first_watch(vctrl, m, 0.5e-12) == pytest.approx(3 * m.recovery_s(0.5e-12) + 60e-9)
     assert strikes.first_watch(vctrl, m, 0.5e-12) > strikes.first_watch(vctrl, m, 0.1e-12)
     assert strikes.first_watch(inner, m, 0.5e-12) == 60e-9
     assert strikes.longer_watch(inner, m, 0.5e-12, 60e-9) == pytest.approx(60e-9 + strikes.vctrl_watch(m, 0.5e-12))
