@@ -43,6 +43,10 @@ NODES = (
     Node("vco_starve_p", "xdut.xvco.pst", "none"),
 )
 CHARGES = (0.05e-12, 0.1e-12, 0.2e-12, 0.3e-12, 0.5e-12)
+NAMED_PC = (0.2, 0.5)
+# STRIKES_CASES limits a run to the first cases of that order, so that a campaign kept to a CPU
+# budget still covers the pump output and the named charges at every node
+LIMIT = int(os.environ.get("STRIKES_CASES") or 0)
 
 # the strike falls midway between two reference edges, away from the pump's pulses
 STRIKE_CYCLES = 1.5
@@ -69,8 +73,12 @@ def case_name(node, charge):
 
 
 def cases():
-    """Every (node, charge), the pump output first, smaller charges first, both signs."""
-    return [(node, sign * size) for node in NODES for size in CHARGES for sign in (+1, -1)]
+    """Every (node, charge) with both signs: the pump output first, then the other nodes at the
+    charges that the specification names, then the rest."""
+    every = [(node, sign * size) for node in NODES for size in CHARGES for sign in (+1, -1)]
+    first = [case for case in every if case[0].model == "applies"]
+    named = [case for case in every if case not in first and round(abs(case[1]) * 1e12, 3) in NAMED_PC]
+    return first + named + [case for case in every if case not in first and case not in named]
 
 
 def vctrl_watch(model, charge):
@@ -230,9 +238,11 @@ def main():
                                  model.tau_s * 1e9, model.kv_hz_per_v / 1e9, model.zeta_wn))
 
     done = recorded(key)
-    todo = [(node, charge) for node, charge in cases()
-            if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
-    note("%d cases recorded for this start, %d to run on %d cores" % (len(cases()) - len(todo), len(todo), WORKERS))
+    chosen = cases()[:LIMIT] if LIMIT > 0 else cases()
+    todo = [(node, charge) for node, charge in chosen if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
+    note("%d of %d cases recorded for this start, %d of the first %d to run on %d cores" % (
+        len(cases()) - len([case for case in cases() if (corner.name, case[0].name, round(case[1] * 1e12, 3)) not in done]),
+        len(cases()), len(todo), len(chosen), WORKERS))
     failed = 0
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(campaign_case, corner, start, model, key, node, charge) for node, charge in todo]

@@ -69,6 +69,10 @@ def test_cases_cover_every_node_charge_and_sign():
     assert len(found) == len(strikes.NODES) * 5 * 2
     assert [node.name for node, _ in found[:10]] == ["vctrl"] * 10
     assert [charge for _, charge in found[:4]] == [0.05e-12, -0.05e-12, 0.1e-12, -0.1e-12]
+    named = found[10:10 + 7 * 4]
+    assert {round(abs(charge) * 1e12, 3) for _, charge in named} == {0.2, 0.5}
+    assert len({node.name for node, _ in named}) == 7
+    assert {round(abs(charge) * 1e12, 3) for _, charge in found[38:]} == {0.05, 0.1, 0.3}
     names = [strikes.case_name(node, charge) for node, charge in found]
     assert len(set(names)) == len(names)
     assert strikes.case_name(strikes.NODES[0], -0.5e-12) == "vctrl_m0.50pc"
