@@ -17,6 +17,7 @@ import strikes  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+F_REF = 50e6
 CSV_OUT = ROOT / "doc/strikes_results.csv"
 TABLE_OUT = ROOT / "doc/strikes_table.rst"
 PLOT_OUT = ROOT / "doc/img/strikes.png"
@@ -96,6 +97,29 @@ def number(text, digits):
 def pair(plus, minus, digits):
     values = [number(plus, digits), number(minus, digits)]
     return " / ".join(value or "--" for value in values)
+
+
+def model_table(starts):
+    """The pulse-response model's values at each corner's lock point."""
+    from measure.strike import PulseModel
+
+    header = ("Corner", "N, band", "vctrl (V)", "C2 (pF)", "C_node (fF)", "C1 (pF)", "R (kohm)", "tau (ns)",
+              "K_v (GHz/V)", "zeta*wn (1/us)", "I_cp (uA)", "Phase left by 0.1 pC (ps)", "Correction of 1 % (ps)",
+              "Largest charge (pC)")
+    body = []
+    for corner in CORNERS:
+        if corner not in starts:
+            continue
+        start = starts[corner]
+        model = PulseModel(**start["model"])
+        left = model.phase_left_s(0.1e-12)
+        limit = model.correction_limit_s(F_REF)
+        body.append((corner, "%d, %d" % (start["n"], start["band"]), "%.4f" % start["vctrl"],
+                     "%.3f" % (model.c2_f * 1e12), "%.1f" % (model.cnode_f * 1e15), "%.2f" % (model.c1_f * 1e12),
+                     "%.2f" % (model.r_ohm / 1e3), "%.1f" % (model.tau_s * 1e9), "%.3f" % (model.kv_hz_per_v / 1e9),
+                     "%.2f" % (model.zeta_wn / 1e6), "%.1f" % (model.pump_current_a(F_REF) * 1e6),
+                     "%.0f" % (left * 1e12), "%.0f" % (limit * 1e12), "%.2f" % (0.1 * limit / left)))
+    return ".. table:: The model at each corner's lock point\n\n" + indent(grid(header, body), "   ") + "\n"
 
 
 def rst_table(lines, starts):
@@ -210,7 +234,7 @@ def main():
     starts, rows = load(folder)
     lines = table_rows(starts, rows)
     write_csv(lines, starts)
-    TABLE_OUT.write_text(rst_table(lines, starts))
+    TABLE_OUT.write_text(model_table(starts) + "\n" + rst_table(lines, starts))
     plot(lines, starts)
     counts = {}
     for line in lines:

@@ -66,6 +66,22 @@ class PulseModel:
     def peak_period_pct(self, charge):
         return float(self.period_deviation_pct(self.peak_v(charge)))
 
+    def phase_left_s(self, charge):
+        """Shift of the divided clock's edges that the charge sharing leaves, which the loop's
+        correction pulses must then remove: the integral of K_v*dv/f over the shared term."""
+        return self.kv_hz_per_v / self.f_out_hz * (self.peak_v(charge) - self.residual_v(charge)) * self.tau_s
+
+    def pump_current_a(self, f_ref_hz):
+        """The pump current that the loop rate implies, N = f_out/f_ref."""
+        n = self.f_out_hz / f_ref_hz
+        return 2 * n * self.c_total * self.zeta_wn / (self.r_ohm * self.c1_f * self.kv_hz_per_v)
+
+    def correction_limit_s(self, f_ref_hz, tolerance_pct=1.0):
+        """Phase error whose correction pulse, the pump current for that long onto the output
+        node, moves the period by TOLERANCE_PCT."""
+        dv = tolerance_pct / 100.0 * self.f_out_hz / self.kv_hz_per_v
+        return dv * self.c_output / self.pump_current_a(f_ref_hz)
+
     def recovery_s(self, charge, tolerance_pct=1.0):
         """Time after the strike from which the period stays within TOLERANCE_PCT of nominal."""
         if not (math.isfinite(tolerance_pct) and tolerance_pct > 0):

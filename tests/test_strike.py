@@ -217,3 +217,20 @@ def test_model_from_fit():
         from_fit(values, 8, 0.6, 18)
     with pytest.raises(MeasureError):
         from_fit(values, 4, 0.9, 18)
+
+
+def test_phase_left_and_correction_limit():
+    m = model()
+    # the shared term, integrated: (Q/C_out - Q/C_total) * tau, times K_v/f
+    charge = 0.2e-12
+    expected = 0.41e9 / 0.9e9 * (charge / 2.1e-12 - charge / 34.1e-12) * m.tau_s
+    assert m.phase_left_s(charge) == pytest.approx(expected)
+    assert m.phase_left_s(-charge) == pytest.approx(-expected)
+    assert m.phase_left_s(2 * charge) == pytest.approx(2 * expected)
+    icp = m.pump_current_a(50e6)
+    assert zeta_wn(m.r_ohm, m.c1_f, m.c_total, icp, m.kv_hz_per_v, 18) == pytest.approx(m.zeta_wn)
+    # 1 % of 0.9 GHz is 21.95 mV at 0.41 GHz/V, which the pump puts on 2.1 pF in 0.709 ns at 65 uA
+    m = model(zeta_wn=zeta_wn(10e3, 32e-12, 34.1e-12, 65e-6, 0.41e9, 18))
+    assert m.pump_current_a(50e6) == pytest.approx(65e-6)
+    assert m.correction_limit_s(50e6) == pytest.approx(0.01 * 0.9e9 / 0.41e9 * 2.1e-12 / 65e-6)
+    assert m.correction_limit_s(50e6, 2.0) == pytest.approx(2 * m.correction_limit_s(50e6))
