@@ -243,6 +243,33 @@ stage and off while pre_out is low. A keeper of 0.3 µm length overpowered the s
 stuck the counter. The divider now counts right at every S at that crossing and up to 3.0 GHz at
 every sign-off corner.
 
+Jitter estimate over its limit
+------------------------------
+
+The first jitter budget estimated 16.90, 16.38 and 16.66 ps rms from 10 kHz to 25 MHz (tt,
+ss_hot, ff_cold) against the 15 ps of row jitter (``signoff sim signoff/sibpll.toml model`` at
+each corner on commit c4c4c4f). Two sources set it nearly equally: white noise of the ring's
+starving devices (10.0 to 12.7 ps) and the unit-current chain (10.7 to 12.9 ps), in which the
+starving bias branch xnp and xpp ran at I_t/4 and so carried four times the relative noise of the
+tail diode. The review's hand estimate of 6 to 9 ps had counted white noise only.
+
+- Longer starving mirrors at the same W/L were not usable. The ring's speed is set by the
+  starving devices' drain junctions, and a screen at tt of the budget's own code with the
+  mirrors at 0.52 µm ran the ring 138 % fast (a scratch run, not a bench figure).
+- Every ring device and its current doubled (I_t/2 a side), with xnp and xpp at I_t (commit
+  2eefc62, ``signoff sim ... model --corner tt,ss_hot,ff_cold``): 12.18, 12.87 and 11.2 ps,
+  but the ring ran 6 % slower at the same current and drifted more with temperature, and the
+  lowest lock point at ss_hot (N = 19, band 7) left the window after 25 K (drift margin
+  −23.0 mV).
+- Kept: the ring devices at 1.5 times their old size, starved at 3/8 of I_t a side, with xnp
+  and xpp at I_t (commit 69a4bf4, the same command): 13.05, 14.18 and 13.29 ps, with every other
+  model row met (drift 58.6, 27.4 and 46.2 mV, bandwidth 1.92 to 2.97 MHz). The loop at tt met
+  every row on it (``signoff sim ... loop --corner tt``: 21.7 ppm, −57.5 dBc, 7.58 %, 2.62 mW,
+  agreement 1.44 % and 4.46 %).
+
+The least room left is 0.8 ps of jitter at ss_hot, where the bias's unit-current device xu and
+the tail diode xnd carry half of the chain's noise, and 0.03 MHz of bandwidth at ff_cold.
+
 Divider bench found no operating point at slow and cold
 --------------------------------------------------------
 
