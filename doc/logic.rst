@@ -443,9 +443,10 @@ Constraints
      - 50 MHz reference
    * - ``fdiv``
      - ``fdiv``
-     - 8.90 ns
-     - band 7 with vctrl at vdd reaches 1.797 GHz at ff_cold (oscillator schematic, fresh-clone
-       run of commit cacfa46, datasheet "Figures by corner"), divided by 16
+     - 8.60 ns
+     - band 7 with vctrl at vdd reaches 1.818 GHz at ff_cold (oscillator schematic, model bench
+       on the oscillator starved at 3/8 of I_t), divided by 16, less 2 % for the spread between
+       runs
 
 Both clocks carry 0.2 ns of setup and 0.05 ns of hold uncertainty. Every cell and net is derated
 by 5 % (``set_timing_derate -early 0.95``, ``-late 1.05``) at both corners. The clocks are ideal
@@ -455,9 +456,9 @@ The two clocks are asynchronous. The Gray count crosses from ``fdiv`` into ``ref
 two flip-flops, and ``lock`` crosses into the fdiv domain as the asynchronous clear of the
 enable's three flip-flops, whose release two flip-flops resolve. Paths between the clocks
 therefore have no hold check (``set_false_path -hold``) and a delay bound of one divided period,
-8.90 ns, without clock latency (``set_max_delay -ignore_clock_latency``), which keeps the skew
+8.60 ns, without clock latency (``set_max_delay -ignore_clock_latency``), which keeps the skew
 between Gray bits below one count. ``rst_n`` is asserted at any time and released through a
-reset synchroniser in each domain, so it has no removal check and the same bound of 8.90 ns,
+reset synchroniser in each domain, so it has no removal check and the same bound of 8.60 ns,
 which brings its release to both synchronisers within one divided period.
 
 .. list-table::
@@ -481,11 +482,11 @@ which brings its release to both synchronisers within one divided period.
      - levels for the analog blocks, half a reference period
    * - ``clk_en`` (out)
      - ``fdiv``
-     - 4.45 ns, 0
-     - settles within half a divided period, so the gate sees each change in the same divided cycle
+     - 4.30 ns, 0
+     - half a divided period, so the gate sees each change in the divided cycle that launched it; its latch takes the enable at any phase
    * - ``rst_n`` (in)
      - ``ref_clk``
-     - 0, bound of 8.90 ns
+     - 0, bound of 8.60 ns
      - asynchronous assertion, synchronised release
 
 Inputs are driven by sg13g2_buf_4, outputs carry 10 fF, and the fanout limit is 8.
@@ -503,11 +504,12 @@ those DRC markers.
 Results
 ~~~~~~~
 
-Every figure below is from ``signoff sim signoff/sibpll.toml flow --out build/signoff/flow_h``
-on commit a3a57ce, the extracted routed block (6_final.spef of the flow) timed one corner at a
-time. The run took 232 s of wall time and 318 s of CPU on two cores, of which the detailed router
-took about 190 s. An earlier run on commit a2190a3, whose flow settings are the same, took 368 s
-of CPU, so the figure varies by about 15 % from run to run.
+Every figure below is from ``make flow`` (``signoff sim signoff/sibpll.toml flow``) on the
+constraints above, the extracted routed block (6_final.spef of the flow) timed one corner at a
+time. The run took 262 s of wall time and 367 s of CPU on two cores, while other simulations
+shared the machine. Runs of the same settings have varied by about 15 % in CPU, most of it in
+the detailed router. The paths named with the worst slacks and the IR drop are from an earlier run with fdiv at
+8.90 ns, whose slacks were within 0.06 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -516,20 +518,18 @@ of CPU, so the figure varies by about 15 % from run to run.
      - Value
    * - block (die), core area
      - 224.2 × 224.2 µm, 34 940 µm²
-   * - cells, of which flip-flops, clock buffers and repair buffers
-     - 1000, 121, 28, 86
+   * - cells, of which flip-flops
+     - 999, 121
    * - cell area, utilisation of the core
-     - 14 969 µm², 42.8 %
-   * - routed wire
-     - 28.2 mm
+     - 14 952 µm², 42.8 %
    * - detailed router violations, antenna violations (nets), DRC violations
      - 0, 0, 0
    * - density rules left to the chip's fill
      - 15 of 15 fail without fill
    * - worst setup, worst hold at slow (1.08 V, 125 °C)
-     - 2.195 ns (``reg_addr`` to ``reg_rdata``), 0.307 ns (``reg_wdata`` to a register)
+     - 2.247 ns (``reg_addr`` to ``reg_rdata``), 0.308 ns (``reg_wdata`` to a register)
    * - worst setup, worst hold at fast (1.32 V, −40 °C)
-     - 3.130 ns (``reg_addr`` to ``reg_rdata``), 0.107 ns (``lol_event`` to STICKY)
+     - 3.151 ns (``reg_addr`` to ``reg_rdata``), 0.099 ns (``lol_event`` to STICKY)
    * - worst static IR drop in the flow's final report, VDD and VSS
      - 2.6 mV, 2.6 mV
 

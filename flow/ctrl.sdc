@@ -2,9 +2,10 @@ current_design ctrl
 
 # clocks
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
-# band 7 with vctrl at vdd reaches 1.797 GHz at ff_cold (datasheet, figures by corner),
-# so fdiv never runs faster than 1.797 GHz / 16, a period of 8.90 ns
-create_clock -name fdiv -period 8.90 [get_ports fdiv]
+# band 7 with vctrl at vdd reaches 1.818 GHz at ff_cold (oscillator bench in the model bench),
+# so fdiv never runs faster than 1.818 GHz / 16, a period of 8.80 ns; 8.60 ns leaves 2 % for
+# the oscillator's spread between runs
+create_clock -name fdiv -period 8.60 [get_ports fdiv]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -33,23 +34,23 @@ set_output_delay -clock ref_clk -min 0.0 [get_ports {reg_rdata[*]}]
 set_output_delay -clock ref_clk -max 10.0 $analog_outputs
 set_output_delay -clock ref_clk -min 0.0 $analog_outputs
 
-# clk_en feeds the output clock gate, whose latch is open only while the oscillator is low,
-# so it must settle within half a divided period
-set_output_delay -clock fdiv -max 4.45 [get_ports clk_en]
+# clk_en feeds the output clock gate, whose latch takes it at any phase of the oscillator;
+# half a divided period brings it there within the divided cycle that launched it
+set_output_delay -clock fdiv -max 4.30 [get_ports clk_en]
 set_output_delay -clock fdiv -min 0.0 [get_ports clk_en]
 
 # rst_n asserts at any time and is released through a two-flip-flop synchroniser in each
 # domain, so it has no hold check, only a bound that brings its release to both
 # synchronisers within one divided period
 set_input_delay -clock ref_clk 0.0 [get_ports rst_n]
-set_max_delay 8.90 -ignore_clock_latency -from [get_ports rst_n]
+set_max_delay 8.60 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # the Gray count crosses from fdiv into ref_clk and lock crosses into the fdiv domain as the
 # enable's clear; both are asynchronous and resolved by two flip-flops, so hold is not
 # checked and the delay is bounded by one divided period, which keeps the Gray bits' skew
 # below one count
-set_max_delay 8.90 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_clk]
-set_max_delay 8.90 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fdiv]
+set_max_delay 8.60 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_clk]
+set_max_delay 8.60 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fdiv]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fdiv]
