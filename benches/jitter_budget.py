@@ -15,22 +15,35 @@ from measure.spice import read_points, read_wrdata
 REFERENCE_DBC = ((1e3, -120.0), (10e3, -140.0), (100e3, -150.0), (1e6, -155.0), (10e6, -155.0),
                  (25e6, -155.0))
 
-# Kicks into r1 of 0.5 fC each, about a hundredth of the node's charge swing. Successive kicks
-# are 3 periods plus the golden section apart, so that their phases spread evenly over the cycle
-# however far the ring's period lies from the planned one. A kick of twice the charge follows
-# four of them by exactly 4 periods, at the same phase, to test the kicks' linearity. A kick's
-# shift is read from 2.5 periods after it, by when the ring's amplitude has settled to 0.3 % of
-# the shift.
-KICKS = 20
+# Kicks into r1 of 0.5 fC each, about a hundredth of the node's charge swing. The even kicks
+# step by the golden section of a cycle and each odd kick lands half a cycle after the even one
+# before it, so that either half alone spreads evenly over the cycle. The phases hold only for
+# the ring's own period, which a short run without kicks measures first, because the band
+# table's lock voltage leaves the ring about 0.1 % off and that drift over 150 periods bunched
+# the halves' phases. A kick of twice the charge follows four of them by exactly 4 periods, at
+# the same phase, to test the kicks' linearity. A kick's shift is read from 2.5 periods after
+# it, by when the ring's amplitude has settled to 0.3 % of the shift, over at least one period
+# before the next kick.
+KICKS = 40
 KICK_C = 0.5e-15
-DOUBLED_AFTER = (3, 8, 13, 18)
-KICK_SPACING = 3 + (math.sqrt(5) - 1) / 2
+DOUBLED_AFTER = (7, 17, 27, 37)
+HALVES_LIMIT = 0.25
+GOLDEN = (math.sqrt(5) - 1) / 2
 REPEAT_SPACING = 4
 KICK_WIDTH_S = 20e-12
 SETTLE_PERIODS = 2.5
 LEAD_S = 4e-9
 REFERENCE_PERIODS = 4
-STEPS_A_PERIOD = 200
+# 200 steps a period moved the ring's white noise by 0.8 % at twice the CPU
+STEPS_A_PERIOD = 100
+
+# both starving gates held at their cycle average, then each stepped alone by 5 mV in the
+# direction that speeds the ring; the frequency is read over whole periods in each window
+GATE_STEP_V = 0.005
+SPLIT_LEAD_S = 3e-9
+SPLIT_PERIODS = 8
+SPLIT_SETTLE_PERIODS = 2
+SPLIT_STEP_S = 20e-12
 
 INSTANTS = 16
 RING_DEVICES = ("xpi1", "xni1", "xps1", "xns1")
@@ -39,6 +52,7 @@ SPOT_HZ = 1e6
 
 RING_SETUP = "jitter_ring_setup.spice"
 RING_POINTS = "jitter_ring_points.spice"
+SPLIT_SETUP = "jitter_split_setup.spice"
 NOISE_SETUP = "jitter_noise_setup.spice"
 SPECTRA = "jitter_phase_noise.txt"
 
@@ -54,9 +68,14 @@ def band_lines(band, vctrl, ac=False):
     return lines
 
 
+def kick_phase(k):
+    return (k // 2 * GOLDEN + 0.5 * (k % 2)) % 1.0
+
+
 def kick_plan(period):
     """Every kick in time order, and the numbers of the doubled ones."""
     time = LEAD_S + (REFERENCE_PERIODS + 0.25) * period
+    shortest = SETTLE_PERIODS + 1
     kicks, doubled = [], []
     for k in range(KICKS):
         kicks.append(jitter.Kick(time + KICK_WIDTH_S / 2, KICK_C))
@@ -64,8 +83,20 @@ def kick_plan(period):
             time += REPEAT_SPACING * period
             doubled.append(len(kicks))
             kicks.append(jitter.Kick(time + KICK_WIDTH_S / 2, 2 * KICK_C))
-        time += KICK_SPACING * period
+        step = (kick_phase(k + 1) - kick_phase(k)) % 1.0
+        time += (step + math.ceil(shortest - step)) * period
     return kicks, doubled
+
+
+def ring_period(corner, band, vctrl, period):
+    """The ring's period with band and vctrl held, from a run as long as the kick run's lead."""
+    stop = LEAD_S + (REFERENCE_PERIODS + 4) * period
+    write(corner.folder / "jitter_ring_lead", RING_SETUP, band_lines(band, vctrl) + [
+        ".tran 1p %.4gn 0 %.4gp" % (stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
+    _, cpu, folder = run(corner, "jitter_ring", name="jitter_ring_lead", shared=True)
+    wave = read_wrdata(folder / "jitter_ring.txt")
+    rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
+    return 1 / jitter.held_frequency(rises, LEAD_S + period, stop), cpu
 
 
 def kick_source(kicks):
@@ -82,6 +113,7 @@ def write(folder, name, lines):
 
 
 def ring_kicks(corner, band, vctrl, period):
+    period, lead_cpu = ring_period(corner, band, vctrl, period)
     kicks, doubled = kick_plan(period)
     stop = kicks[-1].time_s + (SETTLE_PERIODS + 1.5) * period
     write(corner.folder / "jitter_ring", RING_SETUP,
@@ -96,7 +128,45 @@ def ring_kicks(corner, band, vctrl, period):
     falls = edges.crossings(t, out, level, "fall", "vco_out")
     measured, shifts = jitter.kick_shifts(rises, falls, kicks, LEAD_S, SETTLE_PERIODS * period)
     single = [shift for k, shift in enumerate(shifts) if k not in doubled]
-    return wave, rises, measured, single, [shifts[k] for k in doubled], cpu
+    return wave, rises, measured, single, [shifts[k] for k in doubled], lead_cpu + cpu
+
+
+def split_plan(period):
+    """(start, stop) of the windows with both gates at rest, nsum stepped and pst stepped."""
+    windows = []
+    start = SPLIT_LEAD_S
+    for _ in range(3):
+        windows.append((start, start + SPLIT_PERIODS * period))
+        start += (SPLIT_PERIODS + SPLIT_SETTLE_PERIODS) * period
+    return windows
+
+
+def gate_sources(windows, nsum, pst):
+    """Sources that hold the starving gates: nsum up after the first window, then back as pst
+    goes down after the second."""
+    (_, rest_end), (_, n_end), _ = windows
+    up = nsum + GATE_STEP_V
+    down = pst - GATE_STEP_V
+    n_points = [(0.0, nsum), (rest_end, nsum), (rest_end + SPLIT_STEP_S, up), (n_end, up),
+                (n_end + SPLIT_STEP_S, nsum)]
+    p_points = [(0.0, pst), (n_end, pst), (n_end + SPLIT_STEP_S, down)]
+    return [pwl("vhn xvco.nsum 0", n_points), pwl("vhp xvco.pst 0", p_points)]
+
+
+def gate_slopes(corner, band, vctrl, nodes, period):
+    """The ring frequency's slope in Hz/V against nsum alone and pst alone, both held at their
+    cycle averages, and the held frequency."""
+    nsum, pst = float(np.mean(nodes["nsum"])), float(np.mean(nodes["pst"]))
+    windows = split_plan(period)
+    stop = windows[-1][1] + period
+    write(corner.folder / "jitter_split", SPLIT_SETUP,
+          band_lines(band, vctrl) + gate_sources(windows, nsum, pst) + [".tran 1p %.4gn 0 %.4gp" % (
+              stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
+    _, cpu, folder = run(corner, "jitter_split", shared=True)
+    wave = read_wrdata(folder / "jitter_split.txt")
+    rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
+    rest, stepped_n, stepped_p = (jitter.held_frequency(rises, *window) for window in windows)
+    return (stepped_n - rest) / GATE_STEP_V, (stepped_p - rest) / -GATE_STEP_V, rest, nsum, pst, cpu
 
 
 def instants(wave, rises, period):
@@ -133,18 +203,24 @@ def ring_device_noise(corner, band, vctrl, nodes):
     return devices, min(shares), cpu
 
 
-def chain_and_pump(corner, band, vctrl):
-    write(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True))
+def chain_and_pump(corner, band, vctrl, slope_n, slope_p):
+    write(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
+        ".csparam slope_n=%.6e" % (slope_n * 1e-9), ".csparam slope_p=%.6e" % (slope_p * 1e-9)])
     log, cpu, folder = run(corner, "jitter_noise", shared=True)
     gains = read_points(log, "jitter_gain", ("nsum", "pst"))
+    weights = read_points(log, "jitter_weight", ("nsum", "pst"))
     mix = read_points(log, "jitter_mix", ("gain",))
     if len(gains) != 1 or len(mix) != 1 or gains[0][0] <= 0 or gains[0][1] >= 0 or abs(mix[0][0] - 1) > 1e-3:
         raise MeasureError("jitter_noise: starving gate gains from vctrl %s and their mix %s, expected "
                            "nsum rising, pst falling and the mix at 1" % (gains, mix))
+    split = jitter.GateSplit(slope_n, slope_p, *gains[0])
+    if len(weights) != 1 or not np.allclose(weights[0], split.weights(), rtol=1e-4, atol=0):
+        raise MeasureError("jitter_noise: gate weights %s, expected %s from the measured split" % (
+            weights, split.weights()))
     chain = jitter.read_noise(folder / "jitter_chain", ["onoise_spectrum"])["onoise_spectrum"]
     pump = jitter.read_noise(folder / "jitter_pump", ["onoise_spectrum"])["onoise_spectrum"]
     kept = pump[0] <= NOISE_FIT_HZ
-    return chain, jitter.white_and_flicker(pump[0][kept], pump[1][kept]), device_shares(log), cpu
+    return chain, jitter.white_and_flicker(pump[0][kept], pump[1][kept]), device_shares(log), split, cpu
 
 
 def device_shares(log, shown=4):
@@ -193,10 +269,26 @@ def budget(corner, table, values, loop_at):
     ring = jitter.ring_noise(sensitivity, phases, devices)
     note("ring device noise at %d instants: stage devices %s give at least %.0f %% of the noise "
          "into r1 at 1 MHz" % (INSTANTS, ", ".join(RING_DEVICES), share * 100))
+    hertz2 = (2 * math.pi) ** -2
     note("ring frequency noise %.3g Hz2/Hz white and %.3g Hz2 of flicker (K/f)" % (
-        ring.white / (2 * math.pi) ** 2, ring.flicker / (2 * math.pi) ** 2))
+        ring.white * hertz2, ring.flicker * hertz2))
+    even, odd, spread = jitter.white_halves(jitter.Sensitivity(shifts[0::2]), jitter.Sensitivity(shifts[1::2]),
+                                            phases, devices, HALVES_LIMIT)
+    note("ring white frequency noise from the %d even kicks %.3g Hz2/Hz and from the %d odd kicks "
+         "%.3g Hz2/Hz, %.1f %% apart" % (len(shifts[0::2]), even * hertz2, len(shifts[1::2]),
+                                        odd * hertz2, spread * 100))
 
-    chain, (pump_white, pump_flicker), ranked, chain_cpu = chain_and_pump(corner, band, vctrl)
+    slope_n, slope_p, held, nsum, pst, split_cpu = gate_slopes(corner, band, vctrl, nodes, measured)
+    note("ring with nsum and pst held at their cycle averages %.4f and %.4f V runs at %.4f GHz, and "
+         "%.0f mV on nsum alone moves it %+.2f MHz and %.0f mV on pst alone %+.2f MHz" % (
+             nsum, pst, held * 1e-9, GATE_STEP_V * 1e3, slope_n * GATE_STEP_V * 1e-6,
+             -GATE_STEP_V * 1e3, -slope_p * GATE_STEP_V * 1e-6))
+
+    chain, (pump_white, pump_flicker), ranked, split, chain_cpu = chain_and_pump(
+        corner, band, vctrl, slope_n, slope_p)
+    note("starving gates from vctrl: nsum %.4f, pst %.4f V/V; nsum sets %.0f %% and pst %.0f %% of "
+         "the frequency's move, the shares with which the chain's gate noise is mixed" % (
+             split.gain_n, split.gain_p, split.share_n * 100, split.share_p * 100))
     tail_slope = loopgain.slope_at(table.vctrl, 8 * table.icp[band], min(max(vctrl, 0.30), 0.80))
     spot = math.sqrt(jitter.log_interpolate(SPOT_HZ, chain[0], chain[1] ** 2))
     note("unit-current chain at 1 MHz: %.0f nV/rtHz at vctrl, %.1f pA/rtHz of tail current over "
@@ -217,8 +309,9 @@ def budget(corner, table, values, loop_at):
     for name in jitter.SOURCES:
         note("jitter from %s %.2f ps rms, 10 kHz to 25 MHz" % (name, each[name] * 1e12))
     note("jitter estimate %.2f ps rms at %.0f MHz" % (total * 1e12, n * F_REF / 1e6))
-    note("jitter decks ran in %.0f s of CPU (kicks %.0f s, ring noise %.0f s, chain and pump %.0f s)" % (
-        ring_cpu + noise_cpu + chain_cpu, ring_cpu, noise_cpu, chain_cpu))
+    note("jitter decks ran in %.0f s of CPU (kicks %.0f s, ring noise %.0f s, gate split %.0f s, "
+         "chain and pump %.0f s)" % (ring_cpu + noise_cpu + split_cpu + chain_cpu, ring_cpu, noise_cpu,
+                                     split_cpu, chain_cpu))
 
     columns = [f] + [jitter.sideband_dbc(spectra[name]) for name in jitter.SOURCES]
     columns.append(jitter.sideband_dbc(sum(spectra.values())))

@@ -24,9 +24,10 @@ xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
 * pump output current as a voltage, 1 v a ampere
 hsense sense 0 vctrl 1
 
-* The ring's starving gates, each divided by its gain from vctrl and averaged, since the
-* nmos and pmos sides set the ring's speed alike. Their noise is then the chain's noise
-* referred to vctrl.
+* The ring's starving gates, each weighted by the frequency's slope against that gate alone
+* (slope_n, slope_p, measured by the jitter budget with the gates held) and the sum scaled so
+* that vctrl itself reaches chain at a gain of 1. Their noise is then the chain's noise referred
+* to vctrl.
 echain nmix 0 xvco.nsum 0 1
 epchain chain nmix xvco.pst 0 1
 
@@ -46,9 +47,11 @@ echo "jitter_op $&ip $&ir $&vn $&vp"
 ac lin 1 1k 1k
 let gn = real(v(xvco.nsum))
 let gp = real(v(xvco.pst))
-let kn = 0.5/gn
-let kp = 0.5/gp
+let ks = slope_n*gn + slope_p*gp
+let kn = slope_n/ks
+let kp = slope_p/ks
 echo "jitter_gain $&gn $&gp"
+echo "jitter_weight $&kn $&kp"
 alter echain gain = $&kn
 alter epchain gain = $&kp
 ac lin 1 1k 1k

@@ -139,6 +139,73 @@ class Sensitivity:
         return float(np.mean(self.at(grid)))
 
 
+def white_halves(sensitivity_even, sensitivity_odd, instants, devices, limit=0.25):
+    """White frequency noise of the ring from the even and from the odd kicks alone, in
+    rad^2/s^2/Hz, and the larger over the smaller less one.
+
+    Halves that differ by more than LIMIT mean that the kicks do not resolve the sensitivity,
+    or that some kicks were misread.
+    """
+    even = ring_noise(sensitivity_even, instants, devices).white
+    odd = ring_noise(sensitivity_odd, instants, devices).white
+    if not (even > 0 and odd > 0 and math.isfinite(even) and math.isfinite(odd)):
+        raise MeasureError(f"sensitivity halves: white noise {even!r} and {odd!r} must be positive")
+    spread = max(even, odd) / min(even, odd) - 1
+    if spread > limit:
+        raise MeasureError(f"sensitivity halves: white noise {even:.4g} from the even kicks and "
+                           f"{odd:.4g} from the odd ones differ by {spread * 100:.0f} %, more than "
+                           f"{limit * 100:.0f} %")
+    return even, odd, spread
+
+
+# starving gates
+
+def held_frequency(rises, start_s, stop_s):
+    """Mean frequency from the rising edges between START_S and STOP_S."""
+    rises = _edge_array(rises, "rising")
+    inside = rises[(rises >= start_s) & (rises < stop_s)]
+    if inside.size < 3:
+        raise MeasureError(f"gate split: {inside.size} rising edges between {start_s * 1e9:.3f} and "
+                           f"{stop_s * 1e9:.3f} ns, at least 3 needed")
+    return (inside.size - 1) / float(inside[-1] - inside[0])
+
+
+@dataclass(frozen=True)
+class GateSplit:
+    """How the ring's frequency divides between its two starving gates as vctrl moves.
+
+    SLOPE is the frequency's slope against one gate alone in Hz/V, GAIN that gate's gain from
+    vctrl; the nmos gate nsum rises and the pmos gate pst falls with vctrl.
+    """
+
+    slope_n: float
+    slope_p: float
+    gain_n: float
+    gain_p: float
+
+    def __post_init__(self):
+        values = (self.slope_n, self.slope_p, self.gain_n, self.gain_p)
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"gate split: slopes and gains {values!r} must be finite")
+        if not (self.slope_n * self.gain_n > 0 and self.slope_p * self.gain_p > 0):
+            raise MeasureError(f"gate split: slopes {self.slope_n:.4g} and {self.slope_p:.4g} Hz/V "
+                               f"with gains {self.gain_n:.4g} and {self.gain_p:.4g} do not both "
+                               "raise the frequency with vctrl")
+
+    @property
+    def share_n(self):
+        n = self.slope_n * self.gain_n
+        return n / (n + self.slope_p * self.gain_p)
+
+    @property
+    def share_p(self):
+        return 1 - self.share_n
+
+    def weights(self):
+        """Factors on the two gates' noise that refer it to vctrl: share over gain."""
+        return self.share_n / self.gain_n, self.share_p / self.gain_p
+
+
 # device noise
 
 def white_and_flicker(f, density):

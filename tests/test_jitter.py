@@ -167,6 +167,87 @@ def test_read_noise_fails_on_garbled_missing_or_short_files(tmp_path):
         jitter.read_noise(empty, ["onoise_spectrum"])
 
 
+# sensitivity halves
+
+def peaked(phase):
+    """A sensitivity with one narrow peak near the end of the cycle, in rad/C."""
+    distance = (np.asarray(phase) - 0.9 + 0.5) % 1.0 - 0.5
+    return 2e14 * np.exp(-(distance / 0.12) ** 2) - 2e13
+
+
+def sampled(phases, scale=1.0):
+    return jitter.Sensitivity([jitter.KickShift(float(p), 1e-15, float(scale * peaked(p) * 1e-15))
+                               for p in phases])
+
+
+FLAT = {"m1": [(4e-24, 0.0)] * 16}
+INSTANTS = np.arange(16) / 16
+
+
+def test_planned_kicks_resolve_a_peaked_sensitivity_and_their_halves_agree():
+    fine = np.arange(100000) / 100000
+    truth = 3 * np.mean(peaked(fine) ** 2) * 4e-24
+    phases = [jitter_budget.kick_phase(k) for k in range(jitter_budget.KICKS)]
+    assert jitter.ring_noise(sampled(phases), INSTANTS, FLAT).white == near(truth, rel=0.05)
+    even, odd, spread = jitter.white_halves(sampled(phases[0::2]), sampled(phases[1::2]), INSTANTS, FLAT)
+    assert even == near(truth, rel=0.1) and odd == near(truth, rel=0.1)
+    assert spread < 0.1
+
+    # 20 kicks a golden section apart leave each half too sparse for the peak
+    coarse = [k * jitter_budget.GOLDEN % 1.0 for k in range(20)]
+    with pytest.raises(MeasureError, match="differ by"):
+        jitter.white_halves(sampled(coarse[0::2]), sampled(coarse[1::2]), INSTANTS, FLAT)
+
+
+def test_halves_check_takes_the_larger_over_the_smaller_in_both_orders():
+    phases = np.arange(20) / 20 + 0.01
+    for low, high in ((1.0, 1.1), (1.1, 1.0)):
+        even, odd, spread = jitter.white_halves(sampled(phases, low), sampled(phases, high), INSTANTS, FLAT)
+        assert max(even, odd) / min(even, odd) == near(1.21)
+        assert spread == near(0.21)
+    for low, high in ((1.0, 1.15), (1.15, 1.0)):
+        with pytest.raises(MeasureError, match="differ by 32 %"):
+            jitter.white_halves(sampled(phases, low), sampled(phases, high), INSTANTS, FLAT)
+
+
+def test_halves_check_refuses_a_half_without_noise():
+    phases = np.arange(20) / 20 + 0.01
+    with pytest.raises(MeasureError, match="must be positive"):
+        jitter.white_halves(sampled(phases), sampled(phases, 0.0), INSTANTS, FLAT)
+
+
+# starving gates
+
+def test_gate_split_known_unequal_split_in_both_orders():
+    split = jitter.GateSplit(6e9, -2e9, 0.05, -0.05)
+    assert split.share_n == near(0.75)
+    assert split.share_p == near(0.25)
+    assert split.weights() == pytest.approx((15.0, -5.0), rel=1e-9)
+    swapped = jitter.GateSplit(2e9, -6e9, 0.05, -0.05)
+    assert swapped.share_n == near(0.25)
+    assert swapped.weights() == pytest.approx((5.0, -15.0), rel=1e-9)
+    # equal gate slopes, unequal gains
+    assert jitter.GateSplit(4e9, -4e9, 0.06, -0.02).share_n == near(0.75)
+
+
+def test_gate_split_refuses_a_wrong_sign_or_garbled_figure():
+    with pytest.raises(MeasureError, match="do not both raise"):
+        jitter.GateSplit(6e9, 2e9, 0.05, -0.05)
+    with pytest.raises(MeasureError, match="do not both raise"):
+        jitter.GateSplit(-6e9, -2e9, 0.05, -0.05)
+    with pytest.raises(MeasureError, match="finite"):
+        jitter.GateSplit(math.nan, -2e9, 0.05, -0.05)
+
+
+def test_held_frequency_counts_whole_periods():
+    rises = 0.3e-9 + 1.25e-9 * np.arange(30)
+    assert jitter.held_frequency(rises, 5e-9, 20e-9) == near(800e6, rel=1e-9)
+    with pytest.raises(MeasureError, match="2 rising edges"):
+        jitter.held_frequency(rises, 5e-9, 7e-9)
+    with pytest.raises(MeasureError, match="do not rise"):
+        jitter.held_frequency(rises[::-1], 5e-9, 20e-9)
+
+
 # loop shaping and integration
 
 def tt_loop(n=18):
@@ -282,6 +363,34 @@ def test_kick_plan_spreads_phases_and_repeats_the_doubled_ones():
     single = [t for k, t in enumerate(times) if k not in doubled]
     phases = np.sort(((np.array(single) - single[0]) / period) % 1.0)
     assert np.max(np.diff(np.concatenate((phases, [phases[0] + 1])))) < 2.5 / jitter_budget.KICKS
+
+
+def test_kick_plan_spreads_each_half_over_the_cycle():
+    period = 1 / 900e6
+    kicks, doubled = jitter_budget.kick_plan(period)
+    single = np.array([kick.time_s for k, kick in enumerate(kicks) if k not in doubled])
+    assert np.min(np.diff(single)) / period >= jitter_budget.SETTLE_PERIODS + 1 - 1e-9
+    phases = ((single - single[0]) / period) % 1.0
+    for half in (phases[0::2], phases[1::2]):
+        ordered = np.sort(half)
+        assert np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1])))) < 2.5 / half.size
+    assert ((phases[1::2] - phases[0::2]) % 1.0) == pytest.approx(np.full(20, 0.5), abs=1e-9)
+
+
+def test_gate_sources_step_one_gate_a_window():
+    period = 1.1e-9
+    windows = jitter_budget.split_plan(period)
+    assert [stop - start for start, stop in windows] == pytest.approx([8 * period] * 3, rel=1e-9)
+    lines = jitter_budget.gate_sources(windows, 0.41, 0.67)
+    assert lines[0].startswith("vhn xvco.nsum 0 pwl(") and lines[1].startswith("vhp xvco.pst 0 pwl(")
+
+    def level(line, time):
+        numbers = [float(x) for x in re.findall(r"[-+0-9.e]+", line.split("pwl(", 1)[1]) if x not in "+-"]
+        return np.interp(time, numbers[0::2], numbers[1::2])
+
+    middles = [(start + stop) / 2 for start, stop in windows]
+    assert [level(lines[0], t) for t in middles] == pytest.approx([0.41, 0.415, 0.41], abs=1e-9)
+    assert [level(lines[1], t) for t in middles] == pytest.approx([0.67, 0.67, 0.665], abs=1e-9)
 
 
 def test_kick_source_carries_each_kick_charge():
