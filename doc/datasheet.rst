@@ -103,7 +103,7 @@ Blocks
    * - vco
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
        regulated to vctrl across R_d), base current of two units and band currents of 1, 2 and 4
-       units of I_u through PMOS switches, three-stage ring starved on both sides at I_t/4,
+       units of I_u through PMOS switches, three-stage ring starved on both sides at 3/8 of I_t,
        level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds its
        drain at the diode's voltage
      - 50

@@ -256,3 +256,75 @@ After the drawn pump, the logic and the model
      - The wall and CPU time of ``make test``, recorded in the README, and row ci-time of
        ``signoff/pending``.
 
+
+After the flow, the jitter budget and the strike campaign
+---------------------------------------------------------
+
+The control logic's flow, the jitter budget with the oscillator change it led to, the counter's
+retiming and the strike campaign were reviewed by working cases through their decks, constraints
+and measurement code at each corner, with short oscillator runs of the reviewer's own (5 mV on
+one starving gate, 60 kicks, the oscillator on its own supply).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The jitter budget referred the chain's noise to vctrl with both starving gates weighted
+       alike, but the ring follows nsum for 73 to 78 % of K_v at tt and ss_hot and 57 % at
+       ff_cold, so noise that reaches only pst (xnp, xpp) counted 3.6, 5.2 and 1.35 times too
+       strongly. The starving bias branch had been raised to I_t against that share.
+     - medium
+     - The budget measures each gate's slope with the other held and mixes the gate noise by the
+       measured shares (``benches/jitter_split.sp``). The branch stays at I_t in this release.
+     - Row jitter; the split notes of bench ``model``; ``tests/test_jitter.py``.
+   * - H2
+     - The oscillator draws 1.62 mW at tt against its 1.2 mW block budget (1.12 mW before the
+       jitter change), 0.35 mW of it in the starving bias branch at I_t.
+     - low
+     - None in this release: with the measured split the branch at I_t/4 would meet the jitter
+       row, but the strike campaign and the loop runs were made on the branch at I_t. The IP
+       draws 2.62 mW in lock against its 3.0 mW budget.
+     - Row power (bench ``loop``), row block-power of ``signoff/pending``.
+   * - H3
+     - Twenty kicks under-resolved the impulse sensitivity: 60 kicks raised the ring's white
+       noise by 14 % at ss_hot, and the halves of the 20 differed by a factor of 2.3.
+     - low
+     - 40 kicks planned on the ring's measured period, each half spread evenly over the cycle,
+       and the bench fails when the halves differ by more than 25 %.
+     - Bench ``model`` (halves printed at every corner); ``tests/test_jitter.py``.
+   * - H4
+     - The SDC bounded fdiv at 8.90 ns from the earlier ring's 1.797 GHz, but the larger ring
+       reaches 1.818 GHz at ff_cold with vctrl at vdd, an fdiv period of 8.80 ns.
+     - low
+     - fdiv and the crossing and reset bounds at 8.60 ns, 2 % inside 16/1.818 GHz.
+     - Rows slack_slow and slack_fast (bench ``flow``).
+   * - H5
+     - The search can leave band 0 at N = 17 at ff_cold, where f_c is 2.971 MHz, 1 % from the
+       specification's 3 MHz and above the design's own 2.8 MHz.
+     - low
+     - None in this release: α·R/R_d lower by 3 % would move ss_hot's lowest f_c from 1.92 to
+       about 1.86 MHz and raise jitter at ss_hot, where its margin is 0.95 ps.
+     - Row bandwidth at every corner; row bw-target of ``signoff/pending``.
+   * - H6
+     - The strike campaign's pulse-response model takes ζ·ω_n from the pump's DC current, while
+       the loop model takes it times the charge transfer's slope at lock (1.04 to 1.09), so
+       its ζ·ω_n is 4 to 9 % low.
+     - low
+     - None: below 1 % the model's recovery is set by the sharing time constant of 19 ns, and
+       ``doc/strikes.rst`` states which current the model takes.
+     - ``doc/strikes.rst``.
+
+Checked and sound: the budget's one-sided spectra, the sensitivity in rad/C, the weighting of
+white noise by the squared sensitivity and of each device's flicker by the squared cycle average,
+the pump's on-time weighting, the shaping of each source and the integration band; r2 and r3 taken
+from r1 (conservative for r3, whose level restorer adds 13 % of load); the oscillator's mirror
+ratios, α, g·e and its unstarved speed at ss_hot (3.43 GHz); the Liberty corners and derate of the
+flow and what its violations figure counts; the counter's new retiming, a master-slave pair on u
+and its complement; and the campaign's peak, period and recovery measurements and its model's
+equations.

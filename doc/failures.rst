@@ -270,6 +270,26 @@ tail diode. The review's hand estimate of 6 to 9 ps had counted white noise only
 The least room left is 0.8 ps of jitter at ss_hot, where the bias's unit-current device xu and
 the tail diode xnd carry half of the chain's noise, and 0.03 MHz of bandwidth at ff_cold.
 
+Jitter budget: gate weighting and kick resolution
+-------------------------------------------------
+
+The unit-current chain's noise was referred to vctrl by weighting the ring's two starving gates
+alike, but the ring's frequency follows nsum for 74, 79 and 58 % of its move (tt, ss_hot,
+ff_cold). The impulse sensitivity came from 20 kicks, and the white noise of its two halves
+differed by a factor of 2.3 at ss_hot (927 and 2160 Hz²/Hz). With 40 kicks on the same spacing
+the halves still differed by 66 % at tt, because the ring runs about 0.1 % off the planned
+period, so the kick phases drifted over the run, and the even kicks stepped by twice the golden
+section, about a quarter cycle, so they bunched together. Fixed: the budget measures each gate's
+slope with the other gate held (``benches/jitter_split.sp``) and mixes the gate noise by the
+measured shares, measures the ring's own period before it plans 40 kicks whose even and odd halves
+each spread evenly over the cycle, and fails when the halves differ by more than 25 %. ``signoff
+sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold`` on commit eb17f97 gives halves within
+2.5, 3.1 and 1.4 % and 13.01, 14.05 and 13.33 ps (before, 13.05, 14.18 and 13.29 ps). The starving
+bias branch had been raised to I_t against the overstated share of pst, and with the measured
+shares its old current of I_t/4 would have met the row too (14.1 ps at ss_hot, recombined from the
+chain deck outside the bench). It stays at I_t in this release, since the strike campaign and the
+loop runs were made on it, and the oscillator's power is listed in ``signoff/pending``.
+
 Divider bench found no operating point at slow and cold
 --------------------------------------------------------
 
