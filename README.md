@@ -152,12 +152,14 @@ that list.
 | Icarus Verilog (`iverilog`, `vvp`) | the loop model, which the loop bench also runs, and the logic bench |
 | `signoff` | corner headers and netlists for the benches, extraction, and the judging of every row |
 | Python 3 with the packages in `requirements.txt` (numpy, pytest) | bench scripts, measurement code and tests; `make` installs the packages with pip when they are missing |
+| OpenROAD, Yosys and the OpenROAD flow scripts in `$FLOW_HOME` (`/opt/orfs/flow`) with the ihp-sg13g2 platform, and KLayout | bench `flow`: synthesis, place and route, timing and DRC of the control logic |
 | GNU make | every target below |
 
 `make plots` also needs matplotlib, which it installs when it is missing. `.ci/run` installs
 make and the Python packages, installs Icarus, Magic and KLayout from Debian where they are
-missing, checks that ngspice, `signoff`, `iverilog`, `vvp`, `magic` and `klayout` are found and
-then calls `make test`. It installs neither the kit, ngspice nor `signoff`.
+missing, checks that ngspice, `signoff`, `iverilog`, `vvp`, `magic`, `klayout`, `openroad` and
+`yosys` are found and then calls `make test`. It installs neither the kit, ngspice, `signoff`
+nor the OpenROAD flow.
 
 ## Use
 
@@ -168,8 +170,10 @@ then calls `make test`. It installs neither the kit, ngspice nor `signoff`.
 | `make extracted` | draws the pump, extracts it and merges its parallel fingers into `build/layout/cp_merged.spice`, the netlist that the loop configuration simulates |
 | `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
-| `make plots` | redraws the plots in `doc/img` from the last `signoff sim ... loop --corner tt` run, or from the tt folder of bench loop named by `RUN=`, and the layout plot from a fresh `make layout` |
+| `make plots` | redraws the tuning curves and the lock transient in `doc/img` from the loop bench's runs of the last `make test` (or the folder of bench loop named by `RUN=`, holding its three corners), and the layout plot from a fresh `make layout` |
 | `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
+| `make flow` | runs the control logic through the stock OpenROAD flow on the ihp-sg13g2 platform and prints the bench `flow` figures, as CI does (`doc/logic.rst`) |
+| `make strikes` | runs the strike campaign outside CI: short transistor runs of the loop, started in lock at each corner, with one strike of 0.05 to 0.5 pC of either sign at each of eight nodes, beside the pulse-response model; results in `build/strikes`, table and plot in `doc/` (`doc/strikes.rst`) |
 | `make supply` | runs the oscillator at band 4 with vctrl held at 0.55 V, at tt with vdd at 1.14, 1.20 and 1.26 V, and prints its frequency against supply (`pushing_ghz_per_v`), outside CI, in `build/supply` |
 | `make clean` | removes `build`, the runs and the stored block decks among them |
 
@@ -219,12 +223,13 @@ run.
 | `ip/` | one SPICE subcircuit a block, the divider wrapper and the top `sibpll` |
 | `layout/` | the Magic script that draws the charge pump, and the KLayout step that adds the rppd's EXTBlock layer |
 | `rtl/` | the control logic in synthesisable SystemVerilog |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and scripts for the control logic |
 | `model/` | the real-number loop model in SystemVerilog, one module a block, and a hand-set typical parameter set for the logic bench |
 | `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, the model and logic testbenches, and the behavioural stand-ins |
 | `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement) |
 | `tools/` | the timer that `make test` runs under |
 | `tests/` | tests of the measurement code, its inputs, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | datasheet, pump layout, loop model, control logic, corner crossings, review findings, design failures and plots |
+| `doc/` | datasheet, pump layout, loop model, control logic and its flow, jitter budget, strike campaign, corner crossings, review findings, design failures, plots and the scripts that draw them |
 
 See `doc/datasheet.rst` for the blocks, ports and figures per block.
