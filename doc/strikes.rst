@@ -1,0 +1,252 @@
+Strike campaign
+===============
+
+A charge strike at the pump output lands on the filter's shunt capacitor C2 and moves vctrl, and
+with it the output period, until the filter and the loop have taken the charge away. The loop is
+sized so that a 0.2 pC strike there moves the period by a few percent and is forgotten within a
+fraction of a microsecond. The strike campaign checks the control-voltage pulse-response model
+of this behaviour against short transistor runs of the closed loop, at the pump output and at the
+other nodes where a strike reaches the loop: the C1 node of the filter, the pump's source, idle
+and reference nodes, and the oscillator's tail and starving nodes. It runs outside CI with
+``make strikes``.
+
+Pulse-response model
+--------------------
+
+The model follows the pulse response of "Modeling and analysis of single-event transients in
+charge pumps" (Zhao, Li, Zhang and Li, section 2), with the shunt capacitor kept. A charge Q at
+the pump output first lands on the output capacitance, C2 and the node's own capacitance C_node,
+and then shares onto C1 through R. What is left on the whole filter is removed by the loop at the
+rate ζ·ω_n:
+
+.. math::
+
+   C_o = C_2 + C_{node}, \qquad C_t = C_1 + C_o, \qquad \tau = R\,\frac{C_1 C_o}{C_t}
+
+   \Delta V(t) = Q\left(\frac{1}{C_o} - \frac{1}{C_t}\right) e^{-t/\tau}
+               + \frac{Q}{C_t}\, e^{-\zeta\omega_n t}, \qquad \Delta V_{peak} = \frac{Q}{C_o}
+
+   \zeta\omega_n = \frac{R\,C_1\,\omega_n^2}{2}, \qquad \omega_n^2 = \frac{I_{cp} K_v}{N\,C_t}
+
+The period moves by :math:`|f/(f + K_v \Delta V) - 1|`, with f = N·f_ref and K_v in Hz/V, so a
+negative strike moves it further than a positive one of the same size. The model's recovery time
+is the time after the strike from which this stays within 1 %. Both terms of ΔV(t) decay with
+the sign of Q, so the deviation falls monotonically and the time is found by bisection
+(``measure/strike.py``).
+
+The values come from the corner's own block benches, as the loop model's fit takes them (the
+filter deck for R, C1, C2 and C_node, the band table for K_v, the pump ratios for I_cp), at the
+band and vctrl where the transistor runs start in lock. K_v is the slope of the band table
+between the two grid points around that vctrl.
+
+Correction pulses
+~~~~~~~~~~~~~~~~~
+
+The model leaves out the phase that the excursion leaves behind. While vctrl is off, the divided
+clock gains or loses time, and the shared term of ΔV(t) leaves
+
+.. math::
+
+   \Delta\varphi = \frac{K_v}{f}\, Q\left(\frac{1}{C_o} - \frac{1}{C_t}\right)\tau
+
+at the PFD. The loop removes it over the following reference cycles, each comparison with a pump
+pulse of I_cp for Δφ, which puts I_cp·Δφ onto C_o and moves the period once more. A pulse moves
+the period by 1 % when
+
+.. math::
+
+   \Delta\varphi_{1\%} = 0.01\,\frac{f}{K_v}\,\frac{C_o}{I_{cp}}
+
+and the model's recovery can only hold while the phase left is below that, that is for charges
+up to 0.1 pC·Δφ_1%/Δφ(0.1 pC). I_cp is the pump current at the lock point, the one that
+gives the loop its ζ·ω_n. The model table below lists this largest charge for each corner.
+
+Runs
+----
+
+Every case is one transistor run of ``benches/loop.sp``, the closed-loop deck of the loop bench,
+with the extracted pump and the other blocks from their schematics, trap integration, a 20 ps
+step limit and one thread. It starts in lock exactly as the loop bench's lock run does: a
+settling run with the oscillator and divider behavioural and two open-loop start runs give the
+starting vctrl and the first reference edge (``start_in_lock`` in ``benches/loop.py``, once a
+corner, stored in ``build/strikes/CORNER/start.json`` under a digest of the corner, its netlist
+and the loop decks). The strike comes 1.5 reference cycles after the first reference edge at the
+PFD, midway between two comparisons. It is the loop bench's double-exponential current of 50 ps
+rise and 200 ps fall, carrying exactly Q into the node for a positive charge and out of it for a
+negative one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Net in the loop deck
+     - Model
+   * - vctrl, the pump output
+     - ``vctrl``
+     - applies
+   * - c1, the C1 node of the filter
+     - ``xdut.xlpf.mid``
+     - bound
+   * - up_source, the up current source's drain
+     - ``xdut.xcp.su``
+     - bound
+   * - down_source, the down current source's drain
+     - ``xdut.xcp.sd``
+     - bound
+   * - idle, the node held at vctrl by the replica amplifier
+     - ``xdut.xcp.idle``
+     - bound
+   * - icp_ref, the pump's reference from the oscillator
+     - ``xdut.icp_ref``
+     - none
+   * - vco_tail, the oscillator's tail diode and n-side starving gate
+     - ``xdut.xvco.nsum``
+     - none
+   * - vco_starve_p, the oscillator's p-side starving gate
+     - ``xdut.xvco.pst``
+     - none
+
+A charge at a bound node reaches vctrl only in part, so the model's figures for the same charge
+at vctrl bound what the transistors may show there. Inside the oscillator and at the pump's
+reference the model does not apply, and the transistor figures stand alone. The pump's inner
+nets are reached from the top deck by their schematic names, which the extracted netlist keeps.
+Each run also writes the struck node's voltage, and its level before the strike and its move
+after it are recorded, so a name that missed its net would show as a node at 0 V with no load.
+Every inner node sat at its bias before the strike (0.39 to 0.79 V over the three corners) and
+moved with the charge.
+
+A run's figures are taken from the strike to the end of the run:
+
+- vctrl peak: the largest move of vctrl from its time average over the 5 ns before the strike,
+  with its sign,
+- period: the largest deviation of an output period from 1/(N·f_ref), over the periods that start
+  after the strike (``max_period_deviation_pct``),
+- recovery: the time from the strike to the end of the last period outside 1 %, with at least
+  10 ns of good periods before the run ends; a case with less is not back
+  (``period_recovery`` in ``measure/edges.py``).
+
+A strike at vctrl is watched for three times the model's recovery and 60 ns more, and any other
+strike for 60 ns. A case that is not back by then is run once more with the watch lengthened by
+the vctrl watch for the same charge, and a case that is still not back is recorded as not back
+within that watch. The period of a loop in lock deviates from nominal by 0.2 to 0.3 % at most
+before any strike, from the pump's pulses at each comparison, well inside the 1 %.
+
+Running
+-------
+
+``make strikes`` runs ``signoff sim signoff/strikes.toml strikes`` at tt, ss_hot and ff_cold in
+turn, each into ``build/signoff/strikes_CORNER``. The configuration holds the loop
+configuration's library with the extracted pump and the one bench, which judges no row and is
+never part of a sign-off run. The bench, ``benches/strikes.py``, runs four cases at a time, each
+in ``build/strikes/CORNER/CASE``, and adds each case's result and CPU time to
+``build/strikes/results.csv`` as it ends. A case already recorded for the same start is not run
+again, so an interrupted campaign resumes where it stopped. At the end ``doc/strikes.py`` writes
+``doc/strikes_results.csv``, the tables in ``doc/strikes_table.rst`` and ``doc/img/strikes.png``
+from that file, and lists every case that did not run.
+
+The cases of a corner run in order of weight: the pump output at every charge, then every other
+node at the specification's 0.2 and 0.5 pC, then the rest. ``STRIKE_CASES=N`` covers only the
+first N of them, and ``STRIKE_CORNERS`` names the corners.
+
+Results
+-------
+
+The tables below are generated by ``make strikes`` from the campaign's runs, transistor runs of
+the closed loop with the extracted pump. They ran from commits 30d3ee0 and d4bb0f0 at tt,
+71c7d0c and 4b13af4 at ss_hot and 863bc4c at ff_cold, which differ only in the campaign's own
+scripts (a rounding fix in the measurement, the watch at vctrl, the order of the cases), and
+every case of a corner started from the same stored start in lock, made at the first of them.
+The strikes at vctrl at tt were watched for 1.5 times the model's recovery and 60 ns, the later
+ones for three times. The whole sweep, 80 cases, ran at tt. At ss_hot and ff_cold the first 38
+cases ran (``STRIKE_CASES=38``), the pump output at every charge and every other node at 0.2 and
+0.5 pC. The tables list the other cases as not run, and
+``doc/strikes_results.csv`` holds every case with its CPU time.
+
+.. figure:: img/strikes.png
+
+   Largest period deviation and recovery time against the strike charge. Lines are the
+   pulse-response model at each corner, solid for positive and dashed for negative charge.
+   Triangles are the transistor runs at vctrl, and the small translucent marks in the corner's
+   colour are the other nodes. Deviations above 35 % are drawn at the top with their values.
+
+At the pump output
+~~~~~~~~~~~~~~~~~~
+
+The peak of vctrl follows Q/C_o at every charge and corner, 5 to 7 % below it (0.933 to 0.952
+of the model), because part of the charge has already left for C1 when the strike current ends.
+The largest period deviation lies between 4 % below and 30 % above the model's up to 0.3 pC,
+mostly 10 to 20 % above it. The loop in lock
+already deviates by 0.2 to 0.3 % before any strike, which weighs most at the smallest charge,
+and the model takes K_v from two grid points of the band table around the lock voltage. At
+−0.5 pC and ff_cold the model gives 28.1 % against 20.4 %, since it keeps K_v constant over a
+move of a quarter of a volt while the oscillator's gain falls towards the bottom of the window.
+
+The model's recovery holds where the correction pulses stay small, that is below the largest
+charge of the model table: 0.14 pC at tt, 0.29 pC at ss_hot and 0.08 pC at ff_cold. There the
+transistor runs come back within 4 ns of the model (6.7 against 8.8 ns at +0.05 pC and tt,
+31.2 against 32.5 ns at −0.2 pC and ss_hot). From 0.2 pC on they take 2.3 to 3.1 times as long:
+96 to 118 ns after 0.2 pC at tt and ff_cold against the model's 38 to 41 ns, 133 ns after
+0.3 pC at ss_hot against 43 ns, and 161 to 177 ns after 0.5 pC at every corner against 59 to
+72 ns. In the run of +0.2 pC at tt the divided clock is 0.88 ns early at the third comparison
+after the strike, and each down pulse then lengthens the period by up to 1.3 %, until the phase
+error has fallen to about 0.5 ns, some 110 ns after the strike. ff_cold at 0.1 pC lies just
+above its largest charge, and there the negative strike came back after 73 ns and the positive
+one after 22 ns.
+
+The loop model of ``doc/model.rst``, which samples the PFD and pump at each comparison, gives
+0.099, 0.033 and 0.102 µs after 0.2 pC and 0.177, 0.176 and 0.158 µs after 0.5 pC (rows
+strike_recovery and strike_recovery_05 of the fresh-clone run of commit cacfa46, at tt, ss_hot
+and ff_cold). These match the transistor runs' 96 to 114, 30 to 33 and 116 to 118 ns and 174 to
+176, 173 to 177 and 161 to 173 ns far better than the pulse-response model, because they include
+the correction pulses. Every case at the pump output was back within 1 % within 177 ns, far
+inside the 2 µs of the specification.
+
+At the other nodes
+~~~~~~~~~~~~~~~~~~
+
+A strike at the C1 node, at the pump's source and idle nodes or at its reference moves vctrl by
+at most 16 mV (icp_ref at +0.5 pC and ff_cold) and the period by at most 1.45 % (icp_ref at +0.5 pC
+and ff_cold, back after 12.6 ns). At the bound nodes the model's peak and period for the same charge
+at vctrl bound every case. Its recovery does not bound the C1 node at ff_cold: there 0.5 pC leaves
+Q/C_t, 1.2 to 1.3 % of period, on the whole filter, which the loop removes at its own rate, and
+the period came back after 67 ns (+0.5 pC) and 213 ns (−0.5 pC) against the model's 71 and
+72 ns for the pump output.
+
+The up source's drain is a p-type diffusion and the down source's an n-type one, so a strike
+there collects positive charge at su and negative charge at sd. The other sign was run as the
+sweep asks, and with no junction to clamp it the node went far outside the supplies (su to
+−7.3 V after −0.5 pC at tt, sd to +6.1 V after +0.5 pC) while vctrl moved by 2.5 to 8.8 mV.
+
+The oscillator's tail node and its p-side starving gate are the sensitive nodes. They set the
+current of every ring stage, and a strike there moves the period directly, without the filter
+in between. After 0.2 pC the period moved by up to 7.2 % at tt, 14.1 % at ss_hot and 85.4 % at
+ff_cold (vco_starve_p, +0.2 pC), and after 0.5 pC by up to 27.2 % at tt and ss_hot and 199.8 %
+at ff_cold (vco_starve_p, +0.5 pC), a period three times the nominal one. The node itself moved
+by 60 to 530 mV after 0.2 pC at ff_cold, where the starving devices' current is steepest in their
+gate voltage. The tail node is the drain of an n-type diode and collects negative charge, which
+slowed the ring by 45.8 % after 0.2 pC and 115.7 % after 0.5 pC at ff_cold. The specification's
+25 % applies to a strike at the pump output, and these nodes lie outside it
+(``doc/failures.rst``). The phase that such a strike leaves is removed by the same correction
+pulses, and the period was back within 1 % after at most 136 ns.
+
+What ran
+--------
+
+The campaign's cases took 16 900 s of CPU on one core each: 8058 s for the 80 cases at tt,
+3259 s for 38 at ss_hot and 5583 s for 38 at ff_cold. A case took 50 to 216 s in one run, and
+187 to 379 s in the 21 cases that were watched again. The start in lock took 233 s at ff_cold (settling
+run and both start runs), and the block decks came from the stored decks. Five runs ended
+before their results: one on a rounding of the run's last point, since fixed, and four at
+ff_cold that were stopped from outside. Each was run again and its row replaced. Not run are
+the 42 cases a corner at ss_hot and ff_cold beyond ``STRIKE_CASES=38``: the other nodes at 0.05,
+0.1 and 0.3 pC. A later ``make strikes`` without ``STRIKE_CASES`` runs them and keeps every
+case already recorded.
+
+Tables
+------
+
+The model's values at each corner, and every case with both signs of a charge on one row
+(positive / negative). Model figures marked <= bound a node whose charge reaches vctrl only in
+part. A recovery of 0.0 means that no period left the 1 % after the strike.
+
+.. include:: strikes_table.rst
