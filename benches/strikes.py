@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Strike campaign at one corner, outside sign-off: short transistor runs of the closed loop, each
-started in lock with one charge strike at one node, judged beside the control-voltage
-pulse-response model. Each case's result is added to build/strikes/results.csv as it ends, and a
-case already recorded there for the same circuit and start is not run again."""
+"""Strike campaign at one corner, outside sign-off, beside the control-voltage pulse-response model."""
 
 import csv
 import hashlib
@@ -11,8 +8,8 @@ import os
 import subprocess
 import threading
 from collections import namedtuple
-from dataclasses import asdict
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import asdict
 
 import numpy as np
 
@@ -29,9 +26,9 @@ TIMEOUT_S = 3600
 
 Node = namedtuple("Node", "name net model")
 
-# model: applies at the pump output; bound where the charge reaches vctrl only in part, so the
-# model's figures for a strike at vctrl bound the move there; none inside the oscillator and the
-# pump's reference
+# The model applies at the pump output. Where the charge reaches vctrl only in part, its figures
+# for a strike at vctrl bound the move there; inside the oscillator and at the pump's reference
+# it does not apply.
 NODES = (
     Node("vctrl", "vctrl", "applies"),
     Node("c1", "xdut.xlpf.mid", "bound"),
@@ -61,9 +58,9 @@ SHORT_WATCH = 60e-9
 WATCH_FACTOR = 3.0
 WATCH_MARGIN = 60e-9
 
-COLUMNS = ("corner", "node", "net", "model", "charge_pc", "vctrl_peak_mv", "node_level_v", "node_peak_mv", "period_pct",
-           "recovery_ns", "watch_ns", "model_peak_mv", "model_period_pct", "model_recovery_ns", "cpu_s",
-           "error", "start_key")
+COLUMNS = ("corner", "node", "net", "model", "charge_pc", "vctrl_peak_mv", "node_level_v", "node_peak_mv",
+           "period_pct", "recovery_ns", "watch_ns", "model_peak_mv", "model_period_pct", "model_recovery_ns",
+           "cpu_s", "error", "start_key")
 
 _writing = threading.Lock()
 
@@ -119,7 +116,11 @@ def recorded(key):
     has a result."""
     if not RESULTS.is_file():
         return set()
-    rows = list(csv.DictReader(RESULTS.open()))
+    with RESULTS.open() as source:
+        rows = list(csv.DictReader(source))
+    for number, row in enumerate(rows, start=2):
+        if any(row.get(column) is None for column in COLUMNS):
+            raise MeasureError("%s line %d lacks a column" % (RESULTS, number))
     return {(row["corner"], row["node"], round(float(row["charge_pc"]), 3)) for row in rows
             if row["start_key"] == key and not row["error"]}
 
@@ -238,11 +239,12 @@ def main():
                                  model.tau_s * 1e9, model.kv_hz_per_v / 1e9, model.zeta_wn))
 
     done = recorded(key)
+    missing = [(node, charge) for node, charge in cases()
+               if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
     chosen = cases()[:LIMIT] if LIMIT > 0 else cases()
-    todo = [(node, charge) for node, charge in chosen if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
+    todo = [case for case in missing if case in chosen]
     note("%d of %d cases recorded for this start, %d of the first %d to run on %d cores" % (
-        len(cases()) - len([case for case in cases() if (corner.name, case[0].name, round(case[1] * 1e12, 3)) not in done]),
-        len(cases()), len(todo), len(chosen), WORKERS))
+        len(cases()) - len(missing), len(cases()), len(todo), len(chosen), WORKERS))
     failed = 0
     with ThreadPoolExecutor(WORKERS) as pool:
         futures = [pool.submit(campaign_case, corner, start, model, key, node, charge) for node, charge in todo]

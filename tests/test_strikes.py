@@ -107,7 +107,7 @@ def test_results_resume_by_key(tmp_path, monkeypatch):
 def test_results_refuse_a_garbled_file(tmp_path, monkeypatch):
     monkeypatch.setattr(strikes, "RESULTS", tmp_path / "results.csv")
     (tmp_path / "results.csv").write_text("corner,node\ntt,vctrl\n")
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match="line 2"):
         strikes.recorded("abc")
 
 
