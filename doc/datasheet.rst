@@ -188,9 +188,11 @@ Integration
    * - reference
      - CMOS levels from vss to vdd, 50 MHz, duty cycle 40 to 60 % (the PFD acts on rising
        edges only), edges of 50 to 100 ps as the benches drive it through a kit buffer
-   * - reference jitter, assumed
-     - at most 2 ps rms from 10 kHz to 25 MHz. Inside the loop bandwidth the reference's jitter
-       reaches clk_out unchanged in time, so it adds to the loop's own jitter directly.
+   * - reference phase noise, assumed
+     - a 50 MHz crystal oscillator with L(f) of −120, −140, −150 and −155 dBc/Hz at 1 kHz,
+       10 kHz, 100 kHz and 1 MHz and above, 0.41 ps rms from 10 kHz to 25 MHz
+       (``doc/jitter.rst``). Inside the loop bandwidth the reference's jitter reaches clk_out
+       unchanged in time, so a noisier reference adds to the loop's own jitter directly.
    * - output clock
      - clk_out held low outside lock by the latch clock gate (`Output clock`_), duty cycle 50.1
        to 50.3 %, rise 56 to 109 ps and fall 51 to 98 ps into 200 fF
@@ -203,6 +205,69 @@ Integration
      - none in the analog blocks. With cp_en low the pump steers both currents into the idle
        branch, and with clk_en low the output chain stops, but the bias, the oscillator, the
        divider and the amplifiers keep running.
+
+Jitter
+------
+
+The integrated jitter at clk_out is an estimate from simulated noise sensitivities and device
+noise, shaped by the fitted sampled loop at the corner's lock point (``doc/jitter.rst``). No
+transient noise run is made. The figures below are from ``signoff sim signoff/sibpll.toml model
+--corner tt,ss_hot,ff_cold`` on commit eb17f97, in ps rms from 10 kHz to 25 MHz, with the pump
+extracted and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, N = 18
+     - ss_hot, N = 20
+     - ff_cold, N = 16
+   * - ring devices
+     - 9.38
+     - 8.63
+     - 10.08
+   * - unit-current chain (bias, band currents, V-to-I converter, starving mirrors)
+     - 8.91
+     - 11.03
+     - 8.61
+   * - pump, weighted by its on-time
+     - 0.90
+     - 0.87
+     - 0.84
+   * - filter resistor
+     - 1.02
+     - 0.83
+     - 1.06
+   * - reference, assumed
+     - 0.20
+     - 0.18
+     - 0.22
+   * - total (row jitter, at most 15)
+     - 13.01
+     - 14.05
+     - 13.33
+
+.. image:: img/phase_noise_tt.png
+
+The oscillator also moves with the supply, since the band currents follow vmid, which follows
+vdd: 0.68 GHz/V at band 4 with vctrl held at 0.55 V (``make supply``, tt, on the ring starved at
+I_t/4 before the jitter change, not repeated since). Supply noise is not in the budget, so 1 mV of
+supply noise inside the loop's bandwidth moves the output by about 0.68 MHz before the loop
+corrects it.
+
+Control logic
+-------------
+
+The control logic (``doc/logic.rst``) is synthesised, placed and routed by the stock OpenROAD
+flow on the ihp-sg13g2 platform (``flow/``), with the reference at 20 ns and fdiv at 8.60 ns,
+timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 %
+derate. From ``make flow`` on the constraints of this release: 999 cells (121 flip-flops) on a
+224.2 µm square block at 42.8 % utilisation, no routing, antenna or DRC violation apart from the
+15 density rules that the chip's fill meets, and worst slacks of 0.308 ns (hold) at slow and
+0.099 ns (hold) at fast.
+
+.. image:: img/ctrl_layout.png
+   :width: 50 %
 
 Charge pump layout
 ------------------

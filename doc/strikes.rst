@@ -134,7 +134,7 @@ before any strike, from the pump's pulses at each comparison, well inside the 1 
 Running
 -------
 
-``make strikes`` runs ``signoff sim signoff/strikes.toml strikes`` at tt, ss_hot and ff_cold in
+``make strikes`` runs ``signoff sim benches/strikes.toml strikes`` at tt, ss_hot and ff_cold in
 turn, each into ``build/signoff/strikes_CORNER``. The configuration holds the loop
 configuration's library with the extracted pump and the one bench, which judges no row and is
 never part of a sign-off run. The bench, ``benches/strikes.py``, runs four cases at a time, each
