@@ -7,6 +7,7 @@ import json
 import os
 import subprocess
 import threading
+from pathlib import Path
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict
@@ -172,7 +173,10 @@ def measure_case(corner, wave, net, charge, at, stop, period):
         raise MeasureError("run wrote no %s" % probe)
     node_peak = edges.peak_excursion(t, wave[probe], at, stop, BASELINE)
     level = float(np.interp(at, t, wave[probe]))
-    deviation = edges.max_period_deviation_pct(out, at, stop, period)
+    # the period in progress at the strike counts too, since a strike inside the oscillator
+    # stretches it at once
+    before = out[out <= at]
+    deviation = edges.max_period_deviation_pct(out, float(before[-1]) if before.size else at, stop, period)
     recovery = edges.period_recovery(out, at, period, TOLERANCE_PCT, HOLD)
     return vctrl_peak, level, node_peak, deviation, recovery
 
@@ -225,6 +229,47 @@ def campaign_case(corner, start, model, key, node, charge):
     return True
 
 
+def remeasure(folder=FOLDER):
+    """Measure every recorded case again from its stored run, and write the results file anew."""
+    results = folder / "results.csv"
+    if not results.is_file():
+        raise MeasureError("%s: no results" % results)
+    rows = list(csv.DictReader(results.open()))
+    starts = {}
+    for row in rows:
+        if row["error"]:
+            continue
+        corner = row["corner"]
+        if corner not in starts:
+            starts[corner] = json.loads((folder / corner / "start.json").read_text())
+        start = starts[corner]
+        if start["key"] != row["start_key"]:
+            raise MeasureError("%s %s: recorded from another start" % (corner, row["node"]))
+        node = next(node for node in NODES if node.name == row["node"])
+        charge = float(row["charge_pc"]) * 1e-12
+        at = start["first_reference"] + STRIKE_CYCLES * loop.T_REF
+        wave = read_wrdata(folder / corner / case_name(node, charge) / "loop.txt")
+        # the watch is recorded to 0.1 ns
+        stop = at + float(row["watch_ns"]) * 1e-9
+        if abs(wave["time"][-1] - stop) < 0.1e-9:
+            stop = float(wave["time"][-1])
+        vctrl_peak, level, node_peak, deviation, recovery = measure_case(
+            Remeasured(start["vdd"]), wave, node.net, charge, at, stop, 1 / (start["n"] * loop.F_REF))
+        row.update({"vctrl_peak_mv": "%.3f" % (vctrl_peak * 1e3), "node_level_v": "%.4f" % level,
+                    "node_peak_mv": "%.3f" % (node_peak * 1e3), "period_pct": "%.3f" % deviation,
+                    "recovery_ns": "" if recovery is None else "%.2f" % (recovery * 1e9)})
+    with results.open("w", newline="") as out:
+        writer = csv.DictWriter(out, COLUMNS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return len(rows)
+
+
+class Remeasured:
+    def __init__(self, vdd):
+        self.vdd = vdd
+
+
 def main():
     given = Corner()
     corner = Corner(dict(os.environ, SIGNOFF_DIR=str(FOLDER / given.name)))
@@ -257,4 +302,9 @@ def main():
 
 
 if __name__ == "__main__":
-    bench_main(main)
+    import sys
+    if sys.argv[1:2] == ["--remeasure"]:
+        # outside sign-off: the stored runs of build/strikes, or of the folder given, measured again
+        bench_main(lambda: note("%d cases measured again" % remeasure(Path(sys.argv[2]) if len(sys.argv) > 2 else FOLDER)))
+    else:
+        bench_main(main)

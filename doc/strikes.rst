@@ -119,8 +119,8 @@ A run's figures are taken from the strike to the end of the run:
 
 - vctrl peak: the largest move of vctrl from its time average over the 5 ns before the strike,
   with its sign,
-- period: the largest deviation of an output period from 1/(N·f_ref), over the periods that start
-  after the strike (``max_period_deviation_pct``),
+- period: the largest deviation of an output period from 1/(N·f_ref), over the period in progress
+  at the strike and every later one (``max_period_deviation_pct``),
 - recovery: the time from the strike to the end of the last period outside 1 %, with at least
   10 ns of good periods before the run ends; a case with less is not back
   (``period_recovery`` in ``measure/edges.py``).
@@ -129,7 +129,7 @@ A strike at vctrl is watched for three times the model's recovery and 60 ns more
 strike for 60 ns. A case that is not back by then is run once more with the watch lengthened by
 the vctrl watch for the same charge, and a case that is still not back is recorded as not back
 within that watch. The least deviation recorded after a strike at the pump's inner nodes, which
-barely reach vctrl, is 0.18 % at ff_cold, 0.21 % at ss_hot and 0.32 % at tt. That is the loop's
+barely reach vctrl, is 0.18 % at ff_cold, 0.32 % at ss_hot and 0.32 % at tt. That is the loop's
 own deviation in lock, from the pump's pulses at each comparison, and lies well inside the 1 %.
 
 Running
@@ -231,14 +231,17 @@ and 111.1 %, a period more than twice the nominal one. The p-side starving gate 
 period by up to 20.8 % at tt and 14.1 % at ff_cold after 0.2 pC and 68.7 % and 43.2 % after 0.5 pC,
 each at a positive charge.
 
-The tables understate ss_hot at these two nodes. The period is judged over the periods that start
-after the strike, and at ss_hot the strike lands 19 ps after a rising edge of the output, so the
-period that carries the strike is left out (at tt and ff_cold it lands 11 to 12 ps before the next
-edge, and the period left out is barely touched). Read from the runs' stored waveforms, that period
-was 36.7 % long after −0.2 pC at the tail node and 100.7 % after −0.5 pC, and 16.0 % after +0.2 pC
-and 62.5 % after +0.5 pC at pst, against the 0.90, 1.50, 7.70 and 12.46 % in the table. The three
-corners therefore move by about the same amount at the tail node, 37 to 43 % after −0.2 pC and 101
-to 111 % after −0.5 pC.
+The campaign first judged only the periods that start after the strike. At ss_hot the strike
+lands 19 ps after a rising edge of the output, so the period that carries it was left out, and at
+these two nodes the tables read 0.90, 1.50, 7.70 and 12.46 % where that period was 36.7 % long
+after −0.2 pC at the tail node, 100.7 % after −0.5 pC, and 16.0 % and 62.5 % after +0.2 and
++0.5 pC at pst (at tt and ff_cold the strike lands 11 to 12 ps before the next edge, and the
+period left out is barely touched). The measurement now takes the period in progress too, and
+every case was measured again from its stored run (``python3 benches/strikes.py --remeasure``),
+which changed only the period figures: every case at ss_hot's tail node and pst, and by at most
+0.14 % elsewhere.
+The three corners move by about the same amount at the tail node, 37 to 43 % after −0.2 pC and
+101 to 111 % after −0.5 pC.
 
 Where only the periods during the strike are off, the period is back within 1 % after 1 to 3 ns. A
 larger strike at the tail node, and +0.5 pC at pst at tt, leaves a phase error at the PFD (the

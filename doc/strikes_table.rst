@@ -100,89 +100,89 @@
 
 .. table:: Strikes at ss_hot, start in lock made at 457b51a, positive / negative charge
 
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | Node         | Q (pC) | vctrl peak (mV) | Model (mV)        | Period (%)   | Model (%)      | Recovery (ns) | Model (ns)     | Struck node (mV) |
-   +==============+========+=================+===================+==============+================+===============+================+==================+
-   | vctrl        | 0.05   | 20.6 / -20.7    | 21.8 / -21.8      | 1.09 / 0.90  | 0.82 / 0.83    | 3.0 / 0.0     | 0.0 / 0.0      |                  |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vctrl        | 0.10   | 41.3 / -41.3    | 43.5 / -43.5      | 2.06 / 1.81  | 1.62 / 1.67    | 10.8 / 12.1   | 12.6 / 13.1    |                  |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vctrl        | 0.20   | 82.6 / -82.7    | 87.0 / -87.0      | 3.94 / 3.77  | 3.18 / 3.40    | 30.4 / 32.5   | 31.4 / 31.9    |                  |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vctrl        | 0.30   | 123.9 / -124.1  | 130.5 / -130.5    | 5.55 / 5.69  | 4.70 / 5.19    | 134.5 / 133.5 | 43.2 / 43.8    |                  |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vctrl        | 0.50   | 206.8 / -207.1  | 217.6 / -217.6    | 8.44 / 9.68  | 7.60 / 8.96    | 174.5 / 178.4 | 59.7 / 60.4    |                  |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | c1           | 0.05   | 1.1 / -1.6      | <= 21.8 / -21.8   | 0.21 / 0.29  | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 1 / -1           |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | c1           | 0.10   | 2.3 / -2.6      | <= 43.5 / -43.5   | 0.25 / 0.34  | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 3 / -3           |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | c1           | 0.20   | 4.7 / -5.0      | <= 87.0 / -87.0   | 0.36 / 0.41  | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 6 / -6           |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | c1           | 0.30   | 7.0 / -7.5      | <= 130.5 / -130.5 | 0.45 / 0.52  | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 8 / -8           |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | c1           | 0.50   | 11.4 / -12.0    | <= 217.6 / -217.6 | 0.56 / 0.66  | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 14 / -14         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | up_source    | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.22 / 0.22  | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 154 / -382       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | up_source    | 0.10   | 0.9 / -0.9      | <= 43.5 / -43.5   | 0.22 / 0.22  | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 261 / -1155      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | up_source    | 0.20   | 1.4 / -1.8      | <= 87.0 / -87.0   | 0.22 / 0.23  | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 402 / -2987      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | up_source    | 0.30   | 1.7 / -2.8      | <= 130.5 / -130.5 | 0.22 / 0.22  | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 511 / -4817      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | up_source    | 0.50   | 2.3 / -4.6      | <= 217.6 / -217.6 | 0.21 / 0.22  | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 691 / -7717      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | down_source  | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.22 / 0.22  | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 302 / -134       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | down_source  | 0.10   | 0.8 / -1.5      | <= 43.5 / -43.5   | 0.22 / 0.22  | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 1020 / -221      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | down_source  | 0.20   | 1.4 / -2.5      | <= 87.0 / -87.0   | 0.21 / 0.23  | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 2841 / -371      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | down_source  | 0.30   | 2.0 / -3.1      | <= 130.5 / -130.5 | 0.21 / 0.23  | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 4406 / -521      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | down_source  | 0.50   | 2.5 / -5.7      | <= 217.6 / -217.6 | 0.21 / 0.27  | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 6032 / -813      |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | idle         | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.22 / 0.22  | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 60 / -80         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | idle         | 0.10   | 0.8 / -1.6      | <= 43.5 / -43.5   | 0.22 / 0.22  | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 110 / -197       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | idle         | 0.20   | 1.3 / -2.7      | <= 87.0 / -87.0   | 0.22 / 0.22  | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 190 / -415       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | idle         | 0.30   | 1.6 / -3.3      | <= 130.5 / -130.5 | 0.22 / 0.23  | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 256 / -583       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | idle         | 0.50   | 2.2 / -4.8      | <= 217.6 / -217.6 | 0.22 / 0.28  | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 360 / -887       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | icp_ref      | 0.05   | -0.7 / -0.9     | n/a               | 0.22 / 0.25  | n/a            | 0.0 / 0.0     | n/a            | 30 / -29         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | icp_ref      | 0.10   | 1.1 / -1.1      | n/a               | 0.21 / 0.28  | n/a            | 0.0 / 0.0     | n/a            | 62 / -57         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | icp_ref      | 0.20   | -2.2 / -2.2     | n/a               | 0.23 / 0.27  | n/a            | 0.0 / 0.0     | n/a            | 132 / -111       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | icp_ref      | 0.30   | -2.9 / -3.2     | n/a               | 0.25 / 0.30  | n/a            | 0.0 / 0.0     | n/a            | 218 / -162       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | icp_ref      | 0.50   | 5.7 / -5.2      | n/a               | 0.30 / 0.38  | n/a            | 0.0 / 0.0     | n/a            | 516 / -255       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_tail     | 0.05   | -3.3 / 2.6      | n/a               | 2.28 / 1.41  | n/a            | 1.9 / 2.1     | n/a            | 20 / -23         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_tail     | 0.10   | -5.6 / 5.3      | n/a               | 5.15 / 1.82  | n/a            | 1.8 / 2.1     | n/a            | 39 / -48         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_tail     | 0.20   | -9.3 / 12.0     | n/a               | 11.46 / 0.90 | n/a            | 1.7 / 1.4     | n/a            | 72 / -115        |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_tail     | 0.30   | -12.4 / 19.7    | n/a               | 17.69 / 0.93 | n/a            | 1.6 / 1.6     | n/a            | 101 / -236       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_tail     | 0.50   | -17.6 / 33.9    | n/a               | 28.73 / 1.50 | n/a            | 1.5 / 96.3    | n/a            | 151 / -673       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_starve_p | 0.05   | 0.5 / -1.1      | n/a               | 1.04 / 1.00  | n/a            | 2.0 / 1.0     | n/a            | 21 / -20         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_starve_p | 0.10   | 1.1 / -1.5      | n/a               | 2.83 / 1.45  | n/a            | 2.0 / 1.9     | n/a            | 43 / -37         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_starve_p | 0.20   | 2.7 / -2.3      | n/a               | 7.70 / 1.65  | n/a            | 2.1 / 1.9     | n/a            | 94 / -71         |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_starve_p | 0.30   | 5.6 / -2.9      | n/a               | 12.62 / 1.19 | n/a            | 2.2 / 1.9     | n/a            | 162 / -102       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
-   | vco_starve_p | 0.50   | 16.0 / -3.8     | n/a               | 12.46 / 0.31 | n/a            | 2.5 / 0.9     | n/a            | 413 / -158       |
-   +--------------+--------+-----------------+-------------------+--------------+----------------+---------------+----------------+------------------+
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | Node         | Q (pC) | vctrl peak (mV) | Model (mV)        | Period (%)     | Model (%)      | Recovery (ns) | Model (ns)     | Struck node (mV) |
+   +==============+========+=================+===================+================+================+===============+================+==================+
+   | vctrl        | 0.05   | 20.6 / -20.7    | 21.8 / -21.8      | 1.09 / 0.90    | 0.82 / 0.83    | 3.0 / 0.0     | 0.0 / 0.0      |                  |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vctrl        | 0.10   | 41.3 / -41.3    | 43.5 / -43.5      | 2.06 / 1.81    | 1.62 / 1.67    | 10.8 / 12.1   | 12.6 / 13.1    |                  |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vctrl        | 0.20   | 82.6 / -82.7    | 87.0 / -87.0      | 3.94 / 3.77    | 3.18 / 3.40    | 30.4 / 32.5   | 31.4 / 31.9    |                  |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vctrl        | 0.30   | 123.9 / -124.1  | 130.5 / -130.5    | 5.55 / 5.69    | 4.70 / 5.19    | 134.5 / 133.5 | 43.2 / 43.8    |                  |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vctrl        | 0.50   | 206.8 / -207.1  | 217.6 / -217.6    | 8.44 / 9.68    | 7.60 / 8.96    | 174.5 / 178.4 | 59.7 / 60.4    |                  |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | c1           | 0.05   | 1.1 / -1.6      | <= 21.8 / -21.8   | 0.35 / 0.35    | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 1 / -1           |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | c1           | 0.10   | 2.3 / -2.6      | <= 43.5 / -43.5   | 0.35 / 0.35    | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 3 / -3           |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | c1           | 0.20   | 4.7 / -5.0      | <= 87.0 / -87.0   | 0.36 / 0.41    | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 6 / -6           |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | c1           | 0.30   | 7.0 / -7.5      | <= 130.5 / -130.5 | 0.45 / 0.52    | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 8 / -8           |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | c1           | 0.50   | 11.4 / -12.0    | <= 217.6 / -217.6 | 0.56 / 0.66    | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 14 / -14         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | up_source    | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.35 / 0.35    | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 154 / -382       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | up_source    | 0.10   | 0.9 / -0.9      | <= 43.5 / -43.5   | 0.35 / 0.34    | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 261 / -1155      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | up_source    | 0.20   | 1.4 / -1.8      | <= 87.0 / -87.0   | 0.35 / 0.34    | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 402 / -2987      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | up_source    | 0.30   | 1.7 / -2.8      | <= 130.5 / -130.5 | 0.35 / 0.34    | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 511 / -4817      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | up_source    | 0.50   | 2.3 / -4.6      | <= 217.6 / -217.6 | 0.35 / 0.34    | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 691 / -7717      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | down_source  | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.35 / 0.35    | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 302 / -134       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | down_source  | 0.10   | 0.8 / -1.5      | <= 43.5 / -43.5   | 0.35 / 0.35    | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 1020 / -221      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | down_source  | 0.20   | 1.4 / -2.5      | <= 87.0 / -87.0   | 0.35 / 0.35    | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 2841 / -371      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | down_source  | 0.30   | 2.0 / -3.1      | <= 130.5 / -130.5 | 0.35 / 0.35    | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 4406 / -521      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | down_source  | 0.50   | 2.5 / -5.7      | <= 217.6 / -217.6 | 0.35 / 0.34    | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 6032 / -813      |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | idle         | 0.05   | -0.7 / -0.7     | <= 21.8 / -21.8   | 0.35 / 0.35    | <= 0.82 / 0.83 | 0.0 / 0.0     | <= 0.0 / 0.0   | 60 / -80         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | idle         | 0.10   | 0.8 / -1.6      | <= 43.5 / -43.5   | 0.35 / 0.35    | <= 1.62 / 1.67 | 0.0 / 0.0     | <= 12.6 / 13.1 | 110 / -197       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | idle         | 0.20   | 1.3 / -2.7      | <= 87.0 / -87.0   | 0.35 / 0.35    | <= 3.18 / 3.40 | 0.0 / 0.0     | <= 31.4 / 31.9 | 190 / -415       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | idle         | 0.30   | 1.6 / -3.3      | <= 130.5 / -130.5 | 0.35 / 0.35    | <= 4.70 / 5.19 | 0.0 / 0.0     | <= 43.2 / 43.8 | 256 / -583       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | idle         | 0.50   | 2.2 / -4.8      | <= 217.6 / -217.6 | 0.34 / 0.35    | <= 7.60 / 8.96 | 0.0 / 0.0     | <= 59.7 / 60.4 | 360 / -887       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | icp_ref      | 0.05   | -0.7 / -0.9     | n/a               | 0.35 / 0.34    | n/a            | 0.0 / 0.0     | n/a            | 30 / -29         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | icp_ref      | 0.10   | 1.1 / -1.1      | n/a               | 0.35 / 0.34    | n/a            | 0.0 / 0.0     | n/a            | 62 / -57         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | icp_ref      | 0.20   | -2.2 / -2.2     | n/a               | 0.36 / 0.33    | n/a            | 0.0 / 0.0     | n/a            | 132 / -111       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | icp_ref      | 0.30   | -2.9 / -3.2     | n/a               | 0.36 / 0.32    | n/a            | 0.0 / 0.0     | n/a            | 218 / -162       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | icp_ref      | 0.50   | 5.7 / -5.2      | n/a               | 0.38 / 0.38    | n/a            | 0.0 / 0.0     | n/a            | 516 / -255       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_tail     | 0.05   | -3.3 / 2.6      | n/a               | 5.14 / 6.12    | n/a            | 1.9 / 2.1     | n/a            | 20 / -23         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_tail     | 0.10   | -5.6 / 5.3      | n/a               | 8.62 / 14.64   | n/a            | 1.8 / 2.1     | n/a            | 39 / -48         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_tail     | 0.20   | -9.3 / 12.0     | n/a               | 13.52 / 36.71  | n/a            | 1.7 / 1.4     | n/a            | 72 / -115        |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_tail     | 0.30   | -12.4 / 19.7    | n/a               | 17.69 / 59.88  | n/a            | 1.6 / 1.6     | n/a            | 101 / -236       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_tail     | 0.50   | -17.6 / 33.9    | n/a               | 28.73 / 100.67 | n/a            | 1.5 / 96.3    | n/a            | 151 / -673       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_starve_p | 0.05   | 0.5 / -1.1      | n/a               | 2.33 / 2.44    | n/a            | 2.0 / 1.0     | n/a            | 21 / -20         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_starve_p | 0.10   | 1.1 / -1.5      | n/a               | 6.00 / 4.09    | n/a            | 2.0 / 1.9     | n/a            | 43 / -37         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_starve_p | 0.20   | 2.7 / -2.3      | n/a               | 15.99 / 6.42   | n/a            | 2.1 / 1.9     | n/a            | 94 / -71         |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_starve_p | 0.30   | 5.6 / -2.9      | n/a               | 30.64 / 7.76   | n/a            | 2.2 / 1.9     | n/a            | 162 / -102       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
+   | vco_starve_p | 0.50   | 16.0 / -3.8     | n/a               | 62.51 / 9.35   | n/a            | 2.5 / 0.9     | n/a            | 413 / -158       |
+   +--------------+--------+-----------------+-------------------+----------------+----------------+---------------+----------------+------------------+
 
 
 .. table:: Strikes at ff_cold, start in lock made at 457b51a, positive / negative charge

@@ -1,3 +1,5 @@
+import csv
+import json
 import sys
 from pathlib import Path
 
@@ -159,3 +161,38 @@ def test_case_refuses_a_missing_probe_or_short_run():
         strikes.measure_case(Tt(), wave, "xdut.xvco.pst", 0.2e-12, 50e-9, wave["time"][-1], 1 / 0.9e9)
     with pytest.raises(MeasureError, match="before its stop"):
         strikes.measure_case(Tt(), wave, "xdut.xcp.su", 0.2e-12, 50e-9, 300e-9, 1 / 0.9e9)
+
+
+def test_case_counts_the_period_in_progress_at_the_strike():
+    # the period that holds the strike is 40 % long, the ones after it nominal
+    period = 1 / 0.9e9
+    edges = np.arange(0, 100e-9, period)
+    struck = np.searchsorted(edges, 50e-9)
+    edges[struck:] += 0.4 * period
+    wave, _ = strike_wave()
+    t = np.unique(np.concatenate((edges - 10e-12, edges + 10e-12, edges + period / 2 - 10e-12,
+                                  edges + period / 2 + 10e-12, [0.0])))
+    t = t[(t >= 0) & (t < 99e-9)]
+    high = np.zeros_like(t)
+    for rise in edges:
+        high = np.maximum(high, np.interp(t, [rise - 10e-12, rise + 10e-12, rise + period / 2 - 10e-12,
+                                               rise + period / 2 + 10e-12], [0, 1.2, 1.2, 0], left=0, right=0))
+    wave = {"time": t, "v(clk_out)": high, "v(vctrl)": np.full_like(t, 0.55), "v(xdut.xvco.pst)": np.full_like(t, 0.7)}
+    found = strikes.measure_case(Tt(), wave, "xdut.xvco.pst", 0.2e-12, 50e-9, t[-1], period)
+    assert found[3] == pytest.approx(40.0, rel=0.02)
+
+
+def test_remeasure_refuses_a_missing_file_or_another_start(tmp_path):
+    with pytest.raises(MeasureError, match="no results"):
+        strikes.remeasure(tmp_path)
+    row = {name: "" for name in strikes.COLUMNS}
+    row.update({"corner": "tt", "node": "vctrl", "net": "vctrl", "model": "applies", "charge_pc": "0.200",
+                "watch_ns": "100.0", "start_key": "old"})
+    with (tmp_path / "results.csv").open("w", newline="") as out:
+        writer = csv.DictWriter(out, strikes.COLUMNS)
+        writer.writeheader()
+        writer.writerow(row)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt/start.json").write_text(json.dumps({"key": "new", "vdd": 1.2, "n": 18, "first_reference": 20e-9}))
+    with pytest.raises(MeasureError, match="another start"):
+        strikes.remeasure(tmp_path)
