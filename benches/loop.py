@@ -277,6 +277,14 @@ def judge_settling(corner, wave, n):
     return final
 
 
+def judged_edges(ref, fdiv, window):
+    """Reference and divided edges of the judged cycles. The window's ends fall on reference edges,
+    which the reference buffer's delay can move by a few ps either way, so edges are taken half a
+    reference period early."""
+    low, high = window[0] - T_REF / 2, window[1] - T_REF / 2
+    return (ref >= low) & (ref < high), (fdiv >= low) & (fdiv < high)
+
+
 def judge_lock(corner, wave, n, first_reference, offset):
     """The transistor lock run, started in lock: the count and the correction over its ten
     judged cycles, then the strikes."""
@@ -285,8 +293,7 @@ def judge_lock(corner, wave, n, first_reference, offset):
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
     errors = edges.phase_error_series(ref, fdiv)
     window = lock_window(first_reference)
-    inside = (ref >= window[0]) & (ref < window[1])
-    divided = (fdiv >= window[0]) & (fdiv < window[1])
+    inside, divided = judged_edges(ref, fdiv, window)
     if inside.sum() < JUDGED_CYCLES:
         raise MeasureError("lock run: %d reference edges in its ten judged cycles" % inside.sum())
     note("lock run (transistors, started in lock) first phase error %.1f ps against %.1f ps from the "

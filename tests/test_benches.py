@@ -440,3 +440,18 @@ def test_loop_bench_starts_existing_nodes():
 def test_start_nodes_refuse_unknown_names(node):
     deck = ".ic v(xdut.xcounter.u)=0 v(%s)={vdd}\n" % node
     assert missing_start_nodes(deck, {"xdut": "divider"}, IP_CELLS) == [node]
+
+
+def test_judged_edges_take_ten_cycles_whichever_side_of_the_window_an_edge_falls():
+    import numpy as np
+    from loop import T_REF, judged_edges, lock_window
+    window = lock_window(20e-9)
+    for shift in (-3e-12, 0.0, 3e-12):
+        ref = 20e-9 + np.arange(15) * T_REF + shift
+        fdiv = ref + 15e-12
+        inside, divided = judged_edges(ref, fdiv, window)
+        assert inside.sum() == 10 and divided.sum() == 10
+        assert ref[inside][0] == pytest.approx(window[0] + shift)
+    # an edge missing from the window is seen
+    ref = np.delete(20e-9 + np.arange(15) * T_REF, 5)
+    assert judged_edges(ref, ref, window)[0].sum() == 9
