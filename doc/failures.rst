@@ -308,6 +308,19 @@ The campaign first judged only the periods that start after a strike, which left
 in progress and read 0.90 to 12.5 % at ss_hot for the cases above. The measurement now includes
 that period, with a test, and every case was measured again from its stored run.
 
+Lock run judged nine reference edges at ff_cold
+-----------------------------------------------
+
+The fresh-clone run of ``make test`` of commit fed6ac0 ended SIGNOFF FAIL: the loop bench at
+ff_cold stopped with "lock run: 9 reference edges in its ten judged cycles", so rows
+lock_corners, spur, strike_period, agree_phase and agree_frequency had no value there. The judged
+window starts and ends at the computed arrival of a reference edge at the PFD, and the measured
+edge came 0.5 ps earlier (53.5945 against 53.5950 ns), so the first judged edge fell outside it.
+Fixed: the judged reference and divided edges are taken half a reference period early, with a
+test of edges a few ps either side. Judged again from that run's stored lock run, the ff_cold
+figures are 10 against 10 edges, 18.1 ppm, −60.8 dBc, 2.63 mW and 9.99 % after the strikes. The
+strikes keep their times, midway between comparisons.
+
 Divider bench found no operating point at slow and cold
 --------------------------------------------------------
 
