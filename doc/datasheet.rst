@@ -212,7 +212,8 @@ Jitter
 The integrated jitter at clk_out is an estimate from simulated noise sensitivities and device
 noise, shaped by the fitted sampled loop at the corner's lock point (``doc/jitter.rst``). No
 transient noise run is made. The figures below are from ``signoff sim signoff/sibpll.toml model
---corner tt,ss_hot,ff_cold`` on commit eb17f97, in ps rms from 10 kHz to 25 MHz, with the pump
+--corner tt,ss_hot,ff_cold`` on commit eb17f97, and the same to the last digit in the
+fresh-clone run of ``make test`` of commit dba6234, in ps rms from 10 kHz to 25 MHz, with the pump
 extracted and the other blocks from their schematics.
 
 .. list-table::
@@ -261,7 +262,7 @@ Control logic
 The control logic (``doc/logic.rst``) is synthesised, placed and routed by the stock OpenROAD
 flow on the ihp-sg13g2 platform (``flow/``), with the reference at 20 ns and fdiv at 8.60 ns,
 timed at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners with a 5 %
-derate. From ``make flow`` on the constraints of this release: 999 cells (121 flip-flops) on a
+derate. From bench ``flow`` in the fresh-clone run of ``make test`` of commit dba6234: 999 cells (121 flip-flops) on a
 224.2 µm square block at 42.8 % utilisation, no routing, antenna or DRC violation apart from the
 15 density rules that the chip's fill meets, and worst slacks of 0.308 ns (hold) at slow and
 0.099 ns (hold) at fast.
@@ -293,7 +294,7 @@ Charge pump layout
 .. image:: img/cp_layout.png
 
 The charge pump is drawn by ``layout/cp.tcl`` (``doc/layout.rst``). The figures below are from
-``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` of commit cacfa46 named
+``signoff run signoff/cp.toml`` in the fresh-clone run of ``make test`` of commit dba6234 named
 in the README.
 
 .. list-table::
@@ -486,16 +487,15 @@ already made in the same sign-off run takes that run's results (``benches/deckca
 Figures by corner
 -----------------
 
-All figures are from one run of ``make test`` in a fresh clone of commit cacfa46 (``signoff run
-signoff/sibpll.toml``, the last of the runs in the README's CPU time table): bench ``model``
-for the block figures, the charge transfer of the PFD and pump and the loop model, bench ``loop``
-for the closed loop on transistors and its comparison with the model, bench ``pump`` for the
-pump, whose run at tt also takes ten fixed-seed mismatch samples, and bench ``outbuf_gate`` for
-the output clock gate. The source column gives what each figure was simulated on: schematic for
-a block bench in ngspice on that block's schematic, extracted for a transistor run with the
-extracted pump and the other blocks from their schematics, and model for the loop model in
-Icarus on block tables simulated at the corner. The drift margin at ss_hot and ff_cold includes
-150 °C and −65 °C. Power is judged at tt only.
+The rows of the specification are in `Specification rows`_. The figures below are the others that
+the benches print, from the same run of ``make test`` in a fresh clone of commit dba6234 (the last
+of the runs in the README's CPU time table): bench ``model`` for the block figures, the charge
+transfer of the PFD and pump and the jitter budget, and bench ``loop`` for the closed loop on
+transistors. The source column gives what each figure was simulated on: schematic for a block
+bench in ngspice on that block's schematic, extracted for a transistor run with the extracted
+pump and the other blocks from their schematics, and model for the loop model in Icarus on block
+tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 150 °C and
+−65 °C. Power is judged at tt only.
 
 .. list-table::
    :header-rows: 1
@@ -510,188 +510,86 @@ Icarus on block tables simulated at the corner. The drift margin at ss_hot and f
      - 1.14 V, 125 °C, 20
      - 1.26 V, −40 °C, 16
      - corner
-   * - band 0 at 0.30 V (GHz)
-     - 0.504
-     - 0.462
-     - 0.552
-     - schematic
-   * - band 7 at 0.80 V (GHz)
-     - 1.380
-     - 1.167
-     - 1.630
-     - schematic
    * - band 7 with vctrl at vdd (GHz)
-     - 1.481
-     - 1.253
-     - 1.797
-     - schematic
-   * - smallest band overlap (%)
-     - 63.8
-     - 66.0
-     - 61.4
-     - schematic
-   * - smallest band-centre step (%)
-     - 6.37
-     - 5.74
-     - 7.20
+     - 1.499
+     - 1.269
+     - 1.818
      - schematic
    * - g·e at 0.30 V, smallest and largest
-     - 0.69, 0.78
+     - 0.70, 0.79
      - 0.65, 0.76
-     - 0.60, 0.66
+     - 0.62, 0.66
      - schematic
    * - g·e at 0.80 V, smallest and largest
-     - 0.68, 0.79
-     - 0.67, 0.75
-     - 0.76, 0.86
-     - schematic
-   * - drift bench against the oscillator bench at the calibration temperature (%,
-       ``drift_zero_pct``)
-     - 0.012
-     - 0.030
-     - 0.007
-     - schematic
-   * - divider margin over band 7 at vdd, every S (%)
-     - 102.6
-     - 139.4
-     - 67.0
-     - schematic
-   * - bias start, worst of a 10 ns step and a 100 µs ramp (µs)
-     - 0.222
-     - 0.245
-     - 0.185
+     - 0.69, 0.80
+     - 0.67, 0.76
+     - 0.77, 0.87
      - schematic
    * - PFD pulse width at zero offset (ps)
      - 511
      - 726
      - 376
      - schematic
-   * - PFD and pump, smallest slope of net charge against offset over the DC current, every
-       interval from −300 to +300 ps (``pfd_gain_min``)
-     - 0.955
-     - 0.973
-     - 0.948
-     - extracted
-   * - PFD and pump, largest slope, the same intervals (``pfd_gain_max``)
-     - 1.099
-     - 1.082
-     - 1.148
-     - extracted
    * - PFD and pump, offset of zero net charge (ps) and slope there
      - 10.5, 1.04
      - −1.2, 1.06
      - 19.5, 1.09
      - extracted
-   * - unity-gain frequency over every N and lock point (MHz)
-     - 2.12 to 2.45
-     - 1.85 to 2.17
-     - 2.46 to 2.92
-     - model
-   * - phase margin, smallest (°)
-     - 60.3
-     - 60.1
-     - 59.8
-     - model
-   * - drift margin after 25 K either way (mV)
-     - 55.2
-     - 2.9
-     - 61.5
-     - model
-   * - cold start to lock, worst of N = 16 to 20 (µs)
-     - 13.77
-     - 13.77
-     - 13.77
-     - model
-   * - back within 1 % after ±0.2 pC, worst (µs)
-     - 0.099
-     - 0.033
-     - 0.102
-     - model
-   * - back within 1 % after ±0.5 pC, worst (µs)
-     - 0.177
-     - 0.176
-     - 0.158
-     - model
-   * - loss-of-lock assertions after four strikes
-     - 0
-     - 0
-     - 0
-     - model
-   * - loss of lock after a step the band cannot follow (µs)
-     - 0.298
-     - 0.513
-     - 0.219
-     - model
+   * - jitter by source: ring, chain, pump, resistor, reference (ps)
+     - 9.38, 8.91, 0.90, 1.02, 0.20
+     - 8.63, 11.03, 0.87, 0.83, 0.18
+     - 10.08, 8.61, 0.84, 1.06, 0.22
+     - model, estimate
+   * - preset band and lock voltage from the band table (V)
+     - 2, 0.6227
+     - 6, 0.4724
+     - 1, 0.4951
+     - schematic
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
-     - −0.039
-     - −0.032
-     - −0.022
+     - −0.035
+     - −0.051
+     - −0.029
      - extracted
-   * - settling run: settle time, phase error at its end and drift over its last ten cycles
-     - 1.3 µs, −9.9 ps, 27.2 ppm
-     - 1.5 µs, −29.4 ps, 33.6 ppm
-     - 1.2 µs, 9.0 ps, 9.9 ppm
+   * - settling run: phase error at its end (ps) and drift over its last ten cycles (ppm)
+     - 6.3, −35.3
+     - −32.4, −32.0
+     - 8.3, −14.2
      - extracted pump, behavioural oscillator and divider
    * - lock run, phase error at its start and at both ends of its ten judged cycles (ps)
-     - −17.5, −18.7, −21.0
-     - −36.3, −37.1, −37.6
-     - 2.7, 3.2, 3.8
+     - −0.1, −3.9, −6.2
+     - −39.6, −40.9, −42.9
+     - 1.5, 1.4, 3.6
      - extracted
-   * - lock run, ten judged reference cycles (ppm)
-     - 11.9
-     - 1.5
-     - 10.0
-     - extracted
-   * - reference spur over the same cycles (dBc)
-     - −53.2
-     - −53.9
-     - −61.9
-     - extracted
-   * - largest period deviation after ±0.2 pC (%)
-     - 7.59
-     - 4.24
-     - 9.64
+   * - largest period deviation after +0.2 pC and −0.2 pC (%)
+     - 6.42, 7.59
+     - 3.91, 4.43
+     - 8.78, 9.99
      - extracted
    * - phase error after the +0.2 pC strike, largest and at the end of its watch (ps)
-     - −880, −341
-     - −653, −373
-     - −1092, −255
+     - −912, −309
+     - −669, −382
+     - −1103, −260
      - extracted
    * - power of the loop in lock (mW)
-     - 2.08
-     - 2.16
-     - 2.12
+     - 2.62
+     - 2.67
+     - 2.62
      - extracted
    * - step runs, phase error at the step (ps)
-     - −20.9
-     - −37.4
-     - 4.5
+     - −7.4
+     - −42.7
+     - 0.9
      - extracted
-   * - model against transistors, phase step (%)
-     - 1.95
-     - 1.15
-     - 1.53
-     - extracted and model
-   * - model against transistors, frequency step (%)
-     - 5.47
-     - 4.20
-     - 4.84
-     - extracted and model
    * - CPU time of the settling run, the lock run and both step runs (s)
-     - 240, 377, 1148
-     - 278, 355, 1061
-     - 216, 393, 1176
+     - 233, 341, 956
+     - 249, 329, 914
+     - 189, 367, 994
      - ngspice, one core
-   * - pump mismatch over the window (%)
-     - 5.13, and 5.12 to 7.05 over 10 samples
-     - 6.01
-     - 7.01
-     - extracted
-   * - shortest clk_out pulse over 16 enable phases, share of the period (row clk_gate_pulse)
-     - 0.496
-     - 0.474
-     - 0.499
-     - schematic
+   * - CPU time of the model bench's decks and model runs (s)
+     - 504
+     - 514
+     - 531
+     - ngspice and Icarus
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
 oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
@@ -700,6 +598,8 @@ after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count
 below about 0.42 GHz.
 
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
-during pump pulses, the pump's power against its block budget, and the CPU time of ``make
-test``. The README compares the charge transfer and the loop's rows on the drawn pump with its
+during pump pulses, the pump's and the oscillator's power against their block budgets, the
+unity-gain frequency at ff_cold against the design's own 2.8 MHz, and the CPU time of ``make
+test``. Strikes at the oscillator's tail and starving nodes move the period far more than strikes
+at the pump output (`Strike campaign`_), and no row judges them. The README compares the charge transfer and the loop's rows on the drawn pump with its
 earlier differential drivers and with the static drivers.

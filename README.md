@@ -5,7 +5,7 @@ sibpll is the core-clock PLL of a radiation-tolerant many-core processor. It mul
 integer-N charge-pump PLL in IHP SG13G2 at 1.2 V, with every analog block as transistors in
 ngspice and its control logic in SystemVerilog. The pump's idle current flows into a node held
 at vctrl, and the filter's shunt capacitor and the loop gain are chosen so that a 0.2 pC charge
-strike at the pump output moves the output period by 4.2 to 9.6 % at its peak, depending on
+strike at the pump output moves the output period by 4.4 to 10.0 % at its peak, depending on
 the corner (row strike_period below), and is forgotten within a fraction of a microsecond.
 
 ```
@@ -25,52 +25,62 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit cacfa46
-(`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). In every bench the
-charge pump is its extracted layout (capacitance only, parallel fingers merged) and the other
-blocks are their schematics. Rows marked model are the fitted loop model's, on block tables
-simulated at that corner, with the PFD and pump delivering the charge that `benches/pfd_gain.sp`
-measures at that corner. Limits are the specification's, except the four rows marked as the
-project's own. Rows that are not met, or have no figure yet, are listed in `signoff/pending`.
+Every figure below is from one run of `make test` in a fresh clone of commit dba6234
+(`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`), which ended SIGNOFF PASS
+for both. In every transistor bench the charge pump is its extracted layout (capacitance only,
+parallel fingers merged) and the other blocks are their schematics. Rows whose source is the
+model are the fitted loop model's, on block tables simulated at that corner, with the PFD and
+pump delivering the charge that `benches/pfd_gain.sp` measures at that corner. Row jitter is an
+estimate from simulated noise sensitivities and device noise (`doc/jitter.rst`). Limits are the
+specification's, except drift_reading, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are
+the project's own. The table is the datasheet's (`doc/datasheet.rst`), written by
+`doc/rows.py --markdown` from that run; the margin is the worst distance inside the limit.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
-|---|---|---|---|---|---|
-| range_low: lowest frequency of band 0 in the window | at most 0.8 GHz | 0.504 | 0.462 | 0.552 | model, oscillator schematic |
-| range_high: highest frequency of band 7 in the window | at least 1.0 GHz | 1.380 | 1.167 | 1.630 | model, oscillator schematic |
-| band_overlap: smallest overlap of adjacent bands | at least 10 % | 63.8 | 66.0 | 61.4 | model, oscillator schematic |
-| band_order: smallest rise of band centre | at least 2 % | 6.37 | 5.74 | 7.20 | model, oscillator schematic |
-| divider_margin: divider against band 7 at vctrl = vdd, every S | at least 10 % | 102.6 | 139.4 | 67.0 | model, divider schematic |
-| bias_start: bias within 5 % from the supply at 95 %, 10 ns step and 100 µs ramp | at most 2 µs | 0.222 | 0.245 | 0.185 | model, bias schematic |
-| drift: lock point inside the window after 25 K either way | at least 0 mV | 55.2 | 2.9 | 61.5 | model on band tables |
-| drift_reading (project's own): drift bench against the oscillator bench at the calibration temperature | at most 0.1 % | 0.012 | 0.030 | 0.007 | model, oscillator schematic |
-| pfd_gain_low, pfd_gain_high (project's own): slope of net charge against offset over the DC current, every interval from −300 to +300 ps | 0.85 to 1.15 | 0.955 to 1.099 | 0.973 to 1.082 | 0.948 to 1.148 | model, PFD schematic and extracted pump |
-| cold_lock: reset to lock, band search included, worst of N = 16 to 20 | at most 30 µs | 13.77 | 13.77 | 13.77 | model with the logic |
-| bandwidth: unity-gain frequency, every N and lock point | 1.5 to 3 MHz | 2.12 to 2.45 | 1.85 to 2.17 | 2.46 to 2.92 | model, sampled loop, measured transfer |
-| phase_margin: same cases | at least 55° | 60.3 | 60.1 | 59.8 | model, sampled loop, measured transfer |
-| strike_recovery: back within 1 % after ±0.2 pC | at most 2 µs | 0.099 | 0.033 | 0.102 | model |
-| strike_recovery_05 (stretch): the same after ±0.5 pC | at most 2 µs | 0.177 | 0.176 | 0.158 | model |
-| strike_lol: loss-of-lock assertions after ±0.2 and ±0.5 pC | 0 | 0 | 0 | 0 | model with the logic |
-| lol_detect: loss of lock after a step the band cannot follow | at most 6 µs | 0.298 | 0.513 | 0.219 | model with the logic |
-| lock_typical, lock_corners: ten reference cycles of the lock run, started in lock | at most 100 ppm | 11.9 | 1.5 | 10.0 | loop, lock run |
-| spur: reference spur over the same ten cycles | at most −35 dBc | −53.2 | −53.9 | −61.9 | loop, lock run |
-| strike_period: largest period deviation after ±0.2 pC | at most 25 % | 7.59 | 4.24 | 9.64 | loop, lock run |
-| power: loop in lock, output into 200 fF | at most 9 mW | 2.08 | (2.16) | (2.12) | loop, lock run |
-| agree_phase: model against transistors, 1 ns phase step | at most 20 % | 1.95 | 1.15 | 1.53 | loop, phase step run and model |
-| agree_frequency: model against transistors, 0.5 % frequency step | at most 20 % | 5.47 | 4.20 | 4.84 | loop, frequency step run and model |
-| pump_match: up against down over 0.30 to 0.80 V, 10 mismatch samples | at most 10 % | 5.12 to 7.05 | | | pump, extracted pump |
-| pump_match_corners: the same without mismatch | at most 10 % | 5.13 | 6.01 | 7.01 | pump, extracted pump |
-| cp_match: the pump alone at 65 µA over 0.30 to 0.80 V | at most 10 % | 5.10 | 6.80 | 4.77 | cp (`signoff/cp.toml`) |
-| clk_gate_pulse (project's own): shortest clk_out pulse over 16 enable phases, share of the period | at least 0.45 | 0.496 | 0.474 | 0.499 | outbuf_gate, outbuf schematic |
-| logic_bench: failed checks of the self-checking bench on the model | 0 | 0 | | | logic, typical model |
-| logic_reset: output bits unknown after reset in Icarus | 0 | 0 | | | logic, RTL |
+| Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 0.8 GHz | 0.5066 | 0.4641 | 0.557 | 0.243 GHz | model | block benches in ngspice on the schematics |
+| range_high | at least 1 GHz | 1.396 | 1.181 | 1.648 | 0.181 GHz | model | block benches in ngspice on the schematics |
+| band_overlap | at least 10 % | 63.8 | 65.99 | 61.43 | 51.43 % | model | block benches in ngspice on the schematics |
+| band_order | at least 2 % | 6.407 | 5.778 | 7.225 | 3.778 % | model | block benches in ngspice on the schematics |
+| divider_margin | at least 10 % | 100.1 | 136.5 | 65.06 | 55.06 % | model | block benches in ngspice on the schematics |
+| drift | at least 0 mV | 58.56 | 27.36 | 46.2 | 27.36 mV | model | model on the schematic band tables |
+| bias_start | at most 2 us | 0.2218 | 0.2453 | 0.1847 | 1.755 us | model | block benches in ngspice on the schematics |
+| cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
+| bandwidth | 1.5 to 3 MHz | 2.187 to 2.459 | 1.916 to 2.171 | 2.592 to 2.971 | 0.029 MHz | model | model |
+| phase_margin | at least 55 deg | 60.23 | 60.09 | 59.7 | 4.7 deg | model | model |
+| jitter | at most 15 ps | 13.01 | 14.05 | 13.33 | 0.95 ps | model | model, estimate from simulated noise sensitivities |
+| strike_recovery | at most 2 us | 0.1008 | 0.03314 | 0.1019 | 1.898 us | model | model |
+| strike_recovery_05 | at most 2 us | 0.1622 | 0.1776 | 0.1591 | 1.822 us (stretch) | model | model |
+| strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
+| lol_detect | at most 6 us | 0.3948 | 0.5896 | 0.2038 | 5.41 us | model | model with the logic |
+| lock_typical | at most 100 ppm | 8.689 | not judged | not judged | 91.31 ppm | loop | ngspice, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 8.689 | 0.1537 | 18.1 | 81.9 ppm | loop | ngspice, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -57.31 | -51.99 | -60.81 | 16.99 dBc | loop | ngspice, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 7.588 | 4.427 | 9.986 | 15.01 % | loop | ngspice, pump extracted, other blocks schematic |
+| power | at most 9 mW | 2.62 | not judged | not judged | 6.38 mW | loop | ngspice, pump extracted, other blocks schematic |
+| agree_phase | at most 20 % | 1.443 | 1.422 | 1.564 | 18.44 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
+| agree_frequency | at most 20 % | 4.557 | 6.087 | 4.987 | 13.91 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
+| pump_match | at most 10 % | 5.115 to 7.055 | not run | not run | 2.945 % | pump | ngspice, pump extracted |
+| pump_match_corners | at most 10 % | 5.132 | 6.012 | 7.015 | 2.985 % | pump | ngspice, pump extracted |
+| logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
+| logic_reset | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus |
+| flow_violations | at most 0 | 0 | not judged | not judged | 0 | flow | routed logic (OpenROAD) |
+| slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
+| slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
+| drift_reading | at most 0.1 % | 0.009203 | 0.02995 | 0.007997 | 0.07005 % | model | block benches in ngspice on the schematics |
+| pfd_gain_low | at least 0.85 | 0.9549 | 0.9733 | 0.9481 | 0.0981 | model | PFD schematic, pump extracted |
+| pfd_gain_high | at most 1.15 | 1.099 | 1.082 | 1.148 | 0.002 | model | PFD schematic, pump extracted |
+| clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
+| cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-Power is judged at tt only; the other two corners are printed in parentheses. The rows jitter,
-flow_violations, slack_slow and slack_fast have no figure yet (`signoff/pending`). The drawn pump
-measures 5181.2 µm² with 458.7 fF of wiring capacitance, passes the kit's DRC deck with no error
-and matches its schematic in LVS. The loop runs at N = 18 at tt, 20 at ss_hot and 16 at
-ff_cold. Its rows come from three transistor runs a corner, started in lock at the phase error
-where a settling run with the oscillator and divider behavioural ended: a lock run with two
-strikes, a phase step run and a frequency step run.
+The drawn pump measures 5181.2 µm² with 458.7 fF of wiring capacitance, passes the kit's DRC deck
+with no error and matches its schematic in LVS. The loop runs at N = 18 at tt, 20 at ss_hot and
+16 at ff_cold. Its rows come from three transistor runs a corner, started in lock at the phase
+error where a settling run with the oscillator and divider behavioural ended: a lock run with two
+strikes, a phase step run and a frequency step run. The control logic is routed by the stock
+OpenROAD flow with no violation (`doc/logic.rst`). The strike campaign outside CI covers eight
+nodes, five charges and both signs at every corner (`doc/strikes.rst`). Design points that miss
+the project's own targets are listed in `signoff/pending`.
 
 ### Charge transfer before and after
 
@@ -82,8 +92,9 @@ pair, and the PFD's reset is delayed by two long inverters, so its pulses at zer
 before column has the differential drivers: its transfer, bandwidth and phase margin are from
 `signoff sim signoff/sibpll.toml model` at each corner on commit d4fd871, the first with the
 model on the measured transfer, and its loop rows from the fresh-clone run of commit 218665c.
-The after column is the run above, whose loop rows come from transistor runs started in lock
-(`doc/datasheet.rst`, closed-loop bench).
+The after column is the fresh-clone run of commit cacfa46, the last on the earlier oscillator,
+whose loop rows come from transistor runs started in lock (`doc/datasheet.rst`, closed-loop
+bench).
 
 | Figure | Before, tt / ss_hot / ff_cold | After, tt / ss_hot / ff_cold |
 |---|---|---|
@@ -191,7 +202,7 @@ at ff_cold with the oscillator and divider behavioural, beside two open-loop sta
 and then three transistor runs side by side: a lock run of 0.57 µs and a phase step run and a
 frequency step run of 0.85 µs each. The three corners go side by side too. Block decks that the
 model bench and the loop bench both need run once, and a fault's copy reruns only those that its
-patch reaches. Seven runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
+patch reaches. Nine runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
 recorded here.
 
 | Commit | Wall time | CPU | Loop runs a corner, CPU of each | Verdicts |
@@ -203,18 +214,20 @@ recorded here.
 | a7ba94b | 34.4 min | 200.6 min | lock and step, 933 to 1058 s and 947 to 1043 s | static drivers, delayed PFD reset, gated clock, model on the measured transfer |
 | f138719 | 37.7 min | 222.5 min | lock and step, 1078 to 1191 s and 1100 to 1182 s | the same circuits and benches, identical figures |
 | cacfa46 | 26.9 min | 157.0 min | settling 216 to 278 s, lock 355 to 393 s, both steps 1061 to 1176 s | the same circuits, the runs above |
+| fed6ac0 | 25.6 min | 151.1 min | not kept | red: the loop bench at ff_cold counted nine reference edges in its judged window (`doc/failures.rst`); flow bench, jitter budget, larger ring and new counter added |
+| dba6234 | 24.4 min | 152.1 min | settling 189 to 249 s, lock 329 to 367 s, both steps 914 to 994 s | pump PASS, loop PASS |
 
 Times are the whole `make test`, wall time and the user and system CPU of every child. The last
-run is inside the 30 minutes on 8 cores and misses the 120 minutes of CPU for the recorded run,
-which is listed in `signoff/pending` (row ci-time). In it the transistor step runs took 56.4 CPU
-minutes, the transistor lock runs 18.7, the settling runs 12.2, the oscillator bench, the start
-runs and the rest of the model bench 37.6, the fault on row bandwidth 15.1 (its copy reran the
-oscillator bench, the pump ratio and the drift bench, and took the other decks from the run
-before it), and the tests, the pump's layout and sign-off, the pump bench, the logic bench and
-the other two faults 17.0. The step windows end where the model's response has settled within
-10 ps, and the oscillator bench reads each point no sooner than its replica loop allows
-(`doc/failures.rst`), so the rest of the budget would have to come from leaving out a judged
-run.
+run is inside the 30 minutes on 8 cores and the 180 minutes of CPU that a 2-core machine needs to
+finish within CI's 120 minutes, and misses the 120 minutes of CPU for the recorded run, which is
+listed in `signoff/pending` (row ci-time). In it the transistor step runs took 47.7 CPU minutes,
+the transistor lock runs 17.3, the settling runs 11.2, the model bench's decks, model runs and
+jitter budget 25.8, the flow bench 6.4, and the rest 43.7: the loop bench's start runs and fit
+decks, the pump bench, the logic bench, the three faults (290 s of wall time after the benches),
+the tests and the pump's layout and sign-off. The step windows end where the model's response
+has settled within 10 ps, and the oscillator bench reads each point no sooner than its replica
+loop allows (`doc/failures.rst`), so the rest of the budget would have to come from leaving out a
+judged run.
 
 ## Contents
 
