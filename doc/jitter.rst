@@ -120,8 +120,9 @@ Budget by source
 
 From ``signoff sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold -j 2 --out
 build/signoff/jit2`` on commit eb17f97: the pump is its extracted layout, the other blocks
-are schematics, and the loop is the fitted model's. Each figure is an estimate in ps rms from
-10 kHz to 25 MHz.
+are schematics, and the loop is the fitted model's. The fresh-clone run of ``make test`` of
+commit dba6234 printed the same figures. Each figure is an estimate in ps rms from 10 kHz to
+25 MHz.
 
 .. list-table::
    :header-rows: 1

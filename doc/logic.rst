@@ -509,7 +509,9 @@ constraints above, the extracted routed block (6_final.spef of the flow) timed o
 time. The run took 262 s of wall time and 367 s of CPU on two cores, while other simulations
 shared the machine. Runs of the same settings have varied by about 15 % in CPU, most of it in
 the detailed router. The paths named with the worst slacks and the IR drop are from an earlier run with fdiv at
-8.90 ns, whose slacks were within 0.06 ns of these.
+8.90 ns, whose slacks were within 0.06 ns of these. The fresh-clone run of ``make test`` of
+commit dba6234 gave the same cells, violations and slacks, in 271 s of wall time and 381 s of
+CPU.
 
 .. list-table::
    :header-rows: 1
