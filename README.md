@@ -146,9 +146,9 @@ last line is SIGNOFF PASS is signed off. Two configurations are run:
 | `signoff/cp.toml` | analog | the drawn charge pump alone: DRC in the kit's deck, LVS against `ip/cp.sp`, and row cp_match on the extracted netlist |
 | `signoff/sibpll.toml` | models | every other row, with the extracted pump and the other blocks from their schematics |
 
-The pump's configuration ends SIGNOFF PASS. The loop's stands at SIGNOFF OPEN: every item that
-fails is on the pending list `signoff/pending`, each with its reason, and `make test` prints
-that list.
+Both configurations end SIGNOFF PASS. Design points that miss the project's own targets, and the
+CPU time of `make test` against its 120 minutes, stand on the pending list `signoff/pending`,
+each with its reason, and `make test` prints that list.
 
 ## Prerequisites
 
