@@ -202,7 +202,7 @@ at ff_cold with the oscillator and divider behavioural, beside two open-loop sta
 and then three transistor runs side by side: a lock run of 0.57 µs and a phase step run and a
 frequency step run of 0.85 µs each. The three corners go side by side too. Block decks that the
 model bench and the loop bench both need run once, and a fault's copy reruns only those that its
-patch reaches. Nine runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
+patch reaches. Ten runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
 recorded here.
 
 | Commit | Wall time | CPU | Loop runs a corner, CPU of each | Verdicts |
@@ -216,11 +216,12 @@ recorded here.
 | cacfa46 | 26.9 min | 157.0 min | settling 216 to 278 s, lock 355 to 393 s, both steps 1061 to 1176 s | the same circuits, the runs above |
 | fed6ac0 | 25.6 min | 151.1 min | not kept | red: the loop bench at ff_cold counted nine reference edges in its judged window (`doc/failures.rst`); flow bench, jitter budget, larger ring and new counter added |
 | dba6234 | 24.4 min | 152.1 min | settling 189 to 249 s, lock 329 to 367 s, both steps 914 to 994 s | pump PASS, loop PASS |
+| 314c613 | 22.4 min | 135.8 min | settling 175 to 213 s, lock 289 to 320 s, both steps 869 to 929 s | the same circuits, identical figures; only documents changed |
 
 Times are the whole `make test`, wall time and the user and system CPU of every child. The last
-run is inside the 30 minutes on 8 cores and the 180 minutes of CPU that a 2-core machine needs to
+two runs, of the same circuits, differ by 12 % in CPU. Both are inside the 30 minutes on 8 cores and the 180 minutes of CPU that a 2-core machine needs to
 finish within CI's 120 minutes, and misses the 120 minutes of CPU for the recorded run, which is
-listed in `signoff/pending` (row ci-time). In it the transistor step runs took 47.7 CPU minutes,
+listed in `signoff/pending` (row ci-time). In the run of dba6234 the transistor step runs took 47.7 CPU minutes,
 the transistor lock runs 17.3, the settling runs 11.2, the model bench's decks, model runs and
 jitter budget 25.8, the flow bench 6.4, and the rest 43.7: the loop bench's start runs and fit
 decks, the pump bench, the logic bench, the three faults (290 s of wall time after the benches),
