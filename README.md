@@ -220,7 +220,7 @@ recorded here.
 
 Times are the whole `make test`, wall time and the user and system CPU of every child. The last
 two runs, of the same circuits, differ by 12 % in CPU. Both are inside the 30 minutes on 8 cores and the 180 minutes of CPU that a 2-core machine needs to
-finish within CI's 120 minutes, and misses the 120 minutes of CPU for the recorded run, which is
+finish within CI's 120 minutes, and both miss the 120 minutes of CPU for the recorded run, which is
 listed in `signoff/pending` (row ci-time). In the run of dba6234 the transistor step runs took 47.7 CPU minutes,
 the transistor lock runs 17.3, the settling runs 11.2, the model bench's decks, model runs and
 jitter budget 25.8, the flow bench 6.4, and the rest 43.7: the loop bench's start runs and fit
