@@ -2,6 +2,7 @@
 
 import functools
 import os
+import resource
 import sys
 import threading
 from pathlib import Path
@@ -109,6 +110,12 @@ def run(corner, bench, timeout_s=1800, name=None, shared=False):
 
 
 @functools.lru_cache(maxsize=None)
+def children_cpu():
+    """User and system CPU of every child process that has ended, in seconds."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def kit_stamp():
     return deckcache.kit_stamp(PDK, NGSPICE)
 

@@ -2,7 +2,6 @@
 """Flow bench: the control logic through the stock OpenROAD flow, then its violations and slack."""
 
 import os
-import resource
 import shutil
 import signal
 import subprocess
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from deckrun import bench_main, figure, note  # noqa: E402
+from deckrun import bench_main, children_cpu, figure, note  # noqa: E402
 from measure import MeasureError, flowreport  # noqa: E402
 
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
@@ -24,11 +23,6 @@ LIBERTY = {
 }
 FLOW_TIMEOUT_S = 900
 TIMING_TIMEOUT_S = 300
-
-
-def cpu_of_children():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def execute(command, log, timeout, env=None):
@@ -71,11 +65,11 @@ def main():
     results = work / "results/ihp-sg13g2/ctrl/base"
     reports = work / "reports/ihp-sg13g2/ctrl/base"
     logs = work / "logs/ihp-sg13g2/ctrl/base"
-    start_wall, start_cpu = time.monotonic(), cpu_of_children()
+    start_wall, start_cpu = time.monotonic(), children_cpu()
 
     # synthesis to the routed block, then the platform's DRC deck on its GDS
     execute([str(ROOT / "flow" / "run.sh"), str(work), "finish", "drc"], folder / "flow.log", FLOW_TIMEOUT_S)
-    flow_wall, flow_cpu = time.monotonic() - start_wall, cpu_of_children() - start_cpu
+    flow_wall, flow_cpu = time.monotonic() - start_wall, children_cpu() - start_cpu
 
     # each corner on its own, with only its Liberty loaded
     timing = {corner: time_corner(corner, results, reports) for corner in flowreport.CORNERS}
@@ -99,7 +93,7 @@ def main():
         slack[corner] = flowreport.worst_slack(setup, hold)
         note("%s corner %d endpoints, worst setup %.3f ns, worst hold %.3f ns" % (corner, endpoints, setup, hold))
 
-    total_wall, total_cpu = time.monotonic() - start_wall, cpu_of_children() - start_cpu
+    total_wall, total_cpu = time.monotonic() - start_wall, children_cpu() - start_cpu
     note("flow took %.0f s wall and %.0f s CPU, the whole bench %.0f s wall and %.0f s CPU"
          % (flow_wall, flow_cpu, total_wall, total_cpu))
     figure("violations", router + antenna_nets + sum(drc.values()))

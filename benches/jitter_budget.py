@@ -7,7 +7,7 @@ import math
 import numpy as np
 
 from deckrun import MeasureError, note, run
-from loop import F_REF, pwl, start_point
+from loop import F_REF, pwl, start_point, write_include
 from measure import edges, jitter, loopgain
 from measure.spice import read_points, read_wrdata
 
@@ -91,7 +91,7 @@ def kick_plan(period):
 def ring_period(corner, band, vctrl, period):
     """The ring's period with band and vctrl held, from a run as long as the kick run's lead."""
     stop = LEAD_S + (REFERENCE_PERIODS + 4) * period
-    write(corner.folder / "jitter_ring_lead", RING_SETUP, band_lines(band, vctrl) + [
+    write_include(corner.folder / "jitter_ring_lead", RING_SETUP, band_lines(band, vctrl) + [
         ".tran 1p %.4gn 0 %.4gp" % (stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
     _, cpu, folder = run(corner, "jitter_ring", name="jitter_ring_lead", shared=True)
     wave = read_wrdata(folder / "jitter_ring.txt")
@@ -107,18 +107,13 @@ def kick_source(kicks):
     return pwl("ikick 0 xvco.r1", points)
 
 
-def write(folder, name, lines):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / name).write_text("\n".join(lines) + "\n")
-
-
 def ring_kicks(corner, band, vctrl, period):
     period, lead_cpu = ring_period(corner, band, vctrl, period)
     kicks, doubled = kick_plan(period)
     stop = kicks[-1].time_s + (SETTLE_PERIODS + 1.5) * period
-    write(corner.folder / "jitter_ring", RING_SETUP,
-          band_lines(band, vctrl) + [kick_source(kicks), ".tran 1p %.4gn 0 %.4gp" % (
-              stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
+    write_include(corner.folder / "jitter_ring", RING_SETUP,
+                  band_lines(band, vctrl) + [kick_source(kicks), ".tran 1p %.4gn 0 %.4gp" % (
+                      stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
     _, cpu, folder = run(corner, "jitter_ring", shared=True)
     wave = read_wrdata(folder / "jitter_ring.txt")
     t = wave["time"]
@@ -159,9 +154,9 @@ def gate_slopes(corner, band, vctrl, nodes, period):
     nsum, pst = float(np.mean(nodes["nsum"])), float(np.mean(nodes["pst"]))
     windows = split_plan(period)
     stop = windows[-1][1] + period
-    write(corner.folder / "jitter_split", SPLIT_SETUP,
-          band_lines(band, vctrl) + gate_sources(windows, nsum, pst) + [".tran 1p %.4gn 0 %.4gp" % (
-              stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
+    write_include(corner.folder / "jitter_split", SPLIT_SETUP,
+                  band_lines(band, vctrl) + gate_sources(windows, nsum, pst) + [".tran 1p %.4gn 0 %.4gp" % (
+                      stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
     _, cpu, folder = run(corner, "jitter_split", shared=True)
     wave = read_wrdata(folder / "jitter_split.txt")
     rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
@@ -183,7 +178,7 @@ def ring_device_noise(corner, band, vctrl, nodes):
     lines = band_lines(band, vctrl) + [".csparam ring_points=%d" % INSTANTS]
     for name, values in nodes.items():
         lines += [".csparam %s_%d=%.6f" % (name, k, value) for k, value in enumerate(values)]
-    write(corner.folder / "jitter_ring_noise", RING_POINTS, lines)
+    write_include(corner.folder / "jitter_ring_noise", RING_POINTS, lines)
     _, cpu, folder = run(corner, "jitter_ring_noise", shared=True)
     columns = [device_column(device) for device in RING_DEVICES]
     devices = {device: [] for device in RING_DEVICES}
@@ -204,7 +199,7 @@ def ring_device_noise(corner, band, vctrl, nodes):
 
 
 def chain_and_pump(corner, band, vctrl, slope_n, slope_p):
-    write(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
+    write_include(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
         ".csparam slope_n=%.6e" % (slope_n * 1e-9), ".csparam slope_p=%.6e" % (slope_p * 1e-9)])
     log, cpu, folder = run(corner, "jitter_noise", shared=True)
     gains = read_points(log, "jitter_gain", ("nsum", "pst"))

@@ -166,9 +166,14 @@ def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True, p
     write_stimulus(folder, lines)
 
 
-def write_stimulus(folder, lines):
+def write_include(folder, name, lines):
+    """An include file NAME of a deck's run folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "loop_stimulus.spice").write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
+
+
+def write_stimulus(folder, lines):
+    write_include(folder, "loop_stimulus.spice", lines)
 
 
 def table_source(head, vctrl, values):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Model bench: block benches of one corner, the fitted loop model and its figures, and the jitter budget."""
 
-import resource
 from concurrent.futures import ThreadPoolExecutor
 
-from deckrun import Corner, bench_main, figure, note, run
+from deckrun import Corner, bench_main, children_cpu, figure, note, run
 import blocks
 import jitter_budget
 import modelrun
@@ -14,11 +13,6 @@ from measure.spice import read_points
 
 DRIFT_K = 25.0
 DRIFT_INCLUDE = "vco_drift_bands.spice"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def deck(corner, name):

@@ -11,6 +11,7 @@ from pathlib import Path
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -181,10 +182,24 @@ def measure_case(corner, wave, net, charge, at, stop, period):
     return vctrl_peak, level, node_peak, deviation, recovery
 
 
+def strike_time(start):
+    return start["first_reference"] + STRIKE_CYCLES * loop.T_REF
+
+
+def nominal_period(start):
+    return 1 / (start["n"] * loop.F_REF)
+
+
+def measured_fields(vctrl_peak, level, node_peak, deviation, recovery):
+    """A case's measured columns of the results file."""
+    return {"vctrl_peak_mv": "%.3f" % (vctrl_peak * 1e3), "node_level_v": "%.4f" % level,
+            "node_peak_mv": "%.3f" % (node_peak * 1e3), "period_pct": "%.3f" % deviation,
+            "recovery_ns": "" if recovery is None else "%.2f" % (recovery * 1e9)}
+
+
 def run_case(corner, start, model, node, charge):
-    n = start["n"]
-    period = 1 / (n * loop.F_REF)
-    at = start["first_reference"] + STRIKE_CYCLES * loop.T_REF
+    period = nominal_period(start)
+    at = strike_time(start)
     source_first = start["first_reference"] - start["lead"]
     name = case_name(node, charge)
     probes = () if node.net == "vctrl" else (node.net,)
@@ -217,10 +232,8 @@ def campaign_case(corner, start, model, key, node, charge):
         record(row)
         note("%s %s failed: %s" % (corner.name, case_name(node, charge), row["error"]))
         return False
-    row.update({"vctrl_peak_mv": "%.3f" % (vctrl_peak * 1e3), "node_level_v": "%.4f" % level,
-                "node_peak_mv": "%.3f" % (node_peak * 1e3),
-                "period_pct": "%.3f" % deviation, "watch_ns": "%.1f" % (watch * 1e9), "cpu_s": "%.0f" % cpu,
-                "recovery_ns": "" if recovery is None else "%.2f" % (recovery * 1e9)})
+    row.update(measured_fields(vctrl_peak, level, node_peak, deviation, recovery))
+    row.update({"watch_ns": "%.1f" % (watch * 1e9), "cpu_s": "%.0f" % cpu})
     record(row)
     note("%s %s: vctrl %+.1f mV, node at %.3f V moves %+.1f mV, period up to %.2f %%, %s, %.0f s of CPU" % (
         corner.name, case_name(node, charge), vctrl_peak * 1e3, level, node_peak * 1e3, deviation,
@@ -247,27 +260,20 @@ def remeasure(folder=FOLDER):
             raise MeasureError("%s %s: recorded from another start" % (corner, row["node"]))
         node = next(node for node in NODES if node.name == row["node"])
         charge = float(row["charge_pc"]) * 1e-12
-        at = start["first_reference"] + STRIKE_CYCLES * loop.T_REF
+        at = strike_time(start)
         wave = read_wrdata(folder / corner / case_name(node, charge) / "loop.txt")
         # the watch is recorded to 0.1 ns
         stop = at + float(row["watch_ns"]) * 1e-9
         if abs(wave["time"][-1] - stop) < 0.1e-9:
             stop = float(wave["time"][-1])
-        vctrl_peak, level, node_peak, deviation, recovery = measure_case(
-            Remeasured(start["vdd"]), wave, node.net, charge, at, stop, 1 / (start["n"] * loop.F_REF))
-        row.update({"vctrl_peak_mv": "%.3f" % (vctrl_peak * 1e3), "node_level_v": "%.4f" % level,
-                    "node_peak_mv": "%.3f" % (node_peak * 1e3), "period_pct": "%.3f" % deviation,
-                    "recovery_ns": "" if recovery is None else "%.2f" % (recovery * 1e9)})
+        found = measure_case(SimpleNamespace(vdd=start["vdd"]), wave, node.net, charge, at, stop,
+                             nominal_period(start))
+        row.update(measured_fields(*found))
     with results.open("w", newline="") as out:
         writer = csv.DictWriter(out, COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
     return len(rows)
-
-
-class Remeasured:
-    def __init__(self, vdd):
-        self.vdd = vdd
 
 
 def main():

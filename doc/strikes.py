@@ -17,7 +17,7 @@ import strikes  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-F_REF = 50e6
+from loop import F_REF  # noqa: E402
 PERIOD_TOP = 35.0
 CSV_OUT = ROOT / "doc/strikes_results.csv"
 TABLE_OUT = ROOT / "doc/strikes_table.rst"
