@@ -109,13 +109,13 @@ def run(corner, bench, timeout_s=1800, name=None, shared=False):
     return log, cpu, workdir
 
 
-@functools.lru_cache(maxsize=None)
 def children_cpu():
     """User and system CPU of every child process that has ended, in seconds."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
+@functools.lru_cache(maxsize=None)
 def kit_stamp():
     return deckcache.kit_stamp(PDK, NGSPICE)
 

@@ -455,3 +455,10 @@ def test_judged_edges_take_ten_cycles_whichever_side_of_the_window_an_edge_falls
     # an edge missing from the window is seen
     ref = np.delete(20e-9 + np.arange(15) * T_REF, 5)
     assert judged_edges(ref, ref, window)[0].sum() == 9
+
+
+def test_children_cpu_counts_a_finished_child():
+    import subprocess
+    before = deckrun.children_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(20000000))"], check=True)
+    assert deckrun.children_cpu() > before
