@@ -318,7 +318,7 @@ def judge_lock(corner, wave, n, first_reference, offset):
     settled = float(errors[inside][-1])
     worst = 0.0
     for charge, when in strikes(window[1]):
-        deviation = edges.max_period_deviation_pct(out, when, when + STRIKE_WATCH, 1 / f_target)
+        deviation = edges.strike_period_deviation_pct(out, when, when + STRIKE_WATCH, 1 / f_target)
         # the watch ends on a reference edge, which rounding would take in or leave out
         peak, after = strike_correction(ref, errors, when, when + STRIKE_WATCH - T_REF / 2)
         note("strike %+.1f pC moves the period by up to %.2f %% and the phase error to %.1f ps, "

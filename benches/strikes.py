@@ -174,10 +174,7 @@ def measure_case(corner, wave, net, charge, at, stop, period):
         raise MeasureError("run wrote no %s" % probe)
     node_peak = edges.peak_excursion(t, wave[probe], at, stop, BASELINE)
     level = float(np.interp(at, t, wave[probe]))
-    # the period in progress at the strike counts too, since a strike inside the oscillator
-    # stretches it at once
-    before = out[out <= at]
-    deviation = edges.max_period_deviation_pct(out, float(before[-1]) if before.size else at, stop, period)
+    deviation = edges.strike_period_deviation_pct(out, at, stop, period)
     recovery = edges.period_recovery(out, at, period, TOLERANCE_PCT, HOLD)
     return vctrl_peak, level, node_peak, deviation, recovery
 

@@ -455,8 +455,8 @@ settling run ended, ahead of or behind the interpolated divided edge. Three runs
        and one of −0.2 pC 0.15 µs after it
      - 0.57 µs
      - the count of divided against reference edges and ``lock_ppm``, ``spur_dbc`` and
-       ``power_mw`` over the ten judged cycles; ``strike_period_pct`` over 0.15 µs after each
-       strike, whose phase error must turn back from its largest move by at least a tenth of
+       ``power_mw`` over the ten judged cycles; ``strike_period_pct`` from the period in progress
+       at each strike to 0.15 µs after it, whose phase error must turn back from its largest move by at least a tenth of
        the way to where the judged cycles ended, which shows a correction of the right sign
    * - phase step (transistors)
      - reference phase step of 1 ns at 0.1 µs

@@ -306,7 +306,11 @@ strike at the pump output, and no remedy was studied. Open.
 
 The campaign first judged only the periods that start after a strike, which left out the period
 in progress and read 0.90 to 12.5 % at ss_hot for the cases above. The measurement now includes
-that period, with a test, and every case was measured again from its stored run.
+that period, with a test, and every case was measured again from its stored run. The loop
+bench's row strike_period now takes the period in progress by the same function. Judged again
+from the lock runs of the fresh-clone ``make test`` of commit 81cc4d8, it reads the same 7.588,
+4.427 and 9.986 % (tt, ss_hot, ff_cold), since a strike at the pump output moves the periods
+after it most.
 
 Lock run judged nine reference edges at ff_cold
 -----------------------------------------------

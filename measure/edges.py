@@ -58,6 +58,14 @@ def max_period_deviation_pct(edge_times, start, stop, nominal_period):
     return float(np.max(np.abs(periods - nominal_period)) / nominal_period * 100.0)
 
 
+def strike_period_deviation_pct(edge_times, strike, stop, nominal_period):
+    """Largest period deviation in percent from the period in progress at STRIKE to the last that
+    starts by STOP; a strike inside the oscillator stretches the period it lands in."""
+    edges = _times(edge_times, "period deviation")
+    before = edges[edges <= strike]
+    return max_period_deviation_pct(edges, float(before[-1]) if before.size else strike, stop, nominal_period)
+
+
 def period_recovery(edge_times, start, nominal_period, tolerance_pct, hold):
     """Time from START until every period of the clock stays within TOLERANCE_PCT of nominal.
 

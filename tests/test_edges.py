@@ -9,6 +9,7 @@ from measure.edges import (
     average_power_mw,
     crossings,
     max_period_deviation_pct,
+    strike_period_deviation_pct,
     mean_frequency,
     phase_error_series,
     ppm_error,
@@ -118,6 +119,27 @@ def test_max_period_deviation_window():
     assert max_period_deviation_pct(edges, 0.9, 1.1, 1.0) == pytest.approx(50.0)
     with pytest.raises(MeasureError, match="no whole period"):
         max_period_deviation_pct(edges, 4.6, 10.0, 1.0)
+
+
+@pytest.mark.parametrize("stretched", [2, 3])
+def test_strike_period_deviation_takes_period_in_progress(stretched):
+    periods = np.full(6, 1.0)
+    periods[stretched] = 1.2
+    periods[5 - stretched] = 1.05
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    strike = edges[2] + 0.5
+    assert strike_period_deviation_pct(edges, strike, edges[-1], 1.0) == pytest.approx(20.0)
+    # periods that only start after the strike miss the one it landed in
+    assert max_period_deviation_pct(edges, strike, edges[-1], 1.0) == pytest.approx(5.0 if stretched == 2 else 20.0)
+
+
+def test_strike_period_deviation_before_first_edge():
+    edges = np.array([1.0, 2.1, 3.1, 4.1])
+    assert strike_period_deviation_pct(edges, 0.5, 4.0, 1.0) == pytest.approx(10.0)
+    with pytest.raises(MeasureError, match="no whole period"):
+        strike_period_deviation_pct(edges, 4.5, 5.0, 1.0)
+    with pytest.raises(MeasureError):
+        strike_period_deviation_pct(np.array([1.0, np.nan, 3.0]), 0.5, 4.0, 1.0)
 
 
 # phase error
