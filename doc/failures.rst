@@ -70,10 +70,74 @@ judged by rows pfd_gain_low and pfd_gain_high on the extracted pump, which are m
 Pump power over its budget
 --------------------------
 
-The pump draws 0.344 mW at tt against a budget of 0.25 mW, because the replica amplifier's
-output source runs at twice the pump current so that it can sink or source a whole pump current.
-At 1.5 times the pump current the error during pulses rose to 92 to 96 mV, so it was kept. The
-specification's 9 mW limit is far away, and the whole loop draws 2.0 to 2.1 mW. Open.
+The pump draws 0.418 mW at tt against a budget of 0.25 mW, with I_cp = 65 µA, vctrl at 0.55 V
+and both currents steered into idle (DC operating point with a 0 V source in each rail
+connection, schematic and extracted pump alike within 0.03 µA, run by hand on commit 81cc4d8
+outside CI). Pulsing both sides for 0.5 ns
+every reference cycle adds 0.021 mW in the gates, latches and drivers (0.027 mW on the extracted
+pump). The branches take:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Current (µA)
+     - Power (mW)
+   * - reference diode xpr, whose current the oscillator's copy sinks
+     - 65.0
+     - 0.078
+   * - up source xpu
+     - 64.8
+     - 0.078
+   * - down mirror xpc and xnr
+     - 16.5
+     - 0.020
+   * - replica amplifier's input halves and summing mirrors
+     - 70.7
+     - 0.085
+   * - replica amplifier's output source xo2 at 2·I_cp
+     - 131.0
+     - 0.157
+
+The down source takes its current from idle or vctrl. An earlier figure of 0.344 mW had left out
+the reference diode.
+
+While an up pulse steers its current away from idle, the down source still takes I_cp from idle,
+so a class-A output source must carry at least I_cp. The reference diode, the up source, the down
+mirror and such a source draw 3.25·I_cp, or 0.254 mW, before the amplifier's first stage, so the
+budget is out of reach for a pump of this kind at this current. Three output sources were run on
+schematic copies of ``ip/cp.sp`` (only xo2 changed), with ``benches/cp_step.sp`` run by hand
+through each corner's header on the same commit, worst of bands 0 and 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output source
+     - Power at tt (mW)
+     - Idle error during pulses, tt, ss_hot, ff_cold (mV)
+     - Idle error at DC, worst (mV)
+   * - 2·I_cp (drawn)
+     - 0.418
+     - 62.1, 67.3, 56.7
+     - 4.2
+   * - 1.5·I_cp
+     - 0.378
+     - 95.2, 99.5, 92.4
+     - 5.0
+   * - 1.25·I_cp
+     - 0.359
+     - 152.2, 147.5, 165.3
+     - 6.1
+   * - 1.0·I_cp
+     - 0.339
+     - 313.4, 267.0, 344.1
+     - 232 to 322
+
+The worst case is always an up pulse, when xo1 is left with (ratio − 1)·I_cp and loses its gm.
+At 1.0·I_cp the output device is cut off once the up current is steered out. The mismatch at tt
+read 5.10 % in every case. The drawn pump is kept. A smaller reference copy or an output stage
+that sources current only during pulses might reach the budget, but neither was studied. The IP
+draws 2.62 mW in lock at tt against its 3.0 mW budget (loop bench). Open, in ``signoff/pending``.
 
 Filter capacitor C1 cannot reach 1 mV before the first count window
 -------------------------------------------------------------------

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasureError
+from .loopgain import Filter
 
 
 @dataclass(frozen=True)
@@ -30,17 +31,21 @@ class PulseModel:
             raise MeasureError(f"pulse model: cnode_f {self.cnode_f!r} must be zero or positive")
 
     @property
+    def filter(self):
+        return Filter(self.r_ohm, self.c1_f, self.c2_f, self.cnode_f)
+
+    @property
     def c_output(self):
-        return self.c2_f + self.cnode_f
+        return self.filter.shunt_f
 
     @property
     def c_total(self):
-        return self.c1_f + self.c_output
+        return self.filter.total_f
 
     @property
     def tau_s(self):
         """Charge sharing from the output onto C1 through R."""
-        return self.r_ohm * self.c1_f * self.c_output / self.c_total
+        return self.filter.tau_pole
 
     def peak_v(self, charge):
         return charge / self.c_output
