@@ -197,8 +197,9 @@ Integration
      - clk_out held low outside lock by the latch clock gate (`Output clock`_), duty cycle 50.1
        to 50.3 %, rise 56 to 109 ps and fall 51 to 98 ps into 200 fF
    * - supply pushing of the oscillator
-     - 0.68 GHz/V at band 4 with vctrl held at 0.55 V (0.79 GHz/V from 1.14 to 1.20 V, 0.57 GHz/V
-       from 1.20 to 1.26 V), tt, oscillator schematic, from ``make supply``. The band currents
+     - 0.665 GHz/V at band 4 with vctrl held at 0.55 V (0.773 GHz/V from 1.14 to 1.20 V, 0.557
+       GHz/V from 1.20 to 1.26 V), tt, oscillator schematic, from ``make supply`` on commit
+       3946ed7. The band currents
        follow vmid, which follows vdd, so a supply step moves the frequency until the loop
        corrects vctrl by about 1.4 times the band's own vctrl gain.
    * - power-down
@@ -251,10 +252,9 @@ extracted and the other blocks from their schematics.
 .. image:: img/phase_noise_tt.png
 
 The oscillator also moves with the supply, since the band currents follow vmid, which follows
-vdd: 0.68 GHz/V at band 4 with vctrl held at 0.55 V (``make supply``, tt, on the ring starved at
-I_t/4 before the jitter change, not repeated since). Supply noise is not in the budget, so 1 mV of
-supply noise inside the loop's bandwidth moves the output by about 0.68 MHz before the loop
-corrects it.
+vdd: 0.665 GHz/V at band 4 with vctrl held at 0.55 V (``make supply``, tt, oscillator schematic,
+commit 3946ed7). Supply noise is not in the budget, so 1 mV of supply noise inside the loop's
+bandwidth moves the output by about 0.67 MHz before the loop corrects it.
 
 Control logic
 -------------

@@ -750,10 +750,12 @@ Supply pushing above the review's estimate
 ------------------------------------------
 
 The review estimated the oscillator's supply pushing at about 0.4 GHz/V. ``make supply`` (tt,
-oscillator schematic, band 4, vctrl held at 0.55 V) reads 0.68 GHz/V: 0.79 GHz/V from 1.14 to
-1.20 V and 0.57 GHz/V from 1.20 to 1.26 V. vmid is 0.47 of vdd and sets every band current, so
+oscillator schematic, band 4, vctrl held at 0.55 V) read 0.68 GHz/V on the oscillator before the jitter change,
+and reads 0.665 GHz/V on the present ring (commit 3946ed7): 0.773 GHz/V from 1.14 to 1.20 V and
+0.557 GHz/V from 1.20 to 1.26 V. vmid is 0.47 of vdd and sets every band current, so
 the pushing is about 1.4 times the band's own vctrl gain (about 0.50 GHz/V at band 4). No row
-covers it. The datasheet states the measured figure, and the jitter budget is to use it.
+covers it. The datasheet states the measured figure. Supply noise is not in the jitter budget,
+which says so.
 
 Pump layout with static drivers: DRC
 ------------------------------------

@@ -216,10 +216,9 @@ runs take 47 to 56 s of CPU a corner (run ``build/signoff/jit2``).
 
 The budget leaves out the level restorer's load on r3, the noise of the level restorer, the
 output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves by
-0.68 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, as in the datasheet's
-Integration table, measured on the ring starved at I_t/4 and not repeated since), so 1 mV of
-supply noise inside the loop's bandwidth is 0.68 MHz of frequency error before the loop corrects
-it. The budget is taken at the corner's own N and the lock point of the loop bench's preset
+0.665 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, commit 3946ed7, as in
+the datasheet's Integration table), so 1 mV of supply noise inside the loop's bandwidth is 0.67 MHz
+of frequency error before the loop corrects it. The budget is taken at the corner's own N and the lock point of the loop bench's preset
 band, not at every N and band, and the oscillator's noise is shaped by the sampled gain as if it
 were sampled too. The split between the starving gates is measured with 5 mV steps, so it is
 the split of small moves around the lock point.
