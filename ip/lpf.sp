@@ -1,7 +1,7 @@
 .subckt lpf vctrl vss
 
-* r = 10 kohm, w = 1u in four legs
-xr vctrl mid vss rppd w=1u l=8.7u b=3
+* r = 9.1 kohm, w = 1u in four legs, short enough that f_c stays below 2.8 mhz at ff_cold
+xr vctrl mid vss rppd w=1u l=7.825u b=3
 
 * c1 = 32 pF, four 73 um squares of 8 pF
 xc1a mid vss cap_cmim w=73u l=73u
