@@ -98,7 +98,7 @@ Blocks
        32 µm output device, preset transmission gate (drawn, ``doc/layout.rst``)
      - 71
    * - lpf
-     - R = 10 kΩ rppd, C1 = 32 pF and C2 = 2 pF cap_cmim
+     - R = 9.1 kΩ rppd, C1 = 32 pF and C2 = 2 pF cap_cmim
      - 0
    * - vco
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
@@ -354,7 +354,8 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - ``cp_preset``, ``bias_vmid``
    * - wait before band search
      - 192 reference cycles (3.84 µs)
-     - C1 behind 10 kΩ needs 2.4 µs at tt and 2.9 µs at ss_hot from 0 V
+     - C1 behind the first 10 kΩ resistor needed 2.4 µs at tt and 2.9 µs at ss_hot from 0 V, and
+       9.1 kΩ shortens its time constant by 9 %
      - ``logic``
    * - PFD and pump charge transfer
      - slope of net charge per comparison against offset within 0.85 to 1.15 of the pump's DC

@@ -286,11 +286,11 @@ one starving gate, 60 kicks, the oscillator on its own supply).
        measured shares (``benches/jitter_split.sp``). The branch stays at I_t in this release.
      - Row jitter; the split notes of bench ``model``; ``tests/test_jitter.py``.
    * - H2
-     - The oscillator draws 1.62 mW at tt against its 1.2 mW block budget (1.12 mW before the
-       jitter change), 0.35 mW of it in the starving bias branch at I_t.
+     - The oscillator draws 1.622 mW at tt against its 1.2 mW block budget (1.132 mW before
+       the jitter change), 0.42 mW of it in the starving bias branch at I_t.
      - low
-     - None in this release: with the measured split the branch at I_t/4 would meet the jitter
-       row, but the strike campaign and the loop runs were made on the branch at I_t. The IP
+     - None in this release: the branch at I_t/4 gave 1.202 mW and 14.34 ps at ss_hot with the
+       10 kΩ filter, and smaller rings missed the jitter row (``doc/failures.rst``). The IP
        draws 2.62 mW in lock against its 3.0 mW budget.
      - Row power (bench ``loop``), row block-power of ``signoff/pending``.
    * - H3
@@ -310,9 +310,10 @@ one starving gate, 60 kicks, the oscillator on its own supply).
      - The search can leave band 0 at N = 17 at ff_cold, where f_c is 2.971 MHz, 1 % from the
        specification's 3 MHz and above the design's own 2.8 MHz.
      - low
-     - None in this release: α·R/R_d lower by 3 % would move ss_hot's lowest f_c from 1.92 to
-       about 1.86 MHz and raise jitter at ss_hot, where its margin is 0.95 ps.
-     - Row bandwidth at every corner; row bw-target of ``signoff/pending``.
+     - R lowered to 9.1 kΩ after three lengths were run on the model bench (0.97 and 0.94 of
+       10 kΩ still missed 2.8 MHz), which keeps every lock point inside 1.6 to 2.8 MHz and
+       leaves 0.46 ps of jitter at ss_hot (``doc/failures.rst``).
+     - Row bandwidth at every corner, and its f_c range printed by bench ``model``.
    * - H6
      - The strike campaign's pulse-response model takes ζ·ω_n from the pump's DC current, while
        the loop model takes it times the charge transfer's slope at lock (1.04 to 1.09), so

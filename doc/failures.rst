@@ -139,6 +139,89 @@ read 5.10 % in every case. The drawn pump is kept. A smaller reference copy or a
 that sources current only during pulses might reach the budget, but neither was studied. The IP
 draws 2.62 mW in lock at tt against its 3.0 mW budget (loop bench). Open, in ``signoff/pending``.
 
+Oscillator power over its budget
+--------------------------------
+
+The oscillator draws 1.622 mW at tt against its 1.2 mW budget, from its own supply at band 2 and
+0.900 GHz (schematic, average current of its vdd over 20 whole periods, bias on a supply of its
+own, the oscillator bench's loads, a deck run by hand outside CI on commit 81cc4d8). The pump's
+reference current is drawn from the pump's supply and is not counted. The starving bias branch
+at I_t costs 0.42 mW of it, more than I_t·vdd because xnp sits at a higher drain voltage than
+xnd. Three designs were run through ``signoff sim signoff/sibpll.toml model`` at the corners
+named, with the 10 kΩ filter and the jitter budget of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Power at tt (mW)
+     - Jitter tt, ss_hot, ff_cold (ps)
+     - Other rows
+   * - ring at 1.5 times, branch at I_t (released)
+     - 1.622
+     - 13.01, 14.05, 13.33
+     - all met
+   * - ring at 1.5 times, branch at I_t/4
+     - 1.202
+     - 13.47, 14.34, 14.31
+     - all model rows met, drift 29.9 mV at ss_hot
+   * - ring and starving mirrors at 1.25 times, starved at 5/16 of I_t, branch at I_t/4
+     - 1.150
+     - 14.63, 14.19, 15.88
+     - jitter missed at ff_cold, drift 10.2 mV at ss_hot
+   * - ring at its first size, branch at I_t/4 (as commit c4c4c4f)
+     - 1.132
+     - not run, 15.56, not run
+     - jitter missed at ss_hot, drift 2.9 mV at ss_hot
+
+With the branch at I_t/4, pst sets 42 to 46 % of the frequency's move at ff_cold against 21 to
+24 % at ss_hot, so ff_cold becomes as tight as ss_hot. The smaller rings save 50 to 70 µW more
+and lose 1.5 ps or more of jitter at one corner. The closest design misses the budget by 2 µW
+with 0.66 ps of jitter left at ss_hot, and the 9.1 kΩ filter that followed costs about 0.5 ps of
+jitter at ss_hot and ff_cold (`Unity-gain frequency above the design window at ff_cold`_), which
+would leave it about 0.2 ps (an estimate, not run). The budget is out of reach for this ring
+within the jitter row, and the released oscillator is kept. Its loop rows were not run on any of
+these designs. Open, in ``signoff/pending``.
+
+Unity-gain frequency above the design window at ff_cold
+--------------------------------------------------------
+
+With the 10 kΩ filter resistor the model bench gave f_c of 2.592 to 2.971 MHz at ff_cold, where
+band 0 at N = 17 lay above the design's own window of 1.6 to 2.8 MHz and 0.029 MHz inside the
+specification's 3 MHz. f_c scales with R, so only the rppd was shortened, with C1 and C2 kept,
+each length set so that the fit of ``benches/lpf_values.sp`` reads the intended R. The model
+bench ran at ss_hot and ff_cold on commit 81cc4d8 for each length, and at tt for the last:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Length (µm), R at tt (Ω)
+     - f_c at ss_hot, ff_cold (MHz)
+     - Phase margin at ff_cold (deg)
+     - Jitter at ss_hot, ff_cold (ps)
+   * - 8.7, 9988 (before)
+     - 1.916 to 2.171, 2.592 to 2.971
+     - 59.70
+     - 14.05, 13.33
+   * - 8.41, 9690
+     - 1.871 to 2.120, 2.531 to 2.901
+     - 59.89
+     - 14.20, 13.48
+   * - 8.115, 9387
+     - 1.825 to 2.068, 2.468 to 2.829
+     - 60.02
+     - 14.37, 13.63
+   * - 7.825, 9088
+     - 1.778 to 2.016, 2.406 to 2.758
+     - 60.07
+     - 14.54, 13.80
+
+The narrower loop suppresses less of the oscillator's noise, mostly the unit-current chain's, and
+the jitter estimate rises by about 0.16 ps at ss_hot for every 3 % of R. The phase margin rises a
+little, since the zero and the pole move up while f_c falls. Fixed: R = 9.1 kΩ (7.825 µm, commit
+7b10481), which keeps every lock point inside the window at every corner and leaves 0.46 ps of
+jitter at ss_hot.
+
 Filter capacitor C1 cannot reach 1 mV before the first count window
 -------------------------------------------------------------------
 

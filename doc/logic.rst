@@ -145,8 +145,9 @@ Sequence
 --------
 
 From reset, or when enabled, the sequencer holds preset and keeps the pump off for 192 reference
-cycles (3.84 µs). C1 behind the 10 kΩ filter resistor needs 2.4 µs at tt and 2.9 µs at ss_hot
-to come within 1 mV of vmid from 0 V, so a wait of 128 cycles would be too short. Band search
+cycles (3.84 µs). C1 behind the filter resistor needed 2.4 µs at tt and 2.9 µs at ss_hot
+to come within 1 mV of vmid from 0 V with the first 10 kΩ resistor (9.1 kΩ now, a 9 % shorter time
+constant), so a wait of 128 cycles would be too short. Band search
 follows in automatic mode. With a forced band the search is skipped and BAND is used.
 
 Band search takes five count windows of 8 reference cycles of settling and 64 of counting each
