@@ -212,10 +212,9 @@ Jitter
 
 The integrated jitter at clk_out is an estimate from simulated noise sensitivities and device
 noise, shaped by the fitted sampled loop at the corner's lock point (``doc/jitter.rst``). No
-transient noise run is made. The figures below are from ``signoff sim signoff/sibpll.toml model
---corner tt,ss_hot,ff_cold`` on commit eb17f97, and the same to the last digit in the
-fresh-clone run of ``make test`` of commit dba6234, in ps rms from 10 kHz to 25 MHz, with the pump
-extracted and the other blocks from their schematics.
+transient noise run is made. The figures below are from bench ``model`` in the fresh-clone run of ``make
+test`` of commit 7b10481, in ps rms from 10 kHz to 25 MHz, with the pump extracted and the other
+blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +224,17 @@ extracted and the other blocks from their schematics.
      - ss_hot, N = 20
      - ff_cold, N = 16
    * - ring devices
-     - 9.38
-     - 8.63
-     - 10.08
-   * - unit-current chain (bias, band currents, V-to-I converter, starving mirrors)
+     - 9.68
      - 8.91
-     - 11.03
-     - 8.61
+     - 10.41
+   * - unit-current chain (bias, band currents, V-to-I converter, starving mirrors)
+     - 9.25
+     - 11.43
+     - 8.96
    * - pump, weighted by its on-time
-     - 0.90
-     - 0.87
-     - 0.84
+     - 0.88
+     - 0.85
+     - 0.82
    * - filter resistor
      - 1.02
      - 0.83
@@ -243,11 +242,11 @@ extracted and the other blocks from their schematics.
    * - reference, assumed
      - 0.20
      - 0.18
-     - 0.22
+     - 0.21
    * - total (row jitter, at most 15)
-     - 13.01
-     - 14.05
-     - 13.33
+     - 13.46
+     - 14.54
+     - 13.80
 
 .. image:: img/phase_noise_tt.png
 
@@ -489,8 +488,8 @@ Figures by corner
 -----------------
 
 The rows of the specification are in `Specification rows`_. The figures below are the others that
-the benches print, from the same run of ``make test`` in a fresh clone of commit dba6234 (the last
-of the runs in the README's CPU time table): bench ``model`` for the block figures, the charge
+the benches print, from the same run of ``make test`` in a fresh clone of commit 7b10481, the first
+with the 9.1 kΩ filter resistor: bench ``model`` for the block figures, the charge
 transfer of the PFD and pump and the jitter budget, and bench ``loop`` for the closed loop on
 transistors. The source column gives what each figure was simulated on: schematic for a block
 bench in ngspice on that block's schematic, extracted for a transistor run with the extracted
@@ -537,9 +536,9 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
      - 19.5, 1.09
      - extracted
    * - jitter by source: ring, chain, pump, resistor, reference (ps)
-     - 9.38, 8.91, 0.90, 1.02, 0.20
-     - 8.63, 11.03, 0.87, 0.83, 0.18
-     - 10.08, 8.61, 0.84, 1.06, 0.22
+     - 9.68, 9.25, 0.88, 1.02, 0.20
+     - 8.91, 11.43, 0.85, 0.83, 0.18
+     - 10.41, 8.96, 0.82, 1.06, 0.21
      - model, estimate
    * - preset band and lock voltage from the band table (V)
      - 2, 0.6227
@@ -549,47 +548,47 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
    * - open-loop frequency at the starting vctrl against N·f_ref (%)
      - −0.035
      - −0.051
-     - −0.029
+     - −0.025
      - extracted
    * - settling run: phase error at its end (ps) and drift over its last ten cycles (ppm)
-     - 6.3, −35.3
-     - −32.4, −32.0
-     - 8.3, −14.2
+     - 8.7, −23.9
+     - −29.2, −25.2
+     - 10.0, −14.1
      - extracted pump, behavioural oscillator and divider
    * - lock run, phase error at its start and at both ends of its ten judged cycles (ps)
-     - −0.1, −3.9, −6.2
-     - −39.6, −40.9, −42.9
-     - 1.5, 1.4, 3.6
+     - 2.2, −2.4, −7.0
+     - −36.5, −38.5, −43.7
+     - 3.6, 2.1, 2.2
      - extracted
    * - largest period deviation after +0.2 pC and −0.2 pC (%)
-     - 6.42, 7.59
-     - 3.91, 4.43
-     - 8.78, 9.99
+     - 6.38, 7.69
+     - 3.89, 4.39
+     - 8.74, 9.50
      - extracted
    * - phase error after the +0.2 pC strike, largest and at the end of its watch (ps)
-     - −912, −309
-     - −669, −382
-     - −1103, −260
+     - −862, −335
+     - −637, −384
+     - −1047, −302
      - extracted
    * - power of the loop in lock (mW)
      - 2.62
      - 2.67
-     - 2.62
+     - 2.63
      - extracted
    * - step runs, phase error at the step (ps)
-     - −7.4
-     - −42.7
-     - 0.9
+     - −7.1
+     - −41.5
+     - 3.8
      - extracted
    * - CPU time of the settling run, the lock run and both step runs (s)
-     - 233, 341, 956
-     - 249, 329, 914
-     - 189, 367, 994
+     - 160, 305, 870
+     - 184, 291, 821
+     - 146, 309, 872
      - ngspice, one core
    * - CPU time of the model bench's decks and model runs (s)
-     - 504
-     - 514
-     - 531
+     - 351
+     - 484
+     - 530
      - ngspice and Icarus
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
@@ -599,8 +598,7 @@ after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count
 below about 0.42 GHz.
 
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
-during pump pulses, the pump's and the oscillator's power against their block budgets, the
-unity-gain frequency at ff_cold against the design's own 2.8 MHz, and the CPU time of ``make
-test``. Strikes at the oscillator's tail and starving nodes move the period far more than strikes
+during pump pulses, the pump's and the oscillator's power against their block budgets, and the CPU time of
+``make test``. Strikes at the oscillator's tail and starving nodes move the period far more than strikes
 at the pump output (`Strike campaign`_), and no row judges them. The README compares the charge transfer and the loop's rows on the drawn pump with its
 earlier differential drivers and with the static drivers.

@@ -220,7 +220,10 @@ The narrower loop suppresses less of the oscillator's noise, mostly the unit-cur
 the jitter estimate rises by about 0.16 ps at ss_hot for every 3 % of R. The phase margin rises a
 little, since the zero and the pole move up while f_c falls. Fixed: R = 9.1 kΩ (7.825 µm, commit
 7b10481), which keeps every lock point inside the window at every corner and leaves 0.46 ps of
-jitter at ss_hot.
+jitter at ss_hot. The fresh-clone run of ``make test`` of that commit ended SIGNOFF PASS with the
+same model figures, and its transistor loop read 21.9, 17.0 and 4.6 ppm, −57.3, −52.5 and
+−61.7 dBc, 7.69, 4.39 and 9.50 % after the strikes, and agreement with the model of 1.48 to
+1.77 % (phase step) and 4.66 to 5.82 % (frequency step).
 
 Filter capacitor C1 cannot reach 1 mV before the first count window
 -------------------------------------------------------------------

@@ -118,11 +118,12 @@ inside the datasheet's assumption of at most 2 ps.
 Budget by source
 ----------------
 
-From ``signoff sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold -j 2 --out
-build/signoff/jit2`` on commit eb17f97: the pump is its extracted layout, the other blocks
-are schematics, and the loop is the fitted model's. The fresh-clone run of ``make test`` of
-commit dba6234 printed the same figures. Each figure is an estimate in ps rms from 10 kHz to
-25 MHz.
+From bench ``model`` in the fresh-clone run of ``make test`` of commit 7b10481, with the 9.1 kΩ
+filter resistor: the pump is its extracted layout, the other blocks are schematics, and the loop
+is the fitted model's. Each figure is an estimate in ps rms from 10 kHz to 25 MHz. With the
+earlier 10 kΩ resistor (``signoff sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold -j 2
+--out build/signoff/jit2`` on commit eb17f97) the totals were 13.01, 14.05 and 13.33 ps, with
+the ring at 9.38, 8.63 and 10.08 ps and the chain at 8.91, 11.03 and 8.61 ps.
 
 .. list-table::
    :header-rows: 1
@@ -132,17 +133,17 @@ commit dba6234 printed the same figures. Each figure is an estimate in ps rms fr
      - ss_hot, N = 20
      - ff_cold, N = 16
    * - ring devices
-     - 9.38
-     - 8.63
-     - 10.08
-   * - unit-current chain
+     - 9.68
      - 8.91
-     - 11.03
-     - 8.61
+     - 10.41
+   * - unit-current chain
+     - 9.25
+     - 11.43
+     - 8.96
    * - pump
-     - 0.90
-     - 0.87
-     - 0.84
+     - 0.88
+     - 0.85
+     - 0.82
    * - filter resistor
      - 1.02
      - 0.83
@@ -150,15 +151,15 @@ commit dba6234 printed the same figures. Each figure is an estimate in ps rms fr
    * - reference, assumed
      - 0.20
      - 0.18
-     - 0.22
+     - 0.21
    * - total (``jitter_ps``)
-     - 13.01
-     - 14.05
-     - 13.33
+     - 13.46
+     - 14.54
+     - 13.80
    * - f_c at that point (MHz)
-     - 2.36
-     - 1.92
-     - 2.73
+     - 2.19
+     - 1.78
+     - 2.53
    * - share of nsum in the frequency's move (%)
      - 74
      - 79
@@ -168,12 +169,13 @@ commit dba6234 printed the same figures. Each figure is an estimate in ps rms fr
      - 2.07, 2.01
      - 2.88, 2.92
    * - CPU of the five jitter runs (s)
-     - 56
-     - 47
-     - 52
+     - 48
+     - 45
+     - 48
 
-The estimate meets the 15 ps of row jitter at every corner, with the least room (0.95 ps) at
-ss_hot, where the chain's share is largest. The ring and the chain set it together, and both
+The estimate meets the 15 ps of row jitter at every corner, with the least room (0.46 ps) at
+ss_hot, where the chain's share is largest. The 9.1 kΩ resistor, which keeps f_c inside the
+design's 1.6 to 2.8 MHz at ff_cold, took 0.49 ps of that room (``doc/failures.rst``). The ring and the chain set it together, and both
 act above the loop's bandwidth, where the loop does not correct them. With the gates weighted
 alike and 20 kicks (run ``build/signoff/vco_a2`` on commit 69a4bf4) the same bench gave 13.05,
 14.18 and 13.29 ps. The oscillator of commit c4c4c4f, with its ring starved at I_t/4 and its
@@ -200,8 +202,8 @@ chain's noise at 1 MHz now comes mostly from the tail diode xnd and from the uni
 xu of the bias (xnd 32 % and xu 21 % at tt, xu 35 % and xnd 20 % at ss_hot, xnd 33 % and xu
 16 % at ff_cold, run ``build/signoff/jit2``). The candidates left are a filter on the unit-current device's gate line
 (iunit), whose current is static once the band is chosen, and xu with the band DAC's devices at
-a longer length and the same W/L. A bandwidth closer to the 3 MHz limit would lower both shares
-too, but the bandwidth row leaves almost no room at ff_cold (2.97 MHz).
+a longer length and the same W/L. A wider loop would lower both shares
+too, but f_c at ff_cold already sits near the design's 2.8 MHz (2.758 MHz).
 
 Checks and limits of the estimate
 ---------------------------------
@@ -212,7 +214,7 @@ The ring in the kick deck runs 0.06 to 0.08 % above N·f_ref at every corner. Wi
 period in place of 100, the ring's white noise from the same 40 kicks moved by 0.8 % (tt, band 3
 at vctrl 0.466 V, oscillator schematic, the kick deck run alone). The
 even and the odd kicks give white noise within 1.4 to 3.1 % of each other, and the five jitter
-runs take 47 to 56 s of CPU a corner (run ``build/signoff/jit2``).
+runs take 45 to 48 s of CPU a corner (bench ``model`` in the fresh-clone run of commit 7b10481).
 
 The budget leaves out the level restorer's load on r3, the noise of the level restorer, the
 output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves by

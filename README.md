@@ -25,7 +25,7 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit dba6234
+Every figure below is from one run of `make test` in a fresh clone of commit 7b10481
 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`), which ended SIGNOFF PASS
 for both. In every transistor bench the charge pump is its extracted layout (capacitance only,
 parallel fingers merged) and the other blocks are their schematics. Rows whose source is the
@@ -46,20 +46,20 @@ the project's own. The table is the datasheet's (`doc/datasheet.rst`), written b
 | drift | at least 0 mV | 58.56 | 27.36 | 46.2 | 27.36 mV | model | model on the schematic band tables |
 | bias_start | at most 2 us | 0.2218 | 0.2453 | 0.1847 | 1.755 us | model | block benches in ngspice on the schematics |
 | cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
-| bandwidth | 1.5 to 3 MHz | 2.187 to 2.459 | 1.916 to 2.171 | 2.592 to 2.971 | 0.029 MHz | model | model |
-| phase_margin | at least 55 deg | 60.23 | 60.09 | 59.7 | 4.7 deg | model | model |
-| jitter | at most 15 ps | 13.01 | 14.05 | 13.33 | 0.95 ps | model | model, estimate from simulated noise sensitivities |
-| strike_recovery | at most 2 us | 0.1008 | 0.03314 | 0.1019 | 1.898 us | model | model |
-| strike_recovery_05 | at most 2 us | 0.1622 | 0.1776 | 0.1591 | 1.822 us (stretch) | model | model |
+| bandwidth | 1.5 to 3 MHz | 2.029 to 2.282 | 1.778 to 2.016 | 2.406 to 2.758 | 0.242 MHz | model | model |
+| phase_margin | at least 55 deg | 60.72 | 60.91 | 60.07 | 5.07 deg | model | model |
+| jitter | at most 15 ps | 13.46 | 14.54 | 13.8 | 0.46 ps | model | model, estimate from simulated noise sensitivities |
+| strike_recovery | at most 2 us | 0.09863 | 0.02974 | 0.09997 | 1.9 us | model | model |
+| strike_recovery_05 | at most 2 us | 0.1767 | 0.1764 | 0.1601 | 1.823 us (stretch) | model | model |
 | strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
-| lol_detect | at most 6 us | 0.3948 | 0.5896 | 0.2038 | 5.41 us | model | model with the logic |
-| lock_typical | at most 100 ppm | 8.689 | not judged | not judged | 91.31 ppm | loop | ngspice, pump extracted, other blocks schematic |
-| lock_corners | at most 100 ppm | 8.689 | 0.1537 | 18.1 | 81.9 ppm | loop | ngspice, pump extracted, other blocks schematic |
-| spur | at most -35 dBc | -57.31 | -51.99 | -60.81 | 16.99 dBc | loop | ngspice, pump extracted, other blocks schematic |
-| strike_period | at most 25 % | 7.588 | 4.427 | 9.986 | 15.01 % | loop | ngspice, pump extracted, other blocks schematic |
+| lol_detect | at most 6 us | 0.3367 | 0.5087 | 0.2038 | 5.491 us | model | model with the logic |
+| lock_typical | at most 100 ppm | 21.91 | not judged | not judged | 78.09 ppm | loop | ngspice, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 21.91 | 16.96 | 4.637 | 78.09 ppm | loop | ngspice, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -57.26 | -52.48 | -61.65 | 17.48 dBc | loop | ngspice, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 7.687 | 4.393 | 9.505 | 15.49 % | loop | ngspice, pump extracted, other blocks schematic |
 | power | at most 9 mW | 2.62 | not judged | not judged | 6.38 mW | loop | ngspice, pump extracted, other blocks schematic |
-| agree_phase | at most 20 % | 1.443 | 1.422 | 1.564 | 18.44 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
-| agree_frequency | at most 20 % | 4.557 | 6.087 | 4.987 | 13.91 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
+| agree_phase | at most 20 % | 1.482 | 1.542 | 1.766 | 18.23 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
+| agree_frequency | at most 20 % | 4.661 | 5.818 | 5.427 | 14.18 % | loop | ngspice, pump extracted, other blocks schematic, against the model |
 | pump_match | at most 10 % | 5.115 to 7.055 | not run | not run | 2.945 % | pump | ngspice, pump extracted |
 | pump_match_corners | at most 10 % | 5.132 | 6.012 | 7.015 | 2.985 % | pump | ngspice, pump extracted |
 | logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
@@ -117,13 +117,13 @@ The benches print these figures too, which no row judges:
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| g·e at vctrl = 0.30 V, smallest and largest over the bands | 0.693, 0.778 | 0.648, 0.757 | 0.602, 0.658 | model |
-| g·e at vctrl = 0.80 V, smallest and largest | 0.681, 0.786 | 0.666, 0.752 | 0.762, 0.860 | model |
+| g·e at vctrl = 0.30 V, smallest and largest over the bands | 0.701, 0.786 | 0.653, 0.762 | 0.620, 0.661 | model |
+| g·e at vctrl = 0.80 V, smallest and largest | 0.689, 0.797 | 0.666, 0.756 | 0.766, 0.870 | model |
 | sign of K_v at both window ends over every band | +1, +1 | +1, +1 | +1, +1 | model |
-| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.039 % | −0.032 % | −0.022 % | loop, start run |
-| settling run (behavioural oscillator and divider): settle time, and phase error and drift over its last ten cycles (`settle_ppm`) | 1.3 µs, −9.9 ps, 27.2 ppm | 1.5 µs, −29.4 ps, 33.6 ppm | 1.2 µs, 9.0 ps, 9.9 ppm | loop, settling run |
-| lock run: phase error at its start and at both ends of its ten judged cycles | −17.5, −18.7, −21.0 ps | −36.3, −37.1, −37.6 ps | 2.7, 3.2, 3.8 ps | loop, lock run |
-| CPU on one core of the settling run (`settle_cpu_s`), the lock run (`lock_cpu_s`) and both step runs (`step_cpu_s`) | 240, 377, 1148 s | 278, 355, 1061 s | 216, 393, 1176 s | loop |
+| open-loop frequency at the starting vctrl against N·f_ref (`init_error_pct`) | −0.035 % | −0.051 % | −0.025 % | loop, start run |
+| settling run (behavioural oscillator and divider): settle time, and phase error and drift over its last ten cycles (`settle_ppm`) | 1.3 µs, 8.7 ps, 23.9 ppm | 1.5 µs, −29.2 ps, 25.2 ppm | 1.2 µs, 10.0 ps, 14.1 ppm | loop, settling run |
+| lock run: phase error at its start and at both ends of its ten judged cycles | 2.2, −2.4, −7.0 ps | −36.5, −38.5, −43.7 ps | 3.6, 2.1, 2.2 ps | loop, lock run |
+| CPU on one core of the settling run (`settle_cpu_s`), the lock run (`lock_cpu_s`) and both step runs (`step_cpu_s`) | 160, 305, 870 s | 184, 291, 821 s | 146, 309, 872 s | loop |
 
 The closed-loop bench is described in `doc/datasheet.rst`, the pump's layout
 in `doc/layout.rst`, the loop model and its figures in `doc/model.rst`, the control logic in
