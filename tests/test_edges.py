@@ -103,18 +103,22 @@ def test_ppm_error_sign():
 
 # period deviation
 
+def clock(periods):
+    return np.concatenate([[0.0], np.cumsum(periods)])
+
+
 @pytest.mark.parametrize("worst", [1, 8])
 def test_max_period_deviation_picks_worst(worst):
     periods = np.full(10, 1.0)
     periods[worst] = 1.03
     periods[9 - worst] = 0.98
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    edges = clock(periods)
     assert max_period_deviation_pct(edges, 0.0, edges[-1], 1.0) == pytest.approx(3.0)
 
 
 def test_max_period_deviation_window():
     periods = [1.0, 1.5, 1.0, 1.0, 1.0]
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    edges = clock(periods)
     assert max_period_deviation_pct(edges, 2.0, 10.0, 1.0) == pytest.approx(0.0, abs=1e-12)
     assert max_period_deviation_pct(edges, 0.9, 1.1, 1.0) == pytest.approx(50.0)
     with pytest.raises(MeasureError, match="no whole period"):
@@ -126,7 +130,7 @@ def test_strike_period_deviation_takes_period_in_progress(stretched):
     periods = np.full(6, 1.0)
     periods[stretched] = 1.2
     periods[5 - stretched] = 1.05
-    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    edges = clock(periods)
     strike = edges[2] + 0.5
     assert strike_period_deviation_pct(edges, strike, edges[-1], 1.0) == pytest.approx(20.0)
     # periods that only start after the strike miss the one it landed in
