@@ -5,7 +5,7 @@ sibpll is the core-clock PLL of a radiation-tolerant many-core processor. It mul
 integer-N charge-pump PLL in IHP SG13G2 at 1.2 V, with every analog block as transistors in
 ngspice and its control logic in SystemVerilog. The pump's idle current flows into a node held
 at vctrl, and the filter's shunt capacitor and the loop gain are chosen so that a 0.2 pC charge
-strike at the pump output moves the output period by 4.4 to 10.0 % at its peak, depending on
+strike at the pump output moves the output period by 4.4 to 9.5 % at its peak, depending on
 the corner (row strike_period below), and is forgotten within a fraction of a microsecond.
 
 ```
