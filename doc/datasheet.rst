@@ -273,16 +273,16 @@ Strike campaign
 ---------------
 
 The strike campaign (``make strikes``, ``doc/strikes.rst``) ran all 80 cases (eight nodes, five
-charges from 0.05 to 0.5 pC, both signs) at each of tt, ss_hot and ff_cold from commit 457b51a, as
+charges from 0.05 to 0.5 pC, both signs) at each of tt, ss_hot and ff_cold from commit 7b10481, as
 transistor runs of the closed loop with the extracted pump, each started in lock. At the pump output
-the peak of vctrl is 0.933 to 0.952 of Q/(C2 + C_node). After 0.2 pC the period moved by at most
-6.6 % at tt, 3.9 % at ss_hot and 10.1 % at ff_cold, and after 0.5 pC by at most 18.6, 9.7 and
-20.3 %. Every strike at the pump output was back within 1 % of frequency within 178 ns. The
-pulse-response model's recovery agrees within 3 ns up to 0.12, 0.28 and 0.08 pC, and above that the
-loop's correction pulses make recovery 2.2 to 3.2 times longer than the model's. Strikes at the C1
+the peak of vctrl is 0.928 to 0.949 of Q/(C2 + C_node). After 0.2 pC the period moved by at most
+6.5 % at tt, 3.9 % at ss_hot and 10.0 % at ff_cold, and after 0.5 pC by at most 18.4, 9.6 and
+20.3 %. Every strike at the pump output was back within 1 % of frequency within 177 ns. The
+pulse-response model's recovery agrees within 3.6 ns up to 0.1, 0.2 and 0.05 pC, and above that the
+loop's correction pulses make recovery 2.5 to 3.4 times longer than the model's. Strikes at the C1
 node and at the pump's source, idle and reference nodes move vctrl by at most 17 mV and the period
-by at most 1.66 %. The oscillator's tail node is the most sensitive: −0.2 pC there moves the period
-by 37 to 43 % and −0.5 pC by 101 to 111 %, back within 1 % within 96 ns. No row of the
+by at most 1.59 %. The oscillator's tail node is the most sensitive: −0.2 pC there moves the period
+by 37 to 43 % and −0.5 pC by 100 to 111 %, back within 1 % within 96 ns. No row of the
 specification judges these nodes, whose strike rows apply at the pump output.
 
 .. image:: img/strikes.png

@@ -319,8 +319,8 @@ one starving gate, 60 kicks, the oscillator on its own supply).
        the loop model takes it times the charge transfer's slope at lock (1.04 to 1.09), so
        its ζ·ω_n is 4 to 9 % low.
      - low
-     - None: below 1 % the model's recovery is set by the sharing time constant of 19 ns, and
-       ``doc/strikes.rst`` states which current the model takes.
+     - None: below 1 % the model's recovery is set by the sharing time constant of 18 ns at
+       tt, and ``doc/strikes.rst`` states which current the model takes.
      - ``doc/strikes.rst``.
 
 Checked and sound: the budget's one-sided spectra, the sensitivity in rad/C, the weighting of

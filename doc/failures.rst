@@ -444,23 +444,23 @@ Oscillator bias nodes under strikes
 -----------------------------------
 
 A strike at the oscillator's tail node (nsum) or its p-side starving gate (pst) moves the output
-period far more than one at the pump output (strike campaign on commit 457b51a, all 80 cases at
+period far more than one at the pump output (strike campaign on commit 7b10481, all 80 cases at
 each corner, transistor runs of the closed loop with the extracted pump, ``doc/strikes.rst``).
-After −0.2 pC at nsum the period moved by 40.6, 36.7 and 43.3 % (tt, ss_hot, ff_cold), and after
-−0.5 pC by 106.9, 100.7 and 111.1 %. At pst the worst cases were +0.2 pC (20.8, 16.0 and 14.1 %)
-and +0.5 pC (68.7, 62.5 and 43.2 %). These nodes set the current of every ring stage with only
+After −0.2 pC at nsum the period moved by 41.0, 36.6 and 43.2 % (tt, ss_hot, ff_cold), and after
+−0.5 pC by 107.4, 100.4 and 111.0 %. At pst the worst cases were +0.2 pC (21.0, 15.9 and 14.0 %)
+and +0.5 pC (68.9, 62.3 and 42.8 %). These nodes set the current of every ring stage with only
 their own capacitance and no filter in between, so 0.2 pC moves them by 59 to 132 mV and the
 ring's delay follows at once. The period is back within 1 % at most 96 ns after the strike. No
 row judges this, since rows strike_period, strike_recovery and strike_recovery_05 apply to a
 strike at the pump output, and no remedy was studied. Open.
 
-The campaign first judged only the periods that start after a strike, which left out the period
-in progress and read 0.90 to 12.5 % at ss_hot for the cases above. The measurement now includes
-that period, with a test, and every case was measured again from its stored run. The loop
-bench's row strike_period now takes the period in progress by the same function. Judged again
-from the lock runs of the fresh-clone ``make test`` of commit 81cc4d8, it reads the same 7.588,
-4.427 and 9.986 % (tt, ss_hot, ff_cold), since a strike at the pump output moves the periods
-after it most.
+The campaign on commit 457b51a first judged only the periods that start after a strike, which left
+out the period in progress and read 0.90 to 12.5 % at ss_hot for these cases. The measurement now
+includes that period, with a test, and every case was measured again from its stored run. The loop
+bench's row strike_period now takes the period in progress by the same function. Judged again from
+the lock runs of the fresh-clone ``make test`` of commit 81cc4d8, it reads the same 7.588, 4.427
+and 9.986 % (tt, ss_hot, ff_cold), since a strike at the pump output moves the periods after it
+most.
 
 Lock run judged nine reference edges at ff_cold
 -----------------------------------------------
