@@ -440,6 +440,19 @@ shares its old current of I_t/4 would have met the row too (14.1 ps at ss_hot, r
 chain deck outside the bench). It stays at I_t in this release, since the strike campaign and the
 loop runs were made on it, and the oscillator's power is listed in ``signoff/pending``.
 
+Largest charge of the pulse-response model leaves no margin
+-----------------------------------------------------------
+
+With the 9.1 kΩ filter resistor (strike campaign on commit 7b10481, transistor runs of the closed
+loop with the extracted pump) the largest charge for which the pulse-response model's recovery
+can hold is 0.31 pC at ss_hot, just above the campaign's 0.3 pC. The runs of +0.3 and −0.3 pC
+there came back within 1 % only after 133 and 114 ns, against the model's 40 ns. At that charge
+the correction pulses alone move the period by 0.97 %, and the loop's own deviation in lock
+(0.34 % at ss_hot) adds to them, so the period stayed 1.1 to 1.2 % off while the divided clock
+was up to 0.93 ns from the reference. The largest charge is an estimate and is not used as a
+bound. No row depends on it, since rows strike_recovery and strike_recovery_05 come from the loop
+model (0.030 to 0.177 µs against 2 µs). Open.
+
 Oscillator bias nodes under strikes
 -----------------------------------
 

@@ -230,8 +230,9 @@ def plot(lines, starts, path=PLOT_OUT):
     right.set_ylabel("back within 1 % after (ns)")
     right.set_title("hollow: not back by the end of the watch", fontsize=8)
     for charge, values in above.items():
-        left.annotate(", ".join("%.0f" % value for value in sorted(values)), (charge, PERIOD_TOP * 0.97),
-                      textcoords="offset points", xytext=(0, -12), ha="center", fontsize=7)
+        # one value a line, so that the columns of neighbouring charges stay apart
+        left.annotate("\n".join("%.0f" % value for value in sorted(values)), (charge, PERIOD_TOP),
+                      textcoords="offset points", xytext=(0, -10), ha="center", va="top", fontsize=6)
     left.set_ylim(0, PERIOD_TOP)
     left.set_title("marks at the top: above the range, value printed", fontsize=8)
     for axis in (left, right):
