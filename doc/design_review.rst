@@ -254,7 +254,8 @@ After the drawn pump, the logic and the model
        The recorded run of commit cacfa46 took 26.9 minutes, inside its 30, and 157.0 CPU
        minutes, still over its 120; the transistor step runs alone took 56.4. With the flow
        bench and the jitter budget added, the run of commit dba6234 took 24.4 minutes and
-       152.1 CPU minutes.
+       152.1 CPU minutes, and the recorded run of commit 2898353 20.9 minutes and 127.1 CPU
+       minutes.
      - The wall and CPU time of ``make test``, recorded in the README, and row ci-time of
        ``signoff/pending``.
 

@@ -202,7 +202,7 @@ at ff_cold with the oscillator and divider behavioural, beside two open-loop sta
 and then three transistor runs side by side: a lock run of 0.57 µs and a phase step run and a
 frequency step run of 0.85 µs each. The three corners go side by side too. Block decks that the
 model bench and the loop bench both need run once, and a fault's copy reruns only those that its
-patch reaches. Ten runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
+patch reaches. Thirteen runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
 recorded here.
 
 | Commit | Wall time | CPU | Loop runs a corner, CPU of each | Verdicts |
@@ -217,18 +217,24 @@ recorded here.
 | fed6ac0 | 25.6 min | 151.1 min | not kept | red: the loop bench at ff_cold counted nine reference edges in its judged window (`doc/failures.rst`); flow bench, jitter budget, larger ring and new counter added |
 | dba6234 | 24.4 min | 152.1 min | settling 189 to 249 s, lock 329 to 367 s, both steps 914 to 994 s | pump PASS, loop PASS |
 | 314c613 | 22.4 min | 135.8 min | settling 175 to 213 s, lock 289 to 320 s, both steps 869 to 929 s | the same circuits, identical figures; only documents changed |
+| 81cc4d8 | 23.6 min | 107.7 min | settling 118 to 153 s, lock 259 to 279 s, both steps 751 to 786 s | the same circuits, identical figures; three model bench studies ran beside it on 3 cores |
+| 7b10481 | 30.8 min | 122.9 min | settling 146 to 184 s, lock 291 to 309 s, both steps 821 to 872 s | pump PASS, loop PASS, 9.1 kΩ filter; the strike campaign ran beside it on 6 cores |
+| 2898353 | 20.9 min | 127.1 min | settling 125 to 162 s, lock 314 to 351 s, both steps 921 to 1023 s | the same circuits, identical figures, nothing else running |
 
-Times are the whole `make test`, wall time and the user and system CPU of every child. The last
-two runs, of the same circuits, differ by 12 % in CPU. Both are inside the 30 minutes on 8 cores and the 180 minutes of CPU that a 2-core machine needs to
-finish within CI's 120 minutes, and both miss the 120 minutes of CPU for the recorded run, which is
-listed in `signoff/pending` (row ci-time). In the run of dba6234 the transistor step runs took 47.7 CPU minutes,
-the transistor lock runs 17.3, the settling runs 11.2, the model bench's decks, model runs and
-jitter budget 25.8, the flow bench 6.4, and the rest 43.7: the loop bench's start runs and fit
-decks, the pump bench, the logic bench, the three faults (290 s of wall time after the benches),
-the tests and the pump's layout and sign-off. The step windows end where the model's response
-has settled within 10 ps, and the oscillator bench reads each point no sooner than its replica
-loop allows (`doc/failures.rst`), so the rest of the budget would have to come from leaving out a
-judged run.
+Times are the whole `make test`, wall time and the user and system CPU of every child. The
+runs of the same circuits from dba6234 to 81cc4d8 took 107.7 to 152.1 minutes of CPU, a spread of
+1.41, and the same step runs took 751 to 994 s a corner, so the machine's speed, not the work,
+sets most of it. The recorded run, of commit 2898353 on an otherwise idle machine, took 20.9
+minutes, inside the 30 on 8 cores, and 127.1 minutes of CPU, inside the 180 that a 2-core
+machine needs to finish within CI's 120 minutes but over the 120 minutes of CPU for the recorded
+run, which is listed in `signoff/pending` (row ci-time). In that run the transistor step runs took
+48.9 CPU minutes, the transistor lock runs 16.7, the settling runs 7.1, the model bench's decks,
+model runs and jitter budget 16.2, the model bench's copy for the planted fault on row bandwidth
+13.4, the flow bench 4.2, the open-loop start runs 3.1, and the rest 17.5: the loop bench's fit
+decks, the pump bench, the logic bench, the other two faults, the tests and the pump's layout and
+sign-off. The step windows end where the model's response has settled within 10 ps of its last
+phase error, and the oscillator bench reads each point no sooner than its replica loop allows
+(`doc/failures.rst`), so the rest of the budget would have to come from leaving out a judged run.
 
 ## Contents
 
