@@ -14,10 +14,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import strikes  # noqa: E402
+from loop import F_REF  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-from loop import F_REF  # noqa: E402
 PERIOD_TOP = 35.0
 CSV_OUT = ROOT / "doc/strikes_results.csv"
 TABLE_OUT = ROOT / "doc/strikes_table.rst"

@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -30,7 +31,7 @@ class PulseModel:
         if not (isinstance(self.cnode_f, (int, float)) and math.isfinite(self.cnode_f) and self.cnode_f >= 0):
             raise MeasureError(f"pulse model: cnode_f {self.cnode_f!r} must be zero or positive")
 
-    @property
+    @cached_property
     def filter(self):
         return Filter(self.r_ohm, self.c1_f, self.c2_f, self.cnode_f)
 
