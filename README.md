@@ -202,7 +202,7 @@ at ff_cold with the oscillator and divider behavioural, beside two open-loop sta
 and then three transistor runs side by side: a lock run of 0.57 µs and a phase step run and a
 frequency step run of 0.85 µs each. The three corners go side by side too. Block decks that the
 model bench and the loop bench both need run once, and a fault's copy reruns only those that its
-patch reaches. Fourteen runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
+patch reaches. Fifteen runs of `.ci/run` in fresh clones on the same kind of 8-core machine are
 recorded here.
 
 | Commit | Wall time | CPU | Loop runs a corner, CPU of each | Verdicts |
@@ -221,12 +221,13 @@ recorded here.
 | 7b10481 | 30.8 min | 122.9 min | settling 146 to 184 s, lock 291 to 309 s, both steps 821 to 872 s | pump PASS, loop PASS, 9.1 kΩ filter; the strike campaign ran beside it on 6 cores |
 | 2898353 | 20.9 min | 127.1 min | settling 125 to 162 s, lock 314 to 351 s, both steps 921 to 1023 s | the same circuits, identical figures, nothing else running |
 | 48ec94d | 23.2 min | 146.1 min | settling 154 to 201 s, lock 357 to 391 s, both steps 1048 to 1118 s | the same circuits, identical figures, nothing else running; only documents changed |
+| 33fda66 | 22.6 min | 143.1 min | settling 150 to 203 s, lock 364 to 399 s, both steps 982 to 1059 s | the same circuits, identical figures, nothing else running; the pulse-response model's filter built once |
 
 Times are the whole `make test`, wall time and the user and system CPU of every child. The
 runs of the same circuits from dba6234 to 81cc4d8 took 107.7 to 152.1 minutes of CPU, a spread of
 1.41, and the same step runs took 751 to 994 s a corner, so the machine's speed, not the work,
-sets most of it. Runs 2898353 and 48ec94d, of the same circuits on an otherwise idle machine an
-hour apart, took 127.1 and 146.1 minutes. The recorded run, of commit 2898353, took 20.9
+sets most of it. Runs 2898353, 48ec94d and 33fda66, of the same circuits on an otherwise idle
+machine within two hours, took 127.1, 146.1 and 143.1 minutes. The recorded run, of commit 2898353, took 20.9
 minutes, inside the 30 on 8 cores, and 127.1 minutes of CPU, inside the 180 that a 2-core
 machine needs to finish within CI's 120 minutes but over the 120 minutes of CPU for the recorded
 run, which is listed in `signoff/pending` (row ci-time). In that run the transistor step runs took
