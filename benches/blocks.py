@@ -46,7 +46,7 @@ def tuning_run(corner, name, first, last, step):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / TUNING_INCLUDE).write_text(
         ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % (first, last, step))
-    log, cpu, _ = run(corner, "vco_tune", name=name, shared=True)
+    log, cpu, _ = run(corner, "vco_tune", name=name)
     return log, cpu
 
 
@@ -96,7 +96,7 @@ def bias_check_finals(wave, source="bias_start.txt", tolerance=0.05, least=1e-6)
 
 
 def bias_start(corner):
-    _, cpu, folder = run(corner, "bias_start", shared=True)
+    _, cpu, folder = run(corner, "bias_start")
     note("bias_start ran in %.0f s of CPU" % cpu)
     wave = read_wrdata(folder / "bias_start.txt")
     bias_check_finals(wave)
@@ -140,7 +140,7 @@ def divider_sweep(periods):
 
 def divider_delay(corner):
     """Divide ratio at every S, checked; returns the mean clock edge to fdiv edge delay."""
-    log, cpu, _ = run(corner, "div_ratio", shared=True)
+    log, cpu, _ = run(corner, "div_ratio")
     note("div_ratio ran in %.0f s of CPU" % cpu)
     for s, n in read_points(log, "div_ratio", ("s", "n")):
         note("divide ratio at S %d measured %.4f, expected %d" % (s, n, 16 + s))
@@ -155,7 +155,7 @@ def divider_delay(corner):
 
 def divider_top(corner):
     """The lowest, over every S, of the highest input frequency that the divider counts right."""
-    _, cpu, folder = run(corner, "div_fmax", shared=True)
+    _, cpu, folder = run(corner, "div_fmax")
     note("div_fmax ran in %.0f s of CPU" % cpu)
     points = divider_sweep(divided_periods(read_wrdata(folder / "div_fmax.txt"), corner.vdd))
     worst = None
@@ -193,7 +193,7 @@ def pfd_widths(points, span=100e-12):
 
 
 def pfd(corner):
-    log, cpu, _ = run(corner, "pfd_reset", shared=True)
+    log, cpu, _ = run(corner, "pfd_reset")
     note("pfd_reset ran in %.0f s of CPU" % cpu)
     points = read_points(log, "pfd_point", ("dt", "up", "dn"))
     for dt, up, dn in points:
@@ -203,7 +203,7 @@ def pfd(corner):
 
 def charge_transfer(corner):
     """Net charge per comparison against offset from the PFD and pump together, and the pump's DC currents."""
-    log, cpu, _ = run(corner, "pfd_gain", shared=True)
+    log, cpu, _ = run(corner, "pfd_gain")
     note("pfd_gain ran in %.0f s of CPU" % cpu)
     result = transfer.read(log)
     for offset, charge in zip(result.offsets_s, result.charges_c):

@@ -1,6 +1,5 @@
 """Run the project's bench decks through the corner that the sign-off command hands over."""
 
-import functools
 import os
 import resource
 import sys
@@ -11,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.spice import MeasureError, run_ngspice  # noqa: E402
-import deckcache  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -22,11 +20,6 @@ UPPER_LEVELS = [ROOT / "ip/divider.sp", ROOT / "ip/sibpll.sp"]
 
 NGSPICE = "ngspice"
 PROGRESS_LOG = "progress.log"
-
-# block decks that the model and loop benches both run, and that a planted fault leaves alone,
-# are made once a run of the sign-off command: the cache sits in the project's build folder,
-# which the command copies with the project for each fault
-CACHE = ROOT / "build/deckcache"
 
 _printing = threading.Lock()
 _announced = set()
@@ -76,36 +69,13 @@ def prepare(corner, bench, workdir):
     return deck
 
 
-def run(corner, bench, timeout_s=1800, name=None, shared=False):
-    """Prepare and run one bench deck in its own folder (NAME, else BENCH); return (log, cpu seconds, folder).
-
-    A SHARED deck whose inputs match a stored run takes that run's log and output files, and
-    its CPU here is zero."""
+def run(corner, bench, timeout_s=1800, name=None):
+    """Prepare and run one bench deck in its own folder (NAME, else BENCH); return (log, cpu seconds, folder)."""
     workdir = corner.folder / (name or bench)
     deck = prepare(corner, bench, workdir)
     label = "%s %s" % (name or bench, corner.name)
-    if not shared:
-        log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label)
-        (workdir / "run.log").write_text(log)
-        return log, cpu, workdir
-
-    inputs = {path.name: path.read_bytes() for path in workdir.iterdir()
-              if path.is_file() and path != deck and path.name != "run.log"}
-    libraries = [(str(path), path.read_text()) for path in [corner.netlist] + UPPER_LEVELS + [KIT_CELLS]]
-    run_key = deckcache.key((ROOT / "benches" / (bench + ".sp")).read_text(), corner.header.read_text(),
-                            inputs, libraries, kit_stamp())
-    cache = deckcache.Cache(CACHE)
-    with cache.hold(run_key):
-        found = cache.fetch(run_key, workdir)
-        if found:
-            log, cpu, first = found
-            note("%s: inputs identical to the run in %s (%.0f s of CPU there), whose results are taken" % (
-                label, first, cpu))
-            (workdir / "run.log").write_text(log)
-            return log, 0.0, workdir
-        log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label)
-        (workdir / "run.log").write_text(log)
-        cache.store(run_key, workdir, inputs, deck.name, log, cpu)
+    log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label)
+    (workdir / "run.log").write_text(log)
     return log, cpu, workdir
 
 
@@ -113,11 +83,6 @@ def children_cpu():
     """User and system CPU of every child process that has ended, in seconds."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-@functools.lru_cache(maxsize=None)
-def kit_stamp():
-    return deckcache.kit_stamp(PDK, NGSPICE)
 
 
 def reporter(corner):

@@ -93,7 +93,7 @@ def ring_period(corner, band, vctrl, period):
     stop = LEAD_S + (REFERENCE_PERIODS + 4) * period
     write_include(corner.folder / "jitter_ring_lead", RING_SETUP, band_lines(band, vctrl) + [
         ".tran 1p %.4gn 0 %.4gp" % (stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_ring", name="jitter_ring_lead", shared=True)
+    _, cpu, folder = run(corner, "jitter_ring", name="jitter_ring_lead")
     wave = read_wrdata(folder / "jitter_ring.txt")
     rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
     return 1 / jitter.held_frequency(rises, LEAD_S + period, stop), cpu
@@ -114,7 +114,7 @@ def ring_kicks(corner, band, vctrl, period):
     write_include(corner.folder / "jitter_ring", RING_SETUP,
                   band_lines(band, vctrl) + [kick_source(kicks), ".tran 1p %.4gn 0 %.4gp" % (
                       stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_ring", shared=True)
+    _, cpu, folder = run(corner, "jitter_ring")
     wave = read_wrdata(folder / "jitter_ring.txt")
     t = wave["time"]
     out = wave["v(vco_out)"]
@@ -157,7 +157,7 @@ def gate_slopes(corner, band, vctrl, nodes, period):
     write_include(corner.folder / "jitter_split", SPLIT_SETUP,
                   band_lines(band, vctrl) + gate_sources(windows, nsum, pst) + [".tran 1p %.4gn 0 %.4gp" % (
                       stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_split", shared=True)
+    _, cpu, folder = run(corner, "jitter_split")
     wave = read_wrdata(folder / "jitter_split.txt")
     rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
     rest, stepped_n, stepped_p = (jitter.held_frequency(rises, *window) for window in windows)
@@ -179,7 +179,7 @@ def ring_device_noise(corner, band, vctrl, nodes):
     for name, values in nodes.items():
         lines += [".csparam %s_%d=%.6f" % (name, k, value) for k, value in enumerate(values)]
     write_include(corner.folder / "jitter_ring_noise", RING_POINTS, lines)
-    _, cpu, folder = run(corner, "jitter_ring_noise", shared=True)
+    _, cpu, folder = run(corner, "jitter_ring_noise")
     columns = [device_column(device) for device in RING_DEVICES]
     devices = {device: [] for device in RING_DEVICES}
     shares = []
@@ -201,7 +201,7 @@ def ring_device_noise(corner, band, vctrl, nodes):
 def chain_and_pump(corner, band, vctrl, slope_n, slope_p):
     write_include(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
         ".csparam slope_n=%.6e" % (slope_n * 1e-9), ".csparam slope_p=%.6e" % (slope_p * 1e-9)])
-    log, cpu, folder = run(corner, "jitter_noise", shared=True)
+    log, cpu, folder = run(corner, "jitter_noise")
     gains = read_points(log, "jitter_gain", ("nsum", "pst"))
     weights = read_points(log, "jitter_weight", ("nsum", "pst"))
     mix = read_points(log, "jitter_mix", ("gain",))

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: a settling run with the oscillator and divider behavioural, then a
-transistor lock run and two transistor step runs, side by side and started in lock."""
+"""Closed loop at one corner on transistors: a lock run that acquires from a 2 ns phase error and
+takes the strikes, and a frequency step run started in lock, side by side."""
 
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -30,25 +30,20 @@ REFERENCE_PROBE = 5e-9
 # no reference edge before the divider reset (2 ns) and the ring's start (3 ns) are over
 EARLIEST_REFERENCE = 5e-9
 
-# Lock, in the specification's two runs for a loop whose single transistor run is long: a
-# settling run with the oscillator and divider behavioural, fitted at the corner, from a 2 ns
-# phase error, then a transistor run started in lock at the phase error where the settling run
-# ended, which is judged over ten reference cycles and then takes the strikes.
+# Lock run: from the preset band and the open-loop start runs' lock vctrl with the reference
+# PHASE_ERROR early, the transistor loop settles for the corner's settle time, is judged over
+# its last ten reference cycles and then takes the strikes. The settle time is where the lock
+# run from 2 ns came within 5 ps of its final phase error (1.12 us at tt, 1.38 us at ss_hot,
+# 0.88 us at ff_cold) plus 0.2 us, rounded up to 0.1 us.
 PHASE_ERROR = 2e-9
-# The settling run's judged window ends where the phase drift over ten reference cycles, measured
-# on the transistor loop from the 2 ns start, was under a third of the 100 ppm lock limit: 16 ppm
-# at 1.3 us at tt, 29 ppm at 1.5 us at ss_hot and 9 ppm at 1.2 us at ff_cold.
-SETTLE_BY_CORNER = {"tt": 1.3e-6, "ss_hot": 1.5e-6, "ff_cold": 1.2e-6}
-SETTLE_OTHER = 1.5e-6
-# The settling run takes the transistor runs' step limit. Its phase error at 1.3 us at tt came
-# out -10.0 ps with 20 ps steps, -24.4 ps with 50 ps and -21.8 ps with 200 ps, whose first
-# comparison was already 35 ps off, since the pump's charge near lock is a few fC.
-SETTLE_MAX_STEP = 20e-12
-# the behavioural divider starts high, 0.8 of a divided cycle before its first rise
-DIVIDER_START = 0.2
-# the transistor lock run: two reference cycles for the start, then the ten judged ones
-LOCK_LEAD_CYCLES = 2
+SETTLE_BY_CORNER = {"tt": 1.4e-6, "ss_hot": 1.6e-6, "ff_cold": 1.1e-6}
+SETTLE_OTHER = 1.6e-6
+# closed-loop transistor time of a corner, both runs together
+CLOSED_LOOP_COUNT = 3.0e-6
 JUDGED_CYCLES = 10
+# the settle time printed is the first reference edge from which the phase error stays within
+# this of where the judged cycles end
+SETTLED_WITHIN = 10e-12
 # the period is back within 1 % 26 to 115 ns after a 0.2 pC strike of either sign
 STRIKE_WATCH = 0.15e-6
 
@@ -57,9 +52,10 @@ def settle(corner_name):
     return SETTLE_BY_CORNER.get(corner_name, SETTLE_OTHER)
 
 
-def lock_window(first_reference):
-    """The transistor lock run's judged window, from the first reference edge at the PFD."""
-    start = first_reference + LOCK_LEAD_CYCLES * T_REF
+def lock_window(first_reference, settle_s):
+    """The lock run's judged window, its last ten reference cycles after SETTLE_S from the first
+    reference edge at the PFD."""
+    start = first_reference + settle_s
     return start, start + JUDGED_CYCLES * T_REF
 
 
@@ -71,13 +67,14 @@ def lock_stop(judged_end):
     return judged_end + 10e-9 + 2 * STRIKE_WATCH
 
 
-# Step runs, started in lock like the lock run, one for each step so that they run side by
-# side; each is observed until the model's response has settled (within 10 ps 0.61 to 0.70 us
-# after the step at the three corners).
+# The frequency step run starts in lock at the model's static phase offset and is observed until
+# the model's response has settled (within 10 ps 0.61 to 0.70 us after the step at the three
+# corners).
 STEP_AT = 0.1e-6
 STEP_STOP = 0.85e-6
-PHASE_STEP = (STEP_AT, 1e-9)
 FREQUENCY_STEP = (STEP_AT, 0.005)
+# the model bench's own phase step, against the sampled linear loop
+PHASE_STEP = (STEP_AT, 1e-9)
 STEP_WINDOW = (STEP_AT, STEP_STOP)
 
 
@@ -176,49 +173,6 @@ def write_stimulus(folder, lines):
     write_include(folder, "loop_stimulus.spice", lines)
 
 
-def table_source(head, vctrl, values):
-    """A behavioural current source that interpolates VALUES linearly against v(vctrl)."""
-    words = []
-    for v, x in zip(vctrl, values):
-        words += ["%.6f," % v, "%.8e," % x]
-    words[-1] = words[-1].rstrip(",")
-    lines = [head + " i=pwl(v(vctrl),"]
-    for k in range(0, len(words), 8):
-        lines.append("+ " + " ".join(words[k:k + 8]))
-    lines.append("+ )")
-    return "\n".join(lines)
-
-
-def settling_edges(table, band, n, vctrl0):
-    """First reference source edge of the settling run, 2 ns ahead of the behavioural divider's
-    first rise, which comes 1 - DIVIDER_START divided cycles after the start. The divided clock
-    and the reference each pass a kit buffer, whose delays cancel within a few ps."""
-    divided = (1 - DIVIDER_START) * n / table.f_at(band, vctrl0)
-    first = divided - PHASE_ERROR - EDGE_S / 2
-    if first < EARLIEST_REFERENCE:
-        raise MeasureError("settling run: first reference edge at %.3g s, before %.3g s" % (first, EARLIEST_REFERENCE))
-    return first
-
-
-def settling_stimulus(folder, corner, table, band, n, vctrl0, stop):
-    """Stimulus of benches/loop_settle.sp: the preset band's row of the band table drives the
-    behavioural oscillator, whose phase node counts divided cycles."""
-    lines = [".param cp_on=1",
-             ".param vctrl0=%.6f phase0=%g t_stop=%.6g t_max=%g" % (vctrl0, DIVIDER_START, stop, SETTLE_MAX_STEP)]
-    lines.append(reference_source(reference_edges(settling_edges(table, band, n, vctrl0), stop), corner.vdd))
-    lines.append(table_source("bphase 0 phase", table.vctrl, table.f[band] / n))
-    lines.append(table_source("bicp icp_ref 0", table.vctrl, table.icp[band]))
-    write_stimulus(folder, lines)
-
-
-def settling_run(corner, table, band, n, vctrl0):
-    """The settling run; returns its wave and CPU seconds."""
-    folder = corner.folder / "loop_settle"
-    settling_stimulus(folder, corner, table, band, n, vctrl0, settle(corner.name))
-    _, cpu, folder = run(corner, "loop_settle", timeout_s=TIMEOUT_S)
-    return read_wrdata(folder / "loop_settle.txt"), cpu
-
-
 def side_by_side(corner, runs):
     """Run loop decks at once, each in its own folder; RUNS maps a folder name to its stimulus.
 
@@ -261,27 +215,6 @@ def first_aligned_edge(divided, lead):
     raise MeasureError("start run: no divided edge after %.4g s" % (EARLIEST_REFERENCE + lead))
 
 
-def judge_settling(corner, wave, n):
-    """The settling run's figures; returns the phase error at its last reference edge."""
-    found = clock_edges(wave, corner.vdd, names=("ref", "fdiv"))
-    ref, fdiv = found["ref"], found["fdiv"]
-    errors = edges.phase_error_series(ref, fdiv)
-    settled = settle(corner.name)
-    window = (settled - JUDGED_CYCLES * T_REF, settled)
-    inside = (ref >= window[0]) & (ref <= window[1])
-    if inside.sum() < JUDGED_CYCLES:
-        raise MeasureError("settling run: %d reference edges in its last ten cycles" % inside.sum())
-    # the divided clock's frequency times N is the behavioural oscillator's
-    f_out = edges.mean_frequency(fdiv, *window) * n
-    ppm = edges.ppm_error(f_out, n * F_REF)
-    final = float(errors[inside][-1])
-    note("settling run (behavioural oscillator and divider) first phase error %.3f ns, %.1f ps at the "
-         "start of its last ten cycles at %.2f us and %.1f ps at their end, %.1f ppm over them" % (
-             errors[0] * 1e9, errors[inside][0] * 1e12, window[0] * 1e6, final * 1e12, ppm))
-    figure("settle_ppm", abs(ppm))
-    return final
-
-
 def judged_edges(ref, fdiv, window):
     """Reference and divided edges of the judged cycles. The window's ends fall on reference edges,
     which the reference buffer's delay can move by a few ps either way, so edges are taken half a
@@ -290,20 +223,32 @@ def judged_edges(ref, fdiv, window):
     return (ref >= low) & (ref < high), (fdiv >= low) & (fdiv < high)
 
 
-def judge_lock(corner, wave, n, first_reference, offset):
-    """The transistor lock run, started in lock: the count and the correction over its ten
-    judged cycles, then the strikes."""
+def judge_lock(corner, wave, n, first_reference, settle_s):
+    """The lock run: settle time, the count and the lock over its ten judged cycles, then the
+    strikes. Returns the reference edges and phase errors up to the end of the judged cycles and
+    the static phase offset, their mean."""
     f_target = n * F_REF
     found = clock_edges(wave, corner.vdd)
     out, ref, fdiv = found["clk_out"], found["ref"], found["fdiv"]
     errors = edges.phase_error_series(ref, fdiv)
-    window = lock_window(first_reference)
+    window = lock_window(first_reference, settle_s)
     inside, divided = judged_edges(ref, fdiv, window)
     if inside.sum() < JUDGED_CYCLES:
         raise MeasureError("lock run: %d reference edges in its ten judged cycles" % inside.sum())
-    note("lock run (transistors, started in lock) first phase error %.1f ps against %.1f ps from the "
-         "settling run; %.1f ps at the start of its ten judged cycles at %.3f us and %.1f ps at their end" % (
-             errors[0] * 1e12, offset * 1e12, errors[inside][0] * 1e12, window[0] * 1e6, errors[inside][-1] * 1e12))
+    if abs(errors[0] - PHASE_ERROR) > 20e-12:
+        raise MeasureError("lock run: first phase error %.1f ps, not the %.0f ps asked for" % (
+            errors[0] * 1e12, PHASE_ERROR * 1e12))
+    judged_last = float(errors[inside][-1])
+    acquiring = ref < window[1] - T_REF / 2
+    settled_at = edges.phase_settle_time(ref[acquiring], errors[acquiring], judged_last, SETTLED_WITHIN)
+    note("lock run (transistors, from a %.0f ps phase error) first phase error %.1f ps; within %.0f ps of "
+         "the judged end %.3f us after the first reference edge; %.1f ps at the start of its ten judged "
+         "cycles at %.3f us and %.1f ps at their end" % (
+             PHASE_ERROR * 1e12, errors[0] * 1e12, SETTLED_WITHIN * 1e12, (settled_at - ref[0]) * 1e6,
+             errors[inside][0] * 1e12, window[0] * 1e6, judged_last * 1e12))
+    figure("settle_us", (settled_at - ref[0]) * 1e6)
+    figure("judged_first_ps", errors[inside][0] * 1e12)
+    figure("judged_last_ps", judged_last * 1e12)
     note("lock run counts %d divided edges against %d reference edges in its ten judged cycles" % (
         divided.sum(), inside.sum()))
     if divided.sum() != inside.sum():
@@ -314,8 +259,6 @@ def judge_lock(corner, wave, n, first_reference, offset):
     figure("spur_dbc", edges.spur_dbc(out, window[0], window[1], F_REF))
     figure("power_mw", edges.average_power_mw(wave["time"], wave["i(vdut)"], corner.vdd, *window))
 
-    # the phase error the strikes are judged against, where the ten judged cycles end
-    settled = float(errors[inside][-1])
     worst = 0.0
     for charge, when in strikes(window[1]):
         deviation = edges.strike_period_deviation_pct(out, when, when + STRIKE_WATCH, 1 / f_target)
@@ -323,10 +266,11 @@ def judge_lock(corner, wave, n, first_reference, offset):
         peak, after = strike_correction(ref, errors, when, when + STRIKE_WATCH - T_REF / 2)
         note("strike %+.1f pC moves the period by up to %.2f %% and the phase error to %.1f ps, "
              "%.1f ps at the end of its watch" % (charge * 1e12, deviation, peak * 1e12, after * 1e12))
-        if not corrects(settled, peak, after):
+        if not corrects(judged_last, peak, after):
             raise MeasureError("lock run: the phase error after the %+.1f pC strike does not come back" % (charge * 1e12))
         worst = max(worst, deviation)
     figure("strike_period_pct", worst)
+    return ref[acquiring], errors[acquiring], float(np.mean(errors[inside]))
 
 
 def strike_correction(ref, errors, start, stop):
@@ -356,55 +300,55 @@ def judge_step(corner, wave, n, name):
     note("%s step run first phase error %.1f ps, %.1f ps at its step at %.2f us, %.1f ppm over the four "
          "cycles before it" % (name, errors[0] * 1e12, errors[ref < STEP_AT][-1] * 1e12, STEP_AT * 1e6,
                                 edges.ppm_error(f_before, f_target)))
-    t = wave["time"]
-    for edge, error in zip(ref, errors):
-        note("%s trajectory %.4f us phase %.4f ns vctrl %.5f V" % (
-            name, edge * 1e6, error * 1e9, np.interp(edge, t, wave["v(vctrl)"])))
+    trajectory(name, ref, errors, wave)
     return ref, errors
 
 
+def trajectory(name, ref, errors, wave=None):
+    for k, (edge, error) in enumerate(zip(ref, errors)):
+        vctrl = "" if wave is None else " vctrl %.5f V" % np.interp(edge, wave["time"], wave["v(vctrl)"])
+        note("%s trajectory %.4f us phase %.4f ns%s" % (name, edge * 1e6, error * 1e9, vctrl))
+
+
 def fitted_model(corner, table):
-    """Fit file of the loop model at the corner, from the block benches that the fit needs."""
-    pump_log, _, _ = run(corner, "cp_ratio", shared=True)
-    filter_log, _, _ = run(corner, "lpf_values", shared=True)
+    """Fit file of the loop model at the corner, from the block benches that the fit needs, run
+    here through the corner's netlist."""
+    pump_log, _, _ = run(corner, "cp_ratio")
+    filter_log, _, _ = run(corner, "lpf_values")
     values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
                        blocks.pfd(corner), blocks.divider_delay(corner), blocks.charge_transfer(corner))
     return values.write(corner.folder / ("%s.fit" % corner.name))
 
 
-STEPS = (("phase", "phase_step_pct", PHASE_STEP, None), ("frequency", "freq_step_pct", None, FREQUENCY_STEP))
+def model_lock(fit_path, corner, band, vctrl, stop):
+    """The model's run from the lock run's start: rows of (reference edge, phase error, vctrl)."""
+    return modelrun.step_response(fit_path, corner.folder / "model_lock", corner.swallow, band, vctrl, stop,
+                                  phase_error0=PHASE_ERROR)
 
 
-def compare_steps(corner, fit_path, band, vctrl, transistor):
-    """Run the model's step responses from the step runs' start and print both agreement figures.
-
-    TRANSISTOR maps each step's name to the transistor run's (reference edges, phase errors)."""
-    for name, figure_name, phase_step, frequency_step in STEPS:
-        rows = modelrun.step_response(fit_path, corner.folder / ("model_%s" % name), corner.swallow, band, vctrl,
-                                      phase_step=phase_step, frequency_step=frequency_step, stop=STEP_STOP)
-        figure(figure_name, agree.mismatch_pct(transistor[name], (rows[:, 0], rows[:, 1]), *STEP_WINDOW))
-        for edge, error in zip(rows[:, 0], rows[:, 1]):
-            note("model %s trajectory %.4f us phase %.4f ns" % (name, edge * 1e6, error * 1e9))
-
-
-Start = namedtuple("Start", "vctrl lead first_reference offset")
+def model_offset(rows, settle_s):
+    """The model's static phase offset: the mean phase error of the ten reference cycles after
+    SETTLE_S from its first reference edge."""
+    times, errors = rows[:, 0], rows[:, 1]
+    start = times[0] + settle_s
+    inside = (times >= start - T_REF / 2) & (times < start + (JUDGED_CYCLES - 0.5) * T_REF)
+    if inside.sum() < JUDGED_CYCLES:
+        raise MeasureError("model lock run: %d reference edges in its ten judged cycles" % inside.sum())
+    return float(np.mean(errors[inside]))
 
 
-def start_in_lock(corner, table, band, vctrl0, n):
-    """Open-loop start runs beside the settling run; returns the Start of the transistor runs: the
-    vctrl at which they start, the reference buffer's lead, the first reference edge at the PFD and
-    the settled phase error."""
+Start = namedtuple("Start", "vctrl lead divided")
+
+
+def start_runs(corner, band, vctrl0, n):
+    """Open-loop start runs at the oscillator bench's lock voltage and 10 mV below it; returns the
+    Start of the closed runs: the vctrl at which the open loop runs at N times the reference, the
+    reference buffer's lead and the divided edge that the reference is placed against."""
     f_target = n * F_REF
     below = vctrl0 + START_OFFSET_V
-    with ThreadPoolExecutor(1) as pool:
-        settling = pool.submit(settling_run, corner, table, band, n, vctrl0)
-        starts = side_by_side(corner, {
-            "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
-            "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
-        settled_wave, settle_cpu = settling.result()
-    figure("settle_cpu_s", settle_cpu)
-    offset = judge_settling(corner, settled_wave, n)
-
+    starts = side_by_side(corner, {
+        "loop_start_a": (band, vctrl0, START_STOP, [REFERENCE_PROBE], (), False),
+        "loop_start_b": (band, below, START_STOP, [REFERENCE_PROBE], (), False)})
     runs = []
     for name, vctrl in (("loop_start_a", vctrl0), ("loop_start_b", below)):
         wave, cpu = starts[name]
@@ -415,41 +359,74 @@ def start_in_lock(corner, table, band, vctrl0, n):
     (vctrl_a, f_a, divided_a, delay_a), (vctrl_b, f_b, divided_b, _) = runs
     figure("init_error_pct", (f_a / f_target - 1) * 100)
 
-    # source edges placed so that the buffered reference reaches the PFD at the settled phase error
     lead = delay_a + EDGE_S / 2
     index = first_aligned_edge(divided_a, PHASE_ERROR + lead)
     if divided_b.size <= index or abs(divided_b[index] - divided_a[index]) > 1e-9:
         raise MeasureError("start runs: divided edge %d differs by over 1 ns between them" % index)
     vctrl_lock, t_lock = locked_start((vctrl_a, f_a, divided_a[index]), (vctrl_b, f_b, divided_b[index]), f_target)
-    first_reference = t_lock - offset
-    note("transistor runs start in lock at %.5f V with the first reference edge at the PFD at %.3f ns" % (
-        vctrl_lock, first_reference * 1e9))
-    return Start(vctrl_lock, lead, first_reference, offset)
+    note("closed runs start at %.5f V, the reference placed against the divided edge at %.3f ns" % (
+        vctrl_lock, t_lock * 1e9))
+    return Start(vctrl_lock, lead, t_lock)
+
+
+def start_in_lock(corner, fit_path, band, start):
+    """First reference edge at the PFD that starts a run in lock at the model's static phase
+    offset, from the model's run from the lock run's start; returns it with the offset."""
+    rows = model_lock(fit_path, corner, band, start.vctrl, settle(corner.name) + (JUDGED_CYCLES + 5) * T_REF)
+    offset = model_offset(rows, settle(corner.name))
+    return start.divided - offset, offset, rows
+
+
+def frequency_step(corner, table, band, n, start):
+    """The fit decks, the model's run from the lock run's start, and then the frequency step run
+    started in lock at the model's offset; returns the fit, the model's lock rows and offset and
+    the step run's (wave, cpu)."""
+    fit_path = fitted_model(corner, table)
+    first_reference, offset, rows = start_in_lock(corner, fit_path, band, start)
+    source_first = first_reference - start.lead
+    runs = side_by_side(corner, {"loop_frequency": (
+        band, start.vctrl, STEP_STOP, reference_edges(source_first, STEP_STOP, None, FREQUENCY_STEP), (), True)})
+    return fit_path, rows, offset, runs["loop_frequency"]
 
 
 def closed_loop(corner, table, band, vctrl0, n):
-    """The start in lock, then the transistor lock run and the two step runs side by side; print
+    """The start runs, then the lock run beside the fit decks and the frequency step run; print
     their figures."""
-    start = start_in_lock(corner, table, band, vctrl0, n)
-    vctrl_lock, first_reference = start.vctrl, start.first_reference
-    judged_end = lock_window(first_reference)[1]
+    start = start_runs(corner, band, vctrl0, n)
+    settle_s = settle(corner.name)
+    first_reference = start.divided - PHASE_ERROR
+    judged_end = lock_window(first_reference, settle_s)[1]
+    stop = lock_stop(judged_end)
     source_first = first_reference - start.lead
-    # the model's fit decks are short, so they run beside the transistor runs
+    figure("closed_loop_us", (stop + STEP_STOP) * 1e6)
+    if stop + STEP_STOP > CLOSED_LOOP_COUNT:
+        raise MeasureError("closed runs of %.3f us, over the count of %.1f us" % (
+            (stop + STEP_STOP) * 1e6, CLOSED_LOOP_COUNT * 1e6))
     with ThreadPoolExecutor(1) as pool:
-        fitting = pool.submit(fitted_model, corner, table)
-        loops = side_by_side(corner, {
-            "loop_lock": (band, vctrl_lock, lock_stop(judged_end), reference_edges(source_first, lock_stop(judged_end)),
-                          strikes(judged_end), True),
-            "loop_phase": (band, vctrl_lock, STEP_STOP, reference_edges(source_first, STEP_STOP, PHASE_STEP), (), True),
-            "loop_frequency": (band, vctrl_lock, STEP_STOP,
-                               reference_edges(source_first, STEP_STOP, None, FREQUENCY_STEP), (), True)})
-        fit_path = fitting.result()
+        stepping = pool.submit(frequency_step, corner, table, band, n, start)
+        locking = side_by_side(corner, {"loop_lock": (
+            band, start.vctrl, stop, reference_edges(source_first, stop), strikes(judged_end), True)})
+        fit_path, model_rows, offset, (step_wave, step_cpu) = stepping.result()
+    lock_wave, lock_cpu = locking["loop_lock"]
+    figure("lock_cpu_s", lock_cpu)
+    figure("step_cpu_s", step_cpu)
 
-    figure("lock_cpu_s", loops["loop_lock"][1])
-    figure("step_cpu_s", loops["loop_phase"][1] + loops["loop_frequency"][1])
-    judge_lock(corner, loops["loop_lock"][0], n, first_reference, start.offset)
-    transistor = {name: judge_step(corner, loops["loop_%s" % name][0], n, name) for name in ("phase", "frequency")}
-    compare_steps(corner, fit_path, band, vctrl_lock, transistor)
+    ref, errors, lock_offset = judge_lock(corner, lock_wave, n, first_reference, settle_s)
+    trajectory("lock", ref, errors, lock_wave)
+    trajectory("model lock", model_rows[:, 0], model_rows[:, 1])
+    figure("lock_offset_ps", lock_offset * 1e12)
+    figure("model_offset_ps", offset * 1e12)
+    note("static phase offset %.1f ps on transistors and %.1f ps on the model, %.1f ps apart" % (
+        lock_offset * 1e12, offset * 1e12, (offset - lock_offset) * 1e12))
+    window_end = settle_s + JUDGED_CYCLES * T_REF
+    figure("phase_step_pct", agree.start_mismatch_pct((ref, errors), (model_rows[:, 0], model_rows[:, 1]),
+                                                       window_end))
+
+    transistor = judge_step(corner, step_wave, n, "frequency")
+    rows = modelrun.step_response(fit_path, corner.folder / "model_frequency", corner.swallow, band, start.vctrl,
+                                  STEP_STOP, frequency_step=FREQUENCY_STEP, phase_error0=offset)
+    figure("freq_step_pct", agree.mismatch_pct(transistor, (rows[:, 0], rows[:, 1]), *STEP_WINDOW))
+    trajectory("model frequency", rows[:, 0], rows[:, 1])
 
 
 def main():

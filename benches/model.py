@@ -16,7 +16,7 @@ DRIFT_INCLUDE = "vco_drift_bands.spice"
 
 
 def deck(corner, name):
-    log, cpu, _ = run(corner, name, shared=True)
+    log, cpu, _ = run(corner, name)
     note("%s ran in %.1f s of CPU" % (name, cpu))
     return log
 

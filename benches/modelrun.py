@@ -239,13 +239,17 @@ def worst(values):
     return max(values)
 
 
-def step_response(fit, folder, swallow, band, vctrl0, stop, phase_step=None, frequency_step=None):
-    """Reference steps from lock at BAND with vctrl and C1 at VCTRL0, pump on, no logic, until STOP.
+def step_response(fit, folder, swallow, band, vctrl0, stop, phase_step=None, frequency_step=None, phase_error0=0.0):
+    """Reference steps at BAND with vctrl and C1 at VCTRL0, pump on, no logic, until STOP, the
+    first reference edge PHASE_ERROR0 seconds ahead of the first divided edge.
 
     PHASE_STEP is (time, seconds) and FREQUENCY_STEP (time, share), either left out with None.
     Rows are (reference edge time, phase error, vctrl at the edge); the phase error is the
     nearest divided rising edge minus the reference edge, late positive."""
-    args = ["run=step", "swallow=%d" % swallow, "band=%d" % band, "vctrl=%.6f" % vctrl0, "step_stop=%.6e" % stop]
+    if not (math.isfinite(phase_error0) and abs(phase_error0) < 10e-9):
+        raise MeasureError("step response: starting phase error %r s is not within half a reference period" % phase_error0)
+    args = ["run=step", "swallow=%d" % swallow, "band=%d" % band, "vctrl=%.6f" % vctrl0, "step_stop=%.6e" % stop,
+            "phase_error0=%.6e" % phase_error0]
     for name, step in (("phase", phase_step), ("freq", frequency_step)):
         if step is not None:
             at, size = step

@@ -13,7 +13,7 @@ module step_tb;
   string run;
   int band_arg, swallow_arg, edges;
   real vctrl0, charge, offset, t_first, t_last, v_before;
-  real phase_at, phase_size, freq_at, freq_size, step_stop;
+  real phase_at, phase_size, freq_at, freq_size, step_stop, phase_error0;
   logic fdiv_held = 0;
 
   pll_model dut (.ref_clk, .band, .swallow, .cp_en, .preset, .div_rst, .fdiv, .vctrl, .freq);
@@ -54,20 +54,21 @@ module step_tb;
     if (!$value$plusargs("freq_at=%g", freq_at)) freq_at = -1.0;
     if (!$value$plusargs("freq_size=%g", freq_size)) freq_size = 0.0;
     if (!$value$plusargs("step_stop=%g", step_stop)) step_stop = 0.0;
+    if (!$value$plusargs("phase_error0=%g", phase_error0)) phase_error0 = 0.0;
     band = band_arg;
     swallow = swallow_arg;
     edges = 0;
     wait (dut.fit.loaded);
     dut.filter.set_state(vctrl0, vctrl0);
 
-    // pump on, no logic, the first reference edge on the first divided edge
+    // pump on, no logic, the first reference edge phase_error0 ahead of the first divided edge
     if (run == "step") begin
       repeat (2) @(posedge dut.vco_out);
       t_first = $realtime * 1e-12;
       #(0.1e12 / dut.fit.freq(band, vctrl0));
       div_rst = 0;
       cp_en = 1;
-      step_reference(t_first + (16 + swallow) / dut.fit.freq(band, vctrl0) + dut.fit.div_delay_s);
+      step_reference(t_first + (16 + swallow) / dut.fit.freq(band, vctrl0) + dut.fit.div_delay_s - phase_error0);
     end
 
     // free-running oscillator over 400 ns

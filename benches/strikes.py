@@ -95,8 +95,7 @@ def longer_watch(node, model, charge, watch):
 def start_key(corner):
     """Digest of what the start in lock depends on: the corner, its netlist and the loop decks."""
     digest = hashlib.sha256()
-    for path in (corner.header, corner.netlist, ROOT / "benches/loop.sp", ROOT / "benches/loop_settle.sp",
-                 ROOT / "benches/loop.py"):
+    for path in (corner.header, corner.netlist, ROOT / "benches/loop.sp", ROOT / "benches/loop.py"):
         digest.update(path.read_bytes())
     return digest.hexdigest()[:16]
 
@@ -149,12 +148,13 @@ def prepare_start(corner, key):
     n = 16 + corner.swallow
     band, vctrl0 = loop.start_point(table, n)
     note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
-    begun = loop.start_in_lock(corner, table, band, vctrl0, n)
+    begun = loop.start_runs(corner, band, vctrl0, n)
     fit_path = loop.fitted_model(corner, table)
+    first_reference, offset, _ = loop.start_in_lock(corner, fit_path, band, begun)
     model = strike.from_fit(fit.read(fit_path), band, begun.vctrl, n)
     stored = {"key": key, "source": source_state(), "corner": corner.name, "vdd": corner.vdd, "n": n,
-              "band": band, "vctrl": begun.vctrl, "lead": begun.lead, "first_reference": begun.first_reference,
-              "offset": begun.offset, "model": asdict(model)}
+              "band": band, "vctrl": begun.vctrl, "lead": begun.lead, "first_reference": first_reference,
+              "offset": offset, "model": asdict(model)}
     path.write_text(json.dumps(stored, indent=1) + "\n")
     return stored
 

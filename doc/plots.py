@@ -52,14 +52,12 @@ def phase_track(folder, data="loop.txt"):
     return t, wave["v(vctrl)"], ref, edges.phase_error_series(ref, fdiv)
 
 
-RUNS = (("loop_settle", "loop_settle.txt", "settling run, oscillator and divider behavioural"),
-        ("loop_lock", "loop.txt", "lock run from lock, strikes of +0.2 and -0.2 pC"),
-        ("loop_phase", "loop.txt", "1 ns reference phase step"),
-        ("loop_frequency", "loop.txt", "0.5 % reference frequency step"))
+RUNS = (("loop_lock", "loop.txt", "lock run from a 2 ns phase error, strikes of +0.2 and -0.2 pC"),
+        ("loop_frequency", "loop.txt", "0.5 % reference frequency step from lock"))
 
 
 def lock(folder, corner):
-    figure, axes = plt.subplots(2, 4, figsize=(10, 4.4), dpi=100, sharex="col")
+    figure, axes = plt.subplots(2, len(RUNS), figsize=(8, 4.4), dpi=100, sharex="col")
     for column, (run, data, title) in enumerate(RUNS):
         t, vctrl, ref, errors = phase_track(folder / run, data)
         top, bottom = axes[0][column], axes[1][column]

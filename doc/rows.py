@@ -17,6 +17,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 BLOCKS = "block benches in ngspice on the schematics"
 LOOP = "ngspice, pump extracted, other blocks schematic"
+ACQUIRED = "ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic"
 SOURCES = {
     "range_low": BLOCKS, "range_high": BLOCKS, "band_overlap": BLOCKS, "band_order": BLOCKS,
     "divider_margin": BLOCKS, "bias_start": BLOCKS, "drift_reading": BLOCKS,
@@ -25,8 +26,9 @@ SOURCES = {
     "bandwidth": "model", "phase_margin": "model", "strike_recovery": "model", "strike_recovery_05": "model",
     "jitter": "model, estimate from simulated noise sensitivities",
     "pfd_gain_low": "PFD schematic, pump extracted", "pfd_gain_high": "PFD schematic, pump extracted",
-    "lock_typical": LOOP, "lock_corners": LOOP, "spur": LOOP, "strike_period": LOOP, "power": LOOP,
-    "agree_phase": LOOP + ", against the model", "agree_frequency": LOOP + ", against the model",
+    "lock_typical": ACQUIRED, "lock_corners": ACQUIRED, "spur": ACQUIRED, "strike_period": ACQUIRED,
+    "power": ACQUIRED, "agree_phase": ACQUIRED + ", its trajectory against the model from the same start",
+    "agree_frequency": LOOP + ", frequency step run from lock, against the model",
     "pump_match": "ngspice, pump extracted", "pump_match_corners": "ngspice, pump extracted",
     "logic_bench": "RTL in Icarus around the model", "logic_reset": "RTL in Icarus",
     "flow_violations": "routed logic (OpenROAD)", "slack_slow": "routed logic (OpenROAD)",

@@ -45,3 +45,36 @@ def mismatch_pct(transistor, model, step, stop):
         raise MeasureError("step response: the transistor response is flat")
     on_model = np.interp(t_ref, t_mod, e_mod)
     return float(np.max(np.abs(e_ref - on_model)) / peak * 100)
+
+
+def start_mismatch_pct(transistor, model, stop):
+    """Largest difference of two runs started from the same phase error, in % of the transistor
+    run's largest phase error, over STOP seconds from each run's first reference edge.
+
+    TRANSISTOR and MODEL are (times, phase errors) of reference edges; the model is read at the
+    transistor's times from their first edges by linear interpolation.
+    """
+    t_ref, e_ref = trajectory(*transistor, stop)
+    t_mod, e_mod = trajectory(*model, stop)
+    if t_mod[-1] < t_ref[-1] - 21e-9:
+        raise MeasureError("start response: the model run does not cover the transistor window")
+    peak = np.max(np.abs(e_ref))
+    if not (math.isfinite(peak) and peak > 0):
+        raise MeasureError("start response: the transistor run has no phase error")
+    return float(np.max(np.abs(e_ref - np.interp(t_ref, t_mod, e_mod))) / peak * 100)
+
+
+def trajectory(times, errors, stop):
+    """Phase errors of the reference edges within STOP of the first, timed from the first."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise MeasureError("start response: times and errors must be equal rows of two or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("start response: a time or error is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("start response: times do not rise")
+    inside = times - times[0] < stop
+    if inside.sum() < 2:
+        raise MeasureError("start response: fewer than two edges within %.4g s of the first" % stop)
+    return times[inside] - times[0], errors[inside]

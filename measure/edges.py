@@ -208,6 +208,25 @@ def settle_time(t, x, final, tol_rel, start):
     return float(t[last] + fraction * (t[last + 1] - t[last]))
 
 
+def phase_settle_time(ref_edges, errors, final, tolerance):
+    """Reference edge from which every phase error stays within TOLERANCE of FINAL to the end of
+    the series; the series must end inside the tolerance."""
+    ref = _times(ref_edges, "phase settling: reference edges")
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != ref.shape or not np.all(np.isfinite(errors)):
+        raise MeasureError("phase settling: the errors must be finite and pair with the reference edges")
+    if not (math.isfinite(final) and math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"phase settling: final {final!r} and tolerance {tolerance!r} must be finite, "
+                           "the tolerance positive")
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    if outside.size == 0:
+        return float(ref[0])
+    if outside[-1] == ref.size - 1:
+        raise MeasureError(f"phase settling: the last error is {(errors[-1] - final) * 1e12:.1f} ps from "
+                           f"{final * 1e12:.1f} ps, outside {tolerance * 1e12:.1f} ps")
+    return float(ref[outside[-1] + 1])
+
+
 def _waveform(t, v, name):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

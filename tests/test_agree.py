@@ -96,3 +96,64 @@ def test_edges_on_another_phase_of_the_grid_are_timed_from_their_own_step():
     assert agree.mismatch_pct((t, aligned_ringing(t)), (other, aligned_ringing(other)), STEP, STOP) < 0.5
     assert agree.mismatch_pct((other, aligned_ringing(other)), (t, aligned_ringing(t, 0.5e-9)), STEP, STOP) \
         == pytest.approx(50, rel=1e-2)
+
+
+# runs from a 2 ns phase error that decay to a static offset
+def acquiring(times, start=2e-9, rate=3e6, offset=-10e-12):
+    late = times - times[0]
+    return offset + (start - offset) * np.exp(-rate * late) * np.cos(2 * np.pi * 0.5e6 * late)
+
+
+def test_runs_from_one_start_agree_on_either_grid():
+    t = edges_from(13e-9, 1.5e-6)
+    model = edges_from(27e-9, 1.6e-6)
+    assert agree.start_mismatch_pct((t, acquiring(t)), (model, acquiring(model)), 1.4e-6) == pytest.approx(0, abs=1e-6)
+
+
+def test_start_mismatch_is_a_share_of_the_start():
+    t = edges_from(0.0, 1.5e-6)
+    slow = acquiring(t, rate=1.5e6)
+    pct = agree.start_mismatch_pct((t, acquiring(t)), (t, slow), 1.4e-6)
+    expected = np.max(np.abs(acquiring(t) - slow)[t < 1.4e-6]) / 2e-9 * 100
+    assert pct == pytest.approx(expected, rel=1e-9)
+    assert 5 < pct < 60
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_start_mismatch_takes_the_transistor_peak(first, second):
+    t = edges_from(0.0, 1.5e-6)
+    pct = agree.start_mismatch_pct((t, first * acquiring(t)), (t, second * acquiring(t)), 1.4e-6)
+    assert pct == pytest.approx(abs(first - second) / first * 100, rel=1e-3)
+
+
+def test_a_model_of_the_wrong_sign_is_twice_the_start():
+    t = edges_from(0.0, 1.5e-6)
+    pct = agree.start_mismatch_pct((t, acquiring(t, offset=0.0)), (t, -acquiring(t, offset=0.0)), 1.4e-6)
+    assert pct == pytest.approx(200, rel=1e-6)
+
+
+def test_start_mismatch_needs_the_model_to_cover_the_window():
+    t = edges_from(0.0, 1.5e-6)
+    short = edges_from(0.0, 0.8e-6)
+    with pytest.raises(MeasureError):
+        agree.start_mismatch_pct((t, acquiring(t)), (short, acquiring(short)), 1.4e-6)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.array([0.0]), np.array([1e-9])),
+    (np.array([0.0, 20e-9, 10e-9]), np.zeros(3)),
+    (np.arange(3) * 20e-9, np.array([1e-9, np.nan, 0.0])),
+    (np.arange(3) * 20e-9, np.zeros(2)),
+])
+def test_garbled_start_runs_fail(times, errors):
+    t = edges_from(0.0, 1.5e-6)
+    with pytest.raises(MeasureError):
+        agree.start_mismatch_pct((times, errors), (t, acquiring(t)), 1.4e-6)
+    with pytest.raises(MeasureError):
+        agree.start_mismatch_pct((t, acquiring(t)), (times, errors), 1.4e-6)
+
+
+def test_a_flat_transistor_run_fails():
+    t = edges_from(0.0, 1.5e-6)
+    with pytest.raises(MeasureError):
+        agree.start_mismatch_pct((t, np.zeros_like(t)), (t, acquiring(t)), 1.4e-6)

@@ -105,9 +105,9 @@ def test_reference_edges_without_steps():
 
 
 def test_lock_run_timeline():
-    # two cycles for the start, ten judged ones, then each strike watched apart
-    start, end = loop.lock_window(16.7e-9)
-    assert start == pytest.approx(56.7e-9) and end == pytest.approx(256.7e-9)
+    # the settle from the first reference edge, ten judged cycles, then each strike watched apart
+    start, end = loop.lock_window(16.7e-9, 1.5e-6)
+    assert start == pytest.approx(1.5167e-6) and end == pytest.approx(1.7167e-6)
     strikes = loop.strikes(end)
     assert end < strikes[0][1]
     assert strikes[0][1] + loop.STRIKE_WATCH <= strikes[1][1]
@@ -115,15 +115,33 @@ def test_lock_run_timeline():
     assert [charge > 0 for charge, _ in strikes] == [True, False]
 
 
-def test_step_runs_carry_one_step_each_inside_the_run():
-    assert loop.PHASE_STEP[0] == loop.FREQUENCY_STEP[0] == loop.STEP_AT < loop.STEP_STOP
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_closed_loop_time_inside_its_count(corner):
+    # lock run from a first reference edge at 20 ns, as the divider's first edges allow, and the
+    # frequency step run
+    stop = loop.lock_stop(loop.lock_window(20e-9, loop.settle(corner))[1])
+    assert stop + loop.STEP_STOP <= loop.CLOSED_LOOP_COUNT == 3.0e-6
+
+
+def test_frequency_step_run_carries_its_step_inside_the_run():
+    assert loop.FREQUENCY_STEP[0] == loop.STEP_AT < loop.STEP_STOP
     assert loop.STEP_WINDOW == (loop.STEP_AT, loop.STEP_STOP)
-    assert [step[1] for step in (loop.PHASE_STEP, loop.FREQUENCY_STEP)] == [1e-9, 0.005]
+    assert loop.FREQUENCY_STEP[1] == 0.005
 
 
-def test_settling_run_is_longest_at_the_slow_corner():
+def test_settle_is_longest_at_the_slow_corner():
     assert loop.settle("ss_hot") == max(loop.settle(name) for name in ("tt", "ss_hot", "ff_cold"))
     assert loop.settle("nocorner") == loop.SETTLE_OTHER
+
+
+def test_model_offset_is_the_mean_of_ten_cycles_after_the_settle():
+    times = 20e-9 + np.arange(100) * 20e-9
+    errors = np.where(times - times[0] < 1.0e-6, 1e-9, -7e-12)
+    errors[51] = -17e-12
+    rows = np.column_stack([times, errors])
+    assert loop.model_offset(rows, 1.0e-6) == pytest.approx(-8e-12)
+    with pytest.raises(MeasureError):
+        loop.model_offset(rows[:55], 1.0e-6)
 
 
 # two start runs: 0.46 V gives 0.904 GHz, 0.45 V gives 0.900 GHz
@@ -168,7 +186,7 @@ def test_stimulus_without_edges_or_strikes(tmp_path):
 
 def test_stimulus_keeps_late_strike_points_apart(tmp_path):
     corner = deckrun.Corner(corner_env(tmp_path))
-    end = loop.lock_window(16.7e-9)[1]
+    end = loop.lock_window(16.7e-9, 1.5e-6)[1]
     loop.stimulus(tmp_path / "lock", corner, 3, 0.45, loop.lock_stop(end), [14e-9], loop.strikes(end),
                   pump=False)
     text = (tmp_path / "lock" / "loop_stimulus.spice").read_text()
@@ -237,130 +255,76 @@ def test_first_aligned_edge_fails_without_room():
         loop.first_aligned_edge(np.array([3e-9, 6e-9]), 2.1e-9)
 
 
-def step_rows(first, scale, step):
-    """Reference edges of a step run with a damped phase response of SCALE to its one step."""
-    kind, size = step
-    phase = (loop.STEP_AT, 1e-9) if kind == "phase" else None
-    frequency = (loop.STEP_AT, 0.005) if kind == "frequency" else None
-    edges = np.array(loop.reference_edges(first, loop.STEP_STOP, phase, frequency))
-    # the response starts at the first edge that carries the step, wherever it falls
-    start = edges[edges >= loop.STEP_AT][0]
-    late = np.clip(edges - start, 0, None)
-    errors = np.where(edges >= loop.STEP_AT, scale * size * np.exp(-late / 0.2e-6), 0.0)
-    return edges, errors
-
-
-STEP_SHAPES = {"phase": ("phase", -1e-9), "frequency": ("frequency", 0.6e-9)}
-
-
-@pytest.mark.parametrize("phase_scale, frequency_scale", [(1.0, 1.0), (0.5, 2.0), (2.0, 0.5)])
-def test_compare_steps_prints_both_figures(tmp_path, monkeypatch, capsys, phase_scale, frequency_scale):
-    corner = deckrun.Corner(corner_env(tmp_path))
-    transistor = {name: step_rows(11.1e-9, 1.0, shape) for name, shape in STEP_SHAPES.items()}
-    scales = {"phase": phase_scale, "frequency": frequency_scale}
-    calls = []
-
-    def step_response(fit, folder, swallow, band, vctrl, stop, phase_step=None, frequency_step=None):
-        name = "phase" if phase_step else "frequency"
-        calls.append((name, band, vctrl, stop, phase_step, frequency_step))
-        rows = step_rows(0.0, scales[name], STEP_SHAPES[name])
-        return np.column_stack(rows + (np.full(rows[0].size, vctrl),))
-    monkeypatch.setattr(loop.modelrun, "step_response", step_response)
-    loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert calls == [("phase", 3, 0.46, loop.STEP_STOP, loop.PHASE_STEP, None),
-                     ("frequency", 3, 0.46, loop.STEP_STOP, None, loop.FREQUENCY_STEP)]
-    # a response of half or twice the transistors' misses it by 50 or 100 % of its peak
-    expected = {1.0: 0.0, 0.5: 50.0, 2.0: 100.0}
-    assert float(figures["phase_step_pct"]) == pytest.approx(expected[phase_scale], abs=2)
-    assert float(figures["freq_step_pct"]) == pytest.approx(expected[frequency_scale], abs=2)
-
-
-def test_compare_steps_fails_on_a_short_model_run(tmp_path, monkeypatch):
-    corner = deckrun.Corner(corner_env(tmp_path))
-    transistor = {name: step_rows(11.1e-9, 1.0, shape) for name, shape in STEP_SHAPES.items()}
-    edges, errors = step_rows(0.0, 1.0, STEP_SHAPES["phase"])
-    cut = edges < 0.6e-6
-    monkeypatch.setattr(loop.modelrun, "step_response",
-                        lambda *args, **kwargs: np.column_stack((edges[cut], errors[cut], errors[cut])))
-    with pytest.raises(MeasureError):
-        loop.compare_steps(corner, tmp_path / "x.fit", 3, 0.46, transistor)
-
-
-def test_table_source_interpolates_against_vctrl():
-    text = loop.table_source("bicp icp_ref 0", np.array([0.3, 0.35, 0.4]), np.array([1e-4, 1.2e-4, 1.5e-4]))
-    assert text.startswith("bicp icp_ref 0 i=pwl(v(vctrl),")
-    numbers = [float(x) for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", text.split("v(vctrl),", 1)[1])]
-    assert numbers == pytest.approx([0.3, 1e-4, 0.35, 1.2e-4, 0.4, 1.5e-4])
-    assert text.rstrip().endswith("+ )") and ",\n+ )" not in text
-
-
-def band_table():
-    from measure.bands import BandTable
-    rows = []
-    for band in range(2):
-        for k, v in enumerate(np.linspace(0.3, 0.8, 11)):
-            rows.append((band, v, (0.8 + 0.1 * band) * 1e9 + 0.4e9 * (v - 0.3), 100e-6 + 10e-6 * k, 0.3))
-    return BandTable(rows)
-
-
-def test_settling_stimulus_carries_the_preset_band(tmp_path):
-    corner = deckrun.Corner(corner_env(tmp_path))
-    table = band_table()
-    loop.settling_stimulus(tmp_path / "settle", corner, table, 1, 18, 0.55, 1.3e-6)
-    text = (tmp_path / "settle" / "loop_stimulus.spice").read_text()
-    assert "vctrl0=0.550000" in text and "phase0=0.2" in text and "t_stop=1.3e-06" in text
-    phase = text.split("bphase 0 phase")[1].split("+ )")[0]
-    numbers = [float(x) for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", phase.split("v(vctrl),", 1)[1])]
-    # band 1 divided by N = 18: 0.9 GHz / 18 at 0.3 V
-    assert numbers[:2] == pytest.approx([0.3, 0.9e9 / 18])
-    assert numbers[-2:] == pytest.approx([0.8, 1.1e9 / 18])
-    # the first reference edge comes 2 ns ahead of the first divided rise at 1.0 GHz
-    first = pwl_points(text.split("vref_src")[1])
-    rise = first[np.argmax(first[:, 1] > 0) - 1, 0]
-    assert rise == pytest.approx(0.8 * 18 / 1.0e9 - 2e-9 - loop.EDGE_S / 2, abs=1e-15)
-
-
-def test_settling_edges_refuse_a_reference_too_early():
-    table = band_table()
-    with pytest.raises(MeasureError, match="before"):
-        loop.settling_edges(table, 1, 4, 0.55)
-
-
-def settled_wave(errors_ps, n=18, vdd=1.2, step=5e-12):
-    """Reference and divided clocks with the given phase error at each reference edge."""
-    refs = 14e-9 + 20e-9 * np.arange(len(errors_ps))
+def lock_wave(errors_ps, n=18, vdd=1.2, step=1e-12, first=14e-9, drop=None):
+    """Reference, divided and output clocks of a lock run with the given phase error at each
+    reference edge, the output at N times the reference, and 2 mA from the supply."""
+    refs = first + 20e-9 * np.arange(len(errors_ps))
     fdiv = refs + np.array(errors_ps) * 1e-12
+    if drop is not None:
+        refs = np.delete(refs, drop)
     t = np.arange(0, refs[-1] + 15e-9, step)
 
-    def square(rises):
+    def square(rises, high):
         v = np.zeros_like(t)
         for rise in rises:
-            v[(t >= rise) & (t < rise + 10e-9)] = vdd
+            v[(t >= rise) & (t < rise + high)] = vdd
         return v
-    return {"time": t, "v(ref)": square(refs), "v(fdiv)": square(fdiv)}
+    period = 20e-9 / n
+    out = np.arange(0.3e-9, t[-1], period)
+    return {"time": t, "v(ref)": square(refs, 10e-9), "v(fdiv)": square(fdiv, 10e-9),
+            "v(clk_out)": square(out, period / 2), "i(vdut)": np.full_like(t, -2e-3)}
 
 
-def test_judge_settling_returns_the_last_phase_error(tmp_path, capsys):
-    env = corner_env(tmp_path)
-    env["SIGNOFF_CORNER"] = "tt"
-    corner = deckrun.Corner(env)
-    count = int(loop.settle("tt") / 20e-9) + 2
-    # a phase error that falls from 2 ns to -25 ps and then drifts 1 ps a cycle
-    errors = [2000.0 * 0.5 ** k - 25.0 for k in range(count - 12)] + [-25.0 + k for k in range(12)]
-    final = loop.judge_settling(corner, settled_wave(errors, step=1e-12), 18)
-    out = capsys.readouterr().out
-    assert final * 1e12 == pytest.approx(errors[int((loop.settle("tt") - 14e-9) // 20e-9)], abs=1.0)
-    assert "first phase error 1.975 ns" in out
-    # 1 ps a 20 ns cycle is 50 ppm of the divided clock
-    assert float(out.split("settle_ppm = ")[1].split()[0]) == pytest.approx(50, rel=0.05)
+def lock_errors(settle_s, first=14e-9):
+    """A phase error that falls from 2 ns to -20 ps by halves, then moves 300 ps after each strike
+    and comes back by halves."""
+    end = loop.lock_window(first, settle_s)[1]
+    stop = loop.lock_stop(end)
+    refs = first + 20e-9 * np.arange(int((stop - first) / 20e-9) + 1)
+    errors = 2000.0 * 0.5 ** np.arange(refs.size) - 20.0 * (1 - 0.5 ** np.arange(refs.size))
+    for charge, when in loop.strikes(end):
+        after = refs > when
+        k = np.cumsum(after) - 1
+        errors = np.where(after, -20.0 + np.sign(charge) * 300.0 * 0.7 ** k, errors)
+    return [float(round(x)) for x in errors]
 
 
-def test_judge_settling_fails_on_a_short_run(tmp_path):
-    env = corner_env(tmp_path)
-    env["SIGNOFF_CORNER"] = "tt"
+def test_judge_lock_reads_the_settle_and_the_judged_cycles(tmp_path, capsys):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    errors = lock_errors(0.4e-6)
+    ref, phase, offset = loop.judge_lock(corner, lock_wave(errors), 18, 14e-9, 0.4e-6)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # 2020 ps halves to within 10 ps of -20 ps after 8 cycles
+    assert float(figures["settle_us"]) == pytest.approx(8 * 20e-3, abs=1e-6)
+    assert float(figures["judged_first_ps"]) == pytest.approx(-20, abs=1.5)
+    assert float(figures["judged_last_ps"]) == pytest.approx(-20, abs=1.5)
+    assert offset * 1e12 == pytest.approx(-20, abs=1.5)
+    assert float(figures["lock_ppm"]) < 1
+    assert float(figures["power_mw"]) == pytest.approx(2.4, rel=1e-3)
+    # the acquisition ends with the judged cycles
+    assert phase[0] * 1e12 == pytest.approx(2000, abs=1)
+    assert ref[-1] < loop.lock_window(14e-9, 0.4e-6)[1]
+
+
+def test_judge_lock_refuses_a_start_off_the_phase_error(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    errors = lock_errors(0.4e-6)
+    errors[0] = 1000.0
+    with pytest.raises(MeasureError, match="first phase error"):
+        loop.judge_lock(corner, lock_wave(errors), 18, 14e-9, 0.4e-6)
+
+
+def test_judge_lock_refuses_a_missing_reference_edge(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    with pytest.raises(MeasureError, match="reference edges"):
+        loop.judge_lock(corner, lock_wave(lock_errors(0.4e-6), drop=22), 18, 14e-9, 0.4e-6)
+
+
+def test_judge_lock_refuses_a_run_that_has_not_settled(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    errors = [2000.0 - 2.0 * k for k in range(len(lock_errors(0.4e-6)))]
     with pytest.raises(MeasureError):
-        loop.judge_settling(deckrun.Corner(env), settled_wave([2000.0, 100.0, 0.0]), 18)
+        loop.judge_lock(corner, lock_wave(errors), 18, 14e-9, 0.4e-6)
 
 
 @pytest.mark.parametrize("settled, peak, end, corrected", [
@@ -445,15 +409,15 @@ def test_start_nodes_refuse_unknown_names(node):
 def test_judged_edges_take_ten_cycles_whichever_side_of_the_window_an_edge_falls():
     import numpy as np
     from loop import T_REF, judged_edges, lock_window
-    window = lock_window(20e-9)
+    window = lock_window(20e-9, 1.5e-6)
     for shift in (-3e-12, 0.0, 3e-12):
-        ref = 20e-9 + np.arange(15) * T_REF + shift
+        ref = 20e-9 + np.arange(90) * T_REF + shift
         fdiv = ref + 15e-12
         inside, divided = judged_edges(ref, fdiv, window)
         assert inside.sum() == 10 and divided.sum() == 10
         assert ref[inside][0] == pytest.approx(window[0] + shift)
     # an edge missing from the window is seen
-    ref = np.delete(20e-9 + np.arange(15) * T_REF, 5)
+    ref = np.delete(20e-9 + np.arange(90) * T_REF, 80)
     assert judged_edges(ref, ref, window)[0].sum() == 9
 
 

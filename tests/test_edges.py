@@ -279,3 +279,41 @@ def test_settle_time_never():
         settle_time(t, x, 0.6, 0.01, 0.0)
     with pytest.raises(MeasureError, match="final value"):
         settle_time(t, x, 0.0, 0.01, 0.0)
+
+
+def test_phase_settle_time_of_a_decay():
+    from measure.edges import phase_settle_time
+    ref = np.arange(100) * 20e-9 + 13e-9
+    errors = -5e-12 + 2e-9 * np.exp(-(ref - ref[0]) / 0.2e-6)
+    # 2 ns decays to 10 ps in 0.2 us times ln(200)
+    settled = phase_settle_time(ref, errors, -5e-12, 10e-12)
+    expected = 0.2e-6 * math.log(200)
+    assert settled - ref[0] == pytest.approx(expected, abs=20e-9)
+    assert np.all(np.abs(errors[ref >= settled] + 5e-12) <= 10e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_settle_time_takes_the_last_excursion_of_either_sign(sign):
+    from measure.edges import phase_settle_time
+    ref = np.arange(50) * 20e-9
+    errors = np.zeros(50)
+    errors[10] = sign * 50e-12
+    errors[30] = -sign * 15e-12
+    assert phase_settle_time(ref, errors, 0.0, 10e-12) == pytest.approx(ref[31])
+    assert phase_settle_time(ref, errors, 0.0, 20e-12) == pytest.approx(ref[11])
+    assert phase_settle_time(ref, errors, 0.0, 60e-12) == pytest.approx(ref[0])
+
+
+def test_phase_settle_time_refuses_an_unsettled_or_garbled_series():
+    from measure.edges import phase_settle_time
+    ref = np.arange(20) * 20e-9
+    errors = np.zeros(20)
+    errors[-1] = 30e-12
+    with pytest.raises(MeasureError, match="last error"):
+        phase_settle_time(ref, errors, 0.0, 10e-12)
+    with pytest.raises(MeasureError):
+        phase_settle_time(ref, errors[:-1], 0.0, 10e-12)
+    with pytest.raises(MeasureError):
+        phase_settle_time(ref, np.full(20, np.nan), 0.0, 10e-12)
+    with pytest.raises(MeasureError):
+        phase_settle_time(ref, np.zeros(20), 0.0, -1e-12)
