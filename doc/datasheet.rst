@@ -416,73 +416,55 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
 Closed-loop bench
 -----------------
 
-The bench ``loop`` takes lock in the specification's two runs for a loop whose single
-transistor run would be long: a settling run with the oscillator and divider behavioural, fitted
-at the corner, and a transistor run started in lock. It runs the oscillator bench at the corner,
-takes the band that band search would choose for N·f_ref and interpolates the lock voltage in
-that band from the table. Three runs then go side by side.
-
-* The settling run (``benches/loop_settle.sp``) has the bias, PFD, extracted pump and filter as
-  transistors. The oscillator and divider are a phase node whose 1 F capacitor integrates
-  f(vctrl)/N, with f interpolated on the preset band's row of the band table, a tanh edge at
-  each whole divided cycle and a kit buffer. The pump's reference current is the one that the
-  oscillator drew at the same vctrl in the oscillator bench. The run starts at the lock voltage
-  with the reference 2 ns ahead of the first divided edge and settles to the settle time t_s.
-* Two open-loop runs of 60 ns on transistors, with the pump disabled and vctrl held by the filter
-  at the lock voltage and 10 mV below it, give the oscillator's own frequency between 25 and
-  60 ns, the times of the divided edges and the delay of the bench's reference buffer. The
-  initial error ``init_error_pct`` is the open-loop frequency at the lock voltage against N·f_ref.
-
-Every later run is on transistors and starts in lock: vctrl interpolated between the open-loop
-runs to N·f_ref, and the first reference edge at the PFD placed at the phase error with which the
-settling run ended, ahead of or behind the interpolated divided edge. Three runs go side by side.
+The bench ``loop`` runs every block deck it needs through its own corner's netlist: the
+oscillator bench for the band table, then the model's fit decks (``cp_ratio``, ``lpf_values``,
+``pfd_reset``, ``div_ratio`` and ``pfd_gain``). It takes the band that band search would choose
+for N·f_ref and the lock voltage in that band from the table. Two open-loop runs of 60 ns, with
+the pump disabled and vctrl held by the filter at the lock voltage and 10 mV below it, give the
+oscillator's own frequency between 25 and 60 ns, the times of the divided edges and the delay of
+the bench's reference buffer. The initial error ``init_error_pct`` is the open-loop frequency at
+the lock voltage against N·f_ref. Both closed runs start at the vctrl interpolated between the
+open-loop runs to N·f_ref, with the preset band and swallow value.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Events
+     - Start and events
      - Length
      - Judged or printed
-   * - settling (behavioural oscillator and divider)
-     - settling from a 2 ns phase error to t_s (1.3 µs at tt, 1.5 µs at ss_hot, 1.2 µs at
-       ff_cold)
-     - t_s
-     - ``settle_ppm`` (divided clock times N over the last ten cycles) and the phase error at
-       their end, which the transistor runs start from
    * - lock (transistors)
-     - two reference cycles from the start, ten judged cycles, a strike of +0.2 pC 10 ns later
-       and one of −0.2 pC 0.15 µs after it
-     - 0.57 µs
-     - the count of divided against reference edges and ``lock_ppm``, ``spur_dbc`` and
-       ``power_mw`` over the ten judged cycles; ``strike_period_pct`` from the period in progress
-       at each strike to 0.15 µs after it, whose phase error must turn back from its largest move by at least a tenth of
-       the way to where the judged cycles ended, which shows a correction of the right sign
-   * - phase step (transistors)
-     - reference phase step of 1 ns at 0.1 µs
-     - 0.85 µs
-     - phase error and vctrl at every reference edge, and ``phase_step_pct`` against the loop
-       model run from the same start (``doc/model.rst``)
+     - first reference edge 2 ns ahead of the divided edge; settles for t_s (@@SETTLE@@), ten
+       judged cycles, a strike of +0.2 pC 10 ns later and one of −0.2 pC 0.15 µs after it
+     - t_s plus 0.52 µs
+     - the settle time ``settle_us`` (the first reference edge from which the phase error stays
+       within 10 ps of the judged window's end), the phase error at both ends of the judged
+       window, the count of divided against reference edges, ``lock_ppm``, ``spur_dbc`` and
+       ``power_mw`` over the ten judged cycles and the static phase offset ``lock_offset_ps``
+       (their mean); ``strike_period_pct`` from the period in progress at each strike to 0.15 µs
+       after it, whose phase error must turn back from its largest move by at least a tenth of
+       the way to where the judged cycles ended; ``phase_step_pct`` from the phase error at every
+       reference edge up to the end of the judged cycles against the loop model run from the same
+       band, vctrl and phase error
    * - frequency step (transistors)
-     - reference frequency step of 0.5 % at 0.1 µs
+     - first reference edge at the model's static phase offset ``model_offset_ps``, from lock;
+       reference frequency step of 0.5 % at 0.1 µs
      - 0.85 µs
-     - the same, and ``freq_step_pct``
+     - phase error and vctrl at every reference edge, and ``freq_step_pct`` against the model run
+       from the same start
 
-Every run uses trap with at most 20 ps steps, KLU and one thread, and prints its CPU time
-(``settle_cpu_s``, ``lock_cpu_s``, and ``step_cpu_s`` for both step runs). The settle time of each
-corner is where the phase drift over ten reference cycles, measured on the whole transistor loop
-from its 2 ns start, fell below a third of the 100 ppm lock limit. The strike currents are double
-exponentials of 200 ps and 50 ps, written with 1 fs time resolution. After a 0.2 pC strike the
-period is back within 1 % 26 to 115 ns later, so each strike is watched for 0.15 µs. The steps
-settle within 10 ps of their last phase error 0.61 to 0.70 µs after each step, inside the
-windows of 0.75 µs. These settling figures are from
-``signoff sim signoff/sibpll.toml loop --corner tt,ss_hot,ff_cold`` on the drawn pump with
-static switch drivers, when the transistor loop still settled from 2 ns itself. The PFD holds its
-state on dynamic nodes, so every deck starts them as a reset leaves them while fdiv is high.
-Beside the transistor runs, the bench fits the loop model at the corner from the short decks
-``cp_ratio``, ``lpf_values``, ``pfd_reset``, ``div_ratio`` and ``pfd_gain`` and the oscillator
-bench's table. These block decks are the model bench's own, and a deck whose inputs match a run
-already made in the same sign-off run takes that run's results (``benches/deckcache.py``).
+The model's static phase offset is the mean phase error of its run from the lock run's start
+over the same ten cycles, and it is printed beside the transistors' (they should agree within
+10 ps). The fit decks and the model run go beside the lock run, and the frequency step run
+starts as soon as the offset is known. Both closed runs use trap with at most 20 ps steps, KLU
+and one thread, and print their CPU time (``lock_cpu_s``, ``step_cpu_s``). Their length together,
+``closed_loop_us``, is held at 3.0 µs a corner at most. The settle time t_s of each corner is
+@@SETTLE_RULE@@. After a 0.2 pC strike the period is back within 1 % 26 to 115 ns later, so each
+strike is watched for 0.15 µs. The model's response to the frequency step settles within 10 ps
+of its last phase error 0.61 to 0.70 µs after the step, inside the window of 0.75 µs. The strike
+currents are double exponentials of 200 ps and 50 ps, written with 1 fs time resolution. The PFD
+holds its state on dynamic nodes, so every deck starts them as a reset leaves them while fdiv is
+high.
 
 Figures by corner
 -----------------

@@ -332,3 +332,81 @@ ratios, α, g·e and its unstarved speed at ss_hot (3.43 GHz); the Liberty corne
 flow and what its violations figure counts; the counter's new retiming, a master-slave pair on u
 and its complement; and the campaign's peak, period and recovery measurements and its model's
 equations.
+
+The released loop
+-----------------
+
+The loop with every specification row met at three corners was reviewed by reading its
+netlists, benches, logic, run logs and documents, with two short oscillator runs at ss_hot and
+at ss, 1.14 V, −40 °C, and by holding the transistor step runs against an independent sampled
+linear loop built from each corner's fitted values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The ring and starving nodes of ``ip/vco.sp`` carry no wire load. Band 7 at 0.80 V runs
+       at 1.061 GHz at ss, 1.14 V, −40 °C on the bare schematic, and at 1.011 and 0.966 GHz with
+       3 fF and 6 fF on each ring node, so range_high would be lost at that crossing and, once
+       the ring is drawn, at ss_hot. The corner crossings predate two ring changes.
+     - high
+     - Wire loads on the ring, then the oscillator drawn, extracted and simulated in every
+       bench with its bands re-centred, and the crossings run again.
+     - Not yet built: row vco-drawn of ``signoff/pending`` (the oscillator's own configuration
+       with the locked row vco_range_high).
+   * - K2
+     - The lock rows were judged on a transistor run started in lock at the phase error where a
+       settling run with a behavioural oscillator and divider ended, although the transistor
+       settle from a phase error took 15 to 20 minutes of CPU a corner, inside the 30 that allow
+       two runs. At ss_hot the run slewed from −36.5 to −43.7 ps over its judged cycles.
+     - high
+     - The lock run starts from the preset band and swallow value, vctrl from the open-loop
+       start runs and a 2 ns phase error, settles on transistors and is judged over its last ten
+       cycles before the strikes. Its trajectory is the phase step for agree_phase. The
+       behavioural settling run is removed.
+     - Rows lock_typical, lock_corners, spur, power, strike_period and agree_phase (bench
+       ``loop``), with ``settle_us`` and the judged window's phase errors printed;
+       ``tests/test_benches.py``, ``tests/test_agree.py``.
+   * - K3
+     - vmid is 11/24 of vdd and the band current vmid/R_u, so the oscillator moves by
+       0.665 GHz/V of supply, and a 5 % supply move after calibration takes the lock point past
+       the window's edge. No row covers it.
+     - medium
+     - vmid from a reference that does not follow vdd, supply pushing held at 0.3 GHz/V and a
+       ±5 % supply move after calibration held inside the window.
+     - Not yet built: row vmid-supply of ``signoff/pending``.
+   * - K4
+     - The charge transfer was measured at vctrl 0.55 V and the model took its slope at zero
+       offset, while the loops lock at −2.4 to −43.7 ps and at ss_hot near 0.47 V. The model's
+       gain was 4 to 15 % above the transistors' in a held-out fit of the step runs, and
+       pfd_gain_high was judged at one vctrl.
+     - medium
+     - The transfer is measured at the corner's lock vctrl and at 0.30 and 0.80 V, and the
+       model takes each lock point's gain from the transfer interpolated at its vctrl, in the
+       interval and on the side of the model's own lock offset.
+     - Rows pfd_gain_low and pfd_gain_high over the three vctrl (bench ``model``), the static
+       phase offsets ``lock_offset_ps`` and ``model_offset_ps`` of bench ``loop``, row
+       agree_frequency; ``tests/test_transfer.py``.
+   * - K5
+     - Row jitter was judged at one lock point a corner on the model's gain, with 0.46 ps of
+       room at ss_hot; on the transistors' gain it read 15.3 ps at ss_hot and up to 15.3 ps at
+       ff_cold.
+     - high
+     - @@K5_FIX@@
+     - Row jitter at the lock points that bound it (bench ``model``), its sources printed;
+       ``tests/test_jitter.py``.
+
+Smaller findings of the same review: the loop bench took the model bench's stored block decks,
+which now run in each bench through its own netlist (``benches/deckcache.py`` is removed); the
+oscillator bench loaded vco_out with kit inverters and held icp_ref with an ideal source, and now
+carries the output buffer, the prescaler and the pump's reference diode (``doc/failures.rst``);
+the strike at the oscillator's tail node moves the period by 41 to 43 % at 0.2 pC, and the
+pulse-response model holds only up to 0.09 to 0.31 pC, both left for the hardened mode; the
+clock-gate bench's 16 phases are too coarse to find the latch's narrowest window, also left for
+a later change of that bench.

@@ -807,6 +807,61 @@ change of the simulator's tolerances or a direct source on vctrl did not change 
 the circuit. The bench therefore compares every offset twice in a row and averages the two
 charges, which is what the loop sees, since its bandwidth averages over tens of comparisons.
 
+Charge transfer before and after the static drivers
+----------------------------------------------------
+
+The drawn pump first had a differential gate with cross-coupled keepers on each switch pair,
+and the PFD's pulses of 164 to 289 ps ended before those weak nodes had settled. The pump now
+has a static input gate on each PFD output and a cross-coupled NAND or NOR pair on each switch
+pair, and the PFD's reset is delayed by two long inverters, so its pulses at zero offset are
+511, 726 and 376 ps (tt, ss_hot, ff_cold) and end on settled drivers (entries above). The
+before column has the differential drivers: its transfer, bandwidth and phase margin are from
+``signoff sim signoff/sibpll.toml model`` at each corner on commit d4fd871, the first with the
+model on the measured transfer, and its loop rows from the fresh-clone run of commit 218665c.
+The after column is the fresh-clone run of commit cacfa46, the last on the earlier oscillator,
+whose loop rows come from transistor runs started in lock (``doc/datasheet.rst``, closed-loop
+bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before, tt / ss_hot / ff_cold
+     - After, tt / ss_hot / ff_cold
+   * - smallest slope over the intervals
+     - 0.982 / 0.820 / 1.020
+     - 0.955 / 0.973 / 0.948
+   * - largest slope over the intervals
+     - 2.274 / 3.076 / 1.670
+     - 1.099 / 1.082 / 1.148
+   * - offset of zero net charge (ps), slope there
+     - −21.7, 1.67 / −44.3, 1.61 / −8.3, 1.53
+     - 10.5, 1.04 / −1.2, 1.06 / 19.5, 1.09
+   * - bandwidth on the measured transfer (MHz)
+     - 3.24 to 3.73 / 2.68 to 3.12 / 3.34 to 3.95
+     - 2.12 to 2.45 / 1.85 to 2.17 / 2.46 to 2.92
+   * - phase margin on the measured transfer (°)
+     - 55.5 / 55.6 / 56.8
+     - 60.3 / 60.1 / 59.8
+   * - agree_phase (%)
+     - 9.50 / 10.98 / 6.64
+     - 1.95 / 1.15 / 1.53
+   * - agree_frequency (%)
+     - 50.6 / 36.3 / 33.1
+     - 5.47 / 4.20 / 4.84
+   * - lock_corners (ppm)
+     - 17.5 / 12.1 / 1.3
+     - 11.9 / 1.5 / 10.0
+   * - spur (dBc)
+     - −57.1 / −58.9 / −64.7
+     - −53.2 / −53.9 / −61.9
+
+
+Before, the model whose pump delivered its DC current once read 2.05 to 2.69 MHz and kept
+bandwidth and phase margin met, while the transistor loop answered the frequency step as a loop
+of 1.4 to 1.7 times that gain. The spur stays at least 18.2 dB inside its limit with the longer
+pulses.
+
 Duty cycle through the output clock gate
 ----------------------------------------
 
@@ -910,9 +965,186 @@ The fresh-clone run of commit cacfa46 with these runs took 26.9 minutes of wall 
 the 30, and 157.0 minutes of CPU. The transistor step runs took 56.4 CPU minutes of it, the
 transistor lock runs 18.7, the settling runs 12.2, the oscillator bench, the start runs and the
 rest of the model bench 37.6, and the fault on row bandwidth 15.1 instead of about 30. A shorter
-oscillator bench was studied and gave no saving (next entry). Still open: the 120 minutes of CPU
-for the recorded run are out of reach while the step windows last until the model's response
-has settled, and the row ci-time of ``signoff/pending`` keeps the figures.
+oscillator bench was studied and gave no saving. The 120 minutes of CPU for the recorded run
+stayed out of reach while the step windows lasted until the model's response had settled.
+
+Both measures were later withdrawn. The settling run judged the start of the lock rows on a
+behavioural oscillator, where the transistor loop's own settle from 2 ns took 15 to 20 minutes
+of CPU a corner, well inside the 30 minutes that allow two runs in its place. The stored block
+decks were results shared between benches and between a fault's copy and the run it checks.
+The lock run now acquires on transistors from the 2 ns phase error, its trajectory serves as the
+phase step, every bench runs its own decks, and the budget is a count of closed-loop transistor
+time (`Lock rows judged after a behavioural settling run`_).
+
+Lock rows judged after a behavioural settling run
+-------------------------------------------------
+
+The lock rows were judged on a transistor run started in lock at the phase error where a
+settling run with the oscillator and divider behavioural had ended. That run placed the start
+well at tt and ff_cold, but at ss_hot the transistor run started at −36.5 ps and slewed to
+−43.7 ps over its judged cycles, so lock_ppm mostly measured how well the start had been
+interpolated, and the transistor loop was never shown acquiring by itself. The specification
+allows the two runs only where the transistor settle would take over 30 minutes a corner, and it
+took 15 to 20 minutes of CPU.
+
+The lock run now starts from the preset band and swallow value, vctrl from the open-loop start
+runs and the reference 2 ns ahead of the divided edge, and settles on transistors. Its settle
+time was measured with the loop bench at each corner (``signoff sim signoff/sibpll.toml loop
+--corner tt``, then ss_hot and ff_cold, on commit 6cd1b16 with t_s set to 1.9 µs at every corner,
+extracted pump, other blocks schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - phase error within 10 ps of its final value after (µs)
+     - 1.00
+     - 1.24
+     - 0.80
+   * - within 5 ps after (µs)
+     - 1.12
+     - 1.38
+     - 0.88
+   * - phase drift over ten cycles from 1.3 µs (ppm of the divided clock)
+     - 5.0
+     - 23.5
+     - 6.0
+   * - static phase offset over the last ten cycles at 1.9 µs (ps)
+     - −2.3
+     - −39.9
+     - 4.3
+   * - lock run of 2.42 µs, CPU on one core (s)
+     - 742
+     - 687
+     - 727
+
+The settle time t_s is the time to 5 ps plus 0.2 µs, rounded up to 0.1 µs: 1.4, 1.6 and 1.1 µs.
+With the ten judged cycles and both strike watches the lock run lasts t_s plus 0.53 µs, and with
+the frequency step run of 0.85 µs the closed-loop transistor time is at most 2.98 µs a corner
+(ss_hot), inside the count of 3.0 µs, which the bench checks before it starts the runs. The
+phase step run is gone, since the lock run's trajectory from 2 ns is the phase step that row
+agree_phase compares with the model run from the same band, vctrl and phase error.
+
+CPU of the recorded runs of make test
+-------------------------------------
+
+The runs below were made while the loop bench took lock in the specification's two runs, and
+they are kept as the history of the CPU budget.
+
+From commit cacfa46 to ad1d5c4 the loop bench ran a settling run of 1.3 µs at tt, 1.5 µs at
+ss_hot and 1.2 µs at ff_cold with the oscillator and divider behavioural, beside two open-loop
+start runs of 60 ns, and then three transistor runs side by side: a lock run of 0.57 µs and a
+phase step run and a frequency step run of 0.85 µs each. Block decks that the model bench and the
+loop bench both needed ran once a sign-off run, and a fault's copy reran only those that its
+patch reached. Earlier commits had other runs, as the table says. Fifteen runs of ``.ci/run`` in fresh clones on the same kind of 8-core machine are
+recorded here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Wall time
+     - CPU
+     - Loop runs a corner, CPU of each
+     - Verdicts
+   * - 7b2f873
+     - 39.1 min
+     - 166.5 min
+     - lock and step, 996 to 1055 s and 916 to 992 s
+     - red on a planted fault whose patch stopped the model from locking
+   * - 2165f51
+     - 35.7 min
+     - 155.7 min
+     - lock and step, 918 to 968 s and 847 to 907 s
+     - SIGNOFF OPEN, every block from its schematic
+   * - 218665c
+     - 29.4 min
+     - 161.0 min
+     - lock and step, 889 to 932 s and 796 to 916 s
+     - pump PASS, loop OPEN, drawn pump with differential drivers
+   * - b880c76
+     - 23.1 min
+     - 125.8 min
+     - lock and step, 696 to 758 s and 642 to 719 s
+     - the same circuits
+   * - a7ba94b
+     - 34.4 min
+     - 200.6 min
+     - lock and step, 933 to 1058 s and 947 to 1043 s
+     - static drivers, delayed PFD reset, gated clock, model on the measured transfer
+   * - f138719
+     - 37.7 min
+     - 222.5 min
+     - lock and step, 1078 to 1191 s and 1100 to 1182 s
+     - the same circuits and benches, identical figures
+   * - cacfa46
+     - 26.9 min
+     - 157.0 min
+     - settling 216 to 278 s, lock 355 to 393 s, both steps 1061 to 1176 s
+     - the same circuits, the runs above
+   * - fed6ac0
+     - 25.6 min
+     - 151.1 min
+     - not kept
+     - red: the loop bench at ff_cold counted nine reference edges in its judged window (``doc/failures.rst``); flow bench, jitter budget, larger ring and new counter added
+   * - dba6234
+     - 24.4 min
+     - 152.1 min
+     - settling 189 to 249 s, lock 329 to 367 s, both steps 914 to 994 s
+     - pump PASS, loop PASS
+   * - 314c613
+     - 22.4 min
+     - 135.8 min
+     - settling 175 to 213 s, lock 289 to 320 s, both steps 869 to 929 s
+     - the same circuits, identical figures; only documents changed
+   * - 81cc4d8
+     - 23.6 min
+     - 107.7 min
+     - settling 118 to 153 s, lock 259 to 279 s, both steps 751 to 786 s
+     - the same circuits, identical figures; three model bench studies ran beside it on 3 cores
+   * - 7b10481
+     - 30.8 min
+     - 122.9 min
+     - settling 146 to 184 s, lock 291 to 309 s, both steps 821 to 872 s
+     - pump PASS, loop PASS, 9.1 kΩ filter; the strike campaign ran beside it on 6 cores
+   * - 2898353
+     - 20.9 min
+     - 127.1 min
+     - settling 125 to 162 s, lock 314 to 351 s, both steps 921 to 1023 s
+     - the same circuits, identical figures, nothing else running
+   * - 48ec94d
+     - 23.2 min
+     - 146.1 min
+     - settling 154 to 201 s, lock 357 to 391 s, both steps 1048 to 1118 s
+     - the same circuits, identical figures, nothing else running; only documents changed
+   * - 33fda66
+     - 22.6 min
+     - 143.1 min
+     - settling 150 to 203 s, lock 364 to 399 s, both steps 982 to 1059 s
+     - the same circuits, identical figures, nothing else running; the pulse-response model's filter built once
+
+
+Times are the whole ``make test``, wall time and the user and system CPU of every child. The
+runs of the same circuits from dba6234 to 81cc4d8 took 107.7 to 152.1 minutes of CPU, a spread of
+1.41, and the same step runs took 751 to 994 s a corner, so the machine's speed, not the work,
+sets most of it. Runs 2898353, 48ec94d and 33fda66, of the same circuits on an otherwise idle
+machine within two hours, took 127.1, 146.1 and 143.1 minutes. The recorded run, of commit 2898353, took 20.9
+minutes, inside the 30 on 8 cores, and 127.1 minutes of CPU, inside the 180 that a 2-core
+machine needs to finish within CI's 120 minutes but over the 120 minutes of CPU then set for the
+recorded run. In that run the transistor step runs took
+48.9 CPU minutes, the transistor lock runs 16.7, the settling runs 7.1, the model bench's decks,
+model runs and jitter budget 16.2, the model bench's copy for the planted fault on row bandwidth
+13.4, the flow bench 4.2, the open-loop start runs 3.1, and the rest 17.5: the loop bench's fit
+decks, the pump bench, the logic bench, the other two faults, the tests and the pump's layout and
+sign-off. The step windows end where the model's response has settled within 10 ps of its last
+phase error, and the oscillator bench reads each point no sooner than its replica loop allows
+(next entry), so the rest of that budget would have had to come from leaving out a judged run.
+Because the same commit's CPU varied by 1.8 times between days, the budget is now a count of
+closed-loop transistor time (at most 3.0 µs a corner), and the CPU of the recorded run is printed
+beside it as a figure.
 
 Oscillator bench reads before the replica loop has settled
 ----------------------------------------------------------
