@@ -6,6 +6,7 @@ import numpy as np
 
 from deckrun import note, run, MeasureError, figure
 from measure import bands, edges, transfer
+from measure.fit import F_REF
 from measure.spice import read_points, read_wrdata
 
 WINDOW = (0.30, 0.80)
@@ -16,6 +17,7 @@ BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
 # which sets it in one run, is not known there.
 TUNING_RUNS = (("vco_tune_low", 0, 3, 20e-12), ("vco_tune_high", 4, 7, 10e-12))
 TUNING_INCLUDE = "vco_tune_bands.spice"
+TRANSFER_INCLUDE = "pfd_gain_point.spice"
 SWALLOW_VALUES = range(5)
 COUNT_TOLERANCE = 0.25
 # the phase is read at the delayed fdiv edge, so a period is judged only when the clock ran
@@ -26,13 +28,13 @@ DIVIDER_GUARD_S = 1e-9
 class Blocks:
     """What the block benches of one corner hand to the model and the loop."""
 
-    def __init__(self, table, f_rail, pfd_reset_s, div_delay_s, bias_start_s, charge_transfer):
+    def __init__(self, table, f_rail, pfd_reset_s, div_delay_s, bias_start_s, transfers):
         self.table = table
         self.f_rail = f_rail
         self.pfd_reset_s = pfd_reset_s
         self.div_delay_s = div_delay_s
         self.bias_start_s = bias_start_s
-        self.transfer = charge_transfer
+        self.transfers = transfers
 
 
 def column(wave, name, source):
@@ -201,33 +203,64 @@ def pfd(corner):
     return pfd_widths(points)
 
 
-def charge_transfer(corner):
-    """Net charge per comparison against offset from the PFD and pump together, and the pump's DC currents."""
-    log, cpu, _ = run(corner, "pfd_gain", shared=True)
-    note("pfd_gain ran in %.0f s of CPU" % cpu)
-    result = transfer.read(log)
-    for offset, charge in zip(result.offsets_s, result.charges_c):
-        note("pfd and pump at offset %.0f ps deliver %.2f fC" % (offset * 1e12, charge * 1e15))
-    note("pfd and pump dc currents up %.2f uA, down %.2f uA" % (result.i_up * 1e6, result.i_down * 1e6))
-    for interval in result.intervals():
-        note("pfd and pump gain %.3f from %.0f to %.0f ps" % (
-            interval.gain, interval.low_s * 1e12, interval.high_s * 1e12))
-    return result
+def own_lock_point(corner, table):
+    """Band that the search keeps for the corner's own divide ratio, and its lock vctrl."""
+    f_target = (16 + corner.swallow) * F_REF
+    band = table.choose_band(f_target)
+    return band, table.lock_vctrl(band, f_target)
+
+
+def transfer_run(corner, name, vctrl, reference):
+    """One charge transfer with vctrl held at VCTRL and REFERENCE amperes into the pump's reference."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / TRANSFER_INCLUDE).write_text(".param pfd_vctrl=%.6f pfd_icp=%.6e\n" % (vctrl, reference))
+    log, cpu, _ = run(corner, "pfd_gain", name=name)
+    note("%s ran in %.0f s of CPU" % (name, cpu))
+    return transfer.read(log, vctrl)
+
+
+def charge_transfer(corner, table):
+    """Net charge per comparison against offset from the PFD and pump together, and the pump's DC
+    currents, at both window ends and at the corner's own lock vctrl.
+
+    The pump's reference current at each vctrl is the band table's for the band that the
+    corner locks in, so the transfer at lock is taken at the pump current of the loop there."""
+    band, lock = own_lock_point(corner, table)
+    note("pfd and pump transfers at N %d: band %d, lock vctrl %.4f V" % (16 + corner.swallow, band, lock))
+    points = (("pfd_gain_low", WINDOW[0]), ("pfd_gain_lock", lock), ("pfd_gain_high", WINDOW[1]))
+    with ThreadPoolExecutor(len(points)) as pool:
+        futures = [pool.submit(transfer_run, corner, name, vctrl,
+                               float(np.interp(vctrl, table.vctrl, table.icp[band])))
+                   for name, vctrl in points]
+        results = [future.result() for future in futures]
+    for result in results:
+        where = "pfd and pump at %.3f V" % result.vctrl
+        for offset, charge in zip(result.offsets_s, result.charges_c):
+            note("%s, offset %.0f ps, deliver %.2f fC" % (where, offset * 1e12, charge * 1e15))
+        note("%s, dc currents up %.2f uA, down %.2f uA" % (where, result.i_up * 1e6, result.i_down * 1e6))
+        for interval in result.intervals():
+            note("%s, gain %.3f from %.0f to %.0f ps" % (
+                where, interval.gain, interval.low_s * 1e12, interval.high_s * 1e12))
+        note("%s, zero net charge at %.1f ps, gain %.3f there on the %s side, slopes %.3f to %.3f" % (
+            where, result.lock_offset() * 1e12, result.lock_gain(), result.lock_side(),
+            result.gain_min, result.gain_max))
+    return transfer.Transfers(results)
 
 
 def blocks(corner, judged=True):
     """Run every block bench; print the model bench's figures when JUDGED, else notes."""
     # the band table is the longest deck, so the others run beside it
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(2) as pool:
         tuning = pool.submit(oscillator, corner)
         fastest = pool.submit(divider_top, corner)
-        charges = pool.submit(charge_transfer, corner)
         start = bias_start(corner)
         delay = divider_delay(corner)
         reset = pfd(corner)
         table, f_rail = tuning.result()
+        # the charge transfers need the lock vctrl from the band table
+        pump_transfers = charge_transfer(corner, table)
         top = fastest.result()
-        pump_transfer = charges.result()
     margin = bands.divider_margin_pct(top, f_rail)
     note("pfd pulses %.0f ps wide at zero offset" % (reset * 1e12))
 
@@ -238,8 +271,8 @@ def blocks(corner, judged=True):
         ("band_step_pct", table.band_step_pct()),
         ("div_margin_pct", margin),
         ("bias_start_us", start * 1e6),
-        ("pfd_gain_min", pump_transfer.gain_min),
-        ("pfd_gain_max", pump_transfer.gain_max),
+        ("pfd_gain_min", pump_transfers.gain_min),
+        ("pfd_gain_max", pump_transfers.gain_max),
     ]
     for end in WINDOW:
         ge = [table.g_times_e(band, end)[2] for band in range(table.count)]
@@ -259,4 +292,4 @@ def blocks(corner, judged=True):
             figure(name, value)
         else:
             note("block bench %s %.4g" % (name, value))
-    return Blocks(table, f_rail, reset, delay, start, pump_transfer)
+    return Blocks(table, f_rail, reset, delay, start, pump_transfers)

@@ -28,20 +28,25 @@ def loop_at(point, values):
 
 
 def loop_cases(table, values):
-    """Bandwidth and margin at every lock point, with the pump current times the charge transfer's
-    slope at the lock offset."""
-    lock = values.transfer.lock_interval()
-    note("pfd and pump cross zero net charge at %.1f ps, gain %.3f there (%.0f to %.0f ps)" % (
-        values.transfer.lock_offset() * 1e12, lock.gain, lock.low_s * 1e12, lock.high_s * 1e12))
-    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref, charge_gain=lock.gain)
+    """Bandwidth and margin at every lock point, each with the pump current times the slope of the
+    charge transfer at its own vctrl, in the interval and on the side of its lock offset."""
+    transfers = values.transfers
+    for item in transfers.items:
+        lock = item.lock_interval()
+        note("pfd and pump at %.3f V cross zero net charge at %.1f ps, gain %.3f there (%.0f to %.0f ps, %s side)" % (
+            item.vctrl, item.lock_offset() * 1e12, lock.gain, lock.low_s * 1e12, lock.high_s * 1e12,
+            item.lock_side()))
+    points = loopgain.lock_points(table, values.iup, values.idn, values.vmid, values.fref, transfers=transfers)
     cases = []
     for point in points:
         f_c, pm = loop_at(point, values).margins()
         cases.append(loopgain.Case(point, f_c, pm))
-        note("lock point N %d band %d vctrl %.3f V, I_cp %.1f uA, in the loop %.1f uA, K_v %.0f MHz/V: "
-             "f_c %.2f MHz, margin %.1f deg" % (
-                 point.n, point.band, point.vctrl, point.i_cp * 1e6, point.i_loop * 1e6, point.kv / 1e6,
-                 f_c / 1e6, pm))
+        note("lock point N %d band %d vctrl %.3f V, lock offset %.1f ps, gain %.3f of I_cp %.1f uA, in the loop "
+             "%.1f uA, K_v %.0f MHz/V: f_c %.2f MHz, margin %.1f deg" % (
+                 point.n, point.band, point.vctrl, point.offset_s * 1e12, point.charge_gain, point.i_cp * 1e6,
+                 point.i_loop * 1e6, point.kv / 1e6, f_c / 1e6, pm))
+    gains = [case.point.charge_gain for case in cases]
+    note("charge transfer gain over the lock points %.3f to %.3f" % (min(gains), max(gains)))
     return cases
 
 
@@ -77,7 +82,18 @@ def drift(corner, table, points):
     return margin
 
 
-def model_runs(corner, values, fit_path, cases):
+def model_offset(corner, table, values, fit_path, folder):
+    """The model's static phase offset at the corner's own lock point, printed beside the offset
+    where its transfer there delivers no net charge."""
+    band, vctrl = blocks.own_lock_point(corner, table)
+    offset = modelrun.static_offset(fit_path, folder, corner.swallow, band, vctrl)
+    note("model started in lock at N %d band %d %.4f V settles at a phase error of %.1f ps; the transfer "
+         "there delivers no net charge at %.1f ps" % (
+             16 + corner.swallow, band, vctrl, offset * 1e12, values.transfers.at(vctrl).lock_offset() * 1e12))
+    figure("model_offset_ps", offset * 1e12)
+
+
+def model_runs(corner, table, values, fit_path, cases):
     folder = corner.folder / "modelrun"
     runs = []
     for name, value in modelrun.figures(fit_path, folder, runs).items():
@@ -94,6 +110,7 @@ def model_runs(corner, values, fit_path, cases):
     shown = loopgain.overshoot_of_series(rows[:, 0], rows[:, 1], *STEP_WINDOW)
     note("phase step at N %d band %d (margin %.1f deg): overshoot %.1f %% on the sampled linear loop, "
          "%.1f %% on the model" % (n, case.point.band, case.pm_deg, predicted, shown))
+    model_offset(corner, table, values, fit_path, folder)
 
 
 def main():
@@ -108,7 +125,7 @@ def main():
     note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
 
     values = fit.build(corner.name, corner.vdd, table, pump_log, filter_log,
-                       measured.pfd_reset_s, measured.div_delay_s, measured.transfer)
+                       measured.pfd_reset_s, measured.div_delay_s, measured.transfers)
     fit_path = values.write(corner.folder / ("%s.fit" % corner.name))
     note("fit: R %.0f ohm, C1 %.2f pF, C2 %.3f pF, cnode %.0f fF, preset %.0f ohm, vmid %.4f V" % (
         values.r_ohm, values.c1_f * 1e12, values.c2_f * 1e12, values.cnode_f * 1e15, values.preset_ohm,
@@ -123,7 +140,7 @@ def main():
     with ThreadPoolExecutor(1) as pool:
         jitter = pool.submit(jitter_budget.budget, corner, table, values, loop_at)
         figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
-        model_runs(corner, values, fit_path, cases)
+        model_runs(corner, table, values, fit_path, cases)
         figure("jitter_ps", jitter.result() * 1e12)
     note("the model bench's decks and model runs took %.0f s of CPU" % (children_cpu() - start))
 

@@ -296,3 +296,23 @@ def filter_response(fit, folder):
     if not rows or any(len(row) != 3 for row in rows):
         raise MeasureError("filter response: garbled rows")
     return np.array(rows)
+
+
+# the model's static phase offset: a run from lock, judged over its last reference cycles
+OFFSET_STOP = 3e-6
+OFFSET_CYCLES = 10
+OFFSET_SPREAD = 0.5e-12
+
+
+def static_offset(fit, folder, swallow, band, vctrl, stop=OFFSET_STOP):
+    """Settled phase error in seconds, late positive, of the model started in lock at BAND and
+    VCTRL with N = 16 + SWALLOW, pump on and no logic: the mean over its last ten reference
+    edges, which must lie within 0.5 ps of each other."""
+    rows = step_response(fit, folder, swallow, band, vctrl, stop)
+    if rows.shape[0] < 2 * OFFSET_CYCLES:
+        raise MeasureError("static offset: %d reference edges in %.3g s" % (rows.shape[0], stop))
+    errors = rows[-OFFSET_CYCLES:, 1]
+    if errors.max() - errors.min() > OFFSET_SPREAD:
+        raise MeasureError("static offset: the phase error still moves from %.2f to %.2f ps over the last %d "
+                           "reference edges" % (errors[0] * 1e12, errors[-1] * 1e12, OFFSET_CYCLES))
+    return float(errors.mean())

@@ -1,4 +1,6 @@
 pfd into the charge pump: net charge per comparison against phase offset
+* held vctrl and pump reference current of this run
+.include pfd_gain_point.spice
 
 Vdd vdd_src 0 {vdd}
 Rdd vdd_src vdd 1
@@ -46,7 +48,7 @@ Xdut ref fdiv up upb dn dnb vdd_pfd 0 pfd
 
 * pump with its own bias, enabled, vctrl held
 xbias iunit iamp vmid vdd 0 bias
-Iicp icp_src 0 65u
+Iicp icp_src 0 {pfd_icp}
 Ricp icp_ref icp_src 1k
 cicp icp_ref 0 20f $ wire estimate
 ven en_src 0 {vdd}
@@ -54,7 +56,7 @@ vpr pr_src 0 0
 xben cp_en en_src vdd 0 sg13g2_buf_1
 xbpr preset pr_src vdd 0 sg13g2_buf_1
 xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
-Vhold hold 0 0.55
+Vhold hold 0 {pfd_vctrl}
 Rhold vctrl hold 1
 
 * the charge near zero offset is a few fC, which the default tolerances blur by tens of percent
@@ -117,6 +119,13 @@ if iup = 0 | idn = 0
 end
 let idn = -idn
 echo pfd_dc $&iup $&idn
+let vheld = 0
+meas tran vheld avg v(vctrl) from=10n to=500n
+if vheld = 0
+  echo pfd_gain_failed held vctrl
+  quit 1
+end
+echo pfd_vctrl $&vheld
 quit 0
 .endc
 .end

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import MeasureError
 from .spice import read_points
-from .transfer import Transfer
+from .transfer import Transfer, Transfers
 
 F_REF = 50e6
 BANDS = 8
@@ -23,8 +23,8 @@ PRESET_HZ = 1e5
 SCALARS = ("vdd", "vmid", "fref", "r_ohm", "c1_f", "c2_f", "cnode_f", "preset_ohm", "pfd_reset_s",
            "div_delay_s")
 ROWS = ("freq", "iup", "idn")
-TRANSFER_CURRENTS = ("transfer_iup_a", "transfer_idn_a")
-TRANSFER_ROWS = ("transfer_offset_s", "transfer_charge_c")
+# one value a transfer
+TRANSFER_VALUES = ("transfer_vctrl", "transfer_iup_a", "transfer_idn_a")
 
 
 @dataclass
@@ -44,10 +44,11 @@ class Fit:
     freq: np.ndarray
     iup: np.ndarray
     idn: np.ndarray
+    transfer_vctrl: np.ndarray
+    transfer_iup_a: np.ndarray
+    transfer_idn_a: np.ndarray
     transfer_offset_s: np.ndarray
     transfer_charge_c: np.ndarray
-    transfer_iup_a: float
-    transfer_idn_a: float
     notes: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -67,17 +68,30 @@ class Fit:
             if not np.all(np.isfinite(rows)) or np.any(rows <= 0):
                 raise MeasureError(f"fit: {name} holds a value that is not a positive number")
             setattr(self, name, rows)
-        for name in TRANSFER_ROWS:
+        for name in TRANSFER_VALUES + ("transfer_offset_s",):
             row = np.asarray(getattr(self, name), dtype=float)
             if row.ndim != 1:
                 raise MeasureError(f"fit: {name} must be one row")
             setattr(self, name, row)
-        self.transfer.intervals()
+        charges = np.asarray(self.transfer_charge_c, dtype=float)
+        shape = (self.transfer_vctrl.size, self.transfer_offset_s.size)
+        if charges.shape != shape or any(getattr(self, name).size != shape[0] for name in TRANSFER_VALUES):
+            raise MeasureError(f"fit: the transfers hold charges {charges.shape}, vctrl, up and down currents "
+                               f"{[getattr(self, name).size for name in TRANSFER_VALUES]}, expected {shape}")
+        self.transfer_charge_c = charges
+        for item in self.transfers.items:
+            item.intervals()
+
+    @property
+    def transfers(self):
+        return Transfers(Transfer(tuple(self.transfer_offset_s), tuple(charges), float(up), float(down), float(v))
+                         for v, up, down, charges in zip(self.transfer_vctrl, self.transfer_iup_a,
+                                                         self.transfer_idn_a, self.transfer_charge_c))
 
     @property
     def transfer(self):
-        return Transfer(tuple(self.transfer_offset_s), tuple(self.transfer_charge_c), self.transfer_iup_a,
-                        self.transfer_idn_a)
+        """The transfer at vmid, for a reader that takes one gain for every lock point."""
+        return self.transfers.at(self.vmid)
 
     def text(self):
         lines = ["# sibpll loop model parameters, written by measure/fit.py from the block benches"]
@@ -91,10 +105,13 @@ class Fit:
             rows = getattr(self, name)
             for band in range(BANDS):
                 lines.append(f"{name} {band} " + " ".join(f"{x:.6e}" for x in rows[band]))
-        lines += [f"{name} {getattr(self, name):.6e}" for name in TRANSFER_CURRENTS]
+        lines.append(f"transfers {self.transfer_vctrl.size}")
         lines.append(f"transfer_points {self.transfer_offset_s.size}")
-        for name in TRANSFER_ROWS:
+        lines.append("transfer_vctrl " + " ".join(f"{v:.6f}" for v in self.transfer_vctrl))
+        for name in TRANSFER_VALUES[1:] + ("transfer_offset_s",):
             lines.append(name + " " + " ".join(f"{x:.6e}" for x in getattr(self, name)))
+        for k, charges in enumerate(self.transfer_charge_c):
+            lines.append(f"transfer_charge_c {k} " + " ".join(f"{x:.6e}" for x in charges))
         return "\n".join(lines) + "\n"
 
     def write(self, path):
@@ -109,14 +126,14 @@ def read(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such fit file")
     values = {}
-    rows = {name: {} for name in ROWS}
+    rows = {name: {} for name in ROWS + ("transfer_charge_c",)}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
         key, rest = words[0], words[1:]
         where = f"{path.name} line {number}"
-        if key in ROWS:
+        if key in rows:
             if len(rest) < 2:
                 raise MeasureError(f"{where}: {key} needs a band and values")
             band = _integer(rest[0], where)
@@ -130,20 +147,21 @@ def read(path):
             if len(rest) != 1:
                 raise MeasureError(f"{where}: corner takes one name")
             values[key] = rest[0]
-        elif key in ("bands", "points", "transfer_points"):
+        elif key in ("bands", "points", "transfers", "transfer_points"):
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
             values[key] = _integer(rest[0], where)
-        elif key in ("vctrl",) + TRANSFER_ROWS:
+        elif key in ("vctrl", "transfer_offset_s") + TRANSFER_VALUES:
             values[key] = [_float(word, where) for word in rest]
-        elif key in SCALARS + TRANSFER_CURRENTS:
+        elif key in SCALARS:
             if len(rest) != 1:
                 raise MeasureError(f"{where}: {key} takes one number")
             values[key] = _float(rest[0], where)
         else:
             raise MeasureError(f"{where}: unknown key {key!r}")
 
-    needed = ("corner", "bands", "points", "vctrl") + SCALARS + ("transfer_points",) + TRANSFER_ROWS + TRANSFER_CURRENTS
+    needed = (("corner", "bands", "points", "vctrl") + SCALARS + ("transfers", "transfer_points", "transfer_offset_s")
+              + TRANSFER_VALUES)
     missing = [key for key in needed if key not in values]
     if missing:
         raise MeasureError(f"{path.name}: missing {', '.join(missing)}")
@@ -151,20 +169,24 @@ def read(path):
         raise MeasureError(f"{path.name}: {values['bands']} bands, expected {BANDS}")
     if len(values["vctrl"]) != values["points"]:
         raise MeasureError(f"{path.name}: vctrl holds {len(values['vctrl'])} points, points says {values['points']}")
-    for name in TRANSFER_ROWS:
-        if len(values[name]) != values["transfer_points"]:
+    if len(values["transfer_offset_s"]) != values["transfer_points"]:
+        raise MeasureError(f"{path.name}: transfer_offset_s holds {len(values['transfer_offset_s'])} values, "
+                           f"transfer_points says {values['transfer_points']}")
+    for name in TRANSFER_VALUES:
+        if len(values[name]) != values["transfers"]:
             raise MeasureError(f"{path.name}: {name} holds {len(values[name])} values, "
-                               f"transfer_points says {values['transfer_points']}")
+                               f"transfers says {values['transfers']}")
     arrays = {}
-    for name in ROWS:
-        if sorted(rows[name]) != list(range(BANDS)):
-            raise MeasureError(f"{path.name}: {name} rows for bands {sorted(rows[name])}, expected 0..{BANDS - 1}")
-        for band, row in rows[name].items():
-            if len(row) != values["points"]:
-                raise MeasureError(f"{path.name}: {name} {band} holds {len(row)} values, expected {values['points']}")
-        arrays[name] = np.array([rows[name][band] for band in range(BANDS)])
+    for name, count, length in [(name, BANDS, values["points"]) for name in ROWS] + [
+            ("transfer_charge_c", values["transfers"], values["transfer_points"])]:
+        if sorted(rows[name]) != list(range(count)):
+            raise MeasureError(f"{path.name}: {name} rows {sorted(rows[name])}, expected 0..{count - 1}")
+        for index, row in rows[name].items():
+            if len(row) != length:
+                raise MeasureError(f"{path.name}: {name} {index} holds {len(row)} values, expected {length}")
+        arrays[name] = np.array([rows[name][index] for index in range(count)])
     return Fit(corner=values["corner"], vctrl=values["vctrl"],
-               **{name: values[name] for name in SCALARS + TRANSFER_ROWS + TRANSFER_CURRENTS}, **arrays)
+               **{name: values[name] for name in SCALARS + TRANSFER_VALUES + ("transfer_offset_s",)}, **arrays)
 
 
 def _float(word, where):
@@ -261,9 +283,9 @@ def filter_values(log):
     return values
 
 
-def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, transfer, fref=F_REF):
+def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, transfers, fref=F_REF):
     """The corner's Fit from its band table, the pump and filter decks' logs and the PFD and pump's
-    charge transfer."""
+    charge transfers (a Transfers)."""
     if table.count != BANDS:
         raise MeasureError(f"fit: band table holds {table.count} bands, expected {BANDS}")
     up, down = pump_ratios(pump_log, table.vctrl)
@@ -271,8 +293,11 @@ def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, transf
     fit = Fit(corner=corner, vdd=vdd, vmid=vmid, fref=fref, r_ohm=r, c1_f=c1, c2_f=c2, cnode_f=cnode,
               preset_ohm=preset, pfd_reset_s=pfd_reset, div_delay_s=div_delay, vctrl=table.vctrl.copy(),
               freq=table.f.copy(), iup=table.icp * up, idn=table.icp * down,
-              transfer_offset_s=transfer.offsets_s, transfer_charge_c=transfer.charges_c,
-              transfer_iup_a=transfer.i_up, transfer_idn_a=transfer.i_down)
+              transfer_vctrl=[item.vctrl for item in transfers.items],
+              transfer_iup_a=[item.i_up for item in transfers.items],
+              transfer_idn_a=[item.i_down for item in transfers.items],
+              transfer_offset_s=transfers.items[0].offsets_s,
+              transfer_charge_c=[item.charges_c for item in transfers.items])
     fit.notes.append("pump currents are the band table's reference current times the pump's own ratios")
-    fit.notes.append("the charge transfer is the PFD and pump bench's, at its own DC currents")
+    fit.notes.append("the charge transfers are the PFD and pump bench's at each held vctrl, at its own DC currents")
     return fit

@@ -141,8 +141,9 @@ def _positive(name, value):
 
 @dataclass(frozen=True)
 class LockPoint:
-    """A lock point; i_cp is the pump's DC current there and charge_gain the slope of the PFD and
-    pump's charge transfer at the lock offset as a fraction of it."""
+    """A lock point; i_cp is the pump's DC current there, on the side of the lock offset, and
+    charge_gain the slope of the PFD and pump's charge transfer at that offset as a fraction of it.
+    offset_s is the offset where the transfer delivers no net charge, None without a transfer."""
 
     n: int
     band: int
@@ -150,6 +151,7 @@ class LockPoint:
     kv: float
     i_cp: float
     charge_gain: float = 1.0
+    offset_s: float = None
 
     @property
     def i_loop(self):
@@ -200,22 +202,41 @@ def slope_at(vctrl, f, v):
     return float(2 * a * v + b)
 
 
-def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS, charge_gain=1.0):
-    """Every lock point the band search can leave, for every divide ratio, with the charge
-    transfer's slope at the lock offset as CHARGE_GAIN."""
-    if not (math.isfinite(charge_gain) and charge_gain > 0):
-        raise MeasureError(f"lock points: the charge transfer's slope at lock is {charge_gain!r}, "
-                           "so the loop has no gain there")
-    return [lock_point(table, iup, idn, n, band, fref, charge_gain)
+def lock_points(table, iup, idn, vmid, fref=F_REF, ratios=DIVIDE_RATIOS, charge_gain=1.0, transfers=None):
+    """Every lock point the band search can leave, for every divide ratio.
+
+    With TRANSFERS (a transfer.Transfers) each point takes its gain from the transfer
+    interpolated at its own vctrl, else every point takes CHARGE_GAIN."""
+    return [lock_point(table, iup, idn, n, band, fref, charge_gain, transfers)
             for n in ratios for band in search_bands(table, n * fref, vmid)]
 
 
-def lock_point(table, iup, idn, n, band, fref=F_REF, charge_gain=1.0):
-    """The lock point of divide ratio N in BAND."""
+def lock_point(table, iup, idn, n, band, fref=F_REF, charge_gain=1.0, transfers=None):
+    """The lock point of divide ratio N in BAND.
+
+    With TRANSFERS the transfer at the lock vctrl sets the lock offset, where it delivers no net
+    charge, and the gain is that of the interval holding it, taken against the up current for an
+    offset at or above zero and the down current below, as the loop model's pump scales its
+    charge. Without, CHARGE_GAIN applies to the mean of the up and down currents."""
     v = lock_vctrl(table.vctrl, table.f[band], n * fref)
     inside = min(max(v, table.vctrl[0]), table.vctrl[-1])
-    i_cp = 0.5 * (np.interp(inside, table.vctrl, iup[band]) + np.interp(inside, table.vctrl, idn[band]))
-    return LockPoint(n, band, v, slope_at(table.vctrl, table.f[band], inside), float(i_cp), float(charge_gain))
+    i_up = float(np.interp(inside, table.vctrl, iup[band]))
+    i_down = float(np.interp(inside, table.vctrl, idn[band]))
+    kv = slope_at(table.vctrl, table.f[band], inside)
+    if transfers is None:
+        if not (math.isfinite(charge_gain) and charge_gain > 0):
+            raise MeasureError(f"lock points: the charge transfer's slope at lock is {charge_gain!r}, "
+                               "so the loop has no gain there")
+        return LockPoint(n, band, v, kv, 0.5 * (i_up + i_down), float(charge_gain))
+    if charge_gain != 1.0:
+        raise MeasureError("lock points: a charge gain and transfers are both given")
+    there = transfers.at(v)
+    gain = there.lock_gain()
+    if not (math.isfinite(gain) and gain > 0):
+        raise MeasureError(f"lock points: at N {n}, band {band}, {v:.3f} V the charge transfer's slope at lock "
+                           f"is {gain!r}, so the loop has no gain there")
+    i_cp = i_up if there.lock_side() == "up" else i_down
+    return LockPoint(n, band, v, kv, i_cp, float(gain), there.lock_offset())
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,5 @@
-"""Charge transfer of the PFD and pump: net charge per comparison against the phase offset."""
+"""Charge transfer of the PFD and pump: net charge per comparison against the phase offset, at
+each vctrl that the bench holds."""
 
 import math
 from dataclasses import dataclass
@@ -10,6 +11,9 @@ from .spice import read_points
 
 # fdiv offsets of the bench, late positive
 OFFSETS_S = tuple(ps * 1e-12 for ps in (-300, -100, -50, -25, -10, 0, 10, 25, 50, 100, 300))
+
+# the held vctrl that the bench reports must be the one asked for
+VCTRL_TOLERANCE_V = 5e-3
 
 
 @dataclass(frozen=True)
@@ -27,12 +31,14 @@ class Transfer:
     against the offset as a fraction of the pump's DC current: of the up
     current in the intervals at positive offsets, where the up pulse grows,
     and of the down current at negative ones, where the down pulse grows.
+    VCTRL is the control voltage the bench held, None where it is not known.
     """
 
     offsets_s: tuple
     charges_c: tuple
     i_up: float
     i_down: float
+    vctrl: float = None
 
     def __post_init__(self):
         if len(self.offsets_s) != len(self.charges_c) or len(self.offsets_s) < 2:
@@ -45,6 +51,8 @@ class Transfer:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise MeasureError(f"transfer: DC {name} {value!r} A must be positive")
+        if self.vctrl is not None and not math.isfinite(self.vctrl):
+            raise MeasureError(f"transfer: vctrl {self.vctrl!r} is not finite")
 
     def current_at(self, low, high):
         """DC current that an interval is taken against."""
@@ -84,31 +92,102 @@ class Transfer:
         high = t[last - 1] - q[last - 1] * (t[last] - t[last - 1]) / (q[last] - q[last - 1])
         return float(0.5 * (low + high))
 
-    def lock_interval(self):
-        """The interval that holds the lock offset; one that starts there is taken at a grid point."""
-        offset = self.lock_offset()
+    def interval_at(self, offset):
+        """The interval that holds OFFSET; at a grid point, the one that starts there."""
         intervals = self.intervals()
+        if not intervals[0].low_s <= offset <= intervals[-1].high_s:
+            raise MeasureError(f"transfer: offset {offset * 1e12:.1f} ps lies outside "
+                               f"{intervals[0].low_s * 1e12:.0f} to {intervals[-1].high_s * 1e12:.0f} ps")
         for interval in intervals:
             if interval.low_s <= offset < interval.high_s:
                 return interval
         return intervals[-1]
 
+    def lock_interval(self):
+        return self.interval_at(self.lock_offset())
+
     def lock_gain(self):
         return self.lock_interval().gain
 
+    def lock_side(self):
+        """'up' when the lock offset lies in an interval at positive offsets, else 'down'."""
+        return "up" if self.lock_interval().low_s >= 0 else "down"
 
-def read(log):
-    """The transfer from the bench's `pfd_charge COMPARISON OFFSET CHARGE` lines and its
-    `pfd_dc I_UP I_DOWN` line.
+
+class Transfers:
+    """Transfers of one corner at several held vctrl.
+
+    Between two of them the charges at each offset and the DC currents are
+    interpolated linearly in vctrl, and past the outer ones the nearest is
+    held, as the loop model does.
+    """
+
+    def __init__(self, transfers):
+        transfers = list(transfers)
+        if len(transfers) < 2:
+            raise MeasureError(f"transfers: {len(transfers)} given, at least 2 vctrl are needed")
+        for item in transfers:
+            if not isinstance(item, Transfer) or item.vctrl is None:
+                raise MeasureError("transfers: every transfer must carry the vctrl it was taken at")
+        transfers.sort(key=lambda item: item.vctrl)
+        if any(b.vctrl - a.vctrl < 1e-3 for a, b in zip(transfers, transfers[1:])):
+            raise MeasureError("transfers: two transfers at one vctrl ("
+                               + ", ".join(f"{item.vctrl:.3f}" for item in transfers) + " V)")
+        if any(item.offsets_s != transfers[0].offsets_s for item in transfers):
+            raise MeasureError("transfers: the transfers are taken at different offsets")
+        self.items = tuple(transfers)
+
+    @property
+    def vctrls(self):
+        return tuple(item.vctrl for item in self.items)
+
+    def at(self, vctrl):
+        """The transfer at VCTRL."""
+        if not math.isfinite(vctrl):
+            raise MeasureError(f"transfers: vctrl {vctrl!r} is not finite")
+        items = self.items
+        if vctrl <= items[0].vctrl:
+            low, high, share = items[0], items[0], 0.0
+        elif vctrl >= items[-1].vctrl:
+            low, high, share = items[-1], items[-1], 0.0
+        else:
+            k = max(i for i in range(len(items) - 1) if items[i].vctrl <= vctrl)
+            low, high = items[k], items[k + 1]
+            share = (vctrl - low.vctrl) / (high.vctrl - low.vctrl)
+
+        def mix(a, b):
+            return a + share * (b - a)
+        return Transfer(low.offsets_s, tuple(mix(a, b) for a, b in zip(low.charges_c, high.charges_c)),
+                        mix(low.i_up, high.i_up), mix(low.i_down, high.i_down), float(vctrl))
+
+    @property
+    def gain_min(self):
+        return min(item.gain_min for item in self.items)
+
+    @property
+    def gain_max(self):
+        return max(item.gain_max for item in self.items)
+
+
+def read(log, vctrl=None):
+    """The transfer from the bench's `pfd_charge COMPARISON OFFSET CHARGE` lines, its
+    `pfd_dc I_UP I_DOWN` line and its `pfd_vctrl V` line, the mean vctrl it held.
 
     Every offset of OFFSETS_S must be present and no other. Charges of several
     comparisons at one offset are averaged, while a comparison given twice, as a log
-    read twice would give it, is refused.
+    read twice would give it, is refused. With VCTRL given, the held vctrl must lie
+    within VCTRL_TOLERANCE_V of it.
     """
     points = read_points(log, "pfd_charge", ("comparison", "offset", "charge"))
     dc = read_points(log, "pfd_dc", ("i_up", "i_down"))
     if len(dc) != 1:
         raise MeasureError(f"pfd_gain: {len(dc)} pfd_dc lines, expected 1")
+    held = read_points(log, "pfd_vctrl", ("vctrl",))
+    if len(held) != 1:
+        raise MeasureError(f"pfd_gain: {len(held)} pfd_vctrl lines, expected 1")
+    held = float(held[0][0])
+    if vctrl is not None and abs(held - vctrl) > VCTRL_TOLERANCE_V:
+        raise MeasureError(f"pfd_gain: vctrl held at {held:.4f} V, asked for {vctrl:.4f} V")
     numbers = [comparison for comparison, _, _ in points]
     if len(set(numbers)) != len(numbers):
         raise MeasureError("pfd_gain: a pfd_charge comparison is repeated")
@@ -120,7 +199,7 @@ def read(log):
     if missing:
         raise MeasureError("pfd_gain: no net charge at " + ", ".join(f"{x * 1e12:.0f}" for x in missing) + " ps")
     return Transfer(OFFSETS_S, tuple(float(np.mean(grouped[k])) for k in range(len(OFFSETS_S))),
-                    float(dc[0][0]), float(dc[0][1]))
+                    float(dc[0][0]), float(dc[0][1]), held)
 
 
 def _offset_index(offset):

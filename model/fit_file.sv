@@ -4,6 +4,7 @@ module fit_file;
   localparam int MAX_BANDS = 8;
   localparam int MAX_POINTS = 32;
   localparam int MAX_OFFSETS = 16;
+  localparam int MAX_TRANSFERS = 8;
 
   string corner;
   real vdd, vmid, fref;
@@ -14,14 +15,16 @@ module fit_file;
   real freq_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
   real iup_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
   real idn_table[0:MAX_BANDS-1][0:MAX_POINTS-1];
-  real transfer_iup_a, transfer_idn_a;
-  int transfer_points;
+  int transfers, transfer_points;
+  real transfer_vctrl[0:MAX_TRANSFERS-1];
+  real transfer_iup_a[0:MAX_TRANSFERS-1];
+  real transfer_idn_a[0:MAX_TRANSFERS-1];
   real offset_table[0:MAX_OFFSETS-1];
-  real charge_table[0:MAX_OFFSETS-1];
+  real charge_table[0:MAX_TRANSFERS-1][0:MAX_OFFSETS-1];
   bit loaded = 0;
 
   localparam int MAX_TOKENS = MAX_POINTS + 4;
-  localparam int KEYS = 19;
+  localparam int KEYS = 20;
   string key_names[0:KEYS-1];
 
   string path;
@@ -29,6 +32,7 @@ module fit_file;
   int token_count;
   bit seen[0:KEYS-1];
   bit seen_row[0:2][0:MAX_BANDS-1];
+  bit seen_charges[0:MAX_TRANSFERS-1];
 
   function automatic void split(input string line);
     int start = -1;
@@ -65,21 +69,56 @@ module fit_file;
     return $rtoi(value);
   endfunction
 
-  // offsets and net charges of the PFD and pump, one value per offset
-  task automatic transfer_row(input int line_number, input int kind);
+  // offsets of the PFD and pump's transfers, one value per offset
+  task automatic offset_row(input int line_number);
     if (transfer_points == 0)
       $fatal(1, "%s:%0d: %s before transfer_points", path, line_number, tokens[0]);
     if (token_count != transfer_points + 1)
       $fatal(1, "%s:%0d: %s needs %0d values, found %0d", path, line_number, tokens[0], transfer_points,
              token_count - 1);
     for (int i = 0; i < transfer_points; i++) begin
-      if (kind == 0) begin
-        offset_table[i] = number(tokens[i + 1], line_number);
-        if (i > 0 && offset_table[i] <= offset_table[i - 1])
-          $fatal(1, "%s:%0d: transfer offsets must rise", path, line_number);
-      end
-      else charge_table[i] = number(tokens[i + 1], line_number);
+      offset_table[i] = number(tokens[i + 1], line_number);
+      if (i > 0 && offset_table[i] <= offset_table[i - 1])
+        $fatal(1, "%s:%0d: transfer offsets must rise", path, line_number);
     end
+  endtask
+
+  // held vctrl and DC currents, one value per transfer
+  task automatic transfer_row(input int line_number, input int kind);
+    if (transfers == 0)
+      $fatal(1, "%s:%0d: %s before transfers", path, line_number, tokens[0]);
+    if (token_count != transfers + 1)
+      $fatal(1, "%s:%0d: %s needs %0d values, found %0d", path, line_number, tokens[0], transfers,
+             token_count - 1);
+    for (int k = 0; k < transfers; k++) begin
+      case (kind)
+        0: begin
+          transfer_vctrl[k] = number(tokens[k + 1], line_number);
+          if (k > 0 && transfer_vctrl[k] <= transfer_vctrl[k - 1])
+            $fatal(1, "%s:%0d: transfer vctrl must rise", path, line_number);
+        end
+        1: transfer_iup_a[k] = number(tokens[k + 1], line_number);
+        2: transfer_idn_a[k] = number(tokens[k + 1], line_number);
+      endcase
+    end
+  endtask
+
+  // transfer index and its net charge at every offset
+  task automatic charge_row(input int line_number);
+    int k;
+    if (transfers == 0 || transfer_points == 0)
+      $fatal(1, "%s:%0d: %s before transfers and transfer_points", path, line_number, tokens[0]);
+    if (token_count != transfer_points + 2)
+      $fatal(1, "%s:%0d: %s needs an index and %0d values, found %0d items", path, line_number,
+             tokens[0], transfer_points, token_count - 1);
+    k = whole(tokens[1], line_number);
+    if (k >= transfers)
+      $fatal(1, "%s:%0d: transfer %0d outside 0..%0d", path, line_number, k, transfers - 1);
+    if (seen_charges[k])
+      $fatal(1, "%s:%0d: %s %0d given twice", path, line_number, tokens[0], k);
+    seen_charges[k] = 1;
+    for (int i = 0; i < transfer_points; i++)
+      charge_table[k][i] = number(tokens[i + 2], line_number);
   endtask
 
   // one value after the key
@@ -117,13 +156,14 @@ module fit_file;
     string line, key;
 
     key_names = '{"corner", "vdd", "vmid", "fref", "r_ohm", "c1_f", "c2_f", "cnode_f", "preset_ohm",
-                  "pfd_reset_s", "div_delay_s", "bands", "points", "vctrl", "transfer_iup_a",
-                  "transfer_idn_a", "transfer_points", "transfer_offset_s", "transfer_charge_c"};
+                  "pfd_reset_s", "div_delay_s", "bands", "points", "vctrl", "transfers", "transfer_points",
+                  "transfer_vctrl", "transfer_iup_a", "transfer_idn_a", "transfer_offset_s"};
     if (!$value$plusargs("fit=%s", path)) $fatal(1, "no +fit=PATH given");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open fit file %s", path);
     bands = 0;
     points = 0;
+    transfers = 0;
     transfer_points = 0;
     line_number = 0;
 
@@ -172,16 +212,23 @@ module fit_file;
           if (i > 0 && vx[i] <= vx[i - 1]) $fatal(1, "%s:%0d: vctrl points must rise", path, line_number);
         end
       end
-      else if (key == "transfer_iup_a") transfer_iup_a = scalar(line_number);
-      else if (key == "transfer_idn_a") transfer_idn_a = scalar(line_number);
+      else if (key == "transfers") begin
+        if (token_count != 2) $fatal(1, "%s:%0d: transfers takes one value", path, line_number);
+        transfers = whole(tokens[1], line_number);
+        if (transfers < 2 || transfers > MAX_TRANSFERS)
+          $fatal(1, "%s:%0d: transfers must be 2..%0d", path, line_number, MAX_TRANSFERS);
+      end
+      else if (key == "transfer_vctrl") transfer_row(line_number, 0);
+      else if (key == "transfer_iup_a") transfer_row(line_number, 1);
+      else if (key == "transfer_idn_a") transfer_row(line_number, 2);
       else if (key == "transfer_points") begin
         if (token_count != 2) $fatal(1, "%s:%0d: transfer_points takes one value", path, line_number);
         transfer_points = whole(tokens[1], line_number);
         if (transfer_points < 2 || transfer_points > MAX_OFFSETS)
           $fatal(1, "%s:%0d: transfer_points must be 2..%0d", path, line_number, MAX_OFFSETS);
       end
-      else if (key == "transfer_offset_s") transfer_row(line_number, 0);
-      else if (key == "transfer_charge_c") transfer_row(line_number, 1);
+      else if (key == "transfer_offset_s") offset_row(line_number);
+      else if (key == "transfer_charge_c") charge_row(line_number);
       else if (key == "freq") table_row(line_number, 0);
       else if (key == "iup") table_row(line_number, 1);
       else if (key == "idn") table_row(line_number, 2);
@@ -199,8 +246,11 @@ module fit_file;
     if (vdd <= 0 || r_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || cnode_f < 0 || preset_ohm <= 0 || fref <= 0
         || pfd_reset_s <= 0 || div_delay_s < 0)
       $fatal(1, "%s: vdd, fref, r_ohm, c1_f, c2_f, preset_ohm and pfd_reset_s must be positive", path);
-    if (transfer_iup_a <= 0 || transfer_idn_a <= 0)
-      $fatal(1, "%s: transfer_iup_a and transfer_idn_a must be positive", path);
+    for (int k = 0; k < transfers; k++) begin
+      if (!seen_charges[k]) $fatal(1, "%s: missing transfer_charge_c %0d", path, k);
+      if (transfer_iup_a[k] <= 0 || transfer_idn_a[k] <= 0)
+        $fatal(1, "%s: transfer_iup_a and transfer_idn_a must be positive", path);
+    end
   endtask
 
   // linear in vctrl, clamped to 0..vdd, extrapolated from the end points
@@ -226,24 +276,38 @@ module fit_file;
     return held(2, band, v);
   endfunction
 
-  // net charge of one comparison at the band and vctrl: the measured transfer scaled by this
-  // pump's current against the bench's, extended past its end offsets at the DC current
-  function automatic real charge(input int band, input real v, input real offset);
+  // net charge of transfer k at an offset, extended past its end offsets at its DC currents
+  function automatic real bench_charge(input int k, input real offset);
     int i;
-    real scale, q;
-    if (offset >= 0) scale = iup(band, v) / transfer_iup_a;
-    else scale = idn(band, v) / transfer_idn_a;
     if (offset <= offset_table[0])
-      q = charge_table[0] + transfer_idn_a * (offset - offset_table[0]);
-    else if (offset >= offset_table[transfer_points - 1])
-      q = charge_table[transfer_points - 1] + transfer_iup_a * (offset - offset_table[transfer_points - 1]);
-    else begin
-      i = 0;
-      while (offset > offset_table[i + 1]) i++;
-      q = charge_table[i] + (charge_table[i + 1] - charge_table[i]) * (offset - offset_table[i])
-          / (offset_table[i + 1] - offset_table[i]);
+      return charge_table[k][0] + transfer_idn_a[k] * (offset - offset_table[0]);
+    if (offset >= offset_table[transfer_points - 1])
+      return charge_table[k][transfer_points - 1]
+             + transfer_iup_a[k] * (offset - offset_table[transfer_points - 1]);
+    i = 0;
+    while (offset > offset_table[i + 1]) i++;
+    return charge_table[k][i] + (charge_table[k][i + 1] - charge_table[k][i]) * (offset - offset_table[i])
+           / (offset_table[i + 1] - offset_table[i]);
+  endfunction
+
+  // net charge of one comparison at the band and vctrl: the transfers' charge and DC currents
+  // interpolated in vctrl (the outer transfer held past its vctrl), scaled by this pump's current
+  // against the bench's
+  function automatic real charge(input int band, input real v, input real offset);
+    int k = 0;
+    real share = 0.0, q, bench_up, bench_down;
+    if (v >= transfer_vctrl[transfers - 1]) begin
+      k = transfers - 2;
+      share = 1.0;
+    end else if (v > transfer_vctrl[0]) begin
+      while (v > transfer_vctrl[k + 1]) k++;
+      share = (v - transfer_vctrl[k]) / (transfer_vctrl[k + 1] - transfer_vctrl[k]);
     end
-    return q * scale;
+    q = bench_charge(k, offset) + share * (bench_charge(k + 1, offset) - bench_charge(k, offset));
+    bench_up = transfer_iup_a[k] + share * (transfer_iup_a[k + 1] - transfer_iup_a[k]);
+    bench_down = transfer_idn_a[k] + share * (transfer_idn_a[k + 1] - transfer_idn_a[k]);
+    if (offset >= 0) return q * iup(band, v) / bench_up;
+    return q * idn(band, v) / bench_down;
   endfunction
 
   function automatic int segment(input real v);
