@@ -17,13 +17,14 @@ F0, STEP, KV = 0.5e9, 0.1e9, 0.4e9
 VDD = 1.2
 
 
-def corner_env(tmp_path):
+def corner_env(tmp_path, swallow=0):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* tt\n.param vdd=1.2\n")
     netlist.write_text("* no cells\n")
     return {"SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"}
+            "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_SWALLOW": str(swallow)}
 
 
 def band_log():
@@ -199,13 +200,24 @@ def test_pfd_refuses_a_log_without_zero_offset():
 
 # the whole set of block benches on canned runs
 
-def transfer_log(gain_near_lock=1.6):
+def transfer_log(vctrl, gain_near_lock=1.6):
     """Net charge at the pump current, GAIN_NEAR_LOCK times it from -10 to +10 ps."""
     def charge(ps):
         return 65e-6 * 1e-12 * (ps + (gain_near_lock - 1) * max(-10, min(10, ps)))
     lines = ["pfd_charge %d %.4e %.6e" % (k + 1, ps * 1e-12, charge(ps))
              for k, ps in enumerate((0, 10, -10, 25, -25, 50, -50, 100, -100, 300, -300))]
-    return "\n".join(lines + ["pfd_dc 6.5e-05 6.5e-05"]) + "\n"
+    return "\n".join(lines + ["pfd_dc 6.5e-05 6.5e-05", "pfd_vctrl %.6f" % vctrl]) + "\n"
+
+
+# gain near lock of the transfer at the low window end, at the lock vctrl and at the high end
+TRANSFER_GAINS = {"pfd_gain_low": 1.6, "pfd_gain_lock": 1.1, "pfd_gain_high": 0.9}
+
+
+def held_point(corner, name):
+    """(vctrl, reference current) that the bench was asked for."""
+    text = (corner.folder / name / blocks.TRANSFER_INCLUDE).read_text()
+    words = dict(word.split("=") for word in text.split()[1:])
+    return float(words["pfd_vctrl"]), float(words["pfd_icp"])
 
 
 def fake_runs(tmp_path, ratio_log=None):
@@ -220,10 +232,11 @@ def fake_runs(tmp_path, ratio_log=None):
                                           for s in range(5)),
         "div_fmax": "done\n",
         "pfd_reset": "".join("pfd_point %.4e %.6e %.6e\n" % point for point in pfd_points(reset=220e-12)),
-        "pfd_gain": transfer_log(),
     }
 
     def run(corner, bench, name=None, **_):
+        if bench == "pfd_gain":
+            return transfer_log(held_point(corner, name)[0], TRANSFER_GAINS[name]), 1.0, tmp_path / name
         log = logs[bench]
         if bench == "vco_tune":
             first, last = {"vco_tune_low": (0, 3), "vco_tune_high": (4, 7)}[name]
@@ -249,7 +262,8 @@ def test_model_bench_figures(tmp_path, monkeypatch, capsys):
     assert float(figures["div_margin_pct"]) == pytest.approx((2.0 / 1.6 - 1) * 100, rel=1e-3)
     assert float(figures["bias_start_us"]) == pytest.approx(1.45, abs=0.005)
     assert float(figures["kv_sign_low"]) == 1 and float(figures["kv_sign_high"]) == 1
-    assert float(figures["pfd_gain_min"]) == pytest.approx(1.0, rel=1e-3)
+    # over all three transfers
+    assert float(figures["pfd_gain_min"]) == pytest.approx(0.9, rel=1e-3)
     assert float(figures["pfd_gain_max"]) == pytest.approx(1.6, rel=1e-3)
     assert "div_fmax ran in 1 s of CPU" in out
     assert result.table.choose_band(0.9e9) == 3
@@ -257,8 +271,37 @@ def test_model_bench_figures(tmp_path, monkeypatch, capsys):
     assert result.pfd_reset_s == pytest.approx(220e-12)
     assert result.div_delay_s == pytest.approx(244e-12)
     assert result.bias_start_s == pytest.approx(1.45e-6, abs=5e-9)
-    assert result.transfer.lock_offset() == pytest.approx(0.0, abs=1e-15)
-    assert result.transfer.lock_gain() == pytest.approx(1.6, rel=1e-3)
+    # N 16 locks in band 2 at 0.55 V
+    assert result.transfers.vctrls == pytest.approx((0.30, 0.55, 0.80))
+    assert result.transfers.at(0.55).lock_offset() == pytest.approx(0.0, abs=1e-15)
+    assert result.transfers.at(0.55).lock_gain() == pytest.approx(1.1, rel=1e-3)
+    assert result.transfers.at(0.425).lock_gain() == pytest.approx(1.35, rel=1e-3)
+
+
+@pytest.mark.parametrize("swallow, band, vctrl", [(0, 2, 0.55), (1, 2, 0.675)])
+def test_transfers_are_taken_at_the_corner_lock_point(tmp_path, monkeypatch, swallow, band, vctrl):
+    # N 17 (0.85 GHz) lies halfway between bands 2 and 3 at vmid, so the search keeps band 2
+    monkeypatch.setattr(blocks, "run", fake_runs(tmp_path))
+    corner = deckrun.Corner(corner_env(tmp_path, swallow))
+    result = blocks.blocks(corner)
+    assert blocks.own_lock_point(corner, result.table) == (band, pytest.approx(vctrl))
+    assert result.transfers.vctrls == pytest.approx((0.30, vctrl, 0.80))
+    for name, held in (("pfd_gain_low", 0.30), ("pfd_gain_lock", vctrl), ("pfd_gain_high", 0.80)):
+        # the band table's pump reference current of the lock band at each held vctrl
+        assert held_point(corner, name) == pytest.approx((held, (120e-6 + 60e-6 * band + held / 3.5e3) / 8))
+
+
+def test_model_bench_refuses_a_transfer_at_another_vctrl(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def moved(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench, **kwargs)
+        if kwargs.get("name") == "pfd_gain_lock":
+            log = log.replace("pfd_vctrl 0.550000", "pfd_vctrl 0.450000")
+        return log, cpu, folder
+    monkeypatch.setattr(blocks, "run", moved)
+    with pytest.raises(MeasureError, match="asked for 0.5500 V"):
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
 def test_model_bench_refuses_a_charge_transfer_without_dc_currents(tmp_path, monkeypatch):

@@ -17,12 +17,21 @@ def measured_table():
 
 
 def measured_transfer():
-    return transfer.read((CASES / "pfd_gain_tt.log").read_text())
+    return transfer.read((CASES / "pfd_gain_tt.log").read_text(), 0.55)
+
+
+def measured_transfers():
+    """The recorded transfer at 0.55 V, and at 0.30 and 0.80 V linear ones at 60 and 70 uA that
+    deliver no charge at +10 and -20 ps."""
+    def linear(vctrl, current, zero):
+        return transfer.Transfer(transfer.OFFSETS_S, tuple(current * (x - zero) for x in transfer.OFFSETS_S),
+                                 current, current, vctrl)
+    return transfer.Transfers([linear(0.80, 70e-6, -20e-12), measured_transfer(), linear(0.30, 60e-6, 10e-12)])
 
 
 def measured_fit():
     return fit.build("tt", 1.2, measured_table(), (CASES / "fit_cp_ratio.log").read_text(),
-                     (CASES / "fit_lpf_values.log").read_text(), 4.4e-10, 2.4e-10, measured_transfer())
+                     (CASES / "fit_lpf_values.log").read_text(), 4.4e-10, 2.4e-10, measured_transfers())
 
 
 # fit file
@@ -38,7 +47,10 @@ def test_measured_fit_holds_the_corner_values():
     assert np.all(np.abs(values.iup / values.idn - 1) < 0.1)
     assert values.iup[0, 0] > values.idn[0, 0]
     assert values.iup[0, -1] < values.idn[0, -1]
-    assert values.transfer == measured_transfer()
+    assert values.transfers.vctrls == pytest.approx((0.30, 0.55, 0.80), abs=1e-4)
+    assert values.transfers.items[1] == measured_transfer()
+    # vmid of the filter deck, within 1 mV of the recorded transfer's vctrl
+    assert values.transfer.charges_c == pytest.approx(measured_transfer().charges_c, rel=0.01, abs=0.02e-15)
 
 
 def test_fit_file_reads_back(tmp_path):
@@ -47,11 +59,11 @@ def test_fit_file_reads_back(tmp_path):
     assert again.corner == "tt"
     for name in fit.SCALARS:
         assert getattr(again, name) == pytest.approx(getattr(values, name), rel=1e-5)
-    for name in fit.ROWS + fit.TRANSFER_ROWS + ("vctrl",):
+    for name in fit.ROWS + fit.TRANSFER_VALUES + ("vctrl", "transfer_offset_s", "transfer_charge_c"):
         assert np.allclose(getattr(again, name), getattr(values, name), rtol=1e-6)
-    for name in fit.TRANSFER_CURRENTS:
-        assert getattr(again, name) == pytest.approx(getattr(values, name), rel=1e-6)
-    assert again.transfer.gain_max == pytest.approx(values.transfer.gain_max, rel=1e-5)
+    assert again.transfers.gain_max == pytest.approx(values.transfers.gain_max, rel=1e-5)
+    assert again.transfers.at(0.42).lock_offset() == pytest.approx(values.transfers.at(0.42).lock_offset(),
+                                                                   abs=1e-16)
 
 
 def fit_lines():
@@ -67,9 +79,16 @@ def fit_lines():
     (lambda lines: lines + [next(l for l in lines if l.startswith("vdd"))], "repeated"),
     (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("iup 2") else l for l in lines], "holds 10 values"),
     (lambda lines: [l for l in lines if not l.startswith("transfer_idn_a")], "missing transfer_idn_a"),
-    (lambda lines: [l for l in lines if not l.startswith("transfer_charge_c")], "missing transfer_charge_c"),
-    (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("transfer_charge_c") else l for l in lines],
-     "transfer_charge_c holds 10 values"),
+    (lambda lines: [l for l in lines if not l.startswith("transfer_vctrl")], "missing transfer_vctrl"),
+    (lambda lines: [l for l in lines if not l.startswith("transfer_charge_c 2")], "transfer_charge_c rows"),
+    (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("transfer_charge_c 1") else l for l in lines],
+     "transfer_charge_c 1 holds 10 values"),
+    (lambda lines: [l.rsplit(" ", 1)[0] if l.startswith("transfer_vctrl") else l for l in lines],
+     "transfer_vctrl holds 2 values"),
+    (lambda lines: [l.replace("0.800000", "0.300000") if l.startswith("transfer_vctrl") else l for l in lines],
+     "transfer_vctrl must rise"),
+    (lambda lines: [l.replace("0.550000", "x") if l.startswith("transfer_vctrl") else l for l in lines],
+     "not a number"),
     (lambda lines: [l.replace("-1.000000e-10", "-4.000000e-10") if l.startswith("transfer_offset_s") else l
                     for l in lines], "offsets must rise"),
     (lambda lines: [l.replace("6.470730e-05", "0") if l.startswith("transfer_iup_a") else l for l in lines],
@@ -92,7 +111,7 @@ def test_negative_current_is_refused():
     values.idn[3, 4] = -1e-6
     with pytest.raises(MeasureError, match="idn"):
         fit.Fit(**{k: getattr(values, k) for k in ("corner", "vctrl", "freq", "iup", "idn") + fit.SCALARS
-                   + fit.TRANSFER_ROWS + fit.TRANSFER_CURRENTS})
+                   + fit.TRANSFER_VALUES + ("transfer_offset_s", "transfer_charge_c")})
 
 
 # pump ratios
@@ -142,7 +161,7 @@ def test_empty_or_garbled_pump_log_is_refused(text, message):
 def test_pump_ratios_multiply_the_table_current():
     table = measured_table()
     values = fit.build("tt", 1.2, table, pump_log(), (CASES / "fit_lpf_values.log").read_text(), 4e-10, 2e-10,
-                       measured_transfer())
+                       measured_transfers())
     assert np.allclose(values.iup, 1.02 * table.icp)
     assert np.allclose(values.idn, 0.97 * table.icp)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, transfer
 from measure.bands import COLUMNS, BandTable
 from measure.loopgain import (Case, Filter, Loop, LockPoint, crossover, drift_margins, drift_shifts, drift_zero_pct,
                               drifted_lock,
@@ -178,6 +178,55 @@ def test_no_charge_gain_at_lock_is_refused(gain):
     with pytest.raises(MeasureError, match="no gain"):
         lock_points(linear_table(CENTRES), np.full((8, GRID.size), 60e-6), np.full((8, GRID.size), 60e-6), 0.55,
                     charge_gain=gain)
+
+
+def sided_transfer(vctrl, up_gain, down_gain, zero_ps, current=65e-6):
+    """A transfer of UP_GAIN times CURRENT at positive offsets and DOWN_GAIN at negative ones,
+    without charge at ZERO_PS."""
+    def slope(t):
+        return up_gain if t >= 0 else down_gain
+    zero = zero_ps * 1e-12
+    charges = tuple(current * (slope(t) * t - slope(zero) * zero) for t in transfer.OFFSETS_S)
+    return transfer.Transfer(transfer.OFFSETS_S, charges, current, current, vctrl)
+
+
+@pytest.mark.parametrize("up_gain, down_gain", [(1.2, 0.8), (0.8, 1.2)])
+def test_each_lock_point_takes_the_gain_on_the_side_of_its_own_lock_offset(up_gain, down_gain):
+    # no charge at +20 ps at 0.30 V and at -20 ps at 0.80 V, so the points below 0.55 V lock on
+    # the up side and those above on the down side
+    table = linear_table(CENTRES)
+    up = np.full((8, GRID.size), 60e-6)
+    down = np.full((8, GRID.size), 40e-6)
+    transfers = transfer.Transfers([sided_transfer(0.80, up_gain, down_gain, -20.0),
+                                    sided_transfer(0.30, up_gain, down_gain, 20.0)])
+    points = lock_points(table, up, down, 0.55, transfers=transfers)
+    assert len(points) == 10
+    sides = set()
+    for point in points:
+        share = min(max((point.vctrl - 0.30) / 0.50, 0.0), 1.0)
+        mixed = (1 - share) * up_gain * 20.0 - share * down_gain * 20.0
+        side = "up" if mixed >= 0 else "down"
+        sides.add(side)
+        gain = up_gain if side == "up" else down_gain
+        assert point.offset_s == pytest.approx(mixed / gain * 1e-12, abs=1e-16)
+        assert point.charge_gain == pytest.approx(gain, rel=1e-6)
+        assert point.i_cp == pytest.approx(60e-6 if side == "up" else 40e-6)
+        assert point.i_loop == pytest.approx(gain * point.i_cp)
+    assert sides == {"up", "down"}
+
+
+def test_lock_points_refuse_a_gain_beside_the_transfers():
+    transfers = transfer.Transfers([sided_transfer(0.30, 1.0, 1.0, 0.0), sided_transfer(0.80, 1.0, 1.0, 0.0)])
+    with pytest.raises(MeasureError, match="both given"):
+        lock_points(linear_table(CENTRES), np.full((8, GRID.size), 60e-6), np.full((8, GRID.size), 60e-6), 0.55,
+                    charge_gain=2.0, transfers=transfers)
+
+
+def test_lock_point_in_a_dead_zone_has_no_gain():
+    transfers = transfer.Transfers([sided_transfer(0.30, 0.0, 0.0, 0.0), sided_transfer(0.80, 0.0, 0.0, 0.0)])
+    with pytest.raises(MeasureError):
+        lock_points(linear_table(CENTRES), np.full((8, GRID.size), 60e-6), np.full((8, GRID.size), 60e-6), 0.55,
+                    transfers=transfers)
 
 
 def test_lock_points_of_the_measured_table_lie_inside_the_window():

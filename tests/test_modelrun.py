@@ -91,9 +91,22 @@ def comparison_charge(fit, folder, offset, vctrl=0.55):
     return modelrun.comparison_step(fit, folder, offset, vctrl) * CV
 
 
-def scaled_transfer(lines, factor):
-    return [" ".join(["transfer_charge_c"] + ["%.6e" % (factor * float(x)) for x in line.split()[1:]])
-            if line.startswith("transfer_charge_c") else line for line in lines]
+def scaled_transfer(lines, factor, low=None):
+    """Every transfer's charges times FACTOR, the one at the low window end times LOW if given."""
+    def scaled(line):
+        words = line.split()
+        times = factor if low is None or words[1] != "0" else low
+        return " ".join(words[:2] + ["%.6e" % (times * float(x)) for x in words[2:]])
+    return [scaled(line) if line.startswith("transfer_charge_c") else line for line in lines]
+
+
+def shifted_transfer(lines, low_ps, high_ps):
+    """The linear 65 uA transfers moved to cross zero at LOW_PS (0.30 V) and HIGH_PS (0.80 V)."""
+    def shifted(line):
+        words = line.split()
+        shift = 65e-6 * (low_ps if words[1] == "0" else high_ps) * 1e-12
+        return " ".join(words[:2] + ["%.6e" % (float(x) - shift) for x in words[2:]])
+    return [shifted(line) if line.startswith("transfer_charge_c") else line for line in lines]
 
 
 @pytest.mark.parametrize("offset", [0.0, 10e-12, -10e-12, 100e-12, -50e-12, 300e-12])
@@ -117,9 +130,10 @@ def test_comparison_follows_a_transfer_of_twice_the_current(folder, tmp_path):
 
 def test_comparison_in_a_dead_zone_delivers_nothing(folder, tmp_path):
     lines = C2_ONLY.read_text().splitlines()
-    charges = "transfer_charge_c -1.3e-14 0 0 0 0 0 0 0 1.2e-15 1.08e-14 2.38e-14"
+    charges = "-1.3e-14 0 0 0 0 0 0 0 1.2e-15 1.08e-14 2.38e-14"
     path = tmp_path / "dead.fit"
-    path.write_text("\n".join(charges if line.startswith("transfer_charge_c") else line for line in lines) + "\n")
+    path.write_text("\n".join(" ".join(line.split()[:2] + [charges]) if line.startswith("transfer_charge_c") else line
+                              for line in lines) + "\n")
     assert abs(comparison_charge(path, folder, 10e-12)) < 0.005e-15
     assert abs(comparison_charge(path, folder, -50e-12)) < 0.005e-15
     # 1.2 fC at 50 ps at the bench's 65 uA, delivered by a 50 uA pump
@@ -131,6 +145,19 @@ def test_comparison_with_a_falling_transfer_delivers_the_opposite_sign(folder, t
     path = tmp_path / "swapped.fit"
     path.write_text("\n".join(scaled_transfer(lines, -1.0)) + "\n")
     assert comparison_charge(path, folder, 100e-12) == pytest.approx(-50e-6 * 100e-12, rel=0.02)
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 2.0), (2.0, 1.0)])
+@pytest.mark.parametrize("vctrl, share", [(0.30, 0.0), (0.55, 0.5), (0.70, 0.8), (0.80, 1.0), (0.20, 0.0),
+                                          (0.95, 1.0)])
+def test_comparison_interpolates_the_transfers_in_vctrl(folder, tmp_path, low, high, vctrl, share):
+    # 0.30 V carries LOW times the linear transfer and 0.80 V HIGH times it, held past both
+    lines = C2_ONLY.read_text().splitlines()
+    path = tmp_path / "vctrl.fit"
+    path.write_text("\n".join(scaled_transfer(lines, high, low=low)) + "\n")
+    factor = low + share * (high - low)
+    assert comparison_charge(path, folder, 50e-12, vctrl) == pytest.approx(factor * 50e-6 * 50e-12, rel=0.02)
+    assert comparison_charge(path, folder, -25e-12, vctrl) == pytest.approx(-factor * 50e-6 * 25e-12, rel=0.02)
 
 
 # loop runs
@@ -167,6 +194,31 @@ def test_cold_lock_at_n18(folder):
     lock_us = modelrun.cold_lock_us(TYPICAL, folder, 2)
     # 192 wait cycles, five 72-cycle search windows and two lock windows take 13.6 us
     assert 13.0 < lock_us < 20.0
+
+
+def typical_shifted(tmp_path, low_ps, high_ps):
+    path = tmp_path / "shifted.fit"
+    path.write_text("\n".join(shifted_transfer(TYPICAL.read_text().splitlines(), low_ps, high_ps)) + "\n")
+    return path
+
+
+def test_static_offset_of_a_transfer_through_zero_is_zero(folder):
+    assert abs(modelrun.static_offset(TYPICAL, folder, 2, 3, 0.70)) < 0.5e-12
+
+
+@pytest.mark.parametrize("low_ps, high_ps, expected_ps", [(20.0, -20.0, -12.0), (-20.0, 20.0, 12.0),
+                                                         (30.0, 30.0, 30.0)])
+def test_static_offset_follows_the_transfer_at_the_lock_vctrl(folder, tmp_path, low_ps, high_ps, expected_ps):
+    # band 3 runs at N fref = 0.9 GHz at 0.70 V, 0.8 of the way from 0.30 to 0.80 V, where a fdiv
+    # late by the zero-charge offset reads positive
+    path = typical_shifted(tmp_path, low_ps, high_ps)
+    assert modelrun.static_offset(path, folder, 2, 3, 0.70) == pytest.approx(expected_ps * 1e-12, abs=0.5e-12)
+
+
+def test_static_offset_of_a_run_still_settling_fails(folder, tmp_path):
+    path = typical_shifted(tmp_path, 100.0, 100.0)
+    with pytest.raises(MeasureError, match="still moves"):
+        modelrun.static_offset(path, folder, 2, 3, 0.70, stop=0.5e-6)
 
 
 # worst over runs
@@ -244,8 +296,16 @@ def test_empty_fit(folder, tmp_path):
      "freq needs a band and 5 values"),
     (lambda lines: [line.replace("1.0e4", "1.0e4x") for line in lines], "not a number"),
     (lambda lines: [line for line in lines if not line.startswith("idn 7")], "missing idn 7"),
-    (lambda lines: [line for line in lines if not line.startswith("transfer_charge_c")],
-     "missing key transfer_charge_c"),
+    (lambda lines: [line for line in lines if not line.startswith("transfer_charge_c 1")],
+     "missing transfer_charge_c 1"),
+    (lambda lines: [line for line in lines if not line.startswith("transfer_vctrl")], "missing key transfer_vctrl"),
+    (lambda lines: [line.replace("0.800000", "0.200000") if line.startswith("transfer_vctrl") else line
+                    for line in lines], "transfer vctrl must rise"),
+    (lambda lines: [line.replace("0.800000", "") if line.startswith("transfer_vctrl") else line for line in lines],
+     "transfer_vctrl needs 2 values"),
+    (lambda lines: [line.replace("transfer_charge_c 1", "transfer_charge_c 2") for line in lines],
+     "transfer 2 outside 0..1"),
+    (lambda lines: [line.replace("transfers 2", "transfers 1") for line in lines], "transfers must be 2..8"),
     (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("transfer_offset_s") else line for line in lines],
      "transfer_offset_s needs 11 values"),
     (lambda lines: [line.replace("-1.000e-10", "-4.000e-10") if line.startswith("transfer_offset_s") else line
