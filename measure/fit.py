@@ -79,6 +79,8 @@ class Fit:
             raise MeasureError(f"fit: the transfers hold charges {charges.shape}, vctrl, up and down currents "
                                f"{[getattr(self, name).size for name in TRANSFER_VALUES]}, expected {shape}")
         self.transfer_charge_c = charges
+        if np.any(np.diff(self.transfer_vctrl) <= 0):
+            raise MeasureError("fit: transfer_vctrl must rise")
         for item in self.transfers.items:
             item.intervals()
 
