@@ -931,3 +931,20 @@ model --corner tt,ss_hot,ff_cold`` (schematic oscillator): they saved 3 to 7 % o
 from today's table at ss_hot. They were not kept. Not fixed: a reading within 0.02 % of the
 settled frequency would need its window to start about 8 ns after the step and last at least
 5.5 ns, which makes the points longer, not shorter.
+
+Charge transfer away from the lock vctrl
+----------------------------------------
+
+Rows pfd_gain_low and pfd_gain_high were met with vctrl held at 0.55 V and 65 µA into the pump's
+reference (0.948 to 1.148 over the three corners). Since the bench holds vctrl at both window ends
+and at the corner's lock vctrl, with the band table's reference current of the lock band at each,
+they miss: the smallest slope is 0.806, 0.844 and 0.806 and the largest 1.166, 1.091 and 1.348
+(tt, ss_hot, ff_cold, ``signoff sim signoff/sibpll.toml model`` on commit f98e63f at tt and
+ff_cold and on 6b0c3db at ss_hot, PFD schematic, pump extracted). Each miss lies at 0.30 V (0.806
+from 50 to 100 ps at tt, 0.844 at ss_hot, 0.806 and 1.348 at ff_cold), except that at ff_cold the
+transfer at the lock vctrl (0.495 V, 44.5 µA) also reaches 1.216 from 10 to 25 ps. The low end
+comes with vctrl and not with the current: the same bench with 65 µA at 0.30 V gives 0.827 to
+1.116 at tt and 0.827 to 1.183 at ff_cold, and at ff_cold 0.922 to 1.159 at the lock vctrl (runs
+of the bench deck alone through each corner's netlist of those runs, not kept). Still open: no
+change to the PFD or the pump was made or tried here. Bandwidth and phase margin, which take each
+lock point's own gain, stay met (1.731 to 2.722 MHz, at least 60.1°).

@@ -60,44 +60,55 @@ Fit
      - ``pfd_reset``, the wider pulse at zero offset
    * - net charge per comparison against offset, and the pump's DC currents under the same
        conditions
-     - ``pfd_gain``, the PFD driving the pump with vctrl held at 0.55 V
+     - ``pfd_gain``, the PFD driving the pump with vctrl held at 0.30 V, at 0.80 V and at the
+       corner's lock vctrl
    * - divider delay
      - ``div_ratio``, oscillator edge to fdiv edge
 
 PFD and pump
 ------------
 
-The PFD and the pump are fitted together, because the charge that a comparison delivers is not
-the pump current times the offset once the pulses are as short as the switch drivers' settling.
-The bench ``pfd_gain`` runs the PFD into the pump with the pump's own bias and vctrl held at
-0.55 V. Its reference edges come every 20 ns and fdiv follows each with an offset of 0, ±10, ±25,
-±50, ±100 and ±300 ps (fdiv late positive), each offset twice in a row, and the net charge into
-vctrl is integrated over each whole period. The two charges of an offset are averaged, because
-at ff_cold two identical comparisons in a row differ by up to ±0.25 fC with the replica
-amplifier's recovery (``doc/failures.rst``). A first comparison at zero offset, which follows the
-operating point, is left out. The bench then holds
-fdiv back for 10 ns after a reference edge, and the reference for 10 ns after an fdiv edge, and
-averages the current into vctrl from 3 to 9 ns into each pulse, which gives the pump's DC up and
-down currents (``pfd_dc``).
+The PFD and the pump are fitted together, because the charge that a comparison delivers is not the
+pump current times the offset once the pulses are as short as the switch drivers' settling. The
+bench ``pfd_gain`` runs the PFD into the pump with the pump's own bias and vctrl held, three times
+a corner: at both window ends (0.30 and 0.80 V) and at the corner's lock vctrl, where the band
+that the search keeps for N = 16 + S at that corner reaches N·f_ref in the band table. The pump's
+reference current in each run is the band table's at that band and vctrl, so the run at the lock
+vctrl sees the pump current of the loop there. The three runs follow the oscillator bench, whose
+table sets them, and run side by side. The reference edges come every 20 ns and fdiv follows each
+with an offset of 0, ±10, ±25, ±50, ±100 and ±300 ps (fdiv late positive), each offset twice in a
+row, and the net charge into vctrl is integrated over each whole period. The two charges of an
+offset are averaged, because at ff_cold two identical comparisons in a row differ by up to ±0.25
+fC with the replica amplifier's recovery (``doc/failures.rst``). A first comparison at zero
+offset, which follows the operating point, is left out. The bench then holds fdiv back for 10 ns
+after a reference edge, and the reference for 10 ns after an fdiv edge, and averages the current
+into vctrl from 3 to 9 ns into each pulse, which gives the pump's DC up and down currents
+(``pfd_dc``), and prints the mean vctrl it held (``pfd_vctrl``), which must lie within 5 mV of the
+one asked for.
 
 The slope of the net charge against the offset in each interval between adjacent offsets, as a
 fraction of the pump's DC current, is the transfer's gain in that interval. Intervals at positive
 offsets, where the up pulse grows, are taken against the up current, and those at negative
 offsets against the down current. ``pfd_gain_min`` and ``pfd_gain_max`` are the smallest and the
-largest over the ten intervals. The lock offset is where the net charge crosses zero, interpolated
-between offsets (the middle of a span of zero charge), and the gain of the interval that holds it
-is the transfer's gain at lock.
+largest over the ten intervals of all three transfers. Between two of them the transfer at a
+vctrl is their net charges at each offset and their DC currents, interpolated linearly in vctrl,
+and past the outer two the nearer is held. The lock offset is where the net charge crosses zero,
+interpolated between offsets (the middle of a span of zero charge), and the gain of the interval
+that holds it is the transfer's gain at lock. That interval lies on the up side (an offset at or
+above zero) or on the down side.
 
-The fit carries the offsets, the net charges and the bench's DC currents. A comparison in the
-model delivers the bench's net charge at its offset, interpolated linearly, times the pump's up
-current at the band and vctrl over the bench's up current for a positive offset, or the same
-ratio of down currents for a negative one. Beyond ±300 ps the charge goes on at the bench's DC
-current. While only one pulse is on the pump delivers its DC current. When both flip-flops are
-set, the rest of the comparison's charge, the scaled net charge less what the comparison has
-already delivered, flows as a constant current over the reset width. A linear transfer through
-zero at the pump current thus gives a pump that delivers its DC current once, and a dead zone or
-an excess gain near lock reaches every model row. The logic bench's hand-set parameters
-(``model/typical.fit``) hold a linear transfer at 65 µA with no charge at zero offset.
+The fit carries the three transfers: their vctrl, DC currents and net charges at each offset. A
+comparison in the model delivers the net charge of the transfer at the present vctrl at its
+offset, interpolated linearly, times the pump's up current at the band and vctrl over the
+transfer's up current for a positive offset, or the same ratio of down currents for a negative
+one. Its static phase offset thus follows vctrl, as the transistors' does. Beyond ±300 ps the
+charge goes on at the transfer's DC current. While only one pulse is on the pump delivers its DC
+current. When both flip-flops are set, the rest of the comparison's charge, the scaled net charge
+less what the comparison has already delivered, flows as a constant current over the reset width.
+A linear transfer through zero at the pump current thus gives a pump that delivers its DC current
+once, and a dead zone or an excess gain near lock reaches every model row. The logic bench's
+hand-set parameters (``model/typical.fit``) hold the same linear transfer at 65 µA, with no charge
+at zero offset, at both window ends.
 
 Bandwidth and phase margin
 --------------------------
@@ -106,15 +117,82 @@ Each reference edge delivers a short pulse of charge, which the filter spreads o
 period, so the loop is a sampled one. The bench computes its open-loop gain exactly with the
 impulse-invariant transform of the filter and oscillator at the reference rate, including the
 divider delay, and checks it against the alias sum. A half-period delay is not used, because it
-models a hold and is 6 to 10° pessimistic here. The pump current of the sampled loop is the mean of
-the fitted up and down currents at the lock point times the transfer's gain at lock, so an excess
-charge gain near lock raises the bandwidth as it does in the transistors. The cases are every N =
+models a hold and is 6 to 10° pessimistic here. Each lock point takes the transfer at its own
+vctrl, and the pump current of the sampled loop is the gain of the interval that holds that
+transfer's lock offset times the fitted up current at the lock point, or the down current where
+the lock offset lies on the down side, as the model's pump scales its charge. An excess charge
+gain near lock thus raises the bandwidth as it does in the transistors. The cases are every N =
 16 to 20 and every lock point that band search can leave: the code it picks at vmid and the
 neighbour that its last comparison may keep, each at the vctrl where that band runs at N·f_ref. K_v
 is the slope of a quadratic fitted to the five nearest points of the band table. ``bw_mhz`` is
 printed twice, the lowest and the highest unity-gain frequency, and ``pm_deg`` is the lowest
 margin. The bench also runs the model's own phase step at the corner's N and prints its overshoot
 beside the overshoot the sampled linear loop predicts.
+
+``model_offset_ps`` is the model's static phase offset at the corner's own lock point (the band
+that the search keeps for N = 16 + S, at its lock vctrl). The model is started there in lock,
+with the pump on and no logic, for 3 µs, and the figure is the mean phase error (fdiv late
+positive) over its last ten reference edges, which must lie within 0.5 ps of each other. No row
+judges it. The loop bench prints it beside the static offset of the transistor lock run.
+
+Transfers and loop at each corner
+---------------------------------
+
+The table gives the transfers of ``signoff sim signoff/sibpll.toml model --corner CORNER`` at
+each corner, on commit f98e63f at tt and ff_cold and on 6b0c3db at ss_hot, which differs only in
+two rows' text (PFD schematic, pump extracted), with the transistor lock run's
+phase error over its judged cycles from the loop bench's run of commit 7b10481 beside the
+model's static offset. The zero-charge offset of the earlier bench, with vctrl held at 0.55 V and
+65 µA into the pump's reference, was 10.5, −1.2 and 19.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - lock point of the corner's own N (band, vctrl)
+     - N = 18, band 2, 0.623 V
+     - N = 20, band 6, 0.472 V
+     - N = 16, band 1, 0.495 V
+   * - slopes at 0.30 V, at the lock vctrl and at 0.80 V
+     - 0.806 to 1.166, 0.958 to 1.109, 0.939 to 1.139
+     - 0.844 to 1.085, 0.943 to 1.091, 0.934 to 1.089
+     - 0.806 to 1.348, 0.910 to 1.216, 0.877 to 1.152
+   * - zero-charge offset at 0.30 V, at the lock vctrl and at 0.80 V (ps)
+     - −4.9, 24.5, 31.8
+     - −29.0, −5.6, 18.5
+     - 5.2, 21.7, 41.5
+   * - gain at lock over the ten lock points
+     - 1.046 to 1.123
+     - 1.039 to 1.064
+     - 0.982 to 1.223
+   * - ``bw_mhz``, ``pm_deg``
+     - 2.140 to 2.312 MHz, 60.7°
+     - 1.731 to 2.003 MHz, 60.9°
+     - 2.321 to 2.722 MHz, 60.1°
+   * - ``model_offset_ps``
+     - 24.5
+     - −5.6
+     - 21.7
+   * - transistor lock run: phase error at its start and at both ends of its judged cycles (ps)
+     - 2.2, −2.4, −7.0
+     - −36.5, −38.5, −43.7
+     - 3.6, 2.1, 2.2
+
+The model settles exactly where its interpolated transfer delivers no net charge, but 19 to 38 ps
+later than the transistor lock run's judged cycles at every corner, over which that run itself
+still moves by up to 5.2 ps. The held-vctrl bench thus does not yet reproduce the loop's static
+offset, and neither the comparisons' order nor the current explains it. Twelve comparisons in a
+row at one offset give the bench's charge within 0.01 fC at tt (−1.32 fC at 0 ps, 0.03 fC at +25
+ps), and with 65 µA into the reference at the lock vctrl the zero-charge offset is 15.8 ps at tt
+and 14.9 ps at ff_cold. These were runs of the deck alone through the corner's netlist of the runs
+above, not kept. What the bench holds differently from the loop remains, namely the stiff vctrl
+and the drivers of the PFD's inputs (a kit buffer on each in the bench, the reference buffer and
+the divider in the loop). Rows pfd_gain_low and pfd_gain_high miss at the window ends (0.81 at
+0.30 V at tt and ff_cold, 0.84 at ss_hot, 1.35 at 0.30 V at ff_cold), and at ff_cold the transfer
+at the lock vctrl reaches 1.22 from 10 to 25 ps (``doc/failures.rst``).
 
 Figures
 -------
@@ -126,7 +204,10 @@ Figures
      - Definition
    * - ``pfd_gain_min``, ``pfd_gain_max``
      - smallest and largest gain of the PFD and pump's charge transfer over the intervals from
-       −300 to +300 ps, as fractions of the pump's DC current (``pfd_gain``, extracted pump)
+       −300 to +300 ps of the transfers at 0.30 V, 0.80 V and the lock vctrl, as fractions of the
+       pump's DC current (``pfd_gain``, extracted pump)
+   * - ``model_offset_ps``
+     - the model's static phase offset at the corner's own lock point, not judged
    * - ``cold_lock_us``
      - reset to lock with band search and vctrl starting at 0 V, worst over N = 16 to 20
    * - ``recovery_us``

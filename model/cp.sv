@@ -33,7 +33,8 @@ module cp (
     if (cp_en && up && !dn) source = fit.iup(band, vctrl);
     if (cp_en && dn && !up) sink = fit.idn(band, vctrl);
 
-    // with both set, the rest of the measured charge of this offset flows over the reset time
+    // with both set, the rest of the charge of this offset at the present vctrl flows over the
+    // reset time
     if (up && dn && !resetting) rest = (fit.charge(band, vctrl, offset_s) - delivered) / fit.pfd_reset_s;
     resetting = up && dn;
     if (cp_en && resetting && rest > 0) source = rest;
