@@ -13,14 +13,19 @@ xbb0 band0 in0 vdd 0 sg13g2_buf_1
 xbb1 band1 in1 vdd 0 sg13g2_buf_1
 xbb2 band2 in2 vdd 0 sg13g2_buf_1
 
-* output buffer and prescaler inputs
-xload1 nl1 vco_out vdd 0 sg13g2_inv_4
-xload2 nl2 vco_out vdd 0 sg13g2_inv_1
-cl1 nl1 0 20f
-cl2 nl2 0 5f
+* loads of vco_out as in lock: the output buffer with its gate open into the clock tree
+* root, and the prescaler dividing by 4
+xtie_high tie_high vdd 0 sg13g2_tiehi
+xtie_low tie_low vdd 0 sg13g2_tielo
+xout vco_out tie_high clk_out vdd 0 outbuf
+cclock_root clk_out 0 200f
+xpre vco_out tie_low pre_out vdd 0 prescaler
+cpre_out pre_out 0 10f $ the counter's eight clocked gates on pre_out, 4.6 um wide in all
 
-* pump diode stand-in, 0.5 v below vdd
-vicp icp_ref 0 {vdd-0.5}
+* pump reference diode, the pump held idle with cp_en low and preset low
+* vicp reads the oscillator's copy current into the diode
+vicp icp_ref icp_diode 0
+xcp tie_low tie_high tie_low tie_high icp_diode iamp tie_low tie_low vmid vctrl vdd 0 cp
 
 * vctrl at both ends of the window; the shift is close to linear in vctrl, so
 * two points carry it. Each is read over 6 ns, as in the oscillator bench. The

@@ -87,3 +87,32 @@ def test_lower_half_stops_at_band_three(tmp_path):
     rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
     assert sorted({int(row[0]) for row in rows}) == [0, 1, 2, 3]
     assert "vco_rail" not in log
+
+
+def test_pump_current_is_read_through_the_pump_diode(tmp_path):
+    # the stand-in diode sits 0.7 V below vdd, so 0.5 V across the stand-in copy's 10 kohm
+    log = run_bench(tmp_path, "diode_drop=0.7", bands=(0, 3, 20e-12))
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert len(rows) == 44
+    assert all(icp == pytest.approx(0.5 / 10e3, rel=1e-3) for _, _, _, icp, _ in rows)
+
+
+def load_lines(bench):
+    """Element lines of a deck that load vco_out or feed the pump's reference, without comments."""
+    nodes = {"vco_out", "icp_ref", "icp_diode", "clk_out", "pre_out", "tie_high", "tie_low"}
+    lines = set()
+    for line in (ROOT / "benches" / (bench + ".sp")).read_text().splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "xvcrb" and nodes & set(fields[1:]) and not fields[0] == "xvco":
+            lines.add(" ".join(fields))
+    return lines
+
+
+def test_drift_bench_loads_the_ring_as_the_oscillator_bench():
+    tune = load_lines("vco_tune")
+    assert tune == load_lines("vco_drift")
+    assert "xout vco_out tie_high clk_out vdd 0 outbuf" in tune
+    assert "xpre vco_out tie_low pre_out vdd 0 prescaler" in tune
+    assert "vicp icp_ref icp_diode 0" in tune
+    pump = [line for line in tune if line.endswith(" cp")]
+    assert pump == ["xcp tie_low tie_high tie_low tie_high icp_diode iamp tie_low tie_low vmid vctrl vdd 0 cp"]

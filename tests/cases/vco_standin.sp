@@ -2,7 +2,7 @@
 * the ring runs at (f_base + f_band*band + kv*(vctrl - 0.3))*(1 + f_tc*(temper - 27)), so
 * every point has a known answer
 
-.param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1 f_tc=0
+.param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1 f_tc=0 diode_drop=0.5
 
 .subckt bias iunit iamp vmid vdd vss
 ru iunit vss 10k
@@ -24,8 +24,32 @@ bnrd nrd vss v = v(vctrl)
 rcp icp_ref vss 10k
 .ends
 
+* loads of the ring and the pump's reference diode, diode_drop below vdd
+.subckt outbuf vco_out clk_en clk_out vdd vss
+rin vco_out vss 1e6
+bout clk_out vss v = v(vco_out)*(v(clk_en) > 0.5*v(vdd))
+.ends
+
+.subckt prescaler clk mc pre_out vdd vss
+rin clk vss 1e6
+bout pre_out vss v = v(clk)*(v(mc) < 0.5*v(vdd))
+.ends
+
+.subckt cp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd vss
+vdiode vdd icp_ref {diode_drop}
+rvctrl vctrl vss 1e6
+.ends
+
 .subckt sg13g2_buf_1 x a vdd vss
 bx x vss v = v(a)
+.ends
+
+.subckt sg13g2_tiehi l_hi vdd vss
+bh l_hi vss v = v(vdd)
+.ends
+
+.subckt sg13g2_tielo l_lo vdd vss
+bl l_lo vss v = 0
 .ends
 
 .subckt sg13g2_inv_1 y a vdd vss
