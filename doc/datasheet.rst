@@ -595,7 +595,12 @@ The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corn
 oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
 period, and averages every whole period of a 6 ns window, never counting from the first rise
 after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count a whole period
-below about 0.42 GHz.
+below about 0.42 GHz. From commit 1c18e7d on, its ring drives the loads it has in lock: the
+output buffer with its gate open into the 200 fF clock tree root, and the prescaler. The copy
+current flows into the reference diode of the pump, which is held idle with cp_en low, and a 0 V
+source in series reads it. The drift bench and the supply bench load the ring in the same way.
+The figures above come from the earlier benches, whose kit inverters and ideal source read the
+table within 0.07 % of the loaded ring (``doc/failures.rst``).
 
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
 during pump pulses, the pump's and the oscillator's power against their block budgets, and the CPU time of

@@ -931,3 +931,105 @@ model --corner tt,ss_hot,ff_cold`` (schematic oscillator): they saved 3 to 7 % o
 from today's table at ss_hot. They were not kept. Not fixed: a reading within 0.02 % of the
 settled frequency would need its window to start about 8 ns after the step and last at least
 5.5 ns, which makes the points longer, not shorter.
+
+Oscillator bench loaded by kit inverters
+----------------------------------------
+
+The oscillator bench (``benches/vco_tune.sp``), and the drift and supply benches built like it,
+loaded vco_out with two kit inverters (sg13g2_inv_4 into 20 fF and sg13g2_inv_1 into 5 fF) and
+held icp_ref at vdd − 0.5 V with an ideal source. These were stand-ins for the output buffer,
+the prescaler and the pump's reference diode, so the band table and its pump reference current
+were measured on loads that the loop does not have. The three benches now drive the output
+buffer with its clock gate open, as in lock, into the 200 fF clock tree root, and the prescaler
+with mc low and 10 fF on pre_out for the counter's clock inputs. The copy current flows through
+a 0 V source, which reads it, into the reference diode of the pump. The pump is held idle with
+cp_en and preset low, takes iamp and vmid from the bias block, and sees vctrl on the bench's
+source. The step limits and reading windows are unchanged.
+
+The figures below come from the model bench's oscillator, fit and drift steps (the functions of
+``benches/blocks.py`` and ``benches/model.py``), run by a script outside the project with at
+most two decks at a time, through each corner's header and a netlist in the sign-off command's
+form (pump extracted, other blocks schematic). Before is commit 1b4be5e and after is commit
+1c18e7d. The before runs reproduced the datasheet's figures at all three corners. The model runs
+and the jitter budget were not run. The move of f and icp is taken over all 88 points of the
+table, and the typical move is the median of its magnitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before → after
+     - ss_hot, before → after
+     - ff_cold, before → after
+   * - largest move of f (%)
+     - −0.063 (band 0, 0.40 V)
+     - −0.060 (band 1, 0.45 V)
+     - −0.041 (band 0, 0.50 V)
+   * - typical move of f (%)
+     - 0.012
+     - 0.012
+     - 0.013
+   * - largest move of icp (%), typical
+     - −0.063 (band 7, 0.80 V), 0.025
+     - −0.157 (band 7, 0.80 V), 0.040
+     - +0.021 (band 0, 0.30 V), 0.005
+   * - band 7 with vctrl at vdd (GHz)
+     - 1.4992 → 1.4999
+     - 1.2687 → 1.2690
+     - 1.8175 → 1.8190
+   * - f_low_ghz
+     - 0.5066 → 0.5063
+     - 0.4641 → 0.4640
+     - 0.5570 → 0.5568
+   * - f_high_ghz
+     - 1.3964 → 1.3963
+     - 1.1815 → 1.1813
+     - 1.6483 → 1.6484
+   * - overlap_pct
+     - 63.80 → 63.79
+     - 65.99 → 65.93
+     - 61.43 → 61.45
+   * - band_step_pct
+     - 6.407 → 6.409
+     - 5.778 → 5.779
+     - 7.225 → 7.221
+   * - div_margin_pct
+     - 100.11 → 100.02
+     - 136.46 → 136.40
+     - 65.06 → 64.92
+   * - drift_margin_mv
+     - 58.56 → 58.74
+     - 27.37 → 27.37
+     - 46.20 → 46.20
+   * - drift_zero_pct
+     - 0.0092 → 0.0350
+     - 0.0300 → 0.0599
+     - 0.0080 → 0.0391
+   * - CPU of vco_tune, both runs (s)
+     - 88 → 288
+     - 73 → 232
+     - 90 → 328
+   * - CPU of vco_drift (s)
+     - 28 → 100
+     - 34 → 117
+     - 27 → 85
+
+The table moved by less than 0.07 % in frequency and 0.16 % in pump reference current, and
+no judged figure but drift_zero_pct moved by more than 0.3 % of its margin. The drift bench's
+reading at the calibration temperature moved most, and it now reads up to 0.060 % above the
+oscillator bench at 0.80 V (ss_hot, band 5), against the 0.1 % of row drift_reading. Band 5
+alone at ss_hot was run through both benches with one load left out at a time: the difference
+was 0.016 % with the old loads, 0.060 % with the new ones, 0.031 % without the pump and 0.045 %
+without the prescaler. The drift bench reads its 0.80 V points 9 ns after a 0.5 V step of
+vctrl, where the oscillator bench steps by 50 mV, and most of the rise comes with the pump.
+
+The benches take 3.2 to 3.6 times their earlier CPU, on a machine shared with other runs. In the
+band 5 runs at ss_hot the oscillator bench took 10.5 s with the old loads and 37.0 s with the new
+ones, and leaving out the pump, the output buffer or the prescaler saved 14.4, 11.8 and 11.4 s.
+KLU saved 5 % there and read the same frequencies within 0.001 %, and it was not adopted. At
+ss_hot the operating point of the loaded benches is found only by source stepping, after gmin
+stepping fails, and it converged in every run. ``make supply`` (tt, schematic pump) read a
+pushing of 0.6643 GHz/V instead of 0.665 GHz/V. The pump benches (``benches/pump.sp``,
+``benches/cp_step.sp``), in which the oscillator only feeds icp_ref, and the jitter decks keep
+the kit inverters on vco_out, and ``benches/jitter_ring.sp``, ``benches/jitter_ring_noise.sp``
+and ``benches/jitter_split.sp`` keep the ideal source on icp_ref.
