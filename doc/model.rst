@@ -238,13 +238,18 @@ Figures
 Agreement with the transistors
 ------------------------------
 
-The loop bench runs the model at its corner from the step runs' own start (band, vctrl and N),
-once with each of their references: a phase step of 1 ns at 0.1 µs, and a frequency step of
-0.5 % at 0.1 µs, each until 0.85 µs. For each reference edge the phase error is the nearest
-divided edge minus the reference edge. Each response is taken over its window (0.1 to 0.85 µs),
-less its last value before the step, and timed from its own first edge after the step.
-``phase_step_pct`` and ``freq_step_pct`` are the largest difference between the model's response
-and the transistors' over the window, as a share of the peak of the transistor response.
+The loop bench runs the model at its corner from the transistor runs' own starts (band, vctrl
+and N). For row agree_phase the model starts, as the lock run does, with the first reference edge
+2 ns ahead of the first divided edge, and both trajectories are taken from their own first
+reference edge until the end of the lock run's judged cycles. ``phase_step_pct`` is their largest
+difference as a share of the transistor run's largest phase error (the 2 ns start). The mean phase
+error of the model's ten cycles at the lock run's judged window is the model's static phase
+offset ``model_offset_ps``, printed beside the transistors' ``lock_offset_ps``. For row
+agree_frequency the model and the transistor run both start at that offset with a frequency step
+of 0.5 % at 0.1 µs, until 0.85 µs; each response is taken over 0.1 to 0.85 µs, less its last value
+before the step, and timed from its own first edge after the step. ``freq_step_pct`` is the largest
+difference between the model's response and the transistors' over the window, as a share of the
+peak of the transistor response.
 
 Logic bench
 -----------

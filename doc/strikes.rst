@@ -66,11 +66,12 @@ Runs
 
 Every case is one transistor run of ``benches/loop.sp``, the closed-loop deck of the loop bench,
 with the extracted pump and the other blocks from their schematics, trap integration, a 20 ps
-step limit and one thread. It starts in lock exactly as the loop bench's lock run does: a
-settling run with the oscillator and divider behavioural and two open-loop start runs give the
-starting vctrl and the first reference edge (``start_in_lock`` in ``benches/loop.py``, once a
-corner, stored in ``build/strikes/CORNER/start.json`` under a digest of the corner, its netlist
-and the loop decks). The strike comes 1.5 reference cycles after the first reference edge at the
+step limit and one thread. It starts in lock as the loop bench's frequency step run does: two
+open-loop start runs give the starting vctrl, and the model fitted at the corner gives the static
+phase offset at which the first reference edge is placed (``start_runs`` and ``start_in_lock`` in
+``benches/loop.py``, once a corner, stored in ``build/strikes/CORNER/start.json`` under a digest
+of the corner, its netlist and the loop decks). The campaign recorded below was run when a
+settling run with the oscillator and divider behavioural placed that edge instead. The strike comes 1.5 reference cycles after the first reference edge at the
 PFD, midway between two comparisons. It is the loop bench's double-exponential current of 50 ps
 rise and 200 ps fall, carrying exactly Q into the node for a positive charge and out of it for a
 negative one.
