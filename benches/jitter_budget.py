@@ -1,13 +1,13 @@
-"""Jitter budget of one corner at its own divide ratio's lock point: an estimate from the ring's
+"""Jitter budget of one corner at the lock points that bound it: an estimate from the ring's
 impulse sensitivity and device noise, the unit-current chain's and the pump's noise, the filter
-resistor and an assumed reference, each shaped by the fitted sampled loop."""
+resistor and an assumed reference, each shaped by the fitted sampled loop at that point."""
 
 import math
 
 import numpy as np
 
 from deckrun import MeasureError, note, run
-from loop import F_REF, pwl, start_point, write_include
+from loop import F_REF, pwl, write_include
 from measure import edges, jitter, loopgain
 from measure.spice import read_points, read_wrdata
 
@@ -55,6 +55,11 @@ RING_POINTS = "jitter_ring_points.spice"
 SPLIT_SETUP = "jitter_split_setup.spice"
 NOISE_SETUP = "jitter_noise_setup.spice"
 SPECTRA = "jitter_phase_noise.txt"
+SHARES = "jitter_shares.txt"
+
+# Edges are read on r2, inside the ring. The divider's input loads vco_out differently in each
+# prescaler state, which moved the output edges enough to misread the kicks.
+READOUT = "xvco.r2"
 
 
 def device_column(device):
@@ -88,14 +93,15 @@ def kick_plan(period):
     return kicks, doubled
 
 
-def ring_period(corner, band, vctrl, period):
+def ring_period(corner, tag, band, vctrl, period):
     """The ring's period with band and vctrl held, from a run as long as the kick run's lead."""
     stop = LEAD_S + (REFERENCE_PERIODS + 4) * period
-    write_include(corner.folder / "jitter_ring_lead", RING_SETUP, band_lines(band, vctrl) + [
+    name = "jitter_ring_lead_" + tag
+    write_include(corner.folder / name, RING_SETUP, band_lines(band, vctrl) + [
         ".tran 1p %.4gn 0 %.4gp" % (stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_ring", name="jitter_ring_lead", shared=True)
+    _, cpu, folder = run(corner, "jitter_ring", name=name)
     wave = read_wrdata(folder / "jitter_ring.txt")
-    rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
+    rises = edges.crossings(wave["time"], wave["v(%s)" % READOUT], corner.vdd / 2, "rise", READOUT)
     return 1 / jitter.held_frequency(rises, LEAD_S + period, stop), cpu
 
 
@@ -107,20 +113,21 @@ def kick_source(kicks):
     return pwl("ikick 0 xvco.r1", points)
 
 
-def ring_kicks(corner, band, vctrl, period):
-    period, lead_cpu = ring_period(corner, band, vctrl, period)
+def ring_kicks(corner, tag, band, vctrl, period):
+    period, lead_cpu = ring_period(corner, tag, band, vctrl, period)
     kicks, doubled = kick_plan(period)
     stop = kicks[-1].time_s + (SETTLE_PERIODS + 1.5) * period
-    write_include(corner.folder / "jitter_ring", RING_SETUP,
+    name = "jitter_ring_" + tag
+    write_include(corner.folder / name, RING_SETUP,
                   band_lines(band, vctrl) + [kick_source(kicks), ".tran 1p %.4gn 0 %.4gp" % (
                       stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_ring", shared=True)
+    _, cpu, folder = run(corner, "jitter_ring", name=name)
     wave = read_wrdata(folder / "jitter_ring.txt")
     t = wave["time"]
-    out = wave["v(vco_out)"]
+    out = wave["v(%s)" % READOUT]
     level = corner.vdd / 2
-    rises = edges.crossings(t, out, level, "rise", "vco_out")
-    falls = edges.crossings(t, out, level, "fall", "vco_out")
+    rises = edges.crossings(t, out, level, "rise", READOUT)
+    falls = edges.crossings(t, out, level, "fall", READOUT)
     measured, shifts = jitter.kick_shifts(rises, falls, kicks, LEAD_S, SETTLE_PERIODS * period)
     single = [shift for k, shift in enumerate(shifts) if k not in doubled]
     return wave, rises, measured, single, [shifts[k] for k in doubled], lead_cpu + cpu
@@ -148,18 +155,19 @@ def gate_sources(windows, nsum, pst):
     return [pwl("vhn xvco.nsum 0", n_points), pwl("vhp xvco.pst 0", p_points)]
 
 
-def gate_slopes(corner, band, vctrl, nodes, period):
+def gate_slopes(corner, tag, band, vctrl, nodes, period):
     """The ring frequency's slope in Hz/V against nsum alone and pst alone, both held at their
     cycle averages, and the held frequency."""
     nsum, pst = float(np.mean(nodes["nsum"])), float(np.mean(nodes["pst"]))
     windows = split_plan(period)
     stop = windows[-1][1] + period
-    write_include(corner.folder / "jitter_split", SPLIT_SETUP,
+    name = "jitter_split_" + tag
+    write_include(corner.folder / name, SPLIT_SETUP,
                   band_lines(band, vctrl) + gate_sources(windows, nsum, pst) + [".tran 1p %.4gn 0 %.4gp" % (
                       stop * 1e9, period / STEPS_A_PERIOD * 1e12)])
-    _, cpu, folder = run(corner, "jitter_split", shared=True)
+    _, cpu, folder = run(corner, "jitter_split", name=name)
     wave = read_wrdata(folder / "jitter_split.txt")
-    rises = edges.crossings(wave["time"], wave["v(vco_out)"], corner.vdd / 2, "rise", "vco_out")
+    rises = edges.crossings(wave["time"], wave["v(%s)" % READOUT], corner.vdd / 2, "rise", READOUT)
     rest, stepped_n, stepped_p = (jitter.held_frequency(rises, *window) for window in windows)
     return (stepped_n - rest) / GATE_STEP_V, (stepped_p - rest) / -GATE_STEP_V, rest, nsum, pst, cpu
 
@@ -174,12 +182,12 @@ def instants(wave, rises, period):
     return phases, nodes
 
 
-def ring_device_noise(corner, band, vctrl, nodes):
+def ring_device_noise(corner, tag, band, vctrl, nodes):
     lines = band_lines(band, vctrl) + [".csparam ring_points=%d" % INSTANTS]
     for name, values in nodes.items():
         lines += [".csparam %s_%d=%.6f" % (name, k, value) for k, value in enumerate(values)]
-    write_include(corner.folder / "jitter_ring_noise", RING_POINTS, lines)
-    _, cpu, folder = run(corner, "jitter_ring_noise", shared=True)
+    write_include(corner.folder / ("jitter_ring_noise_" + tag), RING_POINTS, lines)
+    _, cpu, folder = run(corner, "jitter_ring_noise", name="jitter_ring_noise_" + tag)
     columns = [device_column(device) for device in RING_DEVICES]
     devices = {device: [] for device in RING_DEVICES}
     shares = []
@@ -198,10 +206,10 @@ def ring_device_noise(corner, band, vctrl, nodes):
     return devices, min(shares), cpu
 
 
-def chain_and_pump(corner, band, vctrl, slope_n, slope_p):
-    write_include(corner.folder / "jitter_noise", NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
+def chain_and_pump(corner, tag, band, vctrl, slope_n, slope_p):
+    write_include(corner.folder / ("jitter_noise_" + tag), NOISE_SETUP, band_lines(band, vctrl, ac=True) + [
         ".csparam slope_n=%.6e" % (slope_n * 1e-9), ".csparam slope_p=%.6e" % (slope_p * 1e-9)])
-    log, cpu, folder = run(corner, "jitter_noise", shared=True)
+    log, cpu, folder = run(corner, "jitter_noise", name="jitter_noise_" + tag)
     gains = read_points(log, "jitter_gain", ("nsum", "pst"))
     weights = read_points(log, "jitter_weight", ("nsum", "pst"))
     mix = read_points(log, "jitter_mix", ("gain",))
@@ -215,16 +223,24 @@ def chain_and_pump(corner, band, vctrl, slope_n, slope_p):
     chain = jitter.read_noise(folder / "jitter_chain", ["onoise_spectrum"])["onoise_spectrum"]
     pump = jitter.read_noise(folder / "jitter_pump", ["onoise_spectrum"])["onoise_spectrum"]
     kept = pump[0] <= NOISE_FIT_HZ
-    return chain, jitter.white_and_flicker(pump[0][kept], pump[1][kept]), device_shares(log), split, cpu
+    shares = folder / SHARES
+    if not shares.is_file():
+        raise MeasureError("jitter_noise: no device list %s" % shares)
+    ranked = device_shares(shares.read_text())
+    return chain, jitter.white_and_flicker(pump[0][kept], pump[1][kept]), ranked, split, cpu
 
 
-def device_shares(log, shown=4):
+def device_shares(text, shown=4):
     """The devices with the largest share of the chain's noise at 1 MHz, from the deck's list."""
     values = {}
-    for line in log.splitlines():
+    for line in text.splitlines():
         name, sign, value = line.partition(" = ")
         if sign and name.startswith("onoise_n."):
-            values.setdefault(name.strip()[len("onoise_n."):], float(value))
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasureError("jitter_noise: device list line %r is not a number" % line) from None
+            values.setdefault(name.strip()[len("onoise_n."):], number)
     totals = {name: value for name, value in values.items()
               if not any(other != name and name.startswith(other + "_") for other in values)}
     whole = sum(value**2 for value in totals.values())
@@ -234,82 +250,105 @@ def device_shares(log, shown=4):
     return [(name.rsplit(".", 1)[0], totals[name] ** 2 / whole) for name in ranked]
 
 
-def budget(corner, table, values, loop_at):
-    """Rms jitter in seconds at the corner's own divide ratio; prints every source as a note."""
-    n = 16 + corner.swallow
-    band, vctrl = start_point(table, n)
-    charge_gain = values.transfer.lock_interval().gain
-    point = loopgain.lock_point(table, values.iup, values.idn, n, band, values.fref, charge_gain)
-    loop = loop_at(point, values)
-    period = 1 / (n * F_REF)
-    note("jitter budget at N %d, band %d, vctrl %.3f V, the lock point of the loop bench's start "
-         "(band table); the figure is an estimate from simulated sensitivities and device noise, "
-         "not a simulated random jitter" % (n, band, vctrl))
+def point_inputs(corner, table, values, point, label):
+    """Every source's input to the budget at one lock point, each from its own deck or
+    assumption, with the CPU of the decks; prints what the decks found."""
+    band, vctrl = point.band, point.vctrl
+    tag = "n%d_b%d" % (point.n, band)
+    period = 1 / (point.n * F_REF)
 
-    wave, rises, measured, shifts, doubled, ring_cpu = ring_kicks(corner, band, vctrl, period)
+    wave, rises, measured, shifts, doubled, ring_cpu = ring_kicks(corner, tag, band, vctrl, period)
     sensitivity = jitter.Sensitivity(shifts)
-    note("ring runs at %.4f GHz with band %d and vctrl held, %.3f %% from N times the reference" % (
-        1e-9 / measured, band, (period / measured - 1) * 100))
-    note("impulse sensitivity of r1 from %d kicks of %.1f fC: rms %.3g rad/fC, mean %.3g rad/fC, "
-         "peak %.3g rad/fC" % (len(shifts), KICK_C * 1e15, sensitivity.rms() * 1e-15,
+    note("%s: ring runs at %.4f GHz with band %d and vctrl held, %.3f %% from N times the reference" % (
+        label, 1e-9 / measured, band, (period / measured - 1) * 100))
+    note("%s: impulse sensitivity of r1 from %d kicks of %.1f fC: rms %.3g rad/fC, mean %.3g rad/fC, "
+         "peak %.3g rad/fC" % (label, len(shifts), KICK_C * 1e15, sensitivity.rms() * 1e-15,
                                sensitivity.mean() * 1e-15, np.max(np.abs(sensitivity.value)) * 1e-15))
     for shift in doubled:
-        note("kick of %.1f fC at phase %.3f reads %.3f of the sensitivity of the %.1f fC kicks there" % (
-            shift.charge_c * 1e15, shift.phase, shift.sensitivity / sensitivity.at(shift.phase), KICK_C * 1e15))
-    note("r2 and r3 are taken as r1 shifted by a third of the cycle, since the three stages are "
-         "drawn alike; r3 also drives the level restorer, which this leaves out")
+        note("%s: kick of %.1f fC at phase %.3f reads %.3f of the sensitivity of the %.1f fC kicks there" % (
+            label, shift.charge_c * 1e15, shift.phase, shift.sensitivity / sensitivity.at(shift.phase),
+            KICK_C * 1e15))
 
     phases, nodes = instants(wave, rises, measured)
-    devices, share, noise_cpu = ring_device_noise(corner, band, vctrl, nodes)
+    devices, share, noise_cpu = ring_device_noise(corner, tag, band, vctrl, nodes)
     ring = jitter.ring_noise(sensitivity, phases, devices)
-    note("ring device noise at %d instants: stage devices %s give at least %.0f %% of the noise "
-         "into r1 at 1 MHz" % (INSTANTS, ", ".join(RING_DEVICES), share * 100))
+    note("%s: ring device noise at %d instants: stage devices %s give at least %.0f %% of the noise "
+         "into r1 at 1 MHz" % (label, INSTANTS, ", ".join(RING_DEVICES), share * 100))
     hertz2 = (2 * math.pi) ** -2
-    note("ring frequency noise %.3g Hz2/Hz white and %.3g Hz2 of flicker (K/f)" % (
-        ring.white * hertz2, ring.flicker * hertz2))
+    note("%s: ring frequency noise %.3g Hz2/Hz white and %.3g Hz2 of flicker (K/f)" % (
+        label, ring.white * hertz2, ring.flicker * hertz2))
     even, odd, spread = jitter.white_halves(jitter.Sensitivity(shifts[0::2]), jitter.Sensitivity(shifts[1::2]),
                                             phases, devices, HALVES_LIMIT)
-    note("ring white frequency noise from the %d even kicks %.3g Hz2/Hz and from the %d odd kicks "
-         "%.3g Hz2/Hz, %.1f %% apart" % (len(shifts[0::2]), even * hertz2, len(shifts[1::2]),
+    note("%s: ring white frequency noise from the %d even kicks %.3g Hz2/Hz and from the %d odd kicks "
+         "%.3g Hz2/Hz, %.1f %% apart" % (label, len(shifts[0::2]), even * hertz2, len(shifts[1::2]),
                                         odd * hertz2, spread * 100))
 
-    slope_n, slope_p, held, nsum, pst, split_cpu = gate_slopes(corner, band, vctrl, nodes, measured)
-    note("ring with nsum and pst held at their cycle averages %.4f and %.4f V runs at %.4f GHz, and "
+    slope_n, slope_p, held, nsum, pst, split_cpu = gate_slopes(corner, tag, band, vctrl, nodes, measured)
+    note("%s: ring with nsum and pst held at their cycle averages %.4f and %.4f V runs at %.4f GHz, and "
          "%.0f mV on nsum alone moves it %+.2f MHz and %.0f mV on pst alone %+.2f MHz" % (
-             nsum, pst, held * 1e-9, GATE_STEP_V * 1e3, slope_n * GATE_STEP_V * 1e-6,
+             label, nsum, pst, held * 1e-9, GATE_STEP_V * 1e3, slope_n * GATE_STEP_V * 1e-6,
              -GATE_STEP_V * 1e3, -slope_p * GATE_STEP_V * 1e-6))
 
     chain, (pump_white, pump_flicker), ranked, split, chain_cpu = chain_and_pump(
-        corner, band, vctrl, slope_n, slope_p)
-    note("starving gates from vctrl: nsum %.4f, pst %.4f V/V; nsum sets %.0f %% and pst %.0f %% of "
+        corner, tag, band, vctrl, slope_n, slope_p)
+    note("%s: starving gates from vctrl: nsum %.4f, pst %.4f V/V; nsum sets %.0f %% and pst %.0f %% of "
          "the frequency's move, the shares with which the chain's gate noise is mixed" % (
-             split.gain_n, split.gain_p, split.share_n * 100, split.share_p * 100))
-    tail_slope = loopgain.slope_at(table.vctrl, 8 * table.icp[band], min(max(vctrl, 0.30), 0.80))
+             label, split.gain_n, split.gain_p, split.share_n * 100, split.share_p * 100))
+    tail_slope = loopgain.slope_at(table.vctrl, jitter.TAIL_FACTOR * table.icp[band], min(max(vctrl, 0.30), 0.80))
     spot = math.sqrt(jitter.log_interpolate(SPOT_HZ, chain[0], chain[1] ** 2))
-    note("unit-current chain at 1 MHz: %.0f nV/rtHz at vctrl, %.1f pA/rtHz of tail current over "
-         "%.0f uA/V, %.0f MHz/mA" % (spot * 1e9, spot * tail_slope * 1e12, tail_slope * 1e6,
+    note("%s: unit-current chain at 1 MHz: %.0f nV/rtHz at vctrl, %.1f pA/rtHz of tail current over "
+         "%.0f uA/V, %.0f MHz/mA" % (label, spot * 1e9, spot * tail_slope * 1e12, tail_slope * 1e6,
                                     point.kv / tail_slope / 1e9))
-    note("chain noise at 1 MHz mostly from %s" % ", ".join(
-        "%s %.0f %%" % (name, share * 100) for name, share in ranked))
-    on_share = values.pfd_reset_s * values.fref
-    note("pump with both branches on: %.2f pA/rtHz white, flicker %.3g A2; on %.0f ps of every "
-         "reference period" % (math.sqrt(pump_white) * 1e12, pump_flicker, values.pfd_reset_s * 1e12))
+    note("%s: chain noise at 1 MHz mostly from %s" % (label, ", ".join(
+        "%s %.0f %%" % (name, part * 100) for name, part in ranked)))
+    note("%s: pump with both branches on: %.2f pA/rtHz white, flicker %.3g A2; on %.0f ps of every "
+         "reference period" % (label, math.sqrt(pump_white) * 1e12, pump_flicker, values.pfd_reset_s * 1e12))
 
     inputs = jitter.Inputs(ring=ring, chain_f=chain[0], chain_v=chain[1], pump_white=pump_white,
-                           pump_flicker=pump_flicker, on_share=on_share,
+                           pump_flicker=pump_flicker, on_share=values.pfd_reset_s * values.fref,
                            resistor_v2=jitter.resistor_voltage(values.r_ohm, corner.temp),
                            reference=REFERENCE_DBC)
-    each, total, f, spectra = jitter.budget(loop, inputs)
-    note("loop at N %d: f_c %.2f MHz, the fitted sampled loop" % (n, loop.margins()[0] / 1e6))
-    for name in jitter.SOURCES:
-        note("jitter from %s %.2f ps rms, 10 kHz to 25 MHz" % (name, each[name] * 1e12))
-    note("jitter estimate %.2f ps rms at %.0f MHz" % (total * 1e12, n * F_REF / 1e6))
-    note("jitter decks ran in %.0f s of CPU (kicks %.0f s, ring noise %.0f s, gate split %.0f s, "
-         "chain and pump %.0f s)" % (ring_cpu + noise_cpu + split_cpu + chain_cpu, ring_cpu, noise_cpu,
-                                     split_cpu, chain_cpu))
+    cpu = {"kicks": ring_cpu, "ring noise": noise_cpu, "gate split": split_cpu, "chain and pump": chain_cpu}
+    return inputs, cpu
 
-    columns = [f] + [jitter.sideband_dbc(spectra[name]) for name in jitter.SOURCES]
-    columns.append(jitter.sideband_dbc(sum(spectra.values())))
+
+def budget(corner, table, values, cases, loop_at):
+    """Rms jitter in seconds at the worst of the lock points that bound it, each shaped by the
+    sampled loop with its own pump gain; prints every source of each and names the worst."""
+    note("jitter budget: an estimate from simulated sensitivities and device noise, not a simulated "
+         "random jitter; r2 and r3 are taken as r1 shifted by a third of the cycle, since the three "
+         "stages are drawn alike, and r3 also drives the level restorer, which this leaves out")
+    budgets, spectra, cpu = [], [], {}
+    for case, share, reasons in jitter.bounding_cases(table, cases):
+        point = case.point
+        label = "N %d band %d" % (point.n, point.band)
+        note("%s: jitter budget at vctrl %.3f V, the lock point of %s, f_c %.2f MHz, iunit's mirrors "
+             "%.0f %% of I_t" % (label, point.vctrl, " and ".join(reasons), case.f_c / 1e6, share * 100))
+        inputs, point_cpu = point_inputs(corner, table, values, point, label)
+        loop = loop_at(point, values)
+        each, total, f, shaped = jitter.budget(loop, inputs)
+        note("%s: loop with %.1f uA of pump current times %.3f of charge gain, f_c %.2f MHz" % (
+            label, point.i_cp * 1e6, point.charge_gain, loop.margins()[0] / 1e6))
+        note("%s: jitter %.2f ps rms, from %s" % (label, total * 1e12, ", ".join(
+            "%s %.2f" % (name, each[name] * 1e12) for name in jitter.SOURCES)))
+        budgets.append(jitter.PointBudget(case, each, total))
+        spectra.append((f, shaped))
+        for name, seconds in point_cpu.items():
+            cpu[name] = cpu.get(name, 0.0) + seconds
+
+    worst = jitter.worst_budget(budgets)
+    point = worst.case.point
+    note("worst lock point N %d band %d vctrl %.3f V, f_c %.2f MHz, of %d budgeted" % (
+        point.n, point.band, point.vctrl, worst.case.f_c / 1e6, len(budgets)))
+    for name in jitter.SOURCES:
+        note("jitter from %s %.2f ps rms, 10 kHz to 25 MHz" % (name, worst.each[name] * 1e12))
+    note("jitter estimate %.2f ps rms at %.0f MHz" % (worst.total_s * 1e12, point.n * F_REF / 1e6))
+    note("jitter decks ran in %.0f s of CPU at %d lock points (%s)" % (
+        sum(cpu.values()), len(budgets), ", ".join("%s %.0f s" % item for item in cpu.items())))
+
+    f, shaped = spectra[budgets.index(worst)]
+    columns = [f] + [jitter.sideband_dbc(shaped[name]) for name in jitter.SOURCES]
+    columns.append(jitter.sideband_dbc(sum(shaped.values())))
     np.savetxt(corner.folder / SPECTRA, np.column_stack(columns),
                header=" ".join(("frequency",) + jitter.SOURCES + ("total",)), comments="", fmt="%.6e")
-    return total
+    return worst.total_s

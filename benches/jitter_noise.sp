@@ -7,10 +7,15 @@ xbias iunit iamp vmid vdd 0 bias
 * the oscillator feeds the pump reference as in the loop
 xvco vctrl band0 band1 band2 iunit iamp nref vco_out vdd 0 vco
 vref icp_ref nref 0
-xload1 nl1 vco_out vdd 0 sg13g2_inv_4
-xload2 nl2 vco_out vdd 0 sg13g2_inv_1
-cl1 nl1 0 20f
-cl2 nl2 0 5f
+
+* vco_out loads as in the loop: the output buffer with its gate open into the clock tree
+* root, and the divider, whose counter a tied reset holds parked
+xtie_en clk_en vdd 0 sg13g2_tiehi
+xout vco_out clk_en clk_out vdd 0 outbuf
+cclock_root clk_out 0 200f
+xtie_rst div_rst vdd 0 sg13g2_tiehi
+xdiv vco_out 0 0 0 div_rst fdiv vdd 0 divider
+cfdiv_load fdiv 0 5f
 
 * both pump branches on, vctrl held at the lock voltage
 vup up 0 {vdd}
@@ -66,7 +71,7 @@ destroy all
 * every device's share at 1 MHz
 noise v(chain) vctrl lin 1 1meg 1meg 1
 setplot noise1
-print all
+print all > jitter_shares.txt
 destroy all
 noise v(sense) vin dec 2 1k 100meg 1
 setplot noise1

@@ -5,11 +5,18 @@ oscillator device noise into the first ring node at instants of the cycle
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
-xload1 nl1 vco_out vdd 0 sg13g2_inv_4
-xload2 nl2 vco_out vdd 0 sg13g2_inv_1
-cl1 nl1 0 20f
-cl2 nl2 0 5f
-vicp icp_ref 0 {vdd-0.5}
+
+* vco_out loads as in the loop: the output buffer with its gate open into the clock tree
+* root, and the divider, whose counter a tied reset holds parked
+xtie_en clk_en vdd 0 sg13g2_tiehi
+xout vco_out clk_en clk_out vdd 0 outbuf
+cclock_root clk_out 0 200f
+xtie_rst div_rst vdd 0 sg13g2_tiehi
+xdiv vco_out 0 0 0 div_rst fdiv vdd 0 divider
+cfdiv_load fdiv 0 5f
+
+* the pump's reference diode on icp_ref, the pump idle as between pulses in lock
+xcp 0 vdd 0 vdd icp_ref iamp vdd 0 vmid vctrl vdd 0 cp
 
 * ring nodes and starving gates held at the instant's voltages. The gates are held so that
 * the unit-current chain, which the budget takes from its own deck, adds nothing here.

@@ -121,7 +121,7 @@ def main():
     figure("bw_mhz", high.f_c / 1e6)
     figure("pm_deg", margin.pm_deg)
     with ThreadPoolExecutor(1) as pool:
-        jitter = pool.submit(jitter_budget.budget, corner, table, values, loop_at)
+        jitter = pool.submit(jitter_budget.budget, corner, table, values, cases, loop_at)
         figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
         model_runs(corner, values, fit_path, cases)
         figure("jitter_ps", jitter.result() * 1e12)

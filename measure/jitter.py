@@ -318,6 +318,76 @@ def resistor_to_vctrl(f, loop_filter):
     return share / (1 + s * loop_filter.tau_pole)
 
 
+# lock points that bound the budget
+
+# units of the base mirror on iunit, which keeps the ring running at vctrl 0 V
+BASE_UNITS = 2
+TAIL_FACTOR = 8.0
+
+
+def unit_share(table, band, vctrl, base_units=BASE_UNITS, tail_factor=TAIL_FACTOR):
+    """Share of the oscillator's tail current I_t that the mirrors on iunit carry at BAND and
+    VCTRL: the base's and the band's units over I_t.
+
+    One unit is the slope of I_t against the band code at VCTRL, fitted over every band, since
+    the band code counts units and the V-to-I current does not depend on it.
+    """
+    if not (math.isfinite(vctrl) and 0 <= band < table.count and band == int(band)):
+        raise MeasureError(f"unit share: no lock point at band {band!r} and vctrl {vctrl!r} V")
+    inside = min(max(vctrl, table.vctrl[0]), table.vctrl[-1])
+    codes = np.arange(table.count)
+    tail = tail_factor * np.array([np.interp(inside, table.vctrl, table.icp[code]) for code in codes])
+    unit = float(np.polyfit(codes, tail, 1)[0])
+    if not (math.isfinite(unit) and unit > 0):
+        raise MeasureError(f"unit share: tail current does not rise with the band code at {vctrl:.3f} V "
+                           f"({unit:.3g} A a unit)")
+    share = (base_units + int(band)) * unit / tail[int(band)]
+    if not 0 < share < 1:
+        raise MeasureError(f"unit share: {share:.3f} of the tail current at band {band} and {vctrl:.3f} V "
+                           "does not lie between 0 and 1")
+    return float(share)
+
+
+def bounding_cases(table, cases):
+    """The loop cases whose budget bounds every lock point's, each once with its reasons: the
+    lowest f_c, where the loop suppresses the ring and the chain least, and the largest share of
+    iunit's current in I_t, where the unit-current chain's noise weighs most."""
+    cases = list(cases)
+    if not cases:
+        raise MeasureError("jitter: no lock points")
+    for case in cases:
+        if not (math.isfinite(case.f_c) and case.f_c > 0):
+            raise MeasureError(f"jitter: lock point N {case.point.n} band {case.point.band} has f_c {case.f_c!r}")
+    shares = [unit_share(table, case.point.band, case.point.vctrl) for case in cases]
+    lowest = min(range(len(cases)), key=lambda k: cases[k].f_c)
+    largest = max(range(len(cases)), key=lambda k: shares[k])
+    chosen = {}
+    for k, reason in ((lowest, "lowest f_c"), (largest, "largest unit-current share")):
+        chosen.setdefault(k, []).append(reason)
+    return [(cases[k], shares[k], reasons) for k, reasons in chosen.items()]
+
+
+@dataclass(frozen=True)
+class PointBudget:
+    """The budget at one lock point: rms jitter in s of each source and in total."""
+
+    case: object
+    each: dict
+    total_s: float
+
+
+def worst_budget(budgets):
+    """The lock point with the largest total."""
+    budgets = list(budgets)
+    if not budgets:
+        raise MeasureError("jitter: no lock point budgeted")
+    for item in budgets:
+        if not (math.isfinite(item.total_s) and item.total_s > 0):
+            raise MeasureError(f"jitter: total {item.total_s!r} s at N {item.case.point.n} band "
+                               f"{item.case.point.band} is not a positive number")
+    return max(budgets, key=lambda item: item.total_s)
+
+
 # loop shaping and integration
 
 def shaping(loop, f):

@@ -425,3 +425,91 @@ def test_band_lines_set_the_bits():
     lines = jitter_budget.band_lines(6, 0.5, ac=True)
     assert lines[:3] == ["vb0 band0 0 0", "vb1 band1 0 {vdd}", "vb2 band2 0 {vdd}"]
     assert lines[3] == "vctrl vctrl 0 dc 0.500000 ac 1"
+
+
+# lock points that bound the budget
+
+UNIT_A = 50e-6
+R_D = 3.5e3
+
+
+def unit_table(unit=UNIT_A, bands=8):
+    """A band table whose tail current is (2 + band) units plus vctrl over r_d, with the pump
+    reference an eighth of it."""
+    from measure.bands import BandTable
+    rows = []
+    for band in range(bands):
+        for v in np.linspace(0.30, 0.80, 6):
+            tail = (2 + band) * unit + v / R_D
+            rows.append((band, v, 0.5e9 + 0.05e9 * band + 0.4e9 * v, tail / 8, v))
+    return BandTable(rows)
+
+
+def case(n, band, vctrl, f_c):
+    point = loopgain.LockPoint(n, band, vctrl, 400e6, 60e-6, 1.0)
+    return loopgain.Case(point, f_c, 60.0)
+
+
+def test_unit_share_known_answer():
+    table = unit_table()
+    expected = 7 * UNIT_A / (7 * UNIT_A + 0.4 / R_D)
+    assert jitter.unit_share(table, 5, 0.4) == near(expected, 1e-6)
+    # twice the unit current is not a share of twice the size
+    assert jitter.unit_share(unit_table(2 * UNIT_A), 5, 0.4) > expected * 1.05
+
+
+def test_unit_share_refuses_a_falling_tail_or_a_missing_band():
+    falling = unit_table(-UNIT_A / 20)
+    with pytest.raises(MeasureError, match="does not rise"):
+        jitter.unit_share(falling, 3, 0.5)
+    with pytest.raises(MeasureError, match="no lock point"):
+        jitter.unit_share(unit_table(), 8, 0.5)
+    with pytest.raises(MeasureError, match="no lock point"):
+        jitter.unit_share(unit_table(), 3, float("nan"))
+
+
+def test_bounding_cases_take_the_lowest_f_c_and_the_largest_share_in_both_orders():
+    table = unit_table()
+    slow = case(16, 2, 0.70, 1.7e6)
+    heavy = case(18, 6, 0.35, 2.1e6)
+    plain = case(17, 3, 0.55, 2.3e6)
+    for cases in ([slow, heavy, plain], [plain, heavy, slow]):
+        chosen = jitter.bounding_cases(table, cases)
+        reasons = {id(found): why for found, _, why in chosen}
+        assert reasons == {id(slow): ["lowest f_c"], id(heavy): ["largest unit-current share"]}
+
+
+def test_bounding_cases_name_one_point_once_for_both_reasons():
+    table = unit_table()
+    both = case(18, 6, 0.35, 1.6e6)
+    chosen = jitter.bounding_cases(table, [case(16, 2, 0.70, 2.0e6), both])
+    assert len(chosen) == 1
+    assert chosen[0][0] is both
+    assert chosen[0][2] == ["lowest f_c", "largest unit-current share"]
+
+
+def test_bounding_cases_refuse_no_case_or_a_garbled_f_c():
+    with pytest.raises(MeasureError, match="no lock points"):
+        jitter.bounding_cases(unit_table(), [])
+    with pytest.raises(MeasureError, match="f_c"):
+        jitter.bounding_cases(unit_table(), [case(16, 2, 0.7, float("nan"))])
+
+
+def test_worst_budget_picks_the_larger_total_in_both_orders():
+    low = jitter.PointBudget(case(16, 2, 0.7, 2.0e6), {"ring": 9e-12}, 12.0e-12)
+    high = jitter.PointBudget(case(18, 6, 0.35, 1.6e6), {"ring": 10e-12}, 13.0e-12)
+    assert jitter.worst_budget([low, high]) is high
+    assert jitter.worst_budget([high, low]) is high
+
+
+def test_worst_budget_refuses_none_or_a_garbled_total():
+    with pytest.raises(MeasureError, match="no lock point"):
+        jitter.worst_budget([])
+    for total in (float("nan"), 0.0, -1e-12):
+        with pytest.raises(MeasureError, match="positive"):
+            jitter.worst_budget([jitter.PointBudget(case(16, 2, 0.7, 2.0e6), {}, total)])
+
+
+def test_device_shares_refuse_a_garbled_value():
+    with pytest.raises(MeasureError, match="not a number"):
+        jitter_budget.device_shares("onoise_n.xvco.xnd.nsg13_lv_nmos = 4.0eNote: Starting dynamic gmin stepping")
