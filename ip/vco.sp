@@ -27,10 +27,11 @@ xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u 
 xrd nrd vss vss rppd w=1u l=13.3u
 
 * base and band currents
-xpb nsum iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ two units, keeps the ring running at vctrl 0 v
-xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* each unit is 40u/5u as xu in the bias, for the same low noise against its current
+xpb nsum iunit vdd vdd sg13_lv_pmos w=80u l=5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ two units, keeps the ring running at vctrl 0 v
+xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80u l=5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=160u l=5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
 
 * band switches
 * pmos, driven to vss when on. an nmos switch with its gate at vdd and its
@@ -39,6 +40,14 @@ xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.6
 xsw0 nsum bn0 bd0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xsw1 nsum bn1 bd1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xsw2 nsum bn2 bd2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+
+* dump switches
+* An unused band's current goes to vss, so its mirror stays saturated with its drain near
+* nsum. Switched off instead, the mirrors' channel charge moved iunit by 30 mV through the
+* filter and the frequency was still 1.8 % off 160 ns after a band change.
+xdp0 vss band0 bd0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xdp1 vss band1 bd1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xdp2 vss band2 bd2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
 
 * switch drive
 xip0 bn0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
