@@ -19,13 +19,13 @@ xa3_ramp vdd_ramp iamp_ramp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68
 xa4_ramp vdd_ramp iamp_ramp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * iunit consumers (band mirrors into the summing diode)
-xu1_step du_step iunit_step vdd_step vdd_step sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xu1_step du_step iunit_step vdd_step vdd_step sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_step du_step dsum_step 0
-xu2_step dsum_step iunit_step vdd_step vdd_step sg13_lv_pmos w=320u l=5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
+xu2_step dsum_step iunit_step vdd_step vdd_step sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
 xsum_step dsum_step dsum_step 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xu1_ramp du_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xu1_ramp du_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp du_ramp dsum_ramp 0
-xu2_ramp dsum_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=320u l=5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
+xu2_ramp dsum_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
 xsum_ramp dsum_ramp dsum_ramp 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 .options method=trap

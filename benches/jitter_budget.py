@@ -57,8 +57,8 @@ NOISE_SETUP = "jitter_noise_setup.spice"
 SPECTRA = "jitter_phase_noise.txt"
 SHARES = "jitter_shares.txt"
 
-# Edges are read on r2, inside the ring. The divider's input loads vco_out differently in each
-# prescaler state, which moved the output edges enough to misread the kicks.
+# Edges are read on r2, inside the ring. The prescaler loads vco_out differently in each of
+# its states, which moved the output edges enough to misread the kicks.
 READOUT = "xvco.r2"
 
 

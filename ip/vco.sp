@@ -27,11 +27,12 @@ xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u 
 xrd nrd vss vss rppd w=1u l=13.3u
 
 * base and band currents
-* each unit is 40u/5u as xu in the bias, for the same low noise against its current
-xpb nsum iunit vdd vdd sg13_lv_pmos w=80u l=5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  $ two units, keeps the ring running at vctrl 0 v
-xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80u l=5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=160u l=5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+* each unit is xu of the bias 1 % wider. at 5 um they copy xu about 0.7 % lower than the
+* 1 um mirrors did, and the trim keeps the bands where the drift margin was set.
+xpb nsum iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u  $ two units, keeps the ring running at vctrl 0 v
+xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
+xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u
+xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=32.22p ad=30.7p ps=184.46u pd=173.76u
 
 * band switches
 * pmos, driven to vss when on. an nmos switch with its gate at vdd and its
