@@ -349,9 +349,13 @@ def unit_share(table, band, vctrl, base_units=BASE_UNITS, tail_factor=TAIL_FACTO
 
 
 def bounding_cases(table, cases):
-    """The loop cases whose budget bounds every lock point's, each once with its reasons: the
-    lowest f_c, where the loop suppresses the ring and the chain least, and the largest share of
-    iunit's current in I_t, where the unit-current chain's noise weighs most."""
+    """The loop cases whose budget bounds every lock point's, each once with its reasons.
+
+    The lowest divide ratio runs the ring at the lowest frequency and current, where a given
+    relative noise is the most time, and of its points the one of lower f_c leaves more of the
+    ring's and the chain's noise uncorrected. Across ratios the lowest f_c, and the largest share
+    of iunit's mirrors in I_t, where the unit-current chain weighs most, are taken as well.
+    """
     cases = list(cases)
     if not cases:
         raise MeasureError("jitter: no lock points")
@@ -359,10 +363,14 @@ def bounding_cases(table, cases):
         if not (math.isfinite(case.f_c) and case.f_c > 0):
             raise MeasureError(f"jitter: lock point N {case.point.n} band {case.point.band} has f_c {case.f_c!r}")
     shares = [unit_share(table, case.point.band, case.point.vctrl) for case in cases]
-    lowest = min(range(len(cases)), key=lambda k: cases[k].f_c)
-    largest = max(range(len(cases)), key=lambda k: shares[k])
+    everything = range(len(cases))
+    lowest_n = min(case.point.n for case in cases)
+    slowest = min((k for k in everything if cases[k].point.n == lowest_n), key=lambda k: cases[k].f_c)
+    lowest = min(everything, key=lambda k: cases[k].f_c)
+    largest = max(everything, key=lambda k: shares[k])
     chosen = {}
-    for k, reason in ((lowest, "lowest f_c"), (largest, "largest unit-current share")):
+    for k, reason in ((slowest, "lowest divide ratio"), (lowest, "lowest f_c"),
+                      (largest, "largest unit-current share")):
         chosen.setdefault(k, []).append(reason)
     return [(cases[k], shares[k], reasons) for k, reasons in chosen.items()]
 

@@ -468,24 +468,27 @@ def test_unit_share_refuses_a_falling_tail_or_a_missing_band():
         jitter.unit_share(unit_table(), 3, float("nan"))
 
 
-def test_bounding_cases_take_the_lowest_f_c_and_the_largest_share_in_both_orders():
+def test_bounding_cases_take_the_lowest_ratio_f_c_and_share_in_both_orders():
     table = unit_table()
-    slow = case(16, 2, 0.70, 1.7e6)
-    heavy = case(18, 6, 0.35, 2.1e6)
-    plain = case(17, 3, 0.55, 2.3e6)
-    for cases in ([slow, heavy, plain], [plain, heavy, slow]):
+    first = case(16, 2, 0.70, 2.3e6)
+    first_slow = case(16, 3, 0.50, 2.2e6)
+    slow = case(18, 4, 0.60, 1.7e6)
+    heavy = case(19, 6, 0.35, 2.1e6)
+    plain = case(17, 3, 0.55, 2.4e6)
+    expected = {id(first_slow): ["lowest divide ratio"], id(slow): ["lowest f_c"],
+                id(heavy): ["largest unit-current share"]}
+    for cases in ([first, first_slow, slow, heavy, plain], [plain, heavy, slow, first_slow, first]):
         chosen = jitter.bounding_cases(table, cases)
-        reasons = {id(found): why for found, _, why in chosen}
-        assert reasons == {id(slow): ["lowest f_c"], id(heavy): ["largest unit-current share"]}
+        assert {id(found): why for found, _, why in chosen} == expected
 
 
-def test_bounding_cases_name_one_point_once_for_both_reasons():
+def test_bounding_cases_name_one_point_once_for_every_reason():
     table = unit_table()
-    both = case(18, 6, 0.35, 1.6e6)
-    chosen = jitter.bounding_cases(table, [case(16, 2, 0.70, 2.0e6), both])
+    both = case(16, 6, 0.35, 1.6e6)
+    chosen = jitter.bounding_cases(table, [case(16, 2, 0.70, 2.0e6), case(17, 3, 0.6, 2.1e6), both])
     assert len(chosen) == 1
     assert chosen[0][0] is both
-    assert chosen[0][2] == ["lowest f_c", "largest unit-current share"]
+    assert chosen[0][2] == ["lowest divide ratio", "lowest f_c", "largest unit-current share"]
 
 
 def test_bounding_cases_refuse_no_case_or_a_garbled_f_c():
