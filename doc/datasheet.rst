@@ -82,7 +82,8 @@ Blocks
    * - bias
      - constant-gm reference with start-up, iamp gate (about 10 µA in a 2/1 µm NMOS), vmid at
        11/24 of vdd buffered by a complementary-input amplifier that drives the unit-current
-       PMOS into R_u, so I_u = vmid/R_u and iunit is that PMOS's gate
+       PMOS (40/5 µm) into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a
+       20 kΩ rppd, which filters the unit current's noise into the oscillator's mirror gates
      - 18
    * - pfd
      - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
@@ -103,10 +104,11 @@ Blocks
    * - vco
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
        regulated to vctrl across R_d), base current of two units and band currents of 1, 2 and 4
-       units of I_u through PMOS switches, three-stage ring starved on both sides at 3/8 of I_t,
-       level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds its
-       drain at the diode's voltage
-     - 50
+       units of I_u (40.4/5 µm a unit) through PMOS switches, each band's current taken to vss
+       by a dump switch while the band is off, three-stage ring starved on both sides at 3/8 of
+       I_t, level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds
+       its drain at the diode's voltage
+     - 53
    * - prescaler
      - TSPC divider by 4 or 5 (mc high) of three flip-flops
      - 30
@@ -119,7 +121,7 @@ Blocks
        chain into 200 fF
      - 28
 
-The IP holds 296 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 299 MOS in all, which sets the CPU time of the transistor loop.
 
 Output clock
 ------------
@@ -211,42 +213,47 @@ Jitter
 ------
 
 The integrated jitter at clk_out is an estimate from simulated noise sensitivities and device
-noise, shaped by the fitted sampled loop at the corner's lock point (``doc/jitter.rst``). No
-transient noise run is made. The figures below are from bench ``model`` in the fresh-clone run of ``make
-test`` of commit 7b10481, in ps rms from 10 kHz to 25 MHz, with the pump extracted and the other
-blocks from their schematics.
+noise, shaped by the fitted sampled loop at the worst of the lock points that bound it: the
+lowest divide ratio's point of lower f_c, the lowest f_c, and the largest share of the unit
+current in I_t (``doc/jitter.rst``). No transient noise run is made. The figures below are from
+``signoff sim signoff/sibpll.toml model --corner C`` at each corner on commit f77b140, in ps rms
+from 10 kHz to 25 MHz, with the pump extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - tt, N = 18
-     - ss_hot, N = 20
-     - ff_cold, N = 16
+     - tt, N = 16, band 2
+     - ss_hot, N = 16, band 3
+     - ff_cold, N = 16, band 1
    * - ring devices
-     - 9.68
-     - 8.91
-     - 10.41
+     - 11.02
+     - 10.95
+     - 10.43
    * - unit-current chain (bias, band currents, V-to-I converter, starving mirrors)
-     - 9.25
-     - 11.43
-     - 8.96
+     - 8.09
+     - 8.04
+     - 7.63
    * - pump, weighted by its on-time
-     - 0.88
-     - 0.85
+     - 0.94
+     - 1.02
      - 0.82
    * - filter resistor
-     - 1.02
-     - 0.83
-     - 1.06
+     - 1.16
+     - 1.17
+     - 1.07
    * - reference, assumed
-     - 0.20
-     - 0.18
+     - 0.19
+     - 0.19
      - 0.21
    * - total (row jitter, at most 15)
-     - 13.46
+     - 13.76
+     - 13.68
+     - 12.99
+   * - total with the pump gain at 0.90 of the model's (study outside the bench)
      - 14.54
-     - 13.80
+     - 14.46
+     - 13.71
 
 .. image:: img/phase_noise_tt.png
 

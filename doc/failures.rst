@@ -931,3 +931,57 @@ model --corner tt,ss_hot,ff_cold`` (schematic oscillator): they saved 3 to 7 % o
 from today's table at ss_hot. They were not kept. Not fixed: a reading within 0.02 % of the
 settled frequency would need its window to start about 8 ns after the step and last at least
 5.5 ns, which makes the points longer, not shorter.
+
+Jitter margin on the transistors' loop gain
+-------------------------------------------
+
+Row jitter was judged at one lock point a corner, on the model's pump gain, which is 4 to 15 %
+above the transistors'. Taken at the lock point of lowest f_c and largest share of iunit's
+mirrors in I_t (ss_hot, N = 18, band 5, vctrl 0.382 V) with the jitter decks loaded as in the
+loop, the estimate was 15.84 ps, and 16.71 ps with the pump gain at 0.90 of the model's (ring
+10.59 ps, chain 12.85 ps), against the 13.5 ps that keeps 1.5 ps of margin. At 1 MHz the bias
+gave 64 % of the chain's noise (the unit-current device xu 34 %, the vmid divider and buffer the
+rest) and the tail diode xnd 20 %. The attempts below are chain figures at that point and gain,
+from ``benches/jitter_noise.sp`` run alone through the ss_hot netlist of run
+``build/signoff/c_base_ss`` (commit 1b4be5e, pump extracted, bias and oscillator schematic),
+with the bias start bench run the same way.
+
+- An RC on iunit, 40 kΩ rppd into 10 pF cap_cmim, with the mirrors as they were: chain 9.06 ps,
+  but the bias settled 2.43 µs after the supply step (row bias_start, 2 µs), and the resistor gave
+  23 % of what was left. Bias start bounds the time constant to about 0.4 µs, and at that time
+  constant a resistor quiet enough to help needs about 40 pF, which the area budget does not hold.
+- xu and the oscillator's base and band mirrors at a lower W/L, for a larger overdrive and less
+  noise against their current: 16u/4u gave 8.83 ps and 16u/6u 7.31 ps, but the vmid buffer ran
+  out of range at ss_hot (vmid 0.482 V for 0.513 V and the unit current 8 % low at 16u/4u, 20 %
+  low at 16u/6u, where the bias also took 2.13 µs after the ramp).
+- W/L 8, which the buffer still holds, with a resistor from the buffer to iunit working into the
+  mirrors' own gate: at 32u/4u, 10.39, 9.00, 8.46 and 8.25 ps with 0, 15, 30 and 40 kΩ (bias
+  start 0.29, 0.74, 1.30 and 1.68 µs); at 40u/5u with 20 kΩ, 8.10 ps and 1.44 µs. A band change
+  (3 to 4 at vctrl 0.45 V, ss_hot, bias and oscillator alone, ``.tran`` 1.3 µs) then moved iunit
+  by 30 mV through the switched-off mirrors' channel charge, and the ring was still 1.84 % fast
+  160 ns later, when the band search's window opens.
+- 40u/5u a unit, 20 kΩ, and a PMOS dump switch on each band mirror that takes an unused
+  band's current to vss, so the mirror stays saturated with its drain near nsum (commit
+  f08932d): chain 8.21 ps, and the same band change leaves the ring within 0.01 % after 10 ns.
+  The bands then sat 0.5 to 0.8 % lower, N = 19 at ss_hot took bands 5 and 6 instead of 4 and 5,
+  and its lock point at 0.358 V drifted to the window's edge at 150 °C (row drift −0.21 mV,
+  ``signoff sim signoff/sibpll.toml model --corner ss_hot``).
+- Kept (commit 4b40560): the same with the oscillator's mirrors 1 % wider than xu, which puts
+  the bands back. At the point of lowest f_c, ``signoff sim signoff/sibpll.toml model`` at each
+  corner gives 12.29, 12.70 and 11.09 ps (tt, ss_hot, ff_cold), and 13.03, 13.47 and 11.74 ps
+  with the pump gain at 0.90 of the model's, with drift 41.2, 35.0 and 44.2 mV, bias start 1.33,
+  1.45 and 1.25 µs, and every other row of the bench met. The dumped current costs 0.31 mW at tt
+  in band 2, where the loop bench locks N = 18 (DC operating point of bias, oscillator and idle
+  pump at vctrl 0.631 V, with and without the dump switches, commit f08932d), about 2.93 mW for
+  the IP against its 3.0 mW budget. The loop bench was not run on this design. The new devices
+  add about 2150 µm² of active area (W·(L + 0.8 µm) summed over bias, oscillator, PFD, divider
+  and output buffer, 3925 against 1770 µm²), an estimate, since only the pump is drawn.
+
+Not met: all ten lock points at ss_hot, budgeted outside the bench, showed that the lowest
+divide ratio, not the lowest f_c, sets the worst total (13.68 ps at N = 16 against 12.70 ps at
+N = 18), and the bench now takes that point as well (commit f77b140). There the model bench gives
+13.76, 13.68 and 12.99 ps, and 14.54, 14.46 and 13.71 ps at 0.90 of the gain, so the 1.5 ps of
+margin is missed by 1.04, 0.96 and 0.21 ps, while row jitter holds at every corner. The chain's
+largest source is now the tail diode xnd (44 % at 1 MHz), which shares its length and overdrive
+with the ring's starving devices, and the ring gives 10.4 to 11.0 ps, so the rest has to come from
+the ring and its starving mirrors.

@@ -5,15 +5,75 @@ The jitter of clk_out is an estimate from simulated noise sensitivities and devi
 by the fitted loop. No transient noise run is made, and no noiseless transient is taken as random
 jitter. The model bench runs the budget at each corner and prints ``jitter_ps``, the rms jitter
 from 10 kHz to 25 MHz, which row jitter holds at 15 ps. Every source is printed as a note of the
-bench, and the output phase noise of each is written to ``jitter_phase_noise.txt`` in the run
-folder.
+bench, and the output phase noise of each at the worst lock point is written to
+``jitter_phase_noise.txt`` in the run folder.
 
-The budget is taken at one lock point a corner, that of the corner's own divide ratio
-(N = 16 + S, so 18 at tt, 20 at ss_hot and 16 at ff_cold): the band that the loop bench
-presets and the lock voltage that the band table gives for N·f_ref. The oscillator decks hold
-that band and vctrl, and the loop is the model bench's sampled loop at that point, with the
-fitted filter, divider delay, oscillator gain and pump current times the charge transfer's
-slope at lock.
+The budget is taken at the lock points that bound it (below), each with its own band, vctrl,
+divide ratio and loop: the model bench's sampled loop at that point, with the fitted filter and
+divider delay, the point's oscillator gain, and its pump current times its own charge gain.
+The oscillator decks hold the point's band and vctrl. The worst total is the figure, and the
+notes name its lock point and give every source of it and of each other point budgeted.
+
+Lock points
+-----------
+
+The band search can leave the loop at one of two bands for each divide ratio, so a corner has
+ten lock points, which the model bench lists with their f_c. The budget runs its decks at the
+points below, each distinct band and vctrl once:
+
+- of the lowest divide ratio (N = 16), the point of lower f_c. There the ring runs at its lowest
+  frequency and current, so the same relative noise is the most time, and the lower f_c leaves
+  more of the ring's and the chain's noise uncorrected;
+- the lowest f_c of all, since the ring and the chain are high-passed by 1/(1 + G) and their
+  phase noise falls as 1/f² above f_c;
+- the largest share of iunit's mirrors (the base's two units and the band's units) in I_t, where
+  the unit-current chain weighs most against the V-to-I converter. One unit is the slope of I_t
+  against the band code at the point's vctrl, from the oscillator bench's table.
+
+All ten lock points at ss_hot were budgeted once, outside the bench (the model bench's functions
+driven on the block runs of ``build/signoff/c_ss_hot``, commit 4b40560, 1071 s of CPU). The
+totals fall with the divide ratio, and within a ratio the point of lower f_c is the worse:
+
+.. list-table::
+   :header-rows: 1
+
+   * - N, band
+     - 16, 2
+     - 16, 3
+     - 17, 3
+     - 17, 4
+     - 18, 4
+     - 18, 5
+     - 19, 4
+     - 19, 5
+     - 20, 5
+     - 20, 6
+   * - f_c (MHz)
+     - 2.03
+     - 1.92
+     - 1.95
+     - 1.86
+     - 1.90
+     - 1.78
+     - 1.94
+     - 1.84
+     - 1.88
+     - 1.79
+   * - jitter (ps)
+     - 13.37
+     - 13.68
+     - 12.81
+     - 13.12
+     - 12.29
+     - 12.70
+     - 11.48
+     - 11.81
+     - 11.09
+     - 11.42
+
+An earlier form of the bench took only the lowest f_c and the largest share (N = 18, band 5 at
+ss_hot), which missed the worst point by 0.98 ps. The pump, the filter resistor and the reference
+add under 1.6 ps together at every point.
 
 Sources
 -------
@@ -30,7 +90,7 @@ Sources
        with 40 current kicks of 0.5 fC into r1. The even kicks step by the golden section of a
        cycle and every odd kick lands half a cycle after the even one before it, so each half
        spreads evenly over the cycle on its own. Each kick's lasting phase shift is read from the
-       output edges against the unkicked period, which gives the impulse sensitivity of r1 in
+       edges of r2 against the unkicked period, which gives the impulse sensitivity of r1 in
        rad/C. ``jitter_ring_noise``: ``.noise`` at 16 instants of one unkicked cycle, with r1,
        r2, r3 and both starving gates held at their voltages of that instant, gives the noise
        current of each stage device into r1, fitted as white plus flicker. White noise is
@@ -61,6 +121,19 @@ Sources
    * - reference
      - the assumption below
      - N·G/(1+G)
+
+Every oscillator deck loads vco_out as the loop does: the output buffer (``ip/outbuf.sp``)
+with clk_en tied high into the 200 fF clock tree root, and the prescaler, dividing by 4 with mc
+tied low, its output into 8 fF for the counter's clock gates. The counter itself is left out,
+because the operating point of the noise deck did not converge with it at ff_cold. icp_ref
+feeds the pump's reference diode, in the extracted pump held idle (cp_en high, up and down low)
+in the transient decks and with both branches on in ``jitter_noise``. The kicks are read on r2
+rather than vco_out, because the prescaler loads vco_out differently in each of its states and
+moved the output edges by a fraction of a kick's shift. Read on vco_out, with the whole divider
+as its load, a 1 fC kick read 2.75 times the sensitivity of the 0.5 fC kicks at its phase, and
+the even and odd kicks' white noise differed by 8.4 % (ss_hot, commit 1b4be5e with the new
+loads); read on r2, the same run gave 1.01 to 1.04 and a mean sensitivity of −0.0046 rad/fC
+against −0.0109 rad/fC.
 
 Split between the starving gates
 --------------------------------
@@ -118,72 +191,89 @@ inside the datasheet's assumption of at most 2 ps.
 Budget by source
 ----------------
 
-From bench ``model`` in the fresh-clone run of ``make test`` of commit 7b10481, with the 9.1 kΩ
-filter resistor: the pump is its extracted layout, the other blocks are schematics, and the loop
-is the fitted model's. Each figure is an estimate in ps rms from 10 kHz to 25 MHz. With the
-earlier 10 kΩ resistor (``signoff sim signoff/sibpll.toml model --corner tt,ss_hot,ff_cold -j 2
---out build/signoff/jit2`` on commit eb17f97) the totals were 13.01, 14.05 and 13.33 ps, with
-the ring at 9.38, 8.63 and 10.08 ps and the chain at 8.91, 11.03 and 8.61 ps.
+From ``signoff sim signoff/sibpll.toml model --corner C --out build/signoff/c_C`` at tt, ss_hot
+and ff_cold on commit f77b140: the pump is its extracted layout, the other blocks are
+schematics, and the loop is the fitted model's. Each figure is an estimate in ps rms from 10 kHz
+to 25 MHz at the worst lock point of the corner. Each corner ran its decks at two points, since
+the lowest f_c and the largest share fall on the same point at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - tt, N = 18
-     - ss_hot, N = 20
-     - ff_cold, N = 16
+     - tt
+     - ss_hot
+     - ff_cold
+   * - worst lock point (N, band, vctrl)
+     - 16, 2, 0.445 V
+     - 16, 3, 0.482 V
+     - 16, 1, 0.497 V
+   * - f_c at that point (MHz)
+     - 2.12
+     - 1.92
+     - 2.49
+   * - share of iunit's mirrors in I_t (%)
+     - 61
+     - 62
+     - 52
    * - ring devices
-     - 9.68
-     - 8.91
-     - 10.41
+     - 11.02
+     - 10.95
+     - 10.43
    * - unit-current chain
-     - 9.25
-     - 11.43
-     - 8.96
+     - 8.09
+     - 8.04
+     - 7.63
    * - pump
-     - 0.88
-     - 0.85
+     - 0.94
+     - 1.02
      - 0.82
    * - filter resistor
-     - 1.02
-     - 0.83
-     - 1.06
+     - 1.16
+     - 1.17
+     - 1.07
    * - reference, assumed
-     - 0.20
-     - 0.18
+     - 0.19
+     - 0.19
      - 0.21
    * - total (``jitter_ps``)
-     - 13.46
-     - 14.54
-     - 13.80
-   * - f_c at that point (MHz)
-     - 2.19
-     - 1.78
-     - 2.53
-   * - share of nsum in the frequency's move (%)
-     - 74
-     - 79
+     - 13.76
+     - 13.68
+     - 12.99
+   * - the other point: lowest f_c and largest share (N, band, f_c, total)
+     - 19, 4, 1.97 MHz, 12.29
+     - 18, 5, 1.78 MHz, 12.70
+     - 20, 3, 2.37 MHz, 11.09
+   * - share of nsum in the frequency's move at the worst point (%)
+     - 71
+     - 77
      - 58
    * - ring white frequency noise, even and odd kicks (10³ Hz²/Hz)
-     - 2.54, 2.60
-     - 2.07, 2.01
-     - 2.88, 2.92
-   * - CPU of the five jitter runs (s)
-     - 48
-     - 45
-     - 48
+     - 2.65, 2.67
+     - 2.30, 2.34
+     - 2.87, 2.88
+   * - CPU of the jitter runs at both points (s)
+     - 213
+     - 242
+     - 217
 
-The estimate meets the 15 ps of row jitter at every corner, with the least room (0.46 ps) at
-ss_hot, where the chain's share is largest. The 9.1 kΩ resistor, which keeps f_c inside the
-design's 1.6 to 2.8 MHz at ff_cold, took 0.49 ps of that room (``doc/failures.rst``). The ring and the chain set it together, and both
-act above the loop's bandwidth, where the loop does not correct them. With the gates weighted
-alike and 20 kicks (run ``build/signoff/vco_a2`` on commit 69a4bf4) the same bench gave 13.05,
-14.18 and 13.29 ps. The oscillator of commit c4c4c4f, with its ring starved at I_t/4 and its
-starving bias branch at I_t/4, gave 16.90, 16.38 and 16.66 ps in the bench of that time.
+Row jitter holds 15 ps, and every corner meets it. The design aims at 13.5 ps, 1.5 ps of margin,
+on a pump gain that may be 4 to 15 % below the model's. With each point's pump current scaled
+by 0.90 the same decks give 14.54, 14.46 and 13.71 ps at the worst points (f_c 1.93, 1.75 and
+2.27 MHz; ring 11.57, 11.50 and 10.93 ps, chain 8.66, 8.61 and 8.16 ps), so that margin is not
+met at any corner (``doc/failures.rst``). That was a study outside the bench: the model bench's
+functions were driven again on the block and jitter runs of the three runs above, with each
+point's pump current scaled by 0.90.
+
+Before the unit-current chain was mended (commit 1b4be5e, the jitter decks already loaded as in
+the loop, ss_hot alone, outside the bench), the point of lowest f_c (N = 18, band 5) gave 15.84
+ps, and 16.71 ps at 0.90 of the gain, with the chain at 12.15 and 12.85 ps. The same point gives
+12.70 and 13.47 ps now. The release before that, budgeted at the corner's own divide ratio with
+kit inverters on vco_out and vco_out's edges read, gave 13.46, 14.54 and 13.80 ps.
 
 .. image:: img/phase_noise_tt.png
 
-The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run above.
+The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run above, at its worst point.
 
 Where the noise comes from
 --------------------------
@@ -191,36 +281,38 @@ Where the noise comes from
 Most of the ring's share is white noise of the starving devices xps1 and xns1, which spend part
 of each cycle in the triode region. Every ring device is 1.5 times that of a ring starved at
 I_t/4, so the ring runs at 3/8 of I_t on each side at nearly the same frequency, and its white
-frequency noise is 2.1 to 3.0·10³ Hz²/Hz at the three corners (run ``build/signoff/jit2``; 2.9 to 4.7·10³ Hz²/Hz before, from 20 kicks).
-A ring of twice the devices was quieter still (7.2, 6.1 and 7.0 ps for the ring, run
-``build/signoff/vco_a1`` on commit 2eefc62), but it ran 6 % slower at the same current and moved
-further with temperature, so the drift row failed at ss_hot (−23.0 mV).
+frequency noise is 2.2 to 3.0·10³ Hz²/Hz at the three corners and every lock point budgeted, so the
+same noise is the most time at N = 16. A ring of twice the devices was
+quieter still (7.2, 6.1 and 7.0 ps for the ring, run ``build/signoff/vco_a1`` on commit
+2eefc62), but it ran 6 % slower at the same current and moved further with temperature, so the
+drift row failed at ss_hot (−23.0 mV).
 
-The starving bias branch xnp and xpp carries I_t, as xnd does. At I_t/4 its noise against its
-current was four times that of xnd, and it gave 44 % of the chain's noise at 1 MHz at tt. The
-chain's noise at 1 MHz now comes mostly from the tail diode xnd and from the unit-current device
-xu of the bias (xnd 32 % and xu 21 % at tt, xu 35 % and xnd 20 % at ss_hot, xnd 33 % and xu
-16 % at ff_cold, run ``build/signoff/jit2``). The candidates left are a filter on the unit-current device's gate line
-(iunit), whose current is static once the band is chosen, and xu with the band DAC's devices at
-a longer length and the same W/L. A wider loop would lower both shares
-too, but f_c at ff_cold already sits near the design's 2.8 MHz (2.758 MHz).
+The unit current reaches the oscillator through xu's gate, whose noise the oscillator's base and
+band mirrors copy into I_t. xu and each mirror unit run at W/L 8 (40/5 µm), twice the
+overdrive of the earlier 16/1 µm, which halves their white noise against their current, and
+their gate area cuts the flicker. A 20 kΩ rppd from the bias buffer's output to iunit works into
+the mirrors' own gate as a filter below the loop's bandwidth. With the mirrors at 5 µm a band
+change moved iunit through the switched-off mirrors' channel charge, so an unused band's
+current is taken to vss by a dump switch and the mirror stays saturated. At 1 MHz the chain's
+noise now comes mostly from the tail diode xnd (44 to 46 %), then the filter resistor (11 to
+14 %) and the V-to-I converter's xpc and xpd (6 to 8 % each), at the points of lowest f_c. The candidates left are xnd with
+the starving mirrors it feeds, at a longer length or a higher overdrive, which changes the
+ring, and a wider loop, which f_c at ff_cold (2.71 MHz) leaves little room for.
 
 Checks and limits of the estimate
 ---------------------------------
 
-Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.93 to 1.06 of
-the smaller kicks' sensitivity (0.84 at one phase at tt), so the kicks are in the linear range.
-The ring in the kick deck runs 0.06 to 0.08 % above N·f_ref at every corner. With 200 steps a
-period in place of 100, the ring's white noise from the same 40 kicks moved by 0.8 % (tt, band 3
-at vctrl 0.466 V, oscillator schematic, the kick deck run alone). The
-even and the odd kicks give white noise within 1.4 to 3.1 % of each other, and the five jitter
-runs take 45 to 48 s of CPU a corner (bench ``model`` in the fresh-clone run of commit 7b10481).
+Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.96 to 1.09 of
+the smaller kicks' sensitivity, so the kicks are in the linear range. The ring in the kick deck
+runs within 0.08 % of N·f_ref at every corner. With 200 steps a period in place of 100, the
+ring's white noise from the same 40 kicks moved by 0.8 % (tt, band 3 at vctrl 0.466 V,
+oscillator schematic, the kick deck run alone, before the loads of the loop were added). The even
+and the odd kicks give white noise within 2.3 to 3.3 % of each other (runs above).
 
 The budget leaves out the level restorer's load on r3, the noise of the level restorer, the
 output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves by
 0.665 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, commit 3946ed7, as in
-the datasheet's Integration table), so 1 mV of supply noise inside the loop's bandwidth is 0.67 MHz
-of frequency error before the loop corrects it. The budget is taken at the corner's own N and the lock point of the loop bench's preset
-band, not at every N and band, and the oscillator's noise is shaped by the sampled gain as if it
-were sampled too. The split between the starving gates is measured with 5 mV steps, so it is
-the split of small moves around the lock point.
+the datasheet's Integration table), so 1 mV of supply noise inside the loop's bandwidth is 0.67
+MHz of frequency error before the loop corrects it. The oscillator's noise is shaped by the
+sampled gain as if it were sampled too. The split between the starving gates is measured with
+5 mV steps, so it is the split of small moves around the lock point.
