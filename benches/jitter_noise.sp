@@ -5,8 +5,7 @@ vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 
 * the oscillator feeds the pump reference as in the loop
-xvco vctrl band0 band1 band2 iunit iamp nref vco_out vdd 0 vco
-vref icp_ref nref 0
+xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * vco_out loads as in the loop: the output buffer with its gate open into the clock tree
 * root, and the prescaler dividing by 4. The counter is left out, since its operating point
@@ -46,10 +45,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let ip = i(vctrl)
-let ir = i(vref)
 let vn = v(xvco.nsum)
 let vp = v(xvco.pst)
-echo "jitter_op $&ip $&ir $&vn $&vp"
+echo "jitter_op $&ip $&vn $&vp"
 ac lin 1 1k 1k
 let gn = real(v(xvco.nsum))
 let gp = real(v(xvco.pst))
