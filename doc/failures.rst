@@ -977,6 +977,12 @@ with the bias start bench run the same way.
   add about 2150 µm² of active area (W·(L + 0.8 µm) summed over bias, oscillator, PFD, divider
   and output buffer, 3925 against 1770 µm²), an estimate, since only the pump is drawn.
 
+- The ring's starving mirrors at half their width (xnd, xnp, xpp, xcp, xrg, xrl and the six
+  starving devices), for twice the overdrive, on commit bc30f88 (``signoff sim
+  signoff/sibpll.toml model --corner tt``): the bands ran 16 to 20 % slower (band 7 up to 1.171
+  GHz at tt, so about 0.99 GHz at ss_hot, under row range_high), and the kick deck found no
+  falling edge of r2 in one stretch at N = 16, band 4. Not kept.
+
 Not met: all ten lock points at ss_hot, budgeted outside the bench, showed that the lowest
 divide ratio, not the lowest f_c, sets the worst total (13.68 ps at N = 16 against 12.70 ps at
 N = 18), and the bench now takes that point as well (commit f77b140). There the model bench gives
