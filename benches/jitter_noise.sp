@@ -5,12 +5,17 @@ vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 
 * the oscillator feeds the pump reference as in the loop
-xvco vctrl band0 band1 band2 iunit iamp nref vco_out vdd 0 vco
-vref icp_ref nref 0
-xload1 nl1 vco_out vdd 0 sg13g2_inv_4
-xload2 nl2 vco_out vdd 0 sg13g2_inv_1
-cl1 nl1 0 20f
-cl2 nl2 0 5f
+xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
+
+* vco_out loads as in the loop: the output buffer with its gate open into the clock tree
+* root, and the prescaler dividing by 4. The counter is left out, since its operating point
+* would not converge at ff_cold, and 8 fF stands for its eight clock gates.
+xtie_en clk_en vdd 0 sg13g2_tiehi
+xout vco_out clk_en clk_out vdd 0 outbuf
+cclock_root clk_out 0 200f
+xtie_mc mc vdd 0 sg13g2_tielo
+xpre vco_out mc pre_out vdd 0 prescaler
+cpre_load pre_out 0 8f
 
 * both pump branches on, vctrl held at the lock voltage
 vup up 0 {vdd}
@@ -40,10 +45,9 @@ set wr_singlescale
 set wr_vecnames
 op
 let ip = i(vctrl)
-let ir = i(vref)
 let vn = v(xvco.nsum)
 let vp = v(xvco.pst)
-echo "jitter_op $&ip $&ir $&vn $&vp"
+echo "jitter_op $&ip $&vn $&vp"
 ac lin 1 1k 1k
 let gn = real(v(xvco.nsum))
 let gp = real(v(xvco.pst))
@@ -66,7 +70,7 @@ destroy all
 * every device's share at 1 MHz
 noise v(chain) vctrl lin 1 1meg 1meg 1
 setplot noise1
-print all
+print all > jitter_shares.txt
 destroy all
 noise v(sense) vin dec 2 1k 100meg 1
 setplot noise1

@@ -5,11 +5,19 @@ oscillator device noise into the first ring node at instants of the cycle
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
-xload1 nl1 vco_out vdd 0 sg13g2_inv_4
-xload2 nl2 vco_out vdd 0 sg13g2_inv_1
-cl1 nl1 0 20f
-cl2 nl2 0 5f
-vicp icp_ref 0 {vdd-0.5}
+
+* vco_out loads as in the loop: the output buffer with its gate open into the clock tree
+* root, and the prescaler dividing by 4. The counter is left out, since its operating point
+* would not converge at ff_cold, and 8 fF stands for its eight clock gates.
+xtie_en clk_en vdd 0 sg13g2_tiehi
+xout vco_out clk_en clk_out vdd 0 outbuf
+cclock_root clk_out 0 200f
+xtie_mc mc vdd 0 sg13g2_tielo
+xpre vco_out mc pre_out vdd 0 prescaler
+cpre_load pre_out 0 8f
+
+* the pump's reference diode on icp_ref, the pump idle as between pulses in lock
+xcp 0 vdd 0 vdd icp_ref iamp vdd 0 vmid vctrl vdd 0 cp
 
 * ring nodes and starving gates held at the instant's voltages. The gates are held so that
 * the unit-current chain, which the budget takes from its own deck, adds nothing here.
