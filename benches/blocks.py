@@ -217,6 +217,10 @@ def transfer_run(corner, name, vctrl, reference):
     (folder / TRANSFER_INCLUDE).write_text(".param pfd_vctrl=%.6f pfd_icp=%.6e\n" % (vctrl, reference))
     log, cpu, _ = run(corner, "pfd_gain", name=name)
     note("%s ran in %.0f s of CPU" % (name, cpu))
+    edges = transfer.read_edges(log)
+    note("%s: fdiv driver %.1f ps behind the reference's, taken out to %.2f ps; rise of ref %.0f ps and "
+         "fdiv %.0f ps" % (name, edges.skew_s * 1e12, edges.worst_s * 1e12, edges.ref_rise_s * 1e12,
+                           edges.fdiv_rise_s * 1e12))
     return transfer.read(log, vctrl)
 
 

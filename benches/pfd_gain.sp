@@ -10,7 +10,10 @@ Rpfd vdd_pfd_src vdd_pfd 1
 * reference edges every 20 ns from 10 ns, each fdiv offset twice in a row after a first
 * comparison at zero that follows the operating point and is left out:
 * 0 +10p -10p +25p -25p +50p -50p +100p -100p +300p -300p
-* then up alone from 470 ns to fdiv at 480 ns, and down alone from 490 ns to ref at 500 ns
+* then up alone from 470 ns to fdiv at 480 ns, and down alone from 490 ns to ref at 500 ns.
+* The slower source is delayed by the drivers' skew, which a first run measures, so that the
+* offsets hold at the PFD's inputs.
+.param pfd_skew=0
 Vref ref_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n 0 30.0000n 0 30.0300n {vdd}
 + 40.0000n {vdd} 40.0300n 0 50.0000n 0 50.0300n {vdd} 60.0000n {vdd} 60.0300n 0 70.0000n 0
 + 70.0300n {vdd} 80.0000n {vdd} 80.0300n 0 90.0000n 0 90.0300n {vdd} 100.0000n {vdd} 100.0300n 0
@@ -25,7 +28,7 @@ Vref ref_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n 0
 + 390.0000n 0 390.0300n {vdd} 400.0000n {vdd} 400.0300n 0 410.0000n 0 410.0300n {vdd} 420.0000n {vdd}
 + 420.0300n 0 430.0000n 0 430.0300n {vdd} 440.0000n {vdd} 440.0300n 0 450.0000n 0 450.0300n {vdd}
 + 460.0000n {vdd} 460.0300n 0 470.0000n 0 470.0300n {vdd} 480.0000n {vdd} 480.0300n 0 500.0000n 0
-+ 500.0300n {vdd})
++ 500.0300n {vdd}) td={max(pfd_skew, 0)}
 Vfdiv fdiv_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n 0 30.0000n 0 30.0300n {vdd}
 + 40.0000n {vdd} 40.0300n 0 50.0000n 0 50.0300n {vdd} 60.0000n {vdd} 60.0300n 0 70.0100n 0
 + 70.0400n {vdd} 80.0100n {vdd} 80.0400n 0 90.0100n 0 90.0400n {vdd} 100.0100n {vdd} 100.0400n 0
@@ -40,9 +43,17 @@ Vfdiv fdiv_src 0 pwl(0.0000n 0 10.0000n 0 10.0300n {vdd} 20.0000n {vdd} 20.0300n
 + 390.3000n 0 390.3300n {vdd} 400.3000n {vdd} 400.3300n 0 410.3000n 0 410.3300n {vdd} 420.3000n {vdd}
 + 420.3300n 0 429.7000n 0 429.7300n {vdd} 439.7000n {vdd} 439.7300n 0 449.7000n 0 449.7300n {vdd}
 + 459.7000n {vdd} 459.7300n 0 480.0000n 0 480.0300n {vdd} 485.0000n {vdd} 485.0300n 0 490.0000n 0
-+ 490.0300n {vdd})
-Xref ref ref_src vdd 0 sg13g2_buf_1
-Xfdiv fdiv fdiv_src vdd 0 sg13g2_buf_1
++ 490.0300n {vdd}) td={max(-pfd_skew, 0)}
+
+* inputs driven as in the loop: ref through a kit buffer, fdiv by the counter's output
+* inverter into the counter's own gates and wire and the logic's input. The PFD sees the
+* slow fdiv edge about 30 ps after its mid-supply crossing at tt, so edges of equal speed
+* would move the zero of net charge by that much.
+Xref ref ref_src vdd 0 sg13g2_buf_2
+Xfdivu fdivu fdiv_src vdd 0 sg13g2_inv_1
+XNfdiv fdiv fdivu 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XPfdiv fdiv fdivu vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+cfdiv fdiv 0 17f $ rise of 66, 92 and 46 ps at tt, ss_hot and ff_cold, as fdiv in the loop
 
 Xdut ref fdiv up upb dn dnb vdd_pfd 0 pfd
 
@@ -63,6 +74,25 @@ Rhold vctrl hold 1
 .options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18
 .control
 set num_threads=1
+
+* skew of the two drivers at the first comparison, at zero offset
+tran 1p 20n 0 50p
+let half = 0
+meas tran half avg v(vdd_src) from=1n to=9n
+let half = half/2
+let tref = 0
+let tfdiv = 0
+meas tran tref when v(ref)=$&half rise=1
+meas tran tfdiv when v(fdiv)=$&half rise=1
+if tref = 0 | tfdiv = 0
+  echo pfd_gain_failed no input edges in the skew run
+  quit 1
+end
+let skew = tfdiv - tref
+set skew = "$&skew"
+alterparam pfd_skew = $skew
+reset
+
 * steps of up to 50 ps give the charges of 5 ps steps within 0.01 fC at a third of the CPU
 tran 1p 502n 0 50p
 let tend = time[length(time) - 1]
@@ -91,6 +121,40 @@ let offsets[19] = 300p
 let offsets[20] = 300p
 let offsets[21] = -300p
 let offsets[22] = -300p
+
+* offsets at the PFD's inputs, each within 0.5 ps of its nominal one
+let half = 0
+meas tran half avg v(vdd_src) from=1n to=9n
+let half = half/2
+let worst = 0
+let k = 0
+while k < 23
+  let edge = k + 1
+  let tref = 0
+  let tfdiv = 0
+  meas tran tref when v(ref)=$&half rise=$&edge
+  meas tran tfdiv when v(fdiv)=$&half rise=$&edge
+  if tref = 0 | tfdiv = 0
+    echo pfd_gain_failed no input edges at comparison $&k
+    quit 1
+  end
+  let miss = abs(tfdiv - tref - offsets[k])
+  if miss > worst
+    let worst = miss
+  end
+  let k = k + 1
+end
+let rref = 0
+let rfdiv = 0
+let low = 0.4*half
+let high = 1.6*half
+meas tran rref trig v(ref) val=$&low rise=2 targ v(ref) val=$&high rise=2
+meas tran rfdiv trig v(fdiv) val=$&low rise=2 targ v(fdiv) val=$&high rise=2
+echo pfd_edges $skew $&worst $&rref $&rfdiv
+if worst > 0.5p
+  echo pfd_gain_failed an offset at the inputs is $&worst off
+  quit 1
+end
 
 * charge into vctrl over each whole period, so a steady leak is the same in every one
 let k = 1

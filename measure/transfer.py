@@ -15,12 +15,27 @@ OFFSETS_S = tuple(ps * 1e-12 for ps in (-300, -100, -50, -25, -10, 0, 10, 25, 50
 # the held vctrl that the bench reports must be the one asked for
 VCTRL_TOLERANCE_V = 5e-3
 
+# offsets at the PFD's inputs against the nominal ones
+OFFSET_TOLERANCE_S = 0.5e-12
+
 
 @dataclass(frozen=True)
 class Interval:
     low_s: float
     high_s: float
     gain: float
+
+
+@dataclass(frozen=True)
+class InputEdges:
+    """The PFD's inputs in the bench: the skew of the fdiv driver behind the reference's, which
+    the bench takes out, the largest offset error left at the inputs, and the 20 to 80 % rise
+    times of both."""
+
+    skew_s: float
+    worst_s: float
+    ref_rise_s: float
+    fdiv_rise_s: float
 
 
 @dataclass(frozen=True)
@@ -207,3 +222,21 @@ def _offset_index(offset):
         if abs(offset - known) < 0.5e-12:
             return index
     raise MeasureError(f"pfd_gain: offset {offset * 1e12:.2f} ps is not one of the bench's")
+
+
+def read_edges(log):
+    """The bench's `pfd_edges SKEW WORST REF_RISE FDIV_RISE` line, checked."""
+    lines = read_points(log, "pfd_edges", ("skew", "worst", "ref_rise", "fdiv_rise"))
+    if len(lines) != 1:
+        raise MeasureError(f"pfd_gain: {len(lines)} pfd_edges lines, expected 1")
+    if not all(math.isfinite(x) for x in lines[0]):
+        raise MeasureError("pfd_gain: an input edge figure is not finite")
+    edges = InputEdges(*(float(x) for x in lines[0]))
+    if not 0 <= edges.worst_s <= OFFSET_TOLERANCE_S:
+        raise MeasureError(f"pfd_gain: an offset at the PFD's inputs is {edges.worst_s * 1e12:.2f} ps "
+                           f"from its nominal one, over {OFFSET_TOLERANCE_S * 1e12:.1f} ps")
+    for name in ("ref_rise_s", "fdiv_rise_s"):
+        value = getattr(edges, name)
+        if not 0 < value < 1e-9:
+            raise MeasureError(f"pfd_gain: {name[:-2].replace('_', ' ')} time {value!r} s out of range")
+    return edges

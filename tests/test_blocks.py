@@ -206,7 +206,8 @@ def transfer_log(vctrl, gain_near_lock=1.6):
         return 65e-6 * 1e-12 * (ps + (gain_near_lock - 1) * max(-10, min(10, ps)))
     lines = ["pfd_charge %d %.4e %.6e" % (k + 1, ps * 1e-12, charge(ps))
              for k, ps in enumerate((0, 10, -10, 25, -25, 50, -50, 100, -100, 300, -300))]
-    return "\n".join(lines + ["pfd_dc 6.5e-05 6.5e-05", "pfd_vctrl %.6f" % vctrl]) + "\n"
+    edges = "pfd_edges 3.0e-11 1.0e-13 1.6e-11 6.5e-11"
+    return "\n".join([edges] + lines + ["pfd_dc 6.5e-05 6.5e-05", "pfd_vctrl %.6f" % vctrl]) + "\n"
 
 
 # gain near lock of the transfer at the low window end, at the lock vctrl and at the high end
@@ -312,6 +313,19 @@ def test_model_bench_refuses_a_charge_transfer_without_dc_currents(tmp_path, mon
         return (log.replace("pfd_dc", "pfd_dx") if bench == "pfd_gain" else log), cpu, folder
     monkeypatch.setattr(blocks, "run", lost)
     with pytest.raises(MeasureError, match="no pfd_dc"):
+        blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
+
+
+def test_model_bench_refuses_a_transfer_with_its_input_offsets_off(tmp_path, monkeypatch):
+    runs = fake_runs(tmp_path)
+
+    def skewed(corner, bench, **kwargs):
+        log, cpu, folder = runs(corner, bench, **kwargs)
+        if kwargs.get("name") == "pfd_gain_high":
+            log = log.replace("pfd_edges 3.0e-11 1.0e-13", "pfd_edges 3.0e-11 2.0e-12")
+        return log, cpu, folder
+    monkeypatch.setattr(blocks, "run", skewed)
+    with pytest.raises(MeasureError, match="2.00 ps from its nominal one"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 

@@ -70,6 +70,39 @@ def test_measured_transfer_of_the_drawn_pump():
     assert interval.gain == pytest.approx(1.667, abs=0.002)
 
 
+
+def test_measured_transfer_at_lock_with_the_loop_edges():
+    text = (CASES / "pfd_gain_lock_tt.log").read_text()
+    result = transfer.read(text, 0.6227)
+    assert result.i_up == pytest.approx(49.0286e-6) and result.i_down == pytest.approx(50.5182e-6)
+    assert result.gain_min == pytest.approx(0.956, abs=0.002)
+    assert result.gain_max == pytest.approx(1.094, abs=0.002)
+    assert result.lock_offset() == pytest.approx(-0.23e-12, abs=0.05e-12)
+    assert result.lock_side() == "down"
+    edges = transfer.read_edges(text)
+    assert edges.skew_s == pytest.approx(29.29e-12)
+    assert edges.worst_s == pytest.approx(0.03e-12)
+    assert edges.ref_rise_s == pytest.approx(16.05e-12, abs=0.01e-12)
+    assert edges.fdiv_rise_s == pytest.approx(64.44e-12, abs=0.01e-12)
+
+
+EDGES = "pfd_edges 2.929E-11 3E-14 1.60458E-11 6.4444E-11\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no pfd_edges"),
+    (EDGES + EDGES, "2 pfd_edges lines"),
+    (EDGES.replace("6.4444E-11", ""), "expected 4"),
+    (EDGES.replace("2.929E-11", "2.9x-11"), "not a number"),
+    (EDGES.replace("3E-14", "6E-13"), "0.60 ps from its nominal one"),
+    (EDGES.replace("3E-14", "-3E-14"), "from its nominal one"),
+    (EDGES.replace("1.60458E-11", "0"), "ref rise"),
+    (EDGES.replace("6.4444E-11", "2E-09"), "fdiv rise"),
+])
+def test_garbled_missing_or_offset_input_edges_fail(text, message):
+    with pytest.raises(MeasureError, match=message):
+        transfer.read_edges(text)
+
 def gains_to_charges(gains):
     """Charges in C at the sorted offsets for interval gains at the pump current, zero at zero offset."""
     offsets = [x * 1e12 for x in transfer.OFFSETS_S]
