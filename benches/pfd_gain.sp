@@ -59,6 +59,14 @@ Xdut ref fdiv up upb dn dnb vdd_pfd 0 pfd
 
 * pump with its own bias, enabled, vctrl held
 xbias iunit iamp vmid vdd 0 bias
+
+* the oscillator's mirror gates on iunit and iamp, as in the loop. Unloaded, iunit leaves the
+* bias's vmid loop ringing at ff_cold, and vmid reaches vctrl through the open preset switch.
+xlb 0 iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ base current mirror
+xlu0 0 iunit vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ band mirrors
+xlu1 0 iunit vdd vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xlu2 0 iunit vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+xla vdd iamp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ amplifier bias
 Iicp icp_src 0 {pfd_icp}
 Ricp icp_ref icp_src 1k
 cicp icp_ref 0 20f $ wire estimate

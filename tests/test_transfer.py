@@ -74,16 +74,16 @@ def test_measured_transfer_of_the_drawn_pump():
 def test_measured_transfer_at_lock_with_the_loop_edges():
     text = (CASES / "pfd_gain_lock_tt.log").read_text()
     result = transfer.read(text, 0.6227)
-    assert result.i_up == pytest.approx(49.0286e-6) and result.i_down == pytest.approx(50.5182e-6)
+    assert result.i_up == pytest.approx(49.0179e-6) and result.i_down == pytest.approx(50.5198e-6)
     assert result.gain_min == pytest.approx(0.956, abs=0.002)
     assert result.gain_max == pytest.approx(1.094, abs=0.002)
-    assert result.lock_offset() == pytest.approx(-0.23e-12, abs=0.05e-12)
+    assert result.lock_offset() == pytest.approx(-0.21e-12, abs=0.05e-12)
     assert result.lock_side() == "down"
     edges = transfer.read_edges(text)
-    assert edges.skew_s == pytest.approx(29.29e-12)
-    assert edges.worst_s == pytest.approx(0.03e-12)
-    assert edges.ref_rise_s == pytest.approx(16.05e-12, abs=0.01e-12)
-    assert edges.fdiv_rise_s == pytest.approx(64.44e-12, abs=0.01e-12)
+    assert edges.skew_s == pytest.approx(29.35e-12)
+    assert edges.worst_s == pytest.approx(0.1e-12)
+    assert edges.ref_rise_s == pytest.approx(16.07e-12, abs=0.01e-12)
+    assert edges.fdiv_rise_s == pytest.approx(64.54e-12, abs=0.01e-12)
 
 
 EDGES = "pfd_edges 2.929E-11 3E-14 1.60458E-11 6.4444E-11\n"
