@@ -806,6 +806,8 @@ because the replica amplifier's recovery from the previous pulses is not the sam
 change of the simulator's tolerances or a direct source on vctrl did not change it, so it is in
 the circuit. The bench therefore compares every offset twice in a row and averages the two
 charges, which is what the loop sees, since its bandwidth averages over tens of comparisons.
+The spread was later traced to the bench itself, whose bias output iunit carried none of the
+oscillator's mirror gates (`Static phase offset of the PFD and pump bench`_).
 
 Charge transfer before and after the static drivers
 ----------------------------------------------------
@@ -1180,3 +1182,156 @@ comes with vctrl and not with the current: the same bench with 65 µA at 0.30 V 
 of the bench deck alone through each corner's netlist of those runs, not kept). Still open: no
 change to the PFD or the pump was made or tried here. Bandwidth and phase margin, which take each
 lock point's own gain, stay met (1.731 to 2.722 MHz, at least 60.1°).
+Later entries (`Static phase offset of the PFD and pump bench`_ and the three after it) take the
+transfer again with the PFD's inputs and the bias loaded as in the loop and record what was tried.
+
+Static phase offset of the PFD and pump bench
+---------------------------------------------
+
+The loop model settled 19 to 38 ps later than the transistor loop: the bench's zero of net charge
+at the lock vctrl was 24.5, −5.6 and 21.7 ps (tt, ss_hot, ff_cold, ``signoff sim
+signoff/sibpll.toml model`` on commit f98e63f, at ss_hot on 6b0c3db), and the transistor lock run
+settled at −2.3, −39.9 and 4.3 ps over its judged cycles (``signoff sim signoff/sibpll.toml loop``
+at each corner on commit 6cd1b16). The cause is the edge of fdiv. In the loop the counter's output
+inverter drives fdiv into the counter's own gates and wire, the control logic's input and the
+PFD, which gives a 20 to 80 % rise of 66, 90 and 48 ps (read from the lock runs' waveforms at
+their 20 ps steps), while the reference comes through sg13g2_buf_2 in 16 to 22 ps. The bench drove
+both inputs through sg13g2_buf_1 in 20 ps. The PFD's down flip-flop sets only once fdiv has turned
+its series NMOS well on, so it sees a slow edge well after its mid-supply crossing. At tt, fdiv
+through an inverter of the counter's output size into 20 fF (73 ps rise) moved the zero of net
+charge, read at the PFD's inputs, from 24.5 to −3.5 ps.
+
+The bench now drives ref through sg13g2_buf_2 and fdiv through sg13g2_inv_1 and an inverter of the
+counter's output size into 17 fF, which gives a rise of 65, 90 and 45 ps at tt, ss_hot and
+ff_cold. The two drivers differ in delay by 29.4, 41.5 and 19.8 ps, so a 20 ns run first
+measures that skew at zero offset and the main run delays the faster source by it. The bench
+then checks every comparison's offset at the PFD's inputs (mid-supply crossings, the loop's
+definition) and fails if one lies more than 0.5 ps from its nominal value (0.1 ps in the runs
+below). Neither the reference current from the oscillator's tail copy nor the filter in place of
+the held vctrl was needed.
+
+A second difference showed at ff_cold, where two identical comparisons in a row differed by up to
+0.47 fC (−3.87 and −3.41 fC at −100 ps and 0.30 V). The bench left the bias's iunit output with
+only its 20 fF of wire, where the loop hangs the oscillator's base and band mirror gates on it.
+Unloaded, the bias's vmid loop rang after each comparison and reached vctrl through the open
+preset switch. A vdd without its 1 Ω, a Miller capacitor of 17 µm square or a zero resistor twice
+as long changed nothing, and 10 pF on vmid stopped it. The bench now loads iunit and iamp with
+copies of the oscillator's mirror gates, and the two comparisons at each offset repeat within
+0.02 fC at ff_cold.
+
+The bench deck of commit 23343d0 was run alone through each corner's header of the model bench,
+with the PFD schematic and the pump extracted by ``make extracted`` on the same commit, with the
+reference currents of the runs above. The model's static offset was taken with
+``modelrun.static_offset`` on those runs' fits with the new transfers in place, and bandwidth and
+phase margin on those transfers and the runs' band tables (the model bench itself was not run,
+so its other figures are the earlier ones):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - zero of net charge at the lock vctrl, before (ps)
+     - 24.5
+     - −5.6
+     - 21.7
+   * - zero of net charge at the lock vctrl, now (ps)
+     - −0.2
+     - −40.0
+     - 5.6
+   * - model's static offset, now (ps)
+     - −0.2
+     - −40.2
+     - 5.6
+   * - transistor lock run (ps)
+     - −2.3
+     - −39.9
+     - 4.3
+   * - slopes at 0.30 V
+     - 0.768 to 1.172
+     - 0.831 to 1.085
+     - 0.721 to 1.334
+   * - slopes at the lock vctrl
+     - 0.956 to 1.094
+     - 0.935 to 1.088
+     - 0.852 to 1.155
+   * - slopes at 0.80 V
+     - 0.929 to 1.094
+     - 0.930 to 1.063
+     - 0.939 to 1.120
+   * - bandwidth, phase margin
+     - 2.163 to 2.337 MHz, 60.7°
+     - 1.742 to 2.010 MHz, 60.9°
+     - 2.516 to 2.642 MHz, 60.1°
+
+The model now settles within 2.1 ps of the transistors at every corner. Rows pfd_gain_low and
+pfd_gain_high miss at 0.30 V at every corner, by more than with the earlier drivers (0.806 to
+1.348), and ff_cold also misses at its lock vctrl.
+
+The miss at 0.30 V has one main cause. While only one pulse is on, the replica amplifier lets
+idle move by up to 23 mV from vctrl (+300 ps at tt), and when the second pulse starts, its
+source node, which followed idle through the idle-side switch, is moved to vctrl. At 0.30 V the
+down switch runs in deep triode, so sd follows whichever node it is switched to, and its charge
+goes into vctrl. At tt the up pulse of +300 ps delivered 6.62 fC more than that of +100 ps,
+against 7.54 fC at the DC current: aligned on the fdiv edge, the difference reached 7.9 fC while
+only the up pulse was on and lost 1.4 fC in the 150 ps after the down switch turned on, when sd
+sat 17 mV lower in the longer comparison. At the lock vctrl sd sits 0.1 V below vctrl and the
+same two comparisons differ by 9.55 fC against 9.80 fC.
+
+Transfer at the window ends: PFD reset pulse
+--------------------------------------------
+
+Attempt 1. The PFD's two reset delay inverters were made 0.8 µm and 0.3 µm long instead of
+0.5 µm (``ip/pfd.sp``), on the bench deck of commit 51252bd, which drives the inputs as in the
+loop but leaves iunit unloaded, at tt and 0.30 V. The slopes were 0.770 to 1.163 with the longer
+pulse and 0.780 to 1.268 with the shorter one, against 0.768 to 1.172. The pulse length does not
+reach the charge that the second pulse's switch moves, and a shorter pulse ends before the
+drivers settle. Not kept.
+
+Transfer at the window ends: wider down current source
+------------------------------------------------------
+
+Attempt 2. The pump's down source xnd and its diode xnr were made twice as wide at the same
+length, so that xnd stays further out of triode at 0.30 V, in the merged extracted netlist (not
+drawn), on the same deck. The slopes at 0.30 V were 0.749 to 1.159 at tt and 0.740 to 1.406 at
+ff_cold, against 0.768 to 1.172 and 0.742 to 1.412. Not kept.
+
+Transfer at the window ends: capacitor on idle
+----------------------------------------------
+
+Attempt 3. A cap_cmim of 36.5 µm square (2 pF) from idle to vss was added to the pump in the
+merged extracted netlist (not drawn), so that idle moves less while one pulse is on. The tt and
+ss_hot figures are from the deck of commit 51252bd, whose comparisons repeat within 0.01 fC at
+those corners, and the ff_cold figures from that of 23343d0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slopes
+     - tt
+     - ss_hot
+     - ff_cold
+   * - at 0.30 V
+     - 0.955 to 1.115
+     - 0.960 to 1.092
+     - 0.958 to 1.174
+   * - at the lock vctrl
+     - 0.994 to 1.113
+     - 0.984 to 1.094
+     - 0.983 to 1.170
+   * - at 0.80 V
+     - 0.985 to 1.102
+     - 0.988 to 1.078
+     - 0.987 to 1.111
+   * - zero of net charge at the lock vctrl (ps)
+     - −1.2
+     - −39.5
+     - 10.1
+
+Rows pfd_gain_low and pfd_gain_high would hold at tt and ss_hot. At ff_cold the slope from −50 to
+−25 ps stays at 1.174 at 0.30 V (1.181 with 4 pF) and 1.170 at the lock vctrl. Not kept: the capacitor would have to be
+drawn in ``layout/cp.tcl`` and checked in ``signoff run signoff/cp.toml``, and it does not make
+the rows hold at ff_cold. Still open: rows pfd_gain_low and pfd_gain_high miss at every corner
+with the present pump and PFD.

@@ -78,13 +78,23 @@ vctrl sees the pump current of the loop there. The three runs follow the oscilla
 table sets them, and run side by side. The reference edges come every 20 ns and fdiv follows each
 with an offset of 0, ±10, ±25, ±50, ±100 and ±300 ps (fdiv late positive), each offset twice in a
 row, and the net charge into vctrl is integrated over each whole period. The two charges of an
-offset are averaged, because at ff_cold two identical comparisons in a row differ by up to ±0.25
-fC with the replica amplifier's recovery (``doc/failures.rst``). A first comparison at zero
-offset, which follows the operating point, is left out. The bench then holds fdiv back for 10 ns
-after a reference edge, and the reference for 10 ns after an fdiv edge, and averages the current
-into vctrl from 3 to 9 ns into each pulse, which gives the pump's DC up and down currents
-(``pfd_dc``), and prints the mean vctrl it held (``pfd_vctrl``), which must lie within 5 mV of the
-one asked for.
+offset are averaged. A first comparison at zero offset, which follows the operating point, is
+left out. The bench then holds fdiv back for 10 ns after a reference edge, and the reference for
+10 ns after an fdiv edge, and averages the current into vctrl from 3 to 9 ns into each pulse,
+which gives the pump's DC up and down currents (``pfd_dc``), and prints the mean vctrl it held
+(``pfd_vctrl``), which must lie within 5 mV of the one asked for.
+
+The PFD's inputs are driven as in the loop: ref through sg13g2_buf_2, and fdiv through an
+inverter of the counter's output size into 17 fF, which gives fdiv the loop's rise of 65, 90 and
+45 ps at tt, ss_hot and ff_cold. The PFD sees that slow edge about 30 ps after its mid-supply
+crossing at tt, so equal edges would move the zero of net charge by that much. A first run of
+20 ns measures the skew of the two drivers at zero offset, the main run delays the faster source
+by it, and the bench fails if any comparison's offset at the PFD's inputs, taken at mid-supply as
+the loop bench takes its phase error, lies more than 0.5 ps from its nominal value
+(``pfd_edges``: skew, largest error left, 20 to 80 % rise of ref and fdiv). The bias's iunit and
+iamp carry copies of the oscillator's mirror gates, as in the loop, because an unloaded iunit
+leaves the bias's vmid loop ringing at ff_cold, which reached vctrl through the open preset switch
+and made two identical comparisons differ by up to 0.47 fC.
 
 The slope of the net charge against the offset in each interval between adjacent offsets, as a
 fraction of the pump's DC current, is the transfer's gain in that interval. Intervals at positive
@@ -138,12 +148,13 @@ judges it. The loop bench prints it beside the static offset of the transistor l
 Transfers and loop at each corner
 ---------------------------------
 
-The table gives the transfers of ``signoff sim signoff/sibpll.toml model --corner CORNER`` at
-each corner, on commit f98e63f at tt and ff_cold and on 6b0c3db at ss_hot, which differs only in
-two rows' text (PFD schematic, pump extracted), with the transistor lock run's
-phase error over its judged cycles from the loop bench's run of commit 7b10481 beside the
-model's static offset. The zero-charge offset of the earlier bench, with vctrl held at 0.55 V and
-65 µA into the pump's reference, was 10.5, −1.2 and 19.5 ps.
+The table gives the transfers of the bench deck of commit 23343d0, run alone through the
+corner headers of ``signoff sim signoff/sibpll.toml model`` on commit f98e63f (ss_hot on
+6b0c3db) with the same lock points and reference currents (PFD schematic, pump extracted). The
+model's static offset and the loop figures are taken on those runs' fits and band tables with the
+new transfers in place, and the transistor lock run's static offset is that of ``signoff sim
+signoff/sibpll.toml loop`` on commit 6cd1b16. The model bench itself was not run on these
+transfers.
 
 .. list-table::
    :header-rows: 1
@@ -157,42 +168,35 @@ model's static offset. The zero-charge offset of the earlier bench, with vctrl h
      - N = 20, band 6, 0.472 V
      - N = 16, band 1, 0.495 V
    * - slopes at 0.30 V, at the lock vctrl and at 0.80 V
-     - 0.806 to 1.166, 0.958 to 1.109, 0.939 to 1.139
-     - 0.844 to 1.085, 0.943 to 1.091, 0.934 to 1.089
-     - 0.806 to 1.348, 0.910 to 1.216, 0.877 to 1.152
+     - 0.768 to 1.172, 0.956 to 1.094, 0.929 to 1.094
+     - 0.831 to 1.085, 0.935 to 1.088, 0.930 to 1.063
+     - 0.721 to 1.334, 0.852 to 1.155, 0.939 to 1.120
    * - zero-charge offset at 0.30 V, at the lock vctrl and at 0.80 V (ps)
-     - −4.9, 24.5, 31.8
-     - −29.0, −5.6, 18.5
-     - 5.2, 21.7, 41.5
+     - −29.3, −0.2, 7.0
+     - −63.1, −40.0, −16.0
+     - −10.8, 5.6, 24.3
    * - gain at lock over the ten lock points
-     - 1.046 to 1.123
-     - 1.039 to 1.064
-     - 0.982 to 1.223
-   * - ``bw_mhz``, ``pm_deg``
-     - 2.140 to 2.312 MHz, 60.7°
-     - 1.731 to 2.003 MHz, 60.9°
-     - 2.321 to 2.722 MHz, 60.1°
+     - 1.062 to 1.123
+     - 1.038 to 1.087
+     - 1.074 to 1.177
+   * - bandwidth, phase margin
+     - 2.163 to 2.337 MHz, 60.7°
+     - 1.742 to 2.010 MHz, 60.9°
+     - 2.516 to 2.642 MHz, 60.1°
    * - ``model_offset_ps``
-     - 24.5
-     - −5.6
-     - 21.7
-   * - transistor lock run: phase error at its start and at both ends of its judged cycles (ps)
-     - 2.2, −2.4, −7.0
-     - −36.5, −38.5, −43.7
-     - 3.6, 2.1, 2.2
+     - −0.2
+     - −40.2
+     - 5.6
+   * - transistor lock run, static offset (ps)
+     - −2.3
+     - −39.9
+     - 4.3
 
-The model settles exactly where its interpolated transfer delivers no net charge, but 19 to 38 ps
-later than the transistor lock run's judged cycles at every corner, over which that run itself
-still moves by up to 5.2 ps. The held-vctrl bench thus does not yet reproduce the loop's static
-offset, and neither the comparisons' order nor the current explains it. Twelve comparisons in a
-row at one offset give the bench's charge within 0.01 fC at tt (−1.32 fC at 0 ps, 0.03 fC at +25
-ps), and with 65 µA into the reference at the lock vctrl the zero-charge offset is 15.8 ps at tt
-and 14.9 ps at ff_cold. These were runs of the deck alone through the corner's netlist of the runs
-above, not kept. What the bench holds differently from the loop remains, namely the stiff vctrl
-and the drivers of the PFD's inputs (a kit buffer on each in the bench, the reference buffer and
-the divider in the loop). Rows pfd_gain_low and pfd_gain_high miss at the window ends (0.81 at
-0.30 V at tt and ff_cold, 0.84 at ss_hot, 1.35 at 0.30 V at ff_cold), and at ff_cold the transfer
-at the lock vctrl reaches 1.22 from 10 to 25 ps (``doc/failures.rst``).
+The model settles where its interpolated transfer delivers no net charge, within 2.1 ps of the
+transistor lock run at every corner. With the bench's earlier kit buffers on both inputs it
+settled 19 to 38 ps later (24.5, −5.6 and 21.7 ps). Rows pfd_gain_low and pfd_gain_high miss at
+0.30 V at every corner, and at ff_cold at the lock vctrl too (Design failures, "Static phase
+offset of the PFD and pump bench" and the three entries after it).
 
 Figures
 -------
