@@ -1331,7 +1331,10 @@ those corners, and the ff_cold figures from that of 23343d0:
      - 10.1
 
 Rows pfd_gain_low and pfd_gain_high would hold at tt and ss_hot. At ff_cold the slope from −50 to
-−25 ps stays at 1.174 at 0.30 V (1.181 with 4 pF) and 1.170 at the lock vctrl. Not kept: the capacitor would have to be
+−25 ps stays at 1.174 at 0.30 V (1.181 with 4 pF) and 1.170 at the lock vctrl. With the 2 pF and
+the PFD's reset delay inverters 0.8 µm long, ff_cold gives 0.957 to 1.160 at 0.30 V and 0.982 to
+1.151 at the lock vctrl, and with them 1.2 µm long 0.959 to 1.161 and 0.982 to 1.148, while the
+zero of net charge at the lock vctrl moves from 10.1 to 14.0 and 19.0 ps. Not kept: the capacitor would have to be
 drawn in ``layout/cp.tcl`` and checked in ``signoff run signoff/cp.toml``, and it does not make
 the rows hold at ff_cold. Still open: rows pfd_gain_low and pfd_gain_high miss at every corner
 with the present pump and PFD.
