@@ -441,7 +441,7 @@ open-loop runs to N·f_ref, with the preset band and swallow value.
      - Length
      - Judged or printed
    * - lock (transistors)
-     - first reference edge 2 ns ahead of the divided edge; settles for t_s (@@SETTLE@@), ten
+     - first reference edge 2 ns ahead of the divided edge; settles for t_s (1.4 µs at tt, 1.6 µs at ss_hot, 1.1 µs at ff_cold), ten
        judged cycles, a strike of +0.2 pC 10 ns later and one of −0.2 pC 0.15 µs after it
      - t_s plus 0.52 µs
      - the settle time ``settle_us`` (the first reference edge from which the phase error stays
@@ -466,7 +466,8 @@ over the same ten cycles, and it is printed beside the transistors' (they should
 starts as soon as the offset is known. Both closed runs use trap with at most 20 ps steps, KLU
 and one thread, and print their CPU time (``lock_cpu_s``, ``step_cpu_s``). Their length together,
 ``closed_loop_us``, is held at 3.0 µs a corner at most. The settle time t_s of each corner is
-@@SETTLE_RULE@@. After a 0.2 pC strike the period is back within 1 % 26 to 115 ns later, so each
+the time at which the lock run from 2 ns came within 5 ps of its final phase error (1.12, 1.38
+and 0.88 µs) plus 0.2 µs, rounded up to 0.1 µs (``doc/failures.rst``). After a 0.2 pC strike the period is back within 1 % 26 to 115 ns later, so each
 strike is watched for 0.15 µs. The model's response to the frequency step settles within 10 ps
 of its last phase error 0.61 to 0.70 µs after the step, inside the window of 0.75 µs. The strike
 currents are double exponentials of 200 ps and 50 ps, written with 1 fs time resolution. The PFD

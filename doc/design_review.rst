@@ -398,7 +398,13 @@ linear loop built from each corner's fitted values.
        room at ss_hot; on the transistors' gain it read 15.3 ps at ss_hot and up to 15.3 ps at
        ff_cold.
      - high
-     - @@K5_FIX@@
+     - The budget runs at the lowest f_c, which is also the largest share of the unit-current
+       mirrors at every corner, and at the lower-f_c point of N = 16, which a budget of all ten
+       lock points at ss_hot showed to be the worst (``doc/jitter.rst``), each with its own pump
+       gain, and judges the worst. The unit-current chain is quieter: its mirrors at W/L 8, a
+       20 kΩ rppd into their gates and switches that dump an unused band's current, so a band
+       change leaves iunit still. The 1.5 ps margin held with 0.90 of the pump gain is not met
+       (row jitter-margin of ``signoff/pending``).
      - Row jitter at the lock points that bound it (bench ``model``), its sources printed;
        ``tests/test_jitter.py``.
 
