@@ -7,19 +7,25 @@ import numpy as np
 from .spice import MeasureError
 
 
+def edge_rows(times, errors, what):
+    """Reference edge times and phase errors as checked arrays."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise MeasureError("%s: times and errors must be equal rows of two or more" % what)
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasureError("%s: a time or error is not a number" % what)
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("%s: times do not rise" % what)
+    return times, errors
+
+
 def response(times, errors, step, stop):
     """Phase error of each reference edge in [STEP, STOP) less the last value before STEP.
 
     Times are counted from the first edge in the window, the first edge that carries the step.
     """
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
-        raise MeasureError("step response: times and errors must be equal rows of two or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
-        raise MeasureError("step response: a time or error is not a number")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError("step response: times do not rise")
+    times, errors = edge_rows(times, errors, "step response")
     before = np.flatnonzero(times < step)
     inside = (times >= step) & (times < stop)
     if before.size == 0 or not inside.any():
@@ -66,14 +72,7 @@ def start_mismatch_pct(transistor, model, stop):
 
 def trajectory(times, errors, stop):
     """Phase errors of the reference edges within STOP of the first, timed from the first."""
-    times = np.asarray(times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
-        raise MeasureError("start response: times and errors must be equal rows of two or more")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
-        raise MeasureError("start response: a time or error is not a number")
-    if np.any(np.diff(times) <= 0):
-        raise MeasureError("start response: times do not rise")
+    times, errors = edge_rows(times, errors, "start response")
     inside = times - times[0] < stop
     if inside.sum() < 2:
         raise MeasureError("start response: fewer than two edges within %.4g s of the first" % stop)

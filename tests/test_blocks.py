@@ -292,39 +292,33 @@ def test_transfers_are_taken_at_the_corner_lock_point(tmp_path, monkeypatch, swa
         assert held_point(corner, name) == pytest.approx((held, (120e-6 + 60e-6 * band + held / 3.5e3) / 8))
 
 
-def test_model_bench_refuses_a_transfer_at_another_vctrl(tmp_path, monkeypatch):
+def edited_runs(tmp_path, monkeypatch, edit):
+    """Fake block runs whose log EDIT(bench, name, log) changes."""
     runs = fake_runs(tmp_path)
 
-    def moved(corner, bench, **kwargs):
+    def edited(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench, **kwargs)
-        if kwargs.get("name") == "pfd_gain_lock":
-            log = log.replace("pfd_vctrl 0.550000", "pfd_vctrl 0.450000")
-        return log, cpu, folder
-    monkeypatch.setattr(blocks, "run", moved)
+        return edit(bench, kwargs.get("name"), log), cpu, folder
+    monkeypatch.setattr(blocks, "run", edited)
+
+
+def test_model_bench_refuses_a_transfer_at_another_vctrl(tmp_path, monkeypatch):
+    edited_runs(tmp_path, monkeypatch, lambda bench, name, log: log.replace(
+        "pfd_vctrl 0.550000", "pfd_vctrl 0.450000") if name == "pfd_gain_lock" else log)
     with pytest.raises(MeasureError, match="asked for 0.5500 V"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
 def test_model_bench_refuses_a_charge_transfer_without_dc_currents(tmp_path, monkeypatch):
-    runs = fake_runs(tmp_path)
-
-    def lost(corner, bench, **kwargs):
-        log, cpu, folder = runs(corner, bench, **kwargs)
-        return (log.replace("pfd_dc", "pfd_dx") if bench == "pfd_gain" else log), cpu, folder
-    monkeypatch.setattr(blocks, "run", lost)
+    edited_runs(tmp_path, monkeypatch, lambda bench, name, log: log.replace(
+        "pfd_dc", "pfd_dx") if bench == "pfd_gain" else log)
     with pytest.raises(MeasureError, match="no pfd_dc"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
 def test_model_bench_refuses_a_transfer_with_its_input_offsets_off(tmp_path, monkeypatch):
-    runs = fake_runs(tmp_path)
-
-    def skewed(corner, bench, **kwargs):
-        log, cpu, folder = runs(corner, bench, **kwargs)
-        if kwargs.get("name") == "pfd_gain_high":
-            log = log.replace("pfd_edges 3.0e-11 1.0e-13", "pfd_edges 3.0e-11 2.0e-12")
-        return log, cpu, folder
-    monkeypatch.setattr(blocks, "run", skewed)
+    edited_runs(tmp_path, monkeypatch, lambda bench, name, log: log.replace(
+        "pfd_edges 3.0e-11 1.0e-13", "pfd_edges 3.0e-11 2.0e-12") if name == "pfd_gain_high" else log)
     with pytest.raises(MeasureError, match="2.00 ps from its nominal one"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
