@@ -12,10 +12,12 @@ from measure.spice import read_points, read_wrdata
 WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
-# the band table in two runs: folder, first and last band, first time step. The upper
-# half starts at a step fine enough for band 4 at every corner, since the top of band 3,
-# which sets it in one run, is not known there.
-TUNING_RUNS = (("vco_tune_low", 0, 3, 20e-12), ("vco_tune_high", 4, 7, 10e-12))
+# the band table in four runs side by side: folder, first and last band, first time step.
+# A run's first band starts at a step fine enough for that band at every corner, since the
+# top of the band below, which sets it in one run, is not known there (band 1 tops out at
+# 1.008 GHz and band 5 at 1.451 GHz at ff_cold, for 17 and 12 ps).
+TUNING_RUNS = (("vco_tune_0", 0, 1, 20e-12), ("vco_tune_2", 2, 3, 15e-12),
+               ("vco_tune_4", 4, 5, 10e-12), ("vco_tune_6", 6, 7, 10e-12))
 TUNING_INCLUDE = "vco_tune_bands.spice"
 TRANSFER_INCLUDE = "pfd_gain_point.spice"
 SWALLOW_VALUES = range(5)

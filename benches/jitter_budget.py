@@ -3,6 +3,7 @@ impulse sensitivity and device noise, the unit-current chain's and the pump's no
 resistor and an assumed reference, each shaped by the fitted sampled loop at that point."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -319,12 +320,20 @@ def budget(corner, table, values, cases, loop_at):
          "random jitter; r2 and r3 are taken as r1 shifted by a third of the cycle, since the three "
          "stages are drawn alike, and r3 also drives the level restorer, which this leaves out")
     budgets, spectra, cpu = [], [], {}
+    chosen = []
     for case, share, reasons in jitter.bounding_cases(table, cases):
-        point = case.point
-        label = "N %d band %d" % (point.n, point.band)
+        label = "N %d band %d" % (case.point.n, case.point.band)
         note("%s: jitter budget at vctrl %.3f V, the lock point of %s, f_c %.2f MHz, iunit's mirrors "
-             "%.0f %% of I_t" % (label, point.vctrl, " and ".join(reasons), case.f_c / 1e6, share * 100))
-        inputs, point_cpu = point_inputs(corner, table, values, point, label)
+             "%.0f %% of I_t" % (label, case.point.vctrl, " and ".join(reasons), case.f_c / 1e6, share * 100))
+        chosen.append((case, label))
+
+    # each lock point's decks run in their own folders, so the points go side by side
+    with ThreadPoolExecutor(len(chosen)) as pool:
+        futures = [pool.submit(point_inputs, corner, table, values, case.point, label) for case, label in chosen]
+        found = [future.result() for future in futures]
+
+    for (case, label), (inputs, point_cpu) in zip(chosen, found):
+        point = case.point
         loop = loop_at(point, values)
         each, total, f, shaped = jitter.budget(loop, inputs)
         note("%s: loop with %.1f uA of pump current times %.3f of charge gain, f_c %.2f MHz" % (

@@ -240,7 +240,7 @@ def fake_runs(tmp_path, ratio_log=None):
             return transfer_log(held_point(corner, name)[0], TRANSFER_GAINS[name]), 1.0, tmp_path / name
         log = logs[bench]
         if bench == "vco_tune":
-            first, last = {"vco_tune_low": (0, 3), "vco_tune_high": (4, 7)}[name]
+            first, last = {run[0]: run[1:3] for run in blocks.TUNING_RUNS}[name]
             log = "".join(line for line in log.splitlines(True)
                           if line.startswith("vco_rail") and last == 7
                           or line.startswith("vco_point") and first <= int(line.split()[1]) <= last)
@@ -364,7 +364,7 @@ def test_model_bench_refuses_a_band_table_without_its_upper_half(tmp_path, monke
 
     def lost(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench, **kwargs)
-        return ("" if kwargs.get("name") == "vco_tune_high" else log), cpu, folder
+        return ("" if kwargs.get("name") == "vco_tune_6" else log), cpu, folder
     monkeypatch.setattr(blocks, "run", lost)
     with pytest.raises(MeasureError, match="vco_rail"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
@@ -375,7 +375,7 @@ def test_model_bench_refuses_a_band_table_with_a_band_missing(tmp_path, monkeypa
 
     def short(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench, **kwargs)
-        if kwargs.get("name") == "vco_tune_high":
+        if kwargs.get("name") == "vco_tune_6":
             log = "".join(line for line in log.splitlines(True) if not line.startswith("vco_point 7"))
         return log, cpu, folder
     monkeypatch.setattr(blocks, "run", short)
@@ -386,7 +386,18 @@ def test_model_bench_refuses_a_band_table_with_a_band_missing(tmp_path, monkeypa
 def test_tuning_runs_write_their_bands(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run", fake_runs(tmp_path))
     blocks.oscillator(deckrun.Corner(corner_env(tmp_path)))
-    low = (tmp_path / "run" / "vco_tune_low" / blocks.TUNING_INCLUDE).read_text()
-    high = (tmp_path / "run" / "vco_tune_high" / blocks.TUNING_INCLUDE).read_text()
-    assert "first_band=0" in low and "last_band=3" in low
-    assert "first_band=4" in high and "last_band=7" in high
+    covered = []
+    for name, first, last, step in blocks.TUNING_RUNS:
+        text = (tmp_path / "run" / name / blocks.TUNING_INCLUDE).read_text()
+        assert "first_band=%d" % first in text and "last_band=%d" % last in text
+        assert "first_step=%g" % step in text
+        covered += range(first, last + 1)
+    assert covered == list(range(8))
+
+
+def test_each_tuning_run_starts_fine_enough_for_its_first_band():
+    # 50 steps a period at 15 % above the top of the band below at ff_cold, the fastest corner
+    tops = {2: 1.008e9, 4: 1.237e9, 6: 1.451e9}
+    for _, first, _, step in blocks.TUNING_RUNS:
+        if first in tops:
+            assert step <= 1 / (50 * 1.15 * tops[first])

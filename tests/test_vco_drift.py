@@ -91,7 +91,8 @@ def test_tuning_step_follows_the_oscillator_bench():
     firsts = {first: step for _, first, _, step in blocks.TUNING_RUNS}
     assert model.tuning_step(table, 0) == firsts[0]
     assert model.tuning_step(table, 4) == firsts[4]
-    assert model.tuning_step(table, 6) == pytest.approx(1 / (50 * 1.15 * expected_hz(5, 0.80)))
+    assert model.tuning_step(table, 6) == firsts[6]
+    assert model.tuning_step(table, 7) == pytest.approx(1 / (50 * 1.15 * expected_hz(6, 0.80)))
     assert model.tuning_step(table, 3) == pytest.approx(1 / (50 * 1.15 * expected_hz(2, 0.80)))
 
 
