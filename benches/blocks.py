@@ -12,12 +12,13 @@ from measure.spice import read_points, read_wrdata
 WINDOW = (0.30, 0.80)
 SUPPLY_SHAPES = ("step", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
-# the band table in four runs side by side: folder, first and last band, first time step.
-# A run's first band starts at a step fine enough for that band at every corner, since the
-# top of the band below, which sets it in one run, is not known there (band 1 tops out at
-# 1.008 GHz and band 5 at 1.451 GHz at ff_cold, for 17 and 12 ps).
-TUNING_RUNS = (("vco_tune_0", 0, 1, 20e-12), ("vco_tune_2", 2, 3, 15e-12),
-               ("vco_tune_4", 4, 5, 10e-12), ("vco_tune_6", 6, 7, 10e-12))
+# the band table in one run a band, side by side: folder, first and last band, first time step.
+# A run's first band starts at a step fine enough for that band at every corner, since the top
+# of the band below, which sets it in one run, is not known there: 50 steps a period at 15 %
+# above the band below's top at 0.80 V at ff_cold (0.888 to 1.552 GHz for bands 0 to 6 there)
+# asks for 19.6 to 11.2 ps.
+TUNING_RUNS = tuple(("vco_tune_%d" % band, band, band, step)
+                    for band, step in enumerate((20e-12, 18e-12, 16e-12, 14e-12, 13e-12, 12e-12, 11e-12, 10e-12)))
 TUNING_INCLUDE = "vco_tune_bands.spice"
 TRANSFER_INCLUDE = "pfd_gain_point.spice"
 SWALLOW_VALUES = range(5)

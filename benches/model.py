@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block benches of one corner, the fitted loop model and its figures, and the jitter budget."""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 from deckrun import Corner, bench_main, children_cpu, figure, note, run
@@ -12,6 +13,7 @@ from measure import fit, loopgain
 from measure.spice import read_points
 
 DRIFT_K = 25.0
+NICENESS = 5
 DRIFT_INCLUDE = "vco_drift_bands.spice"
 
 
@@ -114,6 +116,9 @@ def model_runs(corner, table, values, fit_path, cases):
 
 
 def main():
+    # the loop bench's closed runs set the length of a sign-off run, so this bench and its decks
+    # take the cores second while both run
+    os.nice(NICENESS)
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
     start = children_cpu()

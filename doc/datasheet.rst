@@ -582,18 +582,19 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
      - ngspice and Icarus
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
-oscillator bench steps vctrl every 11 ns, runs each band at 50 time steps of its expected top
-period, and averages every whole period of a 6 ns window, never counting from the first rise
-after a step. It reads within 0.14 % of a run at 5 ps steps, and it cannot count a whole period
-below about 0.42 GHz. From commit 1c18e7d on, its ring drives the loads it has in lock: the
-output buffer with its gate open into the 200 fF clock tree root, and the prescaler. The copy
-current flows into the reference diode of the pump, which is held idle with cp_en low, and a 0 V
-source in series reads it. The drift bench and the supply bench load the ring in the same way.
-The figures above come from the earlier benches, whose kit inverters and ideal source read the
-table within 0.07 % of the loaded ring (``doc/failures.rst``).
+oscillator bench takes the band table in four runs of two bands side by side. It steps vctrl
+every 11 ns, runs each band at 50 time steps of its expected top period (a run's first band at
+20, 15, 10 and 10 ps, fine enough for it at every corner), and averages every whole period of a
+6 ns window, never counting from the first rise after a step. It reads within 0.14 % of a run at
+5 ps steps, and it cannot count a whole period below about 0.42 GHz. Its ring drives the loads
+it has in lock: the output buffer with its gate open into the 200 fF clock tree root, and the
+prescaler. The copy current flows into the reference diode of the pump, which is held idle with
+cp_en low, and a 0 V source in series reads it. The drift bench, the supply bench and the jitter
+decks load the ring in the same way.
 
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
-during pump pulses, the pump's and the oscillator's power against their block budgets, and the CPU time of
-``make test``. Strikes at the oscillator's tail and starving nodes move the period far more than strikes
-at the pump output (`Strike campaign`_), and no row judges them. The README compares the charge transfer and the loop's rows on the drawn pump with its
-earlier differential drivers and with the static drivers.
+during pump pulses, the charge transfer's slope at the low end of the window (rows pfd_gain_low
+and pfd_gain_high), the jitter margin held against a lower pump gain, the pump's and the
+oscillator's power against their block budgets, the oscillator not yet drawn, and vmid still
+taken from the supply. Strikes at the oscillator's tail and starving nodes move the period far
+more than strikes at the pump output (`Strike campaign`_), and no row judges them.

@@ -1030,6 +1030,24 @@ the frequency step run of 0.85 µs the closed-loop transistor time is at most 2.
 phase step run is gone, since the lock run's trajectory from 2 ns is the phase step that row
 agree_phase compares with the model run from the same band, vctrl and phase error.
 
+CI over 30 minutes with the benches' own decks
+----------------------------------------------
+
+The first fresh-clone ``.ci/run`` with the lock run acquiring on transistors and every bench
+running its own decks (commit 898025d) ended green, with ``signoff/cp.toml`` SIGNOFF PASS and
+``signoff/sibpll.toml`` SIGNOFF OPEN on its pending rows, but took 38.4 minutes of wall time and
+179.7 minutes of CPU. The benches took 18.3 minutes, the loop benches the longest (lock runs of
+1.62 to 2.12 µs), and the faults 19.3 minutes. The sign-off command ran the fault on row
+bandwidth two corners at a time, so its copy of the model bench ran twice in a row, and that
+bench took 8.7 and 10.7 minutes: its oscillator bench was two runs of four bands, each three
+times heavier with the real loads, and its jitter budget ran its three lock points one after
+another (320 to 340 s of CPU at ff_cold, 232 s of it the kick runs).
+
+The band table is now four runs of two bands side by side, each run's first band at a step fine
+enough for it at every corner (20, 15, 10 and 10 ps), and the jitter budget's lock points run
+side by side. The model bench alone at ff_cold then took 5.2 minutes of wall time
+(``signoff sim signoff/sibpll.toml model --corner ff_cold``, commit 4f1e60a).
+
 CPU of the recorded runs of make test
 -------------------------------------
 

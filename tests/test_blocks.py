@@ -364,7 +364,7 @@ def test_model_bench_refuses_a_band_table_without_its_upper_half(tmp_path, monke
 
     def lost(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench, **kwargs)
-        return ("" if kwargs.get("name") == "vco_tune_6" else log), cpu, folder
+        return ("" if kwargs.get("name") == "vco_tune_7" else log), cpu, folder
     monkeypatch.setattr(blocks, "run", lost)
     with pytest.raises(MeasureError, match="vco_rail"):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
@@ -375,7 +375,7 @@ def test_model_bench_refuses_a_band_table_with_a_band_missing(tmp_path, monkeypa
 
     def short(corner, bench, **kwargs):
         log, cpu, folder = runs(corner, bench, **kwargs)
-        if kwargs.get("name") == "vco_tune_6":
+        if kwargs.get("name") == "vco_tune_7":
             log = "".join(line for line in log.splitlines(True) if not line.startswith("vco_point 7"))
         return log, cpu, folder
     monkeypatch.setattr(blocks, "run", short)
@@ -397,7 +397,7 @@ def test_tuning_runs_write_their_bands(tmp_path, monkeypatch):
 
 def test_each_tuning_run_starts_fine_enough_for_its_first_band():
     # 50 steps a period at 15 % above the top of the band below at ff_cold, the fastest corner
-    tops = {2: 1.008e9, 4: 1.237e9, 6: 1.451e9}
+    tops = {1: 0.888e9, 2: 1.008e9, 3: 1.124e9, 4: 1.237e9, 5: 1.347e9, 6: 1.451e9, 7: 1.552e9}
     for _, first, _, step in blocks.TUNING_RUNS:
         if first in tops:
             assert step <= 1 / (50 * 1.15 * tops[first])

@@ -92,8 +92,8 @@ def test_tuning_step_follows_the_oscillator_bench():
     assert model.tuning_step(table, 0) == firsts[0]
     assert model.tuning_step(table, 4) == firsts[4]
     assert model.tuning_step(table, 6) == firsts[6]
-    assert model.tuning_step(table, 7) == pytest.approx(1 / (50 * 1.15 * expected_hz(6, 0.80)))
-    assert model.tuning_step(table, 3) == pytest.approx(1 / (50 * 1.15 * expected_hz(2, 0.80)))
+    assert model.tuning_step(table, 7) == firsts[7]
+    assert model.tuning_step(table, 3) == firsts[3]
 
 
 def drift_log(table, calibration_bias, shifts):
