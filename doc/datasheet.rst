@@ -582,9 +582,9 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
      - ngspice and Icarus
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The
-oscillator bench takes the band table in four runs of two bands side by side. It steps vctrl
-every 11 ns, runs each band at 50 time steps of its expected top period (a run's first band at
-20, 15, 10 and 10 ps, fine enough for it at every corner), and averages every whole period of a
+oscillator bench takes the band table in one run a band, side by side. It steps vctrl every
+11 ns, runs each band at a step fine enough for 50 time steps of its expected top period at every
+corner (20 ps for band 0 down to 10 ps for band 7), and averages every whole period of a
 6 ns window, never counting from the first rise after a step. It reads within 0.14 % of a run at
 5 ps steps, and it cannot count a whole period below about 0.42 GHz. Its ring drives the loads
 it has in lock: the output buffer with its gate open into the 200 fF clock tree root, and the

@@ -389,10 +389,12 @@ linear loop built from each corner's fitted values.
      - medium
      - The transfer is measured at the corner's lock vctrl and at 0.30 and 0.80 V, and the
        model takes each lock point's gain from the transfer interpolated at its vctrl, in the
-       interval and on the side of the model's own lock offset.
-     - Rows pfd_gain_low and pfd_gain_high over the three vctrl (bench ``model``), the static
-       phase offsets ``lock_offset_ps`` and ``model_offset_ps`` of bench ``loop``, row
-       agree_frequency; ``tests/test_transfer.py``.
+       interval and on the side of the model's own lock offset. The bench drives its inputs as the
+       loop does (fdiv through a counter-sized inverter, the drivers' skew taken out), which puts
+       the model's static offset within a few ps of the transistors'.
+     - Rows pfd_gain_low and pfd_gain_high over the three vctrl (bench ``model``, not met at
+       0.30 V and listed in ``signoff/pending``), the static phase offsets ``lock_offset_ps`` and
+       ``model_offset_ps`` of bench ``loop``, row agree_frequency; ``tests/test_transfer.py``.
    * - K5
      - Row jitter was judged at one lock point a corner on the model's gain, with 0.46 ps of
        room at ss_hot; on the transistors' gain it read 15.3 ps at ss_hot and up to 15.3 ps at

@@ -1043,10 +1043,19 @@ bench took 8.7 and 10.7 minutes: its oscillator bench was two runs of four bands
 times heavier with the real loads, and its jitter budget ran its three lock points one after
 another (320 to 340 s of CPU at ff_cold, 232 s of it the kick runs).
 
-The band table is now four runs of two bands side by side, each run's first band at a step fine
-enough for it at every corner (20, 15, 10 and 10 ps), and the jitter budget's lock points run
-side by side. The model bench alone at ff_cold then took 5.2 minutes of wall time
-(``signoff sim signoff/sibpll.toml model --corner ff_cold``, commit 4f1e60a).
+The band table was then taken in four runs of two bands side by side, each run's first band at
+a step fine enough for it at every corner (20, 15, 10 and 10 ps), and the jitter budget's lock
+points ran side by side. The model bench alone at ff_cold took 5.2 minutes of wall time
+(``signoff sim signoff/sibpll.toml model --corner ff_cold``, commit 4f1e60a). In a fresh-clone
+``.ci/run`` of that commit, though, the benches took about 26 minutes: the three model benches
+and the loop benches' block decks put 20 to 24 ngspice runs on the 8 cores at first, and the
+lock runs, which set the length of the sign-off run, advanced at about 1000 s of CPU a
+microsecond until the model benches had ended. That run was stopped during its faults.
+
+The band table is now one run a band, side by side, each at a step fine enough for its band at
+every corner (20 to 10 ps), and the model bench runs its decks at a lower priority (nice 5), so
+that the loop bench's runs take the cores first while both go. The model bench alone at tt then
+took 5.6 minutes of wall time (same command, commit af7b8c5).
 
 CPU of the recorded runs of make test
 -------------------------------------
