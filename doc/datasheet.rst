@@ -461,8 +461,8 @@ open-loop runs to N·f_ref, with the preset band and swallow value.
        from the same start
 
 The model's static phase offset is the mean phase error of its run from the lock run's start
-over the same ten cycles, and it is printed beside the transistors' (they should agree within
-10 ps). The fit decks and the model run go beside the lock run, and the frequency step run
+over the same ten cycles, and it is printed beside the transistors'. In the recorded run of
+commit af7b8c5 the two agree within 2.2 ps at every corner (`Figures by corner`_). The fit decks and the model run go beside the lock run, and the frequency step run
 starts as soon as the offset is known. Both closed runs use trap with at most 20 ps steps, KLU
 and one thread, and print their CPU time (``lock_cpu_s``, ``step_cpu_s``). Their length together,
 ``closed_loop_us``, is held at 3.0 µs a corner at most. The settle time t_s of each corner is
@@ -478,14 +478,14 @@ Figures by corner
 -----------------
 
 The rows of the specification are in `Specification rows`_. The figures below are the others that
-the benches print, from the same run of ``make test`` in a fresh clone of commit 7b10481, the first
-with the 9.1 kΩ filter resistor: bench ``model`` for the block figures, the charge
-transfer of the PFD and pump and the jitter budget, and bench ``loop`` for the closed loop on
-transistors. The source column gives what each figure was simulated on: schematic for a block
-bench in ngspice on that block's schematic, extracted for a transistor run with the extracted
-pump and the other blocks from their schematics, and model for the loop model in Icarus on block
-tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 150 °C and
-−65 °C. Power is judged at tt only.
+the benches print, from the same run of ``make test`` in a fresh clone of commit af7b8c5: bench
+``model`` for the block figures, the charge transfer of the PFD and pump and the jitter budget,
+and bench ``loop`` for the closed loop on transistors. The source column gives what each figure
+was simulated on: schematic for a block bench in ngspice on that block's schematic, extracted for
+a transistor run with the extracted pump and the other blocks from their schematics, and model
+for the loop model in Icarus on block tables simulated at the corner. The drift margin at ss_hot
+and ff_cold includes 150 °C and −65 °C. Power is judged at tt only. The jitter figures are
+estimates from simulated noise sensitivities.
 
 .. list-table::
    :header-rows: 1
@@ -501,18 +501,18 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
      - 1.26 V, −40 °C, 16
      - corner
    * - band 7 with vctrl at vdd (GHz)
-     - 1.499
-     - 1.269
-     - 1.818
+     - 1.501
+     - 1.268
+     - 1.820
      - schematic
    * - g·e at 0.30 V, smallest and largest
      - 0.70, 0.79
-     - 0.65, 0.76
-     - 0.62, 0.66
+     - 0.66, 0.77
+     - 0.61, 0.66
      - schematic
    * - g·e at 0.80 V, smallest and largest
      - 0.69, 0.80
-     - 0.67, 0.76
+     - 0.66, 0.75
      - 0.77, 0.87
      - schematic
    * - PFD pulse width at zero offset (ps)
@@ -520,65 +520,80 @@ tables simulated at the corner. The drift margin at ss_hot and ff_cold includes 
      - 726
      - 376
      - schematic
-   * - PFD and pump, offset of zero net charge (ps) and slope there
-     - 10.5, 1.04
-     - −1.2, 1.06
-     - 19.5, 1.09
+   * - PFD and pump at the lock vctrl, offset of zero net charge (ps) and slope there
+     - −0.1, 1.061
+     - −39.7, 1.048
+     - 5.9, 1.156
      - extracted
-   * - jitter by source: ring, chain, pump, resistor, reference (ps)
-     - 9.68, 9.25, 0.88, 1.02, 0.20
-     - 8.91, 11.43, 0.85, 0.83, 0.18
-     - 10.41, 8.96, 0.82, 1.06, 0.21
+   * - worst lock point of the jitter budget: N, band, vctrl, f_c
+     - N 16, band 2, 0.445 V, 2.28 MHz
+     - N 16, band 3, 0.481 V, 1.89 MHz
+     - N 16, band 0, 0.677 V, 2.60 MHz
+     - model
+   * - jitter there (ps): total (ring, chain, pump, resistor, reference)
+     - 13.21 (10.63, 7.70, 0.90, 1.12, 0.20)
+     - 13.81 (11.04, 8.15, 1.03, 1.18, 0.18)
+     - 12.88 (10.23, 7.68, 0.85, 1.11, 0.21)
      - model, estimate
    * - preset band and lock voltage from the band table (V)
-     - 2, 0.6227
-     - 6, 0.4724
-     - 1, 0.4951
+     - 2, 0.6238
+     - 6, 0.4755
+     - 1, 0.4971
      - schematic
-   * - open-loop frequency at the starting vctrl against N·f_ref (%)
-     - −0.035
-     - −0.051
+   * - open-loop frequency at the oscillator bench's lock voltage against N·f_ref (%)
+     - −0.056
+     - −0.107
      - −0.025
      - extracted
-   * - settling run: phase error at its end (ps) and drift over its last ten cycles (ppm)
-     - 8.7, −23.9
-     - −29.2, −25.2
-     - 10.0, −14.1
-     - extracted pump, behavioural oscillator and divider
-   * - lock run, phase error at its start and at both ends of its ten judged cycles (ps)
-     - 2.2, −2.4, −7.0
-     - −36.5, −38.5, −43.7
-     - 3.6, 2.1, 2.2
+   * - lock run: settle time to within 10 ps (µs)
+     - 1.00
+     - 1.22
+     - 0.78
      - extracted
+   * - lock run: phase error at both ends of the judged cycles (ps)
+     - −3.6, −2.8
+     - −40.9, −39.9
+     - 3.3, 4.7
+     - extracted
+   * - static phase offset, transistors and model (ps)
+     - −3.2, −1.0
+     - −40.3, −41.5
+     - 3.7, 5.2
+     - extracted, model
    * - largest period deviation after +0.2 pC and −0.2 pC (%)
-     - 6.38, 7.69
-     - 3.89, 4.39
-     - 8.74, 9.50
+     - 6.43, 7.64
+     - 3.95, 4.33
+     - 8.82, 9.48
      - extracted
    * - phase error after the +0.2 pC strike, largest and at the end of its watch (ps)
-     - −862, −335
-     - −637, −384
-     - −1047, −302
+     - −858.5, −331.1
+     - −633.2, −380.5
+     - −1046.6, −302.0
      - extracted
    * - power of the loop in lock (mW)
-     - 2.62
-     - 2.67
-     - 2.63
+     - 2.93
+     - 2.72
+     - 3.09
      - extracted
-   * - step runs, phase error at the step (ps)
-     - −7.1
-     - −41.5
-     - 3.8
+   * - frequency step run, phase error at its start and at the step (ps)
+     - −1.7, −6.9
+     - −41.7, −41.5
+     - 4.2, 1.8
      - extracted
-   * - CPU time of the settling run, the lock run and both step runs (s)
-     - 160, 305, 870
-     - 184, 291, 821
-     - 146, 309, 872
+   * - closed-loop transistor time (µs)
+     - 2.775
+     - 2.974
+     - 2.472
+     - count
+   * - CPU time of the lock run and the frequency step run (s)
+     - 645, 276
+     - 664, 264
+     - 547, 290
      - ngspice, one core
    * - CPU time of the model bench's decks and model runs (s)
-     - 351
-     - 484
-     - 530
+     - 1134
+     - 1269
+     - 1290
      - ngspice and Icarus
 
 The divider sweep stops at 3.0 GHz, so its margin is a lower bound at every corner. The

@@ -1055,7 +1055,14 @@ microsecond until the model benches had ended. That run was stopped during its f
 The band table is now one run a band, side by side, each at a step fine enough for its band at
 every corner (20 to 10 ps), and the model bench runs its decks at a lower priority (nice 5), so
 that the loop bench's runs take the cores first while both go. The model bench alone at tt then
-took 5.6 minutes of wall time (same command, commit af7b8c5).
+took 5.6 minutes of wall time (same command, commit af7b8c5). The fresh-clone ``.ci/run`` of
+af7b8c5 took 30.0 minutes (``make test`` 29.96 minutes and 209.0 minutes of CPU): the benches
+19.6 minutes and the faults 9.4 minutes, in which the fault on row bandwidth ran its copy of the
+model bench at tt and ss_hot together (5.4 and 6.1 minutes) and then at ff_cold (4.0 minutes),
+once tt had ended. That is at the 30
+minutes with no margin, and row ci-wall of ``signoff/pending`` keeps it open. The three model
+benches and the fault's copy take about 110 of the 209 CPU minutes, the oscillator bench with its
+real loads and the jitter decks the largest parts of them.
 
 CPU of the recorded runs of make test
 -------------------------------------

@@ -15,6 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from blocks import TUNING_RUNS  # noqa: E402
 from measure import edges  # noqa: E402
 from measure.spice import read_points, read_wrdata  # noqa: E402
 
@@ -27,7 +29,7 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 def tuning(folder):
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(10, 3.6), dpi=100, sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        log = "".join((folder / corner / name / "run.log").read_text() for name in ("vco_tune_low", "vco_tune_high"))
+        log = "".join((folder / corner / run[0] / "run.log").read_text() for run in TUNING_RUNS)
         table = np.array(read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd")))
         for band in sorted(set(table[:, 0])):
             rows = table[table[:, 0] == band]
