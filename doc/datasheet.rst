@@ -402,13 +402,13 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - 3.0 mW for the IP
      - a third of the specification's 9 mW
      - ``loop`` (``power_mw``)
-   * - CPU of a transistor loop run
-     - 20 minutes a run
-     - the transistor runs of three corners fit CI
-     - ``loop`` (``settle_cpu_s``, ``lock_cpu_s``, ``step_cpu_s``)
+   * - closed-loop transistor time
+     - 3.0 µs a corner, both closed runs together
+     - a count, since the same commit's CPU has varied by 1.8 times between days
+     - ``loop`` (``closed_loop_us``, with ``lock_cpu_s`` and ``step_cpu_s`` printed beside it)
    * - CPU of the model bench
      - 8 minutes a corner
-     - a fault on a model row reruns, at every corner, the decks that its patch reaches
+     - a fault on a model row reruns the whole bench at every corner
      - ``model``
    * - CPU of the logic bench and a pump run
      - 2 minutes and 1 minute

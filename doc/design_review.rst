@@ -75,9 +75,9 @@ Before design work
        interpolated from the oscillator bench, then a transistor lock run and a run for each
        step side by side, all started in lock from two open-loop start runs, with the corners
        side by side too. Each prints its CPU time.
-     - Bench ``loop`` prints ``init_error_pct``, ``settle_cpu_s``, ``lock_cpu_s`` and
-       ``step_cpu_s`` at every corner; the README gives the CPU of each run and of the whole CI
-       (findings F4 and G5).
+     - Bench ``loop`` prints ``init_error_pct``, ``closed_loop_us``, ``lock_cpu_s`` and
+       ``step_cpu_s`` at every corner; the README gives the CPU of the whole CI (findings F4, G5
+       and K2, which replaced the settling run by the lock run's own settle).
    * - R7
      - The model fitted the pump current against vctrl only, so its f_c would follow 1/N and the
        agreement rows would not see it.
