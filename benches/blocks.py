@@ -206,11 +206,15 @@ def pfd(corner):
     return pfd_widths(points)
 
 
+def lock_point(table, n):
+    """Band that the search keeps for divide ratio N, and its lock vctrl."""
+    band = table.choose_band(n * F_REF)
+    return band, table.lock_vctrl(band, n * F_REF)
+
+
 def own_lock_point(corner, table):
-    """Band that the search keeps for the corner's own divide ratio, and its lock vctrl."""
-    f_target = (16 + corner.swallow) * F_REF
-    band = table.choose_band(f_target)
-    return band, table.lock_vctrl(band, f_target)
+    """The lock point of the corner's own divide ratio."""
+    return lock_point(table, 16 + corner.swallow)
 
 
 def transfer_run(corner, name, vctrl, reference):

@@ -124,12 +124,6 @@ def pwl(head, points):
     return "\n".join(lines)
 
 
-def start_point(table, n):
-    """Preset band and starting vctrl: the band search's choice and its lock voltage."""
-    band = table.choose_band(n * F_REF)
-    return band, table.lock_vctrl(band, n * F_REF)
-
-
 def locked_start(first, second, f_target):
     """vctrl and first divided edge at which the open-loop oscillator runs at F_TARGET.
 
@@ -219,8 +213,12 @@ def judged_edges(ref, fdiv, window):
     """Reference and divided edges of the judged cycles. The window's ends fall on reference edges,
     which the reference buffer's delay can move by a few ps either way, so edges are taken half a
     reference period early."""
-    low, high = window[0] - T_REF / 2, window[1] - T_REF / 2
-    return (ref >= low) & (ref < high), (fdiv >= low) & (fdiv < high)
+    return in_window(ref, window), in_window(fdiv, window)
+
+
+def in_window(times, window):
+    """Edges of the judged cycles of WINDOW, taken half a reference period early."""
+    return (times >= window[0] - T_REF / 2) & (times < window[1] - T_REF / 2)
 
 
 def judge_lock(corner, wave, n, first_reference, settle_s):
@@ -305,7 +303,7 @@ def judge_step(corner, wave, n, name):
 
 
 def trajectory(name, ref, errors, wave=None):
-    for k, (edge, error) in enumerate(zip(ref, errors)):
+    for edge, error in zip(ref, errors):
         vctrl = "" if wave is None else " vctrl %.5f V" % np.interp(edge, wave["time"], wave["v(vctrl)"])
         note("%s trajectory %.4f us phase %.4f ns%s" % (name, edge * 1e6, error * 1e9, vctrl))
 
@@ -330,8 +328,7 @@ def model_offset(rows, settle_s):
     """The model's static phase offset: the mean phase error of the ten reference cycles after
     SETTLE_S from its first reference edge."""
     times, errors = rows[:, 0], rows[:, 1]
-    start = times[0] + settle_s
-    inside = (times >= start - T_REF / 2) & (times < start + (JUDGED_CYCLES - 0.5) * T_REF)
+    inside = in_window(times, lock_window(times[0], settle_s))
     if inside.sum() < JUDGED_CYCLES:
         raise MeasureError("model lock run: %d reference edges in its ten judged cycles" % inside.sum())
     return float(np.mean(errors[inside]))
@@ -434,7 +431,7 @@ def main():
     n = 16 + corner.swallow
     note("corner %s, vdd %.2f V, %.0f C, N %d" % (corner.name, corner.vdd, corner.temp, n))
     table, _ = blocks.oscillator(corner)
-    band, vctrl0 = start_point(table, n)
+    band, vctrl0 = blocks.lock_point(table, n)
     note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
     closed_loop(corner, table, band, vctrl0, n)
 

@@ -59,7 +59,7 @@ def main(name, real):
 
     if "vco" in real:
         table, _ = blocks.oscillator(dev)
-        band, vctrl0 = loop.start_point(table, n)
+        band, vctrl0 = blocks.lock_point(table, n)
     else:
         table = standin_table()
         band = int(round((target - STANDIN["f0"] - 0.25 * STANDIN["kv"]) / STANDIN["fstep"]))

@@ -146,7 +146,7 @@ def prepare_start(corner, key):
             return stored
     table, _ = blocks.oscillator(corner)
     n = 16 + corner.swallow
-    band, vctrl0 = loop.start_point(table, n)
+    band, vctrl0 = blocks.lock_point(table, n)
     note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
     begun = loop.start_runs(corner, band, vctrl0, n)
     fit_path = loop.fitted_model(corner, table)

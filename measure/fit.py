@@ -90,11 +90,6 @@ class Fit:
                          for v, up, down, charges in zip(self.transfer_vctrl, self.transfer_iup_a,
                                                          self.transfer_idn_a, self.transfer_charge_c))
 
-    @property
-    def transfer(self):
-        """The transfer at vmid, for a reader that takes one gain for every lock point."""
-        return self.transfers.at(self.vmid)
-
     def text(self):
         lines = ["# sibpll loop model parameters, written by measure/fit.py from the block benches"]
         lines += ["# " + note for note in self.notes]

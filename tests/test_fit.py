@@ -50,7 +50,7 @@ def test_measured_fit_holds_the_corner_values():
     assert values.transfers.vctrls == pytest.approx((0.30, 0.55, 0.80), abs=1e-4)
     assert values.transfers.items[1] == measured_transfer()
     # vmid of the filter deck, within 1 mV of the recorded transfer's vctrl
-    assert values.transfer.charges_c == pytest.approx(measured_transfer().charges_c, rel=0.01, abs=0.02e-15)
+    assert values.transfers.at(values.vmid).charges_c == pytest.approx(measured_transfer().charges_c, rel=0.01, abs=0.02e-15)
 
 
 def test_fit_file_reads_back(tmp_path):
