@@ -13,6 +13,12 @@ from measure import fit, loopgain
 from measure.spice import read_points
 
 DRIFT_K = 25.0
+# the specification's supply, 1.2 V and 5 % either side, and a move after calibration of 5 % of 1.2 V
+SUPPLY_RANGE = (1.14, 1.26)
+SUPPLY_MOVE = 0.06
+# supply pushing is printed at every lock point and at band 4 in the middle of the window
+PUSHING_BAND = 4
+PUSHING_VCTRL = 0.55
 NICENESS = 5
 DRIFT_INCLUDE = "vco_drift_bands.spice"
 
@@ -61,27 +67,76 @@ def tuning_step(table, band):
     return 1 / (50 * 1.15 * table.f[band - 1][-1])
 
 
-def drift(corner, table, points):
-    bands = sorted({point.band for point in points})
+def drift_cases(corner, lock_bands):
+    """(temp, vdd, bands) of the drift bench's runs: the calibration temperature and 25 K either
+    side at the calibration supply (row drift); the same three temperatures with the supply moved
+    by 5 % of its nominal 1.2 V either way, inside the specification's 1.14 to 1.26 V (row
+    drift_supply); and the calibration temperature at both ends of that range, where band 4
+    joins the lock bands (supply pushing)."""
     temps = (corner.temp - DRIFT_K, corner.temp, corner.temp + DRIFT_K)
-    folder = corner.folder / "vco_drift"
+    vdd = round(corner.vdd, 3)
+    moved = [round(vdd + step, 3) for step in (-SUPPLY_MOVE, SUPPLY_MOVE)
+             if SUPPLY_RANGE[0] - 1e-9 <= vdd + step <= SUPPLY_RANGE[1] + 1e-9]
+    lock = tuple(sorted(lock_bands))
+    pushed = tuple(sorted(set(lock) | {PUSHING_BAND}))
+    cases = [(temp, vdd, pushed if temp == corner.temp else lock) for temp in temps]
+    cases += [(temp, supply, pushed if temp == corner.temp else lock) for supply in moved for temp in temps]
+    cases += [(corner.temp, supply, pushed) for supply in SUPPLY_RANGE if round(supply, 3) not in [vdd] + moved]
+    return cases
+
+
+def drift_run(corner, table, name, cases):
+    folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [".csparam drift_bands=%d" % sum(1 << band for band in bands)]
-    lines += [".csparam drift_temp_%d=%g" % pair for pair in enumerate(temps)]
+    bands = sorted({band for _, _, used in cases for band in used})
+    lines = [".csparam drift_cases=%d" % len(cases)]
+    for k, (temp, vdd, used) in enumerate(cases):
+        lines += [".csparam drift_temp_%d=%g" % (k, temp), ".csparam drift_vdd_%d=%g" % (k, vdd),
+                  ".csparam drift_bands_%d=%d" % (k, sum(1 << band for band in used))]
     lines += [".csparam drift_step_%d=%.6g" % (band, tuning_step(table, band)) for band in bands]
     (folder / DRIFT_INCLUDE).write_text("\n".join(lines) + "\n")
-    log = deck(corner, "vco_drift")
-    rows = read_points(log, "drift_point", ("temp", "band", "vctrl", "f"))
+    log, cpu, _ = run(corner, "vco_drift", name=name)
+    note("%s ran in %.1f s of CPU" % (name, cpu))
+    return read_points(log, "drift_point", ("temp", "vdd", "band", "vctrl", "f"))
 
-    zero, band, v = loopgain.drift_zero_pct(rows, corner.temp, table)
+
+def drift(corner, table, points):
+    """Drift bench: the margins of rows drift and drift_supply, in volts, and the supply pushing
+    figure in Hz per volt."""
+    cases = drift_cases(corner, {point.band for point in points})
+    supplies = sorted({vdd for _, vdd, _ in cases})
+    # one run a supply, side by side
+    with ThreadPoolExecutor(len(supplies)) as pool:
+        futures = [pool.submit(drift_run, corner, table, "vco_drift_%dmv" % round(vdd * 1000),
+                               [case for case in cases if case[1] == vdd]) for vdd in supplies]
+        rows = [row for future in futures for row in future.result()]
+    calibration = round(corner.vdd, 3)
+    rows_t = loopgain.at_supply(rows, calibration)
+
+    zero, band, v = loopgain.drift_zero_pct(rows_t, corner.temp, table)
     note("at %.0f C the drift bench reads band %d at %.2f V %.3f %% away from the oscillator bench" % (
         corner.temp, band, v, zero))
     figure("drift_zero_pct", zero)
 
-    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows, corner.temp))
+    margin, moved = loopgain.drift_margins(table, points, loopgain.drift_shifts(rows_t, corner.temp))
     for point, temp, v in moved:
         note("drift to %.0f C moves N %d band %d from %.3f to %.3f V" % (temp, point.n, point.band, point.vctrl, v))
-    return margin
+
+    supply_margin, moved = loopgain.supply_margins(table, points,
+                                                   loopgain.supply_shifts(rows, corner.temp, calibration))
+    for point, temp, vdd, v in moved:
+        note("supply %.2f V at %.0f C moves N %d band %d from %.3f to %.3f V" % (
+            vdd, temp, point.n, point.band, point.vctrl, v))
+
+    worst = 0.0
+    where = [(point.band, point.vctrl, "N %d" % point.n) for point in points]
+    for band, vctrl, label in where + [(PUSHING_BAND, PUSHING_VCTRL, "band %d" % PUSHING_BAND)]:
+        slope, found = loopgain.pushing(rows, corner.temp, band, vctrl)
+        note("supply pushing at %s, band %d, %.3f V: %.3f GHz/V over %s" % (
+            label, band, vctrl, slope / 1e9, ", ".join("%.4f GHz at %.2f V" % (f / 1e9, vdd) for vdd, f in found)))
+        worst = max(worst, abs(slope))
+    figure("pushing_ghz_per_v", worst / 1e9)
+    return margin, supply_margin
 
 
 def model_offset(corner, table, values, fit_path, folder):
@@ -144,7 +199,9 @@ def main():
     figure("pm_deg", margin.pm_deg)
     with ThreadPoolExecutor(1) as pool:
         jitter = pool.submit(jitter_budget.budget, corner, table, values, cases, loop_at)
-        figure("drift_margin_mv", drift(corner, table, [case.point for case in cases]) * 1e3)
+        margin, supply_margin = drift(corner, table, [case.point for case in cases])
+        figure("drift_margin_mv", margin * 1e3)
+        figure("drift_supply_mv", supply_margin * 1e3)
         model_runs(corner, table, values, fit_path, cases)
         figure("jitter_ps", jitter.result() * 1e12)
     note("the model bench's decks and model runs took %.0f s of CPU" % (children_cpu() - start))

@@ -1,5 +1,6 @@
-oscillator bands at the calibration temperature and 25 K either side of it
-* the model bench writes the bands, temperatures and time steps into the run folder
+oscillator bands at the calibration temperature and supply, and at moved temperatures and supplies
+* the model bench writes its cases (temperature, supply and bands) and the time steps into
+* the run folder; a case's supply feeds the oscillator, its bias and the band buffers
 .include vco_drift_bands.spice
 vsup vdd 0 {vdd}
 xbias iunit iamp vmid vdd 0 bias
@@ -46,14 +47,21 @@ let vs = v(vdd)
 set vsup = "$&vs"
 set failed = 0
 set t = 0
-while $t < 3
+let ncases = drift_cases
+set ncases = "$&ncases"
+while $t < $ncases
   let celsius = drift_temp_$t
   set celsius = "$&celsius"
   option temp = $celsius
+  let sup = drift_vdd_$t
+  set vsup = "$&sup"
+  alter vsup dc = $vsup
+  let mk = drift_bands_$t
+  set mask = "$&mk"
   set b = 0
   while $b < 8
     let bb = $b
-    let used = floor(drift_bands/2^bb) - 2*floor(drift_bands/2^(bb + 1))
+    let used = floor($mask/2^bb) - 2*floor($mask/2^(bb + 1))
     if used > 0.5
       let x0 = (bb - 2*floor(bb/2))*$vsup
       let x1 = (floor(bb/2) - 2*floor(bb/4))*$vsup
@@ -97,9 +105,9 @@ while $t < 3
         end
         if periods >= 1 & tb > ta & tb < te
           let f = periods/(tb - ta)
-          echo "drift_point $celsius $b $&vc $&f"
+          echo "drift_point $celsius $vsup $b $&vc $&f"
         else
-          echo "drift_error band $b vctrl $&vc at $celsius C does not oscillate"
+          echo "drift_error band $b vctrl $&vc at $celsius C and $vsup V does not oscillate"
           let nf = $failed + 1
           set failed = "$&nf"
         end

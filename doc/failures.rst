@@ -1531,3 +1531,27 @@ zero of net charge at the lock vctrl moves from 10.1 to 14.0 and 19.0 ps. Not ke
 drawn in ``layout/cp.tcl`` and checked in ``signoff run signoff/cp.toml``, and it does not make
 the rows hold at ff_cold. Still open: rows pfd_gain_low and pfd_gain_high miss at every corner
 with the present pump and PFD.
+
+Bandgap core for vmid: start-up, a second operating point and flicker
+---------------------------------------------------------------------
+
+vmid now comes from a current-mode bandgap core (npn13G2, one and eight units, rppd r0, r1 and
+r2) through the vmid buffer, in place of the 11/24 divider of vdd. Four faults were met on the
+way, each in a study run through the corner netlists outside sign-off (branch supply):
+
+- A complementary input pair in the core's amplifier moved vref by 89 mV/V of supply, since its
+  pmos half is referred to vss while bg must follow vdd. An nmos pair with a pmos mirror load
+  at the branch mirrors' current density moves it by 8 to 12 mV/V.
+- With the model's self-heating node the supply-ramp run of ``bias_start.sp`` stopped on a time
+  step of 1e-19 s at ff_cold; the devices carry 2 µA, so self-heating is left out (selft=0).
+- A start-up device of 1u/0.5u, and of 0.3u/2u at tt, took turns with the core in a relaxation
+  oscillation while the ramp passed 0.7 V; 0.3u/5u starts the core at every corner tried.
+- With r1b equal to r1a, the transient's operating point at ss, 1.2 V, −40 °C settled with na at
+  0.41 V and vmid at 0.23 V, the diodes off, and the ring ran 30 % slow. r1b 3 % short makes
+  that state move towards the right one; operating points at twelve corners and crossings at
+  five supplies then agree in DC and transient.
+
+With branch mirrors of 8u/2u the model bench at tt (same branch) read row jitter at 16.98 ps
+against 15 ps: the chain's noise rose from about 9 to 13.7 ps, 45 % of it the mirrors' flicker
+(xbn, xbo). The mirrors are now 32u/8u and the amplifier's devices four times their area; that
+design has not yet been run through the jitter budget, so row jitter stands unknown on it.

@@ -12,9 +12,59 @@ xs1 sx vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xs2 sx iamp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs3 pb sx vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* vmid reference, 11/24 of vdd
-xrt vdd vref vss rppd w=0.5u l=100u
-xrb vref vss vss rppd w=0.5u l=84.6u
+* vmid reference: a current-mode bandgap core, vref = r2/r1 vbe + r2/r0 dvbe
+* xqa and xqb are one and eight unit transistors, so dvbe is vt ln 8, 54 mv at 27 c. xbm,
+* xbn and xbo share the gate bg, and the amplifier holds na at nb, so each branch carries
+* vbe/r1 + dvbe/r0. r1/r0 cancels the vbe slope of about -1.3 mv/k against dvbe's
+* +0.18 mv/k, and r2 sets vref near 0.55 v. every resistor is rppd, so the sheet and its
+* temperature coefficient cancel in vref, and vdd enters only through the mirrors' drains.
+xbm na bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u  $ w/l 4: 0.2 v of overdrive leaves 0.37 v of vsd at 1.14 v and -40 c. 256 um2 of gate: at 8u/2u their flicker
+* was 45 % of the unit-current chain's noise and took row jitter to 17 ps at tt
+xbn nb bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xqa na na vss vss npn13G2 selft=0  $ 2 uA at 27 c. 1.4 uw warms a device by well under 0.1 k, so the model's self-heating
+* node is left out: with it the transient stopped on a time step of 1e-19 s at start-up
+xqb1 nq nq vss vss npn13G2 selft=0  $ xqb1 to xqb8: eight units, 2 uA in all
+xqb2 nq nq vss vss npn13G2 selft=0
+xqb3 nq nq vss vss npn13G2 selft=0
+xqb4 nq nq vss vss npn13G2 selft=0
+xqb5 nq nq vss vss npn13G2 selft=0
+xqb6 nq nq vss vss npn13G2 selft=0
+xqb7 nq nq vss vss npn13G2 selft=0
+xqb8 nq nq vss vss npn13G2 selft=0
+xr0 nb nq vss rppd w=0.5u l=53u  $ r0, 27 kohm: dvbe/r0 is 2 uA
+xr1a na r1a1 vss rppd w=0.5u l=85u  $ r1a and r1b, 173 kohm each in four segments
+xr1a2 r1a1 r1a2 vss rppd w=0.5u l=85u
+xr1a3 r1a2 r1a3 vss rppd w=0.5u l=85u
+xr1a4 r1a3 vss vss rppd w=0.5u l=85u
+xr1b nb r1b1 vss rppd w=0.5u l=85u
+xr1b2 r1b1 r1b2 vss rppd w=0.5u l=85u
+xr1b3 r1b2 r1b3 vss rppd w=0.5u l=85u
+xr1b4 r1b3 vss vss rppd w=0.5u l=74.8u  $ r1b 3 % below r1a: with the diodes off, na = i r1a stands above nb and the
+* amplifier raises the current, so the core has no second operating point. With r1b = r1a the
+* transient's operating point at ss, 1.2 v, -40 c settled with na at 0.41 v and vmid at 0.23 v
+xr2 vref r21 vss rppd w=0.5u l=88u  $ r2, 90 kohm
+xr22 r21 vss vss rppd w=0.5u l=88u
+
+* bandgap amplifier: nmos pair with a pmos mirror load. At balance bg sits one load diode
+* below vdd, the diode at the branch mirrors' current density, so bg follows vdd with no
+* input error; a complementary pair, whose pmos half is referred to vss, moved vref by
+* 89 mv/v. na and nb sit at vbe, 0.55 v at 125 c and 0.77 v at -40 c, which tracks the
+* pair's own threshold and leaves 0.15 to 0.2 v for the tail. nb rises faster than na with
+* the branch current, so nb is the input that raises bg
+xga1 ogn nb gtn vss sg13_lv_nmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u  $ 16 um2 against the pair's flicker
+xga2 bg na gtn vss sg13_lv_nmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
+xga3 ogn ogn vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=19.36u pd=19.36u  $ xbm's w/l at about its current
+xga4 bg ogn vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=19.36u pd=19.36u
+xga5 gtn iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 10 uA
+xcbg bg vdd cap_cmim w=10u l=10u  $ dominant pole of the core's loop at bg, about 150 ff
+
+* bandgap start-up: while na is below a threshold, sy is high and xs6 pulls bg down, which
+* turns the branches on; na at vbe, 0.55 to 0.77 v, holds xs5 on and xs6 off
+xs4 sy vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, under 1 uA
+xs5 sy na vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6 bg sy vss vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, under 2 uA: at 1u/0.5u, and at 0.3u/2u at tt, it and the core took turns in a relaxation
+* oscillation while the supply ramp passed 0.7 v, and the transient stopped
 
 * vmid buffer, complementary input pair for 1.14 v
 xa1 oan vmid tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -46,4 +96,10 @@ xrf ug iunit vss rppd w=0.5u l=38.46u
 cwu iunit vss 20f
 cwa iamp vss 20f
 cwm vmid vss 30f
+cwr vref vss 10f
+cwg bg vss 10f
+cwn na vss 5f
+cwb nb vss 5f
+cwq nq vss 5f
+cws sy vss 2f
 .ends

@@ -98,7 +98,31 @@ xno1 o1 r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpo2 vco_out o1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xno2 vco_out o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire estimate
+* wire estimates
+* 0.1 ff per um of route: minimum-width metal1 or metal2 over field takes about 0.085 ff/um
+* with its fringe in the kit's extraction rules, and a neighbour at minimum space adds the
+* rest. Lengths are those of a compact layout, each stage a column with its pmos above its
+* nmos: a ring node runs the height of its stage's drains (15 and 7.5 um) and the hop to the
+* next stage's gates, about 35 um, r3 also back across the ring to xpi1 and into the level
+* restorer; a starving node runs along its device's drain strap to the inverter's source;
+* nsum and pst join every mirror of the bias rows along the oscillator's width.
+cwr1 r1 vss 4f
+cwr2 r2 vss 4f
+cwr3 r3 vss 5f
+cwsp1 sp1 vss 2f
+cwsp2 sp2 vss 2f
+cwsp3 sp3 vss 2f
+cwsn1 sn1 vss 1.5f
+cwsn2 sn2 vss 1.5f
+cwsn3 sn3 vss 1.5f
+cwo1 o1 vss 1f
+cwns nsum vss 10f
+cwps pst vss 6f
+cwgp gp vss 4f
+cwnr nrd vss 2f
+cwd0 bd0 vss 2f
+cwd1 bd1 vss 2f
+cwd2 bd2 vss 2f
 cwo vco_out vss 10f
 cwc icp_ref vss 10f
 cwg ncg vss 5f

@@ -400,3 +400,101 @@ def drift_margins(table, points, shifts, fref=F_REF):
             v, shift = shifts[temp, point.band]
             rows.append((point, temp, drifted_lock(table, point.band, point.n * fref, v, shift)))
     return min(window_margin_v(row[2]) for row in rows), rows
+
+
+# supply moves after calibration
+
+def supply_runs(rows, window=WINDOW):
+    """{(temp, vdd): {band: {vctrl: f}}} from the drift bench's (temp, vdd, band, vctrl, f) rows."""
+    runs = {}
+    for row in rows:
+        try:
+            temp, vdd, band, v, f = (float(x) for x in row)
+        except (TypeError, ValueError):
+            raise MeasureError(f"drift: row {row!r} is not (temp, vdd, band, vctrl, f)") from None
+        if not all(math.isfinite(x) for x in (temp, vdd, band, v, f)):
+            raise MeasureError(f"drift: row {row!r} holds a value that is not finite")
+        if not vdd > 0:
+            raise MeasureError(f"drift: supply {vdd:g} V")
+        if band != int(band) or band < 0:
+            raise MeasureError(f"drift: no band {band!r}")
+        if not (f > 0 and window[0] - 1e-6 <= v <= window[1] + 1e-6):
+            raise MeasureError(f"drift: point at {v:g} V and {f:g} Hz is out of range")
+        points = runs.setdefault((round(temp, 6), round(vdd, 6)), {}).setdefault(int(band), {})
+        key = round(v, 6)
+        if key in points:
+            raise MeasureError(f"drift: band {int(band)} at {v:g} V is read twice at {temp:g} C and {vdd:g} V")
+        points[key] = f
+    if not runs:
+        raise MeasureError("drift: no points")
+    return runs
+
+
+def at_supply(rows, vdd):
+    """The (temp, band, vctrl, f) rows of the drift bench's runs at supply VDD."""
+    runs = supply_runs(rows)
+    found = [(temp, band, v, f) for (temp, supply), bands in sorted(runs.items()) if supply == round(vdd, 6)
+             for band, points in sorted(bands.items()) for v, f in sorted(points.items())]
+    if not found:
+        raise MeasureError(f"drift: no run at {vdd:g} V")
+    return found
+
+
+def supply_shifts(rows, calibration_temp, calibration_vdd):
+    """Frequency shift of each band in each run away from the calibration supply, against the run
+    at the calibration temperature and supply, same band and vctrl.
+
+    Returns {(temp, vdd, band): (vctrl points, shift in Hz)}."""
+    runs = supply_runs(rows)
+    calibration = runs.get((round(calibration_temp, 6), round(calibration_vdd, 6)))
+    if calibration is None:
+        raise MeasureError(f"drift: no run at {calibration_temp:g} C and {calibration_vdd:g} V")
+    shifts = {}
+    for (temp, vdd), bands in runs.items():
+        if vdd == round(calibration_vdd, 6):
+            continue
+        for band, points in bands.items():
+            reference = calibration.get(band)
+            if reference is None or set(reference) != set(points):
+                raise MeasureError(f"drift: band {band} at {temp:g} C and {vdd:g} V has no matching points "
+                                   f"at the calibration run")
+            v = np.array(sorted(points))
+            shifts[temp, vdd, band] = (v, np.array([points[x] - reference[x] for x in v]))
+    if not shifts:
+        raise MeasureError("drift: no run away from the calibration supply")
+    return shifts
+
+
+def supply_margins(table, points, shifts, fref=F_REF):
+    """(worst margin in V, rows of (point, temp, vdd, moved vctrl)) over every lock point and every
+    run away from the calibration supply."""
+    conditions = sorted({(temp, vdd) for temp, vdd, _ in shifts})
+    rows = []
+    for point in points:
+        for temp, vdd in conditions:
+            if (temp, vdd, point.band) not in shifts:
+                raise MeasureError(f"drift: band {point.band} was not measured at {temp:g} C and {vdd:g} V")
+            v, shift = shifts[temp, vdd, point.band]
+            rows.append((point, temp, vdd, drifted_lock(table, point.band, point.n * fref, v, shift)))
+    if not rows:
+        raise MeasureError("drift: no lock point")
+    return min(window_margin_v(row[3]) for row in rows), rows
+
+
+def pushing(rows, temp, band, vctrl):
+    """Frequency against supply of BAND at VCTRL and temperature TEMP, in Hz per volt: the
+    least-squares slope over every supply run there, each run's frequency interpolated linearly
+    in vctrl between its points. Returns (slope, [(vdd, f)])."""
+    runs = supply_runs(rows)
+    found = []
+    for (t, vdd), bands in sorted(runs.items()):
+        if t != round(temp, 6) or band not in bands:
+            continue
+        v = np.array(sorted(bands[band]))
+        if not v[0] - 1e-6 <= vctrl <= v[-1] + 1e-6:
+            raise MeasureError(f"pushing: {vctrl:g} V lies outside band {band}'s points at {vdd:g} V")
+        found.append((vdd, float(np.interp(vctrl, v, [bands[band][x] for x in v]))))
+    if len({vdd for vdd, _ in found}) < 2:
+        raise MeasureError(f"pushing: band {band} at {temp:g} C was run at fewer than two supplies")
+    supplies = np.array([vdd for vdd, _ in found])
+    return float(np.polyfit(supplies, np.array([f for _, f in found]), 1)[0]), found

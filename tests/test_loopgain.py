@@ -403,3 +403,80 @@ def test_garbled_drift_log_fails():
     with pytest.raises(MeasureError, match="no drift_point line"):
         read_points("drift_error band 2 vctrl 0.3 at 2 C does not oscillate\n", "drift_point",
                     ("temp", "band", "vctrl", "f"))
+
+
+# supply moves after calibration
+
+from measure.loopgain import pushing, supply_margins, supply_runs, supply_shifts  # noqa: E402
+
+
+def supply_rows(table, pushes, bands=(2,), temp=27.0):
+    """Rows at 1.2 V and at each supply of PUSHES {vdd: Hz}, each band read at 0.30 and 0.80 V."""
+    rows = []
+    for vdd, push in [(1.2, 0.0)] + sorted(pushes.items()):
+        for band in bands:
+            for v in (0.30, 0.80):
+                rows.append((temp, vdd, band, v, table.f_at(band, v) + push))
+    return rows
+
+
+def test_pushing_is_the_slope_over_supplies_with_its_sign():
+    table = linear_table(CENTRES)
+    slope, found = pushing(supply_rows(table, {1.14: -12e6, 1.26: +12e6}), 27.0, 2, 0.55)
+    assert slope == pytest.approx(0.2e9)
+    assert [vdd for vdd, _ in found] == [1.14, 1.2, 1.26]
+    slope, _ = pushing(supply_rows(table, {1.14: +12e6, 1.26: -12e6}), 27.0, 2, 0.55)
+    assert slope == pytest.approx(-0.2e9)
+
+
+def test_pushing_interpolates_between_the_points():
+    table = linear_table(CENTRES)
+    rows = supply_rows(table, {1.26: 0.0})
+    # a push of 30 MHz at 0.80 V and none at 0.30 V is 15 MHz at 0.55 V
+    rows = [(t, vdd, b, v, f + (30e6 if vdd == 1.26 and v == 0.80 else 0.0)) for t, vdd, b, v, f in rows]
+    slope, _ = pushing(rows, 27.0, 2, 0.55)
+    assert slope == pytest.approx(15e6 / 0.06)
+
+
+def test_pushing_needs_two_supplies_and_a_point_inside():
+    table = linear_table(CENTRES)
+    with pytest.raises(MeasureError, match="fewer than two supplies"):
+        pushing(supply_rows(table, {}), 27.0, 2, 0.55)
+    with pytest.raises(MeasureError, match="fewer than two supplies"):
+        pushing(supply_rows(table, {1.14: 0.0}), 27.0, 3, 0.55)
+
+
+def test_supply_margin_takes_the_worst_move():
+    table = linear_table(CENTRES)
+    point = LockPoint(17, 2, 0.600, 0.4e9, 60e-6)
+    for pushes in ({1.14: -30e6, 1.26: +10e6}, {1.26: +10e6, 1.14: -30e6}):
+        rows = supply_rows(table, pushes)
+        margin, found = supply_margins(table, [point], supply_shifts(rows, 27.0, 1.2))
+        slope = table.kv_hz_per_v(2, 0.60)
+        assert margin == pytest.approx(0.80 - (0.600 + 30e6 / slope), abs=1e-3)
+        assert sorted(vdd for _, _, vdd, _ in found) == [1.14, 1.26]
+
+
+def test_supply_shifts_need_the_calibration_run_and_every_band():
+    table = linear_table(CENTRES)
+    rows = supply_rows(table, {1.14: -30e6})
+    with pytest.raises(MeasureError, match="no run at 27 C and 1.26 V"):
+        supply_shifts(rows, 27.0, 1.26)
+    with pytest.raises(MeasureError, match="band 2 was not measured"):
+        supply_margins(table, [LockPoint(17, 2, 0.6, 0.4e9, 60e-6)], supply_shifts(supply_rows(table, {1.14: 0.0}, bands=(3,)) + supply_rows(table, {}), 27.0, 1.2))
+    with pytest.raises(MeasureError, match="no run away from the calibration supply"):
+        supply_shifts(supply_rows(table, {}), 27.0, 1.2)
+
+
+@pytest.mark.parametrize("row, message", [
+    ((27.0, 1.2, 2, 0.55), "is not"),
+    ((27.0, "x", 2, 0.55, 1e9), "is not"),
+    ((27.0, float("nan"), 2, 0.55, 1e9), "not finite"),
+    ((27.0, -1.2, 2, 0.55, 1e9), "supply"),
+    ((27.0, 1.2, 2, 0.95, 1e9), "out of range"),
+    ((27.0, 1.2, 2, 0.30, 1e9), "read twice"),
+])
+def test_garbled_supply_rows_fail(row, message):
+    rows = supply_rows(linear_table(CENTRES), {1.14: 0.0}) + [row]
+    with pytest.raises(MeasureError, match=message):
+        supply_runs(rows)

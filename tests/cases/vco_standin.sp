@@ -1,8 +1,8 @@
 * behavioural stand-ins for the oscillator band table testbench
-* the ring runs at (f_base + f_band*band + kv*(vctrl - 0.3))*(1 + f_tc*(temper - 27)), so
-* every point has a known answer
+* the ring runs at (f_base + f_band*band + kv*(vctrl - 0.3))*(1 + f_tc*(temper - 27))
+* * (1 + f_sc*(vdd - 1.2)), so every point has a known answer
 
-.param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1 f_tc=0 diode_drop=0.5
+.param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1 f_tc=0 f_sc=0 diode_drop=0.5
 
 .subckt bias iunit iamp vmid vdd vss
 ru iunit vss 10k
@@ -13,7 +13,7 @@ rm vmid vss 10k
 .subckt vco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd vss
 bcode code vss v = (v(band0) > 0.5*v(vdd)) + 2*(v(band1) > 0.5*v(vdd)) + 4*(v(band2) > 0.5*v(vdd))
 bfreq vss phase i = (time > 0) * (abs(v(code) - {stop_band}) > 0.5) * ({f_base} + {f_band}*v(code) + {kv}*(v(vctrl) - 0.3))
-+ * (1 + {f_tc}*(temper - 27))
++ * (1 + {f_tc}*(temper - 27)) * (1 + {f_sc}*(v(vdd) - 1.2))
 cphase phase vss 1
 rphase phase vss 1e12
 
