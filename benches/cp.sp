@@ -13,8 +13,9 @@ xnc icp_ref nref 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=
 iamp vdd iamp 10u
 xna iamp iamp 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* vmid through the buffer's output resistance
-vmid vmidsrc 0 {vdd*11/24}
+* vmid through the buffer's output resistance; the bias block's bandgap core holds it at
+* 0.546 to 0.555 v over the corners and the 1.14 to 1.26 v supply, so it does not follow vdd
+vmid vmidsrc 0 0.55
 rmid vmidsrc vmid 2k
 
 * pump controls through kit cells

@@ -1,6 +1,7 @@
-* behavioural stand-in: vmid only; the current gates are tied off
+* behavioural stand-in: vmid only, the bandgap core's 0.55 v, which does not follow vdd;
+* the current gates are tied off
 .subckt bias iunit iamp vmid vdd vss
-evmid vmid vss vdd vss 0.4583
+vmid vmid vss 0.55
 runit iunit vss 1e6
 ramp iamp vss 1e6
 .ends bias
