@@ -18,8 +18,9 @@ xs3 pb sx vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vbe/r1 + dvbe/r0. r1/r0 cancels the vbe slope of about -1.3 mv/k against dvbe's
 * +0.18 mv/k, and r2 sets vref near 0.55 v. every resistor is rppd, so the sheet and its
 * temperature coefficient cancel in vref, and vdd enters only through the mirrors' drains.
-xbm na bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u  $ w/l 4: 0.2 v of overdrive leaves 0.37 v of vsd at 1.14 v and -40 c. 256 um2 of gate: at 8u/2u their flicker
-* was 45 % of the unit-current chain's noise and took row jitter to 17 ps at tt
+xbm na bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u  $ w/l 4: 0.2 v of overdrive leaves 0.37 v of vsd at 1.14 v and -40 c; 256 um2 of gate
+* against flicker. Their drain noise, white at the loop's bandwidth, is the core's largest and is
+* what the vref filter below takes out
 xbn nb bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xbo vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xqa na na vss vss npn13G2 selft=0  $ 2 uA at 27 c. 1.4 uw warms a device by well under 0.1 k, so the model's self-heating
@@ -66,25 +67,60 @@ xs5 sy na vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs6 bg sy vss vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, under 2 uA: at 1u/0.5u, and at 0.3u/2u at tt, it and the core took turns in a relaxation
 * oscillation while the supply ramp passed 0.7 v, and the transient stopped
 
+* vref noise filter: the core's white noise, about 220 nv/rthz at vmid, is ten times that of
+* a resistive divider of vdd, so vref reaches the buffer through 4 mohm of rhigh onto 0.5 pf,
+* a pole near 80 khz, well under the loop's 1.6 to 2.8 mhz. At power-up a pass gate shorts the
+* resistor until the core has settled, so the filter's 2 us time constant does not hold up the
+* bias; 0.5 pf loads vref by a time constant of 50 ns meanwhile
+xrv1 vref rv1 vss rhigh w=0.5u l=170u  $ eight segments of 0.5 mohm
+xrv2 rv1 rv2 vss rhigh w=0.5u l=170u
+xrv3 rv2 rv3 vss rhigh w=0.5u l=170u
+xrv4 rv3 rv4 vss rhigh w=0.5u l=170u
+xrv5 rv4 rv5 vss rhigh w=0.5u l=170u
+xrv6 rv5 rv6 vss rhigh w=0.5u l=170u
+xrv7 rv6 rv7 vss rhigh w=0.5u l=170u
+xrv8 rv7 vrf vss rhigh w=0.5u l=170u
+xcf vrf vss cap_cmim w=18u l=18u  $ 0.5 pf
+xtn vref pon vrf vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pass gate, on only during the power-up pulse
+xtp vref ponb vrf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* power-up pulse: a supply step lifts gq through xcg, and gq decays through xrg with a time
+* constant of about 2.3 us, so pon stays high for about 1.9 us, after the core has settled at
+* every corner; a 100 us ramp lifts gq by under 30 mv, too little to open the pass gate, and
+* the filter then follows the ramp
+xcg vdd gq cap_cmim w=32u l=32u  $ about 1.5 pf
+xrg1 gq rg1 vss rhigh w=0.5u l=85u  $ 1.5 mohm in six segments
+xrg2 rg1 rg2 vss rhigh w=0.5u l=85u
+xrg3 rg2 rg3 vss rhigh w=0.5u l=85u
+xrg4 rg3 rg4 vss rhigh w=0.5u l=85u
+xrg5 rg4 rg5 vss rhigh w=0.5u l=85u
+xrg6 rg5 vss vss rhigh w=0.5u l=85u
+xgi1 ponb gq vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgi2 ponb gq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgi3 pon ponb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgi4 pon ponb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * vmid buffer, complementary input pair for 1.14 v
 xa1 oan vmid tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa2 ug vref tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa2 ug vrf tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xa3 oan oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xa4 ug oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xa5 tn iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb1 obn vmid tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xb2 ug vref tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb2 ug vrf tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xb3 obn obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb4 ug obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xb5 tp pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * unit current
 * the buffer output ug drives xu, whose drain is vmid, so xu carries vmid/r_u and
-* its gate, filtered, serves as iunit. r_u is three units of the oscillator's r_d.
-xu vmid ug vdd vdd sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 53 uA at tt; w/l 8 doubles the overdrive of 16u/1u, which halves the white noise against the current, and 200 um2 of gate cut the flicker
-xru1 vmid ru1 vss rppd w=1u l=13.3u
-xru2 ru1 ru2 vss rppd w=1u l=13.3u
-xru3 ru2 vss vss rppd w=1u l=13.3u
+* its gate, filtered, serves as iunit. r_u is three segments of the oscillator's r_d, each 3 %
+* shorter than r_d's 13.3 um, so that band 7 reaches 1.0 ghz at vctrl 0.80 v at ss, 1.14 v and
+* -40 c with the ring's wire loads (1.027 ghz) and room for 25 k of drift (2.2 %)
+xu vmid ug vdd vdd sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 55 uA at tt; w/l 8 doubles the overdrive of 16u/1u, which halves the white noise against the current, and 200 um2 of gate cut the flicker
+xru1 vmid ru1 vss rppd w=1u l=12.9u
+xru2 ru1 ru2 vss rppd w=1u l=12.9u
+xru3 ru2 vss vss rppd w=1u l=12.9u
 
 * iunit filter
 * 20 kohm into the oscillator's 1800 um2 of mirror gate, a pole near 0.3 mhz, well under
