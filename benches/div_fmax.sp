@@ -55,6 +55,31 @@ Clogic2 fdiv2 0 5f
 Clogic3 fdiv3 0 5f
 Clogic4 fdiv4 0 5f
 
+* The dividers are dynamic logic, and with clk low the operating point leaves their stored
+* nodes to leakage, which at ss and -40 C is too small to settle them (the operating point
+* failed there). They start as rst leaves them with clk low, as in div_ratio: the prescaler in
+* state 001, the count at 00 and the retimed swallow bits (inverted) at each divider's own S.
+.ic v(xdiv0.xprescaler.p)=0 v(xdiv0.pre_out)=0 v(xdiv0.xprescaler.r)={vdd}
+.ic v(xdiv0.xcounter.u)=0 v(xdiv0.xcounter.v)=0
+.ic v(xdiv0.xcounter.ns0)={vdd} v(xdiv0.xcounter.ns1)={vdd} v(xdiv0.xcounter.ns2)={vdd}
+.ic v(xdiv0.xcounter.ps0)=0 v(xdiv0.xcounter.ps1)=0 v(xdiv0.xcounter.ps2)=0
+.ic v(xdiv1.xprescaler.p)=0 v(xdiv1.pre_out)=0 v(xdiv1.xprescaler.r)={vdd}
+.ic v(xdiv1.xcounter.u)=0 v(xdiv1.xcounter.v)=0
+.ic v(xdiv1.xcounter.ns0)=0 v(xdiv1.xcounter.ns1)={vdd} v(xdiv1.xcounter.ns2)={vdd}
+.ic v(xdiv1.xcounter.ps0)={vdd} v(xdiv1.xcounter.ps1)=0 v(xdiv1.xcounter.ps2)=0
+.ic v(xdiv2.xprescaler.p)=0 v(xdiv2.pre_out)=0 v(xdiv2.xprescaler.r)={vdd}
+.ic v(xdiv2.xcounter.u)=0 v(xdiv2.xcounter.v)=0
+.ic v(xdiv2.xcounter.ns0)={vdd} v(xdiv2.xcounter.ns1)=0 v(xdiv2.xcounter.ns2)={vdd}
+.ic v(xdiv2.xcounter.ps0)=0 v(xdiv2.xcounter.ps1)={vdd} v(xdiv2.xcounter.ps2)=0
+.ic v(xdiv3.xprescaler.p)=0 v(xdiv3.pre_out)=0 v(xdiv3.xprescaler.r)={vdd}
+.ic v(xdiv3.xcounter.u)=0 v(xdiv3.xcounter.v)=0
+.ic v(xdiv3.xcounter.ns0)=0 v(xdiv3.xcounter.ns1)=0 v(xdiv3.xcounter.ns2)={vdd}
+.ic v(xdiv3.xcounter.ps0)={vdd} v(xdiv3.xcounter.ps1)={vdd} v(xdiv3.xcounter.ps2)=0
+.ic v(xdiv4.xprescaler.p)=0 v(xdiv4.pre_out)=0 v(xdiv4.xprescaler.r)={vdd}
+.ic v(xdiv4.xcounter.u)=0 v(xdiv4.xcounter.v)=0
+.ic v(xdiv4.xcounter.ns0)={vdd} v(xdiv4.xcounter.ns1)={vdd} v(xdiv4.xcounter.ns2)=0
+.ic v(xdiv4.xcounter.ps0)=0 v(xdiv4.xcounter.ps1)=0 v(xdiv4.xcounter.ps2)={vdd}
+
 .options method=trap
 .control
 set num_threads=1

@@ -80,11 +80,14 @@ Blocks
      - Contents
      - MOS
    * - bias
-     - constant-gm reference with start-up, iamp gate (about 10 µA in a 2/1 µm NMOS), vmid at
-       11/24 of vdd buffered by a complementary-input amplifier that drives the unit-current
-       PMOS (40/5 µm) into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a
-       20 kΩ rppd, which filters the unit current's noise into the oscillator's mirror gates
-     - 18
+     - constant-gm reference with start-up, iamp gate (about 10 µA in a 2/1 µm NMOS); a
+       current-mode bandgap core (npn13G2, one and eight units, rppd r0, r1 and r2, an NMOS-pair
+       amplifier and a start-up) whose vref, 0.546 to 0.555 V, reaches the vmid buffer through
+       4 MΩ of rhigh onto 0.5 pF, shorted by a pass gate during a power-up pulse; the
+       complementary-input buffer drives the unit-current PMOS (40/5 µm) into R_u, so
+       I_u = vmid/R_u, and iunit is that PMOS's gate through a 20 kΩ rppd, which filters the
+       unit current's noise into the oscillator's mirror gates
+     - 35
    * - pfd
      - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
        stack, a state node pulled up through 3.6 kΩ rppd), reset by a NOR of both state nodes
@@ -199,11 +202,12 @@ Integration
      - clk_out held low outside lock by the latch clock gate (`Output clock`_), duty cycle 50.1
        to 50.3 %, rise 56 to 109 ps and fall 51 to 98 ps into 200 fF
    * - supply pushing of the oscillator
-     - 0.665 GHz/V at band 4 with vctrl held at 0.55 V (0.773 GHz/V from 1.14 to 1.20 V, 0.557
-       GHz/V from 1.20 to 1.26 V), tt, oscillator schematic, from ``make supply`` on commit
-       3946ed7. The band currents
-       follow vmid, which follows vdd, so a supply step moves the frequency until the loop
-       corrects vctrl by about 1.4 times the band's own vctrl gain.
+     - largest over the lock points and band 4 at 0.55 V, 1.14 to 1.26 V: 0.288 GHz/V at tt,
+       0.470 GHz/V at ss_hot and 0.144 GHz/V at ff_cold (drift bench in the model bench of
+       commit 53ef47d, oscillator schematic), against 0.665 GHz/V at band 4 and tt while vmid
+       followed vdd. vmid now comes from a bandgap core; at ss_hot the ring at a fixed current
+       follows the supply by itself (``doc/failures.rst``), so rows supply_pushing and
+       drift_supply miss there and stand on the pending list
    * - power-down
      - none in the analog blocks. With cp_en low the pump steers both currents into the idle
        branch, and with clk_en low the output chain stops, but the bias, the oscillator, the
@@ -216,51 +220,54 @@ The integrated jitter at clk_out is an estimate from simulated noise sensitiviti
 noise, shaped by the fitted sampled loop at the worst of the lock points that bound it: the
 lowest divide ratio's point of lower f_c, the lowest f_c, and the largest share of the unit
 current in I_t (``doc/jitter.rst``). No transient noise run is made. The figures below are from
-``signoff sim signoff/sibpll.toml model --corner C`` at each corner on commit f77b140, in ps rms
+``signoff sim signoff/sibpll.toml model --corner C`` at each corner on commit 53ef47d, in ps rms
 from 10 kHz to 25 MHz, with the pump extracted and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - tt, N = 16, band 2
-     - ss_hot, N = 16, band 3
+     - tt, N = 16, band 3
+     - ss_hot, N = 16, band 4
      - ff_cold, N = 16, band 1
    * - ring devices
-     - 11.02
-     - 10.95
-     - 10.43
+     - 9.99
+     - 10.16
+     - 9.42
    * - unit-current chain (bias, band currents, V-to-I converter, starving mirrors)
-     - 8.09
-     - 8.04
-     - 7.63
+     - 7.86
+     - 8.17
+     - 7.37
    * - pump, weighted by its on-time
+     - 0.84
      - 0.94
-     - 1.02
-     - 0.82
+     - 0.79
    * - filter resistor
-     - 1.16
-     - 1.17
-     - 1.07
+     - 1.00
+     - 1.03
+     - 1.00
    * - reference, assumed
      - 0.19
-     - 0.19
+     - 0.18
      - 0.21
    * - total (row jitter, at most 15)
-     - 13.76
-     - 13.68
-     - 12.99
-   * - total with the pump gain at 0.90 of the model's (study outside the bench)
-     - 14.54
-     - 14.46
-     - 13.71
+     - 12.78
+     - 13.11
+     - 12.03
+   * - total with the pump gain at 0.90 of the model's
+     - not run on this design
+     - not run on this design
+     - not run on this design
+
+The phase-noise plot below is from the model bench of commit f77b140, before the bandgap core,
+and has not been drawn again.
 
 .. image:: img/phase_noise_tt.png
 
-The oscillator also moves with the supply, since the band currents follow vmid, which follows
-vdd: 0.665 GHz/V at band 4 with vctrl held at 0.55 V (``make supply``, tt, oscillator schematic,
-commit 3946ed7). Supply noise is not in the budget, so 1 mV of supply noise inside the loop's
-bandwidth moves the output by about 0.67 MHz before the loop corrects it.
+The oscillator also moves with the supply, by up to 0.288, 0.470 and 0.144 GHz/V at tt, ss_hot
+and ff_cold over the lock points (model bench of commit 53ef47d, oscillator schematic). Supply
+noise is not in the budget, so 1 mV of supply noise inside the loop's bandwidth moves the output
+by up to about 0.47 MHz before the loop corrects it.
 
 Control logic
 -------------
@@ -339,7 +346,8 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - Reason
      - Printed by
    * - control window
-     - 0.30 to 0.80 V, vmid = 11/24 of vdd (0.55 V at 1.2 V)
+     - 0.30 to 0.80 V, vmid from the bandgap core, 0.54 to 0.55 V over the corners and
+       supplies
      - pump matching within 10 % at 1.14 V
      - ``model`` (band table), ``pump``
    * - loop unity-gain frequency
@@ -485,7 +493,10 @@ was simulated on: schematic for a block bench in ngspice on that block's schemat
 a transistor run with the extracted pump and the other blocks from their schematics, and model
 for the loop model in Icarus on block tables simulated at the corner. The drift margin at ss_hot
 and ff_cold includes 150 °C and −65 °C. Power is judged at tt only. The jitter figures are
-estimates from simulated noise sensitivities.
+estimates from simulated noise sensitivities. That run predates the bandgap core, the ring's wire
+estimates and the re-centred bands, so the oscillator, bias and jitter figures here are the old
+design's; the rows of the present design are in the README's table, from the fresh-clone run
+named there, and the jitter budget in `Jitter`_.
 
 .. list-table::
    :header-rows: 1

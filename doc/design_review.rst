@@ -358,8 +358,12 @@ linear loop built from each corner's fitted values.
      - high
      - Wire loads on the ring, then the oscillator drawn, extracted and simulated in every
        bench with its bands re-centred, and the crossings run again.
-     - Not yet built: row vco-drawn of ``signoff/pending`` (the oscillator's own configuration
-       with the locked row vco_range_high).
+     - The wire estimates are in ``ip/vco.sp`` with their rule, and the bands are re-centred
+       for them (R_u 3 % short): rows range_high, band_overlap, drift and jitter of bench
+       ``model`` at every corner, and band 7 at 0.80 V at ss, 1.14 V, −40 °C in
+       ``doc/crossings.rst`` (``make crossings``). Not yet built: the drawn oscillator, row
+       vco-drawn of ``signoff/pending`` (its own configuration with the locked row
+       vco_range_high).
    * - K2
      - The lock rows were judged on a transistor run started in lock at the phase error where a
        settling run with a behavioural oscillator and divider ended, although the transistor
@@ -380,7 +384,11 @@ linear loop built from each corner's fitted values.
      - medium
      - vmid from a reference that does not follow vdd, supply pushing held at 0.3 GHz/V and a
        ±5 % supply move after calibration held inside the window.
-     - Not yet built: row vmid-supply of ``signoff/pending``.
+     - vmid from a bandgap core (``ip/bias.sp``); rows supply_pushing and drift_supply of bench
+       ``model`` (drift bench ``vco_drift.sp`` with the supply moved), met at tt and ff_cold and
+       missed at ss_hot, where the ring at a fixed current follows the supply by itself; both
+       stand on ``signoff/pending`` with their attempts. ``tests/test_vco_drift.py``,
+       ``tests/test_loopgain.py``.
    * - K4
      - The charge transfer was measured at vctrl 0.55 V and the model took its slope at zero
        offset, while the loops lock at −2.4 to −43.7 ps and at ss_hot near 0.47 V. The model's
@@ -405,8 +413,10 @@ linear loop built from each corner's fitted values.
        lock points at ss_hot showed to be the worst (``doc/jitter.rst``), each with its own pump
        gain, and judges the worst. The unit-current chain is quieter: its mirrors at W/L 8, a
        20 kΩ rppd into their gates and switches that dump an unused band's current, so a band
-       change leaves iunit still. The 1.5 ps margin held with 0.90 of the pump gain is not met
-       (row jitter-margin of ``signoff/pending``).
+       change leaves iunit still, and the bandgap core's vref reaches the vmid buffer through a
+       filter near 80 kHz. The 1.5 ps margin holds on each point's own pump gain; with 0.90 of
+       that gain it has not been run on this design (row jitter-margin of
+       ``signoff/pending``).
      - Row jitter at the lock points that bound it (bench ``model``), its sources printed;
        ``tests/test_jitter.py``.
 

@@ -1537,7 +1537,7 @@ Bandgap core for vmid: start-up, a second operating point and flicker
 
 vmid now comes from a current-mode bandgap core (npn13G2, one and eight units, rppd r0, r1 and
 r2) through the vmid buffer, in place of the 11/24 divider of vdd. Four faults were met on the
-way, each in a study run through the corner netlists outside sign-off (branch supply):
+way, each in a study run through the corner netlists outside sign-off:
 
 - A complementary input pair in the core's amplifier moved vref by 89 mV/V of supply, since its
   pmos half is referred to vss while bg must follow vdd. An nmos pair with a pmos mirror load
@@ -1551,7 +1551,62 @@ way, each in a study run through the corner netlists outside sign-off (branch su
   that state move towards the right one; operating points at twelve corners and crossings at
   five supplies then agree in DC and transient.
 
-With branch mirrors of 8u/2u the model bench at tt (same branch) read row jitter at 16.98 ps
-against 15 ps: the chain's noise rose from about 9 to 13.7 ps, 45 % of it the mirrors' flicker
-(xbn, xbo). The mirrors are now 32u/8u and the amplifier's devices four times their area; that
-design has not yet been run through the jitter budget, so row jitter stands unknown on it.
+The core's noise was the next fault. With branch mirrors of 8u/2u the model bench at tt read
+row jitter at 16.98 ps against 15 ps, the unit-current chain's share having risen from about 9 to
+13.7 ps, 45 % of it from the mirrors xbn and xbo. A noise run of the bias alone at tt puts
+vmid's noise at 220 nV/√Hz at 1 MHz, white there and ten times a resistive divider's: a branch
+of a few µA with a few hundred mV of headroom cannot be quieter. Three designs were run through
+the model bench at tt, ss_hot and ff_cold (schematic, signoff sim outside CI; the first on commit
+20a3938, the second on a copy of the bias block):
+
+1. Mirrors of 32u/8u and amplifier devices at four times their area, against flicker: row
+   jitter 16.25, 17.62 and 13.21 ps. Flicker was not the cause.
+2. 2 pF of cap_cmim on vref, a pole near 0.9 MHz with r2: 14.54, 15.35 and 12.64 ps, and row
+   bias_start 1.89 µs at ss_hot; 4 pF took bias_start to 2.10 µs there.
+3. vref through 4 MΩ of rhigh onto 0.5 pF, a pole near 80 kHz, with a pass gate that shorts the
+   resistor during a power-up pulse (1.5 pF and 1.5 MΩ on the supply, two inverters, about 1.2
+   to 1.9 µs long) while the core starts: vmid's noise at 1 MHz falls to 31 nV/√Hz, bias_start
+   is 1.25 to 1.69 µs at the three corners and at ss_cold and ff_hot_low, and row jitter reads
+   12.78, 13.11 and 12.03 ps (commit 53ef47d), inside the 13.5 ps that keeps 10 % of margin. A
+   first pulse of about 1 µs and a 1 MΩ, 2 pF filter left vref's filter 5 % short when the
+   pulse ended at ss_hot and ff_hot_low, and bias_start at 2.07 and 2.10 µs.
+
+The third is the design.
+
+Bands re-centred for the wired ring and the slow and cold crossing
+------------------------------------------------------------------
+
+With the wire estimates in ``ip/vco.sp`` (rule beside them) band 7 at vctrl 0.80 V ran at
+1.012 GHz at ss, 1.14 V, −40 °C, and at 1.035 GHz at −15 °C, so a calibration at −15 °C that
+then cools by 25 K would have taken vctrl to 0.79 V. A unit resistor R_u 7 % short (12.4 µm
+segments in place of 13.3 µm) took band 7 there to 1.04 GHz but moved the lock point of N 20 at
+ss_hot to band 7 at 0.353 V, and row drift at ss_hot to −18.4 mV (model bench on a copy with the
+2 pF vref capacitor, schematic). 3 % short (12.9 µm) gives 1.027 GHz at ss, 1.14 V, −40 °C and
+1.049 GHz at −15 °C, and row drift 41.4, 38.8 and 78.9 mV at tt, ss_hot and ff_cold (commit
+53ef47d).
+
+Supply pushing at ss_hot: the ring's own dependence
+---------------------------------------------------
+
+With vmid from the bandgap core, the drift bench's supply pushing (largest over the lock points
+and band 4 at 0.55 V, 1.14 to 1.26 V) is 0.288 GHz/V at tt and 0.144 GHz/V at ff_cold, but
+0.470 GHz/V at ss_hot, at band 7 near 0.41 V (model bench, commit 53ef47d, against the 0.665
+GHz/V of the divider at band 4 and tt). Row drift_supply then misses at ss_hot by 50 mV: a 60 mV
+supply rise after calibration at 1.14 V takes the lock point below the window. At ss, 125 °C,
+wcs passives, band 7 at 0.46 V, the pump copy of the ring's current moves by 2.2 % from 1.14 to
+1.26 V, half of it vmid (the buffer's offset moves from −12 to −7 mV while vref moves by
+12 mV/V), and the frequency by 5.9 %, so the ring at a fixed current gives about 0.33 to
+0.36 GHz/V by itself, over the row. Three changes of the ring were run there with
+``vco_supply.sp`` at band 7 and vctrl 0.46 V (study runs through the corner netlist, outside CI):
+
+1. Starving devices, their diodes and the pump copy at twice length and width: the ring was no
+   longer starved, ran at 1.77 GHz and moved by 3.7 GHz/V (typical passives).
+2. PMOS starvers and their diode at twice width: 0.85 GHz/V.
+3. PMOS starvers and their diode at 0.75 of their width: 0.38 GHz/V, and band 7 at 0.80 V fell
+   to 0.992 GHz at ss, 1.14 V, −40 °C, out of range.
+
+A fourth, longer loads (8u/4u) in the vmid buffer's pmos half, left vmid's supply slope as it
+was. The more the ring is starved, the less it follows the supply and the less range it keeps
+at the slow and cold crossing, so the step that would meet both is a regulated supply for the
+ring, which is not built. Rows supply_pushing and drift_supply stay on the pending list at
+ss_hot with these figures.

@@ -191,11 +191,11 @@ inside the datasheet's assumption of at most 2 ps.
 Budget by source
 ----------------
 
-From ``signoff sim signoff/sibpll.toml model --corner C --out build/signoff/c_C`` at tt, ss_hot
-and ff_cold on commit f77b140: the pump is its extracted layout, the other blocks are
-schematics, and the loop is the fitted model's. Each figure is an estimate in ps rms from 10 kHz
-to 25 MHz at the worst lock point of the corner. Each corner ran its decks at two points, since
-the lowest f_c and the largest share fall on the same point at every corner.
+From ``signoff sim signoff/sibpll.toml model --corner C`` at tt, ss_hot and ff_cold on commit
+53ef47d, outside CI: the pump is its extracted layout, the other blocks are schematics, and the
+loop is the fitted model's. Each figure is an estimate in ps rms from 10 kHz to 25 MHz at the
+worst lock point of the corner. Each corner ran its decks at two points, since the lowest f_c and
+the largest share fall on the same point at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -205,75 +205,78 @@ the lowest f_c and the largest share fall on the same point at every corner.
      - ss_hot
      - ff_cold
    * - worst lock point (N, band, vctrl)
-     - 16, 2, 0.445 V
-     - 16, 3, 0.482 V
-     - 16, 1, 0.497 V
+     - 16, 3, 0.364 V
+     - 16, 4, 0.391 V
+     - 16, 1, 0.600 V
    * - f_c at that point (MHz)
-     - 2.12
-     - 1.92
-     - 2.49
+     - 2.11
+     - 1.82
+     - 2.54
    * - share of iunit's mirrors in I_t (%)
-     - 61
-     - 62
-     - 52
+     - 71
+     - 72
+     - 47
    * - ring devices
-     - 11.02
-     - 10.95
-     - 10.43
+     - 9.99
+     - 10.16
+     - 9.42
    * - unit-current chain
-     - 8.09
-     - 8.04
-     - 7.63
+     - 7.86
+     - 8.17
+     - 7.37
    * - pump
+     - 0.84
      - 0.94
-     - 1.02
-     - 0.82
+     - 0.79
    * - filter resistor
-     - 1.16
-     - 1.17
-     - 1.07
+     - 1.00
+     - 1.03
+     - 1.00
    * - reference, assumed
      - 0.19
-     - 0.19
+     - 0.18
      - 0.21
    * - total (``jitter_ps``)
-     - 13.76
-     - 13.68
-     - 12.99
+     - 12.78
+     - 13.11
+     - 12.03
    * - the other point: lowest f_c and largest share (N, band, f_c, total)
-     - 19, 4, 1.97 MHz, 12.29
-     - 18, 5, 1.78 MHz, 12.70
-     - 20, 3, 2.37 MHz, 11.09
+     - 20, 5, 2.03 MHz, 10.75
+     - 20, 7, 1.70 MHz, 11.13
+     - 20, 4, 2.47 MHz, 9.98
    * - share of nsum in the frequency's move at the worst point (%)
      - 71
-     - 77
-     - 58
+     - 76
+     - 59
    * - ring white frequency noise, even and odd kicks (10³ Hz²/Hz)
-     - 2.65, 2.67
-     - 2.30, 2.34
-     - 2.87, 2.88
+     - 2.11, 2.15
+     - 1.86, 1.85
+     - 2.34, 2.38
    * - CPU of the jitter runs at both points (s)
-     - 213
-     - 242
-     - 217
+     - 246
+     - 268
+     - 258
 
-Row jitter holds 15 ps, and every corner meets it. The design aims at 13.5 ps, 1.5 ps of margin,
-on a pump gain that may be 4 to 15 % below the model's. With each point's pump current scaled
-by 0.90 the same decks give 14.54, 14.46 and 13.71 ps at the worst points (f_c 1.93, 1.75 and
-2.27 MHz; ring 11.57, 11.50 and 10.93 ps, chain 8.66, 8.61 and 8.16 ps), so that margin is not
-met at any corner (``doc/failures.rst``). That was a study outside the bench: the model bench's
-functions were driven again on the block and jitter runs of the three runs above, with each
-point's pump current scaled by 0.90.
+Row jitter holds 15 ps, and every corner meets it with more than the 1.5 ps of margin the design
+aims at (13.5 ps). The bias's vmid now comes from a bandgap core whose vref reaches the vmid
+buffer through a filter near 80 kHz; without that filter the core's white noise took the chain to
+12.8 to 14.4 ps and row jitter to 16.25 and 17.62 ps at tt and ss_hot (``doc/failures.rst``).
+The margin on a pump gain 4 to 15 % below the model's has not been run on this design. On commit
+f77b140, before the bandgap core, each point's pump current scaled by 0.90 gave 14.54, 14.46 and
+13.71 ps against 13.76, 13.68 and 12.99 ps (f_c 1.93, 1.75 and 2.27 MHz; ring 11.57, 11.50 and
+10.93 ps, chain 8.66, 8.61 and 8.16 ps), a study outside the bench in which the model bench's
+functions were driven again on that commit's block and jitter runs.
 
 Before the unit-current chain was mended (commit 1b4be5e, the jitter decks already loaded as in
 the loop, ss_hot alone, outside the bench), the point of lowest f_c (N = 18, band 5) gave 15.84
 ps, and 16.71 ps at 0.90 of the gain, with the chain at 12.15 and 12.85 ps. The same point gives
-12.70 and 13.47 ps now. The release before that, budgeted at the corner's own divide ratio with
+12.70 and 13.47 ps on commit f77b140. The release before that, budgeted at the corner's own divide ratio with
 kit inverters on vco_out and vco_out's edges read, gave 13.46, 14.54 and 13.80 ps.
 
 .. image:: img/phase_noise_tt.png
 
-The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run above, at its worst point.
+The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run of commit f77b140, at its
+worst point, before the bandgap core; it has not been drawn again.
 
 Where the noise comes from
 --------------------------
@@ -281,7 +284,7 @@ Where the noise comes from
 Most of the ring's share is white noise of the starving devices xps1 and xns1, which spend part
 of each cycle in the triode region. Every ring device is 1.5 times that of a ring starved at
 I_t/4, so the ring runs at 3/8 of I_t on each side at nearly the same frequency, and its white
-frequency noise is 2.2 to 3.0·10³ Hz²/Hz at the three corners and every lock point budgeted, so the
+frequency noise is 1.6 to 2.4·10³ Hz²/Hz at the three corners and every lock point budgeted, so the
 same noise is the most time at N = 16. A ring of twice the devices was
 quieter still (7.2, 6.1 and 7.0 ps for the ring, run ``build/signoff/vco_a1`` on commit
 2eefc62), but it ran 6 % slower at the same current and moved further with temperature, so the
@@ -294,25 +297,30 @@ their gate area cuts the flicker. A 20 kΩ rppd from the bias buffer's output to
 the mirrors' own gate as a filter below the loop's bandwidth. With the mirrors at 5 µm a band
 change moved iunit through the switched-off mirrors' channel charge, so an unused band's
 current is taken to vss by a dump switch and the mirror stays saturated. At 1 MHz the chain's
-noise now comes mostly from the tail diode xnd (44 to 46 %), then the filter resistor (11 to
-14 %) and the V-to-I converter's xpc and xpd (6 to 8 % each), at the points of lowest f_c. The candidates left are xnd with
+noise now comes mostly from the tail diode xnd (41 to 45 %), then the filter resistor (11 to
+17 %) and the V-to-I converter's xpc and xpd (5 to 13 % each), at the points budgeted on commit
+53ef47d; the bandgap core, behind its 80 kHz filter, is not among the four largest at any of
+them. The candidates left are xnd with
 the starving mirrors it feeds, at a longer length or a higher overdrive, which changes the
 ring, and a wider loop, which f_c at ff_cold (2.71 MHz) leaves little room for.
 
 Checks and limits of the estimate
 ---------------------------------
 
-Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.96 to 1.09 of
-the smaller kicks' sensitivity, so the kicks are in the linear range. The ring in the kick deck
-runs within 0.08 % of N·f_ref at every corner. With 200 steps a period in place of 100, the
+Four kicks of 1.0 fC, each 4 periods after a 0.5 fC kick at the same phase, read 0.98 to 1.08 of
+the smaller kicks' sensitivity at 22 of the 24 kicks of the runs above, and 0.90 (tt, N 20, band
+5, phase 0.951) and 1.23 (ff_cold, N 20, band 4, phase 0.934) at two kicks late in the cycle,
+where the sensitivity is small; neither is at a worst point. The ring in the kick deck runs
+within 0.06 % of N·f_ref at every corner. With 200 steps a period in place of 100, the
 ring's white noise from the same 40 kicks moved by 0.8 % (tt, band 3 at vctrl 0.466 V,
 oscillator schematic, the kick deck run alone, before the loads of the loop were added). The even
-and the odd kicks give white noise within 2.3 to 3.3 % of each other (runs above).
+and the odd kicks give white noise within 0.5 to 2.7 % of each other (runs above).
 
 The budget leaves out the level restorer's load on r3, the noise of the level restorer, the
 output buffer and clock gate, the divider and the PFD, and supply noise. The oscillator moves by
-0.665 GHz/V of supply at band 4 (``make supply``, tt, oscillator schematic, commit 3946ed7, as in
-the datasheet's Integration table), so 1 mV of supply noise inside the loop's bandwidth is 0.67
-MHz of frequency error before the loop corrects it. The oscillator's noise is shaped by the
+up to 0.288, 0.470 and 0.144 GHz/V of supply at tt, ss_hot and ff_cold over the lock points
+(drift bench of the model bench, commit 53ef47d, oscillator schematic, as in the datasheet's
+Integration table), so 1 mV of supply noise inside the loop's bandwidth is up to 0.47 MHz of
+frequency error before the loop corrects it. The oscillator's noise is shaped by the
 sampled gain as if it were sampled too. The split between the starving gates is measured with
 5 mV steps, so it is the split of small moves around the lock point.

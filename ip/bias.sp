@@ -85,7 +85,7 @@ xtn vref pon vrf vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xtp vref ponb vrf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-up pulse: a supply step lifts gq through xcg, and gq decays through xrg with a time
-* constant of about 2.3 us, so pon stays high for about 1.9 us, after the core has settled at
+* constant of about 2.3 us, so pon stays high for 1.2 to 1.9 us, after the core has settled at
 * every corner; a 100 us ramp lifts gq by under 30 mv, too little to open the pass gate, and
 * the filter then follows the ramp
 xcg vdd gq cap_cmim w=32u l=32u  $ about 1.5 pf

@@ -19,7 +19,7 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
    |  fdiv  +-----------------------------+          +------------------+      |
    +--------| counter (P = 4, S = 0 to 4) |<-- mc ---| prescaler 4/5    |<-----+
             +-----------------------------+ pre_out  +------------------+
-  bias: constant-gm reference with start-up, buffered vmid, band unit current vmid/R_u
+  bias: constant-gm reference with start-up, bandgap core for vmid (filtered, buffered), band unit current vmid/R_u
   ctrl (SystemVerilog, rtl/): sequencer, band search, lock and loss of lock, registers
 ```
 
