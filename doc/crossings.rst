@@ -46,7 +46,9 @@ shortest bench is therefore run once at four crossings, outside CI, by ``make cr
      - 4
      - slow devices against fast passives
 
-The HBT and diode libraries follow sign-off (HBT typical, diodes at the MOS process). S only
+The HBT and diode libraries follow sign-off (HBT typical, diodes at the MOS process). The
+bias's bandgap core uses the kit's npn13G2, so its HBT corner matters now; a crossing of the
+HBT corner against the MOS corner is not run. S only
 sets ``.param swallow``, which none of these benches reads.
 
 Running
@@ -114,19 +116,15 @@ The vmid preset is read from ``bias_vmid``, whose settling times are the last ex
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit a7ba94b (schematic), with
-every block as it stands in ``ip/``, the pump with its static switch drivers and the PFD with
-its delayed reset among them. The run took 12.7 min of wall time and 30.2 min of CPU in 32
-runs. A block's status is "failed to run" when its bench stopped with an error, "stops working"
-when it ran but failed the test above, and "works, a row not judged" when a row's figure is
-missing. The table is the one that the run wrote to ``build/crossings/table.rst``, except for
-the divider at ss_cold, whose bench failed to run there in that run. Its figures come from
-``benches/crossings.py ss_cold --blocks divider`` on commit 331181c with the start state of
-``div_ratio`` added (schematic, 113 s of CPU), and its margin is taken against band 7 at vdd from
-the run above (1.101 GHz), since the oscillator was not run again. The same command at
-ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 GHz or more).
+The figures below come from one run of ``make crossings`` on commit e5db1b3 (schematic), with
+every block as it stands in ``ip/``: the bias with its bandgap core for vmid and the filter on
+vref, the oscillator with its wire estimates and its bands 3 % higher, the pump with its static
+switch drivers and the PFD with its delayed reset. The run took 8.0 min of wall time and 34.0 min
+of CPU in 32 runs. A block's status is "failed to run" when its bench stopped with an error,
+"stops working" when it ran but failed the test above, and "works, a row not judged" when a
+row's figure is missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
 
-.. list-table:: Block figures at the corner crossings (schematic, commit a7ba94b)
+.. list-table:: Block figures at the corner crossings (schematic, commit e5db1b3)
    :header-rows: 1
    :stub-columns: 2
 
@@ -138,70 +136,70 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - ss_rc_bcs
    * - oscillator
      - band 0 at 0.30 V (GHz)
-     - 0.391
-     - 0.521
-     - 0.480
-     - 0.501
+     - 0.378
+     - 0.503
+     - 0.454
+     - 0.469
    * -
      - band 7 at 0.80 V (GHz)
-     - 1.043
-     - 1.499
-     - 1.398
-     - 1.287
+     - 1.027
+     - 1.457
+     - 1.327
+     - 1.226
    * -
      - band 7 at vdd (GHz)
-     - 1.101
-     - 1.673
-     - 1.528
-     - 1.370
+     - 1.081
+     - 1.619
+     - 1.449
+     - 1.305
    * -
      - lowest in the window (GHz)
-     - 0.391
-     - 0.521
-     - 0.480
-     - 0.501
+     - 0.378
+     - 0.503
+     - 0.454
+     - 0.469
    * -
      - highest in the window (GHz)
-     - 1.043
-     - 1.499
-     - 1.398
-     - 1.287
+     - 1.027
+     - 1.457
+     - 1.327
+     - 1.226
    * -
      - smallest overlap (%)
-     - 66.6
-     - 65.0
-     - 63.3
-     - 63.8
+     - 63.6
+     - 62.5
+     - 62.3
+     - 62.7
    * -
      - smallest band step (%)
-     - 6.33
-     - 6.99
-     - 7.26
-     - 6.02
+     - 6.52
+     - 7.07
+     - 7.33
+     - 6.15
    * -
      - g*e at 0.30 V, smallest
-     - 0.73
-     - 0.54
-     - 0.61
-     - 0.67
+     - 0.74
+     - 0.53
+     - 0.59
+     - 0.68
    * -
      - g*e at 0.30 V, largest
-     - 0.78
+     - 0.79
      - 0.58
      - 0.64
-     - 0.76
+     - 0.77
    * -
      - g*e at 0.80 V, smallest
-     - 0.72
-     - 0.82
-     - 0.78
-     - 0.66
+     - 0.75
+     - 0.81
+     - 0.79
+     - 0.68
    * -
      - g*e at 0.80 V, largest
      - 0.77
-     - 0.91
+     - 0.92
      - 0.86
-     - 0.72
+     - 0.73
    * -
      - status
      - works
@@ -210,10 +208,10 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
    * - bias
      - start-up (us)
-     - 0.317
-     - 0.159
-     - 0.174
-     - 0.277
+     - 1.490
+     - 1.509
+     - 1.537
+     - 1.337
    * -
      - status
      - works
@@ -222,10 +220,10 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
    * - divider
      - worst ratio error, N 16 to 20
-     - 0.0033
-     - 0.0005
-     - 0.0004
+     - 0.0003
      - 0.0002
+     - 0.0002
+     - 0.0003
    * -
      - counts right up to (GHz)
      - 3.00 or more
@@ -234,10 +232,10 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - 3.00 or more
    * -
      - margin over band 7 at vdd (%)
-     - 172.5
-     - 79.3
-     - 96.4
-     - 118.9
+     - 177.5
+     - 85.3
+     - 107.1
+     - 129.8
    * -
      - status
      - works
@@ -270,22 +268,22 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
    * - pump
      - up against down (%)
-     - 5.90
-     - 6.19
-     - 7.31
-     - 5.92
+     - 5.99
+     - 6.09
+     - 7.27
+     - 5.97
    * -
      - smallest current (uA)
-     - 21.9
-     - 25.5
-     - 23.4
-     - 25.5
+     - 22.8
+     - 26.2
+     - 23.6
+     - 25.8
    * -
      - largest current (uA)
-     - 77.9
-     - 86.1
-     - 82.7
-     - 91.9
+     - 82.2
+     - 89.7
+     - 84.0
+     - 93.7
    * -
      - status
      - works
@@ -294,22 +292,22 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
    * - pump step
      - idle against vctrl, at rest (mV)
-     - 3.7
+     - 4.0
      - 6.3
      - 4.4
-     - 3.4
+     - 3.5
    * -
      - idle against vctrl, one current steered (mV)
-     - 3.8
-     - 7.3
-     - 4.8
+     - 3.9
+     - 7.2
+     - 4.9
      - 2.5
    * -
      - idle against vctrl, during pulses (mV)
-     - 70.3
-     - 69.6
-     - 61.4
-     - 66.1
+     - 73.1
+     - 69.3
+     - 61.3
+     - 65.9
    * -
      - status
      - works
@@ -318,28 +316,28 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
    * - vmid preset
      - vmid (V)
-     - 0.520
-     - 0.525
-     - 0.553
-     - 0.548
+     - 0.543
+     - 0.542
+     - 0.546
+     - 0.541
    * -
      - 34 pF within 1 mV (us)
-     - 0.80
-     - 0.25
-     - 0.32
-     - 0.42
+     - 1.88
+     - 1.65
+     - 1.66
+     - 1.43
    * -
      - vctrl within 1 mV (us)
-     - 2.28
-     - 1.61
-     - 1.90
-     - 1.58
+     - 2.12
+     - 2.11
+     - 2.09
+     - 1.78
    * -
      - C1 within 1 mV (us)
-     - 2.76
-     - 2.34
-     - 2.74
-     - 2.07
+     - 2.60
+     - 1.70
+     - 2.08
+     - 1.45
    * -
      - status
      - works
@@ -377,8 +375,25 @@ ff_hot_low gave the divider's figures in the table there again (0.0005 and 3.00 
      - works
      - works
 
-Every block works at every crossing, and every row that these benches give is met. At ss_cold
-band 7 reaches 1.043 GHz at 0.80 V, 4 % above range_high's 1.0 GHz.
+Every block works at every crossing, and every row that these benches give is met.
+
+The slow and cold range case
+----------------------------
+
+At ss_cold (ss, 1.14 V, −40 °C) band 7 reaches 1.027 GHz at vctrl 0.80 V in the run above, 2.7 %
+above range_high's 1.0 GHz. Its frequency rises with temperature there: the same oscillator at
+ss, 1.14 V and −15 °C runs at 1.049 GHz at 0.80 V, 2.2 % higher (``vco_supply.sp`` with band 7
+and vctrl 0.80 V, run through the corner netlist on the bias and oscillator of commit 53ef47d,
+outside CI). So a calibration at −15 °C that is then cooled by 25 K to −40 °C still holds
+1.0 GHz in band 7 below 0.80 V, with 0.5 % to spare, and the specification's range ends at
+−40 °C, so no colder drift is asked for. The case is listed here with its figure and is not a
+row of the configuration, since its corner would run every bench at a fourth corner in CI. The
+bare ring, before the wire estimates, reached 1.061 GHz there, and the wired ring with the bands
+of the earlier unit resistor 1.012 GHz (``doc/failures.rst``).
+
+The previous run, on commit a7ba94b before the bandgap core, the wire estimates and two changes
+of the ring, read band 7 at 1.043 GHz at 0.80 V at ss_cold and found every block working once
+the divider's bench there had its start state (below).
 
 Failures and mended blocks
 --------------------------
@@ -396,8 +411,11 @@ and −40 °C, and at tt and ff with 1.14 V and −40 °C. The bench now starts 
 the loop decks start the PFD. From that start, and from each of the other three count states, the
 counter parks at 00 under rst and then divides by 16 + S at every S at ss_cold, so the keepers
 make no state that the counter cannot leave. ``div_fmax``, which starts with its clock at half the
-supply, found its operating point at ss_cold only through the transient operating point, and is
-unchanged.
+supply, found its operating point at ss_cold only through the transient operating point, and was
+left unchanged then. In the first run on commit 53ef47d it failed to run at ss_cold in the same
+way (the transient operating point stopped on node rst), so it now starts each of its five
+dividers as ``div_ratio`` does, with the retimed swallow bits at that divider's own S; it then
+ran at ss_cold and gave the figures above.
 
 The same check of other start states found a fault of the counter, since mended. With
 the prescaler started in state 000 or 010 instead of 001, ``div_ratio`` at ss_cold divided by
