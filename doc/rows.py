@@ -22,6 +22,8 @@ SOURCES = {
     "range_low": BLOCKS, "range_high": BLOCKS, "band_overlap": BLOCKS, "band_order": BLOCKS,
     "divider_margin": BLOCKS, "bias_start": BLOCKS, "drift_reading": BLOCKS,
     "drift": "model on the schematic band tables",
+    "drift_supply": "model on the schematic band tables at three supplies",
+    "supply_pushing": "oscillator schematic in ngspice at three supplies",
     "cold_lock": "model with the logic", "strike_lol": "model with the logic", "lol_detect": "model with the logic",
     "bandwidth": "model", "phase_margin": "model", "strike_recovery": "model", "strike_recovery_05": "model",
     "jitter": "model, estimate from simulated noise sensitivities",

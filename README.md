@@ -39,8 +39,8 @@ a transistor lock run that starts from the preset band and swallow value, vctrl 
 open-loop runs and a 2 ns reference phase error, settles by itself and is judged over its last
 ten reference cycles, and agree_phase compares that run's trajectory with the model's from the
 same start. Row jitter is an estimate from simulated noise sensitivities and device noise
-(`doc/jitter.rst`). Limits are the specification's, except drift_reading, pfd_gain_low,
-pfd_gain_high and clk_gate_pulse, which are the project's own. The table is written by
+(`doc/jitter.rst`). Limits are the specification's, except drift_reading, supply_pushing,
+drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the project's own. The table is written by
 `doc/rows.py --markdown` from that run; the margin is the worst distance inside the limit.
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
