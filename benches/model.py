@@ -85,11 +85,6 @@ def drift_cases(corner, lock_bands):
     return cases
 
 
-def drift_name(temp, vdd):
-    """Run folder of the drift case at TEMP (C) and VDD (V)."""
-    return "vco_drift_%dmv_%s%dc" % (round(vdd * 1000), "m" if temp < 0 else "", round(abs(temp)))
-
-
 def drift_run(corner, table, name, cases):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -109,11 +104,11 @@ def drift(corner, table, points):
     """Drift bench: the margins of rows drift and drift_supply, in volts, and the supply pushing
     figure in Hz per volt."""
     cases = drift_cases(corner, {point.band for point in points})
-    # one run a case, side by side, so that the longest case and not a supply's three set the
-    # bench's time where cores are free
-    with ThreadPoolExecutor(len(cases)) as pool:
-        futures = [pool.submit(drift_run, corner, table, drift_name(temp, vdd), [(temp, vdd, bands)])
-                   for temp, vdd, bands in cases]
+    supplies = sorted({vdd for _, vdd, _ in cases})
+    # one run a supply, side by side
+    with ThreadPoolExecutor(len(supplies)) as pool:
+        futures = [pool.submit(drift_run, corner, table, "vco_drift_%dmv" % round(vdd * 1000),
+                               [case for case in cases if case[1] == vdd]) for vdd in supplies]
         rows = [row for future in futures for row in future.result()]
     calibration = round(corner.vdd, 3)
     rows_t = loopgain.at_supply(rows, calibration)

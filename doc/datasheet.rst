@@ -259,8 +259,8 @@ from 10 kHz to 25 MHz, with the pump extracted and the other blocks from their s
      - not run on this design
      - not run on this design
 
-The phase-noise plot below is from the model bench of commit f77b140, before the bandgap core,
-and has not been drawn again.
+The phase-noise plot below is drawn from the model bench at tt in the fresh-clone ``make test``
+of commit 622a2d0, whose jitter budget reads the same figures as the table.
 
 .. image:: img/phase_noise_tt.png
 
@@ -621,6 +621,8 @@ decks load the ring in the same way.
 Open design points are listed in ``doc/failures.rst`` and ``signoff/pending``: the idle node
 during pump pulses, the charge transfer's slope at the low end of the window (rows pfd_gain_low
 and pfd_gain_high), the jitter margin held against a lower pump gain, the pump's and the
-oscillator's power against their block budgets, the oscillator not yet drawn, and vmid still
-taken from the supply. Strikes at the oscillator's tail and starving nodes move the period far
+oscillator's power against their block budgets, and the IP's own 3.0 mW now exceeded at
+3.036 mW (fresh-clone ``make test`` of commit 622a2d0), the oscillator not yet drawn, and the
+supply pushing at ss_hot (rows supply_pushing and drift_supply), where the ring at a fixed
+current follows the supply by itself. Strikes at the oscillator's tail and starving nodes move the period far
 more than strikes at the pump output (`Strike campaign`_), and no row judges them.

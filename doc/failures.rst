@@ -1064,6 +1064,21 @@ minutes with no margin, and row ci-wall of ``signoff/pending`` keeps it open. Th
 benches and the fault's copy take about 110 of the 209 CPU minutes, the oscillator bench with its
 real loads and the jitter decks the largest parts of them.
 
+The drift bench then took the supply cases of rows supply_pushing and drift_supply: the
+calibration temperature and 25 K either side at the calibration supply and at the supply moved
+by 5 %, and the calibration temperature at the far end of 1.14 to 1.26 V. In one run a supply,
+side by side, its CPU rose from about 115 s to 357 s a model bench at tt, and the fresh-clone
+``.ci/run`` of commit 622a2d0 took 32.6 minutes of ``make test`` (229.5 minutes of CPU): the
+benches 20.8 minutes, bounded by the three model benches, which ended 1 to 2 minutes after
+the last lock run, and the faults 10.9 minutes, the fault on row bandwidth running its copy of the
+model bench at tt and ss_hot together (7.4 minutes) and then at ff_cold (4.7 minutes). With one
+run a case, so that the longest case rather than a supply's three would set the bench's time
+where cores were free, commit f139a12 took 33.9 minutes and 238.9 minutes of CPU: each of the
+nine runs loads the kit's models and the netlist again, about 13 s of CPU a run, and the drift
+bench's CPU rose to 453 s at tt, while the benches were bound by CPU and not by the longest
+run. The design is back to one run a supply, and row ci-wall keeps the 2.6 minutes over the
+limit open.
+
 CPU of the recorded runs of make test
 -------------------------------------
 

@@ -275,8 +275,8 @@ kit inverters on vco_out and vco_out's edges read, gave 13.46, 14.54 and 13.80 p
 
 .. image:: img/phase_noise_tt.png
 
-The plot is drawn by ``doc/plots.py --phase-noise`` from the tt run of commit f77b140, at its
-worst point, before the bandgap core; it has not been drawn again.
+The plot is drawn by ``doc/plots.py --phase-noise`` from the model bench at tt in the fresh-clone
+``make test`` of commit 622a2d0, at its worst point, which reads the same figures as the table.
 
 Where the noise comes from
 --------------------------

@@ -140,26 +140,13 @@ def fake_corner(tmp_path, vdd=1.2):
 
 
 def fake_runs(monkeypatch, tmp_path, log):
-    """Each drift run returns the lines of its own temperatures and supplies from LOG."""
+    """Each drift run returns the lines of its own supply from LOG."""
     def fake(corner, bench, name=None, **_):
         include = (corner.folder / name / model.DRIFT_INCLUDE).read_text()
-        values = {}
-        for line in include.splitlines():
-            key, _, value = line.split()[1].partition("=")
-            values[key] = float(value)
-        cases = {(round(values["drift_temp_%d" % k], 3), round(values["drift_vdd_%d" % k], 3))
-                 for k in range(int(values["drift_cases"]))}
-        lines = [line for line in log.splitlines()
-                 if (round(float(line.split()[1]), 3), round(float(line.split()[2]), 3)) in cases]
+        supplies = {round(float(line.split("=")[1]), 3) for line in include.splitlines() if "drift_vdd_" in line}
+        lines = [line for line in log.splitlines() if round(float(line.split()[2]), 3) in supplies]
         return "\n".join(lines) + "\n", 1.0, corner.folder / name
     monkeypatch.setattr(model, "run", fake)
-
-
-def test_drift_names_tell_the_cases_apart():
-    assert model.drift_name(27.0, 1.2) == "vco_drift_1200mv_27c"
-    assert model.drift_name(-40.0, 1.26) == "vco_drift_1260mv_m40c"
-    assert model.drift_name(40.0, 1.26) != model.drift_name(-40.0, 1.26)
-    assert model.drift_name(125.0, 1.14) == "vco_drift_1140mv_125c"
 
 
 def test_drift_cases_move_the_supply_inside_the_range():
@@ -197,12 +184,11 @@ def test_drift_prints_the_zero_shift_and_returns_the_margins(tmp_path, monkeypat
     assert "supply 1.26 V at 2 C moves N 20 band 2 from 0.500 to 0.430 V" in printed
     # 30 MHz over 0.12 V is 0.25 GHz/V
     assert "pushing_ghz_per_v = 0.25\n" in printed
-    # one run a case: the calibration temperature at 1.14 V carries band 4 for pushing
-    include = (tmp_path / "vco_drift_1140mv_27c" / model.DRIFT_INCLUDE).read_text()
-    assert ".csparam drift_cases=1\n" in include
-    assert ".csparam drift_temp_0=27\n.csparam drift_vdd_0=1.14\n.csparam drift_bands_0=20\n" in include
+    include = (tmp_path / "vco_drift_1140mv" / model.DRIFT_INCLUDE).read_text()
+    assert ".csparam drift_cases=3\n" in include
+    assert ".csparam drift_temp_1=27\n.csparam drift_vdd_1=1.14\n.csparam drift_bands_1=20\n" in include
+    assert ".csparam drift_bands_0=4\n" in include
     assert ".csparam drift_step_2=%.6g\n" % model.tuning_step(table, 2) in include
-    assert ".csparam drift_bands_0=4\n" in (tmp_path / "vco_drift_1140mv_2c" / model.DRIFT_INCLUDE).read_text()
 
 
 def test_pushing_takes_the_largest_magnitude(tmp_path, monkeypatch, capsys):
@@ -219,8 +205,7 @@ def test_drift_without_the_calibration_run_fails(tmp_path, monkeypatch):
     log = "".join(line + "\n" for line in drift_log(table, 0.0, {}, (1.14, 1.2, 1.26)).splitlines()
                   if not line.startswith("drift_point 27 1.2 "))
     fake_runs(monkeypatch, tmp_path, log)
-    # the calibration case has a run of its own, and a run without a point fails
-    with pytest.raises(MeasureError, match="no drift_point line"):
+    with pytest.raises(MeasureError, match="calibration temperature 27"):
         model.drift(fake_corner(tmp_path), table, [LockPoint(20, 2, 0.50, 0.5e9, 50e-6)])
 
 
