@@ -318,28 +318,47 @@ def overshoot_of_series(times, errors, step_at, end):
     return float(max(after.max() - baseline, 0.0) / step * 100.0)
 
 
-def drift_runs(rows, window=WINDOW):
-    """{temp: {band: {vctrl: f}}} from the drift bench's (temp, band, vctrl, f) rows."""
+def _band_runs(rows, names, window, where):
+    """{key: {band: {vctrl: f}}} from rows of NAMES, whose last three are band, vctrl and f; the
+    key is the leading values rounded, and WHERE names a run's conditions in messages."""
     runs = {}
     for row in rows:
         try:
-            temp, band, v, f = (float(x) for x in row)
+            values = [float(x) for x in row]
         except (TypeError, ValueError):
-            raise MeasureError(f"drift: row {row!r} is not (temp, band, vctrl, f)") from None
-        if not all(math.isfinite(x) for x in (temp, band, v, f)):
+            values = None
+        if values is None or len(values) != len(names):
+            raise MeasureError(f"drift: row {row!r} is not ({', '.join(names)})") from None
+        if not all(math.isfinite(x) for x in values):
             raise MeasureError(f"drift: row {row!r} holds a value that is not finite")
+        *lead, band, v, f = values
+        if "vdd" in names and not lead[names.index("vdd")] > 0:
+            raise MeasureError(f"drift: supply {lead[names.index('vdd')]:g} V")
         if band != int(band) or band < 0:
             raise MeasureError(f"drift: no band {band!r}")
         if not (f > 0 and window[0] - 1e-6 <= v <= window[1] + 1e-6):
             raise MeasureError(f"drift: point at {v:g} V and {f:g} Hz is out of range")
-        points = runs.setdefault(round(temp, 6), {}).setdefault(int(band), {})
-        key = round(v, 6)
-        if key in points:
-            raise MeasureError(f"drift: band {int(band)} at {v:g} V is read twice at {temp:g} C")
-        points[key] = f
+        key = tuple(round(x, 6) for x in lead)
+        points = runs.setdefault(key[0] if len(key) == 1 else key, {}).setdefault(int(band), {})
+        if round(v, 6) in points:
+            raise MeasureError(f"drift: band {int(band)} at {v:g} V is read twice at {where(*lead)}")
+        points[round(v, 6)] = f
     if not runs:
         raise MeasureError("drift: no points")
     return runs
+
+
+def _band_shift(points, reference, band, where, calibration):
+    """(vctrl points, shift in Hz) of one band's run against the calibration run's same band."""
+    if reference is None or set(reference) != set(points):
+        raise MeasureError(f"drift: band {band} at {where} has no matching points at {calibration}")
+    v = np.array(sorted(points))
+    return v, np.array([points[x] - reference[x] for x in v])
+
+
+def drift_runs(rows, window=WINDOW):
+    """{temp: {band: {vctrl: f}}} from the drift bench's (temp, band, vctrl, f) rows."""
+    return _band_runs(rows, ("temp", "band", "vctrl", "f"), window, lambda temp: f"{temp:g} C")
 
 
 def _calibration_run(runs, calibration_temp):
@@ -363,12 +382,8 @@ def drift_shifts(rows, calibration_temp):
         if temp == round(calibration_temp, 6):
             continue
         for band, points in bands.items():
-            reference = calibration.get(band)
-            if reference is None or set(reference) != set(points):
-                raise MeasureError(
-                    f"drift: band {band} at {temp:g} C has no matching points at {calibration_temp:g} C")
-            v = np.array(sorted(points))
-            shifts[temp, band] = (v, np.array([points[x] - reference[x] for x in v]))
+            shifts[temp, band] = _band_shift(points, calibration.get(band), band, f"{temp:g} C",
+                                             f"{calibration_temp:g} C")
     if not shifts:
         raise MeasureError("drift: no run away from the calibration temperature")
     return shifts
@@ -406,28 +421,8 @@ def drift_margins(table, points, shifts, fref=F_REF):
 
 def supply_runs(rows, window=WINDOW):
     """{(temp, vdd): {band: {vctrl: f}}} from the drift bench's (temp, vdd, band, vctrl, f) rows."""
-    runs = {}
-    for row in rows:
-        try:
-            temp, vdd, band, v, f = (float(x) for x in row)
-        except (TypeError, ValueError):
-            raise MeasureError(f"drift: row {row!r} is not (temp, vdd, band, vctrl, f)") from None
-        if not all(math.isfinite(x) for x in (temp, vdd, band, v, f)):
-            raise MeasureError(f"drift: row {row!r} holds a value that is not finite")
-        if not vdd > 0:
-            raise MeasureError(f"drift: supply {vdd:g} V")
-        if band != int(band) or band < 0:
-            raise MeasureError(f"drift: no band {band!r}")
-        if not (f > 0 and window[0] - 1e-6 <= v <= window[1] + 1e-6):
-            raise MeasureError(f"drift: point at {v:g} V and {f:g} Hz is out of range")
-        points = runs.setdefault((round(temp, 6), round(vdd, 6)), {}).setdefault(int(band), {})
-        key = round(v, 6)
-        if key in points:
-            raise MeasureError(f"drift: band {int(band)} at {v:g} V is read twice at {temp:g} C and {vdd:g} V")
-        points[key] = f
-    if not runs:
-        raise MeasureError("drift: no points")
-    return runs
+    return _band_runs(rows, ("temp", "vdd", "band", "vctrl", "f"), window,
+                      lambda temp, vdd: f"{temp:g} C and {vdd:g} V")
 
 
 def at_supply(rows, vdd):
@@ -454,12 +449,8 @@ def supply_shifts(rows, calibration_temp, calibration_vdd):
         if vdd == round(calibration_vdd, 6):
             continue
         for band, points in bands.items():
-            reference = calibration.get(band)
-            if reference is None or set(reference) != set(points):
-                raise MeasureError(f"drift: band {band} at {temp:g} C and {vdd:g} V has no matching points "
-                                   f"at the calibration run")
-            v = np.array(sorted(points))
-            shifts[temp, vdd, band] = (v, np.array([points[x] - reference[x] for x in v]))
+            shifts[temp, vdd, band] = _band_shift(points, calibration.get(band), band,
+                                                  f"{temp:g} C and {vdd:g} V", "the calibration run")
     if not shifts:
         raise MeasureError("drift: no run away from the calibration supply")
     return shifts
