@@ -1625,3 +1625,16 @@ was. The more the ring is starved, the less it follows the supply and the less r
 at the slow and cold crossing, so the step that would meet both is a regulated supply for the
 ring, which is not built. Rows supply_pushing and drift_supply stay on the pending list at
 ss_hot with these figures.
+
+Divider top-frequency bench at ss_cold
+--------------------------------------
+
+In the first ``make crossings`` on commit 53ef47d, ``div_fmax`` failed to run at ss_cold (ss,
+1.14 V, −40 °C): gmin and source stepping failed, and the transient operating point stopped on
+node rst with its time step too small. Cause: the dividers are dynamic logic whose stored nodes,
+with clk low at the start, are held only by leakage of 10 to 40 fA there, far below the solver's
+current tolerance, as ``div_ratio`` had shown earlier (``doc/crossings.rst``). Fix: the bench
+starts each of its five dividers with ``.ic`` as rst leaves them, the prescaler in state 001, the
+count at 00 and the retimed swallow bits at that divider's own S. The next ``make crossings``
+(commit e5db1b3) ran it at ss_cold: ratio error 0.0003, counting right up to 3.00 GHz or more,
+177.5 % over band 7 at vdd.
