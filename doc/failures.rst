@@ -1076,8 +1076,9 @@ run a case, so that the longest case rather than a supply's three would set the 
 where cores were free, commit f139a12 took 33.9 minutes and 238.9 minutes of CPU: each of the
 nine runs loads the kit's models and the netlist again, about 13 s of CPU a run, and the drift
 bench's CPU rose to 453 s at tt, while the benches were bound by CPU and not by the longest
-run. The design is back to one run a supply, and row ci-wall keeps the 2.6 minutes over the
-limit open.
+run. The design is back to one run a supply, and row ci-wall keeps the time over the
+limit open: the fresh-clone run of commit 1e58780, the same benches, took 31.6 minutes of
+``make test`` and 220.7 minutes of CPU.
 
 CPU of the recorded runs of make test
 -------------------------------------

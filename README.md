@@ -25,12 +25,13 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit 622a2d0
+Every figure below is from one run of `make test` in a fresh clone of commit 1e58780
 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's configuration
 ended SIGNOFF PASS and the loop's SIGNOFF OPEN, with every specification row met. The project's
 own rows that miss stand with their attempts on the pending list: pfd_gain_low and pfd_gain_high
 at vctrl 0.30 V, and supply_pushing and drift_supply at ss_hot, where the ring follows the supply
-by itself. The later commits change documents, plots and the table's generator only.
+by itself. The plots were drawn from the fresh-clone run of commit 622a2d0, whose rows read the
+same; the commits after 1e58780 change documents only.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, parallel
 fingers merged) and the other blocks are their schematics. Rows whose source is the model are
@@ -83,8 +84,8 @@ drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the proj
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 32.6 minutes on 8 cores (1958 s of wall time and 229.5
-minutes of CPU), over the 30 minutes that CI aims at (row ci-wall of `signoff/pending`), with
+In that `.ci/run`, `make test` took 31.6 minutes on 8 cores (1898 s of wall time and 220.7
+minutes of CPU; 32.6 minutes in the run of 622a2d0), over the 30 minutes that CI aims at (row ci-wall of `signoff/pending`), with
 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of 3.0 µs. The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
