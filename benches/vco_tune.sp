@@ -21,10 +21,18 @@ cclock_root clk_out 0 200f
 xpre vco_out tie_low pre_out vdd 0 prescaler
 cpre_out pre_out 0 10f $ the counter's eight clocked gates on pre_out, 4.6 um wide in all
 
-* pump reference diode, the pump held idle with cp_en low and preset low
-* vicp reads the oscillator's copy current into the diode
+* the pump's reference mirror as the load of the oscillator's copy output: the diode xpr of
+* ip/cp.sp and the four gates it drives (xpc, xpu, xb5, xo2), their drains at vss. The idle
+* pump takes no current from vmid, iamp or vctrl, so the rest of it changes nothing here, but
+* it took about 30 % of the run's CPU. Against the whole idle pump, the band table of bands 3
+* and 7 read within 0.005 % in frequency and 0.04 % in copy current at tt, ss_hot and ff_cold
+* (study runs through the corner netlists, outside CI). vicp reads the copy current.
 vicp icp_ref icp_diode 0
-xcp tie_low tie_high tie_low tie_high icp_diode iamp tie_low tie_low vmid vctrl vdd 0 cp
+xpr icp_diode icp_diode vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xpc 0 icp_diode vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xpu 0 icp_diode vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xb5 0 icp_diode vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xo2 0 icp_diode vdd vdd sg13_lv_pmos w=80u l=1u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * vctrl staircase, 0.30 to 0.80 v in 50 mv steps of 11 ns, then vdd
 * each point is read over the last 6 ns of its step, once the v-to-i converter

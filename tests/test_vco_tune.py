@@ -114,5 +114,25 @@ def test_drift_bench_loads_the_ring_as_the_oscillator_bench():
     assert "xout vco_out tie_high clk_out vdd 0 outbuf" in tune
     assert "xpre vco_out tie_low pre_out vdd 0 prescaler" in tune
     assert "vicp icp_ref icp_diode 0" in tune
-    pump = [line for line in tune if line.endswith(" cp")]
-    assert pump == ["xcp tie_low tie_high tie_low tie_high icp_diode iamp tie_low tie_low vmid vctrl vdd 0 cp"]
+    assert not [line for line in tune if line.endswith(" cp")]
+    mirror = sorted(line.split()[0] for line in tune if "sg13_lv_pmos" in line.split())
+    assert mirror == ["xb5", "xo2", "xpc", "xpr", "xpu"]
+    assert any(line.startswith("xpr icp_diode icp_diode vdd vdd sg13_lv_pmos w=40u l=1u") for line in tune)
+
+
+def test_pump_mirror_in_the_oscillator_benches_is_sized_as_in_the_pump():
+    """The reference mirror that loads the copy output carries the pump's own device sizes."""
+    def sizes(lines):
+        found = {}
+        for line in lines:
+            fields = line.split("$")[0].split()
+            if fields and fields[0] in ("xpr", "xpc", "xpu", "xb5", "xo2"):
+                found[fields[0]] = (fields[2], fields[3], fields[4], fields[5:])
+        return found
+    pump = sizes((ROOT / "ip/cp.sp").read_text().splitlines())
+    assert len(pump) == 5 and all(gate == "icp_ref" for gate, _, _, _ in pump.values())
+    for bench in ("vco_tune", "vco_drift"):
+        deck = sizes((ROOT / "benches" / (bench + ".sp")).read_text().splitlines())
+        assert {name: rest for name, (_, _, _, rest) in deck.items()} == \
+            {name: rest for name, (_, _, _, rest) in pump.items()}
+        assert all(gate == "icp_diode" and source == "vdd" for gate, source, _, _ in deck.values())

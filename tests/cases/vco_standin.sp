@@ -40,6 +40,12 @@ vdiode vdd icp_ref {diode_drop}
 rvctrl vctrl vss 1e6
 .ends
 
+* the kit's pmos as the pump's reference mirror in the oscillator benches: source to drain
+* 1 S per volt of source-gate voltage above diode_drop, so a diode sits diode_drop below vdd
+.subckt sg13_lv_pmos d g s b w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+bsd s d i = max(v(s) - v(g) - {diode_drop}, 0)
+.ends
+
 .subckt sg13g2_buf_1 x a vdd vss
 bx x vss v = v(a)
 .ends
