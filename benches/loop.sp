@@ -49,7 +49,12 @@ cfdiv_load fdiv 0 5f
 * leaves them while fdiv is high.
 .ic v(vctrl)={vctrl0} v(xdut.xvco.r1)=0
 .ic v(xdut.xpfd.stu)={vdd} v(xdut.xpfd.std)={vdd} v(xdut.xpfd.armu)={vdd} v(xdut.xpfd.armd)=0
-.options method=trap klu
+
+* direct newton never finds the whole loop's operating point, and with klu the default dynamic
+* gmin steps failed at ff_cold on a lock run whose vctrl0 differed by 10 uv from a run that
+* passed. gmin stepping by factors of 2 reached it in every lock, step and start run at the three
+* corners; it changes the path to the operating point, not the point
+.options method=trap klu gminfactor=2
 .save v(clk_out) v(ref) v(fdiv) v(vctrl) i(vdut)
 .tran 5p {t_stop} 0 20p
 
