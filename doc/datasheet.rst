@@ -260,7 +260,7 @@ from 10 kHz to 25 MHz, with the pump extracted and the other blocks from their s
      - not run on this design
 
 The phase-noise plot below is drawn from the model bench at tt in the fresh-clone ``make test``
-of commit 622a2d0, whose jitter budget reads the same figures as the table.
+of commit 54a8f7b, whose jitter budget reads 12.78 ps there, as in the table.
 
 .. image:: img/phase_noise_tt.png
 

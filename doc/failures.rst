@@ -1060,7 +1060,7 @@ af7b8c5 took 30.0 minutes (``make test`` 29.96 minutes and 209.0 minutes of CPU)
 19.6 minutes and the faults 9.4 minutes, in which the fault on row bandwidth ran its copy of the
 model bench at tt and ss_hot together (5.4 and 6.1 minutes) and then at ff_cold (4.0 minutes),
 once tt had ended. That is at the 30
-minutes with no margin, and row ci-wall of ``signoff/pending`` keeps it open. The three model
+minutes with no margin, and row ci-wall of ``signoff/pending`` kept it open. The three model
 benches and the fault's copy take about 110 of the 209 CPU minutes, the oscillator bench with its
 real loads and the jitter decks the largest parts of them.
 
@@ -1076,9 +1076,37 @@ run a case, so that the longest case rather than a supply's three would set the 
 where cores were free, commit f139a12 took 33.9 minutes and 238.9 minutes of CPU: each of the
 nine runs loads the kit's models and the netlist again, about 13 s of CPU a run, and the drift
 bench's CPU rose to 453 s at tt, while the benches were bound by CPU and not by the longest
-run. The design is back to one run a supply, and row ci-wall keeps the time over the
+run. The design went back to one run a supply, and row ci-wall kept the time over the
 limit open: the fresh-clone run of commit 1e58780, the same benches, took 31.6 minutes of
 ``make test`` and 220.7 minutes of CPU.
+
+The oscillator bench and the drift bench, which run on every model bench and the oscillator
+bench on every loop bench too, then loaded the oscillator's copy output with the pump's reference
+mirror alone (its diode and the four gates it drives) in place of the whole idle pump. The rest
+of the pump draws nothing from the oscillator's nets, but its 66 further devices took about 30 %
+of those runs' CPU, and the band tables of bands 3 and 7 moved by under 0.005 % in frequency and
+0.04 % in copy current at the three corners. The fresh-clone ``.ci/run`` of that commit
+(a4d41be) took 28.0 minutes of ``make test`` and 197.0 minutes of CPU, the faults 9.5 minutes,
+but failed: its lock run at ff_cold found no operating point (next note). With that mended, the
+fresh-clone ``.ci/run`` of commit 54a8f7b ended green in 29.3 minutes (1756 s, 201.3 minutes of
+CPU), the benches 18.6 minutes and the faults 9.8 minutes, while a layout script of the
+oscillator was drawn and checked on up to two of the same 8 cores.
+
+Loop operating point at ff_cold
+-------------------------------
+
+In the fresh-clone run of commit a4d41be, the loop bench's lock run at ff_cold stopped at its
+operating point: direct Newton, the default dynamic gmin steps, true gmin steps and source
+steps all failed with KLU, and the pseudo-transient ended on a time step too small at the
+bandgap core's xqa. Its start vctrl differed by 10 µV from that of the run of commit 1e58780,
+which passed, and the same deck without its strike sources, which carry no current at that
+time, did reach its operating point. Without KLU, source stepping reached it. The loop deck now
+sets ``gminfactor=2``, so that dynamic gmin stepping goes in factors of 2 rather than 10. Rerun
+with it, the lock, frequency step and first start decks of that CI run reached their operating
+points at the three corners, all by gmin stepping except the start run at ff_cold, which got
+there by source stepping. The option changes the path to the operating point, not the point,
+and the fresh-clone run of commit 54a8f7b passed at every corner.
+
 
 CPU of the recorded runs of make test
 -------------------------------------

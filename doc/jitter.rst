@@ -276,7 +276,7 @@ kit inverters on vco_out and vco_out's edges read, gave 13.46, 14.54 and 13.80 p
 .. image:: img/phase_noise_tt.png
 
 The plot is drawn by ``doc/plots.py --phase-noise`` from the model bench at tt in the fresh-clone
-``make test`` of commit 622a2d0, at its worst point, which reads the same figures as the table.
+``make test`` of commit 54a8f7b, at its worst point, which reads 12.78 ps at tt, as in the table.
 
 Where the noise comes from
 --------------------------

@@ -25,13 +25,12 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit 1e58780
+Every figure below is from one run of `make test` in a fresh clone of commit 54a8f7b
 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's configuration
 ended SIGNOFF PASS and the loop's SIGNOFF OPEN, with every specification row met. The project's
 own rows that miss stand with their attempts on the pending list: pfd_gain_low and pfd_gain_high
 at vctrl 0.30 V, and supply_pushing and drift_supply at ss_hot, where the ring follows the supply
-by itself. The plots were drawn from the fresh-clone run of commit 622a2d0, whose rows read the
-same; the commits after 1e58780 change documents only.
+by itself. The plots were drawn from the same run.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, parallel
 fingers merged) and the other blocks are their schematics. Rows whose source is the model are
@@ -47,28 +46,28 @@ drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the proj
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.4719 | 0.44 | 0.5113 | 0.2887 GHz | model | block benches in ngspice on the schematics |
+| range_low | at most 0.8 GHz | 0.4719 | 0.44 | 0.5114 | 0.2886 GHz | model | block benches in ngspice on the schematics |
 | range_high | at least 1 GHz | 1.309 | 1.129 | 1.513 | 0.129 GHz | model | block benches in ngspice on the schematics |
 | band_overlap | at least 10 % | 63 | 63.51 | 61.95 | 51.95 % | model | block benches in ngspice on the schematics |
-| band_order | at least 2 % | 6.517 | 5.914 | 7.253 | 3.914 % | model | block benches in ngspice on the schematics |
+| band_order | at least 2 % | 6.515 | 5.915 | 7.252 | 3.915 % | model | block benches in ngspice on the schematics |
 | divider_margin | at least 10 % | 113.7 | 148.3 | 79.48 | 69.48 % | model | block benches in ngspice on the schematics |
-| drift | at least 0 mV | 41.37 | 38.82 | 78.92 | 38.82 mV | model | model on the schematic band tables |
+| drift | at least 0 mV | 41.37 | 38.9 | 78.9 | 38.9 mV | model | model on the schematic band tables |
 | bias_start | at most 2 us | 1.434 | 1.685 | 1.253 | 0.315 us | model | block benches in ngspice on the schematics |
 | cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
-| bandwidth | 1.5 to 3 MHz | 2.034 to 2.257 | 1.703 to 2.014 | 2.465 to 2.626 | 0.203 MHz | model | model |
+| bandwidth | 1.5 to 3 MHz | 2.033 to 2.258 | 1.704 to 2.015 | 2.465 to 2.626 | 0.204 MHz | model | model |
 | phase_margin | at least 55 deg | 60.74 | 60.91 | 60.16 | 5.16 deg | model | model |
-| jitter | at most 15 ps | 12.78 | 13.11 | 12.03 | 1.89 ps | model | model, estimate from simulated noise sensitivities |
+| jitter | at most 15 ps | 12.78 | 13.1 | 12.03 | 1.9 ps | model | model, estimate from simulated noise sensitivities |
 | strike_recovery | at most 2 us | 0.07758 | 0.02632 | 0.0986 | 1.901 us | model | model |
 | strike_recovery_05 | at most 2 us | 0.1598 | 0.1585 | 0.1601 | 1.84 us (stretch) | model | model |
 | strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
 | lol_detect | at most 6 us | 0.3424 | 2.063 | 0.2062 | 3.937 us | model | model with the logic |
-| lock_typical | at most 100 ppm | 3.867 | not judged | not judged | 96.13 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| lock_corners | at most 100 ppm | 3.867 | 11.41 | 4.261 | 88.59 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| spur | at most -35 dBc | -70.34 | -79.89 | -69.65 | 34.65 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| strike_period | at most 25 % | 6.689 | 3.791 | 9.248 | 15.75 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| lock_typical | at most 100 ppm | 4.183 | not judged | not judged | 95.82 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 4.183 | 11.42 | 3.561 | 88.58 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -69.93 | -79.88 | -83.16 | 34.93 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 6.689 | 3.791 | 9.27 | 15.73 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
 | power | at most 9 mW | 3.036 | not judged | not judged | 5.964 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| agree_phase | at most 20 % | 3.351 | 4.599 | 2.072 | 15.4 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
-| agree_frequency | at most 20 % | 9.552 | 10.99 | 3.569 | 9.01 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
+| agree_phase | at most 20 % | 3.432 | 4.564 | 2.072 | 15.44 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
+| agree_frequency | at most 20 % | 9.755 | 10.62 | 3.655 | 9.38 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
 | pump_match | at most 10 % | 4.839 to 7.227 | not run | not run | 2.773 % | pump | ngspice, pump extracted |
 | pump_match_corners | at most 10 % | 5.184 | 6.401 | 7.062 | 2.938 % | pump | ngspice, pump extracted |
 | logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
@@ -76,16 +75,16 @@ drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the proj
 | flow_violations | at most 0 | 0 | not judged | not judged | 0 | flow | routed logic (OpenROAD) |
 | slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
 | slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
-| drift_reading | at most 0.1 % | 0.02466 | 0.03664 | 0.02225 | 0.06336 % | model | block benches in ngspice on the schematics |
-| supply_pushing | at most 0.3 GHz/V | 0.2878 | 0.4703 | 0.1441 | -0.1703 GHz/V | model | oscillator schematic in ngspice at three supplies |
-| drift_supply | at least 0 mV | 43.35 | -50.01 | 60.36 | -50.01 mV | model | model on the schematic band tables at three supplies |
-| pfd_gain_low | at least 0.85 | 0.7872 | 0.8322 | 0.7193 | -0.1307 | model | PFD schematic, pump extracted |
+| drift_reading | at most 0.1 % | 0.02762 | 0.03382 | 0.02901 | 0.06618 % | model | block benches in ngspice on the schematics |
+| supply_pushing | at most 0.3 GHz/V | 0.288 | 0.4706 | 0.1435 | -0.1706 GHz/V | model | oscillator schematic in ngspice at three supplies |
+| drift_supply | at least 0 mV | 43.46 | -49.81 | 60.36 | -49.81 mV | model | model on the schematic band tables at three supplies |
+| pfd_gain_low | at least 0.85 | 0.7872 | 0.8326 | 0.7193 | -0.1307 | model | PFD schematic, pump extracted |
 | pfd_gain_high | at most 1.15 | 1.121 | 1.082 | 1.339 | -0.189 | model | PFD schematic, pump extracted |
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 31.6 minutes on 8 cores (1898 s of wall time and 220.7
-minutes of CPU; 32.6 minutes in the run of 622a2d0), over the 30 minutes that CI aims at (row ci-wall of `signoff/pending`), with
+In that `.ci/run`, `make test` took 29.3 minutes on 8 cores (1756 s of wall time and 201.3
+minutes of CPU), within the 30 minutes that CI aims at, with
 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of 3.0 µs. The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
