@@ -46,6 +46,17 @@ rvctrl vctrl vss 1e6
 bsd s d i = max(v(s) - v(g) - {diode_drop}, 0)
 .ends
 
+* the kit's nmos as a diode-connected bias device: drain to source 1 S per volt of gate-source
+* voltage above diode_drop
+.subckt sg13_lv_nmos d g s b w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
+bds d s i = max(v(g) - v(s) - {diode_drop}, 0)
+.ends
+
+* the kit's rppd as 10 kohm a segment
+.subckt rppd 1 2 bn w=1u l=1u
+r1 1 2 10k
+.ends
+
 .subckt sg13g2_buf_1 x a vdd vss
 bx x vss v = v(a)
 .ends
