@@ -93,4 +93,5 @@ RUN ?= build/signoff/sibpll/spec/loop
 plots: layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py $(RUN)
-	$(PYTHON) doc/layout_plot.py build/layout/cp.gds
+	$(PYTHON) doc/layout_plot.py build/layout/cp.gds doc/img/cp_layout.png "Charge pump (cp), drawn"
+	$(PYTHON) doc/layout_plot.py build/layout/vco.gds doc/img/vco_layout.png "Oscillator (vco), drawn"

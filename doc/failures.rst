@@ -1667,3 +1667,33 @@ starts each of its five dividers with ``.ic`` as rst leaves them, the prescaler 
 count at 00 and the retimed swallow bits at that divider's own S. The next ``make crossings``
 (commit e5db1b3) ran it at ss_cold: ratio error 0.0003, counting right up to 3.00 GHz or more,
 177.5 % over band 7 at vdd.
+
+Oscillator bench started from a ramped supply
+---------------------------------------------
+
+The first version of ``benches/vco.sp`` ramped the supply from 0 V so that the ring would
+start without an initial condition on an inner net. The unit diode alone then charges the
+band mirrors' 15 pF of gate on iunit with a time constant near 40 ns, so over the bench's window
+of 14 to 30 ns the ring was still slowing, and band 7 at 0.80 V read 1.617 GHz at tt against
+1.316 GHz once settled (study runs through the corner netlist with the schematic). The bench now
+starts from the operating point at the full supply with ``.ic v(xdut.r1)=0``, as the band table
+does.
+
+Drawn ring faster than its schematic
+------------------------------------
+
+The first extraction of the drawn oscillator (``layout/vco.tcl``, capacitance only) runs band 7
+at vctrl 0.80 V at 1.994, 1.651 and 2.491 GHz at tt, ss_hot and ff_cold (bench vco through a
+scratch configuration, outside CI), against 1.316, 1.138 and 1.517 GHz on the schematic with its
+wire estimates and 1.424 GHz at tt without them. The layout splits each ring inverter into
+fingers of 3.75 µm (four for the pmos, two for the nmos), where the schematic writes one finger
+of 15 and 7.5 µm. Study runs at tt with the bench's deck locate it: the schematic's ring
+inverters with the drawn drain areas but one finger each read 1.437 GHz, the same inverters
+written with ng=4 and ng=2 read 1.826 GHz, the extracted inverter fingers alone in the schematic
+2.398 GHz, and the extracted starving devices alone 1.402 GHz. In the models, the finger split
+itself, not the wiring, accounts for most of the difference. Its mechanism in the model has not
+been traced. Physically the three forms differ only in drain junctions and gate resistance, so the readings
+differ by more than the drawing explains, and ``layout/merge_fingers.py``, which writes fingers as one
+device with ``ng`` fingers as for the pump, would itself move the ring by about a quarter. Which
+form the model reads correctly is to be settled before the schematic follows the drawn fingers,
+the bands are re-centred and the loop benches take the extracted ring.

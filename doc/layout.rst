@@ -1,7 +1,7 @@
 Charge pump layout
 ==================
 
-The charge pump is the one drawn block. ``layout/cp.tcl`` places the kit's Magic device
+The charge pump was the first drawn block. ``layout/cp.tcl`` places the kit's Magic device
 generators (``sg13g2::sg13_lv_nmos``, ``sg13_lv_pmos``, ``cap_cmim`` and ``rppd``) and draws the
 wires, vias and labels between them. ``make layout`` runs it in batch Magic and writes
 ``build/layout/cp.gds``. Magic writes the rppd without its EXTBlock layer (111/0), which the
@@ -148,3 +148,80 @@ carries 458.7 fF of wiring capacitance.
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the
 pump's configuration finds it.
+
+Oscillator layout
+=================
+
+``layout/vco.tcl`` draws the whole oscillator in the same way: the V-to-I amplifiers, the
+regulated converter and R_d, the band mirrors with their band and dump switches and drivers, the
+tail and starving mirrors, the pump reference copy, the ring and the level restorer. ``make
+layout`` writes ``build/layout/vco.gds`` beside the pump's.
+
+.. image:: img/vco_layout.png
+
+The block is 109.5 µm by 72.0 µm (7893 µm²). From the bottom, its rows are a substrate strip,
+the starving and nsum nmos, the inverter and amplifier nmos, the pmos of the inverters and
+switches, the starving and converter pmos, and four rows of band mirrors under a well strip.
+Each ring stage is a column with its starving pmos above and its starving nmos below the
+inverter, so sp and sn are short straps. The stages are placed in the order 1, 3, 2 with the
+restorer beside stage 1, and r1, r2 and r3 each run 18.1 µm of channel. The mirror arrays are
+common-gate rows with a dummy at both ends: xnd and xnp alternate about xcp, the converter pair
+is interleaved, and the band mirrors' 5.05 µm fingers repeat 2 b 1 2 0 2 1 b 2 in each row.
+Several devices are drawn with more fingers than the schematic writes, at the same total width:
+the ring inverters in 3.75 µm fingers, xpd and xpc in twelve, xsw1 and xdp1 in four, xsw2 and
+xdp2 in eight.
+
+The layout passes the kit's DRC deck with no error and matches ``ip/vco.sp`` without its wire
+estimates in LVS (54 devices, 10 ports). That check, and the extraction below, were run through
+a scratch configuration outside CI, because LVS refuses the schematic's estimate capacitors,
+which stay until the loop benches take the extracted oscillator. ``signoff/vco.toml`` holds the
+oscillator's own row, its bench ``vco`` and the planted fault
+``tests/faults/vco_ring_via.patch``, whose ring risers stop above the nmos row so that each
+stage's nmos drains float; LVS found it in the same scratch run.
+
+The extracted wiring capacitance on the ring and its bias nets, each net's capacitors summed
+(Magic, capacitance only), against the schematic's estimates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Estimate (fF)
+   * - r1, r2, r3
+     - 8.34, 8.27, 9.14
+     - 4, 4, 5
+   * - sp1, sp2, sp3
+     - 13.4 each
+     - 2 each
+   * - sn1, sn2, sn3
+     - 6.9 each
+     - 1.5 each
+   * - nsum
+     - 102.8
+     - 10
+   * - pst
+     - 69.0
+     - 6
+   * - o1
+     - 4.84
+     - 1
+   * - vco_out
+     - 5.02
+     - 10
+   * - gp
+     - 30.5
+     - 4
+   * - nrd
+     - 18.5
+     - 2
+
+About 3 fF of each ring node is routing to the rails, close to the estimate. The rest is
+coupling from the inverters' own strips to sp and sn. On nsum, pst and gp most of the total is
+the mirror arrays' own strips and gate bars. vco_out is lower than its estimate because the wire
+to its loads belongs to the level above.
+
+With this extraction band 7 at vctrl 0.80 V runs at 1.994 GHz (tt), 1.651 GHz (ss_hot) and
+2.491 GHz (ff_cold) in bench ``vco``, faster than the schematic, for the reason given in
+``doc/failures.rst`` (Drawn ring faster than its schematic). The bands are not yet re-centred on
+the extracted ring.

@@ -97,6 +97,8 @@ logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign
 
 ![Charge pump layout](doc/img/cp_layout.png)
 
+![Oscillator layout, drawn but not yet simulated in the loop](doc/img/vco_layout.png)
+
 ## Use
 
 | Command | What it does |
