@@ -84,7 +84,8 @@ drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the proj
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
 In that `.ci/run`, `make test` took 29.3 minutes on 8 cores (1756 s of wall time and 201.3
-minutes of CPU), within the 30 minutes that CI aims at, with
+minutes of CPU), within the 30 minutes that CI aims at, but the run of commit 58649b6, which
+draws the oscillator too, took 30.2 minutes (row ci-wall of `signoff/pending`), with
 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of 3.0 µs. The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
