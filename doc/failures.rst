@@ -1092,8 +1092,9 @@ fresh-clone ``.ci/run`` of commit 54a8f7b ended green in 29.3 minutes (1756 s, 2
 CPU), the benches 18.6 minutes and the faults 9.8 minutes, while a layout script of the
 oscillator was drawn and checked on up to two of the same 8 cores. The margin did not hold: the
 fresh-clone run of commit 58649b6, which adds the oscillator's layout to ``make layout`` and ran
-with nothing else on the machine, took 30.2 minutes (1813 s, 210.9 minutes of CPU), its model and
-loop benches taking 5 to 15 % more CPU for the same decks than in the run of 54a8f7b. Row ci-wall
+with nothing else on the machine, took 30.2 minutes (1813 s, 210.9 minutes of CPU), its band
+table decks taking 10 to 11 % more CPU than the same decks in the run of 54a8f7b and its model
+benches 1 to 4 % more. Row ci-wall
 is open again. KLU in the band table's deck saved nothing (a study run at three corners).
 
 Loop operating point at ff_cold
