@@ -75,12 +75,12 @@ flow: deps
 # the drawn charge pump and oscillator, build/layout/cp.gds and build/layout/vco.gds
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cp.tcl </dev/null
-	@test -s build/layout/cp.gds || { echo "layout: Magic wrote no build/layout/cp.gds"; exit 1; }
-	klayout -b -r layout/extblock.py -rd gds=build/layout/cp.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vco.tcl </dev/null
-	@test -s build/layout/vco.gds || { echo "layout: Magic wrote no build/layout/vco.gds"; exit 1; }
-	klayout -b -r layout/extblock.py -rd gds=build/layout/vco.gds
+	@for block in cp vco; do \
+	  echo "magic layout/$$block.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/$$block.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$block.gds || { echo "layout: Magic wrote no build/layout/$$block.gds"; exit 1; }; \
+	  klayout -b -r layout/extblock.py -rd gds=build/layout/$$block.gds || exit 1; \
+	done
 
 # the pump's extracted netlist with its parallel fingers merged, which the loop simulates
 extracted: layout

@@ -8,22 +8,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.spice import run_ngspice  # noqa: E402
-
-STANDIN = ROOT / "tests/cases/vco_standin.sp"
+from standin_deck import run_standin  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def fmax_ghz(tmp_path, params=""):
-    lines = (ROOT / "benches/vco.sp").read_text().splitlines()
-    head = [lines[0], ".param vdd=1.2", ".include %s" % STANDIN]
-    if params:
-        head.append(".param %s" % params)
-    deck = tmp_path / "vco.sp"
-    deck.write_text("\n".join(head + lines[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    log, _ = run_ngspice(deck, tmp_path, timeout_s=120)
+    log = run_standin("vco", tmp_path, params)
     values = [line.split("=")[1] for line in log.splitlines() if line.startswith("fmax_ghz =")]
     assert len(values) == 1, log[-2000:]
     return float(values[0])

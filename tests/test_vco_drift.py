@@ -13,9 +13,9 @@ import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.bands import BandTable  # noqa: E402
 from measure.loopgain import LockPoint, at_supply, drift_shifts, drift_zero_pct, pushing, supply_shifts  # noqa: E402
-from measure.spice import read_points, run_ngspice  # noqa: E402
+from measure.spice import read_points  # noqa: E402
+from standin_deck import run_standin  # noqa: E402
 
-STANDIN = ROOT / "tests/cases/vco_standin.sp"
 TEMPS = (2.0, 27.0, 52.0)
 GRID = np.round(np.arange(0.30, 0.8001, 0.05), 2)
 
@@ -46,14 +46,7 @@ CASES = [(temp, 1.2, (2, 6)) for temp in TEMPS]
 
 def run_bench(tmp_path, cases=CASES, params=""):
     (tmp_path / model.DRIFT_INCLUDE).write_text(bands_include(cases))
-    lines = (ROOT / "benches/vco_drift.sp").read_text().splitlines()
-    head = [lines[0], ".param vdd=1.2", ".include %s" % STANDIN]
-    if params:
-        head.append(".param %s" % params)
-    deck = tmp_path / "vco_drift.sp"
-    deck.write_text("\n".join(head + lines[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    log, _ = run_ngspice(deck, tmp_path, timeout_s=120)
+    log = run_standin("vco_drift", tmp_path, params)
     return read_points(log, "drift_point", ("temp", "vdd", "band", "vctrl", "f"))
 
 

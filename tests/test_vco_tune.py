@@ -9,9 +9,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.bands import BandTable  # noqa: E402
-from measure.spice import read_points, run_ngspice  # noqa: E402
-
-STANDIN = ROOT / "tests/cases/vco_standin.sp"
+from measure.spice import read_points  # noqa: E402
+from standin_deck import run_standin  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
@@ -19,14 +18,7 @@ pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice
 def run_bench(tmp_path, params="", bands=(0, 7, 20e-12)):
     (tmp_path / "vco_tune_bands.spice").write_text(
         ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % bands)
-    lines = (ROOT / "benches/vco_tune.sp").read_text().splitlines()
-    head = [lines[0], ".param vdd=1.2", ".include %s" % STANDIN]
-    if params:
-        head.append(".param %s" % params)
-    deck = tmp_path / "vco_tune.sp"
-    deck.write_text("\n".join(head + lines[1:]) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    log, _ = run_ngspice(deck, tmp_path, timeout_s=120)
+    log = run_standin("vco_tune", tmp_path, params)
     return log
 
 
@@ -131,8 +123,8 @@ def test_pump_mirror_in_the_oscillator_benches_is_sized_as_in_the_pump():
         return found
     pump = sizes((ROOT / "ip/cp.sp").read_text().splitlines())
     assert len(pump) == 5 and all(gate == "icp_ref" for gate, _, _, _ in pump.values())
-    for bench in ("vco_tune", "vco_drift"):
+    for bench, diode in (("vco_tune", "icp_diode"), ("vco_drift", "icp_diode"), ("vco", "icp_ref")):
         deck = sizes((ROOT / "benches" / (bench + ".sp")).read_text().splitlines())
         assert {name: rest for name, (_, _, _, rest) in deck.items()} == \
             {name: rest for name, (_, _, _, rest) in pump.items()}
-        assert all(gate == "icp_diode" and source == "vdd" for gate, source, _, _ in deck.values())
+        assert all(gate == diode and source == "vdd" for gate, source, _, _ in deck.values())
