@@ -180,7 +180,8 @@ oscillator's own row, its bench ``vco`` and the planted fault
 stage's nmos drains float; LVS found it in the same scratch run.
 
 The extracted wiring capacitance on the ring and its bias nets, each net's capacitors summed
-(Magic, capacitance only), against the schematic's estimates:
+(``signoff extract`` of the layout of commit fd3be55, Magic, capacitance only), against the
+schematic's estimates:
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,7 @@ the mirror arrays' own strips and gate bars. vco_out is lower than its estimate 
 to its loads belongs to the level above.
 
 With this extraction band 7 at vctrl 0.80 V runs at 1.994 GHz (tt), 1.651 GHz (ss_hot) and
-2.491 GHz (ff_cold) in bench ``vco``, faster than the schematic, for the reason given in
+2.491 GHz (ff_cold) in bench ``vco`` (``signoff sim`` of a scratch configuration on the
+extracted netlist, outside CI), faster than the schematic, for the reason given in
 ``doc/failures.rst`` (Drawn ring faster than its schematic). The bands are not yet re-centred on
 the extracted ring.
