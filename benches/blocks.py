@@ -10,7 +10,7 @@ from measure.fit import F_REF
 from measure.spice import read_points, read_wrdata
 
 WINDOW = (0.30, 0.80)
-SUPPLY_SHAPES = ("step", "ramp")
+SUPPLY_SHAPES = ("step", "ramp1", "ramp5", "ramp10", "ramp20", "ramp")
 BIAS_OUTPUTS = ("i(vamp_%s)", "i(vunit_%s)", "v(vmid_%s)")
 # the band table in one run a band, side by side: folder, first and last band, first time step.
 # A run's first band starts at a step fine enough for that band at every corner, since the top
@@ -88,16 +88,25 @@ def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
 
 
 def bias_check_finals(wave, source="bias_start.txt", tolerance=0.05, least=1e-6):
-    """Both supply shapes must leave the bias at one operating point, with current flowing,
+    """Every supply shape must leave the bias at one operating point, with current flowing,
     because a reference that stayed off would otherwise settle at once on its leakage."""
     for name in BIAS_OUTPUTS:
         finals = [column(wave, name % shape, source)[-1] for shape in SUPPLY_SHAPES]
         if name.startswith("i(") and min(abs(x) for x in finals) < least:
-            raise MeasureError("%s: bias current %s ends at %.3g A" % (
-                source, name % SUPPLY_SHAPES[0], min(finals, key=abs)))
-        if abs(finals[0] - finals[1]) > tolerance * max(abs(x) for x in finals):
+            shape = SUPPLY_SHAPES[min(range(len(finals)), key=lambda k: abs(finals[k]))]
+            raise MeasureError("%s: bias current %s ends at %.3g A" % (source, name % shape, min(finals, key=abs)))
+        low = min(range(len(finals)), key=lambda k: finals[k])
+        high = max(range(len(finals)), key=lambda k: finals[k])
+        if finals[high] - finals[low] > tolerance * max(abs(x) for x in finals):
             raise MeasureError("%s: %s ends at %.4g after the %s and %.4g after the %s" % (
-                source, name % "*", finals[0], SUPPLY_SHAPES[0], finals[1], SUPPLY_SHAPES[1]))
+                source, name % "*", finals[low], SUPPLY_SHAPES[low], finals[high], SUPPLY_SHAPES[high]))
+
+
+def bias_worst_start(wave, source="bias_start.txt"):
+    """Slowest supply shape and its start time."""
+    times = {shape: bias_start_time(wave, shape, source) for shape in SUPPLY_SHAPES}
+    worst = max(SUPPLY_SHAPES, key=lambda shape: times[shape])
+    return worst, times[worst], times
 
 
 def bias_start(corner):
@@ -105,10 +114,11 @@ def bias_start(corner):
     note("bias_start ran in %.0f s of CPU" % cpu)
     wave = read_wrdata(folder / "bias_start.txt")
     bias_check_finals(wave)
-    times = {shape: bias_start_time(wave, shape) for shape in SUPPLY_SHAPES}
+    worst, time, times = bias_worst_start(wave)
     for shape in SUPPLY_SHAPES:
         note("bias settles %.3f us after the supply %s reaches 95 %%" % (times[shape] * 1e6, shape))
-    return max(times.values())
+    note("slowest bias start after the supply %s" % worst)
+    return time
 
 
 def divided_periods(wave, vdd, source="div_fmax.txt"):

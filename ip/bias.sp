@@ -22,7 +22,15 @@ xbm na bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34
 * against flicker. Their drain noise, white at the loop's bandwidth, is the core's largest and is
 * what the vref filter below takes out
 xbn nb bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
-xbo vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u  $ xbo to xbo8: the output branch is eight branch units into r2/8, so that vref can charge
+* the filter's 21 pf within the bypass
+xbo2 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo3 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo4 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo5 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo6 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo7 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
+xbo8 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xqa na na vss vss npn13G2 selft=0  $ 2 uA at 27 c. 1.4 uw warms a device by well under 0.1 k, so the model's self-heating
 * node is left out: with it the transient stopped on a time step of 1e-19 s at start-up
 xqb1 nq nq vss vss npn13G2 selft=0  $ xqb1 to xqb8: eight units, 2 uA in all
@@ -44,8 +52,23 @@ xr1b3 r1b2 r1b3 vss rppd w=0.5u l=85u
 xr1b4 r1b3 vss vss rppd w=0.5u l=74.8u  $ r1b 3 % below r1a: with the diodes off, na = i r1a stands above nb and the
 * amplifier raises the current, so the core has no second operating point. With r1b = r1a the
 * transient's operating point at ss, 1.2 v, -40 c settled with na at 0.41 v and vmid at 0.23 v
-xr2 vref r21 vss rppd w=0.5u l=88u  $ r2, 90 kohm
-xr22 r21 vss vss rppd w=0.5u l=88u
+xr2a vref r2a vss rppd w=0.5u l=88.4u  $ r2, eight parallel pairs of 45 kohm. 0.45 % above 90 kohm to make up for the
+* filter's gate leakage, which takes 1.3 to 2.5 mv off vrf
+xr2a2 r2a vss vss rppd w=0.5u l=88.4u
+xr2b vref r2b vss rppd w=0.5u l=88.4u
+xr2b2 r2b vss vss rppd w=0.5u l=88.4u
+xr2c vref r2c vss rppd w=0.5u l=88.4u
+xr2c2 r2c vss vss rppd w=0.5u l=88.4u
+xr2d vref r2d vss rppd w=0.5u l=88.4u
+xr2d2 r2d vss vss rppd w=0.5u l=88.4u
+xr2e vref r2e vss rppd w=0.5u l=88.4u
+xr2e2 r2e vss vss rppd w=0.5u l=88.4u
+xr2f vref r2f vss rppd w=0.5u l=88.4u
+xr2f2 r2f vss vss rppd w=0.5u l=88.4u
+xr2g vref r2g vss rppd w=0.5u l=88.4u
+xr2g2 r2g vss vss rppd w=0.5u l=88.4u
+xr2h vref r2h vss rppd w=0.5u l=88.4u
+xr2h2 r2h vss vss rppd w=0.5u l=88.4u
 
 * bandgap amplifier: nmos pair with a pmos mirror load. At balance bg sits one load diode
 * below vdd, the diode at the branch mirrors' current density, so bg follows vdd with no
@@ -55,50 +78,55 @@ xr22 r21 vss vss rppd w=0.5u l=88u
 * the branch current, so nb is the input that raises bg
 xga1 ogn nb gtn vss sg13_lv_nmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u  $ 16 um2 against the pair's flicker
 xga2 bg na gtn vss sg13_lv_nmos w=8u l=2u ng=2 as=1.52p ad=1.52p ps=9.52u pd=9.52u
-xga3 ogn ogn vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=19.36u pd=19.36u  $ xbm's w/l at about its current
-xga4 bg ogn vdd vdd sg13_lv_pmos w=16u l=4u ng=2 as=2.72p ad=2.72p ps=19.36u pd=19.36u
-xga5 gtn iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 10 uA
-xcbg bg vdd cap_cmim w=10u l=10u  $ dominant pole of the core's loop at bg, about 150 ff
+xga3 ogn ogn vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=5.44p ad=5.44p ps=38.72u pd=38.72u  $ xbm's w/l at about its current
+xga4 bg ogn vdd vdd sg13_lv_pmos w=32u l=4u ng=4 as=5.44p ad=5.44p ps=38.72u pd=38.72u
+xga5 gtn iamp vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=1.36p ps=4.68u pd=9.36u  $ about 20 ua, so that bg slews onto the ten branch gates
+xcbg bg vdd cap_cmim w=10u l=10u  $ with the branch gates, the dominant pole of the core's loop at bg
 
 * bandgap start-up: while na is below a threshold, sy is high and xs6 pulls bg down, which
 * turns the branches on; na at vbe, 0.55 to 0.77 v, holds xs5 on and xs6 off
 xs4 sy vss vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak pull-up, under 1 uA
 xs5 sy na vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs6 bg sy vss vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ weak, under 2 uA: at 1u/0.5u, and at 0.3u/2u at tt, it and the core took turns in a relaxation
-* oscillation while the supply ramp passed 0.7 v, and the transient stopped
+xs6 bg sy vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ at 0.3u/5u it took over 1 us to pull the ten branch
+* gates down. At 1u/0.5u with three branch gates it and the core took turns in a relaxation oscillation
+* while a supply ramp passed 0.7 v
 
 * vref noise filter: the core's white noise, about 220 nv/rthz at vmid, is ten times that of
-* a resistive divider of vdd, so vref reaches the buffer through 4 mohm of rhigh onto 0.5 pf,
-* a pole near 80 khz, well under the loop's 1.6 to 2.8 mhz. At power-up a pass gate shorts the
-* resistor until the core has settled, so the filter's 2 us time constant does not hold up the
-* bias; 0.5 pf loads vref by a time constant of 50 ns meanwhile
-xrv1 vref rv1 vss rhigh w=0.5u l=170u  $ eight segments of 0.5 mohm
-xrv2 rv1 rv2 vss rhigh w=0.5u l=170u
-xrv3 rv2 rv3 vss rhigh w=0.5u l=170u
-xrv4 rv3 rv4 vss rhigh w=0.5u l=170u
-xrv5 rv4 rv5 vss rhigh w=0.5u l=170u
-xrv6 rv5 rv6 vss rhigh w=0.5u l=170u
-xrv7 rv6 rv7 vss rhigh w=0.5u l=170u
-xrv8 rv7 vrf vss rhigh w=0.5u l=170u
-xcf vrf vss cap_cmim w=18u l=18u  $ 0.5 pf
-xtn vref pon vrf vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ pass gate, on only during the power-up pulse
-xtp vref ponb vrf vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* a resistive divider of vdd, so vref reaches the buffer through 96 kohm onto 21 pf of nmos
+* gate, a pole near 80 khz, well under the loop's 1.6 to 2.8 mhz. 0.2 pc on vrf moves it by
+* under 10 mv. The gate is in inversion at vrf's level, 10.9 to 12.3 ff/um2 from ss_hot to
+* ff_cold; it goes to vss, because a capacitor to vdd would pass supply ripple to vrf
+xrv1 vref rv1 vss rppd w=0.5u l=47u
+xrv2 rv1 rv2 vss rppd w=0.5u l=47u
+xrv3 rv2 rv3 vss rppd w=0.5u l=47u
+xrv4 rv3 vrf vss rppd w=0.5u l=47u
+xcf vss vrf vss vss sg13_lv_nmos w=360u l=5u ng=36 as=27p ad=27p ps=396u pd=396u
 
-* power-up pulse: a supply step lifts gq through xcg, and gq decays through xrg with a time
-* constant of about 2.3 us, so pon stays high for 1.2 to 1.9 us, after the core has settled at
-* every corner; a 100 us ramp lifts gq by under 30 mv, too little to open the pass gate, and
-* the filter then follows the ramp
-xcg vdd gq cap_cmim w=32u l=32u  $ about 1.5 pf
-xrg1 gq rg1 vss rhigh w=0.5u l=85u  $ 1.5 mohm in six segments
-xrg2 rg1 rg2 vss rhigh w=0.5u l=85u
-xrg3 rg2 rg3 vss rhigh w=0.5u l=85u
-xrg4 rg3 rg4 vss rhigh w=0.5u l=85u
-xrg5 rg4 rg5 vss rhigh w=0.5u l=85u
-xrg6 rg5 vss vss rhigh w=0.5u l=85u
-xgi1 ponb gq vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgi2 ponb gq vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xgi3 pon ponb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xgi4 pon ponb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* filter bypass: a t-switch, closed until the bias is ready. While it is open, xtc holds the
+* middle node vt at vss, so a strike that drives vref past a rail turns on only the outer half
+xtn1 vref pon vt vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtp1 vref rdy vt vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtn2 vt pon vrf vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xtp2 vt rdy vrf vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xtc vt rdy vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ready detector: the core is up when sy is low, and the supply is high enough when bg has risen
+* above an nmos threshold (xv2 beats xv1, svn low), which puts xbm in saturation from about
+* 0.8 v of supply. Then xt1, a 1/128 copy of a branch current, charges xct and opens the
+* bypass 4 to 6 us later; either condition failing discharges xct and closes it. xt4 latches
+* tr once pon falls, so that xtc never turns on while the switch still conducts. A closed
+* bypass leaves the operating point as it is, so every fault of this detector is harmless
+xv1 svn pb vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xv2 svn bg vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xt1 tr bg vdd vdd sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xt2 tr sy vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xt3 tr svn vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xt4 tr pon vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xct vss tr vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xi1 pon tr vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi2 pon tr vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi3 rdy pon vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xi4 rdy pon vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vmid buffer, complementary input pair for 1.14 v
 xa1 oan vmid tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -39,19 +39,26 @@ def band_log():
     return "\n".join(lines) + "\n"
 
 
-# bias start: the step reaches 95 % at 9.5 ns and the ramp at 95 us
+# bias start: each supply shape reaches 95 % at 0.95 of its rise
+
+RISES = {"step": 10e-9, "ramp1": 1e-6, "ramp5": 5e-6, "ramp10": 10e-6, "ramp20": 20e-6, "ramp": 100e-6}
+
 
 def settling(t, start, final, rise):
     """Zero until START, then a straight rise to FINAL over RISE seconds (95 % at START + 0.95 RISE)."""
     return final * np.clip((t - start) / rise, 0.0, 1.0)
 
 
-def bias_wave(step_settle=0.3e-6, ramp_settle=1.45e-6, vmid_late=0.0):
-    t = np.unique(np.concatenate([np.linspace(0, 20e-9, 201), np.linspace(20e-9, 5e-6, 4981),
-                                  np.linspace(5e-6, 90e-6, 851), np.linspace(90e-6, 104e-6, 14001)]))
+def bias_wave(step_settle=0.3e-6, ramp_settle=1.45e-6, vmid_late=0.0, settles=None):
+    t = np.unique(np.concatenate([np.linspace(0, 20e-9, 201), np.linspace(20e-9, 104e-6, 104981)]))
     wave = {"time": t}
-    for shape, ready, settle in (("step", 9.5e-9, step_settle), ("ramp", 95e-6, ramp_settle)):
-        rise = 10e-9 if shape == "step" else 100e-6
+    settles = dict(settles or {})
+    settles.setdefault("step", step_settle)
+    settles.setdefault("ramp", ramp_settle)
+    for shape in blocks.SUPPLY_SHAPES:
+        rise = RISES[shape]
+        ready = 0.95 * rise
+        settle = settles.get(shape, 0.5e-6)
         wave["v(vdd_%s)" % shape] = settling(t, 0.0, VDD, rise)
         start = ready + settle - 0.95e-6
         wave["i(vamp_%s)" % shape] = settling(t, start - 0.2e-6, 10.7e-6, 1e-6)
@@ -74,6 +81,21 @@ def test_bias_start_counts_from_the_supply_at_95_percent():
     assert blocks.bias_start_time(wave, "ramp") == pytest.approx(1.45e-6, abs=2e-9)
 
 
+def test_bias_start_counts_each_ramp_from_its_own_supply():
+    wave = bias_wave(settles={"ramp5": 3.05e-6, "ramp10": 0.8e-6})
+    assert blocks.bias_start_time(wave, "ramp5") == pytest.approx(3.05e-6, abs=2e-9)
+    assert blocks.bias_start_time(wave, "ramp10") == pytest.approx(0.8e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("slow,fast", [("ramp5", "ramp10"), ("ramp10", "ramp5")])
+def test_bias_start_takes_the_slowest_shape(slow, fast):
+    wave = bias_wave(settles={slow: 2.6e-6, fast: 1.2e-6})
+    shape, time, times = blocks.bias_worst_start(wave)
+    assert shape == slow
+    assert time == pytest.approx(2.6e-6, abs=2e-9)
+    assert times[fast] == pytest.approx(1.2e-6, abs=2e-9)
+
+
 def test_bias_start_waits_for_vmid():
     wave = bias_wave(vmid_late=0.4e-6)
     assert blocks.bias_start_time(wave, "step") == pytest.approx(0.7e-6, abs=2e-9)
@@ -86,6 +108,15 @@ def test_bias_start_refuses_a_missing_column():
         blocks.bias_start_time(wave, "ramp")
 
 
+def test_bias_start_refuses_a_missing_shape():
+    wave = bias_wave()
+    del wave["v(vmid_ramp20)"]
+    with pytest.raises(MeasureError, match="v\\(vmid_ramp20\\)"):
+        blocks.bias_worst_start(wave)
+    with pytest.raises(MeasureError, match="v\\(vmid_ramp20\\)"):
+        blocks.bias_check_finals(wave)
+
+
 def test_bias_start_refuses_a_reference_that_stays_off():
     wave = bias_wave()
     wave["i(vamp_ramp)"] = np.zeros_like(wave["time"])
@@ -93,19 +124,20 @@ def test_bias_start_refuses_a_reference_that_stays_off():
         blocks.bias_start_time(wave, "ramp")
 
 
-@pytest.mark.parametrize("shape", ["step", "ramp"])
+@pytest.mark.parametrize("shape", ["step", "ramp5", "ramp"])
 def test_bias_start_refuses_a_reference_left_on_its_leakage(shape):
     wave = bias_wave()
     for name in blocks.BIAS_OUTPUTS[:2]:
         wave[name % shape] = np.full_like(wave["time"], 1e-12)
-    with pytest.raises(MeasureError, match="ends at 1e-12"):
+    with pytest.raises(MeasureError, match="%s\\) ends at 1e-12" % shape):
         blocks.bias_check_finals(wave)
 
 
-def test_bias_start_refuses_two_operating_points():
+@pytest.mark.parametrize("shape,factor", [("ramp", 0.9), ("ramp10", 0.9), ("step", 1.1), ("ramp20", 1.1)])
+def test_bias_start_refuses_two_operating_points(shape, factor):
     wave = bias_wave()
-    wave["v(vmid_ramp)"] = wave["v(vmid_ramp)"] * 0.9
-    with pytest.raises(MeasureError, match="vmid"):
+    wave["v(vmid_%s)" % shape] = wave["v(vmid_%s)" % shape] * factor
+    with pytest.raises(MeasureError, match="vmid.*%s" % shape):
         blocks.bias_check_finals(wave)
     blocks.bias_check_finals(bias_wave())
 
@@ -349,12 +381,12 @@ def test_model_bench_refuses_a_missing_bias_waveform(tmp_path, monkeypatch):
         blocks.blocks(deckrun.Corner(corner_env(tmp_path)))
 
 
-@pytest.mark.parametrize("worse", ["step", "ramp"])
+@pytest.mark.parametrize("worse", ["step", "ramp5", "ramp10", "ramp"])
 def test_bias_start_takes_the_worse_supply_shape(tmp_path, monkeypatch, worse):
-    settle = {"step": 0.3e-6, "ramp": 0.3e-6}
+    settle = {shape: 0.3e-6 for shape in blocks.SUPPLY_SHAPES}
     settle[worse] = 1.7e-6
     (tmp_path / "bias_start").mkdir()
-    write_wave(tmp_path / "bias_start" / "bias_start.txt", bias_wave(settle["step"], settle["ramp"]))
+    write_wave(tmp_path / "bias_start" / "bias_start.txt", bias_wave(settles=settle))
     monkeypatch.setattr(blocks, "run", lambda corner, bench, **_: ("done\n", 1.0, tmp_path / bench))
     assert blocks.bias_start(deckrun.Corner(corner_env(tmp_path))) == pytest.approx(1.7e-6, abs=5e-9)
 
