@@ -54,12 +54,14 @@ supply: deps
 
 # strike campaign outside CI, corner by corner; runs and results.csv in build/strikes, and a rerun
 # takes up the cases not yet recorded
-# STRIKE_CASES=N covers only the first N cases a corner (benches/strikes.py)
+# STRIKE_CASES=N covers only the first N cases a corner, STRIKE_NODES=a,b only those nodes
+# (benches/strikes.py)
 STRIKE_CORNERS ?= tt ss_hot ff_cold
 STRIKE_CASES ?=
+STRIKE_NODES ?=
 strikes: deps extracted
 	@failed=0; for corner in $(STRIKE_CORNERS); do \
-	  STRIKES_CASES=$(STRIKE_CASES) $(SIGNOFF) sim benches/strikes.toml strikes --corner $$corner --out build/signoff/strikes_$$corner || failed=1; \
+	  STRIKES_CASES=$(STRIKE_CASES) STRIKES_NODES=$(STRIKE_NODES) $(SIGNOFF) sim benches/strikes.toml strikes --corner $$corner --out build/signoff/strikes_$$corner || failed=1; \
 	done; \
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib; \
 	$(PYTHON) doc/strikes.py build/strikes || failed=1; \

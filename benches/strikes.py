@@ -40,12 +40,16 @@ NODES = (
     Node("icp_ref", "xdut.icp_ref", "none"),
     Node("vco_tail", "xdut.xvco.nsum", "none"),
     Node("vco_starve_p", "xdut.xvco.pst", "none"),
+    Node("bias_vrf", "xdut.xbias.vrf", "none"),
+    Node("bias_vref", "xdut.xbias.vref", "none"),
 )
 CHARGES = (0.05e-12, 0.1e-12, 0.2e-12, 0.3e-12, 0.5e-12)
 NAMED_PC = (0.2, 0.5)
 # STRIKES_CASES limits a run to the first cases of that order, so that a campaign kept to a CPU
 # budget still covers the pump output and the named charges at every node
 LIMIT = int(os.environ.get("STRIKES_CASES") or 0)
+# STRIKES_NODES (names, separated by commas) limits a run to those nodes' cases
+ONLY = tuple(name for name in os.environ.get("STRIKES_NODES", "").split(",") if name)
 
 # the strike falls midway between two reference edges, away from the pump's pulses
 STRIKE_CYCLES = 1.5
@@ -54,6 +58,10 @@ TOLERANCE_PCT = 1.0
 HOLD = 10e-9
 BASELINE = 5e-9
 SHORT_WATCH = 60e-9
+# A strike in the bias's vref filter moves the band current until the filter has recovered, which
+# took up to 3.7 us in the bias's own strike bench, so those cases are watched for longer
+FILTER_NODES = ("bias_vrf", "bias_vref")
+FILTER_WATCH = 4.5e-6
 # Watch of a strike at vctrl: three times the model's recovery and a margin. The model leaves out
 # the loop's correction pulses, and the transistor loop at tt came back after 96 to 136 ns from
 # 0.2 and 0.3 pC, where the model gives 38 to 50 ns; with 1.5 times, every such run was run twice.
@@ -80,11 +88,23 @@ def cases():
     return first + named + [case for case in every if case not in first and case not in named]
 
 
+def chosen_cases(limit=LIMIT, names=ONLY):
+    """The cases of a run: the first LIMIT of the campaign's order, of the nodes NAMES if any are given."""
+    known = {node.name for node in NODES}
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise MeasureError("no strike node %s; the nodes are %s" % (", ".join(unknown), ", ".join(sorted(known))))
+    every = [case for case in cases() if not names or case[0].name in names]
+    return every[:limit] if limit > 0 else every
+
+
 def vctrl_watch(model, charge):
     return WATCH_FACTOR * model.recovery_s(charge, TOLERANCE_PCT) + WATCH_MARGIN
 
 
 def first_watch(node, model, charge):
+    if node.name in FILTER_NODES:
+        return FILTER_WATCH
     return vctrl_watch(model, charge) if node.model == "applies" else SHORT_WATCH
 
 
@@ -289,7 +309,7 @@ def main():
     done = recorded(key)
     missing = [(node, charge) for node, charge in cases()
                if (corner.name, node.name, round(charge * 1e12, 3)) not in done]
-    chosen = cases()[:LIMIT] if LIMIT > 0 else cases()
+    chosen = chosen_cases()
     todo = [case for case in missing if case in chosen]
     note("%d of %d cases recorded for this start, %d of the first %d to run on %d cores" % (
         len(cases()) - len(missing), len(cases()), len(todo), len(chosen), WORKERS))

@@ -189,7 +189,7 @@ def plot(lines, starts, path=PLOT_OUT):
 
     colours = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
     others = [node for node in strikes.NODES if node.name != "vctrl"]
-    shapes = dict(zip([node.name for node in others], "sDPXhp*"))
+    shapes = dict(zip([node.name for node in others], "sDPXhp*od"))
     figure, (left, right) = plt.subplots(1, 2, figsize=(11, 4.6))
     sizes = np.linspace(0.02e-12, 0.55e-12, 60)
     above = {}

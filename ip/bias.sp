@@ -23,7 +23,7 @@ xbm na bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34
 * what the vref filter below takes out
 xbn nb bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xbo vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u  $ xbo to xbo8: the output branch is eight branch units into r2/8, so that vref can charge
-* the filter's 21 pf within the bypass
+* the filter's 12 pf within the bypass
 xbo2 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xbo3 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
 xbo4 vref bg vdd vdd sg13_lv_pmos w=32u l=8u ng=4 as=5.44p ad=4.56p ps=41.36u pd=34.44u
@@ -52,23 +52,22 @@ xr1b3 r1b2 r1b3 vss rppd w=0.5u l=85u
 xr1b4 r1b3 vss vss rppd w=0.5u l=74.8u  $ r1b 3 % below r1a: with the diodes off, na = i r1a stands above nb and the
 * amplifier raises the current, so the core has no second operating point. With r1b = r1a the
 * transient's operating point at ss, 1.2 v, -40 c settled with na at 0.41 v and vmid at 0.23 v
-xr2a vref r2a vss rppd w=0.5u l=88.4u  $ r2, eight parallel pairs of 45 kohm. 0.45 % above 90 kohm to make up for the
-* filter's gate leakage, which takes 1.3 to 2.5 mv off vrf
-xr2a2 r2a vss vss rppd w=0.5u l=88.4u
-xr2b vref r2b vss rppd w=0.5u l=88.4u
-xr2b2 r2b vss vss rppd w=0.5u l=88.4u
-xr2c vref r2c vss rppd w=0.5u l=88.4u
-xr2c2 r2c vss vss rppd w=0.5u l=88.4u
-xr2d vref r2d vss rppd w=0.5u l=88.4u
-xr2d2 r2d vss vss rppd w=0.5u l=88.4u
-xr2e vref r2e vss rppd w=0.5u l=88.4u
-xr2e2 r2e vss vss rppd w=0.5u l=88.4u
-xr2f vref r2f vss rppd w=0.5u l=88.4u
-xr2f2 r2f vss vss rppd w=0.5u l=88.4u
-xr2g vref r2g vss rppd w=0.5u l=88.4u
-xr2g2 r2g vss vss rppd w=0.5u l=88.4u
-xr2h vref r2h vss rppd w=0.5u l=88.4u
-xr2h2 r2h vss vss rppd w=0.5u l=88.4u
+xr2a vref r2a vss rppd w=0.5u l=88u  $ r2, 90 kohm in two segments, eight copies in parallel
+xr2a2 r2a vss vss rppd w=0.5u l=88u
+xr2b vref r2b vss rppd w=0.5u l=88u
+xr2b2 r2b vss vss rppd w=0.5u l=88u
+xr2c vref r2c vss rppd w=0.5u l=88u
+xr2c2 r2c vss vss rppd w=0.5u l=88u
+xr2d vref r2d vss rppd w=0.5u l=88u
+xr2d2 r2d vss vss rppd w=0.5u l=88u
+xr2e vref r2e vss rppd w=0.5u l=88u
+xr2e2 r2e vss vss rppd w=0.5u l=88u
+xr2f vref r2f vss rppd w=0.5u l=88u
+xr2f2 r2f vss vss rppd w=0.5u l=88u
+xr2g vref r2g vss rppd w=0.5u l=88u
+xr2g2 r2g vss vss rppd w=0.5u l=88u
+xr2h vref r2h vss rppd w=0.5u l=88u
+xr2h2 r2h vss vss rppd w=0.5u l=88u
 
 * bandgap amplifier: nmos pair with a pmos mirror load. At balance bg sits one load diode
 * below vdd, the diode at the branch mirrors' current density, so bg follows vdd with no
@@ -92,30 +91,35 @@ xs6 bg sy vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 
 * while a supply ramp passed 0.7 v
 
 * vref noise filter: the core's white noise, about 220 nv/rthz at vmid, is ten times that of
-* a resistive divider of vdd, so vref reaches the buffer through 96 kohm onto 21 pf of nmos
-* gate, a pole near 80 khz, well under the loop's 1.6 to 2.8 mhz. 0.2 pc on vrf moves it by
-* under 10 mv. The gate is in inversion at vrf's level, 10.9 to 12.3 ff/um2 from ss_hot to
-* ff_cold; it goes to vss, because a capacitor to vdd would pass supply ripple to vrf
-xrv1 vref rv1 vss rppd w=0.5u l=47u
-xrv2 rv1 rv2 vss rppd w=0.5u l=47u
-xrv3 rv2 rv3 vss rppd w=0.5u l=47u
-xrv4 rv3 vrf vss rppd w=0.5u l=47u
-xcf vss vrf vss vss sg13_lv_nmos w=360u l=5u ng=36 as=27p ad=27p ps=396u pd=396u
+* a resistive divider of vdd, so vref reaches the buffer through 163 kohm onto 12 pf, a pole
+* near 80 khz, well under the loop's 1.6 to 2.8 mhz, and 0.2 pc moves vrf by 15 to 18 mv. The
+* capacitor goes to vss, because one to vdd would pass supply ripple to vrf. It is mim: 1800 um2
+* of nmos gate in its place broke the dc sweeps of the loop's benches, whose operating points
+* then wandered by up to 0.3 v at vref
+xrv1 vref rv1 vss rppd w=0.5u l=80u
+xrv2 rv1 rv2 vss rppd w=0.5u l=80u
+xrv3 rv2 rv3 vss rppd w=0.5u l=80u
+xrv4 rv3 vrf vss rppd w=0.5u l=80u
+xcf1 vrf vss cap_cmim w=45u l=45u
+xcf2 vrf vss cap_cmim w=45u l=45u
+xcf3 vrf vss cap_cmim w=45u l=45u
+xcf4 vrf vss cap_cmim w=45u l=45u
 
-* filter bypass: a t-switch, closed until the bias is ready. While it is open, xtc holds the
-* middle node vt at vss, so a strike that drives vref past a rail turns on only the outer half
+* filter bypass: a t-switch of two nmos, closed until the bias is ready. While it is open, xtc
+* holds the middle node vt at vdd, so xtn2 sees its gate 0.55 v below both ends and neither leaks
+* into vrf nor turns on when a strike drives vref past a rail. With vt held at vss and
+* transmission gates, the inner half's leakage at 125 c took 2.4 mv off vrf through 163 kohm
 xtn1 vref pon vt vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtp1 vref rdy vt vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xtn2 vt pon vrf vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtp2 vt rdy vrf vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xtc vt rdy vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xtc vt pon vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ready detector: the core is up when sy is low, and the supply is high enough when bg has risen
 * above an nmos threshold (xv2 beats xv1, svn low), which puts xbm in saturation from about
 * 0.8 v of supply. Then xt1, a 1/128 copy of a branch current, charges xct and opens the
 * bypass 4 to 6 us later; either condition failing discharges xct and closes it. xt4 latches
-* tr once pon falls, so that xtc never turns on while the switch still conducts. A closed
-* bypass leaves the operating point as it is, so every fault of this detector is harmless
+* tr once pon starts to fall, so that the switch opens at once and not while vt is pulled both
+* ways. A closed bypass leaves the operating point as it is, so every fault of this detector is
+* harmless
 xv1 svn pb vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xv2 svn bg vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xt1 tr bg vdd vdd sg13_lv_pmos w=0.5u l=16u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -125,8 +129,6 @@ xt4 tr pon vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28
 xct vss tr vss vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xi1 pon tr vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi2 pon tr vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xi3 rdy pon vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xi4 rdy pon vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vmid buffer, complementary input pair for 1.14 v
 xa1 oan vmid tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

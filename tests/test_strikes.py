@@ -71,10 +71,11 @@ def test_cases_cover_every_node_charge_and_sign():
     assert len(found) == len(strikes.NODES) * 5 * 2
     assert [node.name for node, _ in found[:10]] == ["vctrl"] * 10
     assert [charge for _, charge in found[:4]] == [0.05e-12, -0.05e-12, 0.1e-12, -0.1e-12]
-    named = found[10:10 + 7 * 4]
+    others = len(strikes.NODES) - 1
+    named = found[10:10 + others * 4]
     assert {round(abs(charge) * 1e12, 3) for _, charge in named} == {0.2, 0.5}
-    assert len({node.name for node, _ in named}) == 7
-    assert {round(abs(charge) * 1e12, 3) for _, charge in found[38:]} == {0.05, 0.1, 0.3}
+    assert len({node.name for node, _ in named}) == others
+    assert {round(abs(charge) * 1e12, 3) for _, charge in found[10 + others * 4:]} == {0.05, 0.1, 0.3}
     names = [strikes.case_name(node, charge) for node, charge in found]
     assert len(set(names)) == len(names)
     assert strikes.case_name(strikes.NODES[0], -0.5e-12) == "vctrl_m0.50pc"
@@ -93,6 +94,33 @@ def test_watch_follows_the_model_at_vctrl_only():
     assert strikes.first_watch(vctrl, m, 0.5e-12) > strikes.first_watch(vctrl, m, 0.1e-12)
     assert strikes.first_watch(inner, m, 0.5e-12) == 60e-9
     assert strikes.longer_watch(inner, m, 0.5e-12, 60e-9) == pytest.approx(60e-9 + strikes.vctrl_watch(m, 0.5e-12))
+
+
+def test_bias_filter_nodes_are_watched_for_the_filter():
+    m = model()
+    nodes = {node.name: node for node in strikes.NODES}
+    assert nodes["bias_vrf"].net == "xdut.xbias.vrf"
+    assert nodes["bias_vref"].net == "xdut.xbias.vref"
+    for name in ("bias_vrf", "bias_vref"):
+        assert strikes.first_watch(nodes[name], m, 0.2e-12) == 4.5e-6
+        assert strikes.first_watch(nodes[name], m, -0.5e-12) == 4.5e-6
+    assert strikes.first_watch(nodes["vco_tail"], m, 0.2e-12) == 60e-9
+
+
+def test_chosen_cases_keep_the_order_of_the_named_nodes():
+    found = strikes.chosen_cases(0, ("bias_vref", "bias_vrf"))
+    assert len(found) == 20
+    assert {node.name for node, _ in found} == {"bias_vrf", "bias_vref"}
+    assert [strikes.case_name(node, charge) for node, charge in found[:2]] == ["bias_vrf_p0.20pc", "bias_vrf_m0.20pc"]
+    assert {round(abs(charge) * 1e12, 3) for _, charge in found[:8]} == {0.2, 0.5}
+    assert strikes.chosen_cases(4, ("bias_vrf", "bias_vref")) == found[:4]
+    assert strikes.chosen_cases(0, ()) == strikes.cases()
+    assert strikes.chosen_cases(3, ()) == strikes.cases()[:3]
+
+
+def test_chosen_cases_refuse_an_unknown_node():
+    with pytest.raises(MeasureError, match="no strike node bias_vfr"):
+        strikes.chosen_cases(0, ("bias_vrf", "bias_vfr"))
 
 
 def test_results_resume_by_key(tmp_path, monkeypatch):

@@ -51,9 +51,10 @@ def test_table_lists_cases_not_run(tmp_path):
                           period_pct="5.9", watch_ns="174")])
     starts, rows = report.load(tmp_path)
     lines = report.table_rows(starts, rows)
-    assert len(lines) == 3 * 80
+    every = len(strikes.NODES) * 10
+    assert len(lines) == 3 * every
     assert sum(line["status"] == "back" for line in lines) == 1
-    assert sum(line["status"] == "not run" for line in lines) == 239
+    assert sum(line["status"] == "not run" for line in lines) == 3 * every - 1
 
 
 def test_load_refuses_missing_or_garbled_results(tmp_path):
