@@ -82,12 +82,12 @@ Blocks
    * - bias
      - constant-gm reference with start-up, iamp gate (about 10 µA in a 2/1 µm NMOS); a
        current-mode bandgap core (npn13G2, one and eight units, rppd r0, r1 and r2, an NMOS-pair
-       amplifier and a start-up) whose vref, 0.546 to 0.555 V, reaches the vmid buffer through
-       4 MΩ of rhigh onto 0.5 pF, shorted by a pass gate during a power-up pulse; the
-       complementary-input buffer drives the unit-current PMOS (40/5 µm) into R_u, so
-       I_u = vmid/R_u, and iunit is that PMOS's gate through a 20 kΩ rppd, which filters the
-       unit current's noise into the oscillator's mirror gates
-     - 35
+       amplifier and a start-up) whose vref, 0.55 V, reaches the vmid buffer through a noise
+       filter of 163 kΩ onto 12 pF, bypassed until a ready detector has seen the bias up
+       (`Bias`_); the complementary-input buffer drives the unit-current PMOS (40/5 µm)
+       into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a 20 kΩ rppd, which
+       filters the unit current's noise into the oscillator's mirror gates
+     - 48
    * - pfd
      - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
        stack, a state node pulled up through 3.6 kΩ rppd), reset by a NOR of both state nodes
@@ -124,7 +124,179 @@ Blocks
        chain into 200 fF
      - 28
 
-The IP holds 299 MOS in all, which sets the CPU time of the transistor loop.
+The IP holds 312 MOS in all, which sets the CPU time of the transistor loop.
+
+Bias
+----
+
+The bandgap core's output branch is eight branch units (32/8 µm each) into eight parallel copies
+of r2 (two 45 kΩ rppd segments each), so that vref can charge the noise filter behind it within
+the start-up. The filter is 163 kΩ of rppd onto 12 pF of cap_cmim to vss (four plates of
+45 × 45 µm), a pole near 80 kHz, and a 0.2 pC strike moves vrf by 15 to 18 mV. The capacitor
+goes to vss because one to vdd would pass supply ripple to vrf above the pole. NMOS gate would
+take about an eighth of the area but breaks the DC sweeps of the loop's benches (Design failures,
+"Attempts on the way to the ready detector and the larger filter").
+
+A T-switch of two 4/0.5 µm NMOS bypasses the filter resistor at power-up. While it is open, a
+2/0.5 µm PMOS holds its middle node vt at vdd, so the inner switch has its gate 0.55 V below both
+ends. It neither leaks into vrf nor turns on when a strike drives vref past a rail. A ready
+detector keeps the bypass closed until the core is up (sy low) and bg stands above an NMOS
+threshold, which puts the branch mirrors in saturation from about 0.8 V of supply. A 1/128 copy
+of a branch current then charges 80 µm² of NMOS gate and opens the bypass 4 to 6 µs later.
+Either condition failing discharges it and closes the bypass, and a weak PMOS latches the timer
+node once the first inverter has switched, so the switch opens at once. A closed bypass leaves
+the operating point as it is, so a fault of the detector cannot move vmid. The core's start-up
+device is 1/1 µm and its amplifier's tail and load are twice as wide as before, because ten
+branch gates now sit on bg.
+
+.. list-table:: vmid by DC operating point of the bias with its iamp and iunit consumers (schematic, study runs outside sign-off)
+   :header-rows: 1
+
+   * - Corner
+     - Commit 359560a (V)
+     - Commit f1fe8d7 (V)
+     - Change (mV)
+   * - tt
+     - 0.54356
+     - 0.54350
+     - −0.06
+   * - ss_hot
+     - 0.53895
+     - 0.53818
+     - −0.77
+   * - ff_cold
+     - 0.54900
+     - 0.54881
+     - −0.20
+
+Start-up
+~~~~~~~~
+
+Bias start is counted from the supply within 5 % of its final value until iamp's consumer current,
+the band unit current and vmid stay within 5 %. The figures are from the model bench
+(``signoff sim signoff/sibpll.toml model --corner C``) on commit f1fe8d7, schematic, and row
+bias_start takes the slowest shape.
+
+.. list-table:: Bias start by supply shape (µs)
+   :header-rows: 1
+
+   * - Supply
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 10 ns
+     - 1.289
+     - 1.589
+     - 1.320
+   * - 1 µs
+     - 1.205
+     - 1.506
+     - 1.028
+   * - 5 µs
+     - 0.128
+     - 0.503
+     - 0.011
+   * - 10 µs
+     - 0.011
+     - 0.022
+     - 0.046
+   * - 20 µs
+     - 0.015
+     - 0.021
+     - 0.005
+   * - 100 µs
+     - 0.014
+     - 0.025
+     - 0.005
+   * - row bias_start
+     - 1.289
+     - 1.589
+     - 1.320
+
+With the pulse-lifted bypass of commit 359560a the ramps of 5 and 10 µs took 3.05 and 4.61 µs at
+tt, 1.52 and 5.32 µs at ss_hot and 3.59 and 2.89 µs at ff_cold.
+
+The same runs read row jitter at 12.68, 12.95 and 11.99 ps and row drift at 41.54, 45.45 and
+79.31 mV (tt, ss_hot, ff_cold). Only the rows on the pending list missed.
+
+Strikes
+~~~~~~~
+
+Bench ``bias_strike`` strikes eight copies of the bias, loaded as in the loop, with 0.2 pC of
+either sign at each of its 23 nets that touch a junction (MOS drains and sources, the bipolar
+devices), 10 µs apart, with the loop's double-exponential strike (50 ps rise, 200 ps fall). It
+prints the largest move of the band unit current in % of its level before the strike, and the
+time until it stays within 1 %. Row bias_strike holds the move at 5 %. The figures below are
+from ``signoff sim signoff/sibpll.toml bias_strike --corner C`` on commit f1fe8d7 (schematic),
+about 35 s of CPU a corner.
+
+.. list-table:: Band unit current after 0.2 pC at the bias's nets
+   :header-rows: 1
+
+   * - Corner
+     - Largest move
+     - At
+     - Slowest recovery within 1 %
+     - At
+   * - tt
+     - 2.12 %
+     - vrf, −0.2 pC
+     - 3.21 µs
+     - vrf, −0.2 pC
+   * - ss_hot
+     - 1.95 %
+     - vrf, −0.2 pC
+     - 3.71 µs
+     - vrf, −0.2 pC
+   * - ff_cold
+     - 2.25 %
+     - vrf, +0.2 pC
+     - 2.76 µs
+     - vrf, −0.2 pC
+
+After vrf, the output of the vmid buffer (ug) moves the current most, by up to 1.29 %, and vref
+by 0.14 % or less. Before this filter, 0.2 pC at vrf moved it by up to 47 % for about 12 µs
+(Design failures, "vref filter node and pass gate under strikes").
+
+Area and power
+~~~~~~~~~~~~~~
+
+Gate and capacitor areas are summed over the netlist of each commit (W·L of every MOS, W·L of
+every cap_cmim), and the resistor bodies are given beside them. The supply current is the bias
+block's own by DC operating point at tt (schematic, a study run outside sign-off), with its
+iamp and iunit consumers on a separate supply.
+
+.. list-table:: Cost of the filter, the output branch and the ready detector
+   :header-rows: 1
+
+   * - Item
+     - Commit 359560a
+     - Commit f1fe8d7
+     - Change
+   * - sg13_lv_nmos gate
+     - 57 µm²
+     - 144 µm²
+     - +87 µm² (timer capacitor 80)
+   * - sg13_lv_pmos gate
+     - 1131 µm²
+     - 3062 µm²
+     - +1932 µm² (output branch 1792, amplifier load 128)
+   * - cap_cmim
+     - 1448 µm²
+     - 8200 µm²
+     - +6752 µm² (filter 8100, against the 0.5 pF filter and the 1.5 pF power-up capacitor)
+   * - gates and capacitors
+     - 2636 µm²
+     - 11406 µm²
+     - +8771 µm²
+   * - rppd and rhigh bodies
+     - 1453 µm²
+     - 1294 µm²
+     - −159 µm²
+   * - supply current at tt
+     - 116.0 µA
+     - 167.4 µA
+     - +51.4 µA (+62 µW at 1.2 V), 43 µA of it in the output branch
 
 Output clock
 ------------
@@ -395,7 +567,7 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
      - acquisition may drive vctrl to the rail
      - ``model`` (``div_margin_pct``)
    * - bias start
-     - 2 µs from the supply within 5 % of final, 10 ns step and 100 µs ramp
+     - 2 µs from the supply within 5 % of final, supply ramps of 10 ns, 1, 5, 10, 20 and 100 µs
      - the sequencer's wait assumes it
      - ``model`` (``bias_start_us``)
    * - drift after calibration

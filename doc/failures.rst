@@ -1622,6 +1622,77 @@ the model bench at tt, ss_hot and ff_cold (schematic, signoff sim outside CI; th
 
 The third is the design.
 
+Filter bypass lifted by the supply's slope
+------------------------------------------
+
+The bypass across the vref filter was held by a pulse that the supply's slope lifted through
+1.5 pF into 1.5 MΩ. On a ramp of a few microseconds the pulse ended before the core had settled,
+and vrf then followed vref through 4 MΩ onto 0.5 pF. With only the ramp of
+``benches/bias_start.sp`` changed, the bias started in 3.05 and 4.61 µs at tt for ramps of 5 and
+10 µs, 1.52 and 5.32 µs at ss_hot and 3.59 and 2.89 µs at ff_cold (commit 359560a), against the
+2 µs of row bias_start. The bench ran only a 10 ns step and a 100 µs ramp, which both passed.
+
+Fixed: a ready detector in the bias holds the bypass closed. It needs the core up (sy low) and
+bg above an nmos threshold, which puts the branch mirrors in saturation from about 0.8 V of
+supply. A 1/128 copy of a branch current then charges 80 µm² of nmos gate and opens the bypass
+4 to 6 µs later, and either condition failing discharges it. The bench runs supply shapes of
+10 ns, 1, 5, 10, 20 and 100 µs side by side, and row bias_start takes the slowest.
+
+vref filter node and pass gate under strikes
+--------------------------------------------
+
+A 0.2 pC strike on vrf, 0.5 pF behind 4 MΩ, moved the band unit current by +21 to +34 % or
+−43 to −47 % and kept it more than 1 % off for about 12 µs. A −0.2 pC strike on vref moved it by
+16 to 29 % for about 9 µs, because the pass gate's nmos conducts once vref falls below vss and
+drains vrf into vref. Every other diffusion node of the bias moved it by 1.3 % or less (commit
+359560a).
+
+Fixed: the filter keeps its pole near 80 kHz with 163 kΩ of rppd onto 12 pF of cap_cmim, so
+0.2 pC moves vrf by 15 to 18 mV and the band unit current by at most 2.25 %. The bypass is a
+T-switch of two nmos whose middle node is held at vdd while it is open, so the inner switch's gate
+stays 0.55 V below both of its ends whatever a strike does to vref. vref charges the larger
+capacitor through an output branch of eight branch units into r2/8. Bench ``bias_strike`` strikes
+every net of the bias that touches a junction with ±0.2 pC, and row bias_strike holds the largest
+move at 5 %.
+
+Attempts on the way to the ready detector and the larger filter
+----------------------------------------------------------------
+
+Each was a study run of the bias alone through the corner netlists, outside sign-off, with the
+six supply shapes of the bias start bench, unless a bench is named.
+
+- The eight-unit output branch with the core's start-up and amplifier as they were: the core
+  took about 2 µs to bring vref up, since a 0.3u/5u device and a 10 µA amplifier tail pull ten
+  branch gates on bg in place of three. The detector of that try sensed the supply through a
+  PMOS whose gate was vref, and its timer ran 1.5 µs, so the bypass opened before vref had
+  settled and at 0.6 V of a 100 µs ramp. Bias start after the step read 4.47, 6.27 and 3.43 µs
+  at tt, ss_hot and ff_cold. The start-up device is now 1u/1u, the amplifier's tail and load
+  are twice as wide, the supply is sensed on bg, and the timer runs 4 to 6 µs.
+- An output branch of four units into 14 pF stopped on a time step of 6e-20 s at the npn of the
+  core 1.1 µs after the supply step at tt, and was not pursued.
+- With the timer's slow node read by two plain inverters, the clamp of the T-switch turned on
+  while the switch still conducted and took 44 mV off vrf when the bypass opened, and bias start
+  after the step read 4.3 to 5.7 µs at tt and ss_hot. A weak PMOS now latches the timer node
+  once the first inverter has switched. An amplifier four times as wide moved vref by −1.6 mV at
+  ss_hot and gained no speed over twice as wide.
+- A 2 µs timer opened the bypass at 0.94 V on the 10 µs ramp, before vref had reached its final
+  value, and bias start read 1.26 to 1.89 µs at tt for that ramp. The timer's capacitor is now
+  10/8 µm.
+- 21 pF of nmos gate (36 fingers of 10/5 µm, 10.9 to 12.3 fF/µm² at vrf's level) behind 96 kΩ
+  met every bias figure, the worst strike moving the band current by 1.30 %, but broke the DC
+  sweeps of the loop's benches. In ``benches/cp_ratio.sp`` at ff_cold, which sweeps vctrl and the
+  band codes with the bias inside, vref wandered between 0.27 and 0.56 V from one point to the
+  next, the pump currents read up to 1.4 % off, and one lock point's f_c rose to 3.18 MHz, so
+  row bandwidth missed its 3 MHz (model bench at ff_cold on commit 2316455). Four fingers passed
+  and eighteen failed, and the same deck with an ideal capacitor or cap_cmim in place of the gate
+  agrees with the old bias within 0.05 %. The gate also leaked 7 pA/µm², which took 1.3 to
+  2.5 mV off vrf. The filter is now cap_cmim.
+- A T-switch of two transmission gates with its middle node held at vss leaked from vrf into the
+  middle node through the inner nmos at 125 °C, which took 2.4 mV off vrf through 163 kΩ at
+  ss_hot. A 1u/2u inner nmos cut that to 0.42 mV but slowed the charge of the filter, and bias
+  start after the step read 2.04 µs at ss_hot. Holding the middle node at vdd leaves the inner
+  nmos with its gate below both ends, and vrf now equals vref within 0.01 mV at every corner.
+
 Bands re-centred for the wired ring and the slow and cold crossing
 ------------------------------------------------------------------
 

@@ -7,8 +7,8 @@ sized so that a 0.2 pC strike there moves the period by 4 to 10 % and is forgott
 fraction of a microsecond. The strike campaign checks the control-voltage pulse-response model
 of this behaviour against short transistor runs of the closed loop, at the pump output and at the
 other nodes where a strike reaches the loop: the C1 node of the filter, the pump's source, idle
-and reference nodes, and the oscillator's tail and starving nodes. It runs outside CI with
-``make strikes``.
+and reference nodes, the oscillator's tail and starving nodes, and the two ends of the bias's vref
+filter (vref and vrf). It runs outside CI with ``make strikes``.
 
 Pulse-response model
 --------------------
@@ -148,7 +148,11 @@ from that file, and lists every case that did not run.
 
 The cases of a corner run in order of weight: the pump output at every charge, then every other
 node at the specification's 0.2 and 0.5 pC, then the rest. ``STRIKE_CASES=N`` covers only the
-first N of them, and ``STRIKE_CORNERS`` names the corners.
+first N of them, ``STRIKE_NODES`` (names separated by commas, such as
+``bias_vrf,bias_vref``) only the cases of those nodes, and ``STRIKE_CORNERS`` names the corners.
+A strike in the bias's vref filter moves the band unit current until the filter has recovered,
+so those cases are watched for 4.5 µs, against the 3.7 µs that the bias's own strike bench needs
+to bring the current back within 1 %.
 
 Results
 -------
@@ -246,6 +250,20 @@ first comparison after −0.5 pC at tt, 0.99 ns at ss_hot). The same correction 
 period 1 to 2 % off until the phase has been removed, at most 96 ns after the strike (−0.5 pC at
 tt). The specification's 25 % applies to a strike at the pump output, and these nodes lie outside it
 (``doc/failures.rst``).
+
+In the bias's vref filter
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nodes bias_vrf and bias_vref (``xdut.xbias.vrf`` and ``xdut.xbias.vref``) joined the campaign
+at commit f1fe8d7, with the filter of 12 pF behind 163 kΩ and its T-switch, and have not been run
+in the closed loop. Each of their cases simulates about 4.6 µs of the closed loop, which at the
+rate of the earlier cases (42 to 153 s for runs of 0.1 to 0.6 µs) is about 20 CPU-minutes. The
+four cases at ±0.2 pC at tt would take about 80 CPU-minutes with the start in lock, and the 20
+cases of both nodes at tt about 7 CPU-hours. The bias alone, struck at every one of its nets that
+touches a junction with the loop's consumers as its load, moves the band unit current by at most
+2.25 % at vrf and 0.14 % at vref after 0.2 pC, back within 1 % after at most 3.71 µs (bench
+``bias_strike`` on commit f1fe8d7, section Bias of the datasheet). Before this filter, 0.2 pC at
+vrf moved the band current by up to 47 % for about 12 µs.
 
 What ran
 --------
