@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.slots import FIRST, LATER, Slots, cores  # noqa: E402,F401
 from measure.spice import MeasureError, run_ngspice  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -20,6 +21,7 @@ UPPER_LEVELS = [ROOT / "ip/divider.sp", ROOT / "ip/sibpll.sp"]
 
 NGSPICE = "ngspice"
 PROGRESS_LOG = "progress.log"
+SLOT_FOLDER = "ngspice_slots"
 
 _printing = threading.Lock()
 _announced = set()
@@ -45,6 +47,33 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError("%s does not exist" % path)
+        self.priority = LATER
+        self._slots = None
+
+    @property
+    def slots(self):
+        """The ngspice slots of the sign-off run, one for each core that the run may use."""
+        if self._slots is None:
+            folder = run_folder(self.folder) / SLOT_FOLDER
+            folder.mkdir(parents=True, exist_ok=True)
+            self._slots = Slots(folder, cores())
+        return self._slots
+
+
+def run_folder(folder):
+    """The folder of the whole sign-off run that a bench's corner folder lies in.
+
+    The sign-off command runs a bench's corner in RUN/spec/BENCH/CORNER, and a fault's in
+    RUN/faults/FAULT/run/spec/BENCH/CORNER while the other faults run, so both map to RUN. A folder
+    of another form (the crossings, the stand-ins) is its own run, in its parent.
+    """
+    folder = Path(folder).resolve()
+    if folder.parent.parent.name != "spec":
+        return folder.parent
+    run = folder.parents[2]
+    if run.name == "run" and run.parent.parent.name == "faults":
+        return run.parents[2]
+    return run
 
 
 def prepare(corner, bench, workdir):
@@ -74,7 +103,8 @@ def run(corner, bench, timeout_s=1800, name=None):
     workdir = corner.folder / (name or bench)
     deck = prepare(corner, bench, workdir)
     label = "%s %s" % (name or bench, corner.name)
-    log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label)
+    log, cpu = run_ngspice(deck, workdir, timeout_s, NGSPICE, progress=reporter(corner), label=label,
+                           slots=corner.slots, priority=corner.priority)
     (workdir / "run.log").write_text(log)
     return log, cpu, workdir
 

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
+from .slots import LATER
 
 
 def read_wrdata(path):
@@ -117,18 +118,20 @@ def check_log(log_text, source="ngspice log"):
         raise MeasureError(f"{source}: {len(bad)} failure line(s):\n  {shown}{more}")
 
 
-def run_command(command, workdir, timeout_s, name, program=None, watch=None):
+def run_command(command, workdir, timeout_s, name, program=None, watch=None, hold=None):
     """Run COMMAND in WORKDIR; return its output, exit status and its own CPU seconds.
 
     The child is reaped with wait4 for its own CPU time, because runs of one bench go side by
     side and RUSAGE_CHILDREN would add them up. A run still going after TIMEOUT_S is killed
-    and raises. WATCH, if given, is handed the output text as it grows.
+    and raises. WATCH, if given, is handed the output text as it grows. HOLD, a descriptor, is
+    handed to the child, so that a lock on it outlives this process for as long as the child runs.
     """
     program = program or Path(command[0]).name
     with tempfile.TemporaryFile(mode="w+", errors="replace") as output_file:
         try:
             child = subprocess.Popen(command, cwd=workdir, stdin=subprocess.DEVNULL,
-                                     stdout=output_file, stderr=subprocess.STDOUT)
+                                     stdout=output_file, stderr=subprocess.STDOUT,
+                                     pass_fds=() if hold is None else (hold,))
         except OSError as error:
             raise MeasureError(f"{name}: cannot start {program}: {error}") from error
         expired = threading.Event()
@@ -175,11 +178,13 @@ def _follow(descriptor, finished, watch):
     watch(decoder.decode(b"", final=True))
 
 
-def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice", progress=None, label=None):
+def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice", progress=None, label=None, slots=None,
+                priority=LATER):
     """Run `ngspice -b deck` in workdir; return the log text and the child's CPU seconds.
 
     PROGRESS, if given, is called with a line of text at every tenth of the simulated time,
-    which is named LABEL (the deck's name by default).
+    which is named LABEL (the deck's name by default). With SLOTS (a Slots) the run waits for a
+    slot at PRIORITY and holds it until ngspice ends; TIMEOUT_S counts from its start.
     """
     deck = Path(deck_path).resolve()
     if not deck.is_file():
@@ -188,10 +193,16 @@ def run_ngspice(deck_path, workdir, timeout_s, ngspice="ngspice", progress=None,
     if not workdir.is_dir():
         raise MeasureError(f"{workdir}: no such working directory")
 
-    tracker = Progress(label or deck.name, tran_stop(deck), progress) if progress else None
-    started = time.monotonic()
-    output, returncode, cpu = run_command([ngspice, "-b", str(deck)], workdir, timeout_s, deck.name, "ngspice",
-                                          watch=tracker.feed if tracker else None)
+    slot = slots.take(priority) if slots is not None else None
+    try:
+        tracker = Progress(label or deck.name, tran_stop(deck), progress) if progress else None
+        started = time.monotonic()
+        output, returncode, cpu = run_command([ngspice, "-b", str(deck)], workdir, timeout_s, deck.name, "ngspice",
+                                              watch=tracker.feed if tracker else None,
+                                              hold=slot.descriptor if slot else None)
+    finally:
+        if slot is not None:
+            slot.release()
     if tracker:
         tracker.close()
     if returncode != 0:
