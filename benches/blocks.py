@@ -72,6 +72,52 @@ def oscillator(corner):
     return table, float(rail[0][0])
 
 
+class Band:
+    """One band over the control voltage grid, from a tuning run of that band alone."""
+
+    def __init__(self, band, rows, source="vco_tune"):
+        if not rows:
+            raise MeasureError("%s: no vco_point line" % source)
+        others = sorted({int(row[0]) for row in rows} - {band})
+        if others:
+            raise MeasureError("%s: points of band %s beside band %d" % (source, others, band))
+        rows = sorted(rows, key=lambda row: row[1])
+        self.band = band
+        self.vctrl = np.array([row[1] for row in rows])
+        self.f = np.array([row[2] for row in rows])
+        self.icp = np.array([row[3] for row in rows])
+        if np.any(np.diff(self.vctrl) <= 0):
+            raise MeasureError("%s: band %d repeats a vctrl point" % (source, band))
+        for end in WINDOW:
+            if np.min(np.abs(self.vctrl - end)) > 1e-6:
+                raise MeasureError("%s: band %d has no point at %.2f V" % (source, band, end))
+        if np.any(self.f <= 0) or np.any(np.diff(self.f) <= 0) or np.any(self.icp <= 0):
+            raise MeasureError("%s: band %d does not rise with vctrl or carries no pump current" % (source, band))
+
+    def lock_vctrl(self, f_target, room):
+        """vctrl at which the band runs at F_TARGET, which must lie ROOM volts inside the window."""
+        low, high = WINDOW[0] + room, WINDOW[1] - room
+        if not np.interp(low, self.vctrl, self.f) <= f_target <= np.interp(high, self.vctrl, self.f):
+            raise MeasureError("band %d runs at %.4f to %.4f GHz from %.2f to %.2f V, so %.4f GHz is not %.0f mV "
+                               "inside the window" % (self.band, np.interp(low, self.vctrl, self.f) / 1e9,
+                                                       np.interp(high, self.vctrl, self.f) / 1e9, low, high,
+                                                       f_target / 1e9, room * 1e3))
+        return float(np.interp(f_target, self.f, self.vctrl))
+
+    def icp_at(self, vctrl):
+        return float(np.interp(vctrl, self.vctrl, self.icp))
+
+
+def band_sweep(corner, band):
+    """The tuning run of BAND alone, at the first time step that the band table gives that band."""
+    first = next((run for run in TUNING_RUNS if run[1] == band), None)
+    if first is None:
+        raise MeasureError("vco_tune: no band %r" % band)
+    log, cpu = tuning_run(corner, first[0], band, band, first[3])
+    note("%s ran in %.0f s of CPU" % (first[0], cpu))
+    return Band(band, read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd")))
+
+
 def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
     """Time from the supply reaching 95 % of its final value until both currents and vmid stay within 5 %."""
     t = column(wave, "time", source)
@@ -246,17 +292,28 @@ def charge_transfer(corner, table):
                    for name, vctrl in points]
         results = [future.result() for future in futures]
     for result in results:
-        where = "pfd and pump at %.3f V" % result.vctrl
-        for offset, charge in zip(result.offsets_s, result.charges_c):
-            note("%s, offset %.0f ps, deliver %.2f fC" % (where, offset * 1e12, charge * 1e15))
-        note("%s, dc currents up %.2f uA, down %.2f uA" % (where, result.i_up * 1e6, result.i_down * 1e6))
-        for interval in result.intervals():
-            note("%s, gain %.3f from %.0f to %.0f ps" % (
-                where, interval.gain, interval.low_s * 1e12, interval.high_s * 1e12))
-        note("%s, zero net charge at %.1f ps, gain %.3f there on the %s side, slopes %.3f to %.3f" % (
-            where, result.lock_offset() * 1e12, result.lock_gain(), result.lock_side(),
-            result.gain_min, result.gain_max))
+        show_transfer(result)
     return transfer.Transfers(results)
+
+
+def lock_transfer(corner, sweep, vctrl):
+    """The charge transfer at VCTRL alone, at the pump reference current of the band SWEEP there."""
+    result = transfer_run(corner, "pfd_gain_lock", vctrl, sweep.icp_at(vctrl))
+    show_transfer(result)
+    return transfer.Transfers([result], least=1)
+
+
+def show_transfer(result):
+    where = "pfd and pump at %.3f V" % result.vctrl
+    for offset, charge in zip(result.offsets_s, result.charges_c):
+        note("%s, offset %.0f ps, deliver %.2f fC" % (where, offset * 1e12, charge * 1e15))
+    note("%s, dc currents up %.2f uA, down %.2f uA" % (where, result.i_up * 1e6, result.i_down * 1e6))
+    for interval in result.intervals():
+        note("%s, gain %.3f from %.0f to %.0f ps" % (
+            where, interval.gain, interval.low_s * 1e12, interval.high_s * 1e12))
+    note("%s, zero net charge at %.1f ps, gain %.3f there on the %s side, slopes %.3f to %.3f" % (
+        where, result.lock_offset() * 1e12, result.lock_gain(), result.lock_side(),
+        result.gain_min, result.gain_max))
 
 
 def blocks(corner, judged=True):

@@ -15,7 +15,6 @@ from types import SimpleNamespace
 
 import numpy as np
 
-import blocks
 import loop
 from deckrun import ROOT, Corner, MeasureError, bench_main, figure, note, run
 from measure import edges, fit, strike
@@ -144,12 +143,11 @@ def prepare_start(corner, key):
         if stored.get("key") == key:
             note("start in lock taken from %s" % path)
             return stored
-    table, _ = blocks.oscillator(corner)
     n = 16 + corner.swallow
-    band, vctrl0 = blocks.lock_point(table, n)
-    note("preset band %d, lock voltage from the oscillator bench %.4f V" % (band, vctrl0))
+    sweep, vctrl0 = loop.preset(corner, n)
+    band = sweep.band
     begun = loop.start_runs(corner, band, vctrl0, n)
-    fit_path = loop.fitted_model(corner, table)
+    fit_path = loop.fitted_model(corner, sweep, vctrl0)
     first_reference, offset, _ = loop.start_in_lock(corner, fit_path, band, begun)
     model = strike.from_fit(fit.read(fit_path), band, begun.vctrl, n)
     stored = {"key": key, "source": source_state(), "corner": corner.name, "vdd": corner.vdd, "n": n,

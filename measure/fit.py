@@ -61,13 +61,20 @@ class Fit:
         self.vctrl = np.asarray(self.vctrl, dtype=float)
         if self.vctrl.ndim != 1 or self.vctrl.size < 2 or np.any(np.diff(self.vctrl) <= 0):
             raise MeasureError("fit: vctrl must hold at least 2 rising points")
+        # a band left out of the fit is a row of NaN in all three tables
         for name in ROWS:
             rows = np.asarray(getattr(self, name), dtype=float)
             if rows.shape != (BANDS, self.vctrl.size):
                 raise MeasureError(f"fit: {name} holds {rows.shape}, expected {(BANDS, self.vctrl.size)}")
-            if not np.all(np.isfinite(rows)) or np.any(rows <= 0):
+            absent = np.all(np.isnan(rows), axis=1)
+            if not np.all(np.isfinite(rows[~absent])) or np.any(rows[~absent] <= 0):
                 raise MeasureError(f"fit: {name} holds a value that is not a positive number")
             setattr(self, name, rows)
+        absent = [tuple(np.flatnonzero(np.all(np.isnan(getattr(self, name)), axis=1))) for name in ROWS]
+        if len(set(absent)) != 1:
+            raise MeasureError(f"fit: freq, iup and idn leave out different bands {absent}")
+        if len(absent[0]) == BANDS:
+            raise MeasureError("fit: no band holds a row")
         for name in TRANSFER_VALUES + ("transfer_offset_s",):
             row = np.asarray(getattr(self, name), dtype=float)
             if row.ndim != 1:
@@ -85,10 +92,15 @@ class Fit:
             item.intervals()
 
     @property
+    def bands(self):
+        """The bands that the fit holds."""
+        return [band for band in range(BANDS) if not np.all(np.isnan(self.freq[band]))]
+
+    @property
     def transfers(self):
-        return Transfers(Transfer(tuple(self.transfer_offset_s), tuple(charges), float(up), float(down), float(v))
-                         for v, up, down, charges in zip(self.transfer_vctrl, self.transfer_iup_a,
-                                                         self.transfer_idn_a, self.transfer_charge_c))
+        return Transfers((Transfer(tuple(self.transfer_offset_s), tuple(charges), float(up), float(down), float(v))
+                          for v, up, down, charges in zip(self.transfer_vctrl, self.transfer_iup_a,
+                                                          self.transfer_idn_a, self.transfer_charge_c)), least=1)
 
     def text(self):
         lines = ["# sibpll loop model parameters, written by measure/fit.py from the block benches"]
@@ -100,7 +112,7 @@ class Fit:
         lines.append("vctrl " + " ".join(f"{v:.4f}" for v in self.vctrl))
         for name in ROWS:
             rows = getattr(self, name)
-            for band in range(BANDS):
+            for band in self.bands:
                 lines.append(f"{name} {band} " + " ".join(f"{x:.6e}" for x in rows[band]))
         lines.append(f"transfers {self.transfer_vctrl.size}")
         lines.append(f"transfer_points {self.transfer_offset_s.size}")
@@ -173,15 +185,19 @@ def read(path):
         if len(values[name]) != values["transfers"]:
             raise MeasureError(f"{path.name}: {name} holds {len(values[name])} values, "
                                f"transfers says {values['transfers']}")
+    # the band rows may leave bands out, the same ones in every table
     arrays = {}
+    present = sorted(rows[ROWS[0]])
     for name, count, length in [(name, BANDS, values["points"]) for name in ROWS] + [
             ("transfer_charge_c", values["transfers"], values["transfer_points"])]:
-        if sorted(rows[name]) != list(range(count)):
-            raise MeasureError(f"{path.name}: {name} rows {sorted(rows[name])}, expected 0..{count - 1}")
+        expected = present if name in ROWS else list(range(count))
+        if sorted(rows[name]) != expected or not expected or expected[-1] >= count:
+            raise MeasureError(f"{path.name}: {name} rows {sorted(rows[name])}, expected "
+                               + (f"{expected} within 0..{count - 1}" if name in ROWS else f"0..{count - 1}"))
         for index, row in rows[name].items():
             if len(row) != length:
                 raise MeasureError(f"{path.name}: {name} {index} holds {len(row)} values, expected {length}")
-        arrays[name] = np.array([rows[name][index] for index in range(count)])
+        arrays[name] = np.array([rows[name].get(index, [math.nan] * length) for index in range(count)])
     return Fit(corner=values["corner"], vctrl=values["vctrl"],
                **{name: values[name] for name in SCALARS + TRANSFER_VALUES + ("transfer_offset_s",)}, **arrays)
 
@@ -296,5 +312,30 @@ def build(corner, vdd, table, pump_log, filter_log, pfd_reset, div_delay, transf
               transfer_offset_s=transfers.items[0].offsets_s,
               transfer_charge_c=[item.charges_c for item in transfers.items])
     fit.notes.append("pump currents are the band table's reference current times the pump's own ratios")
+    fit.notes.append("the charge transfers are the PFD and pump bench's at each held vctrl, at its own DC currents")
+    return fit
+
+
+def build_band(corner, vdd, band, vctrl, freq, icp, pump_log, filter_log, pfd_reset, div_delay, transfers, fref=F_REF):
+    """A Fit that holds BAND alone, from that band's tuning run (its FREQ and pump reference current ICP on
+    the VCTRL grid), the pump and filter decks' logs and the transfers; the other bands are left out."""
+    if band != int(band) or not 0 <= band < BANDS:
+        raise MeasureError(f"fit: no band {band!r}")
+    vctrl = np.asarray(vctrl, dtype=float)
+    up, down = pump_ratios(pump_log, vctrl)
+    vmid, r, c1, c2, cnode, preset = filter_values(filter_log)
+    rows = {name: np.full((BANDS, vctrl.size), math.nan) for name in ROWS}
+    rows["freq"][band] = freq
+    rows["iup"][band] = np.asarray(icp) * up[band]
+    rows["idn"][band] = np.asarray(icp) * down[band]
+    fit = Fit(corner=corner, vdd=vdd, vmid=vmid, fref=fref, r_ohm=r, c1_f=c1, c2_f=c2, cnode_f=cnode,
+              preset_ohm=preset, pfd_reset_s=pfd_reset, div_delay_s=div_delay, vctrl=vctrl.copy(),
+              transfer_vctrl=[item.vctrl for item in transfers.items],
+              transfer_iup_a=[item.i_up for item in transfers.items],
+              transfer_idn_a=[item.i_down for item in transfers.items],
+              transfer_offset_s=transfers.items[0].offsets_s,
+              transfer_charge_c=[item.charges_c for item in transfers.items], **rows)
+    fit.notes.append(f"band {band} alone, from its own tuning run; the pump currents are its reference current "
+                     "times the pump's own ratios")
     fit.notes.append("the charge transfers are the PFD and pump bench's at each held vctrl, at its own DC currents")
     return fit

@@ -135,7 +135,7 @@ def slope_at(x, y, at):
 
 def from_fit(fit, band, vctrl, n):
     """The PulseModel of a loop model fit at the lock point VCTRL of BAND, divide ratio N."""
-    if not 0 <= band < fit.freq.shape[0]:
+    if band not in fit.bands:
         raise MeasureError(f"pulse model: band {band} is not in the fit")
     kv = slope_at(fit.vctrl, fit.freq[band], vctrl)
     icp = 0.5 * (np.interp(vctrl, fit.vctrl, fit.iup[band]) + np.interp(vctrl, fit.vctrl, fit.idn[band]))

@@ -134,13 +134,14 @@ class Transfers:
 
     Between two of them the charges at each offset and the DC currents are
     interpolated linearly in vctrl, and past the outer ones the nearest is
-    held, as the loop model does.
+    held, as the loop model does. With LEAST at 1 a single transfer is taken,
+    and it then holds at every vctrl.
     """
 
-    def __init__(self, transfers):
+    def __init__(self, transfers, least=2):
         transfers = list(transfers)
-        if len(transfers) < 2:
-            raise MeasureError(f"transfers: {len(transfers)} given, at least 2 vctrl are needed")
+        if len(transfers) < max(least, 1):
+            raise MeasureError(f"transfers: {len(transfers)} given, at least {max(least, 1)} vctrl are needed")
         for item in transfers:
             if not isinstance(item, Transfer) or item.vctrl is None:
                 raise MeasureError("transfers: every transfer must carry the vctrl it was taken at")

@@ -32,6 +32,7 @@ module fit_file;
   int token_count;
   bit seen[0:KEYS-1];
   bit seen_row[0:2][0:MAX_BANDS-1];
+  bit measured[0:MAX_BANDS-1];
   bit seen_charges[0:MAX_TRANSFERS-1];
 
   function automatic void split(input string line);
@@ -152,7 +153,7 @@ module fit_file;
   endtask
 
   task automatic read_fit;
-    int fd, line_number, index;
+    int fd, line_number, index, count;
     string line, key;
 
     key_names = '{"corner", "vdd", "vmid", "fref", "r_ohm", "c1_f", "c2_f", "cnode_f", "preset_ohm",
@@ -215,8 +216,8 @@ module fit_file;
       else if (key == "transfers") begin
         if (token_count != 2) $fatal(1, "%s:%0d: transfers takes one value", path, line_number);
         transfers = whole(tokens[1], line_number);
-        if (transfers < 2 || transfers > MAX_TRANSFERS)
-          $fatal(1, "%s:%0d: transfers must be 2..%0d", path, line_number, MAX_TRANSFERS);
+        if (transfers < 1 || transfers > MAX_TRANSFERS)
+          $fatal(1, "%s:%0d: transfers must be 1..%0d", path, line_number, MAX_TRANSFERS);
       end
       else if (key == "transfer_vctrl") transfer_row(line_number, 0);
       else if (key == "transfer_iup_a") transfer_row(line_number, 1);
@@ -238,11 +239,16 @@ module fit_file;
 
     for (int i = 0; i < KEYS; i++)
       if (!seen[i]) $fatal(1, "%s: missing key %s", path, key_names[i]);
+    // a band may be left out of every table, and is then refused where it is used
+    count = 0;
     for (int b = 0; b < bands; b++) begin
-      if (!seen_row[0][b]) $fatal(1, "%s: missing freq %0d", path, b);
-      if (!seen_row[1][b]) $fatal(1, "%s: missing iup %0d", path, b);
-      if (!seen_row[2][b]) $fatal(1, "%s: missing idn %0d", path, b);
+      measured[b] = seen_row[0][b] || seen_row[1][b] || seen_row[2][b];
+      if (measured[b]) count++;
+      if (measured[b] && !seen_row[0][b]) $fatal(1, "%s: missing freq %0d", path, b);
+      if (measured[b] && !seen_row[1][b]) $fatal(1, "%s: missing iup %0d", path, b);
+      if (measured[b] && !seen_row[2][b]) $fatal(1, "%s: missing idn %0d", path, b);
     end
+    if (count == 0) $fatal(1, "%s: no band rows", path);
     if (vdd <= 0 || r_ohm <= 0 || c1_f <= 0 || c2_f <= 0 || cnode_f < 0 || preset_ohm <= 0 || fref <= 0
         || pfd_reset_s <= 0 || div_delay_s < 0)
       $fatal(1, "%s: vdd, fref, r_ohm, c1_f, c2_f, preset_ohm and pfd_reset_s must be positive", path);
@@ -257,6 +263,7 @@ module fit_file;
   function automatic real freq(input int band, input real v);
     real value;
     int i;
+    check_band(band);
     if (v < 0) v = 0;
     if (v > vdd) v = vdd;
     i = segment(v);
@@ -291,11 +298,16 @@ module fit_file;
   endfunction
 
   // net charge of one comparison at the band and vctrl: the transfers' charge and DC currents
-  // interpolated in vctrl (the outer transfer held past its vctrl), scaled by this pump's current
-  // against the bench's
+  // interpolated in vctrl (the outer transfer held past its vctrl, a single one held everywhere),
+  // scaled by this pump's current against the bench's
   function automatic real charge(input int band, input real v, input real offset);
     int k = 0;
     real share = 0.0, q, bench_up, bench_down;
+    if (transfers == 1) begin
+      q = bench_charge(0, offset);
+      if (offset >= 0) return q * iup(band, v) / transfer_iup_a[0];
+      return q * idn(band, v) / transfer_idn_a[0];
+    end
     if (v >= transfer_vctrl[transfers - 1]) begin
       k = transfers - 2;
       share = 1.0;
@@ -316,10 +328,16 @@ module fit_file;
     return i;
   endfunction
 
+  function automatic void check_band(input int band);
+    if (band < 0 || band >= bands || !measured[band])
+      $fatal(1, "%s: band %0d is not in the fit", path, band);
+  endfunction
+
   // interpolated inside the window, end values outside
   function automatic real held(input int kind, input int band, input real v);
     int i;
     real low, high;
+    check_band(band);
     if (v <= vx[0]) i = 0;
     else if (v >= vx[points - 1]) i = points - 2;
     else i = segment(v);

@@ -160,6 +160,46 @@ def test_comparison_interpolates_the_transfers_in_vctrl(folder, tmp_path, low, h
     assert comparison_charge(path, folder, -25e-12, vctrl) == pytest.approx(-factor * 50e-6 * 25e-12, rel=0.02)
 
 
+def single_transfer(lines, factor):
+    """The transfer at 0.30 V alone, taken at 0.55 V, its charges times FACTOR."""
+    kept = []
+    for line in scaled_transfer(lines, factor):
+        words = line.split()
+        if line.startswith("transfer_charge_c 1"):
+            continue
+        if words and words[0] == "transfers":
+            line = "transfers 1"
+        elif words and words[0] in ("transfer_vctrl", "transfer_iup_a", "transfer_idn_a"):
+            line = " ".join(words[:2]).replace("0.300000", "0.550000")
+        kept.append(line)
+    return kept
+
+
+@pytest.mark.parametrize("vctrl", [0.20, 0.30, 0.55, 0.80, 0.95])
+def test_a_single_transfer_holds_at_every_vctrl(folder, tmp_path, vctrl):
+    path = tmp_path / "single.fit"
+    path.write_text("\n".join(single_transfer(C2_ONLY.read_text().splitlines(), 2.0)) + "\n")
+    assert comparison_charge(path, folder, 50e-12, vctrl) == pytest.approx(2 * 50e-6 * 50e-12, rel=0.02)
+    assert comparison_charge(path, folder, -25e-12, vctrl) == pytest.approx(-2 * 50e-6 * 25e-12, rel=0.02)
+
+
+def one_band(lines, band):
+    return [line for line in lines if not line.startswith(("freq", "iup", "idn")) or line.split()[1] == str(band)]
+
+
+def test_a_fit_of_one_band_runs_that_band(folder, tmp_path):
+    path = edited(tmp_path, lambda lines: one_band(lines, 3))
+    assert modelrun.vco_frequency(path, folder, 3, 0.55) == pytest.approx(
+        modelrun.vco_frequency(FLAT, folder, 3, 0.55), rel=1e-6)
+
+
+@pytest.mark.parametrize("band", [2, 4])
+def test_a_fit_of_one_band_refuses_another(folder, tmp_path, band):
+    path = edited(tmp_path, lambda lines: one_band(lines, 3))
+    with pytest.raises(MeasureError, match="band %d is not in the fit" % band):
+        modelrun.vco_frequency(path, folder, band, 0.55)
+
+
 # loop runs
 
 def test_step_response_phase_step(folder):
@@ -305,7 +345,9 @@ def test_empty_fit(folder, tmp_path):
      "transfer_vctrl needs 2 values"),
     (lambda lines: [line.replace("transfer_charge_c 1", "transfer_charge_c 2") for line in lines],
      "transfer 2 outside 0..1"),
-    (lambda lines: [line.replace("transfers 2", "transfers 1") for line in lines], "transfers must be 2..8"),
+    (lambda lines: [line.replace("transfers 2", "transfers 9") for line in lines], "transfers must be 1..8"),
+    (lambda lines: [line.replace("transfers 2", "transfers 1") for line in lines], "transfer_vctrl needs 1 values"),
+    (lambda lines: [line for line in lines if not line.startswith(("freq", "iup", "idn"))], "no band rows"),
     (lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("transfer_offset_s") else line for line in lines],
      "transfer_offset_s needs 11 values"),
     (lambda lines: [line.replace("-1.000e-10", "-4.000e-10") if line.startswith("transfer_offset_s") else line
