@@ -36,6 +36,7 @@ SOURCES = {
     "flow_violations": "routed logic (OpenROAD)", "slack_slow": "routed logic (OpenROAD)",
     "slack_fast": "routed logic (OpenROAD)",
     "clk_gate_pulse": "output buffer schematic", "cp_match": "ngspice, pump extracted",
+    "pump_tail_share": "ngspice DC, pump extracted, oscillator and bias schematic",
 }
 
 
