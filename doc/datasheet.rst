@@ -182,6 +182,42 @@ from ``benches/outbuf_load.sp`` run in ngspice by hand at tt on the schematic (0
 200 fF with the gate open): 276 ps and 469 µW, against 242 ps and 435 µW for the buffer without
 the gate.
 
+Pump current against the tail current
+-------------------------------------
+
+The pump's reference is a copy of the oscillator's tail current I_t: two of the tail diode's
+sixteen fingers give I_t/8 into icp_ref, and the pump's up and down sources copy icp_ref at
+one to one. Row pump_tail_share (the project's own) holds 8·I_cp/I_t within 0.85 to 1.15 for
+the up and the down current, over bands 0 to 7 with vctrl held at 0.30 to 0.80 V in 50 mV steps.
+The loop model takes the measured pump currents, so the row does not set the loop gain. It
+catches a slip in the copy or in the pump's mirrors at the shortest bench that sees one, where
+otherwise only the model bench's bandwidth would.
+
+The bench (``benches/pump_ratio.sp``) is a DC deck of the bias, the oscillator and the extracted
+pump. It reads I_t on a copy of the tail diode outside the oscillator, whose gate is on nsum and
+whose drain a controlled source holds at nsum, so that it carries the diode's own current.
+The figures below are from ``signoff sim signoff/sibpll.toml pump_ratio --corner X`` at each
+corner on the tree of commit 359560a with the bench added (extracted pump, bias and oscillator
+schematic). The planted fault ``tests/faults/copy_one_finger.patch``, the copy drawn with one
+finger, reads 0.483 to 0.546, 0.479 to 0.535 and 0.491 to 0.568 at tt, ss_hot and ff_cold in
+the same bench on a patched copy, so it fails the row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 8·I_cp/I_t, lowest and highest (row pump_tail_share, 0.85 to 1.15)
+     - 0.940, 1.038
+     - 0.920, 1.018
+     - 0.956, 1.074
+
+The lowest share is the down current at 0.30 V in band 7 and the highest the up current at
+0.30 V in band 0 (tt), where the pump's sources see the largest drain voltage against their
+diodes.
+
 Integration
 -----------
 
@@ -357,7 +393,8 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
    * - pump reference copy
      - I_cp/I_t within a few percent of its design ratio at every corner, band and vctrl
      - f_c = α·(R/R_d)·g·e·C1/(C1 + C2)·f_ref/2π holds only with α exact
-     - ``model`` (tail copy against I_t)
+     - ``model`` (tail copy against I_t), ``pump_ratio`` (``tail_share``, row pump_tail_share
+       within 15 %)
    * - replica amplifier
      - idle node within 10 mV of vctrl over the window at every corner
      - no charge shared when a switch changes sides
@@ -431,15 +468,23 @@ sizes in ``ip/`` and the lengths of the benches, and each names the bench that p
 Closed-loop bench
 -----------------
 
-The bench ``loop`` runs every block deck it needs through its own corner's netlist: the
-oscillator bench for the band table, then the model's fit decks (``cp_ratio``, ``lpf_values``,
-``pfd_reset``, ``div_ratio`` and ``pfd_gain``). It takes the band that band search would choose
-for N·f_ref and the lock voltage in that band from the table. Two open-loop runs of 60 ns, with
-the pump disabled and vctrl held by the filter at the lock voltage and 10 mV below it, give the
-oscillator's own frequency between 25 and 60 ns, the times of the divided edges and the delay of
-the bench's reference buffer. The initial error ``init_error_pct`` is the open-loop frequency at
-the lock voltage against N·f_ref. Both closed runs start at the vctrl interpolated between the
-open-loop runs to N·f_ref, with the preset band and swallow value.
+The bench ``loop`` runs the block decks that its own runs need through its own corner's netlist,
+and no others. It tunes the preset band alone (``vco_tune`` from 0.30 to 0.80 V in that band),
+takes the charge transfer of the PFD and pump at that band's lock vctrl alone (``pfd_gain``),
+and runs the other decks of the model's fit (``cp_ratio``, ``lpf_values``, ``pfd_reset`` and
+``div_ratio``). The preset band is the one that band search keeps for N·f_ref at the corner on
+the model bench's eight-band table, stated in ``benches/loop.py`` for each corner (band 3 at tt,
+6 at ss_hot and 1 at ff_cold on commit 359560a). The bench takes the lock voltage from that
+band's tuning run and fails when it does not lie at least 50 mV inside the window, so a design
+change that moves the search to another band stops the bench rather than running it in the
+wrong band. The fit of the loop bench holds the preset band and the one transfer, which the
+model holds at every vctrl, and the model run fails if it asks for another band. Two open-loop
+runs of 60 ns, with the pump disabled and vctrl held by the filter at the lock voltage and 10 mV
+below it, give the oscillator's own frequency between 25 and 60 ns, the times of the divided
+edges and the delay of the bench's reference buffer. The initial error ``init_error_pct`` is
+the open-loop frequency at the lock voltage against N·f_ref. Both closed runs start at the
+vctrl interpolated between the open-loop runs to N·f_ref, with the preset band and swallow
+value.
 
 .. list-table::
    :header-rows: 1
@@ -481,6 +526,29 @@ of its last phase error 0.61 to 0.70 µs after the step, inside the window of 0.
 currents are double exponentials of 200 ps and 50 ps, written with 1 fs time resolution. The PFD
 holds its state on dynamic nodes, so every deck starts them as a reset leaves them while fdiv is
 high.
+
+Runs and cores
+--------------
+
+The sign-off command starts the corners of its benches in the order of ``signoff/sibpll.toml``,
+as many bench processes at once as it may use cores, and each bench process may use them all.
+The loop bench is listed first, so its three corners start first on any machine. The planted
+faults run when every bench has ended, side by side, each in a sign-off run of its own rows
+with two bench processes at a time.
+
+Every ngspice run that a command bench starts (``deckrun.run``) first takes a slot: one of as
+many as the cores that the run may use (``os.sched_getaffinity``), shared by every bench
+process of the sign-off run and of its faults. A slot is an exclusive ``flock`` on a file in
+``ngspice_slots`` in the run's folder (``build/signoff/sibpll``), which holds no results. A run
+waits behind every waiting run of a higher priority and every earlier one of its own. The loop
+bench's runs, which all lie on the path of its closed runs, come first, and the other benches'
+runs after them. The ngspice process holds the slot's descriptor too, so a bench that dies
+keeps the slot until its ngspice ends, and a slot is free again when both have ended.
+
+Decks that the sign-off command runs itself (the benches ``pump``, ``pump_ratio``,
+``outbuf_gate`` and, in ``signoff/cp.toml``, ``cp``) are outside the slots, as are the Icarus
+runs of the model and the logic and the OpenROAD flow. While they run, the machine carries that
+many more processes than it has cores.
 
 Figures by corner
 -----------------

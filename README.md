@@ -39,10 +39,14 @@ delivering the charge that `benches/pfd_gain.sp` measures at that corner. The lo
 a transistor lock run that starts from the preset band and swallow value, vctrl from two short
 open-loop runs and a 2 ns reference phase error, settles by itself and is judged over its last
 ten reference cycles, and agree_phase compares that run's trajectory with the model's from the
-same start. Row jitter is an estimate from simulated noise sensitivities and device noise
+same start. The loop bench tunes only the preset band, which `benches/loop.py` states for each
+corner, and takes the charge transfer at its lock vctrl only, for a model fit of that band; the
+model bench keeps the whole band table and the three transfers. Row jitter is an estimate from simulated noise sensitivities and device noise
 (`doc/jitter.rst`). Limits are the specification's, except drift_reading, supply_pushing,
-drift_supply, pfd_gain_low, pfd_gain_high and clk_gate_pulse, which are the project's own. The table is written by
-`doc/rows.py --markdown` from that run; the margin is the worst distance inside the limit.
+drift_supply, pfd_gain_low, pfd_gain_high, clk_gate_pulse and pump_tail_share, which are the project's own. The table is written by
+`doc/rows.py --markdown` from that run; the margin is the worst distance inside the limit. Row
+pump_tail_share (the pump's current against an eighth of the oscillator's tail current, bench
+`pump_ratio`) was added after that run, and its figures are in the datasheet.
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -104,10 +108,10 @@ logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages if they are missing, runs the closed transistor loop at tt, shows the progress of its transistor runs while they go and prints its lock figure; it names its logs before it starts |
+| `make` | installs the Python packages if they are missing, runs the loop bench at tt (the preset band's tuning run, the fit decks with the charge transfer at the lock vctrl, the open-loop start runs and the closed transistor runs), shows the progress of its transistor runs while they go and prints its lock figure; it names its logs before it starts |
 | `make layout` | draws the charge pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` (`doc/layout.rst`) |
 | `make extracted` | draws the pump, extracts it and merges its parallel fingers into `build/layout/cp_merged.spice`, the netlist that the loop configuration simulates |
-| `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child) |
+| `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child); the benches' ngspice runs share one slot a core (datasheet, "Runs and cores") |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the tuning curves and the lock transient in `doc/img` from the loop bench's runs of the last `make test` (or the folder of bench loop named by `RUN=`, holding its three corners), and the layout plot from a fresh `make layout` |
 | `make crossings` | runs each analog block's shortest bench at the corner crossings, outside CI (`doc/crossings.rst`) |
