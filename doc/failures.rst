@@ -1702,3 +1702,16 @@ differ by more than the drawing explains, and ``layout/merge_fingers.py``, which
 device with ``ng`` fingers as for the pump, would itself move the ring by about a quarter. Which
 form the model reads correctly is to be settled before the schematic follows the drawn fingers,
 the bands are re-centred and the loop benches take the extracted ring.
+
+Loop model of one band read the bench's default band
+----------------------------------------------------
+
+The first loop bench that fitted the model on the preset band alone ran at tt (band 3) and
+stopped at ss_hot (band 6): the model's run from the lock run's start ended with "band 3 is not
+in the fit" (``signoff sim signoff/sibpll.toml loop --corner ss_hot`` on the tree of commit
+f8817cc, after 762 s of CPU). ``benches/step_tb.sv`` declares its band as 3 and sets the band
+of its plusarg at time 0, while the fit file raised its loaded flag at time 0 as well. Icarus
+ran the oscillator's first read of the table before the bench's assignment, so every step run
+of the model bench at a band other than 3 spent up to its first 1 ns step at band 3's frequency
+too. Fixed: the fit file raises its loaded flag one delta later (``#0``), after every block's
+start at time 0, and a test runs the step response of fits that hold band 0, 5 or 7 alone.

@@ -348,8 +348,10 @@ module fit_file;
     return low + (high - low) * (v - vx[i]) / (vx[i + 1] - vx[i]);
   endfunction
 
+  // loaded rises after every other block's start at time 0, so that a bench's band and swallow
+  // plusargs are in place before the oscillator first reads the table
   initial begin
     read_fit();
-    loaded = 1;
+    #0 loaded = 1;
   end
 endmodule

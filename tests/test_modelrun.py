@@ -399,3 +399,12 @@ def test_parse_reads_results_and_trace():
     output = "ref 1e-8 0.5\nresult lock 1\ndone\nbench.sv:9: $finish called at 1000 (1fs)\n"
     results, rows = modelrun.parse(output, 0, "run", expect=("lock",), trace=("ref",))
     assert results == {"lock": 1.0} and rows == [("ref", [1e-8, 0.5])]
+
+
+@pytest.mark.parametrize("band", [0, 5, 7])
+def test_step_response_of_a_fit_of_one_band_other_than_the_default(folder, tmp_path, band):
+    # the bench sets its band at time 0 while the fit loads, and the oscillator must not read
+    # the bench's default band 3 before that
+    path = edited(tmp_path, lambda lines: one_band(lines, band))
+    rows = modelrun.step_response(path, folder, 2, band, 0.55, 0.6e-6)
+    assert rows.shape[0] >= 10
