@@ -55,23 +55,6 @@ def tuning_run(corner, name, first, last, step):
     return log, cpu
 
 
-def oscillator(corner):
-    """Band table and band 7's frequency with vctrl at vdd, from two runs side by side."""
-    with ThreadPoolExecutor(len(TUNING_RUNS)) as pool:
-        futures = [pool.submit(tuning_run, corner, *run_bands) for run_bands in TUNING_RUNS]
-        results = [future.result() for future in futures]
-    note("vco_tune ran in %.0f s of CPU" % sum(cpu for _, cpu in results))
-    log = "".join(log for log, _ in results)
-    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
-    rail = read_points(log, "vco_rail", ("f",))
-    if len(rail) != 1:
-        raise MeasureError("vco_tune: %d lines for band 7 at vdd" % len(rail))
-    table = bands.BandTable(rows)
-    if table.count != TUNING_RUNS[-1][2] + 1:
-        raise MeasureError("vco_tune: %d bands in the table" % table.count)
-    return table, float(rail[0][0])
-
-
 class Band:
     """One band over the control voltage grid, from a tuning run of that band alone."""
 
@@ -116,6 +99,23 @@ def band_sweep(corner, band):
     log, cpu = tuning_run(corner, first[0], band, band, first[3])
     note("%s ran in %.0f s of CPU" % (first[0], cpu))
     return Band(band, read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd")))
+
+
+def oscillator(corner):
+    """Band table and band 7's frequency with vctrl at vdd, from two runs side by side."""
+    with ThreadPoolExecutor(len(TUNING_RUNS)) as pool:
+        futures = [pool.submit(tuning_run, corner, *run_bands) for run_bands in TUNING_RUNS]
+        results = [future.result() for future in futures]
+    note("vco_tune ran in %.0f s of CPU" % sum(cpu for _, cpu in results))
+    log = "".join(log for log, _ in results)
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    rail = read_points(log, "vco_rail", ("f",))
+    if len(rail) != 1:
+        raise MeasureError("vco_tune: %d lines for band 7 at vdd" % len(rail))
+    table = bands.BandTable(rows)
+    if table.count != TUNING_RUNS[-1][2] + 1:
+        raise MeasureError("vco_tune: %d bands in the table" % table.count)
+    return table, float(rail[0][0])
 
 
 def bias_start_time(wave, shape, source="bias_start.txt", tolerance=0.05):
