@@ -550,6 +550,77 @@ Decks that the sign-off command runs itself (the benches ``pump``, ``pump_ratio`
 runs of the model and the logic and the OpenROAD flow. While they run, the machine carries that
 many more processes than it has cores.
 
+The CPU time of the benches at tt is below, each run alone with ``signoff sim signoff/sibpll.toml
+BENCH --corner tt`` under ``taskset`` on four cores (user and system time of every child), on
+commit 359560a before the loop bench took its own block runs and on the sources of commit
+1d2b70a after (the loop bench's runs at ss_hot and ff_cold below on those of 8146eb5, which
+differ in a comment only). The other work on the machine changed between the runs, and the same
+closed runs took 23 % more CPU in one run than in another, so the loop bench was run in two
+pairs, one after the other, and the CPU of its closed runs (``lock_cpu_s`` and ``step_cpu_s``)
+is given beside the rest. The model bench runs the same decks before and after, and its figures
+are the same to the last printed digit. The planted fault ``copy_one_finger`` ran the model
+bench at three corners before and runs ``pump_ratio`` at three corners now (14, 16 and 29 s of
+CPU at tt, ss_hot and ff_cold, run the same way).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - CPU before (s)
+     - CPU after (s)
+     - of which the closed runs, before and after (s)
+   * - ``loop``, first pair
+     - 1275
+     - 953
+     - 763, 773
+   * - ``loop``, second pair
+     - 1437
+     - 1221
+     - 857, 956
+   * - ``model``
+     - 1094
+     - 1152
+     - none
+
+The loop bench's own figures on the same sources after the change, at every corner, extracted
+pump and the other blocks schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - preset band, lock voltage from its tuning run (V)
+     - 3, 0.5689
+     - 6, 0.5907
+     - 1, 0.6005
+   * - ``lock_ppm`` (rows lock_typical and lock_corners, at most 100)
+     - 4.183
+     - 11.42
+     - 3.561
+   * - ``spur_dbc`` (row spur, at most −35)
+     - −69.93
+     - −79.88
+     - −83.16
+   * - ``strike_period_pct`` (row strike_period, at most 25)
+     - 6.689
+     - 3.791
+     - 9.27
+   * - ``phase_step_pct`` (row agree_phase, at most 20)
+     - 3.405
+     - 4.68
+     - 2.015
+   * - ``freq_step_pct`` (row agree_frequency, at most 20)
+     - 9.564
+     - 10.3
+     - 3.505
+   * - ``lock_cpu_s``, ``step_cpu_s``, CPU of the whole bench (s)
+     - 662.7, 293.2, 1221
+     - 578.8, 221.3, 984
+     - 533.8, 292.7, 1043
+
 Figures by corner
 -----------------
 
