@@ -200,7 +200,9 @@ The figures below are from ``signoff sim signoff/sibpll.toml pump_ratio --corner
 corner on the tree of commit 359560a with the bench added (extracted pump, bias and oscillator
 schematic). The planted fault ``tests/faults/copy_one_finger.patch``, the copy drawn with one
 finger, reads 0.483 to 0.546, 0.479 to 0.535 and 0.491 to 0.568 at tt, ss_hot and ff_cold in
-the same bench on a patched copy, so it fails the row at every corner.
+the same bench on a patched copy, so it fails the row at every corner. The fault check of
+``signoff run`` caught it as well, in a scratch copy of commit 2873c9b whose command benches were
+replaced by fakes that print passing figures (the deck benches ran in ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -530,11 +532,13 @@ high.
 Runs and cores
 --------------
 
-The sign-off command starts the corners of its benches in the order of ``signoff/sibpll.toml``,
-as many bench processes at once as it may use cores, and each bench process may use them all.
-The loop bench is listed first, so its three corners start first on any machine. The planted
-faults run when every bench has ended, side by side, each in a sign-off run of its own rows
-with two bench processes at a time.
+The sign-off command runs a bench process for each corner (and each mismatch sample) of its
+benches, as many at once as it may use cores, and each bench process may use them all. It takes
+the benches in the order in which rows first name them, the locked rows before the project's
+own, so the model bench's three corners come first, then the loop bench's, the pump's samples
+and corners, the logic, the flow, ``pump_ratio`` and ``outbuf_gate``. On 8 cores the model and
+loop benches start together with two pump samples. The planted faults run when every bench has
+ended, side by side, each in a sign-off run of its own rows with two bench processes at a time.
 
 Every ngspice run that a command bench starts (``deckrun.run``) first takes a slot: one of as
 many as the cores that the run may use (``os.sched_getaffinity``), shared by every bench
@@ -544,6 +548,11 @@ waits behind every waiting run of a higher priority and every earlier one of its
 bench's runs, which all lie on the path of its closed runs, come first, and the other benches'
 runs after them. The ngspice process holds the slot's descriptor too, so a bench that dies
 keeps the slot until its ngspice ends, and a slot is free again when both have ended.
+
+In the same scratch run (``signoff run`` under ``taskset`` on four cores, fake command benches
+whose 51 runs each held a slot for 2 s through ``deckrun.run``, the model bench's corners again
+in a fault), no more than four runs went at once, and the fault's runs took slots in the folder
+of the whole run.
 
 Decks that the sign-off command runs itself (the benches ``pump``, ``pump_ratio``,
 ``outbuf_gate`` and, in ``signoff/cp.toml``, ``cp``) are outside the slots, as are the Icarus

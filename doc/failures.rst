@@ -1715,3 +1715,16 @@ ran the oscillator's first read of the table before the bench's assignment, so e
 of the model bench at a band other than 3 spent up to its first 1 ns step at band 3's frequency
 too. Fixed: the fit file raises its loaded flag one delta later (``#0``), after every block's
 start at time 0, and a test runs the step response of fits that hold band 0, 5 or 7 alone.
+
+Loop bench listed first in its configuration
+--------------------------------------------
+
+To start the loop bench's corners ahead of the model bench's on a machine with fewer cores than
+bench processes, its ``[[bench]]`` entry was moved to the top of ``signoff/sibpll.toml``. The
+sign-off command does not follow that order. With fake command benches that only note their
+start (a scratch copy of the project, ``signoff run`` under ``taskset`` on two and on four
+cores), it started the model bench's corners first either way, and then the loop bench's, the
+pump's, the logic, the flow and the project's own deck benches, which is the order in which the
+rows name them, the locked rows first. The entry was put back. The loop bench's ngspice runs
+take their slots ahead of every other bench's instead (datasheet, "Runs and cores"), and the
+order of the bench processes is left to the sign-off command.
