@@ -37,6 +37,7 @@ SOURCES = {
     "slack_fast": "routed logic (OpenROAD)",
     "clk_gate_pulse": "output buffer schematic", "cp_match": "ngspice, pump extracted",
     "bias_strike": "bias schematic alone, loaded as in the loop",
+    "pump_tail_share": "ngspice DC, pump extracted, oscillator and bias schematic",
 }
 
 
