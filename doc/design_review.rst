@@ -4,7 +4,8 @@ Design review findings
 The architecture was reviewed twice before design work, against the specification alone, once
 after the first closed loop on transistors, by recomputing the loop from the block benches'
 tables, and once after the drawn pump, the logic and the model had joined the loop, by holding
-the transistor step runs against an independent sampled linear loop. Each finding is a failing case worked through the design at its worst corner.
+the transistor step runs against an independent sampled linear loop, and once after the bandgap
+core and the drawn oscillator, with short runs of the bias alone and of the extracted ring. Each finding is a failing case worked through the design at its worst corner.
 The last column names the bench or run that covers it. Benches are run by
 ``signoff run signoff/sibpll.toml``, and the drawn pump alone by ``signoff run signoff/cp.toml``.
 
@@ -428,3 +429,107 @@ the strike at the oscillator's tail node moves the period by 41 to 43 % at 0.2 p
 pulse-response model holds only up to 0.09 to 0.31 pC, both left for the hardened mode; the
 clock-gate bench's 16 phases are too coarse to find the latch's narrowest window, also left for
 a later change of that bench.
+
+The drawn oscillator and the bandgap bias
+-----------------------------------------
+
+The loop after the bandgap core for vmid, the ring's wire estimates, the transistor lock run from
+2 ns and the drawn oscillator (commit 359560a) was reviewed by reading its netlists, benches, run
+logs and documents, with short runs of the bias alone and of the extracted ring. L1, L2, L3, L5
+and L6 were checked by runs; L4 and L7 are estimates from the figures of those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The drawn ring's extraction runs band 7 at vctrl 0.80 V at 1.994 GHz at tt against
+       1.316 GHz on the schematic. The cause is the kit's ``pre_layout`` switch, which the
+       sign-off command sets to 0 on every extracted MOS: it takes the gate-to-contact fringe out
+       of the model for the extractor to supply, and Magic does not supply it. Read with
+       ``pre_layout=1`` the same netlist runs at 1.428 GHz. The kit's model also divides a
+       device's outer gate fringe by its ``ng``, so a ring written with ``ng`` reads 19 % fast,
+       and ``layout/merge_fingers.py`` would do the same to an extracted ring. The finger split
+       first recorded as the cause (``doc/failures.rst``) does not explain it.
+     - high
+     - Every extracted MOS that a bench of the loop reads carries ``pre_layout=1``, fingers are
+       merged only on long devices, the oscillator's schematic is written in its drawn fingers,
+       and the command's own figures on a drawn block are quoted as read with ``pre_layout=0``.
+     - Not built yet. The pump is still read with the command's ``pre_layout=0``; row
+       ``vco-drawn`` of ``signoff/pending`` holds the drawn oscillator out of CI.
+   * - L2
+     - Bias start misses its 2 µs row for supply ramps of 5 and 10 µs: 3.05 and 4.61 µs at tt,
+       1.52 and 5.32 µs at ss_hot, 3.59 and 2.89 µs at ff_cold. The pulse that shorts the vref
+       filter is lifted by the supply's slope through 1.5 pF into 1.5 MΩ, so on a ramp of a few
+       microseconds it ends before the core has settled, and vrf then follows through 4 MΩ onto
+       0.5 pF. The bench tried only a 10 ns step and a 100 µs ramp.
+     - high
+     - The bypass is held closed by a ready detector in the bias (core up and bg above an nmos
+       threshold, held for 4 to 6 µs by a copy of the branch current), and the bench runs six
+       supply shapes.
+     - Row bias_start (bench ``model``, ``benches/bias_start.sp`` with supply shapes of 10 ns,
+       1, 5, 10, 20 and 100 µs side by side, the slowest judged); ``tests/test_blocks.py``.
+   * - L3
+     - A 0.2 pC strike on vrf, the vref filter's 0.5 pF node behind 4 MΩ, moves the band unit
+       current by +21 to +34 % or −43 to −47 % and keeps it more than 1 % off for about 12 µs. A
+       −0.2 pC strike on vref moves it by 16 to 29 % for about 9 µs, because the pass gate's nmos
+       conducts once vref falls below vss and drains vrf into it. The strike campaign struck no
+       node of the bias.
+     - high
+     - The filter keeps its pole near 80 kHz on 12 pF of cap_cmim behind 163 kΩ, fed by an output
+       branch of eight units, and the bypass is a T-switch of two nmos whose middle node is held
+       at vdd while it is open.
+     - Row bias_strike (bench ``bias_strike``, ±0.2 pC at every net of the bias that touches a
+       junction, at every corner); ``tests/test_biasstrike.py``, ``tests/test_bias_strike_deck.py``;
+       the strike campaign at vrf and vref at tt (``doc/strikes.rst``).
+   * - L4
+     - A regulated ring supply leaves the ring about 0.15 V less headroom at 1.14 V, so band 7 at
+       0.80 V would fall from 1.027 to about 0.975 GHz at ss, 1.14 V and −40 °C (an estimate),
+       and the regulator's output becomes a strike node.
+     - medium
+     - The regulator is sized together with bands re-centred for its rail, with its output within
+       the strike rows.
+     - Not built yet (the regulated ring supply); rows supply_pushing and drift_supply stand on
+       ``signoff/pending``.
+   * - L5
+     - The drawn oscillator's own bench holds vmid at an ideal 0.55 V where the bias gives 0.5436,
+       0.5389 and 0.5490 V, so its range reads about 1 % high, and its configuration fails as
+       written: LVS refuses the schematic's ideal wire capacitors, and row vco_range_high is not
+       judged because the prescaler and output buffer in its bench are not drawn.
+     - medium
+     - The unit current from the bias block, the wire estimates removed once the loop takes the
+       extraction, and vco_out loaded by the next stages' input devices inline in the deck.
+     - Not built yet; ``signoff/vco.toml`` stays out of CI (row ``vco-drawn`` of
+       ``signoff/pending``).
+   * - L6
+     - CI took 31.3 minutes and 217.7 CPU-minutes on 8 cores. The loop bench repeats the
+       eight-band table and the charge transfers at 0.30 and 0.80 V (about 490 of its 620
+       CPU-seconds of block runs a corner), the planted bandwidth fault reruns the whole model
+       bench at three corners (65 CPU-minutes), and up to 59 ngspice runs share 8 cores. On two
+       cores the same run took 101.4 minutes against CI's cut-off of 120.
+     - medium
+     - The loop bench tunes its preset band alone and takes the charge transfer at its lock vctrl
+       only, the benches' ngspice runs share one slot a core with the loop bench's first, and the
+       copy fault is aimed at row pump_tail_share of a DC bench.
+     - ``make test`` of this design and of commit 359560a back to back on one machine (README);
+       ``tests/test_slots.py``, ``tests/test_benches.py``; the fault ``copy_one_finger`` on row
+       pump_tail_share (bench ``pump_ratio``).
+   * - L7
+     - No figure covers supply ripple. Through each corner's fitted loop, 10 mV of ripple moves
+       clk_out's edges by about 275 ps peak at tt and 480 ps at ss_hot near 1 MHz, with the
+       oscillator's printed pushing taken as flat in frequency (an estimate), against a random
+       jitter budget of 15 ps.
+     - high
+     - A regulated supply for the ring and its starving devices, and a row on the edge movement
+       from 10 mV of ripple from 0.3 to 30 MHz.
+     - Not built yet (row ``supply-ripple`` of ``signoff/pending``).
+
+Checked and sound in the same review: the lock run acquires from a 2 ns phase error on
+transistors at every corner and no bench reads another's results; a positive strike on the old
+vref moved the unit current by 0.5 %; the step and the 100 µs ramp started within the row at every
+corner.

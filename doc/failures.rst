@@ -1774,6 +1774,19 @@ device with ``ng`` fingers as for the pump, would itself move the ring by about 
 form the model reads correctly is to be settled before the schematic follows the drawn fingers,
 the bands are re-centred and the loop benches take the extracted ring.
 
+The finger split does not explain it. In the kit's model four separate 3.75 µm fingers carry the
+gate capacitance of one 15 µm finger within 1 % and its current within 10 %, and an unloaded
+three-stage ring of each runs at 6.86 and 6.94 GHz. The cause is the model's ``pre_layout``
+instance switch, which the sign-off command sets to 0 on every extracted MOS. At 0 the model
+leaves the gate's fringe to its contacts to the extractor, and Magic extracts 0.58 fF between r1
+and the diffusions of the stage it drives where the switch removes about 7 fF. The same extracted
+netlist read with ``pre_layout=1`` runs at 1.428 GHz at tt, 8 % above the schematic with its
+estimates. The 1.826 GHz of the ``ng`` form comes from the model dividing a device's outer gate
+fringe by its finger count, so minimum-length fingers must be written as separate devices and
+``layout/merge_fingers.py`` must not merge them. The extracted blocks are still read as the
+sign-off command writes them; reading them with ``pre_layout=1`` and the schematic as drawn are
+the next changes of the oscillator.
+
 Loop model of one band read the bench's default band
 ----------------------------------------------------
 
