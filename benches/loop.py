@@ -2,8 +2,10 @@
 """Closed loop at one corner on transistors: a lock run that acquires from a 2 ns phase error and
 takes the strikes, and a frequency step run started in lock, side by side."""
 
+import re
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -19,6 +21,7 @@ EDGE_S = 50e-12
 TAU_FALL = 200e-12
 TAU_RISE = 50e-12
 TIMEOUT_S = 3600
+STIMULUS = "loop_stimulus.spice"
 
 # open-loop start runs, pump off and vctrl held by the filter; one reference
 # edge times the reference buffers
@@ -158,7 +161,8 @@ def stimulus(folder, corner, band, vctrl0, stop, rises, strikes=(), pump=True, p
     bits.update({"swallow%d" % k: (corner.swallow >> k) & 1 for k in range(3)})
     bits["cp_on"] = int(pump)
     lines = [".param %s=%d" % item for item in sorted(bits.items())]
-    lines.append(".param vctrl0=%.6f t_stop=%.6g" % (vctrl0, stop))
+    # the stop to 1 fs, since six digits resolve only 5 ps at 4.5 us
+    lines.append(".param vctrl0=%.6f t_stop=%.9e" % (vctrl0, stop))
     lines.append(reference_source(rises, corner.vdd))
     for index, strike in enumerate(strikes):
         lines.append(strike_source("istrike%d" % index, *strike))
@@ -174,7 +178,21 @@ def write_include(folder, name, lines):
 
 
 def write_stimulus(folder, lines):
-    write_include(folder, "loop_stimulus.spice", lines)
+    write_include(folder, STIMULUS, lines)
+
+
+def written_stop(folder):
+    """The stop time that the stimulus in FOLDER hands its run."""
+    path = Path(folder) / STIMULUS
+    if not path.is_file():
+        raise MeasureError("%s: no such file" % path)
+    found = re.search(r"\bt_stop=(\S+)", path.read_text())
+    if not found:
+        raise MeasureError("%s: no t_stop" % path)
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise MeasureError("%s: t_stop %r is not a number" % (path, found.group(1))) from None
 
 
 def side_by_side(corner, runs):

@@ -226,7 +226,8 @@ def run_case(corner, start, model, node, charge):
                       loop.reference_edges(source_first, stop), [(charge, at, node.net)], True, probes)
         _, seconds, folder = run(corner, "loop", timeout_s=TIMEOUT_S, name=name)
         cpu += seconds
-        found = measure_case(corner, read_wrdata(folder / "loop.txt"), node.net, charge, at, stop, period)
+        found = measure_case(corner, read_wrdata(folder / "loop.txt"), node.net, charge, at,
+                             loop.written_stop(folder), period)
         if found[-1] is not None or attempt:
             return found, watch, cpu
         note("%s %s: period not back within %.0f ns, watched again for longer" % (corner.name, name, watch * 1e9))
@@ -265,7 +266,11 @@ def remeasure(folder=FOLDER):
     rows = list(csv.DictReader(results.open()))
     starts = {}
     for row in rows:
-        if row["error"]:
+        node = next(node for node in NODES if node.name == row["node"])
+        charge = float(row["charge_pc"]) * 1e-12
+        run_folder = folder / row["corner"] / case_name(node, charge)
+        # a case whose run never wrote its record keeps its error
+        if row["error"] and not (run_folder / "loop.txt").is_file():
             continue
         corner = row["corner"]
         if corner not in starts:
@@ -273,17 +278,16 @@ def remeasure(folder=FOLDER):
         start = starts[corner]
         if start["key"] != row["start_key"]:
             raise MeasureError("%s %s: recorded from another start" % (corner, row["node"]))
-        node = next(node for node in NODES if node.name == row["node"])
-        charge = float(row["charge_pc"]) * 1e-12
         at = strike_time(start)
-        wave = read_wrdata(folder / corner / case_name(node, charge) / "loop.txt")
-        # the watch is recorded to 0.1 ns
-        stop = at + float(row["watch_ns"]) * 1e-9
-        if abs(wave["time"][-1] - stop) < 0.1e-9:
-            stop = float(wave["time"][-1])
-        found = measure_case(SimpleNamespace(vdd=start["vdd"]), wave, node.net, charge, at, stop,
-                             nominal_period(start))
+        stop = loop.written_stop(run_folder)
+        try:
+            found = measure_case(SimpleNamespace(vdd=start["vdd"]), read_wrdata(run_folder / "loop.txt"), node.net,
+                                 charge, at, stop, nominal_period(start))
+        except MeasureError as error:
+            row["error"] = str(error).replace("\n", " ").replace("=", ":")
+            continue
         row.update(measured_fields(*found))
+        row.update({"watch_ns": "%.1f" % ((stop - at) * 1e9), "error": ""})
     with results.open("w", newline="") as out:
         writer = csv.DictWriter(out, COLUMNS)
         writer.writeheader()

@@ -184,6 +184,24 @@ def test_stimulus_without_edges_or_strikes(tmp_path):
     assert pwl_points(text)[:, 1].max() == 0
 
 
+def test_stimulus_stop_reads_back_to_a_femtosecond(tmp_path):
+    corner = deckrun.Corner(corner_env(tmp_path))
+    stop = 4.546653187e-6
+    loop.stimulus(tmp_path / "long", corner, 3, 0.45, stop, [14e-9])
+    assert loop.written_stop(tmp_path / "long") == pytest.approx(stop, abs=1e-15)
+
+
+def test_written_stop_refuses_a_missing_or_garbled_stimulus(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        loop.written_stop(tmp_path)
+    (tmp_path / loop.STIMULUS).write_text(".param vctrl0=0.450000\n")
+    with pytest.raises(MeasureError, match="no t_stop"):
+        loop.written_stop(tmp_path)
+    (tmp_path / loop.STIMULUS).write_text(".param vctrl0=0.450000 t_stop=4.5u6\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        loop.written_stop(tmp_path)
+
+
 def test_stimulus_keeps_late_strike_points_apart(tmp_path):
     corner = deckrun.Corner(corner_env(tmp_path))
     end = loop.lock_window(16.7e-9, 1.5e-6)[1]

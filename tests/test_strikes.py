@@ -224,3 +224,31 @@ def test_remeasure_refuses_a_missing_file_or_another_start(tmp_path):
     (tmp_path / "tt/start.json").write_text(json.dumps({"key": "new", "vdd": 1.2, "n": 18, "first_reference": 20e-9}))
     with pytest.raises(MeasureError, match="another start"):
         strikes.remeasure(tmp_path)
+
+
+def test_remeasure_takes_a_failed_case_whose_run_wrote_its_record(tmp_path):
+    wave, _ = strike_wave(net="xdut.xvco.pst")
+    start = {"key": "k", "vdd": 1.2, "n": 18, "first_reference": 50e-9 - strikes.STRIKE_CYCLES * loop.T_REF}
+    run_folder = tmp_path / "tt" / "vco_starve_p_p0.20pc"
+    run_folder.mkdir(parents=True)
+    (tmp_path / "tt/start.json").write_text(json.dumps(start))
+    names = list(wave)
+    rows = np.column_stack([wave[name] for name in names])
+    (run_folder / "loop.txt").write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join("%.12e" % value for value in row) for row in rows) + "\n")
+    (run_folder / loop.STIMULUS).write_text(".param vctrl0=0.550000 t_stop=%.9e\n" % wave["time"][-1])
+    row = {name: "" for name in strikes.COLUMNS}
+    row.update({"corner": "tt", "node": "vco_starve_p", "net": "xdut.xvco.pst", "model": "none",
+                "charge_pc": "0.200", "start_key": "k", "error": "run ends at 2e-07 s, before its stop at 2e-07 s"})
+    missing = dict(row, node="vco_tail", net="xdut.xvco.nsum", error="ngspice stopped")
+    with (tmp_path / "results.csv").open("w", newline="") as out:
+        writer = csv.DictWriter(out, strikes.COLUMNS)
+        writer.writeheader()
+        writer.writerows([row, missing])
+    assert strikes.remeasure(tmp_path) == 2
+    found = list(csv.DictReader((tmp_path / "results.csv").open()))
+    assert found[0]["error"] == ""
+    assert float(found[0]["period_pct"]) == pytest.approx(3.0, rel=0.05)
+    assert float(found[0]["watch_ns"]) == pytest.approx((wave["time"][-1] - 50e-9) * 1e9, abs=0.1)
+    # a case with no record of its run keeps its error
+    assert found[1]["error"] == "ngspice stopped"
