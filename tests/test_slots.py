@@ -75,27 +75,26 @@ def test_one_slot_runs_one_at_a_time(folder):
     assert most_at_once(events(folder)) == 1
 
 
-def test_first_priority_goes_ahead_of_earlier_waiters(folder):
-    holder = bench(folder, 1, LATER, ["holder"], FAKE_SLOT_S="1.0")
+def starts_behind_a_holder(folder, holder_priority, hold_s, waiters):
+    """Names in the order they started, after a holder and WAITERS, (priority, name, pause before)
+    each, queued behind it on one slot."""
+    processes = [bench(folder, 1, holder_priority, ["holder"], FAKE_SLOT_S=hold_s)]
     while not (folder / "log").is_file():
         time.sleep(0.02)
-    later = bench(folder, 1, LATER, ["later"], FAKE_SLOT_S="0.1")
-    time.sleep(0.4)
-    first = bench(folder, 1, FIRST, ["first"], FAKE_SLOT_S="0.1")
-    assert [process.wait(60) for process in (holder, later, first)] == [0, 0, 0]
-    starts = [name for _, kind, name in events(folder) if kind == "start"]
+    for priority, name, pause in waiters:
+        time.sleep(pause)
+        processes.append(bench(folder, 1, priority, [name], FAKE_SLOT_S="0.1"))
+    assert [process.wait(60) for process in processes] == [0] * len(processes)
+    return [name for _, kind, name in events(folder) if kind == "start"]
+
+
+def test_first_priority_goes_ahead_of_earlier_waiters(folder):
+    starts = starts_behind_a_holder(folder, LATER, "1.0", [(LATER, "later", 0), (FIRST, "first", 0.4)])
     assert starts == ["holder", "first", "later"]
 
 
 def test_equal_priorities_go_in_order_of_arrival(folder):
-    holder = bench(folder, 1, FIRST, ["holder"], FAKE_SLOT_S="0.8")
-    while not (folder / "log").is_file():
-        time.sleep(0.02)
-    early = bench(folder, 1, LATER, ["early"], FAKE_SLOT_S="0.1")
-    time.sleep(0.3)
-    late = bench(folder, 1, LATER, ["late"], FAKE_SLOT_S="0.1")
-    assert [process.wait(60) for process in (holder, early, late)] == [0, 0, 0]
-    starts = [name for _, kind, name in events(folder) if kind == "start"]
+    starts = starts_behind_a_holder(folder, FIRST, "0.8", [(LATER, "early", 0), (LATER, "late", 0.3)])
     assert starts == ["holder", "early", "late"]
 
 
