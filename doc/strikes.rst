@@ -254,16 +254,83 @@ tt). The specification's 25 % applies to a strike at the pump output, and these 
 In the bias's vref filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The nodes bias_vrf and bias_vref (``xdut.xbias.vrf`` and ``xdut.xbias.vref``) joined the campaign
-at commit f1fe8d7, with the filter of 12 pF behind 163 kΩ and its T-switch, and have not been run
-in the closed loop. Each of their cases simulates about 4.6 µs of the closed loop, which at the
-rate of the earlier cases (42 to 153 s for runs of 0.1 to 0.6 µs) is about 20 CPU-minutes. The
-four cases at ±0.2 pC at tt would take about 80 CPU-minutes with the start in lock, and the 20
-cases of both nodes at tt about 7 CPU-hours. The bias alone, struck at every one of its nets that
-touches a junction with the loop's consumers as its load, moves the band unit current by at most
-2.25 % at vrf and 0.14 % at vref after 0.2 pC, back within 1 % after at most 3.71 µs (bench
-``bias_strike`` on commit f1fe8d7, section Bias of the datasheet). Before this filter, 0.2 pC at
-vrf moved the band current by up to 47 % for about 12 µs.
+The nodes bias_vrf and bias_vref (``xdut.xbias.vrf`` and ``xdut.xbias.vref``) are the two ends
+of the bias's vref filter, 12 pF behind 163 kΩ with its T-switch (commit f1fe8d7). Their cases
+ran at tt only, at ±0.2 and ±0.5 pC, each watched for 4.5 µs from the strike
+(``STRIKES_NODES=bias_vrf,bias_vref STRIKES_CASES=8 signoff sim benches/strikes.toml strikes
+--corner tt`` on commit 54e6bd0, whose circuits are those of f1fe8d7). Each case simulated 4.55 µs of the closed
+loop in about 25 CPU-minutes. The runs recorded a failure because the stimulus then wrote the stop
+time to six digits, 5 ps short of the stop that the measurement asked for at 4.5 µs; the stimulus
+now writes it to 1 fs, and the eight records were measured again against the stop their stimulus
+wrote (``benches/strikes.py --remeasure`` on commit ffdd9e2). These cases are not in
+``doc/strikes_results.csv`` and the table above, which hold the campaign of commit 7b10481.
+
+.. list-table:: Strikes in the bias's vref filter at tt (transistors, pump extracted, other blocks schematic)
+   :header-rows: 1
+
+   * - Node
+     - Charge (pC)
+     - Node moves (mV)
+     - vctrl moves (mV)
+     - Period, largest move (%)
+     - Back within 1 % after (ns)
+   * - vrf
+     - +0.2
+     - +16.3
+     - −23.7
+     - 0.52
+     - never off by 1 %
+   * - vrf
+     - −0.2
+     - −16.3
+     - +23.6
+     - 0.61
+     - never off by 1 %
+   * - vrf
+     - +0.5
+     - +40.9
+     - −58.8
+     - 1.08
+     - 513
+   * - vrf
+     - −0.5
+     - −40.9
+     - +58.0
+     - 1.12
+     - 553
+   * - vref
+     - +0.2
+     - +510
+     - −1.6
+     - 0.31
+     - never off by 1 %
+   * - vref
+     - −0.2
+     - −878
+     - +1.6
+     - 0.31
+     - never off by 1 %
+   * - vref
+     - +0.5
+     - +605
+     - −1.8
+     - 0.32
+     - never off by 1 %
+   * - vref
+     - −0.5
+     - −1462
+     - +9.1
+     - 0.51
+     - never off by 1 %
+
+A strike on vrf moves the band unit current for about 3 µs while the filter recovers, and the
+loop follows it with vctrl, about 24 mV for 0.2 pC, so the period moves by well under the 25 %
+that the specification allows at the pump output. vref swings far past the rails, but the T-switch
+keeps that charge off vrf, and vctrl moves by at most 9 mV. The cases at ss_hot and ff_cold and at
+0.05, 0.1 and 0.3 pC were not run. The bias alone, struck at every one of its nets that touches a
+junction, moves the band unit current by at most 2.25 % (bench ``bias_strike``, section Bias of
+the datasheet). Before this filter, 0.2 pC at vrf moved the band current by up to 47 % for about
+12 µs.
 
 What ran
 --------
