@@ -89,7 +89,7 @@ extracted: layout
 	$(SIGNOFF) extract signoff/cp.toml cp
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 
-# datasheet plots from the loop bench's runs at the three corners, by default those of the last
+# datasheet plots from the loop and model benches' runs at the three corners, by default those of the last
 # whole sign-off run
 RUN ?= build/signoff/sibpll/spec/loop
 plots: layout

@@ -726,6 +726,12 @@ whose 51 runs each held a slot for 2 s through ``deckrun.run``, the model bench'
 in a fault), no more than four runs went at once, and the fault's runs took slots in the folder
 of the whole run.
 
+The whole ``make test`` of commit b509a1f took 1164 s of wall time and 134.5 minutes of CPU in
+a fresh clone's ``.ci/run`` on 8 cores, and that of commit 359560a, run right after it on the
+same machine with nothing else running, 1917 s and 220.8 minutes: 0.609 of the CPU and 0.607 of
+the wall time. The spec stage of ``signoff run signoff/sibpll.toml`` took 1019 s against 1191 s,
+and its faults 52 s against 658 s.
+
 Decks that the sign-off command runs itself (the benches ``pump``, ``pump_ratio``,
 ``outbuf_gate`` and, in ``signoff/cp.toml``, ``cp``) are outside the slots, as are the Icarus
 runs of the model and the logic and the OpenROAD flow. While they run, the machine carries that

@@ -1812,3 +1812,16 @@ pump's, the logic, the flow and the project's own deck benches, which is the ord
 rows name them, the locked rows first. The entry was put back. The loop bench's ngspice runs
 take their slots ahead of every other bench's instead (datasheet, "Runs and cores"), and the
 order of the bench processes is left to the sign-off command.
+
+Strike runs of 4.5 µs judged short of their stop
+------------------------------------------------
+
+The first campaign runs at the bias's vrf and vref (eight cases at tt, 4.55 µs of closed loop
+each, ``signoff sim benches/strikes.toml strikes --corner tt`` on commit 54e6bd0) all simulated
+to the end and were all recorded as failed: "run ends at 4.547e-06 s, before its stop at
+4.547e-06 s". The loop stimulus wrote the stop time with six significant digits, which at 4.5 µs
+resolve only 5 ps, while the campaign measured against the stop it had asked for, with 1 ps of
+tolerance. Earlier cases stopped below 1 µs, where six digits resolve 0.5 ps. Fixed: the stimulus
+writes the stop to 1 fs, every case is measured up to the stop its own stimulus wrote, and
+``--remeasure`` takes a failed case again when its run wrote its record. The eight records were
+measured again that way (``doc/strikes.rst``).

@@ -19,18 +19,19 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
    |  fdiv  +-----------------------------+          +------------------+      |
    +--------| counter (P = 4, S = 0 to 4) |<-- mc ---| prescaler 4/5    |<-----+
             +-----------------------------+ pre_out  +------------------+
-  bias: constant-gm reference with start-up, bandgap core for vmid (filtered, buffered), band unit current vmid/R_u
+  bias: constant-gm reference with start-up, bandgap core for vmid (filtered, filter bypassed until a ready detector sees the bias up, buffered), band unit current vmid/R_u
   ctrl (SystemVerilog, rtl/): sequencer, band search, lock and loss of lock, registers
 ```
 
 ## Results
 
-Every figure below is from one run of `make test` in a fresh clone of commit 54a8f7b
-(`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's configuration
-ended SIGNOFF PASS and the loop's SIGNOFF OPEN, with every specification row met. The project's
-own rows that miss stand with their attempts on the pending list: pfd_gain_low and pfd_gain_high
-at vctrl 0.30 V, and supply_pushing and drift_supply at ss_hot, where the ring follows the supply
-by itself. The plots were drawn from the same run.
+Every figure below is from one run of `.ci/run` (which calls `make test`) in a fresh clone of
+commit b509a1f (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
+configuration ended SIGNOFF PASS and the loop's SIGNOFF OPEN, with every specification row met and
+the four planted faults caught. The project's own rows that miss stand with their attempts on the
+pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing and drift_supply
+at ss_hot, where the ring follows the supply by itself. The plots were drawn from the same run,
+except the layout plots, which `make layout` draws.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, parallel
 fingers merged) and the other blocks are their schematics. Rows whose source is the model are
@@ -41,56 +42,64 @@ open-loop runs and a 2 ns reference phase error, settles by itself and is judged
 ten reference cycles, and agree_phase compares that run's trajectory with the model's from the
 same start. The loop bench tunes only the preset band, which `benches/loop.py` states for each
 corner, and takes the charge transfer at its lock vctrl only, for a model fit of that band; the
-model bench keeps the whole band table and the three transfers. Row jitter is an estimate from simulated noise sensitivities and device noise
-(`doc/jitter.rst`). Limits are the specification's, except drift_reading, supply_pushing,
-drift_supply, pfd_gain_low, pfd_gain_high, clk_gate_pulse and pump_tail_share, which are the project's own. The table is written by
-`doc/rows.py --markdown` from that run; the margin is the worst distance inside the limit. Row
-pump_tail_share (the pump's current against an eighth of the oscillator's tail current, bench
-`pump_ratio`) was added after that run, and its figures are in the datasheet.
+model bench keeps the whole band table and the three transfers. Row jitter is an estimate from
+simulated noise sensitivities and device noise (`doc/jitter.rst`). Limits are the
+specification's, except drift_reading, supply_pushing, drift_supply, pfd_gain_low, pfd_gain_high,
+pump_tail_share, clk_gate_pulse and bias_strike, which are the project's own. Row bias_strike
+strikes the bias alone with 0.2 pC of either sign at each of its nets that touches a junction and
+judges the largest move of the band unit current. The table is written by `doc/rows.py
+--markdown` from that run; the margin is the worst distance inside the limit.
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.4719 | 0.44 | 0.5114 | 0.2886 GHz | model | block benches in ngspice on the schematics |
-| range_high | at least 1 GHz | 1.309 | 1.129 | 1.513 | 0.129 GHz | model | block benches in ngspice on the schematics |
-| band_overlap | at least 10 % | 63 | 63.51 | 61.95 | 51.95 % | model | block benches in ngspice on the schematics |
-| band_order | at least 2 % | 6.515 | 5.915 | 7.252 | 3.915 % | model | block benches in ngspice on the schematics |
-| divider_margin | at least 10 % | 113.7 | 148.3 | 79.48 | 69.48 % | model | block benches in ngspice on the schematics |
-| drift | at least 0 mV | 41.37 | 38.9 | 78.9 | 38.9 mV | model | model on the schematic band tables |
-| bias_start | at most 2 us | 1.434 | 1.685 | 1.253 | 0.315 us | model | block benches in ngspice on the schematics |
+| range_low | at most 0.8 GHz | 0.4719 | 0.4398 | 0.5113 | 0.2887 GHz | model | block benches in ngspice on the schematics |
+| range_high | at least 1 GHz | 1.309 | 1.128 | 1.513 | 0.128 GHz | model | block benches in ngspice on the schematics |
+| band_overlap | at least 10 % | 63.01 | 63.55 | 61.97 | 51.97 % | model | block benches in ngspice on the schematics |
+| band_order | at least 2 % | 6.515 | 5.912 | 7.252 | 3.912 % | model | block benches in ngspice on the schematics |
+| divider_margin | at least 10 % | 113.7 | 148.4 | 79.51 | 69.51 % | model | block benches in ngspice on the schematics |
+| drift | at least 0 mV | 41.54 | 45.45 | 79.31 | 41.54 mV | model | model on the schematic band tables |
+| bias_start | at most 2 us | 1.289 | 1.589 | 1.32 | 0.411 us | model | block benches in ngspice on the schematics |
 | cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
-| bandwidth | 1.5 to 3 MHz | 2.033 to 2.258 | 1.704 to 2.015 | 2.465 to 2.626 | 0.204 MHz | model | model |
-| phase_margin | at least 55 deg | 60.74 | 60.91 | 60.16 | 5.16 deg | model | model |
-| jitter | at most 15 ps | 12.78 | 13.1 | 12.03 | 1.9 ps | model | model, estimate from simulated noise sensitivities |
+| bandwidth | 1.5 to 3 MHz | 2.036 to 2.256 | 1.706 to 2.018 | 2.468 to 2.625 | 0.206 MHz | model | model |
+| phase_margin | at least 55 deg | 60.74 | 60.9 | 60.16 | 5.16 deg | model | model |
+| jitter | at most 15 ps | 12.68 | 12.95 | 11.99 | 2.05 ps | model | model, estimate from simulated noise sensitivities |
 | strike_recovery | at most 2 us | 0.07758 | 0.02632 | 0.0986 | 1.901 us | model | model |
 | strike_recovery_05 | at most 2 us | 0.1598 | 0.1585 | 0.1601 | 1.84 us (stretch) | model | model |
 | strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
-| lol_detect | at most 6 us | 0.3424 | 2.063 | 0.2062 | 3.937 us | model | model with the logic |
-| lock_typical | at most 100 ppm | 4.183 | not judged | not judged | 95.82 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| lock_corners | at most 100 ppm | 4.183 | 11.42 | 3.561 | 88.58 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| spur | at most -35 dBc | -69.93 | -79.88 | -83.16 | 34.93 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| strike_period | at most 25 % | 6.689 | 3.791 | 9.27 | 15.73 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| power | at most 9 mW | 3.036 | not judged | not judged | 5.964 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| agree_phase | at most 20 % | 3.432 | 4.564 | 2.072 | 15.44 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
-| agree_frequency | at most 20 % | 9.755 | 10.62 | 3.655 | 9.38 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
-| pump_match | at most 10 % | 4.839 to 7.227 | not run | not run | 2.773 % | pump | ngspice, pump extracted |
-| pump_match_corners | at most 10 % | 5.184 | 6.401 | 7.062 | 2.938 % | pump | ngspice, pump extracted |
+| lol_detect | at most 6 us | 0.3424 | 1.99 | 0.2063 | 4.01 us | model | model with the logic |
+| lock_typical | at most 100 ppm | 4.066 | not judged | not judged | 95.93 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 4.066 | 11.41 | 4.21 | 88.59 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -69.91 | -79.74 | -76.45 | 34.91 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 6.688 | 3.793 | 9.254 | 15.75 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| power | at most 9 mW | 3.098 | not judged | not judged | 5.902 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| agree_phase | at most 20 % | 3.268 | 4.895 | 2.035 | 15.11 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
+| agree_frequency | at most 20 % | 9.376 | 10.89 | 3.377 | 9.11 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
+| pump_match | at most 10 % | 5.035 to 6.901 | not run | not run | 3.099 % | pump | ngspice, pump extracted |
+| pump_match_corners | at most 10 % | 5.184 | 6.393 | 7.063 | 2.937 % | pump | ngspice, pump extracted |
 | logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus |
 | flow_violations | at most 0 | 0 | not judged | not judged | 0 | flow | routed logic (OpenROAD) |
 | slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
 | slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
-| drift_reading | at most 0.1 % | 0.02762 | 0.03382 | 0.02901 | 0.06618 % | model | block benches in ngspice on the schematics |
-| supply_pushing | at most 0.3 GHz/V | 0.288 | 0.4706 | 0.1435 | -0.1706 GHz/V | model | oscillator schematic in ngspice at three supplies |
-| drift_supply | at least 0 mV | 43.46 | -49.81 | 60.36 | -49.81 mV | model | model on the schematic band tables at three supplies |
-| pfd_gain_low | at least 0.85 | 0.7872 | 0.8326 | 0.7193 | -0.1307 | model | PFD schematic, pump extracted |
+| drift_reading | at most 0.1 % | 0.0286 | 0.02469 | 0.02708 | 0.0714 % | model | block benches in ngspice on the schematics |
+| supply_pushing | at most 0.3 GHz/V | 0.2878 | 0.4679 | 0.1435 | -0.1679 GHz/V | model | oscillator schematic in ngspice at three supplies |
+| drift_supply | at least 0 mV | 43.28 | -46.54 | 60.72 | -46.54 mV | model | model on the schematic band tables at three supplies |
+| pfd_gain_low | at least 0.85 | 0.7873 | 0.8325 | 0.7194 | -0.1306 | model | PFD schematic, pump extracted |
 | pfd_gain_high | at most 1.15 | 1.121 | 1.082 | 1.339 | -0.189 | model | PFD schematic, pump extracted |
+| pump_tail_share | 0.85 to 1.15 | 0.9402 to 1.038 | 0.9197 to 1.018 | 0.9563 to 1.074 | 0.06974 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
+| bias_strike | at most 5 % | 2.117 | 1.947 | 2.251 | 2.749 % | bias_strike | bias schematic alone, loaded as in the loop |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 29.3 minutes on 8 cores (1756 s of wall time and 201.3
-minutes of CPU), within the 30 minutes that CI aims at, but the run of commit 58649b6, which
-draws the oscillator too, took 30.2 minutes (row ci-wall of `signoff/pending`), with
-2.47 to 2.97 µs of closed-loop transistor time a corner against the count of 3.0 µs. The datasheet
+In that `.ci/run`, `make test` took 19.4 minutes on 8 cores (1164 s of wall time and 134.5
+minutes of CPU), with 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of
+3.0 µs. Right after it, on the same machine with nothing else running, `.ci/run` in a fresh clone
+of commit 359560a took 31.9 minutes of `make test` (1917 s and 220.8 minutes of CPU), so this
+commit takes 0.609 of that CPU (39 % less) and 0.607 of that wall time. Most of the saving is the
+loop bench's own block runs (the preset band and the transfer at its lock vctrl, in place of the
+eight-band table and three transfers) and the copy fault aimed at bench `pump_ratio` instead of
+the model bench (the faults took 52 s against 658 s); the benches' ngspice runs also share one
+slot a core. The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
 logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign and
@@ -153,6 +162,12 @@ last line is SIGNOFF PASS is signed off. Two configurations are run:
 | `signoff/cp.toml` | analog | the drawn charge pump alone: DRC in the kit's deck, LVS against `ip/cp.sp`, and row cp_match on the extracted netlist |
 | `signoff/sibpll.toml` | models | every other row, with the extracted pump and the other blocks from their schematics |
 
+The drawn pump's extracted netlist is read as the sign-off command writes it, with the kit's
+`pre_layout=0` on every MOS, which leaves the gate's fringe to its contacts to an extractor that
+does not supply it. The drawn oscillator reads about 40 % fast that way (band 7 at vctrl 0.80 V at
+1.994 GHz at tt against 1.428 GHz with `pre_layout=1`), and it is not yet in CI
+(`doc/failures.rst`, Drawn ring faster than its schematic).
+
 Design points that miss the project's own targets stand on the pending list `signoff/pending`,
 each with its reason, and `make test` prints that list.
 
@@ -167,7 +182,7 @@ each with its reason, and `make test` prints that list.
 | `model/` | the real-number loop model in SystemVerilog, one module a block, and a hand-set typical parameter set for the logic bench |
 | `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, the model and logic testbenches, and the behavioural stand-ins |
 | `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement) |
-| `tools/` | the timer that `make test` runs under |
+| `tools/` | the timer that `make test` runs under, and the generator of the bias strike deck |
 | `tests/` | tests of the measurement code, its inputs, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, pump layout, loop model, control logic and its flow, jitter budget, strike campaign, corner crossings, review findings, design failures, plots and the scripts that draw them |
