@@ -1825,3 +1825,14 @@ tolerance. Earlier cases stopped below 1 µs, where six digits resolve 0.5 ps. F
 writes the stop to 1 fs, every case is measured up to the stop its own stimulus wrote, and
 ``--remeasure`` takes a failed case again when its run wrote its record. The eight records were
 measured again that way (``doc/strikes.rst``).
+
+Model bench stopped at its limit on two cores
+---------------------------------------------
+
+The fresh-clone ``.ci/run`` of commit b509a1f pinned to two cores (``taskset -c 0,1``) took
+78.5 minutes of ``make test`` and 151.6 CPU-minutes, and ended SIGNOFF FAIL. The sign-off command
+ran two bench processes at a time, and the loop bench's ngspice runs, which take the slots first,
+held both slots through its closed runs while the model bench at ff_cold waited, until that
+bench reached its 30-minute limit. Every row of the model bench at ff_cold then had no value.
+The model bench's limit is now 90 minutes, as the loop bench's. That change has not been run on
+two cores.

@@ -99,7 +99,11 @@ commit takes 0.609 of that CPU (39 % less) and 0.607 of that wall time. Most of 
 loop bench's own block runs (the preset band and the transfer at its lock vctrl, in place of the
 eight-band table and three transfers) and the copy fault aimed at bench `pump_ratio` instead of
 the model bench (the faults took 52 s against 658 s); the benches' ngspice runs also share one
-slot a core. The datasheet
+slot a core. The same commit's `.ci/run` pinned to two cores took 78.5 minutes of `make test`
+(151.6 minutes of CPU), against 101.4 minutes for commit 359560a in an earlier run, but failed:
+the model bench at ff_cold reached its 30-minute limit while its runs waited behind the loop
+bench's for the two slots. Its limit is now 90 minutes, not yet run on two cores (row ci-two-core
+of `signoff/pending`). The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
 logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign and
