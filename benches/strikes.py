@@ -234,6 +234,11 @@ def run_case(corner, start, model, node, charge):
         watch = longer_watch(node, model, charge, watch)
 
 
+def error_text(error):
+    """A measurement error as one line of the results file, which may hold no '='."""
+    return str(error).replace("\n", " ").replace("=", ":")
+
+
 def campaign_case(corner, start, model, key, node, charge):
     row = {"corner": corner.name, "node": node.name, "net": node.net, "model": node.model,
            "charge_pc": "%.3f" % (charge * 1e12), "start_key": key, "error": ""}
@@ -244,7 +249,7 @@ def campaign_case(corner, start, model, key, node, charge):
     try:
         (vctrl_peak, level, node_peak, deviation, recovery), watch, cpu = run_case(corner, start, model, node, charge)
     except MeasureError as error:
-        row["error"] = str(error).replace("\n", " ").replace("=", ":")
+        row["error"] = error_text(error)
         record(row)
         note("%s %s failed: %s" % (corner.name, case_name(node, charge), row["error"]))
         return False
@@ -284,7 +289,7 @@ def remeasure(folder=FOLDER):
             found = measure_case(SimpleNamespace(vdd=start["vdd"]), read_wrdata(run_folder / "loop.txt"), node.net,
                                  charge, at, stop, nominal_period(start))
         except MeasureError as error:
-            row["error"] = str(error).replace("\n", " ").replace("=", ":")
+            row["error"] = error_text(error)
             continue
         row.update(measured_fields(*found))
         row.update({"watch_ns": "%.1f" % ((stop - at) * 1e9), "error": ""})
