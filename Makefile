@@ -84,10 +84,15 @@ layout:
 	  klayout -b -r layout/extblock.py -rd gds=build/layout/$$block.gds || exit 1; \
 	done
 
-# the pump's extracted netlist with its parallel fingers merged, which the loop simulates
+# the drawn blocks' extracted netlists as the project's benches read them: every MOS with
+# pre_layout=1, since Magic extracts no gate-to-contact fringe for the kit's pre_layout=0 to
+# leave out, and the fingers of long devices merged (layout/merge_fingers.py). The loop
+# simulates the pump's; the oscillator's is read beside its schematic (make vco-readings)
 extracted: layout
 	$(SIGNOFF) extract signoff/cp.toml cp
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
+	$(SIGNOFF) extract signoff/vco.toml vco
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/layout/vco_merged.spice
 
 # datasheet plots from the loop and model benches' runs at the three corners, by default those of the last
 # whole sign-off run

@@ -1,14 +1,23 @@
 #!/usr/bin/env python3
-"""Merge the parallel fingers of an extracted netlist into multi-finger devices.
+"""Read an extracted netlist as the kit's models intend, merging the fingers of long devices.
 
 usage: layout/merge_fingers.py EXTRACTED OUT
 
-Magic extracts every finger of the drawn pump as its own MOS, about 2.7 times as many devices
-as the schematic, and the transistor loop's CPU grows with the device count. Fingers that share
-model, gate, bulk, length, width and the pair of diffusion nets are one device with ng fingers,
-as the schematic writes them; the junction areas and perimeters add up, each on the side it
-belongs to. A dummy with every terminal on one rail carries no current and no charge, and is
-left out. Wiring capacitors and every other line pass unchanged.
+Every MOS gets pre_layout=1. The sign-off command's extraction writes pre_layout=0, which takes
+the gate's fringe to its contacts out of the model (9 nm of overlap length, 20 to 30 nm of
+charge length) for the extractor to supply, and Magic extracts no such fringe: the drawn ring
+reads about 1.4 times fast that way.
+
+Magic extracts every finger as its own MOS, and the transistor loop's CPU grows with the device
+count. Fingers that share model, gate, bulk, length, width and the pair of diffusion nets are
+one device with ng fingers, with the junction areas and perimeters added on the side each
+belongs to, but only from MERGE_MIN_LENGTH on. The kit's model divides a device's outer gate
+fringe by its ng, so the ng form drops up to 0.4 fF/um (nmos) and 0.2 fF/um (pmos) of gate
+capacitance against separate fingers; from these lengths that is at most 3.4 % of the gate
+at 0.6 V of drive (tools/gate_fringe.py prints the table). Shorter fingers (the ring, the
+switches, the short mirrors) stay separate devices. A dummy with every terminal on one rail
+carries no current and no charge, and is left out. Wiring capacitors and every other line pass
+unchanged.
 """
 
 import re
@@ -18,6 +27,9 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.IGNORECASE)
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("as", "ad", "ps", "pd")
+# shortest fingers merged: the whole outer fringe against the gate is 3.3 % for the nmos at 1 um
+# and 3.4 % for the pmos at 0.5 um, and 6.5 % and 6.3 % at the next length down (0.5 and 0.26 um)
+MERGE_MIN_LENGTH = {"sg13_lv_nmos": 1e-6, "sg13_lv_pmos": 0.5e-6}
 
 
 class NetlistError(Exception):
@@ -45,6 +57,7 @@ def parse_mos(line):
     for key in ("w", "l") + SUMMED:
         if key not in parameters:
             raise NetlistError("%s has no %s" % (words[0], key))
+        value(parameters[key])
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
 
@@ -59,6 +72,10 @@ def merge(lines):
             continue
         name, drain, gate, source, bulk, model, parameters = parse_mos(line)
         if drain == gate == source == bulk:
+            continue
+        parameters["pre_layout"] = "1"
+        if value(parameters["l"]) < MERGE_MIN_LENGTH[model] * (1 - 1e-6):
+            out.append(" ".join(words[:6] + ["%s=%s" % item for item in parameters.items()]))
             continue
         key = (model, gate, bulk, frozenset((drain, source)), parameters["l"], parameters["w"])
         if key not in groups:
@@ -102,7 +119,8 @@ def main(argv):
     except NetlistError as error:
         sys.exit("merge_fingers: %s" % error)
     with open(argv[2], "w") as handle:
-        handle.write("* parallel fingers merged by layout/merge_fingers.py from %s\n" % argv[1])
+        handle.write("* read with pre_layout=1, long devices' fingers merged, by layout/merge_fingers.py from %s\n"
+                     % argv[1])
         handle.write("\n".join(merged) + "\n")
 
 

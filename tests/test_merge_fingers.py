@@ -22,8 +22,8 @@ def parameters(words):
 
 def test_two_fingers_in_opposite_orientation_become_one_device():
     lines = HEAD + [
-        "X0 a b vss vss sg13_lv_nmos ad=1p pd=4u as=3p ps=10u w=2u l=0.5u pre_layout=0",
-        "X1 vss b a vss sg13_lv_nmos ad=5p pd=12u as=2p ps=6u w=2u l=0.5u pre_layout=0",
+        "X0 a b vss vss sg13_lv_nmos ad=1p pd=4u as=3p ps=10u w=2u l=1u pre_layout=0",
+        "X1 vss b a vss sg13_lv_nmos ad=5p pd=12u as=2p ps=6u w=2u l=1u pre_layout=0",
     ] + TAIL
     merged = merge_fingers.merge(lines)
     found = devices(merged)
@@ -38,19 +38,48 @@ def test_two_fingers_in_opposite_orientation_become_one_device():
     assert merge_fingers.value(p["as"]) == pytest.approx(8e-12)
     assert merge_fingers.value(p["pd"]) == pytest.approx(10e-6)
     assert merge_fingers.value(p["ps"]) == pytest.approx(22e-6)
-    assert p["pre_layout"] == "0"
+    assert p["pre_layout"] == "1"
     assert merged[-2:] == TAIL
 
 
+@pytest.mark.parametrize("model, length, merged", [
+    ("sg13_lv_nmos", "0.5u", False), ("sg13_lv_nmos", "1u", True), ("sg13_lv_nmos", "0.13u", False),
+    ("sg13_lv_pmos", "0.26u", False), ("sg13_lv_pmos", "0.5u", True), ("sg13_lv_pmos", "5u", True),
+])
+def test_only_long_fingers_merge_and_every_mos_reads_pre_layout_one(model, length, merged):
+    bulk = "vss" if "nmos" in model else "vdd"
+    lines = HEAD + [
+        "X0 a b vss %s %s ad=1p pd=4u as=3p ps=10u w=2u l=%s pre_layout=0" % (bulk, model, length),
+        "X1 a b vss %s %s ad=1p pd=4u as=3p ps=10u w=2u l=%s pre_layout=0" % (bulk, model, length),
+    ] + TAIL
+    found = devices(merge_fingers.merge(lines))
+    assert len(found) == (1 if merged else 2)
+    for words in found:
+        assert parameters(words)["pre_layout"] == "1"
+        assert "ng" not in parameters(words) or merged
+
+
+def test_a_short_finger_keeps_its_own_areas_and_orientation():
+    line = "X7 vss b a vss sg13_lv_nmos ad=5p pd=12u as=2p ps=6u w=2u l=0.13u pre_layout=0"
+    found = devices(merge_fingers.merge(HEAD + [line] + TAIL))
+    assert found == [line.replace("pre_layout=0", "pre_layout=1").split()]
+
+
+def test_a_finger_without_pre_layout_gets_it():
+    line = "X7 a b vss vss sg13_lv_nmos ad=5p pd=12u as=2p ps=6u w=2u l=0.13u"
+    found = devices(merge_fingers.merge(HEAD + [line] + TAIL))
+    assert parameters(found[0])["pre_layout"] == "1"
+
+
 @pytest.mark.parametrize("second", [
-    "X1 a vdd vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",   # other gate
-    "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=0.5u",     # other width
-    "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u",       # other length
-    "X1 a b vdd vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",     # other source
-    "X1 a b vss vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u",     # other model and bulk
+    "X1 a vdd vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u",   # other gate
+    "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=3u l=1u",     # other width
+    "X1 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=2u",       # other length
+    "X1 a b vdd vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u",     # other source
+    "X1 a b vss vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=1u",     # other model and bulk
 ])
 def test_devices_that_differ_stay_apart(second):
-    first = "X0 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u"
+    first = "X0 a b vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=1u"
     assert len(devices(merge_fingers.merge(HEAD + [first, second] + TAIL))) == 2
 
 
