@@ -5,7 +5,7 @@ CONFIG = signoff/sibpll.toml
 # the drawn pump alone, then the loop that simulates it
 CONFIGS = signoff/cp.toml $(CONFIG)
 
-.PHONY: all loop deps test pytest signoff standin crossings supply strikes plots clean layout extracted flow
+.PHONY: all loop deps test pytest signoff standin crossings supply strikes plots clean layout extracted flow vco-readings
 
 all: loop
 
@@ -93,6 +93,12 @@ extracted: layout
 	$(PYTHON) layout/merge_fingers.py build/extracted/cp.spice build/layout/cp_merged.spice
 	$(SIGNOFF) extract signoff/vco.toml vco
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco.spice build/layout/vco_merged.spice
+
+# the oscillator at band 7, 0.80 V and band 0, 0.30 V at tt, ss_hot and ff_cold, read from its
+# schematic, from its extraction as the project reads it (pre_layout=1) and from the sign-off
+# command's extraction (pre_layout=0), outside CI; table in build/readings/table.rst
+vco-readings: deps extracted
+	$(PYTHON) tools/vco_readings.py
 
 # datasheet plots from the loop and model benches' runs at the three corners, by default those of the last
 # whole sign-off run

@@ -3,6 +3,7 @@ impulse sensitivity and device noise, the unit-current chain's and the pump's no
 resistor and an assumed reference, each shaped by the fitted sampled loop at that point."""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -47,7 +48,9 @@ SPLIT_SETTLE_PERIODS = 2
 SPLIT_STEP_S = 20e-12
 
 INSTANTS = 16
-RING_DEVICES = ("xpi1", "xni1", "xps1", "xns1")
+# the first stage's devices and their drawn fingers in ip/vco.sp (xpi1_1 to xpi1_4 and so on);
+# the fingers' noise is independent and adds in power
+RING_DEVICES = {"xpi1": 4, "xni1": 2, "xps1": 12, "xns1": 6}
 NOISE_FIT_HZ = 100e6
 SPOT_HZ = 1e6
 
@@ -63,9 +66,21 @@ SHARES = "jitter_shares.txt"
 READOUT = "xvco.r2"
 
 
-def device_column(device):
+def device_columns(device):
+    """The noise columns of a ring device's fingers."""
     model = "pmos" if device.startswith("xp") else "nmos"
-    return "onoise_n.xvco.%s.nsg13_lv_%s" % (device, model)
+    return ["onoise_n.xvco.%s_%d.nsg13_lv_%s" % (device, finger, model)
+            for finger in range(1, RING_DEVICES[device] + 1)]
+
+
+def device_density(found, device):
+    """(frequency, density) of a ring device: its fingers' densities added in power."""
+    columns = device_columns(device)
+    f = found[columns[0]][0]
+    for column in columns[1:]:
+        if not np.array_equal(found[column][0], f):
+            raise MeasureError("jitter_ring_noise: %s holds other frequencies than %s" % (column, columns[0]))
+    return f, np.sqrt(sum(found[column][1] ** 2 for column in columns))
 
 
 def band_lines(band, vctrl, ac=False):
@@ -189,13 +204,13 @@ def ring_device_noise(corner, tag, band, vctrl, nodes):
         lines += [".csparam %s_%d=%.6f" % (name, k, value) for k, value in enumerate(values)]
     write_include(corner.folder / ("jitter_ring_noise_" + tag), RING_POINTS, lines)
     _, cpu, folder = run(corner, "jitter_ring_noise", name="jitter_ring_noise_" + tag)
-    columns = [device_column(device) for device in RING_DEVICES]
+    columns = [column for device in RING_DEVICES for column in device_columns(device)]
     devices = {device: [] for device in RING_DEVICES}
     shares = []
     for k in range(INSTANTS):
         found = jitter.read_noise(folder / ("ring_noise_%d" % k), columns + ["onoise_spectrum"])
-        for device, column in zip(RING_DEVICES, columns):
-            f, density = found[column]
+        for device in RING_DEVICES:
+            f, density = device_density(found, device)
             kept = f <= NOISE_FIT_HZ
             devices[device].append(jitter.white_and_flicker(f[kept], density[kept]))
         f, total = found["onoise_spectrum"]
@@ -244,11 +259,16 @@ def device_shares(text, shown=4):
             values.setdefault(name.strip()[len("onoise_n."):], number)
     totals = {name: value for name, value in values.items()
               if not any(other != name and name.startswith(other + "_") for other in values)}
-    whole = sum(value**2 for value in totals.values())
+    # a device drawn in separate fingers (xnd_1 to xnd_16) is one device, its fingers added in power
+    powers = {}
+    for name, value in totals.items():
+        device = re.sub(r"_\d+$", "", name.rsplit(".", 1)[0])
+        powers[device] = powers.get(device, 0.0) + value**2
+    whole = sum(powers.values())
     if not whole > 0:
         raise MeasureError("jitter_noise: no device noise listed at 1 MHz")
-    ranked = sorted(totals, key=totals.get, reverse=True)[:shown]
-    return [(name.rsplit(".", 1)[0], totals[name] ** 2 / whole) for name in ranked]
+    ranked = sorted(powers, key=powers.get, reverse=True)[:shown]
+    return [(device, powers[device] / whole) for device in ranked]
 
 
 def point_inputs(corner, table, values, point, label):

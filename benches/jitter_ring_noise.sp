@@ -53,7 +53,8 @@ while k < ring_points
   alter vhp dc = $&x
   noise v(sense) vin dec 2 1k 100meg 1
   setplot noise1
-  wrdata ring_noise_$j onoise_spectrum onoise_n.xvco.xpi1.nsg13_lv_pmos onoise_n.xvco.xni1.nsg13_lv_nmos onoise_n.xvco.xps1.nsg13_lv_pmos onoise_n.xvco.xns1.nsg13_lv_nmos
+  * the first stage's devices, finger by finger as drawn in ip/vco.sp
+  wrdata ring_noise_$j onoise_spectrum onoise_n.xvco.xpi1_1.nsg13_lv_pmos onoise_n.xvco.xpi1_2.nsg13_lv_pmos onoise_n.xvco.xpi1_3.nsg13_lv_pmos onoise_n.xvco.xpi1_4.nsg13_lv_pmos onoise_n.xvco.xni1_1.nsg13_lv_nmos onoise_n.xvco.xni1_2.nsg13_lv_nmos onoise_n.xvco.xps1_1.nsg13_lv_pmos onoise_n.xvco.xps1_2.nsg13_lv_pmos onoise_n.xvco.xps1_3.nsg13_lv_pmos onoise_n.xvco.xps1_4.nsg13_lv_pmos onoise_n.xvco.xps1_5.nsg13_lv_pmos onoise_n.xvco.xps1_6.nsg13_lv_pmos onoise_n.xvco.xps1_7.nsg13_lv_pmos onoise_n.xvco.xps1_8.nsg13_lv_pmos onoise_n.xvco.xps1_9.nsg13_lv_pmos onoise_n.xvco.xps1_10.nsg13_lv_pmos onoise_n.xvco.xps1_11.nsg13_lv_pmos onoise_n.xvco.xps1_12.nsg13_lv_pmos onoise_n.xvco.xns1_1.nsg13_lv_nmos onoise_n.xvco.xns1_2.nsg13_lv_nmos onoise_n.xvco.xns1_3.nsg13_lv_nmos onoise_n.xvco.xns1_4.nsg13_lv_nmos onoise_n.xvco.xns1_5.nsg13_lv_nmos onoise_n.xvco.xns1_6.nsg13_lv_nmos
   destroy all
   let k = k + 1
 end

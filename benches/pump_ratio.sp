@@ -14,7 +14,8 @@ xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * The tail current is read on a copy of the tail diode xnd of ip/vco.sp, its gate on nsum and
 * its drain held at nsum by etail, so it carries exactly xnd's current. Its gate adds only
-* capacitance to nsum.
+* capacitance to nsum. It is written as one device with ng=16, the sixteen 4 um fingers that
+* ip/vco.sp writes apart, which changes its capacitance and not its DC current.
 etail tail_hold 0 xvco.nsum 0 1
 vtail tail_hold tail_drain 0
 xtail tail_drain xvco.nsum 0 0 sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
@@ -37,6 +38,10 @@ xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
 * pump output and vctrl held by the sweep source
 vout vctrl 0 0.55
 
+* Newton gets 500 iterations a sweep point, not 100: with the oscillator drawn in 4.25 um
+* fingers, cp_ratio's sweep at ff_cold fell back on gmin and source stepping at band 4 and
+* stopped there (doc/failures.rst, DC sweep stopped at ff_cold)
+.options itl1=500 itl2=500
 .control
 set num_threads=1
 set low = 100

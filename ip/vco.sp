@@ -3,52 +3,84 @@
 * sign chain: an up pulse raises vctrl, vctrl raises i_t through the v-to-i
 * converter, and i_t raises the ring frequency
 
+* written as drawn in layout/vco.tcl: each device in its drawn fingers (at most 5.05 um each,
+* within the model's 0.15 to 10 um), with the diffusion areas and perimeters that the
+* extraction gives each finger on its own side. The kit's model divides a device's outer gate
+* fringe by its ng, so fingers shorter than 1 um (nmos) or 0.5 um (pmos), where that fringe is
+* more than 3.4 % of the gate (tools/gate_fringe.py), are separate devices, _1, _2 and so on,
+* as the extraction holds them; longer devices are one line with ng and the summed areas, as
+* layout/merge_fingers.py merges them
+
 * amplifier bias
-xab pab iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xap pab pab vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xab pab iamp vss vss sg13_lv_nmos w=2u l=1u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xap pab pab vdd vdd sg13_lv_pmos w=4u l=1u as=0.76p ad=1.36p ps=4.38u pd=8.68u
 
 * v-to-i amplifier, nmos pair
-xa1 oan nrd tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa2 gp vctrl tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa3 oan oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa4 gp oan vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xa5 tn iamp vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xa1_1 oan nrd tn vss sg13_lv_nmos w=2u l=0.5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xa1_2 oan nrd tn vss sg13_lv_nmos w=2u l=0.5u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xa2_1 gp vctrl tn vss sg13_lv_nmos w=2u l=0.5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xa2_2 gp vctrl tn vss sg13_lv_nmos w=2u l=0.5u as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xa3 oan oan vdd vdd sg13_lv_pmos w=4u l=1u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xa4 gp oan vdd vdd sg13_lv_pmos w=4u l=1u as=0.76p ad=1.36p ps=4.38u pd=8.68u
+xa5 tn iamp vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.06p ad=0.76p ps=7.06u pd=4.76u
 
 * v-to-i amplifier, pmos pair for the bottom of the window
-xb1 obn nrd tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xb2 gp vctrl tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xb3 obn obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb4 gp obn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb5 tp pab vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xb1 obn nrd tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+xb2 gp vctrl tp vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xb3 obn obn vss vss sg13_lv_nmos w=2u l=1u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xb4 gp obn vss vss sg13_lv_nmos w=2u l=1u as=0.38p ad=0.68p ps=2.38u pd=4.68u
+xb5 tp pab vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.12p ad=1.52p ps=13.06u pd=8.76u
 
 * v-to-i converter, nrd regulated to vctrl
-xpd nrd gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u  $ wide for 0.34 v of vsd at 1.14 v and vctrl 0.80 v
-xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+xpd nrd gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u  $ wide for 0.34 v of vsd at 1.14 v and vctrl 0.80 v
+xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.12p ad=9.12p ps=52.56u pd=52.56u
 xrd nrd vss vss rppd w=1u l=13.3u
 
 * base and band currents
 * each unit is xu of the bias 1 % wider. at 5 um they copy xu about 0.7 % lower than the
 * 1 um mirrors did, and the trim keeps the bands where the drift margin was set.
-xpb nsum iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u  $ two units, keeps the ring running at vctrl 0 v
-xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
-xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u
-xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=32.22p ad=30.7p ps=184.46u pd=173.76u
+xpb nsum iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=15.352p ad=15.352p ps=86.88u pd=86.88u  $ two units, keeps the ring running at vctrl 0 v
+xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=7.676p ad=7.676p ps=43.44u pd=43.44u
+xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=15.352p ad=15.352p ps=86.88u pd=86.88u
+xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=30.704p ad=30.704p ps=173.76u pd=173.76u
 
 * band switches
 * pmos, driven to vss when on. an nmos switch with its gate at vdd and its
 * source at nsum passes only a fifth to a half of the band current at ss,
 * 1.14 v and -40 c
-xsw0 nsum bn0 bd0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xsw1 nsum bn1 bd1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xsw2 nsum bn2 bd2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xsw0_1 nsum bn0 bd0 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xsw0_2 nsum bn0 bd0 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xsw1_1 nsum bn1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw1_2 nsum bn1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw1_3 nsum bn1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xsw1_4 nsum bn1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xsw2_1 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_2 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_3 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_4 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_5 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_6 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xsw2_7 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xsw2_8 nsum bn2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * dump switches
 * An unused band's current goes to vss, so its mirror stays saturated with its drain near
 * nsum. Switched off instead, the mirrors' channel charge moved iunit by 30 mV through the
 * filter and the frequency was still 1.8 % off 160 ns after a band change.
-xdp0 vss band0 bd0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xdp1 vss band1 bd1 vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-xdp2 vss band2 bd2 vdd sg13_lv_pmos w=32u l=0.13u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xdp0_1 vss band0 bd0 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xdp0_2 vss band0 bd0 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xdp1_1 vss band1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp1_2 vss band1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp1_3 vss band1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xdp1_4 vss band1 bd1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xdp2_1 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_2 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_3 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_4 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_5 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_6 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xdp2_7 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xdp2_8 vss band2 bd2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * switch drive
 xip0 bn0 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,44 +91,173 @@ xip2 bn2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xin2 bn2 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * tail current and starving bias
-xnd nsum nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ carries i_t
-xnp pst nsum vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u  $ i_t, as xnd, for a quarter of the relative noise of an i_t/4 branch
-xpp pst pst vdd vdd sg13_lv_pmos w=128u l=0.26u ng=32 as=25.52p ad=24.32p ps=148.76u pd=140.16u  $ i_t
+xnd_1 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ carries i_t
+xnd_2 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_3 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_4 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_5 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_6 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_7 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_8 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_9 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_10 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_11 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_12 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_13 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_14 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_15 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnd_16 nsum nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_1 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ i_t, as xnd, for a quarter of the relative noise of an i_t/4 branch
+xnp_2 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_3 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_4 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_5 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_6 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_7 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_8 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_9 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_10 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_11 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_12 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_13 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_14 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_15 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xnp_16 pst nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_1 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ i_t
+xpp_2 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_3 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_4 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_5 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_6 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_7 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_8 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_9 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_10 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_11 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_12 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_13 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_14 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_15 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_16 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_17 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_18 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_19 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_20 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_21 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_22 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_23 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_24 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_25 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_26 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_27 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_28 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_29 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_30 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_31 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xpp_32 pst pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
 
 * pump reference, i_t/8
 * xrg runs at xnd's current density and drives the cascode xcc until ncp sits at
 * the diode's own voltage. Without it the copy's drain would follow the pump's
 * pmos diode, and the short copy would run 6 to 39% high depending on the corner.
-xcp ncp nsum vss vss sg13_lv_nmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ two of xnd's sixteen fingers
-xcc icp_ref ncg ncp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ wide and short, 0.13 v below icp_ref is enough at 1.14 v
+xcp_1 ncp nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ two of xnd's sixteen fingers
+xcp_2 ncp nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xcc_1 icp_ref ncg ncp vss sg13_lv_nmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u  $ wide and short, 0.13 v below icp_ref is enough at 1.14 v
+xcc_2 icp_ref ncg ncp vss sg13_lv_nmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xcc_3 icp_ref ncg ncp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xcc_4 icp_ref ncg ncp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 xrg ncg ncp vss vss sg13_lv_nmos w=2u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half a finger at i_t/32
 xrl ncg pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ i_t/32
 
 * ring, starved at 3/8 of i_t on both sides
-* every ring device is 1.5 times that of a ring at i_t/4, which keeps the
-* frequency and lowers the ring's noise against its current by a third. twice
-* was quieter still, but ran 6% slower at the same current and drifted 12% more
-* with temperature, which the drift margin at ss_hot could not absorb.
-* minimum length in the inverters because twice the minimum reaches only
+* each inverter is four pmos and two nmos fingers of 4.25 um, 17 and 8.5 um. written as one
+* 15 and one 7.5 um finger with single-finger junctions, the ring carried about 3.4 ff a node
+* that the drawn 3.75 um fingers with shared strips do not, and drawn so it ran 11 % (band 7,
+* 0.80 v) to 24 % (band 0, 0.30 v) faster at tt; every divide ratio then locked a band lower
+* at less current, and the ring's jitter rose from 9.3 to 19.3 ps at ff_cold. the 4.25 um
+* fingers put the band table back within 1 % at band 7 and 2.4 % at band 0 at tt, on more
+* gate area. minimum length in the inverters because twice the minimum reaches only
 * 1.6 ghz unstarved at ss_hot
-xps1 sp1 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xps2 sp2 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xps3 sp3 pst vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
-xns1 sn1 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xns2 sn2 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xns3 sn3 nsum vss vss sg13_lv_nmos w=24u l=0.26u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-xpi1 r1 r3 sp1 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xni1 r1 r3 sn1 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xpi2 r2 r1 sp2 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xni2 r2 r1 sn2 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
-xpi3 r3 r2 sp3 vdd sg13_lv_pmos w=15u l=0.13u as=5.1p ad=5.1p ps=30.68u pd=30.68u
-xni3 r3 r2 sn3 vss sg13_lv_nmos w=7.5u l=0.13u as=2.55p ad=2.55p ps=15.68u pd=15.68u
+xps1_1 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_2 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_3 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_4 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_5 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_6 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_7 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_8 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_9 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_10 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps1_11 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xps1_12 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xps2_1 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_2 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_3 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_4 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_5 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_6 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_7 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_8 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_9 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_10 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps2_11 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xps2_12 sp2 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xps3_1 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_2 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_3 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_4 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_5 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_6 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_7 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_8 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_9 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_10 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xps3_11 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xps3_12 sp3 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns1_1 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns1_2 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns1_3 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns1_4 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns1_5 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns1_6 sn1 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns2_1 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns2_2 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns2_3 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns2_4 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns2_5 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns2_6 sn2 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns3_1 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns3_2 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns3_3 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns3_4 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xns3_5 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xns3_6 sn3 nsum vss vss sg13_lv_nmos w=4u l=0.26u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xpi1_1 r1 r3 sp1 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi1_2 r1 r3 sp1 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi1_3 r1 r3 sp1 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xpi1_4 r1 r3 sp1 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni1_1 r1 r3 sn1 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni1_2 r1 r3 sn1 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xpi2_1 r2 r1 sp2 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi2_2 r2 r1 sp2 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi2_3 r2 r1 sp2 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xpi2_4 r2 r1 sp2 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni2_1 r2 r1 sn2 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni2_2 r2 r1 sn2 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xpi3_1 r3 r2 sp3 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi3_2 r3 r2 sp3 vdd sg13_lv_pmos w=4.25u l=0.13u as=0.8075p ad=0.8075p ps=4.63u pd=4.63u
+xpi3_3 r3 r2 sp3 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xpi3_4 r3 r2 sp3 vdd sg13_lv_pmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni3_1 r3 r2 sn3 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
+xni3_2 r3 r2 sn3 vss sg13_lv_nmos w=4.25u l=0.13u as=1.445p ad=0.8075p ps=9.18u pd=4.63u
 
 * level restorer
 xpo1 o1 r3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xno1 o1 r3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpo2 vco_out o1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xno2 vco_out o1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpo2_1 vco_out o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xpo2_2 vco_out o1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xno2_1 vco_out o1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xno2_2 vco_out o1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 
 * wire estimates
 * 0.1 ff per um of route: minimum-width metal1 or metal2 over field takes about 0.085 ff/um

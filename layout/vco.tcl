@@ -355,8 +355,8 @@ foreach k {1 3 2} {
     lappend ringtaps $x
     set x [expr {$x + 0.66}]
     set right [put E xps$k sg13_lv_pmos $x w 4 l 0.26 nf 12 topc 1 botc 0 conn_gates 1]
-    put D xpi$k sg13_lv_pmos $x w 3.75 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 diffcov 50
-    put B xni$k sg13_lv_nmos $x w 3.75 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 diffcov 50
+    put D xpi$k sg13_lv_pmos $x w 4.25 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 diffcov 50
+    put B xni$k sg13_lv_nmos $x w 4.25 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 diffcov 50
     put A xns$k sg13_lv_nmos $x w 4 l 0.26 nf 6 topc 0 botc 1 conn_gates 1
     align xpi$k xps$k
     lassign [geometry xps$k] x0 p

@@ -147,11 +147,47 @@ def test_white_and_flicker_known_answers():
 
 
 def test_read_noise_of_a_recorded_ring_run():
-    column = jitter_budget.device_column("xns1")
+    # recorded while xns1 was one device in ip/vco.sp, before it was written in its drawn fingers
+    column = "onoise_n.xvco.xns1.nsg13_lv_nmos"
     found = jitter.read_noise(CASES / "jitter_ring_noise_tt", [column, "onoise_spectrum"])
     f, density = found[column]
     assert f[0] == near(1e3) and f.size == 11
     assert np.all(density <= found["onoise_spectrum"][1] * (1 + 1e-9))
+
+
+def test_ring_device_fingers_are_those_of_the_schematic():
+    text = (ROOT / "ip/vco.sp").read_text()
+    for device, fingers in jitter_budget.RING_DEVICES.items():
+        found = re.findall(r"^%s_(\d+) " % device, text, re.M)
+        assert sorted(map(int, found)) == list(range(1, fingers + 1)), device
+        assert re.search(r"^%s " % device, text, re.M) is None
+    assert jitter_budget.device_columns("xni1") == [
+        "onoise_n.xvco.xni1_1.nsg13_lv_nmos", "onoise_n.xvco.xni1_2.nsg13_lv_nmos"]
+
+
+def test_device_density_adds_fingers_in_power():
+    f = np.array([1e3, 1e4])
+    columns = jitter_budget.device_columns("xni1")
+    found = {columns[0]: (f, np.array([3.0, 6.0])), columns[1]: (f, np.array([4.0, 8.0]))}
+    frequency, density = jitter_budget.device_density(found, "xni1")
+    assert frequency is f
+    assert density == near([5.0, 10.0])
+    found[columns[1]] = (f * 2, np.array([4.0, 8.0]))
+    with pytest.raises(MeasureError, match="other frequencies"):
+        jitter_budget.device_density(found, "xni1")
+
+
+def test_device_shares_add_a_device_s_fingers():
+    log = "\n".join([
+        "onoise_n.xvco.xnd_1.nsg13_lv_nmos = 3.0e-08",
+        "onoise_n.xvco.xnd_2.nsg13_lv_nmos = 4.0e-08",
+        "onoise_n.xvco.xnd_2.nsg13_lv_nmos_flicker = 3.9e-08",
+        "onoise_n.xvco.xpp.nsg13_lv_pmos = 5.0e-08",
+        "onoise_n.xbias.xq1.nsg13_lv_nmos = 1.0e-08",
+    ])
+    ranked = jitter_budget.device_shares(log)
+    assert [name for name, _ in ranked] == ["xvco.xnd", "xvco.xpp", "xbias.xq1"]
+    assert ranked[0][1] == near(25 / 51) and ranked[1][1] == near(25 / 51)
 
 
 def test_read_noise_fails_on_garbled_missing_or_short_files(tmp_path):

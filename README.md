@@ -122,8 +122,9 @@ logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages if they are missing, runs the loop bench at tt (the preset band's tuning run, the fit decks with the charge transfer at the lock vctrl, the open-loop start runs and the closed transistor runs), shows the progress of its transistor runs while they go and prints its lock figure; it names its logs before it starts |
-| `make layout` | draws the charge pump with Magic from `layout/cp.tcl` into `build/layout/cp.gds` (`doc/layout.rst`) |
-| `make extracted` | draws the pump, extracts it and merges its parallel fingers into `build/layout/cp_merged.spice`, the netlist that the loop configuration simulates |
+| `make layout` | draws the charge pump and the oscillator with Magic from `layout/cp.tcl` and `layout/vco.tcl` into `build/layout/cp.gds` and `build/layout/vco.gds` (`doc/layout.rst`) |
+| `make extracted` | draws the pump and the oscillator, extracts them with `signoff extract` and writes each as the project's benches read it, every MOS with `pre_layout=1` and the fingers of long devices merged (`layout/merge_fingers.py`): `build/layout/cp_merged.spice`, the pump that the loop configuration simulates, and `build/layout/vco_merged.spice` |
+| `make vco-readings` | runs the oscillator alone at band 7, 0.80 V and band 0, 0.30 V at tt, ss_hot and ff_cold from its schematic, from its extraction read with `pre_layout=1` and from the sign-off command's extraction read with `pre_layout=0`, outside CI; table in `build/readings/table.rst` (`doc/layout.rst`) |
 | `make test` | runs the measurement tests, draws the pump, runs `signoff run` on `signoff/cp.toml` and then on `signoff/sibpll.toml`, prints the pending list, and ends with the whole run's wall time and CPU time (user and system of every child); the benches' ngspice runs share one slot a core (datasheet, "Runs and cores") |
 | `make standin REAL=lpf,bias,cp` | runs the closed loop with behavioural stand-ins for the blocks not named (development only) |
 | `make plots` | redraws the tuning curves and the lock transient in `doc/img` from the loop bench's runs of the last `make test` (or the folder of bench loop named by `RUN=`, holding its three corners), and the layout plot from a fresh `make layout` |
