@@ -34,9 +34,10 @@ REFERENCE_PROBE = 5e-9
 EARLIEST_REFERENCE = 5e-9
 
 # The preset band of the corner's own N is the one that band search keeps there on the
-# oscillator bench's eight-band table (blocks.oscillator through each corner's netlist on commit
-# 359560a: band 3 at 0.569 V for N 18 at tt, band 6 at 0.591 V for N 20 at ss_hot, band 1 at
-# 0.601 V for N 16 at ff_cold). The bench tunes that band alone, so it cannot see the search
+# oscillator bench's eight-band table (the model bench through each corner's netlist, signoff sim
+# outside CI, on the oscillator as drawn with 4.25 um ring fingers, commit e088c64: band 3 at
+# 0.567 V for N 18 at tt, band 6 at 0.583 V for N 20 at ss_hot, band 1 at 0.604 V for N 16 at
+# ff_cold). The bench tunes that band alone, so it cannot see the search
 # move to another band. It fails instead when the band does not run at N times the reference at
 # least one grid step (50 mV) inside the window. The lock run at tt moves vctrl by up to 26 mV
 # from its start, so the closed runs stay on the band's table.

@@ -45,8 +45,9 @@ destroy all
 
 * band 7 with vctrl at 0.80 v, then band 0 with vctrl at 0.30 v; 5 ps steps read a 1.5 ghz
 * ring about 0.04 % low with trap, and every whole period from 14 to 30 ns is averaged, the
-* first edge after 14 ns left out as in the band table
-set failed = 0
+* first edge after 14 ns left out as in the band table. A case without a whole period at
+* vco_out prints no figure but its error line with the swing of r1, and the other case still
+* prints its own (tools/vco_readings.py takes either)
 foreach case 7 0
   if $case = 7
     alter vb0 dc = $vsup
@@ -61,11 +62,22 @@ foreach case 7 0
   end
   tran 5p 30n 0 5p
   let vth = 0.5*$vsup
+  * the edges are looked for only where vco_out swings rail to rail in both halves of the
+  * window (a period under 4 ns, 0.25 ghz and up), so that no measure fails and the sign-off
+  * command keeps the other case's figure
+  meas tran olo min v(vco_out) from=14n to=30n
+  meas tran ohi max v(vco_out) from=14n to=30n
+  meas tran alo min v(vco_out) from=14n to=22n
+  meas tran ahi max v(vco_out) from=14n to=22n
+  meas tran blo min v(vco_out) from=22n to=30n
+  meas tran bhi max v(vco_out) from=22n to=30n
   let t2 = -1
   let t3 = -1
   let tb = -1
-  meas tran t2 when v(vco_out)=$&vth rise=2 td=14n
-  meas tran t3 when v(vco_out)=$&vth rise=3 td=14n
+  if ahi - alo > 0.8*$vsup & bhi - blo > 0.8*$vsup
+    meas tran t2 when v(vco_out)=$&vth rise=2 td=14n
+    meas tran t3 when v(vco_out)=$&vth rise=3 td=14n
+  end
   if t2 > 0 & t3 > t2
     let periods = floor((30n - t2)/(t3 - t2) - 0.5)
     let last = periods + 2
@@ -77,13 +89,9 @@ foreach case 7 0
   else
     meas tran r1lo min v(xvco.r1) from=14n to=30n
     meas tran r1hi max v(xvco.r1) from=14n to=30n
-    echo vco_reading_error band $case has no whole period at vco_out after 14 ns, r1 from $&r1lo to $&r1hi v
-    set failed = 1
+    echo vco_reading_error band $case has no whole period at vco_out after 14 ns, vco_out from $&olo to $&ohi v, r1 from $&r1lo to $&r1hi v
   end
   destroy all
-end
-if $failed > 0
-  quit 1
 end
 .endc
 .end

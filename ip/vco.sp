@@ -171,13 +171,13 @@ xrl ncg pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68
 
 * ring, starved at 3/8 of i_t on both sides
 * each inverter is four pmos and two nmos fingers of 4.25 um, 17 and 8.5 um. written as one
-* 15 and one 7.5 um finger with single-finger junctions, the ring carried about 3.4 ff a node
-* that the drawn 3.75 um fingers with shared strips do not, and drawn so it ran 11 % (band 7,
-* 0.80 v) to 24 % (band 0, 0.30 v) faster at tt; every divide ratio then locked a band lower
-* at less current, and the ring's jitter rose from 9.3 to 19.3 ps at ff_cold. the 4.25 um
-* fingers put the band table back within 1 % at band 7 and 2.4 % at band 0 at tt, on more
-* gate area. minimum length in the inverters because twice the minimum reaches only
-* 1.6 ghz unstarved at ss_hot
+* 15 and one 7.5 um finger with single-finger junctions, the ring carried 2.25 and 1.1 um2
+* more drain junction a node than the drawn 3.75 um fingers on shared strips; written as
+* drawn it ran 11 % (band 7, 0.80 v) to 24 % (band 0, 0.30 v) faster at tt, every divide
+* ratio locked a band lower at less current, and the ring's jitter rose from 9.3 to 19.3 ps
+* at ff_cold. the 4.25 um fingers put the band table back within 1 % at band 7 and 2.4 % at
+* band 0 at tt, on more gate area. minimum length in the inverters because twice the minimum
+* reaches only 1.6 ghz unstarved at ss_hot
 xps1_1 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
 xps1_2 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
 xps1_3 sp1 pst vdd vdd sg13_lv_pmos w=4u l=0.26u as=0.76p ad=0.76p ps=4.38u pd=4.38u
