@@ -460,8 +460,14 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
      - Every extracted MOS that a bench of the loop reads carries ``pre_layout=1``, fingers are
        merged only on long devices, the oscillator's schematic is written in its drawn fingers,
        and the command's own figures on a drawn block are quoted as read with ``pre_layout=0``.
-     - Not built yet. The pump is still read with the command's ``pre_layout=0``; row
-       ``vco-drawn`` of ``signoff/pending`` holds the drawn oscillator out of CI.
+     - ``layout/merge_fingers.py`` writes ``pre_layout=1`` on every MOS of the netlists the
+       project's benches read and merges fingers only from 1 µm (nmos) and 0.5 µm (pmos), with
+       ``tests/test_merge_fingers.py``; the loop configuration's benches read the pump that way
+       in CI. ``ip/vco.sp`` is written in its drawn fingers (``tests/test_jitter.py`` checks the
+       ring's). ``make vco-readings`` prints band 7 at 0.80 V and band 0 at 0.30 V at three
+       corners for the schematic and both readings of the extraction (``doc/layout.rst``,
+       Oscillator readings), outside CI. The drawn oscillator is not yet in the loop or in CI
+       (row ``vco-drawn`` of ``signoff/pending``).
    * - L2
      - Bias start misses its 2 µs row for supply ramps of 5 and 10 µs: 3.05 and 4.61 µs at tt,
        1.52 and 5.32 µs at ss_hot, 3.59 and 2.89 µs at ff_cold. The pulse that shorts the vref

@@ -1836,3 +1836,37 @@ held both slots through its closed runs while the model bench at ff_cold waited,
 bench reached its 30-minute limit. Every row of the model bench at ff_cold then had no value.
 The model bench's limit is now 90 minutes, as the loop bench's. That change has not been run on
 two cores.
+
+Oscillator written as drawn ran fast and locked a band lower
+------------------------------------------------------------
+
+``ip/vco.sp`` wrote each ring inverter as one 15 µm pmos and one 7.5 µm nmos finger with
+single-finger junctions (5.1 and 2.55 µm² of drain area), while ``layout/vco.tcl`` draws them in
+3.75 µm fingers on shared strips (2.85 and 1.425 µm²). Written as drawn (commit 465792c with
+``ip/vco.sp`` so rewritten, bench ``vco_reading`` through ``signoff sim --schematic`` at tt),
+band 7 at 0.80 V moved from 1.309 to 1.455 GHz and band 0 at 0.30 V from 0.472 to 0.586 GHz.
+Every divide ratio then locked a band lower, at less ring current, and the model bench
+(``signoff sim signoff/sibpll.toml model`` on that schematic, outside CI) printed jitter at
+17.08, 15.76 and 20.80 ps (tt, ss_hot, ff_cold) against 15, the ring's part at ff_cold rising
+from 9.30 ps (band 1) to 19.26 ps (band 0), with drift at −5.6 mV at ss_hot. The old schematic's
+extra junction capacitance had been holding the ring's current up at each frequency. Fixed: the
+ring's fingers are 4.25 µm in the layout and the schematic (17 and 8.5 µm an inverter), which
+puts band 7 at 1.300 GHz and band 0 at 0.483 GHz at tt, within 1 % and 2.4 % of the old table,
+on more gate area; the same model bench on the 4.25 µm ring printed jitter at 13.51 ps (tt) and
+14.06 ps (ss_hot) and drift at 55.3 and 17.7 mV. Widths of 4, 4.5, 5 and 6 µm were read in the
+same deck at tt (1.374, 1.232, 1.113 and 0.928 GHz at band 7): 4.5 µm and wider would leave band 7
+near or under 1.0 GHz at ss_hot.
+
+DC sweep stopped at ff_cold
+---------------------------
+
+With the 4.25 µm ring, ``benches/cp_ratio.sp`` at ff_cold (model bench, ``signoff sim`` outside
+CI) stopped part way through its nested sweep of 264 points: from one point to the next at
+band 4, Newton's default 100 iterations ran out, dynamic and true gmin stepping and source
+stepping failed, and the transient operating point that ngspice tried last failed too. The bias
+block's bandgap core and latch and the ring together leave the sweep's operating points close
+to where Newton stalls. Fixed: the DC sweep decks that hold the bias and the oscillator
+(``cp_ratio``, ``pump_ratio``, ``pump``) give Newton 500 iterations a point
+(``.options itl1=500 itl2=500``); the deck then ran all 264 points with no gmin stepping at all.
+The 21 pF nmos-gate filter of "Attempts on the way to the ready detector and the larger filter"
+broke the same sweep at the same corner; it has not been run again with the new limit.

@@ -133,17 +133,99 @@ SIGNOFF PASS with no DRC error, an LVS match and ``mismatch_pct`` at 5.10 % (tt)
 (ss_hot) and 4.77 % (ff_cold) on the extracted netlist. These are DC sweeps, so the switch
 drivers do not move them.
 
-The loop configuration ``signoff/sibpll.toml`` gives the pump its ``layout`` key, so every
+The loop configuration ``signoff/sibpll.toml`` names the pump's ``extracted`` netlist, so every
 bench there simulates the extracted pump and the other blocks from their schematics. Magic
-extracts every finger as its own device, 144 MOS against the schematic's 71, and the loop's CPU
-grows with the device count. ``make extracted`` therefore runs ``signoff extract`` on the
-pump and ``layout/merge_fingers.py``, which merges fingers that share model, gate, bulk, length,
-width and both diffusion nets into one device with ``ng`` fingers and adds up their junction
-areas and perimeters on the side each belongs to. Dummies with every terminal on one rail are
-left out, since they carry no current and no charge. Every wiring capacitor is kept. The loop
-configuration names the result as the pump's ``extracted`` netlist: 73 MOS (the schematic's 71
-and the amplifier's two groups of dummy fingers), the rppd and the cap_cmim. The whole layout
-carries 458.7 fF of wiring capacitance.
+extracts every finger as its own device, 144 MOS against the schematic's 71. ``make
+extracted`` runs ``signoff extract`` on the pump and ``layout/merge_fingers.py``, which reads
+the extraction as the kit's models intend (next section): every MOS with ``pre_layout=1``, and
+fingers that share model, gate, bulk, length, width and both diffusion nets merged into one
+device with ``ng`` fingers only from 1 µm (nmos) and 0.5 µm (pmos) of length, with their
+junction areas and perimeters added on the side each belongs to. Dummies with every terminal on
+one rail are left out, since they carry no current and no charge. Every wiring capacitor is
+kept. The result, ``build/layout/cp_merged.spice``, holds 89 MOS (15 of them merged), the rppd
+and the cap_cmim; the whole layout carries 458.7 fF of wiring capacitance. Before the merge rule
+it held 73 MOS, the short fingers merged too.
+
+Reading an extraction
+---------------------
+
+The kit's MOS models carry an instance switch ``pre_layout``. At 1, its default, the model holds
+the gate's fringe to its source and drain contacts; at 0 it takes 9 nm off the overlap length
+and 20 to 30 nm off the charge length, for an extractor to supply. The sign-off command writes
+``pre_layout=0`` on every MOS it extracts, and Magic supplies no such fringe: it finds 0.58 fF
+between a ring node and the diffusions of the stage that node drives, where the switch removes
+about 7 fF. ``layout/merge_fingers.py`` therefore writes ``pre_layout=1`` on every MOS of the
+netlists that the project's benches simulate (``build/layout/cp_merged.spice`` and
+``build/layout/vco_merged.spice``). The drawn blocks' own configurations, ``signoff/cp.toml`` and
+``signoff/vco.toml``, are run as the command writes them, with ``pre_layout=0``.
+
+The same model divides a device's outer gate fringe by its ``ng`` (``cfrw = 2e-16/ng`` for the
+nmos and ``1e-16/ng`` for the pmos), so a device written with ``ng`` holds less gate capacitance
+than the same fingers written as separate devices, which is how Magic extracts them. The gate
+capacitance of four 4 µm fingers, written once as ``ng=4`` and once as four devices (tt, 27 °C,
+0.6 V of gate drive, ``tools/gate_fringe.py`` on commit 465792c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (µm)
+     - nmos ng=4 / apart (fF)
+     - nmos whole fringe
+     - pmos ng=4 / apart (fF)
+     - pmos whole fringe
+   * - 0.13
+     - 24.21 / 29.00
+     - 22.0 %
+     - 22.80 / 25.21
+     - 12.7 %
+   * - 0.26
+     - 48.31 / 53.10
+     - 12.0 %
+     - 48.54 / 50.94
+     - 6.3 %
+   * - 0.5
+     - 92.94 / 97.73
+     - 6.5 %
+     - 93.54 / 95.95
+     - 3.4 %
+   * - 1
+     - 186.16 / 190.95
+     - 3.3 %
+     - 185.80 / 188.21
+     - 1.7 %
+   * - 5
+     - 936.35 / 941.13
+     - 0.7 %
+     - 919.84 / 922.25
+     - 0.4 %
+
+"Whole fringe" is the share of the gate that many fingers in ``ng`` form drop, four thirds of
+what ``ng=4`` drops. The rule: fingers are merged from 1 µm (nmos) and 0.5 µm (pmos), where the
+whole fringe is at most 3.4 % of the gate, and never below, so no ring device, no
+minimum-length switch and no short mirror is written with ``ng``. ``ip/vco.sp`` follows the same
+rule.
+
+Reading the pump with ``pre_layout=1`` moved these rows of ``signoff/sibpll.toml`` (``make
+test`` in a fresh clone of commit 465792c against that of commit b509a1f, tt / ss_hot /
+ff_cold; every other row printed the same figures):
+
+- bandwidth, lowest to highest: 2.036 to 2.256, 1.706 to 2.018 and 2.468 to 2.625 MHz became
+  2.098 to 2.277, 1.711 to 2.031 and 2.549 to 2.731 MHz; phase margin 60.74, 60.90 and
+  60.16° became 60.65, 60.80 and 60.02°;
+- jitter 12.68, 12.95 and 11.99 ps became 12.56, 12.94 and 11.82 ps;
+- pfd_gain_low 0.7873, 0.8325 and 0.7194 became 0.7617, 0.8233 and 0.6772, and pfd_gain_high
+  1.121, 1.082 and 1.339 became 1.179, 1.082 and 1.422 (both pending before and after);
+- lock_corners 4.066, 11.41 and 4.21 ppm became 1.216, 11.86 and 1.745 ppm; spur −69.91,
+  −79.74 and −76.45 dBc became −67.12, −82.61 and −81.15 dBc; strike_period 6.688, 3.793 and
+  9.254 % became 6.565, 3.757 and 9.208 %;
+- agree_phase 3.268, 4.895 and 2.035 % became 3.498, 4.958 and 2.299 %, agree_frequency 9.376,
+  10.89 and 3.377 % became 9.294, 10.82 and 4.021 %;
+- power at tt 3.098 became 3.103 mW;
+- pump_match over the ten mismatch samples at tt, 5.035 to 6.901 %, became 5.125 to 7.199 %: the
+  short fingers now sampled apart are more devices, each with its own mismatch draw.
+
+The pump's DC rows (pump_match_corners, pump_tail_share) and its own configuration's cp_match
+printed the same figures.
 
 The planted fault ``tests/faults/cp_drain_drop.patch`` repeats one drain in the loop that wires
 the NMOS array, which leaves the second drain finger of every unit unconnected. LVS of the
@@ -159,7 +241,8 @@ layout`` writes ``build/layout/vco.gds`` beside the pump's.
 
 .. image:: img/vco_layout.png
 
-The block is 109.5 µm by 72.0 µm (7893 µm²). From the bottom, its rows are a substrate strip,
+The block is 109.5 µm by 72.8 µm (7975 µm², with the ring's 4.25 µm fingers; 7893 µm² with the
+first 3.75 µm ones). From the bottom, its rows are a substrate strip,
 the starving and nsum nmos, the inverter and amplifier nmos, the pmos of the inverters and
 switches, the starving and converter pmos, and four rows of band mirrors under a well strip.
 Each ring stage is a column with its starving pmos above and its starving nmos below the
@@ -167,13 +250,13 @@ inverter, so sp and sn are short straps. The stages are placed in the order 1, 3
 restorer beside stage 1, and r1, r2 and r3 each run 18.1 µm of channel. The mirror arrays are
 common-gate rows with a dummy at both ends: xnd and xnp alternate about xcp, the converter pair
 is interleaved, and the band mirrors' 5.05 µm fingers repeat 2 b 1 2 0 2 1 b 2 in each row.
-Several devices are drawn with more fingers than the schematic writes, at the same total width:
-the ring inverters in 3.75 µm fingers, xpd and xpc in twelve, xsw1 and xdp1 in four, xsw2 and
-xdp2 in eight.
+``ip/vco.sp`` writes every device in its drawn fingers with the junction areas the extraction
+gives each finger, the short ones as separate devices (204 MOS; Reading an extraction).
 
 The layout passes the kit's DRC deck with no error and matches ``ip/vco.sp`` without its wire
-estimates in LVS (54 devices, 10 ports). That check, and the extraction below, were run through
-a scratch configuration outside CI, because LVS refuses the schematic's estimate capacitors,
+estimates in LVS (``signoff run signoff/vco.toml --only lvs,drc`` on a copy without the
+estimates, on the working tree of commit bea682e). That check, and the extraction below, were
+run outside CI, because LVS refuses the schematic's estimate capacitors,
 which stay until the loop benches take the extracted oscillator. ``signoff/vco.toml`` holds the
 oscillator's own row, its bench ``vco`` and the planted fault
 ``tests/faults/vco_ring_via.patch``, whose ring risers stop above the nmos row so that each
@@ -222,8 +305,60 @@ coupling from the inverters' own strips to sp and sn. On nsum, pst and gp most o
 the mirror arrays' own strips and gate bars. vco_out is lower than its estimate because the wire
 to its loads belongs to the level above.
 
-With this extraction band 7 at vctrl 0.80 V runs at 1.994 GHz (tt), 1.651 GHz (ss_hot) and
-2.491 GHz (ff_cold) in bench ``vco`` (``signoff sim`` of a scratch configuration on the
-extracted netlist, outside CI), faster than the schematic, for the reason given in
-``doc/failures.rst`` (Drawn ring faster than its schematic). The bands are not yet re-centred on
-the extracted ring.
+The ring's fingers are now 4.25 µm (``doc/failures.rst``, Oscillator written as drawn ran fast
+and locked a band lower); the capacitances above were extracted with the 3.75 µm fingers.
+
+Oscillator readings
+-------------------
+
+``make vco-readings`` (``tools/vco_readings.py``) runs bench ``vco_reading`` of
+``benches/vco_readings.toml`` through ``signoff sim``: the oscillator alone, its unit current from
+the bias block, vco_out loaded by the output buffer and the prescaler and icp_ref by the pump's
+reference mirror, at band 7 with vctrl at 0.80 V and at band 0 with vctrl at 0.30 V, every whole
+period from 14 to 30 ns. It reads three netlists of the same oscillator and checks that each
+run's netlist is the one named: the schematic ``ip/vco.sp`` with its wire estimates, the
+extraction as the project's benches read it (``build/layout/vco_merged.spice``, every MOS with
+``pre_layout=1``, 204 MOS), and the sign-off command's own extraction of the drawing (every MOS
+with ``pre_layout=0``, 312 MOS with the dummies). On commit bea682e (GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - tt, band 7
+     - ss_hot, band 7
+     - ff_cold, band 7
+     - tt, band 0
+     - ss_hot, band 0
+     - ff_cold, band 0
+   * - schematic
+     - 1.2996
+     - 1.1280
+     - 1.4908
+     - 0.4835
+     - 0.4539
+     - 0.5191
+   * - extraction, ``pre_layout=1`` (the project's)
+     - 1.2755
+     - 1.0939
+     - 1.4931
+     - 0.5180
+     - 0.4687
+     - 0.6004
+   * - extraction, ``pre_layout=0`` (the command's)
+     - 1.7897
+     - 1.4993
+     - 2.1837
+     - none
+     - 0.7321
+     - none
+
+Read as the kit's models intend, the extraction runs band 7 within 3 % of its schematic at every
+corner (−1.9, −3.0 and +0.2 %) and band 0 3 to 16 % faster (+7.1, +3.3 and +15.7 %), the
+wiring that the schematic's estimates leave out (sp and sn carry 13.4 and 6.9 fF extracted
+against estimates of 2 and 1.5 fF), which weighs most where the ring is most starved. Read as
+the command writes it, band 7 runs 1.40, 1.37 and 1.46 times the project's reading, and at band 0
+the ring gives vco_out no steady edges at tt and ff_cold: at tt r1 swings from 0.43 to 0.88 V
+and vco_out stops after its first edges, at ff_cold the ring stands still at 0.718 V. The
+bands stay centred on the schematic until the loop takes the extraction; band 7 at 0.80 V of the
+project's reading at ss_hot, 1.094 GHz, leaves 9 % above 1.0 GHz at that corner.

@@ -167,11 +167,14 @@ last line is SIGNOFF PASS is signed off. Two configurations are run:
 | `signoff/cp.toml` | analog | the drawn charge pump alone: DRC in the kit's deck, LVS against `ip/cp.sp`, and row cp_match on the extracted netlist |
 | `signoff/sibpll.toml` | models | every other row, with the extracted pump and the other blocks from their schematics |
 
-The drawn pump's extracted netlist is read as the sign-off command writes it, with the kit's
-`pre_layout=0` on every MOS, which leaves the gate's fringe to its contacts to an extractor that
-does not supply it. The drawn oscillator reads about 40 % fast that way (band 7 at vctrl 0.80 V at
-1.994 GHz at tt against 1.428 GHz with `pre_layout=1`), and it is not yet in CI
-(`doc/failures.rst`, Drawn ring faster than its schematic).
+The loop configuration's benches read the drawn pump's extraction with the kit's
+`pre_layout=1` on every MOS (`make extracted`, `layout/merge_fingers.py`), since the command's
+`pre_layout=0` leaves the gate's fringe to its contacts to an extractor, and Magic does not
+supply it. The command's own figures on a drawn block, the rows of `signoff/cp.toml` and of
+`signoff/vco.toml`, are read with `pre_layout=0`. That moves the drawn ring far: band 7 at vctrl
+0.80 V runs 1.40, 1.37 and 1.46 times as fast as with `pre_layout=1` (1.790 against 1.276 GHz at
+tt), and band 0 at 0.30 V gives no steady output at tt and ff_cold (`make vco-readings` on commit
+bea682e, `doc/layout.rst`, Oscillator readings). The drawn oscillator is not yet in CI.
 
 Design points that miss the project's own targets stand on the pending list `signoff/pending`,
 each with its reason, and `make test` prints that list.
