@@ -30,7 +30,7 @@ START_WINDOW = (25e-9, START_STOP)
 START_OFFSET_V = -0.01
 REFERENCE_PROBE = 5e-9
 
-# no reference edge before the divider reset (2 ns) and the ring's start (3 ns) are over
+# no reference edge before the divider reset (released at 0.5 ns) and the ring's start are over
 EARLIEST_REFERENCE = 5e-9
 
 # The preset band of the corner's own N is the one that band search keeps there on the

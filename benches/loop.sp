@@ -29,9 +29,13 @@ vswallow2 swallow2_src 0 {swallow2*vdd}
 vcp_en cp_en_src 0 {cp_on*vdd}
 vpreset preset_src 0 0
 
-* divider reset released at 2 ns through 1 kohm, like the static controls
+* divider reset released at 0.5 ns through 1 kohm, like the static controls, before the ring's
+* first edge (1.1 ns at tt) and the prescaler's first (2.1 ns). Released at 2 ns, it raced the
+* prescaler's first edge: with the oscillator written in its drawn fingers, the two start runs at
+* tt, 10 mV apart in vctrl, saw pre_out rise at 2.10 and 2.12 ns, the counter took that edge in
+* one run and not in the other, and their first divided edges fell 5.5 ns apart
 rdiv_rst div_rst div_rst_src 1k
-vdiv_rst div_rst_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+vdiv_rst div_rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 
 * output gate open, as lock leaves it
 xtie_clk_en clk_en vdd_bench 0 sg13g2_tiehi

@@ -33,8 +33,9 @@ pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing
 at ss_hot, where the ring follows the supply by itself. The plots were drawn from the same run,
 except the layout plots, which `make layout` draws.
 
-In every transistor bench the charge pump is its extracted layout (capacitance only, parallel
-fingers merged) and the other blocks are their schematics. Rows whose source is the model are
+In every transistor bench the charge pump is its extracted layout (capacitance only, every MOS
+read with `pre_layout=1`, the fingers of long devices merged) and the other blocks are their
+schematics, the oscillator's written in its drawn fingers. Rows whose source is the model are
 the fitted loop model's, on block tables simulated at that corner, with the PFD and pump
 delivering the charge that `benches/pfd_gain.sp` measures at that corner. The lock rows come from
 a transistor lock run that starts from the preset band and swallow value, vctrl from two short
