@@ -1870,3 +1870,18 @@ to where Newton stalls. Fixed: the DC sweep decks that hold the bias and the osc
 (``.options itl1=500 itl2=500``); the deck then ran all 264 points with no gmin stepping at all.
 The 21 pF nmos-gate filter of "Attempts on the way to the ready detector and the larger filter"
 broke the same sweep at the same corner; it has not been run again with the new limit.
+
+Divider reset raced the prescaler's first edge
+----------------------------------------------
+
+With the oscillator written in its drawn fingers, the loop bench at tt (fresh-clone ``.ci/run``
+of commit 7c82dde) stopped at its start runs: "divided edge 0 differs by over 1 ns between
+them". The two open-loop runs, at 0.5671 and 0.5571 V, ran their rings edge for edge, but the
+divider reset was released at 2 ns through 1 kΩ, and the prescaler's first pre_out edge came at
+2.10 ns in one run and 2.12 ns in the other. The counter took that edge in the second run and
+not in the first, and the first divided edges fell 16.70 and 11.20 ns. Which edge the counter
+takes at a release is a race, and the bench had only been clear of it by where the ring's
+edges happened to fall. Fixed: the bench releases the divider reset at 0.5 ns, before the ring's
+first edge (1.1 ns at tt) and well before the prescaler's; the two start runs then put the first
+divided edges at 2.30 and 2.32 ns (the same decks at tt outside CI). The reference edges still
+come no earlier than 5 ns.

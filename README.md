@@ -26,12 +26,14 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 ## Results
 
 Every figure below is from one run of `.ci/run` (which calls `make test`) in a fresh clone of
-commit b509a1f (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
-configuration ended SIGNOFF PASS and the loop's SIGNOFF OPEN, with every specification row met and
-the four planted faults caught. The project's own rows that miss stand with their attempts on the
-pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing and drift_supply
-at ss_hot, where the ring follows the supply by itself. The plots were drawn from the same run,
-except the layout plots, which `make layout` draws.
+commit 98fd83a (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
+configuration ended SIGNOFF PASS. The loop's ended SIGNOFF FAIL on one item: the planted fault
+copy_one_finger could not be applied, since its patch still named the copy's one-line form that
+`ip/vco.sp` no longer holds; the patch has been written again for the fingers as drawn. Every
+specification row was met, and the project's own rows that miss stand with their attempts on the pending list:
+pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing and drift_supply at ss_hot,
+where the ring follows the supply by itself. The plots were drawn from the same run, except the
+layout plots, which `make layout` draws.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, every MOS
 read with `pre_layout=1`, the fingers of long devices merged) and the other blocks are their
@@ -53,58 +55,54 @@ judges the largest move of the band unit current. The table is written by `doc/r
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.4719 | 0.4398 | 0.5113 | 0.2887 GHz | model | block benches in ngspice on the schematics |
-| range_high | at least 1 GHz | 1.309 | 1.128 | 1.513 | 0.128 GHz | model | block benches in ngspice on the schematics |
-| band_overlap | at least 10 % | 63.01 | 63.55 | 61.97 | 51.97 % | model | block benches in ngspice on the schematics |
-| band_order | at least 2 % | 6.515 | 5.912 | 7.252 | 3.912 % | model | block benches in ngspice on the schematics |
-| divider_margin | at least 10 % | 113.7 | 148.4 | 79.51 | 69.51 % | model | block benches in ngspice on the schematics |
-| drift | at least 0 mV | 41.54 | 45.45 | 79.31 | 41.54 mV | model | model on the schematic band tables |
+| range_low | at most 0.8 GHz | 0.4831 | 0.4537 | 0.5187 | 0.2813 GHz | model | block benches in ngspice on the schematics |
+| range_high | at least 1 GHz | 1.299 | 1.127 | 1.49 | 0.127 GHz | model | block benches in ngspice on the schematics |
+| band_overlap | at least 10 % | 62.88 | 63.22 | 61.85 | 51.85 % | model | block benches in ngspice on the schematics |
+| band_order | at least 2 % | 6.352 | 5.762 | 7.136 | 3.762 % | model | block benches in ngspice on the schematics |
+| divider_margin | at least 10 % | 115.6 | 149.9 | 82.02 | 72.02 % | model | block benches in ngspice on the schematics |
+| drift | at least 0 mV | 55.3 | 17.68 | 96.09 | 17.68 mV | model | model on the schematic band tables |
 | bias_start | at most 2 us | 1.289 | 1.589 | 1.32 | 0.411 us | model | block benches in ngspice on the schematics |
 | cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
-| bandwidth | 1.5 to 3 MHz | 2.036 to 2.256 | 1.706 to 2.018 | 2.468 to 2.625 | 0.206 MHz | model | model |
-| phase_margin | at least 55 deg | 60.74 | 60.9 | 60.16 | 5.16 deg | model | model |
-| jitter | at most 15 ps | 12.68 | 12.95 | 11.99 | 2.05 ps | model | model, estimate from simulated noise sensitivities |
-| strike_recovery | at most 2 us | 0.07758 | 0.02632 | 0.0986 | 1.901 us | model | model |
-| strike_recovery_05 | at most 2 us | 0.1598 | 0.1585 | 0.1601 | 1.84 us (stretch) | model | model |
+| bandwidth | 1.5 to 3 MHz | 2.055 to 2.306 | 1.655 to 1.945 | 2.5 to 2.648 | 0.155 MHz | model | model |
+| phase_margin | at least 55 deg | 60.62 | 60.96 | 60.07 | 5.07 deg | model | model |
+| jitter | at most 15 ps | 13.51 | 14.06 | 13.66 | 0.94 ps | model | model, estimate from simulated noise sensitivities |
+| strike_recovery | at most 2 us | 0.07636 | 0.02632 | 0.0986 | 1.901 us | model | model |
+| strike_recovery_05 | at most 2 us | 0.1598 | 0.1586 | 0.16 | 1.84 us (stretch) | model | model |
 | strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
-| lol_detect | at most 6 us | 0.3424 | 1.99 | 0.2063 | 4.01 us | model | model with the logic |
-| lock_typical | at most 100 ppm | 4.066 | not judged | not judged | 95.93 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| lock_corners | at most 100 ppm | 4.066 | 11.41 | 4.21 | 88.59 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| spur | at most -35 dBc | -69.91 | -79.74 | -76.45 | 34.91 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| strike_period | at most 25 % | 6.688 | 3.793 | 9.254 | 15.75 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| power | at most 9 mW | 3.098 | not judged | not judged | 5.902 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| agree_phase | at most 20 % | 3.268 | 4.895 | 2.035 | 15.11 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
-| agree_frequency | at most 20 % | 9.376 | 10.89 | 3.377 | 9.11 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
-| pump_match | at most 10 % | 5.035 to 6.901 | not run | not run | 3.099 % | pump | ngspice, pump extracted |
-| pump_match_corners | at most 10 % | 5.184 | 6.393 | 7.063 | 2.937 % | pump | ngspice, pump extracted |
+| lol_detect | at most 6 us | 0.3663 | 2.21 | 0.2218 | 3.79 us | model | model with the logic |
+| lock_typical | at most 100 ppm | 9.522 | not judged | not judged | 90.48 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 9.522 | 12.23 | 4.474 | 87.77 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -71 | -83.26 | -71.7 | 36 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 6.489 | 3.701 | 8.787 | 16.21 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| power | at most 9 mW | 3.107 | not judged | not judged | 5.893 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| agree_phase | at most 20 % | 3.316 | 4.776 | 2.415 | 15.22 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
+| agree_frequency | at most 20 % | 7.345 | 10.3 | 3.366 | 9.7 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
+| pump_match | at most 10 % | 5.007 to 6.339 | not run | not run | 3.661 % | pump | ngspice, pump extracted |
+| pump_match_corners | at most 10 % | 5.184 | 6.394 | 7.064 | 2.936 % | pump | ngspice, pump extracted |
 | logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus |
 | flow_violations | at most 0 | 0 | not judged | not judged | 0 | flow | routed logic (OpenROAD) |
 | slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
 | slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
-| drift_reading | at most 0.1 % | 0.0286 | 0.02469 | 0.02708 | 0.0714 % | model | block benches in ngspice on the schematics |
-| supply_pushing | at most 0.3 GHz/V | 0.2878 | 0.4679 | 0.1435 | -0.1679 GHz/V | model | oscillator schematic in ngspice at three supplies |
-| drift_supply | at least 0 mV | 43.28 | -46.54 | 60.72 | -46.54 mV | model | model on the schematic band tables at three supplies |
-| pfd_gain_low | at least 0.85 | 0.7873 | 0.8325 | 0.7194 | -0.1306 | model | PFD schematic, pump extracted |
-| pfd_gain_high | at most 1.15 | 1.121 | 1.082 | 1.339 | -0.189 | model | PFD schematic, pump extracted |
-| pump_tail_share | 0.85 to 1.15 | 0.9402 to 1.038 | 0.9197 to 1.018 | 0.9563 to 1.074 | 0.06974 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
+| drift_reading | at most 0.1 % | 0.0257 | 0.04038 | 0.00879 | 0.05962 % | model | block benches in ngspice on the schematics |
+| supply_pushing | at most 0.3 GHz/V | 0.3557 | 0.5442 | 0.09658 | -0.2442 GHz/V | model | oscillator schematic in ngspice at three supplies |
+| drift_supply | at least 0 mV | 22.78 | -87.06 | 79.91 | -87.06 mV | model | model on the schematic band tables at three supplies |
+| pfd_gain_low | at least 0.85 | 0.7619 | 0.8236 | 0.6776 | -0.1724 | model | PFD schematic, pump extracted |
+| pfd_gain_high | at most 1.15 | 1.178 | 1.083 | 1.421 | -0.271 | model | PFD schematic, pump extracted |
+| pump_tail_share | 0.85 to 1.15 | 0.9402 to 1.038 | 0.9197 to 1.018 | 0.9562 to 1.074 | 0.06973 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
 | bias_strike | at most 5 % | 2.117 | 1.947 | 2.251 | 2.749 % | bias_strike | bias schematic alone, loaded as in the loop |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 19.4 minutes on 8 cores (1164 s of wall time and 134.5
+In that `.ci/run`, `make test` took 28.9 minutes on 8 cores (1732 s of wall time and 199.3
 minutes of CPU), with 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of
-3.0 µs. Right after it, on the same machine with nothing else running, `.ci/run` in a fresh clone
-of commit 359560a took 31.9 minutes of `make test` (1917 s and 220.8 minutes of CPU), so this
-commit takes 0.609 of that CPU (39 % less) and 0.607 of that wall time. Most of the saving is the
-loop bench's own block runs (the preset band and the transfer at its lock vctrl, in place of the
-eight-band table and three transfers) and the copy fault aimed at bench `pump_ratio` instead of
-the model bench (the faults took 52 s against 658 s); the benches' ngspice runs also share one
-slot a core. The same commit's `.ci/run` pinned to two cores took 78.5 minutes of `make test`
-(151.6 minutes of CPU), against 101.4 minutes for commit 359560a in an earlier run, but failed:
-the model bench at ff_cold reached its 30-minute limit while its runs waited behind the loop
-bench's for the two slots. Its limit is now 90 minutes, not yet run on two cores (row ci-two-core
-of `signoff/pending`). The datasheet
+3.0 µs. The oscillator written in its drawn fingers has 204 MOS against 54, and the model bench's
+decks with it took 1777 to 1977 s of CPU a corner against 1246 s at tt before (fresh-clone `make
+test` of commit 465792c, where the whole run took 151.9 minutes of CPU, with another run beside
+it); the loop bench's closed runs stayed near their earlier CPU (753 to 924 s a corner). On two cores
+the whole run has not been timed since commit b509a1f, which took 78.5 minutes of `make test`
+(151.6 minutes of CPU) and failed when the model bench at ff_cold reached its then 30-minute
+limit; that limit is now 90 minutes (row ci-two-core of `signoff/pending`). The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
 logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign and
