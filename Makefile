@@ -25,9 +25,10 @@ loop: deps extracted
 	kill $$follower 2>/dev/null; true
 	@grep -E "^loop tt" build/loop_tt.log | tr ',' '\n' | grep -E "lock_ppm|cpu_s" || { echo "loop: no lock figure"; exit 1; }
 
-# wall time and CPU of the whole run, every simulation included
+# wall time and CPU of the whole run, every simulation included. The unit tests, one core for
+# about a minute and a half, run beside the sign-off rather than ahead of it
 test: deps
-	@$(PYTHON) tools/timed.py $(MAKE) --no-print-directory pytest signoff
+	@$(PYTHON) tools/timed.py $(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

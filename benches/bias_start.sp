@@ -7,12 +7,12 @@ vramp5 vdd_ramp5 0 pwl(0 0 5u {vdd})
 vramp10 vdd_ramp10 0 pwl(0 0 10u {vdd})
 vramp20 vdd_ramp20 0 pwl(0 0 20u {vdd})
 vramp vdd_ramp 0 pwl(0 0 100u {vdd})
-xbias_step iunit_step iamp_step vmid_step vdd_step 0 bias
-xbias_ramp1 iunit_ramp1 iamp_ramp1 vmid_ramp1 vdd_ramp1 0 bias
-xbias_ramp5 iunit_ramp5 iamp_ramp5 vmid_ramp5 vdd_ramp5 0 bias
-xbias_ramp10 iunit_ramp10 iamp_ramp10 vmid_ramp10 vdd_ramp10 0 bias
-xbias_ramp20 iunit_ramp20 iamp_ramp20 vmid_ramp20 vdd_ramp20 0 bias
-xbias_ramp iunit_ramp iamp_ramp vmid_ramp vdd_ramp 0 bias
+xbias_step iunit_step iamp_step vmid_step vrf_step vdd_step 0 bias
+xbias_ramp1 iunit_ramp1 iamp_ramp1 vmid_ramp1 vrf_ramp1 vdd_ramp1 0 bias
+xbias_ramp5 iunit_ramp5 iamp_ramp5 vmid_ramp5 vrf_ramp5 vdd_ramp5 0 bias
+xbias_ramp10 iunit_ramp10 iamp_ramp10 vmid_ramp10 vrf_ramp10 vdd_ramp10 0 bias
+xbias_ramp20 iunit_ramp20 iamp_ramp20 vmid_ramp20 vrf_ramp20 vdd_ramp20 0 bias
+xbias_ramp iunit_ramp iamp_ramp vmid_ramp vrf_ramp vdd_ramp 0 bias
 
 * iamp consumers (vco amplifier tails, pump)
 xa1_step da_step iamp_step 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -5,14 +5,14 @@ xbufp pre prein vdd 0 sg13g2_buf_1
 xinvp preb pre vdd 0 sg13g2_inv_1
 
 * lumped load, 34 pF through about 1 kohm
-xbias1 iunit1 iamp1 vmid1 vdd 0 bias
+xbias1 iunit1 iamp1 vmid1 vrf1 vdd 0 bias
 xsn1 sw1 pre vmid1 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsp1 sw1 preb vmid1 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrs1 sw1 cf1 0 rppd w=1u l=3.4u
 xc1 cf1 0 cap_cmim w=150.6u l=150.6u
 
 * filter load, c2 at vctrl and c1 behind about 9.1 kohm
-xbias2 iunit2 iamp2 vmid2 vdd 0 bias
+xbias2 iunit2 iamp2 vmid2 vrf2 vdd 0 bias
 xsn2 sw2 pre vmid2 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xsp2 sw2 preb vmid2 vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xrs2 sw2 vctrl 0 rppd w=1u l=3.4u

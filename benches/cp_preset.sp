@@ -2,7 +2,7 @@ preset of vctrl to vmid from 0 v
 .options method=trap
 
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * pump held off with preset asserted
 ven enin 0 0

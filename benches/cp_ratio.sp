@@ -1,6 +1,6 @@
 pump currents over the oscillator's pump reference
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * the oscillator feeds the pump reference as in the loop
 xvco vctrl band0 band1 band2 iunit iamp nref vco_out vdd 0 vco

@@ -3,7 +3,7 @@ charge pump steps into the loop filter
 .param band=0 upon=0 dnon=0 vstart=0.55 upstep=1 dnstep=0 rforce=1m
 
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * oscillator on vctrl, the pump reference and its vctrl load
 vb0 in0 0 {vdd*(band - 2*floor(band/2))}

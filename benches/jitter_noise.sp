@@ -2,7 +2,7 @@ unit-current chain and pump noise at the lock point
 * the jitter budget writes the band bits and vctrl into the run folder
 .include jitter_noise_setup.spice
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * the oscillator feeds the pump reference as in the loop
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco

@@ -3,7 +3,7 @@ oscillator device noise into the first ring node at instants of the cycle
 * run folder
 .include jitter_ring_points.spice
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * vco_out loads as in the loop: the output buffer with its gate open into the clock tree

@@ -6,7 +6,7 @@ xlpf nf 0 lpf
 vf nf 0 dc 0.55 ac 1
 
 * control node without the filter: pump idle, oscillator input, band 3
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco nc b1 b1 0 iunit iamp icp_ref vco_out vdd 0 vco
 xcp 0 vdd 0 vdd icp_ref iamp vdd 0 vmid nc vdd 0 cp
 vc nc 0 dc 0.55 ac 1
@@ -14,7 +14,7 @@ vb1 b1 0 {vdd}
 
 * preset path: pump off, preset high, a test current into the control node.
 * the pump's reference is the nmos mirror of iamp from the preset bench.
-xbiasp iunitp iampp vmidp vdd 0 bias
+xbiasp iunitp iampp vmidp vrfp vdd 0 bias
 xcpp 0 vdd 0 vdd icp_refp iampp 0 vdd vmidp np vdd 0 cp
 xrefp icp_refp iampp 0 0 sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 ip 0 np dc 0 ac 1

@@ -58,7 +58,7 @@ cfdiv fdiv 0 17f $ rise of 66, 92 and 46 ps at tt, ss_hot and ff_cold, as fdiv i
 Xdut ref fdiv up upb dn dnb vdd_pfd 0 pfd
 
 * pump with its own bias, enabled, vctrl held
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * the oscillator's mirror gates on iunit and iamp, as in the loop. Unloaded, iunit leaves the
 * bias's vmid loop ringing at ff_cold, and vmid reaches vctrl through the open preset switch.

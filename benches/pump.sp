@@ -3,7 +3,7 @@ charge pump currents over the control window
 .param upon=1 dnon=0 band=0
 
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * oscillator on the pump output, so icp_ref follows vctrl and the band
 vb0 in0 0 {vdd*(band - 2*floor(band/2))}

@@ -1,6 +1,6 @@
 pump current against the oscillator tail current
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 
 * the oscillator feeds the pump reference as in the loop
 .param band=0

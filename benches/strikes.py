@@ -39,7 +39,7 @@ NODES = (
     Node("icp_ref", "xdut.icp_ref", "none"),
     Node("vco_tail", "xdut.xvco.nsum", "none"),
     Node("vco_starve_p", "xdut.xvco.pst", "none"),
-    Node("bias_vrf", "xdut.xbias.vrf", "none"),
+    Node("bias_vrf", "xdut.vrf", "none"),  # the bias brings vrf out as a port
     Node("bias_vref", "xdut.xbias.vref", "none"),
 )
 CHARGES = (0.05e-12, 0.1e-12, 0.2e-12, 0.3e-12, 0.5e-12)

@@ -3,7 +3,7 @@ oscillator bands at the calibration temperature and supply, and at moved tempera
 * the run folder; a case's supply feeds the oscillator, its bias and the band buffers
 .include vco_drift_bands.spice
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * band bits through kit buffers

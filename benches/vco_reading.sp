@@ -4,7 +4,7 @@ oscillator alone at the two ends of its range, for the readings of its netlists
 vsup vdd 0 {vdd}
 
 * unit and amplifier currents from the bias block, as in the band table
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * band bits through kit buffers, set by each run

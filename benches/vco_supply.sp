@@ -1,6 +1,6 @@
 oscillator frequency against supply at band 4 and a fixed vctrl
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * band 4 through kit buffers

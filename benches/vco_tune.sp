@@ -1,7 +1,7 @@
 oscillator band table
 .include vco_tune_bands.spice
 vsup vdd 0 {vdd}
-xbias iunit iamp vmid vdd 0 bias
+xbias iunit iamp vmid vrf vdd 0 bias
 xvco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd 0 vco
 
 * band bits through kit buffers

@@ -86,7 +86,8 @@ Blocks
        filter of 163 kΩ onto 12 pF, bypassed until a ready detector has seen the bias up
        (`Bias`_); the complementary-input buffer drives the unit-current PMOS (40/5 µm)
        into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a 20 kΩ rppd, which
-       filters the unit current's noise into the oscillator's mirror gates
+       filters the unit current's noise into the oscillator's mirror gates; the filtered
+       reference vrf is a port, for the ring supply regulator
      - 48
    * - pfd
      - two dynamic flip-flops with D tied high (an arm node charged while the clock is low, a set
@@ -110,8 +111,9 @@ Blocks
        units of I_u (40.4/5 µm a unit) through PMOS switches, each band's current taken to vss
        by a dump switch while the band is off, three-stage ring starved on both sides at 3/8 of
        I_t, level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds
-       its drain at the diode's voltage
-     - 53
+       its drain at the diode's voltage; written in its drawn fingers, the short ones as separate
+       devices
+     - 204
    * - prescaler
      - TSPC divider by 4 or 5 (mc high) of three flip-flops
      - 30
@@ -124,7 +126,11 @@ Blocks
        chain into 200 fF
      - 28
 
-The IP holds 312 MOS in all, which sets the CPU time of the transistor loop.
+   * - ringreg
+     - series regulator for the ring's rail, not yet in the loop (`Ring supply regulator`_)
+     - 22
+
+The loop's blocks hold 480 MOS in all, which sets the CPU time of the transistor loop.
 
 Bias
 ----
@@ -391,6 +397,102 @@ replaced by fakes that print passing figures (the deck benches ran in ngspice).
 The lowest share is the down current at 0.30 V in band 7 and the highest the up current at
 0.30 V in band 0 (tt), where the pump's sources see the largest drain voltage against their
 diodes.
+
+Ring supply regulator
+---------------------
+
+``ip/ringreg.sp`` is a series regulator for the ring and its starving devices, a block of its
+own. The oscillator is not yet on its rail: every figure of the loop and every row above is
+still taken with the ring on vdd. The regulator is judged alone by bench ``ringreg``
+(``benches/ringreg.py``), whose load stands for the ring: its mean supply current (0.3, 1.0 and
+2.0 mA), its slope against the rail (1.4 kΩ) and 3 pF of switched capacitance.
+
+vring is the bias's filtered bandgap reference vrf times 11/6 (a divider of eleven equal rppd
+units), 1.01 to 1.03 V. Two complementary input pairs (120 µA tails) steer their error current
+into a 5/0.5 µm PMOS diode, and the pass device (1000/0.5 µm) is that diode's mirror at 200 to
+one, so its gate holds a fixed source-gate voltage from vdd and supply ripple reaches vring
+through the pass device's drain conductance and the loop's finite gain. 4 pF of NMOS gate
+decouples vring directly and 40 pF more sits behind about 0.2 kΩ, whose zero near 20 MHz holds
+the phase margin against the gate diode's pole. The bias now brings vrf out as a port for the
+regulator's reference; taken from vmid instead, the reference carried the vmid buffer's supply
+ripple and noise into vring (``doc/failures.rst``).
+
+The figures below are from ``signoff sim signoff/sibpll.toml ringreg --corner X`` at each
+corner on the commit that adds the regulator (schematics of the bias and the regulator).
+
+.. list-table:: Ring supply regulator alone (schematic, load standing for the ring)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - vring at the corner's supply and 1 mA
+     - 1.014 V
+     - 1.018 V
+     - 1.019 V
+   * - phase margin, worst of 0.3, 1.0 and 2.0 mA (row ringreg_pm, at least 45°)
+     - 55.2°
+     - 77.5°
+     - 50.0°
+   * - loop gain at 1 mA, and its crossover
+     - 33.3 dB, 60 MHz
+     - 17.0 dB, 20 MHz
+     - 38.0 dB, 83 MHz
+   * - supply rejection at 0.3, 1, 3, 10 and 30 MHz (1 mA)
+     - −23.5, −23.7, −24.1, −24.8, −16.9 dB
+     - −20.0, −20.1, −19.2, −12.8, −3.3 dB
+     - −23.4, −23.3, −23.6, −23.5, −18.1 dB
+   * - vring noise at 1 and 10 MHz
+     - 37.8, 25.7 nV/√Hz
+     - 42.4, 32.1 nV/√Hz
+     - 36.8, 21.1 nV/√Hz
+   * - largest fall at 1.14 V and 2 mA over −40 °C, the corner's temperature and 125 °C
+       (row ringreg_hold, at most 3 %)
+     - 1.62 %
+     - 2.39 % (at −40 °C, the slow and cold crossing)
+     - 1.54 %
+   * - within 5 % after a 1 µs supply ramp, from 95 % of the supply (row ringreg_start, at
+       most 2 µs)
+     - 0.28 µs
+     - 0.64 µs
+     - 0.15 µs
+   * - load step 0.3 to 2.0 mA and back in 1 ns: largest move, settled within 1 %
+     - −206 mV, 53 ns
+     - −197 mV, 26 ns
+     - −180 mV, 74 ns
+   * - the regulator's own supply current at 1 mA of load
+     - 237 µA
+     - 236 µA
+     - 250 µA
+
+The planted fault ``tests/faults/ringreg_no_zero.patch`` wires the 40 pF straight to vring.
+The same bench on a patched copy reads phase margins of 15.8 to 25.7° at tt and 12.4 to 14.8° at
+ff_cold, and its transient no longer settles, so the bench fails there (``signoff sim`` on a
+scratch copy); at ss_hot, where the loop gain is 14 to 20 dB, the margin stays 54°.
+
+Cost against the budgets: 22 MOS, 634 µm² of PMOS gate (the pass device 500), 74 µm² of NMOS
+gate in the amplifier, 3520 µm² of NMOS gate as decoupling (43.8 pF at 1.0 V, tt, by .ac on the
+devices) and 144 µm² of rppd bodies, about 4370 µm² in all, a ninth of the IP's 0.04 mm²; the
+regulator's own 237 µA at tt is 0.28 mW, on top of an IP already over its 3.0 mW (pending row
+block-power). The ring's own supply current does not change by passing through it.
+
+What the ring needs from it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A study outside sign-off (the oscillator's schematic with its ring, starving devices, starving
+diode and first output inverter moved to a rail of their own, band 4 at vctrl 0.55 V, tt, the
+rail held by an ideal source) reads the ring at 0.974 GHz on a 1.2 V rail and 0.853 GHz on 1.0 V,
+with a slope against its rail of 0.26 GHz/V at 1.2 V and 0.85 GHz/V at 1.0 V; with the rail held
+at 1.0 V, vdd from 1.14 to 1.26 V still moves it by 0.031 GHz/V through the band mirrors and the
+V-to-I converter. Starving devices twice as wide (either side) or twice as long read 1.13 to
+1.79 GHz/V on the same rail, and 0.89 to 1.16 GHz at 1.0 V. At 0.85 GHz/V the regulator's −20 to −24 dB at 1 MHz leaves
+about 0.05 to 0.09 GHz/V, against the 0.015 GHz/V that 10 mV of ripple near the loop's bandwidth
+allows, and its 37 to 42 nV/√Hz give about 1000 to 1300 Hz²/Hz of white frequency noise, against
+the ring's own 2500 to 2900 Hz²/Hz at tt, which would take row jitter past 15 ps (estimates from these
+figures, not runs). So the ring goes onto the regulator only with a ring less sensitive to its
+rail and a quieter reference, and the bands re-centred once for both (pending rows ringreg-ring
+and supply-ripple).
 
 Integration
 -----------

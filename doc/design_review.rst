@@ -500,8 +500,13 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
      - medium
      - The regulator is sized together with bands re-centred for its rail, with its output within
        the strike rows.
-     - Not built yet (the regulated ring supply); rows supply_pushing and drift_supply stand on
-       ``signoff/pending``.
+     - In part. The regulator ``ip/ringreg.sp`` is built and judged alone by rows ringreg_pm,
+       ringreg_hold (its output at 1.14 V and 2 mA at −40 °C, the corner's temperature and
+       125 °C, so the slow and cold crossing at ss_hot) and ringreg_start (bench ``ringreg``,
+       ``tests/test_regulator.py``, fault ``ringreg_no_zero``). The ring is not on its rail yet,
+       the bands are not re-centred for it and its output is not in the strike rows (row
+       ``ringreg-ring`` of ``signoff/pending``); rows supply_pushing and drift_supply stay
+       pending.
    * - L5
      - The drawn oscillator's own bench holds vmid at an ideal 0.55 V where the bias gives 0.5436,
        0.5389 and 0.5490 V, so its range reads about 1 % high, and its configuration fails as
@@ -533,7 +538,9 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
      - high
      - A regulated supply for the ring and its starving devices, and a row on the edge movement
        from 10 mV of ripple from 0.3 to 30 MHz.
-     - Not built yet (row ``supply-ripple`` of ``signoff/pending``).
+     - Not built yet (row ``supply-ripple`` of ``signoff/pending``). The regulator's supply
+       rejection from 0.3 to 30 MHz is printed by bench ``ringreg`` (datasheet, Ring supply
+       regulator); the ring's sensitivity to its rail and the row on clk_out's edges are not.
 
 Checked and sound in the same review: the lock run acquires from a 2 ns phase error on
 transistors at every corner and no bench reads another's results; a positive strike on the old

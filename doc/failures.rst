@@ -1885,3 +1885,33 @@ edges happened to fall. Fixed: the bench releases the divider reset at 0.5 ns, b
 first edge (1.1 ns at tt) and well before the prescaler's; the two start runs then put the first
 divided edges at 2.30 and 2.32 ns (the same decks at tt outside CI). The reference edges still
 come no earlier than 5 ns.
+
+Ring supply regulator: the pass device in triode, and a loop with two low poles
+-------------------------------------------------------------------------------
+
+Three regulators were drawn up before ``ip/ringreg.sp`` (study decks outside sign-off, a 1 mA
+load with 1.4 kΩ standing for the ring, supply rejection at 1 MHz with an ideal 0.5436 V
+reference unless said otherwise).
+
+1. One complementary-pair amplifier driving the gate of a 160/0.5 µm pass device directly, 30 pF
+   of decoupling: vring 0.985 V, but the pass device sat in triode (0.79 V of source-gate
+   voltage against 0.215 V across it), the loop gain was 22.5 dB and the supply rejection
+   −16 dB (tt, vmid as reference). A pass device wide enough for saturation puts several pF on
+   the amplifier's high-impedance output, a pole near the output's own.
+2. The amplifier's error current into a PMOS diode whose mirror is the pass device (600 to
+   1000/0.5 µm at 25 to 200 to one), with the whole decoupling on vring: the diode's pole, about
+   the pass device's f_T over the ratio, sits within a factor of a few of the output's, and the
+   phase margin read 19 to 40° at tt and ff_cold for ratios of 50 to 200, 41 to 64° only at
+   25 to one, where the rejection fell to −12 to −21 dB. Shorter pass devices bought margin only
+   with rejection: 300/0.13 µm read 62 to 76° and −15 to −20 dB.
+3. The same with the reference taken from vmid: vmid carries the vmid buffer's supply ripple,
+   −30.4 dB at 1 MHz at tt and −24.8 dB at ss_hot, and 31 nV/√Hz, so vring's rejection was
+   −17.9 and −13.1 dB at 1 MHz, rose to +7 dB at 30 MHz at ss_hot, and vring's noise was 55 to
+   64 nV/√Hz at 1 MHz.
+
+Fixed, as far as the regulator alone goes: 200 to one with 120 µA tails and wider input pairs for
+the loop gain, most of the decoupling (40 pF) behind about 0.2 kΩ, whose zero near 20 MHz gives
+50 to 77° of margin at every corner and load, and the bias's filtered reference vrf brought out
+as a port. Still open: its rejection is −20 to −24 dB at 1 MHz and −3 to −18 dB at 30 MHz, and
+its noise 37 to 42 nV/√Hz, both short of what the ring on a 1.0 V rail needs (datasheet, "What
+the ring needs from it"), so the ring is not on its rail yet.

@@ -38,6 +38,9 @@ SOURCES = {
     "clk_gate_pulse": "output buffer schematic", "cp_match": "ngspice, pump extracted",
     "bias_strike": "bias schematic alone, loaded as in the loop",
     "pump_tail_share": "ngspice DC, pump extracted, oscillator and bias schematic",
+    "ringreg_pm": "regulator and bias schematic, load standing for the ring",
+    "ringreg_hold": "regulator and bias schematic, load standing for the ring",
+    "ringreg_start": "regulator and bias schematic, load standing for the ring",
 }
 
 

@@ -254,7 +254,7 @@ tt). The specification's 25 % applies to a strike at the pump output, and these 
 In the bias's vref filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The nodes bias_vrf and bias_vref (``xdut.xbias.vrf`` and ``xdut.xbias.vref``) are the two ends
+The nodes bias_vrf and bias_vref (``xdut.xbias.vrf`` and ``xdut.xbias.vref`` in these runs; vrf is now a port of the bias, reached as ``xdut.vrf``) are the two ends
 of the bias's vref filter, 12 pF behind 163 kΩ with its T-switch (commit f1fe8d7). Their cases
 ran at tt only, at ±0.2 and ±0.5 pC, each watched for 4.5 µs from the strike
 (``STRIKES_NODES=bias_vrf,bias_vref STRIKES_CASES=8 signoff sim benches/strikes.toml strikes

@@ -1,4 +1,4 @@
-.subckt bias iunit iamp vmid vdd vss
+.subckt bias iunit iamp vmid vrf vdd vss
 
 * constant-gm core
 xn1 iamp iamp vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ iamp reference, about 10 uA per 2u/1u

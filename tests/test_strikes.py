@@ -99,7 +99,7 @@ def test_watch_follows_the_model_at_vctrl_only():
 def test_bias_filter_nodes_are_watched_for_the_filter():
     m = model()
     nodes = {node.name: node for node in strikes.NODES}
-    assert nodes["bias_vrf"].net == "xdut.xbias.vrf"
+    assert nodes["bias_vrf"].net == "xdut.vrf"
     assert nodes["bias_vref"].net == "xdut.xbias.vref"
     for name in ("bias_vrf", "bias_vref"):
         assert strikes.first_watch(nodes[name], m, 0.2e-12) == 4.5e-6

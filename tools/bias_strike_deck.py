@@ -76,7 +76,8 @@ def deck(text):
                  SPACING * 1e6),
              "vdd vdd 0 {vdd}"]
     for k in range(1, copies + 1):
-        lines.append("xbias{k} iunit{k} iamp{k} vmid{k} vdd 0 bias".format(k=k))
+        nodes = [{"vdd": "vdd", "vss": "0"}.get(port, "%s%d" % (port, k)) for port in ports]
+        lines.append("xbias%d %s bias" % (k, " ".join(nodes)))
         lines.append(LOAD.format(k=k))
     lines.append("")
 

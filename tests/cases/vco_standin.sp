@@ -4,10 +4,11 @@
 
 .param f_base=0.7e9 f_band=0.1e9 kv=0.5e9 stop_band=-1 f_tc=0 f_sc=0 diode_drop=0.5
 
-.subckt bias iunit iamp vmid vdd vss
+.subckt bias iunit iamp vmid vrf vdd vss
 ru iunit vss 10k
 ra iamp vss 10k
 rm vmid vss 10k
+rf vrf vss 10k
 .ends
 
 .subckt vco vctrl band0 band1 band2 iunit iamp icp_ref vco_out vdd vss

@@ -188,7 +188,7 @@ each with its reason, and `make test` prints that list.
 | `flow/` | the stock OpenROAD flow's configuration, constraints and scripts for the control logic |
 | `model/` | the real-number loop model in SystemVerilog, one module a block, and a hand-set typical parameter set for the logic bench |
 | `benches/` | ngspice decks of the block benches and the loop, the scripts that run them at a corner, the model and logic testbenches, and the behavioural stand-ins |
-| `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement) |
+| `measure/` | the measurement code (edges, periods, spur, power, band tables, model fit, sampled loop gain, step agreement, the regulator's loop cut and margins) |
 | `tools/` | the timer that `make test` runs under, and the generator of the bias strike deck |
 | `tests/` | tests of the measurement code, its inputs, and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
