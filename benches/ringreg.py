@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Ring supply regulator bench: loop gain and phase margin with the ring's load, supply
-rejection and output noise, the output held at the lowest supply, start from a supply ramp and
-the load steps of a band change (benches/ringreg_loop.sp, ringreg_supply.sp, ringreg_step.sp)."""
+"""Ring supply regulator benches. "ac": loop gain and phase margin with the ring's load, supply
+rejection and output noise, the output held at the lowest supply (benches/ringreg_loop.sp,
+ringreg_supply.sp). "start": start from a supply ramp and the load steps of a band change
+(benches/ringreg_step.sp)."""
 
 import re
 import sys
@@ -136,15 +137,23 @@ def step(corner):
     figure("step_settle_ns", slowest * 1e9)
 
 
-def main():
+# two benches: the small-signal figures, and the transient, which a loop without margin keeps
+# from settling; apart, the margin is still printed when the transient cannot be judged
+PARTS = {"ac": (loop, supply), "start": (step,)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in PARTS:
+        raise MeasureError("usage: benches/ringreg.py %s" % "|".join(PARTS))
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
     start = children_cpu()
-    with ThreadPoolExecutor(3) as pool:
-        for future in [pool.submit(part, corner) for part in (loop, supply, step)]:
+    parts = PARTS[argv[1]]
+    with ThreadPoolExecutor(len(parts)) as pool:
+        for future in [pool.submit(part, corner) for part in parts]:
             future.result()
-    note("the regulator bench took %.0f s of CPU" % (children_cpu() - start))
+    note("the regulator's %s decks took %.0f s of CPU" % (argv[1], children_cpu() - start))
 
 
 if __name__ == "__main__":
-    bench_main(main)
+    bench_main(main, sys.argv)

@@ -403,8 +403,9 @@ Ring supply regulator
 
 ``ip/ringreg.sp`` is a series regulator for the ring and its starving devices, a block of its
 own. The oscillator is not yet on its rail: every figure of the loop and every row above is
-still taken with the ring on vdd. The regulator is judged alone by bench ``ringreg``
-(``benches/ringreg.py``), whose load stands for the ring: its mean supply current (0.3, 1.0 and
+still taken with the ring on vdd. The regulator is judged alone by benches ``ringreg``
+(small-signal) and ``ringreg_start`` (transient), both ``benches/ringreg.py``, whose load stands
+for the ring: its mean supply current (0.3, 1.0 and
 2.0 mA), its slope against the rail (1.4 kΩ) and 3 pF of switched capacitance.
 
 vring is the bias's filtered bandgap reference vrf times 11/6 (a divider of eleven equal rppd
@@ -418,7 +419,7 @@ regulator's reference; taken from vmid instead, the reference carried the vmid b
 ripple and noise into vring (``doc/failures.rst``).
 
 The figures below are from ``signoff sim signoff/sibpll.toml ringreg --corner X`` at each
-corner on the commit that adds the regulator (schematics of the bias and the regulator).
+corner on the commit that adds the regulator, when one bench held both parts (schematics of the bias and the regulator).
 
 .. list-table:: Ring supply regulator alone (schematic, load standing for the ring)
    :header-rows: 1
@@ -468,8 +469,9 @@ corner on the commit that adds the regulator (schematics of the bias and the reg
 
 The planted fault ``tests/faults/ringreg_no_zero.patch`` wires the 40 pF straight to vring.
 The same bench on a patched copy reads phase margins of 15.8 to 25.7° at tt and 12.4 to 14.8° at
-ff_cold, and its transient no longer settles, so the bench fails there (``signoff sim`` on a
-scratch copy); at ss_hot, where the loop gain is 14 to 20 dB, the margin stays 54°.
+ff_cold, and its transient no longer settles (``signoff sim`` on a scratch copy); at ss_hot,
+where the loop gain is 14 to 20 dB, the margin stays 54°. The transient is a bench of its own,
+``ringreg_start``, so that a regulator whose transient cannot be judged still prints its margin.
 
 Cost against the budgets: 22 MOS, 634 µm² of PMOS gate (the pass device 500), 74 µm² of NMOS
 gate in the amplifier, 3520 µm² of NMOS gate as decoupling (43.8 pF at 1.0 V, tt, by .ac on the

@@ -502,8 +502,8 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
        the strike rows.
      - In part. The regulator ``ip/ringreg.sp`` is built and judged alone by rows ringreg_pm,
        ringreg_hold (its output at 1.14 V and 2 mA at −40 °C, the corner's temperature and
-       125 °C, so the slow and cold crossing at ss_hot) and ringreg_start (bench ``ringreg``,
-       ``tests/test_regulator.py``, fault ``ringreg_no_zero``). The ring is not on its rail yet,
+       125 °C, so the slow and cold crossing at ss_hot) and ringreg_start (benches ``ringreg`` and
+       ``ringreg_start``, ``tests/test_regulator.py``, fault ``ringreg_no_zero``). The ring is not on its rail yet,
        the bands are not re-centred for it and its output is not in the strike rows (row
        ``ringreg-ring`` of ``signoff/pending``); rows supply_pushing and drift_supply stay
        pending.

@@ -1915,3 +1915,19 @@ the loop gain, most of the decoupling (40 pF) behind about 0.2 kΩ, whose zero n
 as a port. Still open: its rejection is −20 to −24 dB at 1 MHz and −3 to −18 dB at 30 MHz, and
 its noise 37 to 42 nV/√Hz, both short of what the ring on a 1.0 V rail needs (datasheet, "What
 the ring needs from it"), so the ring is not on its rail yet.
+
+The regulator's planted fault read as an error, and the flow under make -j2
+---------------------------------------------------------------------------
+
+The fresh-clone ``.ci/run`` of commit f22cb52 ended SIGNOFF FAIL on two items. First, the fault
+``ringreg_no_zero`` was not counted as caught: with the zero gone the regulator's transient no
+longer settled, the one bench that held the loop gain, the supply decks and the transient exited
+with an error, and an error drops every figure of the run, so row ringreg_pm was not measured
+rather than missed. Fixed: the transient is a bench of its own (``ringreg_start``); on a patched
+copy bench ``ringreg`` then prints 15.83° at tt and misses the row. Second, the flow bench
+stopped at its floorplan with "No rule to make target ... 2_1_floorplan.sdc": ``make test`` now
+runs the unit tests beside the sign-off with ``make -j2``, and the flow's makefile, reached
+through the sign-off command, inherited the -j from MAKEFLAGS and started a step before the file
+it needs existed. Fixed: ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL; with
+MAKEFLAGS=-j2 the flow bench failed the same way before the fix and met its three rows after it
+(``signoff sim signoff/sibpll.toml flow``, outside CI).

@@ -9,6 +9,9 @@ targets=("${@:-finish}")
 
 # abc hangs when TMPDIR is a long path
 export TMPDIR=/tmp
+# the flow's makefile runs its steps one at a time; a caller's make -j would otherwise reach it
+# through MAKEFLAGS and start steps before the files they need exist
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 cd "$work"
 exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
