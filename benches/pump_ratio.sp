@@ -38,10 +38,11 @@ xcp up upb dn dnb icp_ref iamp cp_en preset vmid vctrl vdd 0 cp
 * pump output and vctrl held by the sweep source
 vout vctrl 0 0.55
 
-* Newton gets 500 iterations a sweep point, not 100: with the oscillator drawn in 4.25 um
+* Newton gets 150 iterations a sweep point, not 50: with the oscillator drawn in 4.25 um
 * fingers, cp_ratio's sweep at ff_cold fell back on gmin and source stepping at band 4 and
-* stopped there (doc/failures.rst, DC sweep stopped at ff_cold)
-.options itl1=500 itl2=500
+* stopped there; 500 met the same points at twice the CPU, and the default now lands on other
+* operating points at ff_cold (doc/failures.rst, DC sweep stopped at ff_cold)
+.options itl2=150
 .control
 set num_threads=1
 set low = 100

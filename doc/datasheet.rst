@@ -419,7 +419,7 @@ regulator's reference; taken from vmid instead, the reference carried the vmid b
 ripple and noise into vring (``doc/failures.rst``).
 
 The figures below are from ``signoff sim signoff/sibpll.toml ringreg --corner X`` at each
-corner on the commit that adds the regulator, when one bench held both parts (schematics of the bias and the regulator).
+corner on commit f22cb52, when one bench held both parts (schematics of the bias and the regulator).
 
 .. list-table:: Ring supply regulator alone (schematic, load standing for the ring)
    :header-rows: 1

@@ -1871,6 +1871,17 @@ to where Newton stalls. Fixed: the DC sweep decks that hold the bias and the osc
 The 21 pF nmos-gate filter of "Attempts on the way to the ready detector and the larger filter"
 broke the same sweep at the same corner; it has not been run again with the new limit.
 
+The limit of 500 cost CPU where it was not needed: at every new band or pump state the sweep
+restarts far from its last point, and Newton spent up to 500 iterations there before gmin
+stepping took over, so cp_ratio took 122 to 145 CPU-s a corner against 26 to 28 s before the
+drawn fingers (fresh-clone ``.ci/run`` of commit 08a7936 against that of commit 1ca9304). The
+same decks of that run, rerun outside CI with ``itl2=150`` and the default ``itl1``, met every
+point of cp_ratio within 1.6e-6 (0.13 % on one hold current of 5.5 pA at tt) and every figure of
+pump_ratio and pump (tt, ss_hot, ff_cold) exactly, in 45 to 67 CPU-s for cp_ratio, 44 to 106 s for
+pump_ratio and 11 to 27 s for pump. With the default limits cp_ratio at ff_cold completed but
+landed on other operating points, up to 1.87 times off in current, and with ``itl1=500`` alone
+0.44 times off. The three decks now take ``itl2=150``.
+
 Divider reset raced the prescaler's first edge
 ----------------------------------------------
 
