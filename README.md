@@ -26,14 +26,15 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 ## Results
 
 Every figure below is from one run of `.ci/run` (which calls `make test`) in a fresh clone of
-commit 98fd83a (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
-configuration ended SIGNOFF PASS. The loop's ended SIGNOFF FAIL on one item: the planted fault
-copy_one_finger could not be applied, since its patch still named the copy's one-line form that
-`ip/vco.sp` no longer holds; the patch has been written again for the fingers as drawn. Every
-specification row was met, and the project's own rows that miss stand with their attempts on the pending list:
-pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing and drift_supply at ss_hot,
-where the ring follows the supply by itself. The plots were drawn from the same run, except the
-layout plots, which `make layout` draws.
+commit 08a7936 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
+configuration ended SIGNOFF PASS and the loop's SIGNOFF OPEN: every specification row was met,
+the four planted faults were caught, and the project's own rows that miss stand with their
+attempts on the pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing
+and drift_supply at ss_hot, where the ring follows the supply by itself. The ring supply
+regulator (`ip/ringreg.sp`) is judged alone by its rows ringreg_pm, ringreg_hold and
+ringreg_start; the ring is not yet on its rail (pending row ringreg-ring). The plots were drawn
+from the fresh-clone run of commit 98fd83a, whose oscillator, pump and loop are the same, except
+the layout plots, which `make layout` draws.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, every MOS
 read with `pre_layout=1`, the fingers of long devices merged) and the other blocks are their
@@ -48,7 +49,8 @@ corner, and takes the charge transfer at its lock vctrl only, for a model fit of
 model bench keeps the whole band table and the three transfers. Row jitter is an estimate from
 simulated noise sensitivities and device noise (`doc/jitter.rst`). Limits are the
 specification's, except drift_reading, supply_pushing, drift_supply, pfd_gain_low, pfd_gain_high,
-pump_tail_share, clk_gate_pulse and bias_strike, which are the project's own. Row bias_strike
+pump_tail_share, clk_gate_pulse, bias_strike, ringreg_pm, ringreg_hold and ringreg_start, which
+are the project's own. Row bias_strike
 strikes the bias alone with 0.2 pC of either sign at each of its nets that touches a junction and
 judges the largest move of the band unit current. The table is written by `doc/rows.py
 --markdown` from that run; the margin is the worst distance inside the limit.
@@ -92,17 +94,26 @@ judges the largest move of the band unit current. The table is written by `doc/r
 | pump_tail_share | 0.85 to 1.15 | 0.9402 to 1.038 | 0.9197 to 1.018 | 0.9562 to 1.074 | 0.06973 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
 | bias_strike | at most 5 % | 2.117 | 1.947 | 2.251 | 2.749 % | bias_strike | bias schematic alone, loaded as in the loop |
+| ringreg_pm | at least 45 deg | 55.15 | 77.47 | 50.02 | 5.02 deg | ringreg | regulator and bias schematic, load standing for the ring |
+| ringreg_hold | at most 3 % | 1.617 | 2.387 | 1.538 | 0.613 % | ringreg | regulator and bias schematic, load standing for the ring |
+| ringreg_start | at most 2 us | 0.2801 | 0.642 | 0.1514 | 1.358 us | ringreg_start | regulator and bias schematic, load standing for the ring |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 28.9 minutes on 8 cores (1732 s of wall time and 199.3
+In that `.ci/run`, `make test` took 38.9 minutes on 8 cores (2336 s of wall time and 266.8
 minutes of CPU), with 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of
-3.0 µs. The oscillator written in its drawn fingers has 204 MOS against 54, and the model bench's
-decks with it took 1777 to 1977 s of CPU a corner against 1246 s at tt before (fresh-clone `make
-test` of commit 465792c, where the whole run took 151.9 minutes of CPU, with another run beside
-it); the loop bench's closed runs stayed near their earlier CPU (753 to 924 s a corner). On two cores
-the whole run has not been timed since commit b509a1f, which took 78.5 minutes of `make test`
-(151.6 minutes of CPU) and failed when the model bench at ff_cold reached its then 30-minute
-limit; that limit is now 90 minutes (row ci-two-core of `signoff/pending`). The datasheet
+3.0 µs: over the 30 minutes that CI must keep. The same machine ran fresh clones of one commit
+after another that afternoon: 1ca9304 (before the oscillator's drawn fingers) in 21.8 minutes and
+150.1 CPU-minutes, then db27928 (the drawn fingers) in 34.3 and 223.0, so the drawn fingers cost
+1.49 times the CPU back to back; f22cb52 (the regulator added, unit tests beside the sign-off)
+took 29.9 and 198.4 with its flow bench failing early and short study runs beside it, and
+08a7936 38.9 and 266.8 on its own, its loop bench's closed runs 25 % slower than db27928's for the
+same circuit, so the machine's speed moved by about a quarter within the hour. The DC sweep decks
+then took 150 Newton iterations a point in place of 500, which rerun outside CI meets the same
+points at about half their CPU (`doc/failures.rst`); the fresh-clone run of that commit, ea6a6b1,
+is not recorded here. On two cores the whole run has not been timed since commit b509a1f, which
+took 78.5 minutes of `make test` (151.6 minutes of CPU) and failed when the model bench at
+ff_cold reached its then 30-minute limit; that limit is now 90 minutes (row ci-two-core of
+`signoff/pending`). The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
 logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign and
