@@ -109,8 +109,10 @@ took 29.9 and 198.4 with its flow bench failing early and short study runs besid
 08a7936 38.9 and 266.8 on its own, its loop bench's closed runs 25 % slower than db27928's for the
 same circuit, so the machine's speed moved by about a quarter within the hour. The DC sweep decks
 then took 150 Newton iterations a point in place of 500, which rerun outside CI meets the same
-points at about half their CPU (`doc/failures.rst`); the fresh-clone run of that commit, ea6a6b1,
-is not recorded here. On two cores the whole run has not been timed since commit b509a1f, which
+points at about half their CPU (`doc/failures.rst`): the fresh-clone run of that commit, ea6a6b1,
+right after 08a7936's, took 30.1 minutes and 213.0 CPU-minutes (0.80 of 08a7936's CPU, with the
+planted faults in 135 s against 353 s), ended green with the same verdicts, and is still not
+under CI's 30 minutes with room. On two cores the whole run has not been timed since commit b509a1f, which
 took 78.5 minutes of `make test` (151.6 minutes of CPU) and failed when the model bench at
 ff_cold reached its then 30-minute limit; that limit is now 90 minutes (row ci-two-core of
 `signoff/pending`). The datasheet
