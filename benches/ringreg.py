@@ -18,11 +18,14 @@ from measure.regulator import loop_margins, open_copy, rejection_db, spot_values
 from measure.spice import read_wrdata  # noqa: E402
 
 # the ring's mean supply current from band 0 at 0.30 V to band 7 at 0.80 V, with room: 0.70 mA
-# in band 4 at 0.55 V on a 1.0 V rail at tt (study on the schematic, doc/supply.rst)
+# in band 4 at 0.55 V on a 1.0 V rail at tt (study on the schematic, doc/datasheet.rst, "What
+# the ring needs from it")
 LOADS_A = (0.3e-3, 1.0e-3, 2.0e-3)
 STEP_A = (0.3e-3, 2.0e-3)
-# the load resistor of the decks, the ring's slope against its rail
+# the ring's slope against its rail (0.71 mS at 1.0 V in the same study) and the capacitance
+# that its stages switch, written into the decks' load include
 LOAD_OHM = 1.4e3
+LOAD_F = 3e-12
 HOLD_VDD = 1.14
 HOLD_LOAD_A = 2.0e-3
 HOLD_TEMPS = (-40.0, 125.0)
@@ -40,10 +43,14 @@ def write(folder, name, lines):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
+def hold_temps(corner):
+    return [corner.temp] + [t for t in HOLD_TEMPS if t != corner.temp]
+
+
 def loads_lines(corner):
-    temps = [corner.temp] + [t for t in HOLD_TEMPS if t != corner.temp]
+    temps = hold_temps(corner)
     lines = [".param iload=%g" % LOADS_A[1], ".param step_low=%g step_high=%g" % STEP_A,
-             ".csparam nloads=%d" % len(LOADS_A)]
+             ".param load_ohm=%g load_f=%g" % (LOAD_OHM, LOAD_F), ".csparam nloads=%d" % len(LOADS_A)]
     lines += [".csparam load_%d=%g" % (k, load) for k, load in enumerate(LOADS_A)]
     lines += [".csparam nhold=%d" % len(temps)]
     for k, temp in enumerate(temps):
@@ -62,17 +69,16 @@ def loop(corner):
     loads = re.findall(r"^ringreg_load (\d+) (\S+)", log, re.M)
     if len(loads) != len(LOADS_A):
         raise MeasureError("ringreg_loop: %d loads ran, expected %d" % (len(loads), len(LOADS_A)))
-    worst = None
+    margins = []
     for k, load in loads:
         wave = read_wrdata(folder / ("ringreg_loop_%s" % k))
         f = wave["frequency"]
         gain_db, ugf, pm = loop_margins(f, wave["tr"] + 1j * wave["ti"])
         note("load %.2f mA: loop gain %.1f dB, crossover %.1f MHz, phase margin %.1f deg"
              % (float(load) * 1e3, gain_db, ugf / 1e6, pm))
-        if worst is None or pm < worst[0]:
-            worst = (pm, float(load))
+        margins.append(pm)
     note("ringreg_loop ran in %.1f s of CPU" % cpu)
-    figure("pm_deg", worst[0])
+    figure("pm_deg", min(margins))
 
 
 def supply(corner):
@@ -98,7 +104,7 @@ def supply(corner):
         note("vring noise at %g MHz: %.1f nV/rtHz" % (hz / 1e6, value * 1e9))
     figure("noise_1mhz_nv", density[0] * 1e9)
     hold = re.findall(r"^ringreg_hold (\d+) (\S+) (\S+) (\S+) (\S+)", log, re.M)
-    expected = len([line for line in loads_lines(corner) if line.startswith(".csparam hold_temp_")])
+    expected = len(hold_temps(corner))
     if len(hold) != expected:
         raise MeasureError("ringreg_supply: %d holding cases ran, expected %d" % (len(hold), expected))
     drops = []

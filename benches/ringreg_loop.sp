@@ -7,11 +7,11 @@ vsup vdd 0 {vdd}
 xbias iunit iamp vmid vrf vdd 0 bias
 xreg vrf iamp vring vdd 0 ringreg_open
 
-* the ring as the regulator sees it: its mean supply current, its slope against the rail
-* (0.71 ms at 1.0 v, band 4 at 0.55 v, tt) and the capacitance that its stages switch
+* the ring as the regulator sees it: its mean supply current, its slope against the rail and
+* the capacitance that its stages switch, each from ringreg_load.spice (benches/ringreg.py)
 iload vring 0 {iload}
-rload vring 0 1.4k
-cload vring 0 3p
+rload vring 0 {load_ohm}
+cload vring 0 {load_f}
 
 .control
 set num_threads=1

@@ -8,8 +8,8 @@ xreg vrf iamp vring vdd 0 ringreg
 
 * the ring's load: a band change from band 0 at 0.30 v to band 7 at 0.80 v and back, in 1 ns
 iload vring 0 pwl(0 {step_low} 8u {step_low} 8.001u {step_high} 10u {step_high} 10.001u {step_low})
-rload vring 0 1.4k
-cload vring 0 3p
+rload vring 0 {load_ohm}
+cload vring 0 {load_f}
 
 .options method=trap
 .control

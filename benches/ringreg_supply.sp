@@ -10,8 +10,8 @@ xreg vrf iamp vring vdd_reg 0 ringreg
 
 * the ring as the regulator sees it, as in benches/ringreg_loop.sp
 iload vring 0 {iload}
-rload vring 0 1.4k
-cload vring 0 3p
+rload vring 0 {load_ohm}
+cload vring 0 {load_f}
 
 .control
 set num_threads=1
