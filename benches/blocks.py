@@ -46,11 +46,13 @@ def column(wave, name, source):
     return wave[name]
 
 
-def tuning_run(corner, name, first, last, step):
+def tuning_run(corner, name, first, last, step, temp=None):
+    """A tuning run of bands FIRST to LAST, at the corner's temperature unless TEMP is given."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / TUNING_INCLUDE).write_text(
-        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % (first, last, step))
+        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n.csparam tune_temp=%g\n" % (
+            first, last, step, corner.temp if temp is None else temp))
     log, cpu, _ = run(corner, "vco_tune", name=name)
     return log, cpu
 
@@ -91,13 +93,15 @@ class Band:
         return float(np.interp(vctrl, self.vctrl, self.icp))
 
 
-def band_sweep(corner, band):
-    """The tuning run of BAND alone, at the first time step that the band table gives that band."""
+def band_sweep(corner, band, temp=None):
+    """The tuning run of BAND alone, at the first time step that the band table gives that band,
+    at the corner's temperature or at TEMP in a folder of its own."""
     first = next((run for run in TUNING_RUNS if run[1] == band), None)
     if first is None:
         raise MeasureError("vco_tune: no band %r" % band)
-    log, cpu = tuning_run(corner, first[0], band, band, first[3])
-    note("%s ran in %.0f s of CPU" % (first[0], cpu))
+    name = first[0] if temp is None else "%s_at_%dc" % (first[0], round(temp))
+    log, cpu = tuning_run(corner, name, band, band, first[3], temp)
+    note("%s ran in %.0f s of CPU" % (name, cpu))
     return Band(band, read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd")))
 
 

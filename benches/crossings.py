@@ -37,6 +37,7 @@ Crossing = namedtuple("Crossing", "name process vdd temp res cap hbt swallow")
 
 CROSSINGS = [
     Crossing("ss_cold", "ss", 1.14, -40, "typ", "typ", "typ", 4),
+    Crossing("ss_cold_wcs", "ss", 1.14, -40, "wcs", "wcs", "wcs", 4),
     Crossing("ff_hot_low", "ff", 1.14, 125, "typ", "typ", "typ", 0),
     Crossing("ff_rc_wcs", "ff", 1.2, 27, "wcs", "wcs", "typ", 0),
     Crossing("ss_rc_bcs", "ss", 1.2, 27, "bcs", "bcs", "typ", 4),

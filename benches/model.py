@@ -21,12 +21,25 @@ PUSHING_BAND = 4
 PUSHING_VCTRL = 0.55
 NICENESS = 5
 DRIFT_INCLUDE = "vco_drift_bands.spice"
+# the top band at the specification's cold end, run through the netlist of the corner that pairs
+# slow devices with the low supply and slow passives (row range_high_ss_cold)
+COLD_END = -40.0
+COLD_REACH_CORNERS = ("ss_hot",)
 
 
 def deck(corner, name):
     log, cpu, _ = run(corner, name)
     note("%s ran in %.1f s of CPU" % (name, cpu))
     return log
+
+
+def cold_reach(corner):
+    """Highest frequency of the top band inside the window at the cold end, from its own tuning run."""
+    top = blocks.TUNING_RUNS[-1][2]
+    band = blocks.band_sweep(corner, top, temp=COLD_END)
+    note("at %.0f C band %d runs at %.4f GHz at %.2f V and %.4f GHz at %.2f V" % (
+        COLD_END, top, band.f[0] / 1e9, band.vctrl[0], band.f[-1] / 1e9, band.vctrl[-1]))
+    return float(band.f.max()) / 1e9
 
 
 def loop_at(point, values):
@@ -177,10 +190,13 @@ def main():
     corner = Corner()
     note("corner %s, vdd %.2f V, %.0f C" % (corner.name, corner.vdd, corner.temp))
     start = children_cpu()
-    with ThreadPoolExecutor(1) as pool:
+    with ThreadPoolExecutor(2) as pool:
         filter_decks = pool.submit(lambda: (deck(corner, "cp_ratio"), deck(corner, "lpf_values")))
+        cold = pool.submit(cold_reach, corner) if corner.name in COLD_REACH_CORNERS else None
         measured = blocks.blocks(corner)
         pump_log, filter_log = filter_decks.result()
+        if cold is not None:
+            figure("f_high_ss_cold_ghz", cold.result())
     table = measured.table
     note("block benches ran in %.0f s of CPU" % (children_cpu() - start))
 

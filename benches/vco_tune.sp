@@ -44,9 +44,16 @@ vctrl vctrl 0 pwl(0 0.30 14n 0.30 15n 0.35 25n 0.35 26n 0.40 36n 0.40 37n 0.45 4
 * start the ring from its balanced operating point
 .ic v(xvco.r1)=0
 
-.options method=trap
+* option temp in the control block overrides the corner header's .temp, so that the model
+* bench can run a band at another temperature through its corner's netlist. At ss, 1.14 v and
+* -40 c with slow passives the operating point was found in some bands only, and 1 tohm from
+* every node to ground lets gmin stepping find it in every band.
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
+let celsius = tune_temp
+set celsius = "$&celsius"
+option temp = $celsius
 op
 let vs = v(vdd)
 set vsup = "$&vs"

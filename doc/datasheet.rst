@@ -18,7 +18,10 @@ each corner, the worst margin to the limit (negative where the row is missed), t
 prints the figure and what it was simulated on. Rows judged at one corner only (power, the
 logic's rows and the flow's) show "not judged" at the others. Row jitter is an estimate from
 simulated noise sensitivities and device noise (``doc/jitter.rst``). Rows not met are listed,
-with their reasons, in ``signoff/pending``.
+with their reasons, in ``signoff/pending``. The range is not met at slow devices, 1.14 V and
+−40 °C with the slow corner's passives, which the table's run did not judge: band 7 reaches
+0.943 GHz there at vctrl 0.80 V (row range_high_ss_cold, model bench at ss_hot, schematic), and a
+cold start at N = 20 gives no clock at that crossing.
 
 .. include:: rows.rst
 

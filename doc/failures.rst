@@ -1942,3 +1942,23 @@ through the sign-off command, inherited the -j from MAKEFLAGS and started a step
 it needs existed. Fixed: ``flow/run.sh`` clears MAKEFLAGS, MFLAGS and MAKELEVEL; with
 MAKEFLAGS=-j2 the flow bench failed the same way before the fix and met its three rows after it
 (``signoff sim signoff/sibpll.toml flow``, outside CI).
+
+Top band short of 1.0 GHz at slow devices, 1.14 V and −40 °C
+-------------------------------------------------------------
+
+With the slow corner's passives (rppd, cap_cmim and HBT at wcs) band 7 reached 0.943 GHz at
+vctrl 0.80 V and 0.998 GHz with vctrl at the rail, so no control voltage gave 1.0 GHz there
+(``signoff sim signoff/sibpll.toml model --corner ss_hot``, whose band 7 now also runs at −40 °C).
+At a fixed band code and the same tail current (79.2 against 79.1 µA of copy current) the
+starved ring ran 16 % slower at −40 °C than at 125 °C, and the top band had been centred with
+12.8 % to spare at ss_hot alone. Sign-off pairs slow devices with 125 °C only, and the crossing
+of slow devices, 1.14 V and −40 °C had been run with typical passives, before the bias's output
+branch and the ring's drawn fingers. Still open: row range_high_ss_cold is on the pending list.
+
+The same crossing stopped the tuning deck in bands 0 and 2: the operating point failed gmin
+stepping, source stepping and the transient start, with NaN at the bias's nodes, while bands 1
+and 3 to 7 of the same deck found it. Fixed: ``benches/vco_tune.sp`` puts 1 TΩ from every node
+to ground (``rshunt``), with which gmin stepping finds the operating point in every band there;
+band 7 at tt and ss_hot and band 0 at ff_cold read the same to 0.01 % with and without the
+shunts (band 7 at 0.80 V 1.2986 against 1.2987 GHz at tt; study runs of the tuning deck through
+each corner's netlist, outside CI).

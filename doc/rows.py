@@ -20,6 +20,7 @@ LOOP = "ngspice, pump extracted, other blocks schematic"
 ACQUIRED = "ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic"
 SOURCES = {
     "range_low": BLOCKS, "range_high": BLOCKS, "band_overlap": BLOCKS, "band_order": BLOCKS,
+    "range_high_ss_cold": "oscillator schematic in ngspice at ss, 1.14 V, -40 C",
     "divider_margin": BLOCKS, "bias_start": BLOCKS, "drift_reading": BLOCKS,
     "drift": "model on the schematic band tables",
     "drift_supply": "model on the schematic band tables at three supplies",

@@ -79,14 +79,36 @@ def test_garbled_band_fails(change, message):
 def test_band_sweep_runs_that_band_alone_at_its_table_step(tmp_path, monkeypatch):
     calls = []
 
-    def tuning(corner, name, first, last, step):
+    def tuning(corner, name, first, last, step, temp=None):
         calls.append((name, first, last, step))
+        assert temp is None
         text = "".join("vco_point %d %.2f %.6e %.6e %.3f\n" % row for row in rows(band=first))
         return text, 12.0
     monkeypatch.setattr(blocks, "tuning_run", tuning)
     band = blocks.band_sweep(corner(tmp_path), 5)
     assert calls == [("vco_tune_5", 5, 5, 12e-12)]
     assert band.band == 5 and band.vctrl.size == 11
+
+
+def test_band_sweep_at_another_temperature_runs_in_a_folder_of_its_own(tmp_path, monkeypatch):
+    calls = []
+
+    def tuning(corner, name, first, last, step, temp=None):
+        calls.append((name, first, last, step, temp))
+        text = "".join("vco_point %d %.2f %.6e %.6e %.3f\n" % row for row in rows(band=first))
+        return text, 12.0
+    monkeypatch.setattr(blocks, "tuning_run", tuning)
+    blocks.band_sweep(corner(tmp_path), 7, temp=-40.0)
+    assert calls == [("vco_tune_7_at_-40c", 7, 7, 10e-12, -40.0)]
+
+
+@pytest.mark.parametrize("temp, written", [(None, "tune_temp=27"), (-40.0, "tune_temp=-40"), (125.0, "tune_temp=125")])
+def test_tuning_run_writes_its_temperature(tmp_path, monkeypatch, temp, written):
+    monkeypatch.setattr(blocks, "run", lambda corner, bench, name=None: ("", 1.0, None))
+    place = corner(tmp_path)
+    blocks.tuning_run(place, "vco_tune_7", 7, 7, 10e-12, temp)
+    text = (place.folder / "vco_tune_7" / blocks.TUNING_INCLUDE).read_text()
+    assert written in text.split()[-1]
 
 
 def test_band_sweep_of_no_band_fails(tmp_path):

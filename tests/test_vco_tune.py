@@ -15,9 +15,10 @@ from standin_deck import run_standin  # noqa: E402
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
-def run_bench(tmp_path, params="", bands=(0, 7, 20e-12)):
+def run_bench(tmp_path, params="", bands=(0, 7, 20e-12), temp=27):
     (tmp_path / "vco_tune_bands.spice").write_text(
-        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % bands)
+        ".csparam first_band=%d\n.csparam last_band=%d\n.csparam first_step=%g\n" % bands
+        + ".csparam tune_temp=%g\n" % temp)
     log = run_standin("vco_tune", tmp_path, params)
     return log
 
@@ -45,6 +46,16 @@ def test_rail_point_reads_band_seven_at_vdd(tmp_path):
     log = run_bench(tmp_path)
     (rail,) = read_points(log, "vco_rail", ("f",))
     assert rail[0] == pytest.approx(expected_hz(7, 1.2), rel=3e-3)
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_band_runs_at_the_temperature_it_is_given(tmp_path, temp):
+    # the stand-in runs 0.1 % faster a kelvin above 27 C
+    log = run_bench(tmp_path, "f_tc=1e-3", bands=(7, 7, 10e-12), temp=temp)
+    rows = read_points(log, "vco_point", ("band", "vctrl", "f", "icp", "vrd"))
+    assert len(rows) == 11
+    for band, vctrl, f, _, _ in rows:
+        assert f == pytest.approx(expected_hz(band, vctrl) * (1 + 1e-3 * (temp - 27)), rel=1.5e-3), (vctrl, temp)
 
 
 def test_stopped_band_fails_the_run(tmp_path):
