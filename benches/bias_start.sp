@@ -49,27 +49,27 @@ xa4_ramp vdd_ramp iamp_ramp 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68
 * iunit consumers (band mirrors into the summing diode)
 xu1_step du_step iunit_step vdd_step vdd_step sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_step du_step dsum_step 0
-xu2_step dsum_step iunit_step vdd_step vdd_step sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_step dsum_step iunit_step vdd_step vdd_step sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_step dsum_step dsum_step 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xu1_ramp1 du_ramp1 iunit_ramp1 vdd_ramp1 vdd_ramp1 sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp1 du_ramp1 dsum_ramp1 0
-xu2_ramp1 dsum_ramp1 iunit_ramp1 vdd_ramp1 vdd_ramp1 sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_ramp1 dsum_ramp1 iunit_ramp1 vdd_ramp1 vdd_ramp1 sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_ramp1 dsum_ramp1 dsum_ramp1 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xu1_ramp5 du_ramp5 iunit_ramp5 vdd_ramp5 vdd_ramp5 sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp5 du_ramp5 dsum_ramp5 0
-xu2_ramp5 dsum_ramp5 iunit_ramp5 vdd_ramp5 vdd_ramp5 sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_ramp5 dsum_ramp5 iunit_ramp5 vdd_ramp5 vdd_ramp5 sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_ramp5 dsum_ramp5 dsum_ramp5 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xu1_ramp10 du_ramp10 iunit_ramp10 vdd_ramp10 vdd_ramp10 sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp10 du_ramp10 dsum_ramp10 0
-xu2_ramp10 dsum_ramp10 iunit_ramp10 vdd_ramp10 vdd_ramp10 sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_ramp10 dsum_ramp10 iunit_ramp10 vdd_ramp10 vdd_ramp10 sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_ramp10 dsum_ramp10 dsum_ramp10 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xu1_ramp20 du_ramp20 iunit_ramp20 vdd_ramp20 vdd_ramp20 sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp20 du_ramp20 dsum_ramp20 0
-xu2_ramp20 dsum_ramp20 iunit_ramp20 vdd_ramp20 vdd_ramp20 sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_ramp20 dsum_ramp20 iunit_ramp20 vdd_ramp20 vdd_ramp20 sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_ramp20 dsum_ramp20 dsum_ramp20 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xu1_ramp du_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit_ramp du_ramp dsum_ramp 0
-xu2_ramp dsum_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_ramp dsum_ramp iunit_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_ramp dsum_ramp dsum_ramp 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 .options method=trap

@@ -20,11 +20,11 @@ xc2 vctrl 0 cap_cmim w=36.5u l=36.5u
 xr2 vctrl cz 0 rppd w=1u l=34.6u
 xc3 cz 0 cap_cmim w=146u l=146u
 
-* band mirror loads on iunit, nine units as the oscillator's base and band mirrors
-xu1 dsum1 iunit1 vdd vdd sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+* band mirror loads on iunit, eleven units as the oscillator's base and band mirrors
+xu1 dsum1 iunit1 vdd vdd sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xv1 dsum1 iunit1 vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 xs1 dsum1 dsum1 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xu2 dsum2 iunit2 vdd vdd sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2 dsum2 iunit2 vdd vdd sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xv2 dsum2 iunit2 vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 xs2 dsum2 dsum2 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 

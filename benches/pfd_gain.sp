@@ -62,7 +62,7 @@ xbias iunit iamp vmid vrf vdd 0 bias
 
 * the oscillator's mirror gates on iunit and iamp, as in the loop. Unloaded, iunit leaves the
 * bias's vmid loop ringing at ff_cold, and vmid reaches vctrl through the open preset switch.
-xlb 0 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u  $ base current mirror
+xlb 0 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=32.22p ad=30.7p ps=184.46u pd=173.76u  $ base current mirror
 xlu0 0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u  $ band mirrors
 xlu1 0 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=16.87p ad=15.35p ps=97.58u pd=86.88u
 xlu2 0 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=32.22p ad=30.7p ps=184.46u pd=173.76u
@@ -79,7 +79,9 @@ Vhold hold 0 {pfd_vctrl}
 Rhold vctrl hold 1
 
 * the charge near zero offset is a few fC, which the default tolerances blur by tens of percent
-.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* 1 tohm from every node to ground: at ss, 1.14 v and -40 c with slow passives the operating
+* point is not found without it
+.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18 rshunt=1e12
 .control
 set num_threads=1
 

@@ -46,8 +46,9 @@ vctrl vctrl 0 pwl(0 0.30 14n 0.30 15n 0.80)
 .ic v(xvco.r1)=0
 
 * option temp in the control block overrides the corner header's .temp, which
-* is the calibration temperature
-.options method=trap
+* is the calibration temperature. 1 tohm from every node to ground: at ss, 1.14 v and -40 c
+* with slow passives the operating point is not found without it.
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 op

@@ -18,10 +18,7 @@ each corner, the worst margin to the limit (negative where the row is missed), t
 prints the figure and what it was simulated on. Rows judged at one corner only (power, the
 logic's rows and the flow's) show "not judged" at the others. Row jitter is an estimate from
 simulated noise sensitivities and device noise (``doc/jitter.rst``). Rows not met are listed,
-with their reasons, in ``signoff/pending``. The range is not met at slow devices, 1.14 V and
-−40 °C with the slow corner's passives, which the table's run did not judge: band 7 reaches
-0.943 GHz there at vctrl 0.80 V (row range_high_ss_cold, model bench at ss_hot, schematic), and a
-cold start at N = 20 gives no clock at that crossing.
+with their reasons, in ``signoff/pending``.
 
 .. include:: rows.rst
 
@@ -88,7 +85,7 @@ Blocks
        amplifier and a start-up) whose vref, 0.55 V, reaches the vmid buffer through a noise
        filter of 163 kΩ onto 12 pF, bypassed until a ready detector has seen the bias up
        (`Bias`_); the complementary-input buffer drives the unit-current PMOS (40/5 µm)
-       into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a 20 kΩ rppd, which
+       into R_u, so I_u = vmid/R_u, and iunit is that PMOS's gate through a 16.4 kΩ rppd, which
        filters the unit current's noise into the oscillator's mirror gates; the filtered
        reference vrf is a port, for the ring supply regulator
      - 48
@@ -110,7 +107,7 @@ Blocks
      - 0
    * - vco
      - V-to-I converter (amplifier with a complementary input pair driving a PMOS whose drain is
-       regulated to vctrl across R_d), base current of two units and band currents of 1, 2 and 4
+       regulated to vctrl across R_d), base current of four units and band currents of 1, 2 and 4
        units of I_u (40.4/5 µm a unit) through PMOS switches, each band's current taken to vss
        by a dump switch while the band is off, three-stage ring starved on both sides at 3/8 of
        I_t, level restorer, NMOS copy of I_t/8 into icp_ref with a regulated cascode that holds
@@ -755,8 +752,8 @@ and no others. It tunes the preset band alone (``vco_tune`` from 0.30 to 0.80 V 
 takes the charge transfer of the PFD and pump at that band's lock vctrl alone (``pfd_gain``),
 and runs the other decks of the model's fit (``cp_ratio``, ``lpf_values``, ``pfd_reset`` and
 ``div_ratio``). The preset band is the one that band search keeps for N·f_ref at the corner on
-the model bench's eight-band table, stated in ``benches/loop.py`` for each corner (band 3 at tt,
-6 at ss_hot and 1 at ff_cold on commit 359560a). The bench takes the lock voltage from that
+the model bench's eight-band table, stated in ``benches/loop.py`` for each corner (band 1 at tt,
+4 at ss_hot and 0 at ff_cold since the base current grew to four units). The bench takes the lock voltage from that
 band's tuning run and fails when it does not lie at least 50 mV inside the window, so a design
 change that moves the search to another band stops the bench rather than running it in the
 wrong band. The fit of the loop bench holds the preset band and the one transfer, which the

@@ -541,6 +541,12 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
      - Not built yet (row ``supply-ripple`` of ``signoff/pending``). The regulator's supply
        rejection from 0.3 to 30 MHz is printed by bench ``ringreg`` (datasheet, Ring supply
        regulator); the ring's sensitivity to its rail and the row on clk_out's edges are not.
+   * - L8
+     - Band 7 reached 0.943 GHz at ss, 1.14 V, −40 °C with slow passives, so N = 20 got no clock.
+     - high
+     - Base of four units.
+     - Row range_high_ss_cold (bench ``model`` at ss_hot); crossing ss_cold_wcs
+       (``doc/crossings.rst``).
 
 Checked and sound in the same review: the lock run acquires from a 2 ns phase error on
 transistors at every corner and no bench reads another's results; a positive strike on the old

@@ -1953,7 +1953,34 @@ At a fixed band code and the same tail current (79.2 against 79.1 µA of copy cu
 starved ring ran 16 % slower at −40 °C than at 125 °C, and the top band had been centred with
 12.8 % to spare at ss_hot alone. Sign-off pairs slow devices with 125 °C only, and the crossing
 of slow devices, 1.14 V and −40 °C had been run with typical passives, before the bias's output
-branch and the ring's drawn fingers. Still open: row range_high_ss_cold is on the pending list.
+branch and the ring's drawn fingers.
+
+Attempts, each through the model bench at tt, ss_hot and ff_cold (``signoff sim``, outside CI)
+or through the tuning deck alone at the crossings named:
+
+1. Every unit mirror of the oscillator 1.25 times as wide (6.31 µm fingers): band 7 reached
+   1.046 GHz at the crossing, but the band step grew with the units, so the lock points that band
+   search can leave moved further from vmid, and row drift fell from 55.3, 17.7 and 96.1 mV to
+   9.2, −19.8 and 13.1 mV (tt, ss_hot, ff_cold). The extra gate on iunit slowed bias start at
+   ss_hot from 1.59 to 1.95 µs.
+2. The band units alone 1.25 times as wide reached 1.028 GHz at the crossing, with the same
+   larger band step; a base of three units 0.992 GHz. Changes to the ring at a fixed current did
+   not take its slope with temperature down without slowing it: at band 4 and vctrl 0.55 V, ss
+   and 1.14 V, the ring ran 1.23 times as fast at 125 °C as at −40 °C as drawn, 1.17 with
+   0.15 µm inverters (10.6 % slower), 1.26 with inverters three quarters as wide, 1.45 with the
+   starving devices twice as wide and 1.38 with 20 fF more on each starved node.
+3. A base of four units in place of two. Two units of base current renumber the bands by two, so
+   at tt and ss_hot every lock point keeps its vctrl in a band two lower, the band step and the
+   overlap stay, and the top band gains two steps. Band 7 reaches 1.040 GHz at the crossing, and
+   band 0 at 0.30 V reads 0.740 GHz at ff_cold, where N = 16 now locks in band 0 at 0.42 V.
+
+Fixed by the third: ``ip/vco.sp`` and ``layout/vco.tcl`` carry the four-unit base (the band
+mirror rows hold eleven units of two fingers in place of nine, and the block is 131.0 µm wide in
+place of 109.5 µm), the loop bench's preset bands are 1, 4 and 0, the benches that load iunit as
+the oscillator does carry eleven units of gate, and the bias's iunit filter resistor is 16.4 kΩ
+in place of 20 kΩ, so that its pole on the larger gate stays where it was (with 20 kΩ bias
+start read 1.65, 1.91 and 1.46 µs). The unused units are dumped to vss as before, so the IP
+draws two units more in lock.
 
 The same crossing stopped the tuning deck in bands 0 and 2: the operating point failed gmin
 stepping, source stepping and the transient start, with NaN at the bias's nodes, while bands 1

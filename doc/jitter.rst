@@ -26,7 +26,7 @@ points below, each distinct band and vctrl once:
   more of the ring's and the chain's noise uncorrected;
 - the lowest f_c of all, since the ring and the chain are high-passed by 1/(1 + G) and their
   phase noise falls as 1/f² above f_c;
-- the largest share of iunit's mirrors (the base's two units and the band's units) in I_t, where
+- the largest share of iunit's mirrors (the base's four units and the band's units) in I_t, where
   the unit-current chain weighs most against the V-to-I converter. One unit is the slope of I_t
   against the band code at the point's vctrl, from the oscillator bench's table.
 
@@ -293,8 +293,9 @@ drift row failed at ss_hot (−23.0 mV).
 The unit current reaches the oscillator through xu's gate, whose noise the oscillator's base and
 band mirrors copy into I_t. xu and each mirror unit run at W/L 8 (40/5 µm), twice the
 overdrive of the earlier 16/1 µm, which halves their white noise against their current, and
-their gate area cuts the flicker. A 20 kΩ rppd from the bias buffer's output to iunit works into
-the mirrors' own gate as a filter below the loop's bandwidth. With the mirrors at 5 µm a band
+their gate area cuts the flicker. A 16.4 kΩ rppd from the bias buffer's output to iunit works into
+the mirrors' own gate as a filter below the loop's bandwidth (20 kΩ before the base grew from two
+units to four, which keeps the pole). With the mirrors at 5 µm a band
 change moved iunit through the switched-off mirrors' channel charge, so an unused band's
 current is taken to vss by a dump switch and the mirror stays saturated. At 1 MHz the chain's
 noise now comes mostly from the tail diode xnd (41 to 45 %), then the filter resistor (11 to

@@ -145,18 +145,17 @@ xb5 tp pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * unit current
 * the buffer output ug drives xu, whose drain is vmid, so xu carries vmid/r_u and
 * its gate, filtered, serves as iunit. r_u is three segments of the oscillator's r_d, each 3 %
-* shorter than r_d's 13.3 um, so that band 7 reaches 1.0 ghz at vctrl 0.80 v at ss, 1.14 v and
-* -40 c with the ring's wire loads (1.027 ghz) and room for 25 k of drift (2.2 %)
+* shorter than r_d's 13.3 um, which sets the band step against the v-to-i converter's range
 xu vmid ug vdd vdd sg13_lv_pmos w=40u l=5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ about 55 uA at tt; w/l 8 doubles the overdrive of 16u/1u, which halves the white noise against the current, and 200 um2 of gate cut the flicker
 xru1 vmid ru1 vss rppd w=1u l=12.9u
 xru2 ru1 ru2 vss rppd w=1u l=12.9u
 xru3 ru2 vss vss rppd w=1u l=12.9u
 
 * iunit filter
-* 20 kohm into the oscillator's 1800 um2 of mirror gate, a pole near 0.3 mhz, well under
+* 16.4 kohm into the oscillator's 2220 um2 of mirror gate, a pole near 0.3 mhz, well under
 * the loop's 1.6 to 2.8 mhz. its own noise sets the value: a larger r adds more than
 * it filters, and bias start bounds the time constant.
-xrf ug iunit vss rppd w=0.5u l=38.46u
+xrf ug iunit vss rppd w=0.5u l=31.47u
 
 * wire estimate
 cwu iunit vss 20f

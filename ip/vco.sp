@@ -39,7 +39,7 @@ xrd nrd vss vss rppd w=1u l=13.3u
 * base and band currents
 * each unit is xu of the bias 1 % wider. at 5 um they copy xu about 0.7 % lower than the
 * 1 um mirrors did, and the trim keeps the bands where the drift margin was set.
-xpb nsum iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=15.352p ad=15.352p ps=86.88u pd=86.88u  $ two units, keeps the ring running at vctrl 0 v
+xpb nsum iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=30.704p ad=30.704p ps=173.76u pd=173.76u  $ four units, for band 7 to reach 1.0 ghz at ss, 1.14 v, -40 c
 xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=7.676p ad=7.676p ps=43.44u pd=43.44u
 xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=15.352p ad=15.352p ps=86.88u pd=86.88u
 xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=30.704p ad=30.704p ps=173.76u pd=173.76u

@@ -433,12 +433,12 @@ set x [expr {max($x + 0.3, [lindex $taps(A) end]) + 1.2}]
 place xrd rppd $x 0.5 w 1 l 13.3 bar 0 guard 0
 
 # band mirrors in four rows of the schematic's 5.05 um fingers, each row
-# units of two fingers as 2 b 1 2 0 2 1 b 2 with a dummy at either end. Rows
+# units of two fingers as b 2 1 b 2 0 2 b 1 2 b with a dummy at either end. Rows
 # F1 and F2 face each other across channel I1, F3 and F4 across I2, and the
 # gates of F2 and F3 meet across a well strip.
-set band_units {bd2 nsum bd1 bd2 bd0 bd2 bd1 nsum bd2}
+set band_units {nsum bd2 bd1 nsum bd2 bd0 bd2 nsum bd1 bd2 nsum}
 foreach row {F1 F2 F3 F4} up {0 1 0 1} {
-    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.05 l 5 nf 20 topc $up botc [expr {1 - $up}]] + 0.5}]
+    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.05 l 5 nf 24 topc $up botc [expr {1 - $up}]] + 0.5}]
 }
 
 # rows and channels from the bottom: substrate strip, A0, row A (gates
@@ -618,9 +618,9 @@ foreach row {F1 F2 F3 F4} channel {I1 I1 I2 I2} gate {E0 - - G} tie {vdd tapm ta
     strips x$row $channel [array_strips vdd $band_units]
     gates x$row $gate [array_gates iunit $tie $band_units]
     lassign [geometry x$row] x0 p yc gy
-    foreach k {0 20} {
+    foreach k {0 24} {
         set x [expr {$x0 + $k * $p}]
-        set pad [expr {$x0 + ($k == 0 ? 0.5 : 19.5) * $p}]
+        set pad [expr {$x0 + ($k == 0 ? 0.5 : 23.5) * $p}]
         if {$tie eq "vdd"} {
             drop $x $yc vdd E0
         } else {
@@ -636,7 +636,7 @@ foreach row {F1 F2 F3 F4} channel {I1 I1 I2 I2} gate {E0 - - G} tie {vdd tapm ta
 # from E0 through one of the joints to G
 lassign [geometry xF2] x0 p - low
 lassign [geometry xF3] - - - high
-foreach k {3 9 15} {
+foreach k {3 11 19} {
     set x [expr {$x0 + ($k + 0.5) * $p}]
     cut via1 $x $low
     cut via1 $x $high
@@ -644,7 +644,7 @@ foreach k {3 9 15} {
 }
 set track(H,iunit) $tapline(tapm)
 set span(H,iunit) {}
-riser iunit [expr {$x0 + 9.5 * $p}] E0 H G
+riser iunit [expr {$x0 + 11.5 * $p}] E0 H G
 unset span(H,iunit)
 
 # tap columns of single rows

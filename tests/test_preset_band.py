@@ -118,7 +118,7 @@ def test_band_sweep_of_no_band_fails(tmp_path):
 
 # the loop bench's preset band
 
-@pytest.mark.parametrize("name, band", [("tt", 3), ("ss_hot", 6), ("ff_cold", 1)])
+@pytest.mark.parametrize("name, band", [("tt", 1), ("ss_hot", 4), ("ff_cold", 0)])
 def test_preset_takes_the_band_stated_for_the_corner(tmp_path, monkeypatch, name, band):
     asked = []
 
@@ -138,7 +138,7 @@ def test_preset_of_an_unknown_corner_fails(tmp_path):
 
 def test_preset_band_that_misses_the_target_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "band_sweep", lambda corner, number: blocks.Band(number, rows(band=number)))
-    with pytest.raises(MeasureError, match="band 3 runs at"):
+    with pytest.raises(MeasureError, match="band %d runs at" % loop.PRESET_BAND_BY_CORNER["tt"]):
         loop.preset(corner(tmp_path), 24)
 
 

@@ -30,7 +30,7 @@ xa3_{k} vdd iamp{k} 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xa4_{k} vdd iamp{k} 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xu1_{k} du{k} iunit{k} vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=9.191p ad=7.676p ps=54.14u pd=43.44u
 vunit{k} du{k} dsum{k} 0
-xu2_{k} dsum{k} iunit{k} vdd vdd sg13_lv_pmos w=323.2u l=5u ng=64 as=62.92p ad=61.41p ps=358.22u pd=347.52u
+xu2_{k} dsum{k} iunit{k} vdd vdd sg13_lv_pmos w=404u l=5u ng=80 as=78.28p ad=76.76p ps=445.1u pd=434.4u
 xsum_{k} dsum{k} dsum{k} 0 0 sg13_lv_nmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u"""
 
 

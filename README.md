@@ -32,11 +32,7 @@ the four planted faults were caught, and the project's own rows that miss stand 
 attempts on the pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing
 and drift_supply at ss_hot, where the ring follows the supply by itself. The ring supply
 regulator (`ip/ringreg.sp`) is judged alone by its rows ringreg_pm, ringreg_hold and
-ringreg_start; the ring is not yet on its rail (pending row ringreg-ring). That run did not yet
-judge row range_high_ss_cold, and the range is not met at slow devices, 1.14 V and −40 °C with
-the slow corner's passives: band 7 reaches 0.943 GHz there at vctrl 0.80 V (model bench at ss_hot
-on the schematic, `signoff sim`, pending row `sibpll:spec:range_high_ss_cold`), so at that
-crossing a cold start at N = 20 gives no clock. The plots were drawn
+ringreg_start; the ring is not yet on its rail (pending row ringreg-ring). The plots were drawn
 from the fresh-clone run of commit 98fd83a, whose oscillator, pump and loop are the same, except
 the layout plots, which `make layout` draws.
 
