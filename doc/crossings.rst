@@ -24,6 +24,13 @@ shortest bench is therefore run once at four crossings, outside CI, by ``make cr
      - typical
      - 4
      - slow devices with high thresholds at the lowest supply
+   * - ss_cold_wcs
+     - ss
+     - 1.14 V
+     - −40 °C
+     - wcs (HBT wcs too)
+     - 4
+     - the same with the slow corner's passives, as ss_hot pairs them
    * - ff_hot_low
      - ff
      - 1.14 V
@@ -46,9 +53,9 @@ shortest bench is therefore run once at four crossings, outside CI, by ``make cr
      - 4
      - slow devices against fast passives
 
-The HBT and diode libraries follow sign-off (HBT typical, diodes at the MOS process). The
-bias's bandgap core uses the kit's npn13G2, so its HBT corner matters now; a crossing of the
-HBT corner against the MOS corner is not run. S only
+The HBT and diode libraries follow sign-off (HBT typical except at ss_cold_wcs, diodes at the
+MOS process). The bias's bandgap core uses the kit's npn13G2, so its HBT corner matters now; a
+crossing of the HBT corner against the MOS corner is not run. S only
 sets ``.param swallow``, which none of these benches reads.
 
 Running
@@ -116,110 +123,127 @@ The vmid preset is read from ``bias_vmid``, whose settling times are the last ex
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit e5db1b3 (schematic), with
-every block as it stands in ``ip/``: the bias with its bandgap core for vmid and the filter on
-vref, the oscillator with its wire estimates and its bands 3 % higher, the pump with its static
-switch drivers and the PFD with its delayed reset. The run took 8.0 min of wall time and 34.0 min
-of CPU in 32 runs. A block's status is "failed to run" when its bench stopped with an error,
-"stops working" when it ran but failed the test above, and "works, a row not judged" when a
-row's figure is missing. The table is the one that the run wrote to ``build/crossings/table.rst``.
+The figures below come from one run of ``make crossings`` on the sources of commit 739ba63
+(schematic), with every block as it stands in ``ip/``: the oscillator with its base of four
+units and its wire estimates, the bias with its bandgap core for vmid, the filter on vref and
+the 16.4 kΩ iunit filter, the pump with its static switch drivers and the PFD with its delayed
+reset. The run took 16.1 min of wall time and 64.9 min of CPU in 40 runs. A block's status is
+"failed to run" when its bench stopped with an error, "stops working" when it ran but failed the
+test above, and "works, a row not judged" when a row's figure is missing. The table is the one
+that the run wrote to ``build/crossings/table.rst``.
 
-.. list-table:: Block figures at the corner crossings (schematic, commit e5db1b3)
+.. list-table:: Block figures at the corner crossings (schematic, commit 739ba63)
    :header-rows: 1
    :stub-columns: 2
 
    * - Block
      - Figure
      - ss_cold
+     - ss_cold_wcs
      - ff_hot_low
      - ff_rc_wcs
      - ss_rc_bcs
    * - oscillator
      - band 0 at 0.30 V (GHz)
-     - 0.378
-     - 0.503
-     - 0.454
-     - 0.469
+     - 0.529
+     - 0.494
+     - 0.711
+     - 0.648
+     - 0.663
    * -
      - band 7 at 0.80 V (GHz)
-     - 1.027
-     - 1.457
-     - 1.327
-     - 1.226
+     - 1.107
+     - 1.040
+     - 1.583
+     - 1.454
+     - 1.329
    * -
      - band 7 at vdd (GHz)
-     - 1.081
-     - 1.619
-     - 1.449
-     - 1.305
+     - 1.159
+     - 1.093
+     - 1.724
+     - 1.565
+     - 1.401
    * -
      - lowest in the window (GHz)
-     - 0.378
-     - 0.503
-     - 0.454
-     - 0.469
+     - 0.529
+     - 0.494
+     - 0.711
+     - 0.648
+     - 0.663
    * -
      - highest in the window (GHz)
-     - 1.027
-     - 1.457
-     - 1.327
-     - 1.226
+     - 1.107
+     - 1.040
+     - 1.583
+     - 1.454
+     - 1.329
    * -
      - smallest overlap (%)
+     - 63.8
      - 63.6
-     - 62.5
-     - 62.3
-     - 62.7
+     - 62.0
+     - 62.0
+     - 62.9
    * -
      - smallest band step (%)
-     - 6.52
-     - 7.07
-     - 7.33
-     - 6.15
+     - 5.36
+     - 5.43
+     - 5.71
+     - 5.91
+     - 4.97
    * -
      - g*e at 0.30 V, smallest
-     - 0.74
-     - 0.53
-     - 0.59
-     - 0.68
+     - 0.73
+     - 0.73
+     - 0.50
+     - 0.55
+     - 0.65
    * -
      - g*e at 0.30 V, largest
-     - 0.79
-     - 0.58
-     - 0.64
      - 0.77
+     - 0.77
+     - 0.55
+     - 0.61
+     - 0.72
    * -
      - g*e at 0.80 V, smallest
+     - 0.73
+     - 0.72
+     - 0.76
      - 0.75
-     - 0.81
-     - 0.79
-     - 0.68
+     - 0.65
    * -
      - g*e at 0.80 V, largest
+     - 0.75
      - 0.77
-     - 0.92
-     - 0.86
-     - 0.73
+     - 0.87
+     - 0.82
+     - 0.69
    * -
      - status
+     - works
      - works
      - works
      - works
      - works
    * - bias
      - start-up (us)
-     - 1.490
-     - 1.509
-     - 1.537
-     - 1.337
+     - 1.498
+     - 1.638
+     - 1.686
+     - 1.523
+     - 1.295
    * -
      - status
      - works
      - works
      - works
      - works
+     - works
    * - divider
      - worst ratio error, N 16 to 20
+     - 0.0003
      - 0.0003
      - 0.0002
      - 0.0002
@@ -230,14 +254,17 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
      - 3.00 or more
      - 3.00 or more
      - 3.00 or more
+     - 3.00 or more
    * -
      - margin over band 7 at vdd (%)
-     - 177.5
-     - 85.3
-     - 107.1
-     - 129.8
+     - 158.8
+     - 174.5
+     - 74.0
+     - 91.6
+     - 114.2
    * -
      - status
+     - works
      - works
      - works
      - works
@@ -245,18 +272,21 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
    * - pfd
      - pulses at zero offset (ps)
      - 596
+     - 601
      - 535
      - 446
      - 582
    * -
      - reset pulse (ps)
      - 546
+     - 550
      - 490
      - 414
      - 537
    * -
      - worst width error, offsets to 1 ns (ps)
      - 12.0
+     - 11.4
      - 5.6
      - 4.6
      - 10.2
@@ -266,80 +296,94 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
      - works
      - works
      - works
+     - works
    * - pump
      - up against down (%)
-     - 5.99
+     - 6.18
      - 6.09
-     - 7.27
-     - 5.97
+     - 7.44
+     - 5.67
+     - 6.37
    * -
      - smallest current (uA)
-     - 22.8
-     - 26.2
-     - 23.6
-     - 25.8
+     - 34.9
+     - 32.1
+     - 38.8
+     - 35.4
+     - 39.4
    * -
      - largest current (uA)
-     - 82.2
-     - 89.7
-     - 84.0
-     - 93.7
+     - 93.3
+     - 86.0
+     - 101.7
+     - 95.5
+     - 106.5
    * -
      - status
+     - works
      - works
      - works
      - works
      - works
    * - pump step
      - idle against vctrl, at rest (mV)
-     - 4.0
-     - 6.3
+     - 4.8
+     - 4.2
+     - 5.9
      - 4.4
-     - 3.5
+     - 4.2
    * -
      - idle against vctrl, one current steered (mV)
-     - 3.9
-     - 7.2
-     - 4.9
-     - 2.5
+     - 4.2
+     - 4.2
+     - 6.6
+     - 5.0
+     - 2.9
    * -
      - idle against vctrl, during pulses (mV)
-     - 73.1
-     - 69.3
-     - 61.3
-     - 65.9
+     - 81.2
+     - 77.3
+     - 70.2
+     - 60.9
+     - 69.5
    * -
      - status
+     - works
      - works
      - works
      - works
      - works
    * - vmid preset
      - vmid (V)
-     - 0.543
+     - 0.542
+     - 0.546
      - 0.542
      - 0.546
      - 0.541
    * -
      - 34 pF within 1 mV (us)
-     - 1.88
-     - 1.65
-     - 1.66
-     - 1.43
+     - 1.94
+     - 2.17
+     - 1.63
+     - 1.70
+     - 1.44
    * -
      - vctrl within 1 mV (us)
-     - 2.12
-     - 2.11
-     - 2.09
-     - 1.78
+     - 2.02
+     - 2.50
+     - 2.17
+     - 2.25
+     - 1.86
    * -
      - C1 within 1 mV (us)
-     - 2.60
-     - 1.70
-     - 2.08
-     - 1.45
+     - 2.53
+     - 3.03
+     - 2.25
+     - 1.99
+     - 1.97
    * -
      - status
+     - works
      - works
      - works
      - works
@@ -347,11 +391,13 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
    * - output buffer
      - rise time, 200 fF (ps)
      - 96
+     - 96
      - 75
      - 65
      - 93
    * -
      - fall time, 200 fF (ps)
+     - 86
      - 86
      - 73
      - 60
@@ -359,11 +405,13 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
    * -
      - delay (ps)
      - 375
+     - 375
      - 255
      - 224
      - 337
    * -
      - supply current at 0.9 GHz (uA)
+     - 367
      - 367
      - 380
      - 398
@@ -374,26 +422,27 @@ row's figure is missing. The table is the one that the run wrote to ``build/cros
      - works
      - works
      - works
+     - works
 
 Every block works at every crossing, and every row that these benches give is met.
 
 The slow and cold range case
 ----------------------------
 
-At ss_cold (ss, 1.14 V, −40 °C) band 7 reaches 1.027 GHz at vctrl 0.80 V in the run above, 2.7 %
-above range_high's 1.0 GHz. Its frequency rises with temperature there: the same oscillator at
-ss, 1.14 V and −15 °C runs at 1.049 GHz at 0.80 V, 2.2 % higher (``vco_supply.sp`` with band 7
-and vctrl 0.80 V, run through the corner netlist on the bias and oscillator of commit 53ef47d,
-outside CI). So a calibration at −15 °C that is then cooled by 25 K to −40 °C still holds
-1.0 GHz in band 7 below 0.80 V, with 0.5 % to spare, and the specification's range ends at
-−40 °C, so no colder drift is asked for. The case is listed here with its figure and is not a
-row of the configuration, since its corner would run every bench at a fourth corner in CI. The
-bare ring, before the wire estimates, reached 1.061 GHz there, and the wired ring with the bands
-of the earlier unit resistor 1.012 GHz (``doc/failures.rst``).
+At ss_cold_wcs (ss, 1.14 V, −40 °C, passives and HBT at wcs) band 7 reaches 1.040 GHz at vctrl
+0.80 V, 4.0 % above 1.0 GHz, and 1.093 GHz with vctrl at vdd; with typical passives (ss_cold)
+1.107 GHz. Row range_high_ss_cold judges the same figure in every sign-off run, since the model
+bench at ss_hot runs band 7 again at −40 °C through its own corner netlist.
 
-The previous run, on commit a7ba94b before the bandgap core, the wire estimates and two changes
-of the ring, read band 7 at 1.043 GHz at 0.80 V at ss_cold and found every block working once
-the divider's bench there had its start state (below).
+A cold start locks at every divide ratio at ss_cold_wcs. ``signoff sim signoff/sibpll.toml
+model --corner ss_hot --at temp=-40`` on the sources of commit 739ba63 ran the block benches
+at that crossing and wrote the model's fit from them (band table, PFD and pump transfers,
+filter, divider and bias), then stopped in its drift decks, whose case at 1.14 V and −65 °C,
+25 K below the specification's range, found no operating point. From that fit the model bench's
+cold-start runs with the logic (``benches/modelrun.py``, S = 0 to 4, outside CI) locked in
+13.77 µs at every N: N = 16 in band 4 at 0.503 V, N = 19 in band 7 at 0.483 V and N = 20 in
+band 7 at 0.662 V. The sampled loop there gave f_c of 1.81 to 2.05 MHz and a phase margin of at
+least 60.8° over the lock points.
 
 Failures and mended blocks
 --------------------------

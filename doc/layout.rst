@@ -241,15 +241,16 @@ layout`` writes ``build/layout/vco.gds`` beside the pump's.
 
 .. image:: img/vco_layout.png
 
-The block is 109.5 µm by 72.8 µm (7975 µm², with the ring's 4.25 µm fingers; 7893 µm² with the
-first 3.75 µm ones). From the bottom, its rows are a substrate strip,
+The block is 131.0 µm by 72.8 µm (9542 µm², ``signoff run signoff/vco.toml --only lvs,drc``
+outside CI). From the bottom, its rows are a substrate strip,
 the starving and nsum nmos, the inverter and amplifier nmos, the pmos of the inverters and
 switches, the starving and converter pmos, and four rows of band mirrors under a well strip.
 Each ring stage is a column with its starving pmos above and its starving nmos below the
 inverter, so sp and sn are short straps. The stages are placed in the order 1, 3, 2 with the
 restorer beside stage 1, and r1, r2 and r3 each run 18.1 µm of channel. The mirror arrays are
 common-gate rows with a dummy at both ends: xnd and xnp alternate about xcp, the converter pair
-is interleaved, and the band mirrors' 5.05 µm fingers repeat 2 b 1 2 0 2 1 b 2 in each row.
+is interleaved, and the band mirrors' 5.05 µm fingers repeat b 2 1 b 2 0 2 b 1 2 b in each
+row, where b is a quarter of the four-unit base current.
 ``ip/vco.sp`` writes every device in its drawn fingers with the junction areas the extraction
 gives each finger, the short ones as separate devices (204 MOS; Reading an extraction).
 
@@ -319,7 +320,7 @@ period from 14 to 30 ns. It reads three netlists of the same oscillator and chec
 run's netlist is the one named: the schematic ``ip/vco.sp`` with its wire estimates, the
 extraction as the project's benches read it (``build/layout/vco_merged.spice``, every MOS with
 ``pre_layout=1``, 204 MOS), and the sign-off command's own extraction of the drawing (every MOS
-with ``pre_layout=0``, 312 MOS with the dummies). On commit bea682e (GHz):
+with ``pre_layout=0``, 328 MOS with the dummies). On commit 739ba63 (GHz):
 
 .. list-table::
    :header-rows: 1
@@ -332,33 +333,33 @@ with ``pre_layout=0``, 312 MOS with the dummies). On commit bea682e (GHz):
      - ss_hot, band 0
      - ff_cold, band 0
    * - schematic
-     - 1.2996
-     - 1.1280
-     - 1.4908
-     - 0.4835
-     - 0.4539
-     - 0.5191
+     - 1.4265
+     - 1.2279
+     - 1.6551
+     - 0.6828
+     - 0.6259
+     - 0.7401
    * - extraction, ``pre_layout=1`` (the project's)
-     - 1.2755
-     - 1.0939
-     - 1.4931
-     - 0.5180
-     - 0.4687
-     - 0.6004
+     - 1.3939
+     - 1.1871
+     - 1.6458
+     - 0.7028
+     - 0.6275
+     - 0.7956
    * - extraction, ``pre_layout=0`` (the command's)
-     - 1.7897
-     - 1.4993
-     - 2.1837
-     - none
-     - 0.7321
+     - 1.9427
+     - 1.6197
+     - 2.3764
+     - 1.0850
+     - 0.9100
      - none
 
-Read as the kit's models intend, the extraction runs band 7 within 3 % of its schematic at every
-corner (−1.9, −3.0 and +0.2 %) and band 0 3 to 16 % faster (+7.1, +3.3 and +15.7 %), the
-wiring that the schematic's estimates leave out (sp and sn carry 13.4 and 6.9 fF extracted
+Read as the kit's models intend, the extraction runs band 7 within 3.3 % of its schematic at
+every corner (−2.3, −3.3 and −0.6 %) and band 0 0.3 to 7.5 % faster (+2.9, +0.3 and +7.5 %),
+the wiring that the schematic's estimates leave out (sp and sn carry 13.4 and 6.9 fF extracted
 against estimates of 2 and 1.5 fF), which weighs most where the ring is most starved. Read as
-the command writes it, band 7 runs 1.40, 1.37 and 1.46 times the project's reading, and at band 0
-the ring gives vco_out no steady edges at tt and ff_cold: at tt r1 swings from 0.43 to 0.88 V
-and vco_out stops after its first edges, at ff_cold the ring stands still at 0.718 V. The
-bands stay centred on the schematic until the loop takes the extraction; band 7 at 0.80 V of the
-project's reading at ss_hot, 1.094 GHz, leaves 9 % above 1.0 GHz at that corner.
+the command writes it, band 7 runs 1.39, 1.36 and 1.44 times the project's reading, and at band 0
+the ring gives vco_out no steady edges at ff_cold, where it stands still at 0.686 V. The bands
+stay centred on the schematic until the loop takes the extraction. Of the project's reading,
+band 7 at 0.80 V at ss_hot, 1.187 GHz, leaves 19 % above 1.0 GHz at that corner, and band 0 at
+0.30 V at ff_cold, 0.796 GHz, lies 0.5 % inside the 0.8 GHz of row range_low.
