@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import deckrun  # noqa: E402
 import loop  # noqa: E402
+import model  # noqa: E402
 from measure import MeasureError, fit, transfer  # noqa: E402
 from measure.spice import read_points  # noqa: E402
 
@@ -109,6 +110,39 @@ def test_tuning_run_writes_its_temperature(tmp_path, monkeypatch, temp, written)
     blocks.tuning_run(place, "vco_tune_7", 7, 7, 10e-12, temp)
     text = (place.folder / "vco_tune_7" / blocks.TUNING_INCLUDE).read_text()
     assert written in text.split()[-1]
+
+
+# the top band at the cold end, for row range_high_ss_cold
+
+def test_cold_reach_is_the_top_band_at_the_window_top_at_the_cold_end(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def tuning(corner, name, first, last, step, temp=None):
+        calls.append((first, last, temp))
+        # 20 % slower at the cold end than at the corner's own temperature
+        scale = 0.8 if temp == -40.0 else 1.0
+        text = "".join("vco_point %d %.2f %.6e %.6e %.3f\n" % row
+                       for row in rows(band=first, f0=scale * 0.90e9, kv=scale * 0.30e9))
+        return text, 5.0
+    monkeypatch.setattr(blocks, "tuning_run", tuning)
+    reach = model.cold_reach(corner(tmp_path, "ss_hot", 4))
+    assert calls == [(7, 7, -40.0)]
+    assert reach == pytest.approx(0.8 * (0.90 + 0.30 * 0.5))
+    assert "-40 C band 7" in capsys.readouterr().out
+
+
+def test_cold_reach_of_a_band_without_a_window_point_fails(tmp_path, monkeypatch):
+    def tuning(corner, name, first, last, step, temp=None):
+        text = "".join("vco_point %d %.2f %.6e %.6e %.3f\n" % row for row in rows(band=first)[1:])
+        return text, 5.0
+    monkeypatch.setattr(blocks, "tuning_run", tuning)
+    with pytest.raises(MeasureError, match="no point at 0.30 V"):
+        model.cold_reach(corner(tmp_path, "ss_hot", 4))
+
+
+def test_cold_reach_is_run_at_the_slow_corner_only():
+    assert model.COLD_REACH_CORNERS == ("ss_hot",)
+    assert model.COLD_END == -40.0
 
 
 def test_band_sweep_of_no_band_fails(tmp_path):
