@@ -79,9 +79,9 @@ Vhold hold 0 {pfd_vctrl}
 Rhold vctrl hold 1
 
 * the charge near zero offset is a few fC, which the default tolerances blur by tens of percent
-* 1 tohm from every node to ground: at ss, 1.14 v and -40 c with slow passives the operating
-* point is not found without it
-.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18 rshunt=1e12
+* 100 gohm from every node to ground: at ss, 1.14 v and -40 c with slow passives the operating
+* point is not found without it, and with 1 tohm it was not found at ss_hot's lock vctrl
+.options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-18 rshunt=1e11
 .control
 set num_threads=1
 
