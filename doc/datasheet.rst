@@ -516,13 +516,13 @@ Integration
      - clk_out held low outside lock by the latch clock gate (`Output clock`_), duty cycle 50.1
        to 50.3 %, rise 56 to 109 ps and fall 51 to 98 ps into 200 fF
    * - supply pushing of the oscillator
-     - largest over the lock points and band 4 at 0.55 V, 1.14 to 1.26 V: 0.356 GHz/V at tt,
-       0.544 GHz/V at ss_hot and 0.097 GHz/V at ff_cold (drift bench in the model bench of the
-       fresh-clone ``.ci/run`` of commit 98fd83a, oscillator schematic in its drawn fingers;
-       0.288, 0.470 and 0.144 GHz/V on commit 53ef47d with the ring's single-finger schematic), against 0.665 GHz/V at band 4 and tt while vmid
-       followed vdd. vmid now comes from a bandgap core; at ss_hot the ring at a fixed current
-       follows the supply by itself (``doc/failures.rst``), so rows supply_pushing and
-       drift_supply miss there and stand on the pending list
+     - largest over the lock points and band 4 at 0.55 V, 1.14 to 1.26 V: 0.479 GHz/V at tt,
+       0.542 GHz/V at ss_hot and 0.265 GHz/V at ff_cold (drift bench in the model bench of the
+       fresh-clone ``.ci/run`` of commit 3b292e5, oscillator schematic in its drawn fingers with
+       the four-unit base, whose band 4 runs two units higher than before and sets the figure at
+       tt and ff_cold). vmid comes from a bandgap core; the ring at a fixed current follows the
+       supply by itself (``doc/failures.rst``), so row supply_pushing misses at tt and ss_hot and
+       row drift_supply at ss_hot, and both stand on the pending list
    * - power-down
      - none in the analog blocks. With cp_en low the pump steers both currents into the idle
        branch, and with clk_en low the output chain stops, but the bias, the oscillator, the

@@ -1989,3 +1989,13 @@ to ground (``rshunt``), with which gmin stepping finds the operating point in ev
 band 7 at tt and ss_hot and band 0 at ff_cold read the same to 0.01 % with and without the
 shunts (band 7 at 0.80 V 1.2986 against 1.2987 GHz at tt; study runs of the tuning deck through
 each corner's netlist, outside CI).
+
+The model bench at that crossing stopped the same way in the PFD and pump transfer deck
+(``pfd_gain.sp``). With 1 TΩ shunts there it ran at the crossing, but the fresh-clone run of
+commit 0dd3dbb found no operating point in the same deck at ss_hot's lock vctrl, and the model
+and loop benches at ss_hot gave no figures. Whether the solver lands on the bias's operating
+point from its default start is a matter of chance there: over the fifteen transfer decks of
+that run and of the crossing, 1 TΩ failed two, none and 10 TΩ failed the crossing's three, and
+10, 100 and 300 GΩ and 3 TΩ found every one (first transient of each deck, outside CI). Fixed:
+the transfer deck takes 100 GΩ, whose 6 pA at the lock vctrl is a constant 0.1 fC a comparison,
+which the transfer's slope does not see.

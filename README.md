@@ -26,15 +26,14 @@ the corner (row strike_period below), and is forgotten within a fraction of a mi
 ## Results
 
 Every figure below is from one run of `.ci/run` (which calls `make test`) in a fresh clone of
-commit 08a7936 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
+commit 3b292e5 (`signoff run signoff/cp.toml`, then `signoff run signoff/sibpll.toml`). The pump's
 configuration ended SIGNOFF PASS and the loop's SIGNOFF OPEN: every specification row was met,
 the four planted faults were caught, and the project's own rows that miss stand with their
-attempts on the pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, and supply_pushing
-and drift_supply at ss_hot, where the ring follows the supply by itself. The ring supply
+attempts on the pending list: pfd_gain_low and pfd_gain_high at vctrl 0.30 V, supply_pushing at
+tt and ss_hot and drift_supply at ss_hot, where the ring follows the supply by itself. The ring supply
 regulator (`ip/ringreg.sp`) is judged alone by its rows ringreg_pm, ringreg_hold and
-ringreg_start; the ring is not yet on its rail (pending row ringreg-ring). The plots were drawn
-from the fresh-clone run of commit 98fd83a, whose oscillator, pump and loop are the same, except
-the layout plots, which `make layout` draws.
+ringreg_start; the ring is not yet on its rail (pending row ringreg-ring). The tuning and lock
+plots were drawn from the same run (`make plots RUN=...`), and the layout plots by `make layout`.
 
 In every transistor bench the charge pump is its extracted layout (capacitance only, every MOS
 read with `pre_layout=1`, the fingers of long devices merged) and the other blocks are their
@@ -57,65 +56,60 @@ judges the largest move of the band unit current. The table is written by `doc/r
 
 | Row | Limit | tt | ss_hot | ff_cold | Margin | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.4831 | 0.4537 | 0.5187 | 0.2813 GHz | model | block benches in ngspice on the schematics |
-| range_high | at least 1 GHz | 1.299 | 1.127 | 1.49 | 0.127 GHz | model | block benches in ngspice on the schematics |
-| band_overlap | at least 10 % | 62.88 | 63.22 | 61.85 | 51.85 % | model | block benches in ngspice on the schematics |
-| band_order | at least 2 % | 6.352 | 5.762 | 7.136 | 3.762 % | model | block benches in ngspice on the schematics |
-| divider_margin | at least 10 % | 115.6 | 149.9 | 82.02 | 72.02 % | model | block benches in ngspice on the schematics |
-| drift | at least 0 mV | 55.3 | 17.68 | 96.09 | 17.68 mV | model | model on the schematic band tables |
-| bias_start | at most 2 us | 1.289 | 1.589 | 1.32 | 0.411 us | model | block benches in ngspice on the schematics |
+| range_low | at most 0.8 GHz | 0.6824 | 0.6257 | 0.7395 | 0.0605 GHz | model | block benches in ngspice on the schematics |
+| range_high | at least 1 GHz | 1.425 | 1.227 | 1.653 | 0.227 GHz | model | block benches in ngspice on the schematics |
+| range_high_ss_cold | at least 1 GHz | not judged | 1.04 | not judged | 0.04 GHz | model | oscillator schematic in ngspice at ss, 1.14 V, -40 C |
+| band_overlap | at least 10 % | 62.85 | 63.38 | 61.84 | 51.84 % | model | block benches in ngspice on the schematics |
+| band_order | at least 2 % | 5.187 | 4.705 | 5.811 | 2.705 % | model | block benches in ngspice on the schematics |
+| divider_margin | at least 10 % | 98.43 | 131.7 | 66.62 | 56.62 % | model | block benches in ngspice on the schematics |
+| drift | at least 0 mV | 54.3 | 15.73 | 95.35 | 15.73 mV | model | model on the schematic band tables |
+| bias_start | at most 2 us | 1.347 | 1.65 | 1.201 | 0.35 us | model | block benches in ngspice on the schematics |
 | cold_lock | at most 30 us | 13.77 | 13.77 | 13.77 | 16.23 us | model | model with the logic |
-| bandwidth | 1.5 to 3 MHz | 2.055 to 2.306 | 1.655 to 1.945 | 2.5 to 2.648 | 0.155 MHz | model | model |
-| phase_margin | at least 55 deg | 60.62 | 60.96 | 60.07 | 5.07 deg | model | model |
-| jitter | at most 15 ps | 13.51 | 14.06 | 13.66 | 0.94 ps | model | model, estimate from simulated noise sensitivities |
-| strike_recovery | at most 2 us | 0.07636 | 0.02632 | 0.0986 | 1.901 us | model | model |
+| bandwidth | 1.5 to 3 MHz | 2.052 to 2.23 | 1.651 to 1.941 | 2.466 to 2.579 | 0.151 MHz | model | model |
+| phase_margin | at least 55 deg | 60.69 | 60.96 | 60.1 | 5.1 deg | model | model |
+| jitter | at most 15 ps | 13.5 | 14.02 | 13.35 | 0.98 ps | model | model, estimate from simulated noise sensitivities |
+| strike_recovery | at most 2 us | 0.07636 | 0.02633 | 0.0986 | 1.901 us | model | model |
 | strike_recovery_05 | at most 2 us | 0.1598 | 0.1586 | 0.16 | 1.84 us (stretch) | model | model |
 | strike_lol | at most 0 | 0 | 0 | 0 | 0 | model | model with the logic |
-| lol_detect | at most 6 us | 0.3663 | 2.21 | 0.2218 | 3.79 us | model | model with the logic |
-| lock_typical | at most 100 ppm | 9.522 | not judged | not judged | 90.48 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| lock_corners | at most 100 ppm | 9.522 | 12.23 | 4.474 | 87.77 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| spur | at most -35 dBc | -71 | -83.26 | -71.7 | 36 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| strike_period | at most 25 % | 6.489 | 3.701 | 8.787 | 16.21 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| power | at most 9 mW | 3.107 | not judged | not judged | 5.893 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
-| agree_phase | at most 20 % | 3.316 | 4.776 | 2.415 | 15.22 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
-| agree_frequency | at most 20 % | 7.345 | 10.3 | 3.366 | 9.7 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
-| pump_match | at most 10 % | 5.007 to 6.339 | not run | not run | 3.661 % | pump | ngspice, pump extracted |
-| pump_match_corners | at most 10 % | 5.184 | 6.394 | 7.064 | 2.936 % | pump | ngspice, pump extracted |
+| lol_detect | at most 6 us | 0.3657 | 2.207 | 0.2079 | 3.793 us | model | model with the logic |
+| lock_typical | at most 100 ppm | 8.994 | not judged | not judged | 91.01 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| lock_corners | at most 100 ppm | 8.994 | 12.13 | 5.66 | 87.87 ppm | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| spur | at most -35 dBc | -71.47 | -83 | -70.58 | 35.58 dBc | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| strike_period | at most 25 % | 6.507 | 3.698 | 7.52 | 17.48 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| power | at most 9 mW | 3.236 | not judged | not judged | 5.764 mW | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic |
+| agree_phase | at most 20 % | 1.956 | 3.929 | 1.293 | 16.07 % | loop | ngspice lock run from preset codes and a 2 ns phase error, pump extracted, other blocks schematic, its trajectory against the model from the same start |
+| agree_frequency | at most 20 % | 4.291 | 7.661 | 4.049 | 12.34 % | loop | ngspice, pump extracted, other blocks schematic, frequency step run from lock, against the model |
+| pump_match | at most 10 % | 4.586 to 6.722 | not run | not run | 3.278 % | pump | ngspice, pump extracted |
+| pump_match_corners | at most 10 % | 5.589 | 7.806 | 5.418 | 2.194 % | pump | ngspice, pump extracted |
 | logic_bench | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | not judged | not judged | 0 | logic | RTL in Icarus |
 | flow_violations | at most 0 | 0 | not judged | not judged | 0 | flow | routed logic (OpenROAD) |
 | slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
 | slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
-| drift_reading | at most 0.1 % | 0.0257 | 0.04038 | 0.00879 | 0.05962 % | model | block benches in ngspice on the schematics |
-| supply_pushing | at most 0.3 GHz/V | 0.3557 | 0.5442 | 0.09658 | -0.2442 GHz/V | model | oscillator schematic in ngspice at three supplies |
-| drift_supply | at least 0 mV | 22.78 | -87.06 | 79.91 | -87.06 mV | model | model on the schematic band tables at three supplies |
-| pfd_gain_low | at least 0.85 | 0.7619 | 0.8236 | 0.6776 | -0.1724 | model | PFD schematic, pump extracted |
-| pfd_gain_high | at most 1.15 | 1.178 | 1.083 | 1.421 | -0.271 | model | PFD schematic, pump extracted |
-| pump_tail_share | 0.85 to 1.15 | 0.9402 to 1.038 | 0.9197 to 1.018 | 0.9562 to 1.074 | 0.06973 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
+| drift_reading | at most 0.1 % | 0.02174 | 0.03688 | 0.01172 | 0.06312 % | model | block benches in ngspice on the schematics |
+| supply_pushing | at most 0.3 GHz/V | 0.4789 | 0.5417 | 0.2653 | -0.2417 GHz/V | model | oscillator schematic in ngspice at three supplies |
+| drift_supply | at least 0 mV | 26.36 | -88.44 | 78.97 | -88.44 mV | model | model on the schematic band tables at three supplies |
+| pfd_gain_low | at least 0.85 | 0.7622 | 0.8235 | 0.7019 | -0.1481 | model | PFD schematic, pump extracted |
+| pfd_gain_high | at most 1.15 | 1.177 | 1.083 | 1.336 | -0.186 | model | PFD schematic, pump extracted |
+| pump_tail_share | 0.85 to 1.15 | 0.9318 to 1.015 | 0.9002 to 1 | 0.9489 to 1.048 | 0.05023 | pump_ratio | ngspice DC, pump extracted, oscillator and bias schematic |
 | clk_gate_pulse | at least 0.45 period | 0.4959 | 0.4738 | 0.4992 | 0.0238 period | outbuf_gate | output buffer schematic |
-| bias_strike | at most 5 % | 2.117 | 1.947 | 2.251 | 2.749 % | bias_strike | bias schematic alone, loaded as in the loop |
+| bias_strike | at most 5 % | 2.104 | 1.934 | 2.238 | 2.762 % | bias_strike | bias schematic alone, loaded as in the loop |
 | ringreg_pm | at least 45 deg | 55.15 | 77.47 | 50.02 | 5.02 deg | ringreg | regulator and bias schematic, load standing for the ring |
 | ringreg_hold | at most 3 % | 1.617 | 2.387 | 1.538 | 0.613 % | ringreg | regulator and bias schematic, load standing for the ring |
 | ringreg_start | at most 2 us | 0.2801 | 0.642 | 0.1514 | 1.358 us | ringreg_start | regulator and bias schematic, load standing for the ring |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 38.9 minutes on 8 cores (2336 s of wall time and 266.8
+In that `.ci/run`, `make test` took 31.8 minutes on 8 cores (1907 s of wall time and 227.3
 minutes of CPU), with 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of
-3.0 µs: over the 30 minutes that CI must keep. The same machine ran fresh clones of one commit
-after another that afternoon: 1ca9304 (before the oscillator's drawn fingers) in 21.8 minutes and
-150.1 CPU-minutes, then db27928 (the drawn fingers) in 34.3 and 223.0, so the drawn fingers cost
-1.49 times the CPU back to back; f22cb52 (the regulator added, unit tests beside the sign-off)
-took 29.9 and 198.4 with its flow bench failing early and short study runs beside it, and
-08a7936 38.9 and 266.8 on its own, its loop bench's closed runs 25 % slower than db27928's for the
-same circuit, so the machine's speed moved by about a quarter within the hour. The DC sweep decks
-then took 150 Newton iterations a point in place of 500, which rerun outside CI meets the same
-points at about half their CPU (`doc/failures.rst`): the fresh-clone run of that commit, ea6a6b1,
-right after 08a7936's, took 30.1 minutes and 213.0 CPU-minutes (0.80 of 08a7936's CPU, with the
-planted faults in 135 s against 353 s), ended green with the same verdicts, and is still not
-under CI's 30 minutes with room. On two cores the whole run has not been timed since commit b509a1f, which
-took 78.5 minutes of `make test` (151.6 minutes of CPU) and failed when the model bench at
-ff_cold reached its then 30-minute limit; that limit is now 90 minutes (row ci-two-core of
-`signoff/pending`). The datasheet
+3.0 µs: over the 30 minutes that CI must keep (row ci-eight-core of `signoff/pending`). The fresh
+clone of commit e3e839e, before the four-unit base and the model bench's band 7 at −40 °C, ran on
+the same machine 50 minutes earlier, with only the fresh clone of commit 0dd3dbb between them, in
+33.9 minutes and 247.2 CPU-minutes (its new row unmeasured, so its verdict was FAIL), so this
+commit took 0.92 of its CPU and 0.94 of its wall time; the same commit has run a quarter slower
+within an hour on this machine, so the change is read as no more CPU within that spread. On two
+cores the whole run has not been timed since commit b509a1f, which took 78.5 minutes of `make
+test` (151.6 minutes of CPU) and failed when the model bench at ff_cold reached its then 30-minute
+limit; that limit is now 90 minutes (row ci-two-core of `signoff/pending`). The datasheet
 (`doc/datasheet.rst`) gives the blocks, the closed-loop bench and the other figures by corner,
 `doc/layout.rst` the pump's layout, `doc/model.rst` the loop model, `doc/logic.rst` the control
 logic, `doc/jitter.rst` the jitter budget, `doc/strikes.rst` the strike campaign and
