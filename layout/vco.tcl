@@ -437,8 +437,9 @@ place xrd rppd $x 0.5 w 1 l 13.3 bar 0 guard 0
 # F1 and F2 face each other across channel I1, F3 and F4 across I2, and the
 # gates of F2 and F3 meet across a well strip.
 set band_units {nsum bd2 bd1 nsum bd2 bd0 bd2 nsum bd1 bd2 nsum}
+set band_fingers [expr {2 * [llength $band_units] + 2}]
 foreach row {F1 F2 F3 F4} up {0 1 0 1} {
-    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.05 l 5 nf 24 topc $up botc [expr {1 - $up}]] + 0.5}]
+    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.05 l 5 nf $band_fingers topc $up botc [expr {1 - $up}]] + 0.5}]
 }
 
 # rows and channels from the bottom: substrate strip, A0, row A (gates
@@ -618,9 +619,9 @@ foreach row {F1 F2 F3 F4} channel {I1 I1 I2 I2} gate {E0 - - G} tie {vdd tapm ta
     strips x$row $channel [array_strips vdd $band_units]
     gates x$row $gate [array_gates iunit $tie $band_units]
     lassign [geometry x$row] x0 p yc gy
-    foreach k {0 24} {
+    foreach k [list 0 $band_fingers] {
         set x [expr {$x0 + $k * $p}]
-        set pad [expr {$x0 + ($k == 0 ? 0.5 : 23.5) * $p}]
+        set pad [expr {$x0 + ($k == 0 ? 0.5 : $band_fingers - 0.5) * $p}]
         if {$tie eq "vdd"} {
             drop $x $yc vdd E0
         } else {
