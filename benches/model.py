@@ -4,12 +4,12 @@
 import os
 from concurrent.futures import ThreadPoolExecutor
 
-from deckrun import Corner, bench_main, children_cpu, figure, note, run
+from deckrun import ROOT, Corner, bench_main, children_cpu, figure, note, run
 import blocks
 import jitter_budget
 import modelrun
 from loop import PHASE_STEP, STEP_STOP, STEP_WINDOW
-from measure import fit, loopgain
+from measure import bands, fit, loopgain
 from measure.spice import read_points
 
 DRIFT_K = 25.0
@@ -25,6 +25,9 @@ DRIFT_INCLUDE = "vco_drift_bands.spice"
 # slow devices with the low supply and slow passives (row range_high_ss_cold)
 COLD_END = -40.0
 COLD_REACH_CORNERS = ("ss_hot",)
+# the band search judges band 0 with vctrl at vmid, at the lowest divide ratio
+SEQUENCER = ROOT / "rtl/sequencer.sv"
+SEARCH_N = 16
 
 
 def deck(corner, name):
@@ -40,6 +43,16 @@ def cold_reach(corner):
     note("at %.0f C band %d runs at %.4f GHz at %.2f V and %.4f GHz at %.2f V" % (
         COLD_END, top, band.f[0] / 1e9, band.vctrl[0], band.f[-1] / 1e9, band.vctrl[-1]))
     return float(band.f.max()) / 1e9
+
+
+def search_count(table, values):
+    """Band 0's count in one band search window at the lowest divide ratio, vctrl at vmid."""
+    window = bands.sequencer_parameter(SEQUENCER.read_text(), "WINDOW_CYCLES")
+    f = table.f_at(0, values.vmid)
+    count = bands.search_count(f, SEARCH_N, values.fref, window)
+    note("band 0 runs at %.4f GHz with vctrl at vmid, a count of %.2f in a search window of %d cycles at N %d" % (
+        f / 1e9, count, window, SEARCH_N))
+    return count
 
 
 def loop_at(point, values):
@@ -208,6 +221,7 @@ def main():
         values.vmid))
     note("fit: pfd reset %.0f ps, divider delay %.0f ps" % (values.pfd_reset_s * 1e12, values.div_delay_s * 1e12))
 
+    figure("search_count_band0", search_count(table, values))
     cases = loop_cases(table, values)
     low, high, margin = loopgain.worst(cases)
     figure("bw_mhz", low.f_c / 1e6)

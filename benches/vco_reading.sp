@@ -41,24 +41,33 @@ set num_threads=1
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+let vm = v(vmid)
+set vmid = "$&vm"
 destroy all
 
-* band 7 with vctrl at 0.80 v, then band 0 with vctrl at 0.30 v; 5 ps steps read a 1.5 ghz
-* ring about 0.04 % low with trap, and every whole period from 14 to 30 ns is averaged, the
-* first edge after 14 ns left out as in the band table. A case without a whole period at
-* vco_out prints no figure but its error line with the swing of r1, and the other case still
-* prints its own (tools/vco_readings.py takes either)
-foreach case 7 0
-  if $case = 7
+* band 7 with vctrl at 0.80 v, band 0 with vctrl at 0.30 v, and band 0 with vctrl at the bias's
+* vmid, where the band search counts it; 5 ps steps read a 1.5 ghz ring about 0.04 % low
+* with trap, and every whole period from 14 to 30 ns is averaged, the first edge after 14 ns
+* left out as in the band table. A case without a whole period at vco_out prints no figure but
+* its error line with the swing of r1, and the other cases still print their own
+* (tools/vco_readings.py takes either)
+foreach case 1 2 3
+  if $case = 1
     alter vb0 dc = $vsup
     alter vb1 dc = $vsup
     alter vb2 dc = $vsup
     alter vctrl dc = 0.80
+    set name = f_band7_ghz
   else
     alter vb0 dc = 0
     alter vb1 dc = 0
     alter vb2 dc = 0
     alter vctrl dc = 0.30
+    set name = f_band0_ghz
+  end
+  if $case = 3
+    alter vctrl dc = $vmid
+    set name = f_band0_vmid_ghz
   end
   tran 5p 30n 0 5p
   let vth = 0.5*$vsup
@@ -85,11 +94,11 @@ foreach case 7 0
   end
   if t2 > 0 & t3 > t2 & tb > t2 & tb <= 30n
     let f = periods/(tb - t2)/1e9
-    echo f_band{$case}_ghz = $&f
+    echo $name = $&f
   else
     meas tran r1lo min v(xvco.r1) from=14n to=30n
     meas tran r1hi max v(xvco.r1) from=14n to=30n
-    echo vco_reading_error band $case has no whole period at vco_out after 14 ns, vco_out from $&olo to $&ohi v, r1 from $&r1lo to $&r1hi v
+    echo vco_reading_error $name has no whole period at vco_out after 14 ns, vco_out from $&olo to $&ohi v, r1 from $&r1lo to $&r1hi v
   end
   destroy all
 end

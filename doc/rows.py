@@ -21,7 +21,7 @@ ACQUIRED = "ngspice lock run from preset codes and a 2 ns phase error, pump extr
 SOURCES = {
     "range_low": BLOCKS, "range_high": BLOCKS, "band_overlap": BLOCKS, "band_order": BLOCKS,
     "range_high_ss_cold": "oscillator schematic in ngspice at ss, 1.14 V, -40 C",
-    "divider_margin": BLOCKS, "bias_start": BLOCKS, "drift_reading": BLOCKS,
+    "search_count_band0": BLOCKS, "divider_margin": BLOCKS, "bias_start": BLOCKS, "drift_reading": BLOCKS,
     "drift": "model on the schematic band tables",
     "drift_supply": "model on the schematic band tables at three supplies",
     "supply_pushing": "oscillator schematic in ngspice at three supplies",

@@ -1,6 +1,7 @@
 """Figures of merit of the VCO band table."""
 
 import math
+import re
 
 import numpy as np
 
@@ -203,6 +204,23 @@ class BandTable:
         left = max(i - 1, 0)
         right = min(i + 1, self.vctrl.size - 1)
         return float((y[right] - y[left]) / (self.vctrl[right] - self.vctrl[left]))
+
+
+def sequencer_parameter(text, name):
+    """The integer localparam NAME of the sequencer's SystemVerilog TEXT."""
+    found = re.findall(r"\blocalparam\s+int\s+%s\s*=\s*(\d+)\s*;" % re.escape(name), text)
+    if len(found) != 1:
+        raise MeasureError(f"sequencer: {len(found)} localparams {name}, expected one")
+    return int(found[0])
+
+
+def search_count(f_hz, n, fref_hz, window_cycles):
+    """Divided edges that one band search window of WINDOW_CYCLES reference cycles holds."""
+    for value, label in ((f_hz, "frequency"), (n, "divide ratio"), (fref_hz, "reference"),
+                         (window_cycles, "window")):
+        if not (isinstance(value, (int, float, np.integer, np.floating)) and math.isfinite(value) and value > 0):
+            raise MeasureError(f"search count: {label} {value!r} must be a positive number")
+    return window_cycles * f_hz / (n * fref_hz)
 
 
 def divider_margin_pct(f_div_max, f_rail):

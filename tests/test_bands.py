@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure import bands
 from measure.bands import BandTable, divider_margin_pct, highest_good_frequency
 from measure.spice import read_points
 
@@ -202,3 +203,30 @@ def test_highest_good_frequency_fails_low():
         highest_good_frequency([(1e9, 0.5)])
     with pytest.raises(MeasureError, match="not \\(f_in, ok\\)"):
         highest_good_frequency([(1e9, True, 3)])
+
+
+SEQUENCER = """  localparam int WINDOW_CYCLES = 64;
+  localparam int TARGET        = 64;
+  localparam int FAIL_MARGIN   = 6;
+"""
+
+
+def test_sequencer_parameter():
+    assert bands.sequencer_parameter(SEQUENCER, "FAIL_MARGIN") == 6
+    assert bands.sequencer_parameter(SEQUENCER, "WINDOW_CYCLES") == 64
+    with pytest.raises(MeasureError):
+        bands.sequencer_parameter(SEQUENCER, "LOCK_WINDOWS")
+    with pytest.raises(MeasureError):
+        bands.sequencer_parameter(SEQUENCER + SEQUENCER, "TARGET")
+    with pytest.raises(MeasureError):
+        bands.sequencer_parameter(SEQUENCER.replace("= 6", "= six"), "FAIL_MARGIN")
+
+
+def test_search_count():
+    # 0.875 GHz over 16 is 54.69 MHz, 70 edges in 64 cycles of 50 MHz
+    assert bands.search_count(0.875e9, 16, 50e6, 64) == pytest.approx(70.0, abs=1e-9)
+    assert bands.search_count(0.8e9, 16, 50e6, 64) == pytest.approx(64.0, abs=1e-9)
+    assert bands.search_count(0.8e9, 20, 50e6, 64) == pytest.approx(51.2, abs=1e-9)
+    for bad in ((0.0, 16, 50e6, 64), (0.8e9, -16, 50e6, 64), (float("nan"), 16, 50e6, 64), ("0.8e9", 16, 50e6, 64)):
+        with pytest.raises(MeasureError):
+            bands.search_count(*bad)

@@ -49,17 +49,35 @@ def test_the_reading_of_each_mos_is_checked():
 
 
 def test_the_bench_error_line_is_kept():
-    log = "noise\nvco_reading_error band 0 has no whole period at vco_out after 14 ns, r1 from 0.5 to 0.7 v\n"
-    assert vco_readings.bench_error(log).startswith("vco_reading_error band 0")
+    log = ("noise\nvco_reading_error f_band0_ghz has no whole period at vco_out after 14 ns, r1 from 0.5 to 0.7 v\n"
+           "vco_reading_error f_band0_vmid_ghz has no whole period\n")
+    assert vco_readings.bench_error(log).startswith("vco_reading_error f_band0_ghz")
+    assert vco_readings.bench_error(log).endswith("; vco_reading_error f_band0_vmid_ghz has no whole period")
     assert vco_readings.bench_error("noise\n") is None
 
 
 def test_table_marks_a_missing_frequency_and_notes_its_error():
     results = {("command", "tt"): {"found": {"f_band7_ghz": 1.98605}, "devices": 298,
-                                    "error": "vco_reading_error band 0 has no whole period", "out": None},
-               ("project", "tt"): {"found": {"f_band7_ghz": 1.42133, "f_band0_ghz": 0.650844},
+                                    "error": "vco_reading_error f_band0_ghz has no whole period", "out": None},
+               ("project", "tt"): {"found": {"f_band7_ghz": 1.42133, "f_band0_ghz": 0.650844,
+                                             "f_band0_vmid_ghz": 0.875},
                                     "devices": 204, "error": None, "out": None}}
-    text = vco_readings.table(results)
-    assert "command    tt       298              1.9861                none" in text
-    assert "project    tt       204              1.4213              0.6508" in text
-    assert "command at tt: vco_reading_error band 0" in text
+    text = vco_readings.table(results, 64, 70)
+    assert "command    tt       298              1.9861                none                none         none" in text
+    assert "project    tt       204              1.4213              0.6508              0.8750        70.00" in text
+    assert "command at tt: vco_reading_error f_band0_ghz" in text
+    assert "above a count of 70 in its 64 reference cycles" in text
+
+
+def test_count_follows_the_window():
+    result = {"found": {"f_band0_vmid_ghz": 0.8}, "devices": 1, "error": None, "out": None}
+    assert vco_readings.count_cell(result, 64) == "64.00"
+    assert vco_readings.count_cell(result, 32) == "32.00"
+
+
+def test_search_limits_from_the_sequencer():
+    text = (ROOT / "rtl/sequencer.sv").read_text()
+    window, limit = vco_readings.search_limits(text)
+    assert (window, limit) == (64, 70)
+    with pytest.raises(vco_readings.ReadingError):
+        vco_readings.search_limits(text.replace("FAIL_MARGIN   = 6", "FAIL_MARGIN   = six"))

@@ -4,8 +4,8 @@
 usage: tools/vco_readings.py [FOLDER]
 
 Runs the bench vco_reading of benches/vco_readings.toml (band 7 with vctrl at 0.80 V, band 0
-with vctrl at 0.30 V, the unit current from the bias block, vco_out and icp_ref loaded as in the
-loop) through the sign-off command, once for each reading and corner:
+with vctrl at 0.30 V and at the bias's vmid, the unit current from the bias block, vco_out and
+icp_ref loaded as in the loop) through the sign-off command, once for each reading and corner:
 
 - schematic: ip/vco.sp with its wire estimates (signoff sim --schematic);
 - project: the extraction as the project's benches read it, every MOS with pre_layout=1 and
@@ -13,7 +13,9 @@ loop) through the sign-off command, once for each reading and corner:
 - command: the sign-off command's own extraction of build/layout/vco.gds, which it reads with
   pre_layout=0 on every MOS.
 
-Each run folder's vco netlist is checked to hold the reading it is named for. The table goes to
+Band 0 at vmid is also given as the band search's count at N = 16, against the count above
+which the search fails on band 0 (TARGET + FAIL_MARGIN of rtl/sequencer.sv). Each run folder's
+vco netlist is checked to hold the reading it is named for. The table goes to
 FOLDER/table.rst (build/readings by default) and is printed. A run that ends without a
 frequency is printed with the bench's own error line. Outside CI.
 """
@@ -26,6 +28,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError, bands  # noqa: E402
+
 CONFIG = "benches/vco_readings.toml"
 BENCH = "vco_reading"
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -34,7 +40,10 @@ READINGS = (
     ("project", ["-D", "extracted=build/layout/vco_merged.spice"], "vco.spice", "1"),
     ("command", [], "vco.spice", "0"),
 )
-FIGURES = ("f_band7_ghz", "f_band0_ghz")
+FIGURES = ("f_band7_ghz", "f_band0_ghz", "f_band0_vmid_ghz")
+SEQUENCER = ROOT / "rtl/sequencer.sv"
+SEARCH_N = 16
+F_REF = 50e6
 MOS = re.compile(r"\bsg13_lv_[np]mos\b")
 
 
@@ -59,9 +68,9 @@ def figures(output, corner):
 
 
 def bench_error(log_text):
-    """The bench's own error line, if it printed one."""
+    """The bench's own error lines, if it printed any, in one."""
     lines = [line.strip() for line in log_text.splitlines() if line.startswith("vco_reading_error")]
-    return lines[0] if lines else None
+    return "; ".join(lines) if lines else None
 
 
 def check_reading(netlist_text, pre_layout):
@@ -101,29 +110,51 @@ def run_one(folder, reading, corner):
     return {"found": found, "error": error, "devices": devices, "out": out}
 
 
+def search_limits(text):
+    """(window cycles, count above which the search fails on band 0) from the sequencer's source."""
+    try:
+        window = bands.sequencer_parameter(text, "WINDOW_CYCLES")
+        limit = bands.sequencer_parameter(text, "TARGET") + bands.sequencer_parameter(text, "FAIL_MARGIN")
+    except MeasureError as error:
+        raise ReadingError(str(error)) from None
+    return window, limit
+
+
 def cell(result, figure):
     value = result["found"].get(figure)
     return "%.4f" % value if value is not None else "none"
 
 
-def table(results):
+def count_cell(result, window):
+    value = result["found"].get(FIGURES[2])
+    return "%.2f" % bands.search_count(value * 1e9, SEARCH_N, F_REF, window) if value is not None else "none"
+
+
+def table(results, window, limit):
     """The reStructuredText table, a row for each reading and corner."""
-    lines = ["=========  =======  ===  ==================  ==================",
-             "reading    corner   MOS  band 7, 0.80 V GHz  band 0, 0.30 V GHz",
-             "=========  =======  ===  ==================  =================="]
+    rule = "=========  =======  ===  ==================  ==================  ==================  ==========="
+    lines = [rule,
+             "reading    corner   MOS  band 7, 0.80 V GHz  band 0, 0.30 V GHz  band 0, vmid GHz    count N %d" % SEARCH_N,
+             rule]
     notes = []
     for (name, corner), result in results.items():
-        lines.append("%-9s  %-7s  %3d  %18s  %18s" % (name, corner, result["devices"],
-                                                       cell(result, FIGURES[0]), cell(result, FIGURES[1])))
+        lines.append("%-9s  %-7s  %3d  %18s  %18s  %18s  %11s" % (
+            name, corner, result["devices"], cell(result, FIGURES[0]), cell(result, FIGURES[1]),
+            cell(result, FIGURES[2]), count_cell(result, window)))
         if result["error"]:
             notes.append("%s at %s: %s" % (name, corner, result["error"]))
-    lines.append(lines[0])
+    lines.append(rule)
+    notes.append("The band search fails on band 0 above a count of %d in its %d reference cycles." % (limit, window))
     return "\n".join(lines + [""] + notes) + "\n"
 
 
 def main(argv):
     folder = Path(argv[1]).resolve() if len(argv) > 1 else ROOT / "build/readings"
     folder.mkdir(parents=True, exist_ok=True)
+    try:
+        window, limit = search_limits(SEQUENCER.read_text())
+    except ReadingError as error:
+        sys.exit("vco_readings: %s" % error)
     jobs = [(reading, corner) for reading in READINGS for corner in CORNERS]
     with ThreadPoolExecutor(max_workers=max(1, len(os.sched_getaffinity(0)))) as pool:
         futures = {(reading[0], corner): pool.submit(run_one, folder, reading, corner) for reading, corner in jobs}
@@ -131,7 +162,7 @@ def main(argv):
             results = {key: future.result() for key, future in futures.items()}
         except ReadingError as error:
             sys.exit("vco_readings: %s" % error)
-    text = table(results)
+    text = table(results, window, limit)
     (folder / "table.rst").write_text(text)
     print(text, end="")
 
