@@ -34,14 +34,14 @@ REFERENCE_PROBE = 5e-9
 EARLIEST_REFERENCE = 5e-9
 
 # The preset band of the corner's own N is the one that band search keeps there on the
-# oscillator bench's eight-band table (tuning runs of every band through each corner's netlist,
-# outside CI, on the oscillator with its three-unit base: band 2 at 0.482 V for N 18 at tt, band 4
-# at 0.640 V for N 20 at ss_hot, band 0 at 0.553 V for N 16 at ff_cold). The bench tunes that
-# band alone, so it cannot see the search
+# oscillator bench's eight-band table (the model bench through each corner's netlist, signoff sim
+# outside CI, on the oscillator with its four-unit base: band 1 at 0.566 V for N 18 at tt, band 4
+# at 0.581 V for N 20 at ss_hot, band 0 at 0.422 V for N 16 at ff_cold, where the search keeps
+# band 0 alone). The bench tunes that band alone, so it cannot see the search
 # move to another band. It fails instead when the band does not run at N times the reference at
 # least one grid step (50 mV) inside the window. The lock run at tt moves vctrl by up to 26 mV
 # from its start, so the closed runs stay on the band's table.
-PRESET_BAND_BY_CORNER = {"tt": 2, "ss_hot": 4, "ff_cold": 0}
+PRESET_BAND_BY_CORNER = {"tt": 1, "ss_hot": 4, "ff_cold": 0}
 PRESET_ROOM_V = 0.05
 
 # Lock run: from the preset band and the open-loop start runs' lock vctrl with the reference

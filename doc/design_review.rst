@@ -547,6 +547,13 @@ and L6 were checked by runs; L4 and L7 are estimates from the figures of those r
      - Base of four units.
      - Row range_high_ss_cold (bench ``model`` at ss_hot); crossing ss_cold_wcs
        (``doc/crossings.rst``).
+   * - L9
+     - At ff_cold and N = 16, band 0 at vmid counts 73.65 on the drawn oscillator, above the
+       search's limit of 70, so a cold start ends in cal_fail.
+     - high
+     - Not mended: three band-current splits lost row drift (``doc/failures.rst``).
+     - Row search_count_band0 (bench ``model``, schematic); oscillator readings
+       (``doc/layout.rst``); pending row ``search-band0-drawn``.
 
 Checked and sound in the same review: the lock run acquires from a 2 ns phase error on
 transistors at every corner and no bench reads another's results; a positive strike on the old

@@ -1999,3 +1999,47 @@ that run and of the crossing, 1 TΩ failed two, none and 10 TΩ failed the cross
 10, 100 and 300 GΩ and 3 TΩ found every one (first transient of each deck, outside CI). Fixed:
 the transfer deck takes 100 GΩ, whose 6 pA at the lock vctrl is a constant 0.1 fC a comparison,
 which the transfer's slope does not see.
+
+Band search failed on band 0 at ff_cold on the drawn oscillator
+----------------------------------------------------------------
+
+With the base of four units, band 0 with vctrl at vmid runs 0.8748 GHz at ff_cold on the
+schematic and 0.9206 GHz on the extraction read with ``pre_layout=1`` (``make vco-readings`` on
+the sources of commit b210c6b, bench deck with its vmid case). In the band search's window of 64
+reference cycles at N = 16 these are counts of 69.98 and 73.65, and the search fails on band 0
+above 70, so a cold start of the drawn oscillator at ff_cold and N = 16 ends in cal_fail. No bench
+read that count, since the model bench presets band 0 at ff_cold and judged its lock voltage only.
+The model bench now prints it (row search_count_band0, met on the schematic by 0.06 count), and
+the oscillator readings give it for each reading.
+
+The tail current is I_t = I_u (B + b) + vctrl/R_d with I_u = vmid/(2.91 R_d), so band 0 at vmid
+carries B + 2.91 units and band 7 at 0.80 V carries B + 11.24. A smaller base takes band 7 at ss,
+1.14 V, −40 °C down with band 0. Larger band units keep band 7 but widen the band step, and row
+drift at ss_hot cannot afford that: the two bands that band search can leave for each N lie one
+step apart about vmid, 25 K moves a lock point there by 60 to 90 mV, and the four-unit base
+leaves 15.7 mV.
+
+Attempts, each with the tuning deck of every band through each corner's netlist (outside CI) and
+where named with the model bench:
+
+1. A base of 2.25 units and band units of 1.25 I_u (ten 5.05 µm fingers a unit, the same 88
+   fingers and current): band 0 at vmid counts 54.9 at ff_cold on the schematic and band 7 reaches
+   1.040 GHz at the crossing, but band 0 runs under 0.8 GHz over the whole window at tt and
+   ss_hot (0.781 and 0.713 GHz at 0.80 V), so it is never used, and the band step is the quarter
+   larger one with which the first attempt of the note above lost row drift. Not run further.
+2. A base of three units with every unit 1.1 I_u (5.55 µm fingers, the same gate area and
+   current), drawn (120.3 × 74.8 µm, DRC and LVS clean outside CI): band 0 at vmid counts 63.84
+   on the schematic and 67.95 on the extraction at ff_cold, band 7 reaches 1.038 GHz at the
+   crossing. In the fresh-clone ``.ci/run`` of commit b870df7 row drift read 46.4, −23.2 and
+   38.4 mV (tt, ss_hot, ff_cold; N = 18 in band 4 at 0.344 V reaches 0.277 V at 150 °C), and
+   row drift_supply −12.8 mV at tt as well as −100.5 mV at ss_hot. That run took 67.2 minutes
+   and 483 CPU-minutes of ``make test``; its time was not split against the commit before it.
+3. A base of three units with every unit 1.05 I_u (5.30 µm fingers): band 7 reaches 1.015 GHz at
+   the crossing and band 0 at vmid counts 62.6 at ff_cold on the schematic, but the model bench
+   at ss_hot (``signoff sim``, outside CI) read row drift at −11.0 mV (N = 19 in band 5 at
+   0.363 V reaches 0.289 V at 150 °C) and drift_supply at −107.2 mV.
+
+Not mended. The oscillator keeps its four-unit base, the schematic meets row search_count_band0
+at 69.94 (model bench) and the drawn oscillator misses it (pending row ``search-band0-drawn``).
+Within row drift the band step cannot grow, so meeting both ends of the range at once needs a
+ring whose frequency moves less with temperature and process.

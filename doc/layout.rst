@@ -315,12 +315,12 @@ Oscillator readings
 ``make vco-readings`` (``tools/vco_readings.py``) runs bench ``vco_reading`` of
 ``benches/vco_readings.toml`` through ``signoff sim``: the oscillator alone, its unit current from
 the bias block, vco_out loaded by the output buffer and the prescaler and icp_ref by the pump's
-reference mirror, at band 7 with vctrl at 0.80 V and at band 0 with vctrl at 0.30 V, every whole
-period from 14 to 30 ns. It reads three netlists of the same oscillator and checks that each
+reference mirror, at band 7 with vctrl at 0.80 V, at band 0 with vctrl at 0.30 V and at band 0
+with vctrl at the bias's vmid, every whole period from 14 to 30 ns. It reads three netlists of the same oscillator and checks that each
 run's netlist is the one named: the schematic ``ip/vco.sp`` with its wire estimates, the
 extraction as the project's benches read it (``build/layout/vco_merged.spice``, every MOS with
 ``pre_layout=1``, 204 MOS), and the sign-off command's own extraction of the drawing (every MOS
-with ``pre_layout=0``, 328 MOS with the dummies). On commit 739ba63 (GHz):
+with ``pre_layout=0``, 328 MOS with the dummies). On the sources of commit b210c6b (GHz):
 
 .. list-table::
    :header-rows: 1
@@ -363,3 +363,31 @@ the ring gives vco_out no steady edges at ff_cold, where it stands still at 0.68
 stay centred on the schematic until the loop takes the extraction. Of the project's reading,
 band 7 at 0.80 V at ss_hot, 1.187 GHz, leaves 19 % above 1.0 GHz at that corner, and band 0 at
 0.30 V at ff_cold, 0.796 GHz, lies 0.5 % inside the 0.8 GHz of row range_low.
+
+Band 0 at vmid is where the band search judges it (Band search in ``doc/logic.rst``). The same
+runs give it with the search's count in its 64 reference cycles at N = 16, which must not exceed
+70 for the search to keep band 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - tt (GHz, count)
+     - ss_hot (GHz, count)
+     - ff_cold (GHz, count)
+   * - schematic
+     - 0.8034, 64.28
+     - 0.7259, 58.08
+     - 0.8748, 69.98
+   * - extraction, ``pre_layout=1`` (the project's)
+     - 0.8147, 65.18
+     - 0.7201, 57.61
+     - 0.9206, 73.65
+   * - extraction, ``pre_layout=0`` (the command's)
+     - 1.2127, 97.02
+     - 1.0236, 81.89
+     - 1.5744, 125.95
+
+At ff_cold the extraction runs band 0 at vmid 5.2 % faster than the schematic, so a cold start of
+the drawn oscillator at N = 16 ends in cal_fail (row ``search-band0-drawn`` of
+``signoff/pending``, ``doc/failures.rst``).

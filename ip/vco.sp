@@ -37,13 +37,12 @@ xpc nsum gp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=12 as=9.12p ad=9.12p ps=52.56u 
 xrd nrd vss vss rppd w=1u l=13.3u
 
 * base and band currents
-* each unit is xu of the bias in fingers 11 % wider, so that the base of three units sets band
-* 0 at vmid near 0.8 ghz at ff, 1.26 v, -40 c and band 7 still reaches 1.0 ghz at ss, 1.14 v,
-* -40 c. at 5 um they copy xu about 0.7 % lower than the 1 um mirrors did.
-xpb nsum iunit vdd vdd sg13_lv_pmos w=133.2u l=5u ng=24 as=25.308p ad=25.308p ps=142.32u pd=142.32u  $ three units
-xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=44.4u l=5u ng=8 as=8.436p ad=8.436p ps=47.44u pd=47.44u
-xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=88.8u l=5u ng=16 as=16.872p ad=16.872p ps=94.88u pd=94.88u
-xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=177.6u l=5u ng=32 as=33.744p ad=33.744p ps=189.76u pd=189.76u
+* each unit is xu of the bias 1 % wider. at 5 um they copy xu about 0.7 % lower than the
+* 1 um mirrors did, and the trim keeps the bands where the drift margin was set.
+xpb nsum iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=30.704p ad=30.704p ps=173.76u pd=173.76u  $ four units, for band 7 to reach 1.0 ghz at ss, 1.14 v, -40 c
+xpu0 bd0 iunit vdd vdd sg13_lv_pmos w=40.4u l=5u ng=8 as=7.676p ad=7.676p ps=43.44u pd=43.44u
+xpu1 bd1 iunit vdd vdd sg13_lv_pmos w=80.8u l=5u ng=16 as=15.352p ad=15.352p ps=86.88u pd=86.88u
+xpu2 bd2 iunit vdd vdd sg13_lv_pmos w=161.6u l=5u ng=32 as=30.704p ad=30.704p ps=173.76u pd=173.76u
 
 * band switches
 * pmos, driven to vss when on. an nmos switch with its gate at vdd and its

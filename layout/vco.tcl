@@ -432,14 +432,14 @@ lappend taps(B) [expr {$x + 0.3}]
 set x [expr {max($x + 0.3, [lindex $taps(A) end]) + 1.2}]
 place xrd rppd $x 0.5 w 1 l 13.3 bar 0 guard 0
 
-# band mirrors in four rows of the schematic's 5.55 um fingers, each row
-# units of two fingers as b 2 1 2 0 b 2 1 2 b with a dummy at either end. Rows
+# band mirrors in four rows of the schematic's 5.05 um fingers, each row
+# units of two fingers as b 2 1 b 2 0 2 b 1 2 b with a dummy at either end. Rows
 # F1 and F2 face each other across channel I1, F3 and F4 across I2, and the
 # gates of F2 and F3 meet across a well strip.
-set band_units {nsum bd2 bd1 bd2 bd0 nsum bd2 bd1 bd2 nsum}
+set band_units {nsum bd2 bd1 nsum bd2 bd0 bd2 nsum bd1 bd2 nsum}
 set band_fingers [expr {2 * [llength $band_units] + 2}]
 foreach row {F1 F2 F3 F4} up {0 1 0 1} {
-    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.55 l 5 nf $band_fingers topc $up botc [expr {1 - $up}]] + 0.5}]
+    set width [expr {[put $row x$row sg13_lv_pmos 0.5 w 5.05 l 5 nf $band_fingers topc $up botc [expr {1 - $up}]] + 0.5}]
 }
 
 # rows and channels from the bottom: substrate strip, A0, row A (gates

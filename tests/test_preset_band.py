@@ -152,7 +152,7 @@ def test_band_sweep_of_no_band_fails(tmp_path):
 
 # the loop bench's preset band
 
-@pytest.mark.parametrize("name, band", [("tt", 2), ("ss_hot", 4), ("ff_cold", 0)])
+@pytest.mark.parametrize("name, band", [("tt", 1), ("ss_hot", 4), ("ff_cold", 0)])
 def test_preset_takes_the_band_stated_for_the_corner(tmp_path, monkeypatch, name, band):
     asked = []
 

@@ -47,7 +47,7 @@ same start. The loop bench tunes only the preset band, which `benches/loop.py` s
 corner, and takes the charge transfer at its lock vctrl only, for a model fit of that band; the
 model bench keeps the whole band table and the three transfers. Row jitter is an estimate from
 simulated noise sensitivities and device noise (`doc/jitter.rst`). Limits are the
-specification's, except drift_reading, supply_pushing, drift_supply, pfd_gain_low, pfd_gain_high,
+specification's, except search_count_band0, drift_reading, supply_pushing, drift_supply, pfd_gain_low, pfd_gain_high,
 pump_tail_share, clk_gate_pulse, bias_strike, ringreg_pm, ringreg_hold and ringreg_start, which
 are the project's own. Row bias_strike
 strikes the bias alone with 0.2 pC of either sign at each of its nets that touches a junction and
