@@ -87,6 +87,7 @@ judges the largest move of the band unit current. The table is written by `doc/r
 | slack_slow | at least 0 ns | 0.3076 | not judged | not judged | 0.3076 ns | flow | routed logic (OpenROAD) |
 | slack_fast | at least 0 ns | 0.099 | not judged | not judged | 0.099 ns | flow | routed logic (OpenROAD) |
 | drift_reading | at most 0.1 % | 0.02174 | 0.03688 | 0.01172 | 0.06312 % | model | block benches in ngspice on the schematics |
+| search_count_band0 | at most 70 | 64.22 | 58.03 | 69.89 | 0.11 | model | block benches in ngspice on the schematics |
 | supply_pushing | at most 0.3 GHz/V | 0.4789 | 0.5417 | 0.2653 | -0.2417 GHz/V | model | oscillator schematic in ngspice at three supplies |
 | drift_supply | at least 0 mV | 26.36 | -88.44 | 78.97 | -88.44 mV | model | model on the schematic band tables at three supplies |
 | pfd_gain_low | at least 0.85 | 0.7622 | 0.8235 | 0.7019 | -0.1481 | model | PFD schematic, pump extracted |
@@ -99,7 +100,18 @@ judges the largest move of the band unit current. The table is written by `doc/r
 | ringreg_start | at most 2 us | 0.2801 | 0.642 | 0.1514 | 1.358 us | ringreg_start | regulator and bias schematic, load standing for the ring |
 | cp_match | at most 10 % | 5.103 | 6.802 | 4.774 | 3.198 % | cp | ngspice, pump extracted |
 
-In that `.ci/run`, `make test` took 31.8 minutes on 8 cores (1907 s of wall time and 227.3
+Row search_count_band0 is from the fresh-clone `.ci/run` of commit f39f719, which printed every
+other figure of this table the same, except ringreg_pm and ringreg_hold: at tt bench `ringreg`
+waited for an ngspice slot behind the model bench until its 20-minute limit, so both rows went
+unmeasured and the run ended SIGNOFF FAIL, and its fault ringreg_no_zero could not be judged.
+Both regulator benches now have 90 minutes; alone, `ringreg` at tt printed 55.15° and 1.617 % as
+in the table (`signoff sim`), but no whole run has been made since. That run took 65.6 minutes of
+`make test` on 8 cores (3934 s, 466.6 CPU-minutes) right after the fresh clone of commit b870df7
+(the oscillator with a base of three units, 67.2 minutes and 483.4 CPU-minutes with study runs
+beside it), so on this machine CI now takes twice the 30 minutes and 2.05 times the CPU that
+commit 3b292e5 took in an earlier session; where the rise comes from has not been traced.
+
+In the `.ci/run` of commit 3b292e5, `make test` took 31.8 minutes on 8 cores (1907 s of wall time and 227.3
 minutes of CPU), with 2.47 to 2.97 µs of closed-loop transistor time a corner against the count of
 3.0 µs: over the 30 minutes that CI must keep (row ci-eight-core of `signoff/pending`). The fresh
 clone of commit e3e839e, before the four-unit base and the model bench's band 7 at −40 °C, ran on
