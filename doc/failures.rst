@@ -2009,7 +2009,8 @@ the sources of commit b210c6b, bench deck with its vmid case). In the band searc
 reference cycles at N = 16 these are counts of 69.98 and 73.65, and the search fails on band 0
 above 70, so a cold start of the drawn oscillator at ff_cold and N = 16 ends in cal_fail. No bench
 read that count, since the model bench presets band 0 at ff_cold and judged its lock voltage only.
-The model bench now prints it (row search_count_band0, met on the schematic by 0.06 count), and
+The model bench now prints it (row search_count_band0, met on the schematic at 69.89 in the
+fresh-clone ``.ci/run`` of commit f39f719), and
 the oscillator readings give it for each reading.
 
 The tail current is I_t = I_u (B + b) + vctrl/R_d with I_u = vmid/(2.91 R_d), so band 0 at vmid
@@ -2040,6 +2041,6 @@ where named with the model bench:
    0.363 V reaches 0.289 V at 150 °C) and drift_supply at −107.2 mV.
 
 Not mended. The oscillator keeps its four-unit base, the schematic meets row search_count_band0
-at 69.94 (model bench) and the drawn oscillator misses it (pending row ``search-band0-drawn``).
+by 0.11 count and the drawn oscillator misses it (pending row ``search-band0-drawn``).
 Within row drift the band step cannot grow, so meeting both ends of the range at once needs a
 ring whose frequency moves less with temperature and process.
