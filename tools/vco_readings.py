@@ -31,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, bands  # noqa: E402
+from measure.fit import F_REF  # noqa: E402
 
 CONFIG = "benches/vco_readings.toml"
 BENCH = "vco_reading"
@@ -43,7 +44,6 @@ READINGS = (
 FIGURES = ("f_band7_ghz", "f_band0_ghz", "f_band0_vmid_ghz")
 SEQUENCER = ROOT / "rtl/sequencer.sv"
 SEARCH_N = 16
-F_REF = 50e6
 MOS = re.compile(r"\bsg13_lv_[np]mos\b")
 
 
